@@ -1,0 +1,48 @@
+# buckle-tx
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: setup check test signoff lane serializer driver channel-plot corners clean
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+
+check: test signoff
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+lane: setup
+	$(PYTHON) -m buckle.lane --corner $(CORNER) --dir build/lane/$(CORNER) --plot build/lane/$(CORNER)/eye.png
+
+serializer: setup
+	$(PYTHON) bench/serializer_bench.py --corner $(CORNER) --dir build/serializer/$(CORNER)
+
+driver: setup
+	$(PYTHON) bench/driver_bench.py --corner $(CORNER) --dir build/driver/$(CORNER)
+
+channel-plot:
+	$(PYTHON) -m buckle.channel --plot doc/channel_loss.png
+
+# Record every corner of the block benches, failures too
+corners: setup
+	mkdir -p build/corners
+	for corner in tt slow fast; do \
+		for bench in lane serializer driver; do \
+			$(MAKE) --no-print-directory $$bench CORNER=$$corner > build/corners/$$bench-$$corner.txt 2>&1 \
+				|| echo "$$bench at $$corner failed" >> build/corners/failures.txt; \
+		done; \
+	done
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,1 @@
+"""buckle-tx model, measurements and bench scripts."""

@@ -1,0 +1,65 @@
+"""Kit model headers and ngspice runs."""
+
+import os
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "buckle_tx.limits.toml"
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+ESD = MODELS / "sg13g2_esd.lib"
+
+
+def corners():
+    """Corners of the locked limits, by name."""
+    table = tomllib.loads(LIMITS.read_text())
+    return {entry["name"]: entry for entry in table["corner"]}
+
+
+def header(corner_name, mismatch=False):
+    """Model, temperature and vdd lines for a corner, for runs outside signoff.
+
+    Under signoff the command benches read $SIGNOFF_HEADER instead, so this is only used by
+    make targets and block benches run by hand.
+    """
+    corner = corners()[corner_name]
+    process = corner["process"]
+    end = "_mismatch" if mismatch else ""
+    sections = [
+        ("cornerMOSlv.lib", f"mos_{process}{end}"),
+        ("cornerMOShv.lib", f"mos_{process}{end}"),
+        ("cornerRES.lib", f"res_{corner.get('res', 'typ')}{end}"),
+        ("cornerCAP.lib", f"cap_{corner.get('cap', 'typ')}{end}"),
+        ("cornerHBT.lib", f"hbt_{corner.get('hbt', 'typ')}{end}"),
+        ("cornerDIO.lib", f"dio_{process if process in ('ss', 'ff') else 'tt'}"),
+    ]
+    lines = [f".lib {MODELS / name} {section}" for name, section in sections]
+    lines += [f".include {MODELS / 'sg13g2_bondpad.lib'}", f".include {ESD}"]
+    lines += [f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit(folder):
+    """Write the ngspice start-up file that loads the kit's OSDI models."""
+    osdi = sorted((MODELS.parent / "osdi").glob("*.osdi"))
+    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi '{path}'" for path in osdi]
+    Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(deck_path, log_path=None, timeout=3600):
+    """Run ngspice in batch mode in the deck's folder and return its output; raise on any error."""
+    deck_path = Path(deck_path)
+    spiceinit(deck_path.parent)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(deck_path.parent), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, capture_output=True, text=True,
+                          env=environment, timeout=timeout)
+    text = done.stdout + done.stderr
+    if log_path:
+        Path(log_path).write_text(text)
+    bad = [line for line in text.splitlines() if line.lstrip().lower().startswith(("error", "fatal"))
+           or "Timestep too small" in line or "simulation(s) aborted" in line]
+    if done.returncode != 0 or bad:
+        raise RuntimeError(f"ngspice failed on {deck_path}: {(bad or [text[-400:]])[0]}")
+    return text

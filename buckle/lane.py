@@ -1,0 +1,162 @@
+"""Transistor lane bench."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import channel, codes, eye, ffe, kit, measure, prbs, stimulus
+
+UI = 400e-12
+SETTLING_BITS = 40
+COUNTED_BITS = 127
+WORDS = 22
+LEVELS = ["levels/mux2.spice", "levels/serializer.spice", "levels/driver_side.spice", "levels/tx_lane.spice"]
+SUPPLY_L = "0.5n"
+SUPPLY_R = "0.1"
+STEP = 2e-12
+SAVED = ["v(farp)", "v(farn)", "v(padp)", "v(padn)", "v(vdd)", "v(vss)", "v(vddq)", "v(vssq)",
+         "i(vvdd)", "i(vvss)", "i(vvddq)", "i(vvssq)"]
+
+
+def setting(corner_name, folder):
+    """Header, cell netlist and run folder: signoff's when it runs the bench, the kit's and the tree's by hand."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]),
+                os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]))
+    folder = Path(folder or f"build/lane/{corner_name}").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(kit.header(corner_name))
+    netlist = folder / "cells.spice"
+    cells = sorted(Path(kit.ROOT, "cells").glob("*.spice"))
+    netlist.write_text("\n".join(path.read_text() for path in cells))
+    return header, netlist, folder, corner_name, float(kit.corners()[corner_name]["vdd"])
+
+
+def sent_bits():
+    """PRBS7 bits of the run: settling bits, then whole periods."""
+    return prbs.prbs7(WORDS * 8)
+
+
+def rails(levels):
+    """Static code bits as the core rails that hold them."""
+    return " ".join("vdd" if level else "vss" for level in levels)
+
+
+def supply_lines(vdd):
+    """Both IP supply pairs through their package, and the bench cells' own supply."""
+    lines = []
+    for positive, negative in (("vdd", "vss"), ("vddq", "vssq")):
+        lines += [f"V{positive} {positive}_board 0 {vdd}",
+                  f"L{positive} {positive}_board {positive}_pin {SUPPLY_L}",
+                  f"R{positive} {positive}_pin {positive} {SUPPLY_R}",
+                  f"V{negative} {negative}_board 0 0",
+                  f"L{negative} {negative}_board {negative}_pin {SUPPLY_L}",
+                  f"R{negative} {negative}_pin {negative} {SUPPLY_R}"]
+    lines += [f"Vbench vddb 0 {vdd}"]
+    return lines
+
+
+def deck(header, netlist, folder, vdd, bits, enpub, enpd, t0, stop):
+    """The whole lane: bench clocks and d8 sources, the IP, the channel and the bench receiver."""
+    root = kit.ROOT
+    (folder / "channel.spice").write_text(channel.spice_channel(14))
+    lines = [f"buckle-tx lane",
+             f".include {header}",
+             f".include {netlist}",
+             *(f".include {root / level}" for level in LEVELS),
+             f".include {kit.STDCELL}",
+             f".include {folder / 'channel.spice'}",
+             *supply_lines(vdd),
+             stimulus.clock_lines(vdd, t0),
+             stimulus.d8_lines(stimulus.d8_streams(bits), vdd, t0),
+             "xtx d0 d1 d2 d3 d4 d5 d6 d7 ck312 ck625 ck1g25 vdd",
+             f"+ {rails(enpub)}", f"+ {rails(enpd)}", "+ padp padn vdd vss vddq vssq tx_lane",
+             "xchannel padp padn farp farn channel",
+             "Rtermp farp rxcm 50",
+             "Rtermn farn rxcm 50",
+             "Crxcm rxcm 0 10p",
+             ".control",
+             "set num_threads=1",
+             f"tran {STEP:.3g} {stop:.4g} 0 {STEP * 2.5:.3g}",
+             f"linearize {' '.join(SAVED)}",
+             f"wrdata {folder / 'lane.txt'} {' '.join(SAVED)}",
+             ".endc",
+             ".end"]
+    path = folder / "lane.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def report(folder, bits, vdd, length, plot=None):
+    """Print the lane's figures from its saved waveforms."""
+    # Measure the far-end eye and count errors
+    time_s, *values = eye.read_wrdata(folder / "lane.txt", columns=2 * len(SAVED), rows=int(length / STEP))
+    columns = dict(zip(SAVED, values))
+    differential = columns["v(farp)"] - columns["v(farn)"]
+    result = eye.measure(time_s, differential, bits, UI, SETTLING_BITS, COUNTED_BITS)
+    pad_result = eye.measure(time_s, columns["v(padp)"] - columns["v(padn)"], bits, UI, SETTLING_BITS, COUNTED_BITS)
+
+    # Take supply and pad figures over the counted bits as they leave the pads
+    start = pad_result.delay + SETTLING_BITS * UI
+    end = start + COUNTED_BITS * UI
+    eye.plot(result, plot or folder / "eye.png")
+
+    print(f"prbs_errors = {result.errors}")
+    print(f"prbs_bits = {result.bits}")
+    print(f"eye_height_mv = {result.height * 1e3:.2f}")
+    print(f"eye_width_ui = {result.width:.4f}")
+    print(f"pad_eye_height_mv = {pad_result.height * 1e3:.2f}")
+    energy = measure.energy_per_bit(time_s, vdd, [columns["i(vvdd)"], columns["i(vvddq)"]], start, end, UI)
+    droop_core = measure.worst_droop(time_s, vdd, columns["v(vdd)"], columns["v(vss)"], start, end)
+    droop_driver = measure.worst_droop(time_s, vdd, columns["v(vddq)"], columns["v(vssq)"], start, end)
+    skew = measure.pn_skew(time_s, columns["v(padp)"], columns["v(padn)"], start, end, UI)
+    print(f"energy_pj_per_bit = {energy * 1e12:.3f}")
+    print(f"droop_core_mv = {droop_core * 1e3:.2f}")
+    print(f"droop_driver_mv = {droop_driver * 1e3:.2f}")
+    print(f"skew_pn_ps = {skew * 1e12:.2f}")
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir", default=None)
+    parser.add_argument("--plot", default=None, help="eye PNG")
+    args = parser.parse_args(argv)
+    header, netlist, folder, corner_name, vdd = setting(args.corner, args.dir)
+    print(f"lane at {corner_name}: finding codes", flush=True)
+
+    # Find codes from a DC sweep of a driver side
+    counts = codes.find_counts(header.read_text(), folder / "codes", netlist)
+    print(f"n_pu = {counts['n_pu']}\nn_pd = {counts['n_pd']}\nzpu_found_ohm = {counts['zpu']:.2f}\nzpd_found_ohm = {counts['zpd']:.2f}", flush=True)
+
+    # Choose taps on the channel's pulse response
+    pulse_time, pulse = channel.pulse_response(14, ui=UI)
+    samples_per_ui = round(UI / (pulse_time[1] - pulse_time[0]))
+    taps = ffe.choose_taps(pulse, samples_per_ui, (counts["n_pu"] + counts["n_pd"]) / 8)
+    print(f"w_pre = {taps[0]}\nw_post = {taps[1]}", flush=True)
+    enpub, enpd = codes.enables(counts["n_pu"], counts["n_pd"], taps[0], taps[1])
+
+    # Run the transistor lane
+    bits = sent_bits()
+    t0 = 2e-9
+    stop = t0 + (len(bits) + 24) * UI
+    path = deck(header, netlist, folder, vdd, bits, enpub, enpd, t0, stop)
+    print(f"lane at {corner_name}: simulating {len(bits)} bits", flush=True)
+    before = os.times()
+    kit.run(path, folder / "lane.log", timeout=3600)
+    after = os.times()
+    cpu = after.children_user + after.children_system - before.children_user - before.children_system
+
+    report(folder, bits, vdd, stop - t0, args.plot)
+    print(f"lane_cpu_s = {cpu:.1f}")
+    print(f"lane_cpu_s_per_bit = {cpu / len(bits):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

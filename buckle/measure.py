@@ -1,0 +1,71 @@
+"""Supply and skew measurements."""
+
+import numpy as np
+
+
+def checked_window(time_s, start, stop, *signals):
+    """Mask of the samples inside [start, stop]; raise on a garbled waveform or a window outside it."""
+    time_s = np.asarray(time_s, dtype=float)
+    if time_s.ndim != 1 or len(time_s) < 2 or not np.all(np.diff(time_s) > 0):
+        raise ValueError("time must be one increasing array of two or more samples")
+    for signal in signals:
+        signal = np.asarray(signal, dtype=float)
+        if signal.shape != time_s.shape or not np.all(np.isfinite(signal)):
+            raise ValueError("every signal needs one finite sample for each time")
+    if not (time_s[0] <= start < stop <= time_s[-1]):
+        raise ValueError(f"window {start:.4g} to {stop:.4g} s lies outside the waveform")
+    return (time_s >= start) & (time_s <= stop)
+
+
+def energy_per_bit(time_s, vdd, supply_currents, start, stop, ui):
+    """Energy drawn from vdd by the given supply sources over [start, stop], per bit.
+
+    Each current is that of a source feeding a positive rail, in ngspice's sign, so current
+    drawn by the circuit is negative.
+    """
+    window = checked_window(time_s, start, stop, *supply_currents)
+    power = -vdd * np.sum(supply_currents, axis=0)
+    joules = np.trapezoid(power[window], np.asarray(time_s)[window])
+    return joules / ((stop - start) / ui)
+
+
+def worst_droop(time_s, vdd, positive, negative, start, stop):
+    """Largest dip of a local supply pair below vdd over [start, stop]."""
+    window = checked_window(time_s, start, stop, positive, negative)
+    local = np.asarray(positive)[window] - np.asarray(negative)[window]
+    return vdd - local.min()
+
+
+def crossings(time_s, signal, level):
+    """Times and directions (+1 rising, -1 falling) at which a signal crosses a level."""
+    signal = np.asarray(signal, dtype=float) - level
+    index = np.nonzero(np.sign(signal[:-1]) * np.sign(signal[1:]) < 0)[0]
+    fraction = signal[index] / (signal[index] - signal[index + 1])
+    times = time_s[index] + fraction * (time_s[index + 1] - time_s[index])
+    return times, np.sign(signal[index + 1] - signal[index])
+
+
+def pn_skew(time_s, pad_p, pad_n, start, stop, ui):
+    """Worst mean skew of the P pad's edges against the N pad's opposite edges, rising and falling apart.
+
+    Each pad is read at its own mid-level over the window. A P edge is paired with the nearest N
+    edge of the other direction within half a UI; positive skew means that P is late.
+    """
+    window = checked_window(time_s, start, stop, pad_p, pad_n)
+    time_s = np.asarray(time_s)[window]
+    pad_p, pad_n = np.asarray(pad_p)[window], np.asarray(pad_n)[window]
+    p_times, p_directions = crossings(time_s, pad_p, (pad_p.max() + pad_p.min()) / 2)
+    n_times, n_directions = crossings(time_s, pad_n, (pad_n.max() + pad_n.min()) / 2)
+    worst = 0.0
+    for direction in (1, -1):
+        ours = p_times[p_directions == direction]
+        theirs = n_times[n_directions == -direction]
+        if len(ours) == 0 or len(theirs) == 0:
+            raise ValueError("the pads have no opposite edges to pair")
+        nearest = theirs[np.abs(ours[:, None] - theirs[None, :]).argmin(axis=1)]
+        paired = np.abs(ours - nearest) < ui / 2
+        if not paired.any():
+            raise ValueError("no P edge has an N edge within half a UI")
+        skew = float(np.mean(ours[paired] - nearest[paired]))
+        worst = skew if abs(skew) > abs(worst) else worst
+    return worst

@@ -1,0 +1,107 @@
+"""Bench clocks and d8 sources."""
+
+import numpy as np
+
+PERIOD_1G25 = 0.8e-9
+PERIOD_625 = 1.6e-9
+PERIOD_312 = 3.2e-9
+CLOCK_BUFFER = "sg13g2_buf_8"
+DATA_BUFFER = "sg13g2_buf_4"
+
+# The serializer sends d0 first and d7 last within a word.
+SERIAL_ORDER = (0, 1, 2, 3, 4, 5, 6, 7)
+
+
+def _check_level(vdd, edge):
+    if isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or not 0.5 < vdd < 2.0:
+        raise ValueError(f"vdd must be a supply voltage in volts, got {vdd!r}")
+    if isinstance(edge, bool) or not isinstance(edge, (int, float)) or not 0 < edge < 200e-12:
+        raise ValueError(f"edge must be a time in seconds below 200 ps, got {edge!r}")
+
+
+def _check_start(t0, edge):
+    if isinstance(t0, bool) or not isinstance(t0, (int, float)) or t0 < edge:
+        raise ValueError(f"t0 must be a time of at least one edge, got {t0!r}")
+
+
+def clock_lines(vdd, t0, edge=30e-12):
+    """Aligned bench clocks ck1g25, ck625 and ck312, each behind a kit buffer on vddb.
+
+    Every rising edge crosses half supply at the source at t0 plus whole periods. The buffers
+    return to ground (node 0), so the IP's supply sources carry none of their current.
+    """
+    _check_level(vdd, edge)
+    _check_start(t0, edge)
+    lines = []
+    for name, period in (("ck1g25", PERIOD_1G25), ("ck625", PERIOD_625), ("ck312", PERIOD_312)):
+        lines.append(f"V{name} {name}_source 0 PULSE(0 {vdd:.6g} {t0 - edge / 2:.6e} {edge:.6e} {edge:.6e} "
+                     f"{period / 2 - edge:.6e} {period:.6e})")
+        lines.append(f"X{name}_buffer {name} {name}_source vddb 0 {CLOCK_BUFFER}")
+    return "\n".join(lines) + "\n"
+
+
+def d8_streams(bits):
+    """Split a serial bit sequence into the eight d8 streams, so main_p sends the bits in order."""
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or len(bits) == 0:
+        raise ValueError(f"bits must be a non-empty sequence, got shape {bits.shape}")
+    if len(bits) % 8:
+        raise ValueError(f"bits must fill whole words of 8, got {len(bits)}")
+    if not np.isin(bits, (0, 1)).all():
+        raise ValueError("bits must be 0 or 1")
+    words = bits.astype(np.uint8).reshape(-1, 8)
+    streams = [None] * 8
+    for slot, line in enumerate(SERIAL_ORDER):
+        streams[line] = words[:, slot].copy()
+    return streams
+
+
+def serial_bits(streams):
+    """Serial sequence of eight d8 streams, the inverse of d8_streams."""
+    if len(streams) != 8:
+        raise ValueError(f"need eight streams, got {len(streams)}")
+    lengths = {len(stream) for stream in streams}
+    if len(lengths) != 1:
+        raise ValueError(f"streams differ in length: {sorted(lengths)}")
+    words = np.stack([np.asarray(streams[line]) for line in SERIAL_ORDER], axis=1)
+    return words.reshape(-1)
+
+
+def _breakpoints(stream, vdd, t0, edge, delay):
+    """PWL pairs of one d8 line: each word is launched on a falling edge of ck312."""
+    points = [(0.0, 0.0)]
+    level = 0
+    for index, bit in enumerate(stream):
+        if bit == level:
+            continue
+        middle = t0 + PERIOD_312 / 2 + index * PERIOD_312 + delay
+        points.append((middle - edge / 2, level * vdd))
+        points.append((middle + edge / 2, bit * vdd))
+        level = bit
+    return points
+
+
+def d8_lines(streams, vdd, t0, edge=50e-12, delay=0.0):
+    """Eight PWL sources d0..d7, each behind a kit buffer on vddb.
+
+    Word n is launched at the source on the falling edge of ck312 that follows t0 + n periods,
+    plus delay. Every line starts low.
+    """
+    _check_level(vdd, edge)
+    _check_start(t0, edge)
+    if len(streams) != 8:
+        raise ValueError(f"need eight d8 streams, got {len(streams)}")
+    lengths = {len(stream) for stream in streams}
+    if len(lengths) != 1 or 0 in lengths:
+        raise ValueError(f"d8 streams must be non-empty and of one length, got {sorted(lengths)}")
+    if isinstance(delay, bool) or not isinstance(delay, (int, float)) or not 0 <= delay < PERIOD_312 / 2:
+        raise ValueError(f"delay must lie within half a ck312 period, got {delay!r}")
+    lines = []
+    for line, stream in enumerate(streams):
+        stream = np.asarray(stream)
+        if not np.isin(stream, (0, 1)).all():
+            raise ValueError(f"d{line} must hold only 0 and 1")
+        pairs = " ".join(f"{time:.6e} {value:.6g}" for time, value in _breakpoints(stream, vdd, t0, edge, delay))
+        lines.append(f"Vd{line} d{line}_source 0 PWL({pairs})")
+        lines.append(f"Xd{line}_buffer d{line} d{line}_source vddb 0 {DATA_BUFFER}")
+    return "\n".join(lines) + "\n"

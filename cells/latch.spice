@@ -1,0 +1,25 @@
+* Static D latch
+.subckt latch d en enb q qb vdd vss
+
+* input clocked inverter, on while en is high
+XP1 pd d vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1        ; twice the n side for even edges
+XP2 x enb pd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1        ; clock device next to x, fast when the latch opens
+XN2 x en nd vss sg13_lv_nmos w=0.6u l=0.13u ng=1         ; clock device, small clock load
+XN1 nd d vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1        ; small, the d net is a mux2 input
+
+* outputs
+XP3 q x vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1         ; drives a latch input or one sel2 leg
+XN3 q x vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1         ; half the p width, even edges
+XP4 qb q vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1        ; same drive as q for the matched selects
+XN4 qb q vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1        ; same drive as q
+
+* hold loop, on while en is low
+XP5 pf q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1        ; only holds x, near minimum
+XP6 x en pf vdd sg13_lv_pmos w=0.3u l=0.13u ng=1         ; near minimum, small clock load
+XN6 x enb nf vss sg13_lv_nmos w=0.3u l=0.13u ng=1        ; near minimum, small clock load
+XN5 nf q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1        ; only holds x, near minimum
+
+* wire estimate
+XC1 q vss cparasitic c=1f                                ; a few tens of um to the next cell
+XC2 qb vss cparasitic c=1f                               ; as q
+.ends latch

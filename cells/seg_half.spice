@@ -1,0 +1,17 @@
+* Half driver segment
+.subckt seg_half sigb enpub enpd pad vddq vssq
+
+* pull-up stack
+XP1 up sigb vddq vddq sg13_lv_pmos w=5.4u l=0.13u ng=2     ; half of the unit
+XP2 drain enpub up vddq sg13_lv_pmos w=2.7u l=0.13u ng=2   ; half of the unit
+
+* pull-down stack
+XN2 drain enpd down vssq sg13_lv_nmos w=1.15u l=0.13u ng=2  ; half of the unit, widened for the narrow-finger loss
+XN1 down sigb vssq vssq sg13_lv_nmos w=2.2u l=0.13u ng=2    ; half of the unit, widened likewise
+
+* series resistor
+XR1 drain pad vssq rsil w=0.5u l=83.3u   ; twice the unit's sheet, same contacts
+
+* gate wire along the segment
+XC1 sigb vssq cparasitic c=1f   ; estimate until extraction
+.ends seg_half
