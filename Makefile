@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: setup check test signoff lane serializer driver channel-plot corners clean
+.PHONY: setup check test signoff lane serializer driver drift channel-plot corners clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
@@ -30,6 +30,9 @@ serializer: setup
 
 driver: setup
 	$(PYTHON) bench/driver_bench.py --corner $(CORNER) --dir build/driver/$(CORNER)
+
+drift: setup
+	$(PYTHON) bench/temperature_drift.py --corner $(CORNER) --dir build/drift/$(CORNER)
 
 channel-plot:
 	$(PYTHON) -m buckle.channel --plot doc/channel_loss.png

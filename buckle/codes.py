@@ -165,7 +165,7 @@ def printed(text, name):
     return float(found.group(1))
 
 
-def _operating_deck(header_text, netlist, vdd, control):
+def operating_deck(header_text, netlist, vdd, control):
     """DC deck of one side with the pad held at vdd/2; all groups off until the control block says."""
     return "\n".join([
         "driver side at mid-swing",
@@ -185,7 +185,7 @@ def _operating_deck(header_text, netlist, vdd, control):
     ])
 
 
-def _group_control(vdd):
+def group_control(vdd):
     """Operating points with each main group alone, pull-up then pull-down."""
     lines = ["op", "let ipu_off = i(vpad)", "print ipu_off"]
     for bit in range(len(MAIN_WEIGHTS)):
@@ -196,7 +196,7 @@ def _group_control(vdd):
     return "\n".join(lines)
 
 
-def _check_control(vdd, n_pu, n_pd):
+def check_control(vdd, n_pu, n_pd):
     """Operating points at the chosen codes, pull-up then pull-down."""
     enpub, enpd = enables(n_pu, n_pd, 0, 0)
     lines = [f"alter venpub{bit} dc = {vdd * level}" for bit, level in enumerate(enpub)]
@@ -254,7 +254,7 @@ def find_counts(header_text, workdir, netlist=None):
 
     # measure each main group alone
     deck = workdir / "groups.sp"
-    deck.write_text(_operating_deck(header_text, netlist, vdd, _group_control(vdd)))
+    deck.write_text(operating_deck(header_text, netlist, vdd, group_control(vdd)))
     ipu_off, ipu, ipd_off, ipd = group_currents(kit.run(deck, workdir / "groups.log"))
 
     # pick the counts on the summed currents
@@ -263,7 +263,7 @@ def find_counts(header_text, workdir, netlist=None):
 
     # check the chosen codes in one run
     deck = workdir / "check.sp"
-    deck.write_text(_operating_deck(header_text, netlist, vdd, _check_control(vdd, n_pu, n_pd)))
+    deck.write_text(operating_deck(header_text, netlist, vdd, check_control(vdd, n_pu, n_pd)))
     text = kit.run(deck, workdir / "check.log")
     zpu = pull_up_ohm(vdd, printed(text, "ipu_check"))
     zpd = pull_down_ohm(vdd, printed(text, "ipd_check"))

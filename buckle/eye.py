@@ -313,3 +313,8 @@ def plot(result, path):
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
+
+    # Keep the PNG small enough to commit
+    from PIL import Image
+    with Image.open(path) as image:
+        image.convert("RGB").quantize(colors=64).save(path, optimize=True)

@@ -113,11 +113,12 @@ def report(folder, bits, vdd, length, plot=None):
     energy = measure.energy_per_bit(time_s, vdd, [columns["i(vvdd)"], columns["i(vvddq)"]], start, end, UI)
     droop_core = measure.worst_droop(time_s, vdd, columns["v(vdd)"], columns["v(vss)"], start, end)
     droop_driver = measure.worst_droop(time_s, vdd, columns["v(vddq)"], columns["v(vssq)"], start, end)
-    skew = measure.pn_skew(time_s, columns["v(padp)"], columns["v(padn)"], start, end, UI)
+    skew, asymmetry = measure.pn_skew(time_s, columns["v(padp)"], columns["v(padn)"], start, end, UI)
     print(f"energy_pj_per_bit = {energy * 1e12:.3f}")
     print(f"droop_core_mv = {droop_core * 1e3:.2f}")
     print(f"droop_driver_mv = {droop_driver * 1e3:.2f}")
     print(f"skew_pn_ps = {skew * 1e12:.2f}")
+    print(f"pad_edge_asymmetry_ps = {asymmetry * 1e12:.2f}")
     return result
 
 

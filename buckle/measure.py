@@ -46,17 +46,20 @@ def crossings(time_s, signal, level):
 
 
 def pn_skew(time_s, pad_p, pad_n, start, stop, ui):
-    """Worst mean skew of the P pad's edges against the N pad's opposite edges, rising and falling apart.
+    """P to N skew and edge asymmetry of the two pads over [start, stop].
 
-    Each pad is read at its own mid-level over the window. A P edge is paired with the nearest N
-    edge of the other direction within half a UI; positive skew means that P is late.
+    Each pad is read at its own mid-level. A P edge is paired with the nearest N edge of the other
+    direction within half a UI. With s_rise the mean of P rising less N falling and s_fall the mean
+    of P falling less N rising, the skew (s_rise + s_fall) / 2 is the delay of the P path against
+    the N path, positive when P is late, and the asymmetry (s_rise - s_fall) / 2 is how much later
+    the pads rise than they fall.
     """
     window = checked_window(time_s, start, stop, pad_p, pad_n)
     time_s = np.asarray(time_s)[window]
     pad_p, pad_n = np.asarray(pad_p)[window], np.asarray(pad_n)[window]
     p_times, p_directions = crossings(time_s, pad_p, (pad_p.max() + pad_p.min()) / 2)
     n_times, n_directions = crossings(time_s, pad_n, (pad_n.max() + pad_n.min()) / 2)
-    worst = 0.0
+    means = []
     for direction in (1, -1):
         ours = p_times[p_directions == direction]
         theirs = n_times[n_directions == -direction]
@@ -66,6 +69,6 @@ def pn_skew(time_s, pad_p, pad_n, start, stop, ui):
         paired = np.abs(ours - nearest) < ui / 2
         if not paired.any():
             raise ValueError("no P edge has an N edge within half a UI")
-        skew = float(np.mean(ours[paired] - nearest[paired]))
-        worst = skew if abs(skew) > abs(worst) else worst
-    return worst
+        means.append(float(np.mean(ours[paired] - nearest[paired])))
+    rising, falling = means
+    return (rising + falling) / 2, (rising - falling) / 2

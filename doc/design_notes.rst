@@ -39,8 +39,45 @@ De-emphasis step above 1.5 dB at some codes
    leave no failing count in a Python sweep, with a largest step of 1.39 dB. That change belongs to
    the logic and the blocks bench and is on the pending list.
 
+Serializer
+----------
+
+Inverter rule of thumb 2.5 times off
+   An inverter of wn=1u and wp=2u into 20 fF gave about 50 ps of delay and 71 to 78 ps edges at tt,
+   not the 20 ps assumed. The select's output stage is 22u/9u behind a 7.6u/3.2u stage, which gives
+   47 ps edges into 60 fF at tt.
+
+P to N skew of 19.6 ps at the serializer outputs
+   The select rose and fell at different speeds because its stacked p devices at twice the n width
+   were too weak. A 3.3u/1.4u stack, a 7.6u/3.2u middle stage and a 22u/9u output bring the skew to
+   5.8 ps at tt.
+
+Duty-cycle error of 11.5 to 15.8 ps on the 1.25 GHz clock
+   Part of it was the bench's ``sg13g2_buf_4``, which alone gives -6.6 ps at tt and -12.4 ps at slow.
+   The rest was the clock buffer's complement branch not crossing with the true branch and an
+   unbalanced gate. The bench clocks now use ``sg13g2_buf_8``, the cross-coupling is 1.2u/0.6u and
+   the gate's n devices are 1.45u. The duty cycle moves by about 5 ps for each 0.1u of that width.
+
+Flip-flop to flip-flop hold cannot be mid-bit
+   On the Ed/Od paths into the final mux2 and on the b flip-flop to b latch paths, both ends share
+   one clock net, so the hold margin is the clock-to-output delay: about 0.12 of the 800 ps UI at tt
+   and 0.09 at fast. These paths stay on one edge, and the bench prints their hold in ps.
+
+Lane CPU time
+   The first serializer run took 829 CPU seconds with a 10 ps maximum step; 20 ps brought it to
+   575 s, and KLU saved only about 10%. The 864 PSP devices of the tree set the cost. The whole lane
+   takes 7.8 to 8.7 CPU seconds a bit at tt against the plan's one second, so CI runs the three
+   corners side by side.
+
 Decoupling
 ----------
+
+Core supply droop of 59 mV in the lane
+   The decap bench steps the driver pair only. In the lane the core pair carries the serializer, the
+   tap buffers and the pre-drivers, whose edges draw more charge at once than the plan's budget
+   assumed, and the worst droop is 58.9 to 60.8 mV at tt against 20 mV. The driver pair stays at
+   18 mV. The eye is open with it, and the fix (more core decoupling or a slower tap buffer) is on
+   the pending list.
 
 20 pF cannot both damp and hold the supply
    To keep Q below 1 with 0.5 nH, 20 pF needs about 5 Ω of damping, and then a 0.5 pC main-tap edge
@@ -70,6 +107,15 @@ A single post-cursor gives no single best tap
    With the tap weights summing to one, the peak-distortion opening is flat for every post tap up to
    the zero-forcing value. The tap tests use geometric tails, which one tap cancels exactly, and ties
    go to the setting with the fewest steps.
+
+Pad edges
+---------
+
+Pad rise and fall differ by 26 ps
+   The first P to N skew at the pads paired each P edge with the opposite N edge and took the worse
+   direction, which read -26.4 ps. The pads rise about 26 ps earlier than they fall, so the two
+   directions cancel: the P path against the N path is -0.2 ps. The measurement now reports the
+   skew and the rise-fall asymmetry apart.
 
 Eye measurement
 ---------------

@@ -84,3 +84,66 @@ Plan review
        625 MHz and 1.25 GHz levels (Ed and Od too) on the complement clock.
      - Built. The serializer bench prints the setup and hold margin at every boundary, and the PRBS rows
        run at every corner.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification found five more cases. Each was checked with the
+shortest run that shows it, where a part existed to run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - R1
+     - The idle row is not limited to the mux tree, clocks and driver, but ``clk_en`` gates only the
+       analog clock buffers. The divider, gearbox and word-clock logic keep running, and about 250
+       flip-flops at 156.25 MHz take about 0.4 mW on top of the lane's budgeted 0.4 mW.
+     - Breaks ``idle_power`` on silicon while the bench passes
+     - In idle, the logic clocks are gated except for a small wake circuit, and the idle budget gains a
+       line for the routed logic's leakage and remaining clock power, added into ``idle_mw``.
+     - Not built yet: the logic and the blocks bench. Pending as ``review_idle_logic``.
+   * - R2
+     - The rows that need the extracted driver would see only extracted leaf cells. The pad bus that
+       joins 70.75 units, the sigb and enable routing and the shared rails stay schematic, with no
+       DRC or LVS. A bus of 0.25 pF would break return loss on silicon, and 2 Ω of shared rail adds 4%
+       to the output impedance.
+     - Return loss and impedance rows can pass on a wrong layout
+     - ``driver_side`` with its pad is drawn, checked and extracted as one block, and its whole
+       extracted netlist replaces the leaves in the lane, return-loss and impedance benches.
+     - Not built yet: no block is drawn. Pending as ``review_driver_assembly``.
+   * - R3
+     - The plan has no port for user data: the only source of words is the PRBS generator, and the
+       checker can be fed from the generator inside the core, so the wake row would pass with the
+       clocks or the driver still off.
+     - The IP cannot carry a user's data, and the wake row can pass on a dead link
+     - A 16-bit payload input with a ready signal and a payload or PRBS select, and a received-word
+       input for the checker. Payload after wake is tested with the checker fed through the modelled
+       lane.
+     - Not built yet: the logic. Pending as ``review_payload_port``.
+   * - R4
+     - d8 is launched on the falling 312.5 MHz edge and captured on the next rising edge, but no
+       arrival window is specified and the flow has no output constraint. A slow clock tree and output
+       buffer can move d8 past the capture edge while the logic's own slack is positive.
+     - Corrupts words in the assembled product
+     - The serializer bench now takes a d8 launch delay. The tree is error-free with d8 launched
+       1.55 ns after the falling edge at every corner, where 0.077 (tt), 0.102 (slow) and 0.061
+       (fast) of the 3.2 ns word period of setup remain at the first level. The window is stated with
+       the lane's ports, and the flow must constrain d8 to it.
+     - The window sweep is recorded in the datasheet. The flow constraint and a lane run at both
+       limits are pending as ``review_d8_window``, with the flow.
+   * - R5
+     - Codes found after reset at 25 °C drift as the die warms, and only a reset recalibrates. The
+       rsil alone moves the impedance by about 8% from 27 °C to 85 °C.
+     - Breaks the impedance rows in use, though every bench calibrates and measures at one temperature
+     - A recalibrate command that searches on the replicas, keeps the FFE registers and loads the new
+       codes while the driver is off. Ordinary idle still keeps the codes.
+     - The case holds: ``make drift`` finds the tt codes at 27 °C (50.0 and 50.1 Ω) and holds them,
+       which gives 54.5 Ω pull-up and 55.5 Ω pull-down (+11.1%) at 85 °C and 57.4 and 59.9 Ω at
+       125 °C. The recalibrate command is not built yet (logic). Pending as
+       ``review_recalibration``.

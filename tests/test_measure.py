@@ -75,10 +75,12 @@ def test_skew_reads_a_known_delay_with_its_sign(late):
     bits = np.random.default_rng(3).integers(0, 2, 64)
     pad_p = nrz(time_s, bits, 0.5 * UI + late, 40e-12)
     pad_n = nrz(time_s, 1 - bits, 0.5 * UI, 40e-12)
-    assert measure.pn_skew(time_s, pad_p, pad_n, 2 * UI, 62 * UI, UI) == pytest.approx(late, abs=0.5e-12)
+    skew, asymmetry = measure.pn_skew(time_s, pad_p, pad_n, 2 * UI, 62 * UI, UI)
+    assert skew == pytest.approx(late, abs=0.5e-12)
+    assert asymmetry == pytest.approx(0, abs=0.5e-12)
 
 
-def test_skew_picks_the_worse_edge_in_both_orders():
+def test_skew_and_asymmetry_of_unequal_edges_in_both_orders():
     time_s = timeline(64)
     bits = np.random.default_rng(5).integers(0, 2, 64)
     pad_n = nrz(time_s, 1 - bits, 0.5 * UI, 40e-12)
@@ -90,7 +92,9 @@ def test_skew_picks_the_worse_edge_in_both_orders():
         for edge, direction in zip(edges, directions):
             near = np.abs(time_s - edge) < UI / 2
             pad_p[near] = (delayed if direction > 0 else slower)[near]
-        assert measure.pn_skew(time_s, pad_p, pad_n, 2 * UI, 62 * UI, UI) == pytest.approx(15e-12, abs=0.5e-12)
+        skew, asymmetry = measure.pn_skew(time_s, pad_p, pad_n, 2 * UI, 62 * UI, UI)
+        assert skew == pytest.approx((rising + falling) / 2, abs=0.5e-12)
+        assert asymmetry == pytest.approx((rising - falling) / 2, abs=0.5e-12)
 
 
 def test_skew_of_pads_without_edges_fails():

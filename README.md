@@ -29,26 +29,32 @@ with one rsil resistor between the inner drains and the pad.
 
 ## Results
 
-Every figure below comes from the transistor schematic (no block is drawn yet) at the typical corner
-(tt, 1.20 V, 27 °C) unless the row says otherwise. The lane figures come from one run of the `lane`
-bench under `signoff run signoff/buckle_tx.toml`, which sends 176 PRBS7 bits: 40 to settle, then one
-whole PRBS7 period of 127 counted bits. A run this short proves no low error rate, and ngspice's devices
-add no noise in a transient.
+Every figure below comes from the transistor schematic (no block is drawn yet). The lane figures come
+from one run of the `lane` bench at each corner under `signoff run signoff/buckle_tx.toml`. Each run
+sends 176 PRBS7 bits through the 14 dB channel, lets 40 settle and counts the next 127, one whole
+PRBS7 period. A run this short proves no low error rate, and ngspice's devices add no noise in a
+transient. The corners are tt (1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V,
+-40 °C).
 
-| Figure | Value | Limit | Source |
-|---|---|---|---|
-| PRBS7 errors at the far end | 0 of 127 counted bits | 0 (`prbs_tt`) | lane bench, tt, schematic |
-| Bits counted | 127 | at least 127 (`prbs_tt_bits`) | lane bench, tt, schematic |
-| Far-end eye height | 274 mV | 40 mV at slow (`eye_height`) | lane bench, tt, schematic |
-| Far-end eye width | 0.846 UI | 0.35 UI at slow (`eye_width`) | lane bench, tt, schematic |
-| Energy per bit (mux tree, clocks, pre-drivers, driver) | 7.73 pJ | 12 pJ (`energy`), stretch 8 pJ | lane bench, tt, schematic |
-| Worst supply droop, core pair / driver pair | 58.9 / 18.1 mV | 20 mV plan budget | lane bench, tt, schematic |
-| P to N skew at the pads | -26.4 ps | 10 ps plan budget | lane bench, tt, schematic |
-| Codes found (N_pu / N_pd, quarter units) | 104 / 105 | | DC sweep of a driver side, tt |
-| FFE registers (w_pre / w_post, in 32nds) | 0 / 10 | | channel pulse response (model) |
-| Lane CPU time | 7.8 s a bit | | lane bench, tt |
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| PRBS7 errors at the far end, of 127 counted bits | 0 | 0 | 0 | 0 (`prbs_tt`, `prbs`) |
+| Far-end eye height | 284.6 mV | 259.4 mV | 299.5 mV | 40 mV at slow (`eye_height`) |
+| Far-end eye width | 0.839 UI | 0.826 UI | 0.857 UI | 0.35 UI at slow (`eye_width`) |
+| Energy per bit (mux tree, clocks, pre-drivers, driver) | 7.79 pJ | 8.02 pJ | 8.41 pJ | 12 pJ at tt (`energy`), stretch 8 pJ |
+| Worst supply droop, core pair | 60.8 mV | 68.8 mV | 60.3 mV | 20 mV plan budget |
+| Worst supply droop, driver pair | 17.8 mV | 18.2 mV | 20.0 mV | 20 mV plan budget |
+| P to N skew at the pads | 0.15 ps | 0.59 ps | 0.07 ps | 10 ps plan budget |
+| Pad rise earlier than fall | 19.6 ps | 27.6 ps | 12.7 ps | |
+| Codes N_pu / N_pd (quarter units) | 104 / 105 | 148 / 153 | 72 / 79 | |
+| FFE registers w_pre / w_post (32nds) | 0 / 10 | 0 / 10 | 0 / 10 | |
+| Lane CPU time | 8.6 s a bit | 7.7 s a bit | 7.9 s a bit | |
 
-The slow and fast corners of the same bench, the serializer bench and the driver bench are recorded in
+The skew and edge figures were computed again from the saved waveforms of the same runs after the skew
+measurement was split into skew and asymmetry. The eyes of the tt and slow runs are
+`doc/lane_eye_tt.png` and `doc/lane_eye_slow.png`, drawn by `buckle.eye.plot` from the saved waveforms of those runs.
+
+The serializer bench, the driver bench, the d8 window and the temperature drift are recorded in
 [doc/datasheet.rst](doc/datasheet.rst), met or not, with the run that gave each figure.
 
 The codes in the lane do not come from calibration. Until the calibration front end and the logic
@@ -82,6 +88,25 @@ Both commands install the Python packages they need (numpy, scipy, scikit-rf, ma
 first. `make lane CORNER=slow` runs another corner, and `make serializer` and `make driver` run the
 block benches.
 
+## Parts still to come
+
+The calibration front end (replicas, StrongARM comparator, transmission gates and the VDD/2 divider),
+the SystemVerilog logic, the statistical-eye model, the drawn driver-plus-pad slice and its flow are
+not built yet, and stand in `signoff/pending`. They must keep these rules, which came out of the
+design review (doc/design_review.rst):
+
+- In idle the logic gates its own clocks too, apart from a small wake circuit, and the idle power
+  counts the routed logic's leakage and remaining clock power.
+- `driver_side` is drawn with its pad as one block, with DRC and LVS, and its whole extracted netlist
+  replaces the leaf cells in the lane, return-loss and impedance benches.
+- The logic has a 16-bit payload input with a ready signal and a payload or PRBS select, and its
+  checker takes received words from the modelled lane, not from the generator.
+- The flow constrains d8 to the window that the serializer bench measured, and the lane is driven at
+  both ends of that window.
+- A recalibrate command searches on the replicas, keeps the FFE registers and loads the new codes while
+  the driver is off, because the codes drift by 11% from 27 °C to 85 °C.
+- The tap registers count in 128ths, so that every de-emphasis step stays under 1.5 dB.
+
 ## Layout of the tree
 
 | Folder | Contents |
@@ -106,6 +131,10 @@ block benches.
 | `padp`, `padn` | 2 | out | die pads |
 | `vdd`, `vss` | 2 | supply | core pair: serializer, clocks, tap buffers, pre-drivers |
 | `vddq`, `vssq` | 2 | supply | driver output pair |
+
+The tree was run error-free with d8 launched up to 1.55 ns after the falling edge of the bench's
+312.5 MHz clock at every corner (see the datasheet). The logic's flow must hold d8 inside that window,
+which is still open on the pending list.
 
 Enable bits 0 to 7 are the main bank (0.25, 0.5, 1, 2, 4, 8, 16 and 16 units), bits 8 to 12 the post
 bank (0.5 to 8 units) and bits 13 to 16 the pre bank (0.5 to 4 units).
