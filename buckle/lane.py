@@ -64,7 +64,7 @@ def deck(header, netlist, folder, vdd, bits, enpub, enpd, t0, stop):
     """The whole lane: bench clocks and d8 sources, the IP, the channel and the bench receiver."""
     root = kit.ROOT
     (folder / "channel.spice").write_text(channel.spice_channel(14))
-    lines = [f"buckle-tx lane",
+    lines = ["buckle-tx lane",
              f".include {header}",
              f".include {netlist}",
              *(f".include {root / level}" for level in LEVELS),

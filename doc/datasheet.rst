@@ -122,10 +122,9 @@ calibration, and the FFE registers from the channel's pulse response (model).
      - 7.9 s a bit
      -
 
-The figures come from ``signoff run signoff/buckle_tx.toml`` (bench ``lane``), which ran the three
-corners side by side on 8 cores in 26 minutes. The skew and edge rows were computed again from the saved
-waveforms of the same runs after the skew measurement was split into skew and edge asymmetry; the
-first form took the worse of the two edge pairings and read 19.8, 28.2 and 12.8 ps. The impedance
+The figures come from ``signoff run signoff/buckle_tx.toml`` (bench ``lane``) as ``.ci/run`` calls
+it, which ran the three corners side by side on 8 cores in 27 minutes. An earlier form of the skew
+measurement took the worse of the two edge pairings and read 19.8, 28.2 and 12.8 ps. The impedance
 row is the DC sweep's own check at mid-swing, without mismatch, and is no calibration figure. The eyes
 of the tt and slow runs are ``doc/lane_eye_tt.png`` and ``doc/lane_eye_slow.png``.
 

@@ -50,9 +50,8 @@ transient. The corners are tt (1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and f
 | FFE registers w_pre / w_post (32nds) | 0 / 10 | 0 / 10 | 0 / 10 | |
 | Lane CPU time | 8.6 s a bit | 7.7 s a bit | 7.9 s a bit | |
 
-The skew and edge figures were computed again from the saved waveforms of the same runs after the skew
-measurement was split into skew and asymmetry. The eyes of the tt and slow runs are
-`doc/lane_eye_tt.png` and `doc/lane_eye_slow.png`, drawn by `buckle.eye.plot` from the saved waveforms of those runs.
+The eyes of the tt and slow runs are `doc/lane_eye_tt.png` and `doc/lane_eye_slow.png`, drawn by
+`buckle.eye.plot` from the saved waveforms of those runs.
 
 The serializer bench, the driver bench, the d8 window and the temperature drift are recorded in
 [doc/datasheet.rst](doc/datasheet.rst), met or not, with the run that gave each figure.
@@ -77,8 +76,8 @@ To run the lane at the typical corner, print its errors and eye and write an eye
 make lane
 ```
 
-To pass the tests and then the whole sign-off of every configuration in `signoff/` (about 30 minutes
-on 8 cores, most of it the three lane corners side by side):
+To pass the tests and then the whole sign-off of every configuration in `signoff/` (28 minutes on
+8 cores, most of it the three lane corners side by side):
 
 ```
 make check
