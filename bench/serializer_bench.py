@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from buckle import kit, prbs, stimulus  # noqa: E402
+from buckle.measure import crossings  # noqa: E402
 
 UI = 400e-12
 WORDS = 48
@@ -94,22 +95,6 @@ def read_raw(path):
         raise ValueError(f"{path} is truncated: {len(values)} values for {count} x {points}")
     table = values.reshape(points, count)
     return {name: table[:, index] for index, name in enumerate(names)}
-
-
-def crossings(time_s, wave, level, direction=0):
-    """Times where the wave crosses a level, linearly interpolated; direction +1 rising, -1 falling, 0 both."""
-    time_s = np.asarray(time_s, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if time_s.shape != wave.shape or time_s.ndim != 1 or len(time_s) < 2:
-        raise ValueError("time and wave must be one-dimensional and of one length")
-    above = wave > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    if direction > 0:
-        index = index[above[index + 1]]
-    elif direction < 0:
-        index = index[~above[index + 1]]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time_s[index] + fraction * (time_s[index + 1] - time_s[index])
 
 
 def margins(edges, transitions, ui):

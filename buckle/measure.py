@@ -36,13 +36,20 @@ def worst_droop(time_s, vdd, positive, negative, start, stop):
     return vdd - local.min()
 
 
-def crossings(time_s, signal, level):
-    """Times and directions (+1 rising, -1 falling) at which a signal crosses a level."""
-    signal = np.asarray(signal, dtype=float) - level
-    index = np.nonzero(np.sign(signal[:-1]) * np.sign(signal[1:]) < 0)[0]
-    fraction = signal[index] / (signal[index] - signal[index + 1])
-    times = time_s[index] + fraction * (time_s[index + 1] - time_s[index])
-    return times, np.sign(signal[index + 1] - signal[index])
+def crossings(time_s, wave, level, direction=0):
+    """Times where the wave crosses a level, linearly interpolated; direction +1 rising, -1 falling, 0 both."""
+    time_s = np.asarray(time_s, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time_s.shape != wave.shape or time_s.ndim != 1 or len(time_s) < 2:
+        raise ValueError("time and wave must be one-dimensional and of one length")
+    above = wave > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if direction > 0:
+        index = index[above[index + 1]]
+    elif direction < 0:
+        index = index[~above[index + 1]]
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time_s[index] + fraction * (time_s[index + 1] - time_s[index])
 
 
 def pn_skew(time_s, pad_p, pad_n, start, stop, ui):
@@ -57,12 +64,12 @@ def pn_skew(time_s, pad_p, pad_n, start, stop, ui):
     window = checked_window(time_s, start, stop, pad_p, pad_n)
     time_s = np.asarray(time_s)[window]
     pad_p, pad_n = np.asarray(pad_p)[window], np.asarray(pad_n)[window]
-    p_times, p_directions = crossings(time_s, pad_p, (pad_p.max() + pad_p.min()) / 2)
-    n_times, n_directions = crossings(time_s, pad_n, (pad_n.max() + pad_n.min()) / 2)
+    p_level = (pad_p.max() + pad_p.min()) / 2
+    n_level = (pad_n.max() + pad_n.min()) / 2
     means = []
     for direction in (1, -1):
-        ours = p_times[p_directions == direction]
-        theirs = n_times[n_directions == -direction]
+        ours = crossings(time_s, pad_p, p_level, direction)
+        theirs = crossings(time_s, pad_n, n_level, -direction)
         if len(ours) == 0 or len(theirs) == 0:
             raise ValueError("the pads have no opposite edges to pair")
         nearest = theirs[np.abs(ours[:, None] - theirs[None, :]).argmin(axis=1)]

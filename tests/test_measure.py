@@ -88,10 +88,10 @@ def test_skew_and_asymmetry_of_unequal_edges_in_both_orders():
         pad_p = nrz(time_s, bits, 0.5 * UI, 40e-12)
         delayed = nrz(time_s, bits, 0.5 * UI + rising, 40e-12)
         slower = nrz(time_s, bits, 0.5 * UI + falling, 40e-12)
-        edges, directions = measure.crossings(time_s, pad_p, 0.6)
-        for edge, direction in zip(edges, directions):
-            near = np.abs(time_s - edge) < UI / 2
-            pad_p[near] = (delayed if direction > 0 else slower)[near]
+        for direction, moved in ((1, delayed), (-1, slower)):
+            for edge in measure.crossings(time_s, pad_p, 0.6, direction):
+                near = np.abs(time_s - edge) < UI / 2
+                pad_p[near] = moved[near]
         skew, asymmetry = measure.pn_skew(time_s, pad_p, pad_n, 2 * UI, 62 * UI, UI)
         assert skew == pytest.approx((rising + falling) / 2, abs=0.5e-12)
         assert asymmetry == pytest.approx((rising - falling) / 2, abs=0.5e-12)
