@@ -19,7 +19,6 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = Path(args.dir).resolve()
     header = kit.header(args.corner)
-    vdd = codes.header_vdd(header)
 
     # Find codes at the corner's own temperature
     print(f"drift at {args.corner}: finding codes", flush=True)
@@ -31,11 +30,7 @@ def main(argv=None):
     for temperature in HOT:
         print(f"drift at {args.corner}: codes held at {temperature} C", flush=True)
         warm = re.sub(r"(?m)^\.temp .*$", f".temp {temperature}", header)
-        deck = folder / f"held_{temperature}.sp"
-        deck.write_text(codes.operating_deck(warm, None, vdd, codes.check_control(vdd, found["n_pu"], found["n_pd"])))
-        text = kit.run(deck, folder / f"held_{temperature}.log")
-        zpu = codes.pull_up_ohm(vdd, codes.printed(text, "ipu_check"))
-        zpd = codes.pull_down_ohm(vdd, codes.printed(text, "ipd_check"))
+        zpu, zpd = codes.impedances(warm, folder, found["n_pu"], found["n_pd"], name=f"held_{temperature}")
         print(f"zpu_{temperature}c_ohm = {zpu:.2f}\nzpd_{temperature}c_ohm = {zpd:.2f}", flush=True)
     return 0
 

@@ -242,6 +242,15 @@ def group_currents(text):
     return ipu_off, ipu, ipd_off, ipd
 
 
+def impedances(header_text, workdir, n_pu, n_pd, netlist=None, name="check"):
+    """Pull-up and pull-down impedance at mid-swing with the given codes, from one DC run."""
+    vdd = header_vdd(header_text)
+    deck = Path(workdir) / f"{name}.sp"
+    deck.write_text(operating_deck(header_text, netlist, vdd, check_control(vdd, n_pu, n_pd)))
+    text = kit.run(deck, Path(workdir) / f"{name}.log")
+    return pull_up_ohm(vdd, printed(text, "ipu_check")), pull_down_ohm(vdd, printed(text, "ipd_check"))
+
+
 def find_counts(header_text, workdir, netlist=None):
     """N_pu and N_pd closest to 50 ohm at mid-swing, from two DC runs of one driver side.
 
@@ -262,10 +271,6 @@ def find_counts(header_text, workdir, netlist=None):
     n_pd = best_count(ipd_off, ipd, pull_down_ohm, vdd)
 
     # check the chosen codes in one run
-    deck = workdir / "check.sp"
-    deck.write_text(operating_deck(header_text, netlist, vdd, check_control(vdd, n_pu, n_pd)))
-    text = kit.run(deck, workdir / "check.log")
-    zpu = pull_up_ohm(vdd, printed(text, "ipu_check"))
-    zpd = pull_down_ohm(vdd, printed(text, "ipd_check"))
+    zpu, zpd = impedances(header_text, workdir, n_pu, n_pd, netlist)
     return {"n_pu": n_pu, "n_pd": n_pd, "zpu": zpu, "zpd": zpd,
             "unit_pu_ohm": pull_up_ohm(vdd, ipu[2] - ipu_off), "unit_pd_ohm": pull_down_ohm(vdd, ipd[2] - ipd_off)}
