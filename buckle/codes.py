@@ -13,6 +13,8 @@ MAIN_MAX = sum(MAIN_WEIGHTS)
 POST_MAX = sum(POST_WEIGHTS)
 PRE_MAX = sum(PRE_WEIGHTS)
 GROUPS = len(MAIN_WEIGHTS) + len(POST_WEIGHTS) + len(PRE_WEIGHTS)
+TAP_STEPS = 128
+TAP_MAX = TAP_STEPS - 1
 TARGET_OHM = 50.0
 CELLS = ("seg", "seg_half", "seg_quarter", "tapbuf", "predrv", "pad_esd")
 
@@ -41,14 +43,18 @@ def binary_bits(count, width):
 
 
 def bank_counts(n, w_pre, w_post):
-    """Main count in quarter-units and post and pre counts in half-units for n quarter-units."""
+    """Main count in quarter-units and post and pre counts in half-units for n quarter-units.
+
+    The tap registers count in 128ths of the enabled conductance, so a half-unit holds
+    w * n / 256 of them.
+    """
     _count(n, "n", MAIN_MAX)
-    _count(w_pre, "w_pre", 63)
-    _count(w_post, "w_post", 63)
+    _count(w_pre, "w_pre", TAP_MAX)
+    _count(w_post, "w_post", TAP_MAX)
 
     # round each tap, halves up, and clamp it to its bank
-    n_post = min((w_post * n + 32) // 64, POST_MAX)
-    n_pre = min((w_pre * n + 32) // 64, PRE_MAX)
+    n_post = min((w_post * n + 128) // 256, POST_MAX)
+    n_pre = min((w_pre * n + 128) // 256, PRE_MAX)
 
     # give the main tap the rest
     n_main = n - 2 * n_post - 2 * n_pre
@@ -94,7 +100,7 @@ def deemphasis_reach(n, target_db=8.0):
     if n == 0:
         raise ValueError("no enabled units")
     levels = set()
-    for w_post in range(64):
+    for w_post in range(TAP_STEPS):
         try:
             _, n_post, _ = bank_counts(n, 0, w_post)
             levels.add(deemphasis_db(n, n_post))

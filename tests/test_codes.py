@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from benches import load_bench
-from buckle import codes
+from buckle import codes, logic
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -22,12 +22,12 @@ def weighted(bits, weights):
 def test_counts_add_up_over_a_sweep():
     checked = 0
     for n in range(0, 192):
-        for w_pre in range(0, 17, 2):
-            for w_post in range(0, 33, 3):
+        for w_pre in range(0, 65, 8):
+            for w_post in range(0, 128, 11):
                 try:
                     n_main, n_post, n_pre = codes.bank_counts(n, w_pre, w_post)
                 except ValueError:
-                    assert 2 * ((w_post * n + 32) // 64) + 2 * ((w_pre * n + 32) // 64) > n
+                    assert 2 * min((w_post * n + 128) // 256, 31) + 2 * min((w_pre * n + 128) // 256, 15) > n
                     continue
                 assert n_main + 2 * n_post + 2 * n_pre == n
                 assert 0 <= n_main <= 191 and 0 <= n_post <= 31 and 0 <= n_pre <= 15
@@ -38,17 +38,21 @@ def test_counts_add_up_over_a_sweep():
 
 
 def test_taps_clamp_to_their_banks():
-    assert codes.bank_counts(191, 0, 20) == (191 - 62, 31, 0)
-    assert codes.bank_counts(191, 10, 0) == (191 - 30, 0, 15)
-    assert codes.bank_counts(100, 0, 20) == (100 - 62, 31, 0)
-    assert codes.bank_counts(100, 8, 0) == (100 - 26, 0, 13)
+    # 80 / 128 of 191 quarter-units is 59.7 half-units, clamped to the 31 of the post bank
+    assert codes.bank_counts(191, 0, 80) == (191 - 62, 31, 0)
+    assert codes.bank_counts(191, 40, 0) == (191 - 30, 0, 15)
+    assert codes.bank_counts(100, 0, 80) == (100 - 62, 31, 0)
+    assert codes.bank_counts(100, 32, 0) == (100 - 26, 0, 13)
 
 
 def test_halves_round_up():
-    assert codes.bank_counts(104, 4, 0) == (104 - 14, 0, 7)
-    assert codes.bank_counts(32, 0, 2) == (32 - 2, 1, 0)
-    assert codes.bank_counts(32, 0, 1) == (32 - 2, 1, 0)
-    assert codes.bank_counts(31, 0, 1) == (31, 0, 0)
+    # 16 * 104 / 256 = 6.5 half-units rounds up to 7
+    assert codes.bank_counts(104, 16, 0) == (104 - 14, 0, 7)
+    assert codes.bank_counts(128, 0, 6) == (128 - 6, 3, 0)
+    assert codes.bank_counts(32, 0, 4) == (32 - 2, 1, 0)
+    assert codes.bank_counts(32, 0, 3) == (32 - 0, 0, 0)
+    assert codes.bank_counts(31, 0, 5) == (31 - 2, 1, 0)
+    assert codes.bank_counts(31, 0, 4) == (31, 0, 0)
 
 
 def test_top_main_groups_both_count_64():
@@ -62,9 +66,9 @@ def test_top_main_groups_both_count_64():
 
 
 def test_enables_by_hand():
-    # n_pu 104 with w_pre 4, w_post 8: post 13, pre 6.5 rounds to 7, main 104 - 26 - 14 = 64
+    # n_pu 104 with w_pre 16, w_post 32: post 13, pre 6.5 rounds to 7, main 104 - 26 - 14 = 64
     # n_pd 105: post 13.125 to 13, pre 6.5625 to 7, main 65
-    enpub, enpd = codes.enables(104, 105, 4, 8)
+    enpub, enpd = codes.enables(104, 105, 16, 32)
     pull_up = [0, 0, 0, 0, 0, 0, 1, 0] + [1, 0, 1, 1, 0] + [1, 1, 1, 0]
     pull_down = [1, 0, 0, 0, 0, 0, 1, 0] + [1, 0, 1, 1, 0] + [1, 1, 1, 0]
     assert enpub == [1 - bit for bit in pull_up]
@@ -79,7 +83,7 @@ def test_pull_up_and_pull_down_stay_apart():
 
 
 @pytest.mark.parametrize("arguments", [(192, 0, 0), (-1, 0, 0), (10.0, 0, 0), ("10", 0, 0), (None, 0, 0),
-                                       (True, 0, 0), (10, -1, 0), (10, 0, 64), (10, 0, 2.5), (64, 15, 20)])
+                                       (True, 0, 0), (10, -1, 0), (10, 0, 128), (10, 0, 2.5), (64, 127, 127)])
 def test_garbled_counts_raise(arguments):
     with pytest.raises(ValueError):
         codes.bank_counts(*arguments)
@@ -101,6 +105,14 @@ def test_deemphasis_by_hand():
     assert codes.deemphasis_db(100, 10) == pytest.approx(-20 * math.log10(0.6), abs=1e-9)
     with pytest.raises(ValueError):
         codes.deemphasis_db(64, 16)
+
+
+def test_every_step_within_the_limit():
+    # from the fast corner's codes to the top of the range, with the 128ths map
+    worst = max(codes.deemphasis_reach(n)[1] for n in range(64, 192))
+    print(f"largest de-emphasis step from n = 64 to 191: {worst:.3f} dB")
+    assert worst <= 1.5
+    assert min(codes.deemphasis_reach(n)[0] for n in range(64, 192)) >= 8.0
 
 
 def test_deemphasis_reach():
@@ -225,3 +237,26 @@ def test_read_columns_missing_or_short(tmp_path):
         bench.read_columns(path, ["z"])
     time_s, columns = bench.read_columns(path, ["a", "b"])
     assert list(columns["b"]) == [4, 8, 12]
+
+
+# the RTL map
+
+def test_rtl_ffe_map_equals_enables(tmp_path):
+    text = logic.simulate("ffe_map_tb", [ROOT / "rtl" / "ffe_map.sv", ROOT / "tb" / "ffe_map_tb.sv"], tmp_path)
+    rows = [[int(field) for field in line.split()[1:]] for line in text.splitlines() if line.startswith("map ")]
+    print(f"ffe_map printed {len(rows)} settings")
+    assert len(rows) == 192 * 15 * 19
+    compared = 0
+    for n_pu, n_pd, w_pre, w_post, pu_groups, pd_groups in rows:
+        for n, groups in ((n_pu, pu_groups), (n_pd, pd_groups)):
+            try:
+                bits = codes.group_bits(n, w_pre, w_post)
+            except ValueError:
+                # taps beyond the count: the RTL turns the main tap off and keeps the taps
+                n_post = min((w_post * n + 128) // 256, 31)
+                n_pre = min((w_pre * n + 128) // 256, 15)
+                assert groups == (n_pre << 13) | (n_post << 8)
+                continue
+            assert groups == sum(bit << index for index, bit in enumerate(bits)), (n, w_pre, w_post)
+            compared += 1
+    assert compared > 80000

@@ -1,0 +1,106 @@
+// Self-synchronising PRBS checker
+
+module prbs_chk (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        enable,
+  input  logic        prbs31,
+  input  logic        clear,
+  input  logic [15:0] rx_word,
+  output logic        locked,
+  output logic        word_error,
+  output logic [15:0] error_count
+);
+
+  localparam int LOCK_WORDS = 2;
+  localparam int LOSE_WORDS = 4;
+
+  logic [30:0] history;
+  logic [30:0] history_next;
+  logic [5:0]  zero_run, zero_run_next;
+  logic [4:0]  bit_errors;
+  logic        run_error;
+  logic [1:0]  filled;
+  logic [1:0]  good_words;
+  logic [2:0]  bad_words;
+
+  // Predict every bit from the bits received before it, and follow the zero run
+  function automatic logic [42:0] check(input logic [30:0] past, input logic [5:0] run_before,
+                                       input logic [15:0] bits, input logic long);
+    logic [30:0] state;
+    logic [5:0] run;
+    logic [4:0] errors;
+    logic too_long;
+
+    state = past;
+    run = run_before;
+    errors = '0;
+    too_long = 1'b0;
+    for (int k = 0; k < 16; k++) begin
+      errors = errors + 5'(bits[k] ^ (long ? (state[30] ^ state[27]) : (state[6] ^ state[5])));
+      run = bits[k] ? 6'd0 : ((run == 6'd63) ? run : run + 6'd1);
+      if (run > (long ? 6'd30 : 6'd6)) too_long = 1'b1;
+      state = {state[29:0], bits[k]};
+    end
+    check = {state, run, errors, too_long};
+  endfunction
+
+  assign {history_next, zero_run_next, bit_errors, run_error} = check(history, zero_run, rx_word, prbs31);
+
+  // A word is clean with a full history, no bit error and no long zero run, and locks only with some ones
+  logic history_full, clean, good;
+
+  assign history_full = filled == 2'd2;
+  assign clean = history_full && bit_errors == 5'd0 && !run_error;
+  assign good = clean && rx_word != 16'd0;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      history <= '0;
+      zero_run <= '0;
+      filled <= '0;
+      good_words <= '0;
+      bad_words <= '0;
+      locked <= 1'b0;
+      word_error <= 1'b0;
+      error_count <= '0;
+    end else if (!enable) begin
+      filled <= '0;
+      good_words <= '0;
+      bad_words <= '0;
+      locked <= 1'b0;
+      word_error <= 1'b0;
+      if (clear) error_count <= '0;
+    end else begin
+      history <= history_next;
+      zero_run <= zero_run_next;
+      if (!history_full) filled <= filled + 2'd1;
+      word_error <= history_full && !clean;
+
+      // Lock on good words, lose lock on a run of words with errors
+      if (clean) begin
+        bad_words <= '0;
+        if (!locked && good) begin
+          good_words <= good_words + 2'd1;
+          if (good_words == 2'(LOCK_WORDS - 1)) locked <= 1'b1;
+        end else if (!locked) begin
+          good_words <= '0;
+        end
+      end else begin
+        good_words <= '0;
+        if (locked) begin
+          bad_words <= bad_words + 3'd1;
+          if (bad_words == 3'(LOSE_WORDS - 1)) locked <= 1'b0;
+        end
+      end
+
+      // Count errors while locked, saturating
+      if (clear) error_count <= '0;
+      else if (locked && history_full && !clean) begin
+        error_count <= (error_count > 16'hffff - 16'd17) ? 16'hffff
+                     : error_count + 16'(bit_errors) + 16'(run_error);
+      end
+    end
+  end
+
+endmodule
