@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: setup check test signoff lane serializer driver drift channel-plot corners clean
+.PHONY: setup check test signoff lane serializer driver drift logic trace-plot channel-plot corners clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
@@ -33,6 +33,12 @@ driver: setup
 
 drift: setup
 	$(PYTHON) bench/temperature_drift.py --corner $(CORNER) --dir build/drift/$(CORNER)
+
+logic: setup
+	$(PYTHON) bench/logic.py --dir build/logic --plot build/logic/training_trace.png
+
+trace-plot: setup
+	$(PYTHON) bench/logic.py --dir build/logic --plot doc/training_trace.png
 
 channel-plot:
 	$(PYTHON) -m buckle.channel --plot doc/channel_loss.png
