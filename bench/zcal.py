@@ -1,0 +1,88 @@
+"""Impedance calibration bench."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from buckle import calibration, codes, kit, zq  # noqa: E402
+
+
+def setting(corner_name, folder, seed, nominal):
+    """Header, cell netlist, run folder, corner and vdd: signoff's, or the kit's with mismatch by hand."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]),
+                os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]))
+    folder = Path(folder or f"build/zcal/{corner_name}").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    text = kit.header(corner_name, mismatch=not nominal)
+    if not nominal:
+        text += f".option seed={seed}\n"
+    header = folder / "header.spice"
+    header.write_text(text)
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join(path.read_text() for path in sorted(Path(kit.ROOT, "cells").glob("*.spice"))))
+    return header, netlist, folder, corner_name, float(kit.corners()[corner_name]["vdd"])
+
+
+def ideal_search(table):
+    """PU and PD codes that the search finds on the table's replicas with an ideal comparator and vref."""
+    half = table.vdd / 2
+    ideal = zq.ReplicaTable(vdd=table.vdd, rzq=table.rzq, x_threshold=(half, half), y_threshold=(half, half),
+                            zpua=table.zpua, zpub=table.zpub, zpd=table.zpd)
+    found = zq.ideal_codes(ideal)
+    if found["n_pu"] is None or found["n_pd"] is None:
+        raise RuntimeError("the table's decisions never flip with an ideal comparator")
+    return found["n_pu"], found["n_pd"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir", default=None)
+    parser.add_argument("--seed", type=int, default=1, help="mismatch seed of a run by hand")
+    parser.add_argument("--nominal", action="store_true", help="run by hand without mismatch")
+    args = parser.parse_args(argv)
+    header, netlist, folder, corner_name, vdd = setting(args.corner, args.dir, args.seed, args.nominal)
+    before = os.times()
+    print(f"zcal at {corner_name}: calibrating", flush=True)
+
+    # calibrate on the replicas
+    found = calibration.calibrate(header, netlist, folder / "calibration", vdd)
+    if found["timeout"]:
+        print(f"n_pu = {found['n_pu']}\nn_pd = {found['n_pd']}\ntimeout = 1", flush=True)
+        print("zcal: the search timed out", file=sys.stderr)
+        return 1
+
+    # check the codes on a driver side
+    print(f"zcal at {corner_name}: driver side at n_pu = {found['n_pu']}, n_pd = {found['n_pd']}", flush=True)
+    zpu, zpd = codes.impedances(header.read_text(), folder, found["n_pu"], found["n_pd"], netlist)
+    ideal_pu, ideal_pd = ideal_search(found["table"])
+
+    after = os.times()
+    cpu = after.children_user + after.children_system - before.children_user - before.children_system
+    x_normal, x_swapped = found["x_threshold"]
+    y_normal, y_swapped = found["y_threshold"]
+    print(f"zpu_ohm = {zpu:.3f}")
+    print(f"zpd_ohm = {zpd:.3f}")
+    print(f"n_pu = {found['n_pu']}")
+    print(f"n_pd = {found['n_pd']}")
+    print(f"pu_search_error_steps = {found['n_pu'] - ideal_pu}")
+    print(f"pd_search_error_steps = {found['n_pd'] - ideal_pd}")
+    print(f"vref_dip_mv = {found['vref_dip_mv']:.3f}")
+    print(f"vref_mv = {found['vref_mv']:.2f}")
+    print(f"x_threshold_normal_mv = {1e3 * x_normal:.2f}")
+    print(f"x_threshold_swapped_mv = {1e3 * x_swapped:.2f}")
+    print(f"y_threshold_normal_mv = {1e3 * y_normal:.2f}")
+    print(f"y_threshold_swapped_mv = {1e3 * y_swapped:.2f}")
+    print(f"threshold_bracket_mv = {found['bracket_mv']:.3f}")
+    print(f"replica_sum_error_pct = {found['sum_error_pct']:.4f}")
+    print(f"decisions = {found['decisions']}")
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

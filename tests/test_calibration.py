@@ -1,0 +1,181 @@
+"""Calibration front-end measurements."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import load_bench
+from buckle import calibration, codes, zq
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+# flip of a decision sequence
+
+def test_flip_of_normal_decisions():
+    voltages = [0.590, 0.595, 0.600, 0.605, 0.610]
+    assert calibration.flip_voltage(voltages, [0, 0, 0, 1, 1], high_above=True) == pytest.approx(0.6025)
+
+
+def test_flip_of_swapped_decisions():
+    voltages = [0.590, 0.595, 0.600, 0.605, 0.610]
+    assert calibration.flip_voltage(voltages, [1, 1, 0, 0, 0], high_above=False) == pytest.approx(0.5975)
+
+
+def test_flip_does_not_depend_on_the_order_of_decisions():
+    voltages = np.array([0.610, 0.590, 0.605, 0.595, 0.600])
+    outcomes = np.array([1, 0, 1, 0, 0])
+    forward = calibration.flip_voltage(voltages, outcomes, high_above=True)
+    backward = calibration.flip_voltage(voltages[::-1], outcomes[::-1], high_above=True)
+    assert forward == backward == pytest.approx(0.6025)
+
+
+def test_flip_places_a_stray_decision_by_the_majority():
+    voltages = [0.590, 0.592, 0.594, 0.596, 0.598, 0.600, 0.602, 0.604, 0.606]
+    outcomes = [0, 0, 0, 1, 0, 1, 1, 1, 1]
+    assert calibration.flip_voltage(voltages, outcomes, high_above=True) in (pytest.approx(0.595), pytest.approx(0.599))
+
+
+def test_flip_the_wrong_way_raises():
+    with pytest.raises(ValueError):
+        calibration.flip_voltage([0.59, 0.595, 0.6, 0.605], [1, 1, 0, 0], high_above=True)
+
+
+def test_flip_without_a_flip_raises():
+    with pytest.raises(ValueError):
+        calibration.flip_voltage([0.59, 0.6, 0.61], [1, 1, 1], high_above=True)
+
+
+@pytest.mark.parametrize("voltages, outcomes", [
+    ([0.59, 0.6, 0.61], [0, 1]),
+    ([0.59, 0.6, 0.61], [0, 2, 1]),
+    ([0.59, float("nan"), 0.61], [0, 1, 1]),
+    ([0.6], [1]),
+])
+def test_flip_of_garbled_decisions_raises(voltages, outcomes):
+    with pytest.raises(ValueError):
+        calibration.flip_voltage(voltages, outcomes, high_above=True)
+
+
+# bracket of the next run
+
+def test_bracket_narrows_to_the_nearest_decisions():
+    low, high = calibration.bracket([0.58, 0.59, 0.60, 0.61], [0, 0, 1, 1], True, (0.55, 0.65))
+    assert (low, high) == (pytest.approx(0.59), pytest.approx(0.60))
+
+
+def test_bracket_moves_past_decisions_all_on_one_side():
+    assert calibration.bracket([0.58, 0.60], [1, 1], True, (0.55, 0.65)) == (pytest.approx(0.48), pytest.approx(0.58))
+    assert calibration.bracket([0.58, 0.60], [1, 1], False, (0.55, 0.65)) == (pytest.approx(0.60), pytest.approx(0.70))
+
+
+# output levels
+
+def test_levels_become_decisions():
+    assert list(calibration.decisions([0.0, 1.2, 0.05, 1.15], 1.2)) == [0, 1, 0, 1]
+
+
+def test_a_level_between_rails_raises():
+    with pytest.raises(ValueError):
+        calibration.decisions([0.0, 0.6], 1.2)
+
+
+# vref dip
+
+def test_dip_of_a_known_waveform():
+    time_s = np.linspace(0, 40e-9, 4001)
+    vref = np.full_like(time_s, 0.6)
+    vref[(time_s > 10.2e-9) & (time_s < 10.6e-9)] = 0.598
+    dip = calibration.worst_dip(time_s, vref, [10e-9], 6.4e-9)
+    assert dip == pytest.approx(2e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.599, 0.597), (0.597, 0.599)])
+def test_dip_takes_the_worst_edge_in_either_order(first, second):
+    time_s = np.linspace(0, 40e-9, 4001)
+    vref = np.full_like(time_s, 0.6)
+    vref[(time_s > 10.2e-9) & (time_s < 10.6e-9)] = first
+    vref[(time_s > 30.2e-9) & (time_s < 30.6e-9)] = second
+    assert calibration.worst_dip(time_s, vref, [10e-9, 30e-9], 6.4e-9) == pytest.approx(3e-3)
+
+
+def test_dip_without_edges_raises():
+    with pytest.raises(ValueError):
+        calibration.worst_dip([0.0, 1e-9], [0.6, 0.6], [], 1e-9)
+
+
+# saved front-end waveforms
+
+def test_front_end_columns_and_samples():
+    time_s, (x, y, vref, out) = calibration.read_columns(CASES / "zcal_front.txt", 4)
+    assert len(time_s) == 41
+    assert calibration.samples(time_s, x, [5e-9])[0] == pytest.approx(0.61)
+    assert calibration.samples(time_s, y, [5e-9])[0] == pytest.approx(0.59)
+    assert list(calibration.decisions(calibration.samples(time_s, out, [5e-9, 15e-9]), 1.2)) == [0, 1]
+    assert calibration.worst_dip(time_s, vref, [9e-9], 3e-9) == pytest.approx(2e-3)
+
+
+def test_garbled_front_end_columns_raise():
+    with pytest.raises(ValueError):
+        calibration.read_columns(CASES / "zcal_front_garbled.txt", 4)
+
+
+def test_missing_front_end_columns_raise(tmp_path):
+    with pytest.raises(ValueError):
+        calibration.read_columns(tmp_path / "front.txt", 4)
+
+
+def test_sample_outside_the_waveform_raises():
+    with pytest.raises(ValueError):
+        calibration.samples([0.0, 1e-9], [0.0, 1.0], [2e-9])
+
+
+# replica impedance per code
+
+def test_code_currents_add_group_steps():
+    groups = [0.25e-3 * weight + 1e-6 for weight in codes.MAIN_WEIGHTS]
+    currents = calibration.code_currents(1e-6, groups)
+    assert currents[0] == pytest.approx(1e-6)
+    assert currents[4] == pytest.approx(1e-3 + 1e-6)
+    assert currents[191] == pytest.approx(0.25e-3 * 191 + 1e-6)
+
+
+def test_impedance_of_a_code():
+    currents = calibration.code_currents(0.0, [0.25e-3 * weight for weight in codes.MAIN_WEIGHTS])
+    table = calibration.impedances(currents, 1.2)
+    assert table[0] == zq.OFF_OHM
+    assert table[4] == pytest.approx(600.0)
+    assert table[96] == pytest.approx(25.0)
+
+
+def test_pull_down_currents_give_positive_impedances():
+    currents = calibration.code_currents(0.0, [-0.25e-3 * weight for weight in codes.MAIN_WEIGHTS])
+    assert calibration.impedances(currents, 1.2)[8] == pytest.approx(300.0)
+
+
+def test_code_currents_need_every_group():
+    with pytest.raises(ValueError):
+        calibration.code_currents(0.0, [1e-3] * 7)
+
+
+def test_nearest_code_to_mid_swing():
+    table = zq.ideal_table(1.2, 50.0, 200.0, 200.0)
+    code = calibration.nearest_code([table.v_x(code) for code in range(zq.CODES)], 0.6)
+    assert code == 16
+
+
+# bench search error
+
+def test_ideal_search_ignores_the_offset():
+    zcal = load_bench("zcal")
+    plain = zq.ideal_table(1.2, 50.0, 200.0, 200.0)
+    skewed = zq.ideal_table(1.2, 50.0, 200.0, 200.0, offset_v=0.02, y_offset_v=-0.01)
+    assert zcal.ideal_search(skewed) == zcal.ideal_search(plain)
+    assert abs(zcal.ideal_search(plain)[0] - 16) <= 1
+
+
+def test_ideal_search_follows_a_weaker_pull_down():
+    zcal = load_bench("zcal")
+    n_pu, n_pd = zcal.ideal_search(zq.ideal_table(1.2, 50.0, 200.0, 400.0))
+    assert abs(n_pu - 16) <= 1 and abs(n_pd - 32) <= 1
