@@ -169,7 +169,7 @@ def threshold_deck(header_path, netlist_path, vdd, rzq, plan, method="trap", max
     y_levels = []
     for sel, _, level in plan:
         y_levels.append(level if sel else (y_levels[-1] if y_levels else vdd / 2))
-    lines = ["zcal front end thresholds", *_includes(header_path, netlist_path, ["zcal_front"]),
+    lines = ["zcal front end thresholds", *_includes(header_path, netlist_path, ["zcal_sense"]),
              f".include {kit.STDCELL}",
              f"Vcore vdd 0 {vdd}", "Vcoreground vss 0 0", f"Vdriver vddq 0 {vdd}", "Vdriverground vssq 0 0",
              f"Vbench vddb 0 {vdd}", f"Venable vref_en 0 {vdd}"]
