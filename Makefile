@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: setup check test signoff lane serializer driver drift logic trace-plot channel-plot corners clean
+.PHONY: setup check test signoff lane serializer driver drift zcal blocks bathtub logic trace-plot channel-plot corners clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
@@ -34,6 +34,15 @@ driver: setup
 drift: setup
 	$(PYTHON) bench/temperature_drift.py --corner $(CORNER) --dir build/drift/$(CORNER)
 
+zcal: setup
+	$(PYTHON) bench/zcal.py --corner $(CORNER) --dir build/zcal/$(CORNER)
+
+blocks: setup
+	$(PYTHON) bench/blocks.py --corner $(CORNER) --dir build/blocks/$(CORNER)
+
+bathtub: setup
+	$(PYTHON) bench/blocks.py --corner tt --dir build/blocks/tt --plot doc/bathtub.png
+
 logic: setup
 	$(PYTHON) bench/logic.py --dir build/logic --plot build/logic/training_trace.png
 
@@ -47,7 +56,7 @@ channel-plot:
 corners: setup
 	mkdir -p build/corners
 	for corner in tt slow fast; do \
-		for bench in lane serializer driver; do \
+		for bench in lane serializer driver zcal blocks; do \
 			$(MAKE) --no-print-directory $$bench CORNER=$$corner > build/corners/$$bench-$$corner.txt 2>&1 \
 				|| echo "$$bench at $$corner failed" >> build/corners/failures.txt; \
 		done; \
