@@ -10,8 +10,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from buckle import kit, prbs, stimulus  # noqa: E402
-from buckle.measure import crossings  # noqa: E402
+from buckle import kit, prbs, progress, stimulus  # noqa: E402
+from buckle.measure import crossings, duty_error  # noqa: E402
 
 UI = 400e-12
 WORDS = 48
@@ -32,12 +32,17 @@ BOUNDARIES = {
     "1g25": ("xser.c1g25b", ["xser.e", "xser.o"], 2 * UI),
 }
 
-# Flip-flop to flip-flop paths on one clock edge, whose hold is the clock to output delay
-FLOP_PATHS = ("xser.c1g25b", ["xser.ed", "xser.od", "xser.xmain.bs", "xser.xpre.bs"])
+# Flip-flop to flip-flop paths on one clock edge, whose hold is the clock to output delay. The
+# final level's is also given as a share of its 0.8 ns UI.
+FLOP_PATHS = {
+    "312": ("xser.c312", ["xser.xm0.bd", "xser.xm3.bd"]),
+    "625": ("xser.c625b", ["xser.xme.bd", "xser.xmo.bd"]),
+    "1g25": ("xser.c1g25b", ["xser.ed", "xser.od", "xser.xmain.bd", "xser.xpre.bd", "xser.xpost.bd"]),
+}
 
 CLOCKS = ["ck1g25", "xser.c312", "xser.c312b", "xser.c625", "xser.c625b", "xser.c1g25", "xser.c1g25b"]
-DATA = [f"d{line}" for line in range(8)] + ["xser.s0", "xser.s1", "xser.s2", "xser.s3", "xser.e", "xser.o",
-                                            "xser.ed", "xser.od", "xser.xmain.bs", "xser.xpre.bs"]
+DATA = ([f"d{line}" for line in range(8)] + ["xser.s0", "xser.s1", "xser.s2", "xser.s3", "xser.e", "xser.o"]
+        + sorted({net for _, nets in FLOP_PATHS.values() for net in nets}))
 
 
 def deck(folder, corner_name, bits, delay=0.0):
@@ -170,24 +175,6 @@ def tap_errors(received, sent, first, counted, latency, shift):
     return int((received[index + latency] != sent[index + shift]).sum())
 
 
-def duty_error(time_s, wave, level, period, start, stop):
-    """Largest deviation of the high time from half the period over a window, in seconds."""
-    rising = crossings(time_s, wave, level, +1)
-    falling = crossings(time_s, wave, level, -1)
-    rising = rising[(rising >= start) & (rising <= stop)]
-    highs = []
-    for edge in rising:
-        later = falling[falling > edge]
-        if len(later) and later[0] <= stop:
-            highs.append(later[0] - edge)
-    if len(highs) < 2:
-        raise ValueError("too few clock cycles in the window")
-    spans = np.diff(rising)
-    if np.any(np.abs(spans - period) > 0.1 * period):
-        raise ValueError("clock period differs from the expected one")
-    return np.abs(np.asarray(highs) - period / 2).max()
-
-
 def pair_skew(time_s, positive, negative, level, start, stop, limit):
     """Largest time from each crossing of one wave of a complementary pair to the nearest crossing of the other."""
     p = crossings(time_s, positive, level)
@@ -261,10 +248,12 @@ def measure(vectors, bits, vdd):
             worst = (min(worst[0], setup), min(worst[1], hold))
         figures[f"setup_{name}_ui"], figures[f"hold_{name}_ui"] = worst
 
-    clock, nets = FLOP_PATHS
-    edges = crossings(time_s, vectors[clock], half, +1)
-    edges = edges[edges > start]
-    figures["hold_flop_ps"] = min(flop_hold(edges, crossings(time_s, vectors[net], half)) for net in nets) * 1e12
+    for name, (clock, nets) in FLOP_PATHS.items():
+        edges = crossings(time_s, vectors[clock], half, +1)
+        edges = edges[edges > start]
+        hold = min(flop_hold(edges, crossings(time_s, vectors[net], half)) for net in nets)
+        figures[f"hold_flop_{name}_ps"] = hold * 1e12
+    figures["hold_flop_1g25_ui"] = figures["hold_flop_1g25_ps"] * 1e-12 / (2 * UI)
 
     # Clock and output timing at the final level
     figures["dcd_1g25_ps"] = max(duty_error(time_s, vectors[net], half, 2 * UI, start, stop)
@@ -298,7 +287,7 @@ def main(argv=None):
     path, vdd, stop = deck(folder, args.corner, bits, args.d8_delay_ps * 1e-12)
     print(f"serializer at {args.corner}: simulating {len(bits)} bits in {folder}", flush=True)
     before = os.times()
-    kit.run(path, folder / "serializer.log")
+    progress.run(path, stop, folder / "serializer.log", label=f"serializer at {args.corner}")
     after = os.times()
     cpu = after.children_user + after.children_system - before.children_user - before.children_system
 

@@ -7,18 +7,28 @@ from pathlib import Path
 
 import numpy as np
 
-from . import channel, codes, eye, ffe, kit, measure, prbs, stimulus
+from . import channel, codes, eye, ffe, kit, measure, prbs, progress, stimulus
 
 UI = 400e-12
+
+# The channel's slow tail still moves far-end samples by a few mV after 40 bits, so the settling
+# cannot be shortened without moving the eye.
 SETTLING_BITS = 40
 COUNTED_BITS = 127
 WORDS = 22
 LEVELS = ["levels/mux2.spice", "levels/serializer.spice", "levels/driver_side.spice", "levels/tx_lane.spice"]
 SUPPLY_L = "0.5n"
 SUPPLY_R = "0.1"
+START = 0.5e-9
+TAIL_UI = 20
 STEP = 2e-12
+MAX_STEP = 20e-12
+
+# KLU's operating point can leave the serializer's latches in the other state. The pads then start
+# inverted until the pipeline fills, which ends well inside the settling bits.
+OPTIONS = [".option klu", ".option reltol=3e-3"]
 SAVED = ["v(farp)", "v(farn)", "v(padp)", "v(padn)", "v(vdd)", "v(vss)", "v(vddq)", "v(vssq)",
-         "i(vvdd)", "i(vvss)", "i(vvddq)", "i(vvssq)"]
+         "i(vvdd)", "i(vvss)", "i(vvddq)", "i(vvssq)", "v(xtx.xser.c1g25)", "v(xtx.xser.c1g25b)"]
 
 
 def setting(corner_name, folder):
@@ -79,9 +89,10 @@ def deck(header, netlist, folder, vdd, bits, enpub, enpd, t0, stop):
              "Rtermp farp rxcm 50",
              "Rtermn farn rxcm 50",
              "Crxcm rxcm 0 10p",
+             *OPTIONS,
              ".control",
              "set num_threads=1",
-             f"tran {STEP:.3g} {stop:.4g} 0 {STEP * 2.5:.3g}",
+             f"tran {STEP:.3g} {stop:.4g} 0 {MAX_STEP:.3g}",
              f"linearize {' '.join(SAVED)}",
              f"wrdata {folder / 'lane.txt'} {' '.join(SAVED)}",
              ".endc",
@@ -110,6 +121,7 @@ def report(folder, bits, vdd, length, plot=None):
     print(f"eye_height_mv = {result.height * 1e3:.2f}")
     print(f"eye_width_ui = {result.width:.4f}")
     print(f"pad_eye_height_mv = {pad_result.height * 1e3:.2f}")
+    print(f"pad_prbs_errors = {pad_result.errors}")
     energy = measure.energy_per_bit(time_s, vdd, [columns["i(vvdd)"], columns["i(vvddq)"]], start, end, UI)
     droop_core = measure.worst_droop(time_s, vdd, columns["v(vdd)"], columns["v(vss)"], start, end)
     droop_driver = measure.worst_droop(time_s, vdd, columns["v(vddq)"], columns["v(vssq)"], start, end)
@@ -119,6 +131,12 @@ def report(folder, bits, vdd, length, plot=None):
     print(f"droop_driver_mv = {droop_driver * 1e3:.2f}")
     print(f"skew_pn_ps = {skew * 1e12:.2f}")
     print(f"pad_edge_asymmetry_ps = {asymmetry * 1e12:.2f}")
+
+    # Read the duty cycle of the final mux2's clock on its local supply
+    level = (columns["v(vdd)"] + columns["v(vss)"]) / 2
+    duty = max(measure.duty_error(time_s, columns[name] - level, 0.0, 2 * UI, start, end)
+               for name in ("v(xtx.xser.c1g25)", "v(xtx.xser.c1g25b)"))
+    print(f"dcd_1g25_ps = {duty * 1e12:.2f}")
     return result
 
 
@@ -144,15 +162,16 @@ def main(argv=None):
 
     # Run the transistor lane
     bits = sent_bits()
-    t0 = 2e-9
-    stop = t0 + (len(bits) + 24) * UI
+    t0 = START
+    stop = t0 + (len(bits) + TAIL_UI) * UI
     path = deck(header, netlist, folder, vdd, bits, enpub, enpd, t0, stop)
     print(f"lane at {corner_name}: simulating {len(bits)} bits", flush=True)
     before = os.times()
-    kit.run(path, folder / "lane.log", timeout=3600)
+    progress.run(path, stop, folder / "lane.log", timeout=3600, label=f"lane at {corner_name}")
     after = os.times()
     cpu = after.children_user + after.children_system - before.children_user - before.children_system
 
+    print(f"lane at {corner_name}: measuring", flush=True)
     report(folder, bits, vdd, stop - t0, args.plot)
     print(f"lane_cpu_s = {cpu:.1f}")
     print(f"lane_cpu_s_per_bit = {cpu / len(bits):.3f}")

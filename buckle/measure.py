@@ -79,3 +79,21 @@ def pn_skew(time_s, pad_p, pad_n, start, stop, ui):
         means.append(float(np.mean(ours[paired] - nearest[paired])))
     rising, falling = means
     return (rising + falling) / 2, (rising - falling) / 2
+
+
+def duty_error(time_s, wave, level, period, start, stop):
+    """Largest deviation of the high time from half the period over a window, in seconds."""
+    rising = crossings(time_s, wave, level, +1)
+    falling = crossings(time_s, wave, level, -1)
+    rising = rising[(rising >= start) & (rising <= stop)]
+    highs = []
+    for edge in rising:
+        later = falling[falling > edge]
+        if len(later) and later[0] <= stop:
+            highs.append(later[0] - edge)
+    if len(highs) < 2:
+        raise ValueError("too few clock cycles in the window")
+    spans = np.diff(rising)
+    if np.any(np.abs(spans - period) > 0.1 * period):
+        raise ValueError("clock period differs from the expected one")
+    return np.abs(np.asarray(highs) - period / 2).max()

@@ -12,8 +12,8 @@ XN3 mid enpdb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1      ; static, minimum se
 * gated first stage
 XP4 first d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1          ; about a third of the next stage's gate
 XP5 first en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1         ; holds sigb high while the group is off
-XN4 first d stack vss sg13_lv_nmos w=1.2u l=0.13u ng=1     ; data device next to the output for the shorter delay
-XN5 stack en vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1       ; as XN4, series pair
+XN4 first d stack vss sg13_lv_nmos w=0.9u l=0.13u ng=1     ; data device next to the output, narrow so the pad rises no earlier than it falls
+XN5 stack en vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1       ; as XN4, series pair
 
 * buffer, fan-out about three a stage
 XP6 second first vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2     ; fan-out about three onto the last stage

@@ -8,20 +8,24 @@ xck625 ck625 clk_en c625 c625b vdd vss clkbuf
 xck1g25 ck1g25 clk_en c1g25 c1g25b vdd vss clkbuf
 
 * 312.5 MHz level, captures d8 on the rising edge
-xm0 d0 d4 c312 c312b s0 s0b vdd vss mux2
-xm1 d1 d5 c312 c312b s1 s1b vdd vss mux2
-xm2 d2 d6 c312 c312b s2 s2b vdd vss mux2
-xm3 d3 d7 c312 c312b s3 s3b vdd vss mux2
+xm0 d0 d4 c312 c312b s0 vdd vss mux2_single
+xm1 d1 d5 c312 c312b s1 vdd vss mux2_single
+xm2 d2 d6 c312 c312b s2 vdd vss mux2_single
+xm3 d3 d7 c312 c312b s3 vdd vss mux2_single
 
 * 625 MHz level on the complement clock, mid-bit of the 625 Mb/s streams
-xme s0 s2 c625b c625 e eb vdd vss mux2
-xmo s1 s3 c625b c625 o ob vdd vss mux2
+xme s0 s2 c625b c625 e vdd vss mux2_single
+xmo s1 s3 c625b c625 o vdd vss mux2_single
 
 * one-cycle delays of e and o on the 1.25 GHz complement
+* The open latches xedd and xodd delay ed and od, because the final mux2 closes its inputs on
+* the same clock edge that launches them.
 xedm e c1g25 c1g25b edm edmb vdd vss latch
-xeds edm c1g25b c1g25 ed edb vdd vss latch
+xeds edm c1g25b c1g25 edl edlb vdd vss latch
+xedd edlb vdd vss edb ed vdd vss latch
 xodm o c1g25 c1g25b odm odmb vdd vss latch
-xods odm c1g25b c1g25 od odb vdd vss latch
+xods odm c1g25b c1g25 odl odlb vdd vss latch
+xodd odlb vdd vss odb od vdd vss latch
 
 * 1.25 GHz taps, one UI apart
 xpre e o c1g25b c1g25 pre_p pre_n vdd vss mux2

@@ -23,9 +23,21 @@ xsiden main_n post_p pre_p
 xpadp padp vddq vssq pad_esd
 xpadn padn vddq vssq pad_esd
 
-* supply decoupling, one leaf a pair
+* supply decoupling
+* The core pair takes ten leaves, because each data edge draws about 3.5 pC from it for the
+* segment gates of both sides, and the 0.5 nH package rings with the pattern's current. They are
+* separate instances, since an m on the instance replaces the m of the devices inside the leaf.
 xdecapq vddq vssq decap
-xdecapc vdd vss decap
+xdecapc0 vdd vss decap
+xdecapc1 vdd vss decap
+xdecapc2 vdd vss decap
+xdecapc3 vdd vss decap
+xdecapc4 vdd vss decap
+xdecapc5 vdd vss decap
+xdecapc6 vdd vss decap
+xdecapc7 vdd vss decap
+xdecapc8 vdd vss decap
+xdecapc9 vdd vss decap
 
 * rail clamp, one per lane
 xclamp vddq vssq nmoscl_4

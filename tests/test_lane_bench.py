@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from buckle import channel, eye, ffe, kit, prbs
+from buckle import channel, codes, eye, ffe, kit, lane, prbs
 
 UI = 400e-12
 VDD = 1.2
@@ -89,3 +89,34 @@ def test_swapped_pads_fail_the_comparison(tmp_path):
     except ValueError:
         return
     assert result.errors > 40 and result.height < 0
+
+
+def test_lane_deck_carries_the_simulation_settings(tmp_path):
+    print("writing a lane deck and reading its settings back")
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    bits = lane.sent_bits()
+    enpub, enpd = codes.enables(104, 105, 0, 10)
+    stop = lane.START + (len(bits) + lane.TAIL_UI) * UI
+    text = lane.deck(header, netlist, tmp_path, VDD, bits, enpub, enpd, lane.START, stop).read_text()
+    tran = [line.split() for line in text.splitlines() if line.startswith("tran ")]
+    assert len(tran) == 1
+    assert float(tran[0][1]) == pytest.approx(lane.STEP)
+    assert float(tran[0][2]) == pytest.approx(stop, rel=1e-3)
+    assert float(tran[0][4]) == pytest.approx(lane.MAX_STEP)
+    assert all(option in text.splitlines() for option in lane.OPTIONS)
+    assert text.index(lane.OPTIONS[0]) < text.index(".control")
+    for vector in lane.SAVED:
+        assert vector in text.split("wrdata", 1)[1]
+
+
+def test_lane_run_holds_the_counted_bits_at_the_far_end():
+    print("checking the stop time against the slowest far-end delay seen")
+    # Far-end delay of bit 0 at the slow corner is 9.9 ns after the start, and 0.8 ns is kept spare
+    far_delay = lane.START + 10.7e-9
+    bits = lane.sent_bits()
+    stop = lane.START + (len(bits) + lane.TAIL_UI) * UI
+    assert lane.SETTLING_BITS + lane.COUNTED_BITS <= len(bits)
+    assert far_delay + (lane.SETTLING_BITS + lane.COUNTED_BITS + 1) * UI < stop

@@ -120,3 +120,20 @@ def test_garbled_waveforms_fail(garble):
         measure.worst_droop(time_s, 1.2, signal, np.zeros(len(signal)), start, stop)
     with pytest.raises(ValueError):
         measure.energy_per_bit(time_s, 1.2, [signal], start, stop, UI)
+
+
+def test_duty_error_reads_long_and_short_high_times():
+    time_s = np.arange(0, 40 * UI, STEP)
+    for high, expected in ((0.55, 0.05), (0.42, 0.08)):
+        clock = ((time_s % (2 * UI)) < high * 2 * UI).astype(float)
+        error = measure.duty_error(time_s, clock, 0.5, 2 * UI, 4 * UI, 36 * UI)
+        assert error == pytest.approx(expected * 2 * UI, abs=2 * STEP)
+
+
+def test_duty_error_of_a_wrong_period_or_a_flat_wave_fails():
+    time_s = np.arange(0, 40 * UI, STEP)
+    clock = ((time_s % (2 * UI)) < UI).astype(float)
+    with pytest.raises(ValueError):
+        measure.duty_error(time_s, clock, 0.5, 4 * UI, 4 * UI, 36 * UI)
+    with pytest.raises(ValueError):
+        measure.duty_error(time_s, np.zeros_like(time_s), 0.5, 2 * UI, 4 * UI, 36 * UI)
