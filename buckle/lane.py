@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import channel, codes, eye, ffe, kit, measure, prbs, progress, stimulus
+from . import calibration, channel, codes, eye, kit, logic, measure, model, prbs, progress, stimulus
 
 UI = 400e-12
 
@@ -46,9 +46,15 @@ def setting(corner_name, folder):
     return header, netlist, folder, corner_name, float(kit.corners()[corner_name]["vdd"])
 
 
-def sent_bits():
-    """PRBS7 bits of the run: settling bits, then whole periods."""
-    return prbs.prbs7(WORDS * 8)
+def sent_bits(words):
+    """Serial bits of d8 words, d0 of each word first."""
+    return np.array([(word >> line) & 1 for word in words for line in range(8)], dtype=np.uint8)
+
+
+def cpu_seconds(before):
+    """CPU seconds of the child processes since the os.times() reading before."""
+    after = os.times()
+    return after.children_user + after.children_system - before.children_user - before.children_system
 
 
 def rails(levels):
@@ -140,6 +146,13 @@ def report(folder, bits, vdd, length, plot=None):
     return result
 
 
+def agreement_pct(model_value, transistor_value):
+    """Model error against the transistor figure, in percent of the transistor figure."""
+    if not transistor_value > 0:
+        raise ValueError(f"the transistor eye is closed ({transistor_value}), so no agreement can be read")
+    return 100.0 * abs(model_value - transistor_value) / transistor_value
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
@@ -147,34 +160,53 @@ def main(argv=None):
     parser.add_argument("--plot", default=None, help="eye PNG")
     args = parser.parse_args(argv)
     header, netlist, folder, corner_name, vdd = setting(args.corner, args.dir)
-    print(f"lane at {corner_name}: finding codes", flush=True)
+    started = os.times()
 
-    # Find codes from a DC sweep of a driver side
-    counts = codes.find_counts(header.read_text(), folder / "codes", netlist)
-    print(f"n_pu = {counts['n_pu']}\nn_pd = {counts['n_pd']}\nzpu_found_ohm = {counts['zpu']:.2f}\nzpd_found_ohm = {counts['zpd']:.2f}", flush=True)
+    # Calibrate on the replicas with the RTL's search
+    print(f"lane at {corner_name}: calibrating", flush=True)
+    found = calibration.calibrate(header, netlist, folder / "calibration", vdd)
+    if found["timeout"]:
+        raise RuntimeError(f"calibration timed out at {corner_name}")
+    n_pu, n_pd = found["n_pu"], found["n_pd"]
+    print(f"n_pu = {n_pu}\nn_pd = {n_pd}", flush=True)
 
-    # Choose taps on the channel's pulse response
-    pulse_time, pulse = channel.pulse_response(14, ui=UI)
-    samples_per_ui = round(UI / (pulse_time[1] - pulse_time[0]))
-    taps = ffe.choose_taps(pulse, samples_per_ui, (counts["n_pu"] + counts["n_pd"]) / 8)
-    print(f"w_pre = {taps[0]}\nw_post = {taps[1]}", flush=True)
-    enpub, enpd = codes.enables(counts["n_pu"], counts["n_pd"], taps[0], taps[1])
+    # Train the taps on the model of this corner's driver
+    print(f"lane at {corner_name}: training the taps on the model", flush=True)
+    pulses = model.tap_pulses(header, netlist, folder / "model", vdd, n_pu, n_pd)
+    w_pre, w_post = model.choose_taps(pulses, 14, n_pu, n_pd)
+    print(f"w_pre = {w_pre}\nw_post = {w_post}", flush=True)
+    enpub, enpd = codes.enables(n_pu, n_pd, w_pre, w_post)
+
+    # Take the d8 words from the RTL's PRBS7 generator
+    words = logic.prbs_d8_words(WORDS, folder / "rtl")
+    bits = sent_bits(words)
+    if not np.array_equal(bits, prbs.prbs7(len(bits))):
+        raise RuntimeError("the RTL's d8 words are not PRBS7 from the all-ones seed")
+    blocks_cpu = cpu_seconds(started)
 
     # Run the transistor lane
-    bits = sent_bits()
     t0 = START
     stop = t0 + (len(bits) + TAIL_UI) * UI
     path = deck(header, netlist, folder, vdd, bits, enpub, enpd, t0, stop)
     print(f"lane at {corner_name}: simulating {len(bits)} bits", flush=True)
     before = os.times()
     progress.run(path, stop, folder / "lane.log", timeout=3600, label=f"lane at {corner_name}")
-    after = os.times()
-    cpu = after.children_user + after.children_system - before.children_user - before.children_system
+    cpu = cpu_seconds(before)
 
     print(f"lane at {corner_name}: measuring", flush=True)
-    report(folder, bits, vdd, stop - t0, args.plot)
+    result = report(folder, bits, vdd, stop - t0, args.plot)
+
+    # Read the model's eye of the same bits with the same measurement
+    response = model.receiver_pulse(pulses, n_pu, n_pd, w_pre, w_post, 14)
+    predicted = model.deterministic_eye(response, pulses.step, bits, SETTLING_BITS, COUNTED_BITS)
+    print(f"model_eye_height_mv = {predicted.height * 1e3:.2f}")
+    print(f"model_eye_width_ui = {predicted.width:.4f}")
+    print(f"model_height_error_pct = {agreement_pct(predicted.height, result.height):.2f}")
+    print(f"model_width_error_pct = {agreement_pct(predicted.width, result.width):.2f}")
+    print(f"blocks_cpu_s = {blocks_cpu:.1f}")
     print(f"lane_cpu_s = {cpu:.1f}")
     print(f"lane_cpu_s_per_bit = {cpu / len(bits):.3f}")
+    print(f"cpu_s = {cpu_seconds(started):.1f}")
     return 0
 
 

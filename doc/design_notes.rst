@@ -32,12 +32,17 @@ Main bank input of 225 fF
    inside the driver side, with 55 ps edges into the main bank at tt.
 
 De-emphasis step above 1.5 dB at some codes
-   With n_post = round(w_post * N / 64) the post share moves by 1/32 for each register step, whatever
-   the bank's resolution, so 56 of the counts from 64 to 191 step by more than 1.5 dB before they
-   reach 8 dB. The codes found at the three corners (104, 148 and 72 quarter-units for the pull-up)
-   happen to step by 1.45 to 1.48 dB. Tap registers in 128ths (n_post = round(w_post * N / 128))
-   leave no failing count in a Python sweep, with a largest step of 1.39 dB. That change belongs to
-   the logic and the blocks bench and is on the pending list.
+   With n_post = round(w_post * N / 64) the post share moved by 1/32 for each register step, whatever
+   the bank's resolution, so 56 of the counts from 64 to 191 stepped by more than 1.5 dB before they
+   reached 8 dB. The tap registers now count in 128ths (n_post = round(w_post * N / 256) half-units),
+   in ``rtl/ffe_map.sv`` and ``buckle/codes.py`` alike. The largest step over N = 64 to 191 is then
+   1.39 dB (at N = 67), and the smallest reach to 8 dB is 8.01 dB (at N = 93).
+
+Pads rising 13 to 28 ps before they fall
+   In the pre-driver's first stage the single 1 µm PMOS pulled up more slowly than the 1.2 µm NMOS
+   pair pulled down, which gave 19.5 ps of the difference; the tap buffer and the segment add about
+   5 ps each. The NMOS pair is now 0.9 µm, and the pads rise 5.0 to 7.6 ps earlier than they fall in
+   the lane.
 
 Serializer
 ----------
@@ -58,26 +63,42 @@ Duty-cycle error of 11.5 to 15.8 ps on the 1.25 GHz clock
    unbalanced gate. The bench clocks now use ``sg13g2_buf_8``, the cross-coupling is 1.2u/0.6u and
    the gate's n devices are 1.45u. The duty cycle moves by about 5 ps for each 0.1u of that width.
 
-Flip-flop to flip-flop hold cannot be mid-bit
-   On the Ed/Od paths into the final mux2 and on the b flip-flop to b latch paths, both ends share
-   one clock net, so the hold margin is the clock-to-output delay: about 0.12 of the 800 ps UI at tt
-   and 0.09 at fast. These paths stay on one edge, and the bench prints their hold in ps.
+Flip-flop to flip-flop hold of 0.09 UI into the final mux2
+   On the Ed/Od paths and on the b flip-flop to b latch paths, the launching latch opens on the same
+   clock edge that closes the capturing one, so the hold margin was only the clock-to-output delay:
+   0.12 of the 800 ps UI at tt and 0.09 at fast. An always-open latch, fed from the launching latch's
+   complement output, now delays each of these paths, and the final level holds 193 to 382 ps (0.24
+   to 0.48 UI) with the data still settled before the capturing latch opens.
 
 Lane CPU time
-   The first serializer run took 829 CPU seconds with a 10 ps maximum step; 20 ps brought it to
-   575 s, and KLU saved only about 10%. The 864 PSP devices of the tree set the cost. The whole lane
-   takes 7.8 to 8.7 CPU seconds a bit at tt against the plan's one second, so CI runs the three
-   corners side by side.
+   The first lane took 7.7 to 8.6 CPU seconds a bit with a 5 ps maximum step. Device evaluation takes
+   89% of the transient, at about 4.4 Newton iterations a time point, so the iteration count is what
+   matters. A 20 ps maximum step with KLU alone gave 3.4 to 3.9 s a bit. With reltol 3e-3 as well the
+   lane takes 2.3 to 2.5 s a bit. Against reltol 1e-3 the far-end samples at the eye centre move by
+   up to 4.6 mV (1.8 mV rms) and the eye by +3.4 mV and +0.011 UI; droop, edge asymmetry and energy
+   agree within 0.3 mV and 0.1 ps. reltol 2e-3 was no closer. KLU's operating point can leave the
+   serializer's latches in the other state, which shows only in the first settling words.
+
+Settling bits cannot be shortened
+   The channel's pulse response keeps 0.76% of its area beyond 60 UI. Far-end samples one PRBS7 period
+   apart still differ by about 10 mV between bits 9 and 48, while the supplies settle within about
+   10 bits. An eye read over bits 17 to 143 was 3.9 mV taller than over bits 40 to 166, so the lane
+   keeps 40 settling bits.
 
 Decoupling
 ----------
 
-Core supply droop of 59 mV in the lane
-   The decap bench steps the driver pair only. In the lane the core pair carries the serializer, the
-   tap buffers and the pre-drivers, whose edges draw more charge at once than the plan's budget
-   assumed, and the worst droop is 58.9 to 60.8 mV at tt against 20 mV. The driver pair stays at
-   18 mV. The eye is open with it, and the fix (more core decoupling or a slower tap buffer) is on
-   the pending list.
+Core supply droop of 59 to 69 mV in the lane
+   Each data edge draws about 3.5 pC from the core pair into the segment gates of both sides, and the
+   pattern's current rang the 0.5 nH package against one 100 pF decap. Ten decap leaves (about 1 nF)
+   on the core pair bring the droop to 13.3 to 14.9 mV. Each leaks 3.1 µA at tt.
+
+Multiplicity on a subcircuit whose devices carry their own m
+   In ngspice's transient, ``decap m=10`` replaced the m=45 and m=67 of the devices inside instead of
+   multiplying them, and did not multiply the ``cparasitic`` inside at all. That gave about a sixtieth
+   of the intended capacitance and ±130 mV of 1 GHz ringing on both supply pairs. The core decap is
+   now ten separate instances. ``predrv`` and ``seg`` take m correctly, because their devices carry
+   no m of their own; only the segment's 2 fF gate-wire estimate is not multiplied.
 
 20 pF cannot both damp and hold the supply
    To keep Q below 1 with 0.5 nH, 20 pF needs about 5 Ω of damping, and then a 0.5 pC main-tap edge
@@ -128,3 +149,107 @@ Alignment a whole period early
 Closed eye sliced on its crossing
    A flat or evenly closed eye has the same height at every phase, and taking the first phase sliced
    on the 0 V crossing. Ties now go to the middle of the longest run of tallest phases.
+
+Calibration front end
+---------------------
+
+Comparator favoured its last result
+   The thresholds moved by 5 to 10 mV with the decision history, because an SR latch directly on the
+   StrongARM's outputs loads its two sides differently in each state. Two matched inverters, which
+   sit in the same state at every decision, now isolate a NOR latch behind them.
+
+Kickback on one input only
+   The node passed two transmission gates to the comparator and vref only one, so during
+   regeneration the inputs differed by about 12 mV. An always-on gate with the same wire load now
+   sits in the vref path.
+
+vref not recovered by the decision
+   With 3.9 kΩ legs and 2.4 pF (4.7 ns), the input that held node X's idle 0 V was swapped onto vref
+   and dipped it by about 4 mV, with 1.1 mV left at the decision. The legs are now 1 kΩ (1.2 ns),
+   drawing 0.6 mA only while ``vref_en`` is high, and the rppd is 8 µm wide for about 0.5 mV of
+   mismatch. The dip on a decision is now 0.30 to 0.55 mV.
+
+Slow replica enables
+   Minimum gates driving the 16-unit groups' 100 fF of enable left node X still moving by 0.6 mV at
+   the decision. Wider gates (2 µm n pairs, 1 µm p) settle it to 0.03 mV.
+
+Swap gate mismatch
+   The four swap gates mismatch, so their kick is not cancelled by the swap, and the mean of the two
+   thresholds varied by about 3 mV. 74 fF of MIM on each comparator input divides the kick by about
+   ten.
+
+X thresholds 3 to 5 mV low at slow
+   X starts from 0 V at each decision, and 1 µm gates (kΩ range at ss and 125 °C) could not recharge
+   the 74 fF inputs in time. The gates are now 4 µm n and 8 µm p, and X and Y agree within 0.5 mV at
+   slow.
+
+Threshold runs took 2.8 CPU seconds a decision
+   The whole front end has about 280 PSP devices. The threshold runs now use the sense path alone
+   (``zcal_sense``) with rsil sources of the replicas' impedance, and a bracketing search of 56
+   decisions, so a sample takes 30 to 47 CPU seconds. Replica settling was checked once at tt on the
+   whole front end.
+
+Time step too small on the ESD diode
+   One slow sample stopped at the pad's ESD diode with trapezoidal integration. A run that stops this
+   way is repeated with gear, then with trap at a 100 ps maximum step, and says so.
+
+Logic
+-----
+
+Flip mean half a step high
+   The flip code is the first code that decides high, so the balance lies half a step below it, and
+   rounding the mean up gave 105 where the balance was 104. The mean is now rounded down, in the RTL
+   and in ``buckle.zq.ideal_codes``.
+
+A reference above the range settled on code 1
+   Code 0 turns the replica off, so a walk down always flipped at code 1 and a 20 kΩ reference ended
+   there. A walk down now flags the time-out when it reaches code 1.
+
+Stale word after wake
+   The generator's output register kept its last word through idle, and the gearbox stopped in the
+   same cycle as the core with data in it, so the first d8 word after wake was stale. A restart now
+   empties the word register, and the gearbox clock gate closes one word later.
+
+Zero words in PRBS31
+   PRBS31 has runs of up to 30 zeros, so a zero word may not count as an error. A zero word now only
+   blocks lock, and errors are bit mismatches and zero runs longer than 6 (PRBS7) or 30 (PRBS31).
+
+Reset at time zero in Icarus
+   A reset that starts low makes no negative edge, so the wake circuit and the clock gate stayed
+   unknown. The testbenches drive ``rst_n`` high and then low at 1 ns.
+
+``$countones`` of an expression in Icarus
+   ``$countones`` of a concatenation of XORs returned 7 for equal operands. The XOR is assigned to a
+   vector first.
+
+Model
+-----
+
+Pad capacitance in the channel transfer
+   The source voltage is the Norton current times R, so the pad capacitance must also divide the
+   source by Z_out/R. Without that, the capacitance raised the high-frequency response. The model now
+   gives exactly S21/2 for a matched source, and the tt eye moved from 254.5 to 249.9 mV.
+
+Tap-pulse run stopped at its last point
+   The transient ended with "Timestep too small" exactly at its stop time. The run now ends 50 ps
+   past the last window, with a 5 ps maximum step (within 2 mV of a 2.5 ps run).
+
+Duplicate leaf cells broke every multiplicity
+   Including the slice level after ``$SIGNOFF_NETLIST`` defined the leaf cells a second time, and
+   ngspice then rejected the ``m`` of every instance. The blocks bench includes the slice subcircuit
+   without its include lines.
+
+Tap search took 70 seconds
+   A statistical eye of each of the 774 distinct settings was too slow. The search screens every
+   setting by its worst-case eye, takes a coarse statistical eye of the best 24 and a full eye of the
+   best 4, in about 8 s a channel, and picks the same taps.
+
+The SST driver is not linear
+   Per share of the code, the main-bank pulse reaches 1.29 V while the post and pre banks reach
+   1.20 V at tt. The linear Thevenin model keeps this error, and its eye width reads high because it
+   has no rise-fall asymmetry.
+
+Idle power read on ringing
+   Averaging right after the clocks started read the package and decap ringing. The idle deck now
+   starts the clocks at 0.2 ns and averages over one whole 312.5 MHz period from 1.8 ns, with only the
+   channel's near-end 200 fF on the pads, under KLU.

@@ -25,31 +25,40 @@ Plan review
      - Breaks the impedance, PRBS and eye rows
      - Each of the two decisions is followed to its flip code, and the code settles on their mean. The
        flag is set only when a decision never flips before an end of the range, or at 1024 word clocks.
-     - Logic bench cases with offsets of zero, under one step and several steps of both signs, and
-       targets at both ends of the range and beyond. Pending: the logic is not built yet.
+     - The logic bench (``signoff run``, bench ``logic``) runs 37 calibration cases in Icarus on replica
+       tables from the model's equations: targets at codes 6, 64, 104, 168 and 186 with offsets of 0,
+       ±0.4, ±4 and ±9 steps at both supply ends, and five references that must flag (10 Ω, 20 kΩ, a
+       pull-down beyond the range and a 60-step offset that meets the 1024-clock watchdog). Result:
+       ``failures = 0``, ``timeout_flagged = 1``.
    * - D2
      - At fast about 17 units make 50 Ω, so a half-unit step is 2.9%, and the pull-down inherits the
        pull-up error through replica PU-B. The stack reaches 11 to 12%.
      - Breaks ``zout_pd`` at fast
      - A quarter-unit group in the main bank and the replicas (1.5% step), and a pull-down budget line
        of its own (8%).
-     - The quarter-unit group is built (``seg_quarter``, main bit 0). ``zout_pd`` with 8 mismatch samples
-       at every corner is pending: the zcal bench and the replicas are not built yet.
+     - The quarter-unit group is built in the driver and the replicas (``seg_quarter``, main bit 0).
+       The zcal bench (``signoff run``, bench ``zcal``, 8 mismatch samples at each corner) gives the
+       pull-down 48.24 to 51.14 Ω and the pull-up 48.99 to 51.34 Ω over the 24 samples, with a search
+       error of -2 to +1 steps for the pull-down and -1 to +1 for the pull-up (``pd_search_error_steps``,
+       ``pu_search_error_steps``).
    * - D3
      - In idle with codes held, replica PU-A sinks 12 mA into the ZQ resistor and PU-B against PD passes
        another 12 mA, 28.8 mW against 0.5 mW.
      - Breaks ``idle_power``
      - The replica enables are gated by ``cal_en``, so no replica conducts outside a decision.
-     - ``idle_power`` on the assembled lane with the zcal front end and the ZQ resistor. Pending: the
-       replicas, the front end and the blocks bench are not built yet.
+     - The replica enables are ANDed with ``cal_en`` in ``levels/replica.spice``, and the logic bench
+       fails on any replica enable outside a decision. The blocks bench measures ``idle_mw`` on the
+       assembled transistor lane in idle with the zcal front end and the ZQ resistor: 0.042 mW at tt
+       (0.021 at slow, 0.119 at fast), without the routed logic's share, which waits for the flow.
    * - D4
      - Every unit hangs on the pad, so the die pad carries 0.75 to 0.9 pF and return loss is 13.5 to
        14.8 dB with the channel's 200 fF, against a 0.6 pF budget.
      - Costs return-loss margin
      - Re-budgeted at 0.8 pF with disabled groups counted in full. The fallback is a pool of about 48
        units with per-group tap select.
-     - The driver bench prints the die-pad capacitance (``cpad_ff``). ``return_loss`` on the extracted
-       slice is pending: the layout is not drawn yet.
+     - The blocks bench prints the die-pad capacitance (``cpad_ff``: 772.7, 791.9 and 755.0 fF at tt,
+       slow and fast) and the return loss of two schematic slices with the channel's 200 fF (15.3,
+       15.5 and 15.2 dB). On the extracted slice it is pending: the layout is not drawn yet.
    * - D5
      - A self-synchronising PRBS7 checker reads an all-zero stream as error-free, so a dead link passes
        the wake row, and a generator stuck at zero passes the lane on 127 zeros.
@@ -57,17 +66,20 @@ Plan review
      - The generator forces a 1 into an all-zero state, the checker locks only on non-zero data and
        counts a long zero run as an error, and the lane fails unless the counted sent bits are one whole
        PRBS7 period.
-     - The lane's period check exists (``buckle.eye.measure`` raises unless the counted bits are one
-       period, tested in ``tests/test_eye.py``). The logic bench case with the driver disabled is
-       pending with the logic.
+     - The lane's period check (``buckle.eye.measure`` raises unless the counted bits are one period,
+       tested in ``tests/test_eye.py``). The logic bench wakes with the driver enables held off and
+       checks that no wake is reported, and counts wake to the first of four locked, error-free words
+       read through its modelled lane: ``wake_word_clocks = 15``, and the dead-driver case reports none.
    * - D6
      - A vref divider of about 5 kΩ on 75 fF dips about 20 mV on the StrongARM kickback, against 3 mV
        on node X. The swap cannot cancel it, and a table with one offset would hide it.
      - The impedance figure would not be the circuit's
      - The transistor bench finds the X and Y thresholds through the whole front end for each swap
        state, and the table carries both.
-     - ``zout_pu`` and ``zout_pd`` from that front-end simulation in every sample. Pending: the front end
-       is not built yet.
+     - ``zout_pu`` and ``zout_pd`` take their four thresholds from transients of the sense path (ZQ pad
+       with ESD diodes, vref with its MIM bypass, select and swap gates, StrongARM) with real
+       ``cal_clk`` edges in every sample. The thresholds spread by about 8.5 mV (one sigma) between
+       samples, and both rows hold in all 24 samples (48.2 to 51.3 Ω).
    * - D7
      - A main-tap edge draws about 0.5 pC in 30 ps. With only 1 to 2 pF of incidental capacitance
        behind 0.5 nH the supply drops 0.25 to 0.5 V and rings near 4 GHz.
@@ -107,7 +119,9 @@ shortest run that shows it, where a part existed to run.
      - Breaks ``idle_power`` on silicon while the bench passes
      - In idle, the logic clocks are gated except for a small wake circuit, and the idle budget gains a
        line for the routed logic's leakage and remaining clock power, added into ``idle_mw``.
-     - Not built yet: the logic and the blocks bench. Pending as ``review_idle_logic``.
+     - The logic gates its own clocks in idle apart from ``wake.sv``, and the blocks bench measures the
+       transistor lane's idle power. The routed logic's share needs the flow, which is not built, so the
+       case stays pending as ``review_idle_logic``.
    * - R2
      - The rows that need the extracted driver would see only extracted leaf cells. The pad bus that
        joins 70.75 units, the sigb and enable routing and the shared rails stay schematic, with no
@@ -125,7 +139,9 @@ shortest run that shows it, where a part existed to run.
      - A 16-bit payload input with a ready signal and a payload or PRBS select, and a received-word
        input for the checker. Payload after wake is tested with the checker fed through the modelled
        lane.
-     - Not built yet: the logic. Pending as ``review_payload_port``.
+     - Built: ``tx_core`` has ``payload``, ``payload_ready``, a payload or PRBS select and ``rx_word``.
+       The logic bench carries user words through its modelled lane to the checker side, and its
+       checker reads only ``rx_word``.
    * - R4
      - d8 is launched on the falling 312.5 MHz edge and captured on the next rising edge, but no
        arrival window is specified and the flow has no output constraint. A slow clock tree and output
@@ -145,5 +161,63 @@ shortest run that shows it, where a part existed to run.
        codes while the driver is off. Ordinary idle still keeps the codes.
      - The case holds: ``make drift`` finds the tt codes at 27 °C (50.0 and 50.1 Ω) and holds them,
        which gives 54.5 Ω pull-up and 55.5 Ω pull-down (+11.1%) at 85 °C and 57.4 and 59.9 Ω at
-       125 °C. The recalibrate command is not built yet (logic). Pending as
-       ``review_recalibration``.
+       125 °C. The recalibrate command is built: the logic bench recalibrates on a table drifted by
+       11%, keeps the FFE registers, and loads the new codes only while the driver enables are off.
+
+Review of the plan's second revision
+------------------------------------
+
+After the first lane, the plan gained registers in 128ths, a recalibrate command, idle gating of the
+logic, two rows for the model's statistical eye, the analog configuration of the drawn slice and a
+CPU budget. A reading of these parts against each other found five more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - E1
+     - A vref divider of about 5 kΩ on 75 fF dips about 17 mV on a StrongARM kickback. A comparator
+       error Δ moves the pull-up by 4Δ/VDD, so the kickback alone costs 5.7% and the pull-up stack
+       reaches 10.1 to 10.3%.
+     - Breaks ``zout_pu``
+     - vref carries at least 2 pF of MIM bypass, so a 1.5 fC kickback moves it by under 1 mV.
+     - ``cells/vref.spice`` has 1 kΩ legs and 2.4 pF of MIM. The zcal bench prints vref's dip on a
+       decision (``vref_dip_mv``): 0.38, 0.30 and 0.51 to 0.55 mV at tt, slow and fast.
+       ``zout_pu`` holds in all 24 samples.
+   * - E2
+     - Lanes at 3 s a bit with their block steps, 24 zcal samples at 90 s, a front-end fault that
+       reruns all 24 samples, the blocks runs and their faults and the flow add up to about 9,500 CPU
+       seconds, over the 2-core share of 120 minutes.
+     - CI can miss 120 minutes on 2 cores
+     - zcal samples at most 60 s, every fault on a short bench without mismatch samples, block steps
+       split so a fault reruns only the bench it needs.
+     - The README gives the CPU seconds of every bench at every corner from the sign-off run. The lane
+       takes 2.3 to 2.5 CPU seconds a bit, a zcal sample 28 to 47 s, a blocks run 140 to 175 s, and the
+       two circuit faults rerun only the blocks bench.
+   * - E3
+     - An analog configuration for a block that is not drawn keeps its row pending for good.
+     - Blocks a release
+     - Analog limits are locked only for the slice, whose drawing is planned.
+     - Only ``signoff/slice.toml`` is of kind analog. Its row is held on the schematic slice (15.3 dB
+       at tt from ``bench/blocks.py --slice``) and stays pending until the slice is drawn.
+   * - E4
+     - Capacitance-only extraction hides the pad bus and rail resistance. About 2 Ω adds 4% to a 50 Ω
+       driver, and a narrow pad wire passes DRC and LVS and lowers the capacitance, so that fault is
+       never caught.
+     - Impedance rows on silicon, and an uncatchable layout fault
+     - The layout script computes the pad bus and rail resistance from its metal and holds it at or
+       under 0.5 Ω; the benches put it in series with the slice's pad.
+     - Not built yet: the slice is not drawn. Pending as ``layout`` and ``fault_layout``.
+   * - E5
+     - The idle row reads the blocks bench, benches share no results, and the flow times only the slow
+       and fast corners, so the routed logic's idle power could never reach ``idle_mw``.
+     - ``idle_power`` passes on a lane that misses it
+     - The flow runs once in the build before sign-off, and the blocks bench adds the routed logic's
+       idle power from OpenSTA on the routed netlist.
+     - The transistor part is measured (0.042 mW at tt). The flow is not built, so the logic's share is
+       pending as ``review_idle_logic``.
