@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from buckle import codes, kit  # noqa: E402
+from buckle import codes, kit, progress  # noqa: E402
 
 UI = 400e-12
 BITS = (0, 1, 0, 1, 1, 0, 0, 0, 0, 1, 1, 1, 1, 0, 1, 0)
@@ -64,11 +64,17 @@ def read_columns(path, names):
     return table[:, 0], {name: table[:, 2 * index + 1] for index, name in enumerate(names)}
 
 
-def run(deck_path, text):
-    """Write and run one deck; return its output and the CPU seconds of ngspice."""
+def run(deck_path, text, stop=None):
+    """Write and run one deck, with progress when it has a transient of the given stop time.
+
+    Returns its output and the CPU seconds of ngspice.
+    """
     deck_path.write_text(text)
     before = os.times()
-    output = kit.run(deck_path, deck_path.with_suffix(".log"))
+    if stop is None:
+        output = kit.run(deck_path, deck_path.with_suffix(".log"))
+    else:
+        output = progress.run(deck_path, stop, deck_path.with_suffix(".log"), label=f"driver {deck_path.stem}")
     after = os.times()
     return output, after.children_user + after.children_system - before.children_user - before.children_system
 
@@ -102,7 +108,7 @@ def input_capacitance(header, vdd, folder):
     for name, start in ramps.items():
         control += [f"meas tran q{name}rise integ i(v{name}) from={start - 50e-12:.3e} to={start + 0.9e-9:.3e}",
                     f"meas tran q{name}fall integ i(v{name}) from={start + 0.95e-9:.3e} to={start + 1.9e-9:.3e}"]
-    output, cpu = run(folder / "inputs.sp", deck("bank input capacitance", "\n".join(lines), "\n".join(control)))
+    output, cpu = run(folder / "inputs.sp", deck("bank input capacitance", "\n".join(lines), "\n".join(control)), 6.2e-9)
     capacitance = {}
     for name in ramps:
         rise, fall = codes.printed(output, f"q{name}rise"), codes.printed(output, f"q{name}fall")
@@ -140,7 +146,8 @@ def transient(header, vdd, folder, n_pu, n_pd):
         f"meas tran driversupply avg i(vdriver) from={FIRST_EDGE:.4e} to={fall_at + 3 * UI:.4e}",
         f"wrdata {folder / 'transient.txt'} v(pad) v(main) v(xside.sigb6)",
     ]
-    output, cpu = run(folder / "transient.sp", deck("driver side transient", body, "\n".join(control)))
+    output, cpu = run(folder / "transient.sp", deck("driver side transient", body, "\n".join(control)),
+                        FIRST_EDGE + len(BITS) * UI)
     names = ("vlow", "vhigh", "padrise", "padfall", "paddelay", "sigbrise", "sigbfall", "maindelay",
              "coresupply", "driversupply")
     figures = {name: codes.printed(output, name) for name in names}
@@ -169,7 +176,7 @@ def decoupling(header, vdd, folder):
         "tran 0.5p 3n",
         "meas tran floor min v(local) from=0.2n to=3n",
     ])
-    output, cpu = run(folder / "decap.sp", deck("supply decoupling", body, control))
+    output, cpu = run(folder / "decap.sp", deck("supply decoupling", body, control), 3e-9)
     frequency, columns = read_columns(folder / "supply.txt", ["z"])
     return {"decap": codes.printed(output, "decap"), "q": resonance_q(frequency, columns["z"]),
             "peak_ohm": float(columns["z"].max()), "droop": vdd - codes.printed(output, "floor")}, cpu

@@ -38,15 +38,24 @@ Lane
 ----
 
 The lane bench (``signoff run signoff/buckle_tx.toml``, bench ``lane``, or ``make lane
-CORNER=...``) drives the eight d8 inputs from bench sources behind kit ``sg13g2_buf_4`` cells, and
-the three bench clocks through ``sg13g2_buf_8`` cells, all on a bench supply of their own. Both IP
-supply pairs reach the lane through 0.5 nH and 0.1 Ω on each rail. The pads drive the 14 dB channel
-into the bench receiver (two 50 Ω resistors to a node with 10 pF to ground). The run sends 176 PRBS7
-bits, lets 40 settle and counts the next 127, one whole PRBS7 period, sliced at 0 V at the centre of
-the eye. A run this short proves no low error rate, and the transistors add no noise in a transient.
+CORNER=...``) works through four steps at the corner:
 
-The codes come from a DC sweep of one driver side at mid-swing at the same corner, not from
-calibration, and the FFE registers from the channel's pulse response (model).
+1. It calibrates: transistor runs of the replicas and the sense path give the replica table, and the
+   RTL's search (``tx_core`` in Icarus) finds N_pu and N_pd on it.
+2. It trains the FFE taps: a transistor transient of one driver side at those codes gives the tap
+   pulse responses, and the model searches the 128ths registers for the widest statistical eye.
+3. It takes the d8 words from the RTL's PRBS7 generator through the gearbox, and fails unless they are
+   PRBS7 from the all-ones seed.
+4. It runs the whole transistor lane, reads the far-end eye, and reads the model's deterministic eye
+   of the same bits with the same measurement.
+
+The d8 inputs come from bench sources behind kit ``sg13g2_buf_4`` cells, and the three bench clocks
+through ``sg13g2_buf_8`` cells, all on a bench supply of their own. Both IP supply pairs reach the
+lane through 0.5 nH and 0.1 Ω on each rail. The pads drive the 14 dB channel into the bench receiver
+(two 50 Ω resistors to a node with 10 pF to ground). The run sends 176 PRBS7 bits, lets 40 settle and
+counts the next 127, one whole PRBS7 period, sliced at 0 V at the centre of the eye. A run this short
+proves no low error rate, and the transistors add no noise in a transient. The transient uses KLU,
+a 20 ps maximum step and reltol 3e-3 (see the design notes for what that costs in accuracy).
 
 .. list-table:: Lane, schematic, 127 bits counted in each run
    :header-rows: 1
@@ -62,71 +71,282 @@ calibration, and the FFE registers from the channel's pulse response (model).
      - 0
      - 0
    * - Far-end eye height
-     - 284.6 mV
-     - 259.4 mV
-     - 299.5 mV
+     - 285.73 mV
+     - 269.74 mV
+     - 308.90 mV
      - 40 mV at slow
    * - Far-end eye width
-     - 0.839 UI
-     - 0.826 UI
-     - 0.857 UI
+     - 0.869 UI
+     - 0.853 UI
+     - 0.885 UI
      - 0.35 UI at slow
    * - Differential eye height at the pads
-     - 580.9 mV
-     - 533.7 mV
-     - 610.0 mV
-     -
+     - 432.3 mV
+     - 408.1 mV
+     - 477.2 mV
+     - 
    * - Energy per bit
-     - 7.79 pJ
-     - 8.02 pJ
-     - 8.41 pJ
+     - 7.90 pJ
+     - 8.27 pJ
+     - 8.58 pJ
      - 12 pJ at tt (stretch 8 pJ)
-   * - Worst droop, core pair
-     - 60.8 mV
-     - 68.8 mV
-     - 60.3 mV
-     - 20 mV plan budget
-   * - Worst droop, driver pair
-     - 17.8 mV
-     - 18.2 mV
-     - 20.0 mV
-     - 20 mV plan budget
-   * - P to N skew at the pads (P late)
-     - 0.15 ps
-     - 0.59 ps
-     - 0.07 ps
-     - 10 ps plan budget
-   * - Pad rise earlier than fall
-     - 19.6 ps
-     - 27.6 ps
-     - 12.7 ps
-     -
-   * - Codes N_pu / N_pd (quarter units)
+   * - Calibrated codes N_pu / N_pd (quarter units)
      - 104 / 105
      - 148 / 153
-     - 72 / 79
-     -
-   * - Z_pu / Z_pd at those codes
-     - 50.04 / 50.14 Ω
-     - 49.88 / 49.96 Ω
-     - 49.83 / 50.15 Ω
-     - 45 to 55 Ω after calibration
-   * - FFE registers w_pre / w_post (32nds)
-     - 0 / 10
-     - 0 / 10
-     - 0 / 10
-     -
-   * - CPU time
-     - 8.6 s a bit
-     - 7.7 s a bit
-     - 7.9 s a bit
-     -
+     - 72 / 80
+     - 
+   * - FFE registers w_pre / w_post (128ths)
+     - 0 / 46
+     - 0 / 47
+     - 0 / 45
+     - 
+   * - Model's eye of the same bits (model)
+     - 281.8 mV, 0.904 UI
+     - 268.3 mV, 0.909 UI
+     - 302.8 mV, 0.905 UI
+     - 
+   * - Model error, height / width
+     - 1.37% / 4.00%
+     - 0.53% / 6.62%
+     - 1.97% / 2.21%
+     - 20%
+   * - Worst droop, core pair
+     - 13.25 mV
+     - 17.44 mV
+     - 14.08 mV
+     - 20 mV plan budget
+   * - Worst droop, driver pair
+     - 18.83 mV
+     - 18.57 mV
+     - 21.00 mV
+     - 20 mV plan budget
+   * - P to N skew at the pads (P late)
+     - -0.02 ps
+     - 0.35 ps
+     - 0.06 ps
+     - 10 ps plan budget
+   * - Pads rise earlier than they fall by
+     - 6.87 ps
+     - 5.63 ps
+     - 4.91 ps
+     - 10 ps plan budget
+   * - Duty-cycle error of the 1.25 GHz clock at the final mux2
+     - 7.64 ps
+     - 7.56 ps
+     - 6.88 ps
+     - 10 ps plan budget
+   * - CPU of calibration, model and RTL steps
+     - 62 s
+     - 61 s
+     - 65 s
+     - 
+   * - CPU of the transistor lane
+     - 478.6 s (2.72 s a bit)
+     - 428.9 s (2.44 s a bit)
+     - 552.6 s (3.14 s a bit)
+     - 3 s a bit plan budget
 
-The figures come from ``signoff run signoff/buckle_tx.toml`` (bench ``lane``) as ``.ci/run`` calls
-it, which ran the three corners side by side on 8 cores in 27 minutes. An earlier form of the skew
-measurement took the worse of the two edge pairings and read 19.8, 28.2 and 12.8 ps. The impedance
-row is the DC sweep's own check at mid-swing, without mismatch, and is no calibration figure. The eyes
-of the tt and slow runs are ``doc/lane_eye_tt.png`` and ``doc/lane_eye_slow.png``.
+The figures come from ``signoff sim signoff/buckle_tx.toml lane`` at each corner, the same bench and
+seeds that ``signoff run`` uses. The tt run shared the machine with two others and the slow and fast
+runs with up to eight, and the CPU per bit varies by up to 25% with that load. The eyes of the first
+lane, before calibration and the repairs, are ``doc/lane_eye_tt.png`` and ``doc/lane_eye_slow.png``.
+
+Calibration
+-----------
+
+The zcal bench (``signoff run``, bench ``zcal``, or ``make zcal CORNER=...``) runs 8 mismatch samples
+at each corner, with the kit's mismatch sections and the sample's seed. Each sample finds the replica
+table from transistor runs, lets the RTL search on it, sets the codes found on a transistor driver side
+and reads its impedance at mid-swing. The search error is the found code less the code where the
+table's decision would flip with an ideal comparator and vref, in quarter-unit steps.
+
+.. list-table:: Calibration, schematic, 8 mismatch samples a corner
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - Pull-up impedance
+     - 49.31 to 50.84 Ω
+     - 49.45 to 51.16 Ω
+     - 48.99 to 51.34 Ω
+     - 45 to 55 Ω
+   * - Pull-down impedance
+     - 48.24 to 50.74 Ω
+     - 49.11 to 50.39 Ω
+     - 48.31 to 51.14 Ω
+     - 45 to 55 Ω
+   * - N_pu / N_pd
+     - 102 to 106 / 103 to 109
+     - 147 to 150 / 151 to 156
+     - 70 to 73 / 77 to 82
+     - 
+   * - Search error PU / PD (steps)
+     - -1 to 0 / -2 to 0
+     - -1 to 1 / -2 to 1
+     - -1 to 0 / -2 to 0
+     - 
+   * - vref on a decision
+     - 598.8 to 600.4 mV
+     - 569.7 to 571.3 mV
+     - 628.6 to 630.3 mV
+     - 
+   * - vref dip on a decision
+     - 0.38 to 0.39 mV
+     - 0.30 to 0.31 mV
+     - 0.51 to 0.55 mV
+     - 1 mV plan budget
+   * - Threshold spread over the samples (one sigma)
+     - 8.0 to 8.7 mV
+     - 8.3 to 8.4 mV
+     - 8.5 to 9.1 mV
+     - 
+   * - CPU a sample
+     - 38 to 46 s
+     - 33 to 44 s
+     - 35 to 43 s
+     - 60 s plan budget
+
+The four thresholds of each sample come from transients of the sense path (``zcal_sense``: the ZQ pad
+with its ESD diodes, vref, the select and swap gates and the StrongARM) with ``cal_clk``, ``cal_sel``
+and ``cal_swap`` from kit buffers, timed as ``rtl/zcal.sv`` drives them. The node is driven through a
+rsil of the replica's impedance, and a bracketing search of 56 decisions narrows each threshold to
+0.26 mV. The replica impedances come from one DC run with X and Y held at VDD/2, each group alone,
+summed per code, and three whole codes checked directly (within 0.0005%).
+
+Blocks and model
+----------------
+
+The blocks bench (``signoff run``, bench ``blocks``, or ``make blocks CORNER=...``) calibrates as the
+lane does, then measures the transistor driver and the assembled lane in idle, and runs the model.
+
+.. list-table:: Blocks bench, schematic and model
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - De-emphasis reach, first w_post at or over 8 dB (schematic)
+     - 8.33 dB at 41
+     - 8.30 dB at 41
+     - 8.55 dB at 41
+     - 8 dB
+   * - Largest de-emphasis step up to it (schematic)
+     - 0.87 dB
+     - 0.61 dB
+     - 0.92 dB
+     - 1.5 dB
+   * - Return loss to 1.25 GHz, two schematic slices with 200 fF
+     - 15.34 dB
+     - 15.51 dB
+     - 15.15 dB
+     - 12 dB, extracted
+   * - Die-pad capacitance, every group off (schematic)
+     - 772.7 fF
+     - 791.9 fF
+     - 755.0 fF
+     - 0.8 pF plan budget
+   * - Idle power, core / driver pair (schematic)
+     - 0.038 / 0.004 mW
+     - 0.015 / 0.006 mW
+     - 0.108 / 0.011 mW
+     - 
+   * - Idle power, lane with zcal front end and ZQ resistor (schematic)
+     - 0.042 mW
+     - 0.021 mW
+     - 0.119 mW
+     - 0.5 mW at tt
+   * - Driver source resistance and pad capacitance in the model
+     - 50.09 Ω, 653 fF
+     - 49.92 Ω, 618 fF
+     - 49.70 Ω, 679 fF
+     - 
+   * - Taps at 14 dB, w_pre / w_post (model)
+     - 0 / 46
+     - 0 / 47
+     - 0 / 45
+     - 
+   * - Statistical eye at 14 dB, BER 1e-12 (model)
+     - 249.9 mV, 0.827 UI
+     - 236.4 mV, 0.833 UI
+     - 267.9 mV, 0.829 UI
+     - 40 mV, 0.35 UI
+   * - Taps at 16 dB, w_pre / w_post (model)
+     - 0 / 46
+     - 0 / 48
+     - 0 / 47
+     - 
+   * - Statistical eye at 16 dB, BER 1e-12 (model)
+     - 203.3 mV, 0.810 UI
+     - 193.0 mV, 0.817 UI
+     - 216.3 mV, 0.813 UI
+     - open, stretch
+   * - CPU, ngspice and Python
+     - 165 + 17 s
+     - 175 + 18 s
+     - 155 + 18 s
+     - 
+
+The de-emphasis is read from driver DC operating points into the matched load for every w_post up to
+the first that reaches 8 dB, with the enables that the 128ths map gives at the calibrated codes. Idle
+holds every driver enable off, ``clk_en``, ``cal_en`` and ``vref_en`` low, and the bench clocks
+running; the power is averaged over one 312.5 MHz period after the operating point. At the fast corner
+most of it is the gate leakage of the ten core decaps (about 8.5 µA each). It leaves out the routed
+logic's leakage and wake clock, which wait for the flow.
+
+The model is a Thevenin source per tap, from one transistor transient of the corner's driver side at
+the calibrated codes, behind the driver's source resistance and pad capacitance, through the scikit-rf
+channel into the 100 Ω bench receiver. Its statistical eye assumes 1 ps rms random jitter and 1 mV rms
+noise at the receiver and is read at a BER of 1e-12, so its eye is an estimate. ``doc/bathtub.png``
+shows the tt bathtubs at 14 and 16 dB. The ``slice`` bench of ``signoff/slice.toml`` gives the same
+return loss with the DC-sweep codes (15.34, 15.51 and 15.24 dB).
+
+Logic
+-----
+
+The logic bench (``signoff run``, bench ``logic``, or ``make logic``) runs ``tx_core`` in Icarus with a
+behavioural replica and comparator that read replica tables from the model's equations, and a modelled
+lane that returns the serialized words to the checker after a fixed latency while the driver is on.
+
+.. list-table:: Logic bench, Icarus on the model
+   :header-rows: 1
+
+   * - Figure
+     - Result
+     - Limit
+   * - Self-check failures (37 calibration cases and one whole scenario)
+     - 0
+     - 0
+   * - Reference outside the range ends in the time-out flag
+     - 1
+     - 1
+   * - Unknown output bits after reset
+     - 0
+     - 0
+   * - Word clocks from wake to four locked, error-free words
+     - 15
+     - 64
+   * - Code bits lost over idle
+     - 0
+     - 0
+   * - CPU
+     - 8 s
+     - 
+
+The calibration cases put the balance at codes 6, 64, 104, 168 and 186, with comparator offsets of 0,
+±0.4, ±4 and ±9 steps at both supply ends, and five cases must flag: references of 10 Ω and 20 kΩ, a
+pull-down beyond the range and a 60-step offset that meets the 1024-clock watchdog. Each code takes
+eight word clocks, so the longest legal search is about 808 word clocks a node. The scenario covers
+reset, calibration, PRBS7, idle, wake, a recalibration on a table drifted by 11% (the FFE registers
+kept, the codes loaded while the driver is off), payload words, PRBS31, a recalibration on an
+out-of-range reference, and a wake with the driver disabled, which must report no wake.
+``doc/training_trace.png`` shows one calibration with a 4-step offset. Yosys reads the RTL with
+``read_slang`` and no warning, and its generic synthesis gives 3022 cells with 334 flip-flops and two
+clock-gate latches.
 
 Serializer
 ----------

@@ -97,7 +97,7 @@ def test_lane_deck_carries_the_simulation_settings(tmp_path):
     netlist = tmp_path / "cells.spice"
     header.write_text("* header\n")
     netlist.write_text("* cells\n")
-    bits = lane.sent_bits()
+    bits = prbs.prbs7(lane.WORDS * 8)
     enpub, enpd = codes.enables(104, 105, 0, 10)
     stop = lane.START + (len(bits) + lane.TAIL_UI) * UI
     text = lane.deck(header, netlist, tmp_path, VDD, bits, enpub, enpd, lane.START, stop).read_text()
@@ -116,7 +116,25 @@ def test_lane_run_holds_the_counted_bits_at_the_far_end():
     print("checking the stop time against the slowest far-end delay seen")
     # Far-end delay of bit 0 at the slow corner is 9.9 ns after the start, and 0.8 ns is kept spare
     far_delay = lane.START + 10.7e-9
-    bits = lane.sent_bits()
+    bits = prbs.prbs7(lane.WORDS * 8)
     stop = lane.START + (len(bits) + lane.TAIL_UI) * UI
     assert lane.SETTLING_BITS + lane.COUNTED_BITS <= len(bits)
     assert far_delay + (lane.SETTLING_BITS + lane.COUNTED_BITS + 1) * UI < stop
+
+
+def test_sent_bits_take_d0_of_each_word_first():
+    print("serializing two d8 words")
+    bits = lane.sent_bits([0b00000001, 0b10000000])
+    assert list(bits) == [1, 0, 0, 0, 0, 0, 0, 0] + [0, 0, 0, 0, 0, 0, 0, 1]
+    assert list(lane.sent_bits([0b00000110])) == [0, 1, 1, 0, 0, 0, 0, 0]
+
+
+def test_model_agreement_is_a_share_of_the_transistor_figure():
+    print("reading the model's error against the transistor eye")
+    assert lane.agreement_pct(0.24, 0.20) == pytest.approx(20.0)
+    assert lane.agreement_pct(0.20, 0.24) == pytest.approx(100 * 0.04 / 0.24)
+    assert lane.agreement_pct(0.10, 0.20) == pytest.approx(50.0)
+    with pytest.raises(ValueError):
+        lane.agreement_pct(0.1, 0.0)
+    with pytest.raises(ValueError):
+        lane.agreement_pct(0.1, -0.05)

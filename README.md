@@ -29,45 +29,86 @@ with one rsil resistor between the inner drains and the pad.
 
 ## Results
 
-Every figure below comes from the transistor schematic (no block is drawn yet). The lane figures come
-from one run of the `lane` bench at each corner under `signoff run signoff/buckle_tx.toml`. Each run
-sends 176 PRBS7 bits through the 14 dB channel, lets 40 settle and counts the next 127, one whole
-PRBS7 period. A run this short proves no low error rate, and ngspice's devices add no noise in a
-transient. The corners are tt (1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V,
--40 °C).
+Every transistor figure below comes from the schematic with estimated wire loads, because no block is
+drawn yet. The lane figures come from the `lane` bench, run by `signoff sim signoff/buckle_tx.toml
+lane` at each corner (the same bench and seeds that `signoff run` uses in CI). At each corner the lane
+bench first calibrates the codes on the replicas (transistor runs of the replicas and the comparator
+front end, then the RTL's search in Icarus on that table), trains the FFE taps on the model of that
+corner's driver, and takes its d8 words from the RTL's PRBS7 generator. It then sends 176 bits through
+the transistor lane and the 14 dB channel, lets 40 settle and counts the next 127, one whole PRBS7
+period. A run this short proves no low error rate, and ngspice's devices add no noise in a transient.
+The corners are tt (1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -40 °C).
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | PRBS7 errors at the far end, of 127 counted bits | 0 | 0 | 0 | 0 (`prbs_tt`, `prbs`) |
-| Far-end eye height | 284.6 mV | 259.4 mV | 299.5 mV | 40 mV at slow (`eye_height`) |
-| Far-end eye width | 0.839 UI | 0.826 UI | 0.857 UI | 0.35 UI at slow (`eye_width`) |
-| Energy per bit (mux tree, clocks, pre-drivers, driver) | 7.79 pJ | 8.02 pJ | 8.41 pJ | 12 pJ at tt (`energy`), stretch 8 pJ |
-| Worst supply droop, core pair | 60.8 mV | 68.8 mV | 60.3 mV | 20 mV plan budget |
-| Worst supply droop, driver pair | 17.8 mV | 18.2 mV | 20.0 mV | 20 mV plan budget |
-| P to N skew at the pads | 0.15 ps | 0.59 ps | 0.07 ps | 10 ps plan budget |
-| Pad rise earlier than fall | 19.6 ps | 27.6 ps | 12.7 ps | |
-| Codes N_pu / N_pd (quarter units) | 104 / 105 | 148 / 153 | 72 / 79 | |
-| FFE registers w_pre / w_post (32nds) | 0 / 10 | 0 / 10 | 0 / 10 | |
-| Lane CPU time | 8.6 s a bit | 7.7 s a bit | 7.9 s a bit | |
+| Far-end eye height | 285.7 mV | 269.7 mV | 308.9 mV | 40 mV at slow (`eye_height`) |
+| Far-end eye width | 0.869 UI | 0.853 UI | 0.885 UI | 0.35 UI at slow (`eye_width`) |
+| Energy per bit (mux tree, clocks, pre-drivers, driver) | 7.90 pJ | 8.27 pJ | 8.58 pJ | 12 pJ at tt (`energy`), stretch 8 pJ |
+| Calibrated codes N_pu / N_pd (quarter units) | 104 / 105 | 148 / 153 | 72 / 80 | |
+| FFE registers w_pre / w_post (128ths), trained on the model | 0 / 46 | 0 / 47 | 0 / 45 | |
+| Model's deterministic eye of the same bits | 281.8 mV, 0.904 UI | 268.3 mV, 0.909 UI | 302.8 mV, 0.905 UI | |
+| Model error against the transistor eye, height / width | 1.4% / 4.0% | 0.5% / 6.6% | 2.0% / 2.2% | 20% (`model_height`, `model_width`) |
+| Worst supply droop, core pair | 13.3 mV | 17.4 mV | 14.1 mV | 20 mV plan budget |
+| Worst supply droop, driver pair | 18.8 mV | 18.6 mV | 21.0 mV | 20 mV plan budget |
+| P to N skew at the pads | -0.02 ps | 0.35 ps | 0.06 ps | 10 ps plan budget |
+| Pads rise earlier than they fall by | 6.9 ps | 5.6 ps | 4.9 ps | 10 ps plan budget |
+| Duty-cycle error of the 1.25 GHz clock at the final mux2 | 7.6 ps | 7.6 ps | 6.9 ps | 10 ps plan budget |
+| CPU of the transistor lane | 2.72 s a bit | 2.44 s a bit | 3.14 s a bit | 3 s a bit plan budget |
 
-The eyes of the tt and slow runs are `doc/lane_eye_tt.png` and `doc/lane_eye_slow.png`, drawn by
-`buckle.eye.plot` from the saved waveforms of those runs.
+The other benches give these figures at each corner (all from `signoff sim` of the bench named):
 
-The serializer bench, the driver bench, the d8 window and the temperature drift are recorded in
-[doc/datasheet.rst](doc/datasheet.rst), met or not, with the run that gave each figure.
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Pull-up impedance after calibration, 8 mismatch samples (`zcal`) | 49.31 to 50.84 Ω | 49.45 to 51.16 Ω | 48.99 to 51.34 Ω | 45 to 55 Ω (`zout_pu`) |
+| Pull-down impedance after calibration, 8 mismatch samples (`zcal`) | 48.24 to 50.74 Ω | 49.11 to 50.39 Ω | 48.31 to 51.14 Ω | 45 to 55 Ω (`zout_pd`) |
+| De-emphasis reach with the 128ths map at the calibrated codes (`blocks`) | 8.33 dB | 8.30 dB | 8.55 dB | 8 dB (`deemph_range`) |
+| Largest de-emphasis step up to it (`blocks`) | 0.87 dB | 0.61 dB | 0.92 dB | 1.5 dB (`deemph_step`) |
+| Differential return loss to 1.25 GHz, schematic slices (`blocks`) | 15.34 dB | 15.51 dB | 15.15 dB | 12 dB on the extracted slice (`return_loss`) |
+| Die-pad capacitance, every group off (`blocks`) | 772.7 fF | 791.9 fF | 755.0 fF | 0.8 pF plan budget |
+| Idle power of the transistor lane with the zcal front end (`blocks`) | 0.042 mW | 0.021 mW | 0.119 mW | 0.5 mW at tt (`idle_power`) |
+| Model's statistical eye at 14 dB, BER 1e-12 (`blocks`) | 249.9 mV, 0.827 UI | 236.4 mV, 0.833 UI | 267.9 mV, 0.829 UI | 40 mV, 0.35 UI (`model_eye_height`, `model_eye_width`) |
+| Model's statistical eye height at 16 dB, BER 1e-12 (`blocks`) | 203.3 mV | 193.0 mV | 216.3 mV | open, stretch (`eye16_height`) |
 
-The codes in the lane do not come from calibration. Until the calibration front end and the logic
-exist, the lane bench finds the pull-up and pull-down counts itself, from a transistor DC sweep of one
-driver side with its pad held at mid-swing, and picks the FFE taps from the channel's pulse response.
-This is on the pending list.
+The idle power does not yet hold the routed logic's leakage and wake clock, which need the flow. At the
+fast corner it is mostly the gate leakage of the ten core decaps. The model's eyes are estimates that
+assume 1 ps rms random jitter and 1 mV rms noise at the receiver; the statistical eye is read at a BER
+of 1e-12 from the tap pulse responses of the corner's transistor driver, and proves no error rate.
+
+The logic bench (`signoff sim signoff/buckle_tx.toml logic`, Icarus on the model's replica tables,
+no corner) gives `failures = 0` over 37 calibration cases and one whole scenario, `timeout_flagged =
+1` for a reference outside the range, `reset_unknown_bits = 0`, `wake_word_clocks = 15` (limit 64)
+and `codes_lost = 0`.
+
+The plots are `doc/lane_eye_tt.png` and `doc/lane_eye_slow.png` (the first lane's eyes, drawn by
+`buckle.eye.plot`), `doc/bathtub.png` (the model at tt, `make bathtub`), `doc/training_trace.png`
+(one calibration on the model, `make trace-plot`) and `doc/channel_loss.png`. The datasheet
+([doc/datasheet.rst](doc/datasheet.rst)) gives every figure with its run, met or not, with the
+serializer and driver benches, the d8 window, the temperature drift and the crossed corners.
+
+### CPU seconds of each bench
+
+From the `signoff sim` runs above, with up to eight runs sharing the machine's eight cores. The lane's
+CPU varies by up to 25% with the load on the machine.
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| `lane` (calibration, model and transistor lane) | 541 | 490 | 617 |
+| `zcal`, each of 8 samples | 38 to 46 | 33 to 44 | 35 to 43 |
+| `blocks` (ngspice, plus 17 to 18 s of Python for the model) | 165 | 175 | 155 |
+| `slice` (`signoff/slice.toml`) | 26 | 25 | 28 |
+| `logic` (no corner) | 8 | | |
+
+A whole `signoff run` also reruns the `blocks` bench at three corners for each of the two planted
+circuit faults, and the `logic` bench for the planted logic fault.
 
 ## Getting started
 
-The project needs a machine with ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 and
-`make`. It also needs `signoff`, the sign-off command installed on the machine, which runs the benches
-at every corner and holds each figure to the specification's limits. Only a last line of
-`SIGNOFF PASS` from it means signed off. While rows stand in `signoff/pending` its last line is
-`SIGNOFF OPEN`.
+The project needs a machine with ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11,
+Icarus Verilog (`iverilog`, `vvp`), Yosys with `read_slang` built in, and `make`. It also needs
+`signoff`, the sign-off command installed on the machine, which runs the benches at every corner and
+holds each figure to the specification's limits. Only a last line of `SIGNOFF PASS` from it means
+signed off. While rows stand in `signoff/pending` its last line is `SIGNOFF OPEN`.
 
 To run the lane at the typical corner, print its errors and eye and write an eye diagram to
 `build/lane/tt/eye.png`:
@@ -76,47 +117,82 @@ To run the lane at the typical corner, print its errors and eye and write an eye
 make lane
 ```
 
-To pass the tests and then the whole sign-off of every configuration in `signoff/` (28 minutes on
-8 cores, most of it the three lane corners side by side):
+To pass the tests and then the whole sign-off of every configuration in `signoff/`:
 
 ```
 make check
 ```
 
 Both commands install the Python packages they need (numpy, scipy, scikit-rf, matplotlib and pytest)
-first. `make lane CORNER=slow` runs another corner, and `make serializer` and `make driver` run the
-block benches.
+first. `make lane CORNER=slow` runs another corner. `make zcal`, `make blocks`, `make logic`,
+`make serializer` and `make driver` run the other benches, `make crossed` runs the crossed corners, and
+`make corners` records every bench at every corner.
+
+## Calibration
+
+Three replicas of the main bank (PU-A, PU-B and PD, `levels/replica.spice`) are built from the segment
+cells, and each code bit is ANDed with `cal_en`, so no replica conducts outside a decision. PU-A drives
+the ZQ pad (node X) into the bench's 50 Ω to VSS, and PU-B, set to the pull-up code found, meets PD at
+node Y. Transmission gates select X or Y and swap the comparator's inputs, and a StrongARM with an SR
+latch compares the node with `vref`, a divider of 1 kΩ rppd legs with 2.4 pF of MIM bypass that is off
+in idle. The logic decides twice at each code, once swapped, follows each decision to its flip code and
+settles on the mean of the two, so the comparator's offset cancels without a trim. The calibration
+bench finds the replica impedance per code and the four thresholds (X and Y, each swap state) from
+transistor runs with real `cal_clk` edges, and the RTL then searches on that table.
 
 ## Parts still to come
 
-The calibration front end (replicas, StrongARM comparator, transmission gates and the VDD/2 divider),
-the SystemVerilog logic, the statistical-eye model, the drawn driver-plus-pad slice and its flow are
-not built yet, and stand in `signoff/pending`. They must keep these rules, which came out of the
-design review (doc/design_review.rst):
+The drawn driver-plus-pad slice, its flow and the logic's OpenROAD flow are not built yet, and stand
+in `signoff/pending`. They must keep these rules, which came out of the design review
+(doc/design_review.rst):
 
-- In idle the logic gates its own clocks too, apart from a small wake circuit, and the idle power
-  counts the routed logic's leakage and remaining clock power.
+- The idle power counts the routed logic's leakage and its wake clock.
 - `driver_side` is drawn with its pad as one block, with DRC and LVS, and its whole extracted netlist
   replaces the leaf cells in the lane, return-loss and impedance benches.
-- The logic has a 16-bit payload input with a ready signal and a payload or PRBS select, and its
-  checker takes received words from the modelled lane, not from the generator.
 - The flow constrains d8 to the window that the serializer bench measured, and the lane is driven at
   both ends of that window.
-- A recalibrate command searches on the replicas, keeps the FFE registers and loads the new codes while
-  the driver is off, because the codes drift by 11% from 27 °C to 85 °C.
-- The tap registers count in 128ths, so that every de-emphasis step stays under 1.5 dB.
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
 | `cells/` | leaf blocks, one SPICE subcircuit a file, listed as cells in the sign-off configuration |
-| `levels/` | blocks built only from leaves: `mux2`, `serializer`, `driver_side`, `tx_lane` |
-| `buckle/` | Python: channel and FFE model, eye and supply measurements, PRBS, codes, bench stimulus, the lane bench |
-| `bench/` | block benches for the serializer and the driver side |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the product code and the bench parts, with inputs in `tests/cases/` |
-| `doc/` | datasheet, design review and design notes |
+| `levels/` | blocks built only from leaves: `mux2`, `serializer`, `driver_side`, `slice`, `tx_lane`, `replica`, `zcal_sense`, `zcal_front` |
+| `rtl/` | the SystemVerilog logic, one module a file |
+| `tb/` | Icarus testbenches, with the behavioural replica and the modelled lane |
+| `buckle/` | Python: channel, model, eye and supply measurements, PRBS, codes, calibration and RTL runs, stimulus, the lane bench |
+| `bench/` | benches for the serializer, the driver side, calibration, the blocks, the logic and the crossed corners |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `tests/` | tests of the product code and the bench parts, with inputs in `tests/cases/` and planted faults in `tests/faults/` |
+| `doc/` | datasheet, design review, design notes and plots |
+
+## Logic
+
+The logic (`rtl/`, one module a file) runs on the 156.25 MHz word clock, which it divides from the
+312.5 MHz clock. The gearbox turns its 16-bit words into the 8-bit d8 words, launched on the falling
+edge of `clk312`. Yosys reads it with `read_slang` and no warning (`tests/test_logic.py`).
+
+| Port | Width | Direction | Function |
+|---|---|---|---|
+| `clk312`, `rst_n` | 1 each | in | 312.5 MHz clock and active-low reset |
+| `word_clock` | 1 | out | the divided word clock |
+| `reg_write`, `reg_addr`, `reg_wdata`, `reg_rdata` | 1, 4, 16, 16 | in, in, in, out | register bus on the word clock |
+| `payload`, `payload_ready` | 16, 1 | in, out | user words, taken while ready and payload mode are set |
+| `rx_word`, `rx_lock`, `rx_error` | 16, 1, 1 | in, out, out | received words for the checker, its lock and error |
+| `d8` | 8 | out | to the mux tree |
+| `clk_en` | 1 | out | clock gate of the lane's clock buffers |
+| `en_pu_b`, `en_pd` | 17 each | out | driver group enables, all off in idle and during a code change |
+| `rcode_pua`, `rcode_pub`, `rcode_pd` | 8 each | out | replica group bits, gated by `cal_en` |
+| `cal_en`, `cal_sel`, `cal_swap`, `cal_clk`, `vref_en` | 1 each | out | calibration front end controls |
+| `cmp_out` | 1 | in | comparator decision, through a two-flop synchroniser |
+
+| Address | Register | Bits |
+|---|---|---|
+| 0 | CONTROL | 0 run, 1 idle, 2 recalibrate (reads 1 while pending), 3 PRBS31, 4 payload |
+| 1 | TAPS | [6:0] w_pre, [14:8] w_post, in 128ths |
+| 2 | STATUS | 0 calibration done, 1 time-out, 2 lock, 3 running |
+| 3 | ERRORS | checker error count, cleared by any write |
+| 4 | CODES | [7:0] N_pu, [15:8] N_pd, in quarter-units |
 
 ## Ports of the lane
 
