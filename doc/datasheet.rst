@@ -148,8 +148,8 @@ a 20 ps maximum step and reltol 3e-3 (see the design notes for what that costs i
 
 The figures come from ``signoff sim signoff/buckle_tx.toml lane`` at each corner, the same bench and
 seeds that ``signoff run`` uses. The tt run shared the machine with two others and the slow and fast
-runs with up to eight, and the CPU per bit varies by up to 25% with that load. The eyes of the first
-lane, before calibration and the repairs, are ``doc/lane_eye_tt.png`` and ``doc/lane_eye_slow.png``.
+runs with up to eight, and the CPU per bit varies by up to 25% with that load. The far-end eyes of the
+tt and slow runs are ``doc/lane_eye_tt.png`` and ``doc/lane_eye_slow.png``.
 
 Calibration
 -----------

@@ -80,8 +80,8 @@ no corner) gives `failures = 0` over 37 calibration cases and one whole scenario
 1` for a reference outside the range, `reset_unknown_bits = 0`, `wake_word_clocks = 15` (limit 64)
 and `codes_lost = 0`.
 
-The plots are `doc/lane_eye_tt.png` and `doc/lane_eye_slow.png` (the first lane's eyes, drawn by
-`buckle.eye.plot`), `doc/bathtub.png` (the model at tt, `make bathtub`), `doc/training_trace.png`
+The plots are `doc/lane_eye_tt.png` and `doc/lane_eye_slow.png` (the far-end eyes of the tt and slow
+lane runs above, drawn by `buckle.eye.plot`), `doc/bathtub.png` (the model at tt, `make bathtub`), `doc/training_trace.png`
 (one calibration on the model, `make trace-plot`) and `doc/channel_loss.png`. The datasheet
 ([doc/datasheet.rst](doc/datasheet.rst)) gives every figure with its run, met or not, with the
 serializer and driver benches, the d8 window, the temperature drift and the crossed corners.
