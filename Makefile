@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: setup check test signoff lane serializer driver drift zcal blocks bathtub logic trace-plot channel-plot corners clean
+.PHONY: setup check test signoff lane serializer driver drift zcal blocks bathtub logic trace-plot crossed channel-plot corners clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
@@ -48,6 +48,11 @@ logic: setup
 
 trace-plot: setup
 	$(PYTHON) bench/logic.py --dir build/logic --plot doc/training_trace.png
+
+# Run each block's shortest bench once at the crossed corners, failures recorded
+CROSSED_BENCHES ?= driver serializer zcal blocks
+crossed: setup
+	$(PYTHON) bench/crossed.py --benches $(CROSSED_BENCHES) --dir build/crossed
 
 channel-plot:
 	$(PYTHON) -m buckle.channel --plot doc/channel_loss.png

@@ -184,7 +184,7 @@ def decoupling(header, vdd, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt", choices=sorted(kit.corners()))
+    parser.add_argument("--corner", default="tt", choices=sorted(kit.all_corners()))
     parser.add_argument("--dir", default=None, help="run folder")
     args = parser.parse_args(argv)
     folder = Path(args.dir or f"build/driver/{args.corner}").resolve()

@@ -48,7 +48,7 @@ DATA = ([f"d{line}" for line in range(8)] + ["xser.s0", "xser.s1", "xser.s2", "x
 def deck(folder, corner_name, bits, delay=0.0):
     """The serializer with its clock buffers, bench clocks and d8 sources, and 60 fF on each output."""
     root = kit.ROOT
-    vdd = float(kit.corners()[corner_name]["vdd"])
+    vdd = float(kit.all_corners()[corner_name]["vdd"])
     stop = T0 + (len(bits) + 32) * UI
     saved = " ".join([f"v({net})" for net in CLOCKS + DATA + OUTPUTS] + ["i(vcore)"])
     lines = ["buckle-tx serializer bench",
@@ -272,7 +272,7 @@ def measure(vectors, bits, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt", choices=sorted(kit.corners()))
+    parser.add_argument("--corner", default="tt", choices=sorted(kit.all_corners()))
     parser.add_argument("--dir", default=None, help="run folder, a new one under /tmp by default")
     parser.add_argument("--words", type=int, default=WORDS)
     parser.add_argument("--d8-delay-ps", type=float, default=0.0, help="d8 launch after the falling edge of ck312")

@@ -14,7 +14,7 @@ HOT = (85, 125)
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt", choices=sorted(kit.corners()))
+    parser.add_argument("--corner", default="tt", choices=sorted(kit.all_corners()))
     parser.add_argument("--dir", default="build/drift")
     args = parser.parse_args(argv)
     folder = Path(args.dir).resolve()

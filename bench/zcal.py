@@ -24,7 +24,7 @@ def setting(corner_name, folder, seed, nominal):
     header.write_text(text)
     netlist = folder / "cells.spice"
     netlist.write_text("\n".join(path.read_text() for path in sorted(Path(kit.ROOT, "cells").glob("*.spice"))))
-    return header, netlist, folder, corner_name, float(kit.corners()[corner_name]["vdd"])
+    return header, netlist, folder, corner_name, float(kit.all_corners()[corner_name]["vdd"])
 
 
 def ideal_search(table):

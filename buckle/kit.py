@@ -12,10 +12,33 @@ STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.re
 ESD = MODELS / "sg13g2_esd.lib"
 
 
-def corners():
+# Crossings that the specification's ranges allow, run outside signoff
+CROSSED = {
+    "slow_cold": {"name": "slow_cold", "process": "ss", "vdd": 1.14, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
+    "fast_hot": {"name": "fast_hot", "process": "ff", "vdd": 1.14, "temp": 125, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+    "ss_bcs": {"name": "ss_bcs", "process": "ss", "vdd": 1.14, "temp": 125, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+    "ff_wcs": {"name": "ff_wcs", "process": "ff", "vdd": 1.26, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
+}
+
+
+def locked_corners():
     """Corners of the locked limits, by name."""
     table = tomllib.loads(LIMITS.read_text())
     return {entry["name"]: entry for entry in table["corner"]}
+
+
+def corners():
+    """Corners of the locked limits, by name; the benches' choice of corner."""
+    return locked_corners()
+
+
+def all_corners():
+    """Locked corners and then the crossings, by name."""
+    table = locked_corners()
+    clash = sorted(set(table) & set(CROSSED))
+    if clash:
+        raise ValueError(f"crossing names repeat locked corners: {', '.join(clash)}")
+    return {**table, **CROSSED}
 
 
 def header(corner_name, mismatch=False):
@@ -24,7 +47,10 @@ def header(corner_name, mismatch=False):
     Under signoff the command benches read $SIGNOFF_HEADER instead, so this is only used by
     make targets and block benches run by hand.
     """
-    corner = corners()[corner_name]
+    table = all_corners()
+    if corner_name not in table:
+        raise KeyError(f"unknown corner {corner_name!r}, not one of {', '.join(table)}")
+    corner = table[corner_name]
     process = corner["process"]
     end = "_mismatch" if mismatch else ""
     sections = [

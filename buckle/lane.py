@@ -43,7 +43,7 @@ def setting(corner_name, folder):
     netlist = folder / "cells.spice"
     cells = sorted(Path(kit.ROOT, "cells").glob("*.spice"))
     netlist.write_text("\n".join(path.read_text() for path in cells))
-    return header, netlist, folder, corner_name, float(kit.corners()[corner_name]["vdd"])
+    return header, netlist, folder, corner_name, float(kit.all_corners()[corner_name]["vdd"])
 
 
 def sent_bits(words):

@@ -487,6 +487,17 @@ The decap leaf (25 pF next to the supply, 75 pF behind about 4 Ω of rsil) gives
 17.1 mV of droop on a 0.5 pC step in 30 ps, from the decap deck of the driver bench. The driver bench
 takes 168, 173 and 160 CPU seconds at tt, slow and fast.
 
+Crossed corners
+---------------
+
+``make crossed`` runs the shortest bench of each block (driver, serializer with 10 words, one zcal
+sample without mismatch, blocks) once at four crossings that the specification's ranges allow:
+ss at 1.14 V and -40 °C, ff at 1.14 V and 125 °C, ss MOS with best-case passives, and ff MOS with
+worst-case passives. ``doc/crossed_corners.rst`` records every figure, from the schematic. 15 of the
+16 runs meet every judged figure. The serializer at ff, 1.14 V and 125 °C has a 13.2 ps duty-cycle
+error on the 1.25 GHz clock at the final mux2, against the 10 ps plan budget, and stays on the pending
+list. The lane is not run at the crossings.
+
 Channel
 -------
 
