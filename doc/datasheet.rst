@@ -352,12 +352,15 @@ Serializer
 ----------
 
 ``make serializer CORNER=...`` runs the serializer with its clock buffers, the bench clocks and d8
-sources, and 60 fF on each of its six outputs, for 48 words of PRBS7 (351 bits counted on each tap).
-Margins are taken from the 50% crossing of the data at each capturing latch input to the 50% rising
-crossing of the capturing clock at its clock buffer output, as a share of that level's UI. The latches'
-own setup and hold times are not subtracted.
+sources, and 60 fF on each of its six outputs. The figures below come from
+``python3 bench/serializer_bench.py --words 10`` at each corner (80 PRBS7 bits, 47 counted on each
+tap). Margins are taken from the 50% crossing of the data at each capturing latch input to the 50%
+rising crossing of the capturing clock at its clock buffer output, as a share of that level's UI. The
+latches' own setup and hold times are not subtracted. The flip-flop paths whose two ends share one
+clock edge hold by their clock-to-output delay plus an always-open delay latch, so their hold is given
+in ps as well.
 
-.. list-table:: Serializer, schematic, 351 bits a tap
+.. list-table:: Serializer, schematic, 47 bits a tap
    :header-rows: 1
 
    * - Figure
@@ -369,41 +372,52 @@ own setup and hold times are not subtracted.
      - 0, 0, 0
      - 0, 0, 0
    * - Setup / hold at 312.5 MHz (share of 3.2 ns)
-     - 0.561 / 0.436
-     - 0.585 / 0.411
-     - 0.545 / 0.453
+     - 0.559 / 0.438
+     - 0.583 / 0.413
+     - 0.544 / 0.454
    * - Setup / hold at 625 MHz (share of 1.6 ns)
-     - 0.395 / 0.594
-     - 0.352 / 0.632
-     - 0.419 / 0.572
+     - 0.399 / 0.590
+     - 0.358 / 0.628
+     - 0.421 / 0.570
    * - Setup / hold at 1.25 GHz and the Ed/Od inputs (share of 0.8 ns)
-     - 0.317 / 0.657
-     - 0.242 / 0.729
-     - 0.359 / 0.624
-   * - Hold of the Ed/Od flip-flop paths into the final mux2
-     - 96.4 ps
-     - 138.4 ps
-     - 70.9 ps
+     - 0.322 / 0.654
+     - 0.249 / 0.721
+     - 0.363 / 0.619
+   * - Hold of the flip-flop paths into the final mux2
+     - 268.4 ps (0.336 UI)
+     - 381.9 ps (0.477 UI)
+     - 192.7 ps (0.241 UI)
+   * - Hold of the b flip-flop to b latch paths at 625 MHz
+     - 264.4 ps (0.165 UI)
+     - 375.9 ps (0.235 UI)
+     - 189.6 ps (0.118 UI)
+   * - Hold of the b flip-flop to b latch paths at 312.5 MHz
+     - 268.2 ps (0.084 UI)
+     - 381.1 ps (0.119 UI)
+     - 192.7 ps (0.060 UI)
    * - Duty-cycle error of the 1.25 GHz clock at the final mux2
-     - 7.5 ps
-     - 4.8 ps
-     - 5.3 ps
+     - 7.7 ps
+     - 4.2 ps
+     - 5.0 ps
    * - P to N skew at the serializer outputs
-     - 5.8 ps
-     - 10.7 ps
-     - 8.3 ps
+     - 5.0 ps
+     - 8.6 ps
+     - 7.8 ps
    * - 10-90% edge into 60 fF
-     - 47.2 ps
+     - 46.9 ps
      - 66.1 ps
-     - 42.6 ps
+     - 41.8 ps
    * - Core power at 2.5 Gb/s
-     - 2.81 mW
-     - 2.48 mW
-     - 3.21 mW
+     - 2.61 mW
+     - 2.31 mW
+     - 2.98 mW
    * - CPU time
-     - 575 s
-     - 520 s
-     - 716 s
+     - 157 s
+     - 144 s
+     - 190 s
+
+The b flip-flop to b latch paths inside the 312.5 MHz and 625 MHz mux2 hold 190 to 380 ps, which is
+0.06 to 0.24 of their own UI against the plan's 0.15, and stand on the pending list.
 
 The d8 window was swept with ``bench/serializer_bench.py --words 10 --d8-delay-ps D`` (71 bits a
 tap), which launches each word D after the falling edge of the 312.5 MHz bench clock. The tree stays
@@ -439,9 +453,11 @@ was not swept.
 Driver
 ------
 
-``make driver CORNER=...`` finds the codes of one driver side with its pad, measures the die-pad
-capacitance with every group disabled, works out the de-emphasis reach from the bank counts, and drives
-50 Ω to VDD/2 at 2.5 Gb/s from a kit buffer cell.
+``make driver CORNER=...`` finds the codes of one driver side with its pad from a DC sweep at
+mid-swing (not by calibration), measures the die-pad capacitance with every group disabled, works out
+the de-emphasis reach from the bank counts with the 128ths map, and drives 50 Ω to VDD/2 at 2.5 Gb/s
+from a kit buffer cell. The figures come from ``python3 bench/driver_bench.py`` at each corner after
+the pre-driver's first stage was rebalanced.
 
 .. list-table:: Driver side, schematic
    :header-rows: 1
@@ -466,14 +482,18 @@ capacitance with every group disabled, works out the de-emphasis reach from the 
      - 772.7 fF
      - 791.9 fF
      - 755.0 fF
-   * - De-emphasis reach / largest step up to 8 dB
-     - 8.17 / 1.45 dB
-     - 8.44 / 1.47 dB
-     - 8.13 / 1.48 dB
+   * - De-emphasis reach / largest step up to 8 dB, from the bank counts
+     - 8.17 / 0.83 dB
+     - 8.44 / 0.60 dB
+     - 8.13 / 1.16 dB
    * - Pad rise / fall (10-90%) into 50 Ω
-     - 52.1 / 56.6 ps
-     - 57.9 / 64.0 ps
-     - 48.7 / 52.0 ps
+     - 52.3 / 56.6 ps
+     - 58.2 / 64.0 ps
+     - 48.8 / 52.0 ps
+   * - Data to sigb delay of the pre-driver
+     - 224.6 ps
+     - 314.7 ps
+     - 167.9 ps
 
 Each bank input is one tap buffer, which loads the serializer output with 25.4 fF at tt (24.1 fF at
 slow, 26.8 fF at fast). Without it the pre-drivers loaded the main bank input with 223 fF.
@@ -485,7 +505,7 @@ must be recalibrated in use.
 The decap leaf (25 pF next to the supply, 75 pF behind about 4 Ω of rsil) gives 90.6, 85.8 and
 95.2 pF and a supply Q of 0.90, 1.17 and 1.09 at tt, slow and fast with 0.5 nH, and 18.8, 20.6 and
 17.1 mV of droop on a 0.5 pC step in 30 ps, from the decap deck of the driver bench. The driver bench
-takes 168, 173 and 160 CPU seconds at tt, slow and fast.
+takes 165, 173 and 162 CPU seconds at tt, slow and fast.
 
 Crossed corners
 ---------------

@@ -86,16 +86,20 @@ Plan review
      - Risks the eye, duty-cycle and skew budgets
      - Two supply pairs and a ``decap`` leaf of kit MOS capacitors with series damping, at least 20 pF
        on each pair.
-     - Built. The lane bench prints the worst droop of each pair (``droop_core_mv``,
-       ``droop_driver_mv``) at every corner.
+     - Built, with ten decap leaves on the core pair since the pre-driver edges rang one. The lane
+       bench prints the worst droop of each pair at every corner: the core pair 13.3, 17.4 and 14.1 mV
+       and the driver pair 18.8, 18.6 and 21.0 mV at tt, slow and fast. The driver pair's 21.0 mV at
+       fast misses the 20 mV budget and is pending as ``droop_driver``.
    * - D8
      - A mux2 output changes on both edges of its clock, which fall on rising edges of the next faster
        clock. Retiming every level on its true clock leaves a hold race of a few tens of ps.
      - Risks PRBS at the fast corner
      - Each level captures mid-bit: the first on the rising edge of the falling-edge-launched d8, the
        625 MHz and 1.25 GHz levels (Ed and Od too) on the complement clock.
-     - Built. The serializer bench prints the setup and hold margin at every boundary, and the PRBS rows
-       run at every corner.
+     - Built. The serializer bench (10 words) prints the setup and hold margin at every boundary: the
+       smallest is 0.249 UI (1.25 GHz setup at slow), and the flip-flop paths into the final mux2 hold
+       0.24 to 0.48 UI. The b paths inside the 312.5 MHz and 625 MHz mux2 hold 190 to 380 ps, 0.06 to
+       0.24 of their own UI, and are pending as ``serializer_hold``. The PRBS rows run at every corner.
 
 Second review of the plan
 -------------------------
