@@ -134,6 +134,8 @@ The runs below ran from 05:20 to 05:47 UTC on 20 December 2026, with every sourc
 ``levels/`` as last changed at 05:00 UTC. Only ``buckle/lane.py`` changed during them (05:46 UTC),
 after every blocks run had loaded it. The driver bench gained progress lines at 06:00 UTC, and a
 rerun at every crossing from 06:09 UTC printed the same figures.
+``levels/tx_lane.spice`` gained a second decap leaf on the driver pair at 06:40 UTC, after these runs;
+it bears only on the idle power of the blocks runs, which no crossing judges.
 Margins are shares of each stage's UI. Every figure comes from the schematic.
 
 .. list-table:: driver

@@ -71,24 +71,24 @@ a 20 ps maximum step and reltol 3e-3 (see the design notes for what that costs i
      - 0
      - 0
    * - Far-end eye height
-     - 285.73 mV
-     - 269.74 mV
-     - 308.90 mV
+     - 285.53 mV
+     - 269.12 mV
+     - 309.39 mV
      - 40 mV at slow
    * - Far-end eye width
-     - 0.869 UI
-     - 0.853 UI
-     - 0.885 UI
+     - 0.875 UI
+     - 0.854 UI
+     - 0.881 UI
      - 0.35 UI at slow
    * - Differential eye height at the pads
-     - 432.3 mV
-     - 408.1 mV
-     - 477.2 mV
+     - 433.2 mV
+     - 409.2 mV
+     - 477.6 mV
      - 
    * - Energy per bit
-     - 7.90 pJ
-     - 8.27 pJ
-     - 8.58 pJ
+     - 7.91 pJ
+     - 8.28 pJ
+     - 8.59 pJ
      - 12 pJ at tt (stretch 8 pJ)
    * - Calibrated codes N_pu / N_pd (quarter units)
      - 104 / 105
@@ -106,49 +106,49 @@ a 20 ps maximum step and reltol 3e-3 (see the design notes for what that costs i
      - 302.8 mV, 0.905 UI
      - 
    * - Model error, height / width
-     - 1.37% / 4.00%
-     - 0.53% / 6.62%
-     - 1.97% / 2.21%
+     - 1.30% / 3.33%
+     - 0.30% / 6.46%
+     - 2.12% / 2.74%
      - 20%
    * - Worst droop, core pair
      - 13.25 mV
      - 17.44 mV
-     - 14.08 mV
+     - 14.12 mV
      - 20 mV plan budget
    * - Worst droop, driver pair
-     - 18.83 mV
-     - 18.57 mV
-     - 21.00 mV
+     - 13.23 mV
+     - 12.45 mV
+     - 15.41 mV
      - 20 mV plan budget
    * - P to N skew at the pads (P late)
-     - -0.02 ps
-     - 0.35 ps
-     - 0.06 ps
+     - -0.03 ps
+     - 0.36 ps
+     - -0.01 ps
      - 10 ps plan budget
    * - Pads rise earlier than they fall by
-     - 6.87 ps
-     - 5.63 ps
-     - 4.91 ps
+     - 6.93 ps
+     - 5.93 ps
+     - 4.42 ps
      - 10 ps plan budget
    * - Duty-cycle error of the 1.25 GHz clock at the final mux2
-     - 7.64 ps
-     - 7.56 ps
-     - 6.88 ps
+     - 7.70 ps
+     - 7.57 ps
+     - 6.20 ps
      - 10 ps plan budget
    * - CPU of calibration, model and RTL steps
-     - 62 s
-     - 61 s
-     - 65 s
+     - 56 s
+     - 50 s
+     - 55 s
      - 
    * - CPU of the transistor lane
-     - 478.6 s (2.72 s a bit)
-     - 428.9 s (2.44 s a bit)
-     - 552.6 s (3.14 s a bit)
+     - 467.7 s (2.66 s a bit)
+     - 447.4 s (2.54 s a bit)
+     - 566.8 s (3.22 s a bit)
      - 3 s a bit plan budget
 
 The figures come from ``signoff sim signoff/buckle_tx.toml lane`` at each corner, the same bench and
-seeds that ``signoff run`` uses. The tt run shared the machine with two others and the slow and fast
-runs with up to eight, and the CPU per bit varies by up to 25% with that load. The far-end eyes of the
+seeds that ``signoff run`` uses. The three corners ran side by side with the blocks bench at three corners, and the CPU per bit
+varies by up to 25% with the load on the machine. The far-end eyes of the
 tt and slow runs are ``doc/lane_eye_tt.png`` and ``doc/lane_eye_slow.png``.
 
 Calibration
@@ -251,14 +251,14 @@ lane does, then measures the transistor driver and the assembled lane in idle, a
      - 755.0 fF
      - 0.8 pF plan budget
    * - Idle power, core / driver pair (schematic)
-     - 0.038 / 0.004 mW
-     - 0.015 / 0.006 mW
-     - 0.108 / 0.011 mW
+     - 0.038 / 0.008 mW
+     - 0.015 / 0.008 mW
+     - 0.108 / 0.022 mW
      - 
    * - Idle power, lane with zcal front end and ZQ resistor (schematic)
-     - 0.042 mW
-     - 0.021 mW
-     - 0.119 mW
+     - 0.046 mW
+     - 0.022 mW
+     - 0.130 mW
      - 0.5 mW at tt
    * - Driver source resistance and pad capacitance in the model
      - 50.09 Ω, 653 fF
@@ -286,16 +286,16 @@ lane does, then measures the transistor driver and the assembled lane in idle, a
      - 216.3 mV, 0.813 UI
      - open, stretch
    * - CPU, ngspice and Python
-     - 165 + 17 s
-     - 175 + 18 s
-     - 155 + 18 s
+     - 158 + 18 s
+     - 176 + 16 s
+     - 173 + 18 s
      - 
 
 The de-emphasis is read from driver DC operating points into the matched load for every w_post up to
 the first that reaches 8 dB, with the enables that the 128ths map gives at the calibrated codes. Idle
 holds every driver enable off, ``clk_en``, ``cal_en`` and ``vref_en`` low, and the bench clocks
 running; the power is averaged over one 312.5 MHz period after the operating point. At the fast corner
-most of it is the gate leakage of the ten core decaps (about 8.5 µA each). It leaves out the routed
+most of it is the gate leakage of the twelve decaps (about 8.5 µA each). It leaves out the routed
 logic's leakage and wake clock, which wait for the flow.
 
 The model is a Thevenin source per tap, from one transistor transient of the corner's driver side at

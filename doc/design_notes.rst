@@ -93,6 +93,11 @@ Core supply droop of 59 to 69 mV in the lane
    pattern's current rang the 0.5 nH package against one 100 pF decap. Ten decap leaves (about 1 nF)
    on the core pair bring the droop to 13.3 to 14.9 mV. Each leaks 3.1 µA at tt.
 
+Driver supply droop of 21 mV at fast
+   With one decap leaf on the driver pair, the calibrated lane's driver supply dipped by 21.0 mV at
+   the fast corner, where 72 quarter-units switch with the sharpest edges. A second leaf on the driver
+   pair brings it to 13.2, 12.5 and 15.4 mV at tt, slow and fast, and adds 3 to 9 µA of leakage.
+
 Multiplicity on a subcircuit whose devices carry their own m
    In ngspice's transient, ``decap m=10`` replaced the m=45 and m=67 of the devices inside instead of
    multiplying them, and did not multiply the ``cparasitic`` inside at all. That gave about a sixtieth

@@ -48,8 +48,8 @@ Plan review
      - The replica enables are gated by ``cal_en``, so no replica conducts outside a decision.
      - The replica enables are ANDed with ``cal_en`` in ``levels/replica.spice``, and the logic bench
        fails on any replica enable outside a decision. The blocks bench measures ``idle_mw`` on the
-       assembled transistor lane in idle with the zcal front end and the ZQ resistor: 0.042 mW at tt
-       (0.021 at slow, 0.119 at fast), without the routed logic's share, which waits for the flow.
+       assembled transistor lane in idle with the zcal front end and the ZQ resistor: 0.046 mW at tt
+       (0.022 at slow, 0.130 at fast), without the routed logic's share, which waits for the flow.
    * - D4
      - Every unit hangs on the pad, so the die pad carries 0.75 to 0.9 pF and return loss is 13.5 to
        14.8 dB with the channel's 200 fF, against a 0.6 pF budget.
@@ -86,10 +86,9 @@ Plan review
      - Risks the eye, duty-cycle and skew budgets
      - Two supply pairs and a ``decap`` leaf of kit MOS capacitors with series damping, at least 20 pF
        on each pair.
-     - Built, with ten decap leaves on the core pair since the pre-driver edges rang one. The lane
-       bench prints the worst droop of each pair at every corner: the core pair 13.3, 17.4 and 14.1 mV
-       and the driver pair 18.8, 18.6 and 21.0 mV at tt, slow and fast. The driver pair's 21.0 mV at
-       fast misses the 20 mV budget and is pending as ``droop_driver``.
+     - Built, with ten decap leaves on the core pair, since the pre-driver edges rang one, and two on
+       the driver pair. The lane bench prints the worst droop of each pair at every corner: the core
+       pair 13.3, 17.4 and 14.1 mV and the driver pair 13.2, 12.5 and 15.4 mV at tt, slow and fast.
    * - D8
      - A mux2 output changes on both edges of its clock, which fall on rising edges of the next faster
        clock. Retiming every level on its true clock leaves a hold race of a few tens of ps.
@@ -223,5 +222,5 @@ CPU budget. A reading of these parts against each other found five more cases.
      - ``idle_power`` passes on a lane that misses it
      - The flow runs once in the build before sign-off, and the blocks bench adds the routed logic's
        idle power from OpenSTA on the routed netlist.
-     - The transistor part is measured (0.042 mW at tt). The flow is not built, so the logic's share is
+     - The transistor part is measured (0.046 mW at tt). The flow is not built, so the logic's share is
        pending as ``review_idle_logic``.

@@ -27,7 +27,9 @@ xpadn padn vddq vssq pad_esd
 * The core pair takes ten leaves, because each data edge draws about 3.5 pC from it for the
 * segment gates of both sides, and the 0.5 nH package rings with the pattern's current. They are
 * separate instances, since an m on the instance replaces the m of the devices inside the leaf.
-xdecapq vddq vssq decap
+* The driver pair takes two, which hold its droop under 20 mV at the fast corner.
+xdecapq0 vddq vssq decap
+xdecapq1 vddq vssq decap
 xdecapc0 vdd vss decap
 xdecapc1 vdd vss decap
 xdecapc2 vdd vss decap

@@ -42,19 +42,19 @@ The corners are tt (1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | PRBS7 errors at the far end, of 127 counted bits | 0 | 0 | 0 | 0 (`prbs_tt`, `prbs`) |
-| Far-end eye height | 285.7 mV | 269.7 mV | 308.9 mV | 40 mV at slow (`eye_height`) |
-| Far-end eye width | 0.869 UI | 0.853 UI | 0.885 UI | 0.35 UI at slow (`eye_width`) |
-| Energy per bit (mux tree, clocks, pre-drivers, driver) | 7.90 pJ | 8.27 pJ | 8.58 pJ | 12 pJ at tt (`energy`), stretch 8 pJ |
+| Far-end eye height | 285.5 mV | 269.1 mV | 309.4 mV | 40 mV at slow (`eye_height`) |
+| Far-end eye width | 0.875 UI | 0.854 UI | 0.881 UI | 0.35 UI at slow (`eye_width`) |
+| Energy per bit (mux tree, clocks, pre-drivers, driver) | 7.91 pJ | 8.28 pJ | 8.59 pJ | 12 pJ at tt (`energy`), stretch 8 pJ |
 | Calibrated codes N_pu / N_pd (quarter units) | 104 / 105 | 148 / 153 | 72 / 80 | |
 | FFE registers w_pre / w_post (128ths), trained on the model | 0 / 46 | 0 / 47 | 0 / 45 | |
 | Model's deterministic eye of the same bits | 281.8 mV, 0.904 UI | 268.3 mV, 0.909 UI | 302.8 mV, 0.905 UI | |
-| Model error against the transistor eye, height / width | 1.4% / 4.0% | 0.5% / 6.6% | 2.0% / 2.2% | 20% (`model_height`, `model_width`) |
+| Model error against the transistor eye, height / width | 1.3% / 3.3% | 0.3% / 6.5% | 2.1% / 2.7% | 20% (`model_height`, `model_width`) |
 | Worst supply droop, core pair | 13.3 mV | 17.4 mV | 14.1 mV | 20 mV plan budget |
-| Worst supply droop, driver pair | 18.8 mV | 18.6 mV | 21.0 mV | 20 mV plan budget |
-| P to N skew at the pads | -0.02 ps | 0.35 ps | 0.06 ps | 10 ps plan budget |
-| Pads rise earlier than they fall by | 6.9 ps | 5.6 ps | 4.9 ps | 10 ps plan budget |
-| Duty-cycle error of the 1.25 GHz clock at the final mux2 | 7.6 ps | 7.6 ps | 6.9 ps | 10 ps plan budget |
-| CPU of the transistor lane | 2.72 s a bit | 2.44 s a bit | 3.14 s a bit | 3 s a bit plan budget |
+| Worst supply droop, driver pair | 13.2 mV | 12.5 mV | 15.4 mV | 20 mV plan budget |
+| P to N skew at the pads | -0.03 ps | 0.36 ps | -0.01 ps | 10 ps plan budget |
+| Pads rise earlier than they fall by | 6.9 ps | 5.9 ps | 4.4 ps | 10 ps plan budget |
+| Duty-cycle error of the 1.25 GHz clock at the final mux2 | 7.7 ps | 7.6 ps | 6.2 ps | 10 ps plan budget |
+| CPU of the transistor lane | 2.66 s a bit | 2.54 s a bit | 3.22 s a bit | 3 s a bit plan budget |
 
 The other benches give these figures at each corner (all from `signoff sim` of the bench named):
 
@@ -66,12 +66,12 @@ The other benches give these figures at each corner (all from `signoff sim` of t
 | Largest de-emphasis step up to it (`blocks`) | 0.87 dB | 0.61 dB | 0.92 dB | 1.5 dB (`deemph_step`) |
 | Differential return loss to 1.25 GHz, schematic slices (`blocks`) | 15.34 dB | 15.51 dB | 15.15 dB | 12 dB on the extracted slice (`return_loss`) |
 | Die-pad capacitance, every group off (`blocks`) | 772.7 fF | 791.9 fF | 755.0 fF | 0.8 pF plan budget |
-| Idle power of the transistor lane with the zcal front end (`blocks`) | 0.042 mW | 0.021 mW | 0.119 mW | 0.5 mW at tt (`idle_power`) |
+| Idle power of the transistor lane with the zcal front end (`blocks`) | 0.046 mW | 0.022 mW | 0.130 mW | 0.5 mW at tt (`idle_power`) |
 | Model's statistical eye at 14 dB, BER 1e-12 (`blocks`) | 249.9 mV, 0.827 UI | 236.4 mV, 0.833 UI | 267.9 mV, 0.829 UI | 40 mV, 0.35 UI (`model_eye_height`, `model_eye_width`) |
 | Model's statistical eye height at 16 dB, BER 1e-12 (`blocks`) | 203.3 mV | 193.0 mV | 216.3 mV | open, stretch (`eye16_height`) |
 
 The idle power does not yet hold the routed logic's leakage and wake clock, which need the flow. At the
-fast corner it is mostly the gate leakage of the ten core decaps. The model's eyes are estimates that
+fast corner it is mostly the gate leakage of the twelve decaps. The model's eyes are estimates that
 assume 1 ps rms random jitter and 1 mV rms noise at the receiver; the statistical eye is read at a BER
 of 1e-12 from the tap pulse responses of the corner's transistor driver, and proves no error rate.
 
@@ -93,9 +93,9 @@ CPU varies by up to 25% with the load on the machine.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| `lane` (calibration, model and transistor lane) | 541 | 490 | 617 |
+| `lane` (calibration, model and transistor lane) | 524 | 497 | 622 |
 | `zcal`, each of 8 samples | 38 to 46 | 33 to 44 | 35 to 43 |
-| `blocks` (ngspice, plus 17 to 18 s of Python for the model) | 165 | 175 | 155 |
+| `blocks` (ngspice, plus 16 to 18 s of Python for the model) | 158 | 176 | 173 |
 | `slice` (`signoff/slice.toml`) | 26 | 25 | 28 |
 | `logic` (no corner) | 8 | | |
 
