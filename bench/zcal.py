@@ -7,24 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from buckle import calibration, codes, kit, zq  # noqa: E402
-
-
-def setting(corner_name, folder, seed, nominal):
-    """Header, cell netlist, run folder, corner and vdd: signoff's, or the kit's with mismatch by hand."""
-    if os.environ.get("SIGNOFF_HEADER"):
-        return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]),
-                os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]))
-    folder = Path(folder or f"build/zcal/{corner_name}").resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    text = kit.header(corner_name, mismatch=not nominal)
-    if not nominal:
-        text += f".option seed={seed}\n"
-    header = folder / "header.spice"
-    header.write_text(text)
-    netlist = folder / "cells.spice"
-    netlist.write_text("\n".join(path.read_text() for path in sorted(Path(kit.ROOT, "cells").glob("*.spice"))))
-    return header, netlist, folder, corner_name, float(kit.all_corners()[corner_name]["vdd"])
+from buckle import calibration, codes, lane, zq  # noqa: E402
 
 
 def ideal_search(table):
@@ -45,7 +28,9 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=1, help="mismatch seed of a run by hand")
     parser.add_argument("--nominal", action="store_true", help="run by hand without mismatch")
     args = parser.parse_args(argv)
-    header, netlist, folder, corner_name, vdd = setting(args.corner, args.dir, args.seed, args.nominal)
+    header, netlist, folder, corner_name, vdd = lane.setting(args.corner, args.dir or f"build/zcal/{args.corner}",
+                                                             mismatch=not args.nominal,
+                                                             seed=None if args.nominal else args.seed)
     before = os.times()
     print(f"zcal at {corner_name}: calibrating", flush=True)
 

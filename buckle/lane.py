@@ -31,15 +31,21 @@ SAVED = ["v(farp)", "v(farn)", "v(padp)", "v(padn)", "v(vdd)", "v(vss)", "v(vddq
          "i(vvdd)", "i(vvss)", "i(vvddq)", "i(vvssq)", "v(xtx.xser.c1g25)", "v(xtx.xser.c1g25b)"]
 
 
-def setting(corner_name, folder):
-    """Header, cell netlist and run folder: signoff's when it runs the bench, the kit's and the tree's by hand."""
+def setting(corner_name, folder, mismatch=False, seed=None):
+    """Header, cell netlist and run folder: signoff's when it runs the bench, the kit's and the tree's by hand.
+
+    By hand, mismatch selects the kit's mismatch sections and seed sets ngspice's seed.
+    """
     if os.environ.get("SIGNOFF_HEADER"):
         return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]),
                 os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]))
     folder = Path(folder or f"build/lane/{corner_name}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    text = kit.header(corner_name, mismatch=mismatch)
+    if seed is not None:
+        text += f".option seed={seed}\n"
     header = folder / "header.spice"
-    header.write_text(kit.header(corner_name))
+    header.write_text(text)
     netlist = folder / "cells.spice"
     cells = sorted(Path(kit.ROOT, "cells").glob("*.spice"))
     netlist.write_text("\n".join(path.read_text() for path in cells))
