@@ -24,28 +24,23 @@ IDLE_STEP = 20e-12
 IDLE_OPTIONS = (".option klu",)
 
 
-def children_cpu():
-    times = os.times()
-    return times.children_user + times.children_system
-
-
 class Steps:
     """Progress and CPU seconds of the bench's steps."""
 
     def __init__(self, corner_name):
         self.corner_name = corner_name
-        self.start = children_cpu()
+        self.start = kit.children_cpu()
         self.mark = self.start
 
     def begin(self, name):
-        self.mark = children_cpu()
+        self.mark = kit.children_cpu()
         print(f"blocks at {self.corner_name}: {name}", flush=True)
 
     def end(self, name):
-        print(f"blocks at {self.corner_name}: {name} took {children_cpu() - self.mark:.1f} CPU s", flush=True)
+        print(f"blocks at {self.corner_name}: {name} took {kit.children_cpu() - self.mark:.1f} CPU s", flush=True)
 
     def total(self):
-        return children_cpu() - self.start
+        return kit.children_cpu() - self.start
 
 
 def deck(title, lines, control):

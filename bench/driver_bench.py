@@ -1,7 +1,6 @@
 """Driver side bench."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -70,13 +69,12 @@ def run(deck_path, text, stop=None):
     Returns its output and the CPU seconds of ngspice.
     """
     deck_path.write_text(text)
-    before = os.times()
+    before = kit.children_cpu()
     if stop is None:
         output = kit.run(deck_path, deck_path.with_suffix(".log"))
     else:
         output = progress.run(deck_path, stop, deck_path.with_suffix(".log"), label=f"driver {deck_path.stem}")
-    after = os.times()
-    return output, after.children_user + after.children_system - before.children_user - before.children_system
+    return output, kit.children_cpu() - before
 
 
 def deck(title, body, control):
@@ -195,10 +193,9 @@ def main(argv=None):
 
     # find the codes
     print(f"driver at {args.corner}: finding codes", flush=True)
-    before = os.times()
+    before = kit.children_cpu()
     counts = codes.find_counts(header, folder / "codes")
-    after = os.times()
-    cpu = after.children_user + after.children_system - before.children_user - before.children_system
+    cpu = kit.children_cpu() - before
     total_cpu += cpu
     print(f"driver at {args.corner}: codes took {cpu:.1f} CPU s")
     print(f"n_pu = {counts['n_pu']}\nn_pd = {counts['n_pd']}")

@@ -1,7 +1,6 @@
 """Serializer bench."""
 
 import argparse
-import os
 import sys
 import tempfile
 from pathlib import Path
@@ -286,10 +285,9 @@ def main(argv=None):
     bits = prbs.prbs7(args.words * 8)
     path, vdd, stop = deck(folder, args.corner, bits, args.d8_delay_ps * 1e-12)
     print(f"serializer at {args.corner}: simulating {len(bits)} bits in {folder}", flush=True)
-    before = os.times()
+    before = kit.children_cpu()
     progress.run(path, stop, folder / "serializer.log", label=f"serializer at {args.corner}")
-    after = os.times()
-    cpu = after.children_user + after.children_system - before.children_user - before.children_system
+    cpu = kit.children_cpu() - before
 
     # Measure
     print(f"serializer at {args.corner}: measuring", flush=True)

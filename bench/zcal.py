@@ -1,13 +1,12 @@
 """Impedance calibration bench."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from buckle import calibration, codes, lane, zq  # noqa: E402
+from buckle import calibration, codes, kit, lane, zq  # noqa: E402
 
 
 def ideal_search(table):
@@ -31,7 +30,7 @@ def main(argv=None):
     header, netlist, folder, corner_name, vdd = lane.setting(args.corner, args.dir or f"build/zcal/{args.corner}",
                                                              mismatch=not args.nominal,
                                                              seed=None if args.nominal else args.seed)
-    before = os.times()
+    before = kit.children_cpu()
     print(f"zcal at {corner_name}: calibrating", flush=True)
 
     # calibrate on the replicas
@@ -46,8 +45,7 @@ def main(argv=None):
     zpu, zpd = codes.impedances(header.read_text(), folder, found["n_pu"], found["n_pd"], netlist)
     ideal_pu, ideal_pd = ideal_search(found["table"])
 
-    after = os.times()
-    cpu = after.children_user + after.children_system - before.children_user - before.children_system
+    cpu = kit.children_cpu() - before
     x_normal, x_swapped = found["x_threshold"]
     y_normal, y_swapped = found["y_threshold"]
     print(f"zpu_ohm = {zpu:.3f}")

@@ -1,6 +1,5 @@
 """Replica table and calibration on the transistor front end."""
 
-import os
 from pathlib import Path
 
 import numpy as np
@@ -399,7 +398,7 @@ def replica_table(header_path, netlist_path, folder, vdd, rzq=50.0):
 
 def calibrate(header_path, netlist_path, folder, vdd):
     """Replica table from the transistors, then the RTL search in Icarus on that table."""
-    before = os.times()
+    before = kit.children_cpu()
     folder = Path(folder)
     table, figures = front_end(header_path, netlist_path, folder, vdd)
     table_path = folder / "replica_table.txt"
@@ -408,8 +407,7 @@ def calibrate(header_path, netlist_path, folder, vdd):
     # search in the RTL
     print("zcal: RTL search in Icarus", flush=True)
     found = logic.search_codes(table_path, folder / "search")
-    after = os.times()
-    cpu = after.children_user + after.children_system - before.children_user - before.children_system
+    cpu = kit.children_cpu() - before
     return {"n_pu": found["n_pu"], "n_pd": found["n_pd"], "timeout": bool(found["timeout"]), "table_path": table_path,
             "cpu_s": cpu, "x_threshold": table.x_threshold, "y_threshold": table.y_threshold,
             "pu_flips": found.get("pu_flips"), "pd_flips": found.get("pd_flips"), "table": table, **figures}

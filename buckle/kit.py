@@ -67,6 +67,12 @@ def header(corner_name, mismatch=False):
     return "\n".join(lines) + "\n"
 
 
+def children_cpu():
+    """CPU seconds used so far by this process's finished children (ngspice, Icarus)."""
+    times = os.times()
+    return times.children_user + times.children_system
+
+
 def spiceinit(folder):
     """Write the ngspice start-up file that loads the kit's OSDI models."""
     osdi = sorted((MODELS.parent / "osdi").glob("*.osdi"))

@@ -57,12 +57,6 @@ def sent_bits(words):
     return np.array([(word >> line) & 1 for word in words for line in range(8)], dtype=np.uint8)
 
 
-def cpu_seconds(before):
-    """CPU seconds of the child processes since the os.times() reading before."""
-    after = os.times()
-    return after.children_user + after.children_system - before.children_user - before.children_system
-
-
 def rails(levels):
     """Static code bits as the core rails that hold them."""
     return " ".join("vdd" if level else "vss" for level in levels)
@@ -166,7 +160,7 @@ def main(argv=None):
     parser.add_argument("--plot", default=None, help="eye PNG")
     args = parser.parse_args(argv)
     header, netlist, folder, corner_name, vdd = setting(args.corner, args.dir)
-    started = os.times()
+    started = kit.children_cpu()
 
     # Calibrate on the replicas with the RTL's search
     print(f"lane at {corner_name}: calibrating", flush=True)
@@ -188,16 +182,16 @@ def main(argv=None):
     bits = sent_bits(words)
     if not np.array_equal(bits, prbs.prbs7(len(bits))):
         raise RuntimeError("the RTL's d8 words are not PRBS7 from the all-ones seed")
-    blocks_cpu = cpu_seconds(started)
+    blocks_cpu = kit.children_cpu() - started
 
     # Run the transistor lane
     t0 = START
     stop = t0 + (len(bits) + TAIL_UI) * UI
     path = deck(header, netlist, folder, vdd, bits, enpub, enpd, t0, stop)
     print(f"lane at {corner_name}: simulating {len(bits)} bits", flush=True)
-    before = os.times()
+    before = kit.children_cpu()
     progress.run(path, stop, folder / "lane.log", timeout=3600, label=f"lane at {corner_name}")
-    cpu = cpu_seconds(before)
+    cpu = kit.children_cpu() - before
 
     print(f"lane at {corner_name}: measuring", flush=True)
     result = report(folder, bits, vdd, stop - t0, args.plot)
@@ -212,7 +206,7 @@ def main(argv=None):
     print(f"blocks_cpu_s = {blocks_cpu:.1f}")
     print(f"lane_cpu_s = {cpu:.1f}")
     print(f"lane_cpu_s_per_bit = {cpu / len(bits):.3f}")
-    print(f"cpu_s = {cpu_seconds(started):.1f}")
+    print(f"cpu_s = {kit.children_cpu() - started:.1f}")
     return 0
 
 
