@@ -96,6 +96,19 @@ module logic_tb;
     if (errors != 0 || rx_lock !== 1'b1) fail({name, " data had errors or lost lock"});
   endtask
 
+  // Wait for a recalibration to start and for the lane to run again
+  task automatic wait_recalibration(output integer clocks);
+    clocks = 0;
+    while (dut.u_zcal.busy !== 1'b1 && clocks < 16) begin
+      @(posedge word_clock);
+      clocks += 1;
+    end
+    while ((dut.u_zcal.busy === 1'b1 || dut.u_bringup.state != dut.u_bringup.RUN) && clocks < LIMIT) begin
+      @(posedge word_clock);
+      clocks += 1;
+    end
+  endtask
+
   // Wake and count word clocks to the first of four locked words without errors
   task automatic wake_up(input integer limit, output integer clocks);
     integer start, clean;
@@ -224,15 +237,7 @@ module logic_tb;
     replica.load(second_table);
     direct_changes = 0;
     write_reg(CONTROL, RUN | RECALIBRATE);
-    waited = 0;
-    while (dut.u_zcal.busy !== 1'b1 && waited < 16) begin
-      @(posedge word_clock);
-      waited += 1;
-    end
-    while ((dut.u_zcal.busy === 1'b1 || dut.u_bringup.state != dut.u_bringup.RUN) && waited < LIMIT) begin
-      @(posedge word_clock);
-      waited += 1;
-    end
+    wait_recalibration(waited);
     wait_words(4);
     read_reg(CODES, codes_after);
     read_reg(TAPS, taps_after);
@@ -273,15 +278,7 @@ module logic_tb;
     enables_before = {en_pu_b, en_pd};
     direct_changes = 0;
     write_reg(CONTROL, RUN | PRBS31 | RECALIBRATE);
-    waited = 0;
-    while (dut.u_zcal.busy !== 1'b1 && waited < 16) begin
-      @(posedge word_clock);
-      waited += 1;
-    end
-    while ((dut.u_zcal.busy === 1'b1 || dut.u_bringup.state != dut.u_bringup.RUN) && waited < LIMIT) begin
-      @(posedge word_clock);
-      waited += 1;
-    end
+    wait_recalibration(waited);
     read_reg(CODES, codes_after);
     read_reg(STATUS, status);
     $display("step recalibrate_out_of_range codes before=%h after=%h timeout=%0d enables %h to %h", codes, codes_after,
