@@ -15,7 +15,6 @@ DEEMPHASIS_CHUNK = 8
 LOAD_OHM = 50.0
 REFERENCE_OHM = 100.0
 BAND_HZ = (10e6, 1.25e9)
-SLICE_CELLS = ("seg", "seg_half", "seg_quarter", "tapbuf", "predrv", "pad_esd")
 ZQ_OHM = 50.0
 ZCAL_LEVELS = ("replica", "zcal_sense", "zcal_front")
 IDLE_CLOCKS = 0.2e-9
@@ -180,35 +179,17 @@ def measure_deemphasis(header, netlist, folder, vdd, n_pu, n_pd):
 
 # Return loss
 
-def slice_includes(header, netlist, folder, slice_only):
-    """Include lines of the slice and its leaf cells, each subcircuit defined once.
-
-    For the blocks bench the leaf cells come from signoff's netlist and the slice from the tree,
-    less its own include lines, because a second definition of a leaf cell made ngspice reject
-    the multiplicity of every instance. For the slice bench signoff's netlist holds the slice
-    with everything under it.
-    """
-    lines = [f".include {Path(header).resolve()}"]
-    if slice_only:
-        return lines + [f".include {Path(netlist).resolve()}"]
-    text = (kit.ROOT / "levels" / "slice.spice").read_text()
-    level = Path(folder) / "slice_level.spice"
-    level.write_text("\n".join(line for line in text.splitlines() if not line.lower().startswith(".include")) + "\n")
-    return lines + [f".include {Path(netlist).resolve()}", f".include {kit.ROOT / 'levels' / 'driver_side.spice'}",
-                    f".include {level}"]
-
-
 def slice_instance(name, main, pad, prefix):
     """One slice with its own data input and the shared enables."""
     enables = " ".join(f"enpub{bit}" for bit in range(codes.GROUPS)) + " " + " ".join(f"enpd{bit}" for bit in range(codes.GROUPS))
     return f"X{name} {main} {prefix}post {prefix}pre {enables} {pad} vdd vss vddq vssq slice"
 
 
-def return_loss_deck(header, netlist, folder, vdd, n_pu, n_pd, slice_only):
+def return_loss_deck(header, netlist, vdd, n_pu, n_pd):
     """Two slices with the codes and static data, the channel's near-end capacitors, and one slice all off."""
     enpub, enpd = codes.enables(n_pu, n_pd, 0, 0)
-    lines = slice_includes(header, netlist, folder, slice_only) + [
-        codes.supplies(vdd), codes.enable_sources(vdd, enpub, enpd),
+    lines = [
+        f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}", codes.supplies(vdd), codes.enable_sources(vdd, enpub, enpd),
         f"Vdatap datap 0 {vdd}", "Vdatan datan 0 0", "Vpostp p_post 0 0", "Vprep p_pre 0 0",
         f"Vpostn n_post 0 {vdd}", f"Vpren n_pre 0 {vdd}",
         slice_instance("slicep", "datap", "padp", "p_"), slice_instance("slicen", "datan", "padn", "n_"),
@@ -232,8 +213,8 @@ def return_loss_deck(header, netlist, folder, vdd, n_pu, n_pd, slice_only):
     return deck("slice return loss", lines, control)
 
 
-def measure_return_loss(header, netlist, folder, vdd, n_pu, n_pd, slice_only=False):
-    text = run(folder, "return_loss", return_loss_deck(header, netlist, folder, vdd, n_pu, n_pd, slice_only))
+def measure_return_loss(header, netlist, folder, vdd, n_pu, n_pd):
+    text = run(folder, "return_loss", return_loss_deck(header, netlist, vdd, n_pu, n_pd))
     return codes.printed(text, "rlmin"), codes.printed(text, "cpad")
 
 
@@ -368,16 +349,14 @@ def main(argv=None):
 
 
 def slice_bench(header, folder, netlist, vdd, steps):
-    """Return loss of two slices with the DC-sweep codes, for the slice configuration."""
-    cells = folder / "driver_cells.spice"
-    cells.write_text("\n".join(f".include {kit.ROOT / 'cells' / f'{name}.spice'}" for name in SLICE_CELLS) + "\n")
+    """Return loss of two slices with the codes of a DC sweep of the slice, for the slice configuration."""
     steps.begin("swept codes")
-    n_pu, n_pd = swept_codes(header, cells, folder)
+    n_pu, n_pd = swept_codes(header, netlist, folder)
     print(f"n_pu = {n_pu}\nn_pd = {n_pd}", flush=True)
     steps.end("codes")
 
     steps.begin("return loss")
-    return_loss, cpad = measure_return_loss(header, netlist, folder, vdd, n_pu, n_pd, slice_only=True)
+    return_loss, cpad = measure_return_loss(header, netlist, folder, vdd, n_pu, n_pd)
     print(f"return_loss_db = {return_loss:.3f}\ncpad_ff = {cpad * 1e15:.1f}", flush=True)
     steps.end("return loss")
     print(f"cpu_s = {steps.total():.1f}")

@@ -129,26 +129,25 @@ def header_vdd(header_text):
 
 
 def side_netlist(header_text, netlist=None):
-    """Header, leaf cells and the driver side level, ready for a bench deck."""
+    """Header and the cells with the slice, ready for a bench deck."""
     lines = [header_text.rstrip()]
     if netlist is None:
         missing = [name for name in CELLS if not Path(kit.ROOT, "cells", f"{name}.spice").is_file()]
         if missing:
             raise FileNotFoundError(f"missing cells: {', '.join(missing)}")
-        lines += [f".include {Path(kit.ROOT, 'cells', name + '.spice')}" for name in CELLS]
+        lines += [Path(kit.ROOT, "cells", name + ".spice").read_text() for name in CELLS]
+        lines.append(kit.slice_netlist()[0])
     else:
         if not Path(netlist).is_file():
             raise FileNotFoundError(f"missing netlist {netlist}")
         lines.append(f".include {Path(netlist).resolve()}")
-    lines.append(f".include {Path(kit.ROOT, 'levels', 'driver_side.spice')}")
     return "\n".join(lines)
 
 
 def side_instance(name="Xside", pad="pad"):
-    """One driver side with its pad, data on main, post and pre, enables on enpub* and enpd*."""
+    """One slice (a driver side with its pad), data on main, post and pre, enables on enpub* and enpd*."""
     enables_text = " ".join(f"enpub{bit}" for bit in range(GROUPS)) + " " + " ".join(f"enpd{bit}" for bit in range(GROUPS))
-    return (f"{name} main post pre {enables_text} {pad} vdd vss vddq vssq driver_side\n"
-            f"{name}pad {pad} vddq vssq pad_esd")
+    return f"{name} main post pre {enables_text} {pad} vdd vss vddq vssq slice"
 
 
 def supplies(vdd):

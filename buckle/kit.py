@@ -10,6 +10,7 @@ LIMITS = ROOT / "signoff" / "buckle_tx.limits.toml"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 ESD = MODELS / "sg13g2_esd.lib"
+EXTRACTED_SLICE = ROOT / "build" / "layout" / "slice.extracted.spice"
 
 
 # Crossings that the specification's ranges allow, run outside signoff
@@ -65,6 +66,14 @@ def header(corner_name, mismatch=False):
     lines += [f".include {MODELS / 'sg13g2_bondpad.lib'}", f".include {ESD}"]
     lines += [f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
     return "\n".join(lines) + "\n"
+
+
+def slice_netlist():
+    """The slice for runs by hand, and what it is: the extraction once `make layout` has built it, else the schematic."""
+    if EXTRACTED_SLICE.is_file():
+        return EXTRACTED_SLICE.read_text(), "extracted"
+    text = "\n".join((ROOT / "levels" / name).read_text() for name in ("driver_side.spice", "slice.spice"))
+    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include")) + "\n", "schematic"
 
 
 def children_cpu():

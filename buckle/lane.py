@@ -16,7 +16,7 @@ UI = 400e-12
 SETTLING_BITS = 40
 COUNTED_BITS = 127
 WORDS = 22
-LEVELS = ["levels/mux2.spice", "levels/serializer.spice", "levels/driver_side.spice", "levels/tx_lane.spice"]
+LEVELS = ["levels/mux2.spice", "levels/serializer.spice", "levels/tx_lane.spice"]
 SUPPLY_L = "0.5n"
 SUPPLY_R = "0.1"
 START = 0.5e-9
@@ -48,7 +48,9 @@ def setting(corner_name, folder, mismatch=False, seed=None):
     header.write_text(text)
     netlist = folder / "cells.spice"
     cells = sorted(Path(kit.ROOT, "cells").glob("*.spice"))
-    netlist.write_text("\n".join(path.read_text() for path in cells))
+    drawn, kind = kit.slice_netlist()
+    print(f"slice: {kind}", flush=True)
+    netlist.write_text("\n".join([*(path.read_text() for path in cells), drawn]))
     return header, netlist, folder, corner_name, float(kit.all_corners()[corner_name]["vdd"])
 
 

@@ -122,7 +122,6 @@ def pulse_deck(header_path, netlist_path, folder, vdd, n_pu, n_pd):
     lines = ["driver side tap pulses",
              f".include {Path(header_path).resolve()}",
              f".include {Path(netlist_path).resolve()}",
-             f".include {kit.ROOT / 'levels' / 'driver_side.spice'}",
              f".include {kit.STDCELL}",
              codes.supplies(vdd),
              f"Vbench vddb 0 {vdd}",

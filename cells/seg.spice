@@ -11,7 +11,4 @@ XN1 down sigb vssq vssq sg13_lv_nmos w=4.2u l=0.13u ng=2   ; twice the enable wi
 
 * series resistor
 XR1 drain pad vssq rsil w=0.5u l=41u   ; 45% of the 1.3k unit, linear part without a long resistor's capacitance
-
-* gate wire along the segment
-XC1 sigb vssq cparasitic c=2f   ; estimate until extraction
 .ends seg

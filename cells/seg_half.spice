@@ -11,7 +11,4 @@ XN1 down sigb vssq vssq sg13_lv_nmos w=2.2u l=0.13u ng=2    ; half of the unit, 
 
 * series resistor
 XR1 drain pad vssq rsil w=0.5u l=83.3u   ; twice the unit's sheet, same contacts
-
-* gate wire along the segment
-XC1 sigb vssq cparasitic c=1f   ; estimate until extraction
 .ends seg_half

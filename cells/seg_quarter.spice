@@ -11,7 +11,4 @@ XN1 down sigb vssq vssq sg13_lv_nmos w=1.12u l=0.13u ng=2   ; quarter of the uni
 
 * series resistor
 XR1 drain pad vssq rsil w=0.5u l=168u   ; four times the unit's sheet, same contacts
-
-* gate wire along the segment
-XC1 sigb vssq cparasitic c=0.5f   ; estimate until extraction
 .ends seg_quarter

@@ -8,20 +8,17 @@
 * serializer and clocks
 xser d0 d1 d2 d3 d4 d5 d6 d7 ck312 ck625 ck1g25 clk_en pre_p pre_n main_p main_n post_p post_n vdd vss serializer
 
+* slices, each a driver side with its pad
 * P side follows main, N side its complement
 * The post and pre banks take the opposite polarity of their tap, which makes the FFE subtract.
 xsidep main_p post_n pre_n
 + enpub0 enpub1 enpub2 enpub3 enpub4 enpub5 enpub6 enpub7 enpub8 enpub9 enpub10 enpub11 enpub12 enpub13 enpub14 enpub15 enpub16
 + enpd0 enpd1 enpd2 enpd3 enpd4 enpd5 enpd6 enpd7 enpd8 enpd9 enpd10 enpd11 enpd12 enpd13 enpd14 enpd15 enpd16
-+ padp vdd vss vddq vssq driver_side
++ padp vdd vss vddq vssq slice
 xsiden main_n post_p pre_p
 + enpub0 enpub1 enpub2 enpub3 enpub4 enpub5 enpub6 enpub7 enpub8 enpub9 enpub10 enpub11 enpub12 enpub13 enpub14 enpub15 enpub16
 + enpd0 enpd1 enpd2 enpd3 enpd4 enpd5 enpd6 enpd7 enpd8 enpd9 enpd10 enpd11 enpd12 enpd13 enpd14 enpd15 enpd16
-+ padn vdd vss vddq vssq driver_side
-
-* pads
-xpadp padp vddq vssq pad_esd
-xpadn padn vddq vssq pad_esd
++ padn vdd vss vddq vssq slice
 
 * supply decoupling
 * The core pair takes ten leaves, because each data edge draws about 3.5 pC from it for the

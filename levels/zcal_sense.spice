@@ -43,4 +43,5 @@ XC1 node vss cparasitic c=10f                                  ; select to swap,
 XC2 reference vss cparasitic c=10f                             ; as node
 XC3 inp vss cparasitic c=3f                                    ; swap to comparator
 XC4 inm vss cparasitic c=3f                                    ; as inp
+XC7 x vssq cparasitic c=100f                                   ; ZQ bondpad and its wire, as the kit's bondpad model is empty
 .ends zcal_sense

@@ -89,13 +89,22 @@ def test_return_loss_needs_its_figures(tmp_path, monkeypatch):
     assert blocks.measure_return_loss(header, tmp_path / "cells.spice", tmp_path, 1.2, 104, 106) == (15.0, 7.7e-13)
 
 
-def test_slice_level_is_included_without_its_cells(tmp_path):
-    lines = blocks.slice_includes(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, False)
-    level = (tmp_path / "slice_level.spice").read_text()
-    assert ".subckt slice" in level and ".include" not in level
-    assert lines[-1].endswith("slice_level.spice")
-    alone = blocks.slice_includes(tmp_path / "header.spice", tmp_path / "slice.spice", tmp_path, True)
-    assert alone == [f".include {tmp_path / 'header.spice'}", f".include {tmp_path / 'slice.spice'}"]
+def test_slice_by_hand_is_the_extraction_once_built(tmp_path, monkeypatch):
+    monkeypatch.setattr(kit, "EXTRACTED_SLICE", tmp_path / "missing.spice")
+    text, kind = kit.slice_netlist()
+    assert kind == "schematic"
+    assert ".subckt slice" in text and ".subckt driver_side" in text and ".include" not in text.lower()
+    extracted = tmp_path / "slice.extracted.spice"
+    extracted.write_text(".subckt slice a\n.ends slice\n")
+    monkeypatch.setattr(kit, "EXTRACTED_SLICE", extracted)
+    assert kit.slice_netlist() == (".subckt slice a\n.ends slice\n", "extracted")
+
+
+def test_return_loss_deck_takes_the_slice_from_the_netlist(tmp_path):
+    deck = blocks.return_loss_deck(tmp_path / "header.spice", tmp_path / "cells.spice", 1.2, 104, 106)
+    included = [line.split(None, 1)[1] for line in deck.splitlines() if line.startswith(".include")]
+    assert included == [str(tmp_path / "header.spice"), str(tmp_path / "cells.spice")]
+    assert sum(line.rstrip().endswith(" slice") for line in deck.splitlines()) == 3
 
 
 def test_idle_deck_instances_match_their_subcircuits(tmp_path):
