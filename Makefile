@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: setup check test signoff lane serializer driver drift zcal blocks bathtub logic trace-plot crossed channel-plot corners clean
+.PHONY: setup check test signoff lane serializer driver drift zcal blocks bathtub logic trace-plot crossed channel-plot corners layout layout-plot clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
@@ -56,6 +56,14 @@ crossed: setup
 
 channel-plot:
 	$(PYTHON) -m buckle.channel --plot doc/channel_loss.png
+
+# Drawn driver-plus-pad slice; the kit's PCells load only inside KLayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/slice.py
+
+layout-plot: layout
+	$(PYTHON) layout/plot.py build/layout/slice.gds doc/slice_layout.png
 
 # Record every corner of the block benches, failures too
 corners: setup

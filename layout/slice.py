@@ -1,0 +1,600 @@
+# Driver-plus-pad slice layout
+
+import os
+import sys
+
+import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from layout import wires  # noqa: E402
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+PADS_GDS = os.path.join(KIT, "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
+OUT = os.environ.get("SLICE_OUT", "build/layout")
+
+ACTIV, POLY, CONT, M1, PSD, NWELL = (1, 0), (5, 0), (6, 0), (8, 0), (14, 0), (31, 0)
+V1, M2, V2, M3, V3, M4, V4, M5 = (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
+TV1, TM1, TV2, TM2 = (125, 0), (126, 0), (133, 0), (134, 0)
+METALS = [M1, M2, M3, M4, M5, TM1, TM2]
+CUTS = [V1, V2, V3, V4, TV1, TV2]
+LABEL = 25
+
+# slot bands, row-local y in nm
+VDD_TAP, VDD_RAIL = (400, 1000), (300, 1100)
+P_LEVELS = [1600 + 480 * i for i in range(5)]
+P_TOP = 7200
+GATE_LEVELS = [P_TOP + 420 + 480 * i for i in range(9)]
+N_BOTTOM = GATE_LEVELS[-1] + 420
+N_LEVELS = [N_BOTTOM + 1600 + 420 + 480 * i for i in range(7)]
+VSS_RAIL = (17150, 17750)
+VSSQ_TAP, VSSQ_RAIL, VSSQ_PSD = (20200, 20800), (18000, 23000), (20050, 20950)
+SEG = 4200
+SEG_N_LEVELS = {"down": SEG + 19250, "drain": SEG + 19730}
+SEG_N_TOP = SEG + 21350
+SEG_LOW, SEG_HIGH = SEG_N_TOP + 420, SEG_N_TOP + 940
+SEG_P_BOTTOM = SEG_HIGH + 420
+SEG_P_LEVELS = {"up": SEG + 25830, "drain": SEG + 26310}
+VDDQ_TAP, VDDQ_RAIL = (SEG + 28900, SEG + 29500), (SEG + 26700, SEG + 31700)
+VDD_WELL = (0, P_TOP + 310)
+VDDQ_WELL = (SEG_P_BOTTOM - 310, SEG + 31950)
+RSIL_BOTTOM = SEG + 32700
+STRAP = 4000
+
+# Metal3 is free of verticals over these x spans of a slot, where the rail stacks go
+VSSQ_STACKS = [(4400, 9900)]
+VDDQ_STACKS = [(300, 4450), (5150, 9900)]
+VSSQ_TOP_METAL = (8000, SEG + 21000)
+VDDQ_TOP_METAL = (SEG + 23000, SEG + 31700)
+
+P_NETS = ["enpdb", "en", "first", "second", "sigb"]
+N_NETS = ["enpdb", "en", "mid", "first", "stack", "second", "sigb"]
+GATE_NETS = ["enpd", "enpub", "enpdb", "en", "first", "second", "main", "post", "pre"]
+BANKS = ["main", "post", "pre"]
+
+SLOT = 10200
+TAPBUF = 14000
+TAPBUF_STACKS = [(600, TAPBUF - 300)]
+LEFT = 8000
+
+# pre-driver devices: (kind, w um, fingers, strips, gate net)
+PREDRV = [
+    ("pmos", 0.3, 1, ["vdd", "enpdb"], "enpd"), ("pmos", 0.3, 1, ["vdd", "en"], "enpub"),
+    ("pmos", 0.3, 1, ["vdd", "en"], "enpdb"), ("pmos", 1.0, 1, ["vdd", "first"], "d"),
+    ("pmos", 1.0, 1, ["vdd", "first"], "en"), ("pmos", 4.0, 2, ["vdd", "second", "vdd"], "first"),
+    ("pmos", 12.8, 4, ["vdd", "sigb"] * 2 + ["vdd"], "second"),
+]
+PREDRV_N = [
+    ("nmos", 0.15, 1, ["vss", "enpdb"]), ("nmos", 0.3, 1, ["en", "mid"]), ("nmos", 0.3, 1, ["mid", "vss"]),
+    ("nmos", 0.9, 1, ["first", "stack"]), ("nmos", 0.9, 1, ["stack", "vss"]), ("nmos", 2.0, 2, ["vss", "second", "vss"]),
+    ("nmos", 6.4, 4, ["vss", "sigb"] * 2 + ["vss"]),
+]
+PREDRV_X = [300, 1410, 2520, 3630, 4740, 5850, 7470]
+PREDRV_VERTICALS = {"enpdb": 6000, "en": 6600, "first": 7200, "second": 7800}
+
+# segment kinds: (P1 w, P2 w, N2 w, N1 w, fingers of P1 and N1, rsil pieces, rsil length um)
+# The unit's N1 is drawn with four fingers, not two, so that its gates line up with P1's under one poly.
+SEGMENTS = {
+    "seg": (10.8, 5.4, 2.1, 4.2, 4, 1, 41.0),
+    "seg_half": (5.4, 2.7, 1.15, 2.2, 2, 3, 83.3),
+    "seg_quarter": (2.6, 1.3, 0.58, 1.12, 2, 5, 168.0),
+}
+DRAIN_X = 4800
+RSIL_PITCH = 1200
+
+# groups of driver_side: (index, bank, kind, m)
+GROUPS = [(0, "main", "seg_quarter", 1), (1, "main", "seg_half", 1), (2, "main", "seg", 1), (3, "main", "seg", 2),
+          (4, "main", "seg", 4), (5, "main", "seg", 8), (6, "main", "seg", 16), (7, "main", "seg", 16),
+          (8, "post", "seg_half", 1), (9, "post", "seg", 1), (10, "post", "seg", 2), (11, "post", "seg", 4), (12, "post", "seg", 8),
+          (13, "pre", "seg_half", 1), (14, "pre", "seg", 1), (15, "pre", "seg", 2), (16, "pre", "seg", 4)]
+ROWS = [["main"], [7, 6, 3, 2, 1, 0]], [["post", "pre"], [5, 4, 8, 9, 10, 11, 12, 13, 14, 15, 16]]
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+class Drawing:
+    def __init__(self, layout, cell):
+        self.layout, self.cell = layout, cell
+        self.pcells = {}
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.cell.shapes(self.layout.layer(*layer)).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.layout.layer(layer[0], LABEL)).insert(db.Text(text, db.Trans(x, y)))
+
+    def pcell(self, name, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.pcells:
+            self.pcells[key] = self.layout.create_cell(name, "SG13_dev", params)
+        return self.pcells[key]
+
+    def place(self, cell, x, y):
+        self.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y)))
+
+    def via1(self, x, y):
+        self.box(V1, x - 95, y - 95, x + 95, y + 95)
+        self.box(M1, x - 105, y - 145, x + 105, y + 145)
+        self.box(M2, x - 145, y - 100, x + 145, y + 100)
+
+    def via2(self, x, y):
+        self.box(V2, x - 95, y - 95, x + 95, y + 95)
+        self.box(M2, x - 145, y - 100, x + 145, y + 100)
+        self.box(M3, x - 100, y - 145, x + 100, y + 145)
+
+    def array(self, cut, x1, y1, x2, y2, size, space, margin):
+        """Fill a box with cuts at the least pitch; returns the count."""
+        pitch = size + space
+        columns = max(1, (x2 - x1 - 2 * margin + space) // pitch)
+        rows = max(1, (y2 - y1 - 2 * margin + space) // pitch)
+        x0 = (x1 + x2 - (columns * pitch - space)) // 2
+        y0 = (y1 + y2 - (rows * pitch - space)) // 2
+        for i in range(columns):
+            for j in range(rows):
+                self.box(cut, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
+        return columns * rows
+
+    def stack(self, bottom, top, x1, y1, x2, y2):
+        """Metals from index bottom to top over one box, with full cut arrays between them; returns the cut counts."""
+        counts = []
+        for index in range(bottom, top + 1):
+            self.box(METALS[index], x1, y1, x2, y2)
+        for index in range(bottom, top):
+            size, space, margin = wires.CUT_RULES[wires.CUT_NAMES[index]]
+            counts.append(self.array(CUTS[index], x1, y1, x2, y2, size, space, margin))
+        return counts
+
+
+# Devices
+
+GEOMETRY = {}
+
+
+def mos(d, kind, w, fingers, x, y, anchor):
+    """Place a kit transistor with its Activ's top or bottom at y; returns its strips, gates and Activ."""
+    cell = d.pcell(kind, w=f"{w:g}u", l="0.13u", ng=str(fingers))
+    if cell.cell_index() not in GEOMETRY:
+        layout = d.layout
+        activ = db.Region(cell.begin_shapes_rec(layout.layer(*ACTIV))).bbox()
+        strips = sorted((shape.bbox() for shape in db.Region(cell.begin_shapes_rec(layout.layer(*M1))).merged().each()), key=lambda b: b.left)
+        gates = sorted((shape.bbox() for shape in db.Region(cell.begin_shapes_rec(layout.layer(*POLY))).merged().each()), key=lambda b: b.left)
+        GEOMETRY[cell.cell_index()] = activ, strips, gates
+    activ, strips, gates = GEOMETRY[cell.cell_index()]
+    dy = y - (activ.top if anchor == "top" else activ.bottom)
+    d.place(cell, x, dy)
+    move = db.Trans(x, dy)
+    return {"activ": activ.transformed(move), "strips": [b.transformed(move) for b in strips],
+            "gates": [b.transformed(move) for b in gates]}
+
+
+def wire_strips(d, device, nets, levels, rails, upward):
+    """Run each source or drain strip to its rail or to its net's track, with a via there."""
+    for strip, net in zip(device["strips"], nets):
+        x = strip.center().x
+        if net in rails:
+            end = rails[net]
+        else:
+            end = levels[net]
+            d.via1(x, end)
+        if upward:
+            d.box(M1, strip.left, strip.top - 10, strip.right, end + (145 if net not in rails else 0))
+        else:
+            d.box(M1, strip.left, end - (145 if net not in rails else 0), strip.right, strip.bottom + 10)
+
+
+def gate_contact(d, x, y, via=True):
+    d.box(POLY, x - 150, y - 150, x + 150, y + 150)
+    d.box(CONT, x - 80, y - 80, x + 80, y + 80)
+    d.box(M1, x - 105, y - 215, x + 105, y + 215)
+    if via:
+        d.box(V1, x - 95, y - 95, x + 95, y + 95)
+        d.box(M2, x - 145, y - 100, x + 145, y + 100)
+
+
+def gate_stack(d, x, y):
+    """Poly contact with vias up to Metal3, where a vertical lands."""
+    gate_contact(d, x, y, via=False)
+    d.box(V1, x - 95, y - 95, x + 95, y + 95)
+    d.box(M2, x - 100, y - 360, x + 100, y + 360)
+    d.box(V2, x - 95, y - 95, x + 95, y + 95)
+
+
+def vertical(d, x, y1, y2, landings):
+    """A Metal3 line with a Via2 at each landing."""
+    ends = [y1, y2, *landings]
+    d.box(M3, x - 100, min(ends) - 145, x + 100, max(ends) + 145)
+    for y in landings:
+        d.via2(x, y)
+
+
+def column_poly(d, gate, y1, y2):
+    d.box(POLY, gate.left, min(y1, y2), gate.right, max(y1, y2))
+
+
+# Unit cells
+
+def predrv(d, bank):
+    p_levels = dict(zip(P_NETS, P_LEVELS))
+    n_levels = dict(zip(N_NETS, N_LEVELS))
+    gates = dict(zip(GATE_NETS, GATE_LEVELS))
+
+    # devices and their strips
+    for x, (_, pw, pf, p_nets, gate_net), (_, nw, nf, n_nets) in zip(PREDRV_X, PREDRV, PREDRV_N):
+        p = mos(d, "pmos", pw, pf, x, P_TOP, "top")
+        n = mos(d, "nmos", nw, nf, x - (30 if nw < 0.3 else 0), N_BOTTOM, "bottom")
+        wire_strips(d, p, p_nets, p_levels, {"vdd": VDD_RAIL[1] - 100}, upward=False)
+        wire_strips(d, n, n_nets, n_levels, {"vss": VSS_RAIL[0] + 100}, upward=True)
+
+        # shared gates, contacted on their net's track
+        y = gates[bank if gate_net == "d" else gate_net]
+        for top, bottom in zip(p["gates"], n["gates"]):
+            column_poly(d, top, P_TOP, N_BOTTOM)
+            gate_contact(d, top.center().x, y)
+
+    # verticals between the bands
+    for net, x in PREDRV_VERTICALS.items():
+        vertical(d, x, p_levels[net], n_levels[net], [p_levels[net], gates[net], n_levels[net]])
+    vertical(d, sigb_x(), p_levels["sigb"], SEG_LOW, [p_levels["sigb"], n_levels["sigb"]])
+
+
+def sigb_x():
+    return 300 + 405 + 510
+
+
+def segment(d, kind):
+    p1_w, p2_w, n2_w, n1_w, fingers, pieces, length = SEGMENTS[kind]
+    n1 = mos(d, "nmos", n1_w, fingers, 300, SEG_N_TOP, "top")
+    second_x = n1["activ"].right + 400
+    n2 = mos(d, "nmos", n2_w, 2, second_x, SEG_N_TOP, "top")
+    p1 = mos(d, "pmos", p1_w, fingers, 300, SEG_P_BOTTOM, "bottom")
+    p2 = mos(d, "pmos", p2_w, 2, second_x, SEG_P_BOTTOM, "bottom")
+
+    # pull-down and pull-up stacks
+    outer = ["vssq", "down"] * (fingers // 2) + ["vssq"]
+    wire_strips(d, n1, outer, SEG_N_LEVELS, {"vssq": VSSQ_RAIL[1] - 100}, upward=False)
+    wire_strips(d, n2, ["down", "drain", "down"], SEG_N_LEVELS, {}, upward=False)
+    outer = ["vddq", "up"] * (fingers // 2) + ["vddq"]
+    wire_strips(d, p1, outer, SEG_P_LEVELS, {"vddq": VDDQ_RAIL[0] + 100}, upward=True)
+    wire_strips(d, p2, ["up", "drain", "up"], SEG_P_LEVELS, {}, upward=True)
+
+    # data gates, shared by both outer devices
+    for top, bottom in zip(p1["gates"], n1["gates"]):
+        column_poly(d, bottom, SEG_N_TOP, SEG_P_BOTTOM)
+    first, last = n1["gates"][0], n1["gates"][-1]
+    d.box(POLY, first.center().x - 150, SEG_LOW - 150, last.center().x + 150, SEG_LOW + 150)
+    gate_stack(d, sigb_x(), SEG_LOW)
+
+    # enable gates
+    for gate in n2["gates"]:
+        column_poly(d, gate, SEG_N_TOP, SEG_LOW)
+    d.box(POLY, n2["gates"][0].center().x - 150, SEG_LOW - 150, n2["gates"][-1].center().x + 150, SEG_LOW + 150)
+    enpd_x = n2["gates"][0].center().x
+    gate_stack(d, enpd_x, SEG_LOW)
+    for gate in p2["gates"]:
+        column_poly(d, gate, SEG_HIGH, SEG_P_BOTTOM)
+    d.box(POLY, p2["gates"][0].center().x - 150, SEG_HIGH - 150, p2["gates"][-1].center().x + 150, SEG_HIGH + 150)
+    enpub_x = p2["gates"][-1].center().x
+    gate_stack(d, enpub_x, SEG_HIGH)
+    vertical(d, enpd_x, GATE_LEVELS[0], SEG_LOW, [GATE_LEVELS[0]])
+    vertical(d, enpub_x, GATE_LEVELS[1], SEG_HIGH, [GATE_LEVELS[1]])
+
+    # series resistor, folded into straight pieces where it is long
+    # The half and quarter resistors are 3 and 5 straight pieces in series, since a bent PCell carries a
+    # b that the schematic lacks. Each joint adds two contact ends of about 9 ohm, 3% on both.
+    piece = round(length / pieces * 200) / 200
+    cell = d.pcell("rsil", w="0.5u", l=f"{piece:g}u")
+    left = DRAIN_X - 250
+    top = RSIL_BOTTOM + um(piece)
+    for index in range(pieces):
+        d.place(cell, left + index * RSIL_PITCH, RSIL_BOTTOM)
+    for index in range(pieces - 1):
+        y1, y2 = (top + 70, top + 330) if index % 2 == 0 else (RSIL_BOTTOM - 330, RSIL_BOTTOM - 70)
+        d.box(M1, left + index * RSIL_PITCH + 20, y1, left + (index + 1) * RSIL_PITCH + 480, y2)
+    pad_left = left + (pieces - 1) * RSIL_PITCH
+    d.box(M1, pad_left + 20, top + 70, pad_left + 480, RSIL_BOTTOM + 41330)
+
+    # inner drains to the resistor
+    head = RSIL_BOTTOM - 200
+    vertical(d, DRAIN_X, SEG_N_LEVELS["drain"], head, [SEG_N_LEVELS["drain"], SEG_P_LEVELS["drain"]])
+    d.box(V1, DRAIN_X - 95, head - 95, DRAIN_X + 95, head + 95)
+    d.box(M1, DRAIN_X - 230, head - 145, DRAIN_X + 230, head + 145)
+    d.box(M2, DRAIN_X - 100, head - 360, DRAIN_X + 100, head + 360)
+    d.box(V2, DRAIN_X - 95, head - 95, DRAIN_X + 95, head + 95)
+    return {"pad_x": pad_left + 250, "pieces": pieces}
+
+
+def tapbuf(d, bank):
+    p_levels = {"w": P_LEVELS[0], "y": P_LEVELS[1]}
+    n_levels = {"w": N_LEVELS[0], "y": N_LEVELS[1]}
+    gates = {"a": GATE_LEVELS[0], "w": GATE_LEVELS[1]}
+
+    # first stage
+    p = mos(d, "pmos", 10, 4, 300, P_TOP, "top")
+    n = mos(d, "nmos", 4.6, 4, 300, N_BOTTOM, "bottom")
+    wire_strips(d, p, ["vdd", "w"] * 2 + ["vdd"], p_levels, {"vdd": VDD_RAIL[1] - 100}, upward=False)
+    wire_strips(d, n, ["vss", "w"] * 2 + ["vss"], n_levels, {"vss": VSS_RAIL[0] + 100}, upward=True)
+    for top, bottom in zip(p["gates"], n["gates"]):
+        column_poly(d, top, P_TOP, N_BOTTOM)
+        gate_contact(d, top.center().x, gates["a"])
+
+    # second stage
+    x = p["activ"].right + 300
+    p = mos(d, "pmos", 52, 20, x, P_TOP, "top")
+    n = mos(d, "nmos", 24, 16, x, N_BOTTOM, "bottom")
+    wire_strips(d, p, ["vdd", "y"] * 10 + ["vdd"], p_levels, {"vdd": VDD_RAIL[1] - 100}, upward=False)
+    wire_strips(d, n, ["vss", "y"] * 8 + ["vss"], n_levels, {"vss": VSS_RAIL[0] + 100}, upward=True)
+    for index, top in enumerate(p["gates"]):
+        column_poly(d, top, P_TOP, N_BOTTOM if index < len(n["gates"]) else gates["w"] + 150)
+        gate_contact(d, top.center().x, gates["w"])
+
+    # verticals
+    bank_level = GATE_LEVELS[GATE_NETS.index(bank)]
+    vertical(d, TAPBUF - 1000, p_levels["w"], n_levels["w"], [p_levels["w"], gates["w"], n_levels["w"]])
+    vertical(d, TAPBUF - 500, p_levels["y"], bank_level, [p_levels["y"], n_levels["y"], bank_level])
+
+
+# Placement
+
+def rows():
+    """Each row as a list of (x, width, kind, bank, group)."""
+    placed = []
+    for banks, groups in ROWS:
+        row, x = [], 0
+        for bank in banks:
+            row.append((x, TAPBUF, "tapbuf", bank, None))
+            x += TAPBUF
+        for group in groups:
+            _, bank, kind, copies = GROUPS[group]
+            for _ in range(copies):
+                row.append((x, SLOT, kind, bank, group))
+                x += SLOT
+        placed.append(row)
+    return placed
+
+
+class Row:
+    """Row-local drawing: the second row is the first mirrored about the pad strap."""
+
+    def __init__(self, d, index, middle):
+        self.d, self.flip, self.middle = d, index == 1, middle
+
+    def y(self, y):
+        return 2 * self.middle - y if self.flip else y
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.d.box(layer, x1, self.y(y1), x2, self.y(y2))
+
+    def trans(self, x):
+        return db.Trans(0, True, x, 2 * self.middle) if self.flip else db.Trans(x, 0)
+
+
+def rail(row, span, band, tap=None, implant=None):
+    x1, x2 = span
+    row.box(M1, x1, band[0], x2, band[1])
+    row.box(M2, x1, band[0], x2, band[1])
+    middle = (band[0] + band[1]) // 2
+    for x in range(x1 + 300, x2 - 300, 480):
+        row.box(V1, x, middle - 95, x + 190, middle + 95)
+    if tap:
+        row.box(ACTIV, x1, tap[0], x2, tap[1])
+        for x in range(x1 + 200, x2 - 300, 360):
+            row.box(CONT, x, middle - 80, x + 160, middle + 80)
+    if implant:
+        row.box(PSD, x1 - 100, implant[0], x2 + 100, implant[1])
+
+
+def tracks(row, x1, x2, levels):
+    for y in levels:
+        row.box(M2, x1 + 150, y - 100, x2 - 150, y + 100)
+
+
+def draw():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("slice")
+    d = Drawing(layout, top)
+
+    # unit cells
+    units = {}
+    for bank in BANKS:
+        units["predrv", bank] = unit = layout.create_cell(f"predrv_{bank}")
+        predrv(Drawing(layout, unit), bank)
+        units["tapbuf", bank] = unit = layout.create_cell(f"tapbuf_{bank}")
+        tapbuf(Drawing(layout, unit), bank)
+    heads = {}
+    for kind in SEGMENTS:
+        units[kind] = unit = layout.create_cell(kind)
+        heads[kind] = segment(Drawing(layout, unit), kind)
+    for drawing in [d] + [Drawing(layout, unit) for unit in units.values()]:
+        drawing.pcells = d.pcells
+
+    strap_bottom = RSIL_BOTTOM + 41070
+    middle = strap_bottom + STRAP // 2
+    placed = rows()
+    ends = [row[-1][0] + row[-1][1] for row in placed]
+    first_seg = min(entry[0] for row in placed for entry in row if entry[2] != "tapbuf")
+    array_end = max(ends)
+
+    # pads and ESD to the right of the array
+    diode_x = array_end + 4000
+    diode_y = middle - 18525
+    pad_left = diode_x + 2120 + 16000 + 10980 + 11200 + 1000
+    supply_end = diode_x + 2120 + 16000 + 10980
+
+    stacks = {}
+    for index, row_entries in enumerate(placed):
+        row = Row(d, index, middle)
+
+        # slots
+        for x, width, kind, bank, group in row_entries:
+            if kind == "tapbuf":
+                top.insert(db.CellInstArray(units["tapbuf", bank].cell_index(), row.trans(x)))
+                tracks(row, x, x + width, P_LEVELS[:2] + N_LEVELS[:2] + GATE_LEVELS[:2])
+            else:
+                top.insert(db.CellInstArray(units["predrv", bank].cell_index(), row.trans(x)))
+                top.insert(db.CellInstArray(units[kind].cell_index(), row.trans(x)))
+
+        # group straps
+        for group in sorted({entry[4] for entry in row_entries if entry[4] is not None}):
+            span = [entry[0] for entry in row_entries if entry[4] == group]
+            x1, x2 = min(span), max(span) + SLOT
+            tracks(row, x1, x2, P_LEVELS + N_LEVELS + GATE_LEVELS[:6] + list(SEG_N_LEVELS.values()) + list(SEG_P_LEVELS.values()))
+            d.label(M2, f"enpd{group}", x1 + 600, row.y(GATE_LEVELS[0]))
+            d.label(M2, f"enpub{group}", x1 + 600, row.y(GATE_LEVELS[1]))
+
+        # bank spines
+        for bank in BANKS:
+            span = [entry[0] for entry in row_entries if entry[3] == bank]
+            if span:
+                start = 0 if bank == "main" else min(span)
+                tracks(row, start, max(span) + SLOT, [GATE_LEVELS[GATE_NETS.index(bank)]])
+        for x, width, kind, bank, group in row_entries:
+            if kind == "tapbuf":
+                d.label(M2, bank, x + 600, row.y(GATE_LEVELS[0]))
+
+        # rails, taps and wells
+        core = (-LEFT, ends[index])
+        quiet = (-LEFT, supply_end)
+        rail(row, core, VDD_RAIL, tap=VDD_TAP)
+        rail(row, core, VSS_RAIL)
+        rail(row, quiet, VSSQ_RAIL, tap=VSSQ_TAP, implant=VSSQ_PSD)
+        rail(row, quiet, VDDQ_RAIL, tap=VDDQ_TAP)
+
+        # driver rails on the thick metals, with a via stack in each slot
+        for band, spans, thick, name in ((VSSQ_RAIL, VSSQ_STACKS, VSSQ_TOP_METAL, "vssq"), (VDDQ_RAIL, VDDQ_STACKS, VDDQ_TOP_METAL, "vddq")):
+            for x, width, kind, bank, group in row_entries:
+                for x1, x2 in (TAPBUF_STACKS if kind == "tapbuf" else spans):
+                    y1, y2 = sorted((row.y(band[0]), row.y(band[1])))
+                    counts = d.stack(1, 5, x + x1, y1, x + x2, y2)
+                    if kind != "tapbuf" and x == row_entries[-1][0]:
+                        stacks.setdefault(name, []).append(counts)
+            for layer in (M4, M5):
+                row.box(layer, 0, band[0], ends[index], band[1])
+            row.box(TM1, 0, thick[0], ends[index], thick[1])
+            row.box(TM2, 0, thick[0], ends[index], thick[1])
+            y1, y2 = sorted((row.y(thick[0]), row.y(thick[1])))
+            d.array(TV2, 0, y1, ends[index], y2, 900, 1060, 500)
+            d.label(TM1, name, ends[index] // 2, row.y((band[0] + band[1]) // 2))
+
+        row.box(NWELL, -LEFT - 300, VDD_WELL[0], ends[index] + 300, VDD_WELL[1])
+        row.box(NWELL, -LEFT - 300, VDDQ_WELL[0], supply_end + 300, VDDQ_WELL[1])
+        row.box(PSD, 0, P_TOP - 3500, ends[index], P_TOP + 300)
+        row.box(PSD, first_seg if index == 0 else 2 * TAPBUF, SEG_P_BOTTOM - 300, ends[index], SEG_P_BOTTOM + 3000)
+
+    # supply links between the rows, at the left
+    lower, upper = Row(d, 0, middle), Row(d, 1, middle)
+    for offset, (name, band) in enumerate([("vdd", VDD_RAIL), ("vss", VSS_RAIL), ("vssq", VSSQ_RAIL), ("vddq", VDDQ_RAIL)]):
+        x1 = -LEFT + 200 + offset * 2000
+        d.box(M3, x1, lower.y(band[0]), x1 + 1000, upper.y(band[0]))
+        for row in (lower, upper):
+            y1, y2 = sorted((row.y(band[0]), row.y(band[1])))
+            d.array(V2, x1, y1, x1 + 1000, y2, 190, 290, 50)
+        if name in ("vdd", "vss"):
+            d.label(M2, name, -LEFT + 100, lower.y((band[0] + band[1]) // 2))
+
+    # main bank link between the rows
+    main_level = GATE_LEVELS[GATE_NETS.index("main")]
+    vertical(d, 200, lower.y(main_level), upper.y(main_level), [lower.y(main_level), upper.y(main_level)])
+
+    # pad strap over the resistor heads, and the pad bus
+    strap = (first_seg, strap_bottom, array_end, strap_bottom + STRAP)
+    strap_counts = d.stack(0, 5, *strap)
+    bus = (first_seg, middle - 10000, pad_left + 3000, middle + 10000)
+    d.box(TM2, *bus)
+    d.box(TM1, first_seg, bus[1], diode_x - 2000, bus[3])
+    d.array(TV2, first_seg, bus[1], diode_x - 2000, bus[3], 900, 1060, 500)
+    d.label(TM2, "pad", first_seg + 5000, middle)
+
+    # ESD diodes and bondpad
+    kit = db.Layout()
+    kit.read(PADS_GDS)
+    for name in ("diodevdd_2kv", "diodevss_2kv", "bondpad"):
+        target = layout.create_cell(name)
+        target.copy_tree(kit.cell(name))
+        units[name] = target
+    vdd_diode = db.Trans(diode_x + 2120, diode_y)
+    vss_diode = db.Trans(diode_x + 2120 + 16000, diode_y)
+    top.insert(db.CellInstArray(units["diodevdd_2kv"].cell_index(), vdd_diode))
+    top.insert(db.CellInstArray(units["diodevss_2kv"].cell_index(), vss_diode))
+    top.insert(db.CellInstArray(units["bondpad"].cell_index(), db.Trans(pad_left + 40000, middle)))
+
+    def local(trans, x1, y1, x2, y2):
+        return db.Box(x1, y1, x2, y2).transformed(trans)
+
+    for trans in (vdd_diode, vss_diode):
+        spine = local(trans, -2000, 7900, 1400, 29200)
+        d.stack(1, 6, spine.left, spine.bottom, spine.right, spine.top)
+
+    # diode supplies: each comb and ring reaches its rail on Metal3
+    def to_rail(box, band, row, via1):
+        y1, y2 = sorted((row.y(band[0]), row.y(band[1])))
+        d.box(M3, box.left, min(box.bottom, y1), box.right, max(box.top, y2))
+        if via1:
+            d.array(V1, box.left, box.bottom, box.right, box.top, 190, 290, 50)
+            d.box(M2, box.left, box.bottom, box.right, box.top)
+        d.array(V2, box.left, box.bottom, box.right, box.top, 190, 290, 50)
+        y1, y2 = sorted((row.y(band[0]), row.y(band[1])))
+        d.array(V2, box.left, y1, box.right, y2, 190, 290, 50)
+
+    to_rail(local(vdd_diode, 7500, 4000, 10800, 33000), VDDQ_RAIL, lower, False)
+    to_rail(local(vdd_diode, 7500, 4000, 10800, 33000), VDDQ_RAIL, upper, False)
+    to_rail(local(vdd_diode, 1500, 100, 6500, 1250), VSSQ_RAIL, lower, True)
+    to_rail(local(vss_diode, 7500, 4000, 10800, 33000), VSSQ_RAIL, lower, False)
+    to_rail(local(vss_diode, 1500, 35800, 6500, 36950), VDDQ_RAIL, upper, True)
+
+    return layout, top, {"strap": strap, "strap_counts": strap_counts, "bus": bus, "pad_left": pad_left,
+                         "first_seg": first_seg, "ends": ends, "middle": middle, "bus_split": diode_x - 2000,
+                         "stacks": stacks, "rows": placed}
+
+
+def resistances(info):
+    """Pad bus and driver rails from the metal drawn, each along its longest path."""
+    strap, bus = info["strap"], info["bus"]
+    width = (bus[3] - bus[1]) / 1000
+
+    # farthest resistor head: its slot's share of the strap stack, then the bus to the bondpad
+    share = SLOT / (strap[2] - strap[0])
+    farthest = [max(1, int(count * share)) for count in info["strap_counts"][:5]]
+    start = (info["first_seg"] + SLOT / 2) / 1000
+    both = wires.parallel_ohm(("TopMetal1", info["bus_split"] / 1000 - start, width), ("TopMetal2", info["bus_split"] / 1000 - start, width))
+    pad_bus = wires.stack_ohm(farthest) + both + wires.strip_ohm("TopMetal2", (info["pad_left"] - info["bus_split"]) / 1000, width)
+
+    # each row's label at its middle, out to the end segment, down its stack and along the rail to the stack
+    def supply(name, band, thick, spans):
+        worst = 0
+        for row, end in zip(info["rows"], info["ends"]):
+            along = (end / 2 - SLOT / 2) / 1000
+            lateral = wires.parallel_ohm(*((layer, along, (thick[1] - thick[0]) / 1000) for layer in ("TopMetal1", "TopMetal2")))
+            counts = [sum(level) for level in zip(*info["stacks"][name][:len(spans)])]
+            local = wires.parallel_ohm(*((layer, SLOT / 2000, (band[1] - band[0]) / 1000) for layer in ("Metal1", "Metal2")))
+            worst = max(worst, lateral + wires.stack_ohm(counts, first="Via2") + local)
+        return worst
+
+    return {"pad_bus_ohm": pad_bus, "rail_vddq_ohm": supply("vddq", VDDQ_RAIL, VDDQ_TOP_METAL, VDDQ_STACKS),
+            "rail_vssq_ohm": supply("vssq", VSSQ_RAIL, VSSQ_TOP_METAL, VSSQ_STACKS)}
+
+
+def main():
+    os.makedirs(OUT, exist_ok=True)
+    print("drawing the slice")
+    layout, top, info = draw()
+    path = os.path.join(OUT, "slice.gds")
+    layout.write(path)
+    print(f"wrote {path}, {top.dbbox().width():.1f} by {top.dbbox().height():.1f} um")
+    figures = resistances(info)
+    lines = [f"{name} = {value:.3f}" for name, value in figures.items()]
+    print("\n".join(lines))
+    with open(os.path.join(OUT, "slice_wires.txt"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    over = [name for name, value in figures.items() if value > 0.5]
+    if over:
+        print(f"over 0.5 ohm: {', '.join(over)}")
+        return 1
+    return 0
+
+
+# klayout -zz -r runs this file as a script, under its own __name__
+status = main()
+if status:
+    sys.exit(status)

@@ -1,0 +1,42 @@
+"""Wire resistance of the drawn slice."""
+
+import pytest
+
+from layout import wires
+
+
+def test_strip_on_first_metal():
+    assert wires.strip_ohm("Metal1", 100, 1) == pytest.approx(11.0, rel=1e-6)
+
+
+def test_strip_on_top_metal():
+    assert wires.strip_ohm("TopMetal2", 220, 10) == pytest.approx(0.242, rel=1e-6)
+
+
+def test_strips_side_by_side():
+    alone = [wires.strip_ohm("TopMetal1", 100, 5), wires.strip_ohm("TopMetal2", 100, 5)]
+    assert alone == pytest.approx([0.36, 0.22], rel=1e-6)
+    assert wires.parallel_ohm(("TopMetal1", 100, 5), ("TopMetal2", 100, 5)) == pytest.approx(0.36 * 0.22 / 0.58, rel=1e-6)
+
+
+def test_via_stack():
+    assert wires.stack_ohm([10, 10, 10, 10, 5, 2]) == pytest.approx(4 * 0.9 + 0.44 + 0.55, rel=1e-6)
+    assert wires.stack_ohm([9, 9, 3], first="Via3") == pytest.approx(1.0 + 1.0 + 2.2 / 3, rel=1e-6)
+
+
+def test_unknown_layer_fails():
+    with pytest.raises(KeyError):
+        wires.strip_ohm("Metal9", 10, 1)
+    with pytest.raises(KeyError):
+        wires.cuts_ohm("Via9", 4)
+    with pytest.raises(KeyError):
+        wires.stack_ohm([1], first="nokit")
+
+
+def test_empty_shapes_fail():
+    with pytest.raises(ValueError):
+        wires.strip_ohm("Metal2", 10, 0)
+    with pytest.raises(ValueError):
+        wires.cuts_ohm("Via1", 0)
+    with pytest.raises(ValueError):
+        wires.stack_ohm([1] * 7)
