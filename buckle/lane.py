@@ -16,12 +16,14 @@ UI = 400e-12
 SETTLING_BITS = 40
 COUNTED_BITS = 127
 WORDS = 22
+WAKE_CLOCKS = 32
 LEVELS = ["levels/mux2.spice", "levels/serializer.spice", "levels/tx_lane.spice"]
 SUPPLY_L = "0.5n"
 SUPPLY_R = "0.1"
 START = 0.5e-9
 TAIL_UI = 20
 STEP = 2e-12
+EDGE = 50e-12
 MAX_STEP = 20e-12
 
 # KLU's operating point can leave the serializer's latches in the other state. The pads then start
@@ -59,9 +61,42 @@ def sent_bits(words):
     return np.array([(word >> line) & 1 for word in words for line in range(8)], dtype=np.uint8)
 
 
-def rails(levels):
-    """Static code bits as the core rails that hold them."""
-    return " ".join("vdd" if level else "vss" for level in levels)
+def wake_stream(run):
+    """Deck bits, first counted bit and the ck312 period of the enables' step, from a wake run.
+
+    Bit 0 is d0 of the first d8 word that the serializer takes after clk_en rises, one ck312
+    period after the word clock edge that raises it in the RTL. The enables step in the period
+    of their own word clock edge, and the counted bits start at the first PRBS7 bit but never
+    less than SETTLING_BITS after the first word sent with the driver on.
+    """
+    words = [word for clock in run["clocks"] for word in clock["d8"]]
+    rise = 2 * run["rise"]
+    enable_cycles = 2 * run["enabled"] - rise
+    bits = sent_bits(words[rise + 1:])
+    ones = np.flatnonzero(bits)
+    if len(ones) == 0:
+        raise RuntimeError("the RTL sent no data after wake")
+    lead = int(ones[0])
+    first = max(lead, 8 * enable_cycles + SETTLING_BITS)
+    length = first - SETTLING_BITS + 8 * WORDS
+    if len(bits) < length:
+        raise RuntimeError(f"the wake run gave {len(bits)} bits after clk_en, fewer than the {length} the lane sends")
+    bits = bits[:length]
+    if not np.array_equal(bits[lead:], prbs.prbs7(length - lead)):
+        raise RuntimeError("the RTL's d8 words after wake are not PRBS7 from the all-ones seed")
+    return bits, first, enable_cycles
+
+
+def levels_word(levels):
+    """Enable levels as a word, group 0 in bit 0."""
+    return sum(int(level) << group for group, level in enumerate(levels))
+
+
+def enable_levels(enpub, enpd):
+    """Idle and driving levels of the 34 enables, every group off in idle."""
+    levels = {f"enpub{group}": (1, level) for group, level in enumerate(enpub)}
+    levels.update({f"enpd{group}": (0, level) for group, level in enumerate(enpd)})
+    return levels
 
 
 def supply_lines(vdd):
@@ -78,8 +113,12 @@ def supply_lines(vdd):
     return lines
 
 
-def deck(header, netlist, folder, vdd, bits, enpub, enpd, t0, stop):
-    """The whole lane: bench clocks and d8 sources, the IP, the channel and the bench receiver."""
+def deck(header, netlist, folder, vdd, bits, enpub, enpd, t0, stop, enable_cycles, idle_word=0):
+    """The whole lane from idle: bench clocks, d8 and control sources, the IP, the channel and the bench receiver.
+
+    The lane starts with clk_en low, every group off and d8 holding idle_word. clk_en steps up in
+    the ck312 period after t0 and the enables in the period enable_cycles later.
+    """
     root = kit.ROOT
     (folder / "channel.spice").write_text(channel.spice_channel(14))
     lines = ["buckle-tx lane",
@@ -90,9 +129,13 @@ def deck(header, netlist, folder, vdd, bits, enpub, enpd, t0, stop):
              f".include {folder / 'channel.spice'}",
              *supply_lines(vdd),
              stimulus.clock_lines(vdd, t0),
-             stimulus.d8_lines(stimulus.d8_streams(bits), vdd, t0),
-             "xtx d0 d1 d2 d3 d4 d5 d6 d7 ck312 ck625 ck1g25 vdd",
-             f"+ {rails(enpub)}", f"+ {rails(enpd)}", "+ padp padn vdd vss vddq vssq tx_lane",
+             stimulus.d8_lines(stimulus.d8_streams(bits), vdd, t0, idle=idle_word),
+             stimulus.step_lines({"clk_en": (0, 1)}, vdd, stimulus.control_time(t0, 0), EDGE),
+             stimulus.step_lines(enable_levels(enpub, enpd), vdd, stimulus.control_time(t0, enable_cycles), EDGE),
+             "xtx d0 d1 d2 d3 d4 d5 d6 d7 ck312 ck625 ck1g25 clk_en",
+             "+ " + " ".join(f"enpub{group}" for group in range(len(enpub))),
+             "+ " + " ".join(f"enpd{group}" for group in range(len(enpd))),
+             "+ padp padn vdd vss vddq vssq tx_lane",
              "xchannel padp padn farp farn channel",
              "Rtermp farp rxcm 50",
              "Rtermn farn rxcm 50",
@@ -110,17 +153,42 @@ def deck(header, netlist, folder, vdd, bits, enpub, enpd, t0, stop):
     return path
 
 
-def report(folder, bits, vdd, length, plot=None):
-    """Print the lane's figures from its saved waveforms."""
+def idle_pad_diff(time_s, pad_p, pad_n, stop):
+    """Largest differential pad voltage from the start of the run to stop."""
+    window = measure.checked_window(time_s, np.asarray(time_s, dtype=float)[0], stop, pad_p, pad_n)
+    return float(np.abs(np.asarray(pad_p)[window] - np.asarray(pad_n)[window]).max())
+
+
+def first_clean_bit(time_s, differential, bits, result, end):
+    """First bit from which the sliced far end equals the sent bits up to bit end - 1.
+
+    Every bit is sliced at 0 V at the eye's centre. end is returned when bit end - 1 is wrong.
+    """
+    if not 0 < end <= len(bits):
+        raise ValueError(f"end {end} lies outside the {len(bits)} sent bits")
+    starts = result.delay + np.arange(end) * result.ui + result.centre
+    if starts[0] < time_s[0] or starts[-1] > time_s[-1]:
+        raise ValueError("the waveform does not hold every bit up to the end")
+    received = eye.samples(time_s, differential, starts, 0.0) > 0.0
+    wrong = np.flatnonzero(received != (np.asarray(bits[:end]) == 1))
+    return int(wrong[-1]) + 1 if len(wrong) else 0
+
+
+def report(folder, bits, vdd, length, first, wake_time, plot=None):
+    """Print the lane's figures from its saved waveforms; bits first .. first + COUNTED_BITS - 1 are counted."""
     # Measure the far-end eye and count errors
     time_s, *values = eye.read_wrdata(folder / "lane.txt", columns=2 * len(SAVED), rows=int(length / STEP))
     columns = dict(zip(SAVED, values))
     differential = columns["v(farp)"] - columns["v(farn)"]
-    result = eye.measure(time_s, differential, bits, UI, SETTLING_BITS, COUNTED_BITS)
-    pad_result = eye.measure(time_s, columns["v(padp)"] - columns["v(padn)"], bits, UI, SETTLING_BITS, COUNTED_BITS)
+    result = eye.measure(time_s, differential, bits, UI, first, COUNTED_BITS)
+    pad_result = eye.measure(time_s, columns["v(padp)"] - columns["v(padn)"], bits, UI, first, COUNTED_BITS)
+
+    # Read the idle pads and the first bit of clean data after wake
+    idle = idle_pad_diff(time_s, columns["v(padp)"], columns["v(padn)"], wake_time)
+    clean = first_clean_bit(time_s, differential, bits, result, first + COUNTED_BITS)
 
     # Take supply and pad figures over the counted bits as they leave the pads
-    start = pad_result.delay + SETTLING_BITS * UI
+    start = pad_result.delay + first * UI
     end = start + COUNTED_BITS * UI
     eye.plot(result, plot or folder / "eye.png")
 
@@ -145,6 +213,8 @@ def report(folder, bits, vdd, length, plot=None):
     duty = max(measure.duty_error(time_s, columns[name] - level, 0.0, 2 * UI, start, end)
                for name in ("v(xtx.xser.c1g25)", "v(xtx.xser.c1g25b)"))
     print(f"dcd_1g25_ps = {duty * 1e12:.2f}")
+    print(f"idle_pad_diff_mv = {idle * 1e3:.3f}")
+    print(f"wake_first_clean_bit = {clean}")
     return result
 
 
@@ -179,28 +249,39 @@ def main(argv=None):
     print(f"w_pre = {w_pre}\nw_post = {w_post}", flush=True)
     enpub, enpd = codes.enables(n_pu, n_pd, w_pre, w_post)
 
-    # Take the d8 words from the RTL's PRBS7 generator
-    words = logic.prbs_d8_words(WORDS, folder / "rtl")
-    bits = sent_bits(words)
-    if not np.array_equal(bits, prbs.prbs7(len(bits))):
-        raise RuntimeError("the RTL's d8 words are not PRBS7 from the all-ones seed")
+    # Take idle, wake and the d8 words from tx_core, calibrated on the same replica table
+    print(f"lane at {corner_name}: idle and wake in the RTL", flush=True)
+    run = logic.wake_run(found["table_path"], w_pre, w_post, WAKE_CLOCKS, folder / "rtl")
+    held = run["before"]
+    if (held["n_pu"], held["n_pd"], held["w_pre"], held["w_post"]) != (n_pu, n_pd, w_pre, w_post):
+        raise RuntimeError(f"tx_core holds {held['n_pu']} / {held['n_pd']} and taps {held['w_pre']} / {held['w_post']}, "
+                           f"the lane {n_pu} / {n_pd} and {w_pre} / {w_post}")
+    if (held["en_pu_b"], held["en_pd"]) != (levels_word(enpub), levels_word(enpd)):
+        raise RuntimeError(f"tx_core drives en_pu_b {held['en_pu_b']:05x} and en_pd {held['en_pd']:05x}, "
+                           f"codes.enables gives {levels_word(enpub):05x} and {levels_word(enpd):05x}")
+    bits, first, enable_cycles = wake_stream(run)
+    print(f"wake: clk_en at word clock {run['rise']}, enables at {run['enabled']}, counting from bit {first}",
+          flush=True)
     blocks_cpu = kit.children_cpu() - started
 
-    # Run the transistor lane
+    # Run the transistor lane from idle
+    # The word clocks between the wake command and clk_en are left out, because nothing in the
+    # lane moves during them and the logic bench counts them in its wake figure.
     t0 = START
     stop = t0 + (len(bits) + TAIL_UI) * UI
-    path = deck(header, netlist, folder, vdd, bits, enpub, enpd, t0, stop)
+    path = deck(header, netlist, folder, vdd, bits, enpub, enpd, t0, stop, enable_cycles, run["idle"]["d8"])
     print(f"lane at {corner_name}: simulating {len(bits)} bits", flush=True)
     before = kit.children_cpu()
     progress.run(path, stop, folder / "lane.log", timeout=3600, label=f"lane at {corner_name}")
     cpu = kit.children_cpu() - before
 
     print(f"lane at {corner_name}: measuring", flush=True)
-    result = report(folder, bits, vdd, stop - t0, args.plot)
+    result = report(folder, bits, vdd, stop - t0, first, stimulus.control_time(t0, 0) - EDGE / 2, args.plot)
+    print(f"wake_codes_held = {run['held']}")
 
     # Read the model's eye of the same bits with the same measurement
     response = model.receiver_pulse(pulses, n_pu, n_pd, w_pre, w_post, 14)
-    predicted = model.deterministic_eye(response, pulses.step, bits, SETTLING_BITS, COUNTED_BITS)
+    predicted = model.deterministic_eye(response, pulses.step, bits, first, COUNTED_BITS)
     print(f"model_eye_height_mv = {predicted.height * 1e3:.2f}")
     print(f"model_eye_width_ui = {predicted.width:.4f}")
     print(f"model_height_error_pct = {agreement_pct(predicted.height, result.height):.2f}")

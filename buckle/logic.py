@@ -4,12 +4,13 @@ import re
 import subprocess
 from pathlib import Path
 
-from . import kit, zq
+from . import codes, kit, zq
 
 RTL = Path(kit.ROOT, "rtl")
 TB = Path(kit.ROOT, "tb")
 TIMEOUT_S = 120
 ERROR = re.compile(r"\b(error|fatal)\b", re.IGNORECASE)
+ALL_GROUPS = (1 << codes.GROUPS) - 1
 
 
 def sources(*testbench):
@@ -32,7 +33,7 @@ def simulate(top, files, workdir, plusargs=(), name=None):
 
     # compile
     try:
-        compiled = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image)] + [str(path) for path in files],
+        compiled = subprocess.run(["iverilog", "-g2012", "-I", str(TB), "-s", top, "-o", str(image)] + [str(path) for path in files],
                                   capture_output=True, text=True, timeout=TIMEOUT_S)
     except (OSError, subprocess.TimeoutExpired) as failure:
         raise RuntimeError(f"iverilog failed to run: {failure}") from None
@@ -124,3 +125,124 @@ def d8_words(count, workdir, prbs31=False):
 def prbs_d8_words(count, workdir):
     """The d8 words that tx_core sends in PRBS7 after wake, in order; bit k is d<k>, d0 first."""
     return d8_words(count, workdir)
+
+
+def parse_wake(text):
+    """Codes before idle, the idle summary, the word clocks from the wake command on and the codes after.
+
+    Raises RuntimeError on a missing, repeated or unparsed line and on word clocks out of order.
+    """
+    patterns = {
+        "before": r"before n_pu=(\d+) n_pd=(\d+) w_pre=(\d+) w_post=(\d+) cal_done=([01]) timeout=([01]) "
+                  r"en_pu_b=([0-9a-f]{5}) en_pd=([0-9a-f]{5})",
+        "idle": r"idle word_clocks=(\d+) en_pu_b_and=([0-9a-f]{5}) en_pd_or=([0-9a-f]{5}) clk_en_or=([01]) "
+                r"d8=(\d+) d8_changes=(\d+)",
+        "clock": r"clock (\d+) clk_en=([01]) en_pu_b=([0-9a-f]{5}) en_pd=([0-9a-f]{5}) d8=(\d+) (\d+)",
+        "after": r"after n_pu=(\d+) n_pd=(\d+) w_pre=(\d+) w_post=(\d+) en_pu_b=([0-9a-f]{5}) en_pd=([0-9a-f]{5})",
+        "held": r"held codes=([01])",
+    }
+    found = {name: [] for name in patterns}
+    for line in text.splitlines():
+        keyword = line.split(" ", 1)[0]
+        if keyword not in patterns:
+            continue
+        match = re.fullmatch(patterns[keyword], line.strip())
+        if not match:
+            raise RuntimeError(f"unparsed wake line {line!r}")
+        found[keyword].append(match.groups())
+    for name in ("before", "idle", "after", "held"):
+        if len(found[name]) != 1:
+            raise RuntimeError(f"the wake run printed {len(found[name])} {name} lines, expected 1")
+
+    # codes and enables
+    def setting(groups):
+        n_pu, n_pd, w_pre, w_post = (int(value) for value in groups[:4])
+        en_pu_b, en_pd = (int(value, 16) for value in groups[-2:])
+        return {"n_pu": n_pu, "n_pd": n_pd, "w_pre": w_pre, "w_post": w_post, "en_pu_b": en_pu_b, "en_pd": en_pd}
+
+    before = setting(found["before"][0])
+    before["cal_done"], before["timeout"] = (int(value) for value in found["before"][0][4:6])
+    after = setting(found["after"][0])
+    words, pu_and, pd_or, clk_en_or, d8, changes = found["idle"][0]
+    idle = {"word_clocks": int(words), "en_pu_b_and": int(pu_and, 16), "en_pd_or": int(pd_or, 16),
+            "clk_en_or": int(clk_en_or), "d8": int(d8), "d8_changes": int(changes)}
+
+    # word clocks from the wake command
+    clocks = []
+    for index, (clock, clk_en, en_pu_b, en_pd, low, high) in enumerate(found["clock"]):
+        if int(clock) != index:
+            raise RuntimeError(f"word clock {clock} printed in place of {index}")
+        if int(low) > 255 or int(high) > 255:
+            raise RuntimeError(f"a d8 word of word clock {clock} is outside 0..255")
+        clocks.append({"clk_en": int(clk_en), "en_pu_b": int(en_pu_b, 16), "en_pd": int(en_pd, 16),
+                       "d8": (int(low), int(high))})
+    if not clocks:
+        raise RuntimeError("the wake run printed no word clocks")
+    return {"before": before, "idle": idle, "clocks": clocks, "after": after, "held": int(found["held"][0][0])}
+
+
+def check_wake(run):
+    """Raise RuntimeError unless idle turned every group and the clocks off and wake restored the same codes.
+
+    Returns the word clocks at which clk_en rises and the enables come back.
+    """
+    all_off = (ALL_GROUPS, 0)
+    idle = run["idle"]
+    if idle["word_clocks"] < 1:
+        raise RuntimeError("the idle stretch holds no word clock")
+    if idle["en_pu_b_and"] != ALL_GROUPS or idle["en_pd_or"] or idle["clk_en_or"]:
+        raise RuntimeError(f"idle left an enable or the clocks on: en_pu_b and {idle['en_pu_b_and']:05x}, "
+                           f"en_pd or {idle['en_pd_or']:05x}, clk_en or {idle['clk_en_or']}")
+    if idle["d8_changes"]:
+        raise RuntimeError(f"d8 changed {idle['d8_changes']} times in idle")
+
+    # codes across idle
+    before, after = run["before"], run["after"]
+    same = all(before[key] == after[key] for key in after)
+    if same != bool(run["held"]):
+        raise RuntimeError(f"the testbench reports held codes={run['held']} but the printed codes say {int(same)}")
+    if not same:
+        changed = ", ".join(f"{key} {before[key]} to {after[key]}" for key in after if before[key] != after[key])
+        raise RuntimeError(f"idle and wake changed {changed}")
+
+    # clk_en rises once, and the enables return to the same set once
+    clocks = run["clocks"]
+    rise = next((index for index, clock in enumerate(clocks) if clock["clk_en"]), None)
+    if rise is None:
+        raise RuntimeError("clk_en never rose after the wake command")
+    if any(not clock["clk_en"] for clock in clocks[rise:]):
+        raise RuntimeError("clk_en fell again after wake")
+    driving = (before["en_pu_b"], before["en_pd"])
+    levels = [(clock["en_pu_b"], clock["en_pd"]) for clock in clocks]
+    enabled = next((index for index, level in enumerate(levels) if level != all_off), None)
+    if enabled is None:
+        raise RuntimeError("the enables never returned after the wake command")
+    if enabled < rise:
+        raise RuntimeError(f"the enables returned at word clock {enabled}, before clk_en at {rise}")
+    if any(level != driving for level in levels[enabled:]):
+        raise RuntimeError("the enables after wake differ from those before idle")
+    if any(clock["d8"] != (idle["d8"], idle["d8"]) for clock in clocks[:rise]):
+        raise RuntimeError("d8 moved before clk_en rose")
+    return rise, enabled
+
+
+def wake_run(table_path, w_pre, w_post, count, workdir):
+    """tx_core calibrated on a replica table and given taps, through idle and wake.
+
+    Returns parse_wake's record with "rise" and "enabled", the word clocks of clk_en and the enables.
+    """
+    for name, value in (("w_pre", w_pre), ("w_post", w_post)):
+        if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= 127:
+            raise ValueError(f"{name} must be an integer within 0..127, got {value!r}")
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise ValueError(f"count must be a positive integer, got {count!r}")
+    table_path = Path(table_path).resolve()
+    if not table_path.is_file():
+        raise RuntimeError(f"no replica table at {table_path}")
+    text = simulate("wake_tb", sources("replica_model.sv", "wake_tb.sv"), workdir,
+                    [f"table={table_path}", f"w_pre={w_pre}", f"w_post={w_post}", f"count={count}"], name="wake")
+    run = parse_wake(text)
+    if len(run["clocks"]) != count:
+        raise RuntimeError(f"the wake run printed {len(run['clocks'])} word clocks, expected {count}")
+    run["rise"], run["enabled"] = check_wake(run)
+    return run

@@ -7,6 +7,12 @@ PERIOD_625 = 1.6e-9
 PERIOD_312 = 3.2e-9
 CLOCK_BUFFER = "sg13g2_buf_8"
 DATA_BUFFER = "sg13g2_buf_4"
+CONTROL_BUFFER = "sg13g2_buf_1"
+
+# Control sources switch 200 ps before a common rising edge, midway through the last low half of
+# ck1g25, where all three bench clocks are low. The clock buffers AND their clock with clk_en, so
+# an edge there starts or stops every clock on a whole pulse.
+CONTROL_PHASE = PERIOD_312 - PERIOD_1G25 / 4
 
 # The serializer sends d0 first and d7 last within a word.
 SERIAL_ORDER = (0, 1, 2, 3, 4, 5, 6, 7)
@@ -67,10 +73,9 @@ def serial_bits(streams):
     return words.reshape(-1)
 
 
-def _breakpoints(stream, vdd, t0, edge, delay):
-    """PWL pairs of one d8 line: each word is launched on a falling edge of ck312."""
-    points = [(0.0, 0.0)]
-    level = 0
+def _breakpoints(stream, vdd, t0, edge, delay, level=0):
+    """PWL pairs of one d8 line from a start level: each word is launched on a falling edge of ck312."""
+    points = [(0.0, level * vdd)]
     for index, bit in enumerate(stream):
         if bit == level:
             continue
@@ -81,11 +86,11 @@ def _breakpoints(stream, vdd, t0, edge, delay):
     return points
 
 
-def d8_lines(streams, vdd, t0, edge=50e-12, delay=0.0):
+def d8_lines(streams, vdd, t0, edge=50e-12, delay=0.0, idle=0):
     """Eight PWL sources d0..d7, each behind a kit buffer on vddb.
 
     Word n is launched at the source on the falling edge of ck312 that follows t0 + n periods,
-    plus delay. Every line starts low.
+    plus delay. Before word 0 the lines hold the d8 word idle.
     """
     _check_level(vdd, edge)
     _check_start(t0, edge)
@@ -96,12 +101,44 @@ def d8_lines(streams, vdd, t0, edge=50e-12, delay=0.0):
         raise ValueError(f"d8 streams must be non-empty and of one length, got {sorted(lengths)}")
     if isinstance(delay, bool) or not isinstance(delay, (int, float)) or not 0 <= delay < PERIOD_312 / 2:
         raise ValueError(f"delay must lie within half a ck312 period, got {delay!r}")
+    if isinstance(idle, bool) or not isinstance(idle, int) or not 0 <= idle <= 255:
+        raise ValueError(f"idle must be a d8 word within 0..255, got {idle!r}")
     lines = []
     for line, stream in enumerate(streams):
         stream = np.asarray(stream)
         if not np.isin(stream, (0, 1)).all():
             raise ValueError(f"d{line} must hold only 0 and 1")
-        pairs = " ".join(f"{time:.6e} {value:.6g}" for time, value in _breakpoints(stream, vdd, t0, edge, delay))
+        pairs = " ".join(f"{time:.6e} {value:.6g}" for time, value in _breakpoints(stream, vdd, t0, edge, delay, (idle >> line) & 1))
         lines.append(f"Vd{line} d{line}_source 0 PWL({pairs})")
         lines.append(f"Xd{line}_buffer d{line} d{line}_source vddb 0 {DATA_BUFFER}")
+    return "\n".join(lines) + "\n"
+
+
+def control_time(t0, cycles):
+    """Centre of a control edge in the ck312 period that starts cycles periods after t0."""
+    if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 0:
+        raise ValueError(f"cycles must be a non-negative integer, got {cycles!r}")
+    return t0 + cycles * PERIOD_312 + CONTROL_PHASE
+
+
+def step_lines(levels, vdd, when, edge=50e-12):
+    """PWL sources that step once at when, each behind a kit buffer on vddb.
+
+    levels maps a node to its level before and after the step, each 0 or 1. A node whose two
+    levels agree gets a constant source.
+    """
+    _check_level(vdd, edge)
+    _check_start(when, edge)
+    if not levels:
+        raise ValueError("no nodes to drive")
+    lines = []
+    for node, (before, after) in levels.items():
+        if before not in (0, 1) or after not in (0, 1):
+            raise ValueError(f"{node} must step between 0 and 1, got {before!r} and {after!r}")
+        if before == after:
+            lines.append(f"V{node} {node}_source 0 {before * vdd:.6g}")
+        else:
+            lines.append(f"V{node} {node}_source 0 PWL(0 {before * vdd:.6g} {when - edge / 2:.6e} {before * vdd:.6g} "
+                         f"{when + edge / 2:.6e} {after * vdd:.6g})")
+        lines.append(f"X{node}_buffer {node} {node}_source vddb 0 {CONTROL_BUFFER}")
     return "\n".join(lines) + "\n"

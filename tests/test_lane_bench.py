@@ -1,10 +1,13 @@
 """Lane bench parts on an ideal source."""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from buckle import channel, codes, eye, ffe, kit, lane, prbs
+from buckle import channel, codes, eye, ffe, kit, lane, logic, prbs
 
+CASES = Path(__file__).resolve().parent / "cases"
 UI = 400e-12
 VDD = 1.2
 EDGE = 30e-12
@@ -91,16 +94,23 @@ def test_swapped_pads_fail_the_comparison(tmp_path):
     assert result.errors > 40 and result.height < 0
 
 
+def recorded_wake():
+    """Deck bits, first counted bit and the enables' period of a recorded wake run."""
+    run = logic.parse_wake((CASES / "wake_run.log").read_text())
+    run["rise"], run["enabled"] = logic.check_wake(run)
+    return lane.wake_stream(run)
+
+
 def test_lane_deck_carries_the_simulation_settings(tmp_path):
     print("writing a lane deck and reading its settings back")
     header = tmp_path / "header.spice"
     netlist = tmp_path / "cells.spice"
     header.write_text("* header\n")
     netlist.write_text("* cells\n")
-    bits = prbs.prbs7(lane.WORDS * 8)
+    bits, _, enable_cycles = recorded_wake()
     enpub, enpd = codes.enables(104, 105, 0, 10)
     stop = lane.START + (len(bits) + lane.TAIL_UI) * UI
-    text = lane.deck(header, netlist, tmp_path, VDD, bits, enpub, enpd, lane.START, stop).read_text()
+    text = lane.deck(header, netlist, tmp_path, VDD, bits, enpub, enpd, lane.START, stop, enable_cycles).read_text()
     tran = [line.split() for line in text.splitlines() if line.startswith("tran ")]
     assert len(tran) == 1
     assert float(tran[0][1]) == pytest.approx(lane.STEP)
@@ -116,10 +126,12 @@ def test_lane_run_holds_the_counted_bits_at_the_far_end():
     print("checking the stop time against the slowest far-end delay seen")
     # Far-end delay of bit 0 at the slow corner is 9.9 ns after the start, and 0.8 ns is kept spare
     far_delay = lane.START + 10.7e-9
-    bits = prbs.prbs7(lane.WORDS * 8)
+    bits, first, _ = recorded_wake()
     stop = lane.START + (len(bits) + lane.TAIL_UI) * UI
-    assert lane.SETTLING_BITS + lane.COUNTED_BITS <= len(bits)
-    assert far_delay + (lane.SETTLING_BITS + lane.COUNTED_BITS + 1) * UI < stop
+    assert first >= lane.SETTLING_BITS and first + lane.COUNTED_BITS <= len(bits)
+    assert far_delay + (first + lane.COUNTED_BITS + 1) * UI < stop
+    # the run stays within two words of 176 sent bits
+    assert len(bits) <= lane.WORDS * 8 + 16
 
 
 def test_sent_bits_take_d0_of_each_word_first():

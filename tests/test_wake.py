@@ -1,0 +1,298 @@
+"""Idle start and wake of the transistor lane."""
+
+import re
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from buckle import codes, lane, logic, prbs, stimulus, zq
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+VDD = 1.2
+
+
+def source_points(text, node):
+    """Time and level pairs of one PWL control source."""
+    match = re.search(rf"^V{node} {node}_source 0 PWL\(([^)]*)\)$", text, re.MULTILINE)
+    assert match, f"no PWL source for {node}"
+    return np.array([float(field) for field in match.group(1).split()]).reshape(-1, 2)
+
+
+def clock_high(text, name, when):
+    """Whether a bench clock source is above half supply at the given times."""
+    match = re.search(rf"^V{name} {name}_source 0 PULSE\(([^)]*)\)$", text, re.MULTILINE)
+    low, high, delay, rise, fall, width, period = (float(field) for field in match.group(1).split())
+    phase = (np.asarray(when) - delay) % period
+    return (np.asarray(when) >= delay) & (phase > rise / 2) & (phase < rise + width + fall / 2)
+
+
+def run_case():
+    return (CASES / "wake_run.log").read_text()
+
+
+def synthetic_run(rise=2, enabled=3, idle_zero_words=7, clocks=32):
+    """A wake run with clk_en and the enables at the given word clocks and PRBS7 after some zero words."""
+    driving = (0x1AFBB, 0x05040)
+    stream = [0] * (2 * rise + 1 + idle_zero_words)
+    bits = prbs.prbs7(8 * (2 * clocks - len(stream)))
+    stream += [int(sum(bit << line for line, bit in enumerate(word))) for word in bits.reshape(-1, 8)]
+    records = []
+    for clock in range(clocks):
+        on = clock >= enabled
+        records.append({"clk_en": int(clock >= rise), "en_pu_b": driving[0] if on else logic.ALL_GROUPS,
+                         "en_pd": driving[1] if on else 0, "d8": (stream[2 * clock], stream[2 * clock + 1])})
+    return {"clocks": records, "rise": rise, "enabled": enabled}
+
+
+# Control sources
+
+def test_clk_en_steps_while_every_bench_clock_is_low():
+    print("placing the clk_en step against the bench clocks")
+    t0, edge = 1e-9, 50e-12
+    clocks = stimulus.clock_lines(VDD, t0)
+    for cycles in (0, 3):
+        text = stimulus.step_lines({"clk_en": (0, 1)}, VDD, stimulus.control_time(t0, cycles), edge)
+        points = source_points(text, "clk_en")
+        centre = t0 + cycles * 3.2e-9 + 3.0e-9
+        assert points.ravel() == pytest.approx([0, 0, centre - edge / 2, 0, centre + edge / 2, VDD])
+        # all three clocks low from 150 ps before the edge to 150 ps after it
+        window = np.linspace(centre - edge / 2 - 150e-12, centre + edge / 2 + 150e-12, 101)
+        for name in ("ck1g25", "ck625", "ck312"):
+            assert not clock_high(clocks, name, window).any(), name
+        assert clock_high(clocks, "ck312", [centre + 0.3e-9]).all()
+        assert "Xclk_en_buffer clk_en clk_en_source vddb 0 sg13g2_buf_1" in text
+
+
+def test_enables_step_from_all_off_to_the_codes():
+    print("stepping the enables of a known code")
+    enpub, enpd = codes.enables(104, 105, 0, 46)
+    when = stimulus.control_time(1e-9, 2)
+    text = stimulus.step_lines(lane.enable_levels(enpub, enpd), VDD, when)
+    for group in range(codes.GROUPS):
+        for node, idle, level in ((f"enpub{group}", 1, enpub[group]), (f"enpd{group}", 0, enpd[group])):
+            if idle == level:
+                assert re.search(rf"^V{node} {node}_source 0 {idle * VDD:g}$", text, re.MULTILINE), node
+            else:
+                points = source_points(text, node)
+                assert points[:, 1] == pytest.approx([idle * VDD, idle * VDD, level * VDD])
+                assert points[1:, 0] == pytest.approx([when - 25e-12, when + 25e-12])
+    assert sum(level == 0 for level in enpub) > 0 and sum(enpd) > 0
+    assert lane.levels_word([1, 0, 1]) == 5 and lane.levels_word([0, 1, 1]) == 6
+
+
+@pytest.mark.parametrize("levels, when", [({}, 5e-9), ({"clk_en": (0, 2)}, 5e-9), ({"clk_en": (0, 1)}, 0.0),
+                                          ({"clk_en": (0, 1)}, "5n")])
+def test_control_sources_reject_bad_input(levels, when):
+    print(f"building control sources from {levels} at {when!r}")
+    with pytest.raises(ValueError):
+        stimulus.step_lines(levels, VDD, when)
+
+
+@pytest.mark.parametrize("cycles", [-1, 1.0, True])
+def test_control_time_rejects_bad_cycles(cycles):
+    print(f"timing a control edge {cycles!r} cycles after t0")
+    with pytest.raises(ValueError):
+        stimulus.control_time(1e-9, cycles)
+
+
+def test_d8_lines_hold_the_idle_word_first():
+    print("holding an idle word on the d8 lines before word 0")
+    streams = stimulus.d8_streams(np.array([1, 0, 0, 0, 0, 0, 0, 1], dtype=np.uint8))
+    text = stimulus.d8_lines(streams, VDD, 1e-9, idle=0b10000010)
+    starts = {line: float(re.search(rf"^Vd{line} d{line}_source 0 PWL\(0\.000000e\+00 ([^\s)]+)", text,
+                                    re.MULTILINE).group(1))
+              for line in range(8)}
+    assert starts == {0: 0.0, 1: VDD, 2: 0.0, 3: 0.0, 4: 0.0, 5: 0.0, 6: 0.0, 7: VDD}
+    with pytest.raises(ValueError):
+        stimulus.d8_lines(streams, VDD, 1e-9, idle=256)
+
+
+def test_lane_deck_starts_in_idle(tmp_path):
+    print("writing a lane deck from idle")
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    bits, first, enable_cycles = lane.wake_stream(synthetic_run())
+    enpub, enpd = codes.enables(104, 105, 0, 46)
+    stop = lane.START + (len(bits) + lane.TAIL_UI) * lane.UI
+    text = lane.deck(header, netlist, tmp_path, VDD, bits, enpub, enpd, lane.START, stop, enable_cycles).read_text()
+    assert "xtx d0 d1 d2 d3 d4 d5 d6 d7 ck312 ck625 ck1g25 clk_en\n" in text
+    assert source_points(text, "clk_en")[1, 0] == pytest.approx(lane.START + 3.0e-9 - 25e-12)
+    stepped = [group for group in range(codes.GROUPS) if enpub[group] == 0]
+    assert source_points(text, f"enpub{stepped[0]}")[1, 0] == pytest.approx(lane.START + 9.4e-9 - 25e-12)
+    assert not [line for line in text.splitlines() if line.startswith(("+ vdd", "+ vss"))]
+
+
+# Bits sent after wake
+
+def test_wake_stream_counts_a_whole_period_after_the_settling_bits():
+    print("taking the deck bits from a wake run")
+    bits, first, enable_cycles = lane.wake_stream(synthetic_run())
+    # clk_en at word clock 2 and enables at 3: two ck312 periods apart, driver on from bit 16
+    assert enable_cycles == 2
+    assert first == 56 and len(bits) == 16 + 8 * lane.WORDS
+    assert not bits[:first].any()
+    assert prbs.is_prbs7_period(bits[first:first + lane.COUNTED_BITS])
+
+    # enables long after the data start move the count later
+    bits, first, enable_cycles = lane.wake_stream(synthetic_run(rise=2, enabled=6, idle_zero_words=2))
+    assert (enable_cycles, first) == (8, 104)
+    assert prbs.is_prbs7_period(bits[first:first + lane.COUNTED_BITS])
+
+
+def test_wake_stream_rejects_bad_data():
+    print("taking deck bits from a broken and a short run")
+    run = synthetic_run()
+    word = run["clocks"][10]["d8"]
+    run["clocks"][10]["d8"] = (word[0] ^ 0x10, word[1])
+    with pytest.raises(RuntimeError):
+        lane.wake_stream(run)
+    with pytest.raises(RuntimeError):
+        lane.wake_stream(synthetic_run(clocks=14))
+    silent = synthetic_run()
+    for record in silent["clocks"]:
+        record["d8"] = (0, 0)
+    with pytest.raises(RuntimeError):
+        lane.wake_stream(silent)
+
+
+# RTL output
+
+def test_recorded_wake_run_parses_and_passes():
+    print("reading a recorded wake run")
+    run = logic.parse_wake(run_case())
+    assert run["before"]["n_pu"] == 104 and run["before"]["n_pd"] == 100
+    assert (run["before"]["w_pre"], run["before"]["w_post"]) == (4, 40)
+    assert len(run["clocks"]) == 32 and run["held"] == 1
+    assert logic.check_wake(run) == (2, 3)
+    enpub, enpd = codes.enables(104, 100, 4, 40)
+    assert (run["before"]["en_pu_b"], run["before"]["en_pd"]) == (lane.levels_word(enpub), lane.levels_word(enpd))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("en_pd_or=00000", "en_pd_or=00010"),
+    ("en_pu_b_and=1ffff", "en_pu_b_and=1fffe"),
+    ("clk_en_or=0", "clk_en_or=1"),
+    ("d8_changes=0", "d8_changes=2"),
+    ("clock 1 clk_en=0 en_pu_b=1ffff en_pd=00000", "clock 1 clk_en=0 en_pu_b=1ffff en_pd=00040"),
+    ("clock 9 clk_en=1 en_pu_b=1afbb", "clock 9 clk_en=1 en_pu_b=1afba"),
+    ("clock 5 clk_en=1", "clock 5 clk_en=0"),
+])
+def test_idle_with_an_enable_or_clock_left_on_fails(old, new):
+    print(f"checking a wake run with {new!r}")
+    text = run_case()
+    assert old in text
+    with pytest.raises(RuntimeError):
+        logic.check_wake(logic.parse_wake(text.replace(old, new, 1)))
+
+
+@pytest.mark.parametrize("changes", [
+    [("after n_pu=104", "after n_pu=103")],
+    [("w_pre=4 w_post=40 en_pu_b", "w_pre=4 w_post=41 en_pu_b")],
+    [("held codes=1", "held codes=0")],
+    [("after n_pu=104 n_pd=100", "after n_pu=104 n_pd=99"), ("held codes=1", "held codes=0")],
+])
+def test_codes_changed_across_idle_fail(changes):
+    print(f"checking a wake run with {changes}")
+    text = run_case()
+    for old, new in changes:
+        assert old in text
+        text = text.replace(old, new, 1)
+    with pytest.raises(RuntimeError):
+        logic.check_wake(logic.parse_wake(text))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("clock 7 clk_en=1 en_pu_b=1afbb en_pd=05040 d8=24 138", "clock 7 clk_en=1 en_pu_b=1afbb en_pd=05040 d8=24"),
+    ("clock 7 ", "clock 8 "),
+    ("d8=39 154", "d8=39 x"),
+    ("d8=39 154", "d8=39 300"),
+    ("held codes=1\n", ""),
+    ("idle word_clocks=32", "idle word_clock=32"),
+    ("before n_pu=104", "before n_pu=-4"),
+])
+def test_garbled_rtl_output_fails(old, new):
+    print(f"parsing a wake run with {old!r} turned into {new!r}")
+    text = run_case()
+    assert old in text
+    with pytest.raises(RuntimeError):
+        logic.parse_wake(text.replace(old, new, 1))
+
+
+def test_repeated_or_missing_rtl_lines_fail():
+    print("parsing wake runs with a line twice and with no word clocks")
+    text = run_case()
+    with pytest.raises(RuntimeError):
+        logic.parse_wake(text + text.splitlines()[0] + "\n")
+    with pytest.raises(RuntimeError):
+        logic.parse_wake("\n".join(line for line in text.splitlines() if not line.startswith("clock ")))
+
+
+def test_wake_run_in_icarus(tmp_path):
+    print("running tx_core through idle and wake on an ideal table")
+    zq.write_table(tmp_path / "table.txt", zq.ideal_table(1.2, 50.0, 1300.0, 1250.0, offset_v=0.007))
+    run = logic.wake_run(tmp_path / "table.txt", 0, 46, lane.WAKE_CLOCKS, tmp_path)
+    before = run["before"]
+    enpub, enpd = codes.enables(before["n_pu"], before["n_pd"], 0, 46)
+    assert (before["en_pu_b"], before["en_pd"]) == (lane.levels_word(enpub), lane.levels_word(enpd))
+    assert (run["rise"], run["enabled"]) == (2, 3)
+    bits, first, _ = lane.wake_stream(run)
+    assert prbs.is_prbs7_period(bits[first:first + lane.COUNTED_BITS])
+    with pytest.raises(RuntimeError):
+        logic.wake_run(tmp_path / "missing.txt", 0, 46, 8, tmp_path)
+    with pytest.raises(ValueError):
+        logic.wake_run(tmp_path / "table.txt", 0, 128, 8, tmp_path)
+
+
+# Idle and wake figures
+
+def test_idle_pad_diff_reads_the_largest_difference_before_wake():
+    print("reading the idle pads of a known waveform")
+    time_s = np.linspace(0, 10e-9, 1001)
+    pad_p = np.full_like(time_s, 0.3)
+    pad_n = np.full_like(time_s, 0.3)
+    pad_p[(time_s > 1e-9) & (time_s < 1.5e-9)] += 0.002
+    pad_n[(time_s > 2e-9) & (time_s < 2.5e-9)] += 0.0035
+    pad_p[time_s > 4e-9] += 0.3
+    assert lane.idle_pad_diff(time_s, pad_p, pad_n, 3.9e-9) == pytest.approx(0.0035)
+    assert lane.idle_pad_diff(time_s, pad_n, pad_p, 3.9e-9) == pytest.approx(0.0035)
+    assert lane.idle_pad_diff(time_s, pad_p, pad_n, 5e-9) == pytest.approx(0.3)
+    with pytest.raises(ValueError):
+        lane.idle_pad_diff(time_s, pad_p, pad_n, 20e-9)
+    with pytest.raises(ValueError):
+        lane.idle_pad_diff(time_s, pad_p[:-1], pad_n, 3e-9)
+    pad_p[3] = np.nan
+    with pytest.raises(ValueError):
+        lane.idle_pad_diff(time_s, pad_p, pad_n, 3e-9)
+
+
+def test_first_clean_bit_follows_the_last_wrong_bit():
+    print("finding the first clean bit of a known waveform")
+    ui = 400e-12
+    bits = np.concatenate([np.zeros(8, dtype=np.uint8), prbs.prbs7(60)])
+    time_s = np.arange(len(bits) * 20) * ui / 20
+    index = (time_s / ui).astype(int)
+    result = SimpleNamespace(delay=0.0, ui=ui, centre=ui / 2)
+    wave = 0.1 * (2.0 * bits[index] - 1.0)
+    assert lane.first_clean_bit(time_s, wave, bits, result, 60) == 0
+
+    # a dead start, then wrong bits at 20 and at 13
+    dead = np.where(index < 11, -0.001, wave)
+    assert lane.first_clean_bit(time_s, dead, bits, result, 60) == 11
+    wrong = dead.copy()
+    wrong[index == 20] *= -1
+    wrong[index == 13] *= -1
+    assert lane.first_clean_bit(time_s, wrong, bits, result, 60) == 21
+    assert lane.first_clean_bit(time_s, -wave, bits, result, 60) == 60
+
+    # a late start shifts the answer by whole bits
+    late = SimpleNamespace(delay=3 * ui, ui=ui, centre=ui / 2)
+    shifted = np.interp(time_s - 3 * ui, time_s, dead)
+    assert lane.first_clean_bit(time_s, shifted, bits, late, 60) == 11
+    with pytest.raises(ValueError):
+        lane.first_clean_bit(time_s, wave, bits, result, len(bits) + 1)
+    with pytest.raises(ValueError):
+        lane.first_clean_bit(time_s, wave, bits, late, len(bits))
