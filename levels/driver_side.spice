@@ -14,43 +14,43 @@ Xbuffer_post post post_bank vdd vss vssq tapbuf
 Xbuffer_pre pre pre_bank vdd vss vssq tapbuf
 
 * main bank
-Xdrive0 main_bank enpub0 enpd0 sigb0 vdd vss vssq predrv m=1
-Xgroup0 sigb0 enpub0 enpd0 pad vddq vssq seg_quarter m=1
-Xdrive1 main_bank enpub1 enpd1 sigb1 vdd vss vssq predrv m=1
-Xgroup1 sigb1 enpub1 enpd1 pad vddq vssq seg_half m=1
-Xdrive2 main_bank enpub2 enpd2 sigb2 vdd vss vssq predrv m=1
-Xgroup2 sigb2 enpub2 enpd2 pad vddq vssq seg m=1
-Xdrive3 main_bank enpub3 enpd3 sigb3 vdd vss vssq predrv m=2
-Xgroup3 sigb3 enpub3 enpd3 pad vddq vssq seg m=2
-Xdrive4 main_bank enpub4 enpd4 sigb4 vdd vss vssq predrv m=4
-Xgroup4 sigb4 enpub4 enpd4 pad vddq vssq seg m=4
-Xdrive5 main_bank enpub5 enpd5 sigb5 vdd vss vssq predrv m=8
-Xgroup5 sigb5 enpub5 enpd5 pad vddq vssq seg m=8
-Xdrive6 main_bank enpub6 enpd6 sigb6 vdd vss vssq predrv m=16
-Xgroup6 sigb6 enpub6 enpd6 pad vddq vssq seg m=16
-Xdrive7 main_bank enpub7 enpd7 sigb7 vdd vss vssq predrv m=16
-Xgroup7 sigb7 enpub7 enpd7 pad vddq vssq seg m=16
+Xdrive0 main_bank enpub0 enpd0 sigb0 vdd vss vssq predrv copies=1
+Xgroup0 sigb0 enpub0 enpd0 pad vddq vssq seg_quarter copies=1
+Xdrive1 main_bank enpub1 enpd1 sigb1 vdd vss vssq predrv copies=1
+Xgroup1 sigb1 enpub1 enpd1 pad vddq vssq seg_half copies=1
+Xdrive2 main_bank enpub2 enpd2 sigb2 vdd vss vssq predrv copies=1
+Xgroup2 sigb2 enpub2 enpd2 pad vddq vssq seg copies=1
+Xdrive3 main_bank enpub3 enpd3 sigb3 vdd vss vssq predrv copies=2
+Xgroup3 sigb3 enpub3 enpd3 pad vddq vssq seg copies=2
+Xdrive4 main_bank enpub4 enpd4 sigb4 vdd vss vssq predrv copies=4
+Xgroup4 sigb4 enpub4 enpd4 pad vddq vssq seg copies=4
+Xdrive5 main_bank enpub5 enpd5 sigb5 vdd vss vssq predrv copies=8
+Xgroup5 sigb5 enpub5 enpd5 pad vddq vssq seg copies=8
+Xdrive6 main_bank enpub6 enpd6 sigb6 vdd vss vssq predrv copies=16
+Xgroup6 sigb6 enpub6 enpd6 pad vddq vssq seg copies=16
+Xdrive7 main_bank enpub7 enpd7 sigb7 vdd vss vssq predrv copies=16
+Xgroup7 sigb7 enpub7 enpd7 pad vddq vssq seg copies=16
 
 * post bank
-Xdrive8 post_bank enpub8 enpd8 sigb8 vdd vss vssq predrv m=1
-Xgroup8 sigb8 enpub8 enpd8 pad vddq vssq seg_half m=1
-Xdrive9 post_bank enpub9 enpd9 sigb9 vdd vss vssq predrv m=1
-Xgroup9 sigb9 enpub9 enpd9 pad vddq vssq seg m=1
-Xdrive10 post_bank enpub10 enpd10 sigb10 vdd vss vssq predrv m=2
-Xgroup10 sigb10 enpub10 enpd10 pad vddq vssq seg m=2
-Xdrive11 post_bank enpub11 enpd11 sigb11 vdd vss vssq predrv m=4
-Xgroup11 sigb11 enpub11 enpd11 pad vddq vssq seg m=4
-Xdrive12 post_bank enpub12 enpd12 sigb12 vdd vss vssq predrv m=8
-Xgroup12 sigb12 enpub12 enpd12 pad vddq vssq seg m=8
+Xdrive8 post_bank enpub8 enpd8 sigb8 vdd vss vssq predrv copies=1
+Xgroup8 sigb8 enpub8 enpd8 pad vddq vssq seg_half copies=1
+Xdrive9 post_bank enpub9 enpd9 sigb9 vdd vss vssq predrv copies=1
+Xgroup9 sigb9 enpub9 enpd9 pad vddq vssq seg copies=1
+Xdrive10 post_bank enpub10 enpd10 sigb10 vdd vss vssq predrv copies=2
+Xgroup10 sigb10 enpub10 enpd10 pad vddq vssq seg copies=2
+Xdrive11 post_bank enpub11 enpd11 sigb11 vdd vss vssq predrv copies=4
+Xgroup11 sigb11 enpub11 enpd11 pad vddq vssq seg copies=4
+Xdrive12 post_bank enpub12 enpd12 sigb12 vdd vss vssq predrv copies=8
+Xgroup12 sigb12 enpub12 enpd12 pad vddq vssq seg copies=8
 
 * pre bank
-Xdrive13 pre_bank enpub13 enpd13 sigb13 vdd vss vssq predrv m=1
-Xgroup13 sigb13 enpub13 enpd13 pad vddq vssq seg_half m=1
-Xdrive14 pre_bank enpub14 enpd14 sigb14 vdd vss vssq predrv m=1
-Xgroup14 sigb14 enpub14 enpd14 pad vddq vssq seg m=1
-Xdrive15 pre_bank enpub15 enpd15 sigb15 vdd vss vssq predrv m=2
-Xgroup15 sigb15 enpub15 enpd15 pad vddq vssq seg m=2
-Xdrive16 pre_bank enpub16 enpd16 sigb16 vdd vss vssq predrv m=4
-Xgroup16 sigb16 enpub16 enpd16 pad vddq vssq seg m=4
+Xdrive13 pre_bank enpub13 enpd13 sigb13 vdd vss vssq predrv copies=1
+Xgroup13 sigb13 enpub13 enpd13 pad vddq vssq seg_half copies=1
+Xdrive14 pre_bank enpub14 enpd14 sigb14 vdd vss vssq predrv copies=1
+Xgroup14 sigb14 enpub14 enpd14 pad vddq vssq seg copies=1
+Xdrive15 pre_bank enpub15 enpd15 sigb15 vdd vss vssq predrv copies=2
+Xgroup15 sigb15 enpub15 enpd15 pad vddq vssq seg copies=2
+Xdrive16 pre_bank enpub16 enpd16 sigb16 vdd vss vssq predrv copies=4
+Xgroup16 sigb16 enpub16 enpd16 pad vddq vssq seg copies=4
 
 .ends driver_side

@@ -1,0 +1,187 @@
+"""Slice extraction: merging, ESD cells and inputs."""
+
+from pathlib import Path
+
+import pytest
+
+from layout import extract
+
+CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+PINS = {index: {pin: f"esdpin{index}_{pin.lower()}" for pin in extract.ESD_PINS} for index in (0, 1)}
+ESD = [extract.EsdCell("diodevdd_2kv", (64.4, 18.5), (57.88, 0.0, 70.94, 37.05), PINS[0]),
+       extract.EsdCell("diodevss_2kv", (79.45, 18.5), (72.92, 0.0, 85.98, 37.05), PINS[1])]
+PORTS = ["sigb", "pad", "vddq", "vssq"]
+
+
+def small(tmp_path, ext=None, ports=PORTS):
+    """Assemble the small case; returns the figures and the netlist's lines."""
+    ports_found, wanted, _ = extract.schematic(CASES / "extract_schematic.spice", "small")
+    assert ports_found == PORTS
+    out = tmp_path / "small.spice"
+    figures = extract.assemble(ext or (CASES / "extract_small.ext").read_text(), (CASES / "extract_small.spice").read_text(),
+                               "small", ports, ESD, wanted, extract.read_wires(CASES / "extract_wires.txt"), out)
+    return figures, out.read_text().splitlines()
+
+
+def devices_of(name):
+    devices, _ = extract.read_netlist((CASES / name).read_text())
+    return devices
+
+
+def test_parallel_transistors_merge_with_swapped_ends():
+    merged = extract.merge(devices_of("extract_parallel.spice"))
+    first = merged[0]
+    assert first.nodes == ["out", "in", "vss", "vss"]
+    assert extract.number(first.values["w"]) == pytest.approx(2e-6)
+    assert first.values["ng"] == "2"
+    assert extract.number(first.values["ad"]) == pytest.approx(0.4e-12)
+    assert extract.number(first.values["as"]) == pytest.approx(0.7e-12)
+    assert extract.number(first.values["pd"]) == pytest.approx(2.8e-6)
+    assert extract.number(first.values["ps"]) == pytest.approx(5.6e-6)
+
+
+def test_other_nets_lengths_and_models_stay_apart():
+    merged = extract.merge(devices_of("extract_parallel.spice"))
+    assert len(merged) == 6
+    widths = sorted((one.model, one.nodes[2], one.values["l"], extract.number(one.values["w"])) for one in merged)
+    assert widths == [("rsil", "vss", "20u", pytest.approx(0.5e-6)), ("rsil", "vss", "41u", pytest.approx(1e-6)),
+                      ("sg13_lv_nmos", "other", "0.13u", pytest.approx(1e-6)), ("sg13_lv_nmos", "vss", "0.13u", pytest.approx(2e-6)),
+                      ("sg13_lv_nmos", "vss", "0.26u", pytest.approx(1e-6)), ("sg13_lv_pmos", "vss", "0.13u", pytest.approx(1e-6))]
+
+
+def test_multiplier_folds_into_sizes():
+    device = extract.Device("X0", ["d", "g", "s", "b"], "sg13_lv_nmos", {"w": "1u", "l": "0.13u", "ng": "2", "m": "3"})
+    [merged] = extract.merge([device])
+    assert "m" not in merged.values
+    assert extract.number(merged.values["w"]) == pytest.approx(3e-6)
+    assert merged.values["ng"] == "6"
+
+
+def test_esd_cells_replace_what_magic_made_of_them(tmp_path):
+    figures, lines = small(tmp_path)
+    assert "XD2 vddq_inner pad_inner vssq_inner diodevdd_2kv" in lines
+    assert "XD3 vddq_inner pad_inner vssq_inner diodevss_2kv" in lines
+    assert not any("sg13_lv_pmos" in line for line in lines)
+    assert figures["magic_devices_in_esd"] == 1
+    assert (figures["devices_magic"], figures["devices_merged"]) == (5, 4)
+
+
+def test_series_resistors_and_capacitance(tmp_path):
+    figures, lines = small(tmp_path)
+    assert lines[1] == ".subckt small sigb pad vddq vssq"
+    assert "Rpad_bus pad pad_inner 0.42" in lines
+    assert "Rrail_vddq vddq vddq_inner 0.15" in lines
+    assert "Rrail_vssq vssq vssq_inner 0.12" in lines
+    assert "XR1 a_2094_2000 pad_inner vssq_inner rsil l=41u w=0.5u" in lines
+    assert figures["wiring_ff"] == pytest.approx(63.4177)
+    assert figures["pad_ff"] == pytest.approx(61.6677)
+    assert figures["capacitors"] == 4
+    assert "Rfloat0 a_500_500 vssq_inner 1e+15" in lines
+
+
+def test_missing_port_fails(tmp_path):
+    with pytest.raises(extract.ExtractError, match="enpd have no label"):
+        small(tmp_path, ports=[*PORTS, "enpd"])
+
+
+def test_shorted_ports_fail(tmp_path):
+    ext = (CASES / "extract_small.ext").read_text().replace('equiv "esdpin0_vdd" "vddq"', 'equiv "esdpin0_vdd" "vddq"\nequiv "esdpin0_vdd" "sigb"')
+    with pytest.raises(extract.ExtractError, match="shorted"):
+        small(tmp_path, ext)
+
+
+def test_esd_pin_on_another_net_fails(tmp_path):
+    ext = (CASES / "extract_small.ext").read_text().replace('equiv "esdpin0_pad" "esdpin1_pad"', 'equiv "esdpin0_vdd" "esdpin1_pad"')
+    with pytest.raises(extract.ExtractError, match="diodevss_2kv on vddq vddq vssq: 1 drawn, 0 in the schematic"):
+        small(tmp_path, ext)
+
+
+def test_esd_pin_on_no_metal_fails(tmp_path):
+    ext = (CASES / "extract_small.ext").read_text().replace('equiv "esdpin0_vss" "esdpin1_vss"\n', "")
+    with pytest.raises(extract.ExtractError, match="VSS pins of diodevss_2kv"):
+        small(tmp_path, ext)
+
+
+def test_wires_read_and_refused(tmp_path):
+    assert extract.read_wires(CASES / "extract_wires.txt") == {"pad_bus_ohm": 0.42, "rail_vddq_ohm": 0.15, "rail_vssq_ohm": 0.12,
+                                                               "rail_vdd_ohm": 0.31, "rail_vss_ohm": 0.27}
+    with pytest.raises(extract.ExtractError, match="0,15"):
+        extract.read_wires(CASES / "extract_wires_garbled.txt")
+    with pytest.raises(extract.ExtractError, match="missing"):
+        extract.read_wires(tmp_path / "none.txt")
+    short = tmp_path / "short.txt"
+    short.write_text("pad_bus_ohm = 0.42\n")
+    with pytest.raises(extract.ExtractError, match="rail_vddq_ohm, rail_vssq_ohm, rail_vdd_ohm, rail_vss_ohm"):
+        extract.read_wires(short)
+
+
+def test_slice_schematic_ports_and_esd_cells():
+    ports, esd, lines = extract.schematic(ROOT / "levels" / "slice.spice", "slice")
+    assert ports == ["main", "post", "pre", *(f"enpub{bit}" for bit in range(17)), *(f"enpd{bit}" for bit in range(17)),
+                     "pad", "vdd", "vss", "vddq", "vssq"]
+    assert sorted(esd) == [("diodevdd_2kv", ("vddq", "pad", "vssq")), ("diodevss_2kv", ("vddq", "pad", "vssq"))]
+    assert lines > 2
+
+
+def test_schematic_counts_a_multiplied_instance_once():
+    ports, esd, lines = extract.schematic(CASES / "extract_schematic.spice", "small")
+    assert ports == PORTS
+    assert lines == 5
+    assert len(esd) == 2
+
+
+def esd_pair(path, models=extract.ESD_MODELS):
+    """The kit's ESD cells side by side, with a label on each pin as the schematic's case names it."""
+    import klayout.db as db
+
+    kit = db.Layout()
+    kit.read(str(extract.KIT / "libs.ref" / "sg13g2_pr" / "gds" / "sg13g2_pr.gds"))
+    layout = db.Layout()
+    layout.dbu = kit.dbu
+    top = layout.create_cell("esd_pair")
+    names = {"diodevdd_2kv": {"VDD": "vddq", "PAD": "pad", "VSS": "vssq"}, "diodevss_2kv": {"VDD": "vdd2", "PAD": "pad2", "VSS": "vssq"}}
+    texts = {(text.string, round(text.x * kit.dbu, 3), round(text.y * kit.dbu, 3))
+             for model in models for text in db.Texts(kit.cell(model).begin_shapes_rec(kit.layer(63, 0))).each()}
+    for count, model in enumerate(models):
+        cell = layout.create_cell(model)
+        cell.copy_tree(kit.cell(model))
+        offset = db.DVector(20 * count, 0)
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(offset)))
+        for text in db.Texts(kit.cell(model).begin_shapes_rec(kit.layer(63, 0))).each():
+            if text.string in names[model]:
+                layer = (8, 25) if text.string == ("VSS" if model == "diodevdd_2kv" else "VDD") else (10, 25)
+                point = text.position().to_dtype(kit.dbu) + offset
+                top.shapes(layout.layer(*layer)).insert(db.DText(names[model][text.string], point.x, point.y))
+    assert texts
+    layout.write(str(path))
+
+
+def test_magic_on_the_kit_esd_cells(tmp_path):
+    esd_pair(tmp_path / "pair.gds")
+    out = tmp_path / "pair.spice"
+    figures = extract.extract(tmp_path / "pair.gds", "esd_pair", CASES / "extract_esd_schematic.spice",
+                              CASES / "extract_wires.txt", out, tmp_path / "magic")
+    lines = out.read_text().splitlines()
+    assert figures["esd_cells"] == 2 and figures["magic_devices_in_esd"] == 0
+    assert (figures["devices_magic"], figures["devices_merged"]) == (2, 2)
+    assert "XD0 vddq_inner pad_inner vssq_inner diodevdd_2kv" in lines
+    assert "XD1 vdd2 pad2 vssq_inner diodevss_2kv" in lines
+    assert 10 < figures["wiring_ff"] < 200
+
+
+def test_missing_esd_cell_fails(tmp_path):
+    esd_pair(tmp_path / "half.gds", models=("diodevdd_2kv",))
+    with pytest.raises(extract.ExtractError, match="no diodevss_2kv cell"):
+        extract.extract(tmp_path / "half.gds", "esd_pair", CASES / "extract_esd_schematic.spice",
+                        CASES / "extract_wires.txt", tmp_path / "half.spice", tmp_path / "magic")
+
+
+def test_command_fails_on_a_missing_layout(tmp_path, capsys):
+    status = extract.main(["--gds", str(tmp_path / "none.gds"), "--cell", "small", "--schematic", str(CASES / "extract_schematic.spice"),
+                           "--wires", str(CASES / "extract_wires.txt"), "--out", str(tmp_path / "out.spice"), "--dir", str(tmp_path / "magic")])
+    printed = capsys.readouterr()
+    assert status == 1
+    assert "none.gds is missing" in printed.err
+    assert "cpu_s = " in printed.out
+    assert not (tmp_path / "out.spice").exists()
