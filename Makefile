@@ -9,7 +9,7 @@ CORNER ?= tt
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
 
-check: test signoff
+check: test layout signoff
 
 test: setup
 	$(PYTHON) -m pytest -q tests
@@ -61,6 +61,7 @@ channel-plot:
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/slice.py
+	$(PYTHON) layout/extract.py
 
 layout-plot: layout
 	$(PYTHON) layout/plot.py build/layout/slice.gds doc/slice_layout.png

@@ -20,15 +20,18 @@ CUTS = [V1, V2, V3, V4, TV1, TV2]
 LABEL = 25
 
 # slot bands, row-local y in nm
-VDD_TAP, VDD_RAIL = (400, 1000), (300, 1100)
+# The vdd band reaches past the row's outer edge, and LIFT raises the driver half, so that both
+# pre-driver supplies have room for via stacks up to their top-metal straps.
+LIFT = 4000
+VDD_TAP, VDD_RAIL = (400, 1000), (-2700, 1100)
 P_LEVELS = [1600 + 480 * i for i in range(5)]
 P_TOP = 7200
 GATE_LEVELS = [P_TOP + 420 + 480 * i for i in range(9)]
 N_BOTTOM = GATE_LEVELS[-1] + 420
 N_LEVELS = [N_BOTTOM + 1600 + 420 + 480 * i for i in range(7)]
-VSS_RAIL = (17150, 17750)
-VSSQ_TAP, VSSQ_RAIL, VSSQ_PSD = (20200, 20800), (18000, 23000), (20050, 20950)
-SEG = 4200
+VSS_RAIL = (17150, 17750 + LIFT)
+VSSQ_TAP, VSSQ_RAIL, VSSQ_PSD = (20200 + LIFT, 20800 + LIFT), (18000 + LIFT, 23000 + LIFT), (20050 + LIFT, 20950 + LIFT)
+SEG = 4200 + LIFT
 SEG_N_LEVELS = {"down": SEG + 19250, "drain": SEG + 19730}
 SEG_N_TOP = SEG + 21350
 SEG_LOW, SEG_HIGH = SEG_N_TOP + 420, SEG_N_TOP + 940
@@ -41,10 +44,25 @@ RSIL_BOTTOM = SEG + 32700
 STRAP = 4000
 
 # Metal3 is free of verticals over these x spans of a slot, where the rail stacks go
-VSSQ_STACKS = [(4400, 9900)]
+VDD_STACKS = [(300, 9900)]
+VSS_STACKS = VSSQ_STACKS = [(4400, 9900)]
 VDDQ_STACKS = [(300, 4450), (5150, 9900)]
-VSSQ_TOP_METAL = (8000, SEG + 21000)
-VDDQ_TOP_METAL = (SEG + 23000, SEG + 31700)
+
+# supply straps: Metal4 over the band, Metal5 reaching under the TopMetal1 and TopMetal2 strap
+VDD_METAL5 = (VDD_RAIL[0], 5000)
+VSS_METAL5 = (15500, VSS_RAIL[1])
+VDD_TOP_METAL = (VDD_RAIL[0], 5000)
+VSS_TOP_METAL = (7000, 19000)
+VSSQ_TOP_METAL = (21000, SEG + 22800)
+VDDQ_TOP_METAL = (SEG + 24800, SEG + 32700)
+SUPPLIES = {"vdd": (VDD_RAIL, VDD_METAL5, VDD_TOP_METAL, VDD_STACKS), "vss": (VSS_RAIL, VSS_METAL5, VSS_TOP_METAL, VSS_STACKS),
+            "vssq": (VSSQ_RAIL, VSSQ_RAIL, VSSQ_TOP_METAL, VSSQ_STACKS), "vddq": (VDDQ_RAIL, VDDQ_RAIL, VDDQ_TOP_METAL, VDDQ_STACKS)}
+
+# bank spines on Metal4 (bottom, top), each tied to its bank's gates by a jog on Metal3 at x
+# The main spine runs under the middle of the vss strap, about 2 um from any other Metal4 and
+# 3 um from the strap's edges, to hold down the load on its tap buffer.
+SPINES = {"main": (10000, 12000, 4500), "post": (6000, 8000, 5000), "pre": (13800, 15500, 5500)}
+SPINE_LINK = (-2000, -300)
 
 P_NETS = ["enpdb", "en", "first", "second", "sigb"]
 N_NETS = ["enpdb", "en", "mid", "first", "stack", "second", "sigb"]
@@ -231,11 +249,14 @@ def predrv(d, bank):
         for top, bottom in zip(p["gates"], n["gates"]):
             column_poly(d, top, P_TOP, N_BOTTOM)
             gate_contact(d, top.center().x, y)
+            if gate_net == "d":
+                data_x = top.center().x
 
     # verticals between the bands
     for net, x in PREDRV_VERTICALS.items():
         vertical(d, x, p_levels[net], n_levels[net], [p_levels[net], gates[net], n_levels[net]])
     vertical(d, sigb_x(), p_levels["sigb"], SEG_LOW, [p_levels["sigb"], n_levels["sigb"]])
+    return data_x
 
 
 def sigb_x():
@@ -378,10 +399,20 @@ def rail(row, span, band, tap=None, implant=None):
         row.box(V1, x, middle - 95, x + 190, middle + 95)
     if tap:
         row.box(ACTIV, x1, tap[0], x2, tap[1])
+        centre = (tap[0] + tap[1]) // 2
         for x in range(x1 + 200, x2 - 300, 360):
-            row.box(CONT, x, middle - 80, x + 160, middle + 80)
+            row.box(CONT, x, centre - 80, x + 160, centre + 80)
     if implant:
         row.box(PSD, x1 - 100, implant[0], x2 + 100, implant[1])
+
+
+def spine_jog(row, x, track, spine):
+    """Via2 on the Metal2 track, Metal3 to the spine, Via3 onto the Metal4 spine."""
+    row.box(V2, x - 95, track - 95, x + 95, track + 95)
+    row.box(M2, x - 145, track - 100, x + 145, track + 100)
+    row.box(M3, x - 100, min(track, spine) - 145, x + 100, max(track, spine) + 145)
+    row.box(V3, x - 95, spine - 95, x + 95, spine + 95)
+    row.box(M4, x - 145, spine - 100, x + 145, spine + 100)
 
 
 def tracks(row, x1, x2, levels):
@@ -399,7 +430,7 @@ def draw():
     units = {}
     for bank in BANKS:
         units["predrv", bank] = unit = layout.create_cell(f"predrv_{bank}")
-        predrv(Drawing(layout, unit), bank)
+        data_x = predrv(Drawing(layout, unit), bank)
         units["tapbuf", bank] = unit = layout.create_cell(f"tapbuf_{bank}")
         tapbuf(Drawing(layout, unit), bank)
     heads = {}
@@ -422,7 +453,7 @@ def draw():
     pad_left = diode_x + 2120 + 16000 + 10980 + 11200 + 1000
     supply_end = diode_x + 2120 + 16000 + 10980
 
-    stacks = {}
+    spines, columns = {}, {}
     for index, row_entries in enumerate(placed):
         row = Row(d, index, middle)
 
@@ -443,12 +474,22 @@ def draw():
             d.label(M2, f"enpd{group}", x1 + 600, row.y(GATE_LEVELS[0]))
             d.label(M2, f"enpub{group}", x1 + 600, row.y(GATE_LEVELS[1]))
 
-        # bank spines
+        # bank spines: a wide Metal4 strip, and in each slot of the bank a short Metal2 piece from the
+        # data gate or the buffer's output to a jog up to the strip
+        # A full-length Metal2 track would add its coupling to the neighbouring tracks to the spine.
         for bank in BANKS:
             span = [entry[0] for entry in row_entries if entry[3] == bank]
             if span:
-                start = 0 if bank == "main" else min(span)
-                tracks(row, start, max(span) + SLOT, [GATE_LEVELS[GATE_NETS.index(bank)]])
+                start, end = (0 if bank == "main" else min(span)), max(span) + SLOT
+                level = GATE_LEVELS[GATE_NETS.index(bank)]
+                bottom, top_edge, jog = SPINES[bank]
+                row.box(M4, SPINE_LINK[0] if bank == "main" else start + 300, bottom, end - 300, top_edge)
+                spines.setdefault(bank, []).append((index, start, end))
+                for x, width, kind, entry_bank, _ in row_entries:
+                    if entry_bank == bank:
+                        reach = TAPBUF - 500 if kind == "tapbuf" else data_x
+                        row.box(M2, x + min(jog, reach) - 145, level - 100, x + max(jog, reach) + 145, level + 100)
+                        spine_jog(row, x + jog, level, (bottom + top_edge) // 2)
         for x, width, kind, bank, group in row_entries:
             if kind == "tapbuf":
                 d.label(M2, bank, x + 600, row.y(GATE_LEVELS[0]))
@@ -461,21 +502,25 @@ def draw():
         rail(row, quiet, VSSQ_RAIL, tap=VSSQ_TAP, implant=VSSQ_PSD)
         rail(row, quiet, VDDQ_RAIL, tap=VDDQ_TAP)
 
-        # driver rails on the thick metals, with a via stack in each slot
-        for band, spans, thick, name in ((VSSQ_RAIL, VSSQ_STACKS, VSSQ_TOP_METAL, "vssq"), (VDDQ_RAIL, VDDQ_STACKS, VDDQ_TOP_METAL, "vddq")):
+        # every supply on the thick metals: a stack to Metal4 in each slot, then Metal4 along the band,
+        # Metal5 out under the strap and TopMetal1 and TopMetal2 over it, with cuts all along
+        for name, (band, plane, thick, spans) in SUPPLIES.items():
             for x, width, kind, bank, group in row_entries:
                 for x1, x2 in (TAPBUF_STACKS if kind == "tapbuf" else spans):
                     y1, y2 = sorted((row.y(band[0]), row.y(band[1])))
-                    counts = d.stack(1, 5, x + x1, y1, x + x2, y2)
-                    if kind != "tapbuf" and x == row_entries[-1][0]:
-                        stacks.setdefault(name, []).append(counts)
-            for layer in (M4, M5):
-                row.box(layer, 0, band[0], ends[index], band[1])
+                    d.stack(1, 3, x + x1, y1, x + x2, y2)
+            row.box(M4, 0, band[0], ends[index], band[1])
+            row.box(M5, 0, plane[0], ends[index], plane[1])
             row.box(TM1, 0, thick[0], ends[index], thick[1])
             row.box(TM2, 0, thick[0], ends[index], thick[1])
-            y1, y2 = sorted((row.y(thick[0]), row.y(thick[1])))
-            d.array(TV2, 0, y1, ends[index], y2, 900, 1060, 500)
-            d.label(TM1, name, ends[index] // 2, row.y((band[0] + band[1]) // 2))
+            for cut, (low, high), (size, space, margin) in ((V4, band, wires.CUT_RULES["Via4"]),
+                                                            (TV1, (max(plane[0], thick[0]), min(plane[1], thick[1])), wires.CUT_RULES["TopVia1"]),
+                                                            (TV2, thick, wires.CUT_RULES["TopVia2"])):
+                y1, y2 = sorted((row.y(low), row.y(high)))
+                d.array(cut, 0, y1, ends[index], y2, size, space, margin)
+            d.label(TM1, name, ends[index] // 2, row.y((thick[0] + thick[1]) // 2))
+            column = sorted((row.y(min(band[0], plane[0])), row.y(max(band[1], plane[1]))))
+            columns.setdefault(name, []).append((ends[index] - SLOT, column[0], ends[index], column[1], band))
 
         row.box(NWELL, -LEFT - 300, VDD_WELL[0], ends[index] + 300, VDD_WELL[1])
         row.box(NWELL, -LEFT - 300, VDDQ_WELL[0], supply_end + 300, VDDQ_WELL[1])
@@ -485,17 +530,14 @@ def draw():
     # supply links between the rows, at the left
     lower, upper = Row(d, 0, middle), Row(d, 1, middle)
     for offset, (name, band) in enumerate([("vdd", VDD_RAIL), ("vss", VSS_RAIL), ("vssq", VSSQ_RAIL), ("vddq", VDDQ_RAIL)]):
-        x1 = -LEFT + 200 + offset * 2000
+        x1 = -LEFT + 200 + offset * 1500
         d.box(M3, x1, lower.y(band[0]), x1 + 1000, upper.y(band[0]))
         for row in (lower, upper):
             y1, y2 = sorted((row.y(band[0]), row.y(band[1])))
             d.array(V2, x1, y1, x1 + 1000, y2, 190, 290, 50)
-        if name in ("vdd", "vss"):
-            d.label(M2, name, -LEFT + 100, lower.y((band[0] + band[1]) // 2))
 
-    # main bank link between the rows
-    main_level = GATE_LEVELS[GATE_NETS.index("main")]
-    vertical(d, 200, lower.y(main_level), upper.y(main_level), [lower.y(main_level), upper.y(main_level)])
+    # main bank link between the rows, left of the supply planes
+    d.box(M4, SPINE_LINK[0], lower.y(SPINES["main"][0]), SPINE_LINK[1], upper.y(SPINES["main"][0]))
 
     # pad strap over the resistor heads, and the pad bus
     strap = (first_seg, strap_bottom, array_end, strap_bottom + STRAP)
@@ -545,11 +587,11 @@ def draw():
 
     return layout, top, {"strap": strap, "strap_counts": strap_counts, "bus": bus, "pad_left": pad_left,
                          "first_seg": first_seg, "ends": ends, "middle": middle, "bus_split": diode_x - 2000,
-                         "stacks": stacks, "rows": placed}
+                         "spines": spines, "columns": columns, "rows": placed}
 
 
-def resistances(info):
-    """Pad bus and driver rails from the metal drawn, each along its longest path."""
+def resistances(info, top):
+    """Pad bus and supply rails from the metal drawn, each along its longest path."""
     strap, bus = info["strap"], info["bus"]
     width = (bus[3] - bus[1]) / 1000
 
@@ -560,19 +602,46 @@ def resistances(info):
     both = wires.parallel_ohm(("TopMetal1", info["bus_split"] / 1000 - start, width), ("TopMetal2", info["bus_split"] / 1000 - start, width))
     pad_bus = wires.stack_ohm(farthest) + both + wires.strip_ohm("TopMetal2", (info["pad_left"] - info["bus_split"]) / 1000, width)
 
-    # each row's label at its middle, out to the end segment, down its stack and along the rail to the stack
-    def supply(name, band, thick, spans):
+    # each row's label at its middle, along the straps to the end slot, down the cuts drawn in that
+    # slot and along the band to the slot's middle
+    def supply(name):
+        band, _, thick, _ = SUPPLIES[name]
         worst = 0
-        for row, end in zip(info["rows"], info["ends"]):
+        for end, (x1, y1, x2, y2, _) in zip(info["ends"], info["columns"][name]):
             along = (end / 2 - SLOT / 2) / 1000
             lateral = wires.parallel_ohm(*((layer, along, (thick[1] - thick[0]) / 1000) for layer in ("TopMetal1", "TopMetal2")))
-            counts = [sum(level) for level in zip(*info["stacks"][name][:len(spans)])]
+            column = db.Box(x1, y1, x2, y2)
+            counts = [sum(1 for shape in top.shapes(top.layout().layer(*cut)).each_overlapping(column) if shape.bbox().inside(column))
+                      for cut in CUTS[1:5]]
             local = wires.parallel_ohm(*((layer, SLOT / 2000, (band[1] - band[0]) / 1000) for layer in ("Metal1", "Metal2")))
             worst = max(worst, lateral + wires.stack_ohm(counts, first="Via2") + local)
         return worst
 
-    return {"pad_bus_ohm": pad_bus, "rail_vddq_ohm": supply("vddq", VDDQ_RAIL, VDDQ_TOP_METAL, VDDQ_STACKS),
-            "rail_vssq_ohm": supply("vssq", VSSQ_RAIL, VSSQ_TOP_METAL, VSSQ_STACKS)}
+    figures = {"pad_bus_ohm": pad_bus}
+    figures.update({f"rail_{name}_ohm": supply(name) for name in SUPPLIES})
+    return figures
+
+
+def spine_resistances(info):
+    """Each bank's Metal4 spine from its tap buffer's output to the far end, the main one through its link."""
+    def metal4(length, width):
+        return wires.strip_ohm("Metal4", abs(length) / 1000, width / 1000)
+
+    link_x = (SPINE_LINK[0] + SPINE_LINK[1]) / 2
+    link = 2 * (info["middle"] - (SPINES["main"][0] + SPINES["main"][1]) / 2), SPINE_LINK[1] - SPINE_LINK[0]
+    figures = {}
+    for bank in BANKS:
+        width = SPINES[bank][1] - SPINES[bank][0]
+        row_index, tap_x = next((index, x + TAPBUF - 500) for index, row in enumerate(info["rows"])
+                                for x, _, kind, entry_bank, _ in row if kind == "tapbuf" and entry_bank == bank)
+        paths = []
+        for index, start, end in info["spines"][bank]:
+            if index == row_index:
+                paths.append(metal4(end - 300 - tap_x, width))
+            else:
+                paths.append(metal4(tap_x - link_x, width) + metal4(*link) + metal4(end - 300 - link_x, width))
+        figures[f"spine_{bank}_ohm"] = max(paths)
+    return figures
 
 
 def main():
@@ -582,8 +651,9 @@ def main():
     path = os.path.join(OUT, "slice.gds")
     layout.write(path)
     print(f"wrote {path}, {top.dbbox().width():.1f} by {top.dbbox().height():.1f} um")
-    figures = resistances(info)
-    lines = [f"{name} = {value:.3f}" for name, value in figures.items()]
+    figures = resistances(info, top)
+    spines = spine_resistances(info)
+    lines = [f"{name} = {value:.3f}" for name, value in figures.items()] + [f"{name} = {value:.1f}" for name, value in spines.items()]
     print("\n".join(lines))
     with open(os.path.join(OUT, "slice_wires.txt"), "w") as handle:
         handle.write("\n".join(lines) + "\n")

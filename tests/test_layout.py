@@ -24,6 +24,15 @@ def test_via_stack():
     assert wires.stack_ohm([9, 9, 3], first="Via3") == pytest.approx(1.0 + 1.0 + 2.2 / 3, rel=1e-6)
 
 
+def test_spine_on_fourth_metal():
+    assert wires.strip_ohm("Metal4", 378, 2) == pytest.approx(16.632, rel=1e-6)
+
+
+def test_supply_stack_from_second_via():
+    assert wires.stack_ohm([160, 160, 160, 88], first="Via2") == pytest.approx(3 * 9 / 160 + 2.2 / 88, rel=1e-6)
+    assert wires.stack_ohm([99, 99, 189, 33], first="Via2") > wires.stack_ohm([99, 99, 189, 44], first="Via2")
+
+
 def test_unknown_layer_fails():
     with pytest.raises(KeyError):
         wires.strip_ohm("Metal9", 10, 1)
