@@ -432,11 +432,14 @@ def mos_key(device):
 
 
 def resistor_key(device):
-    return (device.model, *device.nodes[2:], frozenset(device.nodes[:2]), round(number(device.values.get("l", "0")) * 1e9, 1))
+    size = tuple(round(number(device.values.get(key, "0")) * 1e9, 1) for key in ("l", "w"))
+    return (device.model, *device.nodes[2:], frozenset(device.nodes[:2]), *size)
 
 
 def unmultiplied(device):
-    """The device with its m folded into its sizes."""
+    """A transistor with its m folded into its sizes; a resistor keeps its m."""
+    if device.model in RESISTORS:
+        return Device(device.name, list(device.nodes), device.model, dict(device.values))
     times = number(device.values.get("m", "1"))
     values = {key: value for key, value in device.values.items() if key != "m"}
     if times != 1:
@@ -447,7 +450,12 @@ def unmultiplied(device):
 
 
 def merge(devices):
-    """Parallel transistors and resistors as one device: same model, nets and length, with w and ng added."""
+    """Parallel transistors and resistors as one device each.
+
+    Transistors of the same model, nets and length add their w and ng. Resistors must also share
+    their width, and add their m, because the kit's rsil widens every body by 10 nm and counts a
+    head per device, which a summed w would lose.
+    """
     kept, order = {}, []
     for device in map(unmultiplied, devices):
         if MOS.fullmatch(device.model) and len(device.nodes) == 4:
@@ -464,6 +472,9 @@ def merge(devices):
             order.append(device)
             continue
         first = kept[key]
+        if device.model in RESISTORS:
+            first.values["m"] = f"{number(first.values.get('m', '1')) + number(device.values.get('m', '1')):.6g}"
+            continue
         swapped = MOS.fullmatch(device.model) and device.nodes[0] != first.nodes[0]
         pairs = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"} if swapped else {}
         values = {}

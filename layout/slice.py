@@ -32,21 +32,23 @@ N_LEVELS = [N_BOTTOM + 1600 + 420 + 480 * i for i in range(7)]
 VSS_RAIL = (17150, 17750 + LIFT)
 VSSQ_TAP, VSSQ_RAIL, VSSQ_PSD = (20200 + LIFT, 20800 + LIFT), (18000 + LIFT, 23000 + LIFT), (20050 + LIFT, 20950 + LIFT)
 SEG = 4200 + LIFT
-SEG_N_LEVELS = {"down": SEG + 19250, "drain": SEG + 19730}
+SEG_N_LEVELS = {"down": SEG + 19250}
 SEG_N_TOP = SEG + 21350
 SEG_LOW, SEG_HIGH = SEG_N_TOP + 420, SEG_N_TOP + 940
 SEG_P_BOTTOM = SEG_HIGH + 420
-SEG_P_LEVELS = {"up": SEG + 25830, "drain": SEG + 26310}
+SEG_P_LEVELS = {"up": SEG + 25830}
 VDDQ_TAP, VDDQ_RAIL = (SEG + 28900, SEG + 29500), (SEG + 26700, SEG + 31700)
 VDD_WELL = (0, P_TOP + 310)
 VDDQ_WELL = (SEG_P_BOTTOM - 310, SEG + 31950)
 RSIL_BOTTOM = SEG + 32700
+HEAD = RSIL_BOTTOM - 200
+DRAIN_STRAP = RSIL_BOTTOM + 1500
 STRAP = 4000
 
 # Metal3 is free of verticals over these x spans of a slot, where the rail stacks go
 VDD_STACKS = [(300, 9900)]
 VSS_STACKS = VSSQ_STACKS = [(4400, 9900)]
-VDDQ_STACKS = [(300, 4450), (5150, 9900)]
+VDDQ_STACKS = [(300, 3900), (5700, 9900)]
 
 # supply straps: Metal4 over the band, Metal5 reaching under the TopMetal1 and TopMetal2 strap
 VDD_METAL5 = (VDD_RAIL[0], 5000)
@@ -189,6 +191,8 @@ def mos(d, kind, w, fingers, x, y, anchor):
 def wire_strips(d, device, nets, levels, rails, upward):
     """Run each source or drain strip to its rail or to its net's track, with a via there."""
     for strip, net in zip(device["strips"], nets):
+        if net is None:
+            continue
         x = strip.center().x
         if net in rails:
             end = rails[net]
@@ -274,10 +278,10 @@ def segment(d, kind):
     # pull-down and pull-up stacks
     outer = ["vssq", "down"] * (fingers // 2) + ["vssq"]
     wire_strips(d, n1, outer, SEG_N_LEVELS, {"vssq": VSSQ_RAIL[1] - 100}, upward=False)
-    wire_strips(d, n2, ["down", "drain", "down"], SEG_N_LEVELS, {}, upward=False)
+    wire_strips(d, n2, ["down", None, "down"], SEG_N_LEVELS, {}, upward=False)
     outer = ["vddq", "up"] * (fingers // 2) + ["vddq"]
     wire_strips(d, p1, outer, SEG_P_LEVELS, {"vddq": VDDQ_RAIL[0] + 100}, upward=True)
-    wire_strips(d, p2, ["up", "drain", "up"], SEG_P_LEVELS, {}, upward=True)
+    wire_strips(d, p2, ["up", None, "up"], SEG_P_LEVELS, {}, upward=True)
 
     # data gates, shared by both outer devices
     for top, bottom in zip(p1["gates"], n1["gates"]):
@@ -316,8 +320,19 @@ def segment(d, kind):
     d.box(M1, pad_left + 20, top + 70, pad_left + 480, RSIL_BOTTOM + 41330)
 
     # inner drains to the resistor
-    head = RSIL_BOTTOM - 200
-    vertical(d, DRAIN_X, SEG_N_LEVELS["drain"], head, [SEG_N_LEVELS["drain"], SEG_P_LEVELS["drain"]])
+    # Each drain strip takes its via inside its own device and jogs on Metal2 to one vertical, so
+    # that the drain stays clear of the rails and the other nets' tracks.
+    # The via sits at least 400 nm into the device's far side, clear of the enable gate's Metal2.
+    landings = []
+    for device, y in ((n2, min(n2["activ"].center().y, SEG_N_TOP - 400)), (p2, max(p2["activ"].center().y, SEG_P_BOTTOM + 400))):
+        strip, y = device["strips"][1], y // 10 * 10
+        x = strip.center().x
+        d.box(M1, strip.left, min(strip.bottom, y - 145), strip.right, max(strip.top, y + 145))
+        d.via1(x, y)
+        d.box(M2, x - 145, y - 100, DRAIN_X + 145, y + 100)
+        landings.append(y)
+    head = HEAD
+    vertical(d, DRAIN_X, landings[0], head, landings)
     d.box(V1, DRAIN_X - 95, head - 95, DRAIN_X + 95, head + 95)
     d.box(M1, DRAIN_X - 230, head - 145, DRAIN_X + 230, head + 145)
     d.box(M2, DRAIN_X - 100, head - 360, DRAIN_X + 100, head + 360)
@@ -471,6 +486,12 @@ def draw():
             span = [entry[0] for entry in row_entries if entry[4] == group]
             x1, x2 = min(span), max(span) + SLOT
             tracks(row, x1, x2, P_LEVELS + N_LEVELS + GATE_LEVELS[:6] + list(SEG_N_LEVELS.values()) + list(SEG_P_LEVELS.values()))
+
+            # one drain strap across the copies, over the resistors' drain ends and off the vddq band
+            if len(span) > 1:
+                for x in span:
+                    row.box(M2, x + DRAIN_X - 100, HEAD, x + DRAIN_X + 100, DRAIN_STRAP + 100)
+                row.box(M2, x1 + DRAIN_X - 100, DRAIN_STRAP - 100, x2 - SLOT + DRAIN_X + 100, DRAIN_STRAP + 100)
             d.label(M2, f"enpd{group}", x1 + 600, row.y(GATE_LEVELS[0]))
             d.label(M2, f"enpub{group}", x1 + 600, row.y(GATE_LEVELS[1]))
 
@@ -542,10 +563,11 @@ def draw():
     # pad strap over the resistor heads, and the pad bus
     strap = (first_seg, strap_bottom, array_end, strap_bottom + STRAP)
     strap_counts = d.stack(0, 5, *strap)
-    bus = (first_seg, middle - 10000, pad_left + 3000, middle + 10000)
+    bus = (first_seg, middle - 8000, pad_left + 3000, middle + 8000)
+    lower_bus = (first_seg, bus[1], diode_x - 2000, bus[3])
     d.box(TM2, *bus)
-    d.box(TM1, first_seg, bus[1], diode_x - 2000, bus[3])
-    d.array(TV2, first_seg, bus[1], diode_x - 2000, bus[3], 900, 1060, 500)
+    d.box(TM1, *lower_bus)
+    bus_cuts = d.array(TV2, *lower_bus, *wires.CUT_RULES["TopVia2"])
     d.label(TM2, "pad", first_seg + 5000, middle)
 
     # ESD diodes and bondpad
@@ -585,21 +607,24 @@ def draw():
     to_rail(local(vss_diode, 7500, 4000, 10800, 33000), VSSQ_RAIL, lower, False)
     to_rail(local(vss_diode, 1500, 35800, 6500, 36950), VDDQ_RAIL, upper, True)
 
-    return layout, top, {"strap": strap, "strap_counts": strap_counts, "bus": bus, "pad_left": pad_left,
+    return layout, top, {"strap": strap, "strap_counts": strap_counts, "bus": bus, "lower_bus": lower_bus, "bus_cuts": bus_cuts, "pad_left": pad_left,
                          "first_seg": first_seg, "ends": ends, "middle": middle, "bus_split": diode_x - 2000,
                          "spines": spines, "columns": columns, "rows": placed}
 
 
 def resistances(info, top):
     """Pad bus and supply rails from the metal drawn, each along its longest path."""
-    strap, bus = info["strap"], info["bus"]
-    width = (bus[3] - bus[1]) / 1000
+    strap, bus, lower_bus = info["strap"], info["bus"], info["lower_bus"]
+    width, lower_width = (bus[3] - bus[1]) / 1000, (lower_bus[3] - lower_bus[1]) / 1000
 
-    # farthest resistor head: its slot's share of the strap stack, then the bus to the bondpad
+    # farthest resistor head: its slot's share of the strap stack and of the TopVia2 over it, then the
+    # bus to the bondpad
     share = SLOT / (strap[2] - strap[0])
     farthest = [max(1, int(count * share)) for count in info["strap_counts"][:5]]
+    farthest.append(max(1, int(info["bus_cuts"] * SLOT / (lower_bus[2] - lower_bus[0]))))
     start = (info["first_seg"] + SLOT / 2) / 1000
-    both = wires.parallel_ohm(("TopMetal1", info["bus_split"] / 1000 - start, width), ("TopMetal2", info["bus_split"] / 1000 - start, width))
+    along = info["bus_split"] / 1000 - start
+    both = wires.parallel_ohm(("TopMetal1", along, lower_width), ("TopMetal2", along, width))
     pad_bus = wires.stack_ohm(farthest) + both + wires.strip_ohm("TopMetal2", (info["pad_left"] - info["bus_split"]) / 1000, width)
 
     # each row's label at its middle, along the straps to the end slot, down the cuts drawn in that

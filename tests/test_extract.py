@@ -45,9 +45,18 @@ def test_other_nets_lengths_and_models_stay_apart():
     merged = extract.merge(devices_of("extract_parallel.spice"))
     assert len(merged) == 6
     widths = sorted((one.model, one.nodes[2], one.values["l"], extract.number(one.values["w"])) for one in merged)
-    assert widths == [("rsil", "vss", "20u", pytest.approx(0.5e-6)), ("rsil", "vss", "41u", pytest.approx(1e-6)),
+    assert widths == [("rsil", "vss", "20u", pytest.approx(0.5e-6)), ("rsil", "vss", "41u", pytest.approx(0.5e-6)),
                       ("sg13_lv_nmos", "other", "0.13u", pytest.approx(1e-6)), ("sg13_lv_nmos", "vss", "0.13u", pytest.approx(2e-6)),
                       ("sg13_lv_nmos", "vss", "0.26u", pytest.approx(1e-6)), ("sg13_lv_pmos", "vss", "0.13u", pytest.approx(1e-6))]
+
+
+def test_parallel_resistors_merge_by_count():
+    merged = [one for one in extract.merge(devices_of("extract_parallel.spice")) if one.model == "rsil"]
+    counts = sorted((one.values["l"], extract.number(one.values.get("m", "1"))) for one in merged)
+    assert counts == [("20u", 1), ("41u", 2)]
+    wide = extract.Device("X9", ["a", "b", "vss"], "rsil", {"w": "1u", "l": "41u"})
+    narrow = extract.Device("X8", ["a", "b", "vss"], "rsil", {"w": "0.5u", "l": "41u", "m": "2"})
+    assert len(extract.merge([wide, narrow])) == 2
 
 
 def test_multiplier_folds_into_sizes():

@@ -1,5 +1,10 @@
 """Wire resistance of the drawn slice."""
 
+import os
+import re
+import subprocess
+from pathlib import Path
+
 import pytest
 
 from layout import wires
@@ -49,3 +54,21 @@ def test_empty_shapes_fail():
         wires.cuts_ohm("Via1", 0)
     with pytest.raises(ValueError):
         wires.stack_ohm([1] * 7)
+
+
+def test_pad_stack_up_to_second_top_metal():
+    assert wires.stack_ohm([168, 168, 168, 168, 44, 40]) == pytest.approx(4 * 9 / 168 + 2.2 / 44 + 1.1 / 40, rel=1e-6)
+    assert wires.stack_ohm([168, 168, 168, 168, 44, 40]) > wires.stack_ohm([168, 168, 168, 168, 44])
+
+
+def test_replica_sees_the_drawn_bus_and_rails(tmp_path):
+    root = Path(__file__).resolve().parent.parent
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+    environment = dict(os.environ, SLICE_OUT=str(tmp_path), KLAYOUT_PATH=str(kit))
+    subprocess.run(["klayout", "-zz", "-r", str(root / "layout" / "slice.py")], cwd=root, env=environment, check=True,
+                   capture_output=True, timeout=300)
+    drawn = {name: float(value) for name, value in re.findall(r"(\w+) = (\S+)", (tmp_path / "slice_wires.txt").read_text())}
+    replica = {name: float(value) for name, value in re.findall(r"^(R\w+) \S+ \S+ (\S+)", (root / "levels" / "replica.spice").read_text(), re.M)}
+    assert {name: replica[name] for name in ("Rpua_bus", "Rpub_bus", "Rpd_bus")} == dict.fromkeys(("Rpua_bus", "Rpub_bus", "Rpd_bus"), drawn["pad_bus_ohm"])
+    assert replica["Rpua_rail"] == replica["Rpub_rail"] == drawn["rail_vddq_ohm"]
+    assert replica["Rpd_rail"] == drawn["rail_vssq_ohm"]
