@@ -99,7 +99,9 @@ def deemphasis_deck(header, netlist, vdd, settings):
     lines = [codes.side_netlist(Path(header).read_text(), netlist), codes.supplies(vdd),
              f"Vmid mid 0 {vdd / 2}", f"Rload pad mid {LOAD_OHM:g}",
              "Vmain main 0 0", "Vpost post 0 0", "Vpre pre 0 0",
-             codes.enable_sources(vdd, [1] * codes.GROUPS, [0] * codes.GROUPS), codes.side_instance()]
+             codes.enable_sources(vdd, [1] * codes.GROUPS, [0] * codes.GROUPS), codes.side_instance(),
+             "* each setting's operating point needs gmin stepping on the extracted slice, which KLU halves",
+             ".option klu"]
     control = []
     for index, counts in enumerate(settings):
         enpub = [1 - bit for bit in group_bits(counts[0])]

@@ -3,9 +3,10 @@ buckle-tx datasheet
 
 buckle-tx is a 2.5 Gb/s NRZ SST transmitter lane on IHP SG13G2 (sg13_lv MOS), for 1.2 V ±5% and
 -40 to 125 °C. Every figure here names the run that made it and whether it comes from the model, the
-schematic or an extracted layout. No block is drawn yet, so every transistor figure comes from the
-schematic, with estimated wire loads (``cparasitic`` elements beside the devices) and the kit's
-junction areas.
+schematic or an extracted layout. The driver-plus-pad slice (one driver side with its bondpad and ESD
+diodes) is drawn and extracted, and every bench that holds a driver side simulates that extraction.
+The other blocks are not drawn, so their devices come from the schematic, with estimated wire loads
+(``cparasitic`` elements beside the devices) and the kit's junction areas.
 
 Corners
 -------
@@ -44,20 +45,26 @@ CORNER=...``) works through four steps at the corner:
    RTL's search (``tx_core`` in Icarus) finds N_pu and N_pd on it.
 2. It trains the FFE taps: a transistor transient of one driver side at those codes gives the tap
    pulse responses, and the model searches the 128ths registers for the widest statistical eye.
-3. It takes the d8 words from the RTL's PRBS7 generator through the gearbox, and fails unless they are
-   PRBS7 from the all-ones seed.
-4. It runs the whole transistor lane, reads the far-end eye, and reads the model's deterministic eye
-   of the same bits with the same measurement.
+3. It lets the RTL (``tx_core`` with its replica model) calibrate on the same table, writes the taps,
+   holds 32 idle word clocks and wakes. The run fails if any group enable or ``clk_en`` is on, or d8
+   moves, in idle, if the codes or taps differ after wake, or if the RTL's enables differ from the
+   lane's own. It takes ``clk_en``, the enables and the d8 words (PRBS7 from the all-ones seed) from
+   that run.
+4. It runs the whole transistor lane from the idle operating point (every group off, clocks gated),
+   switches ``clk_en`` and the enables where the RTL does, 200 ps before a ck312 rising edge, reads
+   the far-end eye, and reads the model's deterministic eye of the same bits with the same
+   measurement.
 
 The d8 inputs come from bench sources behind kit ``sg13g2_buf_4`` cells, and the three bench clocks
 through ``sg13g2_buf_8`` cells, all on a bench supply of their own. Both IP supply pairs reach the
 lane through 0.5 nH and 0.1 Ω on each rail. The pads drive the 14 dB channel into the bench receiver
-(two 50 Ω resistors to a node with 10 pF to ground). The run sends 176 PRBS7 bits, lets 40 settle and
-counts the next 127, one whole PRBS7 period, sliced at 0 V at the centre of the eye. A run this short
+(two 50 Ω resistors to a node with 10 pF to ground). The run lasts 192 bits from the wake. The first
+PRBS7 bit leaves seven words after it, and the bench lets 40 bits settle from there and counts the
+next 127, one whole PRBS7 period, sliced at 0 V at the centre of the eye. A run this short
 proves no low error rate, and the transistors add no noise in a transient. The transient uses KLU,
 a 20 ps maximum step and reltol 3e-3 (see the design notes for what that costs in accuracy).
 
-.. list-table:: Lane, schematic, 127 bits counted in each run
+.. list-table:: Lane with the extracted slice, 127 bits counted in each run
    :header-rows: 1
 
    * - Figure
@@ -71,85 +78,101 @@ a 20 ps maximum step and reltol 3e-3 (see the design notes for what that costs i
      - 0
      - 0
    * - Far-end eye height
-     - 285.53 mV
-     - 269.12 mV
-     - 309.39 mV
+     - 283.65 mV
+     - 235.91 mV
+     - 292.88 mV
      - 40 mV at slow
    * - Far-end eye width
-     - 0.875 UI
-     - 0.854 UI
-     - 0.881 UI
+     - 0.864 UI
+     - 0.829 UI
+     - 0.849 UI
      - 0.35 UI at slow
    * - Differential eye height at the pads
-     - 433.2 mV
-     - 409.2 mV
-     - 477.6 mV
+     - 435.1 mV
+     - 395.3 mV
+     - 447.9 mV
      - 
    * - Energy per bit
-     - 7.91 pJ
-     - 8.28 pJ
-     - 8.59 pJ
+     - 9.54 pJ
+     - 10.05 pJ
+     - 10.33 pJ
      - 12 pJ at tt (stretch 8 pJ)
    * - Calibrated codes N_pu / N_pd (quarter units)
-     - 104 / 105
-     - 148 / 153
-     - 72 / 80
+     - 105 / 106
+     - 150 / 155
+     - 73 / 81
      - 
    * - FFE registers w_pre / w_post (128ths)
      - 0 / 46
      - 0 / 47
-     - 0 / 45
+     - 0 / 46
      - 
    * - Model's eye of the same bits (model)
-     - 281.8 mV, 0.904 UI
-     - 268.3 mV, 0.909 UI
-     - 302.8 mV, 0.905 UI
+     - 261.9 mV, 0.886 UI
+     - 197.4 mV, 0.908 UI
+     - 273.8 mV, 0.884 UI
      - 
    * - Model error, height / width
-     - 1.30% / 3.33%
-     - 0.30% / 6.46%
-     - 2.12% / 2.74%
+     - 7.68% / 2.54%
+     - 16.33% / 9.58%
+     - 6.50% / 4.05%
      - 20%
+   * - Differential pad voltage in idle
+     - 0.000 mV
+     - 0.000 mV
+     - 0.000 mV
+     - 
+   * - First far-end bit that stays error-free, counted from the first word after wake
+     - 11
+     - 13
+     - 6
+     - settling ends at bit 56
+   * - Codes and taps held through idle (RTL)
+     - yes
+     - yes
+     - yes
+     - 
    * - Worst droop, core pair
-     - 13.25 mV
-     - 17.44 mV
-     - 14.12 mV
+     - 16.24 mV
+     - 20.29 mV
+     - 16.49 mV
      - 20 mV plan budget
    * - Worst droop, driver pair
-     - 13.23 mV
-     - 12.45 mV
-     - 15.41 mV
+     - 13.30 mV
+     - 13.28 mV
+     - 15.27 mV
      - 20 mV plan budget
    * - P to N skew at the pads (P late)
-     - -0.03 ps
-     - 0.36 ps
+     - 0.19 ps
      - -0.01 ps
+     - -0.03 ps
      - 10 ps plan budget
-   * - Pads rise earlier than they fall by
-     - 6.93 ps
-     - 5.93 ps
-     - 4.42 ps
+   * - Pads rise later than they fall by
+     - -5.24 ps
+     - 5.57 ps
+     - 3.46 ps
      - 10 ps plan budget
    * - Duty-cycle error of the 1.25 GHz clock at the final mux2
-     - 7.70 ps
-     - 7.57 ps
-     - 6.20 ps
+     - 5.94 ps
+     - 9.73 ps
+     - 3.83 ps
      - 10 ps plan budget
    * - CPU of calibration, model and RTL steps
-     - 56 s
-     - 50 s
-     - 55 s
+     - 112 s
+     - 99 s
+     - 112 s
      - 
    * - CPU of the transistor lane
-     - 467.7 s (2.66 s a bit)
-     - 447.4 s (2.54 s a bit)
-     - 566.8 s (3.22 s a bit)
+     - 647.1 s (3.37 s a bit)
+     - 649.6 s (3.38 s a bit)
+     - 676.6 s (3.52 s a bit)
      - 3 s a bit plan budget
 
 The figures come from ``signoff sim signoff/buckle_tx.toml lane`` at each corner, the same bench and
-seeds that ``signoff run`` uses. The three corners ran side by side with the blocks bench at three corners, and the CPU per bit
-varies by up to 25% with the load on the machine. The far-end eyes of the
-tt and slow runs are ``doc/lane_eye_tt.png`` and ``doc/lane_eye_slow.png``.
+seeds that ``signoff run`` uses. The three corners ran side by side with the blocks bench at three
+corners and the slice bench, and the CPU per bit varies by up to 25% with the load on the machine.
+The far-end eyes in ``doc/lane_eye_tt.png`` and ``doc/lane_eye_slow.png`` are those of the schematic
+lane before the slice was drawn.
 
 Calibration
 -----------
@@ -222,7 +245,7 @@ Blocks and model
 The blocks bench (``signoff run``, bench ``blocks``, or ``make blocks CORNER=...``) calibrates as the
 lane does, then measures the transistor driver and the assembled lane in idle, and runs the model.
 
-.. list-table:: Blocks bench, schematic and model
+.. list-table:: Blocks bench, extracted slice and model
    :header-rows: 1
 
    * - Figure
@@ -230,65 +253,65 @@ lane does, then measures the transistor driver and the assembled lane in idle, a
      - slow
      - fast
      - Limit
-   * - De-emphasis reach, first w_post at or over 8 dB (schematic)
-     - 8.33 dB at 41
-     - 8.30 dB at 41
-     - 8.55 dB at 41
+   * - De-emphasis reach, first w_post at or over 8 dB (extracted)
+     - 8.19 dB at 41
+     - 8.10 dB at 41
+     - 8.35 dB at 41
      - 8 dB
-   * - Largest de-emphasis step up to it (schematic)
-     - 0.87 dB
-     - 0.61 dB
-     - 0.92 dB
+   * - Largest de-emphasis step up to it (extracted)
+     - 0.76 dB
+     - 0.60 dB
+     - 1.01 dB
      - 1.5 dB
-   * - Return loss to 1.25 GHz, two schematic slices with 200 fF
-     - 15.34 dB
-     - 15.51 dB
-     - 15.15 dB
-     - 12 dB, extracted
-   * - Die-pad capacitance, every group off (schematic)
-     - 772.7 fF
-     - 791.9 fF
-     - 755.0 fF
+   * - Return loss to 1.25 GHz, two extracted slices with 200 fF
+     - 12.97 dB
+     - 13.39 dB
+     - 12.68 dB
+     - 12 dB
+   * - Die-pad capacitance, every group off (extracted)
+     - 1268.1 fF
+     - 1275.3 fF
+     - 1261.4 fF
      - 0.8 pF plan budget
-   * - Idle power, core / driver pair (schematic)
+   * - Idle power, core / driver pair (extracted slice)
      - 0.038 / 0.008 mW
-     - 0.015 / 0.008 mW
-     - 0.108 / 0.022 mW
+     - 0.015 / 0.007 mW
+     - 0.108 / 0.021 mW
      - 
-   * - Idle power, lane with zcal front end and ZQ resistor (schematic)
+   * - Idle power, lane with zcal front end and ZQ resistor (extracted slice)
      - 0.046 mW
      - 0.022 mW
      - 0.130 mW
      - 0.5 mW at tt
    * - Driver source resistance and pad capacitance in the model
-     - 50.09 Ω, 653 fF
-     - 49.92 Ω, 618 fF
-     - 49.70 Ω, 679 fF
+     - 50.86 Ω, 1051 fF
+     - 50.54 Ω, 968 fF
+     - 50.24 Ω, 1097 fF
      - 
    * - Taps at 14 dB, w_pre / w_post (model)
      - 0 / 46
      - 0 / 47
-     - 0 / 45
+     - 0 / 46
      - 
    * - Statistical eye at 14 dB, BER 1e-12 (model)
-     - 249.9 mV, 0.827 UI
-     - 236.4 mV, 0.833 UI
-     - 267.9 mV, 0.829 UI
+     - 240.7 mV, 0.835 UI
+     - 182.3 mV, 0.859 UI
+     - 252.8 mV, 0.833 UI
      - 40 mV, 0.35 UI
    * - Taps at 16 dB, w_pre / w_post (model)
-     - 0 / 46
      - 0 / 48
-     - 0 / 47
+     - 0 / 48
+     - 0 / 48
      - 
    * - Statistical eye at 16 dB, BER 1e-12 (model)
-     - 203.3 mV, 0.810 UI
-     - 193.0 mV, 0.817 UI
-     - 216.3 mV, 0.813 UI
+     - 195.6 mV, 0.819 UI
+     - 159.7 mV, 0.841 UI
+     - 208.5 mV, 0.817 UI
      - open, stretch
    * - CPU, ngspice and Python
-     - 158 + 18 s
-     - 176 + 16 s
-     - 173 + 18 s
+     - 693 + 18 s
+     - 667 + 18 s
+     - 634 + 14 s
      - 
 
 The de-emphasis is read from driver DC operating points into the matched load for every w_post up to
@@ -302,8 +325,12 @@ The model is a Thevenin source per tap, from one transistor transient of the cor
 the calibrated codes, behind the driver's source resistance and pad capacitance, through the scikit-rf
 channel into the 100 Ω bench receiver. Its statistical eye assumes 1 ps rms random jitter and 1 mV rms
 noise at the receiver and is read at a BER of 1e-12, so its eye is an estimate. ``doc/bathtub.png``
-shows the tt bathtubs at 14 and 16 dB. The ``slice`` bench of ``signoff/slice.toml`` gives the same
-return loss with the DC-sweep codes (15.34, 15.51 and 15.24 dB).
+shows the tt bathtubs at 14 and 16 dB, from the schematic driver before the slice was drawn. The
+``slice`` bench of ``signoff/slice.toml`` gives the return loss of two extracted slices with the codes
+of a DC sweep of the slice (12.93, 13.37 and 12.68 dB, n_pu / n_pd 105 / 108, 149 / 156 and
+73 / 81). The de-emphasis step ran about 450 CPU s of the ngspice time, because every setting's
+operating point needs gmin stepping on the extracted slice. It now runs under KLU, and a rerun at tt
+gave the same figures in 250 CPU s for the whole bench, 100 s of it de-emphasis.
 
 Logic
 -----
@@ -529,7 +556,136 @@ agrees with the FFT of S21 to 1e-5 of the peak (``tests/test_channel.py``). ``do
 shows the loss and the pulse responses. The channel is the project's own model, and no compliance with
 a standard is claimed.
 
+Drawn slice
+-----------
+
+``layout/slice.py`` draws one driver side with its bondpad and ESD diodes as one block with
+``klayout.db``, the kit's PCells (nmos, pmos, rsil, ntap1, ptap1) and the kit's ``bondpad``,
+``diodevdd_2kv`` and ``diodevss_2kv`` cells. Two rows of columns are mirrored about the pad strap.
+Each column holds a pre-driver in the vdd well, its segment's NMOS and PMOS stacks, and the
+segment's rsil in a band above them. The copies of a group share their inner nets, and the leaf
+cells carry a group's count as ``copies`` on each device's m, which LVS and the extraction check both
+read as parallel devices. The rsil heads meet a strap from Metal1 to TopMetal1 under a 16 µm
+TopMetal1 and TopMetal2 bus, which passes the two ESD cells on its way to the bondpad. Every supply has
+a via stack to Metal4 in each column under its own top-metal straps. Each bank spine is 1.7 to 2 µm
+of Metal4. Only the driver ground taps the substrate, so the NMOS bodies of the pre-drivers and tap
+buffers sit on vssq. ``doc/slice_layout.png`` shows the layout (``make layout-plot``).
+
+.. list-table:: Drawn slice (``make layout`` and ``signoff run signoff/slice.toml``)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Size
+     - 528.8 x 173.3 µm, 91662 µm² in LVS's count
+     - 
+   * - DRC, kit's KLayout deck
+     - no violation
+     - none
+   * - LVS
+     - 337 devices and 42 ports match
+     - match
+   * - Pad bus, farthest rsil head to the bondpad
+     - 0.477 Ω
+     - 0.5 Ω
+   * - vddq / vssq rail, port to farthest column
+     - 0.412 / 0.428 Ω
+     - 0.5 Ω
+   * - vdd / vss rail, port to farthest column
+     - 0.427 / 0.460 Ω
+     - 0.5 Ω
+   * - Bank spines main / post / pre (not simulated)
+     - 16.6 / 13.2 / 19.0 Ω
+     - 
+   * - Extracted wiring capacitance, all nets
+     - 8575 fF
+     - 
+   * - Pad net's own wiring
+     - 337 fF
+     - 
+
+The resistances come from the drawn metal and the kit's sheet and via values, and the script fails
+when the bus or a rail exceeds 0.5 Ω. ``layout/extract.py`` makes the extraction that every bench
+simulates. Magic extracts the flattened slice with capacitance only. The script takes out what
+Magic made of the ESD cells and places the kit's ``diodevdd_2kv`` and ``diodevss_2kv`` on the nets that
+their pins reach. It merges parallel transistors (2683 to 347 devices) and gives parallel rsil of one
+size a count. Nets that only capacitors reach (the rsil bodies) are replaced by the equal mesh of
+capacitors between their neighbours. The pad bus and the four rail resistances go in series at
+their ports. signoff checks that this netlist matches the schematic and holds at least half of the
+capacitance that Magic finds. The spines and the wires inside the slice carry no resistance in the
+simulation.
+
+A planted layout fault (``tests/faults/layout_rsil_half.patch``) draws the quarter segment's rsil at
+half its length, and LVS catches it. The two planted circuit faults carry their bug in the schematic
+and the layout script alike, rebuild the layout, and are caught by the rows they aim at.
+
+.. list-table:: Schematic slice (before it was drawn, with estimated wires) beside the extracted slice
+   :header-rows: 1
+
+   * - Figure
+     - tt, schematic / extracted
+     - slow, schematic / extracted
+     - fast, schematic / extracted
+   * - PRBS7 errors of 127
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - Far-end eye height
+     - 285.5 / 283.7 mV
+     - 269.1 / 235.9 mV
+     - 309.4 / 292.9 mV
+   * - Far-end eye width
+     - 0.875 / 0.864 UI
+     - 0.854 / 0.829 UI
+     - 0.881 / 0.849 UI
+   * - Energy per bit
+     - 7.91 / 9.54 pJ
+     - 8.28 / 10.05 pJ
+     - 8.59 / 10.33 pJ
+   * - Model error, height / width
+     - 1.3 / 7.7%, 3.3 / 2.5%
+     - 0.3 / 16.3%, 6.5 / 9.6%
+     - 2.1 / 6.5%, 2.7 / 4.1%
+   * - Return loss, two slices
+     - 15.34 / 12.97 dB
+     - 15.51 / 13.39 dB
+     - 15.15 / 12.68 dB
+   * - Die-pad capacitance
+     - 772.7 / 1268.1 fF
+     - 791.9 / 1275.3 fF
+     - 755.0 / 1261.4 fF
+   * - Pull-up impedance, 8 samples
+     - 49.31–50.84 / 49.69–51.78 Ω
+     - 49.45–51.16 / 50.15–50.82 Ω
+     - 48.99–51.34 / 49.05–52.12 Ω
+   * - Pull-down impedance, 8 samples
+     - 48.24–50.74 / 49.33–52.39 Ω
+     - 49.11–50.39 / 50.29–52.06 Ω
+     - 48.31–51.14 / 49.08–53.15 Ω
+   * - De-emphasis reach / largest step
+     - 8.33 / 8.19 dB, 0.87 / 0.76 dB
+     - 8.30 / 8.10 dB, 0.61 / 0.60 dB
+     - 8.55 / 8.35 dB, 0.92 / 1.01 dB
+   * - Idle power
+     - 0.046 / 0.046 mW
+     - 0.022 / 0.022 mW
+     - 0.130 / 0.130 mW
+   * - Model's statistical eye at 14 dB
+     - 249.9 / 240.7 mV
+     - 236.4 / 182.3 mV
+     - 267.9 / 252.8 mV
+
+The schematic figures come from the same benches run by ``signoff sim`` before the slice was drawn,
+when the lane started with the driver on and sent 176 bits; the extracted ones from the runs in the
+tables above. The drawn wiring raises the energy by about 1.6 pJ a bit and the die pad by about
+0.5 pF, which costs 2.4 dB of return loss. The slow eye falls by 33 mV, and the model's error at slow
+grows to 16%, inside the 20% row. The impedance after calibration moves up by up to 2 Ω: the
+replicas now carry the slice's bus and rail resistance as wire estimates, and the rest is the drawn
+resistors and devices that the replicas, still schematics, do not share.
+
 Area
 ----
 
-No block is drawn yet, so no area is given.
+The drawn slice measures 528.8 by 173.3 µm (91662 µm² in LVS's count), and a lane holds two. No other
+block is drawn, so the lane's area is not given.

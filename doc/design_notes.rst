@@ -241,8 +241,9 @@ Tap-pulse run stopped at its last point
 
 Duplicate leaf cells broke every multiplicity
    Including the slice level after ``$SIGNOFF_NETLIST`` defined the leaf cells a second time, and
-   ngspice then rejected the ``m`` of every instance. The blocks bench includes the slice subcircuit
-   without its include lines.
+   ngspice then rejected the ``m`` of every instance. Every bench now takes the slice from the
+   netlist alone, and while the slice had no layout its schematic also stood in for the segment and
+   pad cells.
 
 Tap search took 70 seconds
    A statistical eye of each of the 774 distinct settings was too slow. The search screens every
@@ -258,3 +259,56 @@ Idle power read on ringing
    Averaging right after the clocks started read the package and decap ringing. The idle deck now
    starts the clocks at 0.2 ns and averages over one whole 312.5 MHz period from 1.8 ns, with only the
    channel's near-end 200 fF on the pads, under KLU.
+
+Drawn slice
+-----------
+
+Driver rails shorted in the first drawing
+   A Metal3 block beside the ESD cells landed Via2 on both the VSS tab and the VDD pin of the
+   ``diodevdd_2kv`` cell, so vddq and vssq were one net. The extraction script refused the shorted
+   ports and LVS reported the same short. The block was removed.
+
+Group multiplicity read two ways
+   A group of k units was instanced with m = k and drawn as k copies that share their inner nets.
+   LVS took m as a multiplier and matched, but signoff's check of the project's extraction flattens
+   m into k copies with inner nets of their own, and found about four times too few devices. The leaf
+   cells now take a ``copies`` parameter and put it on each device's m, which both read as parallel
+   devices on shared nets. ngspice gives the same current for a 16-unit group either way (7.379 mA).
+
+Pre-driver supplies of 24 Ω and bank spines of 170 Ω
+   The first drawing fed the pre-drivers and tap buffers through 0.8 µm Metal1 and Metal2 rails
+   over 437 µm, and ran each bank spine as a 0.2 µm Metal2 track up to 390 µm long. Every supply now
+   has a via stack to Metal4 in each column under its own top-metal straps (0.43 to 0.46 Ω from
+   the port to the farthest column), and each spine is 1.7 to 2 µm of Metal4 (13 to 19 Ω). The
+   extraction holds capacitance only, so these resistances are computed by the layout script, and
+   only the pad bus and the four supply rails are simulated, as series resistors at the ports.
+
+Die pad of 1.6 pF on the extracted slice
+   The first extraction gave 1.6 pF of die pad and 11.8 dB of return loss at tt. The 27 inner drain
+   nets held 757 fF, mostly to the vddq band beside two group-long drain tracks, and the pad net
+   held 346 fF. Each unit's drain now reaches its rsil through its own short vertical, a group takes
+   one drain strap away from the vddq band, and the pad bus is 16 µm wide. The drain nets hold
+   286 fF and the die pad is 1261 to 1275 fF over the corners, which gives 12.7 to 13.4 dB. A
+   narrower strap under a wider top-metal bus was tried and gave back what it saved. The pad net
+   still holds about 330 fF, most of it on the edges of the strap over the rsil heads, so the plan's
+   0.8 pF is not met. The fallback of the plan (one pool of about 48 units with per-group tap select)
+   is not drawn.
+
+Merged rsil 1.9% high
+   The extraction first merged parallel rsil by adding their widths. The kit's rsil widens every
+   body by 10 nm and counts the heads of each device, so one wide resistor came out 1.9% high for a
+   16-unit group and lost most of its perimeter capacitance. Parallel resistors of one size now add
+   their m.
+
+Driver impedance up to 3 Ω above the target
+   With the extracted slice, the zcal bench read up to 53.3 Ω at tt, because the driver sees its pad
+   bus and rails (about 0.9 Ω) and the replicas did not, besides the rsil merge above. The replicas
+   now carry the slice's drawn bus and rail resistance as wire estimates, and a test holds them to
+   the figures that the layout script computes.
+
+Clock enable changes while ck312 is high
+   The RTL changes ``clk_en`` just after the word clock's rising edge, which is also a ck312 rising
+   edge, and the clkbuf gate ANDs the clock with ``clk_en`` without a latch. Entering and leaving
+   idle would then cut a runt pulse on the gated clocks. The lane bench switches ``clk_en`` 200 ps
+   before a ck312 rising edge, where all three clocks are low. This is not mended: a latch-based
+   gate in clkbuf, or a ``clk_en`` that the RTL retimes, is still needed.

@@ -56,9 +56,10 @@ Plan review
      - Costs return-loss margin
      - Re-budgeted at 0.8 pF with disabled groups counted in full. The fallback is a pool of about 48
        units with per-group tap select.
-     - The blocks bench prints the die-pad capacitance (``cpad_ff``: 772.7, 791.9 and 755.0 fF at tt,
-       slow and fast) and the return loss of two schematic slices with the channel's 200 fF (15.3,
-       15.5 and 15.2 dB). On the extracted slice it is pending: the layout is not drawn yet.
+     - The blocks bench prints the die-pad capacitance and the return loss of two slices with the
+       channel's 200 fF. On the extracted slice they are 1268, 1275 and 1261 fF and 12.97, 13.39 and
+       12.68 dB at tt, slow and fast, so the 12 dB row is met and the plan's 0.8 pF and 14 dB are not.
+       The fallback pool is not drawn, and the miss is pending as ``die_pad``.
    * - D5
      - A self-synchronising PRBS7 checker reads an all-zero stream as error-free, so a dead link passes
        the wake row, and a generator stuck at zero passes the lane on 127 zeros.
@@ -133,7 +134,9 @@ shortest run that shows it, where a part existed to run.
      - Return loss and impedance rows can pass on a wrong layout
      - ``driver_side`` with its pad is drawn, checked and extracted as one block, and its whole
        extracted netlist replaces the leaves in the lane, return-loss and impedance benches.
-     - Not built yet: no block is drawn. Pending as ``review_driver_assembly``.
+     - Built. The slice (driver_side with its bondpad and ESD cells) is drawn as one block by
+       ``layout/slice.py``, passes DRC and LVS in ``signoff/slice.toml``, and its whole extraction
+       (``layout/extract.py``) replaces the driver side and pad in the lane, zcal and blocks benches.
    * - R3
      - The plan has no port for user data: the only source of words is the PRBS generator, and the
        checker can be fed from the generator inside the core, so the wake row would pass with the
@@ -199,15 +202,16 @@ CPU budget. A reading of these parts against each other found five more cases.
      - CI can miss 120 minutes on 2 cores
      - zcal samples at most 60 s, every fault on a short bench without mismatch samples, block steps
        split so a fault reruns only the bench it needs.
-     - The README gives the CPU seconds of every bench at every corner from the sign-off run. The lane
-       takes 2.3 to 2.5 CPU seconds a bit, a zcal sample 28 to 47 s, a blocks run 140 to 175 s, and the
-       two circuit faults rerun only the blocks bench.
+     - The README gives the CPU seconds of every bench at every corner from the sign-off run. On the
+       extracted slice the lane takes 3.4 to 3.5 CPU seconds a bit with the machine loaded (pending as
+       ``lane_cpu``), a zcal sample 50 to 60 s, a blocks run 650 to 710 s before its de-emphasis step
+       moved to KLU, and the two circuit faults rerun only the blocks bench.
    * - E3
      - An analog configuration for a block that is not drawn keeps its row pending for good.
      - Blocks a release
      - Analog limits are locked only for the slice, whose drawing is planned.
-     - Only ``signoff/slice.toml`` is of kind analog. Its row is held on the schematic slice (15.3 dB
-       at tt from ``bench/blocks.py --slice``) and stays pending until the slice is drawn.
+     - Only ``signoff/slice.toml`` is of kind analog. Its row is met on two extracted slices (12.93,
+       13.37 and 12.68 dB at tt, slow and fast from ``bench/blocks.py --slice``).
    * - E4
      - Capacitance-only extraction hides the pad bus and rail resistance. About 2 Ω adds 4% to a 50 Ω
        driver, and a narrow pad wire passes DRC and LVS and lowers the capacitance, so that fault is
@@ -215,7 +219,10 @@ CPU budget. A reading of these parts against each other found five more cases.
      - Impedance rows on silicon, and an uncatchable layout fault
      - The layout script computes the pad bus and rail resistance from its metal and holds it at or
        under 0.5 Ω; the benches put it in series with the slice's pad.
-     - Not built yet: the slice is not drawn. Pending as ``layout`` and ``fault_layout``.
+     - Built. ``make layout`` prints the pad bus (0.477 Ω) and the vddq, vssq, vdd and vss rails (0.412,
+       0.428, 0.427 and 0.460 Ω) and fails over 0.5 Ω. The project's extraction puts them in series at
+       the slice's ports, and the replicas carry the same values, which a test holds to the layout
+       script's. The layout fault draws a segment's rsil at half length and LVS catches it.
    * - E5
      - The idle row reads the blocks bench, benches share no results, and the flow times only the slow
        and fast corners, so the routed logic's idle power could never reach ``idle_mw``.

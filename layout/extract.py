@@ -5,7 +5,7 @@ import os
 import re
 import subprocess
 import sys
-from collections import Counter
+from collections import Counter, defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -20,7 +20,6 @@ LABEL_OF_PIN = {(8, 2): (8, 25), (10, 2): (10, 25)}
 WIRES = {"pad_bus_ohm": "pad", "rail_vddq_ohm": "vddq", "rail_vssq_ohm": "vssq", "rail_vdd_ohm": "vdd", "rail_vss_ohm": "vss"}
 CORE_RAILS = ("vdd", "vss")
 SPINES = ("spine_main_ohm", "spine_post_ohm", "spine_pre_ohm")
-FLOATING_OHM = 1e15
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18, "": 1.0}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa]?)[a-z]*", re.I)
 MOS = re.compile(r"sg13_(lv|hv)_[np]mos")
@@ -498,6 +497,34 @@ def shown(key, value):
 
 # Output
 
+def without_floating(capacitors, wired):
+    """Nets that only capacitors reach (the rsil bodies), each replaced by the mesh of its neighbours.
+
+    A star of capacitors around a node with no other path is the same, at every frequency, as a
+    capacitor C_i C_j / sum(C) between each pair of its other ends. Without it ngspice needed gmin
+    stepping at every operating point.
+    """
+    links = defaultdict(lambda: defaultdict(float))
+    for one in capacitors:
+        first, second = one.nodes
+        links[first][second] += one.farads
+        links[second][first] += one.farads
+    loose = sorted(set(links) - set(wired))
+    for node in loose:
+        around = links.pop(node)
+        total = sum(around.values())
+        for other in around:
+            del links[other][node]
+        ends = sorted(around.items())
+        for index, (first, first_farads) in enumerate(ends):
+            for second, second_farads in ends[index + 1:]:
+                links[first][second] += first_farads * second_farads / total
+                links[second][first] += first_farads * second_farads / total
+    kept = [Capacitor([first, second], farads) for first in sorted(links) for second, farads in sorted(links[first].items())
+            if first < second and farads > 0]
+    return kept, loose
+
+
 def write(path, cell, ports, wires, inner, devices, capacitors, names):
     """The netlist, with each port's series resistor and every device and capacitor on the nets behind it."""
     behind = {port: inner.get(port, port) for port in ports}
@@ -519,13 +546,10 @@ def write(path, cell, ports, wires, inner, devices, capacitors, names):
         written.append(Device(f"X{letter}{count}", nodes, device.model, device.values))
     placed = [Capacitor([net(node) for node in capacitor.nodes], capacitor.farads) for capacitor in capacitors]
     placed = [one for one in placed if one.farads > 0 and one.nodes[0] != one.nodes[1]]
+    wired = {node for one in written for node in one.nodes} | set(ports) | set(inner.values())
+    placed, loose = without_floating(placed, wired)
     lines += [one.line() for one in written]
     lines += [f"C{count} {one.nodes[0]} {one.nodes[1]} {one.farads * 1e15:.6g}f" for count, one in enumerate(placed)]
-
-    # A net with no device needs a DC path for ngspice.
-    wired = {node for one in written for node in one.nodes} | set(ports) | set(inner.values())
-    loose = sorted({node for one in placed for node in one.nodes} - wired)
-    lines += [f"Rfloat{count} {node} {inner['vssq']} {FLOATING_OHM:g}" for count, node in enumerate(loose)]
     lines.append(f".ends {cell}")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(wrapped(line) for line in lines) + "\n")

@@ -83,10 +83,22 @@ def test_series_resistors_and_capacitance(tmp_path):
     assert "Rrail_vddq vddq vddq_inner 0.15" in lines
     assert "Rrail_vssq vssq vssq_inner 0.12" in lines
     assert "XR1 a_2094_2000 pad_inner vssq_inner rsil l=41u w=0.5u" in lines
-    assert figures["wiring_ff"] == pytest.approx(63.4177)
+    assert figures["wiring_ff"] == pytest.approx(62.1677)
     assert figures["pad_ff"] == pytest.approx(61.6677)
-    assert figures["capacitors"] == 4
-    assert "Rfloat0 a_500_500 vssq_inner 1e+15" in lines
+    assert figures["capacitors"] == 3
+    assert figures["floating_nets"] == 1
+    assert not any("a_500_500" in line for line in lines)
+
+
+def test_floating_nets_become_their_mesh():
+    star = [extract.Capacitor(["body", "pad"], 2e-15), extract.Capacitor(["body", "vss"], 3e-15),
+            extract.Capacitor(["pad", "vss"], 1e-15)]
+    kept, loose = extract.without_floating(star, {"pad", "vss"})
+    assert loose == ["body"]
+    assert [(one.nodes, one.farads) for one in kept] == [(["pad", "vss"], pytest.approx(1e-15 + 1.2e-15))]
+    chain = [extract.Capacitor(["pad", "one"], 4e-15), extract.Capacitor(["one", "two"], 4e-15), extract.Capacitor(["two", "vss"], 2e-15)]
+    kept, loose = extract.without_floating(chain, {"pad", "vss"})
+    assert loose == ["one", "two"] and kept[0].farads == pytest.approx(1e-15)
 
 
 def test_missing_port_fails(tmp_path):

@@ -15,97 +15,124 @@ with one rsil resistor between the inner drains and the pad.
  bench clocks 1.25G / 625M / 312.5M        driver supply pair vddq/vssq          channel (bench)
         |                                          |
    clkbuf x3 (gated)                    +----------+-----------+
-        |                               | driver_side P        |  padp   RLGC pair, 14 dB at
- d0..d7 -> 4 x mux2 -> 2 x mux2 -> E,O  |  tapbuf x3           |--pad_esd---------------------+
- 312.5M     312.5M     625M      |      |  17 x (predrv + seg) |                              |
+        |                               | slice P (drawn)      |  padp   RLGC pair, 14 dB at
+ d0..d7 -> 4 x mux2 -> 2 x mux2 -> E,O  |  tapbuf x3, 17 x     |--bondpad, ESD----------------+
+ 312.5M     312.5M     625M      |      |  (predrv + seg)      |                              |
                                  v      +----------------------+                         100 Ω bench
                          Ed, Od flip-flops                                               receiver
                                  |      +----------------------+                              |
-                         3 x mux2 at 1.25G  driver_side N      |  padn                        |
-                         pre, main, post    (complement data)  |--pad_esd---------------------+
+                         3 x mux2 at 1.25G  slice N (drawn)    |  padn                        |
+                         pre, main, post    (complement data)  |--bondpad, ESD----------------+
                          (both polarities)  +----------------------+
  core supply pair vdd/vss: serializer, clocks, tap buffers, pre-drivers; decap leaf on each pair
 ```
 
 ## Results
 
-Every transistor figure below comes from the schematic with estimated wire loads, because no block is
-drawn yet. The lane figures come from the `lane` bench, run by `signoff sim signoff/buckle_tx.toml
-lane` at each corner (the same bench and seeds that `signoff run` uses in CI). At each corner the lane
-bench first calibrates the codes on the replicas (transistor runs of the replicas and the comparator
-front end, then the RTL's search in Icarus on that table), trains the FFE taps on the model of that
-corner's driver, and takes its d8 words from the RTL's PRBS7 generator. It then sends 176 bits through
-the transistor lane and the 14 dB channel, lets 40 settle and counts the next 127, one whole PRBS7
-period. A run this short proves no low error rate, and ngspice's devices add no noise in a transient.
-The corners are tt (1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -40 °C).
+The driver sides and pads in every transistor figure below are the drawn driver-plus-pad slice,
+extracted: `make layout` draws it (`layout/slice.py`) and extracts it with the project's own script
+(`layout/extract.py`, Magic's capacitance with the kit's ESD cells and the drawn bus and rail
+resistance), and signoff checks that the extraction matches the schematic. The other blocks (mux
+tree, clock buffers, decaps, replicas and comparator front end) are not drawn and stay schematics
+with estimated wire loads. The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) sets these
+figures beside the schematic ones from before the slice was drawn.
 
-| Figure | tt | slow | fast | Limit |
+The lane figures come from the `lane` bench, run by `signoff sim signoff/buckle_tx.toml lane` at each
+corner (the same bench and seeds that `signoff run` uses in CI). At each corner the lane bench first
+calibrates the codes on the replicas (transistor runs of the replicas and the comparator front end,
+then the RTL's search in Icarus on that table), trains the FFE taps on the model of that corner's
+driver, and lets the RTL hold the codes through 32 idle word clocks and wake. The transistor lane
+starts from that idle state (every driver group off, clocks gated), wakes on the RTL's enables and
+`clk_en`, and sends 192 bits of the RTL's PRBS7 words through the 14 dB channel; it lets 40 settle
+after the first data bit and counts the next 127, one whole PRBS7 period. A run this short proves no
+low error rate, and ngspice's devices add no noise in a transient. The corners are tt (1.20 V,
+27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -40 °C).
+
+| Figure (extracted slice) | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | PRBS7 errors at the far end, of 127 counted bits | 0 | 0 | 0 | 0 (`prbs_tt`, `prbs`) |
-| Far-end eye height | 285.5 mV | 269.1 mV | 309.4 mV | 40 mV at slow (`eye_height`) |
-| Far-end eye width | 0.875 UI | 0.854 UI | 0.881 UI | 0.35 UI at slow (`eye_width`) |
-| Energy per bit (mux tree, clocks, pre-drivers, driver) | 7.91 pJ | 8.28 pJ | 8.59 pJ | 12 pJ at tt (`energy`), stretch 8 pJ |
-| Calibrated codes N_pu / N_pd (quarter units) | 104 / 105 | 148 / 153 | 72 / 80 | |
-| FFE registers w_pre / w_post (128ths), trained on the model | 0 / 46 | 0 / 47 | 0 / 45 | |
-| Model's deterministic eye of the same bits | 281.8 mV, 0.904 UI | 268.3 mV, 0.909 UI | 302.8 mV, 0.905 UI | |
-| Model error against the transistor eye, height / width | 1.3% / 3.3% | 0.3% / 6.5% | 2.1% / 2.7% | 20% (`model_height`, `model_width`) |
-| Worst supply droop, core pair | 13.3 mV | 17.4 mV | 14.1 mV | 20 mV plan budget |
-| Worst supply droop, driver pair | 13.2 mV | 12.5 mV | 15.4 mV | 20 mV plan budget |
-| P to N skew at the pads | -0.03 ps | 0.36 ps | -0.01 ps | 10 ps plan budget |
-| Pads rise earlier than they fall by | 6.9 ps | 5.9 ps | 4.4 ps | 10 ps plan budget |
-| Duty-cycle error of the 1.25 GHz clock at the final mux2 | 7.7 ps | 7.6 ps | 6.2 ps | 10 ps plan budget |
-| CPU of the transistor lane | 2.66 s a bit | 2.54 s a bit | 3.22 s a bit | 3 s a bit plan budget |
+| Far-end eye height | 283.7 mV | 235.9 mV | 292.9 mV | 40 mV at slow (`eye_height`) |
+| Far-end eye width | 0.864 UI | 0.829 UI | 0.849 UI | 0.35 UI at slow (`eye_width`) |
+| Energy per bit (mux tree, clocks, pre-drivers, driver) | 9.54 pJ | 10.05 pJ | 10.33 pJ | 12 pJ at tt (`energy`), stretch 8 pJ |
+| Calibrated codes N_pu / N_pd (quarter units) | 105 / 106 | 150 / 155 | 73 / 81 | |
+| FFE registers w_pre / w_post (128ths), trained on the model | 0 / 46 | 0 / 47 | 0 / 46 | |
+| Model's deterministic eye of the same bits | 261.9 mV, 0.886 UI | 197.4 mV, 0.908 UI | 273.8 mV, 0.884 UI | |
+| Model error against the transistor eye, height / width | 7.7% / 2.5% | 16.3% / 9.6% | 6.5% / 4.1% | 20% (`model_height`, `model_width`) |
+| Differential pad voltage in idle, before wake | 0.000 mV | 0.000 mV | 0.000 mV | |
+| First far-end bit that stays error-free after wake | 11 | 13 | 6 | inside the 40 settling bits |
+| Worst supply droop, core pair | 16.2 mV | 20.3 mV | 16.5 mV | 20 mV plan budget |
+| Worst supply droop, driver pair | 13.3 mV | 13.3 mV | 15.3 mV | 20 mV plan budget |
+| P to N skew at the pads | 0.19 ps | -0.01 ps | -0.03 ps | 10 ps plan budget |
+| Pads rise later than they fall by (negative: earlier) | -5.2 ps | 5.6 ps | 3.5 ps | 10 ps plan budget |
+| Duty-cycle error of the 1.25 GHz clock at the final mux2 | 5.9 ps | 9.7 ps | 3.8 ps | 10 ps plan budget |
+| CPU of the transistor lane | 3.37 s a bit | 3.38 s a bit | 3.52 s a bit | 3 s a bit plan budget |
 
 The other benches give these figures at each corner (all from `signoff sim` of the bench named):
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Pull-up impedance after calibration, 8 mismatch samples (`zcal`) | 49.31 to 50.84 Ω | 49.45 to 51.16 Ω | 48.99 to 51.34 Ω | 45 to 55 Ω (`zout_pu`) |
-| Pull-down impedance after calibration, 8 mismatch samples (`zcal`) | 48.24 to 50.74 Ω | 49.11 to 50.39 Ω | 48.31 to 51.14 Ω | 45 to 55 Ω (`zout_pd`) |
-| De-emphasis reach with the 128ths map at the calibrated codes (`blocks`) | 8.33 dB | 8.30 dB | 8.55 dB | 8 dB (`deemph_range`) |
-| Largest de-emphasis step up to it (`blocks`) | 0.87 dB | 0.61 dB | 0.92 dB | 1.5 dB (`deemph_step`) |
-| Differential return loss to 1.25 GHz, schematic slices (`blocks`) | 15.34 dB | 15.51 dB | 15.15 dB | 12 dB on the extracted slice (`return_loss`) |
-| Die-pad capacitance, every group off (`blocks`) | 772.7 fF | 791.9 fF | 755.0 fF | 0.8 pF plan budget |
+| Pull-up impedance after calibration, 8 mismatch samples (`zcal`) | 49.69 to 51.78 Ω | 50.15 to 50.82 Ω | 49.05 to 52.12 Ω | 45 to 55 Ω (`zout_pu`) |
+| Pull-down impedance after calibration, 8 mismatch samples (`zcal`) | 49.33 to 52.39 Ω | 50.29 to 52.06 Ω | 49.08 to 53.15 Ω | 45 to 55 Ω (`zout_pd`) |
+| De-emphasis reach with the 128ths map at the calibrated codes (`blocks`) | 8.19 dB | 8.10 dB | 8.35 dB | 8 dB (`deemph_range`) |
+| Largest de-emphasis step up to it (`blocks`) | 0.76 dB | 0.60 dB | 1.01 dB | 1.5 dB (`deemph_step`) |
+| Differential return loss to 1.25 GHz, two extracted slices (`blocks`) | 12.97 dB | 13.39 dB | 12.68 dB | 12 dB (`return_loss`) |
+| The same with the codes of a DC sweep (`slice` of `signoff/slice.toml`) | 12.93 dB | 13.37 dB | 12.68 dB | 12 dB (`slice_return_loss`) |
+| Die-pad capacitance, every group off (`blocks`) | 1268 fF | 1275 fF | 1261 fF | 0.8 pF plan budget |
 | Idle power of the transistor lane with the zcal front end (`blocks`) | 0.046 mW | 0.022 mW | 0.130 mW | 0.5 mW at tt (`idle_power`) |
-| Model's statistical eye at 14 dB, BER 1e-12 (`blocks`) | 249.9 mV, 0.827 UI | 236.4 mV, 0.833 UI | 267.9 mV, 0.829 UI | 40 mV, 0.35 UI (`model_eye_height`, `model_eye_width`) |
-| Model's statistical eye height at 16 dB, BER 1e-12 (`blocks`) | 203.3 mV | 193.0 mV | 216.3 mV | open, stretch (`eye16_height`) |
+| Model's statistical eye at 14 dB, BER 1e-12 (`blocks`) | 240.7 mV, 0.835 UI | 182.3 mV, 0.859 UI | 252.8 mV, 0.833 UI | 40 mV, 0.35 UI (`model_eye_height`, `model_eye_width`) |
+| Model's statistical eye height at 16 dB, BER 1e-12 (`blocks`) | 195.6 mV | 159.7 mV | 208.5 mV | open, stretch (`eye16_height`) |
 
-The idle power does not yet hold the routed logic's leakage and wake clock, which need the flow. At the
-fast corner it is mostly the gate leakage of the twelve decaps. The model's eyes are estimates that
-assume 1 ps rms random jitter and 1 mV rms noise at the receiver; the statistical eye is read at a BER
-of 1e-12 from the tap pulse responses of the corner's transistor driver, and proves no error rate.
+The die pad misses the plan's 0.8 pF: about 330 fF sits on the pad net's own strap and bus, and the
+drawn drain wiring adds about 290 fF, so the return loss is 12.7 to 13.4 dB against the plan's
+14 dB, with the row's 12 dB met. The energy rose from 7.91 pJ on the schematic to 9.54 pJ with the
+drawn wiring, above the stretch 8 pJ. The idle power does not yet hold the routed logic's leakage
+and wake clock, which need the flow. At the fast corner it is mostly the gate leakage of the twelve
+decaps. The model's eyes are estimates that assume 1 ps rms random jitter and 1 mV rms noise at the
+receiver; the statistical eye is read at a BER of 1e-12 from the tap pulse responses of the corner's
+extracted driver, and proves no error rate.
 
 The logic bench (`signoff sim signoff/buckle_tx.toml logic`, Icarus on the model's replica tables,
 no corner) gives `failures = 0` over 37 calibration cases and one whole scenario, `timeout_flagged =
 1` for a reference outside the range, `reset_unknown_bits = 0`, `wake_word_clocks = 15` (limit 64)
 and `codes_lost = 0`.
 
-The plots are `doc/lane_eye_tt.png` and `doc/lane_eye_slow.png` (the far-end eyes of the tt and slow
-lane runs above, drawn by `buckle.eye.plot`), `doc/bathtub.png` (the model at tt, `make bathtub`), `doc/training_trace.png`
-(one calibration on the model, `make trace-plot`) and `doc/channel_loss.png`. The datasheet
-([doc/datasheet.rst](doc/datasheet.rst)) gives every figure with its run, met or not, with the
-serializer and driver benches, the d8 window, the temperature drift and the crossed corners.
+The drawn slice (`signoff run signoff/slice.toml`) passes the kit's KLayout DRC deck with no
+violation and matches its schematic in LVS (337 devices and 42 ports). It measures 528.8 by
+173.3 µm, 91662 µm² in LVS's count. Its pad bus is 0.477 Ω and its supply rails 0.41 to 0.46 Ω from
+port to farthest column, as `make layout` computes them from the drawn metal. `doc/slice_layout.png`
+shows it.
+
+The plots are `doc/lane_eye_tt.png` and `doc/lane_eye_slow.png` (the far-end eyes of the schematic
+lane before the slice was drawn, drawn by `buckle.eye.plot`), `doc/bathtub.png` (the model at tt,
+`make bathtub`), `doc/training_trace.png` (one calibration on the model, `make trace-plot`),
+`doc/channel_loss.png` and `doc/slice_layout.png` (`make layout-plot`). The datasheet gives every
+figure with its run, met or not, with the serializer and driver benches, the d8 window, the
+temperature drift and the crossed corners.
 
 ### CPU seconds of each bench
 
-From the `signoff sim` runs above, with up to eight runs sharing the machine's eight cores. The lane's
+From the `signoff sim` runs above, with up to nine runs sharing the machine's eight cores. The lane's
 CPU varies by up to 25% with the load on the machine.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| `lane` (calibration, model and transistor lane) | 524 | 497 | 622 |
-| `zcal`, each of 8 samples | 38 to 46 | 33 to 44 | 35 to 43 |
-| `blocks` (ngspice, plus 16 to 18 s of Python for the model) | 158 | 176 | 173 |
-| `slice` (`signoff/slice.toml`) | 26 | 25 | 28 |
-| `logic` (no corner) | 8 | | |
+| `lane` (calibration, model, RTL and transistor lane) | 760 | 748 | 789 |
+| `zcal`, each of 8 samples | 50 to 55 | 54 to 57 | 58 to 60 |
+| `blocks` (ngspice, plus 14 to 18 s of Python for the model) | 711 | 685 | 647 |
+| `slice` (`signoff/slice.toml`) | 98 | 72 | 79 |
+| `logic` (no corner) | 7 | | |
 
-A whole `signoff run` also reruns the `blocks` bench at three corners for each of the two planted
-circuit faults, and the `logic` bench for the planted logic fault.
+`make layout` takes about 90 CPU s, most of it Magic. The de-emphasis step of `blocks` took about
+450 CPU s of its total in those runs. It now runs under KLU, and a rerun at tt with the machine
+otherwise quiet gave the same figures in 250 CPU s for the whole bench (100 s of de-emphasis). A whole `signoff run` also reruns the `blocks` bench at three corners for each of the two
+planted circuit faults after rebuilding the layout, the `logic` bench for the planted logic fault,
+and LVS for the planted layout fault.
 
 ## Getting started
 
 The project needs a machine with ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11,
-Icarus Verilog (`iverilog`, `vvp`), Yosys with `read_slang` built in, and `make`. It also needs
+Icarus Verilog (`iverilog`, `vvp`), Yosys with `read_slang` built in, KLayout (which draws the slice
+with the kit's PCells), Magic (which extracts it) and `make`. It also needs
 `signoff`, the sign-off command installed on the machine, which runs the benches at every corner and
 holds each figure to the specification's limits. Only a last line of `SIGNOFF PASS` from it means
 signed off. While rows stand in `signoff/pending` its last line is `SIGNOFF OPEN`.
@@ -126,7 +153,9 @@ make check
 Both commands install the Python packages they need (numpy, scipy, scikit-rf, matplotlib and pytest)
 first. `make lane CORNER=slow` runs another corner. `make zcal`, `make blocks`, `make logic`,
 `make serializer` and `make driver` run the other benches, `make crossed` runs the crossed corners, and
-`make corners` records every bench at every corner.
+`make corners` records every bench at every corner. `make layout` draws and extracts the slice
+(`make check` does so before the sign-off), and the benches run by hand take that extraction once it
+is built, or else the slice's schematic, and say which.
 
 ## Calibration
 
@@ -142,13 +171,10 @@ transistor runs with real `cal_clk` edges, and the RTL then searches on that tab
 
 ## Parts still to come
 
-The drawn driver-plus-pad slice, its flow and the logic's OpenROAD flow are not built yet, and stand
-in `signoff/pending`. They must keep these rules, which came out of the design review
-(doc/design_review.rst):
+The logic's OpenROAD flow is not built yet, and stands in `signoff/pending`. It must keep these
+rules, which came out of the design review (doc/design_review.rst):
 
 - The idle power counts the routed logic's leakage and its wake clock.
-- `driver_side` is drawn with its pad as one block, with DRC and LVS, and its whole extracted netlist
-  replaces the leaf cells in the lane, return-loss and impedance benches.
 - The flow constrains d8 to the window that the serializer bench measured, and the lane is driven at
   both ends of that window.
 
@@ -158,6 +184,7 @@ in `signoff/pending`. They must keep these rules, which came out of the design r
 |---|---|
 | `cells/` | leaf blocks, one SPICE subcircuit a file, listed as cells in the sign-off configuration |
 | `levels/` | blocks built only from leaves: `mux2`, `serializer`, `driver_side`, `slice`, `tx_lane`, `replica`, `zcal_sense`, `zcal_front` |
+| `layout/` | the slice's layout script, its wire resistance, its extraction and its plot |
 | `rtl/` | the SystemVerilog logic, one module a file |
 | `tb/` | Icarus testbenches, with the behavioural replica and the modelled lane |
 | `buckle/` | Python: channel, model, eye and supply measurements, PRBS, codes, calibration and RTL runs, stimulus, the lane bench |
