@@ -19,7 +19,7 @@ TARGET_OHM = 50.0
 CELLS = ("seg", "seg_half", "seg_quarter", "tapbuf", "predrv", "pad_esd")
 
 
-def _count(value, name, top):
+def checked_count(value, name, top):
     """An integer count within 0..top, or ValueError."""
     if isinstance(value, bool) or not isinstance(value, int):
         raise ValueError(f"{name} must be an integer, got {value!r}")
@@ -30,7 +30,7 @@ def _count(value, name, top):
 
 def main_bits(n_main):
     """Main bank groups for a count of quarter-units; the two top groups both weigh 64."""
-    _count(n_main, "n_main", MAIN_MAX)
+    checked_count(n_main, "n_main", MAIN_MAX)
     low = [(n_main >> bit) & 1 for bit in range(6)]
     high = n_main >> 6
     return low + [int(high >= 1), int(high >= 2)]
@@ -38,7 +38,7 @@ def main_bits(n_main):
 
 def binary_bits(count, width):
     """Plain binary groups of a half-unit bank."""
-    _count(count, "count", (1 << width) - 1)
+    checked_count(count, "count", (1 << width) - 1)
     return [(count >> bit) & 1 for bit in range(width)]
 
 
@@ -48,9 +48,9 @@ def bank_counts(n, w_pre, w_post):
     The tap registers count in 128ths of the enabled conductance, so a half-unit holds
     w * n / 256 of them.
     """
-    _count(n, "n", MAIN_MAX)
-    _count(w_pre, "w_pre", TAP_MAX)
-    _count(w_post, "w_post", TAP_MAX)
+    checked_count(n, "n", MAIN_MAX)
+    checked_count(w_pre, "w_pre", TAP_MAX)
+    checked_count(w_post, "w_post", TAP_MAX)
 
     # round each tap, halves up, and clamp it to its bank
     n_post = min((w_post * n + 128) // 256, POST_MAX)
@@ -96,7 +96,7 @@ def deemphasis_reach(n, target_db=8.0):
     The settings are every w_post register value with pre off. When no setting reaches the
     target, the top setting and the largest step up to it are returned.
     """
-    _count(n, "n", MAIN_MAX)
+    checked_count(n, "n", MAIN_MAX)
     if n == 0:
         raise ValueError("no enabled units")
     levels = set()

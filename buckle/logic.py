@@ -231,9 +231,8 @@ def wake_run(table_path, w_pre, w_post, count, workdir):
 
     Returns parse_wake's record with "rise" and "enabled", the word clocks of clk_en and the enables.
     """
-    for name, value in (("w_pre", w_pre), ("w_post", w_post)):
-        if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= 127:
-            raise ValueError(f"{name} must be an integer within 0..127, got {value!r}")
+    codes.checked_count(w_pre, "w_pre", codes.TAP_MAX)
+    codes.checked_count(w_post, "w_post", codes.TAP_MAX)
     if isinstance(count, bool) or not isinstance(count, int) or count < 1:
         raise ValueError(f"count must be a positive integer, got {count!r}")
     table_path = Path(table_path).resolve()

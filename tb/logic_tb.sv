@@ -18,16 +18,8 @@ module logic_tb;
   logic cal_en, cal_sel, cal_swap, cal_clk, cmp_out;
   logic dead = 1'b0;
 
-  localparam logic [15:0] RUN = 16'h0001;
-  localparam logic [15:0] IDLE = 16'h0002;
-  localparam logic [15:0] RECALIBRATE = 16'h0004;
-  localparam logic [15:0] PRBS31 = 16'h0008;
-  localparam logic [15:0] PAYLOAD = 16'h0010;
-  localparam logic [3:0] CONTROL = 4'd0;
-  localparam logic [3:0] TAPS = 4'd1;
-  localparam logic [3:0] STATUS = 4'd2;
-  localparam logic [3:0] ERRORS = 4'd3;
-  localparam logic [3:0] CODES = 4'd4;
+  `include "register_bus.svh"
+
   localparam int LIMIT = 4000;
 
   always #1.6 clk312 = ~clk312;
@@ -47,9 +39,6 @@ module logic_tb;
     failures += 1;
     $display("FAIL %s", what);
   endtask
-
-  // Register bus
-  `include "register_bus.svh"
 
   task automatic wait_words(input integer count);
     repeat (count) @(posedge word_clock);

@@ -17,12 +17,8 @@ module wake_tb;
   logic [16:0] en_pu_b, en_pd;
   logic cal_en, cal_sel, cal_swap, cal_clk, cmp_out;
 
-  localparam logic [15:0] RUN = 16'h0001;
-  localparam logic [15:0] IDLE = 16'h0002;
-  localparam logic [3:0] CONTROL = 4'd0;
-  localparam logic [3:0] TAPS = 4'd1;
-  localparam logic [3:0] STATUS = 4'd2;
-  localparam logic [3:0] CODES = 4'd4;
+  `include "register_bus.svh"
+
   localparam int LIMIT = 6000;
   localparam int IDLE_WORDS = 32;
 
@@ -32,8 +28,6 @@ module wake_tb;
 
   // The codes come from tx_core's own search on the replica model, fed with the lane's replica table.
   replica_model replica (.*);
-
-  `include "register_bus.svh"
 
   initial begin : scenario
     integer w_pre, w_post, count, waited, idle_words, d8_changes;
