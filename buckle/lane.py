@@ -29,8 +29,24 @@ MAX_STEP = 20e-12
 # KLU's operating point can leave the serializer's latches in the other state. The pads then start
 # inverted until the pipeline fills, which ends well inside the settling bits.
 OPTIONS = [".option klu", ".option reltol=3e-3"]
+
+# .probe places its 0 V sources only on top-level instances, and every block sits inside xtx, so
+# the deck puts the same sources into its own copies of these levels: level, path, instances.
+PROBED = [("levels/serializer.spice", "xtx.xser", ["xck312", "xck625", "xck1g25"]),
+          ("levels/tx_lane.spice", "xtx", ["xser", "xsidep", "xsiden"])]
+
+
+def probe_vector(path, instance):
+    """Saved current of the 0 V source on an instance's vdd, negative when the instance draws."""
+    return f"i(v.{path}.vprobe_{instance})"
+
+
+CLOCKS = [probe_vector("xtx.xser", name) for name in ("xck312", "xck625", "xck1g25")]
+SERIALIZER = probe_vector("xtx", "xser")
+SLICES = [probe_vector("xtx", name) for name in ("xsidep", "xsiden")]
 SAVED = ["v(farp)", "v(farn)", "v(padp)", "v(padn)", "v(vdd)", "v(vss)", "v(vddq)", "v(vssq)",
-         "i(vvdd)", "i(vvss)", "i(vvddq)", "i(vvssq)", "v(xtx.xser.c1g25)", "v(xtx.xser.c1g25b)"]
+         "i(vvdd)", "i(vvss)", "i(vvddq)", "i(vvssq)", "v(xtx.xser.c1g25)", "v(xtx.xser.c1g25b)",
+         *CLOCKS, SERIALIZER, *SLICES]
 
 
 def setting(corner_name, folder, mismatch=False, seed=None):
@@ -113,18 +129,65 @@ def supply_lines(vdd):
     return lines
 
 
+def probed(text, instance, node):
+    """Netlist text with a 0 V source in series with the one terminal of instance that is on node.
+
+    The source's positive side is the instance's, so its current has the sign of a supply source's.
+    """
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+
+    # Find the instance and its terminal on node
+    found = [index for index, line in enumerate(lines) if line.split()[:1] == [instance]]
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} instance lines named {instance}, expected one")
+    tokens = lines[found[0]].split(";")[0].split()
+    named = [index for index, token in enumerate(tokens) if "=" not in token][-1]
+    terminals = [index for index in range(1, named) if tokens[index] == node]
+    if len(terminals) != 1:
+        raise ValueError(f"{instance} has {len(terminals)} terminals on {node}, expected one")
+
+    # Move the terminal to its own node behind the source
+    inner = f"{node}_probe_{instance}"
+    tokens[terminals[0]] = inner
+    lines[found[0]] = " ".join(tokens)
+    lines.insert(found[0] + 1, f"vprobe_{instance} {inner} {node} 0")
+    return "\n".join(lines) + "\n"
+
+
+def level_paths(folder):
+    """Level netlists for the deck, the probed ones rewritten into the run folder."""
+    rewrites = {level: instances for level, _, instances in PROBED}
+    paths = []
+    for level in LEVELS:
+        source = kit.ROOT / level
+        if level not in rewrites:
+            paths.append(source)
+            continue
+        text = source.read_text()
+        for instance in rewrites[level]:
+            text = probed(text, instance, "vdd")
+        path = folder / f"probed_{source.name}"
+        path.write_text(text)
+        paths.append(path)
+    return paths
+
+
 def deck(header, netlist, folder, vdd, bits, enpub, enpd, t0, stop, enable_cycles, idle_word=0):
     """The whole lane from idle: bench clocks, d8 and control sources, the IP, the channel and the bench receiver.
 
     The lane starts with clk_en low, every group off and d8 holding idle_word. clk_en steps up in
     the ck312 period after t0 and the enables in the period enable_cycles later.
     """
-    root = kit.ROOT
     (folder / "channel.spice").write_text(channel.spice_channel(14))
     lines = ["buckle-tx lane",
              f".include {header}",
              f".include {netlist}",
-             *(f".include {root / level}" for level in LEVELS),
+             *(f".include {path}" for path in level_paths(folder)),
              f".include {kit.STDCELL}",
              f".include {folder / 'channel.spice'}",
              *supply_lines(vdd),
@@ -174,6 +237,31 @@ def first_clean_bit(time_s, differential, bits, result, end):
     return int(wrong[-1]) + 1 if len(wrong) else 0
 
 
+def energy_split(time_s, vdd, columns, start, stop, ui):
+    """Energy per bit of the driver, pre-drivers, serializer and clocks over [start, stop].
+
+    The driver is the vddq pair. The serializer is its instance's draw less its clock buffers'.
+    A term that is not positive means a probe turned round or lost, so it raises.
+    """
+    def drawn(names):
+        return measure.energy_per_bit(time_s, vdd, [columns[name] for name in names], start, stop, ui)
+
+    clocks = drawn(CLOCKS)
+    parts = {"driver": drawn(["i(vvddq)"]), "predriver": drawn(SLICES),
+             "serializer": drawn([SERIALIZER]) - clocks, "clocks": clocks}
+    wrong = [name for name, value in parts.items() if not value > 0]
+    if wrong:
+        raise ValueError(f"the energy of {', '.join(wrong)} is not positive")
+    return parts
+
+
+def split_error_pct(parts, total):
+    """Share of the total energy that the split leaves out (decaps and anything not probed), in percent."""
+    if not total > 0:
+        raise ValueError(f"the total energy is {total}, not positive")
+    return 100.0 * (total - sum(parts.values())) / total
+
+
 def report(folder, bits, vdd, length, first, wake_time, plot=None):
     """Print the lane's figures from its saved waveforms; bits first .. first + COUNTED_BITS - 1 are counted."""
     # Measure the far-end eye and count errors
@@ -203,6 +291,13 @@ def report(folder, bits, vdd, length, first, wake_time, plot=None):
     droop_driver = measure.worst_droop(time_s, vdd, columns["v(vddq)"], columns["v(vssq)"], start, end)
     skew, asymmetry = measure.pn_skew(time_s, columns["v(padp)"], columns["v(padn)"], start, end, UI)
     print(f"energy_pj_per_bit = {energy * 1e12:.3f}")
+
+    # Split the energy between the lane's parts
+    parts = energy_split(time_s, vdd, columns, start, end, UI)
+    for name, value in parts.items():
+        print(f"energy_{name}_pj = {value * 1e12:.3f}")
+    print(f"energy_split_sum_pj = {sum(parts.values()) * 1e12:.3f}")
+    print(f"energy_split_error_pct = {split_error_pct(parts, energy):.3f}")
     print(f"droop_core_mv = {droop_core * 1e3:.2f}")
     print(f"droop_driver_mv = {droop_driver * 1e3:.2f}")
     print(f"skew_pn_ps = {skew * 1e12:.2f}")

@@ -70,6 +70,13 @@ Flip-flop to flip-flop hold of 0.09 UI into the final mux2
    complement output, now delays each of these paths, and the final level holds 193 to 382 ps (0.24
    to 0.48 UI) with the data still settled before the capturing latch opens.
 
+Hold of the b flip-flop to b latch paths at 312.5 MHz and 625 MHz
+   The always-open delay latch gave these paths the final level's 190 to 380 ps, only 0.06 to 0.24
+   of their own 3.2 ns and 1.6 ns UI. A pair of minimum-width long-channel inverters
+   (``hold_delay``) now sits ahead of the delay latch, 0.3 µm long at 625 MHz and 0.8 µm in
+   ``mux2_single_long`` at 312.5 MHz. The paths then hold 0.19 to 0.38 UI at 625 MHz and 0.19 to
+   0.40 UI at 312.5 MHz, and ``bd`` still settles before the b latch opens at slow, for 5 to 7 µW.
+
 Lane CPU time
    The first lane took 7.7 to 8.6 CPU seconds a bit with a 5 ps maximum step. Device evaluation takes
    89% of the transient, at about 4.4 Newton iterations a time point, so the iteration count is what
@@ -97,6 +104,12 @@ Driver supply droop of 21 mV at fast
    With one decap leaf on the driver pair, the calibrated lane's driver supply dipped by 21.0 mV at
    the fast corner, where 72 quarter-units switch with the sharpest edges. A second leaf on the driver
    pair brings it to 13.2, 12.5 and 15.4 mV at tt, slow and fast, and adds 3 to 9 µA of leakage.
+
+Core supply droop of 20.3 mV at slow on the extracted slice
+   The drawn slice's wiring raised the pre-drivers' draw from the core pair to about 6.7 pC on each
+   data edge, and with ten decap leaves the core pair dipped 20.3 mV at the slow corner. Twelve
+   leaves bring it to 14.1, 17.3 and 14.0 mV at tt, slow and fast, for 7.4 µW more idle leakage at
+   tt (2.6 µW at slow and 21 µW at fast).
 
 Multiplicity on a subcircuit whose devices carry their own m
    In ngspice's transient, ``decap m=10`` replaced the m=45 and m=67 of the devices inside instead of

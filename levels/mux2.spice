@@ -26,11 +26,32 @@ xam a ckb ck am amb vdd vss latch
 xas am ck ckb as asb vdd vss latch
 
 * flip-flop, delay and latch on b
+* The long-channel pair ahead of xbd stretches the b delay to hold 0.15 of this level's UI at fast.
+* Keep the delay under half a period at slow, so bl still changes when xbl opens.
 xbm b ckb ck bm bmb vdd vss latch
 xbs bm ck ckb bs bsb vdd vss latch
-xbd bsb vdd vss bdb bd vdd vss latch
+xhd bsb bsbd vdd vss hold_delay len=0.3u
+xbd bsbd vdd vss bdb bd vdd vss latch
 xbl bd ckb ck bl blb vdd vss latch
 
 * select
 xselp asb blb ck ckb q vdd vss sel2
 .ends mux2_single
+
+* Single-output form with a longer b delay for the 312.5 MHz level
+.subckt mux2_single_long a b ck ckb q vdd vss
+
+* flip-flop on a
+xam a ckb ck am amb vdd vss latch
+xas am ck ckb as asb vdd vss latch
+
+* flip-flop, delay and latch on b
+xbm b ckb ck bm bmb vdd vss latch
+xbs bm ck ckb bs bsb vdd vss latch
+xhd bsb bsbd vdd vss hold_delay len=0.8u
+xbd bsbd vdd vss bdb bd vdd vss latch
+xbl bd ckb ck bl blb vdd vss latch
+
+* select
+xselp asb blb ck ckb q vdd vss sel2
+.ends mux2_single_long

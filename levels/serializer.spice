@@ -8,10 +8,10 @@ xck625 ck625 clk_en c625 c625b vdd vss clkbuf
 xck1g25 ck1g25 clk_en c1g25 c1g25b vdd vss clkbuf
 
 * 312.5 MHz level, captures d8 on the rising edge
-xm0 d0 d4 c312 c312b s0 vdd vss mux2_single
-xm1 d1 d5 c312 c312b s1 vdd vss mux2_single
-xm2 d2 d6 c312 c312b s2 vdd vss mux2_single
-xm3 d3 d7 c312 c312b s3 vdd vss mux2_single
+xm0 d0 d4 c312 c312b s0 vdd vss mux2_single_long
+xm1 d1 d5 c312 c312b s1 vdd vss mux2_single_long
+xm2 d2 d6 c312 c312b s2 vdd vss mux2_single_long
+xm3 d3 d7 c312 c312b s3 vdd vss mux2_single_long
 
 * 625 MHz level on the complement clock, mid-bit of the 625 Mb/s streams
 xme s0 s2 c625b c625 e vdd vss mux2_single

@@ -21,9 +21,10 @@ xsiden main_n post_p pre_p
 + padn vdd vss vddq vssq slice
 
 * supply decoupling
-* The core pair takes ten leaves, because each data edge draws about 3.5 pC from it for the
-* segment gates of both sides, and the 0.5 nH package rings with the pattern's current. They are
-* separate instances, since an m on the instance replaces the m of the devices inside the leaf.
+* The core pair takes twelve leaves, because the pre-drivers of both sides draw about 6.7 pC from
+* it on each data edge and the 0.5 nH package rings with the pattern's current. Ten let the
+* extracted lane droop 20.3 mV at the slow corner. The leaves are separate instances, since an m
+* on the instance replaces the m of the devices inside the leaf.
 * The driver pair takes two, which hold its droop under 20 mV at the fast corner.
 xdecapq0 vddq vssq decap
 xdecapq1 vddq vssq decap
@@ -37,6 +38,8 @@ xdecapc6 vdd vss decap
 xdecapc7 vdd vss decap
 xdecapc8 vdd vss decap
 xdecapc9 vdd vss decap
+xdecapc10 vdd vss decap
+xdecapc11 vdd vss decap
 
 * rail clamp, one per lane
 xclamp vddq vssq nmoscl_4

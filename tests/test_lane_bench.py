@@ -150,3 +150,103 @@ def test_model_agreement_is_a_share_of_the_transistor_figure():
         lane.agreement_pct(0.1, 0.0)
     with pytest.raises(ValueError):
         lane.agreement_pct(0.1, -0.05)
+
+
+def test_probed_moves_one_terminal_behind_a_zero_volt_source():
+    print("probing an instance's vdd across a continuation line")
+    text = ("* level\n.subckt top a b vdd vss\nxone a b\n+ vdd vss cell copies=2\nxtwo a vdd vss vdd vss latch\n"
+            ".ends top\n")
+    lines = lane.probed(text, "xone", "vdd").splitlines()
+    assert lines[2].split() == ["xone", "a", "b", "vdd_probe_xone", "vss", "cell", "copies=2"]
+    assert lines[3].split() == ["vprobe_xone", "vdd_probe_xone", "vdd", "0"]
+    assert lines[4].split()[0] == "xtwo" and lines[-1] == ".ends top"
+    with pytest.raises(ValueError):
+        lane.probed(text, "xthree", "vdd")
+    with pytest.raises(ValueError):
+        lane.probed(text, "xone", "vddq")
+    # xtwo has vdd on two terminals, as the serializer's open latches do
+    with pytest.raises(ValueError):
+        lane.probed(text, "xtwo", "vdd")
+
+
+def test_lane_levels_carry_every_probe(tmp_path):
+    print("rewriting the serializer and lane levels with their probes")
+    texts = {path.name: path.read_text() for path in lane.level_paths(tmp_path)}
+    for level, path, instances in lane.PROBED:
+        text = texts["probed_" + Path(level).name]
+        for instance in instances:
+            assert f"vprobe_{instance} vdd_probe_{instance} vdd 0" in text.splitlines()
+            assert lane.probe_vector(path, instance) in lane.SAVED
+    assert len(set(lane.CLOCKS + lane.SLICES + [lane.SERIALIZER])) == 6
+
+
+def test_probe_current_has_the_supply_sign_inside_nested_instances(tmp_path):
+    print("reading a probe two instances down in ngspice")
+    cells = (".subckt load vdd vss\nR1 vdd vss 1k\n.ends load\n"
+             ".subckt group vdd vss\nxa vdd vss load\nxb vdd vss load\n.ends group\n")
+    lines = ["nested probe", lane.probed(cells, "xa", "vdd"), "Vsupply vdd 0 1.2", "xg vdd 0 group",
+             ".control", "set num_threads=1", "tran 1n 4n",
+             f"linearize i(vsupply) {lane.probe_vector('xg', 'xa')}",
+             f"wrdata {tmp_path / 'probe.txt'} i(vsupply) {lane.probe_vector('xg', 'xa')}", ".endc", ".end"]
+    deck = tmp_path / "probe.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    kit.run(deck, tmp_path / "probe.log", timeout=60)
+    _, supply, probe = eye.read_wrdata(tmp_path / "probe.txt", columns=4)
+    assert supply == pytest.approx(-2.4e-3, rel=1e-6)
+    assert probe == pytest.approx(-1.2e-3, rel=1e-6)
+
+
+def split_columns(time_s, scale=None):
+    """Supply and probe currents of a lane that draws known amounts, ripple averaging to zero."""
+    ripple = 0.5e-3 * np.sin(2 * np.pi * time_s / (2 * UI))
+    draws = {"i(vvddq)": 10e-3, lane.SERIALIZER: 3e-3, lane.SLICES[0]: 2e-3, lane.SLICES[1]: 2.5e-3,
+             lane.CLOCKS[0]: 0.25e-3, lane.CLOCKS[1]: 0.5e-3, lane.CLOCKS[2]: 1e-3}
+    draws.update(scale or {})
+    columns = {name: -(value + ripple) for name, value in draws.items()}
+    # The core supply also feeds 0.1 mA of decap leakage that no probe sees
+    columns["i(vvdd)"] = -(draws[lane.SERIALIZER] + draws[lane.SLICES[0]] + draws[lane.SLICES[1]] + 0.1e-3 + ripple)
+    return columns
+
+
+def test_energy_split_of_known_currents():
+    print("splitting the energy of constant draws with a ripple")
+    time_s = np.arange(0, 40 * UI + STEP / 2, STEP)
+    start, stop = 4 * UI, 36 * UI
+    parts = lane.energy_split(time_s, VDD, split_columns(time_s), start, stop, UI)
+    joules = VDD * UI
+    assert parts["driver"] == pytest.approx(10e-3 * joules, rel=1e-3)
+    assert parts["predriver"] == pytest.approx(4.5e-3 * joules, rel=1e-3)
+    assert parts["serializer"] == pytest.approx(1.25e-3 * joules, rel=1e-3)
+    assert parts["clocks"] == pytest.approx(1.75e-3 * joules, rel=1e-3)
+    total = VDD * UI * (10e-3 + 7.6e-3)
+    assert lane.split_error_pct(parts, total) == pytest.approx(100 * 0.1 / 17.6, rel=1e-3)
+
+    # Doubling the fast clock moves its energy out of the serializer's share
+    doubled = lane.energy_split(time_s, VDD, split_columns(time_s, {lane.CLOCKS[2]: 2e-3}), start, stop, UI)
+    assert doubled["clocks"] == pytest.approx(2.75e-3 * joules, rel=1e-3)
+    assert doubled["serializer"] == pytest.approx(0.25e-3 * joules, rel=1e-3)
+
+
+def test_energy_split_refuses_a_reversed_or_missing_probe():
+    time_s = np.arange(0, 40 * UI + STEP / 2, STEP)
+    start, stop = 4 * UI, 36 * UI
+    columns = split_columns(time_s)
+    reversed_slice = dict(columns)
+    reversed_slice[lane.SLICES[0]] = -columns[lane.SLICES[0]]
+    reversed_slice[lane.SLICES[1]] = -columns[lane.SLICES[1]]
+    with pytest.raises(ValueError):
+        lane.energy_split(time_s, VDD, reversed_slice, start, stop, UI)
+    # Clocks drawing more than the whole serializer means the probes are swapped
+    with pytest.raises(ValueError):
+        lane.energy_split(time_s, VDD, split_columns(time_s, {lane.CLOCKS[0]: 4e-3}), start, stop, UI)
+    missing = dict(columns)
+    del missing[lane.CLOCKS[1]]
+    with pytest.raises(KeyError):
+        lane.energy_split(time_s, VDD, missing, start, stop, UI)
+    garbled = dict(columns)
+    garbled[lane.SERIALIZER] = columns[lane.SERIALIZER][:-1]
+    with pytest.raises(ValueError):
+        lane.energy_split(time_s, VDD, garbled, start, stop, UI)
+    with pytest.raises(ValueError):
+        lane.split_error_pct({"driver": 1e-12}, 0.0)
+
