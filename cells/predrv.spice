@@ -18,8 +18,8 @@ XN4 first d stack sub sg13_lv_nmos w=0.9u l=0.13u ng=1 m={copies}     ; data dev
 XN5 stack en vss sub sg13_lv_nmos w=0.9u l=0.13u ng=1 m={copies}       ; as XN4, series pair
 
 * buffer, fan-out about three a stage
-XP6 second first vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 m={copies}     ; fan-out about three onto the last stage
-XN6 second first vss sub sg13_lv_nmos w=2u l=0.13u ng=2 m={copies}     ; half of XP6 for equal edges
-XP7 sigb second vdd vdd sg13_lv_pmos w=12.8u l=0.13u ng=4 m={copies}  ; one seg unit of gate with about 30 ps edges
-XN7 sigb second vss sub sg13_lv_nmos w=6.4u l=0.13u ng=4 m={copies}    ; half of XP7 for equal edges
+XP6 second first vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 m={copies}     ; fan-out about three onto the last stage
+XN6 second first vss sub sg13_lv_nmos w=1u l=0.13u ng=2 m={copies}     ; half of XP6 for equal edges
+XP7 sigb second vdd vdd sg13_lv_pmos w=6.4u l=0.13u ng=4 m={copies}   ; half a seg unit of gate, sigb edges near 50 ps on the drawn slice
+XN7 sigb second vss sub sg13_lv_nmos w=2.6u l=0.13u ng=4 m={copies}    ; under half of XP7, so the pad rises no earlier than it falls
 .ends predrv

@@ -307,6 +307,26 @@ Die pad of 1.6 pF on the extracted slice
    0.8 pF is not met. The fallback of the plan (one pool of about 48 units with per-group tap select)
    is not drawn.
 
+Pre-driver last stages as wide as the segment
+   Each unit's pre-driver ended in a 12.8/6.4 µm inverter, about a unit's segment gate, so its own
+   gate and drain cost more than the segment. XP6/XN6 and XP7/XN7 are halved, which keeps a fan-out
+   of about three. Halving alone moved the pad edge asymmetry at tt from -5.3 to -10.6 ps, so XN7 is
+   2.6 µm rather than 3.2 µm. The lane at tt fell from 9.52 to 8.82 pJ a bit with the same eye.
+
+Pre-driver tracks three times a group long
+   Every shared pre-driver net ran a minimum-pitch Metal2 track over the whole group on the P, gate
+   and N levels, so the first, second and sigb nets held 1301, 1161 and 1119 fF. Each net now has
+   one group-long track, on a level where its neighbours are short pieces, plus a piece in each
+   column only from its first landing to its last. sigb runs nearest the devices, and the spines are
+   1 µm of Metal4. The three nets hold 553, 487 and 732 fF, the spines 317 fF instead of 505 fF,
+   and the lane at tt fell to 8.12 pJ.
+
+Tap buffers sized for the main bank
+   All three tap buffers were sized for the main bank. The pre buffer sat about 370 µm from its
+   groups, and its spine switches on every data edge even while w_pre is 0. The buffer is now one
+   copy for the post and pre banks and two for the main bank, and the pre buffer is drawn just
+   before group 13, so its spine holds 47 fF instead of 110 fF. The lane at tt fell to 7.80 pJ.
+
 Merged rsil 1.9% high
    The extraction first merged parallel rsil by adding their widths. The kit's rsil widens every
    body by 10 nm and counts the heads of each device, so one wide resistor came out 1.9% high for a

@@ -22,13 +22,15 @@ LABEL = 25
 # slot bands, row-local y in nm
 # The vdd band reaches past the row's outer edge, and LIFT raises the driver half, so that both
 # pre-driver supplies have room for via stacks up to their top-metal straps.
+# The track levels sit close to the devices, and sigb takes the level nearest them on both sides,
+# to keep the switching strips short.
 LIFT = 4000
 VDD_TAP, VDD_RAIL = (400, 1000), (-2700, 1100)
-P_LEVELS = [1600 + 480 * i for i in range(5)]
+P_LEVELS = [3100 + 480 * i for i in range(5)]
 P_TOP = 7200
 GATE_LEVELS = [P_TOP + 420 + 480 * i for i in range(9)]
 N_BOTTOM = GATE_LEVELS[-1] + 420
-N_LEVELS = [N_BOTTOM + 1600 + 420 + 480 * i for i in range(7)]
+N_LEVELS = [N_BOTTOM + 800 + 420 + 480 * i for i in range(7)]
 VSS_RAIL = (17150, 17750 + LIFT)
 VSSQ_TAP, VSSQ_RAIL, VSSQ_PSD = (20200 + LIFT, 20800 + LIFT), (18000 + LIFT, 23000 + LIFT), (20050 + LIFT, 20950 + LIFT)
 SEG = 4200 + LIFT
@@ -61,13 +63,14 @@ SUPPLIES = {"vdd": (VDD_RAIL, VDD_METAL5, VDD_TOP_METAL, VDD_STACKS), "vss": (VS
             "vssq": (VSSQ_RAIL, VSSQ_RAIL, VSSQ_TOP_METAL, VSSQ_STACKS), "vddq": (VDDQ_RAIL, VDDQ_RAIL, VDDQ_TOP_METAL, VDDQ_STACKS)}
 
 # bank spines on Metal4 (bottom, top), each tied to its bank's gates by a jog on Metal3 at x
-# The main spine runs under the middle of the vss strap, about 2 um from any other Metal4 and
-# 3 um from the strap's edges, to hold down the load on its tap buffer.
-SPINES = {"main": (10000, 12000, 4500), "post": (6000, 8000, 5000), "pre": (13800, 15500, 5500)}
+# Each spine is 1 um wide, at most about 33 ohm end to end, because its plate capacitance loads the
+# tap buffer on every edge. The main spine runs under the middle of the vss strap, at least 2.5 um
+# from any other Metal4.
+SPINES = {"main": (10500, 11500, 4500), "post": (6500, 7500, 5000), "pre": (14150, 15150, 5500)}
 SPINE_LINK = (-2000, -300)
 
-P_NETS = ["enpdb", "en", "first", "second", "sigb"]
-N_NETS = ["enpdb", "en", "mid", "first", "stack", "second", "sigb"]
+P_NETS = ["en", "enpdb", "first", "second", "sigb"]
+N_NETS = ["sigb", "second", "first", "stack", "mid", "en", "enpdb"]
 GATE_NETS = ["enpd", "enpub", "enpdb", "en", "first", "second", "main", "post", "pre"]
 BANKS = ["main", "post", "pre"]
 
@@ -76,20 +79,27 @@ TAPBUF = 14000
 TAPBUF_STACKS = [(600, TAPBUF - 300)]
 LEFT = 8000
 
+# Pre-driver tracks that run the length of a group and join its copies, one for each shared net.
+# The switching nets (first, second, sigb) take levels where their neighbours are short pieces.
+SHARED_LEVELS = [P_LEVELS[P_NETS.index("first")], P_LEVELS[P_NETS.index("sigb")], GATE_LEVELS[GATE_NETS.index("enpdb")],
+                 GATE_LEVELS[GATE_NETS.index("en")], GATE_LEVELS[GATE_NETS.index("second")], N_LEVELS[N_NETS.index("mid")],
+                 N_LEVELS[N_NETS.index("stack")]]
+
 # pre-driver devices: (kind, w um, fingers, strips, gate net)
 PREDRV = [
     ("pmos", 0.3, 1, ["vdd", "enpdb"], "enpd"), ("pmos", 0.3, 1, ["vdd", "en"], "enpub"),
     ("pmos", 0.3, 1, ["vdd", "en"], "enpdb"), ("pmos", 1.0, 1, ["vdd", "first"], "d"),
-    ("pmos", 1.0, 1, ["vdd", "first"], "en"), ("pmos", 4.0, 2, ["vdd", "second", "vdd"], "first"),
-    ("pmos", 12.8, 4, ["vdd", "sigb"] * 2 + ["vdd"], "second"),
+    ("pmos", 1.0, 1, ["vdd", "first"], "en"), ("pmos", 2.0, 2, ["vdd", "second", "vdd"], "first"),
+    ("pmos", 6.4, 4, ["vdd", "sigb"] * 2 + ["vdd"], "second"),
 ]
 PREDRV_N = [
     ("nmos", 0.15, 1, ["vss", "enpdb"]), ("nmos", 0.3, 1, ["en", "mid"]), ("nmos", 0.3, 1, ["mid", "vss"]),
-    ("nmos", 0.9, 1, ["first", "stack"]), ("nmos", 0.9, 1, ["stack", "vss"]), ("nmos", 2.0, 2, ["vss", "second", "vss"]),
-    ("nmos", 6.4, 4, ["vss", "sigb"] * 2 + ["vss"]),
+    ("nmos", 0.9, 1, ["first", "stack"]), ("nmos", 0.9, 1, ["stack", "vss"]), ("nmos", 1.0, 2, ["vss", "second", "vss"]),
+    ("nmos", 2.6, 4, ["vss", "sigb"] * 2 + ["vss"]),
 ]
 PREDRV_X = [300, 1410, 2520, 3630, 4740, 5850, 7470]
-PREDRV_VERTICALS = {"enpdb": 6000, "en": 6600, "first": 7200, "second": 7800}
+# Metal3 verticals of the shared nets; enpdb's stays left of the half and quarter segments' enable verticals
+PREDRV_VERTICALS = {"enpdb": 1800, "en": 6000, "first": 7200, "second": 7800}
 
 # segment kinds: (P1 w, P2 w, N2 w, N1 w, fingers of P1 and N1, rsil pieces, rsil length um)
 # The unit's N1 is drawn with four fingers, not two, so that its gates line up with P1's under one poly.
@@ -106,7 +116,13 @@ GROUPS = [(0, "main", "seg_quarter", 1), (1, "main", "seg_half", 1), (2, "main",
           (4, "main", "seg", 4), (5, "main", "seg", 8), (6, "main", "seg", 16), (7, "main", "seg", 16),
           (8, "post", "seg_half", 1), (9, "post", "seg", 1), (10, "post", "seg", 2), (11, "post", "seg", 4), (12, "post", "seg", 8),
           (13, "pre", "seg_half", 1), (14, "pre", "seg", 1), (15, "pre", "seg", 2), (16, "pre", "seg", 4)]
-ROWS = [["main"], [7, 6, 3, 2, 1, 0]], [["post", "pre"], [5, 4, 8, 9, 10, 11, 12, 13, 14, 15, 16]]
+# Each row in order from the left, a bank's name standing for its tap buffer. The pre buffer sits
+# just before its groups, so that its spine, which switches even while the pre tap is zero, stays short.
+ROWS = [["main", 7, 6, 3, 2, 1, 0], ["post", 5, 4, 8, 9, 10, 11, 12, "pre", 13, 14, 15, 16]]
+
+# tap buffer stages per copy: (kind, w um, fingers), and each bank's copies as in driver_side
+TAPBUF_UNIT = [("pmos", 5.0, 2), ("nmos", 2.3, 2), ("pmos", 26.0, 10), ("nmos", 12.0, 8)]
+TAPBUF_COPIES = {"main": 2, "post": 1, "pre": 1}
 
 
 def um(value):
@@ -260,7 +276,14 @@ def predrv(d, bank):
     for net, x in PREDRV_VERTICALS.items():
         vertical(d, x, p_levels[net], n_levels[net], [p_levels[net], gates[net], n_levels[net]])
     vertical(d, sigb_x(), p_levels["sigb"], SEG_LOW, [p_levels["sigb"], n_levels["sigb"]])
-    return data_x
+
+    # each track only from its net's first landing to its last
+    spans = {}
+    for y in P_LEVELS + GATE_LEVELS[2:6] + N_LEVELS:
+        pads = [shape.bbox() for shape in d.cell.shapes(d.layout.layer(*M2)).each() if shape.bbox().center().y == y]
+        spans[y] = min(pad.left for pad in pads), max(pad.right for pad in pads)
+        d.box(M2, spans[y][0], y - 100, spans[y][1], y + 100)
+    return data_x, spans
 
 
 def sigb_x():
@@ -345,21 +368,24 @@ def tapbuf(d, bank):
     n_levels = {"w": N_LEVELS[0], "y": N_LEVELS[1]}
     gates = {"a": GATE_LEVELS[0], "w": GATE_LEVELS[1]}
 
+    (_, first_p, first_pf), (_, first_n, first_nf), (_, second_p, second_pf), (_, second_n, second_nf) = TAPBUF_UNIT
+    copies = TAPBUF_COPIES[bank]
+
     # first stage
-    p = mos(d, "pmos", 10, 4, 300, P_TOP, "top")
-    n = mos(d, "nmos", 4.6, 4, 300, N_BOTTOM, "bottom")
-    wire_strips(d, p, ["vdd", "w"] * 2 + ["vdd"], p_levels, {"vdd": VDD_RAIL[1] - 100}, upward=False)
-    wire_strips(d, n, ["vss", "w"] * 2 + ["vss"], n_levels, {"vss": VSS_RAIL[0] + 100}, upward=True)
+    p = mos(d, "pmos", first_p * copies, first_pf * copies, 300, P_TOP, "top")
+    n = mos(d, "nmos", first_n * copies, first_nf * copies, 300, N_BOTTOM, "bottom")
+    wire_strips(d, p, ["vdd", "w"] * (first_pf * copies // 2) + ["vdd"], p_levels, {"vdd": VDD_RAIL[1] - 100}, upward=False)
+    wire_strips(d, n, ["vss", "w"] * (first_nf * copies // 2) + ["vss"], n_levels, {"vss": VSS_RAIL[0] + 100}, upward=True)
     for top, bottom in zip(p["gates"], n["gates"]):
         column_poly(d, top, P_TOP, N_BOTTOM)
         gate_contact(d, top.center().x, gates["a"])
 
     # second stage
     x = p["activ"].right + 300
-    p = mos(d, "pmos", 52, 20, x, P_TOP, "top")
-    n = mos(d, "nmos", 24, 16, x, N_BOTTOM, "bottom")
-    wire_strips(d, p, ["vdd", "y"] * 10 + ["vdd"], p_levels, {"vdd": VDD_RAIL[1] - 100}, upward=False)
-    wire_strips(d, n, ["vss", "y"] * 8 + ["vss"], n_levels, {"vss": VSS_RAIL[0] + 100}, upward=True)
+    p = mos(d, "pmos", second_p * copies, second_pf * copies, x, P_TOP, "top")
+    n = mos(d, "nmos", second_n * copies, second_nf * copies, x, N_BOTTOM, "bottom")
+    wire_strips(d, p, ["vdd", "y"] * (second_pf * copies // 2) + ["vdd"], p_levels, {"vdd": VDD_RAIL[1] - 100}, upward=False)
+    wire_strips(d, n, ["vss", "y"] * (second_nf * copies // 2) + ["vss"], n_levels, {"vss": VSS_RAIL[0] + 100}, upward=True)
     for index, top in enumerate(p["gates"]):
         column_poly(d, top, P_TOP, N_BOTTOM if index < len(n["gates"]) else gates["w"] + 150)
         gate_contact(d, top.center().x, gates["w"])
@@ -375,15 +401,16 @@ def tapbuf(d, bank):
 def rows():
     """Each row as a list of (x, width, kind, bank, group)."""
     placed = []
-    for banks, groups in ROWS:
+    for entries in ROWS:
         row, x = [], 0
-        for bank in banks:
-            row.append((x, TAPBUF, "tapbuf", bank, None))
-            x += TAPBUF
-        for group in groups:
-            _, bank, kind, copies = GROUPS[group]
+        for entry in entries:
+            if entry in BANKS:
+                row.append((x, TAPBUF, "tapbuf", entry, None))
+                x += TAPBUF
+                continue
+            _, bank, kind, copies = GROUPS[entry]
             for _ in range(copies):
-                row.append((x, SLOT, kind, bank, group))
+                row.append((x, SLOT, kind, bank, entry))
                 x += SLOT
         placed.append(row)
     return placed
@@ -445,7 +472,7 @@ def draw():
     units = {}
     for bank in BANKS:
         units["predrv", bank] = unit = layout.create_cell(f"predrv_{bank}")
-        data_x = predrv(Drawing(layout, unit), bank)
+        data_x, track_spans = predrv(Drawing(layout, unit), bank)
         units["tapbuf", bank] = unit = layout.create_cell(f"tapbuf_{bank}")
         tapbuf(Drawing(layout, unit), bank)
     heads = {}
@@ -485,7 +512,10 @@ def draw():
         for group in sorted({entry[4] for entry in row_entries if entry[4] is not None}):
             span = [entry[0] for entry in row_entries if entry[4] == group]
             x1, x2 = min(span), max(span) + SLOT
-            tracks(row, x1, x2, P_LEVELS + N_LEVELS + GATE_LEVELS[:6] + list(SEG_N_LEVELS.values()) + list(SEG_P_LEVELS.values()))
+            tracks(row, x1, x2, GATE_LEVELS[:2] + list(SEG_N_LEVELS.values()) + list(SEG_P_LEVELS.values()))
+            if len(span) > 1:
+                for y in SHARED_LEVELS:
+                    row.box(M2, x1 + track_spans[y][0], y - 100, x2 - SLOT + track_spans[y][1], y + 100)
 
             # one drain strap across the copies, over the resistors' drain ends and off the vddq band
             if len(span) > 1:
@@ -546,7 +576,8 @@ def draw():
         row.box(NWELL, -LEFT - 300, VDD_WELL[0], ends[index] + 300, VDD_WELL[1])
         row.box(NWELL, -LEFT - 300, VDDQ_WELL[0], supply_end + 300, VDDQ_WELL[1])
         row.box(PSD, 0, P_TOP - 3500, ends[index], P_TOP + 300)
-        row.box(PSD, first_seg if index == 0 else 2 * TAPBUF, SEG_P_BOTTOM - 300, ends[index], SEG_P_BOTTOM + 3000)
+        row_seg = min(entry[0] for entry in row_entries if entry[2] != "tapbuf")
+        row.box(PSD, row_seg, SEG_P_BOTTOM - 300, ends[index], SEG_P_BOTTOM + 3000)
 
     # supply links between the rows, at the left
     lower, upper = Row(d, 0, middle), Row(d, 1, middle)

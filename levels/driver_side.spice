@@ -8,10 +8,11 @@
 * that the two grounds stay apart in the drawn slice.
 
 * tap buffers
-* The main bank's pre-drivers load their input with about 225 fF, so each bank input is buffered once.
-Xbuffer_main main main_bank vdd vss vssq tapbuf
-Xbuffer_post post post_bank vdd vss vssq tapbuf
-Xbuffer_pre pre pre_bank vdd vss vssq tapbuf
+* Each bank input is buffered once. The main bank's spine and pre-drivers load it with about 330 fF,
+* the post and pre banks' with about 140 and 70 fF, so the main buffer is two copies and the others one.
+Xbuffer_main main main_bank vdd vss vssq tapbuf copies=2
+Xbuffer_post post post_bank vdd vss vssq tapbuf copies=1
+Xbuffer_pre pre pre_bank vdd vss vssq tapbuf copies=1
 
 * main bank
 Xdrive0 main_bank enpub0 enpd0 sigb0 vdd vss vssq predrv copies=1

@@ -1,5 +1,6 @@
-"""Wire resistance of the drawn slice."""
+"""Wire resistance and device sizes of the drawn slice."""
 
+import ast
 import os
 import re
 import subprocess
@@ -8,6 +9,8 @@ from pathlib import Path
 import pytest
 
 from layout import wires
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def test_strip_on_first_metal():
@@ -72,3 +75,53 @@ def test_replica_sees_the_drawn_bus_and_rails(tmp_path):
     assert {name: replica[name] for name in ("Rpua_bus", "Rpub_bus", "Rpd_bus")} == dict.fromkeys(("Rpua_bus", "Rpub_bus", "Rpd_bus"), drawn["pad_bus_ohm"])
     assert replica["Rpua_rail"] == replica["Rpub_rail"] == drawn["rail_vddq_ohm"]
     assert replica["Rpd_rail"] == drawn["rail_vssq_ohm"]
+
+
+def drawn_constants(*names):
+    """Constants of layout/slice.py, each a plain expression, read without running KLayout."""
+    tree = ast.parse((ROOT / "layout" / "slice.py").read_text())
+    found = {node.targets[0].id: eval(compile(ast.Expression(node.value), "slice.py", "eval"), {"__builtins__": {}})
+             for node in tree.body if isinstance(node, ast.Assign) and len(node.targets) == 1
+             and getattr(node.targets[0], "id", None) in names}
+    assert sorted(found) == sorted(names), f"layout/slice.py lacks {sorted(set(names) - set(found))}"
+    return found
+
+
+def schematic_sizes(path):
+    """Each transistor's w in um and finger count, by instance name."""
+    sizes = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"(X[PN]\d+)\s.*\ssg13_lv_[np]mos\s+w=([\d.]+)u\s+l=\S+\s+ng=(\d+)", line)
+        if match:
+            sizes[match[1]] = (float(match[2]), int(match[3]))
+    return sizes
+
+
+def test_drawn_predriver_matches_its_schematic():
+    drawn = drawn_constants("PREDRV", "PREDRV_N")
+    sizes = schematic_sizes(ROOT / "cells" / "predrv.spice")
+    assert len(sizes) == len(drawn["PREDRV"]) + len(drawn["PREDRV_N"]) == 14
+    for index, (_, width, fingers, *_) in enumerate(drawn["PREDRV"], 1):
+        assert sizes[f"XP{index}"] == (width, fingers), f"XP{index}"
+    for index, (_, width, fingers, _) in enumerate(drawn["PREDRV_N"], 1):
+        assert sizes[f"XN{index}"] == (width, fingers), f"XN{index}"
+
+
+def test_drawn_tap_buffers_match_their_schematic():
+    drawn = drawn_constants("TAPBUF_UNIT", "TAPBUF_COPIES")
+    sizes = schematic_sizes(ROOT / "cells" / "tapbuf.spice")
+    assert [sizes[name] for name in ("XP1", "XN1", "XP2", "XN2")] == [(width, fingers) for _, width, fingers in drawn["TAPBUF_UNIT"]]
+    side = (ROOT / "levels" / "driver_side.spice").read_text()
+    copies = {bank: int(count) for bank, count in re.findall(r"^Xbuffer_(\w+) .* tapbuf copies=(\d+)", side, re.M)}
+    assert copies == drawn["TAPBUF_COPIES"]
+
+
+def test_drawn_groups_match_the_driver_side():
+    groups = drawn_constants("GROUPS")["GROUPS"]
+    side = (ROOT / "levels" / "driver_side.spice").read_text()
+    banks = {int(index): bank for index, bank in re.findall(r"^Xdrive(\d+) (\w+)_bank ", side, re.M)}
+    segments = {int(index): (kind, int(count)) for index, kind, count in re.findall(r"^Xgroup(\d+) .* (seg\w*) copies=(\d+)", side, re.M)}
+    drives = {int(index): int(count) for index, count in re.findall(r"^Xdrive(\d+) .* predrv copies=(\d+)", side, re.M)}
+    assert len(groups) == len(banks) == len(segments) == len(drives) == 17
+    for index, bank, kind, count in groups:
+        assert (banks[index], segments[index], drives[index]) == (bank, (kind, count), count), f"group {index}"
