@@ -4,12 +4,15 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: setup check test signoff lane serializer driver drift zcal blocks bathtub logic trace-plot crossed channel-plot corners layout layout-plot clean
+.PHONY: setup check test signoff flow lane serializer driver drift zcal blocks bathtub logic trace-plot crossed d8-window clock-gate channel-plot corners layout layout-plot clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
 
-check: test layout signoff
+# Build the slice and the routed logic beside the tests, then sign off
+check:
+	$(MAKE) --no-print-directory -j3 --output-sync=target test layout flow
+	$(MAKE) --no-print-directory signoff
 
 test: setup
 	$(PYTHON) -m pytest -q tests
@@ -54,8 +57,20 @@ CROSSED_BENCHES ?= driver serializer zcal blocks
 crossed: setup
 	$(PYTHON) bench/crossed.py --benches $(CROSSED_BENCHES) --dir build/crossed
 
+# Switch clk_en while the clocks are high and count runts on the gated clocks
+clock-gate: setup
+	$(PYTHON) bench/clock_gate.py --corner $(CORNER) --dir build/clock_gate/$(CORNER)
+
+# Drive d8 at both ends of the routed logic's window, at slow and fast
+d8-window: setup
+	$(PYTHON) bench/d8_window.py --dir build/d8_window
+
 channel-plot:
 	$(PYTHON) -m buckle.channel --plot doc/channel_loss.png
+
+# Logic through the kit's stock OpenROAD flow, then each corner's timing on its own
+flow:
+	flow/run.sh
 
 # Drawn driver-plus-pad slice; the kit's PCells load only inside KLayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

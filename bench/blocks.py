@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from buckle import channel, codes, kit, lane, model, prbs, stimulus  # noqa: E402
+from buckle import channel, codes, flow_reports, kit, lane, model, prbs, stimulus  # noqa: E402
 
 DEEMPHASIS_TARGET_DB = 8.0
 DEEMPHASIS_FIRST_NOMINAL_DB = 9.0
@@ -21,6 +21,7 @@ IDLE_CLOCKS = 0.2e-9
 IDLE_SETTLE = 1.8e-9
 IDLE_STEP = 20e-12
 IDLE_OPTIONS = (".option klu",)
+FLOW_WORK = kit.ROOT / "build" / "flow"
 
 
 class Steps:
@@ -297,6 +298,13 @@ def main(argv=None):
     if args.slice:
         return slice_bench(header, folder, netlist, vdd, steps)
 
+    # check for the routed logic before any simulation
+    try:
+        flow_reports.final_netlist(FLOW_WORK)
+    except flow_reports.ReportError as error:
+        print(f"blocks: {error}", file=sys.stderr)
+        return 1
+
     # find the codes
     steps.begin(f"{args.codes} codes")
     if args.codes == "calibrated":
@@ -321,9 +329,12 @@ def main(argv=None):
     # measure the idle power
     steps.begin("idle")
     core, driver = measure_idle(header, netlist, folder, vdd, n_pu, n_pd)
+    logic, logic_leakage = flow_reports.idle_logic_power(FLOW_WORK, log=folder / "idle_logic.log")
     print(f"idle_core_mw = {core * 1e3:.4f}\nidle_driver_mw = {driver * 1e3:.4f}")
-    print(f"idle_mw = {(core + driver) * 1e3:.4f}")
-    print("idle: the routed logic's leakage and wake clock are not in idle_mw yet", flush=True)
+    print(f"idle_logic_mw = {logic * 1e3:.4f}\nidle_logic_leakage_mw = {logic_leakage * 1e3:.4f}")
+    print(f"idle_mw = {(core + driver + logic) * 1e3:.4f}")
+    print("idle: idle_mw adds the lane's core and driver supplies (ngspice) and the routed logic (OpenSTA on the "
+          "flow's netlist and SPEF, typical Liberty at every corner, clk312 and the divider running)", flush=True)
     steps.end("idle")
 
     # run the model

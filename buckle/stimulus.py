@@ -9,10 +9,11 @@ CLOCK_BUFFER = "sg13g2_buf_8"
 DATA_BUFFER = "sg13g2_buf_4"
 CONTROL_BUFFER = "sg13g2_buf_1"
 
-# Control sources switch 200 ps before a common rising edge, midway through the last low half of
-# ck1g25, where all three bench clocks are low. The clock buffers AND their clock with clk_en, so
-# an edge there starts or stops every clock on a whole pulse.
-CONTROL_PHASE = PERIOD_312 - PERIOD_1G25 / 4
+# Control sources switch 1.0 ns after a ck312 rising edge, where ck312 and ck1g25 are high, because
+# the routed logic's clk_en arrives 1.2 ns (fast) to 2.8 ns (slow) after the word clock's edge, with
+# a clock high. The clock buffers latch clk_en while their own clock is low, so every clock still
+# starts on a whole pulse.
+CONTROL_PHASE = 1.25 * PERIOD_1G25
 
 # The serializer sends d0 first and d7 last within a word.
 SERIAL_ORDER = (0, 1, 2, 3, 4, 5, 6, 7)

@@ -240,6 +240,53 @@ Reset at time zero in Icarus
    ``$countones`` of a concatenation of XORs returned 7 for equal operands. The XOR is assigned to a
    vector first.
 
+Logic flow
+----------
+
+Zero-run count too deep for the word clock
+   The PRBS checker counted the zero run bit by bit through the 16 bits of a word, 7.25 ns of logic
+   at the slow corner against the 6.4 ns word clock, and the flow ended 1.47 ns short. The run now
+   comes from the word's leading and trailing zeros and any window of seven zeros. A Yosys SAT proof
+   showed the old and new functions equal for every input, and the same proof fails when the window
+   is cut to six zeros.
+
+Word clock left out of the tree
+   The flow put an output buffer on ``word_clock``, and the tree builder then skipped the whole word
+   clock net (CTS-0105), which left 38 loads on one small flip-flop with 1.1 ns edges. Only the
+   inputs are buffered now (``BUFFER_PORTS_ARGS = -inputs``).
+
+False misses with both corners in one session
+   One session with the slow and fast Liberty mixes the word clock's latency over the corners. It
+   showed a -0.28 ns hold on ``reg_rdata`` that each corner alone met, and the repair after global
+   routing spent about 190 CPU s on a -0.68 ns miss that does not exist. That repair is skipped, the
+   repair after the tree aims 0.4 ns high, and each corner is timed in a session of its own
+   (``flow/corners.tcl``).
+
+Router and repair time
+   The default pin access took 174 CPU s a call and tripled the router's time. One access point a
+   pin brings the router from about 17 to about 5 CPU minutes, still with no violation. The repair
+   after the tree spun a second thread on the same layout, so it runs on one.
+
+d8 half-cycle path through the tree's insertion delay
+   The tree builder put four clk312 buffers ahead of the divider, and the falling-edge d8 path
+   missed by 0.39 ns. The tree is built with ``-no_insertion_delay``, and with ``-apply_ndr none``
+   because the repair after it stopped with ODB-0445.
+
+report_power crashed on case analysis
+   Case analysis on the clock-gate enables made ``report_power`` fail with a segmentation fault.
+   The idle script stops the clocks at the gate outputs and holds the enables low by their
+   activity instead.
+
+Idle power of the routed logic
+   The tree builder used its largest buffers everywhere, and the part of the tree that runs in idle
+   drew 0.64 mW at tt. Limiting the tree to the two smallest buffers and no dummy loads brought the
+   logic to 0.271 mW, against the plan's 0.05 mW. Most of the rest is the word clock's net, which
+   runs on to the gearbox's phase selects. Gating the phase with the gearbox's wake register
+   (``free_word & awake_gearbox``) made a half-cycle path from that register to d8 that missed setup
+   by 0.12 ns at slow, and the idle estimate of that run rose to 0.37 mW, so it was dropped. The
+   lane's whole idle power (0.317 mW) meets the 0.5 mW row, and the logic's share stays a missed
+   plan budget.
+
 Model
 -----
 

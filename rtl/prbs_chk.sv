@@ -24,24 +24,47 @@ module prbs_chk (
   logic [1:0]  good_words;
   logic [2:0]  bad_words;
 
+  // Zeros at the start of the word, before its first one
+  function automatic logic [4:0] leading_zeros(input logic [15:0] bits);
+    leading_zeros = 5'd16;
+    for (int k = 15; k >= 0; k--) if (bits[k]) leading_zeros = 5'(k);
+  endfunction
+
+  // Zeros at the end of the word, after its last one
+  function automatic logic [4:0] trailing_zeros(input logic [15:0] bits);
+    trailing_zeros = 5'd16;
+    for (int k = 0; k < 16; k++) if (bits[k]) trailing_zeros = 5'(15 - k);
+  endfunction
+
+  // Whether seven zeros in a row lie inside the word
+  function automatic logic seven_zeros(input logic [15:0] bits);
+    seven_zeros = 1'b0;
+    for (int k = 0; k <= 9; k++) if (bits[k +: 7] == 7'd0) seven_zeros = 1'b1;
+  endfunction
+
   // Predict every bit from the bits received before it, and follow the zero run
+  // The run comes from the word's leading and trailing zeros, not bit by bit, because a bit-serial
+  // count is too deep for the word clock at the slow corner.
   function automatic logic [42:0] check(input logic [30:0] past, input logic [5:0] run_before,
                                        input logic [15:0] bits, input logic long);
     logic [30:0] state;
+    logic [6:0] carried, whole;
     logic [5:0] run;
-    logic [4:0] errors;
+    logic [4:0] errors, lead;
     logic too_long;
 
     state = past;
-    run = run_before;
     errors = '0;
-    too_long = 1'b0;
     for (int k = 0; k < 16; k++) begin
       errors = errors + 5'(bits[k] ^ (long ? (state[30] ^ state[27]) : (state[6] ^ state[5])));
-      run = bits[k] ? 6'd0 : ((run == 6'd63) ? run : run + 6'd1);
-      if (run > (long ? 6'd30 : 6'd6)) too_long = 1'b1;
       state = {state[29:0], bits[k]};
     end
+
+    lead = leading_zeros(bits);
+    carried = 7'(run_before) + 7'(lead);
+    too_long = (lead != 5'd0 && carried > (long ? 7'd30 : 7'd6)) || (!long && seven_zeros(bits));
+    whole = 7'(run_before) + 7'd16;
+    run = (bits == 16'd0) ? ((whole > 7'd63) ? 6'd63 : 6'(whole)) : 6'(trailing_zeros(bits));
     check = {state, run, errors, too_long};
   endfunction
 

@@ -49,20 +49,20 @@ def synthetic_run(rise=2, enabled=3, idle_zero_words=7, clocks=32):
 
 # Control sources
 
-def test_clk_en_steps_while_every_bench_clock_is_low():
+def test_clk_en_steps_while_ck312_and_ck1g25_are_high():
     print("placing the clk_en step against the bench clocks")
     t0, edge = 1e-9, 50e-12
     clocks = stimulus.clock_lines(VDD, t0)
     for cycles in (0, 3):
         text = stimulus.step_lines({"clk_en": (0, 1)}, VDD, stimulus.control_time(t0, cycles), edge)
         points = source_points(text, "clk_en")
-        centre = t0 + cycles * 3.2e-9 + 3.0e-9
+        centre = t0 + cycles * 3.2e-9 + 1.0e-9
         assert points.ravel() == pytest.approx([0, 0, centre - edge / 2, 0, centre + edge / 2, VDD])
-        # all three clocks low from 150 ps before the edge to 150 ps after it
-        window = np.linspace(centre - edge / 2 - 150e-12, centre + edge / 2 + 150e-12, 101)
-        for name in ("ck1g25", "ck625", "ck312"):
-            assert not clock_high(clocks, name, window).any(), name
-        assert clock_high(clocks, "ck312", [centre + 0.3e-9]).all()
+        # ck312 and ck1g25 high and ck625 low from 100 ps before the edge to 100 ps after it
+        window = np.linspace(centre - edge / 2 - 100e-12, centre + edge / 2 + 100e-12, 101)
+        for name in ("ck1g25", "ck312"):
+            assert clock_high(clocks, name, window).all(), name
+        assert not clock_high(clocks, "ck625", window).any()
         assert "Xclk_en_buffer clk_en clk_en_source vddb 0 sg13g2_buf_1" in text
 
 
@@ -120,9 +120,9 @@ def test_lane_deck_starts_in_idle(tmp_path):
     stop = lane.START + (len(bits) + lane.TAIL_UI) * lane.UI
     text = lane.deck(header, netlist, tmp_path, VDD, bits, enpub, enpd, lane.START, stop, enable_cycles).read_text()
     assert "xtx d0 d1 d2 d3 d4 d5 d6 d7 ck312 ck625 ck1g25 clk_en\n" in text
-    assert source_points(text, "clk_en")[1, 0] == pytest.approx(lane.START + 3.0e-9 - 25e-12)
+    assert source_points(text, "clk_en")[1, 0] == pytest.approx(lane.START + 1.0e-9 - 25e-12)
     stepped = [group for group in range(codes.GROUPS) if enpub[group] == 0]
-    assert source_points(text, f"enpub{stepped[0]}")[1, 0] == pytest.approx(lane.START + 9.4e-9 - 25e-12)
+    assert source_points(text, f"enpub{stepped[0]}")[1, 0] == pytest.approx(lane.START + 7.4e-9 - 25e-12)
     assert not [line for line in text.splitlines() if line.startswith(("+ vdd", "+ vss"))]
 
 

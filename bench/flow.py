@@ -1,0 +1,82 @@
+"""Flow bench."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from buckle import flow_reports  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+WORK = ROOT / "build" / "flow"
+
+
+def figures(work):
+    """Figures of the routed logic from the flow's reports and logs under work, as (name, value) pairs."""
+    work = Path(work)
+    if not work.is_dir():
+        raise flow_reports.ReportError(f"{work} is missing; run make flow first")
+    logs, reports = work / "logs" / flow_reports.STAGE, work / "reports" / flow_reports.STAGE
+    found = []
+
+    # read the router's violations
+    violations = flow_reports.route_violations(flow_reports.read(logs / "5_2_route.log"),
+                                               read_listing(reports / "5_route_drc.rpt"))
+    found.append(("route_violations", violations))
+
+    # read each corner's own session
+    corners = {corner: flow_reports.corner_figures(flow_reports.read(reports / f"corner_{corner}.rpt"), corner)
+               for corner in flow_reports.CORNERS}
+    found.append(("setup_slack_ns", flow_reports.worst(corners, "setup_slack_ns")))
+    found.append(("hold_slack_ns", flow_reports.worst(corners, "hold_slack_ns")))
+    for corner, values in corners.items():
+        found.append((f"setup_slack_{corner}_ns", values["setup_slack_ns"]))
+        found.append((f"hold_slack_{corner}_ns", values["hold_slack_ns"]))
+    found.append(("d8_early_ns", corners["fast"]["d8_earliest_ns"]))
+    found.append(("d8_late_ns", corners["slow"]["d8_latest_ns"]))
+    for corner, values in corners.items():
+        found.append((f"unclocked_registers_{corner}", round(values["registers"] - values["clocked_registers"])))
+
+    # read the flow's own session of both corners
+    found.append(("session_setup_slack_ns", flow_reports.session_slack(flow_reports.read(reports / "6_finish.rpt"))))
+
+    # read cells and areas
+    cells, cell_area = flow_reports.cell_usage(flow_reports.read(logs / "6_report.log"))
+    die, core = flow_reports.floorplan_areas(flow_reports.read(logs / "2_1_floorplan.log"))
+    found += [("cells", cells), ("cell_area_um2", cell_area), ("core_area_um2", core), ("die_area_um2", die)]
+
+    # read the flow's CPU time
+    found.append(("flow_cpu_s", flow_reports.flow_cpu(flow_reports.read(work / "times.txt"))))
+    return found
+
+
+def read_listing(path):
+    """A DRC listing, which the router leaves empty when nothing is wrong."""
+    path = Path(path)
+    if not path.is_file():
+        raise flow_reports.ReportError(f"{path} is missing; run make flow first")
+    return path.read_text(errors="replace")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--work", default=str(WORK), help="the flow's work folder")
+    args = parser.parse_args(argv)
+    print(f"flow: reading {args.work}", flush=True)
+    try:
+        found = figures(args.work)
+    except flow_reports.ReportError as error:
+        print(f"flow: {error}", file=sys.stderr)
+        return 1
+    for name, value in found:
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    print("flow: slacks are the worst of one session a corner at slow and fast, 5% derate, the flow's own SPEF")
+    times = os.times()
+    print(f"cpu_s = {times.user + times.system + times.children_user + times.children_system:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

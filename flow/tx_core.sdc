@@ -1,0 +1,59 @@
+# tx_core timing
+current_design tx_core
+
+set period 3.2
+set word_period [expr {2 * $period}]
+
+# Clocks
+create_clock -name clk312 -period $period [get_ports clk312]
+create_generated_clock -name word -source [get_ports clk312] -divide_by 2 [get_pins u_divider.clk_word*/Q]
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+  set_propagated_clock [all_clocks]
+}
+
+# Derates
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# Drivers and loads
+# A d8 bit drives one latch input of the first mux2, 3.4 fF at tt (cells/latch.spice), and the
+# rest of the 10 fF stands for about 50 um of wire to the serializer. Every other output gets the same.
+set_driving_cell -lib_cell sg13g2_buf_4 [all_inputs]
+set_load 0.010 [all_outputs]
+
+# Budgets from the clocks' mean arrival at the registers
+source /opt/signoff/sdc.tcl
+set word_outside [at_mean_arrival word]
+set clk312_outside [at_mean_arrival clk312]
+
+# d8 into the serializer
+# The serializer takes d8 on the clk312 rising edge at its own clock pin, which is aligned with the
+# clk312 port, so these delays count from the port and leave the tree in the budget. The -max side
+# asks for d8 within 1.55 ns of the falling edge, and the -min side keeps it from moving before that edge.
+set d8 [get_ports d8*]
+set_output_delay -clock clk312 -max [expr {$period / 2 - 1.55}] $d8
+set_output_delay -clock clk312 -min [expr {-$period / 2}] $d8
+
+# Word clock inputs
+# Registers of the chip's word clock logic launch them, so the budget leaves their clock to Q and
+# the wires between the blocks.
+set word_inputs [get_ports {reg_write reg_addr[*] reg_wdata[*] payload[*] rx_word[*] cmp_out}]
+set_input_delay {*}$word_outside -max [expr {0.2 * $word_period}] $word_inputs
+set_input_delay {*}$word_outside -min 0 $word_inputs
+
+# Word clock outputs
+# Read data and status go to the chip's word clock logic, and the codes, enables and calibration
+# controls to the analog blocks, which use them only while they hold still. Each must settle a fifth
+# of the word clock before the next edge. word_clock itself is the clock of that logic and carries
+# only its load.
+set outputs [get_ports {reg_rdata[*] payload_ready rx_lock rx_error clk_en en_pu_b[*] en_pd[*] rcode_* cal_* vref_en}]
+set_output_delay {*}$word_outside -max [expr {0.2 * $word_period}] $outputs
+set_output_delay {*}$word_outside -min 0 $outputs
+
+# Reset
+# The lane has no reset synchronizer, so rst_n must be released by a clk312 register and is timed as
+# such. The divider is held while rst_n is low, so the word clocks have no edge at the release and
+# their registers keep only the recovery check, against the first word edge after it.
+set_input_delay {*}$clk312_outside -max [expr {0.2 * $period}] [get_ports rst_n]
+set_input_delay {*}$clk312_outside -min 0 [get_ports rst_n]
+set_false_path -hold -from [get_ports rst_n] -to [get_clocks word]

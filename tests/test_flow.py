@@ -1,0 +1,202 @@
+"""Flow reports on short excerpts with known answers."""
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from benches import load_bench
+from buckle import flow_reports
+
+CASES = Path(__file__).resolve().parent / "cases" / "flow"
+STAGE = Path("ihp-sg13g2") / "tx_core" / "base"
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def work_folder(root, slow="corner_slow.rpt", fast="corner_fast.rpt", route="route_clean.log", drc="drc_empty.rpt"):
+    """A flow folder laid out as make flow leaves it, from the cases."""
+    logs, reports = root / "logs" / STAGE, root / "reports" / STAGE
+    logs.mkdir(parents=True)
+    reports.mkdir(parents=True)
+    shutil.copy(CASES / route, logs / "5_2_route.log")
+    shutil.copy(CASES / "cell_usage.log", logs / "6_report.log")
+    shutil.copy(CASES / "floorplan.log", logs / "2_1_floorplan.log")
+    shutil.copy(CASES / drc, reports / "5_route_drc.rpt")
+    shutil.copy(CASES / slow, reports / "corner_slow.rpt")
+    shutil.copy(CASES / fast, reports / "corner_fast.rpt")
+    shutil.copy(CASES / "finish.rpt", reports / "6_finish.rpt")
+    shutil.copy(CASES / "times.txt", root / "times.txt")
+    return root
+
+
+# Route violations
+
+def test_clean_route_reads_zero():
+    assert flow_reports.route_violations(case("route_clean.log"), case("drc_empty.rpt")) == 0
+
+
+def test_three_violations_read_three():
+    assert flow_reports.route_violations(case("route_three.log"), case("drc_three.rpt")) == 3
+
+
+def test_count_that_disagrees_with_the_listing_fails():
+    with pytest.raises(flow_reports.ReportError, match="lists 0"):
+        flow_reports.route_violations(case("route_three.log"), case("drc_empty.rpt"))
+
+
+def test_garbled_violation_count_fails():
+    with pytest.raises(flow_reports.ReportError, match="not a number"):
+        flow_reports.route_violations(case("route_garbled.log"), case("drc_empty.rpt"))
+
+
+def test_unfinished_route_fails():
+    with pytest.raises(flow_reports.ReportError, match="completed"):
+        flow_reports.route_violations(case("route_unfinished.log"), case("drc_empty.rpt"))
+
+
+# Corner reports
+
+def test_negative_slack_stays_negative():
+    figures = flow_reports.corner_figures(case("corner_slow.rpt"), "slow")
+    assert figures["setup_slack_ns"] == pytest.approx(-0.1234)
+    assert figures["d8_latest_ns"] == pytest.approx(1.0299)
+
+
+def test_worst_is_taken_in_both_orders():
+    first = {corner: flow_reports.corner_figures(case(f"corner_{corner}.rpt"), corner) for corner in ("slow", "fast")}
+    second = {corner: flow_reports.corner_figures(case(f"corner_{corner}_b.rpt"), corner) for corner in ("slow", "fast")}
+    assert flow_reports.worst(first, "setup_slack_ns") == pytest.approx(-0.1234)
+    assert flow_reports.worst(first, "hold_slack_ns") == pytest.approx(0.0635)
+    assert flow_reports.worst(second, "setup_slack_ns") == pytest.approx(0.1000)
+    assert flow_reports.worst(second, "hold_slack_ns") == pytest.approx(0.0200)
+
+
+def test_report_without_hold_fails():
+    with pytest.raises(flow_reports.ReportError, match="hold_slack_ns"):
+        flow_reports.corner_figures(case("corner_slow_no_hold.rpt"), "slow")
+
+
+def test_garbled_slack_fails():
+    with pytest.raises(flow_reports.ReportError, match="not a number"):
+        flow_reports.corner_figures(case("corner_slow_garbled.rpt"), "slow")
+
+
+def test_report_of_another_corner_fails():
+    with pytest.raises(flow_reports.ReportError, match="for corner 'slow'"):
+        flow_reports.corner_figures(case("corner_fast_named_slow.rpt"), "fast")
+
+
+# Cells, areas and CPU
+
+def test_cell_usage_leaves_out_fill():
+    cells, area = flow_reports.cell_usage(case("cell_usage.log"))
+    assert cells == 19912 - 15676
+    assert area == pytest.approx(113683.05 - 54686.02)
+
+
+def test_cell_usage_without_total_fails():
+    with pytest.raises(flow_reports.ReportError, match="no total"):
+        flow_reports.cell_usage(case("cell_usage_no_total.log"))
+
+
+def test_floorplan_areas_come_from_the_boxes():
+    die, core = flow_reports.floorplan_areas(case("floorplan.log"))
+    assert die == pytest.approx(373.46 ** 2)
+    assert core == pytest.approx((355.68 - 17.76) * (355.32 - 18.9))
+
+
+def test_floorplan_without_die_box_fails():
+    with pytest.raises(flow_reports.ReportError, match="die box"):
+        flow_reports.floorplan_areas(case("floorplan_no_die.log"))
+
+
+def test_flow_cpu_adds_user_and_system():
+    assert flow_reports.flow_cpu(case("times.txt")) == pytest.approx(23 * 60 + 41.38 + 60 + 31.25)
+
+
+def test_garbled_times_fail():
+    with pytest.raises(flow_reports.ReportError, match="garbled"):
+        flow_reports.flow_cpu("0m0.021s 0m0.013s\n23m41.380s\n")
+
+
+# Bench
+
+def test_bench_reads_a_whole_folder(tmp_path):
+    found = dict(load_bench("flow").figures(work_folder(tmp_path)))
+    assert found["route_violations"] == 0
+    assert found["setup_slack_ns"] == pytest.approx(-0.1234)
+    assert found["hold_slack_ns"] == pytest.approx(0.0635)
+    assert found["setup_slack_fast_ns"] == pytest.approx(0.5733)
+    assert found["d8_early_ns"] == pytest.approx(0.3846)
+    assert found["d8_late_ns"] == pytest.approx(1.0299)
+    assert found["session_setup_slack_ns"] == pytest.approx(0.09)
+    assert found["unclocked_registers_slow"] == 0
+
+
+def test_bench_counts_unclocked_registers(tmp_path):
+    found = dict(load_bench("flow").figures(work_folder(tmp_path, "corner_slow_b.rpt", "corner_fast_b.rpt")))
+    assert found["unclocked_registers_fast"] == 2
+    assert found["setup_slack_ns"] == pytest.approx(0.1000)
+
+
+def test_bench_fails_on_a_missing_folder(tmp_path, capsys):
+    assert load_bench("flow").main(["--work", str(tmp_path / "nothing")]) == 1
+    assert "make flow" in capsys.readouterr().err
+
+
+def test_bench_fails_on_a_missing_corner(tmp_path, capsys):
+    work = work_folder(tmp_path)
+    (work / "reports" / STAGE / "corner_fast.rpt").unlink()
+    assert load_bench("flow").main(["--work", str(work)]) == 1
+    output = capsys.readouterr()
+    assert "corner_fast.rpt is missing" in output.err
+    assert "setup_slack_ns" not in output.out
+
+
+def test_bench_prints_every_figure(tmp_path, capsys):
+    assert load_bench("flow").main(["--work", str(work_folder(tmp_path, route="route_three.log",
+                                                                drc="drc_three.rpt"))]) == 0
+    out = capsys.readouterr().out
+    assert "route_violations = 3\n" in out
+    assert "setup_slack_ns = -0.1234\n" in out
+    assert "cells = 4236\n" in out
+    assert "cpu_s = " in out
+
+
+# Idle power
+
+def test_power_total_reads_the_total_row():
+    total, leakage = flow_reports.power_total(case("idle_power.txt"))
+    assert total == pytest.approx(7.12e-4)
+    assert leakage == pytest.approx(8.59e-7)
+
+
+def test_power_without_total_fails():
+    with pytest.raises(flow_reports.ReportError, match="no Total row"):
+        flow_reports.power_total(case("idle_power_no_total.txt"))
+
+
+def test_garbled_power_fails():
+    with pytest.raises(flow_reports.ReportError, match="not a number"):
+        flow_reports.power_total(case("idle_power_garbled.txt"))
+
+
+def test_power_that_does_not_add_up_fails():
+    with pytest.raises(flow_reports.ReportError, match="add up"):
+        flow_reports.power_total(case("idle_power_sum.txt"))
+
+
+def test_idle_power_needs_the_flow(tmp_path):
+    with pytest.raises(flow_reports.ReportError, match="make flow"):
+        flow_reports.idle_logic_power(tmp_path / "nothing")
+
+
+def test_blocks_bench_stops_without_the_flow(tmp_path, monkeypatch, capsys):
+    blocks = load_bench("blocks")
+    monkeypatch.setattr(blocks, "FLOW_WORK", tmp_path / "nothing")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert blocks.main(["--corner", "tt", "--dir", str(tmp_path / "blocks")]) == 1
+    assert "make flow" in capsys.readouterr().err
