@@ -428,6 +428,13 @@ against its single PMOS, when the MOS is fast, hot and at the low supply. Wideni
 that track over process and temperature, for example the enable applied where the clock is low rather
 than in series with it.
 
+The clock buffer now latches ``clk_en`` while its clock is low and passes each clock edge through one
+gate device over a static ground device (see the design notes). The serializer at ``fast_hot``
+(``python3 bench/crossed.py --benches serializer --crossings fast_hot``, 185 CPU s) then gives
+7.9 ps of duty-cycle error and 12.5 ps of P to N skew, with no error, so the miss above is mended.
+That run used the cell before the inner mux2 levels gained their hold delay, which does not touch the
+clocks. The other crossings were not rerun with the new cell.
+
 The serializer's P to N skew at the outputs (7.6 to 12.7 ps) and its flop-to-flop hold (240 ps and
 more) carry no limit at this level and are recorded only. The idle power is set at tt only, and
 reads 0.28 mW at ``fast_hot``, where leakage is highest.

@@ -51,7 +51,8 @@ CORNER=...``) works through four steps at the corner:
    lane's own. It takes ``clk_en``, the enables and the d8 words (PRBS7 from the all-ones seed) from
    that run.
 4. It runs the whole transistor lane from the idle operating point (every group off, clocks gated),
-   switches ``clk_en`` and the enables where the RTL does, 200 ps before a ck312 rising edge, reads
+   switches ``clk_en`` and the enables 1.0 ns after a ck312 rising edge, while ck312 and ck1g25 are
+   high, as the routed logic does, reads
    the far-end eye, and reads the model's deterministic eye of the same bits with the same
    measurement.
 
@@ -78,44 +79,64 @@ a 20 ps maximum step and reltol 3e-3 (see the design notes for what that costs i
      - 0
      - 0
    * - Far-end eye height
-     - 283.65 mV
-     - 235.91 mV
-     - 292.88 mV
+     - 291.38 mV
+     - 264.41 mV
+     - 303.05 mV
      - 40 mV at slow
    * - Far-end eye width
-     - 0.864 UI
-     - 0.829 UI
-     - 0.849 UI
+     - 0.871 UI
+     - 0.839 UI
+     - 0.868 UI
      - 0.35 UI at slow
    * - Differential eye height at the pads
-     - 435.1 mV
-     - 395.3 mV
-     - 447.9 mV
+     - 463.8 mV
+     - 418.3 mV
+     - 485.0 mV
      - 
    * - Energy per bit
-     - 9.54 pJ
-     - 10.05 pJ
-     - 10.33 pJ
-     - 12 pJ at tt (stretch 8 pJ)
+     - 7.80 pJ
+     - 7.73 pJ
+     - 8.56 pJ
+     - 12 pJ (stretch 8 pJ)
+   * - Energy per bit of the driver (vddq)
+     - 4.48 pJ
+     - 4.11 pJ
+     - 4.97 pJ
+     - 
+   * - Energy per bit of the pre-drivers and tap buffers
+     - 2.37 pJ
+     - 2.80 pJ
+     - 2.48 pJ
+     - 
+   * - Energy per bit of the serializer's latches and selects
+     - 0.57 pJ
+     - 0.50 pJ
+     - 0.66 pJ
+     - 
+   * - Energy per bit of the three clock buffers
+     - 0.38 pJ
+     - 0.34 pJ
+     - 0.44 pJ
+     - 
    * - Calibrated codes N_pu / N_pd (quarter units)
      - 105 / 106
      - 150 / 155
      - 73 / 81
      - 
    * - FFE registers w_pre / w_post (128ths)
+     - 0 / 45
      - 0 / 46
-     - 0 / 47
-     - 0 / 46
+     - 0 / 44
      - 
    * - Model's eye of the same bits (model)
-     - 261.9 mV, 0.886 UI
-     - 197.4 mV, 0.908 UI
-     - 273.8 mV, 0.884 UI
+     - 274.9 mV, 0.880 UI
+     - 249.3 mV, 0.885 UI
+     - 288.8 mV, 0.880 UI
      - 
    * - Model error, height / width
-     - 7.68% / 2.54%
-     - 16.33% / 9.58%
-     - 6.50% / 4.05%
+     - 5.66% / 0.99%
+     - 5.71% / 5.44%
+     - 4.72% / 1.34%
      - 20%
    * - Differential pad voltage in idle
      - 0.000 mV
@@ -123,9 +144,9 @@ a 20 ps maximum step and reltol 3e-3 (see the design notes for what that costs i
      - 0.000 mV
      - 
    * - First far-end bit that stays error-free, counted from the first word after wake
-     - 11
-     - 13
+     - 5
      - 6
+     - 0
      - settling ends at bit 56
    * - Codes and taps held through idle (RTL)
      - yes
@@ -133,46 +154,50 @@ a 20 ps maximum step and reltol 3e-3 (see the design notes for what that costs i
      - yes
      - 
    * - Worst droop, core pair
-     - 16.24 mV
-     - 20.29 mV
-     - 16.49 mV
+     - 9.03 mV
+     - 10.36 mV
+     - 8.89 mV
      - 20 mV plan budget
    * - Worst droop, driver pair
-     - 13.30 mV
-     - 13.28 mV
-     - 15.27 mV
+     - 12.90 mV
+     - 12.66 mV
+     - 14.69 mV
      - 20 mV plan budget
    * - P to N skew at the pads (P late)
-     - 0.19 ps
-     - -0.01 ps
-     - -0.03 ps
+     - 0.25 ps
+     - 0.45 ps
+     - -0.07 ps
      - 10 ps plan budget
    * - Pads rise later than they fall by
-     - -5.24 ps
-     - 5.57 ps
-     - 3.46 ps
+     - -5.71 ps
+     - -2.12 ps
+     - -0.39 ps
      - 10 ps plan budget
    * - Duty-cycle error of the 1.25 GHz clock at the final mux2
-     - 5.94 ps
-     - 9.73 ps
-     - 3.83 ps
+     - 7.85 ps
+     - 8.07 ps
+     - 2.98 ps
      - 10 ps plan budget
    * - CPU of calibration, model and RTL steps
-     - 112 s
-     - 99 s
-     - 112 s
+     - 67 s
+     - 69 s
+     - 70 s
      - 
    * - CPU of the transistor lane
-     - 647.1 s (3.37 s a bit)
-     - 649.6 s (3.38 s a bit)
-     - 676.6 s (3.52 s a bit)
+     - 633.5 s (3.30 s a bit)
+     - 603.2 s (3.14 s a bit)
+     - 656.2 s (3.42 s a bit)
      - 3 s a bit plan budget
 
 The figures come from ``signoff sim signoff/buckle_tx.toml lane`` at each corner, the same bench and
-seeds that ``signoff run`` uses. The three corners ran side by side with the blocks bench at three
-corners and the slice bench, and the CPU per bit varies by up to 25% with the load on the machine.
-The far-end eyes in ``doc/lane_eye_tt.png`` and ``doc/lane_eye_slow.png`` are those of the schematic
-lane before the slice was drawn.
+seeds that ``signoff run`` uses. The three corners ran side by side with the blocks, zcal, slice and
+serializer benches, and the CPU per bit varies by up to 25% with the load on the machine. The energy
+split comes from 0 V sources that the bench places in series with the vdd terminals of the three
+clock buffers, the serializer and the two slices, in its own copies of the level netlists
+(``.probe`` reaches only top-level instances). The serializer's part is its instance less its clock
+buffers, the driver's is the vddq pair, and the parts add up to the total within 0.3%. The far-end
+eyes in ``doc/lane_eye_tt.png`` and ``doc/lane_eye_slow.png`` are those of the schematic lane before
+the slice was drawn.
 
 Calibration
 -----------
@@ -183,7 +208,7 @@ table from transistor runs, lets the RTL search on it, sets the codes found on a
 and reads its impedance at mid-swing. The search error is the found code less the code where the
 table's decision would flip with an ideal comparator and vref, in quarter-unit steps.
 
-.. list-table:: Calibration, schematic, 8 mismatch samples a corner
+.. list-table:: Calibration, extracted slice with schematic replicas and front end, 8 mismatch samples a corner
    :header-rows: 1
 
    * - Figure
@@ -192,23 +217,23 @@ table's decision would flip with an ideal comparator and vref, in quarter-unit s
      - fast
      - Limit
    * - Pull-up impedance
-     - 49.31 to 50.84 Ω
-     - 49.45 to 51.16 Ω
-     - 48.99 to 51.34 Ω
+     - 49.77 to 51.31 Ω
+     - 49.73 to 51.28 Ω
+     - 49.13 to 51.22 Ω
      - 45 to 55 Ω
    * - Pull-down impedance
-     - 48.24 to 50.74 Ω
-     - 49.11 to 50.39 Ω
-     - 48.31 to 51.14 Ω
+     - 49.47 to 52.12 Ω
+     - 50.45 to 51.88 Ω
+     - 49.20 to 52.84 Ω
      - 45 to 55 Ω
    * - N_pu / N_pd
-     - 102 to 106 / 103 to 109
-     - 147 to 150 / 151 to 156
-     - 70 to 73 / 77 to 82
+     - 103 to 107 / 104 to 110
+     - 148 to 151 / 152 to 157
+     - 71 to 74 / 77 to 83
      - 
    * - Search error PU / PD (steps)
      - -1 to 0 / -2 to 0
-     - -1 to 1 / -2 to 1
+     - -1 to 1 / -1 to 0
      - -1 to 0 / -2 to 0
      - 
    * - vref on a decision
@@ -227,10 +252,13 @@ table's decision would flip with an ideal comparator and vref, in quarter-unit s
      - 8.5 to 9.1 mV
      - 
    * - CPU a sample
-     - 38 to 46 s
-     - 33 to 44 s
-     - 35 to 43 s
+     - 47 to 50 s
+     - 43 to 45 s
+     - 46 to 48 s
      - 60 s plan budget
+
+The figures come from ``signoff sim signoff/buckle_tx.toml zcal`` at each corner, with the driver
+side that reads the impedance taken from the extracted slice.
 
 The four thresholds of each sample come from transients of the sense path (``zcal_sense``: the ZQ pad
 with its ESD diodes, vref, the select and swap gates and the StrongARM) with ``cal_clk``, ``cal_sel``
@@ -274,52 +302,59 @@ lane does, then measures the transistor driver and the assembled lane in idle, a
      - 1261.4 fF
      - 0.8 pF plan budget
    * - Idle power, core / driver pair (extracted slice)
-     - 0.038 / 0.008 mW
-     - 0.015 / 0.007 mW
-     - 0.108 / 0.021 mW
+     - 0.069 / 0.008 mW
+     - 0.037 / 0.007 mW
+     - 0.157 / 0.022 mW
      - 
-   * - Idle power, lane with zcal front end and ZQ resistor (extracted slice)
-     - 0.046 mW
-     - 0.022 mW
-     - 0.130 mW
-     - 0.5 mW at tt
+   * - Idle power of the routed logic (OpenSTA, typical Liberty at every corner)
+     - 0.271 mW
+     - 0.271 mW
+     - 0.271 mW
+     - 
+   * - Idle power, lane with zcal front end and ZQ resistor, and the routed logic
+     - 0.348 mW
+     - 0.316 mW
+     - 0.450 mW
+     - 0.5 mW
    * - Driver source resistance and pad capacitance in the model
      - 50.86 Ω, 1051 fF
      - 50.54 Ω, 968 fF
      - 50.24 Ω, 1097 fF
      - 
    * - Taps at 14 dB, w_pre / w_post (model)
+     - 0 / 45
      - 0 / 46
-     - 0 / 47
-     - 0 / 46
+     - 0 / 44
      - 
    * - Statistical eye at 14 dB, BER 1e-12 (model)
-     - 240.7 mV, 0.835 UI
-     - 182.3 mV, 0.859 UI
-     - 252.8 mV, 0.833 UI
+     - 249.2 mV, 0.828 UI
+     - 228.5 mV, 0.833 UI
+     - 263.2 mV, 0.828 UI
      - 40 mV, 0.35 UI
    * - Taps at 16 dB, w_pre / w_post (model)
+     - 0 / 46
      - 0 / 48
-     - 0 / 48
-     - 0 / 48
+     - 0 / 46
      - 
    * - Statistical eye at 16 dB, BER 1e-12 (model)
-     - 195.6 mV, 0.819 UI
-     - 159.7 mV, 0.841 UI
-     - 208.5 mV, 0.817 UI
+     - 195.9 mV, 0.809 UI
+     - 186.0 mV, 0.817 UI
+     - 209.5 mV, 0.813 UI
      - open, stretch
    * - CPU, ngspice and Python
-     - 693 + 18 s
-     - 667 + 18 s
-     - 634 + 14 s
+     - 220 + 18 s
+     - 212 + 15 s
+     - 201 + 17 s
      - 
 
 The de-emphasis is read from driver DC operating points into the matched load for every w_post up to
 the first that reaches 8 dB, with the enables that the 128ths map gives at the calibrated codes. Idle
 holds every driver enable off, ``clk_en``, ``cal_en`` and ``vref_en`` low, and the bench clocks
 running; the power is averaged over one 312.5 MHz period after the operating point. At the fast corner
-most of it is the gate leakage of the twelve decaps (about 8.5 µA each). It leaves out the routed
-logic's leakage and wake clock, which wait for the flow.
+most of the transistor part is the gate leakage of the fourteen decaps (about 8.5 µA each), and the
+clock buffers' enable latches, whose clocks keep running, add about 8 µW a gate at tt. ``idle_mw``
+adds the routed logic's idle power from OpenSTA (see Routed logic), which is the same typical-Liberty
+figure at every corner.
 
 The model is a Thevenin source per tap, from one transistor transient of the corner's driver side at
 the calibrated codes, behind the driver's source resistance and pad capacitance, through the scikit-rf
@@ -328,9 +363,9 @@ noise at the receiver and is read at a BER of 1e-12, so its eye is an estimate. 
 shows the tt bathtubs at 14 and 16 dB, from the schematic driver before the slice was drawn. The
 ``slice`` bench of ``signoff/slice.toml`` gives the return loss of two extracted slices with the codes
 of a DC sweep of the slice (12.93, 13.37 and 12.68 dB, n_pu / n_pd 105 / 108, 149 / 156 and
-73 / 81). The de-emphasis step ran about 450 CPU s of the ngspice time, because every setting's
-operating point needs gmin stepping on the extracted slice. It now runs under KLU, and a rerun at tt
-gave the same figures in 250 CPU s for the whole bench, 100 s of it de-emphasis.
+73 / 81, from ``signoff run signoff/slice.toml`` on the slice with the shorter pre-driver tracks).
+The de-emphasis step runs under KLU, because every setting's operating point needs gmin stepping on
+the extracted slice.
 
 Logic
 -----
@@ -372,22 +407,110 @@ reset, calibration, PRBS7, idle, wake, a recalibration on a table drifted by 11%
 kept, the codes loaded while the driver is off), payload words, PRBS31, a recalibration on an
 out-of-range reference, and a wake with the driver disabled, which must report no wake.
 ``doc/training_trace.png`` shows one calibration with a 4-step offset. Yosys reads the RTL with
-``read_slang`` and no warning, and its generic synthesis gives 3022 cells with 334 flip-flops and two
-clock-gate latches.
+``read_slang`` and no warning, and its generic synthesis (Yosys ``synth``) gives 2704 cells with 334
+flip-flops and two clock-gate latches. The checker's zero-run count was rewritten for the flow's
+timing (see the design notes), which took the count down from 3022, and the logic bench gives the
+same figures with it.
+
+Routed logic
+~~~~~~~~~~~~
+
+``make flow`` (``flow/run.sh``) takes ``tx_core`` through the kit's stock OpenROAD flow for
+ihp-sg13g2 with the slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty, a 5% derate
+(``set_timing_derate -early 0.95 -late 1.05``) and a fixed seed, and then times each corner in an
+OpenSTA session of its own on the routed netlist and the flow's SPEF (``flow/corners.tcl``). The
+``flow`` bench (``bench/flow.py``) reads the flow's own reports and fails when one or a section of it
+is missing. ``flow/tx_core.sdc`` holds the constraints:
+
+- ``clk312`` at 3.2 ns on its port, and the 156.25 MHz word clock generated on the divider's output.
+  Both gated clocks are timed through their gates, and no register is left without a clock.
+- d8 is launched on the falling edge of ``clk312`` and must arrive by 1.55 ns after it, the latest
+  launch that the serializer bench ran error-free (output delay 0.05 ns before the next rising edge,
+  10 fF of load for the first latch's input and its wire).
+- The other outputs and the register bus, payload, ``rx_word`` and ``cmp_out`` inputs get 20% of the
+  word period on the word clock.
+
+.. list-table:: Routed tx_core, ``signoff sim signoff/buckle_tx.toml flow``
+   :header-rows: 1
+
+   * - Figure
+     - Result
+     - Limit
+   * - Detailed-route violations
+     - 0
+     - 0
+   * - Worst setup slack, slow / fast
+     - 0.123 / 0.626 ns
+     - 0
+   * - Worst hold slack, slow / fast
+     - 0.125 / 0.055 ns
+     - 0
+   * - d8 arrival after the ``clk312`` falling edge, earliest (fast) / latest (slow)
+     - 0.373 / 1.027 ns
+     - 1.55 ns
+   * - Standard cells (fill cells left out) / their area
+     - 4174 / 54804 µm²
+     - 
+   * - Core / die area
+     - 113683 / 139472 µm²
+     - 
+   * - Idle power at tt (OpenSTA, typical Liberty), leakage included
+     - 0.271 mW (0.0007 mW)
+     - 
+   * - CPU of ``make flow``
+     - 901 s on eight cores, 759 s on two
+     - 900 s plan budget
+
+The idle power is OpenSTA's ``report_power`` on the routed netlist and SPEF with the typical Liberty
+(1.20 V, 25 °C): ``clk312`` and the divider run, both clock gates are off, every input is still, and
+the registers behind the gates hold the zero word (``flow/idle_power.tcl``). It is an estimate from
+activities, not a simulation, and the blocks bench adds it to ``idle_mw`` at every corner. The
+logic's share misses the plan's 0.05 mW (see the design notes). The flow's figures repeat exactly
+from run to run and between two and eight threads. ``make flow`` now uses at most four threads,
+because eight cost 901 CPU s against 759 s on two.
+
+The serializer bench drove d8 at both ends of the routed window at slow and fast (``make
+d8-window``, 71 bits a tap in each run, with the bench's ``sg13g2_buf_4`` adding its own delay on
+top):
+
+.. list-table:: d8 at the ends of the routed window, schematic serializer, 71 bits a tap
+   :header-rows: 1
+
+   * - Corner, d8 launch after the falling edge
+     - Errors (main, pre, post)
+     - Setup / hold at 312.5 MHz (share of 3.2 ns)
+     - CPU
+   * - slow, 0.373 ns
+     - 0
+     - 0.467 / 0.529
+     - 192 s
+   * - slow, 1.027 ns
+     - 0
+     - 0.263 / 0.733
+     - 186 s
+   * - fast, 0.373 ns
+     - 0
+     - 0.427 / 0.571
+     - 244 s
+   * - fast, 1.027 ns
+     - 0
+     - 0.222 / 0.775
+     - 248 s
 
 Serializer
 ----------
 
 ``make serializer CORNER=...`` runs the serializer with its clock buffers, the bench clocks and d8
 sources, and 60 fF on each of its six outputs. The figures below come from
-``python3 bench/serializer_bench.py --words 10`` at each corner (80 PRBS7 bits, 47 counted on each
-tap). Margins are taken from the 50% crossing of the data at each capturing latch input to the 50%
-rising crossing of the capturing clock at its clock buffer output, as a share of that level's UI. The
-latches' own setup and hold times are not subtracted. The flip-flop paths whose two ends share one
-clock edge hold by their clock-to-output delay plus an always-open delay latch, so their hold is given
-in ps as well.
+``python3 bench/serializer_bench.py`` at each corner (48 words, 351 PRBS7 bits counted on each tap),
+run beside the lane runs, so the CPU is that of a loaded machine. Margins are taken from the 50%
+crossing of the data at each capturing latch input to the 50% rising crossing of the capturing clock
+at its clock buffer output, as a share of that level's UI. The latches' own setup and hold times are
+not subtracted. The flip-flop paths whose two ends share one clock edge hold by their clock-to-output
+delay plus an always-open delay latch (and, inside the 312.5 MHz and 625 MHz mux2, a long-channel
+inverter pair ahead of it), so their hold is given in ps as well.
 
-.. list-table:: Serializer, schematic, 47 bits a tap
+.. list-table:: Serializer, schematic, 351 bits a tap
    :header-rows: 1
 
    * - Figure
@@ -399,59 +522,90 @@ in ps as well.
      - 0, 0, 0
      - 0, 0, 0
    * - Setup / hold at 312.5 MHz (share of 3.2 ns)
-     - 0.559 / 0.438
-     - 0.583 / 0.413
-     - 0.544 / 0.454
+     - 0.559 / 0.437
+     - 0.583 / 0.412
+     - 0.543 / 0.454
    * - Setup / hold at 625 MHz (share of 1.6 ns)
-     - 0.399 / 0.590
-     - 0.358 / 0.628
-     - 0.421 / 0.570
+     - 0.399 / 0.591
+     - 0.358 / 0.627
+     - 0.422 / 0.569
    * - Setup / hold at 1.25 GHz and the Ed/Od inputs (share of 0.8 ns)
-     - 0.322 / 0.654
-     - 0.249 / 0.721
-     - 0.363 / 0.619
+     - 0.320 / 0.653
+     - 0.246 / 0.720
+     - 0.365 / 0.617
    * - Hold of the flip-flop paths into the final mux2
      - 268.4 ps (0.336 UI)
-     - 381.9 ps (0.477 UI)
-     - 192.7 ps (0.241 UI)
+     - 381.3 ps (0.477 UI)
+     - 192.4 ps (0.241 UI)
    * - Hold of the b flip-flop to b latch paths at 625 MHz
-     - 264.4 ps (0.165 UI)
-     - 375.9 ps (0.235 UI)
-     - 189.6 ps (0.118 UI)
+     - 420.8 ps (0.263 UI)
+     - 607.8 ps (0.380 UI)
+     - 299.5 ps (0.187 UI)
    * - Hold of the b flip-flop to b latch paths at 312.5 MHz
-     - 268.2 ps (0.084 UI)
-     - 381.1 ps (0.119 UI)
-     - 192.7 ps (0.060 UI)
+     - 855.4 ps (0.267 UI)
+     - 1273.4 ps (0.398 UI)
+     - 608.6 ps (0.190 UI)
    * - Duty-cycle error of the 1.25 GHz clock at the final mux2
-     - 7.7 ps
-     - 4.2 ps
+     - 8.8 ps
+     - 5.5 ps
+     - 2.7 ps
+   * - Duty-cycle error of the bench clock
+     - 8.3 ps
+     - 8.4 ps
      - 5.0 ps
    * - P to N skew at the serializer outputs
-     - 5.0 ps
-     - 8.6 ps
-     - 7.8 ps
+     - 6.3 ps
+     - 10.1 ps
+     - 9.1 ps
    * - 10-90% edge into 60 fF
-     - 46.9 ps
+     - 47.2 ps
      - 66.1 ps
-     - 41.8 ps
+     - 42.6 ps
    * - Core power at 2.5 Gb/s
-     - 2.61 mW
-     - 2.31 mW
-     - 2.98 mW
+     - 2.63 mW
+     - 2.32 mW
+     - 3.00 mW
    * - CPU time
-     - 157 s
-     - 144 s
-     - 190 s
+     - 735 s
+     - 651 s
+     - 843 s
 
-The b flip-flop to b latch paths inside the 312.5 MHz and 625 MHz mux2 hold 190 to 380 ps, which is
-0.06 to 0.24 of their own UI against the plan's 0.15, and stand on the pending list.
+Every hold is at least 0.15 of its path's UI, the plan's budget. The clock buffers latch ``clk_en``
+while their own clock is low. ``make clock-gate CORNER=...`` (``bench/clock_gate.py``) switches
+``clk_en`` while the clocks are high and counts runts on the six gated outputs:
+
+.. list-table:: Clock gate, schematic, ``bench/clock_gate.py`` at each corner
+   :header-rows: 1
+
+   * - Clock buffer
+     - tt
+     - slow
+     - fast
+     - fast_hot
+   * - Plain AND gate of the first design: runts / narrowest pulse
+     - 10 / 153.6 ps
+     - 8 / 171.7 ps
+     - 10 / 185.6 ps
+     - 10 / 155.0 ps
+   * - Latched gate: runts / narrowest pulse
+     - 0 / 395.1 ps
+     - 0 / 385.9 ps
+     - 0 / 398.3 ps
+     - 0 / 393.3 ps
+
+A runt is a pulse that does not cross both 10% and 90% of the supply, or is narrower than 80% of its
+clock's half period. The first design's gate also let 4 to 6 pulses through after ``clk_en`` fell.
+Each run takes 15 to 31 CPU s. The enable latches' clocks keep running in idle, about 8 µW a gate
+at tt.
 
 The d8 window was swept with ``bench/serializer_bench.py --words 10 --d8-delay-ps D`` (71 bits a
 tap), which launches each word D after the falling edge of the 312.5 MHz bench clock. The tree stays
 error-free at every delay run. The setup left at the first level, as a share of the 3.2 ns period, is
 given below. The stimulus launches within half a period (1.6 ns) of the falling edge, and 1.55 ns was
 the latest delay run, so the late limit of the window was not reached at any corner. The early limit
-was not swept.
+was not swept. These runs predate the hold delay in the inner mux2 levels and the latched clock gate.
+The routed logic's window (0.373 to 1.027 ns) ran error-free at both ends with the present tree (see
+Routed logic).
 
 .. list-table:: d8 launch delay, schematic, 71 bits a tap
    :header-rows: 1
@@ -541,9 +695,10 @@ Crossed corners
 sample without mismatch, blocks) once at four crossings that the specification's ranges allow:
 ss at 1.14 V and -40 °C, ff at 1.14 V and 125 °C, ss MOS with best-case passives, and ff MOS with
 worst-case passives. ``doc/crossed_corners.rst`` records every figure, from the schematic. 15 of the
-16 runs meet every judged figure. The serializer at ff, 1.14 V and 125 °C has a 13.2 ps duty-cycle
-error on the 1.25 GHz clock at the final mux2, against the 10 ps plan budget, and stays on the pending
-list. The lane is not run at the crossings.
+16 runs met every judged figure. The serializer at ff, 1.14 V and 125 °C had a 13.2 ps duty-cycle
+error on the 1.25 GHz clock at the final mux2, against the 10 ps plan budget. With the latched clock
+gate a rerun of that crossing gives 7.9 ps. The other crossings were not rerun with the new clock
+buffer, and the lane is not run at the crossings.
 
 Channel
 -------
@@ -567,8 +722,8 @@ segment's rsil in a band above them. The copies of a group share their inner net
 cells carry a group's count as ``copies`` on each device's m, which LVS and the extraction check both
 read as parallel devices. The rsil heads meet a strap from Metal1 to TopMetal1 under a 16 µm
 TopMetal1 and TopMetal2 bus, which passes the two ESD cells on its way to the bondpad. Every supply has
-a via stack to Metal4 in each column under its own top-metal straps. Each bank spine is 1.7 to 2 µm
-of Metal4. Only the driver ground taps the substrate, so the NMOS bodies of the pre-drivers and tap
+a via stack to Metal4 in each column under its own top-metal straps. Each bank spine is 1 µm of
+Metal4, and each shared pre-driver net runs one group-long track beside the devices. Only the driver ground taps the substrate, so the NMOS bodies of the pre-drivers and tap
 buffers sit on vssq. ``doc/slice_layout.png`` shows the layout (``make layout-plot``).
 
 .. list-table:: Drawn slice (``make layout`` and ``signoff run signoff/slice.toml``)
@@ -596,10 +751,10 @@ buffers sit on vssq. ``doc/slice_layout.png`` shows the layout (``make layout-pl
      - 0.427 / 0.460 Ω
      - 0.5 Ω
    * - Bank spines main / post / pre (not simulated)
-     - 16.6 / 13.2 / 19.0 Ω
+     - 33.2 / 25.2 / 7.2 Ω
      - 
    * - Extracted wiring capacitance, all nets
-     - 8575 fF
+     - 6569 fF
      - 
    * - Pad net's own wiring
      - 337 fF
@@ -609,7 +764,7 @@ The resistances come from the drawn metal and the kit's sheet and via values, an
 when the bus or a rail exceeds 0.5 Ω. ``layout/extract.py`` makes the extraction that every bench
 simulates. Magic extracts the flattened slice with capacitance only. The script takes out what
 Magic made of the ESD cells and places the kit's ``diodevdd_2kv`` and ``diodevss_2kv`` on the nets that
-their pins reach. It merges parallel transistors (2683 to 347 devices) and gives parallel rsil of one
+their pins reach. It merges parallel transistors (2639 to 347 devices) and gives parallel rsil of one
 size a count. Nets that only capacitors reach (the rsil bodies) are replaced by the equal mesh of
 capacitors between their neighbours. The pad bus and the four rail resistances go in series at
 their ports. signoff checks that this netlist matches the schematic and holds at least half of the
@@ -620,7 +775,7 @@ A planted layout fault (``tests/faults/layout_rsil_half.patch``) draws the quart
 half its length, and LVS catches it. The two planted circuit faults carry their bug in the schematic
 and the layout script alike, rebuild the layout, and are caught by the rows they aim at.
 
-.. list-table:: Schematic slice (before it was drawn, with estimated wires) beside the extracted slice
+.. list-table:: Schematic slice (before it was drawn, with estimated wires) beside the extracted slice of this release
    :header-rows: 1
 
    * - Figure
@@ -632,60 +787,65 @@ and the layout script alike, rebuild the layout, and are caught by the rows they
      - 0 / 0
      - 0 / 0
    * - Far-end eye height
-     - 285.5 / 283.7 mV
-     - 269.1 / 235.9 mV
-     - 309.4 / 292.9 mV
+     - 285.5 / 291.4 mV
+     - 269.1 / 264.4 mV
+     - 309.4 / 303.1 mV
    * - Far-end eye width
-     - 0.875 / 0.864 UI
-     - 0.854 / 0.829 UI
-     - 0.881 / 0.849 UI
+     - 0.875 / 0.871 UI
+     - 0.854 / 0.839 UI
+     - 0.881 / 0.868 UI
    * - Energy per bit
-     - 7.91 / 9.54 pJ
-     - 8.28 / 10.05 pJ
-     - 8.59 / 10.33 pJ
+     - 7.91 / 7.80 pJ
+     - 8.28 / 7.73 pJ
+     - 8.59 / 8.56 pJ
    * - Model error, height / width
-     - 1.3 / 7.7%, 3.3 / 2.5%
-     - 0.3 / 16.3%, 6.5 / 9.6%
-     - 2.1 / 6.5%, 2.7 / 4.1%
+     - 1.3 / 5.7%, 3.3 / 1.0%
+     - 0.3 / 5.7%, 6.5 / 5.4%
+     - 2.1 / 4.7%, 2.7 / 1.3%
    * - Return loss, two slices
      - 15.34 / 12.97 dB
      - 15.51 / 13.39 dB
      - 15.15 / 12.68 dB
    * - Die-pad capacitance
-     - 772.7 / 1268.1 fF
-     - 791.9 / 1275.3 fF
-     - 755.0 / 1261.4 fF
+     - 772.7 / 1268.0 fF
+     - 791.9 / 1275.2 fF
+     - 755.0 / 1261.3 fF
    * - Pull-up impedance, 8 samples
-     - 49.31–50.84 / 49.69–51.78 Ω
-     - 49.45–51.16 / 50.15–50.82 Ω
-     - 48.99–51.34 / 49.05–52.12 Ω
+     - 49.31–50.84 / 49.77–51.31 Ω
+     - 49.45–51.16 / 49.73–51.28 Ω
+     - 48.99–51.34 / 49.13–51.22 Ω
    * - Pull-down impedance, 8 samples
-     - 48.24–50.74 / 49.33–52.39 Ω
-     - 49.11–50.39 / 50.29–52.06 Ω
-     - 48.31–51.14 / 49.08–53.15 Ω
+     - 48.24–50.74 / 49.47–52.12 Ω
+     - 49.11–50.39 / 50.45–51.88 Ω
+     - 48.31–51.14 / 49.20–52.84 Ω
    * - De-emphasis reach / largest step
      - 8.33 / 8.19 dB, 0.87 / 0.76 dB
      - 8.30 / 8.10 dB, 0.61 / 0.60 dB
      - 8.55 / 8.35 dB, 0.92 / 1.01 dB
-   * - Idle power
-     - 0.046 / 0.046 mW
-     - 0.022 / 0.022 mW
-     - 0.130 / 0.130 mW
+   * - Idle power of the transistor lane, without the routed logic
+     - 0.046 / 0.077 mW
+     - 0.022 / 0.045 mW
+     - 0.130 / 0.179 mW
    * - Model's statistical eye at 14 dB
-     - 249.9 / 240.7 mV
-     - 236.4 / 182.3 mV
-     - 267.9 / 252.8 mV
+     - 249.9 / 249.2 mV
+     - 236.4 / 228.5 mV
+     - 267.9 / 263.2 mV
 
 The schematic figures come from the same benches run by ``signoff sim`` before the slice was drawn,
 when the lane started with the driver on and sent 176 bits; the extracted ones from the runs in the
-tables above. The drawn wiring raises the energy by about 1.6 pJ a bit and the die pad by about
-0.5 pF, which costs 2.4 dB of return loss. The slow eye falls by 33 mV, and the model's error at slow
-grows to 16%, inside the 20% row. The impedance after calibration moves up by up to 2 Ω: the
-replicas now carry the slice's bus and rail resistance as wire estimates, and the rest is the drawn
-resistors and devices that the replicas, still schematics, do not share.
+tables above. Since then the pre-driver's last stages were halved, the tap buffers sized to their
+banks, the clock buffers given an enable latch, the inner mux2 levels a hold delay and the core pair
+two more decaps, so the differences are not the drawing's alone. The drawn wiring adds about 0.5 pF
+to the die pad, which costs 2.4 dB of return loss. The energy came back to the schematic's after the
+pre-driver and tap-buffer changes (it was 9.54 pJ at tt on the first extraction). The impedance after
+calibration moves up by up to 1.7 Ω: the replicas carry the slice's bus and rail resistance as wire
+estimates, and the rest is the drawn resistors and devices that the replicas, still schematics, do
+not share. The idle power rose with the two decaps and the clock buffers' enable latches.
 
 Area
 ----
 
-The drawn slice measures 528.8 by 173.3 µm (91662 µm² in LVS's count), and a lane holds two. No other
-block is drawn, so the lane's area is not given.
+The drawn slice measures 528.8 by 173.3 µm (91662 µm² in LVS's count), and a lane holds two. The
+routed logic's die is 139472 µm² (its standard cells 54804 µm²). The serializer, clock buffers,
+decaps, replicas and comparator front end are not drawn, so the lane's whole area is not given. The
+two slices and the logic's die together take 322796 µm².

@@ -283,9 +283,12 @@ Idle power of the routed logic
    logic to 0.271 mW, against the plan's 0.05 mW. Most of the rest is the word clock's net, which
    runs on to the gearbox's phase selects. Gating the phase with the gearbox's wake register
    (``free_word & awake_gearbox``) made a half-cycle path from that register to d8 that missed setup
-   by 0.12 ns at slow, and the idle estimate of that run rose to 0.37 mW, so it was dropped. The
-   lane's whole idle power (0.317 mW) meets the 0.5 mW row, and the logic's share stays a missed
-   plan budget.
+   by 0.12 ns at slow, and the idle estimate of that run rose to 0.37 mW, so it was dropped. A
+   register that toggles on the gated gearbox clock keeps the word clock's phase through idle,
+   because the gate drops clk312 edges in pairs, and it took the idle estimate to 0.165 mW with the
+   logic bench unchanged. The re-placed logic then missed setup by 0.031 ns at slow on a path from
+   ``w_pre`` through the FFE map, so it was dropped too. The lane's whole idle power (0.348 mW at
+   tt) meets the 0.5 mW row, and the logic's share stays a missed plan budget.
 
 Model
 -----
@@ -374,6 +377,13 @@ Tap buffers sized for the main bank
    copy for the post and pre banks and two for the main bank, and the pre buffer is drawn just
    before group 13, so its spine holds 47 fF instead of 110 fF. The lane at tt fell to 7.80 pJ.
 
+Stretch energy at the fast corner
+   After the three changes above the lane spends 7.80 and 7.73 pJ a bit at tt and slow but 8.56 pJ at
+   fast, where the driver alone takes 4.97 pJ. The driver's share is set by the SST's static current
+   into the channel and the trained post tap pulling against the main tap on steady bits, and it
+   grows with the fast corner's supply. Only a lower driver rail or a smaller post tap would reduce
+   it, and both cost eye height, so the stretch row stays missed at fast.
+
 Merged rsil 1.9% high
    The extraction first merged parallel rsil by adding their widths. The kit's rsil widens every
    body by 10 nm and counts the heads of each device, so one wide resistor came out 1.9% high for a
@@ -388,7 +398,19 @@ Driver impedance up to 3 Ω above the target
 
 Clock enable changes while ck312 is high
    The RTL changes ``clk_en`` just after the word clock's rising edge, which is also a ck312 rising
-   edge, and the clkbuf gate ANDs the clock with ``clk_en`` without a latch. Entering and leaving
-   idle would then cut a runt pulse on the gated clocks. The lane bench switches ``clk_en`` 200 ps
-   before a ck312 rising edge, where all three clocks are low. This is not mended: a latch-based
-   gate in clkbuf, or a ``clk_en`` that the RTL retimes, is still needed.
+   edge, and the clkbuf gate was a static NAND of the clock and ``clk_en``. A change while a clock
+   was high cut a runt on every gated clock (8 to 10 runts in ``bench/clock_gate.py`` at each
+   corner). The gate now latches ``clk_en`` while its own clock is low and switches only then the
+   static ground device under its clock NMOS, so the clocks start and stop on whole pulses, with no
+   runt at tt, slow, fast and fast_hot. The lane bench now switches ``clk_en`` 1.0 ns after a ck312
+   rising edge, where ck312 and ck1g25 are high. The latches' clocks keep running in idle, about
+   8 µW a gate at tt.
+
+Duty-cycle error of 13.2 ps at fast_hot
+   The stacked gate NMOS and the bench's ``sg13g2_buf_8`` both lost high time at the fast process
+   corner, so no single gate width held every corner (1.65 µm gave 3.7 ps at fast_hot but 17.1 ps at
+   tt). A first latch gate with XN1 at 1.1 µm over a 4 µm ground device ran 10.7 and 13.1 ps of
+   high-time error at tt and slow. A resized gate and cross-coupling gave 9.9 ps at tt and 8.1 ps at
+   fast_hot but 18.9 ps of P to N skew. The clock now passes through XN1 (1.21 µm) alone over an 8 µm
+   static ground device, with a 2.8 µm XP1 and a smaller first true inverter and pass gate, which
+   gives 8.8, 5.5, 2.7 and 8.0 ps at tt, slow, fast and fast_hot in the serializer bench.

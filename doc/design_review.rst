@@ -48,8 +48,9 @@ Plan review
      - The replica enables are gated by ``cal_en``, so no replica conducts outside a decision.
      - The replica enables are ANDed with ``cal_en`` in ``levels/replica.spice``, and the logic bench
        fails on any replica enable outside a decision. The blocks bench measures ``idle_mw`` on the
-       assembled transistor lane in idle with the zcal front end and the ZQ resistor: 0.046 mW at tt
-       (0.022 at slow, 0.130 at fast), without the routed logic's share, which waits for the flow.
+       assembled transistor lane in idle with the zcal front end and the ZQ resistor, and adds the
+       routed logic's idle power from OpenSTA: 0.348 mW at tt (0.316 at slow, 0.450 at fast), of which
+       the logic is 0.271 mW.
    * - D4
      - Every unit hangs on the pad, so the die pad carries 0.75 to 0.9 pF and return loss is 13.5 to
        14.8 dB with the channel's 200 fF, against a 0.6 pF budget.
@@ -98,8 +99,9 @@ Plan review
        625 MHz and 1.25 GHz levels (Ed and Od too) on the complement clock.
      - Built. The serializer bench (10 words) prints the setup and hold margin at every boundary: the
        smallest is 0.249 UI (1.25 GHz setup at slow), and the flip-flop paths into the final mux2 hold
-       0.24 to 0.48 UI. The b paths inside the 312.5 MHz and 625 MHz mux2 hold 190 to 380 ps, 0.06 to
-       0.24 of their own UI, and are pending as ``serializer_hold``. The PRBS rows run at every corner.
+       0.24 to 0.48 UI. The b paths inside the 312.5 MHz and 625 MHz mux2 have a long-channel delay
+       pair ahead of their delay latch and hold at least 0.19 of their own UI. The PRBS rows run at
+       every corner.
 
 Second review of the plan
 -------------------------
@@ -123,9 +125,10 @@ shortest run that shows it, where a part existed to run.
      - Breaks ``idle_power`` on silicon while the bench passes
      - In idle, the logic clocks are gated except for a small wake circuit, and the idle budget gains a
        line for the routed logic's leakage and remaining clock power, added into ``idle_mw``.
-     - The logic gates its own clocks in idle apart from ``wake.sv``, and the blocks bench measures the
-       transistor lane's idle power. The routed logic's share needs the flow, which is not built, so the
-       case stays pending as ``review_idle_logic``.
+     - Built. The logic gates its own clocks in idle apart from ``wake.sv``, and the blocks bench adds
+       the routed logic's idle power (OpenSTA on the routed netlist, typical Liberty, 0.271 mW) to the
+       transistor lane's: ``idle_mw`` is 0.348 mW at tt. The logic's share misses the plan's 0.05 mW
+       and stands in ``signoff/pending`` as ``idle_logic_budget``.
    * - R2
      - The rows that need the extracted driver would see only extracted leaf cells. The pad bus that
        joins 70.75 units, the sigb and enable routing and the shared rails stay schematic, with no
@@ -157,8 +160,11 @@ shortest run that shows it, where a part existed to run.
        1.55 ns after the falling edge at every corner, where 0.077 (tt), 0.102 (slow) and 0.061
        (fast) of the 3.2 ns word period of setup remain at the first level. The window is stated with
        the lane's ports, and the flow must constrain d8 to it.
-     - The window sweep is recorded in the datasheet. The flow constraint and a lane run at both
-       limits are pending as ``review_d8_window``, with the flow.
+     - Built. The flow's SDC holds d8 to arrive by 1.55 ns after the falling edge, and the routed d8
+       arrives 0.373 (fast) to 1.027 ns (slow) after it. ``make d8-window`` drives the serializer's
+       d8 at both ends at slow and fast, error-free in all four runs. The serializer bench holds the
+       whole d8 path, from the bench's d8 buffers to the first mux2 and its clock buffer, so the lane
+       is not rerun at the two ends.
    * - R5
      - Codes found after reset at 25 °C drift as the die warms, and only a reset recalibrates. The
        rsil alone moves the impedance by about 8% from 27 °C to 85 °C.
@@ -229,5 +235,5 @@ CPU budget. A reading of these parts against each other found five more cases.
      - ``idle_power`` passes on a lane that misses it
      - The flow runs once in the build before sign-off, and the blocks bench adds the routed logic's
        idle power from OpenSTA on the routed netlist.
-     - The transistor part is measured (0.046 mW at tt). The flow is not built, so the logic's share is
-       pending as ``review_idle_logic``.
+     - Built. ``make flow`` runs before the sign-off in ``make check``, and the blocks bench adds the
+       logic's 0.271 mW from OpenSTA to ``idle_mw`` (0.348 mW at tt).

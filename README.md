@@ -51,45 +51,52 @@ low error rate, and ngspice's devices add no noise in a transient. The corners a
 | Figure (extracted slice) | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | PRBS7 errors at the far end, of 127 counted bits | 0 | 0 | 0 | 0 (`prbs_tt`, `prbs`) |
-| Far-end eye height | 283.7 mV | 235.9 mV | 292.9 mV | 40 mV at slow (`eye_height`) |
-| Far-end eye width | 0.864 UI | 0.829 UI | 0.849 UI | 0.35 UI at slow (`eye_width`) |
-| Energy per bit (mux tree, clocks, pre-drivers, driver) | 9.54 pJ | 10.05 pJ | 10.33 pJ | 12 pJ at tt (`energy`), stretch 8 pJ |
+| Far-end eye height | 291.4 mV | 264.4 mV | 303.1 mV | 40 mV at slow (`eye_height`) |
+| Far-end eye width | 0.871 UI | 0.839 UI | 0.868 UI | 0.35 UI at slow (`eye_width`) |
+| Energy per bit (mux tree, clocks, pre-drivers, driver) | 7.80 pJ | 7.73 pJ | 8.56 pJ | 12 pJ (`energy`), stretch 8 pJ (`energy_stretch`) |
+| Energy per bit, driver / pre-drivers and tap buffers / serializer / clocks | 4.48 / 2.37 / 0.57 / 0.38 pJ | 4.11 / 2.80 / 0.50 / 0.34 pJ | 4.97 / 2.48 / 0.66 / 0.44 pJ | |
 | Calibrated codes N_pu / N_pd (quarter units) | 105 / 106 | 150 / 155 | 73 / 81 | |
-| FFE registers w_pre / w_post (128ths), trained on the model | 0 / 46 | 0 / 47 | 0 / 46 | |
-| Model's deterministic eye of the same bits | 261.9 mV, 0.886 UI | 197.4 mV, 0.908 UI | 273.8 mV, 0.884 UI | |
-| Model error against the transistor eye, height / width | 7.7% / 2.5% | 16.3% / 9.6% | 6.5% / 4.1% | 20% (`model_height`, `model_width`) |
+| FFE registers w_pre / w_post (128ths), trained on the model | 0 / 45 | 0 / 46 | 0 / 44 | |
+| Model's deterministic eye of the same bits | 274.9 mV, 0.880 UI | 249.3 mV, 0.885 UI | 288.8 mV, 0.880 UI | |
+| Model error against the transistor eye, height / width | 5.7% / 1.0% | 5.7% / 5.4% | 4.7% / 1.3% | 20% (`model_height`, `model_width`) |
 | Differential pad voltage in idle, before wake | 0.000 mV | 0.000 mV | 0.000 mV | |
-| First far-end bit that stays error-free after wake | 11 | 13 | 6 | inside the 40 settling bits |
-| Worst supply droop, core pair | 16.2 mV | 20.3 mV | 16.5 mV | 20 mV plan budget |
-| Worst supply droop, driver pair | 13.3 mV | 13.3 mV | 15.3 mV | 20 mV plan budget |
-| P to N skew at the pads | 0.19 ps | -0.01 ps | -0.03 ps | 10 ps plan budget |
-| Pads rise later than they fall by (negative: earlier) | -5.2 ps | 5.6 ps | 3.5 ps | 10 ps plan budget |
-| Duty-cycle error of the 1.25 GHz clock at the final mux2 | 5.9 ps | 9.7 ps | 3.8 ps | 10 ps plan budget |
-| CPU of the transistor lane | 3.37 s a bit | 3.38 s a bit | 3.52 s a bit | 3 s a bit plan budget |
+| First far-end bit that stays error-free after wake | 5 | 6 | 0 | inside the 40 settling bits |
+| Worst supply droop, core pair | 9.0 mV | 10.4 mV | 8.9 mV | 20 mV plan budget |
+| Worst supply droop, driver pair | 12.9 mV | 12.7 mV | 14.7 mV | 20 mV plan budget |
+| P to N skew at the pads | 0.25 ps | 0.45 ps | -0.07 ps | 10 ps plan budget |
+| Pads rise later than they fall by (negative: earlier) | -5.7 ps | -2.1 ps | -0.4 ps | 10 ps plan budget |
+| Duty-cycle error of the 1.25 GHz clock at the final mux2 | 7.9 ps | 8.1 ps | 3.0 ps | 10 ps plan budget |
+| CPU of the transistor lane | 3.30 s a bit | 3.14 s a bit | 3.42 s a bit | 3 s a bit plan budget |
+
+The lane switches `clk_en` and the enables 1.0 ns after a ck312 rising edge, while ck312 and ck1g25
+are high, as the routed logic does. The clock buffers latch `clk_en` while their own clock is low, so
+the gated clocks start on whole pulses. The energy split comes from 0 V sources that the lane bench
+puts in series with the vdd terminals of the clock buffers, the serializer and the two slices, in its
+own copies of the level netlists. The split adds up to the total within 0.3%.
 
 The other benches give these figures at each corner (all from `signoff sim` of the bench named):
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Pull-up impedance after calibration, 8 mismatch samples (`zcal`) | 49.69 to 51.78 Ω | 50.15 to 50.82 Ω | 49.05 to 52.12 Ω | 45 to 55 Ω (`zout_pu`) |
-| Pull-down impedance after calibration, 8 mismatch samples (`zcal`) | 49.33 to 52.39 Ω | 50.29 to 52.06 Ω | 49.08 to 53.15 Ω | 45 to 55 Ω (`zout_pd`) |
+| Pull-up impedance after calibration, 8 mismatch samples (`zcal`) | 49.77 to 51.31 Ω | 49.73 to 51.28 Ω | 49.13 to 51.22 Ω | 45 to 55 Ω (`zout_pu`) |
+| Pull-down impedance after calibration, 8 mismatch samples (`zcal`) | 49.47 to 52.12 Ω | 50.45 to 51.88 Ω | 49.20 to 52.84 Ω | 45 to 55 Ω (`zout_pd`) |
 | De-emphasis reach with the 128ths map at the calibrated codes (`blocks`) | 8.19 dB | 8.10 dB | 8.35 dB | 8 dB (`deemph_range`) |
 | Largest de-emphasis step up to it (`blocks`) | 0.76 dB | 0.60 dB | 1.01 dB | 1.5 dB (`deemph_step`) |
 | Differential return loss to 1.25 GHz, two extracted slices (`blocks`) | 12.97 dB | 13.39 dB | 12.68 dB | 12 dB (`return_loss`) |
 | The same with the codes of a DC sweep (`slice` of `signoff/slice.toml`) | 12.93 dB | 13.37 dB | 12.68 dB | 12 dB (`slice_return_loss`) |
 | Die-pad capacitance, every group off (`blocks`) | 1268 fF | 1275 fF | 1261 fF | 0.8 pF plan budget |
-| Idle power of the transistor lane with the zcal front end (`blocks`) | 0.046 mW | 0.022 mW | 0.130 mW | 0.5 mW at tt (`idle_power`) |
-| Model's statistical eye at 14 dB, BER 1e-12 (`blocks`) | 240.7 mV, 0.835 UI | 182.3 mV, 0.859 UI | 252.8 mV, 0.833 UI | 40 mV, 0.35 UI (`model_eye_height`, `model_eye_width`) |
-| Model's statistical eye height at 16 dB, BER 1e-12 (`blocks`) | 195.6 mV | 159.7 mV | 208.5 mV | open, stretch (`eye16_height`) |
+| Idle power of the transistor lane with the zcal front end, and the routed logic (`blocks`) | 0.348 mW | 0.316 mW | 0.450 mW | 0.5 mW (`idle_power`) |
+| The routed logic's share of it (OpenSTA, typical Liberty) | 0.271 mW | 0.271 mW | 0.271 mW | 0.05 mW plan budget |
+| Model's statistical eye at 14 dB, BER 1e-12 (`blocks`) | 249.2 mV, 0.828 UI | 228.5 mV, 0.833 UI | 263.2 mV, 0.828 UI | 40 mV, 0.35 UI (`model_eye_height`, `model_eye_width`) |
+| Model's statistical eye height at 16 dB, BER 1e-12 (`blocks`) | 195.9 mV | 186.0 mV | 209.5 mV | open, stretch (`eye16_height`) |
 
 The die pad misses the plan's 0.8 pF: about 330 fF sits on the pad net's own strap and bus, and the
 drawn drain wiring adds about 290 fF, so the return loss is 12.7 to 13.4 dB against the plan's
-14 dB, with the row's 12 dB met. The energy rose from 7.91 pJ on the schematic to 9.54 pJ with the
-drawn wiring, above the stretch 8 pJ. The idle power does not yet hold the routed logic's leakage
-and wake clock, which need the flow. At the fast corner it is mostly the gate leakage of the twelve
-decaps. The model's eyes are estimates that assume 1 ps rms random jitter and 1 mV rms noise at the
-receiver; the statistical eye is read at a BER of 1e-12 from the tap pulse responses of the corner's
-extracted driver, and proves no error rate.
+14 dB, with the row's 12 dB met. The energy meets the stretch 8 pJ at tt and slow and misses it at
+fast (8.56 pJ), where the driver's current is highest. At the fast corner the idle power is mostly
+the gate leakage of the fourteen decaps and the routed logic. The model's eyes are estimates that
+assume 1 ps rms random jitter and 1 mV rms noise at the receiver; the statistical eye is read at a
+BER of 1e-12 from the tap pulse responses of the corner's extracted driver, and proves no error rate.
 
 The logic bench (`signoff sim signoff/buckle_tx.toml logic`, Icarus on the model's replica tables,
 no corner) gives `failures = 0` over 37 calibration cases and one whole scenario, `timeout_flagged =
@@ -111,28 +118,43 @@ temperature drift and the crossed corners.
 
 ### CPU seconds of each bench
 
-From the `signoff sim` runs above, with up to nine runs sharing the machine's eight cores. The lane's
-CPU varies by up to 25% with the load on the machine.
+From the `signoff sim` runs above, with up to fourteen runs sharing the machine's eight cores. The
+lane's CPU varies by up to 25% with the load on the machine.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| `lane` (calibration, model, RTL and transistor lane) | 760 | 748 | 789 |
-| `zcal`, each of 8 samples | 50 to 55 | 54 to 57 | 58 to 60 |
-| `blocks` (ngspice, plus 14 to 18 s of Python for the model) | 711 | 685 | 647 |
-| `slice` (`signoff/slice.toml`) | 98 | 72 | 79 |
-| `logic` (no corner) | 7 | | |
+| `lane` (calibration, model, RTL and transistor lane) | 700 | 672 | 727 |
+| `zcal`, each of 8 samples | 47 to 50 | 43 to 45 | 46 to 48 |
+| `blocks` (ngspice, plus 15 to 18 s of Python for the model) | 238 | 228 | 219 |
+| `slice` (`signoff/slice.toml`) | 39 | 38 | 38 |
+| `logic` (no corner) | 8 | | |
+| `flow` (no corner, reads the reports) | 0.2 | | |
 
-`make layout` takes about 90 CPU s, most of it Magic. The de-emphasis step of `blocks` took about
-450 CPU s of its total in those runs. It now runs under KLU, and a rerun at tt with the machine
-otherwise quiet gave the same figures in 250 CPU s for the whole bench (100 s of de-emphasis). A whole `signoff run` also reruns the `blocks` bench at three corners for each of the two
-planted circuit faults after rebuilding the layout, the `logic` bench for the planted logic fault,
-and LVS for the planted layout fault.
+`make layout` takes about 60 to 90 CPU s, most of it Magic, and `make flow` 759 CPU s on two threads
+and 901 s on eight (it uses at most four). A whole
+`signoff run` also reruns the `blocks` bench at three corners for each of the two planted circuit
+faults after rebuilding the layout, the `logic` bench for the planted logic fault, and LVS for the
+planted layout fault.
+
+### Open items
+
+`signoff/pending` holds what is not met, and CI prints it:
+
+- `energy_stretch`: the stretch 8 pJ is met at tt and slow and missed at fast (8.56 pJ), where the
+  driver alone takes 4.97 pJ.
+- `die_pad`: 1.26 to 1.28 pF against the plan's 0.8 pF (the return-loss row is met).
+- `lane_cpu`: 3.1 to 3.4 CPU seconds a bit on a loaded machine against the plan's 3 s.
+- `idle_logic_budget`: the routed logic's 0.271 mW of idle power against the plan's 0.05 mW (the
+  idle row is met).
+
+Each has three recorded attempts in `doc/design_notes.rst`. No row of the specification is open.
 
 ## Getting started
 
 The project needs a machine with ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11,
 Icarus Verilog (`iverilog`, `vvp`), Yosys with `read_slang` built in, KLayout (which draws the slice
-with the kit's PCells), Magic (which extracts it) and `make`. It also needs
+with the kit's PCells), Magic (which extracts it), OpenROAD with OpenSTA (`openroad`, `sta`) and the
+OpenROAD-flow-scripts for ihp-sg13g2 under `$FLOW_HOME`, and `make`. It also needs
 `signoff`, the sign-off command installed on the machine, which runs the benches at every corner and
 holds each figure to the specification's limits. Only a last line of `SIGNOFF PASS` from it means
 signed off. While rows stand in `signoff/pending` its last line is `SIGNOFF OPEN`.
@@ -153,9 +175,11 @@ make check
 Both commands install the Python packages they need (numpy, scipy, scikit-rf, matplotlib and pytest)
 first. `make lane CORNER=slow` runs another corner. `make zcal`, `make blocks`, `make logic`,
 `make serializer` and `make driver` run the other benches, `make crossed` runs the crossed corners, and
-`make corners` records every bench at every corner. `make layout` draws and extracts the slice
-(`make check` does so before the sign-off), and the benches run by hand take that extraction once it
-is built, or else the slice's schematic, and say which.
+`make corners` records every bench at every corner. `make layout` draws and extracts the slice and
+`make flow` routes the logic (`make check` does both before the sign-off). The benches run by hand
+take the slice's extraction once it is built, or else its schematic, and say which, and `make blocks`
+needs the routed logic. `make d8-window` drives d8 at both ends of the routed window, and
+`make clock-gate` switches `clk_en` while the clocks are high and counts runts on the gated clocks.
 
 ## Calibration
 
@@ -169,14 +193,31 @@ settles on the mean of the two, so the comparator's offset cancels without a tri
 bench finds the replica impedance per code and the four thresholds (X and Y, each swap state) from
 transistor runs with real `cal_clk` edges, and the RTL then searches on that table.
 
-## Parts still to come
+## Routed logic
 
-The logic's OpenROAD flow is not built yet, and stands in `signoff/pending`. It must keep these
-rules, which came out of the design review (doc/design_review.rst):
+`make flow` (`flow/run.sh`) takes `tx_core` through the kit's stock OpenROAD flow
+(OpenROAD-flow-scripts for ihp-sg13g2, `$FLOW_HOME`, default `/opt/orfs/flow`) with the slow and fast
+Liberty and a 5% derate, and times each corner in an OpenSTA session of its own on the routed netlist.
+`make check` runs it beside the tests and the slice's layout, before the sign-off. The `flow` bench
+(`signoff sim signoff/buckle_tx.toml flow`) reads the flow's reports:
 
-- The idle power counts the routed logic's leakage and its wake clock.
-- The flow constrains d8 to the window that the serializer bench measured, and the lane is driven at
-  both ends of that window.
+| Figure (routed tx_core) | Result | Limit |
+|---|---|---|
+| Detailed-route violations | 0 | 0 (`flow_violations`) |
+| Worst setup slack, slow / fast | 0.123 / 0.626 ns | 0 (`flow_setup`) |
+| Worst hold slack, slow / fast | 0.125 / 0.055 ns | 0 (`flow_hold`) |
+| d8 arrival after the `clk312` falling edge, earliest / latest | 0.373 / 1.027 ns | 1.55 ns (the serializer's window) |
+| Standard cells and their area | 4174, 54804 µm² | |
+| Die area | 139472 µm² | |
+| Idle power at tt (OpenSTA, typical Liberty) | 0.271 mW | added to `idle_mw` |
+| CPU of `make flow` | 901 s on eight threads, 759 s on two | 15 CPU minutes |
+
+The SDC (`flow/tx_core.sdc`) holds d8 to arrive by 1.55 ns after the falling edge of `clk312`, the
+latest launch at which the serializer bench ran error-free. `make d8-window` drives d8 at both ends of
+the window that the flow reports (0.373 and 1.027 ns) at slow and fast, and the tree is error-free in
+all four runs (71 bits a tap each). The blocks bench adds the routed logic's idle power to `idle_mw`.
+That share, 0.271 mW, misses the plan's 0.05 mW and stands in `signoff/pending`, while the whole idle
+power meets the 0.5 mW row.
 
 ## Layout of the tree
 
@@ -186,9 +227,10 @@ rules, which came out of the design review (doc/design_review.rst):
 | `levels/` | blocks built only from leaves: `mux2`, `serializer`, `driver_side`, `slice`, `tx_lane`, `replica`, `zcal_sense`, `zcal_front` |
 | `layout/` | the slice's layout script, its wire resistance, its extraction and its plot |
 | `rtl/` | the SystemVerilog logic, one module a file |
+| `flow/` | the logic's OpenROAD flow script, its SDC, and the OpenSTA scripts for each corner and for idle power |
 | `tb/` | Icarus testbenches, with the behavioural replica and the modelled lane |
 | `buckle/` | Python: channel, model, eye and supply measurements, PRBS, codes, calibration and RTL runs, stimulus, the lane bench |
-| `bench/` | benches for the serializer, the driver side, calibration, the blocks, the logic and the crossed corners |
+| `bench/` | benches for the serializer, the clock gate, the d8 window, the driver side, calibration, the blocks, the logic, the flow and the crossed corners |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | tests of the product code and the bench parts, with inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design notes and plots |
@@ -235,8 +277,8 @@ edge of `clk312`. Yosys reads it with `read_slang` and no warning (`tests/test_l
 | `vddq`, `vssq` | 2 | supply | driver output pair |
 
 The tree was run error-free with d8 launched up to 1.55 ns after the falling edge of the bench's
-312.5 MHz clock at every corner (see the datasheet). The logic's flow must hold d8 inside that window,
-which is still open on the pending list.
+312.5 MHz clock at every corner (see the datasheet). The flow holds d8 inside that window, and the
+routed logic's d8 arrives 0.373 to 1.027 ns after that edge.
 
 Enable bits 0 to 7 are the main bank (0.25, 0.5, 1, 2, 4, 8, 16 and 16 units), bits 8 to 12 the post
 bank (0.5 to 8 units) and bits 13 to 16 the pre bank (0.5 to 4 units).
