@@ -6,6 +6,10 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/flow
 reports=$work/reports/ihp-sg13g2/tx_core/base
 export TMPDIR=/tmp
+
+# Run the flow's own make serially, because its targets are not safe in parallel and a parent make
+# started with -j passes its job server down
+unset MAKEFLAGS MFLAGS MAKELEVEL
 # Use at most four threads, because more add CPU time and little speed on a block this size
 cores=$(nproc)
 export NUM_CORES=${NUM_CORES:-$(( cores < 4 ? cores : 4 ))}
