@@ -11,7 +11,8 @@ export TMPDIR=/tmp
 # started with -j passes its job server down
 unset MAKEFLAGS MFLAGS MAKELEVEL
 # Use at most four threads, because more add CPU time and little speed on a block this size
-cores=$(nproc)
+# nproc --all ignores OMP_NUM_THREADS, which CI sets to 1 for the simulators.
+cores=$(nproc --all)
 export NUM_CORES=${NUM_CORES:-$(( cores < 4 ? cores : 4 ))}
 flow=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work")
 
