@@ -2,17 +2,25 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LANE_CONFIG := signoff/buckle_tx.toml
+DRAWN_CONFIGS := $(filter-out $(LANE_CONFIG),$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: setup check test signoff flow lane serializer driver drift zcal blocks bathtub logic trace-plot crossed d8-window clock-gate channel-plot corners layout layout-plot clean
+.PHONY: setup check test signoff signoff-drawn signoff-lane flow lane serializer driver drift zcal blocks bathtub logic trace-plot crossed d8-window clock-gate channel-plot corners layout layout-plot clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
 
-# Build the slice and the routed logic beside the tests, then sign off
+# Sign off the drawn blocks and route the logic beside the tests, then sign off the lane, which
+# reads the routed logic
 check:
-	$(MAKE) --no-print-directory -j3 --output-sync=target test layout flow
-	$(MAKE) --no-print-directory signoff
+	@status=0; start=$$(date +%s); \
+	$(MAKE) --no-print-directory -k -j3 --output-sync=target test signoff-drawn flow || status=1; \
+	middle=$$(date +%s); echo "check: tests, drawn blocks and flow took $$((middle - start)) s"; \
+	$(MAKE) --no-print-directory signoff-lane || status=1; \
+	echo "check: lane sign-off took $$(($$(date +%s) - middle)) s"; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
 
 test: setup
 	$(PYTHON) -m pytest -q tests
@@ -24,6 +32,16 @@ signoff:
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
+
+signoff-drawn: layout
+	@status=0; for config in $(DRAWN_CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; \
+	exit $$status
+
+signoff-lane:
+	@echo "signoff run $(LANE_CONFIG)"; signoff run $(LANE_CONFIG)
 
 lane: setup
 	$(PYTHON) -m buckle.lane --corner $(CORNER) --dir build/lane/$(CORNER) --plot build/lane/$(CORNER)/eye.png

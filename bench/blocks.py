@@ -2,8 +2,9 @@
 
 import argparse
 import math
-import os
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -25,19 +26,18 @@ FLOW_WORK = kit.ROOT / "build" / "flow"
 
 
 class Steps:
-    """Progress and CPU seconds of the bench's steps."""
+    """Progress, wall seconds and CPU seconds of the bench's steps."""
 
     def __init__(self, corner_name):
         self.corner_name = corner_name
         self.start = kit.children_cpu()
-        self.mark = self.start
 
     def begin(self, name):
-        self.mark = kit.children_cpu()
         print(f"blocks at {self.corner_name}: {name}", flush=True)
+        return time.monotonic()
 
-    def end(self, name):
-        print(f"blocks at {self.corner_name}: {name} took {kit.children_cpu() - self.mark:.1f} CPU s", flush=True)
+    def end(self, name, started):
+        print(f"blocks at {self.corner_name}: {name} took {time.monotonic() - started:.1f} s", flush=True)
 
     def total(self):
         return kit.children_cpu() - self.start
@@ -268,8 +268,6 @@ def measure_idle(header, netlist, folder, vdd, n_pu, n_pd):
 def measure_model(header, netlist, folder, vdd, n_pu, n_pd):
     """Pulses, taps by the statistical eye at 14 and 16 dB, and the deterministic eye of the lane's bits."""
     pulses = model.tap_pulses(header, netlist, folder / "pulses", vdd, n_pu, n_pd)
-    print(f"model_source_ohm = {pulses.source_ohm:.2f}")
-    print(f"model_pad_ff = {pulses.pad_farad * 1e15:.1f}", flush=True)
     eyes = {}
     for loss_db in (14, 16):
         w_pre, w_post, result = model.tap_search(pulses, loss_db)
@@ -280,7 +278,63 @@ def measure_model(header, netlist, folder, vdd, n_pu, n_pd):
     w_pre, w_post, _ = eyes[14]
     pulse = model.receiver_pulse(pulses, n_pu, n_pd, w_pre, w_post, 14)
     lane_eye = model.deterministic_eye(pulse, pulses.step, prbs.prbs7(lane.WORDS * 8), lane.SETTLING_BITS, lane.COUNTED_BITS)
-    return eyes, lane_eye
+    return pulses, eyes, lane_eye
+
+
+def model_figures(header, netlist, folder, vdd, n_pu, n_pd):
+    """The model's figures as printed lines, its eyes, and the Python CPU seconds of this thread."""
+    before = time.thread_time()
+    pulses, eyes, lane_eye = measure_model(header, netlist, folder, vdd, n_pu, n_pd)
+    w_pre, w_post, result = eyes[14]
+    w_pre16, w_post16, result16 = eyes[16]
+    lines = [f"model_source_ohm = {pulses.source_ohm:.2f}", f"model_pad_ff = {pulses.pad_farad * 1e15:.1f}",
+             f"w_pre = {w_pre}", f"w_post = {w_post}",
+             f"model_eye_height_mv = {result.height * 1e3:.2f}", f"model_eye_width_ui = {result.width:.4f}",
+             f"w_pre_16db = {w_pre16}", f"w_post_16db = {w_post16}",
+             f"model16_eye_height_mv = {result16.height * 1e3:.2f}", f"model16_eye_width_ui = {result16.width:.4f}",
+             f"model_lane_eye_height_mv = {lane_eye.height * 1e3:.2f}",
+             f"model_lane_eye_width_ui = {lane_eye.width:.4f}",
+             f"model: statistical eye at BER {model.BER:g} with {model.JITTER_RMS * 1e12:g} ps rms jitter "
+             f"and {model.NOISE_RMS * 1e3:g} mV rms noise",
+             f"model_python_cpu_s = {time.thread_time() - before:.1f}"]
+    return lines, eyes
+
+
+def deemphasis_figures(header, netlist, folder, vdd, n_pu, n_pd):
+    reach, step, w_reach = measure_deemphasis(header, netlist, folder, vdd, n_pu, n_pd)
+    return [f"deemph_range_db = {reach:.3f}", f"deemph_step_db = {step:.3f}", f"deemph_reach_w_post = {w_reach}"]
+
+
+def return_loss_figures(header, netlist, folder, vdd, n_pu, n_pd):
+    return_loss, cpad = measure_return_loss(header, netlist, folder, vdd, n_pu, n_pd)
+    return [f"return_loss_db = {return_loss:.3f}", f"cpad_ff = {cpad * 1e15:.1f}"]
+
+
+def idle_figures(header, netlist, folder, vdd, n_pu, n_pd):
+    core, driver = measure_idle(header, netlist, folder, vdd, n_pu, n_pd)
+    logic, logic_leakage = flow_reports.idle_logic_power(FLOW_WORK, log=folder / "idle_logic.log")
+    return [f"idle_core_mw = {core * 1e3:.4f}", f"idle_driver_mw = {driver * 1e3:.4f}",
+            f"idle_logic_mw = {logic * 1e3:.4f}", f"idle_logic_leakage_mw = {logic_leakage * 1e3:.4f}",
+            f"idle_mw = {(core + driver + logic) * 1e3:.4f}",
+            "idle: idle_mw adds the lane's core and driver supplies (ngspice) and the routed logic (OpenSTA on the "
+            "flow's netlist and SPEF, typical Liberty at every corner, clk312 and the divider running)"]
+
+
+def measure_side_by_side(steps, tasks):
+    """Run each step in a thread of its own and return its result by name, once every step has ended.
+
+    Each step runs its decks in a folder of its own, because ngspice reads a .spiceinit from the
+    deck's folder and a neighbour would rewrite it while that run starts.
+    """
+    def timed(name, task):
+        started = steps.begin(name)
+        result = task()
+        steps.end(name, started)
+        return result
+
+    with ThreadPoolExecutor(len(tasks)) as pool:
+        futures = {name: pool.submit(timed, name, task) for name, task in tasks.items()}
+    return {name: future.result() for name, future in futures.items()}
 
 
 def main(argv=None):
@@ -306,72 +360,45 @@ def main(argv=None):
         return 1
 
     # find the codes
-    steps.begin(f"{args.codes} codes")
+    started = steps.begin(f"{args.codes} codes")
     if args.codes == "calibrated":
         n_pu, n_pd = calibrated_codes(header, netlist, folder, vdd)
     else:
         n_pu, n_pd = swept_codes(header, netlist, folder)
     print(f"n_pu = {n_pu}\nn_pd = {n_pd}", flush=True)
-    steps.end("codes")
+    steps.end("codes", started)
 
-    # measure the de-emphasis
-    steps.begin("de-emphasis")
-    reach, step, w_reach = measure_deemphasis(header, netlist, folder, vdd, n_pu, n_pd)
-    print(f"deemph_range_db = {reach:.3f}\ndeemph_step_db = {step:.3f}\ndeemph_reach_w_post = {w_reach}", flush=True)
-    steps.end("de-emphasis")
+    # measure idle power, de-emphasis, model and return loss side by side, longest first
+    measures = {"idle": idle_figures, "de-emphasis": deemphasis_figures, "model": model_figures,
+                "return loss": return_loss_figures}
+    tasks = {}
+    for name, measure in measures.items():
+        place = folder / name.replace(" ", "_").replace("-", "")
+        place.mkdir(parents=True, exist_ok=True)
+        tasks[name] = (lambda measure=measure, place=place: measure(header, netlist, place, vdd, n_pu, n_pd))
+    results = measure_side_by_side(steps, tasks)
+    model_lines, eyes = results.pop("model")
+    for lines in [*results.values(), model_lines]:
+        print("\n".join(lines), flush=True)
 
-    # measure the return loss and the pad
-    steps.begin("return loss")
-    return_loss, cpad = measure_return_loss(header, netlist, folder, vdd, n_pu, n_pd)
-    print(f"return_loss_db = {return_loss:.3f}\ncpad_ff = {cpad * 1e15:.1f}", flush=True)
-    steps.end("return loss")
-
-    # measure the idle power
-    steps.begin("idle")
-    core, driver = measure_idle(header, netlist, folder, vdd, n_pu, n_pd)
-    logic, logic_leakage = flow_reports.idle_logic_power(FLOW_WORK, log=folder / "idle_logic.log")
-    print(f"idle_core_mw = {core * 1e3:.4f}\nidle_driver_mw = {driver * 1e3:.4f}")
-    print(f"idle_logic_mw = {logic * 1e3:.4f}\nidle_logic_leakage_mw = {logic_leakage * 1e3:.4f}")
-    print(f"idle_mw = {(core + driver + logic) * 1e3:.4f}")
-    print("idle: idle_mw adds the lane's core and driver supplies (ngspice) and the routed logic (OpenSTA on the "
-          "flow's netlist and SPEF, typical Liberty at every corner, clk312 and the divider running)", flush=True)
-    steps.end("idle")
-
-    # run the model
-    steps.begin("model")
-    before = os.times()
-    eyes, lane_eye = measure_model(header, netlist, folder, vdd, n_pu, n_pd)
-    w_pre, w_post, result = eyes[14]
-    print(f"w_pre = {w_pre}\nw_post = {w_post}")
-    print(f"model_eye_height_mv = {result.height * 1e3:.2f}\nmodel_eye_width_ui = {result.width:.4f}")
-    w_pre16, w_post16, result16 = eyes[16]
-    print(f"w_pre_16db = {w_pre16}\nw_post_16db = {w_post16}")
-    print(f"model16_eye_height_mv = {result16.height * 1e3:.2f}\nmodel16_eye_width_ui = {result16.width:.4f}")
-    print(f"model_lane_eye_height_mv = {lane_eye.height * 1e3:.2f}\nmodel_lane_eye_width_ui = {lane_eye.width:.4f}")
-    print(f"model: statistical eye at BER {model.BER:g} with {model.JITTER_RMS * 1e12:g} ps rms jitter "
-          f"and {model.NOISE_RMS * 1e3:g} mV rms noise", flush=True)
     if args.plot:
-        model.plot_bathtub({f"14 dB at {corner_name}": result, f"16 dB at {corner_name}": result16}, args.plot)
+        model.plot_bathtub({f"14 dB at {corner_name}": eyes[14][2], f"16 dB at {corner_name}": eyes[16][2]}, args.plot)
         print(f"bathtub = {args.plot}")
-    after = os.times()
-    steps.end("model")
 
-    print(f"model_python_cpu_s = {after.user + after.system - before.user - before.system:.1f}")
     print(f"cpu_s = {steps.total():.1f}")
     return 0
 
 
 def slice_bench(header, folder, netlist, vdd, steps):
     """Return loss of two slices with the codes of a DC sweep of the slice, for the slice configuration."""
-    steps.begin("swept codes")
+    started = steps.begin("swept codes")
     n_pu, n_pd = swept_codes(header, netlist, folder)
     print(f"n_pu = {n_pu}\nn_pd = {n_pd}", flush=True)
-    steps.end("codes")
+    steps.end("codes", started)
 
-    steps.begin("return loss")
-    return_loss, cpad = measure_return_loss(header, netlist, folder, vdd, n_pu, n_pd)
-    print(f"return_loss_db = {return_loss:.3f}\ncpad_ff = {cpad * 1e15:.1f}", flush=True)
-    steps.end("return loss")
+    started = steps.begin("return loss")
+    print("\n".join(return_loss_figures(header, netlist, folder, vdd, n_pu, n_pd)), flush=True)
+    steps.end("return loss", started)
     print(f"cpu_s = {steps.total():.1f}")
     return 0
 

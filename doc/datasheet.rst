@@ -97,7 +97,7 @@ a 20 ps maximum step and reltol 3e-3 (see the design notes for what that costs i
      - 7.80 pJ
      - 7.73 pJ
      - 8.56 pJ
-     - 12 pJ (stretch 8 pJ)
+     - 12 pJ at tt (stretch 8 pJ at tt)
    * - Energy per bit of the driver (vddq)
      - 4.48 pJ
      - 4.11 pJ

@@ -126,3 +126,27 @@ def test_idle_deck_instances_match_their_subcircuits(tmp_path):
     assert by_port["clk_en"] == "vss"
     assert {by_port[f"enpub{bit}"] for bit in range(codes.GROUPS)} == {"vdd"}
     assert {by_port[f"enpd{bit}"] for bit in range(codes.GROUPS)} == {"vss"}
+
+
+def test_side_by_side_steps_run_together_and_return_by_name():
+    import threading
+
+    # make each step wait for the other, which only steps that run together can pass
+    barrier = threading.Barrier(2, timeout=10)
+
+    def step(value):
+        barrier.wait()
+        return value
+
+    steps = blocks.Steps("tt")
+    results = blocks.measure_side_by_side(steps, {"first": lambda: step(["a = 1"]), "second": lambda: step(["b = 2"])})
+    assert results == {"first": ["a = 1"], "second": ["b = 2"]}
+
+
+def test_side_by_side_steps_raise_a_failed_step():
+    def failing():
+        raise RuntimeError("ngspice failed on idle.sp")
+
+    steps = blocks.Steps("tt")
+    with pytest.raises(RuntimeError, match="idle.sp"):
+        blocks.measure_side_by_side(steps, {"idle": failing, "return loss": lambda: ["return_loss_db = 13.0"]})
