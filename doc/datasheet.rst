@@ -341,11 +341,20 @@ lane does, then measures the transistor driver and the assembled lane in idle, a
      - 186.0 mV, 0.817 UI
      - 209.5 mV, 0.813 UI
      - open, stretch
-   * - CPU, ngspice and Python
-     - 220 + 18 s
-     - 212 + 15 s
-     - 201 + 17 s
+   * - CPU, ngspice and Python (CI run of 7ac28aa)
+     - 203 + 15 s
+     - 210 + 16 s
+     - 210 + 19 s
      - 
+   * - Wall time (CI run of 7ac28aa)
+     - 128 s
+     - 128 s
+     - 138 s
+     - 
+
+After the codes are found, the bench runs the idle, de-emphasis, model and return-loss simulations
+side by side, each in a folder of its own. The CI run of 7ac28aa gave the same figures as the
+``signoff sim`` runs in this table.
 
 The de-emphasis is read from driver DC operating points into the matched load for every w_post up to
 the first that reaches 8 dB, with the enables that the 128ths map gives at the calibrated codes. Idle

@@ -290,6 +290,20 @@ Idle power of the routed logic
    ``w_pre`` through the FFE map, so it was dropped too. The lane's whole idle power (0.348 mW at
    tt) meets the 0.5 mW row, and the logic's share stays a missed plan budget.
 
+Sign-off time
+-------------
+
+CI over 30 minutes
+   A clean clone took 33.9 minutes on eight cores. The slice's sign-off (about 3 minutes) waited for
+   the lane's, and each of the two planted circuit faults reruns the ``blocks`` bench at three
+   corners on two cores, which kept the fault stage at 718 s because the bench ran its five
+   simulations one after another. The drawn blocks are now signed off beside the flow, and the
+   ``blocks`` bench runs its idle, de-emphasis, model and return-loss simulations side by side once
+   the codes are found, each in a folder of its own because ngspice reads its ``.spiceinit`` from
+   the deck's folder. The bench fell from 236 to 170 s of wall time at tt under ``signoff sim``, and
+   CI took 26.4 minutes, with the fault stage at 404 s. The spec stage (802 s) is the transistor
+   lane's, 86 s of calibration, model and RTL and 540 to 650 s of transient.
+
 Model
 -----
 

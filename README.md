@@ -46,7 +46,9 @@ starts from that idle state (every driver group off, clocks gated), wakes on the
 `clk_en`, and sends 192 bits of the RTL's PRBS7 words through the 14 dB channel; it lets 40 settle
 after the first data bit and counts the next 127, one whole PRBS7 period. A run this short proves no
 low error rate, and ngspice's devices add no noise in a transient. The corners are tt (1.20 V,
-27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -40 °C).
+27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -40 °C). The `bash .ci/run` run of commit
+7ac28aa gave the same figures at every corner in the table below except the CPU, which it gave as
+3.10, 2.82 and 3.26 s a bit.
 
 | Figure (extracted slice) | tt | slow | fast | Limit |
 |---|---|---|---|---|
@@ -119,23 +121,32 @@ temperature drift and the crossed corners.
 
 ### CPU seconds of each bench
 
-From the `signoff sim` runs above, with up to fourteen runs sharing the machine's eight cores. The
-lane's CPU varies by up to 25% with the load on the machine.
+From the `bash .ci/run` run of commit 7ac28aa in a fresh clone on eight cores, where up to fourteen
+runs share the cores. The lane's CPU varies by up to 25% with the load on the machine.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| `lane` (calibration, model, RTL and transistor lane) | 700 | 672 | 727 |
-| `zcal`, each of 8 samples | 47 to 50 | 43 to 45 | 46 to 48 |
-| `blocks` (ngspice, plus 15 to 18 s of Python for the model) | 238 | 228 | 219 |
-| `slice` (`signoff/slice.toml`) | 39 | 38 | 38 |
-| `logic` (no corner) | 8 | | |
+| `lane` (calibration, model, RTL and transistor lane) | 667 (3.10 s a bit) | 611 (2.82 s a bit) | 699 (3.26 s a bit) |
+| `zcal`, each of 8 samples | 40 to 47 | 30 to 41 | 27 to 32 |
+| `blocks` (ngspice, plus 15 to 19 s of Python for the model) | 203 | 210 | 210 |
+| `slice` (`signoff/slice.toml`) | 33 | 32 | 32 |
+| `logic` (no corner) | 6 | | |
 | `flow` (no corner, reads the reports) | 0.2 | | |
 
-`make layout` takes about 60 to 90 CPU s, most of it Magic, and `make flow` 759 CPU s on two threads
-and 901 s on eight (it uses at most four). A whole
-`signoff run` also reruns the `blocks` bench at three corners for each of the two planted circuit
-faults after rebuilding the layout, the `logic` bench for the planted logic fault, and LVS for the
-planted layout fault.
+The `blocks` bench finds the codes first and then runs its idle, de-emphasis, model and return-loss
+simulations side by side, each in a folder of its own, so it took 128 to 138 s of wall time in that
+run. `make layout` takes about 60 CPU s, most of it Magic, and `make flow` took 675 CPU s on four
+threads. A whole `signoff run` also reruns the `blocks` bench at three corners for each of the two
+planted circuit faults after rebuilding the layout, the `logic` bench for the planted logic fault,
+and LVS for the planted layout fault.
+
+The same run took 26.4 minutes of wall time (1585 s):
+
+| Stage of `make check` | Wall time |
+|---|---|
+| Tests, layout with the sign-off of `signoff/slice.toml` and `signoff/serializer.toml`, and `make flow`, side by side | 377 s |
+| `signoff run signoff/buckle_tx.toml`: the slice's extraction and the spec rows | 802 s |
+| `signoff run signoff/buckle_tx.toml`: the three planted faults | 404 s |
 
 ### Open items
 
@@ -148,7 +159,7 @@ planted layout fault.
   is not drawn yet, so `signoff/serializer.toml` has no layout, its DRC, LVS and pex print N/A, and
   its margin bench does not exist.
 - `die_pad`: 1.26 to 1.28 pF against the plan's 0.8 pF (the return-loss row is met).
-- `lane_cpu`: 3.1 to 3.4 CPU seconds a bit on a loaded machine against the plan's 3 s.
+- `lane_cpu`: 2.8 to 3.4 CPU seconds a bit on a loaded machine against the plan's 3 s.
 - `idle_logic_budget`: the routed logic's 0.271 mW of idle power against the plan's 0.05 mW (the
   idle row is met).
 
