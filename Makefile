@@ -6,19 +6,29 @@ LANE_CONFIG := signoff/buckle_tx.toml
 DRAWN_CONFIGS := $(filter-out $(LANE_CONFIG),$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: setup check test signoff signoff-drawn signoff-lane flow lane serializer driver drift zcal zcal-quiet supply-noise blocks transitions bathtub logic ramp-tables trace-plot crossed d8-window clock-gate channel-plot corners layout layout-plot clean
+.PHONY: setup check test signoff signoff-drawn signoff-lane flow lane serializer driver drift zcal zcal-quiet supply-noise blocks transitions bathtub logic ramp-tables trace-plot crossed d8-window clock-gate current-density channel-plot corners layout layout-slice layout-plot clean
+
+# Built views that the benches read by hand
+SLICE_NETLIST := build/layout/slice.extracted.spice
+SLICE_SOURCES := $(wildcard layout/*.py) levels/slice.spice levels/driver_side.spice $(wildcard cells/*.spice)
+FLOW_REPORT := build/flow/reports/ihp-sg13g2/tx_core/base/corner_slow.rpt
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
 
 # Sign off the drawn blocks and route the logic beside the tests, then sign off the lane, which
-# reads the routed logic
+# reads the routed logic. Each stage prints its wall time and the CPU time of all it ran.
 check:
-	@status=0; start=$$(date +%s); \
+	@status=0; start=$$(date +%s); mkdir -p build; \
+	cpu() { awk 'NR == 2 { for (i = 1; i <= 2; i++) { split($$i, part, "m"); total += part[1] * 60 + part[2] } \
+		printf "%.0f", total }' build/check_times.txt; }; \
 	$(MAKE) --no-print-directory -k -j3 --output-sync=target test signoff-drawn flow || status=1; \
-	middle=$$(date +%s); echo "check: tests, drawn blocks and flow took $$((middle - start)) s"; \
+	middle=$$(date +%s); times > build/check_times.txt; first_cpu=$$(cpu); \
+	echo "check: tests, drawn blocks and flow took $$((middle - start)) s and $$first_cpu CPU s"; \
 	$(MAKE) --no-print-directory signoff-lane || status=1; \
-	echo "check: lane sign-off took $$(($$(date +%s) - middle)) s"; \
+	times > build/check_times.txt; \
+	echo "check: lane sign-off took $$(($$(date +%s) - middle)) s and $$(($$(cpu) - first_cpu)) CPU s"; \
+	echo "check: all took $$(($$(date +%s) - start)) s and $$(cpu) CPU s"; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
@@ -43,7 +53,14 @@ signoff-drawn: layout
 signoff-lane:
 	@echo "signoff run $(LANE_CONFIG)"; signoff run $(LANE_CONFIG)
 
-lane: setup
+# The lane reads the extracted slice and the routed logic's arrival times, and builds them when missing
+$(SLICE_NETLIST): $(SLICE_SOURCES)
+	$(MAKE) --no-print-directory layout-slice
+
+$(FLOW_REPORT):
+	flow/run.sh
+
+lane: setup $(SLICE_NETLIST) | $(FLOW_REPORT)
 	$(PYTHON) -m buckle.lane --corner $(CORNER) --dir build/lane/$(CORNER) --plot build/lane/$(CORNER)/eye.png
 
 serializer: setup
@@ -55,7 +72,7 @@ driver: setup
 # Calibrate at -40 C, then hold and track the codes to 125 C, the three processes side by side,
 # each failure recorded with its reason
 DRIFT_CORNERS := tt slow fast
-drift: setup
+drift: setup $(SLICE_NETLIST)
 	@mkdir -p build/drift; pids=""; \
 	for corner in $(DRIFT_CORNERS); do \
 		echo "drift at $$corner: build/drift/$$corner.txt"; \
@@ -70,11 +87,11 @@ drift: setup
 	done; \
 	exit $$status
 
-zcal: setup
+zcal: setup $(SLICE_NETLIST)
 	$(PYTHON) bench/zcal.py --corner $(CORNER) --dir build/zcal/$(CORNER)
 
 # The zcal bench with quiet supplies, to compare with the thresholds under the lane's noise
-zcal-quiet: setup
+zcal-quiet: setup $(SLICE_NETLIST)
 	$(PYTHON) bench/zcal.py --corner $(CORNER) --dir build/zcal-quiet/$(CORNER) --quiet
 
 # Describe the lane's supply noise from lane runs by hand at each corner
@@ -89,11 +106,11 @@ supply-noise: setup
 	if [ $$status -ne 0 ]; then echo "a lane run failed, see build/noise_lane"; exit 1; fi
 	$(PYTHON) -m buckle.supply_noise describe --lanes build/noise_lane --out bench/supply_noise.json
 
-blocks: setup
+blocks: setup $(SLICE_NETLIST) | $(FLOW_REPORT)
 	$(PYTHON) bench/blocks.py --corner $(CORNER) --dir build/blocks/$(CORNER)
 
 # Step the codes across the main and post carries while PRBS7 runs
-transitions: setup
+transitions: setup $(SLICE_NETLIST)
 	$(PYTHON) bench/transitions.py --corner $(CORNER) --dir build/transitions/$(CORNER)
 
 bathtub: setup
@@ -118,6 +135,10 @@ crossed: setup
 clock-gate: setup
 	$(PYTHON) bench/clock_gate.py --corner $(CORNER) --dir build/clock_gate/$(CORNER)
 
+# Rerun the lane with every rsil current saved and give the worst current per um of width
+current-density: setup $(SLICE_NETLIST) | $(FLOW_REPORT)
+	$(PYTHON) bench/current_density.py --corner $(CORNER) --dir build/current_density/$(CORNER)
+
 # Drive d8 at both ends of the routed logic's window, at slow and fast
 d8-window: setup
 	$(PYTHON) bench/d8_window.py --dir build/d8_window
@@ -129,13 +150,16 @@ channel-plot:
 flow:
 	flow/run.sh
 
-# Drawn driver-plus-pad slice; the kit's PCells load only inside KLayout
+# Drawn blocks, each on a target of its own so that a fault rebuilds only its block; the kit's
+# PCells load only inside KLayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-layout:
+layout: layout-slice
+
+layout-slice:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/slice.py
 	$(PYTHON) layout/extract.py
 
-layout-plot: layout
+layout-plot: $(SLICE_NETLIST)
 	$(PYTHON) layout/plot.py build/layout/slice.gds doc/slice_layout.png
 
 # Record every corner of the block benches, failures too

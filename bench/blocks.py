@@ -3,16 +3,22 @@
 import argparse
 import math
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from buckle import channel, codes, flow_reports, kit, lane, model, prbs, stimulus  # noqa: E402
+from buckle import channel, codes, flow_reports, kit, lane, model, stimulus  # noqa: E402
 
 DEEMPHASIS_TARGET_DB = 8.0
 DEEMPHASIS_FIRST_NOMINAL_DB = 9.0
-DEEMPHASIS_CHUNK = 8
+DEEMPHASIS_STEP_DB = 1.5
+DEEMPHASIS_MARGIN = 2
+DEEMPHASIS_CHUNK = 4
+DEEMPHASIS_PART = 14
+DEEMPHASIS_LEVELS = ("00", "10", "01", "11")
+SIMULATIONS = 3
 LOAD_OHM = 50.0
 REFERENCE_OHM = 100.0
 BAND_HZ = (10e6, 1.25e9)
@@ -22,6 +28,12 @@ IDLE_CLOCKS = 0.2e-9
 IDLE_SETTLE = 1.8e-9
 IDLE_STEP = 20e-12
 IDLE_OPTIONS = (".option klu",)
+
+# The retiming cell's flops have two operating points, and one of them enables the clock buffers
+# until the first clk_en low has passed through, so the run starts from the state that idle holds.
+IDLE_STATE = ".ic " + " ".join(f"v(xtx.xser.{node})=0" for node in
+                               ("xretime.m1", "xretime.s1", "xretime.m3", "xretime.s4", "xretime.m5", "enr"))
+IDLE_CORNERS = ("tt",)
 FLOW_WORK = kit.ROOT / "build" / "flow"
 
 
@@ -96,23 +108,24 @@ def nominal_deemphasis_db(counts):
 
 
 def deemphasis_deck(header, netlist, vdd, settings):
-    """One side into the matched load; each setting swept over the four main and post levels."""
+    """One side into the matched load; an operating point of each setting at each main and post level."""
     lines = [codes.side_netlist(Path(header).read_text(), netlist), codes.supplies(vdd),
              f"Vmid mid 0 {vdd / 2}", f"Rload pad mid {LOAD_OHM:g}",
              "Vmain main 0 0", "Vpost post 0 0", "Vpre pre 0 0",
              codes.enable_sources(vdd, [1] * codes.GROUPS, [0] * codes.GROUPS), codes.side_instance(),
-             "* each setting's operating point needs gmin stepping on the extracted slice, which KLU halves",
-             ".option klu"]
+             "* Newton from the initial guess fails on the extracted slice, and going straight to source",
+             "* stepping takes a third of the iterations that gmin stepping does",
+             ".option klu", ".option gminsteps=0 noopiter"]
     control = []
     for index, counts in enumerate(settings):
         enpub = [1 - bit for bit in group_bits(counts[0])]
         enpd = group_bits(counts[1])
         control += [f"alter venpub{bit} dc = {vdd * level}" for bit, level in enumerate(enpub)]
         control += [f"alter venpd{bit} dc = {vdd * level}" for bit, level in enumerate(enpd)]
-        control += [f"dc vmain 0 {vdd} {vdd} vpost 0 {vdd} {vdd}",
-                    f"let full{index} = v(pad)[3] - v(pad)[0]",
-                    f"let emphasis{index} = v(pad)[1] - v(pad)[2]",
-                    f"print full{index} emphasis{index}"]
+        for levels in DEEMPHASIS_LEVELS:
+            main, post = (int(level) for level in levels)
+            control += [f"alter vmain dc = {vdd * main}", f"alter vpost dc = {vdd * post}", "op",
+                        f"let pad{index}_{levels} = v(pad)", f"print pad{index}_{levels}"]
     return deck("driver side de-emphasis", lines, control)
 
 
@@ -123,6 +136,12 @@ def group_bits(counts):
             + codes.binary_bits(n_pre, len(codes.PRE_WEIGHTS)))
 
 
+def setting_swings(text, index):
+    """Full swing and de-emphasized swing of one setting from its four pad voltages, main and post levels in the names."""
+    pad = {levels: codes.printed(text, f"pad{index}_{levels}") for levels in DEEMPHASIS_LEVELS}
+    return pad["11"] - pad["00"], pad["10"] - pad["01"]
+
+
 def deemphasis_db(full, emphasis):
     """Transition swing over the swing of a repeated bit."""
     if not full > 0:
@@ -130,6 +149,13 @@ def deemphasis_db(full, emphasis):
     if not emphasis > 0:
         raise RuntimeError(f"the post tap cancels the main tap: de-emphasized swing {emphasis:.4f} V")
     return 20 * math.log10(full / emphasis)
+
+
+def setting_level(full, emphasis):
+    """De-emphasis of one setting, unbounded where the post tap cancels the main tap."""
+    if full > 0 and not emphasis > 0:
+        return math.inf
+    return deemphasis_db(full, emphasis)
 
 
 def deemphasis_ladder(levels, target_db=DEEMPHASIS_TARGET_DB):
@@ -147,37 +173,79 @@ def deemphasis_ladder(levels, target_db=DEEMPHASIS_TARGET_DB):
     return levels[reach], max(steps, default=0.0), reach
 
 
-def measure_deemphasis(header, netlist, folder, vdd, n_pu, n_pd):
-    """De-emphasis of every w_post value up to the first that reaches the target, from DC points."""
+def deemphasis_reach(levels, largest_step=DEEMPHASIS_STEP_DB):
+    """Largest level of the walk up the register ladder while no step either way exceeds largest_step.
+
+    Returns the level, its first index, and the index where the walk ends, which is the last
+    index when every step is within largest_step.
+    """
+    if len(levels) < 2:
+        raise ValueError("the ladder needs two settings or more")
+    last = next((index - 1 for index in range(1, len(levels))
+                 if not abs(levels[index] - levels[index - 1]) <= largest_step), len(levels) - 1)
+    reach = max(range(last + 1), key=lambda index: levels[index])
+    return levels[reach], reach, last
+
+
+def first_batch(distinct):
+    """Settings to simulate first: past the first nominal 9 dB and a little past the first nominal step over 1.5 dB."""
+    nominal = [nominal_deemphasis_db(counts) for counts in distinct]
+    over_target = next((index for index, level in enumerate(nominal) if level >= DEEMPHASIS_FIRST_NOMINAL_DB),
+                       len(nominal) - 1)
+    large_step = next((index for index in range(1, len(nominal))
+                       if not abs(nominal[index] - nominal[index - 1]) <= DEEMPHASIS_STEP_DB), len(nominal) - 1)
+    return min(max(over_target, large_step + DEEMPHASIS_MARGIN) + 1, len(nominal))
+
+
+def simulate_settings(header, netlist, folder, vdd, settings, first, slots):
+    """De-emphasis of each setting by its bank counts, in decks of a few settings that run as slots come free.
+
+    Each deck runs in a folder of its own, because ngspice reads its .spiceinit from there.
+    """
+    count = -(-len(settings) // DEEMPHASIS_PART)
+    size = -(-len(settings) // count)
+    parts = [(first + start, settings[start:start + size]) for start in range(0, len(settings), size)]
+
+    def simulate(start, part):
+        place = Path(folder) / f"deemphasis{start}"
+        place.mkdir(parents=True, exist_ok=True)
+        with slots:
+            text = run(place, "deemphasis", deemphasis_deck(header, netlist, vdd, part))
+        return {counts: setting_level(*setting_swings(text, index)) for index, counts in enumerate(part)}
+
+    with ThreadPoolExecutor(len(parts)) as pool:
+        results = [pool.submit(simulate, start, part) for start, part in parts]
+    return {counts: level for result in results for counts, level in result.result().items()}
+
+
+def measure_deemphasis(header, netlist, folder, vdd, n_pu, n_pd, slots):
+    """De-emphasis of the w_post register values, simulated up to where the range and the reach are both known.
+
+    Returns (w_post, dB) of every register value simulated, in register order, and whether every
+    setting of the ladder was simulated.
+    """
     settings = post_settings(n_pu, n_pd)
     distinct = list(dict.fromkeys(counts for _, counts in settings))
-
-    # simulate in chunks until a setting reaches the target
-    first = next((index for index, counts in enumerate(distinct)
-                  if nominal_deemphasis_db(counts) >= DEEMPHASIS_FIRST_NOMINAL_DB), len(distinct) - 1) + 1
     measured = {}
-    done = 0
-    chunk = first
-    while done < len(distinct):
-        batch = distinct[done:done + chunk]
-        text = run(folder, f"deemphasis{done}", deemphasis_deck(header, netlist, vdd, batch))
-        for index, counts in enumerate(batch):
-            measured[counts] = deemphasis_db(codes.printed(text, f"full{index}"), codes.printed(text, f"emphasis{index}"))
-        done += len(batch)
-        chunk = DEEMPHASIS_CHUNK
-        print(f"deemphasis: {done} of {len(distinct)} settings, largest {max(measured.values()):.2f} dB", flush=True)
-        if max(measured.values()) >= DEEMPHASIS_TARGET_DB:
-            break
+    end = first_batch(distinct)
+    while True:
+        measured.update(simulate_settings(header, netlist, folder, vdd, distinct[len(measured):end], len(measured), slots))
 
-    # walk the register values simulated, which come first in register order
-    registers = []
-    for w_post, counts in settings:
-        if counts not in measured:
-            break
-        registers.append((w_post, measured[counts]))
-    levels = [level for _, level in registers]
-    reach, step, index = deemphasis_ladder(levels)
-    return reach, step, registers[index][0]
+        # walk the register values simulated, which come first in register order
+        registers = []
+        for w_post, counts in settings:
+            if counts not in measured:
+                break
+            registers.append((w_post, measured[counts]))
+        levels = [level for _, level in registers]
+        whole = end == len(distinct)
+        print(f"deemphasis: {end} of {len(distinct)} settings, up to w_post {registers[-1][0]}", flush=True)
+
+        # stop once a level reaches the target and the walk ends inside the simulated settings
+        _, _, last = deemphasis_reach(levels)
+        if whole or (max(levels) >= DEEMPHASIS_TARGET_DB and last < len(levels) - 1):
+            return registers, whole
+        end = min(end + DEEMPHASIS_CHUNK, len(distinct))
 
 
 # Return loss
@@ -188,8 +256,8 @@ def slice_instance(name, main, pad, prefix):
     return f"X{name} {main} {prefix}post {prefix}pre {enables} {pad} vdd vss vddq vssq slice"
 
 
-def return_loss_deck(header, netlist, vdd, n_pu, n_pd):
-    """Two slices with the codes and static data, the channel's near-end capacitors, and one slice all off."""
+def return_loss_deck(header, netlist, vdd, n_pu, n_pd, die_pad=False):
+    """Two slices with the codes and static data and the channel's near-end capacitors; with die_pad, one slice all off."""
     enpub, enpd = codes.enables(n_pu, n_pd, 0, 0)
     lines = [
         f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}", codes.supplies(vdd), codes.enable_sources(vdd, enpub, enpd),
@@ -198,27 +266,32 @@ def return_loss_deck(header, netlist, vdd, n_pu, n_pd):
         slice_instance("slicep", "datap", "padp", "p_"), slice_instance("slicen", "datan", "padn", "n_"),
         f"Cnearp padp 0 {channel.END_CAPACITANCE:g}", f"Cnearn padn 0 {channel.END_CAPACITANCE:g}",
         "Itest padn padp dc 0 ac 1",
-        "* every group off, for the die-pad capacitance",
-        "Xsliceoff off_main off_post off_pre " + " ".join(f"off_enpub{bit}" for bit in range(codes.GROUPS)) + " "
-        + " ".join(f"off_enpd{bit}" for bit in range(codes.GROUPS)) + " padoff vdd vss vddq vssq slice",
-        *[f"Voff_enpub{bit} off_enpub{bit} 0 {vdd}" for bit in range(codes.GROUPS)],
-        *[f"Voff_enpd{bit} off_enpd{bit} 0 0" for bit in range(codes.GROUPS)],
-        "Voff_main off_main 0 0", "Voff_post off_post 0 0", "Voff_pre off_pre 0 0",
-        f"Vpadoff padoff 0 dc {vdd / 2} ac 1",
     ]
     control = [f"ac dec 40 {BAND_HZ[0]:g} {BAND_HZ[1]:g}",
                "let zdiff = v(padp) - v(padn)",
                f"let returnloss = -db((zdiff - {REFERENCE_OHM:g}) / (zdiff + {REFERENCE_OHM:g}))",
                f"meas ac rlmin min returnloss from={BAND_HZ[0]:g} to={BAND_HZ[1]:g}",
-               "let cpadoff = -imag(i(vpadoff)) / (2 * pi * frequency)",
-               f"meas ac cpad find cpadoff at={BAND_HZ[1]:g}",
-               "print rlmin cpad"]
+               "print rlmin"]
+    if die_pad:
+        lines += [
+            "* every group off, for the die-pad capacitance",
+            "Xsliceoff off_main off_post off_pre " + " ".join(f"off_enpub{bit}" for bit in range(codes.GROUPS)) + " "
+            + " ".join(f"off_enpd{bit}" for bit in range(codes.GROUPS)) + " padoff vdd vss vddq vssq slice",
+            *[f"Voff_enpub{bit} off_enpub{bit} 0 {vdd}" for bit in range(codes.GROUPS)],
+            *[f"Voff_enpd{bit} off_enpd{bit} 0 0" for bit in range(codes.GROUPS)],
+            "Voff_main off_main 0 0", "Voff_post off_post 0 0", "Voff_pre off_pre 0 0",
+            f"Vpadoff padoff 0 dc {vdd / 2} ac 1",
+        ]
+        control += ["let cpadoff = -imag(i(vpadoff)) / (2 * pi * frequency)",
+                    f"meas ac cpad find cpadoff at={BAND_HZ[1]:g}",
+                    "print cpad"]
     return deck("slice return loss", lines, control)
 
 
-def measure_return_loss(header, netlist, folder, vdd, n_pu, n_pd):
-    text = run(folder, "return_loss", return_loss_deck(header, netlist, vdd, n_pu, n_pd))
-    return codes.printed(text, "rlmin"), codes.printed(text, "cpad")
+def measure_return_loss(header, netlist, folder, vdd, n_pu, n_pd, die_pad=False):
+    """Return loss in dB, and with die_pad the die-pad capacitance in F (else None)."""
+    text = run(folder, "return_loss", return_loss_deck(header, netlist, vdd, n_pu, n_pd, die_pad))
+    return codes.printed(text, "rlmin"), codes.printed(text, "cpad") if die_pad else None
 
 
 # Idle power
@@ -258,7 +331,7 @@ def idle_deck(header, netlist, folder, vdd, n_pu, n_pd, options=()):
 
 def measure_idle(header, netlist, folder, vdd, n_pu, n_pd):
     """Idle power drawn from vdd and vddq through the package, in W."""
-    text = run(folder, "idle", idle_deck(header, netlist, folder, vdd, n_pu, n_pd, IDLE_OPTIONS))
+    text = run(folder, "idle", idle_deck(header, netlist, folder, vdd, n_pu, n_pd, (*IDLE_OPTIONS, IDLE_STATE)))
     core, driver = codes.printed(text, "icore"), codes.printed(text, "idriver")
     return -vdd * core, -vdd * driver
 
@@ -266,25 +339,20 @@ def measure_idle(header, netlist, folder, vdd, n_pu, n_pd):
 # Model
 
 def measure_model(header, netlist, folder, vdd, n_pu, n_pd):
-    """Pulses, taps by the statistical eye at 14 and 16 dB, and the deterministic eye of the lane's bits."""
+    """Pulses, and taps by the statistical eye at 14 and 16 dB."""
     pulses = model.tap_pulses(header, netlist, folder / "pulses", vdd, n_pu, n_pd)
     eyes = {}
     for loss_db in (14, 16):
         w_pre, w_post, result = model.tap_search(pulses, loss_db)
         eyes[loss_db] = (w_pre, w_post, result)
         print(f"model at {loss_db} dB: taps w_pre = {w_pre}, w_post = {w_post}", flush=True)
-
-    # send the lane's own bits through the 14 dB taps
-    w_pre, w_post, _ = eyes[14]
-    pulse = model.receiver_pulse(pulses, n_pu, n_pd, w_pre, w_post, 14)
-    lane_eye = model.deterministic_eye(pulse, pulses.step, prbs.prbs7(lane.WORDS * 8), lane.SETTLING_BITS, lane.COUNTED_BITS)
-    return pulses, eyes, lane_eye
+    return pulses, eyes
 
 
 def model_figures(header, netlist, folder, vdd, n_pu, n_pd):
     """The model's figures as printed lines, its eyes, and the Python CPU seconds of this thread."""
     before = time.thread_time()
-    pulses, eyes, lane_eye = measure_model(header, netlist, folder, vdd, n_pu, n_pd)
+    pulses, eyes = measure_model(header, netlist, folder, vdd, n_pu, n_pd)
     w_pre, w_post, result = eyes[14]
     w_pre16, w_post16, result16 = eyes[16]
     lines = [f"model_source_ohm = {pulses.source_ohm:.2f}", f"model_pad_ff = {pulses.pad_farad * 1e15:.1f}",
@@ -292,22 +360,54 @@ def model_figures(header, netlist, folder, vdd, n_pu, n_pd):
              f"model_eye_height_mv = {result.height * 1e3:.2f}", f"model_eye_width_ui = {result.width:.4f}",
              f"w_pre_16db = {w_pre16}", f"w_post_16db = {w_post16}",
              f"model16_eye_height_mv = {result16.height * 1e3:.2f}", f"model16_eye_width_ui = {result16.width:.4f}",
-             f"model_lane_eye_height_mv = {lane_eye.height * 1e3:.2f}",
-             f"model_lane_eye_width_ui = {lane_eye.width:.4f}",
              f"model: statistical eye at BER {model.BER:g} with {model.JITTER_RMS * 1e12:g} ps rms jitter "
              f"and {model.NOISE_RMS * 1e3:g} mV rms noise",
              f"model_python_cpu_s = {time.thread_time() - before:.1f}"]
     return lines, eyes
 
 
-def deemphasis_figures(header, netlist, folder, vdd, n_pu, n_pd):
-    reach, step, w_reach = measure_deemphasis(header, netlist, folder, vdd, n_pu, n_pd)
-    return [f"deemph_range_db = {reach:.3f}", f"deemph_step_db = {step:.3f}", f"deemph_reach_w_post = {w_reach}"]
+def ladder_text(registers):
+    """Register values and their de-emphasis, neighbours with the same level joined."""
+    runs = []
+    for w_post, level in registers:
+        if runs and runs[-1][2] == level:
+            runs[-1][1] = w_post
+        else:
+            runs.append([w_post, w_post, level])
+    return ", ".join(f"{first}{'' if first == last else f'-{last}'}: {level:.4f}" for first, last, level in runs)
 
 
-def return_loss_figures(header, netlist, folder, vdd, n_pu, n_pd):
-    return_loss, cpad = measure_return_loss(header, netlist, folder, vdd, n_pu, n_pd)
-    return [f"return_loss_db = {return_loss:.3f}", f"cpad_ff = {cpad * 1e15:.1f}"]
+def deemphasis_figures(header, netlist, folder, vdd, n_pu, n_pd, slots=None):
+    slots = slots or threading.BoundedSemaphore(SIMULATIONS)
+    registers, whole = measure_deemphasis(header, netlist, folder, vdd, n_pu, n_pd, slots)
+    levels = [level for _, level in registers]
+    range_db, step, range_index = deemphasis_ladder(levels)
+    if not math.isfinite(range_db):
+        raise RuntimeError(f"the post tap cancels the main tap at w_post = {registers[range_index][0]}, "
+                           f"before the ladder reaches {DEEMPHASIS_TARGET_DB:g} dB")
+    reach, reach_index, last = deemphasis_reach(levels)
+    lines = [f"deemphasis ladder, w_post: dB, {ladder_text(registers)}",
+             f"deemph_range_db = {range_db:.3f}", f"deemph_step_db = {step:.3f}",
+             f"deemph_range_w_post = {registers[range_index][0]}",
+             f"deemph_reach_db = {reach:.3f}", f"deemph_reach_w_post = {registers[reach_index][0]}"]
+    if last == len(levels) - 1 and whole:
+        lines.append(f"deemphasis: every step up to the top of the register ladder (w_post {registers[-1][0]}) "
+                     f"is within {DEEMPHASIS_STEP_DB:g} dB, so the reach is the bank's top")
+    elif math.isfinite(levels[last + 1]):
+        lines.append(f"deemphasis: the walk stops below w_post {registers[last + 1][0]}, "
+                     f"whose step is {abs(levels[last + 1] - levels[last]):.2f} dB")
+    else:
+        lines.append(f"deemphasis: the walk stops below w_post {registers[last + 1][0]}, "
+                     "where the post tap cancels the main tap")
+    return lines
+
+
+def return_loss_figures(header, netlist, folder, vdd, n_pu, n_pd, die_pad=False):
+    return_loss, cpad = measure_return_loss(header, netlist, folder, vdd, n_pu, n_pd, die_pad)
+    lines = [f"return_loss_db = {return_loss:.3f}"]
+    if die_pad:
+        lines.append(f"cpad_ff = {cpad * 1e15:.1f}")
+    return lines
 
 
 def idle_figures(header, netlist, folder, vdd, n_pu, n_pd):
@@ -317,7 +417,19 @@ def idle_figures(header, netlist, folder, vdd, n_pu, n_pd):
             f"idle_logic_mw = {logic * 1e3:.4f}", f"idle_logic_leakage_mw = {logic_leakage * 1e3:.4f}",
             f"idle_mw = {(core + driver + logic) * 1e3:.4f}",
             "idle: idle_mw adds the lane's core and driver supplies (ngspice) and the routed logic (OpenSTA on the "
-            "flow's netlist and SPEF, typical Liberty at every corner, clk312 and the divider running)"]
+            "flow's netlist and SPEF, typical Liberty, clk312 and the divider running)"]
+
+
+def holding(slots, task):
+    """The task with a slot taken now, given back when the task ends."""
+    slots.acquire()
+
+    def held():
+        try:
+            return task()
+        finally:
+            slots.release()
+    return held
 
 
 def measure_side_by_side(steps, tasks):
@@ -368,16 +480,28 @@ def main(argv=None):
     print(f"n_pu = {n_pu}\nn_pd = {n_pd}", flush=True)
     steps.end("codes", started)
 
-    # measure idle power, de-emphasis, model and return loss side by side, longest first
-    measures = {"idle": idle_figures, "de-emphasis": deemphasis_figures, "model": model_figures,
-                "return loss": return_loss_figures}
+    def place(name):
+        path = folder / name
+        path.mkdir(parents=True, exist_ok=True)
+        return path
+
+    def model_then_return_loss():
+        model_lines, eyes = model_figures(header, netlist, place("model"), vdd, n_pu, n_pd)
+        return model_lines + return_loss_figures(header, netlist, place("return_loss"), vdd, n_pu, n_pd), eyes
+
+    # measure idle power, the model and then return loss, and de-emphasis side by side
+    # Idle and the model hold a slot each for their whole run and the de-emphasis decks take the slots
+    # as they come free, so no more than three ngspice runs go at once.
+    slots = threading.BoundedSemaphore(SIMULATIONS)
     tasks = {}
-    for name, measure in measures.items():
-        place = folder / name.replace(" ", "_").replace("-", "")
-        place.mkdir(parents=True, exist_ok=True)
-        tasks[name] = (lambda measure=measure, place=place: measure(header, netlist, place, vdd, n_pu, n_pd))
+    if corner_name in IDLE_CORNERS:
+        tasks["idle"] = holding(slots, lambda: idle_figures(header, netlist, place("idle"), vdd, n_pu, n_pd))
+    else:
+        print(f"idle: not simulated at {corner_name}, because the idle power row is set at {', '.join(IDLE_CORNERS)}")
+    tasks["model, then return loss"] = holding(slots, model_then_return_loss)
+    tasks["de-emphasis"] = lambda: deemphasis_figures(header, netlist, place("deemphasis"), vdd, n_pu, n_pd, slots)
     results = measure_side_by_side(steps, tasks)
-    model_lines, eyes = results.pop("model")
+    model_lines, eyes = results.pop("model, then return loss")
     for lines in [*results.values(), model_lines]:
         print("\n".join(lines), flush=True)
 
@@ -390,14 +514,14 @@ def main(argv=None):
 
 
 def slice_bench(header, folder, netlist, vdd, steps):
-    """Return loss of two slices with the codes of a DC sweep of the slice, for the slice configuration."""
+    """Return loss of two slices with the codes of a DC sweep of the slice, and the die pad, for the slice configuration."""
     started = steps.begin("swept codes")
     n_pu, n_pd = swept_codes(header, netlist, folder)
     print(f"n_pu = {n_pu}\nn_pd = {n_pd}", flush=True)
     steps.end("codes", started)
 
     started = steps.begin("return loss")
-    print("\n".join(return_loss_figures(header, netlist, folder, vdd, n_pu, n_pd)), flush=True)
+    print("\n".join(return_loss_figures(header, netlist, folder, vdd, n_pu, n_pd, die_pad=True)), flush=True)
     steps.end("return loss", started)
     print(f"cpu_s = {steps.total():.1f}")
     return 0

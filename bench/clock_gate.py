@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from buckle import kit, progress, stimulus  # noqa: E402
+from buckle.clock_gate import LOADS, RATES, judge, pulses  # noqa: E402
 from buckle.measure import crossings  # noqa: E402
 from serializer_bench import average_power, read_raw  # noqa: E402
 
@@ -21,21 +22,9 @@ IDLE_FROM = 3
 IDLE_TO = 6
 CYCLES = 10
 RTL_DELAY = 150e-12
-RUNT_SHARE = 0.8
 
-# Rates as the serializer instantiates them, with the half period of each
-RATES = {"312": ("ck312", stimulus.PERIOD_312 / 2),
-         "625": ("ck625", stimulus.PERIOD_625 / 2),
-         "1g25": ("ck1g25", stimulus.PERIOD_1G25 / 2)}
-
-# Load of each output outside the cell, the charge that the serializer's latches and selects
-# draw over one swing from ideal drivers at tt, divided by the supply
-LOADS = {("312", "ck"): "45f", ("312", "ckb"): "60f",
-         ("625", "ck"): "26f", ("625", "ckb"): "26f",
-         ("1g25", "ck"): "60f", ("1g25", "ckb"): "60f"}
-
-# Enable timings: the RTL's, just after a common rising edge where every clock is high, and the
-# lane bench's, where every clock is low
+# Enable timings straight into the gates, without the retiming cell: just after a common rising
+# edge where every clock is high, and 1.0 ns after it
 CASES = {"rtl": lambda cycles: T0 + cycles * stimulus.PERIOD_312 + RTL_DELAY,
          "low": lambda cycles: stimulus.control_time(T0, cycles)}
 
@@ -83,60 +72,6 @@ def deck(folder, corner_name, cell):
     path = folder / "clock_gate.sp"
     path.write_text("\n".join(lines) + "\n")
     return path, vdd, stop
-
-
-def pulses(time_s, wave, vdd):
-    """Pulses between the first and last full-swing edges, and partial excursions between them.
-
-    A full-swing edge runs from below 10% to above 90% of vdd or back, and is timed at its 50%
-    crossing. Each pulse is (level, start, width) with level 1 for high. An excursion leaves the
-    10% or 90% band and returns to it without reaching the other one, and is given as (level,
-    start, width) at the band it left.
-    """
-    time_s = np.asarray(time_s, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if time_s.ndim != 1 or len(time_s) < 2 or wave.shape != time_s.shape:
-        raise ValueError("time and wave must be one-dimensional, of one length and of two samples or more")
-    if not np.all(np.isfinite(wave)) or not np.all(np.diff(time_s) > 0):
-        raise ValueError("the wave holds a non-finite sample or the time does not increase")
-    low, high, half = 0.1 * vdd, 0.9 * vdd, 0.5 * vdd
-
-    # Classify each sample as below 10%, above 90% or between
-    band = np.where(wave < low, -1, np.where(wave > high, 1, 0))
-    inside = np.nonzero(band)[0]
-    edges, excursions = [], []
-    for before, after in zip(inside[:-1], inside[1:]):
-        if band[before] != band[after]:
-            level = half
-            direction = int(band[after])
-        elif after > before + 1:
-            level = low if band[before] < 0 else high
-            direction = 0
-        else:
-            continue
-        span = slice(before, after + 1)
-        times = crossings(time_s[span], wave[span], level, direction)
-        if direction:
-            edges.append((direction, times[0]))
-        elif len(times) >= 2:
-            excursions.append((1 if band[before] < 0 else 0, times[0], times[-1] - times[0]))
-
-    # Pair consecutive full edges into pulses
-    full = [(1 if first[0] > 0 else 0, first[1], second[1] - first[1]) for first, second in zip(edges[:-1], edges[1:])]
-    if edges:
-        excursions = [item for item in excursions if edges[0][1] < item[1] < edges[-1][1]]
-    else:
-        excursions = []
-    return full, excursions
-
-
-def judge(full, excursions, half_period):
-    """Runt count and narrowest high and low pulse, partial excursions counted as runts."""
-    runts = sum(1 for _, _, width in full if width < RUNT_SHARE * half_period) + len(excursions)
-    narrowest = {}
-    for level, _, width in full + excursions:
-        narrowest[level] = min(narrowest.get(level, np.inf), width)
-    return runts, narrowest.get(1, np.inf), narrowest.get(0, np.inf)
 
 
 def active_pulses(full, branch, clock_edges, start, stop):

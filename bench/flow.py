@@ -64,6 +64,19 @@ def figures(work):
     return found
 
 
+def running_figures(work, folder):
+    """Running power of the routed logic at tt, as (name, value) pairs, with OpenSTA's log in folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    power = flow_reports.running_logic_power(work, log=folder / "running_logic.log")
+    return [("running_logic_mw", 1e3 * power["total_w"]),
+            ("running_logic_leakage_uw", 1e6 * power["leakage_w"]),
+            ("running_logic_repeated_groups_mw", 1e3 * power["repeated_w"]),
+            ("running_logic_single_count_mw", 1e3 * (power["total_w"] - power["repeated_w"])),
+            ("running_logic_uncapped_mw", 1e3 * power["uncapped_w"]),
+            ("running_logic_capped_nets", power["capped_nets"])]
+
+
 def enable_figures(text, corner):
     """The enable bits' earliest and latest arrival, worst pair spread and data-check count of one corner's report."""
     figures = {}
@@ -95,10 +108,14 @@ def read_listing(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--work", default=str(WORK), help="the flow's work folder")
+    parser.add_argument("--dir", default=None, help="run folder (default $SIGNOFF_DIR or build/flow_bench)")
     args = parser.parse_args(argv)
+    folder = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow_bench")
     print(f"flow: reading {args.work}", flush=True)
     try:
         found = figures(args.work)
+        print("flow: running power in OpenSTA", flush=True)
+        found += running_figures(args.work, folder)
     except flow_reports.ReportError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
@@ -106,6 +123,10 @@ def main(argv=None):
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     print("flow: slacks are the worst of one session a corner at slow and fast, 5% derate, the flow's own SPEF")
     print("flow: the enable skew is the worst pair of enable bits at either corner, the shared clock trunk's derate taken off")
+    print("flow: running power is OpenSTA's report_power at tt with both clocks running, the gates open, PRBS on the "
+          "data registers and every net capped at its zero-delay rate; the repeated groups are the default "
+          "groups of pins that also have conditional ones, mostly flip-flop clock pins, which report_power adds "
+          "to the conditional ones")
     times = os.times()
     print(f"cpu_s = {times.user + times.system + times.children_user + times.children_system:.1f}")
     skew = dict(found)["enable_skew_ns"]

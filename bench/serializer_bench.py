@@ -19,7 +19,7 @@ T0 = 2e-9
 LOAD = "60f"
 STEP = 5e-12
 MAX_STEP = 20e-12
-CELLS = ["cells/latch.spice", "cells/sel2.spice", "cells/clkbuf.spice", "cells/hold_delay.spice"]
+CELLS = ["cells/latch.spice", "cells/sel2.spice", "cells/clkbuf.spice", "cells/hold_delay.spice", "cells/en_retime.spice"]
 LEVELS = ["levels/mux2.spice", "levels/serializer.spice"]
 OUTPUTS = ["pre_p", "pre_n", "main_p", "main_n", "post_p", "post_n"]
 

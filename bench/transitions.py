@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from buckle import kit, lane, logic, progress, transitions  # noqa: E402
+from buckle import clock_gate, kit, lane, logic, progress, transitions  # noqa: E402
+from serializer_bench import read_raw  # noqa: E402
 
 PARALLEL = 4
 TIMEOUT_S = 1800
@@ -35,8 +36,60 @@ def step_words(steps, folder):
     return words
 
 
-def simulate(path, stop, label):
-    progress.run(path, stop, path.with_suffix(".log"), timeout=TIMEOUT_S, label=label, step_percent=25)
+def simulate(path, stop, label, cpu=None):
+    progress.run(path, stop, path.with_suffix(".log"), timeout=TIMEOUT_S, label=label, step_percent=25, cpu=cpu)
+
+
+def gate_decks(header, netlist, folder, vdd, offsets, first_copy):
+    """One deck a copy of the retiming cell and the clock buffers, with the trials of the offsets."""
+    decks = []
+    for copy, trials in clock_gate.plan(offsets, first_copy).items():
+        deck_folder = folder / f"gate{copy}"
+        deck_folder.mkdir(parents=True, exist_ok=True)
+        path, stop = clock_gate.deck(header, netlist, deck_folder, vdd, trials)
+        decks.append({"copy": copy, "trials": trials, "path": path, "stop": stop})
+    return decks
+
+
+def judge_gates(decks, vdd):
+    """Results of every trial and the smallest retimed margin of the decks."""
+    results, margins = [], []
+    for deck in decks:
+        vectors = read_raw(deck["path"].parent / "gate.raw")
+        found, margin = clock_gate.judge_copy(vectors, vdd, deck["copy"], deck["trials"])
+        results += found
+        if margin is not None:
+            margins.append(margin)
+    return results, margins
+
+
+def gate_report(results, margins, label):
+    """Print each trial and the clock gate's figures."""
+    errors = 0
+    for result in sorted(results, key=lambda item: item["trial"].offset):
+        shown = []
+        for name, switch in zip(("off", "on"), result["switches"]):
+            delay = "no delay" if switch["delay"] is None else f"retimed {switch['delay'] * 1e12:.0f} ps after the edge"
+            shown.append(f"{name} at {switch['offset'] * 1e12:+.1f} ps, {delay}")
+        print(f"{label}: clk_en {'; '.join(shown)}", flush=True)
+        for problem in result["problems"]:
+            print(f"{label}: offset {result['trial'].offset * 1e12:+.0f} ps: {problem}", flush=True)
+        # Both switches of a trial share its window, so a problem counts against each
+        errors += 2 if result["problems"] else 0
+    offsets = sorted(switch["offset"] for result in results for switch in result["switches"])
+    taken = [switch["delay"] for result in results for switch in result["switches"]
+             if switch["delay"] is not None and not clock_gate.late(switch)]
+    spacing = max(np.diff(sorted(result["trial"].offset for result in results)))
+    print(f"clock_gate_errors = {errors}")
+    print(f"clock_gate_switches = {2 * len(results)}")
+    print(f"clock_gate_offset_min_ps = {offsets[0] * 1e12:.1f}")
+    print(f"clock_gate_offset_max_ps = {offsets[-1] * 1e12:.1f}")
+    print(f"clock_gate_spacing_max_ps = {spacing * 1e12:.1f}")
+    if margins:
+        print(f"clock_gate_retimed_margin_ps = {min(margins) * 1e12:.1f}")
+    if taken:
+        print(f"clock_gate_retime_delay_max_ps = {max(taken) * 1e12:.1f}")
+    return errors
 
 
 def measure(path, plan, vdd):
@@ -71,6 +124,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", default=None)
     parser.add_argument("--decks", type=int, nargs="*", default=None, help="run only these decks, by hand")
+    parser.add_argument("--steps-only", action="store_true", help="leave out the clock gate, by hand")
     args = parser.parse_args(argv)
     header, netlist, folder, corner_name, vdd = lane.setting(args.corner, args.dir or f"build/transitions/{args.corner}")
     started = kit.children_cpu()
@@ -97,15 +151,31 @@ def main(argv=None):
         for step in decks[index]:
             print(f"{label}: deck {index}: {step.name}", flush=True)
 
-    # Simulate the decks side by side
-    # The children's CPU is read once for all decks, since a thread's own reading would also
-    # count the decks that end while it waits.
-    before = kit.children_cpu()
+    # Write the clock gate's first pass
+    gates = [] if args.steps_only else gate_decks(header, netlist, folder, vdd, list(clock_gate.COARSE), 0)
+
+    # Simulate the decks side by side, the clock gate's first pass first, then its second pass
+    step_cpu, gate_cpu = [], []
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        runs = [pool.submit(simulate, paths[index], plans[index]["stop"], f"{label}, deck {index}") for index in chosen]
+        coarse = [pool.submit(simulate, gate["path"], gate["stop"], f"{label}, clock gate {gate['copy']}", gate_cpu)
+                  for gate in gates]
+        runs = [pool.submit(simulate, paths[index], plans[index]["stop"], f"{label}, deck {index}", step_cpu)
+                for index in chosen]
+        for run in coarse:
+            run.result()
+        if gates:
+            found, _ = judge_gates(gates, vdd)
+            fine = clock_gate.fine_offsets([(result["trial"].offset, clock_gate.late(result["switches"][0]),
+                                             clock_gate.late(result["switches"][1])) for result in found])
+            print(f"{label}: clock gate, {len(fine)} offsets inside the steps where the sampling edge changes", flush=True)
+            if fine:
+                extra = gate_decks(header, netlist, folder, vdd, fine, max(gate["copy"] for gate in gates) + 1)
+                runs += [pool.submit(simulate, gate["path"], gate["stop"], f"{label}, clock gate {gate['copy']}",
+                                     gate_cpu) for gate in extra]
+                gates += extra
         for run in runs:
             run.result()
-    simulation_cpu = kit.children_cpu() - before
+    simulation_cpu = sum(step_cpu)
 
     # Measure every deck
     errors = bits = 0
@@ -127,17 +197,22 @@ def main(argv=None):
                   f"{counts['pu_on']} off {counts['pu_off']}, pull-down on {counts['pd_on']} off {counts['pd_off']} "
                   f"quarter-units", flush=True)
 
-    simulated = sum(len(plan["bits"]) + transitions.TAIL_UI for plan in plans.values())
-    print(f"code_step_errors = {errors}")
-    print(f"code_step_bits = {bits}")
-    print(f"code_step_margin_mv = {min(margins) * 1e3:.2f}")
-    print(f"code_step_pin_margin_ps = {min(pin_margins) * 1e12:.1f}")
-    if skews:
-        print(f"code_step_pin_skew_min_ps = {min(skews) * 1e12:.1f}")
-        print(f"code_step_pin_skew_max_ps = {max(skews) * 1e12:.1f}")
-    print(f"code_step_toggle_errors = {len(problems)}")
-    print(f"code_step_simulated_ui = {simulated}")
-    print(f"code_step_cpu_s_per_ui = {simulation_cpu / simulated:.3f}")
+    if chosen:
+        simulated = sum(len(plan["bits"]) + transitions.TAIL_UI for plan in plans.values())
+        print(f"code_step_errors = {errors}")
+        print(f"code_step_bits = {bits}")
+        print(f"code_step_margin_mv = {min(margins) * 1e3:.2f}")
+        print(f"code_step_pin_margin_ps = {min(pin_margins) * 1e12:.1f}")
+        if skews:
+            print(f"code_step_pin_skew_min_ps = {min(skews) * 1e12:.1f}")
+            print(f"code_step_pin_skew_max_ps = {max(skews) * 1e12:.1f}")
+        print(f"code_step_toggle_errors = {len(problems)}")
+        print(f"code_step_simulated_ui = {simulated}")
+        print(f"code_step_cpu_s_per_ui = {simulation_cpu / simulated:.3f}")
+    if gates:
+        results, margins = judge_gates(gates, vdd)
+        gate_report(results, margins, label)
+        print(f"clock_gate_cpu_s = {sum(gate_cpu):.1f}")
     print(f"cpu_s = {kit.children_cpu() - started:.1f}")
 
     # Fail on a plan that the pins did not follow
@@ -145,7 +220,7 @@ def main(argv=None):
     for problem in problems:
         print(f"transitions: {problem}", file=sys.stderr)
         failed = True
-    if min(pin_margins) <= 0:
+    if pin_margins and min(pin_margins) <= 0:
         print("transitions: a step's enable crossing lies outside its run on the main input", file=sys.stderr)
         failed = True
     if not skews and args.decks is None:

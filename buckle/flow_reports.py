@@ -13,7 +13,8 @@ TYPICAL_LIBERTY = (Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platfo
                    / "sg13g2_stdcell_typ_1p20V_25C.lib")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 CORNERS = ("slow", "fast")
-CORNER_KEYS = ("registers", "clocked_registers", "setup_slack_ns", "hold_slack_ns", "d8_earliest_ns", "d8_latest_ns")
+CORNER_KEYS = ("registers", "clocked_registers", "setup_slack_ns", "hold_slack_ns", "d8_earliest_ns", "d8_latest_ns",
+               "clk_en_earliest_ns", "clk_en_latest_ns")
 
 
 class ReportError(ValueError):
@@ -141,18 +142,99 @@ def final_netlist(work):
     return results
 
 
-def idle_logic_power(work, liberty=TYPICAL_LIBERTY, log=None):
-    """Total and leakage power (W) of the routed logic in idle, from OpenSTA on the flow's final netlist."""
+def power_session(work, script, liberty, log=None, **settings):
+    """Output of an OpenSTA power script of flow/ on the flow's final netlist, or ReportError."""
     results = final_netlist(work)
     environment = dict(os.environ, TX_CORE_RESULTS=str(results), TX_CORE_LIBERTY=str(liberty),
-                       TX_CORE_SDC=str(FLOW / "tx_core.sdc"))
-    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(FLOW / "idle_power.tcl")],
+                       TX_CORE_SDC=str(FLOW / "tx_core.sdc"), **settings)
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(FLOW / script)],
                           capture_output=True, text=True, env=environment)
     if log is not None:
         Path(log).write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"^Error", done.stdout + done.stderr, re.M):
-        raise ReportError(f"sta failed on the idle power: {(done.stdout + done.stderr).strip()[-300:]}")
-    return power_total(done.stdout)
+        raise ReportError(f"sta failed on {script}: {(done.stdout + done.stderr).strip()[-300:]}")
+    return done.stdout
+
+
+def idle_logic_power(work, liberty=TYPICAL_LIBERTY, log=None):
+    """Total and leakage power (W) of the routed logic in idle, from OpenSTA on the flow's final netlist."""
+    return power_total(power_session(work, "idle_power.tcl", liberty, log))
+
+
+def running_summary(text):
+    """Pins given PRBS activity, the uncapped total (W) and the nets capped, from the running power script's lines."""
+    pins = re.findall(r"^running: (\d+) word clock data pins, (\d+) d8 pins, (\d+) interval bits\s*$", text, re.M)
+    if len(pins) != 1:
+        raise ReportError(f"the running power log gives {len(pins)} lines of data pins, expected 1")
+    if min(int(count) for count in pins[0]) == 0:
+        raise ReportError(f"the running power script set no activity on a group of registers: {pins[0]}")
+    uncapped = re.findall(r"^uncapped: total (\S+) W, leakage (\S+) W\s*$", text, re.M)
+    if len(uncapped) != 1:
+        raise ReportError(f"the running power log gives {len(uncapped)} uncapped totals, expected 1")
+    passes = re.findall(r"^running: pass (\d+) capped (\d+) nets\s*$", text, re.M)
+    if [int(index) for index, _ in passes] != list(range(1, len(passes) + 1)):
+        raise ReportError("the running power log's capping passes are out of order")
+    return {"data_pins": int(pins[0][0]) + int(pins[0][1]),
+            "uncapped_w": number(uncapped[0][0], "uncapped total"),
+            "capped_nets": sum(int(count) for _, count in passes)}
+
+
+def repeated_default_power(debug_text):
+    """Power (W) that report_power counts twice on input pins with conditional internal power groups.
+
+    OpenSTA's power debug lists each input pin's groups with their duty and power. It charges the
+    group without a when condition at full duty on top of the conditional groups, although Liberty
+    uses that default only in the states that no condition covers. The default's power times the
+    conditional groups' summed duty (at most 1) is therefore counted twice, which on a flip-flop's
+    clock pin is the whole default group.
+    """
+    blocks = re.split(r"^power: internal (input|output) ", debug_text, flags=re.M)
+    inputs = [body for kind, body in zip(blocks[1::2], blocks[2::2]) if kind == "input"]
+    if not inputs:
+        raise ReportError("the power debug lists no input pin groups")
+    row = re.compile(rf"^power:\s+(\S+)\s+(?:(?!{NUMBER}\s)(\S+)\s+)?({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+"
+                     rf"({NUMBER})\s+\S.*$")
+    repeated = 0.0
+    for body in inputs:
+        lines = body.splitlines()
+        if len(lines) < 3 or not re.match(r"^power:\s+when\s+act/ns\s+duty\s+energy\s+power\s*$", lines[1]):
+            raise ReportError(f"the power debug block of {lines[0].split()[0] if lines else '?'} has no header")
+        groups = []
+        for line in lines[2:]:
+            if not line.startswith("power:  "):
+                break
+            found = row.match(line)
+            if not found:
+                raise ReportError(f"unparsed power debug row {line!r}")
+            groups.append((found.group(2), float(found.group(4)), float(found.group(6))))
+        if not groups:
+            raise ReportError(f"the power debug block of {lines[0].split()[0]} lists no groups")
+        covered = min(1.0, sum(duty for when, duty, _ in groups if when))
+        if any(when for when, _, _ in groups):
+            repeated += covered * sum(power for when, _, power in groups if not when)
+    return repeated
+
+
+def running_logic_power(work, liberty=TYPICAL_LIBERTY, log=None):
+    """Power of the routed logic while it sends PRBS, from OpenSTA on the flow's final netlist.
+
+    Returns the total and leakage (W) of report_power, the part of the total that repeats the
+    unconditional groups of pins with conditional ones, the total before the nets were capped at
+    their zero-delay rate, the nets capped and the registers given PRBS activity.
+    """
+    return running_figures(power_session(work, "running_power.tcl", liberty, log, TX_CORE_POWER_DEBUG="1"))
+
+
+def running_figures(text):
+    """The running power's figures from the whole output of flow/running_power.tcl with its power debug."""
+    total, leakage = power_total(text)
+    repeated = repeated_default_power(text)
+    if not 0 <= repeated < total:
+        raise ReportError(f"the repeated groups' {repeated:.3e} W do not lie inside the total of {total:.3e} W")
+    summary = running_summary(text)
+    if summary["uncapped_w"] < total:
+        raise ReportError("capping the nets raised the running power")
+    return {"total_w": total, "leakage_w": leakage, "repeated_w": repeated, **summary}
 
 
 def flow_cpu(times_text):

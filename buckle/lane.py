@@ -2,12 +2,13 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import calibration, channel, codes, eye, kit, logic, measure, model, prbs, progress, stimulus
+from . import calibration, channel, codes, eye, flow_reports, kit, logic, measure, model, prbs, progress, stimulus
 
 UI = 400e-12
 
@@ -25,6 +26,7 @@ TAIL_UI = 20
 STEP = 2e-12
 EDGE = 50e-12
 MAX_STEP = 20e-12
+FLOW_WORK = kit.ROOT / "build" / "flow"
 
 # KLU's operating point can leave the serializer's latches in the other state. The pads then start
 # inverted until the pipeline fills, which ends well inside the settling bits.
@@ -77,13 +79,29 @@ def sent_bits(words):
     return np.array([(word >> line) & 1 for word in words for line in range(8)], dtype=np.uint8)
 
 
+def routed_arrivals(work=FLOW_WORK):
+    """Latest arrival of clk_en and of the enables after their word clock edge, at slow, from the flow."""
+    text = flow_reports.read(Path(work) / "reports" / flow_reports.STAGE / "corner_slow.rpt")
+    slow = flow_reports.corner_figures(text, "slow")
+    enable = re.findall(r"^enable_latest_ns (.*)$", text, re.M)
+    if len(enable) != 1:
+        raise flow_reports.ReportError(f"the slow report holds {len(enable)} enable_latest_ns lines, not one")
+    arrivals = slow["clk_en_latest_ns"] * 1e-9, flow_reports.number(enable[0], "slow enable_latest_ns") * 1e-9
+    for name, value in zip(("clk_en", "enable"), arrivals):
+        if not 0 < value < stimulus.PERIOD_312:
+            raise flow_reports.ReportError(f"the routed {name} arrives {value * 1e9:.3f} ns after its edge, "
+                                           "outside the ck312 period")
+    return arrivals
+
+
 def wake_stream(run):
     """Deck bits, first counted bit and the ck312 period of the enables' step, from a wake run.
 
-    Bit 0 is d0 of the first d8 word that the serializer takes after clk_en rises, one ck312
-    period after the word clock edge that raises it in the RTL. The enables step in the period
-    of their own word clock edge, and the counted bits start at the first PRBS7 bit but never
-    less than SETTLING_BITS after the first word sent with the driver on.
+    Bit 0 is d0 of the d8 word launched in the ck312 period after the word clock edge that raises
+    clk_en in the RTL. The retiming cell takes clk_en on the next ck312 edge, so the serializer's
+    first word is word 1. The enables step in the period of their own word clock edge, and the
+    counted bits start at the first PRBS7 bit but never less than SETTLING_BITS after the first
+    word sent with the driver on.
     """
     words = [word for clock in run["clocks"] for word in clock["d8"]]
     rise = 2 * run["rise"]
@@ -182,11 +200,12 @@ def receiver_lines():
     return ["xchannel padp padn farp farn channel", "Rtermp farp rxcm 50", "Rtermn farn rxcm 50", "Crxcm rxcm 0 10p"]
 
 
-def deck(header, netlist, folder, vdd, bits, enpub, enpd, t0, stop, enable_cycles, idle_word=0):
+def deck(header, netlist, folder, vdd, bits, enpub, enpd, t0, stop, enable_cycles, arrivals, idle_word=0):
     """The whole lane from idle: bench clocks, d8 and control sources, the IP, the channel and the bench receiver.
 
     The lane starts with clk_en low, every group off and d8 holding idle_word. clk_en steps up in
-    the ck312 period after t0 and the enables in the period enable_cycles later.
+    the ck312 period after t0 and the enables in the period enable_cycles later, each at its
+    arrival after the period's start.
     """
     (folder / "channel.spice").write_text(channel.spice_channel(14))
     lines = ["buckle-tx lane",
@@ -198,8 +217,9 @@ def deck(header, netlist, folder, vdd, bits, enpub, enpd, t0, stop, enable_cycle
              *supply_lines(vdd),
              stimulus.clock_lines(vdd, t0),
              stimulus.d8_lines(stimulus.d8_streams(bits), vdd, t0, idle=idle_word),
-             stimulus.step_lines({"clk_en": (0, 1)}, vdd, stimulus.control_time(t0, 0), EDGE),
-             stimulus.step_lines(enable_levels(enpub, enpd), vdd, stimulus.control_time(t0, enable_cycles), EDGE),
+             stimulus.step_lines({"clk_en": (0, 1)}, vdd, stimulus.control_time(t0, 0, arrivals[0]), EDGE),
+             stimulus.step_lines(enable_levels(enpub, enpd), vdd, stimulus.control_time(t0, enable_cycles, arrivals[1]),
+                                 EDGE),
              "xtx d0 d1 d2 d3 d4 d5 d6 d7 ck312 ck625 ck1g25 clk_en",
              "+ " + " ".join(f"enpub{group}" for group in range(len(enpub))),
              "+ " + " ".join(f"enpd{group}" for group in range(len(enpd))),
@@ -330,6 +350,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     header, netlist, folder, corner_name, vdd = setting(args.corner, args.dir)
     started = kit.children_cpu()
+    arrivals = routed_arrivals()
+    print(f"clk_en_arrival_ns = {arrivals[0] * 1e9:.4f}\nenable_arrival_ns = {arrivals[1] * 1e9:.4f}", flush=True)
 
     # Calibrate on the replicas with the RTL's search
     print(f"lane at {corner_name}: calibrating", flush=True)
@@ -366,14 +388,14 @@ def main(argv=None):
     # lane moves during them and the logic bench counts them in its wake figure.
     t0 = START
     stop = t0 + (len(bits) + TAIL_UI) * UI
-    path = deck(header, netlist, folder, vdd, bits, enpub, enpd, t0, stop, enable_cycles, run["idle"]["d8"])
+    path = deck(header, netlist, folder, vdd, bits, enpub, enpd, t0, stop, enable_cycles, arrivals, run["idle"]["d8"])
     print(f"lane at {corner_name}: simulating {len(bits)} bits", flush=True)
     before = kit.children_cpu()
     progress.run(path, stop, folder / "lane.log", timeout=3600, label=f"lane at {corner_name}")
     cpu = kit.children_cpu() - before
 
     print(f"lane at {corner_name}: measuring", flush=True)
-    result = report(folder, bits, vdd, stop - t0, first, stimulus.control_time(t0, 0) - EDGE / 2, args.plot)
+    result = report(folder, bits, vdd, stop - t0, first, stimulus.control_time(t0, 0, arrivals[0]) - EDGE / 2, args.plot)
     print(f"wake_codes_held = {run['held']}")
 
     # Read the model's eye of the same bits with the same measurement

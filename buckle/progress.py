@@ -63,11 +63,11 @@ class Reporter:
             self.next_percent += self.step
 
 
-def run(deck_path, stop, log_path=None, timeout=3600, label=None, step_percent=5, write=print):
+def run(deck_path, stop, log_path=None, timeout=3600, label=None, step_percent=5, write=print, cpu=None):
     """Run ngspice on a deck like kit.run, printing progress against the stop time; return its output.
 
     ngspice ends each reference value with a carriage return, not a new line, so the output is
-    read from a pipe in chunks as it comes.
+    read from a pipe in chunks as it comes. A list given as cpu gets the run's own CPU seconds.
     """
     deck_path = Path(deck_path)
     kit.spiceinit(deck_path.parent)
@@ -91,7 +91,13 @@ def run(deck_path, stop, log_path=None, timeout=3600, label=None, step_percent=5
             text = chunk.decode(errors="replace")
             chunks.append(text)
             reporter.feed(text)
-        code = process.wait()
+
+        # Reap the run here to read its own CPU, which other threads' runs do not share
+        _, status, usage = os.wait4(process.pid, 0)
+        code = os.waitstatus_to_exitcode(status)
+        process.returncode = code
+        if cpu is not None:
+            cpu.append(usage.ru_utime + usage.ru_stime)
     finally:
         timer.cancel()
         process.stdout.close()

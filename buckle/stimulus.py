@@ -9,10 +9,8 @@ CLOCK_BUFFER = "sg13g2_buf_8"
 DATA_BUFFER = "sg13g2_buf_4"
 CONTROL_BUFFER = "sg13g2_buf_1"
 
-# Control sources switch 1.0 ns after a ck312 rising edge, where ck312 and ck1g25 are high, because
-# the routed logic's clk_en arrives 1.2 ns (fast) to 2.8 ns (slow) after the word clock's edge, with
-# a clock high. The clock buffers latch clk_en while their own clock is low, so every clock still
-# starts on a whole pulse.
+# Control sources switch 1.0 ns after a ck312 rising edge unless told otherwise, where ck312 and
+# ck1g25 are high. The lane passes the routed logic's latest arrivals instead.
 CONTROL_PHASE = 1.25 * PERIOD_1G25
 
 # The serializer sends d0 first and d7 last within a word.
@@ -128,11 +126,13 @@ def d8_lines(streams, vdd, t0, edge=50e-12, delay=0.0, idle=0):
     return "\n".join(lines) + "\n"
 
 
-def control_time(t0, cycles):
-    """Centre of a control edge in the ck312 period that starts cycles periods after t0."""
+def control_time(t0, cycles, arrival=CONTROL_PHASE):
+    """Centre of a control edge arrival after the start of the ck312 period cycles periods after t0."""
     if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 0:
         raise ValueError(f"cycles must be a non-negative integer, got {cycles!r}")
-    return t0 + cycles * PERIOD_312 + CONTROL_PHASE
+    if isinstance(arrival, bool) or not isinstance(arrival, (int, float)) or not 0 < arrival < PERIOD_312:
+        raise ValueError(f"arrival must lie inside a ck312 period, got {arrival!r}")
+    return t0 + cycles * PERIOD_312 + arrival
 
 
 def step_lines(levels, vdd, when, edge=50e-12):

@@ -426,22 +426,123 @@ then second: main up 64 on then 63 off, main down 63 on then 64 off, post up 1 o
 on and 2 off, post down 2 on and 32 off then 30 on and 1 off. The corners ran one after another with
 the machine loaded, so the CPU varies with the load.
 
+While the lane sends data, its power is that of the transistor lane, the routed logic and a small
+share of the calibration front end, which draws only during the tracking searches:
+
 .. list-table:: Running power at tt
    :header-rows: 1
 
    * - Part
      - Power
+     - Energy a bit
      - Source
-   * - Lane while sending (mux tree, clocks, pre-drivers, driver)
-     - 19.7 mW (7.88 pJ a bit)
-     - lane bench
-   * - Tracking, one search a millisecond, median / longest search
-     - 12.5 / 17.2 µW
-     - estimate from the logic bench's search lengths, 29 mW of replicas while ``cal_en`` is high and
-       0.72 mW of vref from settle to the search's end
-   * - vref between searches
-     - 0
-     - off (logic bench)
+   * - Driver (vddq)
+     - 11.28 mW
+     - 4.512 pJ
+     - extracted slice, lane bench
+   * - Pre-drivers and tap buffers
+     - 6.05 mW
+     - 2.419 pJ
+     - extracted slice, lane bench
+   * - Serializer's latches and selects, with the retiming cell
+     - 1.45 mW
+     - 0.580 pJ
+     - schematic, lane bench
+   * - Three clock buffers
+     - 0.96 mW
+     - 0.383 pJ
+     - schematic, lane bench
+   * - Routed logic, both clocks running, PRBS (``running_logic_mw``)
+     - 6.52 mW
+     - 2.607 pJ
+     - OpenSTA on the routed netlist and SPEF, typical Liberty, flow bench
+   * - Calibration front end over the tracking interval, median / longest search
+     - 0.0065 / 0.0089 mW
+     - 0.0026 / 0.0036 pJ
+     - schematic, ``python3 bench/frontend_power.py --corner tt``
+   * - Whole lane
+     - 26.26 mW
+     - 10.50 pJ
+     -
+
+The four lane parts are the ``energy_*_pj`` lines of a lane run by hand at tt on this design
+(``python3 -m buckle.lane --corner tt``, 192 bits, 0 errors in 127 counted), and add up to its
+``energy_pj_per_bit = 7.895`` within 0.01%. The logic row is the flow bench (``python3 bench/flow.py``)
+on the routed logic of the same SDC, and the front-end row the front-end bench. The front end's share
+is below 0.01 mW whichever the search length.
+
+The logic's figure is OpenSTA's ``report_power`` on ``6_final.v`` and ``6_final.spef`` with the
+typical Liberty (1.20 V, 25 °C), set up by ``flow/running_power.tcl``. Both clocks run, the clock
+gates' enables are held high, ``rst_n`` is released, and the register bus, payload and ``cmp_out``
+are still. OpenSTA starts every register output with no activity, so the data registers get the
+activity of PRBS data by hand:
+
+.. list-table:: Activity set in ``flow/running_power.tcl``
+   :header-rows: 1
+
+   * - Registers or ports
+     - Transitions
+     - Reason
+   * - Generator state, word register, gearbox hold, checker word and history (118 bits)
+     - 0.5 per word clock, duty 0.5
+     - a PRBS bit changes with probability one half at each load
+   * - Gearbox d8 (8 bits)
+     - 0.5 per ``clk312`` cycle, duty 0.5
+     - each half word is new PRBS data
+   * - Gearbox phase
+     - 1 per ``clk312`` cycle
+     - it toggles on every edge
+   * - Tracking interval counter, bit k
+     - 2^-k per word clock
+     - it counts every word clock
+   * - ``rx_word``
+     - 0.5 per word clock, duty 0.5
+     - received PRBS
+   * - Other inputs, ``rst_n`` high
+     - none
+     - still while sending
+
+OpenSTA propagates activity by adding the input densities of every gate, which in the XOR trees of
+the generator and the checker gives several transitions per word clock (8.96 mW in all). The script
+therefore caps every net at the zero-delay rate of random data, 2p(1 - p) transitions per cycle of
+its clock domain, where p is the net's probability of being high; 431 nets were capped. The
+activities are assumptions, not a simulation of the netlist, so the figure is an estimate.
+
+``report_power`` may overstate the flip-flops. OpenSTA's power debug shows each flip-flop clock pin
+charged both with its conditional internal-power groups, which cover every state, and with its
+default group at full duty. The flow bench prints that repeated part,
+``running_logic_repeated_groups_mw = 2.40``, and the logic without it,
+``running_logic_single_count_mw = 4.12``. Taken without it, the whole lane draws 23.87 mW (9.55 pJ a
+bit). The idle figure of the routed logic holds about 0.03 mW of the same repeat. The table keeps
+OpenSTA's own total.
+
+The front-end bench simulates ``levels/zcal_front.spice`` with its replicas, vref, StrongARM and ZQ
+pad into 50 Ω at tt, driven as the search drives it through one pull-up and one pull-down code at the
+lane's codes (N_pu = 105, N_pd = 107). Only one node's replicas conduct at a time, PU-A into the ZQ
+resistor in the pull-up search and PU-B against PD in the pull-down search.
+
+.. list-table:: Calibration front end at tt, ``python3 bench/frontend_power.py --corner tt``
+   :header-rows: 1
+
+   * - Figure
+     - Result
+   * - Draw while ``cal_en`` is high (``frontend_on_mw``), vref included
+     - 15.02 mW
+   * - Of that, from the core supply (comparator and replica gates)
+     - 0.042 mW
+   * - vref alone (``frontend_vref_mw``)
+     - 0.72 mW
+   * - Average over the tracking interval, median / longest search
+     - 6.52 / 8.94 µW
+   * - CPU
+     - 19.4 s
+
+A tracking search starts every 156250 word clocks (1 ms). vref is on for its 16 word clocks of
+settle and the whole search, and ``cal_en`` is high for half of the search. The search lengths come
+from the logic bench's temperature ramp: 128 word clocks at the median with ``cal_en`` high for 64,
+and 176 at the longest with 88. An earlier estimate of 12.5 / 17.2 µW assumed 29 mW of replicas
+while ``cal_en`` is high, both nodes at once, which the search never powers together. The front
+end's draw while off is part of the idle figure.
 
 Blocks and model
 ----------------
@@ -457,7 +558,7 @@ lane does, then measures the transistor driver and the assembled lane in idle, a
      - slow
      - fast
      - Limit
-   * - De-emphasis reach, first w_post at or over 8 dB (extracted)
+   * - De-emphasis range, first w_post at or over 8 dB (extracted)
      - 8.12 dB at 41
      - 8.10 dB at 41
      - 8.35 dB at 41
@@ -467,31 +568,31 @@ lane does, then measures the transistor driver and the assembled lane in idle, a
      - 0.60 dB
      - 1.01 dB
      - 1.5 dB
+   * - De-emphasis reach, every step up to it within 1.5 dB (extracted)
+     - 17.96 dB at 57
+     - 13.64 dB at 53, the bank's top
+     - 14.56 dB at 53
+     -
    * - Return loss to 1.25 GHz, two extracted slices with 200 fF
      - 12.98 dB
      - 13.39 dB
      - 12.68 dB
      - 12 dB
-   * - Die-pad capacitance, every group off (extracted)
-     - 1268.0 fF
-     - 1275.3 fF
-     - 1261.4 fF
-     - 0.8 pF plan budget
    * - Idle power, core / driver pair (extracted slice)
-     - 0.069 / 0.008 mW
-     - 0.037 / 0.007 mW
-     - 0.157 / 0.022 mW
-     - 
-   * - Idle power of the routed logic (OpenSTA, typical Liberty at every corner)
-     - 0.176 mW
-     - 0.176 mW
-     - 0.176 mW
-     - 
+     - 0.112 / 0.008 mW
+     - not run
+     - not run
+     -
+   * - Idle power of the routed logic (OpenSTA, typical Liberty)
+     - 0.177 mW
+     - not run
+     - not run
+     -
    * - Idle power, lane with zcal front end and ZQ resistor, and the routed logic
-     - 0.253 mW
-     - 0.221 mW
-     - 0.355 mW
-     - 0.5 mW
+     - 0.297 mW
+     - not run
+     - not run
+     - 0.5 mW at tt
    * - Driver source resistance and pad capacitance in the model
      - 50.62 Ω, 1041 fF
      - 50.54 Ω, 968 fF
@@ -528,21 +629,32 @@ lane does, then measures the transistor driver and the assembled lane in idle, a
      - 220 s
      - 
 
-After the codes are found, the bench runs the idle, de-emphasis, model and return-loss simulations
-side by side, each in a folder of its own. The tt column comes from the CI run of 7b8572b, whose
-calibration found N_pd = 107 and trained w_post = 46 once vref divided the driver pair. The slow and
-fast columns come from ``signoff sim`` runs, and that CI run gave the same figures there.
+After the codes are found, the bench runs its de-emphasis decks, the model followed by the return
+loss, and at tt the idle run, with at most three ngspice runs at once, each in a folder of its own.
+The de-emphasis, reach and idle figures above come from ``python3 bench/blocks.py`` by hand on this
+design (tt on the final cells, slow and fast with the same driver), and the others from the CI run of
+7b8572b, which the run by hand at tt repeats to the printed digit.
 
-The de-emphasis is read from driver DC operating points into the matched load for every w_post up to
-the first that reaches 8 dB, with the enables that the 128ths map gives at the calibrated codes. Idle
-holds every driver enable off, ``clk_en``, ``cal_en`` and ``vref_en`` low, and the bench clocks
-running; the power is averaged over one 312.5 MHz period after the operating point. At the fast corner
-most of the transistor part is the gate leakage of the fourteen decaps (about 8.5 µA each), and the
-clock buffers' enable latches, whose clocks keep running, add about 8 µW a gate at tt. ``idle_mw``
-adds the routed logic's idle power from OpenSTA (see Routed logic), which is the same typical-Liberty
-figure at every corner. The idle rows come from ``signoff sim signoff/buckle_tx.toml blocks`` at tt and
-``python3 bench/blocks.py`` at slow and fast with the routed tracking logic; the transistor parts are
-those of the earlier runs to the last digit.
+The de-emphasis is read from driver DC operating points into the matched load, with the enables that
+the 128ths map gives at the calibrated codes, one ``op`` a point with ``.option gminsteps=0
+noopiter`` so that ngspice goes straight to source stepping. Register values that round to the same
+bank counts share one simulation. ``deemph_range_db`` is the first w_post at or above 8 dB and
+``deemph_step_db`` the largest step either way up to it, the rows' figures. ``deemph_reach_db`` is the
+largest de-emphasis reached while you walk the ladder up from w_post = 0 with no step between
+neighbouring register values above 1.5 dB. The bench simulates a little past the first nominal step
+over 1.5 dB and adds settings four at a time while the simulated walk has not stopped. It prints the
+whole ladder, and says so when the walk runs to the bank's top, as at slow, where the post bank is
+full from w_post = 53. At tt the walk stops below w_post = 58 (a 1.60 dB step) and at fast below
+w_post = 55 (1.53 dB). The method agrees with the earlier ``dc`` sweeps of each setting within
+0.0008 dB on all 118 settings compared at the three corners.
+
+Idle holds every driver enable off, ``clk_en``, ``cal_en`` and ``vref_en`` low, and the bench clocks
+running, and starts the retiming cell in the state that idle holds; the power is averaged over one
+312.5 MHz period after the operating point. Idle is simulated at tt only, where the row is set. The
+clock buffers' enable latches and the retiming cell keep their clocks in idle, about 8 µW a gate and
+40 µW for the cell at tt. ``idle_mw`` adds the routed logic's idle power from OpenSTA (see Routed
+logic). The bench no longer runs the die-pad slice, which the slice configuration measures, nor the
+model's eye of the lane's own bits, which the lane bench reads.
 
 The model is a Thevenin source per tap, from one transistor transient of the corner's driver side at
 the calibrated codes, behind the driver's source resistance and pad capacitance, through the scikit-rf
@@ -788,33 +900,81 @@ inverter pair ahead of it), so their hold is given in ps as well.
      - 651 s
      - 843 s
 
-Every hold is at least 0.15 of its path's UI, the plan's budget. The clock buffers latch ``clk_en``
-while their own clock is low. ``make clock-gate CORNER=...`` (``bench/clock_gate.py``) switches
-``clk_en`` while the clocks are high and counts runts on the six gated outputs:
+Every hold is at least 0.15 of its path's UI, the plan's budget.
 
-.. list-table:: Clock gate, schematic, ``bench/clock_gate.py`` at each corner
+Clock gate
+~~~~~~~~~~
+
+Each clock buffer latches its enable while its own clock is low, so it starts and stops on whole
+pulses as long as the enable does not move while the latch closes. The latches close on rising edges
+of the three clocks, and every one of those is a rising edge of the 1.25 GHz clock. The routed
+logic's ``clk_en`` arrives 1.05 to 2.82 ns after its word clock edge, across several of them, so a
+retiming cell (``cells/en_retime.spice``) beside the clock buffers takes it first. Its first flop
+samples ``clk_en`` on the rising edge of the free 312.5 MHz clock, and the SDC times ``clk_en`` to
+that edge (0.3 ns of setup). Two flops on falling edges of the free 1.25 GHz clock follow, so the
+retimed enable moves about 1.36 ns after the sampling edge, a quarter period away from any closing
+latch. The second of them gives a first flop that settles late a whole 1.25 GHz period. The gated
+clocks then start and stop 1.6 ns (1.25 GHz and 625 MHz) and 3.2 ns (312.5 MHz) after the sampling
+edge.
+
+``make clock-gate CORNER=...`` (``bench/clock_gate.py``) drives the clock buffers alone, with
+``clk_en`` switched straight into them while the clocks are high. In the runs of the latched gate
+before the retiming cell existed it gave no runt at tt, slow, fast and fast_hot (narrowest pulse 385.9
+to 398.3 ps, 15 to 31 CPU s a run), where a plain AND gate of the first design cut 8 to 10 runts. The
+enable latches' and the retiming cell's clocks keep running in idle.
+
+The ``transitions`` bench sweeps ``clk_en`` across the sampling edge. Each trial switches it off and,
+one 312.5 MHz period later, on again, at the same offset from the edge, into one retiming cell and
+the three clock buffers with their serializer loads on kit-buffered bench clocks. A first pass runs
+offsets from -160 to +80 ps at the source, 20 ps apart, in four decks side by side. Offsets after the
+edge fall on the hold side of that edge, which then takes them one edge later. A second pass puts
+three offsets 5 ps apart into each 20 ps step where either switch moved to the next edge, where the
+first flop can go metastable. A switch counts as an error unless every one of the six outputs runs,
+stops once and runs again, with no runt (a pulse narrower than 80% of its half period or short of
+10% and 90% of the supply) and no extra or missing pulse, and stops and starts after ``clk_en`` moves
+and at most 6.8 ns later. So a gate that never stops fails.
+
+.. list-table:: Clock gate sweep, schematic cells, by hand with ``python3 bench/transitions.py --decks``
    :header-rows: 1
 
-   * - Clock buffer
+   * - Figure
      - tt
      - slow
      - fast
-     - fast_hot
-   * - Plain AND gate of the first design: runts / narrowest pulse
-     - 10 / 153.6 ps
-     - 8 / 171.7 ps
-     - 10 / 185.6 ps
-     - 10 / 155.0 ps
-   * - Latched gate: runts / narrowest pulse
-     - 0 / 395.1 ps
-     - 0 / 385.9 ps
-     - 0 / 398.3 ps
-     - 0 / 393.3 ps
+   * - ``clock_gate_errors`` of ``clock_gate_switches``
+     - 0 of 38
+     - 0 of 38
+     - 0 of 38
+   * - Offsets at the cell's pin
+     - -151.7 to +92.3 ps
+     - -151.9 to +93.7 ps
+     - -152.6 to +88.6 ps
+   * - First flop's decision at the pin, ``clk_en`` falling / rising (last offset taken on the edge,
+       first taken on the next)
+     - -25.6, -21.0 / -62.7, -59.1 ps
+     - -34.6, -28.6 / -91.9, -86.9 ps
+     - -18.7, -13.6 / -44.1, -39.0 ps
+   * - Retimed enable after the sampling edge, normal / first flop settling late
+     - 1.32 to 1.35 ns / none seen
+     - 1.36 to 1.41 ns / 2.16 ns (three offsets)
+     - 1.28 to 1.31 ns / none seen
+   * - Smallest distance from a retimed edge to a closing latch
+     - 249.5 ps
+     - 192.8 ps
+     - 291.1 ps
+   * - CPU of the sweep
+     - 157 s
+     - 128 s
+     - 180 s
 
-A runt is a pulse that does not cross both 10% and 90% of the supply, or is narrower than 80% of its
-clock's half period. The first design's gate also let 4 to 6 pulses through after ``clk_en`` fell.
-Each run takes 15 to 31 CPU s. The enable latches' clocks keep running in idle, about 8 µW a gate
-at tt.
+The runs above were made by hand on the final cell; the CI run gives the same bench at each corner
+through ``signoff run``. At slow three offsets of the second pass left the first flop undecided long
+enough that the retimed enable moved one 1.25 GHz period later (2.16 ns), still 240 ps from any
+closing latch. As a check of the sweep itself, a copy of the project whose retiming cell drives its
+output from ``clk_en`` through two inverters, with no flop, gave ``clock_gate_errors = 2`` at tt:
+the trial 160 ps before the edge cut a runt or an extra pulse on all six outputs. That copy was run
+by hand and is not a planted fault of the configuration, because each such fault would rerun the
+whole ``transitions`` bench at three corners in CI.
 
 The d8 window was swept with ``bench/serializer_bench.py --words 10 --d8-delay-ps D`` (71 bits a
 tap), which launches each word D after the falling edge of the 312.5 MHz bench clock. The tree stays
@@ -824,6 +984,13 @@ the latest delay run, so the late limit of the window was not reached at any cor
 was not swept. These runs predate the hold delay in the inner mux2 levels and the latched clock gate.
 The routed logic's window (0.373 to 1.027 ns) ran error-free at both ends with the present tree (see
 Routed logic).
+
+The SDC holds d8 to the latest launch that leaves the first level 20% of its UI as setup at slow, a
+guard above the 15% that the drawn serializer's row asks. Two runs at slow with the present tree and
+the retiming cell (``python3 bench/serializer_bench.py --corner slow --words 10 --d8-delay-ps D``,
+0 errors on each tap, 185 and 176 CPU s) left 0.2718 of the UI at 1.00 ns and 0.2090 at 1.20 ns, so
+20% holds up to about 1.229 ns, and the SDC asks for d8 within 1.22 ns of the falling edge, where it
+asked for 1.55 ns before.
 
 .. list-table:: d8 launch delay, schematic, 71 bits a tap
    :header-rows: 1
@@ -957,7 +1124,8 @@ worst-case passives. ``doc/crossed_corners.rst`` records every figure, from the 
 16 runs met every judged figure. The serializer at ff, 1.14 V and 125 °C had a 13.2 ps duty-cycle
 error on the 1.25 GHz clock at the final mux2, against the 10 ps plan budget. With the latched clock
 gate a rerun of that crossing gives 7.9 ps. The other crossings were not rerun with the new clock
-buffer, and the lane is not run at the crossings.
+buffer. The lane itself ran at fast_hot only inside the current-density bench (see Drawn slice),
+with no error at the pads.
 
 Channel
 -------
@@ -1100,6 +1268,143 @@ pre-driver and tap-buffer changes (it was 9.54 pJ at tt on the first extraction)
 calibration moves up by up to 1.7 Ω: the replicas carry the slice's bus and rail resistance as wire
 estimates, and the rest is the drawn resistors and devices that the replicas, still schematics, do
 not share. The idle power rose with the two decaps and the clock buffers' enable latches.
+
+Current density in the rsil resistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``bench/current_density.py`` reruns the lane at one corner by hand (calibration, taps, wake from
+tx_core and the lane's own deck) and saves the body current of every rsil in both slices and in the
+decaps. The current is the model's own ``ibody``, which is the current of one copy, so an instance
+with m=16 is read as sixteen resistors in parallel. The bench places the 127 counted bits at the
+pads as the lane does and gives, for each kind of resistor, the worst device's figures per µm of
+drawn width: the mean over the counted bits, the mean of the magnitude, and the peak, both over the
+counted bits and over the whole run from idle through wake. You run it with::
+
+   python3 bench/current_density.py --corner fast --dir build/current_density/fast
+
+It takes about 11 minutes of CPU at each corner (``make current-density CORNER=...``). It needs the
+extracted slice and the routed logic's slow report, like the lane, and builds them when missing. fast_hot is one of the
+crossings of ``buckle/kit.py`` (ff, 1.14 V, 125 °C, best-case resistors) and was run because the
+kit rates electromigration at 105 °C.
+
+.. list-table:: rsil current per copy, mA per µm of drawn width (P slice / N slice)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - fast
+     - fast_hot
+   * - Codes n_pu / n_pd, w_post
+     - 105 / 107, 46
+     - 73 / 81, 44
+     - 104 / 121, 44
+   * - Segment rsil, mean over the counted bits
+     - 0.327 / 0.332
+     - 0.550 / 0.536
+     - 0.396 / 0.407
+   * - Segment rsil, mean magnitude
+     - 0.735 / 0.735
+     - 1.087 / 1.090
+     - 0.673 / 0.676
+   * - Segment rsil, peak over the counted bits
+     - 1.046 / 1.052
+     - 1.631 / 1.650
+     - 1.047 / 1.049
+   * - Segment rsil, peak over the whole run
+     - 1.145 / 1.158
+     - 1.642 / 1.650
+     - 1.047 / 1.050
+   * - Decap damping rsil, mean
+     - 0.0003
+     - 0.0006
+     - 0.0013
+   * - Decap damping rsil, mean magnitude
+     - 0.072
+     - 0.085
+     - 0.067
+   * - Decap damping rsil, peak
+     - 0.219
+     - 0.271
+     - 0.206
+   * - Segment mean against one contact (0.3 mA)
+     - 54.5 / 55.4 %
+     - 91.7 / 89.3 %
+     - 65.9 / 67.8 %
+   * - Segment mean magnitude against one contact
+     - 122.4 / 122.5 %
+     - 181.2 / 181.7 %
+     - 112.2 / 112.6 %
+   * - Decap mean magnitude against 29 contacts
+     - 8.3 %
+     - 9.7 %
+     - 7.7 %
+   * - PRBS7 errors at the pads
+     - 0
+     - 0
+     - 0
+   * - Lane CPU / bench CPU
+     - 570 / 621 s
+     - 653 / 723 s
+     - 604 / 665 s
+
+The worst segment devices are single units (``xr171``, ``xr245``) and the m=2 and m=8 groups. The
+decap worst is always a driver-pair leaf (``xdecapq0``), whose 10 µm rsil carries up to 2.7 mA at fast.
+
+Segments whose group has only one leg enabled carry a one-way current, because calibration sets
+n_pu and n_pd apart (73 and 81 at fast), and their mean is about half their on-current. That mean
+is the true DC figure. Segments with both legs enabled reverse their current with the data, so
+their mean is close to zero and their mean magnitude is the larger figure.
+
+The kit's open process specification gives no current density for the rsil body. Its rsil row says the maximum current is limited by the contacts, and
+section 2.15 rates one contact at 0.3 mA for 11 years at 105 °C (the row's own reference to chapter 2.9 points at
+Rhigh in the revision on this machine). The same table gives Metal1 1 mA/µm above 0.36 µm and 0.36 mA for
+narrower lines. These ratings are DC. The specification gives no peak, rms or reversing-current
+figure and no rating for a contact bar, and the kit's open layout rules carry no current rule at all. The kit's rsil cell draws one 0.36 x 0.16 µm contact bar at
+each head once the width reaches 0.48 µm, so every 0.5 µm segment head in ``slice.gds`` has a single
+bar. The bench counts a head as the square contacts that its width would hold at the cell's pitch,
+one for 0.5 µm and 29 for 10 µm, which is conservative because the bar has 2.25 times the area of a
+square contact.
+
+Read against that rule at fast_hot, the one-way segment current uses 68% of one contact and the
+decap uses under 8% of its head. Raising fast_hot's 1.14 V to 1.26 V would scale the segment current
+by about 1.1 (not run), which gives about 75%. The reversing segment current exceeds one contact
+only if it is counted at its full magnitude with no credit for the reversal, and only if the bar is
+rated as one square contact. The fast corner's larger figures are taken at -40 °C, far below the
+rating's temperature. The rsil model's own limit (below) is about 60,000 times the largest peak.
+
+rsil model notices and singular matrices
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's rsil is the r3_cmc model, and neither its card nor the resistor corner file sets
+``jmax`` or ``vmax``, so the model's defaults apply. ``jmax`` is 100 A per µm
+of the model's width, which is the drawn width plus 20 nm (the card's 10 nm and the model's
+``xw``). The model compares the body current of one copy against it at every evaluation, so the
+check is instantaneous and applies at the operating point and in the transient alike. ``vmax`` is
+9.9e9 V and is compared with the voltage from each internal end of the body (inside the end
+resistances) to the rsil's third terminal (``bn``, which is vssq in the segments and vn in the
+decaps). Driving one 0.5 µm rsil shows the limit. 10 kV gives 51 A (98 A/µm) and no notice, and
+20 kV gives 56 A (108 A/µm) and notices, both at the operating point and in the transient.
+``tests/test_current_density.py`` repeats this run.
+
+Every jmax and vmax notice in the lane's logs precedes the initial transient solution, in CI's tt,
+slow and fast logs and in the three runs above (13 / 272, 71 / 452 and 0 / 220 jmax / vmax notices
+at tt, fast and fast_hot, none in any transient). They come from the operating point's Newton
+iterations, in the first direct attempt and during gmin stepping, whose node voltages reach
+tens of kilovolts (jmax) and gigavolts (vmax) before they converge. The converged operating point and the transient stay
+more than four orders of magnitude below ``jmax``, so the notices say nothing about the circuit. Their
+count changes with any change of the deck because it follows the iteration path.
+
+The singular-matrix warning appears at the same two moments, just before gmin stepping starts and
+as it completes, and the node it names changes from run to run. The nodes seen are the two inner
+joints of one half-unit's three series rsil pieces in the P slice (``a_63870_25408`` and
+``a_63630_19785``, reached only by rsil and wiring capacitance), the internal end node of a decap's
+rsil (``xdecapq0.xr1.nr1#i2``), a pre-driver's NAND output (``a_71606_31032``) and the internal
+noise node of a PSP transistor (``xm338``, ``xm156``). At iterates of tens of kilovolts the rsil's velocity
+saturation flattens its current, so a node between two saturated pieces loses its only DC path.
+PSP103's noise node has no DC path other than its own ``1/mig`` conductance, which becomes very
+small at some biases. gmin stepping completes in every run. At fast the transient starts from rails at
+1.26 V, idle controls at their levels and both pads at 1.152 V, and it ends with no PRBS error at
+the pads.
 
 Area
 ----

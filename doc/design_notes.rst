@@ -38,6 +38,34 @@ De-emphasis step above 1.5 dB at some codes
    in ``rtl/ffe_map.sv`` and ``buckle/codes.py`` alike. The largest step over N = 64 to 191 is then
    1.39 dB (at N = 67), and the smallest reach to 8 dB is 8.01 dB (at N = 93).
 
+De-emphasis settings at 7 CPU seconds each
+   Each of a setting's four DC points jumped main and post between 0 and vdd, failed Newton and
+   needed dynamic gmin stepping, 230 to 290 iterations a point on the extracted slice. An ``op`` for
+   each point with ``.option gminsteps=0 noopiter`` goes straight to source stepping in about 90
+   iterations, and no setting moves by more than 0.0008 dB. A higher ``itl2`` doubled the time,
+   ``rshunt`` changed nothing, and enables stepped by PWL sources took four to seven times the
+   iterations. The reach figure now simulates 40 settings at tt in the time the old bench took for 26.
+
+rsil model notices in the lane's logs
+   The lane's logs carried hundreds of the rsil model's vmax notices and tens of jmax notices, on
+   segment pieces of both slices and on the decaps' damping resistors. The kit's rsil card leaves both
+   limits at the r3_cmc model's defaults (100 A/µm and 9.9e9 V), and every notice comes from the
+   operating point's Newton iterations, whose iterates reach tens of kilovolts, before the initial
+   transient solution. The singular-matrix warnings come at the same moments, on nodes that only
+   saturated rsil pieces or a transistor's noise node reach. No device was changed.
+   ``bench/current_density.py`` counts no notice in the transient at tt, fast and fast_hot, and
+   measures real peaks of 1.65 mA/µm in a segment and 0.27 mA/µm in a decap.
+
+Segment rsil heads against the kit's contact rating
+   The kit rates rsil by its contacts (0.3 mA DC a contact at 105 °C, the open process
+   specification, section 2.15), and a 0.5 µm segment rsil has one contact bar at each head. At
+   fast_hot a segment with one leg enabled carries 0.20 mA of DC (68% of one contact), and at fast
+   (-40 °C) 0.28 mA (92%). The decaps' 10 µm rsil stays under 10% at every corner. A 0.64 µm
+   segment rsil would hold two contacts at the same resistance with 52.41 µm units, but its
+   capacitance, 1.44 times larger, would add about 0.17 pF to a die pad that already carries
+   1.27 pF, where the return loss keeps only 0.7 dB above its row at fast. The segments stay at
+   0.5 µm, because the DC rule is met without the change.
+
 Pads rising 13 to 28 ps before they fall
    In the pre-driver's first stage the single 1 µm PMOS pulled up more slowly than the 1.2 µm NMOS
    pair pulled down, which gave 19.5 ps of the difference; the tap buffer and the segment add about
@@ -76,6 +104,33 @@ Hold of the b flip-flop to b latch paths at 312.5 MHz and 625 MHz
    (``hold_delay``) now sits ahead of the delay latch, 0.3 µm long at 625 MHz and 0.8 µm in
    ``mux2_single_long`` at 312.5 MHz. The paths then hold 0.19 to 0.38 UI at 625 MHz and 0.19 to
    0.40 UI at 312.5 MHz, and ``bd`` still settles before the b latch opens at slow, for 5 to 7 µW.
+
+Retimed enable 123 ps before a closing latch
+   The first retiming cell had one flop on the rising edge of the free 312.5 MHz clock and one on the
+   falling edge of the free 1.25 GHz clock, followed by two inverters. Its output moved 677 ps after
+   the sampling edge at tt, only 123 ps before the 1.25 GHz clock buffer's latch closed, because six
+   stages followed the falling edge. The output slave now opens on the free clock itself and drives
+   the enable wire directly, which brought the output to 514 to 549 ps at tt.
+
+Metastable first flop at slow
+   The sweep's second pass at slow put ``clk_en`` 35 to 40 ps before the sampling edge. The first
+   flop settled late, the second flop sampled it undecided, and the retimed enable moved 787 ps after
+   the edge, 13 ps before a latch closed (no runt in that run). A third flop on the next falling edge
+   of the 1.25 GHz clock now gives the second a whole period to settle. A late first flop now costs
+   one 1.25 GHz period (2.16 ns in place of 1.36 ns), and no retimed edge comes within 193 ps of a
+   closing latch at any corner.
+
+Slow setup at the retiming cell
+   With minimum input devices a rising ``clk_en`` needed more than 100 ps of setup at slow. The first
+   master's input and loop devices are now twice as wide, and the decision lies 87 to 92 ps before
+   the edge at slow, inside the SDC's 0.3 ns.
+
+Idle power of 1.12 mW with the retiming cell
+   The blocks bench's idle deck ties ``clk_en`` low, but its operating point left the retiming
+   cell's flops holding a one, so the clock buffers ran until the first low had passed through, and
+   the package recharged the decaps inside the idle window: 0.94 mW on the core pair at tt. The deck
+   now starts the flops and the enable wire from the state that idle holds (``.ic``), and the core
+   pair draws 0.112 mW, of which about 0.04 mW is the retiming cell's clocks.
 
 Lane CPU time
    The first lane took 7.7 to 8.6 CPU seconds a bit with a 5 ps maximum step. Device evaluation takes

@@ -272,15 +272,22 @@ that the benches hide, with three short DC runs and one clock-buffer sweep.
      - Corrupts bits at wake and idle entry
      - A ``clk_en`` retiming cell beside the clock buffers on the ungated 312.5 MHz rising edge, and
        the lane switching at the logic's latest arrival.
-     - Not built. Pending as ``review_F2`` with the ``clock_gate_errors`` row.
+     - Built. ``cells/en_retime.spice`` samples ``clk_en`` on the free 312.5 MHz rising edge and
+       passes it through two flops on falling edges of the free 1.25 GHz clock, and the SDC times
+       ``clk_en`` to that edge with 0.3 ns of setup (slack 0.08 ns at slow in the routed logic, whose
+       ``clk_en`` arrives 1.05 to 2.82 ns after its edge). The lane switches ``clk_en`` and the
+       enables at the routed logic's latest arrival at slow, read from the flow's report. The
+       ``transitions`` bench's sweep (G3) holds the row.
    * - F3
      - ``bringup`` kept ``vref_en`` on in RUN and after wake: 0.72 mW, 0.29 pJ a bit outside the
        energy row.
      - Wastes power that the figures do not show
      - vref and the replicas are on only during a search, its settle time included.
      - Built. The logic bench fails on ``vref_en`` outside a search (scenario and ramp) and on a
-       replica enable outside a decision. The datasheet gives the lane's running power with the
-       tracking estimate.
+       replica enable outside a decision. The datasheet gives the whole lane's running power at tt:
+       the energy row's parts from the lane bench, the routed logic from OpenSTA with running
+       activity (``running_logic_mw``), and the front end's simulated draw averaged over the
+       tracking interval (``bench/frontend_power.py``).
    * - F4
      - ``deemph_range`` reports the first setting at or above 8 dB, not how far the map reaches.
      - Hides the design's margin
@@ -292,8 +299,11 @@ that the benches hide, with three short DC runs and one clock-buffer sweep.
        first level keeps only 0.06 to 0.10 of its UI as setup.
      - Risks corrupt words after a re-route
      - The SDC holds d8 to the latest launch that leaves 15% of the first level's UI at slow.
-     - Not built. It needs the drawn serializer's ``serializer_margin`` bench, and is pending as
-       ``review_F5``.
+     - Built in the SDC. Two serializer runs at slow with the present tree (0.2718 of the UI at a
+       1.00 ns launch, 0.2090 at 1.20 ns) put the latest launch that leaves 20% at about 1.229 ns, a
+       guard above the plan's 15%, and the SDC now holds d8 to 1.22 ns (the routed d8 arrives by
+       0.996 ns at slow). The drawn serializer's ``serializer_margin`` row, pending with the drawing,
+       will judge both ends of that constraint.
 
 Review of the plan's third revision
 -----------------------------------
@@ -341,7 +351,12 @@ new rows. A reading of these parts against each other found five more cases.
      - A vacuous row, and a CPU overrun
      - Sweep ``clk_en`` across the retiming cell's own sampling edge and the hold side of the edge
        before it, with the clock buffers and their loads only.
-     - Not built. Pending as ``review_G3`` with the ``clock_gate_errors`` row.
+     - Built. The sweep runs offsets from -160 to +80 ps around the sampling edge 20 ps apart, the
+       hold side of the edge included, and a second pass of three offsets 5 ps apart in each step
+       where the first flop changes edge. Each trial drives one retiming cell and the three clock
+       buffers with their loads, 128 to 180 CPU s a corner. ``clock_gate_errors = 0`` of 38 switches
+       at tt, slow and fast (runs by hand on the final cell). With the retiming bypassed in a copy,
+       the sweep counted 2 errors at tt.
    * - G4
      - While data runs the supplies droop 9 to 15 mV, and node X moves by several mV against a
        quarter-unit step of 1.9 to 4.3 mV. The zcal thresholds came from quiet runs.

@@ -36,6 +36,16 @@ foreach time [concat $latest $earliest] {
   if {$time <= 0 || $time >= $period} { error "a d8 arrival lies outside the period after the falling edge" }
 }
 
+# Find clk_en's arrival after the clk312 rising edge that launches it
+# A path end lives only until the next search, so each arrival is read at once.
+set clk_en_arrivals {}
+foreach delay {max min} {
+  set found [find_timing_paths -path_delay $delay -to [get_ports clk_en] -group_path_count 1 -endpoint_path_count 1]
+  if {[llength $found] != 1} { error "clk_en has [llength $found] $delay paths, not one" }
+  lappend clk_en_arrivals [[[lindex $found 0] path] arrival]
+}
+lassign $clk_en_arrivals clk_en_latest clk_en_earliest
+
 # Find the enable bits' arrival and their worst pair
 # The earliest and latest arrival carry the 5% derate on the whole clock tree. The spread is the
 # worst pair of the SDC's data checks, whose slack takes the derate off the trunk that both bits share.
@@ -74,6 +84,8 @@ puts $out "setup_slack_ns [sta::format_time [sta::worst_slack_cmd max] 4]"
 puts $out "hold_slack_ns [sta::format_time [sta::worst_slack_cmd min] 4]"
 puts $out "d8_earliest_ns [sta::format_time [tcl::mathfunc::min {*}$earliest] 4]"
 puts $out "d8_latest_ns [sta::format_time [tcl::mathfunc::max {*}$latest] 4]"
+puts $out "clk_en_earliest_ns [sta::format_time $clk_en_earliest 4]"
+puts $out "clk_en_latest_ns [sta::format_time $clk_en_latest 4]"
 puts $out "enable_earliest_ns [sta::format_time [tcl::mathfunc::min {*}$enable_early] 4]"
 puts $out "enable_latest_ns [sta::format_time [tcl::mathfunc::max {*}$enable_late] 4]"
 puts $out "enable_spread_ns [sta::format_time $enable_spread 4]"

@@ -1,13 +1,7 @@
 # Idle power of the routed tx_core
-set results $::env(TX_CORE_RESULTS)
 
 # Load the routed netlist
-read_liberty $::env(TX_CORE_LIBERTY)
-read_verilog $results/6_final.v
-link_design tx_core
-read_spef $results/6_final.spef
-set ::clock_tree_built 1
-source $::env(TX_CORE_SDC)
+source [file join [file dirname [info script]] routed_power_load.tcl]
 
 # Find the clock gates
 set latches [all_registers -cells -level_sensitive]

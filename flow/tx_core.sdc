@@ -29,9 +29,11 @@ set clk312_outside [at_mean_arrival clk312]
 # d8 into the serializer
 # The serializer takes d8 on the clk312 rising edge at its own clock pin, which is aligned with the
 # clk312 port, so these delays count from the port and leave the tree in the budget. The -max side
-# asks for d8 within 1.55 ns of the falling edge, and the -min side keeps it from moving before that edge.
+# asks for d8 within 1.22 ns of the falling edge, the latest launch that leaves the first level 20%
+# of its 3.2 ns UI as setup at slow in the serializer bench, and the -min side keeps it from moving
+# before that edge.
 set d8 [get_ports d8*]
-set_output_delay -clock clk312 -max [expr {$period / 2 - 1.55}] $d8
+set_output_delay -clock clk312 -max [expr {$period / 2 - 1.22}] $d8
 set_output_delay -clock clk312 -min [expr {-$period / 2}] $d8
 
 # Word clock inputs
@@ -46,9 +48,17 @@ set_input_delay {*}$word_outside -min 0 $word_inputs
 # controls to the analog blocks, which use them only while they hold still. Each must settle a fifth
 # of the word clock before the next edge. word_clock itself is the clock of that logic and carries
 # only its load.
-set outputs [get_ports {reg_rdata[*] payload_ready rx_lock rx_error clk_en en_pu_b[*] en_pd[*] rcode_* cal_* vref_en}]
+set outputs [get_ports {reg_rdata[*] payload_ready rx_lock rx_error en_pu_b[*] en_pd[*] rcode_* cal_* vref_en}]
 set_output_delay {*}$word_outside -max [expr {0.2 * $word_period}] $outputs
 set_output_delay {*}$word_outside -min 0 $outputs
+
+# clk_en into the retiming cell
+# The serializer's retiming cell takes clk_en on the rising edge of its free ck312, aligned with
+# the clk312 port like d8's, so clk_en is timed to that edge and not to the word clock's budget.
+# The cell's first flop needs up to 0.1 ns of setup at slow, and the rest covers the wire. Its
+# hold is a few ps, and clk_en leaves on a word clock edge that is a clk312 edge.
+set_output_delay -clock clk312 -max 0.3 [get_ports clk_en]
+set_output_delay -clock clk312 -min -0.05 [get_ports clk_en]
 
 # Enable skew
 # A code step switches groups in both banks in one word clock, and the bridge word holds only if

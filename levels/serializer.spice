@@ -3,9 +3,10 @@
 + pre_p pre_n main_p main_n post_p post_n vdd vss
 
 * clocks
-xck312 ck312 clk_en c312 c312b vdd vss clkbuf
-xck625 ck625 clk_en c625 c625b vdd vss clkbuf
-xck1g25 ck1g25 clk_en c1g25 c1g25b vdd vss clkbuf
+xretime clk_en ck312 ck1g25 enr vdd vss en_retime
+xck312 ck312 enr c312 c312b vdd vss clkbuf
+xck625 ck625 enr c625 c625b vdd vss clkbuf
+xck1g25 ck1g25 enr c1g25 c1g25b vdd vss clkbuf
 
 * 312.5 MHz level, captures d8 on the rising edge
 xm0 d0 d4 c312 c312b s0 vdd vss mux2_single_long

@@ -34,6 +34,26 @@ def test_deemphasis_of_known_swings():
         blocks.deemphasis_db(-0.6, 0.3)
 
 
+def test_setting_level_is_unbounded_where_the_post_tap_cancels():
+    assert blocks.setting_level(0.6, 0.3) == pytest.approx(20 * math.log10(2))
+    assert blocks.setting_level(0.6, 0.0) == math.inf
+    assert blocks.setting_level(0.6, -0.1) == math.inf
+    with pytest.raises(RuntimeError):
+        blocks.setting_level(-0.6, -0.3)
+    with pytest.raises(RuntimeError):
+        blocks.setting_level(0.0, 0.3)
+
+
+def test_setting_swings_from_the_four_pad_voltages():
+    text = "pad2_00 = 3.0e-01\npad2_10 = 7.5e-01\npad2_01 = 4.5e-01\npad2_11 = 9.0e-01\n"
+    full, emphasis = blocks.setting_swings(text, 2)
+    assert full == pytest.approx(0.6) and emphasis == pytest.approx(0.3)
+    with pytest.raises(RuntimeError):
+        blocks.setting_swings(text, 1)
+    with pytest.raises(RuntimeError):
+        blocks.setting_swings(text.replace("pad2_01 = 4.5e-01\n", ""), 2)
+
+
 def test_ladder_stops_at_the_first_level_over_the_target():
     reach, step, index = blocks.deemphasis_ladder([0.0, 1.0, 2.5, 4.0, 8.2, 9.0, 30.0])
     assert (reach, index) == (8.2, 4)
@@ -66,27 +86,197 @@ def test_post_settings_follow_the_register_map():
     assert blocks.nominal_deemphasis_db(((66, 19, 0), (66, 19, 0))) == pytest.approx(codes.deemphasis_db(104, 19))
 
 
-def test_deemphasis_deck_sweeps_four_levels_a_setting(tmp_path):
+def test_reach_of_a_ladder_within_the_step_is_its_top():
+    assert blocks.deemphasis_reach([0.0, 1.0, 2.0, 3.4, 4.8]) == (4.8, 4, 4)
+    assert blocks.deemphasis_reach([0.0, 0.0, 1.4, 1.4]) == (1.4, 2, 3)
+
+
+def test_reach_stops_before_a_larger_step():
+    assert blocks.deemphasis_reach([0.0, 1.0, 2.0, 3.6, 4.0, 5.0]) == (2.0, 2, 2)
+    assert blocks.deemphasis_reach([0.0, 1.0, 2.0, 3.6, 4.0, 5.0], largest_step=2.0) == (5.0, 5, 5)
+    assert blocks.deemphasis_reach([0.0, 1.0, math.inf, 30.0]) == (1.0, 1, 1)
+    assert blocks.deemphasis_reach([0.0, 1.0, math.nan, 2.0]) == (1.0, 1, 1)
+
+
+def test_reach_stops_at_a_fall_back_over_the_step():
+    assert blocks.deemphasis_reach([0.0, 1.0, 2.0, 0.4, 1.0, 2.5]) == (2.0, 2, 2)
+    assert blocks.deemphasis_reach([0.0, 1.0, 2.0, 1.0, 2.2, 3.0]) == (3.0, 5, 5)
+
+
+def test_reach_takes_a_step_of_exactly_the_limit():
+    assert blocks.deemphasis_reach([0.0, 1.5, 3.0, 4.5]) == (4.5, 3, 3)
+    assert blocks.deemphasis_reach([0.0, 1.0, 2.0, 0.5, 1.5]) == (2.0, 2, 4)
+    assert blocks.deemphasis_reach([0.0, 1.5, 3.0, 6.0]) == (3.0, 2, 2)
+
+
+def test_reach_is_the_largest_level_walked_in_either_order():
+    assert blocks.deemphasis_reach([0.0, 1.0, 2.4, 1.2, 2.0]) == (2.4, 2, 4)
+    assert blocks.deemphasis_reach([0.0, 1.0, 2.0, 1.2, 2.4]) == (2.4, 4, 4)
+
+
+def test_reach_needs_two_settings():
+    for levels in ([], [3.0]):
+        with pytest.raises(ValueError):
+            blocks.deemphasis_reach(levels)
+
+
+def test_first_batch_goes_a_little_past_the_nominal_step():
+    def batch(n_pu, n_pd):
+        return blocks.first_batch(list(dict.fromkeys(counts for _, counts in blocks.post_settings(n_pu, n_pd))))
+
+    # the nominal step first passes 1.5 dB at setting 37 (tt) and 30 (fast), and never at slow
+    assert batch(105, 107) == 37 + blocks.DEEMPHASIS_MARGIN + 1
+    assert batch(73, 81) == 30 + blocks.DEEMPHASIS_MARGIN + 1
+    assert batch(150, 155) == 45
+
+
+def fake_ladder(monkeypatch, n_pu, n_pd, level):
+    """Replace the simulation by a level for each setting's index, and record each batch."""
+    distinct = list(dict.fromkeys(counts for _, counts in blocks.post_settings(n_pu, n_pd)))
+    batches = []
+
+    def simulate(header, netlist, folder, vdd, settings, first, slots):
+        assert list(settings) == distinct[first:first + len(settings)]
+        batches.append((first, len(settings)))
+        return {counts: level(first + index, counts) for index, counts in enumerate(settings)}
+
+    monkeypatch.setattr(blocks, "simulate_settings", simulate)
+    return distinct, batches
+
+
+def figures_of(lines):
+    return dict(line.split(" = ") for line in lines if " = " in line and ":" not in line)
+
+
+def test_nominal_ladder_needs_one_batch(monkeypatch, tmp_path):
+    distinct, batches = fake_ladder(monkeypatch, 105, 107, lambda index, counts: blocks.nominal_deemphasis_db(counts))
+    lines = blocks.deemphasis_figures(None, None, tmp_path, 1.2, 105, 107)
+    assert batches == [(0, 40)]
+    figures = figures_of(lines)
+    assert float(figures["deemph_reach_db"]) == pytest.approx(blocks.nominal_deemphasis_db(distinct[36]), abs=1e-3)
+    assert figures["deemph_reach_w_post"] == "57"
+    assert figures["deemph_range_w_post"] == "38" and float(figures["deemph_range_db"]) == pytest.approx(8.041, abs=1e-3)
+    assert any("stops below w_post 58" in line for line in lines)
+
+
+def test_ladder_still_within_the_step_is_simulated_further(monkeypatch, tmp_path):
+    _, batches = fake_ladder(monkeypatch, 105, 107, lambda index, counts: 0.5 * blocks.nominal_deemphasis_db(counts))
+    lines = blocks.deemphasis_figures(None, None, tmp_path, 1.2, 105, 107)
+    assert batches == [(0, 40), (40, blocks.DEEMPHASIS_CHUNK)]
+    figures = figures_of(lines)
+    assert float(figures["deemph_reach_db"]) == pytest.approx(0.5 * 24.943, abs=1e-3)
+    assert figures["deemph_reach_w_post"] == "60"
+    assert any("stops below w_post 62" in line for line in lines)
+
+
+def test_range_beyond_the_walk_is_simulated_further(monkeypatch, tmp_path):
+    def level(index, counts):
+        return 0.2 * blocks.nominal_deemphasis_db(counts) + (2.0 if index >= 5 else 0.0)
+
+    _, batches = fake_ladder(monkeypatch, 105, 107, level)
+    figures = figures_of(blocks.deemphasis_figures(None, None, tmp_path, 1.2, 105, 107))
+    assert batches == [(0, 40), (40, blocks.DEEMPHASIS_CHUNK)]
+    assert figures["deemph_range_w_post"] == "63"
+    assert float(figures["deemph_step_db"]) > 2.0
+    assert figures["deemph_reach_w_post"] == "7"
+    assert float(figures["deemph_reach_db"]) == pytest.approx(0.2 * 1.044, abs=1e-3)
+
+
+def test_ladder_to_its_top_is_said_so(monkeypatch, tmp_path):
+    distinct, batches = fake_ladder(monkeypatch, 150, 155, lambda index, counts: blocks.nominal_deemphasis_db(counts))
+    lines = blocks.deemphasis_figures(None, None, tmp_path, 1.14, 150, 155)
+    assert batches == [(0, len(distinct))]
+    figures = figures_of(lines)
+    assert figures["deemph_reach_w_post"] == "53"
+    assert float(figures["deemph_reach_db"]) == pytest.approx(blocks.nominal_deemphasis_db(distinct[-1]), abs=1e-3)
+    assert any("reach is the bank's top" in line and "w_post 127" in line for line in lines)
+
+
+def test_cancelled_setting_before_the_target_raises(monkeypatch, tmp_path):
+    fake_ladder(monkeypatch, 105, 107, lambda index, counts: math.inf if index >= 10 else 0.5 * index)
+    with pytest.raises(RuntimeError, match="cancels"):
+        blocks.deemphasis_figures(None, None, tmp_path, 1.2, 105, 107)
+
+
+def test_settings_split_over_decks_in_their_own_folders_and_the_free_slots(monkeypatch, tmp_path):
+    import threading
+    import time
+
+    # a little over two full decks, which splits into three
+    count = 2 * blocks.DEEMPHASIS_PART + 2
+    size = -(-count // 3)
+    settings = [((128, index % 16, index // 16), (130, index % 16, index // 16)) for index in range(count)]
+    folders = []
+    running = [0, 0]
+    lock = threading.Lock()
+
+    # each setting's de-emphasis in dB is its index in the whole batch plus one
+    def run(folder, name, text):
+        with lock:
+            folders.append(Path(folder).name)
+            running[0] += 1
+            running[1] = max(running)
+        time.sleep(0.05)
+        with lock:
+            running[0] -= 1
+        first = int(Path(folder).name.removeprefix("deemphasis"))
+        count = text.count("\nop\n") // 4
+        lines = []
+        for index in range(count):
+            emphasis = 0.6 / 10 ** ((first + index + 1) / 20)
+            lines += [f"pad{index}_00 = 0.3", f"pad{index}_11 = 0.9", f"pad{index}_10 = {0.45 + emphasis / 2}",
+                      f"pad{index}_01 = {0.45 - emphasis / 2}"]
+        return "\n".join(lines) + "\n"
+
+    monkeypatch.setattr(blocks, "run", run)
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    levels = blocks.simulate_settings(header, netlist, tmp_path, 1.2, settings, 10, threading.BoundedSemaphore(2))
+    assert sorted(folders) == sorted(f"deemphasis{10 + start}" for start in (0, size, 2 * size))
+    assert running[1] == 2
+    assert [levels[counts] for counts in settings] == pytest.approx(list(range(11, 11 + count)))
+
+    folders.clear()
+    blocks.simulate_settings(header, netlist, tmp_path, 1.2, settings[:4], 50, threading.BoundedSemaphore(2))
+    assert folders == ["deemphasis50"]
+
+
+def test_deemphasis_deck_takes_four_operating_points_a_setting(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.2\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* cells\n")
     settings = [((104, 0, 0), (106, 0, 0)), ((100, 2, 0), (102, 2, 0))]
     deck = blocks.deemphasis_deck(header, netlist, 1.2, settings)
-    assert deck.count("dc vmain 0 1.2 1.2 vpost 0 1.2 1.2") == 2
-    assert "let full1 = v(pad)[3] - v(pad)[0]" in deck
-    assert "let emphasis1 = v(pad)[1] - v(pad)[2]" in deck
+    control = deck.split(".control", 1)[1].splitlines()
+    assert control.count("op") == 8
+    assert ".option gminsteps=0 noopiter" in deck
     assert "alter venpd9 dc = 1.2" in deck and "alter venpub9 dc = 0.0" in deck
+
+    # each operating point follows its main and post levels
+    for index, line in enumerate(control):
+        if line == "op":
+            main, post = control[index - 2], control[index - 1]
+            name = control[index + 1].split()[1]
+            assert name.endswith(f"_{int(main.endswith('1.2'))}{int(post.endswith('1.2'))}")
+            assert control[index + 2] == f"print {name}"
 
 
 def test_return_loss_needs_its_figures(tmp_path, monkeypatch):
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.2\n")
-    monkeypatch.setattr(blocks, "run", lambda folder, name, text: "rlmin = 15.0\n")
+    monkeypatch.setattr(blocks, "run", lambda folder, name, text: "cpad = 7.7e-13\n")
     with pytest.raises(RuntimeError):
         blocks.measure_return_loss(header, tmp_path / "cells.spice", tmp_path, 1.2, 104, 106)
+    monkeypatch.setattr(blocks, "run", lambda folder, name, text: "rlmin = 15.0\n")
+    assert blocks.measure_return_loss(header, tmp_path / "cells.spice", tmp_path, 1.2, 104, 106) == (15.0, None)
+    with pytest.raises(RuntimeError):
+        blocks.measure_return_loss(header, tmp_path / "cells.spice", tmp_path, 1.2, 104, 106, die_pad=True)
     monkeypatch.setattr(blocks, "run", lambda folder, name, text: "rlmin = 15.0\ncpad = 7.7e-13\n")
-    assert blocks.measure_return_loss(header, tmp_path / "cells.spice", tmp_path, 1.2, 104, 106) == (15.0, 7.7e-13)
+    assert blocks.measure_return_loss(header, tmp_path / "cells.spice", tmp_path, 1.2, 104, 106, die_pad=True) == (15.0, 7.7e-13)
+    assert blocks.return_loss_figures(header, tmp_path / "cells.spice", tmp_path, 1.2, 104, 106) == ["return_loss_db = 15.000"]
 
 
 def test_slice_by_hand_is_the_extraction_once_built(tmp_path, monkeypatch):
@@ -104,7 +294,13 @@ def test_return_loss_deck_takes_the_slice_from_the_netlist(tmp_path):
     deck = blocks.return_loss_deck(tmp_path / "header.spice", tmp_path / "cells.spice", 1.2, 104, 106)
     included = [line.split(None, 1)[1] for line in deck.splitlines() if line.startswith(".include")]
     assert included == [str(tmp_path / "header.spice"), str(tmp_path / "cells.spice")]
+    assert sum(line.rstrip().endswith(" slice") for line in deck.splitlines()) == 2
+    assert "cpad" not in deck
+
+    # the slice configuration adds a slice with every group off
+    deck = blocks.return_loss_deck(tmp_path / "header.spice", tmp_path / "cells.spice", 1.2, 104, 106, die_pad=True)
     assert sum(line.rstrip().endswith(" slice") for line in deck.splitlines()) == 3
+    assert "print cpad" in deck
 
 
 def test_idle_deck_instances_match_their_subcircuits(tmp_path):
@@ -150,3 +346,39 @@ def test_side_by_side_steps_raise_a_failed_step():
     steps = blocks.Steps("tt")
     with pytest.raises(RuntimeError, match="idle.sp"):
         blocks.measure_side_by_side(steps, {"idle": failing, "return loss": lambda: ["return_loss_db = 13.0"]})
+
+
+@pytest.mark.parametrize("corner_name, idle, free", [("tt", True, 1), ("slow", False, 2), ("fast", False, 2)])
+def test_idle_runs_at_typical_only_and_leaves_its_slot_to_deemphasis(tmp_path, monkeypatch, capsys,
+                                                                       corner_name, idle, free):
+    import threading
+
+    called = {}
+    ready = threading.Event()
+
+    # hold the idle and model steps until the de-emphasis has counted the free slots
+    def held(name, result):
+        def task(*args):
+            called[name] = True
+            assert ready.wait(10)
+            return result
+        return task
+
+    def deemphasis(*args):
+        called["free"] = args[-1]._value
+        ready.set()
+        return ["deemph_range_db = 8.1"]
+
+    monkeypatch.setattr(blocks.lane, "setting", lambda corner, folder: (tmp_path / "h", tmp_path / "n", tmp_path, corner, 1.2))
+    monkeypatch.setattr(blocks.flow_reports, "final_netlist", lambda work: tmp_path)
+    monkeypatch.setattr(blocks, "calibrated_codes", lambda *args: (105, 107))
+    monkeypatch.setattr(blocks, "idle_figures", held("idle", ["idle_mw = 0.25"]))
+    monkeypatch.setattr(blocks, "model_figures", held("model", (["model_eye_height_mv = 244.0"], {})))
+    monkeypatch.setattr(blocks, "return_loss_figures", lambda *args: ["return_loss_db = 13.0"])
+    monkeypatch.setattr(blocks, "deemphasis_figures", deemphasis)
+    assert blocks.main(["--corner", corner_name]) == 0
+    printed = capsys.readouterr().out
+    assert called.get("idle", False) == idle and ("idle_mw = 0.25" in printed) == idle
+    assert called["free"] == free
+    for figure in ("return_loss_db = 13.0", "model_eye_height_mv = 244.0", "deemph_range_db = 8.1", "cpu_s = "):
+        assert figure in printed

@@ -32,6 +32,16 @@ def work_folder(root, slow="corner_slow.rpt", fast="corner_fast.rpt", route="rou
     return root
 
 
+RUNNING = {"total_w": 6.5142e-3, "leakage_w": 8.1146e-7, "repeated_w": 2.3981e-3, "uncapped_w": 8.8693e-3,
+           "capped_nets": 426, "data_pins": 126}
+
+
+@pytest.fixture
+def running(monkeypatch):
+    """Running power from known figures instead of OpenSTA, which needs a routed netlist."""
+    monkeypatch.setattr(flow_reports, "running_logic_power", lambda work, log=None: dict(RUNNING))
+
+
 # Route violations
 
 def test_clean_route_reads_zero():
@@ -162,13 +172,18 @@ def test_bench_fails_on_a_missing_corner(tmp_path, capsys):
     assert "setup_slack_ns" not in output.out
 
 
-def test_bench_prints_every_figure(tmp_path, capsys):
-    assert load_bench("flow").main(["--work", str(work_folder(tmp_path, route="route_three.log",
-                                                                drc="drc_three.rpt"))]) == 0
+def test_bench_prints_every_figure(tmp_path, capsys, running):
+    work = work_folder(tmp_path / "work", route="route_three.log", drc="drc_three.rpt")
+    assert load_bench("flow").main(["--work", str(work), "--dir", str(tmp_path / "run")]) == 0
     out = capsys.readouterr().out
     assert "route_violations = 3\n" in out
     assert "setup_slack_ns = -0.1234\n" in out
     assert "cells = 4236\n" in out
+    assert "running_logic_mw = 6.5142\n" in out
+    assert "running_logic_leakage_uw = 0.8115\n" in out
+    assert "running_logic_repeated_groups_mw = 2.3981\n" in out
+    assert "running_logic_single_count_mw = 4.1161\n" in out
+    assert "running_logic_capped_nets = 426\n" in out
     assert "cpu_s = " in out
 
 
@@ -198,8 +213,9 @@ def test_enable_spread_beyond_its_window_fails():
         load_bench("flow").enable_figures(text + "enable_checks 2244\n", "slow")
 
 
-def test_bench_fails_on_enable_skew_over_the_bound(tmp_path, capsys):
-    assert load_bench("flow").main(["--work", str(work_folder(tmp_path, fast="corner_fast_skewed.rpt"))]) == 1
+def test_bench_fails_on_enable_skew_over_the_bound(tmp_path, capsys, running):
+    work = work_folder(tmp_path / "work", fast="corner_fast_skewed.rpt")
+    assert load_bench("flow").main(["--work", str(work), "--dir", str(tmp_path / "run")]) == 1
     output = capsys.readouterr()
     assert "enable_skew_ns = 0.4600\n" in output.out
     assert "exceeds 0.4 ns" in output.err
@@ -244,3 +260,87 @@ def test_blocks_bench_stops_without_the_flow(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert blocks.main(["--corner", "tt", "--dir", str(tmp_path / "blocks")]) == 1
     assert "make flow" in capsys.readouterr().err
+
+
+# Running power
+
+def test_running_figures_read_a_whole_log():
+    figures = flow_reports.running_figures(case("running_power.txt"))
+    assert figures["total_w"] == pytest.approx(6.5142e-3)
+    assert figures["leakage_w"] == pytest.approx(8.1146e-7)
+    assert figures["uncapped_w"] == pytest.approx(8.869292e-3)
+    assert figures["capped_nets"] == 426
+    assert figures["data_pins"] == 126
+    assert figures["repeated_w"] == pytest.approx(9.89e-6 + 1.99e-7 + 0.5 * 2.98e-7)
+
+
+def test_repeated_power_counts_the_default_as_far_as_the_conditions_cover():
+    text = case("running_power.txt")
+    assert flow_reports.repeated_default_power(text) == pytest.approx(1.0238e-5)
+
+    # a condition that covers every state counts the whole default, and no more above a sum of 1
+    whole = text.replace("power:  B_N A  0.08  0.50", "power:  B_N A  0.08  1.00")
+    assert flow_reports.repeated_default_power(whole) == pytest.approx(1.0238e-5 + 0.5 * 2.98e-7)
+    over = text.replace("power:  B_N A  0.08  0.50", "power:  B_N A  0.08  1.50")
+    assert flow_reports.repeated_default_power(over) == pytest.approx(1.0238e-5 + 0.5 * 2.98e-7)
+
+    # a pin with only a default group counts nothing
+    alone = text.replace("power:  A   0.63  1.00  5.00e-15  3.13e-06", "power:  A   0.63  1.00  5.00e-15  3.13e-03")
+    assert flow_reports.repeated_default_power(alone) == pytest.approx(1.0238e-5)
+
+
+def test_power_debug_without_input_groups_fails():
+    with pytest.raises(flow_reports.ReportError, match="no input pin groups"):
+        flow_reports.repeated_default_power(case("idle_power.txt"))
+
+
+def test_garbled_power_debug_row_fails():
+    text = case("running_power.txt").replace("1.58e-14  9.89e-06", "1.58e-14  9.89e-O6")
+    with pytest.raises(flow_reports.ReportError, match="unparsed power debug row"):
+        flow_reports.repeated_default_power(text)
+
+
+def test_power_debug_block_without_header_fails():
+    header = "power:        when  act/ns duty  energy    power\n"
+    text = case("running_power.txt").replace(header + "power:  B_N", "power:  B_N", 1)
+    with pytest.raises(flow_reports.ReportError, match="no header"):
+        flow_reports.repeated_default_power(text)
+
+
+@pytest.mark.parametrize("change, message", [
+    (("uncapped: total", "uncapped: sum"), "0 uncapped totals"),
+    (("running: 118 word clock", "running: 0 word clock"), "no activity"),
+    (("running: pass 1 capped", "running: pass 2 capped"), "out of order"),
+    (("running: 118 word clock data pins, 8 d8 pins, 18 interval bits\n", ""), "0 lines of data pins"),
+])
+def test_running_summary_rejects_bad_logs(change, message):
+    with pytest.raises(flow_reports.ReportError, match=message):
+        flow_reports.running_summary(case("running_power.txt").replace(*change))
+
+
+def test_repeated_power_beyond_the_total_fails():
+    text = case("running_power.txt").replace("1.58e-14  9.89e-06", "1.58e-14  9.89e-03")
+    with pytest.raises(flow_reports.ReportError, match="do not lie inside"):
+        flow_reports.running_figures(text)
+
+
+def test_uncapped_total_below_the_report_fails():
+    text = case("running_power.txt").replace("uncapped: total 0.008869292214512825 W", "uncapped: total 0.004 W")
+    with pytest.raises(flow_reports.ReportError, match="raised the running power"):
+        flow_reports.running_figures(text)
+
+
+def test_running_power_needs_the_flow(tmp_path):
+    with pytest.raises(flow_reports.ReportError, match="make flow"):
+        flow_reports.running_logic_power(tmp_path / "nothing")
+
+
+def test_bench_fails_when_the_running_power_fails(tmp_path, monkeypatch, capsys):
+    def missing(work, log=None):
+        raise flow_reports.ReportError("6_final.spef is missing; run make flow first")
+
+    monkeypatch.setattr(flow_reports, "running_logic_power", missing)
+    assert load_bench("flow").main(["--work", str(work_folder(tmp_path / "work")), "--dir", str(tmp_path / "run")]) == 1
+    output = capsys.readouterr()
+    assert "6_final.spef is missing" in output.err
+    assert "running_logic_mw" not in output.out

@@ -110,7 +110,8 @@ def test_lane_deck_carries_the_simulation_settings(tmp_path):
     bits, _, enable_cycles = recorded_wake()
     enpub, enpd = codes.enables(104, 105, 0, 10)
     stop = lane.START + (len(bits) + lane.TAIL_UI) * UI
-    text = lane.deck(header, netlist, tmp_path, VDD, bits, enpub, enpd, lane.START, stop, enable_cycles).read_text()
+    text = lane.deck(header, netlist, tmp_path, VDD, bits, enpub, enpd, lane.START, stop, enable_cycles,
+                     (2.8e-9, 2.6e-9)).read_text()
     tran = [line.split() for line in text.splitlines() if line.startswith("tran ")]
     assert len(tran) == 1
     assert float(tran[0][1]) == pytest.approx(lane.STEP)

@@ -1,13 +1,14 @@
 """Idle start and wake of the transistor lane."""
 
 import re
+import shutil
 from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from buckle import codes, lane, logic, prbs, stimulus, zq
+from buckle import codes, flow_reports, lane, logic, prbs, stimulus, zq
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -98,6 +99,34 @@ def test_control_time_rejects_bad_cycles(cycles):
         stimulus.control_time(1e-9, cycles)
 
 
+@pytest.mark.parametrize("arrival", [0.0, 3.2e-9, -1e-9, "2n", True])
+def test_control_time_rejects_an_arrival_outside_the_period(arrival):
+    print(f"timing a control edge arriving {arrival!r} after its edge")
+    with pytest.raises(ValueError):
+        stimulus.control_time(1e-9, 1, arrival)
+
+
+def test_routed_arrivals_are_read_from_the_slow_report(tmp_path):
+    print("reading clk_en's and the enables' latest arrival from a slow corner report")
+    reports = tmp_path / "reports" / flow_reports.STAGE
+    reports.mkdir(parents=True)
+    shutil.copy(CASES / "flow" / "corner_slow.rpt", reports / "corner_slow.rpt")
+    assert lane.routed_arrivals(tmp_path) == pytest.approx((2.7840e-9, 2.5726e-9))
+
+
+def test_routed_arrivals_fail_without_a_report_or_a_clk_en_line(tmp_path):
+    print("reading arrivals from a missing report and from one without clk_en")
+    with pytest.raises(flow_reports.ReportError):
+        lane.routed_arrivals(tmp_path)
+    reports = tmp_path / "reports" / flow_reports.STAGE
+    reports.mkdir(parents=True)
+    text = (CASES / "flow" / "corner_slow.rpt").read_text()
+    (reports / "corner_slow.rpt").write_text("".join(line for line in text.splitlines(keepends=True)
+                                                     if not line.startswith("clk_en_latest_ns")))
+    with pytest.raises(flow_reports.ReportError):
+        lane.routed_arrivals(tmp_path)
+
+
 def test_d8_lines_hold_the_idle_word_first():
     print("holding an idle word on the d8 lines before word 0")
     streams = stimulus.d8_streams(np.array([1, 0, 0, 0, 0, 0, 0, 1], dtype=np.uint8))
@@ -118,11 +147,12 @@ def test_lane_deck_starts_in_idle(tmp_path):
     bits, first, enable_cycles = lane.wake_stream(synthetic_run())
     enpub, enpd = codes.enables(104, 105, 0, 46)
     stop = lane.START + (len(bits) + lane.TAIL_UI) * lane.UI
-    text = lane.deck(header, netlist, tmp_path, VDD, bits, enpub, enpd, lane.START, stop, enable_cycles).read_text()
+    text = lane.deck(header, netlist, tmp_path, VDD, bits, enpub, enpd, lane.START, stop, enable_cycles,
+                     (2.8e-9, 2.6e-9)).read_text()
     assert "xtx d0 d1 d2 d3 d4 d5 d6 d7 ck312 ck625 ck1g25 clk_en\n" in text
-    assert source_points(text, "clk_en")[1, 0] == pytest.approx(lane.START + 1.0e-9 - 25e-12)
+    assert source_points(text, "clk_en")[1, 0] == pytest.approx(lane.START + 2.8e-9 - 25e-12)
     stepped = [group for group in range(codes.GROUPS) if enpub[group] == 0]
-    assert source_points(text, f"enpub{stepped[0]}")[1, 0] == pytest.approx(lane.START + 7.4e-9 - 25e-12)
+    assert source_points(text, f"enpub{stepped[0]}")[1, 0] == pytest.approx(lane.START + 6.4e-9 + 2.6e-9 - 25e-12)
     assert not [line for line in text.splitlines() if line.startswith(("+ vdd", "+ vss"))]
 
 

@@ -1,0 +1,92 @@
+* clk_en retiming flops
+.subckt en_retime en ck312 ck1g25 enr vdd vss
+
+* local clocks, a312 high while ck312 is low
+XP1 a312 ck312 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1       ; drives the wider first master's clock devices
+XN1 a312 ck312 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1     ; half the p width
+XP2 b312 a312 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1        ; as XP1
+XN2 b312 a312 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1      ; as XP2
+XP3 a1g ck1g25 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1       ; drives the second and third flops
+XN3 a1g ck1g25 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1     ; half the p width
+XP4 b1g a1g vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1          ; as XP3
+XN4 b1g a1g vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1        ; as XN3
+
+* first master, open while ck312 is low
+XP11 p11 en vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1        ; keeps clk_en's setup under 0.1 ns at slow
+XP12 x1 b312 p11 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1       ; clock device next to x1
+XN12 x1 a312 n11 vss sg13_lv_nmos w=0.6u l=0.13u ng=1       ; clock device next to x1
+XN11 n11 en vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1        ; as XP11
+XP13 m1 x1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1         ; gain of the loop that resolves a late clk_en
+XN13 m1 x1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1         ; as XP13
+XP14 p14 m1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1        ; hold loop, strong enough to resolve fast
+XP15 x1 a312 p14 vdd sg13_lv_pmos w=0.8u l=0.13u ng=1       ; on while ck312 is high
+XN15 x1 b312 n14 vss sg13_lv_nmos w=0.4u l=0.13u ng=1       ; on while ck312 is high
+XN14 n14 m1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1        ; as XP14
+
+* first slave, open while ck312 is high
+XP21 p21 m1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1        ; as the master's input
+XP22 x2 a312 p21 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1       ; clock device next to x2
+XN22 x2 b312 n21 vss sg13_lv_nmos w=0.3u l=0.13u ng=1       ; clock device next to x2
+XN21 n21 m1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1        ; as XP21
+XP23 s1 x2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1         ; drives only the second master
+XN23 s1 x2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1         ; as XP23
+XP24 p24 s1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1        ; hold loop, near minimum
+XP25 x2 b312 p24 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1       ; on while ck312 is low
+XN25 x2 a312 n24 vss sg13_lv_nmos w=0.15u l=0.13u ng=1      ; on while ck312 is low
+XN24 n24 s1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1       ; minimum
+
+* second and third flops, on falling edges of ck1g25
+* The clock buffers' enable latches close on rising edges of the three clocks, which all fall on
+* ck1g25 rising edges, so enr only moves a quarter ck1g25 period after one. The third flop gives a
+* second flop that a late first flop left undecided a whole ck1g25 period to settle.
+* second master, open while ck1g25 is high
+XP31 p31 s1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1        ; as the first master's input
+XP32 x3 a1g p31 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1        ; clock device next to x3
+XN32 x3 b1g n31 vss sg13_lv_nmos w=0.3u l=0.13u ng=1        ; clock device next to x3
+XN31 n31 s1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1        ; as XP31
+XP33 m3 x3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1         ; loop gain, as the first master's
+XN33 m3 x3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1         ; as XP33
+XP34 p34 m3 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1        ; hold loop, as the first master's
+XP35 x3 b1g p34 vdd sg13_lv_pmos w=0.8u l=0.13u ng=1        ; on while ck1g25 is low
+XN35 x3 a1g n34 vss sg13_lv_nmos w=0.4u l=0.13u ng=1        ; on while ck1g25 is low
+XN34 n34 m3 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1        ; as XP34
+
+* second slave, open while ck1g25 is low
+XP41 p41 m3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1        ; drives only the third master
+XP42 x4 b1g p41 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1        ; clock device next to x4
+XN42 x4 a1g n41 vss sg13_lv_nmos w=0.3u l=0.13u ng=1        ; clock device next to x4
+XN41 n41 m3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1        ; as XP41
+XP43 s4 x4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1         ; drives only the third master
+XN43 s4 x4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1         ; as XP43
+XP44 p44 s4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1        ; hold loop, near minimum
+XP45 x4 a1g p44 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1        ; on while ck1g25 is high
+XN45 x4 b1g n44 vss sg13_lv_nmos w=0.15u l=0.13u ng=1       ; on while ck1g25 is high
+XN44 n44 s4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1       ; minimum
+
+* third master, open while ck1g25 is high
+XP51 p51 s4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1        ; as the second master's input
+XP52 x5 a1g p51 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1        ; clock device next to x5
+XN52 x5 b1g n51 vss sg13_lv_nmos w=0.3u l=0.13u ng=1        ; clock device next to x5
+XN51 n51 s4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1        ; as XP51
+XP53 m5 x5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1         ; drives only the third slave
+XN53 m5 x5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1         ; as XP53
+XP54 p54 m5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1        ; hold loop, near minimum
+XP55 x5 b1g p54 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1        ; on while ck1g25 is low
+XN55 x5 a1g n54 vss sg13_lv_nmos w=0.15u l=0.13u ng=1       ; on while ck1g25 is low
+XN54 n54 m5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1       ; minimum
+
+* third slave, open while ck1g25 is low, on the free clock itself where it opens
+XP61 p61 m5 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1        ; drives the output stage
+XP62 x6 ck1g25 p61 vdd sg13_lv_pmos w=1.6u l=0.13u ng=1     ; opens with ck1g25's fall, a stage ahead of a1g
+XN62 x6 a1g n61 vss sg13_lv_nmos w=1u l=0.13u ng=1          ; one stage behind ck1g25
+XN61 n61 m5 vss vss sg13_lv_nmos w=1u l=0.13u ng=1          ; as XP61
+XP63 enr x6 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1        ; about 10 fF of latch gates and 5 fF of wire
+XN63 enr x6 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1        ; as XP63
+XP64 p64 enr vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1       ; hold loop, near minimum
+XP65 x6 a1g p64 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1        ; on while ck1g25 is high
+XN65 x6 ck1g25 n64 vss sg13_lv_nmos w=0.15u l=0.13u ng=1    ; off with ck1g25's fall, before the slave opens
+XN64 n64 enr vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1      ; minimum
+
+* wire estimate
+XC1 enr vss cparasitic c=5f                                 ; enable wire to the three clock buffers
+.ends en_retime
