@@ -458,6 +458,7 @@ def main(argv=None):
                         help="codes from the calibration or from a DC sweep of one driver side")
     parser.add_argument("--plot", default=None, help="bathtub PNG of both channels")
     args = parser.parse_args(argv)
+    kit.behind_lane()
     header, netlist, folder, corner_name, vdd = lane.setting(args.corner, args.dir or f"build/blocks/{args.corner}")
     steps = Steps(corner_name)
 

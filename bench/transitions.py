@@ -126,6 +126,7 @@ def main(argv=None):
     parser.add_argument("--decks", type=int, nargs="*", default=None, help="run only these decks, by hand")
     parser.add_argument("--steps-only", action="store_true", help="leave out the clock gate, by hand")
     args = parser.parse_args(argv)
+    kit.behind_lane()
     header, netlist, folder, corner_name, vdd = lane.setting(args.corner, args.dir or f"build/transitions/{args.corner}")
     started = kit.children_cpu()
     label = f"transitions at {corner_name}"

@@ -29,6 +29,7 @@ def main(argv=None):
     parser.add_argument("--quiet", action="store_true", help="take the thresholds without the lane's supply noise")
     parser.add_argument("--noise-seed", type=int, default=supply_noise.SEED, help="seed of the noise's phases")
     args = parser.parse_args(argv)
+    kit.behind_lane()
     header, netlist, folder, corner_name, vdd = lane.setting(args.corner, args.dir or f"build/zcal/{args.corner}",
                                                              mismatch=not args.nominal,
                                                              seed=None if args.nominal else args.seed)

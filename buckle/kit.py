@@ -11,6 +11,7 @@ MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tec
 STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 ESD = MODELS / "sg13g2_esd.lib"
 EXTRACTED_SLICE = ROOT / "build" / "layout" / "slice.extracted.spice"
+LANE_NICE = 10
 
 
 # Crossings that the specification's ranges allow, run outside signoff
@@ -74,6 +75,15 @@ def slice_netlist():
         return EXTRACTED_SLICE.read_text(), "extracted"
     text = "\n".join((ROOT / "levels" / name).read_text() for name in ("driver_side.spice", "slice.spice"))
     return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include")) + "\n", "schematic"
+
+
+def behind_lane():
+    """Lower this bench's scheduling priority, and its runs', below the lane bench's.
+
+    Each lane run is one ngspice process of about ten minutes and the longest step of a sign-off,
+    so the shorter benches that share the cores with it take what it leaves.
+    """
+    os.nice(LANE_NICE)
 
 
 def children_cpu():

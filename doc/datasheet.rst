@@ -51,10 +51,11 @@ CORNER=...``) works through four steps at the corner:
    lane's own. It takes ``clk_en``, the enables and the d8 words (PRBS7 from the all-ones seed) from
    that run.
 4. It runs the whole transistor lane from the idle operating point (every group off, clocks gated),
-   switches ``clk_en`` and the enables 1.0 ns after a ck312 rising edge, while ck312 and ck1g25 are
-   high, as the routed logic does, reads
-   the far-end eye, and reads the model's deterministic eye of the same bits with the same
-   measurement.
+   switches ``clk_en`` and the enables at the routed logic's latest arrival after their word clock
+   edge (the flow's slow report, 2.82 and 2.87 ns), reads the far-end eye, and reads the model's
+   deterministic eye of the same bits with the same measurement. The retiming cell takes ``clk_en``
+   on the next ck312 edge, so the serializer's first word is the second that the logic sends after
+   raising ``clk_en``.
 
 The d8 inputs come from bench sources behind kit ``sg13g2_buf_4`` cells, and the three bench clocks
 through ``sg13g2_buf_8`` cells, all on a bench supply of their own. Both IP supply pairs reach the
@@ -79,24 +80,24 @@ a 20 ps maximum step and reltol 3e-3 (see the design notes for what that costs i
      - 0
      - 0
    * - Far-end eye height
-     - 285.35 mV
-     - 264.41 mV
-     - 303.05 mV
+     - 284.90 mV
+     - 264.58 mV
+     - 304.17 mV
      - 40 mV at slow
    * - Far-end eye width
-     - 0.858 UI
-     - 0.839 UI
-     - 0.868 UI
+     - 0.856 UI
+     - 0.838 UI
+     - 0.873 UI
      - 0.35 UI at slow
    * - Differential eye height at the pads
-     - 443.2 mV
-     - 418.3 mV
-     - 485.0 mV
+     - 443.4 mV
+     - 418.5 mV
+     - 485.1 mV
      - 
    * - Energy per bit
-     - 7.88 pJ
-     - 7.73 pJ
-     - 8.56 pJ
+     - 7.90 pJ
+     - 7.74 pJ
+     - 8.58 pJ
      - 12 pJ at tt (stretch 8 pJ at tt)
    * - Energy per bit of the driver (vddq)
      - 4.51 pJ
@@ -108,10 +109,10 @@ a 20 ps maximum step and reltol 3e-3 (see the design notes for what that costs i
      - 2.80 pJ
      - 2.48 pJ
      - 
-   * - Energy per bit of the serializer's latches and selects
-     - 0.57 pJ
-     - 0.50 pJ
-     - 0.66 pJ
+   * - Energy per bit of the serializer's latches and selects, with the retiming cell
+     - 0.58 pJ
+     - 0.51 pJ
+     - 0.67 pJ
      - 
    * - Energy per bit of the three clock buffers
      - 0.38 pJ
@@ -134,9 +135,9 @@ a 20 ps maximum step and reltol 3e-3 (see the design notes for what that costs i
      - 288.8 mV, 0.880 UI
      - 
    * - Model error, height / width
-     - 6.43% / 2.56%
-     - 5.71% / 5.44%
-     - 4.72% / 1.34%
+     - 6.28% / 2.87%
+     - 5.77% / 5.56%
+     - 5.07% / 0.82%
      - 20%
    * - Differential pad voltage in idle
      - 0.000 mV
@@ -144,9 +145,9 @@ a 20 ps maximum step and reltol 3e-3 (see the design notes for what that costs i
      - 0.000 mV
      - 
    * - First far-end bit that stays error-free, counted from the first word after wake
+     - 10
+     - 11
      - 5
-     - 6
-     - 0
      - settling ends at bit 56
    * - Codes and taps held through idle (RTL)
      - yes
@@ -154,47 +155,46 @@ a 20 ps maximum step and reltol 3e-3 (see the design notes for what that costs i
      - yes
      - 
    * - Worst droop, core pair
-     - 9.23 mV
-     - 10.36 mV
+     - 9.26 mV
+     - 10.38 mV
      - 8.89 mV
      - 20 mV plan budget
    * - Worst droop, driver pair
      - 13.15 mV
-     - 12.66 mV
-     - 14.69 mV
+     - 12.67 mV
+     - 14.67 mV
      - 20 mV plan budget
    * - P to N skew at the pads (P late)
-     - 0.25 ps
-     - 0.45 ps
-     - -0.07 ps
+     - 0.20 ps
+     - 0.32 ps
+     - -0.09 ps
      - 10 ps plan budget
    * - Pads rise later than they fall by
-     - -5.95 ps
-     - -2.12 ps
-     - -0.39 ps
+     - -6.11 ps
+     - -2.07 ps
+     - -0.78 ps
      - 10 ps plan budget
    * - Duty-cycle error of the 1.25 GHz clock at the final mux2
-     - 7.07 ps
-     - 8.07 ps
-     - 2.98 ps
+     - 7.86 ps
+     - 8.23 ps
+     - 3.93 ps
      - 10 ps plan budget
    * - CPU of calibration, model and RTL steps
-     - 60 s
-     - 67 s
      - 70 s
+     - 69 s
+     - 76 s
      - 
    * - CPU of the transistor lane
-     - 651.7 s (3.39 s a bit)
-     - 617.8 s (3.22 s a bit)
-     - 659.6 s (3.44 s a bit)
+     - 585.6 s (3.05 s a bit)
+     - 579.4 s (3.02 s a bit)
+     - 653.7 s (3.40 s a bit)
      - 3 s a bit plan budget
 
-The figures come from the lane bench in the ``bash .ci/run`` run of commit 7b8572b (``signoff run``;
+The figures come from the lane bench in the ``bash .ci/run`` run of commit 32c6636 (``signoff run``;
 ``signoff sim signoff/buckle_tx.toml lane`` runs the same bench and seeds). The three corners ran side
 by side with the blocks, zcal and transitions benches, and the CPU per bit varies by up to 25% with
-the load on the machine. Since vref divides the driver pair, the tt calibration finds N_pd = 107
-(106 before) and the model trains w_post = 46 (45 before), and the slow and fast figures are those of
-the earlier runs. The energy
+the load on the machine. The serializer takes its first word one ck312 period later than it did
+without the retiming cell, so the first clean bit moved from 5, 6 and 0 to 10, 11 and 5. The energy
 split comes from 0 V sources that the bench places in series with the vdd terminals of the three
 clock buffers, the serializer and the two slices, in its own copies of the level netlists
 (``.probe`` reaches only top-level instances). The serializer's part is its instance less its clock
@@ -382,7 +382,7 @@ of ones and its reverse in the run of zeros, run side by side, each from idle wi
 and 32 counted bits, and their counted bits add up. Each enable pin takes one kit ``sg13g2_buf_1``
 for each segment copy of its group.
 
-.. list-table:: Code steps during traffic, extracted slices (``signoff sim signoff/buckle_tx.toml transitions``)
+.. list-table:: Code steps during traffic, extracted slices, ``transitions`` bench in the CI run of 32c6636
    :header-rows: 1
 
    * - Figure
@@ -416,15 +416,15 @@ for each segment copy of its group.
      - 0
      - 0
    * - CPU (188 UI)
-     - 364 s
-     - 192 s
-     - 270 s
+     - 336 s
+     - 216 s
+     - 258 s
      - about 300 s
 
 The units switched are the same at every corner and on both codes, in quarter-units, first word
 then second: main up 64 on then 63 off, main down 63 on then 64 off, post up 1 on and 30 off then 32
-on and 2 off, post down 2 on and 32 off then 30 on and 1 off. The corners ran one after another with
-the machine loaded, so the CPU varies with the load.
+on and 2 off, post down 2 on and 32 off then 30 on and 1 off. The corners ran beside the lane and
+the other benches, so the CPU varies with the load.
 
 While the lane sends data, its power is that of the transistor lane, the routed logic and a small
 share of the calibration front end, which draws only during the tracking searches:
@@ -465,10 +465,10 @@ share of the calibration front end, which draws only during the tracking searche
      - 10.50 pJ
      -
 
-The four lane parts are the ``energy_*_pj`` lines of a lane run by hand at tt on this design
-(``python3 -m buckle.lane --corner tt``, 192 bits, 0 errors in 127 counted), and add up to its
-``energy_pj_per_bit = 7.895`` within 0.01%. The logic row is the flow bench (``python3 bench/flow.py``)
-on the routed logic of the same SDC, and the front-end row the front-end bench. The front end's share
+The four lane parts are the ``energy_*_pj`` lines of the lane bench at tt in the CI run of commit
+32c6636 (192 bits, 0 errors in 127 counted), and add up to its ``energy_pj_per_bit = 7.895`` within
+0.01%. The logic row is the flow bench of the same run, and the front-end row the front-end bench
+run by hand. The front end's share
 is below 0.01 mW whichever the search length.
 
 The logic's figure is OpenSTA's ``report_power`` on ``6_final.v`` and ``6_final.spef`` with the
@@ -618,22 +618,20 @@ lane does, then measures the transistor driver and the assembled lane in idle, a
      - 186.0 mV, 0.817 UI
      - 209.5 mV, 0.813 UI
      - open, stretch
-   * - CPU, ngspice and Python (CI run of 7b8572b)
-     - 215 + 17 s
-     - 232 + 16 s
-     - 219 + 15 s
+   * - CPU, ngspice and Python (CI run of 32c6636)
+     - 222 + 16 s
+     - 165 + 15 s
+     - 149 + 17 s
      - 
-   * - Wall time (CI run of 7b8572b)
-     - 198 s
-     - 221 s
-     - 220 s
+   * - Wall time (CI run of 32c6636)
+     - 176 s
+     - 179 s
+     - 196 s
      - 
 
 After the codes are found, the bench runs its de-emphasis decks, the model followed by the return
 loss, and at tt the idle run, with at most three ngspice runs at once, each in a folder of its own.
-The de-emphasis, reach and idle figures above come from ``python3 bench/blocks.py`` by hand on this
-design (tt on the final cells, slow and fast with the same driver), and the others from the CI run of
-7b8572b, which the run by hand at tt repeats to the printed digit.
+The figures above come from the blocks bench in the CI run of commit 32c6636.
 
 The de-emphasis is read from driver DC operating points into the matched load, with the enables that
 the 128ths map gives at the calibrated codes, one ``op`` a point with ``.option gminsteps=0
@@ -746,9 +744,11 @@ is missing. ``flow/tx_core.sdc`` holds the constraints:
 
 - ``clk312`` at 3.2 ns on its port, and the 156.25 MHz word clock generated on the divider's output.
   Both gated clocks are timed through their gates, and no register is left without a clock.
-- d8 is launched on the falling edge of ``clk312`` and must arrive by 1.55 ns after it, the latest
-  launch that the serializer bench ran error-free (output delay 0.05 ns before the next rising edge,
-  10 fF of load for the first latch's input and its wire).
+- d8 is launched on the falling edge of ``clk312`` and must arrive by 1.22 ns after it, the latest
+  launch that leaves the first level 20% of its 3.2 ns UI as setup at slow in the serializer bench
+  (10 fF of load for the first latch's input and its wire).
+- ``clk_en`` must arrive 0.3 ns before the ``clk312`` rising edge after its word clock edge, where
+  the retiming cell takes it (up to 0.1 ns of the cell's setup at slow, the rest for the wire).
 - The other outputs and the register bus, payload, ``rx_word`` and ``cmp_out`` inputs get 20% of the
   word period on the word clock.
 - Every enable bit must reach its port within one UI (0.4 ns) of every other, by a data check
@@ -765,28 +765,34 @@ is missing. ``flow/tx_core.sdc`` holds the constraints:
      - 0
      - 0
    * - Worst setup slack, slow / fast
-     - 0.054 / 0.288 ns
+     - 0.006 / 0.284 ns
      - 0
    * - Worst hold slack, slow / fast
-     - 0.111 / 0.049 ns
+     - 0.121 / 0.053 ns
      - 0
    * - d8 arrival after the ``clk312`` falling edge, earliest (fast) / latest (slow)
-     - 0.378 / 1.017 ns
-     - 1.55 ns
+     - 0.375 / 0.996 ns
+     - 1.22 ns
+   * - ``clk_en`` arrival after its ``clk312`` edge, earliest (fast) / latest (slow)
+     - 1.054 / 2.818 ns
+     - 2.9 ns
    * - Spread of the 34 enable bits, slow / fast
-     - 0.281 / 0.112 ns
+     - 0.294 / 0.116 ns
      - 0.4 ns (one UI)
    * - Standard cells (fill cells left out) / their area
-     - 4758 / 64660 µm²
+     - 4745 / 64598 µm²
      - 
    * - Core / die area
      - 132901 / 161487 µm²
      - 
    * - Idle power at tt (OpenSTA, typical Liberty), leakage included
-     - 0.176 mW (0.0008 mW)
+     - 0.177 mW (0.0008 mW)
+     - 
+   * - Running power at tt (OpenSTA, PRBS activity set by hand), see Tracking
+     - 6.52 mW
      - 
    * - CPU of ``make flow``
-     - 825 s on four threads
+     - 762 s on four threads
      - 900 s plan budget
 
 The idle power is OpenSTA's ``report_power`` on the routed netlist and SPEF with the typical Liberty
@@ -797,9 +803,10 @@ logic's share misses the plan's 0.05 mW (see the design notes). The flow's figur
 from run to run and between two and eight threads in earlier runs. ``make flow`` uses at most four
 threads.
 
-The figures come from ``make flow`` of the tracking logic and ``signoff sim signoff/buckle_tx.toml
-flow``. The routed d8 window (0.378 to 1.017 ns) lies inside the one that ``make d8-window`` drove
-before the tracking logic was routed. That run drove d8 at both ends of the window then routed at
+The figures come from ``make flow`` and the flow bench in the CI run of commit 32c6636, which
+repeated a run by hand to the printed digit. The worst setup slack at slow, 0.006 ns, lies on a path of the code stepper's plan word inside
+one word clock. The routed d8 window (0.375 to 0.996 ns) lies inside the one that ``make d8-window``
+drove before the tracking logic was routed. That run drove d8 at both ends of the window then routed at
 slow and fast (71 bits a tap in each run, with the bench's ``sg13g2_buf_4`` adding its own delay on
 top):
 
@@ -934,7 +941,7 @@ stops once and runs again, with no runt (a pulse narrower than 80% of its half p
 10% and 90% of the supply) and no extra or missing pulse, and stops and starts after ``clk_en`` moves
 and at most 6.8 ns later. So a gate that never stops fails.
 
-.. list-table:: Clock gate sweep, schematic cells, by hand with ``python3 bench/transitions.py --decks``
+.. list-table:: Clock gate sweep, schematic cells, ``transitions`` bench in the CI run of 32c6636
    :header-rows: 1
 
    * - Figure
@@ -963,12 +970,12 @@ and at most 6.8 ns later. So a gate that never stops fails.
      - 192.8 ps
      - 291.1 ps
    * - CPU of the sweep
-     - 157 s
-     - 128 s
-     - 180 s
+     - 155 s
+     - 143 s
+     - 176 s
 
-The runs above were made by hand on the final cell; the CI run gives the same bench at each corner
-through ``signoff run``. At slow three offsets of the second pass left the first flop undecided long
+Runs by hand of the bench (``python3 bench/transitions.py --corner C --decks``, the sweep alone)
+gave the same figures. At slow three offsets of the second pass left the first flop undecided long
 enough that the retimed enable moved one 1.25 GHz period later (2.16 ns), still 240 ps from any
 closing latch. As a check of the sweep itself, a copy of the project whose retiming cell drives its
 output from ``clk_en`` through two inverters, with no flop, gave ``clock_gate_errors = 2`` at tt:

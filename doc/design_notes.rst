@@ -376,6 +376,14 @@ CI over 30 minutes
    CI took 26.4 minutes, with the fault stage at 404 s. The spec stage (802 s) is the transistor
    lane's, 86 s of calibration, model and RTL and 540 to 650 s of transient.
 
+Lanes slowed by the benches beside them
+   With the clock gate's sweep added, CI took 28.7 minutes (1720 s) for the commit of the retiming
+   cell. The three lane runs took 790 to 868 s of wall time for 648 to 730 s of CPU, because the
+   zcal, blocks and transitions benches ran up to twelve ngspice processes beside them for their
+   first ten minutes and were all done four minutes before the lanes. Those three benches now lower
+   their own priority by ten steps (``kit.behind_lane``), so the lanes keep their cores and the
+   others take the rest.
+
 Tracking
 --------
 

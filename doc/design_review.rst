@@ -293,7 +293,11 @@ that the benches hide, with three short DC runs and one clock-buffer sweep.
      - Hides the design's margin
      - The blocks bench also prints the largest de-emphasis reached with every step up to it at most
        1.5 dB.
-     - Not built. Pending as ``review_F4``.
+     - Built. The blocks bench prints ``deemph_reach_db``, the largest de-emphasis reached while the
+       w_post ladder is walked up from 0 with no step over 1.5 dB, on the extracted driver at every
+       corner: 17.96 dB at tt (w_post 57, the next step is 1.60 dB), 13.64 dB at slow (the post
+       bank's top) and 14.56 dB at fast (w_post 53, the next step is 1.53 dB), beside the row's
+       8.12, 8.10 and 8.35 dB (runs by hand).
    * - F5
      - The SDC holds d8 to 1.55 ns after the falling edge, the serializer's error-free limit, where the
        first level keeps only 0.06 to 0.10 of its UI as setup.
@@ -372,5 +376,11 @@ new rows. A reading of these parts against each other found five more cases.
      - The CPU budget did not bound the wall time, and every fault rebuilt all layouts.
      - CI misses its 30 minutes
      - A wall-time line by stage, ``make layout`` by block, and CPU lines from the measured run.
-     - In part. The README gives the CPU of every bench and the wall time of each CI stage from the
-       last CI run. ``make layout`` still builds the slice as one target, pending as ``review_G5``.
+     - Built. ``make check`` prints each stage's wall and CPU time, and the README gives them with
+       every bench's CPU from the CI run of 32c6636: 1720 s (28.7 minutes) and 8,391 CPU s on eight
+       cores, of which the spec rows took 925 s and the four faults 383 s. ``make layout`` builds each
+       drawn block on its own target (``make layout-slice``), which the faults name. The blocks bench
+       simulates idle only at tt, where its row is set, leaves the die-pad slice to the slice
+       configuration, and runs the de-emphasis as operating points by source stepping. The zcal,
+       blocks and transitions benches now run ten steps nicer than the lane, whose three runs set
+       the spec rows' wall time.

@@ -1,6 +1,9 @@
 """Kit headers of the locked corners and the crossings."""
 
+import os
 import re
+import subprocess
+import sys
 
 import pytest
 
@@ -68,3 +71,10 @@ def test_crossings_lie_inside_the_ranges_and_cross():
 def test_unknown_corner_raises():
     with pytest.raises(KeyError, match="nokit"):
         kit.header("nokit")
+
+
+def test_benches_beside_the_lane_run_ten_steps_nicer():
+    print("lowering a child's priority below the lane's")
+    code = "import os; from buckle import kit; before = os.nice(0); kit.behind_lane(); print(os.nice(0) - before)"
+    done = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, cwd=kit.ROOT, check=True)
+    assert int(done.stdout) == min(kit.LANE_NICE, 19 - os.nice(0))

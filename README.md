@@ -37,7 +37,7 @@ tree, clock buffers, decaps, replicas and comparator front end) are not drawn an
 with estimated wire loads. The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) sets these
 figures beside the schematic ones from before the slice was drawn.
 
-The lane figures come from the `lane` bench in the `bash .ci/run` run of commit 7b8572b (`signoff run`
+The lane figures come from the `lane` bench in the `bash .ci/run` run of commit 32c6636 (`signoff run`
 at each corner; `signoff sim signoff/buckle_tx.toml lane` runs the same bench). At each corner the lane bench first
 calibrates the codes on the replicas (transistor runs of the replicas and the comparator front end,
 then the RTL's search in Icarus on that table), trains the FFE taps on the model of that corner's
@@ -46,51 +46,54 @@ starts from that idle state (every driver group off, clocks gated), wakes on the
 `clk_en`, and sends 192 bits of the RTL's PRBS7 words through the 14 dB channel; it lets 40 settle
 after the first data bit and counts the next 127, one whole PRBS7 period. A run this short proves no
 low error rate, and ngspice's devices add no noise in a transient. The corners are tt (1.20 V,
-27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -40 °C). Since vref moved to the driver pair
-(see Calibration), the tt calibration finds N_pd = 107 where it found 106, and the model trains
-w_post = 46 where it trained 45, which moved the tt figures a little. The slow and fast figures are
-those of the earlier runs.
+27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -40 °C).
 
 | Figure (extracted slice) | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | PRBS7 errors at the far end, of 127 counted bits | 0 | 0 | 0 | 0 (`prbs_tt`, `prbs`) |
-| Far-end eye height | 285.4 mV | 264.4 mV | 303.1 mV | 40 mV at slow (`eye_height`) |
-| Far-end eye width | 0.858 UI | 0.839 UI | 0.868 UI | 0.35 UI at slow (`eye_width`) |
-| Energy per bit (mux tree, clocks, pre-drivers, driver) | 7.88 pJ | 7.73 pJ | 8.56 pJ | 12 pJ at tt (`energy`), stretch 8 pJ at tt (`energy_stretch`) |
-| Energy per bit, driver / pre-drivers and tap buffers / serializer / clocks | 4.51 / 2.42 / 0.57 / 0.38 pJ | 4.11 / 2.80 / 0.50 / 0.34 pJ | 4.97 / 2.48 / 0.66 / 0.44 pJ | |
+| Far-end eye height | 284.9 mV | 264.6 mV | 304.2 mV | 40 mV at slow (`eye_height`) |
+| Far-end eye width | 0.856 UI | 0.838 UI | 0.873 UI | 0.35 UI at slow (`eye_width`) |
+| Energy per bit (mux tree, clocks, pre-drivers, driver) | 7.90 pJ | 7.74 pJ | 8.58 pJ | 12 pJ at tt (`energy`), stretch 8 pJ at tt (`energy_stretch`) |
+| Energy per bit, driver / pre-drivers and tap buffers / serializer with the retiming cell / clocks | 4.51 / 2.42 / 0.58 / 0.38 pJ | 4.11 / 2.80 / 0.51 / 0.34 pJ | 4.97 / 2.48 / 0.67 / 0.44 pJ | |
 | Calibrated codes N_pu / N_pd (quarter units) | 105 / 107 | 150 / 155 | 73 / 81 | |
 | FFE registers w_pre / w_post (128ths), trained on the model | 0 / 46 | 0 / 46 | 0 / 44 | |
 | Model's deterministic eye of the same bits | 267.0 mV, 0.880 UI | 249.3 mV, 0.885 UI | 288.8 mV, 0.880 UI | |
-| Model error against the transistor eye, height / width | 6.4% / 2.6% | 5.7% / 5.4% | 4.7% / 1.3% | 20% (`model_height`, `model_width`) |
+| Model error against the transistor eye, height / width | 6.3% / 2.9% | 5.8% / 5.6% | 5.1% / 0.8% | 20% (`model_height`, `model_width`) |
 | Differential pad voltage in idle, before wake | 0.000 mV | 0.000 mV | 0.000 mV | |
-| First far-end bit that stays error-free after wake | 5 | 6 | 0 | inside the 40 settling bits |
-| Worst supply droop, core pair | 9.2 mV | 10.4 mV | 8.9 mV | 20 mV plan budget |
+| First far-end bit that stays error-free after wake | 10 | 11 | 5 | inside the 40 settling bits |
+| Worst supply droop, core pair | 9.3 mV | 10.4 mV | 8.9 mV | 20 mV plan budget |
 | Worst supply droop, driver pair | 13.2 mV | 12.7 mV | 14.7 mV | 20 mV plan budget |
-| P to N skew at the pads | 0.25 ps | 0.45 ps | -0.07 ps | 10 ps plan budget |
-| Pads rise later than they fall by (negative: earlier) | -6.0 ps | -2.1 ps | -0.4 ps | 10 ps plan budget |
-| Duty-cycle error of the 1.25 GHz clock at the final mux2 | 7.1 ps | 8.1 ps | 3.0 ps | 10 ps plan budget |
-| CPU of the transistor lane | 3.39 s a bit | 3.22 s a bit | 3.44 s a bit | 3 s a bit plan budget |
+| P to N skew at the pads | 0.20 ps | 0.32 ps | -0.09 ps | 10 ps plan budget |
+| Pads rise later than they fall by (negative: earlier) | -6.1 ps | -2.1 ps | -0.8 ps | 10 ps plan budget |
+| Duty-cycle error of the 1.25 GHz clock at the final mux2 | 7.9 ps | 8.2 ps | 3.9 ps | 10 ps plan budget |
+| CPU of the transistor lane | 3.05 s a bit | 3.02 s a bit | 3.40 s a bit | 3 s a bit plan budget |
 
-The lane switches `clk_en` and the enables 1.0 ns after a ck312 rising edge, while ck312 and ck1g25
-are high, as the routed logic does. The clock buffers latch `clk_en` while their own clock is low, so
-the gated clocks start on whole pulses. The energy split comes from 0 V sources that the lane bench
+The lane switches `clk_en` and the enables at the routed logic's latest arrival after their word
+clock edge, read from the flow's slow report (2.82 and 2.87 ns). The retiming cell beside the clock
+buffers takes `clk_en` on the next ck312 edge, and the gated clocks then start on whole pulses.
+The serializer therefore takes its first word one ck312 period later than it did without the
+retiming cell, so the first clean far-end bit moved from 5, 6 and 0 to 10, 11 and 5, well inside the
+settling bits.
+The energy split comes from 0 V sources that the lane bench
 puts in series with the vdd terminals of the clock buffers, the serializer and the two slices, in its
 own copies of the level netlists. The split adds up to the total within 0.3%.
 
-The other benches give these figures at each corner (all from `signoff sim` of the bench named):
+The other benches give these figures at each corner, from the same CI run:
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | Pull-up impedance after calibration under the lane's supply noise, 8 mismatch samples (`zcal`) | 49.77 to 51.05 Ω | 49.94 to 50.94 Ω | 49.13 to 51.22 Ω | 45 to 55 Ω (`zout_pu`) |
 | Pull-down impedance after calibration under the lane's supply noise, 8 mismatch samples (`zcal`) | 49.47 to 51.80 Ω | 50.45 to 51.56 Ω | 49.20 to 52.84 Ω | 45 to 55 Ω (`zout_pd`) |
 | PRBS7 errors while the codes step across the main and post carries, two extracted slices (`transitions`) | 0 of 128 | 0 of 128 | 0 of 128 | 0 in at least 127 (`code_step_errors`, `code_step_bits`) |
-| De-emphasis reach with the 128ths map at the calibrated codes (`blocks`) | 8.12 dB | 8.10 dB | 8.35 dB | 8 dB (`deemph_range`) |
+| Clock gate switches with a runt, a missing or an extra pulse, `clk_en` swept across the retiming cell's sampling edge (`transitions`) | 0 of 38 | 0 of 38 | 0 of 38 | 0 (`clock_gate_errors`) |
+| De-emphasis range, first w_post at or over 8 dB with the 128ths map at the calibrated codes (`blocks`) | 8.12 dB | 8.10 dB | 8.35 dB | 8 dB (`deemph_range`) |
 | Largest de-emphasis step up to it (`blocks`) | 0.75 dB | 0.60 dB | 1.01 dB | 1.5 dB (`deemph_step`) |
+| De-emphasis reach, every step up to it within 1.5 dB (`blocks`) | 17.96 dB | 13.64 dB (the bank's top) | 14.56 dB | |
 | Differential return loss to 1.25 GHz, two extracted slices (`blocks`) | 12.98 dB | 13.39 dB | 12.68 dB | 12 dB (`return_loss`) |
 | The same with the codes of a DC sweep (`slice` of `signoff/slice.toml`) | 12.93 dB | 13.37 dB | 12.68 dB | 12 dB (`slice_return_loss`) |
-| Die-pad capacitance, every group off (`blocks`) | 1268 fF | 1275 fF | 1261 fF | 0.8 pF plan budget |
-| Idle power of the transistor lane with the zcal front end, and the routed logic (`blocks`) | 0.253 mW | 0.221 mW | 0.355 mW | 0.5 mW (`idle_power`) |
-| The routed logic's share of it (OpenSTA, typical Liberty) | 0.176 mW | 0.176 mW | 0.176 mW | 0.05 mW plan budget |
+| Die-pad capacitance, every group off (`slice` of `signoff/slice.toml`) | 1268 fF | 1275 fF | 1261 fF | 0.8 pF plan budget |
+| Idle power of the transistor lane with the zcal front end, and the routed logic (`blocks`) | 0.297 mW | not run | not run | 0.5 mW at tt (`idle_power`) |
+| The routed logic's share of it (OpenSTA, typical Liberty) | 0.177 mW | | | 0.05 mW plan budget |
 | Model's statistical eye at 14 dB, BER 1e-12 (`blocks`) | 244.5 mV, 0.828 UI | 228.5 mV, 0.833 UI | 263.2 mV, 0.828 UI | 40 mV, 0.35 UI (`model_eye_height`, `model_eye_width`) |
 | Model's statistical eye height at 16 dB, BER 1e-12 (`blocks`) | 198.1 mV | 186.0 mV | 209.5 mV | open, stretch (`eye16_height`) |
 
@@ -98,8 +101,7 @@ The die pad misses the plan's 0.8 pF: about 330 fF sits on the pad net's own str
 drawn drain wiring adds about 290 fF, so the return loss is 12.7 to 13.4 dB against the plan's
 14 dB, with the row's 12 dB met. The energy rows, the stretch 8 pJ among them, are judged at the
 typical corner, where both are met. At fast the lane spends 8.56 pJ, because the driver's current is
-highest there. At the fast corner the idle power is mostly
-the gate leakage of the fourteen decaps and the routed logic. The model's eyes are estimates that
+highest there. The idle power is simulated at tt, where its row is set. The model's eyes are estimates that
 assume 1 ps rms random jitter and 1 mV rms noise at the receiver; the statistical eye is read at a
 BER of 1e-12 from the tap pulse responses of the corner's extracted driver, and proves no error rate.
 
@@ -139,8 +141,9 @@ both codes toward each result one quarter-unit at a time. A step plans for one w
 drives a bridge word (the main bank with the groups of both codes, the post and pre banks with only
 the groups that both share) and then the new codes, so a carry never leaves the subtracting taps
 driving alone. The SDC holds the 34 enable bits to one UI (0.4 ns) of each other, and the routed logic
-spreads them by 0.281 ns at slow. vref and the replicas are on only during a search, which costs an
-estimated 12.5 to 17.2 µW at one search a millisecond (the datasheet's running-power table).
+spreads them by 0.281 ns at slow. vref and the replicas are on only during a search, whose simulated
+draw of 15.0 mW averages 6.5 to 8.9 µW at one search a millisecond (the datasheet's running-power
+table).
 
 `make drift` calibrates at -40 °C at each process and then holds or tracks the codes (extracted
 slice, the datasheet has every figure):
@@ -164,64 +167,91 @@ skewed both ways by the SDC's bound plus 100 ps. Four decks of 32 counted bits r
 |---|---|---|---|
 | Far-end errors / bits counted | 0 / 128 | 0 / 128 | 0 / 128 |
 | Worst sample from the slicing level | 80.9 mV | 41.7 mV | 112.0 mV |
-| CPU of the four decks | 364 s | 192 s | 270 s |
+| CPU of the four decks | 336 s | 216 s | 258 s |
+
+### Clock gate
+
+The logic's `clk_en` arrives 1.05 to 2.82 ns after its word clock edge, across rising edges of the
+1.25 GHz clock on which the clock buffers' enable latches close. A retiming cell
+(`cells/en_retime.spice`) beside the clock buffers takes it on the rising edge of the free 312.5 MHz
+clock, to which the SDC times `clk_en`, and passes it through two flops on falling edges of the free
+1.25 GHz clock, so the retimed enable moves a quarter period away from every closing latch. The
+`transitions` bench sweeps `clk_en` from -160 to +80 ps around the sampling edge, 20 ps apart and
+5 ps apart where the first flop changes edge, into the retiming cell and the three clock buffers with
+their loads. Each switch off and on must give exactly one clean stop or start on all six gated
+outputs.
+
+| Figure (schematic cells, `transitions` bench in the CI run of 32c6636) | tt | slow | fast |
+|---|---|---|---|
+| Switches with a runt, a missing or an extra pulse | 0 of 38 | 0 of 38 | 0 of 38 |
+| Smallest distance from a retimed edge to a closing latch | 249.5 ps | 192.8 ps | 291.1 ps |
+| Retimed enable after the sampling edge (first flop settling late) | 1.32 to 1.35 ns | 1.36 to 1.41 ns (2.16 ns) | 1.28 to 1.31 ns |
+| CPU of the sweep | 155 s | 143 s | 176 s |
+
+### Running power
+
+While the lane sends PRBS7 at tt it draws 26.26 mW (10.50 pJ a bit): 19.74 mW in the transistor lane
+(the energy row's 7.895 pJ in the CI run of 32c6636), 6.52 mW in the routed logic
+(OpenSTA on the routed netlist with PRBS activity set by hand, an estimate) and 6.5 to 8.9 µW for the
+calibration front end averaged over the tracking interval (its simulated 15.0 mW while a search
+runs). OpenSTA's power debug shows 2.40 mW of the logic's figure as flip-flop clock-pin power counted
+a second time; without it the lane draws 23.87 mW. The datasheet gives the parts and the activities.
 
 ### CPU seconds of each bench
 
-From the `bash .ci/run` run of commit 7b8572b in a fresh clone on eight cores, where many runs share
+From the `bash .ci/run` run of commit 32c6636 in a fresh clone on eight cores, where many runs share
 the cores. The lane's CPU varies by up to 25% with the load on the machine.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| `lane` (calibration, model, RTL and transistor lane) | 711 (3.39 s a bit) | 685 (3.22 s a bit) | 730 (3.44 s a bit) |
-| `zcal` under the lane's supply noise, each of 8 samples | 47 to 60 | 47 to 54 | 45 to 53 |
-| `blocks` (ngspice, plus 15 to 17 s of Python for the model) | 215 | 232 | 219 |
-| `transitions`, four decks side by side | 364 | 219 | 299 |
-| `slice` (`signoff/slice.toml`) | 20 | 21 | 21 |
-| `logic` (no corner) | 10 | | |
-| `flow` (no corner, reads the reports) | 0.2 | | |
+| `lane` (calibration, model, RTL and transistor lane) | 656 (3.05 s a bit) | 648 (3.02 s a bit) | 730 (3.40 s a bit) |
+| `zcal` under the lane's supply noise, each of 8 samples | 40 to 57 | 40 to 56 | 44 to 55 |
+| `blocks` (ngspice, plus 15 to 17 s of Python for the model) | 222 | 165 | 149 |
+| `transitions`, code steps and the clock gate's sweep | 492 | 359 | 433 |
+| of which the clock gate's sweep | 155 | 143 | 176 |
+| `slice` (`signoff/slice.toml`) | 39 | 40 | 38 |
+| `logic` (no corner) | 15 | | |
+| `flow` (no corner, reads the reports and runs OpenSTA's power) | 6 | | |
 
-The `blocks` bench finds the codes first and then runs its idle, de-emphasis, model and return-loss
-simulations side by side, each in a folder of its own, so it took 198 to 221 s of wall time in that
-run. `make layout` takes about 60 CPU s, most of it Magic, and `make flow` took 788 CPU s on four
-threads. A whole `signoff run` also reruns the `blocks` bench at three corners for each of the two
-planted circuit faults after rebuilding the layout, the `logic` bench for each of the two planted
-logic faults, and LVS for the planted layout fault. The benches' CPU adds up to about 5,900 s, and
-with the flow, layout, tests and the faults' reruns the run took about 7,500 CPU s.
+The `blocks` bench finds the codes first, and then runs its de-emphasis decks, the model followed by
+the return loss, and at tt the idle run, at most three ngspice runs at once, so it took 176 to 196 s
+of wall time in that run. `make layout` takes about 60 CPU s, most of it Magic, and `make flow` took
+762 CPU s on four threads. A whole `signoff run` also reruns the `blocks` bench at three corners for
+each of the two planted circuit faults after `make layout-slice`, the `logic` bench for each of the
+two planted logic faults, and LVS for the planted layout fault. The benches' CPU adds up to 5,068 s
+in the spec rows and 1,325 s in the faults' reruns.
 
-The same run took 30.0 minutes of wall time (1801 s):
+The same run took 28.7 minutes of wall time (1720 s) and 8,391 CPU s, as `make check` prints them:
 
-| Stage of `make check` | Wall time |
-|---|---|
-| Tests, layout with the sign-off of `signoff/slice.toml` and `signoff/serializer.toml`, and `make flow`, side by side | 411 s |
-| `signoff run signoff/buckle_tx.toml`: the slice's extraction and the spec rows | 912 s |
-| `signoff run signoff/buckle_tx.toml`: the four planted faults | 478 s |
+| Stage of `make check` | Wall time | CPU |
+|---|---|---|
+| Tests, layout with the sign-off of `signoff/slice.toml` and `signoff/serializer.toml`, and `make flow`, side by side | 410 s | 1,406 s |
+| `signoff run signoff/buckle_tx.toml` | 1310 s | 6,985 s |
+| of which the spec rows, as signoff prints it | 925 s | |
+| of which the four planted faults, as signoff prints it | 383 s | |
 
-That run ended in `SIGNOFF FAIL`: under the planted fault `logic_swap_not_undone` the logic bench
-stopped on an idle case that it could not parse, instead of counting the failure (see the design
-notes). The next commit fixes the parser.
+In the spec rows the three lane runs set the wall time: each is one ngspice process, and they took
+790 to 868 s of wall time for 648 to 730 s of CPU, while the zcal, blocks and transitions benches
+shared the cores with them and ended four minutes earlier. Since that run the zcal, blocks and
+transitions benches run ten steps nicer than the lane, so that the lanes keep their cores.
 
 ### Open items
 
-`signoff/pending` holds what is not met, and CI prints it:
+In the CI run of 32c6636 `signoff run` ended in `SIGNOFF PASS` for `signoff/buckle_tx.toml` (28 of
+28 rows, 4 of 4 planted faults caught) and `signoff/slice.toml`, and in `SIGNOFF OPEN` for
+`signoff/serializer.toml`, whose drawing does not exist yet. `signoff/pending` holds what is not
+met, and CI prints it:
 
-- `buckle_tx:spec:clock_gate_errors`: the `transitions` bench's second part, the clock gate's sweep
-  with its `clk_en` retiming cell, is not built yet, so the bench prints no figure for it.
 - `serializer:spec:serializer_margin` and `serializer_drawing`: the serializer with its clock buffers
   is not drawn yet, so `signoff/serializer.toml` has no layout, its DRC, LVS and pex print N/A, and
   its margin bench does not exist.
 - `die_pad`: 1.26 to 1.28 pF against the plan's 0.8 pF (the return-loss row is met).
-- `lane_cpu`: 2.8 to 3.4 CPU seconds a bit on a loaded machine against the plan's 3 s.
-- `idle_logic_budget`: the routed logic's 0.176 mW of idle power against the plan's 0.05 mW (the
+- `lane_cpu`: 3.0 to 3.4 CPU seconds a bit on a loaded machine against the plan's 3 s.
+- `idle_logic_budget`: the routed logic's 0.177 mW of idle power against the plan's 0.05 mW (the
   idle row is met).
 - `traffic_decisions`: decisions taken under the lane's supply noise move the pull-up by 0.53 to
   0.58% in four of eight samples at fast, against the plan's 0.5% line (tt, slow and the pull-down
   are within it).
-- `review_F2`, `review_F4`, `review_F5`, `review_G3` and `review_G5`: faults of the design review
-  whose part is not built yet (the `clk_en` retiming cell and its sweep, the de-emphasis reach
-  figure, the d8 constraint from the drawn serializer's margin, and `make layout` by block).
-- `rsil_model_notices`: the kit rsil model's vmax and jmax notices in the lane's logs are not yet
-  weighed against the kit's rules.
 
 Each of `die_pad`, `lane_cpu` and `idle_logic_budget` has three or more recorded attempts in
 `doc/design_notes.rst`. The rows of the specification's own list are met.
@@ -243,6 +273,11 @@ To run the lane at the typical corner, print its errors and eye and write an eye
 make lane
 ```
 
+On a fresh clone `make lane` first draws and extracts the slice (`make layout-slice`, about a minute)
+and routes the logic (`make flow`, about seven minutes on four threads), because the lane simulates
+the extracted slice and switches `clk_en` and the enables at the routed logic's latest arrival. It
+redraws the slice whenever a cell, level or layout script is newer than the extraction.
+
 To pass the tests and then the whole sign-off of every configuration in `signoff/`:
 
 ```
@@ -257,12 +292,15 @@ traffic, `make drift` holds and tracks the codes from -40 to 125 °C at the thre
 `make zcal-quiet` runs the zcal bench without the lane's supply noise, `make supply-noise` measures
 that noise again from three lane runs, and `make ramp-tables` regenerates the logic bench's replica
 tables. `make layout` draws and extracts the slice and
-`make flow` routes the logic. `make check` runs the tests, the layout with the sign-off of the drawn
+`make flow` routes the logic. `make layout` builds every drawn block, each on a target of its own
+(`make layout-slice`), so a planted fault rebuilds only its block. `make current-density CORNER=...`
+reruns the lane with every rsil current saved. `make check` runs the tests, the layout with the sign-off of the drawn
 blocks (`signoff/slice.toml`, `signoff/serializer.toml`) and the flow side by side, and then signs off
 the lane (`signoff/buckle_tx.toml`), whose `blocks` bench reads the routed logic. The benches run by hand
 take the slice's extraction once it is built, or else its schematic, and say which, and `make blocks`
 needs the routed logic. `make d8-window` drives d8 at both ends of the routed window, and
-`make clock-gate` switches `clk_en` while the clocks are high and counts runts on the gated clocks.
+`make clock-gate` switches `clk_en` straight into the clock buffers while the clocks are high and
+counts runts on the gated clocks.
 
 ## Calibration
 
@@ -288,23 +326,27 @@ Liberty and a 5% derate, and times each corner in an OpenSTA session of its own 
 | Figure (routed tx_core) | Result | Limit |
 |---|---|---|
 | Detailed-route violations | 0 | 0 (`flow_violations`) |
-| Worst setup slack, slow / fast | 0.054 / 0.288 ns | 0 (`flow_setup`) |
-| Worst hold slack, slow / fast | 0.111 / 0.049 ns | 0 (`flow_hold`) |
-| d8 arrival after the `clk312` falling edge, earliest / latest | 0.378 / 1.017 ns | 1.55 ns (the serializer's window) |
-| Spread of the 34 enable bits, slow / fast | 0.281 / 0.112 ns | 0.4 ns (one UI, the SDC's data checks) |
-| Standard cells and their area | 4758, 64660 µm² | |
+| Worst setup slack, slow / fast | 0.006 / 0.284 ns | 0 (`flow_setup`) |
+| Worst hold slack, slow / fast | 0.121 / 0.053 ns | 0 (`flow_hold`) |
+| d8 arrival after the `clk312` falling edge, earliest / latest | 0.375 / 0.996 ns | 1.22 ns (20% of the first level's UI left at slow) |
+| `clk_en` arrival after its `clk312` edge, earliest (fast) / latest (slow) | 1.054 / 2.818 ns | 2.9 ns (0.3 ns setup at the retiming cell) |
+| Spread of the 34 enable bits, slow / fast | 0.294 / 0.116 ns | 0.4 ns (one UI, the SDC's data checks) |
+| Standard cells and their area | 4745, 64598 µm² | |
 | Die area | 161487 µm² | |
-| Idle power at tt (OpenSTA, typical Liberty) | 0.176 mW | added to `idle_mw` |
-| CPU of `make flow` | 825 s on four threads | 15 CPU minutes |
+| Idle power at tt (OpenSTA, typical Liberty) | 0.177 mW | added to `idle_mw` |
+| Running power at tt (OpenSTA, PRBS activity set by hand) | 6.52 mW | |
+| CPU of `make flow` | 762 s on four threads | 15 CPU minutes |
 
-These figures come from `make flow` of the tracking logic and `signoff sim
-signoff/buckle_tx.toml flow`. The SDC (`flow/tx_core.sdc`) holds d8 to arrive by 1.55 ns after the
-falling edge of `clk312`, the latest launch at which the serializer bench ran error-free. `make
-d8-window` drove d8 at both ends of the window that the flow reported before the tracking logic
-(0.373 and 1.027 ns, which hold today's 0.378 to 1.017 ns) at slow and fast, and the tree was
-error-free in all four runs (71 bits a tap each). The blocks bench adds the routed logic's idle power
-to `idle_mw`. That share, 0.176 mW, misses the plan's 0.05 mW and stands in `signoff/pending`, while
-the whole idle power meets the 0.5 mW row.
+These figures come from `make flow` and the flow bench in the CI run of commit 32c6636, which
+repeated a run by hand to the printed digit. The SDC (`flow/tx_core.sdc`) holds d8 to arrive by 1.22 ns after the falling
+edge of `clk312`, the latest launch that leaves the first level 20% of its 3.2 ns UI as setup at slow
+in the serializer bench, and times `clk_en` to the retiming cell's `clk312` edge with 0.3 ns of setup.
+The worst setup slack at slow, 0.006 ns, is on a path of the code stepper's plan word, inside one
+word clock. `make d8-window` drove d8 at both ends of an earlier routed window (0.373 and 1.027 ns,
+which hold today's 0.375 to 0.996 ns) at slow and fast, and the tree was error-free in all four runs
+(71 bits a tap each). The blocks bench adds the routed logic's idle power to `idle_mw`. That share,
+0.177 mW, misses the plan's 0.05 mW and stands in `signoff/pending`, while the whole idle power meets
+the 0.5 mW row.
 
 ## Layout of the tree
 
@@ -356,7 +398,7 @@ edge of `clk312`. Yosys reads it with `read_slang` and no warning (`tests/test_l
 |---|---|---|---|
 | `d0` to `d7` | 8 | in | parallel data at 312.5 MHz, launched on the falling edge of `ck312`; `d0` leaves first |
 | `ck312`, `ck625`, `ck1g25` | 3 | in | aligned bench clocks, rising edges together |
-| `clk_en` | 1 | in | clock gate for idle, active high |
+| `clk_en` | 1 | in | clock gate for idle, active high, taken on the `ck312` rising edge by the retiming cell |
 | `enpub0` to `enpub16` | 17 | in | pull-up group enables, active low, shared by both sides |
 | `enpd0` to `enpd16` | 17 | in | pull-down group enables, active high, shared by both sides |
 | `padp`, `padn` | 2 | out | die pads |
@@ -364,8 +406,9 @@ edge of `clk312`. Yosys reads it with `read_slang` and no warning (`tests/test_l
 | `vddq`, `vssq` | 2 | supply | driver output pair |
 
 The tree was run error-free with d8 launched up to 1.55 ns after the falling edge of the bench's
-312.5 MHz clock at every corner (see the datasheet). The flow holds d8 inside that window, and the
-routed logic's d8 arrives 0.373 to 1.027 ns after that edge.
+312.5 MHz clock at every corner (see the datasheet). The flow holds d8 to 1.22 ns, which leaves the
+first level 20% of its UI as setup at slow, and the routed logic's d8 arrives 0.375 to 0.996 ns after
+that edge. `clk_en` must arrive 0.3 ns before the `ck312` rising edge that takes it.
 
 Enable bits 0 to 7 are the main bank (0.25, 0.5, 1, 2, 4, 8, 16 and 16 units), bits 8 to 12 the post
 bank (0.5 to 8 units) and bits 13 to 16 the pre bank (0.5 to 4 units).
