@@ -382,7 +382,8 @@ Lanes slowed by the benches beside them
    zcal, blocks and transitions benches ran up to twelve ngspice processes beside them for their
    first ten minutes and were all done four minutes before the lanes. Those three benches now lower
    their own priority by ten steps (``kit.behind_lane``), so the lanes keep their cores and the
-   others take the rest.
+   others take the rest. In the next CI run the lanes took 598 to 668 s, the spec rows 720 s in
+   place of 925 s, and the whole run 22.9 minutes.
 
 Tracking
 --------

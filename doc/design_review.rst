@@ -209,9 +209,10 @@ CPU budget. A reading of these parts against each other found five more cases.
      - zcal samples at most 60 s, every fault on a short bench without mismatch samples, block steps
        split so a fault reruns only the bench it needs.
      - The README gives the CPU seconds of every bench at every corner from the sign-off run. On the
-       extracted slice the lane takes 3.4 to 3.5 CPU seconds a bit with the machine loaded (pending as
-       ``lane_cpu``), a zcal sample 50 to 60 s, a blocks run 650 to 710 s before its de-emphasis step
-       moved to KLU, and the two circuit faults rerun only the blocks bench.
+       extracted slice the lane took 3.4 to 3.5 CPU seconds a bit with the machine loaded when this
+       was written, and 2.8 to 3.1 s in the CI run of 90f81ee (pending as ``lane_cpu``). A zcal sample
+       takes 35 to 57 s and a blocks run 135 to 222 s, and the two circuit faults rerun only the
+       blocks bench. The whole CI run of 90f81ee took 7,202 CPU s.
    * - E3
      - An analog configuration for a block that is not drawn keeps its row pending for good.
      - Blocks a release
@@ -383,4 +384,5 @@ new rows. A reading of these parts against each other found five more cases.
        simulates idle only at tt, where its row is set, leaves the die-pad slice to the slice
        configuration, and runs the de-emphasis as operating points by source stepping. The zcal,
        blocks and transitions benches now run ten steps nicer than the lane, whose three runs set
-       the spec rows' wall time.
+       the spec rows' wall time, and the CI run of 90f81ee took 1375 s (22.9 minutes) and 7,202 CPU s,
+       the spec rows 720 s and the faults 354 s.

@@ -199,45 +199,49 @@ a second time; without it the lane draws 23.87 mW. The datasheet gives the parts
 
 ### CPU seconds of each bench
 
-From the `bash .ci/run` run of commit 32c6636 in a fresh clone on eight cores, where many runs share
-the cores. The lane's CPU varies by up to 25% with the load on the machine.
+From the `bash .ci/run` run of commit 90f81ee in a fresh clone on eight cores, where many runs share
+the cores. Its figures equal those of 32c6636's run, which the tables above give. The lane's CPU
+varies by up to 25% with the load on the machine.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| `lane` (calibration, model, RTL and transistor lane) | 656 (3.05 s a bit) | 648 (3.02 s a bit) | 730 (3.40 s a bit) |
-| `zcal` under the lane's supply noise, each of 8 samples | 40 to 57 | 40 to 56 | 44 to 55 |
-| `blocks` (ngspice, plus 15 to 17 s of Python for the model) | 222 | 165 | 149 |
-| `transitions`, code steps and the clock gate's sweep | 492 | 359 | 433 |
-| of which the clock gate's sweep | 155 | 143 | 176 |
-| `slice` (`signoff/slice.toml`) | 39 | 40 | 38 |
-| `logic` (no corner) | 15 | | |
+| `lane` (calibration, model, RTL and transistor lane) | 585 (2.77 s a bit) | 586 (2.79 s a bit) | 656 (3.13 s a bit) |
+| `zcal` under the lane's supply noise, each of 8 samples | 35 to 51 over the three corners | | |
+| `blocks` (ngspice, plus 15 to 17 s of Python for the model) | 204 | 146 | 135 |
+| `transitions`, code steps and the clock gate's sweep | 444 | 324 | 377 |
+| of which the clock gate's sweep | 130 | 123 | 142 |
+| `slice` (`signoff/slice.toml`) | 24 | 23 | 24 |
+| `logic` (no corner) | 12 | | |
 | `flow` (no corner, reads the reports and runs OpenSTA's power) | 6 | | |
 
 The `blocks` bench finds the codes first, and then runs its de-emphasis decks, the model followed by
-the return loss, and at tt the idle run, at most three ngspice runs at once, so it took 176 to 196 s
+the return loss, and at tt the idle run, at most three ngspice runs at once, so it took 205 to 238 s
 of wall time in that run. `make layout` takes about 60 CPU s, most of it Magic, and `make flow` took
-762 CPU s on four threads. A whole `signoff run` also reruns the `blocks` bench at three corners for
+585 CPU s on four threads. A whole `signoff run` also reruns the `blocks` bench at three corners for
 each of the two planted circuit faults after `make layout-slice`, the `logic` bench for each of the
-two planted logic faults, and LVS for the planted layout fault. The benches' CPU adds up to 5,068 s
-in the spec rows and 1,325 s in the faults' reruns.
+two planted logic faults, and LVS for the planted layout fault. The benches' CPU adds up to 4,447 s
+in the spec rows and 1,176 s in the faults' reruns.
 
-The same run took 28.7 minutes of wall time (1720 s) and 8,391 CPU s, as `make check` prints them:
+The run took 22.9 minutes of wall time (1375 s) and 7,202 CPU s, as `make check` prints them. The
+run of 32c6636 before it, with every bench at the same priority, took 28.7 minutes and 8,391 CPU s:
 
-| Stage of `make check` | Wall time | CPU |
-|---|---|---|
-| Tests, layout with the sign-off of `signoff/slice.toml` and `signoff/serializer.toml`, and `make flow`, side by side | 410 s | 1,406 s |
-| `signoff run signoff/buckle_tx.toml` | 1310 s | 6,985 s |
-| of which the spec rows, as signoff prints it | 925 s | |
-| of which the four planted faults, as signoff prints it | 383 s | |
+| Stage of `make check` | 90f81ee: wall | CPU | 32c6636: wall | CPU |
+|---|---|---|---|---|
+| Tests, layout with the sign-off of `signoff/slice.toml` and `signoff/serializer.toml`, and `make flow`, side by side | 300 s | 1,053 s | 410 s | 1,406 s |
+| `signoff run signoff/buckle_tx.toml` | 1075 s | 6,149 s | 1310 s | 6,985 s |
+| of which the spec rows, as signoff prints it | 720 s | | 925 s | |
+| of which the four planted faults, as signoff prints it | 354 s | | 383 s | |
 
-In the spec rows the three lane runs set the wall time: each is one ngspice process, and they took
-790 to 868 s of wall time for 648 to 730 s of CPU, while the zcal, blocks and transitions benches
-shared the cores with them and ended four minutes earlier. Since that run the zcal, blocks and
-transitions benches run ten steps nicer than the lane, so that the lanes keep their cores.
+In the spec rows the three lane runs set the wall time: each is one ngspice process. In the run of
+32c6636 they took 790 to 868 s of wall time for 648 to 730 s of CPU, while the zcal, blocks and
+transitions benches shared the cores with them and ended four minutes earlier. Those three benches
+now run ten steps nicer than the lane, and in the run of 90f81ee the lanes took 598 to 668 s. Part of
+the difference in the first stage and in the CPU is the machine's own: `make flow` took 585 CPU s
+there against 762 s in the earlier run, for the same routed result.
 
 ### Open items
 
-In the CI run of 32c6636 `signoff run` ended in `SIGNOFF PASS` for `signoff/buckle_tx.toml` (28 of
+In the CI runs of 32c6636 and 90f81ee `signoff run` ended in `SIGNOFF PASS` for `signoff/buckle_tx.toml` (28 of
 28 rows, 4 of 4 planted faults caught) and `signoff/slice.toml`, and in `SIGNOFF OPEN` for
 `signoff/serializer.toml`, whose drawing does not exist yet. `signoff/pending` holds what is not
 met, and CI prints it:
@@ -246,7 +250,8 @@ met, and CI prints it:
   is not drawn yet, so `signoff/serializer.toml` has no layout, its DRC, LVS and pex print N/A, and
   its margin bench does not exist.
 - `die_pad`: 1.26 to 1.28 pF against the plan's 0.8 pF (the return-loss row is met).
-- `lane_cpu`: 3.0 to 3.4 CPU seconds a bit on a loaded machine against the plan's 3 s.
+- `lane_cpu`: 2.8 to 3.4 CPU seconds a bit on a loaded machine against the plan's 3 s (3.13 s at
+  fast in the last CI run).
 - `idle_logic_budget`: the routed logic's 0.177 mW of idle power against the plan's 0.05 mW (the
   idle row is met).
 - `traffic_decisions`: decisions taken under the lane's supply noise move the pull-up by 0.53 to
@@ -277,6 +282,9 @@ On a fresh clone `make lane` first draws and extracts the slice (`make layout-sl
 and routes the logic (`make flow`, about seven minutes on four threads), because the lane simulates
 the extracted slice and switches `clk_en` and the enables at the routed logic's latest arrival. It
 redraws the slice whenever a cell, level or layout script is newer than the extraction.
+On a fresh clone of commit 90f81ee, `make lane` drew and extracted the slice, routed the logic and
+printed the tt column above: 0 errors in 127 bits, 284.90 mV and 0.856 UI, 7.895 pJ a bit, with
+2.82 CPU seconds a bit for the transistor lane.
 
 To pass the tests and then the whole sign-off of every configuration in `signoff/`:
 
