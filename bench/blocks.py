@@ -192,8 +192,8 @@ def first_batch(distinct):
     nominal = [nominal_deemphasis_db(counts) for counts in distinct]
     over_target = next((index for index, level in enumerate(nominal) if level >= DEEMPHASIS_FIRST_NOMINAL_DB),
                        len(nominal) - 1)
-    large_step = next((index for index in range(1, len(nominal))
-                       if not abs(nominal[index] - nominal[index - 1]) <= DEEMPHASIS_STEP_DB), len(nominal) - 1)
+    _, _, last = deemphasis_reach(nominal)
+    large_step = min(last + 1, len(nominal) - 1)
     return min(max(over_target, large_step + DEEMPHASIS_MARGIN) + 1, len(nominal))
 
 

@@ -31,9 +31,8 @@ CASES = {"rtl": lambda cycles: T0 + cycles * stimulus.PERIOD_312 + RTL_DELAY,
 
 def enable_lines(node, vdd, fall, rise, edge=50e-12):
     """A PWL enable that falls and later rises, behind the kit's control buffer on vddb."""
-    points = [(0.0, vdd), (fall - edge / 2, vdd), (fall + edge / 2, 0.0), (rise - edge / 2, 0.0), (rise + edge / 2, vdd)]
-    pairs = " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
-    return (f"V{node} {node}_source 0 PWL({pairs})\n"
+    points = stimulus.edge_points(1, [(fall, 0), (rise, 1)], vdd, edge)
+    return (f"V{node} {node}_source 0 PWL({stimulus.pwl_text(points)})\n"
             f"X{node}_buffer {node} {node}_source vddb 0 {stimulus.CONTROL_BUFFER}\n")
 
 

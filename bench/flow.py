@@ -11,9 +11,7 @@ from buckle import flow_reports  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "flow"
-ENABLE_KEYS = ("enable_earliest_ns", "enable_latest_ns", "enable_spread_ns", "enable_checks")
 ENABLE_SKEW_NS = 0.4
-ENABLE_BITS = 34
 
 
 def figures(work):
@@ -41,7 +39,7 @@ def figures(work):
     found.append(("d8_late_ns", corners["slow"]["d8_latest_ns"]))
 
     # read the enable bits' skew at each corner
-    enables = {corner: enable_figures(flow_reports.read(reports / f"corner_{corner}.rpt"), corner)
+    enables = {corner: flow_reports.enable_figures(flow_reports.read(reports / f"corner_{corner}.rpt"), corner)
                for corner in flow_reports.CORNERS}
     found.append(("enable_skew_ns", max(values["enable_spread_ns"] for values in enables.values())))
     for corner, values in enables.items():
@@ -75,26 +73,6 @@ def running_figures(work, folder):
             ("running_logic_single_count_mw", 1e3 * (power["total_w"] - power["repeated_w"])),
             ("running_logic_uncapped_mw", 1e3 * power["uncapped_w"]),
             ("running_logic_capped_nets", power["capped_nets"])]
-
-
-def enable_figures(text, corner):
-    """The enable bits' earliest and latest arrival, worst pair spread and data-check count of one corner's report."""
-    figures = {}
-    for line in text.splitlines():
-        key, _, value = line.strip().partition(" ")
-        if key in ENABLE_KEYS:
-            if key in figures:
-                raise flow_reports.ReportError(f"the {corner} report gives {key} twice")
-            figures[key] = flow_reports.number(value, f"{corner} {key}")
-    missing = [key for key in ENABLE_KEYS if key not in figures]
-    if missing:
-        raise flow_reports.ReportError(f"the {corner} report lacks {', '.join(missing)}")
-    if figures["enable_checks"] < ENABLE_BITS:
-        raise flow_reports.ReportError(f"the {corner} report holds {figures['enable_checks']:g} enable data checks, "
-                                       f"fewer than one a bit")
-    if not 0 <= figures["enable_spread_ns"] <= figures["enable_latest_ns"] - figures["enable_earliest_ns"]:
-        raise flow_reports.ReportError(f"the {corner} enable spread lies outside its arrival window")
-    return figures
 
 
 def read_listing(path):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from buckle import calibration, codes, kit, lane, progress  # noqa: E402
+from buckle import calibration, codes, kit, lane, progress, stimulus  # noqa: E402
 
 WORD_CLOCK = calibration.WORD_CLOCK
 TRACK_WORDS = 156250
@@ -79,12 +79,8 @@ def schedule(n_pu, n_pd):
 
 def pwl(levels, vdd):
     """PWL of word-clock levels that change at the word clock edges."""
-    points = [(0.0, vdd * levels[0])]
-    for word in range(1, len(levels)):
-        if levels[word] != levels[word - 1]:
-            edge = word * WORD_CLOCK
-            points += [(edge - EDGE / 2, vdd * levels[word - 1]), (edge + EDGE / 2, vdd * levels[word])]
-    return "PWL(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
+    changes = stimulus.level_changes(levels, [word * WORD_CLOCK for word in range(len(levels))], levels[0])
+    return f"PWL({stimulus.pwl_text(stimulus.edge_points(levels[0], changes, vdd, EDGE))})"
 
 
 def deck(header, netlist, vdd, n_pu, n_pd):

@@ -164,16 +164,16 @@ def main(argv=None):
                 for index in chosen]
         for run in coarse:
             run.result()
+        extra = []
         if gates:
-            found, _ = judge_gates(gates, vdd)
+            gate_results, gate_margins = judge_gates(gates, vdd)
             fine = clock_gate.fine_offsets([(result["trial"].offset, clock_gate.late(result["switches"][0]),
-                                             clock_gate.late(result["switches"][1])) for result in found])
+                                             clock_gate.late(result["switches"][1])) for result in gate_results])
             print(f"{label}: clock gate, {len(fine)} offsets inside the steps where the sampling edge changes", flush=True)
             if fine:
                 extra = gate_decks(header, netlist, folder, vdd, fine, max(gate["copy"] for gate in gates) + 1)
                 runs += [pool.submit(simulate, gate["path"], gate["stop"], f"{label}, clock gate {gate['copy']}",
                                      gate_cpu) for gate in extra]
-                gates += extra
         for run in runs:
             run.result()
     simulation_cpu = sum(step_cpu)
@@ -211,8 +211,8 @@ def main(argv=None):
         print(f"code_step_simulated_ui = {simulated}")
         print(f"code_step_cpu_s_per_ui = {simulation_cpu / simulated:.3f}")
     if gates:
-        results, margins = judge_gates(gates, vdd)
-        gate_report(results, margins, label)
+        results, margins = judge_gates(extra, vdd)
+        gate_report(gate_results + results, gate_margins + margins, label)
         print(f"clock_gate_cpu_s = {sum(gate_cpu):.1f}")
     print(f"cpu_s = {kit.children_cpu() - started:.1f}")
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import codes, kit, logic, progress, zq
+from . import codes, kit, logic, progress, stimulus, zq
 
 GROUPS = len(codes.MAIN_WEIGHTS)
 CHECK_CODES = (37, 104, 170)
@@ -144,7 +144,7 @@ def decision_times(count):
 
 
 def _pwl(points):
-    return "PWL(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
+    return f"PWL({stimulus.pwl_text(points)})"
 
 
 def _pulses(edges, levels, rise_offset, width, edge):

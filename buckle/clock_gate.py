@@ -115,12 +115,11 @@ def output(copy, rate, branch):
 
 def enable_lines(copy, trials, vdd):
     """clk_en of one copy, off and on once in each trial, behind the kit's control buffer on vddb."""
-    points = [(0.0, vdd)]
+    changes = []
     for trial in sorted(trials, key=lambda item: item.index):
-        points += [(trial.off - EDGE / 2, vdd), (trial.off + EDGE / 2, 0.0),
-                   (trial.on - EDGE / 2, 0.0), (trial.on + EDGE / 2, vdd)]
-    pairs = " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
-    return [f"Ven{copy} en{copy}_source 0 PWL({pairs})",
+        changes += [(trial.off, 0), (trial.on, 1)]
+    points = stimulus.edge_points(1, changes, vdd, EDGE)
+    return [f"Ven{copy} en{copy}_source 0 PWL({stimulus.pwl_text(points)})",
             f"Xen{copy}_buffer en{copy} en{copy}_source vddb 0 {stimulus.CONTROL_BUFFER}"]
 
 

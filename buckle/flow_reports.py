@@ -15,6 +15,8 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 CORNERS = ("slow", "fast")
 CORNER_KEYS = ("registers", "clocked_registers", "setup_slack_ns", "hold_slack_ns", "d8_earliest_ns", "d8_latest_ns",
                "clk_en_earliest_ns", "clk_en_latest_ns")
+ENABLE_KEYS = ("enable_earliest_ns", "enable_latest_ns", "enable_spread_ns", "enable_checks")
+ENABLE_BITS = 34
 
 
 class ReportError(ValueError):
@@ -73,6 +75,26 @@ def corner_figures(text, corner):
     missing = [key for key in CORNER_KEYS if key not in figures]
     if missing:
         raise ReportError(f"the {corner} report lacks {', '.join(missing)}")
+    return figures
+
+
+def enable_figures(text, corner):
+    """The enable bits' earliest and latest arrival, worst pair spread and data-check count of one corner's report."""
+    figures = {}
+    for line in text.splitlines():
+        key, _, value = line.strip().partition(" ")
+        if key in ENABLE_KEYS:
+            if key in figures:
+                raise ReportError(f"the {corner} report gives {key} twice")
+            figures[key] = number(value, f"{corner} {key}")
+    missing = [key for key in ENABLE_KEYS if key not in figures]
+    if missing:
+        raise ReportError(f"the {corner} report lacks {', '.join(missing)}")
+    if figures["enable_checks"] < ENABLE_BITS:
+        raise ReportError(f"the {corner} report holds {figures['enable_checks']:g} enable data checks, "
+                          f"fewer than one a bit")
+    if not 0 <= figures["enable_spread_ns"] <= figures["enable_latest_ns"] - figures["enable_earliest_ns"]:
+        raise ReportError(f"the {corner} enable spread lies outside its arrival window")
     return figures
 
 

@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -83,10 +82,8 @@ def routed_arrivals(work=FLOW_WORK):
     """Latest arrival of clk_en and of the enables after their word clock edge, at slow, from the flow."""
     text = flow_reports.read(Path(work) / "reports" / flow_reports.STAGE / "corner_slow.rpt")
     slow = flow_reports.corner_figures(text, "slow")
-    enable = re.findall(r"^enable_latest_ns (.*)$", text, re.M)
-    if len(enable) != 1:
-        raise flow_reports.ReportError(f"the slow report holds {len(enable)} enable_latest_ns lines, not one")
-    arrivals = slow["clk_en_latest_ns"] * 1e-9, flow_reports.number(enable[0], "slow enable_latest_ns") * 1e-9
+    enables = flow_reports.enable_figures(text, "slow")
+    arrivals = slow["clk_en_latest_ns"] * 1e-9, enables["enable_latest_ns"] * 1e-9
     for name, value in zip(("clk_en", "enable"), arrivals):
         if not 0 < value < stimulus.PERIOD_312:
             raise flow_reports.ReportError(f"the routed {name} arrives {value * 1e9:.3f} ns after its edge, "

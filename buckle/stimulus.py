@@ -72,6 +72,11 @@ def serial_bits(streams):
     return words.reshape(-1)
 
 
+def pwl_text(points):
+    """The (time, value) pairs of a PWL source as ngspice reads them."""
+    return " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
+
+
 def edge_points(level, changes, vdd, edge):
     """PWL pairs from a start level through (time, level) changes, each a ramp of edge centred on its time."""
     points = [(0.0, level * vdd)]
@@ -120,8 +125,8 @@ def d8_lines(streams, vdd, t0, edge=50e-12, delay=0.0, idle=0):
         stream = np.asarray(stream)
         if not np.isin(stream, (0, 1)).all():
             raise ValueError(f"d{line} must hold only 0 and 1")
-        pairs = " ".join(f"{time:.6e} {value:.6g}" for time, value in _breakpoints(stream, vdd, t0, edge, delay, (idle >> line) & 1))
-        lines.append(f"Vd{line} d{line}_source 0 PWL({pairs})")
+        points = _breakpoints(stream, vdd, t0, edge, delay, (idle >> line) & 1)
+        lines.append(f"Vd{line} d{line}_source 0 PWL({pwl_text(points)})")
         lines.append(f"Xd{line}_buffer d{line} d{line}_source vddb 0 {DATA_BUFFER}")
     return "\n".join(lines) + "\n"
 

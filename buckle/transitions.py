@@ -311,10 +311,6 @@ def buffer_count(group):
     return max(1, codes.group_quarters()[group] // 4)
 
 
-def pwl_text(points):
-    return " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
-
-
 def enable_lines(toggles, vdd):
     """PWL sources on the 34 enable pins from idle, each behind control buffers on vddb."""
     lines = []
@@ -331,7 +327,7 @@ def enable_lines(toggles, vdd):
         if not changes:
             lines.append(f"V{pin} {pin}_source 0 {level * vdd:.6g}")
         else:
-            lines.append(f"V{pin} {pin}_source 0 PWL({pwl_text(points)})")
+            lines.append(f"V{pin} {pin}_source 0 PWL({stimulus.pwl_text(points)})")
         lines.append(f"X{pin}_buffer {pin} {pin}_source vddb 0 {stimulus.CONTROL_BUFFER} m={buffer_count(pin_group(pin))}")
     return lines
 
@@ -354,7 +350,7 @@ def data_lines(streams, vdd, t0):
         levels = [int(bit) for bit in levels]
         changes = stimulus.level_changes(levels, [bit_time(t0, index) for index in range(len(levels))], levels[0])
         points = stimulus.edge_points(levels[0], changes, vdd, EDGE)
-        lines.append(f"V{node} {node}_source 0 PWL({pwl_text(points)})")
+        lines.append(f"V{node} {node}_source 0 PWL({stimulus.pwl_text(points)})")
         lines.append(f"X{node}_buffer {node} {node}_source vddb 0 {stimulus.DATA_BUFFER}")
     return lines
 

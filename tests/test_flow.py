@@ -190,7 +190,7 @@ def test_bench_prints_every_figure(tmp_path, capsys, running):
 # Enable skew
 
 def test_enable_figures_read_one_corner():
-    figures = load_bench("flow").enable_figures(case("corner_slow.rpt"), "slow")
+    figures = flow_reports.enable_figures(case("corner_slow.rpt"), "slow")
     assert figures["enable_spread_ns"] == pytest.approx(0.1608)
     assert figures["enable_latest_ns"] - figures["enable_earliest_ns"] == pytest.approx(0.3099)
     assert figures["enable_checks"] == 2244
@@ -202,15 +202,15 @@ def test_enable_figures_read_one_corner():
 def test_enable_figures_reject_bad_reports(name, message):
     corner = name.split("_")[1]
     with pytest.raises(flow_reports.ReportError, match=message):
-        load_bench("flow").enable_figures(case(name), corner)
+        flow_reports.enable_figures(case(name), corner)
 
 
 def test_enable_spread_beyond_its_window_fails():
     text = case("corner_slow.rpt").replace("enable_spread_ns 0.1608", "enable_spread_ns 0.4000")
     with pytest.raises(flow_reports.ReportError, match="arrival window"):
-        load_bench("flow").enable_figures(text, "slow")
+        flow_reports.enable_figures(text, "slow")
     with pytest.raises(flow_reports.ReportError, match="twice"):
-        load_bench("flow").enable_figures(text + "enable_checks 2244\n", "slow")
+        flow_reports.enable_figures(text + "enable_checks 2244\n", "slow")
 
 
 def test_bench_fails_on_enable_skew_over_the_bound(tmp_path, capsys, running):
