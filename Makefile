@@ -6,7 +6,7 @@ LANE_CONFIG := signoff/buckle_tx.toml
 DRAWN_CONFIGS := $(filter-out $(LANE_CONFIG),$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: setup check test signoff signoff-drawn signoff-lane flow lane serializer driver drift zcal zcal-quiet supply-noise blocks transitions bathtub logic ramp-tables trace-plot crossed d8-window clock-gate current-density channel-plot corners layout layout-slice layout-plot clean
+.PHONY: setup check test signoff signoff-drawn signoff-lane flow lane serializer driver enable-drive power-up drift zcal zcal-quiet supply-noise blocks transitions transitions-full bathtub logic ramp-tables trace-plot crossed d8-window clock-gate current-density channel-plot corners layout layout-slice layout-plot clean
 
 # Built views that the benches read by hand
 SLICE_NETLIST := build/layout/slice.extracted.spice
@@ -69,6 +69,14 @@ serializer: setup
 driver: setup
 	$(PYTHON) bench/driver_bench.py --corner $(CORNER) --dir build/driver/$(CORNER)
 
+# Switch every enable group on and off through the enable drivers into both extracted slices
+enable-drive: setup $(SLICE_NETLIST)
+	$(PYTHON) bench/enable_drive.py --corner $(CORNER) --dir build/enable_drive/$(CORNER)
+
+# Hold the clocks still with the enable flops and the retiming cell set on, and read the pad current
+power-up: setup $(SLICE_NETLIST)
+	$(PYTHON) bench/power_up.py --corner $(CORNER) --dir build/power_up/$(CORNER)
+
 # Calibrate at -40 C, then hold and track the codes to 125 C, the three processes side by side,
 # each failure recorded with its reason
 DRIFT_CORNERS := tt slow fast
@@ -110,8 +118,13 @@ blocks: setup $(SLICE_NETLIST) | $(FLOW_REPORT)
 	$(PYTHON) bench/blocks.py --corner $(CORNER) --dir build/blocks/$(CORNER)
 
 # Step the codes across the main and post carries while PRBS7 runs
-transitions: setup $(SLICE_NETLIST)
+transitions: setup $(SLICE_NETLIST) | $(FLOW_REPORT)
 	$(PYTHON) bench/transitions.py --corner $(CORNER) --dir build/transitions/$(CORNER)
+
+# The same at every placement, with the tt deck of the main carry at w_post 46 and held-code
+# references for each step's far-end disturbance, about 5,000 CPU s at tt
+transitions-full: setup $(SLICE_NETLIST) | $(FLOW_REPORT)
+	$(PYTHON) bench/transitions.py --corner $(CORNER) --full --jobs 3 --dir build/transitions-full/$(CORNER)
 
 bathtub: setup
 	$(PYTHON) bench/blocks.py --corner tt --dir build/blocks/tt --plot doc/bathtub.png

@@ -252,8 +252,7 @@ def measure_deemphasis(header, netlist, folder, vdd, n_pu, n_pd, slots):
 
 def slice_instance(name, main, pad, prefix):
     """One slice with its own data input and the shared enables."""
-    enables = " ".join(f"enpub{bit}" for bit in range(codes.GROUPS)) + " " + " ".join(f"enpd{bit}" for bit in range(codes.GROUPS))
-    return f"X{name} {main} {prefix}post {prefix}pre {enables} {pad} vdd vss vddq vssq slice"
+    return f"X{name} {main} {prefix}post {prefix}pre {codes.enable_nets()} {pad} vdd vss vddq vssq slice"
 
 
 def return_loss_deck(header, netlist, vdd, n_pu, n_pd, die_pad=False):
@@ -275,10 +274,10 @@ def return_loss_deck(header, netlist, vdd, n_pu, n_pd, die_pad=False):
     if die_pad:
         lines += [
             "* every group off, for the die-pad capacitance",
-            "Xsliceoff off_main off_post off_pre " + " ".join(f"off_enpub{bit}" for bit in range(codes.GROUPS)) + " "
-            + " ".join(f"off_enpd{bit}" for bit in range(codes.GROUPS)) + " padoff vdd vss vddq vssq slice",
+            f"Xsliceoff off_main off_post off_pre {codes.enable_nets('off_')} padoff vdd vss vddq vssq slice",
             *[f"Voff_enpub{bit} off_enpub{bit} 0 {vdd}" for bit in range(codes.GROUPS)],
             *[f"Voff_enpd{bit} off_enpd{bit} 0 0" for bit in range(codes.GROUPS)],
+            *[f"Voff_preen{bit} off_preen{bit} 0 0" for bit in range(codes.GROUPS)],
             "Voff_main off_main 0 0", "Voff_post off_post 0 0", "Voff_pre off_pre 0 0",
             f"Vpadoff padoff 0 dc {vdd / 2} ac 1",
         ]
@@ -313,8 +312,8 @@ def idle_deck(header, netlist, folder, vdd, n_pu, n_pd, options=()):
              *lane.supply_lines(vdd),
              stimulus.clock_lines(vdd, IDLE_CLOCKS),
              stimulus.d8_lines([[0]] * 8, vdd, IDLE_CLOCKS),
-             "xtx d0 d1 d2 d3 d4 d5 d6 d7 ck312 ck625 ck1g25 vss",
-             f"+ {' '.join(['vdd'] * codes.GROUPS)}", f"+ {' '.join(['vss'] * codes.GROUPS)}",
+             "xtx d0 d1 d2 d3 d4 d5 d6 d7 ck312 ck625 ck1g25 vss vss",
+             f"+ {' '.join(['vdd'] * codes.GROUPS)}", f"+ {' '.join(['vss'] * codes.GROUPS)}", f"+ {' '.join(['vss'] * codes.GROUPS)}",
              "+ padp padn vdd vss vddq vssq tx_lane",
              f"Cnearp padp 0 {channel.END_CAPACITANCE:g}", f"Cnearn padn 0 {channel.END_CAPACITANCE:g}",
              f"xzcal {code_rails}",

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from buckle import calibration, codes, eye, kit, lane, logic, measure, model, progress  # noqa: E402
+from buckle import calibration, eye, kit, lane, logic, measure, model, progress  # noqa: E402
 
 TIMEOUT_S = 3600
 KINDS = {"xsidep": "seg_p", "xsiden": "seg_n"}
@@ -292,18 +292,17 @@ def main(argv=None):
     n_pu, n_pd = found["n_pu"], found["n_pd"]
     pulses = model.tap_pulses(header, netlist, folder / "model", vdd, n_pu, n_pd)
     w_pre, w_post = model.choose_taps(pulses, 14, n_pu, n_pd)
-    enpub, enpd = codes.enables(n_pu, n_pd, w_pre, w_post)
     print(f"n_pu = {n_pu}\nn_pd = {n_pd}\nw_pre = {w_pre}\nw_post = {w_post}", flush=True)
 
     # Take the wake and the d8 words from tx_core
     run = logic.wake_run(found["table_path"], w_pre, w_post, lane.WAKE_CLOCKS, folder / "rtl")
-    bits, first, enable_cycles = lane.wake_stream(run)
+    bits, first, _ = lane.wake_stream(run)
 
     # Write the lane's deck with the rsil currents saved
     t0 = lane.START
     stop = t0 + (len(bits) + lane.TAIL_UI) * lane.UI
-    path = lane.deck(header, netlist, folder, vdd, bits, enpub, enpd, t0, stop, enable_cycles, arrivals,
-                     run["idle"]["d8"])
+    schedule = lane.pin_schedule(run["clocks"], run["rise"], t0, arrivals)
+    path = lane.deck(header, netlist, folder, vdd, bits, schedule, t0, stop, run["idle"]["d8"])
     vectors = [item.vector for item in resistors]
     currents_path = folder / "rsil_currents.txt"
     path.write_text(with_saved_currents(path.read_text(), vectors, currents_path))

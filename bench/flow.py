@@ -11,7 +11,6 @@ from buckle import flow_reports  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "flow"
-ENABLE_SKEW_NS = 0.4
 
 
 def figures(work):
@@ -38,7 +37,7 @@ def figures(work):
     found.append(("d8_early_ns", corners["fast"]["d8_earliest_ns"]))
     found.append(("d8_late_ns", corners["slow"]["d8_latest_ns"]))
 
-    # read the enable bits' skew at each corner
+    # read the enables' arrivals at each corner
     enables = {corner: flow_reports.enable_figures(flow_reports.read(reports / f"corner_{corner}.rpt"), corner)
                for corner in flow_reports.CORNERS}
     found.append(("enable_skew_ns", max(values["enable_spread_ns"] for values in enables.values())))
@@ -46,6 +45,11 @@ def figures(work):
         found.append((f"enable_earliest_{corner}_ns", values["enable_earliest_ns"]))
         found.append((f"enable_latest_{corner}_ns", values["enable_latest_ns"]))
         found.append((f"enable_spread_{corner}_ns", values["enable_spread_ns"]))
+        for name in ("en_load", "pre_en"):
+            found.append((f"{name}_earliest_{corner}_ns", values[f"{name}_earliest_ns"]))
+            found.append((f"{name}_latest_{corner}_ns", values[f"{name}_latest_ns"]))
+    for corner, values in corners.items():
+        found.append((f"clk_en_latest_{corner}_ns", values["clk_en_latest_ns"]))
     for corner, values in corners.items():
         found.append((f"unclocked_registers_{corner}", round(values["registers"] - values["clocked_registers"])))
 
@@ -100,17 +104,15 @@ def main(argv=None):
     for name, value in found:
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     print("flow: slacks are the worst of one session a corner at slow and fast, 5% derate, the flow's own SPEF")
-    print("flow: the enable skew is the worst pair of enable bits at either corner, the shared clock trunk's derate taken off")
+    print("flow: the enables, en_load and clk_en are timed to the clk312 edge after their word clock edge, and "
+          "their slack is part of the setup and hold slack; the enable skew is the spread of the enable bits' latest "
+          "arrivals at either corner")
     print("flow: running power is OpenSTA's report_power at tt with both clocks running, the gates open, PRBS on the "
           "data registers and every net capped at its zero-delay rate; the repeated groups are the default "
           "groups of pins that also have conditional ones, mostly flip-flop clock pins, which report_power adds "
           "to the conditional ones")
     times = os.times()
     print(f"cpu_s = {times.user + times.system + times.children_user + times.children_system:.1f}")
-    skew = dict(found)["enable_skew_ns"]
-    if skew > ENABLE_SKEW_NS:
-        print(f"flow: the enable skew of {skew:.4f} ns exceeds {ENABLE_SKEW_NS} ns", file=sys.stderr)
-        return 1
     return 0
 
 

@@ -124,7 +124,7 @@ def enable_mismatches(text):
     return mismatches
 
 
-def run_scenario(folder):
+def run_scenario(folder, totals=None):
     """Reset, calibration, data, idle, wake, recalibration, payload and a dead driver on tx_core."""
     first = zq.ideal_table(VDD, RZQ, 1300.0, 1250.0, offset_v=0.007, y_offset_v=-0.005)
     drifted = zq.ideal_table(VDD, RZQ, 1300.0 * DRIFT, 1250.0 * DRIFT, offset_v=0.007, y_offset_v=-0.005)
@@ -146,25 +146,80 @@ def run_scenario(folder):
     if listed != result["failures"]:
         raise RuntimeError(f"the scenario listed {listed} failures but counted {result['failures']}")
     result["failures"] += enable_mismatches(text)
-    result["failures"] += scenario_step_failures(text)
+    result["failures"] += scenario_step_failures(text, totals)
     return result
 
 
-def scenario_step_failures(text):
-    """Failures of the scenario's code steps: the recalibration must step, the flagged one must not."""
+def window_counts(records, totals=None):
+    """The monitor's counts and faults of one window's change records, added into totals if given."""
+    counts, faults = logic.enable_faults(logic.every_clock(records), driving=True)
+    if totals is not None:
+        for key, value in counts.items():
+            totals[key] = totals.get(key, 0) + value
+    return counts, faults
+
+
+# Each scenario window and what it must show: code steps, none, or word changes without a step
+SCENARIO_WINDOWS = (("recalibrate", "steps"), ("out_of_range", "still"), ("taps", "words"))
+
+
+def scenario_step_failures(text, totals=None):
+    """Failures of the scenario's windows: the recalibration must step, the flagged one must not
+    move, and the tap writes must change the word without a step."""
     windows = logic.parse_changes(text)
     failures = 0
-    for name, stepping in (("recalibrate", True), ("out_of_range", False)):
+    for name, expected in SCENARIO_WINDOWS:
         if name not in windows:
             raise RuntimeError(f"the scenario printed no {name} changes")
-        steps, faults = logic.step_faults(windows[name], W_PRE, W_POST)
-        print(f"scenario {name}: {steps} code steps, {len(faults)} faults", flush=True)
+        counts, faults = window_counts(windows[name], totals)
+        print(f"scenario {name}: {counts['steps']} code steps, {counts['words']} word changes, {len(faults)} faults",
+              flush=True)
         for fault in faults:
             print(f"FAIL {name} {fault}")
         failures += len(faults)
-        if stepping != (steps > 0):
-            print(f"FAIL {name} took {steps} code steps")
+        moved = {"steps": counts["steps"] > 0, "still": counts["words"] == 0 and counts["steps"] == 0,
+                 "words": counts["words"] > 0 and counts["steps"] == 0}[expected]
+        if not moved:
+            print(f"FAIL {name} took {counts['steps']} code steps and {counts['words']} word changes")
             failures += 1
+    return failures
+
+
+# Stepper cases: name, codes from and to (pull-up, pull-down), taps, w_post written and when
+STEP_CASES = (
+    ("main carry up", 97, 98, 97, 98, 0, 45, 45, 0),
+    ("main carry down", 98, 97, 98, 97, 0, 45, 45, 0),
+    ("post carry up", 88, 89, 88, 89, 0, 45, 45, 0),
+    ("post carry down", 89, 88, 89, 88, 0, 45, 45, 0),
+    ("pull-down alone up", 99, 99, 99, 100, 0, 46, 46, 0),
+    ("pull-down alone down", 99, 99, 100, 99, 0, 46, 46, 0),
+    ("walk up", 94, 102, 96, 104, 4, 40, 40, 0),
+    ("walk down", 102, 94, 104, 96, 4, 40, 40, 0),
+    ("tap write across the main carry down", 98, 98, 98, 98, 0, 46, 45, 0),
+    ("tap write across the main carry up", 98, 98, 98, 98, 0, 45, 46, 0),
+) + tuple((f"tap write {at} word clocks into the main carry {way}", start, end, start, end, 0, post, 91 - post, at)
+          for way, start, end, post in (("up", 97, 98, 45), ("down", 98, 97, 46)) for at in range(6))
+
+
+def run_steps(folder, totals):
+    """Every stepper case through the monitor; the failures."""
+    failures = 0
+    for name, pu_from, pu_to, pd_from, pd_to, w_pre, w_post, w_post_to, write_at in STEP_CASES:
+        records = logic.step_run(pu_from, pu_to, pd_from, pd_to, w_pre, w_post, folder / "steps", w_post_to=w_post_to,
+                                 write_at=write_at)
+        counts, faults = logic.enable_faults(records, driving=True)
+        for key, value in counts.items():
+            totals[key] = totals.get(key, 0) + value
+        expected_steps = max(abs(pu_to - pu_from), abs(pd_to - pd_from))
+        if counts["steps"] != expected_steps:
+            faults.append(f"{counts['steps']} code steps, expected {expected_steps}")
+        if counts["words"] == 0:
+            faults.append("the enables never changed")
+        print(f"step case {name}: {counts['steps']} code steps, {counts['words']} word changes, {len(faults)} faults",
+              flush=True)
+        for fault in faults:
+            print(f"FAIL step case {name}: {fault}")
+        failures += len(faults)
     return failures
 
 
@@ -247,7 +302,7 @@ def ramp_failures(ramp, expected, steps, faults):
     return failures + faults
 
 
-def run_ramp(folder):
+def run_ramp(folder, totals=None):
     """Tracking through tables from the coldest to the hottest and back while PRBS7 runs through the lane."""
     entries = read_ramp_index()
     order = entries + entries[-2::-1]
@@ -264,7 +319,8 @@ def run_ramp(folder):
     windows = logic.parse_changes(text)
     if "ramp" not in windows:
         raise RuntimeError("the ramp printed no changes")
-    steps, faults = logic.step_faults(windows["ramp"], W_PRE, W_POST)
+    counts, faults = window_counts(windows["ramp"], totals)
+    steps = counts["steps"]
     for (temperature, _), found, ideal in zip(order, ramp["tables"], expected):
         print(f"ramp {temperature} C: codes {found[0]} / {found[1]}, target {ideal['n_pu']} / {ideal['n_pd']}",
               flush=True)
@@ -400,14 +456,19 @@ def main():
     failures, timeout_flagged, traced = run_calibration(folder)
 
     # Lane scenario
+    totals = {}
     print("running the tx_core scenario", flush=True)
-    scenario = run_scenario(folder)
+    scenario = run_scenario(folder, totals)
     failures += scenario["failures"]
 
     # Temperature ramp
     print("running the temperature ramp", flush=True)
-    ramp = run_ramp(folder)
+    ramp = run_ramp(folder, totals)
     failures += ramp["failures"]
+
+    # Code steps and tap writes on the stepper alone
+    print("running the stepper cases", flush=True)
+    failures += run_steps(folder, totals)
 
     # Idle during searches
     print("running idle during tracking searches", flush=True)
@@ -432,6 +493,11 @@ def main():
     print(f"tracking_search_word_clocks = {ramp['search_word_clocks']}")
     print(f"tracking_cal_en_word_clocks = {ramp['search_cal_en_word_clocks']}")
     print(f"tracking_search_median_word_clocks = {ramp['typical_word_clocks']}")
+    print(f"monitor_word_changes = {totals['words']}")
+    print(f"monitor_code_steps = {totals['steps']}")
+    print(f"monitor_faults = {sum(totals[kind] for kind in logic.FAULT_KINDS)}")
+    for kind in logic.FAULT_KINDS:
+        print(f"monitor_{kind} = {totals[kind]}")
     print(f"cpu_s = {times.children_user + times.children_system + times.user + times.system:.1f}")
 
 

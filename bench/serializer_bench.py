@@ -60,7 +60,7 @@ def deck(folder, corner_name, bits, delay=0.0):
              "Rclk_en clk_en vdd 1",
              stimulus.clock_lines(vdd, T0),
              stimulus.d8_lines(stimulus.d8_streams(bits), vdd, T0, delay=delay),
-             "xser d0 d1 d2 d3 d4 d5 d6 d7 ck312 ck625 ck1g25 clk_en pre_p pre_n main_p main_n post_p post_n vdd vss"
+             "xser d0 d1 d2 d3 d4 d5 d6 d7 ck312 ck625 ck1g25 clk_en pre_p pre_n main_p main_n post_p post_n enr vdd vss"
              " serializer",
              *(f"Cload_{name} {name} vss {LOAD}" for name in OUTPUTS),
              ".control",

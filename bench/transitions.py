@@ -8,32 +8,35 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 from buckle import clock_gate, kit, lane, logic, progress, transitions  # noqa: E402
 from serializer_bench import read_raw  # noqa: E402
 
 PARALLEL = 4
-TIMEOUT_S = 1800
+TIMEOUT_S = 3600
 
 
-def shown(words):
-    return ", ".join(f"{en_pu_b:05x}/{en_pd:05x}" for en_pu_b, en_pd in words)
-
-
-def step_words(steps, folder):
-    """Enable words of every step from the RTL's code stepper, which must match the plan."""
-    words = {}
-    for step in steps:
-        key = (step.n_from, step.n_to)
-        if key in words:
-            continue
-        rtl = transitions.checked_words(logic.code_step_enables(step.n_from, step.n_to, transitions.W_PRE,
-                                                                transitions.W_POST, folder / "rtl"))
-        plan = transitions.planned_words(step.n_from, step.n_to)
-        if rtl != plan:
-            raise RuntimeError(f"the RTL steps {step.n_from} -> {step.n_to} through en_pu_b/en_pd {shown(rtl)}, "
-                               f"the plan through {shown(plan)}")
-        words[key] = plan
-    return words
+def check_words(decks, folder, label):
+    """Compare every step's pin records from the RTL's stepper with the plan's; raise where they differ."""
+    checked = set()
+    for events in decks:
+        for event in events:
+            key = (event.start, event.end, event.w_pre, event.w_post)
+            if key in checked:
+                continue
+            checked.add(key)
+            rtl = logic.code_step_words(event.start[0], event.end[0], event.start[1], event.end[1], event.w_pre,
+                                        event.w_post, folder / "rtl" / f"step{len(checked)}")
+            try:
+                ends = [(record["code_pu"], record["code_pd"]) for record in (rtl[0], rtl[-1])]
+                if ends != [event.start, event.end]:
+                    raise RuntimeError(f"the RTL steps from {ends[0]} to {ends[1]}")
+                transitions.compare_records(rtl, transitions.step_records(event.start, event.end, event.w_pre,
+                                                                          event.w_post))
+            except (RuntimeError, KeyError, IndexError, TypeError) as failure:
+                raise RuntimeError(f"{event.name}: {failure}") from None
+    print(f"{label}: the RTL's pin records match the plan for all {len(checked)} steps", flush=True)
+    return len(checked)
 
 
 def simulate(path, stop, label, cpu=None):
@@ -92,76 +95,137 @@ def gate_report(results, margins, label):
     return errors
 
 
-def measure(path, plan, vdd):
-    """Errors, slice margin, toggle check, pin skews and pin margin of one deck."""
-    waves = transitions.read_waves(path.parent / "steps.txt", plan["stop"])
-    time_s = waves["time"]
-    differential = waves["farp"] - waves["farn"]
-    first, count = plan["settling"], transitions.COUNTED_BITS
+def describe(index, plan, label):
+    """Print a deck's codes, taps, placements, word clocks and counted bits."""
+    events = plan["events"]
+    print(f"{label}: deck {index}: {len(plan['bits'])} bits, counted {plan['first']} to "
+          f"{plan['first'] + plan['count'] - 1}, PRBS7 phases {', '.join(str(phase) for phase in plan['phases'])}",
+          flush=True)
+    for number, (event, clock, bit) in enumerate(zip(events, plan["clocks"], plan["switch_bits"])):
+        print(f"{label}: deck {index} event {number}: {event.name}, word clock {clock}, switch in bit {bit}", flush=True)
+
+
+def far_end(vectors):
+    return vectors["time"], vectors["farp"] - vectors["farn"]
+
+
+def measure(folder, plan, references, vdd):
+    """Errors, margin, switch and pre-driver checks, spreads, placements and disturbances of one deck.
+
+    references maps each held pair of codes to its deck's waveforms.
+    """
+    waves = transitions.checked_vectors(read_raw(folder / "steps.raw"), plan["stop"])
+    time_s, differential = far_end(waves)
+    first, count = plan["first"], plan["count"]
     counted = plan["bits"][first:first + count]
     result = transitions.sliced(time_s, differential, plan["bits"], first, count)
     values = transitions.centre_samples(time_s, differential, result, first, count)
-    np.savetxt(path.parent / "centre_samples.txt", np.column_stack((counted, values)), fmt=["%d", "%.6e"])
+    np.savetxt(folder / "centre_samples.txt", np.column_stack((counted, values)), fmt=["%d", "%.6e"])
 
-    # Check which groups the pins toggled and when
-    pins = {name: wave for name, wave in waves.items() if name.startswith(("enpub", "enpd"))}
-    seen = transitions.pin_crossings(time_s, pins, vdd)
-    problems, switched, times = transitions.check_toggles(plan["planned"], seen)
-    skews = transitions.pin_skews(plan["planned"], times, plan["steps"])
+    # Check that the inner gates switched as planned
+    seen = transitions.net_crossings(time_s, {net: waves[net] for net in transitions.inner_nets()}, vdd)
+    planned = transitions.planned_switches(plan["words"], plan["t0"])
+    problems, times = transitions.check_switches(planned, seen)
 
-    # Place each step's pin crossings in its run on the slice's main input
-    margins = []
-    for number, step in enumerate(plan["steps"]):
-        begin = transitions.bit_time(plan["t0"], transitions.run_start_bit(first, step.run))
-        events = [when for (_, key), when in times.items() if key[0] == number]
-        margins.append(transitions.pin_margin(time_s, waves["main_p"], vdd, begin, transitions.RUNS[step.run][1], events))
+    # Check that each group's pre-driver was on around its inner gates
+    leads, lags = [], []
+    for group in range(len(transitions.preen_nets())):
+        try:
+            lead, lag = transitions.preen_margins(time_s, waves[f"enpub{group}"], waves[f"enpd{group}"],
+                                                  waves[f"preen{group}"], vdd)
+        except ValueError as failure:
+            problems.append(f"group {group}: {failure}")
+            continue
+        if lead is not None:
+            leads.append(lead)
+            if lead < transitions.WORD:
+                problems.append(f"group {group}: preen rose only {lead * 1e9:.2f} ns before its inner gates turned on")
+        if lag is not None:
+            lags.append(lag)
+
+    # Read each event's spread, placement and disturbance
+    delay = transitions.data_delay(time_s, waves["main_p"], vdd, plan)
+    events = []
+    for number, (event, clock, bit) in enumerate(zip(plan["events"], plan["clocks"], plan["switch_bits"])):
+        found = [when for (key, _), when in times.items() if key == clock]
+        item = {"event": event, "number": number}
+        if found:
+            item["spread"], earliest, latest = transitions.switch_spread(found)
+            edge = transitions.edge_before(time_s, waves[transitions.FLOP_CLOCK], vdd, earliest)
+            item["delays"] = (earliest - edge, latest - edge)
+            bit_start = transitions.bit_time(plan["t0"], bit, plan["delay"]) + delay
+            item["offsets"] = (transitions.placement_offset(earliest, bit_start),
+                               transitions.placement_offset(latest, bit_start))
+            if not 0 < item["offsets"][0] <= item["offsets"][1] < 1:
+                problems.append(f"event {number} switched {item['offsets'][0]:.2f} to {item['offsets'][1]:.2f} UI "
+                                f"into bit {bit} at the main input, outside it")
+        if references:
+            held = [far_end(references[state]) for state in (event.start, event.end)]
+            item["disturbance"] = transitions.disturbance(time_s, differential, held,
+                                                          *transitions.disturbance_window(result.delay, bit))
+        events.append(item)
+
+    # Compare the deck with its first codes' reference before the first switch
+    floor = None
+    if references:
+        reference_time, reference = far_end(references[plan["events"][0].start])
+        window = (time_s >= result.delay + first * transitions.UI) & \
+            (time_s < transitions.disturbance_window(result.delay, plan["switch_bits"][0])[0])
+        floor = float(np.abs(differential[window] - np.interp(time_s[window], reference_time, reference)).max())
     return {"result": result, "margin": transitions.slice_margin(values, counted), "problems": problems,
-            "switched": switched, "skews": skews, "pin_margin": min(margins)}
+            "events": events, "leads": leads, "lags": lags, "floor": floor}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", default=None)
-    parser.add_argument("--decks", type=int, nargs="*", default=None, help="run only these decks, by hand")
+    parser.add_argument("--jobs", type=int, default=PARALLEL, help="ngspice runs side by side")
     parser.add_argument("--steps-only", action="store_true", help="leave out the clock gate, by hand")
+    parser.add_argument("--full", action="store_true",
+                        help="every placement, the disturbance deck at tt and the held-code references, by hand")
     args = parser.parse_args(argv)
     kit.behind_lane()
     header, netlist, folder, corner_name, vdd = lane.setting(args.corner, args.dir or f"build/transitions/{args.corner}")
     started = kit.children_cpu()
     label = f"transitions at {corner_name}"
+    arrivals = lane.routed_arrivals()
+    print(f"{label}: clk_en at {arrivals[0] * 1e9:.3f} ns and the logic's other pins at {arrivals[1] * 1e9:.3f} ns "
+          f"after their word clock edge", flush=True)
 
-    # Plan the steps and take their words from the RTL
-    pairs = transitions.carry_codes()
-    decks = transitions.deck_steps(pairs)
-    chosen = list(range(len(decks))) if args.decks is None else args.decks
-    print(f"{label}: taps {transitions.W_PRE} / {transitions.W_POST}, main carry {pairs['main'][0]} -> "
-          f"{pairs['main'][1]}, post carry {pairs['post'][0]} -> {pairs['post'][1]}", flush=True)
-    words = step_words([step for steps in decks for step in steps], folder)
-    print(f"{label}: the RTL's enable words match the plan for every step", flush=True)
-    print(f"{label}: the second edge set follows the first by {transitions.GAP_UI:g} UI in place of a word clock, "
-          f"so both land inside the run", flush=True)
+    # Plan the steps and compare their words with the RTL's
+    decks = transitions.deck_events(corner_name, args.full)
+    check_words(decks, folder, label)
 
-    # Write the decks
-    plans, paths = {}, {}
-    for index in chosen:
-        plans[index] = transitions.plan_deck(decks[index], words)
-        deck_folder = folder / f"deck{index}"
-        deck_folder.mkdir(parents=True, exist_ok=True)
-        paths[index] = transitions.deck(header, netlist, deck_folder, vdd, plans[index])
-        for step in decks[index]:
-            print(f"{label}: deck {index}: {step.name}", flush=True)
+    # Write each deck and a reference deck for each pair of codes that it holds
+    plans, paths, references = {}, {}, {}
+    level = transitions.enable_level(folder)
+    for index, events in enumerate(decks):
+        plans[index] = transitions.plan_deck(events, delay=transitions.corner_delay(corner_name))
+        describe(index, plans[index], label)
+        paths[index] = transitions.deck(header, netlist, folder / f"deck{index}", vdd, plans[index], arrivals,
+                                        level=level)
+        for number, state in enumerate(transitions.deck_states(events) if args.full else []):
+            held = transitions.reference_plan(plans[index], state)
+            path = transitions.deck(header, netlist, folder / f"deck{index}_held{number}", vdd, held, arrivals,
+                                    reference=True)
+            references[(index, state)] = (path, held)
+            print(f"{label}: deck {index} reference {number}: codes held at {state[0]}/{state[1]}", flush=True)
 
     # Write the clock gate's first pass
     gates = [] if args.steps_only else gate_decks(header, netlist, folder, vdd, list(clock_gate.COARSE), 0)
 
     # Simulate the decks side by side, the clock gate's first pass first, then its second pass
-    step_cpu, gate_cpu = [], []
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+    step_cpu = {(index, kind): [] for index in plans for kind in ("deck", "references")}
+    gate_cpu = []
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         coarse = [pool.submit(simulate, gate["path"], gate["stop"], f"{label}, clock gate {gate['copy']}", gate_cpu)
                   for gate in gates]
-        runs = [pool.submit(simulate, paths[index], plans[index]["stop"], f"{label}, deck {index}", step_cpu)
-                for index in chosen]
+        runs = [pool.submit(simulate, paths[index], plans[index]["stop"], f"{label}, deck {index}",
+                             step_cpu[(index, "deck")])
+                for index in plans]
+        runs += [pool.submit(simulate, path, held["stop"], f"{label}, deck {index} held at {state[0]}/{state[1]}",
+                             step_cpu[(index, "references")]) for (index, state), (path, held) in references.items()]
         for run in coarse:
             run.result()
         extra = []
@@ -176,62 +240,77 @@ def main(argv=None):
                                      gate_cpu) for gate in extra]
         for run in runs:
             run.result()
-    simulation_cpu = sum(step_cpu)
 
-    # Measure every deck
+    # Measure every deck against its references
     errors = bits = 0
-    margins, pin_margins, skews, problems = [], [], [], []
-    for index in chosen:
-        found = measure(paths[index], plans[index], vdd)
+    margins, spreads, disturbances, leads, lags, floors, problems = [], [], [], [], [], [], []
+    for index, plan in plans.items():
+        held = {state: transitions.checked_vectors(read_raw(path.parent / "steps.raw"), reference["stop"],
+                                                   reference=True)
+                for (deck_index, state), (path, reference) in references.items() if deck_index == index}
+        found = measure(paths[index].parent, plan, held, vdd)
         errors += found["result"].errors
         bits += found["result"].bits
         margins.append(found["margin"])
-        pin_margins.append(found["pin_margin"])
-        skews += found["skews"]
+        leads += found["leads"]
+        lags += found["lags"]
         problems += [f"deck {index}: {problem}" for problem in found["problems"]]
-        print(f"{label}: deck {index}: {found['result'].errors} errors in {found['result'].bits} bits, "
-              f"slice margin {found['margin'] * 1e3:.1f} mV", flush=True)
-        for key, counts in sorted(found["switched"].items()):
-            if key == transitions.WAKE_KEY:
-                continue
-            print(f"{label}: deck {index}: {decks[index][key[0]].name}, edge set {key[1] + 1}: pull-up on "
-                  f"{counts['pu_on']} off {counts['pu_off']}, pull-down on {counts['pd_on']} off {counts['pd_off']} "
-                  f"quarter-units", flush=True)
+        shown = f"{label}: deck {index}: {found['result'].errors} errors in {found['result'].bits} bits, " \
+                f"slice margin {found['margin'] * 1e3:.1f} mV"
+        if found["floor"] is not None:
+            floors.append(found["floor"])
+            shown += f", {found['floor'] * 1e3:.2f} mV from its reference before the first switch"
+        print(shown, flush=True)
+        for item in found["events"]:
+            shown = f"{label}: deck {index} event {item['number']}: {item['event'].name}: "
+            if "spread" in item:
+                spreads.append(item["spread"])
+                over = " (over the plan's line)" if item["spread"] > transitions.SPREAD_LINE else ""
+                shown += (f"spread {item['spread'] * 1e12:.1f} ps{over}, inner gates {item['delays'][0] * 1e12:.0f} "
+                          f"to {item['delays'][1] * 1e12:.0f} ps after the flops' clock, {item['offsets'][0]:.2f} to "
+                          f"{item['offsets'][1]:.2f} UI into the bit, ")
+            if "disturbance" in item:
+                disturbances.append(item["disturbance"])
+                over = " (over the plan's line)" if item["disturbance"] > transitions.DISTURBANCE_LINE else ""
+                shown += f"disturbance {item['disturbance'] * 1e3:.2f} mV{over}"
+            print(shown.rstrip(", "), flush=True)
 
-    if chosen:
-        simulated = sum(len(plan["bits"]) + transitions.TAIL_UI for plan in plans.values())
-        print(f"code_step_errors = {errors}")
-        print(f"code_step_bits = {bits}")
-        print(f"code_step_margin_mv = {min(margins) * 1e3:.2f}")
-        print(f"code_step_pin_margin_ps = {min(pin_margins) * 1e12:.1f}")
-        if skews:
-            print(f"code_step_pin_skew_min_ps = {min(skews) * 1e12:.1f}")
-            print(f"code_step_pin_skew_max_ps = {max(skews) * 1e12:.1f}")
-        print(f"code_step_toggle_errors = {len(problems)}")
-        print(f"code_step_simulated_ui = {simulated}")
-        print(f"code_step_cpu_s_per_ui = {simulation_cpu / simulated:.3f}")
+    simulated = sum(len(plan["bits"]) for plan in plans.values())
+    simulated += sum(len(reference["bits"]) for _, reference in references.values())
+    simulation_cpu = sum(sum(values) for values in step_cpu.values())
+    print(f"code_step_errors = {errors}")
+    print(f"code_step_bits = {bits}")
+    print(f"code_step_margin_mv = {min(margins) * 1e3:.2f}")
+    print(f"code_step_events = {sum(len(plan['events']) for plan in plans.values())}")
+    if disturbances:
+        print(f"code_step_disturbance_mv = {max(disturbances) * 1e3:.2f}")
+    if spreads:
+        print(f"code_step_spread_ps = {max(spreads) * 1e12:.1f}")
+    if floors:
+        print(f"code_step_reference_floor_mv = {max(floors) * 1e3:.3f}")
+    print(f"code_step_toggle_errors = {len(problems)}")
+    if leads:
+        print(f"code_step_preen_lead_min_ns = {min(leads) * 1e9:.3f}")
+    if lags:
+        print(f"code_step_preen_lag_min_ns = {min(lags) * 1e9:.3f}")
+    print(f"code_step_simulated_ui = {simulated}")
+    print(f"code_step_cpu_s_per_ui = {simulation_cpu / simulated:.3f}")
+    for index in plans:
+        print(f"code_step_deck{index}_cpu_s = {sum(step_cpu[(index, 'deck')]):.1f}")
+        if args.full:
+            print(f"code_step_deck{index}_references_cpu_s = {sum(step_cpu[(index, 'references')]):.1f}")
     if gates:
         results, margins = judge_gates(extra, vdd)
         gate_report(gate_results + results, gate_margins + margins, label)
         print(f"clock_gate_cpu_s = {sum(gate_cpu):.1f}")
     print(f"cpu_s = {kit.children_cpu() - started:.1f}")
 
-    # Fail on a plan that the pins did not follow
-    failed = False
+    # Fail on a plan that the enable drivers did not follow
     for problem in problems:
         print(f"transitions: {problem}", file=sys.stderr)
-        failed = True
-    if pin_margins and min(pin_margins) <= 0:
-        print("transitions: a step's enable crossing lies outside its run on the main input", file=sys.stderr)
-        failed = True
-    if not skews and args.decks is None:
-        print("transitions: no edge set moved bits both ways, so no skew was read", file=sys.stderr)
-        failed = True
-    if skews and min(skews) < transitions.SKEW:
-        print(f"transitions: a delayed pin crossed {min(skews) * 1e12:.0f} ps after an undelayed one, less than "
-              f"the {transitions.SKEW * 1e12:.0f} ps bound", file=sys.stderr)
-        failed = True
-    return 1 if failed else 0
+    if not spreads:
+        print("transitions: no switch was read, so no spread", file=sys.stderr)
+    return 1 if problems or not spreads else 0
 
 
 if __name__ == "__main__":

@@ -144,10 +144,14 @@ def side_netlist(header_text, netlist=None):
     return "\n".join(lines)
 
 
+def enable_nets(prefix=""):
+    """The slice's 51 enable ports in order: enpub*, enpd* and preen*, each with the prefix."""
+    return " ".join(f"{prefix}{net}{bit}" for net in ("enpub", "enpd", "preen") for bit in range(GROUPS))
+
+
 def side_instance(name="Xside", pad="pad"):
-    """One slice (a driver side with its pad), data on main, post and pre, enables on enpub* and enpd*."""
-    enables_text = " ".join(f"enpub{bit}" for bit in range(GROUPS)) + " " + " ".join(f"enpd{bit}" for bit in range(GROUPS))
-    return f"{name} main post pre {enables_text} {pad} vdd vss vddq vssq slice"
+    """One slice (a driver side with its pad), data on main, post and pre, enables on enpub*, enpd* and preen*."""
+    return f"{name} main post pre {enable_nets()} {pad} vdd vss vddq vssq slice"
 
 
 def supplies(vdd):
@@ -156,9 +160,19 @@ def supplies(vdd):
 
 
 def enable_sources(vdd, enpub, enpd):
-    """Static sources on the 17 enpub and 17 enpd inputs."""
+    """Static sources on the 17 enpub and 17 enpd inputs, and the 17 preen inputs tied to them."""
     lines = [f"Venpub{bit} enpub{bit} 0 {vdd * level}" for bit, level in enumerate(enpub)]
     lines += [f"Venpd{bit} enpd{bit} 0 {vdd * level}" for bit, level in enumerate(enpd)]
+    return "\n".join(lines + [preen_ties(vdd)])
+
+
+def preen_ties(vdd):
+    """Each group's pre-driver on exactly while its pull-up or pull-down is, also after an alter.
+
+    An off pre-driver holds its segments' data gates high, so a group enabled without it would drive
+    no data.
+    """
+    lines = [f"Bpreen{bit} preen{bit} 0 V = max({vdd:g} - v(enpub{bit}), v(enpd{bit}))" for bit in range(GROUPS)]
     return "\n".join(lines)
 
 

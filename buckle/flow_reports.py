@@ -15,8 +15,8 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 CORNERS = ("slow", "fast")
 CORNER_KEYS = ("registers", "clocked_registers", "setup_slack_ns", "hold_slack_ns", "d8_earliest_ns", "d8_latest_ns",
                "clk_en_earliest_ns", "clk_en_latest_ns")
-ENABLE_KEYS = ("enable_earliest_ns", "enable_latest_ns", "enable_spread_ns", "enable_checks")
-ENABLE_BITS = 34
+ENABLE_KEYS = ("enable_earliest_ns", "enable_latest_ns", "enable_spread_ns", "en_load_earliest_ns", "en_load_latest_ns",
+               "pre_en_earliest_ns", "pre_en_latest_ns")
 
 
 class ReportError(ValueError):
@@ -79,7 +79,10 @@ def corner_figures(text, corner):
 
 
 def enable_figures(text, corner):
-    """The enable bits' earliest and latest arrival, worst pair spread and data-check count of one corner's report."""
+    """Earliest and latest arrival of the enable bits, en_load and pre_en, and the enable bits' spread, of one corner.
+
+    The spread is that of the enable bits' latest arrivals, so it cannot exceed their window.
+    """
     figures = {}
     for line in text.splitlines():
         key, _, value = line.strip().partition(" ")
@@ -90,9 +93,9 @@ def enable_figures(text, corner):
     missing = [key for key in ENABLE_KEYS if key not in figures]
     if missing:
         raise ReportError(f"the {corner} report lacks {', '.join(missing)}")
-    if figures["enable_checks"] < ENABLE_BITS:
-        raise ReportError(f"the {corner} report holds {figures['enable_checks']:g} enable data checks, "
-                          f"fewer than one a bit")
+    for name in ("enable", "en_load", "pre_en"):
+        if not 0 < figures[f"{name}_earliest_ns"] <= figures[f"{name}_latest_ns"]:
+            raise ReportError(f"the {corner} {name} arrivals are out of order or not after their edge")
     if not 0 <= figures["enable_spread_ns"] <= figures["enable_latest_ns"] - figures["enable_earliest_ns"]:
         raise ReportError(f"the {corner} enable spread lies outside its arrival window")
     return figures

@@ -9,7 +9,6 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "buckle_tx.limits.toml"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-ESD = MODELS / "sg13g2_esd.lib"
 EXTRACTED_SLICE = ROOT / "build" / "layout" / "slice.extracted.spice"
 LANE_NICE = 10
 
@@ -64,7 +63,8 @@ def header(corner_name, mismatch=False):
         ("cornerDIO.lib", f"dio_{process if process in ('ss', 'ff') else 'tt'}"),
     ]
     lines = [f".lib {MODELS / name} {section}" for name, section in sections]
-    lines += [f".include {MODELS / 'sg13g2_bondpad.lib'}", f".include {ESD}"]
+    # The diode section already includes the ESD library, so it is not included again
+    lines += [f".include {MODELS / 'sg13g2_bondpad.lib'}"]
     lines += [f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
     return "\n".join(lines) + "\n"
 

@@ -11,13 +11,15 @@ from . import calibration, channel, codes, eye, flow_reports, kit, logic, measur
 
 UI = 400e-12
 
-# The channel's slow tail still moves far-end samples by a few mV after 40 bits, so the settling
-# cannot be shortened without moving the eye.
-SETTLING_BITS = 40
+# The driver turns on two ck312 periods after clk_en's word clock and the enable flops' edge, and
+# the generator's first PRBS7 bit leaves 16 bits later, so 16 settling bits cost no simulated bit.
+# Counting from 16 or from 40 bits after the driver turned on gave the same eye to the printed digit
+# (tt, 282.91 mV and 0.849 UI).
+SETTLING_BITS = 16
 COUNTED_BITS = 127
-WORDS = 22
+WORDS = 19
 WAKE_CLOCKS = 32
-LEVELS = ["levels/mux2.spice", "levels/serializer.spice", "levels/tx_lane.spice"]
+LEVELS = ["levels/mux2.spice", "levels/serializer.spice", "levels/enable_drive.spice", "levels/tx_lane.spice"]
 SUPPLY_L = "0.5n"
 SUPPLY_R = "0.1"
 START = 0.5e-9
@@ -34,7 +36,7 @@ OPTIONS = [".option klu", ".option reltol=3e-3"]
 # .probe places its 0 V sources only on top-level instances, and every block sits inside xtx, so
 # the deck puts the same sources into its own copies of these levels: level, path, instances.
 PROBED = [("levels/serializer.spice", "xtx.xser", ["xck312", "xck625", "xck1g25"]),
-          ("levels/tx_lane.spice", "xtx", ["xser", "xsidep", "xsiden"])]
+          ("levels/tx_lane.spice", "xtx", ["xser", "xen", "xsidep", "xsiden"])]
 
 
 def probe_vector(path, instance):
@@ -45,9 +47,10 @@ def probe_vector(path, instance):
 CLOCKS = [probe_vector("xtx.xser", name) for name in ("xck312", "xck625", "xck1g25")]
 SERIALIZER = probe_vector("xtx", "xser")
 SLICES = [probe_vector("xtx", name) for name in ("xsidep", "xsiden")]
+ENABLES = probe_vector("xtx", "xen")
 SAVED = ["v(farp)", "v(farn)", "v(padp)", "v(padn)", "v(vdd)", "v(vss)", "v(vddq)", "v(vssq)",
          "i(vvdd)", "i(vvss)", "i(vvddq)", "i(vvssq)", "v(xtx.xser.c1g25)", "v(xtx.xser.c1g25b)",
-         *CLOCKS, SERIALIZER, *SLICES]
+         *CLOCKS, SERIALIZER, ENABLES, *SLICES]
 
 
 def setting(corner_name, folder, mismatch=False, seed=None):
@@ -96,9 +99,9 @@ def wake_stream(run):
 
     Bit 0 is d0 of the d8 word launched in the ck312 period after the word clock edge that raises
     clk_en in the RTL. The retiming cell takes clk_en on the next ck312 edge, so the serializer's
-    first word is word 1. The enables step in the period of their own word clock edge, and the
-    counted bits start at the first PRBS7 bit but never less than SETTLING_BITS after the first
-    word sent with the driver on.
+    first word is word 1. The enables step in the period of their own word clock edge and reach
+    the slices through the enable flops on the next ck312 edge, and the counted bits start at the
+    first PRBS7 bit but never less than SETTLING_BITS after the first word sent with the driver on.
     """
     words = [word for clock in run["clocks"] for word in clock["d8"]]
     rise = 2 * run["rise"]
@@ -108,7 +111,7 @@ def wake_stream(run):
     if len(ones) == 0:
         raise RuntimeError("the RTL sent no data after wake")
     lead = int(ones[0])
-    first = max(lead, 8 * enable_cycles + SETTLING_BITS)
+    first = max(lead, 8 * (enable_cycles + 1) + SETTLING_BITS)
     length = first - SETTLING_BITS + 8 * WORDS
     if len(bits) < length:
         raise RuntimeError(f"the wake run gave {len(bits)} bits after clk_en, fewer than the {length} the lane sends")
@@ -123,11 +126,38 @@ def levels_word(levels):
     return sum(int(level) << group for group, level in enumerate(levels))
 
 
-def enable_levels(enpub, enpd):
-    """Idle and driving levels of the 34 enables, every group off in idle."""
-    levels = {f"enpub{group}": (1, level) for group, level in enumerate(enpub)}
-    levels.update({f"enpd{group}": (0, level) for group, level in enumerate(enpd)})
+def pin_levels(clock):
+    """Levels of the logic's lane pins in one word clock of a wake run."""
+    levels = {"clk_en": clock["clk_en"], "en_load": clock["en_load"]}
+    for name in ("en_pu_b", "en_pd", "pre_en"):
+        levels.update({f"{name}{group}": (clock[name] >> group) & 1 for group in range(codes.GROUPS)})
     return levels
+
+
+PINS = list(pin_levels({"clk_en": 0, "en_load": 0, "en_pu_b": 0, "en_pd": 0, "pre_en": 0}))
+
+
+def pin_schedule(clocks, rise, t0, arrivals):
+    """Start level and timed changes of every logic pin from word clock rise on.
+
+    Word clock rise starts at t0, each later one two ck312 periods after the one before, and a pin
+    changes its arrival after its word clock's edge: clk_en the first of arrivals, the others the
+    second. The word clocks before rise must all hold the first one's levels.
+    """
+    if not 0 < rise < len(clocks):
+        raise ValueError(f"clk_en rises at word clock {rise}, outside the {len(clocks)} of the run")
+    start = pin_levels(clocks[0])
+    if any(pin_levels(clock) != start for clock in clocks[1:rise]):
+        raise ValueError("a logic pin moved before clk_en rose")
+    schedule = {pin: (level, []) for pin, level in start.items()}
+    held = dict(start)
+    for index in range(rise, len(clocks)):
+        for pin, level in pin_levels(clocks[index]).items():
+            if level != held[pin]:
+                arrival = arrivals[0] if pin == "clk_en" else arrivals[1]
+                schedule[pin][1].append((stimulus.control_time(t0, 2 * (index - rise), arrival), level))
+                held[pin] = level
+    return schedule
 
 
 def supply_lines(vdd):
@@ -197,12 +227,11 @@ def receiver_lines():
     return ["xchannel padp padn farp farn channel", "Rtermp farp rxcm 50", "Rtermn farn rxcm 50", "Crxcm rxcm 0 10p"]
 
 
-def deck(header, netlist, folder, vdd, bits, enpub, enpd, t0, stop, enable_cycles, arrivals, idle_word=0):
+def deck(header, netlist, folder, vdd, bits, schedule, t0, stop, idle_word=0):
     """The whole lane from idle: bench clocks, d8 and control sources, the IP, the channel and the bench receiver.
 
-    The lane starts with clk_en low, every group off and d8 holding idle_word. clk_en steps up in
-    the ck312 period after t0 and the enables in the period enable_cycles later, each at its
-    arrival after the period's start.
+    The lane starts with d8 holding idle_word and the logic's pins as schedule starts them, and
+    the pins move as schedule says (pin_schedule).
     """
     (folder / "channel.spice").write_text(channel.spice_channel(14))
     lines = ["buckle-tx lane",
@@ -214,12 +243,9 @@ def deck(header, netlist, folder, vdd, bits, enpub, enpd, t0, stop, enable_cycle
              *supply_lines(vdd),
              stimulus.clock_lines(vdd, t0),
              stimulus.d8_lines(stimulus.d8_streams(bits), vdd, t0, idle=idle_word),
-             stimulus.step_lines({"clk_en": (0, 1)}, vdd, stimulus.control_time(t0, 0, arrivals[0]), EDGE),
-             stimulus.step_lines(enable_levels(enpub, enpd), vdd, stimulus.control_time(t0, enable_cycles, arrivals[1]),
-                                 EDGE),
-             "xtx d0 d1 d2 d3 d4 d5 d6 d7 ck312 ck625 ck1g25 clk_en",
-             "+ " + " ".join(f"enpub{group}" for group in range(len(enpub))),
-             "+ " + " ".join(f"enpd{group}" for group in range(len(enpd))),
+             stimulus.timed_lines(schedule, vdd, EDGE),
+             "xtx d0 d1 d2 d3 d4 d5 d6 d7 ck312 ck625 ck1g25 " + " ".join(PINS[:2]),
+             *("+ " + " ".join(PINS[start:start + codes.GROUPS]) for start in range(2, len(PINS), codes.GROUPS)),
              "+ padp padn vdd vss vddq vssq tx_lane",
              *receiver_lines(),
              *OPTIONS,
@@ -257,7 +283,7 @@ def first_clean_bit(time_s, differential, bits, result, end):
 
 
 def energy_split(time_s, vdd, columns, start, stop, ui):
-    """Energy per bit of the driver, pre-drivers, serializer and clocks over [start, stop].
+    """Energy per bit of the driver, pre-drivers, serializer, clocks and enable drivers over [start, stop].
 
     The driver is the vddq pair. The serializer is its instance's draw less its clock buffers'.
     A term that is not positive means a probe turned round or lost, so it raises.
@@ -267,7 +293,7 @@ def energy_split(time_s, vdd, columns, start, stop, ui):
 
     clocks = drawn(CLOCKS)
     parts = {"driver": drawn(["i(vvddq)"]), "predriver": drawn(SLICES),
-             "serializer": drawn([SERIALIZER]) - clocks, "clocks": clocks}
+             "serializer": drawn([SERIALIZER]) - clocks, "clocks": clocks, "enables": drawn([ENABLES])}
     wrong = [name for name, value in parts.items() if not value > 0]
     if wrong:
         raise ValueError(f"the energy of {', '.join(wrong)} is not positive")
@@ -385,7 +411,8 @@ def main(argv=None):
     # lane moves during them and the logic bench counts them in its wake figure.
     t0 = START
     stop = t0 + (len(bits) + TAIL_UI) * UI
-    path = deck(header, netlist, folder, vdd, bits, enpub, enpd, t0, stop, enable_cycles, arrivals, run["idle"]["d8"])
+    schedule = pin_schedule(run["clocks"], run["rise"], t0, arrivals)
+    path = deck(header, netlist, folder, vdd, bits, schedule, t0, stop, run["idle"]["d8"])
     print(f"lane at {corner_name}: simulating {len(bits)} bits", flush=True)
     before = kit.children_cpu()
     progress.run(path, stop, folder / "lane.log", timeout=3600, label=f"lane at {corner_name}")

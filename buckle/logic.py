@@ -11,8 +11,16 @@ TB = Path(kit.ROOT, "tb")
 TIMEOUT_S = 120
 ERROR = re.compile(r"\b(error|fatal)\b", re.IGNORECASE)
 ALL_GROUPS = (1 << codes.GROUPS) - 1
-MAIN_GROUPS = (1 << len(codes.MAIN_WEIGHTS)) - 1
-CHANGE = re.compile(r"change (\w+) (\d+) (\d+) (\d+) ([0-9a-f]{5}) ([0-9a-f]{5})")
+WORD = "([0-9a-f]{5})"
+CHANGE = re.compile(rf"change (\w+) (\d+) (\d+) (\d+) (\d+) (\d+) {WORD} {WORD} {WORD} ([01])")
+CLOCK = re.compile(rf"clock (\d+) code_pu=(\d+) code_pd=(\d+) w_pre=(\d+) w_post=(\d+) en_pu_b={WORD} en_pd={WORD} "
+                   rf"pre_en={WORD} en_load=([01])")
+RECORD_KEYS = ("code_pu", "code_pd", "w_pre", "w_post", "en_pu_b", "en_pd", "pre_en", "en_load")
+
+# A word taken by the stepper may come from taps that the register held up to this many word
+# clocks earlier: one to map the tap products, one to register the groups, one to take the word
+# and one to drive it.
+TAP_LAG = 4
 
 
 def sources(*testbench):
@@ -135,12 +143,12 @@ def parse_wake(text):
     Raises RuntimeError on a missing, repeated or unparsed line and on word clocks out of order.
     """
     patterns = {
-        "before": r"before n_pu=(\d+) n_pd=(\d+) w_pre=(\d+) w_post=(\d+) cal_done=([01]) timeout=([01]) "
-                  r"en_pu_b=([0-9a-f]{5}) en_pd=([0-9a-f]{5})",
-        "idle": r"idle word_clocks=(\d+) en_pu_b_and=([0-9a-f]{5}) en_pd_or=([0-9a-f]{5}) clk_en_or=([01]) "
-                r"d8=(\d+) d8_changes=(\d+)",
-        "clock": r"clock (\d+) clk_en=([01]) en_pu_b=([0-9a-f]{5}) en_pd=([0-9a-f]{5}) d8=(\d+) (\d+)",
-        "after": r"after n_pu=(\d+) n_pd=(\d+) w_pre=(\d+) w_post=(\d+) en_pu_b=([0-9a-f]{5}) en_pd=([0-9a-f]{5})",
+        "before": rf"before n_pu=(\d+) n_pd=(\d+) w_pre=(\d+) w_post=(\d+) cal_done=([01]) timeout=([01]) "
+                  rf"en_pu_b={WORD} en_pd={WORD}",
+        "idle": rf"idle word_clocks=(\d+) en_pu_b_and={WORD} en_pd_or={WORD} pre_en_or={WORD} en_load_or=([01]) "
+                r"clk_en_or=([01]) d8=(\d+) d8_changes=(\d+)",
+        "clock": rf"clock (\d+) clk_en=([01]) en_pu_b={WORD} en_pd={WORD} pre_en={WORD} en_load=([01]) d8=(\d+) (\d+)",
+        "after": rf"after n_pu=(\d+) n_pd=(\d+) w_pre=(\d+) w_post=(\d+) en_pu_b={WORD} en_pd={WORD}",
         "held": r"held codes=([01])",
     }
     found = {name: [] for name in patterns}
@@ -165,28 +173,40 @@ def parse_wake(text):
     before = setting(found["before"][0])
     before["cal_done"], before["timeout"] = (int(value) for value in found["before"][0][4:6])
     after = setting(found["after"][0])
-    words, pu_and, pd_or, clk_en_or, d8, changes = found["idle"][0]
+    words, pu_and, pd_or, pre_or, load_or, clk_en_or, d8, changes = found["idle"][0]
     idle = {"word_clocks": int(words), "en_pu_b_and": int(pu_and, 16), "en_pd_or": int(pd_or, 16),
-            "clk_en_or": int(clk_en_or), "d8": int(d8), "d8_changes": int(changes)}
+            "pre_en_or": int(pre_or, 16), "en_load_or": int(load_or), "clk_en_or": int(clk_en_or), "d8": int(d8),
+            "d8_changes": int(changes)}
 
     # word clocks from the wake command
     clocks = []
-    for index, (clock, clk_en, en_pu_b, en_pd, low, high) in enumerate(found["clock"]):
+    for index, (clock, clk_en, en_pu_b, en_pd, pre_en, en_load, low, high) in enumerate(found["clock"]):
         if int(clock) != index:
             raise RuntimeError(f"word clock {clock} printed in place of {index}")
         if int(low) > 255 or int(high) > 255:
             raise RuntimeError(f"a d8 word of word clock {clock} is outside 0..255")
         clocks.append({"clk_en": int(clk_en), "en_pu_b": int(en_pu_b, 16), "en_pd": int(en_pd, 16),
-                       "d8": (int(low), int(high))})
+                       "pre_en": int(pre_en, 16), "en_load": int(en_load), "d8": (int(low), int(high))})
     if not clocks:
         raise RuntimeError("the wake run printed no word clocks")
+    for record in [before, after, idle] + clocks:
+        if any(record.get(key, 0) > ALL_GROUPS for key in ("en_pu_b", "en_pd", "en_pu_b_and", "en_pd_or", "pre_en",
+                                                           "pre_en_or")):
+            raise RuntimeError("an enable word of the wake run is wider than 17 bits")
     return {"before": before, "idle": idle, "clocks": clocks, "after": after, "held": int(found["held"][0][0])}
 
 
-def check_wake(run):
-    """Raise RuntimeError unless idle turned every group and the clocks off and wake restored the same codes.
+def groups_on(en_pu_b, en_pd):
+    """Groups with either side on, as a word."""
+    return (ALL_GROUPS & ~en_pu_b) | en_pd
 
-    Returns the word clocks at which clk_en rises and the enables come back.
+
+def check_wake(run):
+    """Raise RuntimeError unless idle turned every group, pre-driver and clock off and wake restored the same codes.
+
+    The pre-drivers must come on a word clock before the groups return, and en_load must be high in
+    exactly the word clocks whose enables differ from the word clock before. Returns the word
+    clocks at which clk_en rises and the enables come back.
     """
     all_off = (ALL_GROUPS, 0)
     idle = run["idle"]
@@ -195,6 +215,9 @@ def check_wake(run):
     if idle["en_pu_b_and"] != ALL_GROUPS or idle["en_pd_or"] or idle["clk_en_or"]:
         raise RuntimeError(f"idle left an enable or the clocks on: en_pu_b and {idle['en_pu_b_and']:05x}, "
                            f"en_pd or {idle['en_pd_or']:05x}, clk_en or {idle['clk_en_or']}")
+    if idle["pre_en_or"] or idle["en_load_or"]:
+        raise RuntimeError(f"idle left a pre-driver or en_load on: pre_en or {idle['pre_en_or']:05x}, "
+                           f"en_load or {idle['en_load_or']}")
     if idle["d8_changes"]:
         raise RuntimeError(f"d8 changed {idle['d8_changes']} times in idle")
 
@@ -225,6 +248,22 @@ def check_wake(run):
         raise RuntimeError("the enables after wake differ from those before idle")
     if any(clock["d8"] != (idle["d8"], idle["d8"]) for clock in clocks[:rise]):
         raise RuntimeError("d8 moved before clk_en rose")
+
+    # pre-drivers a word clock ahead, and en_load on every change alone
+    returning = groups_on(*driving)
+    if enabled == 0:
+        raise RuntimeError("the enables returned in the word clock of the wake command, with no pre-driver lead")
+    expected = [0] * (enabled - 1) + [returning] * (len(clocks) - enabled + 1)
+    for index, (clock, pre_en) in enumerate(zip(clocks, expected)):
+        if clock["pre_en"] != pre_en:
+            raise RuntimeError(f"pre_en is {clock['pre_en']:05x} at word clock {index}, expected {pre_en:05x} for "
+                               f"groups {returning:05x} returning at {enabled}")
+    previous = all_off
+    for index, (clock, level) in enumerate(zip(clocks, levels)):
+        if clock["en_load"] != int(level != previous):
+            raise RuntimeError(f"en_load is {clock['en_load']} at word clock {index}, where the enables "
+                               f"{'change' if level != previous else 'hold'}")
+        previous = level
     return rise, enabled
 
 
@@ -232,6 +271,7 @@ def wake_run(table_path, w_pre, w_post, count, workdir):
     """tx_core calibrated on a replica table and given taps, through idle and wake.
 
     Returns parse_wake's record with "rise" and "enabled", the word clocks of clk_en and the enables.
+    Each word clock's dict holds clk_en, en_pu_b, en_pd, pre_en, en_load and its two d8 words.
     """
     codes.checked_count(w_pre, "w_pre", codes.TAP_MAX)
     codes.checked_count(w_post, "w_post", codes.TAP_MAX)
@@ -249,30 +289,6 @@ def wake_run(table_path, w_pre, w_post, count, workdir):
     return run
 
 
-def code_step_enables(n_from, n_to, w_pre, w_post, workdir):
-    """Enable words of tx_core's code stepper for one step of both codes from n_from to n_to.
-
-    Returns three (en_pu_b, en_pd) words: the last word on n_from, the bridge word and the first
-    word on n_to, each held for one word clock.
-    """
-    codes.checked_count(n_from, "n_from", codes.MAIN_MAX)
-    codes.checked_count(n_to, "n_to", codes.MAIN_MAX)
-    if abs(n_to - n_from) != 1:
-        raise ValueError(f"a step moves a code by one quarter-unit, not from {n_from} to {n_to}")
-    codes.bank_counts(n_from, w_pre, w_post)
-    codes.bank_counts(n_to, w_pre, w_post)
-    text = simulate("stepper_tb", sources("stepper_tb.sv"), workdir,
-                    [f"from={n_from}", f"to={n_to}", f"w_pre={w_pre}", f"w_post={w_post}"],
-                    name=f"step_{n_from}_{n_to}")
-    words = re.findall(r"^word (\d) code=(\d+) en_pu_b=([0-9a-f]{5}) en_pd=([0-9a-f]{5})$", text, re.MULTILINE)
-    if [int(index) for index, *_ in words] != [0, 1, 2, 3, 4]:
-        raise RuntimeError(f"the stepper printed {len(words)} word lines, expected words 0 to 4")
-    held = [(int(code), int(pu, 16), int(pd, 16)) for _, code, pu, pd in words]
-    if held[0][0] != n_from or held[2][0] != n_to or held[4][1:] != held[2][1:]:
-        raise RuntimeError(f"the stepper did not move from {n_from} to {n_to} in two word clocks: {held}")
-    return [word[1:] for word in held[:3]]
-
-
 def enable_words(n_pu, n_pd, w_pre, w_post):
     """(en_pu_b, en_pd) as words, group 0 in bit 0, from codes.enables."""
     enpub, enpd = codes.enables(n_pu, n_pd, w_pre, w_post)
@@ -280,29 +296,107 @@ def enable_words(n_pu, n_pd, w_pre, w_post):
             sum(level << group for group, level in enumerate(enpd)))
 
 
-def bridge_words(before, after):
-    """Bridge (en_pu_b, en_pd) of a code step between two driving words.
+def parse_clocks(text):
+    """Every word clock that the stepper testbench prints, in order, as dicts of RECORD_KEYS and "clock".
 
-    A main group is on when it is on in either word, a post or pre group only when it is on in
-    both, so a carry never leaves the subtracting taps driving alone.
+    Raises RuntimeError on an unparsed line, on word clocks out of order and on no word clock.
     """
-    bridge = []
-    for side, (first, second) in enumerate(zip(before, after)):
-        for word in (first, second):
-            if isinstance(word, bool) or not isinstance(word, int) or not 0 <= word <= ALL_GROUPS:
-                raise ValueError(f"an enable word must be a 17-bit integer, got {word!r}")
-        if side == 0:
-            first, second = ALL_GROUPS & ~first, ALL_GROUPS & ~second
-        on = ((first | second) & MAIN_GROUPS) | (first & second & ALL_GROUPS & ~MAIN_GROUPS)
-        bridge.append(ALL_GROUPS & ~on if side == 0 else on)
-    return tuple(bridge)
+    records = []
+    for line in text.splitlines():
+        if not line.startswith("clock "):
+            continue
+        match = CLOCK.fullmatch(line.strip())
+        if not match:
+            raise RuntimeError(f"unparsed word clock line {line!r}")
+        values = match.groups()
+        if int(values[0]) != len(records):
+            raise RuntimeError(f"word clock {values[0]} printed in place of {len(records)}")
+        record = {"clock": int(values[0])}
+        record.update({key: int(value) for key, value in zip(RECORD_KEYS[:4], values[1:5])})
+        record.update({key: int(value, 16) for key, value in zip(RECORD_KEYS[4:7], values[5:8])})
+        record["en_load"] = int(values[8])
+        if max(record["en_pu_b"], record["en_pd"], record["pre_en"]) > ALL_GROUPS:
+            raise RuntimeError(f"an enable word outside 17 bits in {line!r}")
+        records.append(record)
+    if not records:
+        raise RuntimeError("the stepper printed no word clock")
+    return records
+
+
+def step_run(pu_from, pu_to, pd_from, pd_to, w_pre, w_post, workdir, w_post_to=None, write_at=0):
+    """Every word clock of code_stepper from a steady word clock on pu_from / pd_from while it moves
+    to pu_to / pd_to, with w_post written to w_post_to write_at word clocks after the targets move.
+
+    Returns parse_clocks's records, which run until the stepper has been quiet for four word clocks.
+    """
+    for value, name in ((pu_from, "pu_from"), (pu_to, "pu_to"), (pd_from, "pd_from"), (pd_to, "pd_to")):
+        codes.checked_count(value, name, codes.MAIN_MAX)
+    w_post_to = w_post if w_post_to is None else w_post_to
+    for value, name in ((w_pre, "w_pre"), (w_post, "w_post"), (w_post_to, "w_post_to")):
+        codes.checked_count(value, name, codes.TAP_MAX)
+    if isinstance(write_at, bool) or not isinstance(write_at, int) or not 0 <= write_at <= 16:
+        raise ValueError(f"write_at must be a word clock from 0 to 16, got {write_at!r}")
+    for code in (pu_from, pu_to, pd_from, pd_to):
+        for post in (w_post, w_post_to):
+            codes.bank_counts(code, w_pre, post)
+    text = simulate("stepper_tb", sources("stepper_tb.sv"), workdir,
+                    [f"pu_from={pu_from}", f"pu_to={pu_to}", f"pd_from={pd_from}", f"pd_to={pd_to}",
+                     f"w_pre={w_pre}", f"w_post={w_post}", f"w_post_to={w_post_to}", f"write_at={write_at}"],
+                    name=f"step_{pu_from}_{pu_to}_{pd_from}_{pd_to}_{w_pre}_{w_post}_{w_post_to}_{write_at}")
+    records = parse_clocks(text)
+    last = records[-1]
+    if (last["code_pu"], last["code_pd"], last["w_post"]) != (pu_to, pd_to, w_post_to):
+        raise RuntimeError(f"the stepper ended on {last['code_pu']} / {last['code_pd']} at w_post {last['w_post']}, "
+                           f"not {pu_to} / {pd_to} at {w_post_to}")
+    return records
+
+
+def moving_span(records):
+    """The records from one steady word clock before anything moves to one steady word clock after the
+    last change, each a dict of RECORD_KEYS; RuntimeError if nothing moves or the run ends moving."""
+    moved = [index for index in range(1, len(records))
+             if any(records[index][key] != records[index - 1][key] for key in RECORD_KEYS if key not in ("w_pre", "w_post"))]
+    if not moved:
+        raise RuntimeError("nothing moved in the stepper's run")
+    first, last = moved[0] - 1, moved[-1] + 1
+    if last >= len(records):
+        raise RuntimeError("the stepper's run ends while the enables still move")
+    return [{key: record[key] for key in RECORD_KEYS} for record in records[first:last + 1]]
+
+
+def single_step(value_from, value_to, name):
+    """Check that a code moves by one quarter-unit or stays."""
+    if abs(value_to - value_from) > 1:
+        raise ValueError(f"a step moves {name} by one quarter-unit at most, not from {value_from} to {value_to}")
+
+
+def code_step_words(pu_from, pu_to, pd_from, pd_to, w_pre, w_post, workdir):
+    """Word clocks of one code step of tx_core's stepper, from the RTL.
+
+    Each code moves by one quarter-unit or stays; a pull-down step alone has pu_from == pu_to.
+    Returns a list of dicts with en_pu_b, en_pd, pre_en (words, group 0 in bit 0), en_load,
+    code_pu, code_pd, w_pre and w_post, one a word clock, from one steady word clock before anything
+    moves to one steady word clock after the last change.
+    """
+    single_step(pu_from, pu_to, "the pull-up code")
+    single_step(pd_from, pd_to, "the pull-down code")
+    if (pu_from, pd_from) == (pu_to, pd_to):
+        raise ValueError("a code step must move at least one code")
+    return moving_span(step_run(pu_from, pu_to, pd_from, pd_to, w_pre, w_post, workdir))
+
+
+def tap_write_words(n_pu, n_pd, w_pre, w_post_from, w_post_to, workdir):
+    """Word clocks of a write of w_post with the driver on, from the RTL, in code_step_words's form."""
+    if w_post_from == w_post_to:
+        raise ValueError("a tap write must change w_post")
+    return moving_span(step_run(n_pu, n_pu, n_pd, n_pd, w_pre, w_post_from, workdir, w_post_to=w_post_to))
 
 
 def parse_changes(text):
-    """Codes and enables that the tracking testbenches print at every change, by window.
+    """Codes, taps and enables that the tracking testbenches print at every change, by window.
 
-    Returns {window: [(word clock, n_pu, n_pd, en_pu_b, en_pd), ...]}; raises RuntimeError on an
-    unparsed line or on word clocks that do not rise within a window.
+    Returns {window: [dict(clock, code_pu, code_pd, w_pre, w_post, en_pu_b, en_pd, pre_en, en_load)]};
+    raises RuntimeError on an unparsed line or on word clocks that do not rise within a window.
     """
     windows = {}
     for line in text.splitlines():
@@ -311,57 +405,120 @@ def parse_changes(text):
         match = CHANGE.fullmatch(line.strip())
         if not match:
             raise RuntimeError(f"unparsed change line {line!r}")
-        name, clock, n_pu, n_pd, pu_text, pd_text = match.groups()
-        record = (int(clock), int(n_pu), int(n_pd), int(pu_text, 16), int(pd_text, 16))
-        if record[3] > ALL_GROUPS or record[4] > ALL_GROUPS:
+        name, *values = match.groups()
+        record = {"clock": int(values[0])}
+        record.update({key: int(value) for key, value in zip(RECORD_KEYS[:4], values[1:5])})
+        record.update({key: int(value, 16) for key, value in zip(RECORD_KEYS[4:7], values[5:8])})
+        record["en_load"] = int(values[8])
+        if max(record["en_pu_b"], record["en_pd"], record["pre_en"]) > ALL_GROUPS:
             raise RuntimeError(f"an enable word outside 17 bits in {line!r}")
         records = windows.setdefault(name, [])
-        if records and record[0] <= records[-1][0]:
-            raise RuntimeError(f"word clock {record[0]} of window {name} does not follow {records[-1][0]}")
+        if records and record["clock"] <= records[-1]["clock"]:
+            raise RuntimeError(f"word clock {record['clock']} of window {name} does not follow {records[-1]['clock']}")
         records.append(record)
     return windows
 
 
-def step_faults(records, w_pre, w_post):
-    """Code steps in one window's change records and every way they break the stepper's rule.
-
-    Each change must be a step of one quarter-unit or none on each code: a bridge word for exactly
-    one word clock, then the new codes' own word. The window must open on the codes' own word and
-    never turn every group off. Returns (steps, faults), faults as text.
-    """
+def every_clock(records):
+    """Change records filled out to one record a word clock, each level held until the next change."""
     if not records:
         raise RuntimeError("the window holds no record")
-    faults = []
-    clock, n_pu, n_pd, *word = records[0]
-    word = tuple(word)
-    held = (n_pu, n_pd)
-    since = clock
-    steps = 0
-    if word != enable_words(n_pu, n_pd, w_pre, w_post):
-        faults.append(f"word clock {clock}: the window opens on {word[0]:05x} {word[1]:05x}, not the codes' own")
-    for index, (clock, n_pu, n_pd, *new) in enumerate(records[1:], start=1):
-        new = tuple(new)
-        if new == (ALL_GROUPS, 0):
-            faults.append(f"word clock {clock}: every group off")
-        if (n_pu, n_pd) != held:
-            own = enable_words(n_pu, n_pd, w_pre, w_post)
-            bridge = bridge_words(enable_words(*held, w_pre, w_post), own)
-            if abs(n_pu - held[0]) > 1 or abs(n_pd - held[1]) > 1:
-                faults.append(f"word clock {clock}: the codes jump from {held[0]} / {held[1]} to {n_pu} / {n_pd}")
-            elif word != bridge:
-                faults.append(f"word clock {clock}: {word[0]:05x} {word[1]:05x} before the step to {n_pu} / {n_pd}, "
-                              f"not the bridge {bridge[0]:05x} {bridge[1]:05x}")
-            elif word != enable_words(*held, w_pre, w_post) and since != clock - 1:
-                faults.append(f"word clock {clock}: the bridge to {n_pu} / {n_pd} lasted {clock - since} word clocks")
-            if new != own:
-                faults.append(f"word clock {clock}: {new[0]:05x} {new[1]:05x} at {n_pu} / {n_pd}, "
-                              f"not its own {own[0]:05x} {own[1]:05x}")
-            held = (n_pu, n_pd)
-            steps += 1
-        else:
-            following = records[index + 1] if index + 1 < len(records) else None
-            if following is None or following[0] != clock + 1 or following[1:3] == held:
-                faults.append(f"word clock {clock}: the enables change to {new[0]:05x} {new[1]:05x} without a step")
-        word, since = new, clock
-    return steps, faults
+    filled = []
+    for record, following in zip(records, records[1:] + [None]):
+        stop = record["clock"] + 1 if following is None else following["clock"]
+        filled += [dict(record, clock=clock) for clock in range(record["clock"], stop)]
+    return filled
 
+
+def mapped(record, taps):
+    """Whether a record's enables are the map of its codes with one of the taps."""
+    word = (record["en_pu_b"], record["en_pd"])
+    for w_pre, w_post in taps:
+        try:
+            if enable_words(record["code_pu"], record["code_pd"], w_pre, w_post) == word:
+                return True
+        except ValueError:
+            continue
+    return False
+
+
+FAULT_KINDS = ("unmapped", "all_off", "jump", "en_load", "uncovered", "early", "released", "stray")
+
+
+def enable_faults(records, driving=True):
+    """Every way one record a word clock breaks the stepper's rules, and what it counts.
+
+    A word must be, in the word clock where it appears, the map of the codes held with it and of
+    taps that the register held in the last TAP_LAG word clocks, and (with driving) never every
+    group off. The codes move by one
+    quarter-unit at most. en_load is high in exactly the word clocks whose enables differ from the
+    word clock before. A group's pre-driver is on whenever the group is, from the word clock before
+    it turns on, and for the word clock in which it turns off and the one after. Any other
+    pre-driver is stray. Returns (counts, faults): counts of word changes, code steps and each
+    fault kind, and the faults as text.
+    """
+    if not records:
+        raise RuntimeError("no word clock to check")
+    counts = dict.fromkeys(("words", "steps") + FAULT_KINDS, 0)
+    faults = []
+    last = len(records) - 1
+    on = [groups_on(record["en_pu_b"], record["en_pd"]) for record in records]
+
+    def fault(kind, index, text):
+        counts[kind] += 1
+        faults.append(f"word clock {records[index]['clock']}: {text}")
+
+    for index, record in enumerate(records):
+        word = (record["en_pu_b"], record["en_pd"])
+        appears = index == 0 or word != (records[index - 1]["en_pu_b"], records[index - 1]["en_pd"])
+        if word == (ALL_GROUPS, 0):
+            if driving:
+                fault("all_off", index, "every group off")
+        elif appears:
+            taps = {(held["w_pre"], held["w_post"]) for held in records[max(0, index - TAP_LAG):index + 1]}
+            if not mapped(record, taps):
+                fault("unmapped", index, f"{word[0]:05x} {word[1]:05x} is no map of {record['code_pu']} / "
+                                         f"{record['code_pd']} with the taps held")
+        if on[index] & ~record["pre_en"]:
+            fault("uncovered", index, f"groups {on[index] & ~record['pre_en']:05x} on without their pre-drivers")
+
+        # pre-drivers that no group around them needs
+        if index >= 2:
+            needed = on[index - 2] | on[index - 1] | on[index] | on[min(index + 1, last)]
+            if record["pre_en"] & ~needed:
+                fault("stray", index, f"pre-drivers {record['pre_en'] & ~needed:05x} on with no group to lead or trail")
+        if index == 0:
+            continue
+
+        # changes from the word clock before
+        previous = records[index - 1]
+        changed = word != (previous["en_pu_b"], previous["en_pd"])
+        counts["words"] += changed
+        if record["en_load"] != int(changed):
+            fault("en_load", index, f"en_load {record['en_load']} where the enables {'change' if changed else 'hold'}")
+        moves = (record["code_pu"] - previous["code_pu"], record["code_pd"] - previous["code_pd"])
+        if moves != (0, 0):
+            counts["steps"] += 1
+            if max(abs(move) for move in moves) > 1:
+                fault("jump", index, f"the codes jump from {previous['code_pu']} / {previous['code_pd']} to "
+                                     f"{record['code_pu']} / {record['code_pd']}")
+        rising = on[index] & ~on[index - 1]
+        if rising & ~previous["pre_en"]:
+            fault("early", index, f"groups {rising & ~previous['pre_en']:05x} turn on with no pre-driver a word clock before")
+        falling = on[index - 1] & ~on[index]
+        for after in (index, index + 1):
+            trailing = records[min(after, last)]["pre_en"]
+            if falling & ~trailing:
+                fault("released", index, f"pre-drivers of groups {falling & ~trailing:05x} let go before the word "
+                                         f"clock after the groups turn off")
+    return counts, faults
+
+
+def step_faults(records):
+    """Code steps in one window's change records and every way they break the stepper's rules.
+
+    The window is filled out to one record a word clock and checked by enable_faults with the
+    driver on. Returns (steps, faults), faults as text.
+    """
+    counts, faults = enable_faults(every_clock(records), driving=True)
+    return counts["steps"], faults

@@ -140,6 +140,34 @@ def control_time(t0, cycles, arrival=CONTROL_PHASE):
     return t0 + cycles * PERIOD_312 + arrival
 
 
+def timed_lines(schedule, vdd, edge=50e-12):
+    """PWL sources from a start level through timed level changes, each behind a kit buffer on vddb.
+
+    schedule maps a node to its start level and its (time, level) changes in time order. A node
+    that never changes gets a constant source.
+    """
+    _check_level(vdd, edge)
+    if not schedule:
+        raise ValueError("no nodes to drive")
+    lines = []
+    for node, (level, changes) in schedule.items():
+        if level not in (0, 1) or any(new not in (0, 1) for _, new in changes):
+            raise ValueError(f"{node} must move between 0 and 1")
+        held, ends = level, 0.0
+        for when, new in changes:
+            if new == held:
+                raise ValueError(f"{node} changes to {new}, the level it holds")
+            if when - edge / 2 <= ends:
+                raise ValueError(f"{node} changes at {when * 1e9:.3f} ns, before its last edge ends")
+            held, ends = new, when + edge / 2
+        if changes:
+            lines.append(f"V{node} {node}_source 0 PWL({pwl_text(edge_points(level, changes, vdd, edge))})")
+        else:
+            lines.append(f"V{node} {node}_source 0 {level * vdd:.6g}")
+        lines.append(f"X{node}_buffer {node} {node}_source vddb 0 {CONTROL_BUFFER}")
+    return "\n".join(lines) + "\n"
+
+
 def step_lines(levels, vdd, when, edge=50e-12):
     """PWL sources that step once at when, each behind a kit buffer on vddb.
 

@@ -9,89 +9,91 @@ from . import channel, codes, eye, kit, lane, prbs, stimulus
 from .measure import crossings
 
 UI = 400e-12
+WORD_UI = 16
+WORD = WORD_UI * UI
+PERIOD_312 = stimulus.PERIOD_312
 
-# Taps within the 14 dB settings that the model trains (44 to 46), which put the main carry at N 97
-# to 98 and the post carry at N 88 to 89
+# Carries at the taps that the model trains for 14 dB (44 to 46). At w_post 45 the main count
+# reaches 64 at N 97 to 98 and the post count 16 at N 88 to 89. At w_post 46 the main count
+# crosses 64 at N 99 to 100, where group 6 replaces groups 0 to 5.
 W_PRE = 0
 W_POST = 45
+DISTURBANCE_W_POST = 46
+DISTURBANCE_CODES = (99, 100)
 MAIN_GROUPS = len(codes.MAIN_WEIGHTS)
 ALL_GROUPS = (1 << codes.GROUPS) - 1
 IDLE_WORD = (ALL_GROUPS, 0)
 MAIN_CARRY = 64
 POST_CARRY = 16
 
-# The logic holds each word of a step for a word clock (16 UI), longer than either run, so the deck
-# moves the second edge set only GAP_UI after the first. Both sets then land inside one run. The gap
-# less the skew must still exceed the time that a group takes to drive after its enable: with 2 UI
-# the main carry skewed - broke 0.47 ns after the make and the far end dipped to 28 mV at slow.
-FIRST_SET_UI = 1.0
-GAP_UI = 3.0
-SKEW = 0.4e-9
+# Plan lines of a step
+SPREAD_LINE = 40e-12
+DISTURBANCE_LINE = 25e-3
 
-# The pins' own delays differ by up to 67 ps at tt and 78 ps at slow (the pull-up enables rising
-# slowest), so the sources skew by SPREAD more than the bound. Every delayed pin then crosses at
-# least SKEW after every undelayed one, which the bench checks.
-SPREAD = 100e-12
-EDGE = 50e-12
+# The deck wakes as the lane does, compressed. The flops take the idle word on the first ck312
+# edge, which stands for the last load of idle entry, because from the operating point they
+# would hold any word. clk_en and the first word's pre-drivers rise in word clock 0, and the
+# first word reaches the inner gates on the ck312 edge in the middle of word clock 1.
+WAKE_CLOCK = 1
+FIRST_EVENT_CLOCK = 3
 
-# Runs of PRBS7 from the all-ones seed, as (first bit of the period, length, level)
-RUNS = {"ones": (0, 7, 1), "zeros": (7, 6, 0)}
+# Steps lie at least GAP_CLOCKS word clocks apart, closer than the stepper's own four, so each
+# step's pre-driver union runs into the next one's. The words of each step are the stepper's.
+GAP_CLOCKS = 2
+EXIT_RUN = 4
 
-# The deck starts with every group off, as the lane does from idle, and wakes at WAKE. An operating
-# point on the driving codes stands for a long run of one bit, which left the first counted bit
-# 54 mV off a start 96 bits before it (first deck, tt). From idle, 8 bits left every counted bit
-# within 10 mV of a 96-bit start and sliced the same (first deck at tt, last at slow), so
-# SETTLING_BITS is 8 and not the lane's 40.
-START = 0.5e-9
-WAKE = 0.25e-9
+# Bit j of a deck is centred a corner's delay after the ck312 edge in the middle of word clock
+# j / 16, so a switch lands near the middle of bit 16 i at the slice's main input. At tt the inner
+# gates cross 0.61 to 0.63 ns after the ck312 source edge and the main input 0.08 ns after its
+# data source. The slow and fast delays are scaled from tt, and every run prints where its
+# switches land.
+DELAYS = {"tt": 0.55e-9, "slow": 0.75e-9, "fast": 0.45e-9}
+DELAY = DELAYS["tt"]
+
+# From wake, 8 bits left every counted bit within 10 mV of a 96-bit start and sliced the same
 SETTLING_BITS = 8
-
-# Counted bits of a deck: LEAD_BITS before the run of ones, and at least AFTER_BITS after the last
-# edge of the second step, so the channel's pulse response has passed
-LEAD_BITS = 3
-COUNTED_BITS = 32
 AFTER_BITS = 16
 
 # The far end lags the sources by about 4.5 UI, and the eye needs a UI beyond the last counted bit
 TAIL_UI = 7
 
-# A pin crossing belongs to an edge set when it lies between the set's first source edge and
-# PIN_DELAY after its last
-PIN_DELAY = 0.4e-9
+# An inner gate crossing belongs to the switch whose ck312 edge it follows by at most SWITCH_WINDOW
+SWITCH_WINDOW = 1.5e-9
 
+# A switch reaches the far end about a UI before its bit does, because it acts on the pad and
+# not through the tap buffers and pre-drivers: at tt the first main carry step dipped from 0.4 ns
+# before its bit's far-end start. A disturbance is read from LEAD_BITS bits before the switch bit.
+LEAD_BITS = 2
+
+EDGE = 50e-12
 STEP = 2e-12
 MAX_STEP = 20e-12
 OPTIONS = [".option klu", ".option reltol=3e-3"]
-WAKE_KEY = (-1, 0)
+PLACEMENTS = ("run", "exit", "isolated")
 
 
 @dataclass(frozen=True)
-class Step:
-    """One step of both N_pu and N_pd inside one run of a deck."""
+class Event:
+    """One step of the codes from start to end, each (N_pu, N_pd), at its placement in the data."""
 
     carry: str
-    n_from: int
-    n_to: int
-    skew: int
-    run: str
+    start: tuple
+    end: tuple
+    placement: str
+    level: int = None
+    w_pre: int = W_PRE
+    w_post: int = W_POST
 
     @property
     def name(self):
-        direction = "up" if self.n_to > self.n_from else "down"
-        return f"{self.carry} {direction} {self.n_from} -> {self.n_to}, skew {'+' if self.skew > 0 else '-'}, {self.run}"
+        direction = "up" if sum(self.end) > sum(self.start) else "down"
+        where = {"run": f"inside a run of {'ones' if self.level else 'zeros'}", "exit": "at a run's exit",
+                 "isolated": "on an isolated bit"}[self.placement]
+        return (f"{self.carry} {direction} {self.start[0]}/{self.start[1]} -> {self.end[0]}/{self.end[1]} "
+                f"at {self.w_pre}/{self.w_post}, {where}")
 
 
-@dataclass(frozen=True)
-class Toggle:
-    """One enable pin changing level at a source time."""
-
-    pin: str
-    level: int
-    adds: bool
-    time: float
-
-
-# Plan
+# Words
 
 def carry_codes(w_pre=W_PRE, w_post=W_POST):
     """Code pairs (N, N + 1) at which the main count reaches 64 and the post count 16.
@@ -114,223 +116,283 @@ def carry_codes(w_pre=W_PRE, w_post=W_POST):
     return found
 
 
-def group_word(n, w_pre, w_post):
-    """Group bits of n quarter-units as a word, group 0 in bit 0."""
-    return lane.levels_word(codes.group_bits(n, w_pre, w_post))
+def enable_word(n_pu, n_pd, w_pre, w_post):
+    """(en_pu_b, en_pd) of a pair of codes, group 0 in bit 0."""
+    enpub, enpd = codes.enables(n_pu, n_pd, w_pre, w_post)
+    return lane.levels_word(enpub), lane.levels_word(enpd)
 
 
-def planned_words(n_from, n_to, w_pre=W_PRE, w_post=W_POST):
-    """(en_pu_b, en_pd) words of a step: the last word on n_from, the bridge word and the first on n_to.
+def checked_word(word):
+    """An (en_pu_b, en_pd) pair of 17-bit words as a tuple, or ValueError."""
+    if not isinstance(word, (tuple, list)) or len(word) != 2 or any(
+            isinstance(part, bool) or not isinstance(part, int) or not 0 <= part <= ALL_GROUPS for part in word):
+        raise ValueError(f"an enable word {word!r} is not two 17-bit words")
+    return tuple(word)
 
-    The bridge takes both codes' main groups and only the post and pre groups that both share,
-    for the pull-up and the pull-down alike.
+
+def groups_on(word):
+    """Groups whose pull-up or pull-down a word turns on."""
+    en_pu_b, en_pd = checked_word(word)
+    return (ALL_GROUPS & ~en_pu_b) | en_pd
+
+
+def word_records(words):
+    """Logic pins of each word clock for a run of (en_pu_b, en_pd) words, one a word clock.
+
+    A group's pre-driver is on from the word clock before its inner word turns it on to the word
+    clock after the one that turns it off, so pre_en of word clock t is the union of the words of
+    t - 2 to t + 1. en_load is high in every word clock whose word differs from the one before.
+    The words before the first and after the last are taken equal to them.
     """
-    if abs(n_to - n_from) != 1:
-        raise ValueError(f"a step moves the codes by one quarter-unit, not from {n_from} to {n_to}")
-    before, after = group_word(n_from, w_pre, w_post), group_word(n_to, w_pre, w_post)
-    main = (1 << MAIN_GROUPS) - 1
-    bridge = ((before | after) & main) | (before & after & ~main & ALL_GROUPS)
-    return [(ALL_GROUPS ^ word, word) for word in (before, bridge, after)]
+    words = [checked_word(word) for word in words]
+    if not words:
+        raise ValueError("no words")
+    padded = [words[0]] * 2 + words + [words[-1]]
+    records = []
+    for index, word in enumerate(words):
+        union = 0
+        for other in padded[index:index + 4]:
+            union |= groups_on(other)
+        records.append({"en_pu_b": word[0], "en_pd": word[1], "pre_en": union,
+                        "en_load": int(word != padded[index + 1])})
+    return records
 
 
-def checked_words(words):
-    """Three (en_pu_b, en_pd) pairs of 17-bit words, as tuples, or ValueError."""
-    if len(words) != 3:
-        raise ValueError(f"a step has three words, got {len(words)}")
-    for pair in words:
-        if len(pair) != 2 or any(isinstance(word, bool) or not isinstance(word, int) or not 0 <= word <= ALL_GROUPS
-                                 for word in pair):
-            raise ValueError(f"an enable word pair {pair!r} is not two 17-bit words")
-    return [tuple(pair) for pair in words]
+def step_records(start, end, w_pre, w_post):
+    """Pin records of one step from one steady word clock before to one steady word clock after."""
+    before, after = enable_word(*start, w_pre, w_post), enable_word(*end, w_pre, w_post)
+    if before == after:
+        raise ValueError(f"codes {start} and {end} map to the same word at taps {w_pre} / {w_post}")
+    return word_records([before] * 3 + [after] * 3)[1:]
 
 
-def pin_levels(pair):
-    """Levels of the 34 enable pins for one (en_pu_b, en_pd) pair."""
-    en_pu_b, en_pd = pair
+PIN_FIELDS = ("en_pu_b", "en_pd", "pre_en", "en_load")
+
+
+def steady_trimmed(records):
+    """Records with every steady word clock beyond the first and the last left out."""
+    pins = [tuple(record[name] for name in PIN_FIELDS) for record in records]
+    if not pins:
+        raise ValueError("no records")
+    first = next((index for index, value in enumerate(pins) if value != pins[0]), None)
+    if first is None:
+        raise ValueError("the records never change")
+    last = max(index for index, value in enumerate(pins) if value != pins[-1])
+    return pins[first - 1:last + 2]
+
+
+def compare_records(rtl, plan):
+    """Raise unless the RTL's records of a step hold the plan's pins once trimmed of steady word clocks."""
+    found, wanted = steady_trimmed(rtl), steady_trimmed(plan)
+    if found != wanted:
+        shown = "; ".join(" ".join(f"{value:05x}" for value in row[:3]) + f" {row[3]}" for row in found)
+        planned = "; ".join(" ".join(f"{value:05x}" for value in row[:3]) + f" {row[3]}" for row in wanted)
+        raise RuntimeError(f"the RTL's en_pu_b en_pd pre_en en_load run {shown}, the plan's {planned}")
+
+
+# Decks
+
+def carry_events(carry, low, high, up_level, placements=PLACEMENTS):
+    """Steps across one carry at w_post 45, up and down in each placement: inside a run, at a run's
+    exit and on an isolated bit.
+
+    up_level is the level of the run that the up step lies in; the down step takes the other.
+    """
+    start, end = (low, low), (high, high)
+    events = []
+    for placement in placements:
+        events.append(Event(carry, start, end, placement, up_level if placement == "run" else None))
+        events.append(Event(carry, end, start, placement, 1 - up_level if placement == "run" else None))
+    return events
+
+
+def disturbance_events():
+    """Both codes across the main carry at w_post 46, and the pull-down code alone, each both ways."""
+    low, high = DISTURBANCE_CODES
+    events = []
+    for carry, start, end in (("main", (low, low), (high, high)), ("pull-down", (low, low), (low, high))):
+        for placement in ("isolated", "exit"):
+            events.append(Event(carry, start, end, placement, w_post=DISTURBANCE_W_POST))
+            events.append(Event(carry, end, start, placement, w_post=DISTURBANCE_W_POST))
+    return events
+
+
+def corner_delay(corner_name):
+    """Delay that centres a switch in its bit at a corner, tt's for a corner not listed."""
+    return DELAYS.get(corner_name, DELAYS["tt"])
+
+
+def deck_events(corner_name, full=False):
+    """Events of each deck: the two carries, up and down inside runs, at every corner.
+
+    With full, the carries take every placement, and at tt the disturbance deck joins them. Those
+    decks and their references cost about ten times the CPU, so they run by hand (make target).
+    """
+    pairs = carry_codes()
+    placements = PLACEMENTS if full else ("run",)
+    decks = [carry_events("main", *pairs["main"], 1, placements), carry_events("post", *pairs["post"], 0, placements)]
+    if full and corner_name == "tt":
+        decks.append(disturbance_events())
+    return decks
+
+
+PATTERN = prbs.prbs7(prbs.PRBS7_LENGTH)
+
+
+def pattern_bit(phase, bit):
+    return int(PATTERN[(phase + bit) % prbs.PRBS7_LENGTH])
+
+
+def fits(bits, index, event):
+    """True when bit index of bits has the event's placement.
+
+    Inside a run, the bit and two on each side share the event's level. At a run's exit, the bit
+    is the first after at least EXIT_RUN equal bits. An isolated bit differs from both neighbours.
+    """
+    reach = {"run": 2, "exit": EXIT_RUN, "isolated": 1}
+    if event.placement not in reach:
+        raise ValueError(f"unknown placement {event.placement!r}")
+    if index < reach[event.placement] or index + 2 >= len(bits):
+        return False
+    here, before, after = bits[index], bits[index - 1], bits[index + 1]
+    if event.placement == "run":
+        return all(level == event.level for level in bits[index - 2:index + 3])
+    if event.placement == "exit":
+        return here != before and len(set(bits[index - EXIT_RUN:index])) == 1
+    return before != here != after
+
+
+def segment(phase, length):
+    return [pattern_bit(phase, bit) for bit in range(length)]
+
+
+def place(events, first_phase=0):
+    """Word clock of each event and the deck's bits, GAP_CLOCKS word clocks apart from FIRST_EVENT_CLOCK.
+
+    The bits are PRBS7, and each event's switch lands in bit 16 i for word clock i. From half a
+    gap before each switch the stream goes on with the PRBS7 phase that gives the switch bit its
+    placement, the first such phase at or after the one that would continue the stream. Returns
+    the word clocks, the bits, the phase at each join and the bits before and after the deck.
+    """
+    if not events:
+        raise ValueError("no events")
+    clocks = [FIRST_EVENT_CLOCK + GAP_CLOCKS * number for number in range(len(events))]
+    switches = [WORD_UI * clock for clock in clocks]
+    joins = [0] + [switch - WORD_UI * GAP_CLOCKS // 2 for switch in switches[1:]]
+    ends = joins[1:] + [switches[-1] + AFTER_BITS + 1 + TAIL_UI]
+    bits, phases, phase = [], [], first_phase
+    for event, switch, join, end in zip(events, switches, joins, ends):
+        for shift in range(prbs.PRBS7_LENGTH):
+            trial = bits + segment(phase + shift, end - join)
+            if fits(trial, switch, event):
+                break
+        else:
+            raise ValueError(f"no PRBS7 phase puts {event.name} at bit {switch}")
+        bits = trial
+        phases.append((phase + shift) % prbs.PRBS7_LENGTH)
+        phase = (phase + shift + end - join) % prbs.PRBS7_LENGTH
+    previous, following = pattern_bit(phases[0], -1), pattern_bit(phase, 0)
+    return clocks, np.array(bits, dtype=np.uint8), phases, previous, following
+
+
+def deck_words(events, clocks):
+    """(en_pu_b, en_pd) of word clocks 0 to the last event's + 2: idle, then the first codes and each step."""
+    first = events[0]
+    held = first.start
+    word_of = {}
+    for event, clock in zip(events, clocks):
+        if event.start != held:
+            raise ValueError(f"{event.name} starts on codes other than the {held[0]}/{held[1]} the deck holds")
+        word_of[clock] = enable_word(*event.end, event.w_pre, event.w_post)
+        held = event.end
+    words, word = [IDLE_WORD], enable_word(*first.start, first.w_pre, first.w_post)
+    for clock in range(WAKE_CLOCK, clocks[-1] + 3):
+        word = word_of.get(clock, word)
+        words.append(word)
+    return words
+
+
+def pin_clocks(words):
+    """Records for lane.pin_schedule: the start levels, then word clock 0 on, from idle.
+
+    The start holds en_load high with the idle word, so the flops take it on the first ck312 edge.
+    """
+    if words[0] != IDLE_WORD:
+        raise ValueError("a deck starts in idle")
+    records = word_records([IDLE_WORD] * 2 + list(words))[2:]
+    clocks = [{"clk_en": 0, "en_load": 1, "en_pu_b": ALL_GROUPS, "en_pd": 0, "pre_en": 0}]
+    clocks += [dict(record, clk_en=1) for record in records]
+    return clocks
+
+
+def bit_time(t0, bit, delay=DELAY):
+    """Source time at which deck bit `bit` begins."""
+    return t0 + PERIOD_312 + delay - UI / 2 + bit * UI
+
+
+def switch_time(t0, clock):
+    """Source time of the ck312 edge that loads word clock `clock`'s word into the flops."""
+    return t0 + clock * WORD + PERIOD_312
+
+
+def plan_deck(events, t0=lane.START, delay=DELAY):
+    """Bits, word clocks, switches and stop time of a deck.
+
+    Returns a dict with the events, their word clocks and switch bits, the pin records (start
+    levels first), the bits with those around them, the first counted bit and the count.
+    """
+    clocks, bits, phases, previous, following = place(events)
+    words = deck_words(events, clocks)
+    first = WAKE_CLOCK * WORD_UI + SETTLING_BITS
+    switch_bits = [WORD_UI * clock for clock in clocks]
+    count = switch_bits[-1] + AFTER_BITS + 1 - first
+    return {"events": events, "clocks": clocks, "phases": phases, "words": words, "pins": pin_clocks(words),
+            "switch_bits": switch_bits, "bits": bits, "previous": previous, "following": following,
+            "first": first, "count": count, "t0": t0, "delay": delay, "stop": bit_time(t0, len(bits), delay)}
+
+
+def reference_plan(plan, codes_held):
+    """A deck with the plan's bits and wake that holds codes_held throughout."""
+    events = plan["events"]
+    first = events[0]
+    words = [IDLE_WORD] + [enable_word(*codes_held, first.w_pre, first.w_post)] * (len(plan["words"]) - 1)
+    return dict(plan, words=words, pins=pin_clocks(words), held=codes_held)
+
+
+def deck_states(events):
+    """Codes that a deck holds between its events, in order of first use."""
+    states = []
+    for event in events:
+        for state in (event.start, event.end):
+            if state not in states:
+                states.append(state)
+    return states
+
+
+def planned_switches(words, t0):
+    """(clock, pin, new level, ck312 edge) of every inner gate pin that a word clock's word changes."""
+    found = []
+    for clock in range(1, len(words)):
+        if words[clock] == words[clock - 1]:
+            continue
+        old, new = pin_levels(words[clock - 1]), pin_levels(words[clock])
+        found += [(clock, pin, new[pin], switch_time(t0, clock)) for pin in old if old[pin] != new[pin]]
+    return found
+
+
+def pin_levels(word):
+    """Levels of the 34 inner gate nets for one (en_pu_b, en_pd) pair."""
+    en_pu_b, en_pd = checked_word(word)
     levels = {f"enpub{group}": (en_pu_b >> group) & 1 for group in range(codes.GROUPS)}
     levels.update({f"enpd{group}": (en_pd >> group) & 1 for group in range(codes.GROUPS)})
     return levels
 
 
 def pin_group(pin):
-    return int(pin.removeprefix("enpub").removeprefix("enpd"))
+    return int(pin.removeprefix("enpub").removeprefix("enpd").removeprefix("preen"))
 
 
-def adds_conductance(pin, level):
-    """True when a pin's new level switches its group on: enpub low, enpd high."""
-    return level == (0 if pin.startswith("enpub") else 1)
-
-
-def changes(before, after):
-    """Pins that differ between two word pairs, as (pin, new level, adds)."""
-    old, new = pin_levels(before), pin_levels(after)
-    return [(pin, new[pin], adds_conductance(pin, new[pin])) for pin in old if old[pin] != new[pin]]
-
-
-def edge_sets(words):
-    """Pins that change at each of the step's two word clocks."""
-    words = checked_words(words)
-    return [changes(before, after) for before, after in zip(words[:-1], words[1:])]
-
-
-def delayed(adds, skew):
-    """Skew + delays the bits that remove conductance, skew - those that add it."""
-    if skew not in (1, -1):
-        raise ValueError(f"skew must be +1 or -1, got {skew!r}")
-    return adds if skew < 0 else not adds
-
-
-def set_times(run_start):
-    """Source times of the two edge sets of a step in a run that begins at run_start."""
-    return [run_start + (FIRST_SET_UI + index * GAP_UI) * UI for index in range(2)]
-
-
-def step_toggles(words, run_start, skew):
-    """Toggles of one step at their source times, by edge set, the skewed bits SKEW + SPREAD late."""
-    sets = []
-    for found, when in zip(edge_sets(words), set_times(run_start)):
-        sets.append([Toggle(pin, level, adds, when + (SKEW + SPREAD if delayed(adds, skew) else 0.0))
-                     for pin, level, adds in found])
-    return sets
-
-
-def deck_steps(pairs):
-    """Four decks of two steps each, one in the run of ones and its reverse in the run of zeros.
-
-    Each carry gets a deck with skew + that steps up first and one with skew - that steps down
-    first, so every direction of every carry meets both skews and both runs.
-    """
-    decks = []
-    for carry in ("main", "post"):
-        low, high = pairs[carry]
-        for skew, (n_from, n_to) in ((1, (low, high)), (-1, (high, low))):
-            decks.append([Step(carry, n_from, n_to, skew, "ones"), Step(carry, n_to, n_from, skew, "zeros")])
-    return decks
-
-
-def deck_bits(settling=SETTLING_BITS):
-    """PRBS7 bits of a deck, the run of ones at bit settling + LEAD_BITS and the counted bits last.
-
-    Returns the bits with the bit before them and the bit after them, which the post and pre
-    taps send.
-    """
-    if isinstance(settling, bool) or not isinstance(settling, int) or settling < 1:
-        raise ValueError(f"settling must be a positive number of bits, got {settling!r}")
-    before = settling + LEAD_BITS
-    length = settling + COUNTED_BITS
-    periods = (before + length) // prbs.PRBS7_LENGTH + 2
-    stream = prbs.prbs7(periods * prbs.PRBS7_LENGTH)
-    start = periods // 2 * prbs.PRBS7_LENGTH - before
-    return stream[start:start + length], int(stream[start - 1]), int(stream[start + length])
-
-
-def run_start_bit(settling, run):
-    """Deck bit that begins a run."""
-    return settling + LEAD_BITS + RUNS[run][0]
-
-
-def bit_time(t0, bit):
-    """Source time at which a deck bit begins."""
-    return t0 + bit * UI
-
-
-def check_runs(bits, steps, settling):
-    """Raise unless each step's run lies in the deck's bits where the plan puts it, and no longer."""
-    for step in steps:
-        _, length, level = RUNS[step.run]
-        begin = run_start_bit(settling, step.run)
-        inside = bits[begin:begin + length]
-        if len(inside) != length or not (inside == level).all() or bits[begin - 1] == level \
-                or begin + length >= len(bits) or bits[begin + length] == level:
-            raise ValueError(f"deck bits {begin} .. {begin + length - 1} are not the run of {step.run}")
-
-
-def check_placement(steps, settling, t0):
-    """Raise unless every edge of a step lies inside its run and the counted bits hold every step.
-
-    Returns the smallest source margin from an edge to its run's ends, and the fewest whole
-    counted bits after the last edge of a step.
-    """
-    if len({step.run for step in steps}) != len(steps):
-        raise ValueError("two steps share one run")
-    margins, after = [], []
-    counted_end = bit_time(t0, settling + COUNTED_BITS)
-    for step in steps:
-        _, length, _ = RUNS[step.run]
-        begin = bit_time(t0, run_start_bit(settling, step.run))
-        if begin < bit_time(t0, settling):
-            raise ValueError(f"step {step.name} begins before the counted bits")
-        times = set_times(begin)
-        earliest, latest = times[0] - EDGE / 2, times[1] + SKEW + SPREAD + EDGE / 2
-        margins.append(min(earliest - begin, begin + length * UI - latest))
-        after.append(int((counted_end - latest) // UI))
-    if min(margins) <= 0:
-        raise ValueError(f"an edge falls outside its run by {-min(margins) * 1e12:.0f} ps")
-    if min(after) < AFTER_BITS:
-        raise ValueError(f"only {min(after)} counted bits follow a step, fewer than {AFTER_BITS}")
-    return min(margins), min(after)
-
-
-def plan_deck(steps, words, settling=SETTLING_BITS, t0=START):
-    """Bits, planned toggles and stop time of a deck of steps; words maps (n_from, n_to) to three words.
-
-    Each planned toggle comes with its key, (step index, edge set), or WAKE_KEY for the wake from idle.
-    """
-    bits, previous, following = deck_bits(settling)
-    check_runs(bits, steps, settling)
-    margin, after = check_placement(steps, settling, t0)
-
-    # Wake from idle onto the first step's codes
-    first = checked_words(words[(steps[0].n_from, steps[0].n_to)])[0]
-    planned = [(WAKE_KEY, Toggle(pin, level, adds, WAKE)) for pin, level, adds in changes(IDLE_WORD, first)]
-
-    # Each step starts on the codes that the one before ended on
-    held = first
-    for number, step in enumerate(steps):
-        step_words = checked_words(words[(step.n_from, step.n_to)])
-        if step_words[0] != held:
-            raise ValueError(f"step {step.name} starts on words other than those the deck holds")
-        begin = bit_time(t0, run_start_bit(settling, step.run))
-        for edge_set, toggles in enumerate(step_toggles(step_words, begin, step.skew)):
-            planned += [((number, edge_set), toggle) for toggle in toggles]
-        held = step_words[-1]
-    return {"bits": bits, "previous": previous, "following": following, "planned": planned, "steps": steps,
-            "settling": settling, "t0": t0, "stop": bit_time(t0, len(bits) + TAIL_UI),
-            "source_margin": margin, "after": after}
-
-
-# Deck
-
-def buffer_count(group):
-    """Control buffers in parallel on a group's enable pin (the instance's m), one for each segment copy.
-
-    Every pin then sees about group 0's load, so the pins' delays differ by tens of picoseconds and
-    the skew between bits is the one that the deck sets. One buffer on the 16-copy groups crossed
-    1.5 ns late at tt, which alone exceeds the logic's 0.4 ns bound.
-    """
-    return max(1, codes.group_quarters()[group] // 4)
-
-
-def enable_lines(toggles, vdd):
-    """PWL sources on the 34 enable pins from idle, each behind control buffers on vddb."""
-    lines = []
-    for pin, level in pin_levels(IDLE_WORD).items():
-        changes, held, ends = [], level, 0.0
-        for toggle in sorted((toggle for toggle in toggles if toggle.pin == pin), key=lambda toggle: toggle.time):
-            if toggle.level == held:
-                raise ValueError(f"{pin} toggles to {held}, the level it holds")
-            if toggle.time - EDGE / 2 <= ends:
-                raise ValueError(f"{pin} toggles again at {toggle.time * 1e9:.3f} ns, before its last edge ends")
-            changes.append((toggle.time, toggle.level))
-            held, ends = toggle.level, toggle.time + EDGE / 2
-        points = stimulus.edge_points(level, changes, vdd, EDGE)
-        if not changes:
-            lines.append(f"V{pin} {pin}_source 0 {level * vdd:.6g}")
-        else:
-            lines.append(f"V{pin} {pin}_source 0 PWL({stimulus.pwl_text(points)})")
-        lines.append(f"X{pin}_buffer {pin} {pin}_source vddb 0 {stimulus.CONTROL_BUFFER} m={buffer_count(pin_group(pin))}")
-    return lines
-
+# Deck text
 
 def tap_streams(bits, previous, following):
     """Levels of the six tap inputs for each deck bit: pre the next bit, main this bit, post the previous."""
@@ -343,12 +405,12 @@ def tap_streams(bits, previous, following):
     return {"main_p": main, "main_n": 1 - main, "post_p": post, "post_n": 1 - post, "pre_p": pre, "pre_n": 1 - pre}
 
 
-def data_lines(streams, vdd, t0):
-    """PWL sources of the tap inputs, bit k from t0 + k UI, each behind the data buffer on vddb."""
+def data_lines(streams, vdd, start):
+    """PWL sources of the tap inputs, bit k from start + k UI, each behind the data buffer on vddb."""
     lines = []
     for node, levels in streams.items():
         levels = [int(bit) for bit in levels]
-        changes = stimulus.level_changes(levels, [bit_time(t0, index) for index in range(len(levels))], levels[0])
+        changes = stimulus.level_changes(levels, [start + index * UI for index in range(len(levels))], levels[0])
         points = stimulus.edge_points(levels[0], changes, vdd, EDGE)
         lines.append(f"V{node} {node}_source 0 PWL({stimulus.pwl_text(points)})")
         lines.append(f"X{node}_buffer {node} {node}_source vddb 0 {stimulus.DATA_BUFFER}")
@@ -366,30 +428,108 @@ def lane_supply_parts(path=None):
     return parts
 
 
+def inner_nets():
+    return [f"enpub{group}" for group in range(codes.GROUPS)] + [f"enpd{group}" for group in range(codes.GROUPS)]
+
+
+def preen_nets():
+    return [f"preen{group}" for group in range(codes.GROUPS)]
+
+
+def enable_drive_line():
+    """The lane's enable drivers between the logic's pins and the shared slice nets."""
+    return f"xen ck312 clk_en enr {' '.join(lane.PINS[1:])} {' '.join(inner_nets() + preen_nets())} vdd vss enable_drive"
+
+
 def slice_line(name, data, pad):
     """A slice instance on the shared enables."""
-    enables = [f"enpub{group}" for group in range(codes.GROUPS)] + [f"enpd{group}" for group in range(codes.GROUPS)]
-    return f"{name} {' '.join(data)} {' '.join(enables)} {pad} vdd vss vddq vssq slice"
+    return f"{name} {' '.join(data)} {codes.enable_nets()} {pad} vdd vss vddq vssq slice"
 
 
-def saved_vectors():
-    pins = [f"v(enpub{group})" for group in range(codes.GROUPS)] + [f"v(enpd{group})" for group in range(codes.GROUPS)]
-    return ["v(farp)", "v(farn)", "v(main_p)", *pins]
+FLOP_CLOCK = "xen.ck"
+
+# A reference deck holds its codes on the slices' enable nets from kit buffers instead of the
+# enable drivers, which would more than double its CPU. Its sources switch so that its nets wake
+# about when the deck's do: the inner gates the corner's delay after the flops' ck312 source edge,
+# which with the buffers' own delay comes to 0.63 ns at tt, and preen PREEN_DELAY after pre_en.
+PREEN_DELAY = 0.12e-9
 
 
-def deck(header, netlist, folder, vdd, plan):
-    """Both extracted slices with the lane's decaps and clamp, its package, the channel and the receiver."""
+def buffer_count(group):
+    """Kit buffers in parallel on a reference deck's enable net, one for each segment copy."""
+    return max(1, codes.group_quarters()[group] // 4)
+
+
+def reference_enable_lines(plan, vdd, arrivals):
+    """Sources on the 51 enable nets that wake onto a reference plan's held word and stay there."""
+    word = plan["words"][WAKE_CLOCK]
+    if any(later != word for later in plan["words"][WAKE_CLOCK:]):
+        raise ValueError("a reference deck holds one word from its wake on")
+    wake = switch_time(plan["t0"], WAKE_CLOCK) + plan["delay"]
+    preen = stimulus.control_time(plan["t0"], 0, arrivals[1]) + PREEN_DELAY
+    levels = {net: (idle, pin_levels(word)[net], wake) for net, idle in pin_levels(IDLE_WORD).items()}
+    on = groups_on(word)
+    levels.update({f"preen{group}": (0, (on >> group) & 1, preen) for group in range(codes.GROUPS)})
+    lines = []
+    for net, (idle, held, when) in levels.items():
+        if idle == held:
+            lines.append(f"V{net} {net}_source 0 {idle * vdd:.6g}")
+        else:
+            points = stimulus.edge_points(idle, [(when, held)], vdd, EDGE)
+            lines.append(f"V{net} {net}_source 0 PWL({stimulus.pwl_text(points)})")
+        lines.append(f"X{net}_buffer {net} {net}_source vddb 0 {stimulus.CONTROL_BUFFER} m={buffer_count(pin_group(net))}")
+    return lines
+
+
+def saved_vectors(reference=False):
+    names = ["farp", "farn", "main_p"]
+    if not reference:
+        names += ["padp", "padn", FLOP_CLOCK, *inner_nets(), *preen_nets()]
+    return [f"v({name})" for name in names]
+
+
+def unused_clock_left_out(text):
+    """Bench clock lines without ck625, which nothing in a step deck takes."""
+    return [line for line in text.splitlines() if line and "ck625" not in line]
+
+
+def enable_level(folder):
+    """A copy of the enable drivers' level in the run folder, so every deck of a run reads one version."""
+    path = Path(folder).resolve() / "enable_drive.spice"
+    path.write_text(Path(kit.ROOT, "levels", "enable_drive.spice").read_text())
+    return path
+
+
+def deck(header, netlist, folder, vdd, plan, arrivals, reference=False, level=None):
+    """Both slices with their enable drivers and the retiming cell, the lane's decaps and clamp,
+    its package, the channel and the receiver; the logic's pins from plan["pins"].
+
+    A reference deck holds its plan's word from the wake on, through kit buffers on the slices'
+    enable nets in place of the enable drivers. level is the enable drivers' netlist, the
+    tree's unless given.
+    """
     folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
     (folder / "channel.spice").write_text(channel.spice_channel(14))
-    saved = saved_vectors()
-    lines = ["buckle-tx code steps",
+    if reference:
+        enables = [*reference_enable_lines(plan, vdd, arrivals), "xretime clk_en ck312 ck1g25 enr vdd vss en_retime",
+                   stimulus.timed_lines({"clk_en": (0, [(stimulus.control_time(plan["t0"], 0, arrivals[0]), 1)])},
+                                        vdd, EDGE)]
+    else:
+        enables = [stimulus.timed_lines(lane.pin_schedule(plan["pins"], 1, plan["t0"], arrivals), vdd, EDGE),
+                   "xretime clk_en ck312 ck1g25 enr vdd vss en_retime", enable_drive_line()]
+    saved = saved_vectors(reference)
+    lines = ["buckle-tx code steps through the enable drivers",
              f".include {Path(header).resolve()}",
              f".include {Path(netlist).resolve()}",
+             *([] if reference else [f".include {Path(level or Path(kit.ROOT, 'levels', 'enable_drive.spice'))}"]),
              f".include {kit.STDCELL}",
              f".include {folder / 'channel.spice'}",
              *lane.supply_lines(vdd),
-             *data_lines(tap_streams(plan["bits"], plan["previous"], plan["following"]), vdd, plan["t0"]),
-             *enable_lines([toggle for _, toggle in plan["planned"]], vdd),
+             *unused_clock_left_out(stimulus.clock_lines(vdd, plan["t0"])),
+             *data_lines(tap_streams(plan["bits"], plan["previous"], plan["following"]), vdd,
+                        bit_time(plan["t0"], 0, plan["delay"])),
+             *enables,
              slice_line("xsidep", ("main_p", "post_n", "pre_n"), "padp"),
              slice_line("xsiden", ("main_n", "post_p", "pre_p"), "padn"),
              *lane_supply_parts(),
@@ -399,7 +539,8 @@ def deck(header, netlist, folder, vdd, plan):
              "set num_threads=1",
              f"tran {STEP:.3g} {plan['stop']:.6g} 0 {MAX_STEP:.3g}",
              f"linearize {' '.join(saved)}",
-             f"wrdata {folder / 'steps.txt'} {' '.join(saved)}",
+             "set filetype=binary",
+             f"write {folder / 'steps.raw'} {' '.join(saved)}",
              ".endc",
              ".end"]
     path = folder / "steps.sp"
@@ -409,111 +550,188 @@ def deck(header, netlist, folder, vdd, plan):
 
 # Measurement
 
-def read_waves(path, stop):
-    """Saved vectors of a deck by node name, with the time axis under "time"."""
-    saved = saved_vectors()
-    time_s, *values = eye.read_wrdata(path, columns=2 * len(saved), rows=int(0.9 * stop / STEP))
+def checked_vectors(vectors, stop, reference=False):
+    """Saved vectors of a deck by node name, with the time axis under "time", or ValueError."""
+    names = [name[2:-1].lower() for name in saved_vectors(reference)]
+    missing = [name for name in ["time", *names] if name not in vectors]
+    if missing:
+        raise ValueError(f"the deck's waveforms lack {', '.join(missing)}")
+    time_s = np.asarray(vectors["time"], dtype=float)
+    if len(time_s) < 2 or np.any(np.diff(time_s) <= 0):
+        raise ValueError("the deck's time axis does not increase")
     if time_s[-1] < 0.999 * stop:
-        raise ValueError(f"{path} ends at {time_s[-1] * 1e9:.3f} ns, before the stop time {stop * 1e9:.3f} ns")
-    return {"time": time_s, **{name[2:-1]: value for name, value in zip(saved, values)}}
+        raise ValueError(f"the deck ends at {time_s[-1] * 1e9:.3f} ns, before its stop time {stop * 1e9:.3f} ns")
+    waves = {"time": time_s}
+    for name in names:
+        wave = np.asarray(vectors[name], dtype=float)
+        if wave.shape != time_s.shape or not np.isfinite(wave).all():
+            raise ValueError(f"the deck's {name} is garbled")
+        waves[name] = wave
+    return waves
 
 
-def pin_crossings(time_s, waves, vdd):
-    """Half-supply crossings of each enable pin as time-ordered (time, new level) lists."""
+def net_crossings(time_s, waves, vdd):
+    """Half-supply crossings of each net as time-ordered (time, new level) lists."""
     seen = {}
-    for pin, wave in waves.items():
+    for net, wave in waves.items():
         rising = [(float(when), 1) for when in crossings(time_s, wave, vdd / 2, 1)]
         falling = [(float(when), 0) for when in crossings(time_s, wave, vdd / 2, -1)]
-        seen[pin] = sorted(rising + falling)
+        seen[net] = sorted(rising + falling)
     return seen
 
 
-def describe(key):
-    return "the wake" if key == WAKE_KEY else f"edge set {key[1] + 1} of step {key[0]}"
+def check_switches(planned, seen, window=SWITCH_WINDOW):
+    """Compare the inner gate crossings with the planned switches.
 
-
-def set_windows(planned):
-    """Window of each key that holds toggles, from its first source edge to PIN_DELAY after its last."""
-    windows = {}
-    for key, toggle in planned:
-        low, high = windows.get(key, (toggle.time, toggle.time))
-        windows[key] = (min(low, toggle.time), max(high, toggle.time))
-    return {key: (low - EDGE / 2, high + PIN_DELAY) for key, (low, high) in windows.items()}
-
-
-def check_toggles(planned, seen):
-    """Compare the pin crossings with the plan.
-
-    planned holds (key, Toggle) pairs and seen maps each pin to its (time, level) crossings. Each
-    crossing goes to the window of the key whose source edges it follows by at most PIN_DELAY.
-    Returns the problems found, as sentences, the quarter-units that each key switched on and off
-    for the pull-up and the pull-down, and the crossing time of each (pin, key).
+    planned holds (clock, pin, level, edge) and seen maps each net to its (time, level) crossings.
+    A crossing belongs to the switch of the same pin whose ck312 edge it follows by 0 to window.
+    Returns the problems, as sentences, and the crossing time of each planned (clock, pin).
     """
-    windows = set_windows(planned)
-    quarters = codes.group_quarters()
-    problems = []
-    switched = {key: {"pu_on": 0, "pu_off": 0, "pd_on": 0, "pd_off": 0} for key in windows}
-    found, times = {}, {}
-    for pin, events in seen.items():
-        for when, level in events:
-            keys = [key for key, (low, high) in windows.items() if low <= when <= high]
-            if len(keys) != 1:
-                problems.append(f"{pin} crossed to {level} at {when * 1e9:.3f} ns, outside every edge set")
+    problems, times = [], {}
+    by_pin = {}
+    for clock, pin, level, edge in planned:
+        by_pin.setdefault(pin, []).append((clock, level, edge))
+    for pin in seen:
+        by_pin.setdefault(pin, [])
+    for pin, switches in by_pin.items():
+        events = list(seen.get(pin, []))
+        for clock, level, edge in switches:
+            inside = [(when, found) for when, found in events if edge <= when <= edge + window]
+            if not inside:
+                problems.append(f"{pin} did not switch at word clock {clock}")
                 continue
-            if (pin, keys[0]) in found:
-                problems.append(f"{pin} crossed more than once in {describe(keys[0])}")
-                continue
-            found[(pin, keys[0])] = level
-            times[(pin, keys[0])] = when
-            side = "pu" if pin.startswith("enpub") else "pd"
-            switched[keys[0]][f"{side}_{'on' if adds_conductance(pin, level) else 'off'}"] += quarters[pin_group(pin)]
-    for key, toggle in planned:
-        level = found.pop((toggle.pin, key), None)
-        if level is None:
-            problems.append(f"{toggle.pin} did not toggle in {describe(key)}")
-        elif level != toggle.level:
-            problems.append(f"{toggle.pin} went to {level} in {describe(key)}, planned {toggle.level}")
-    for (pin, key), level in found.items():
-        problems.append(f"{pin} toggled to {level} in {describe(key)}, which the plan holds")
-    return problems, switched, times
+            if len(inside) > 1:
+                problems.append(f"{pin} crossed {len(inside)} times after the edge of word clock {clock}")
+            when, found = inside[0]
+            if found != level:
+                problems.append(f"{pin} went to {found} at word clock {clock}, planned {level}")
+            times[(clock, pin)] = when
+            for item in inside:
+                events.remove(item)
+        for when, found in events:
+            problems.append(f"{pin} crossed to {found} at {when * 1e9:.3f} ns, where no switch moves it")
+    return problems, times
 
 
-def pin_skews(planned, times, steps):
-    """Crossing time of every delayed pin less that of every undelayed pin in the same edge set.
+def switch_spread(times):
+    """Largest less smallest crossing time of one switch's nets, and the smallest and largest time."""
+    values = np.asarray(list(times), dtype=float)
+    if values.ndim != 1 or len(values) == 0 or not np.isfinite(values).all():
+        raise ValueError("a switch needs the crossing time of each switched net")
+    return float(values.max() - values.min()), float(values.min()), float(values.max())
 
-    Sets whose bits all move one way give no pairs, and neither does the wake.
+
+def edge_before(time_s, clock_wave, vdd, when):
+    """Last rising half-supply crossing of the flops' clock at or before when."""
+    rising = crossings(time_s, clock_wave, vdd / 2, 1)
+    rising = rising[rising <= when]
+    if len(rising) == 0:
+        raise ValueError(f"the flops' clock did not rise before {when * 1e9:.3f} ns")
+    return float(rising[-1])
+
+
+def driving_intervals(time_s, pull_up_b, pull_down, vdd):
+    """(start, end) of each stretch in which a group's pull-up or pull-down is on; end is None to the end."""
+    on = (np.asarray(pull_up_b) < vdd / 2) | (np.asarray(pull_down) > vdd / 2)
+    return level_intervals(time_s, on)
+
+
+def level_intervals(time_s, high):
+    """(start, end) of each stretch in which a boolean trace is true; end None when it runs to the end."""
+    high = np.asarray(high, dtype=bool)
+    time_s = np.asarray(time_s, dtype=float)
+    changes = np.flatnonzero(high[1:] != high[:-1]) + 1
+    intervals, start = [], time_s[0] if high[0] else None
+    for index in changes:
+        if high[index]:
+            start = float(time_s[index])
+        else:
+            intervals.append((start, float(time_s[index])))
+            start = None
+    if start is not None:
+        intervals.append((start, None))
+    return intervals
+
+
+def preen_margins(time_s, pull_up_b, pull_down, preen, vdd):
+    """Smallest lead of a group's pre-driver enable before its inner gates turn on, and smallest lag after they turn off.
+
+    Each stretch in which the group drives must lie inside one stretch of preen high. The lead
+    is measured from preen's rise and the lag to its fall; a stretch that runs to the end of the
+    run has no lag. Returns (lead, lag), None where there is none, or raises when the group
+    drives while its preen is low.
     """
-    differences = []
-    for key in sorted({key for key, _ in planned if key != WAKE_KEY}):
-        late, early = [], []
-        for item_key, toggle in planned:
-            if item_key == key and (toggle.pin, key) in times:
-                (late if delayed(toggle.adds, steps[key[0]].skew) else early).append(times[(toggle.pin, key)])
-        differences += [later - earlier for later in late for earlier in early]
-    return differences
+    driving = driving_intervals(time_s, pull_up_b, pull_down, vdd)
+    enabled = level_intervals(time_s, np.asarray(preen) > vdd / 2)
+    leads, lags = [], []
+    for start, end in driving:
+        holders = [(low, high) for low, high in enabled
+                   if low is not None and low <= start and (high is None or (end is not None and end <= high))]
+        if not holders:
+            raise ValueError(f"the group drives from {start * 1e9:.3f} ns while its pre-driver is off")
+        low, high = holders[0]
+        leads.append(start - low)
+        if end is not None and high is not None:
+            lags.append(high - end)
+    return (min(leads) if leads else None), (min(lags) if lags else None)
 
 
-def run_bounds(time_s, main, vdd, begin, length):
-    """Times at which a run begins and ends on the slice's main input, from the crossings nearest
-    its source edges."""
+def disturbance(time_s, wave, held, start, stop):
+    """Largest far-end disturbance of a step over [start, stop].
+
+    held holds (time, wave) of the two reference decks with the same bits, one with the codes
+    held at the step's start and one at its end. At each time the step is compared with the
+    nearer of the two, so the step's own change of level, which one of them carries, is not
+    counted, and the largest of those distances over the window is returned. A disturbance
+    toward the other reference is read short by at most the step's own change of level there.
+    """
+    time_s = np.asarray(time_s, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if len(held) != 2:
+        raise ValueError(f"a step needs two reference decks, got {len(held)}")
+    if time_s.shape != wave.shape or time_s.ndim != 1 or not np.isfinite(wave).all():
+        raise ValueError("the step's waveform is garbled")
+    if not stop > start or start < time_s[0] or stop > time_s[-1]:
+        raise ValueError(f"the step's waveform does not hold {start * 1e9:.3f} .. {stop * 1e9:.3f} ns")
+    window = (time_s >= start) & (time_s <= stop)
+    distances = []
+    for reference_time, reference in held:
+        reference_time = np.asarray(reference_time, dtype=float)
+        reference = np.asarray(reference, dtype=float)
+        if reference_time.shape != reference.shape or reference_time.ndim != 1 or not np.isfinite(reference).all():
+            raise ValueError("a reference waveform is garbled")
+        if start < reference_time[0] or stop > reference_time[-1]:
+            raise ValueError(f"a reference deck does not hold {start * 1e9:.3f} .. {stop * 1e9:.3f} ns")
+        distances.append(np.abs(wave[window] - np.interp(time_s[window], reference_time, reference)))
+    return float(np.minimum(*distances).max())
+
+
+def disturbance_window(delay, bit):
+    """Far-end window of a switch in bit `bit`: from LEAD_BITS bits before it to AFTER_BITS bits after it.
+
+    delay is the far-end start of deck bit 0.
+    """
+    return delay + (bit - LEAD_BITS) * UI, delay + (bit + AFTER_BITS + 1) * UI
+
+
+def placement_offset(when, bit_start):
+    """Position of a switch inside its bit at the main input, in UI from the bit's start."""
+    return (when - bit_start) / UI
+
+
+def data_delay(time_s, main, vdd, plan):
+    """Median delay from the data sources' edges to the main input's crossings."""
+    bits = plan["bits"]
+    sources = np.array([bit_time(plan["t0"], index, plan["delay"]) for index in range(1, len(bits))
+                        if bits[index] != bits[index - 1]])
     edges = crossings(time_s, main, vdd / 2)
-    if len(edges) == 0:
+    if len(sources) == 0 or len(edges) == 0:
         raise ValueError("the main input never switches")
-    bounds = []
-    for source in (begin, begin + length * UI):
-        nearest = edges[np.argmin(np.abs(edges - source))]
-        if abs(nearest - source) > UI / 2:
-            raise ValueError(f"no main input edge within half a UI of {source * 1e9:.3f} ns")
-        bounds.append(float(nearest))
-    return bounds
-
-
-def pin_margin(time_s, main, vdd, begin, length, events):
-    """Smallest time from a run's ends on the main input to a pin crossing of its step; negative outside."""
-    if not events:
-        raise ValueError("no pin crossings in the step")
-    start, end = run_bounds(time_s, main, vdd, begin, length)
-    return min(min(when - start, end - when) for when in events)
+    nearest = edges[np.argmin(np.abs(edges[None, :] - sources[:, None]), axis=1)]
+    delays = nearest - sources
+    if np.any(np.abs(delays) > UI / 2):
+        raise ValueError("a main input edge lies more than half a UI from its source")
+    return float(np.median(delays))
 
 
 def sliced(time_s, differential, bits, first, count):

@@ -1,21 +1,13 @@
 * Gated pre-driver
-.subckt predrv d enpub enpd sigb vdd vss sub copies=1
+.subckt predrv d preen sigb vdd vss sub copies=1
 * A group's copies multiply each device rather than the instance, because the drawn copies share
 * their inner nets.
 
-* group enable
-XP1 enpdb enpd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m={copies}     ; static, minimum size
-XN1 enpdb enpd vss sub sg13_lv_nmos w=0.15u l=0.13u ng=1 m={copies}    ; static, minimum size
-XP2 en enpub vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m={copies}       ; en low only with both halves off
-XP3 en enpdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m={copies}       ; static, minimum size
-XN2 en enpub mid sub sg13_lv_nmos w=0.3u l=0.13u ng=1 m={copies}       ; static, minimum series pair
-XN3 mid enpdb vss sub sg13_lv_nmos w=0.3u l=0.13u ng=1 m={copies}      ; static, minimum series pair
-
 * gated first stage
 XP4 first d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m={copies}          ; about a third of the next stage's gate
-XP5 first en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m={copies}         ; holds sigb high while the group is off
+XP5 first preen vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m={copies}      ; holds sigb high while the pre-driver is off
 XN4 first d stack sub sg13_lv_nmos w=0.9u l=0.13u ng=1 m={copies}     ; data device next to the output, narrow so the pad rises no earlier than it falls
-XN5 stack en vss sub sg13_lv_nmos w=0.9u l=0.13u ng=1 m={copies}       ; as XN4, series pair
+XN5 stack preen vss sub sg13_lv_nmos w=0.9u l=0.13u ng=1 m={copies}    ; as XN4, series pair
 
 * buffer, fan-out about three a stage
 XP6 second first vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 m={copies}     ; fan-out about three onto the last stage

@@ -46,23 +46,26 @@ CORNER=...``) works through four steps at the corner:
 2. It trains the FFE taps: a transistor transient of one driver side at those codes gives the tap
    pulse responses, and the model searches the 128ths registers for the widest statistical eye.
 3. It lets the RTL (``tx_core`` with its replica model) calibrate on the same table, writes the taps,
-   holds 32 idle word clocks and wakes. The run fails if any group enable or ``clk_en`` is on, or d8
-   moves, in idle, if the codes or taps differ after wake, or if the RTL's enables differ from the
-   lane's own. It takes ``clk_en``, the enables and the d8 words (PRBS7 from the all-ones seed) from
-   that run.
+   holds 32 idle word clocks and wakes. The run fails if any group enable, pre-driver enable,
+   ``en_load`` or ``clk_en`` is on, or d8 moves, in idle, if the codes or taps differ after wake, if
+   the pre-drivers do not lead the returning groups by a word clock, or if the RTL's enables differ
+   from the lane's own. It takes ``clk_en``, ``en_load``, the enables, the pre-driver enables and the
+   d8 words (PRBS7 from the all-ones seed) of every word clock from that run.
 4. It runs the whole transistor lane from the idle operating point (every group off, clocks gated),
-   switches ``clk_en`` and the enables at the routed logic's latest arrival after their word clock
-   edge (the flow's slow report, 2.82 and 2.87 ns), reads the far-end eye, and reads the model's
-   deterministic eye of the same bits with the same measurement. The retiming cell takes ``clk_en``
-   on the next ck312 edge, so the serializer's first word is the second that the logic sends after
-   raising ``clk_en``.
+   moves each of the logic's pins in the word clock where the RTL moves it, at the routed logic's
+   latest arrival after the word clock edge (the flow's slow report: ``clk_en``, and the enables
+   for the other pins), reads the far-end eye, and reads the model's deterministic eye of the same
+   bits with the same measurement. The retiming cell takes ``clk_en`` on the next ck312 edge, so the
+   serializer's first word is the second that the logic sends after raising ``clk_en``, and the
+   enable drivers take the enables on the ck312 edge after their arrival.
 
 The d8 inputs come from bench sources behind kit ``sg13g2_buf_4`` cells, and the three bench clocks
 through ``sg13g2_buf_8`` cells, all on a bench supply of their own. Both IP supply pairs reach the
 lane through 0.5 nH and 0.1 Ω on each rail. The pads drive the 14 dB channel into the bench receiver
-(two 50 Ω resistors to a node with 10 pF to ground). The run lasts 192 bits from the wake. The first
-PRBS7 bit leaves seven words after it, and the bench lets 40 bits settle from there and counts the
-next 127, one whole PRBS7 period, sliced at 0 V at the centre of the eye. A run this short
+(two 50 Ω resistors to a node with 10 pF to ground). The run lasts 192 bits from the wake. The
+driver turns on at bit 40, when the enable flops take the returning word, and the first PRBS7 bit
+leaves 16 bits later. The bench counts from that bit, 16 settling bits after the driver turned on,
+the next 127, one whole PRBS7 period, sliced at 0 V at the centre of the eye. A run this short
 proves no low error rate, and the transistors add no noise in a transient. The transient uses KLU,
 a 20 ps maximum step and reltol 3e-3 (see the design notes for what that costs in accuracy).
 

@@ -46,34 +46,31 @@ foreach delay {max min} {
 }
 lassign $clk_en_arrivals clk_en_latest clk_en_earliest
 
-# Find the enable bits' arrival and their worst pair
-# The earliest and latest arrival carry the 5% derate on the whole clock tree. The spread is the
-# worst pair of the SDC's data checks, whose slack takes the derate off the trunk that both bits share.
-set enables [get_ports {en_pu_b[*] en_pd[*]}]
-set enable_late {}
-set enable_early {}
-set check_slack {}
-foreach port $enables {
-  set arrivals {}
-  foreach path_end [find_timing_paths -path_delay max -to $port -group_path_count 100 -endpoint_path_count 100] {
-    if {[$path_end is_data_check]} {
-      lappend check_slack [$path_end slack]
-    } else {
-      lappend arrivals [[$path_end path] arrival]
+# Find the latest and earliest arrival of each group of enables after its word clock edge
+proc arrivals {ports} {
+  set late {}
+  set early {}
+  foreach port $ports {
+    foreach delay {max min} {
+      set found [find_timing_paths -path_delay $delay -to $port -group_path_count 1 -endpoint_path_count 1]
+      if {[llength $found] != 1} { error "[get_full_name $port] has [llength $found] $delay paths, not one" }
+      set time [[[lindex $found 0] path] arrival]
+      if {$delay eq "max"} { lappend late $time } else { lappend early $time }
     }
   }
-  foreach path_end [find_timing_paths -path_delay min -to $port -group_path_count 1 -endpoint_path_count 1] {
-    lappend enable_early [[$path_end path] arrival]
-  }
-  if {$arrivals ne {}} { lappend enable_late [tcl::mathfunc::max {*}$arrivals] }
+  return [list $late $early]
 }
-if {[llength $enables] != 34 || [llength $enable_late] != 34 || [llength $enable_early] != 34} {
-  error "the enables have [llength $enable_late] late and [llength $enable_early] early paths on [llength $enables] ports, not 34 each"
-}
-if {[llength $check_slack] < 34} {
-  error "the enables have [llength $check_slack] data checks, fewer than one a bit"
-}
-set enable_spread [expr {$enable_skew * 1e-9 - [tcl::mathfunc::min {*}$check_slack]}]
+
+set enables [get_ports {en_pu_b[*] en_pd[*]}]
+if {[llength $enables] != 34} { error "the enables have [llength $enables] ports, not 34" }
+lassign [arrivals $enables] enable_late enable_early
+lassign [arrivals [get_ports en_load]] en_load_late en_load_early
+set pre_en_ports [get_ports {pre_en[*]}]
+if {[llength $pre_en_ports] != 17} { error "pre_en has [llength $pre_en_ports] ports, not 17" }
+lassign [arrivals $pre_en_ports] pre_en_late pre_en_early
+
+# The spread is that of the latest arrivals, all at the same derate.
+set enable_spread [expr {[tcl::mathfunc::max {*}$enable_late] - [tcl::mathfunc::min {*}$enable_late]}]
 
 # Write the report
 set out [open $report.tmp w]
@@ -89,7 +86,10 @@ puts $out "clk_en_latest_ns [sta::format_time $clk_en_latest 4]"
 puts $out "enable_earliest_ns [sta::format_time [tcl::mathfunc::min {*}$enable_early] 4]"
 puts $out "enable_latest_ns [sta::format_time [tcl::mathfunc::max {*}$enable_late] 4]"
 puts $out "enable_spread_ns [sta::format_time $enable_spread 4]"
-puts $out "enable_checks [llength $check_slack]"
+puts $out "en_load_earliest_ns [sta::format_time [tcl::mathfunc::min {*}$en_load_early] 4]"
+puts $out "en_load_latest_ns [sta::format_time [tcl::mathfunc::max {*}$en_load_late] 4]"
+puts $out "pre_en_earliest_ns [sta::format_time [tcl::mathfunc::min {*}$pre_en_early] 4]"
+puts $out "pre_en_latest_ns [sta::format_time [tcl::mathfunc::max {*}$pre_en_late] 4]"
 close $out
 file rename -force $report.tmp $report
 

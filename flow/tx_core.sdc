@@ -44,11 +44,11 @@ set_input_delay {*}$word_outside -max [expr {0.2 * $word_period}] $word_inputs
 set_input_delay {*}$word_outside -min 0 $word_inputs
 
 # Word clock outputs
-# Read data and status go to the chip's word clock logic, and the codes, enables and calibration
-# controls to the analog blocks, which use them only while they hold still. Each must settle a fifth
-# of the word clock before the next edge. word_clock itself is the clock of that logic and carries
-# only its load.
-set outputs [get_ports {reg_rdata[*] payload_ready rx_lock rx_error en_pu_b[*] en_pd[*] rcode_* cal_* vref_en}]
+# Read data and status go to the chip's word clock logic, and the codes, pre-driver enables and
+# calibration controls to the analog blocks, which use them only while they hold still. Each must
+# settle a fifth of the word clock before the next edge. word_clock itself is the clock of that logic
+# and carries only its load.
+set outputs [get_ports {reg_rdata[*] payload_ready rx_lock rx_error pre_en[*] rcode_* cal_* vref_en}]
 set_output_delay {*}$word_outside -max [expr {0.2 * $word_period}] $outputs
 set_output_delay {*}$word_outside -min 0 $outputs
 
@@ -60,23 +60,18 @@ set_output_delay {*}$word_outside -min 0 $outputs
 set_output_delay -clock clk312 -max 0.3 [get_ports clk_en]
 set_output_delay -clock clk312 -min -0.05 [get_ports clk_en]
 
-# Enable skew
-# A code step switches groups in both banks in one word clock, and the bridge word holds only if
-# every bit reaches the driver within one UI (0.4 ns) of every other. The routed bits spread by
-# 0.28 ns at slow, most of it the core clock's leaf skew. A data check of each bit against each
-# other one bounds the whole arrival, the registers' clock latency included, and its slack removes
-# the derate of the clock tree's shared trunk. The checks are read only in the sessions that time
-# one corner (TX_CORE_CORNER), because the flow's own repair aims 0.4 ns above every setup check,
-# which these cannot reach.
-set enable_skew 0.4
-if {[info exists ::env(TX_CORE_CORNER)] && [info exists ::clock_tree_built] && $::clock_tree_built} {
-  set enables [get_ports {en_pu_b[*] en_pd[*]}]
-  foreach to $enables {
-    foreach from $enables {
-      if {$from ne $to} { set_data_check -from $from -to $to -setup [expr {-$enable_skew}] }
-    }
-  }
-}
+# Enables into the lane's enable flops
+# The lane takes en_pu_b and en_pd into one flop a pin, and en_load into the latch of those flops'
+# clock gate, on the clk312 rising edge after the word clock edge that launches them, so they are
+# timed like clk_en. Each pin drives one input, which both slices share, and the same 50 um of
+# wire as the other outputs. A flop's d is 1.3 to 1.8 fF over the corners and the clock gate's
+# latch input about 3 fF, so 3 fF serves both.
+set enable_flop_cap 0.003
+set enable_wire_cap 0.0066
+set enables [get_ports {en_pu_b[*] en_pd[*] en_load}]
+set_load [expr {$enable_flop_cap + $enable_wire_cap}] $enables
+set_output_delay -clock clk312 -max 0.3 $enables
+set_output_delay -clock clk312 -min -0.05 $enables
 
 # Reset
 # The lane has no reset synchronizer, so rst_n must be released by a clk312 register and is timed as

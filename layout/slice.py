@@ -69,9 +69,12 @@ SUPPLIES = {"vdd": (VDD_RAIL, VDD_METAL5, VDD_TOP_METAL, VDD_STACKS), "vss": (VS
 SPINES = {"main": (10500, 11500, 4500), "post": (6500, 7500, 5000), "pre": (14150, 15150, 5500)}
 SPINE_LINK = (-2000, -300)
 
-P_NETS = ["en", "enpdb", "first", "second", "sigb"]
-N_NETS = ["sigb", "second", "first", "stack", "mid", "en", "enpdb"]
-GATE_NETS = ["enpd", "enpub", "enpdb", "en", "first", "second", "main", "post", "pre"]
+# The pre-driver's P tracks start at the third level, and its slots leave the two P levels nearest
+# the rail and the third gate level empty. The tap buffer uses the first two P levels.
+P_NETS = ["first", "second", "sigb"]
+PREDRV_P_LEVELS = P_LEVELS[2:]
+N_NETS = ["sigb", "second", "first", "stack"]
+GATE_NETS = ["enpd", "enpub", None, "preen", "first", "second", "main", "post", "pre"]
 BANKS = ["main", "post", "pre"]
 
 SLOT = 10200
@@ -81,25 +84,24 @@ LEFT = 8000
 
 # Pre-driver tracks that run the length of a group and join its copies, one for each shared net.
 # The switching nets (first, second, sigb) take levels where their neighbours are short pieces.
-SHARED_LEVELS = [P_LEVELS[P_NETS.index("first")], P_LEVELS[P_NETS.index("sigb")], GATE_LEVELS[GATE_NETS.index("enpdb")],
-                 GATE_LEVELS[GATE_NETS.index("en")], GATE_LEVELS[GATE_NETS.index("second")], N_LEVELS[N_NETS.index("mid")],
+# The preen track runs the whole group, as the enpd and enpub tracks do.
+SHARED_LEVELS = [PREDRV_P_LEVELS[P_NETS.index("first")], PREDRV_P_LEVELS[P_NETS.index("sigb")], GATE_LEVELS[GATE_NETS.index("second")],
                  N_LEVELS[N_NETS.index("stack")]]
+ENABLE_LEVELS = [GATE_LEVELS[GATE_NETS.index(net)] for net in ("enpd", "enpub", "preen")]
 
 # pre-driver devices: (kind, w um, fingers, strips, gate net)
 PREDRV = [
-    ("pmos", 0.3, 1, ["vdd", "enpdb"], "enpd"), ("pmos", 0.3, 1, ["vdd", "en"], "enpub"),
-    ("pmos", 0.3, 1, ["vdd", "en"], "enpdb"), ("pmos", 1.0, 1, ["vdd", "first"], "d"),
-    ("pmos", 1.0, 1, ["vdd", "first"], "en"), ("pmos", 2.0, 2, ["vdd", "second", "vdd"], "first"),
-    ("pmos", 6.4, 4, ["vdd", "sigb"] * 2 + ["vdd"], "second"),
+    ("pmos", 1.0, 1, ["vdd", "first"], "d"), ("pmos", 1.0, 1, ["vdd", "first"], "preen"),
+    ("pmos", 2.0, 2, ["vdd", "second", "vdd"], "first"), ("pmos", 6.4, 4, ["vdd", "sigb"] * 2 + ["vdd"], "second"),
 ]
 PREDRV_N = [
-    ("nmos", 0.15, 1, ["vss", "enpdb"]), ("nmos", 0.3, 1, ["en", "mid"]), ("nmos", 0.3, 1, ["mid", "vss"]),
     ("nmos", 0.9, 1, ["first", "stack"]), ("nmos", 0.9, 1, ["stack", "vss"]), ("nmos", 1.0, 2, ["vss", "second", "vss"]),
     ("nmos", 2.6, 4, ["vss", "sigb"] * 2 + ["vss"]),
 ]
-PREDRV_X = [300, 1410, 2520, 3630, 4740, 5850, 7470]
-# Metal3 verticals of the shared nets; enpdb's stays left of the half and quarter segments' enable verticals
-PREDRV_VERTICALS = {"enpdb": 1800, "en": 6000, "first": 7200, "second": 7800}
+# The columns keep their places in the slot, so the left 3.3 um of its core band stays empty.
+PREDRV_X = [3630, 4740, 5850, 7470]
+# Metal3 verticals of the shared nets
+PREDRV_VERTICALS = {"first": 7200, "second": 7800}
 
 # segment kinds: (P1 w, P2 w, N2 w, N1 w, fingers of P1 and N1, rsil pieces, rsil length um)
 # The unit's N1 is drawn with four fingers, not two, so that its gates line up with P1's under one poly.
@@ -253,14 +255,14 @@ def column_poly(d, gate, y1, y2):
 # Unit cells
 
 def predrv(d, bank):
-    p_levels = dict(zip(P_NETS, P_LEVELS))
+    p_levels = dict(zip(P_NETS, PREDRV_P_LEVELS))
     n_levels = dict(zip(N_NETS, N_LEVELS))
     gates = dict(zip(GATE_NETS, GATE_LEVELS))
 
     # devices and their strips
     for x, (_, pw, pf, p_nets, gate_net), (_, nw, nf, n_nets) in zip(PREDRV_X, PREDRV, PREDRV_N):
         p = mos(d, "pmos", pw, pf, x, P_TOP, "top")
-        n = mos(d, "nmos", nw, nf, x - (30 if nw < 0.3 else 0), N_BOTTOM, "bottom")
+        n = mos(d, "nmos", nw, nf, x, N_BOTTOM, "bottom")
         wire_strips(d, p, p_nets, p_levels, {"vdd": VDD_RAIL[1] - 100}, upward=False)
         wire_strips(d, n, n_nets, n_levels, {"vss": VSS_RAIL[0] + 100}, upward=True)
 
@@ -279,7 +281,7 @@ def predrv(d, bank):
 
     # each track only from its net's first landing to its last
     spans = {}
-    for y in P_LEVELS + GATE_LEVELS[2:6] + N_LEVELS:
+    for y in [*p_levels.values(), gates["first"], gates["second"], *n_levels.values()]:
         pads = [shape.bbox() for shape in d.cell.shapes(d.layout.layer(*M2)).each() if shape.bbox().center().y == y]
         spans[y] = min(pad.left for pad in pads), max(pad.right for pad in pads)
         d.box(M2, spans[y][0], y - 100, spans[y][1], y + 100)
@@ -512,7 +514,7 @@ def draw():
         for group in sorted({entry[4] for entry in row_entries if entry[4] is not None}):
             span = [entry[0] for entry in row_entries if entry[4] == group]
             x1, x2 = min(span), max(span) + SLOT
-            tracks(row, x1, x2, GATE_LEVELS[:2] + list(SEG_N_LEVELS.values()) + list(SEG_P_LEVELS.values()))
+            tracks(row, x1, x2, ENABLE_LEVELS + list(SEG_N_LEVELS.values()) + list(SEG_P_LEVELS.values()))
             if len(span) > 1:
                 for y in SHARED_LEVELS:
                     row.box(M2, x1 + track_spans[y][0], y - 100, x2 - SLOT + track_spans[y][1], y + 100)
@@ -524,6 +526,7 @@ def draw():
                 row.box(M2, x1 + DRAIN_X - 100, DRAIN_STRAP - 100, x2 - SLOT + DRAIN_X + 100, DRAIN_STRAP + 100)
             d.label(M2, f"enpd{group}", x1 + 600, row.y(GATE_LEVELS[0]))
             d.label(M2, f"enpub{group}", x1 + 600, row.y(GATE_LEVELS[1]))
+            d.label(M2, f"preen{group}", x1 + 600, row.y(ENABLE_LEVELS[2]))
 
         # bank spines: a wide Metal4 strip, and in each slot of the bank a short Metal2 piece from the
         # data gate or the buffer's output to a jog up to the strip

@@ -1,6 +1,6 @@
 * 8:1 serializer and clocks
 .subckt serializer d0 d1 d2 d3 d4 d5 d6 d7 ck312 ck625 ck1g25 clk_en
-+ pre_p pre_n main_p main_n post_p post_n vdd vss
++ pre_p pre_n main_p main_n post_p post_n enr vdd vss
 
 * clocks
 xretime clk_en ck312 ck1g25 enr vdd vss en_retime

@@ -1,12 +1,23 @@
 * buckle-tx lane
 
-.subckt tx_lane d0 d1 d2 d3 d4 d5 d6 d7 ck312 ck625 ck1g25 clk_en
-+ enpub0 enpub1 enpub2 enpub3 enpub4 enpub5 enpub6 enpub7 enpub8 enpub9 enpub10 enpub11 enpub12 enpub13 enpub14 enpub15 enpub16
-+ enpd0 enpd1 enpd2 enpd3 enpd4 enpd5 enpd6 enpd7 enpd8 enpd9 enpd10 enpd11 enpd12 enpd13 enpd14 enpd15 enpd16
+.subckt tx_lane d0 d1 d2 d3 d4 d5 d6 d7 ck312 ck625 ck1g25 clk_en en_load
++ en_pu_b0 en_pu_b1 en_pu_b2 en_pu_b3 en_pu_b4 en_pu_b5 en_pu_b6 en_pu_b7 en_pu_b8 en_pu_b9 en_pu_b10 en_pu_b11 en_pu_b12 en_pu_b13 en_pu_b14 en_pu_b15 en_pu_b16
++ en_pd0 en_pd1 en_pd2 en_pd3 en_pd4 en_pd5 en_pd6 en_pd7 en_pd8 en_pd9 en_pd10 en_pd11 en_pd12 en_pd13 en_pd14 en_pd15 en_pd16
++ pre_en0 pre_en1 pre_en2 pre_en3 pre_en4 pre_en5 pre_en6 pre_en7 pre_en8 pre_en9 pre_en10 pre_en11 pre_en12 pre_en13 pre_en14 pre_en15 pre_en16
 + padp padn vdd vss vddq vssq
 
 * serializer and clocks
-xser d0 d1 d2 d3 d4 d5 d6 d7 ck312 ck625 ck1g25 clk_en pre_p pre_n main_p main_n post_p post_n vdd vss serializer
+xser d0 d1 d2 d3 d4 d5 d6 d7 ck312 ck625 ck1g25 clk_en pre_p pre_n main_p main_n post_p post_n enr vdd vss serializer
+
+* enable drivers, shared by both slices
+xen ck312 clk_en enr en_load
++ en_pu_b0 en_pu_b1 en_pu_b2 en_pu_b3 en_pu_b4 en_pu_b5 en_pu_b6 en_pu_b7 en_pu_b8 en_pu_b9 en_pu_b10 en_pu_b11 en_pu_b12 en_pu_b13 en_pu_b14 en_pu_b15 en_pu_b16
++ en_pd0 en_pd1 en_pd2 en_pd3 en_pd4 en_pd5 en_pd6 en_pd7 en_pd8 en_pd9 en_pd10 en_pd11 en_pd12 en_pd13 en_pd14 en_pd15 en_pd16
++ pre_en0 pre_en1 pre_en2 pre_en3 pre_en4 pre_en5 pre_en6 pre_en7 pre_en8 pre_en9 pre_en10 pre_en11 pre_en12 pre_en13 pre_en14 pre_en15 pre_en16
++ enpub0 enpub1 enpub2 enpub3 enpub4 enpub5 enpub6 enpub7 enpub8 enpub9 enpub10 enpub11 enpub12 enpub13 enpub14 enpub15 enpub16
++ enpd0 enpd1 enpd2 enpd3 enpd4 enpd5 enpd6 enpd7 enpd8 enpd9 enpd10 enpd11 enpd12 enpd13 enpd14 enpd15 enpd16
++ preen0 preen1 preen2 preen3 preen4 preen5 preen6 preen7 preen8 preen9 preen10 preen11 preen12 preen13 preen14 preen15 preen16
++ vdd vss enable_drive
 
 * slices, each a driver side with its pad
 * P side follows main, N side its complement
@@ -14,10 +25,12 @@ xser d0 d1 d2 d3 d4 d5 d6 d7 ck312 ck625 ck1g25 clk_en pre_p pre_n main_p main_n
 xsidep main_p post_n pre_n
 + enpub0 enpub1 enpub2 enpub3 enpub4 enpub5 enpub6 enpub7 enpub8 enpub9 enpub10 enpub11 enpub12 enpub13 enpub14 enpub15 enpub16
 + enpd0 enpd1 enpd2 enpd3 enpd4 enpd5 enpd6 enpd7 enpd8 enpd9 enpd10 enpd11 enpd12 enpd13 enpd14 enpd15 enpd16
++ preen0 preen1 preen2 preen3 preen4 preen5 preen6 preen7 preen8 preen9 preen10 preen11 preen12 preen13 preen14 preen15 preen16
 + padp vdd vss vddq vssq slice
 xsiden main_n post_p pre_p
 + enpub0 enpub1 enpub2 enpub3 enpub4 enpub5 enpub6 enpub7 enpub8 enpub9 enpub10 enpub11 enpub12 enpub13 enpub14 enpub15 enpub16
 + enpd0 enpd1 enpd2 enpd3 enpd4 enpd5 enpd6 enpd7 enpd8 enpd9 enpd10 enpd11 enpd12 enpd13 enpd14 enpd15 enpd16
++ preen0 preen1 preen2 preen3 preen4 preen5 preen6 preen7 preen8 preen9 preen10 preen11 preen12 preen13 preen14 preen15 preen16
 + padn vdd vss vddq vssq slice
 
 * supply decoupling

@@ -14,11 +14,11 @@ module code_stepper #(
   output logic [7:0]  code_pd,
   output logic        stepping,
   output logic [16:0] en_pu_b,
-  output logic [16:0] en_pd
+  output logic [16:0] en_pd,
+  output logic [16:0] pre_en,
+  output logic        en_load,
+  output logic        released
 );
-
-  // Main bank groups 0 to 7, post and pre 8 to 16
-  localparam logic [16:0] MAIN = 17'h000ff;
 
   // One quarter-unit toward the target
   function automatic logic [7:0] toward(input logic [7:0] code, input logic [7:0] target);
@@ -27,87 +27,83 @@ module code_stepper #(
     else toward = code;
   endfunction
 
-  logic [7:0] plan_pu, plan_pd, after_pu, after_pd;
-  logic [16:0] mapped_pu, mapped_pd, plan_pu_groups, plan_pd_groups;
-  logic [16:0] now_pu_groups, now_pd_groups, bridge_pu, bridge_pd;
-  logic ready, middle, drove;
+  logic [7:0] plan_pu, plan_pd, map_pu, map_pd, word_pu, word_pd, next_pu, next_pd, want_pu, want_pd;
+  logic [16:0] mapped_pu, mapped_pd, word_pu_groups, word_pd_groups, next_pu_groups, next_pd_groups;
+  logic [16:0] drive_pu_b, drive_pd, following_pu, following_pd, now_on, before_on;
+  logic fresh, differs, quiet, take;
 
-  // Map the planned codes into a register
-  // The bank map alone takes most of the word clock at the slow corner, so its result waits a word
-  // clock in plan_*_groups and a step takes three word clocks: the map, the bridge and the new word.
-  ffe_map u_map (.n_pu(plan_pu), .n_pd(plan_pd), .w_pre, .w_post, .pu_groups(mapped_pu), .pd_groups(mapped_pd));
+  // Map the planned codes over two word clocks
+  // The map registers its tap products, and its groups are registered here with the codes they
+  // came from, so every word the stepper can take is the map of one set of codes and taps.
+  ffe_map u_map (.clk, .n_pu(plan_pu), .n_pd(plan_pd), .w_pre, .w_post, .pu_groups(mapped_pu), .pd_groups(mapped_pd));
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      plan_pu_groups <= '0;
-      plan_pd_groups <= '0;
-    end else begin
-      plan_pu_groups <= mapped_pu;
-      plan_pd_groups <= mapped_pd;
-    end
+  always_ff @(posedge clk) begin
+    map_pu <= plan_pu;
+    map_pd <= plan_pd;
+    word_pu <= map_pu;
+    word_pd <= map_pd;
+    word_pu_groups <= mapped_pu;
+    word_pd_groups <= mapped_pd;
   end
 
-  // Bridge word of a step
-  // The main bank takes both codes' groups and the post and pre banks only the groups that both
-  // share, so a carry never leaves the subtracting taps driving alone for a word. The enables hold
-  // the groups of the codes the driver is on.
-  assign now_pu_groups = ~en_pu_b;
-  assign now_pd_groups = en_pd;
-  assign bridge_pu = ((now_pu_groups | plan_pu_groups) & MAIN) | (now_pu_groups & plan_pu_groups & ~MAIN);
-  assign bridge_pd = ((now_pd_groups | plan_pd_groups) & MAIN) | (now_pd_groups & plan_pd_groups & ~MAIN);
+  // Take a mapped word one step on from the next word
+  // A word mapped from an older plan is left alone, so the codes never move by more than a
+  // quarter-unit. A tap write gives a new word on the same codes and is taken the same way, but
+  // only once the last word has been driven for a word clock, so that every change gets its own
+  // leading and trailing pre-driver word clock.
+  assign want_pu = toward(next_pu, target_pu);
+  assign want_pd = toward(next_pd, target_pd);
+  assign fresh = word_pu == want_pu && word_pd == want_pd;
+  assign differs = word_pu_groups != next_pu_groups || word_pd_groups != next_pd_groups || word_pu != next_pu
+                   || word_pd != next_pd;
+  assign quiet = next_pu_groups == ~en_pu_b && next_pd_groups == en_pd && !en_load;
+  assign take = driver_on && fresh && differs && quiet;
 
-  assign after_pu = toward(plan_pu, target_pu);
-  assign after_pd = toward(plan_pd, target_pd);
+  // Drive the next word a word clock after it is taken, and every group off at once with the driver off
+  assign following_pu = !driver_on ? '0 : take ? word_pu_groups : next_pu_groups;
+  assign following_pd = !driver_on ? '0 : take ? word_pd_groups : next_pd_groups;
+  assign drive_pu_b = driver_on ? ~next_pu_groups : '1;
+  assign drive_pd = driver_on ? next_pd_groups : '0;
 
-  // Step with the driver on, load directly with it off
+  // Register the plan, the words and the pre-driver enables
+  // A pre-driver is on from a word clock before its group turns on to a word clock after it turns
+  // off, so pre_en takes the groups of the next word, the driven word and the two driven before it.
+  assign now_on = ~en_pu_b | en_pd;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      code_pu <= RESET_CODE;
-      code_pd <= RESET_CODE;
       plan_pu <= RESET_CODE;
       plan_pd <= RESET_CODE;
-      ready <= 1'b0;
-      middle <= 1'b0;
-      drove <= 1'b0;
+      next_pu <= RESET_CODE;
+      next_pd <= RESET_CODE;
+      next_pu_groups <= '0;
+      next_pd_groups <= '0;
+      code_pu <= RESET_CODE;
+      code_pd <= RESET_CODE;
       en_pu_b <= '1;
       en_pd <= '0;
-    end else if (!driver_on) begin
-      code_pu <= target_pu;
-      code_pd <= target_pd;
-      plan_pu <= target_pu;
-      plan_pd <= target_pd;
-      ready <= plan_pu == target_pu && plan_pd == target_pd;
-      middle <= 1'b0;
-      drove <= 1'b0;
-      en_pu_b <= '1;
-      en_pd <= '0;
-    end else if (middle) begin
-      code_pu <= plan_pu;
-      code_pd <= plan_pd;
-      plan_pu <= after_pu;
-      plan_pd <= after_pd;
-      ready <= after_pu == plan_pu && after_pd == plan_pd;
-      middle <= 1'b0;
-      en_pu_b <= ~plan_pu_groups;
-      en_pd <= plan_pd_groups;
-    end else if (!ready) begin
-      ready <= 1'b1;
-    end else if (drove && (plan_pu != code_pu || plan_pd != code_pd)) begin
-      middle <= 1'b1;
-      en_pu_b <= ~bridge_pu;
-      en_pd <= bridge_pd;
+      before_on <= '0;
+      pre_en <= '0;
+      en_load <= 1'b0;
     end else begin
-      code_pu <= plan_pu;
-      code_pd <= plan_pd;
-      plan_pu <= after_pu;
-      plan_pd <= after_pd;
-      ready <= after_pu == plan_pu && after_pd == plan_pd;
-      drove <= 1'b1;
-      en_pu_b <= ~plan_pu_groups;
-      en_pd <= plan_pd_groups;
+      plan_pu <= driver_on ? want_pu : target_pu;
+      plan_pd <= driver_on ? want_pd : target_pd;
+      next_pu <= !driver_on ? target_pu : take ? word_pu : next_pu;
+      next_pd <= !driver_on ? target_pd : take ? word_pd : next_pd;
+      next_pu_groups <= following_pu;
+      next_pd_groups <= following_pd;
+      code_pu <= driver_on ? next_pu : target_pu;
+      code_pd <= driver_on ? next_pd : target_pd;
+      en_pu_b <= drive_pu_b;
+      en_pd <= drive_pd;
+      before_on <= now_on;
+      pre_en <= following_pu | following_pd | ~drive_pu_b | drive_pd | now_on | before_on;
+      en_load <= drive_pu_b != en_pu_b || drive_pd != en_pd;
     end
   end
 
-  assign stepping = middle || !ready || code_pu != target_pu || code_pd != target_pd;
+  assign stepping = code_pu != target_pu || code_pd != target_pd || en_load || pre_en != now_on
+                    || (driver_on && differs) || next_pu_groups != ~en_pu_b || next_pd_groups != en_pd;
+  assign released = !driver_on && pre_en == '0 && !en_load && en_pu_b == '1 && en_pd == '0;
 
 endmodule

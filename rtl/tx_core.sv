@@ -23,6 +23,8 @@ module tx_core #(
   output logic        clk_en,
   output logic [16:0] en_pu_b,
   output logic [16:0] en_pd,
+  output logic [16:0] pre_en,
+  output logic        en_load,
 
   output logic [7:0]  rcode_pua,
   output logic [7:0]  rcode_pub,
@@ -40,8 +42,11 @@ module tx_core #(
 
   clock_divider u_divider (.clk312, .rst_n, .clk_word(free_word));
 
-  wake u_wake (.clk_word(free_word), .rst_n, .reg_write, .reg_addr, .reg_wdata, .sleep_ack, .idle_request, .awake,
-              .awake_gearbox);
+  // The core clock stops only once the stepper has let go of every pre-driver and en_load.
+  logic driver_released;
+
+  wake u_wake (.clk_word(free_word), .rst_n, .reg_write, .reg_addr, .reg_wdata,
+              .sleep_ack(sleep_ack && driver_released), .idle_request, .awake, .awake_gearbox);
 
   clock_gate u_core_gate (.clk(free_word), .enable(awake), .gated(core_clock));
 
@@ -78,7 +83,7 @@ module tx_core #(
   // Driver codes and enables
   code_stepper #(.RESET_CODE(RESET_CODE)) u_stepper (
     .clk(core_clock), .rst_n, .driver_on, .target_pu, .target_pd, .w_pre, .w_post, .code_pu(drive_pu),
-    .code_pd(drive_pd), .stepping, .en_pu_b, .en_pd);
+    .code_pd(drive_pd), .stepping, .en_pu_b, .en_pd, .pre_en, .en_load, .released(driver_released));
 
   // Data words
   logic [15:0] prbs_word;

@@ -100,7 +100,8 @@ module idle_search_tb;
       watchdog = dut.u_zcal.watchdog;
       repeat (8) @(posedge word_clock);
       quiet = dut.u_zcal.busy === 1'b0 && cal_en === 1'b0 && vref_en === 1'b0 && clk_en === 1'b0
-              && en_pu_b === 17'h1ffff && en_pd === 17'h0 && {rcode_pua, rcode_pub, rcode_pd} === 24'h0;
+              && en_pu_b === 17'h1ffff && en_pd === 17'h0 && pre_en === 17'h0 && en_load === 1'b0
+              && {rcode_pua, rcode_pub, rcode_pd} === 24'h0;
       repeat (IDLE_WORDS) @(posedge word_clock);
 
       // Wake, then let the fresh search finish

@@ -34,13 +34,30 @@ module logic_tb;
   endtask
 
   // Mark output bits that are x or z
-  function automatic logic [146:0] unknown_bits();
-    logic [146:0] outputs;
+  function automatic logic [164:0] unknown_bits();
+    logic [164:0] outputs;
 
-    outputs = {word_clock, reg_rdata, payload_ready, rx_lock, rx_error, d8, clk_en, en_pu_b, en_pd,
+    outputs = {word_clock, reg_rdata, payload_ready, rx_lock, rx_error, d8, clk_en, en_pu_b, en_pd, pre_en, en_load,
                rcode_pua, rcode_pub, rcode_pd, cal_en, cal_sel, cal_swap, cal_clk, vref_en};
-    for (int k = 0; k < 147; k++) unknown_bits[k] = outputs[k] !== 1'b0 && outputs[k] !== 1'b1;
+    for (int k = 0; k < 165; k++) unknown_bits[k] = outputs[k] !== 1'b0 && outputs[k] !== 1'b1;
   endfunction
+
+  // Main bank quarter-units of one code, rounded as the bank map does
+  function automatic integer main_quarters(input integer n, input integer pre, input integer post);
+    integer n_post, n_pre;
+
+    n_post = (post * n + 128) / 256;
+    n_pre = (pre * n + 128) / 256;
+    if (n_post > 31) n_post = 31;
+    if (n_pre > 15) n_pre = 15;
+    main_quarters = n - 2 * n_post - 2 * n_pre;
+  endfunction
+
+  // Write w_post and let the stepper take the new word
+  task automatic write_post(input integer w_pre, input integer post);
+    write_reg(TAPS, {1'b0, 7'(post), 1'b0, 7'(w_pre)});
+    wait_words(12);
+  endtask
 
   // Wait for lock, then check a stretch of error-free words
   task automatic check_data(input string name, input integer words);
@@ -79,8 +96,8 @@ module logic_tb;
   initial begin : scenario
     string second_table, far_table;
     integer expect_pu, expect_pd, expect2_pu, expect2_pd, w_pre, w_post;
-    logic [146:0] unknown;
-    integer waited, wake_clocks, dead_clocks, lost, matched, first;
+    logic [164:0] unknown;
+    integer waited, wake_clocks, dead_clocks, lost, matched, first, carry_post;
     logic [15:0] codes, taps, status, codes_after, taps_after, errors;
     logic [33:0] enables_before;
     logic [65:0] difference;
@@ -130,8 +147,8 @@ module logic_tb;
     enables_before = {en_pu_b, en_pd};
     write_reg(CONTROL, RUN | IDLE);
     wait_words(8);
-    if (en_pu_b !== 17'h1ffff || en_pd !== 17'h0 || clk_en !== 1'b0 || vref_en !== 1'b0 || cal_en !== 1'b0
-        || {rcode_pua, rcode_pub, rcode_pd} !== 24'h0)
+    if (en_pu_b !== 17'h1ffff || en_pd !== 17'h0 || pre_en !== 17'h0 || en_load !== 1'b0 || clk_en !== 1'b0
+        || vref_en !== 1'b0 || cal_en !== 1'b0 || {rcode_pua, rcode_pub, rcode_pd} !== 24'h0)
       fail("idle left an enable, a clock or vref on");
     core_edges = 0;
     wait_words(64);
@@ -176,6 +193,31 @@ module logic_tb;
     $display("enables n_pu=%0d n_pd=%0d w_pre=%0d w_post=%0d en_pu_b=%h en_pd=%h",
              codes_after[7:0], codes_after[15:8], w_pre, w_post, en_pu_b, en_pd);
     check_data("after_recalibrate", 64);
+
+    // Write the taps while PRBS7 runs, by one and across the main carry at the codes held
+    read_reg(CODES, codes_after);
+    carry_post = -1;
+    for (int post = w_post + 1; post < 128 && carry_post < 0; post++)
+      if (main_quarters(codes_after[7:0], w_pre, post) < 64 && main_quarters(codes_after[7:0], w_pre, post - 1) >= 64)
+        carry_post = post;
+    if (carry_post < 0) fail("no w_post moves the main bank across its carry at the codes held");
+    write_reg(ERRORS, 16'd0);
+    window = "taps";
+    write_post(w_pre, w_post + 1);
+    write_post(w_pre, w_post);
+    if (carry_post > 0) begin
+      write_post(w_pre, carry_post - 1);
+      write_post(w_pre, carry_post);
+      write_post(w_pre, carry_post - 1);
+      write_post(w_pre, w_post);
+    end
+    window = "";
+    read_reg(ERRORS, errors);
+    read_reg(TAPS, taps_after);
+    $display("step taps n_pu=%0d carry_w_post=%0d errors=%0d locked=%0d taps=%h", codes_after[7:0], carry_post, errors,
+             rx_lock, taps_after);
+    if (errors != 0 || rx_lock !== 1'b1) fail("data had errors or lost lock while the taps were written");
+    if (taps_after != taps) fail("the taps did not return to their first setting");
 
     // Payload through the lane
     write_reg(CONTROL, RUN | PAYLOAD);

@@ -26,16 +26,17 @@
     was_busy = dut.u_zcal.busy === 1'b1;
   end
 
-  // Print the driver's codes and enables at every change inside a named window
+  // Print the driver's codes, the taps and the enables at every change inside a named window
   string window = "";
-  logic [49:0] shown;
+  logic [81:0] shown;
 
   always @(negedge word_clock) begin
     if (window == "") begin
       shown = 'x;
-    end else if ({dut.drive_pu, dut.drive_pd, en_pu_b, en_pd} !== shown) begin
-      shown = {dut.drive_pu, dut.drive_pd, en_pu_b, en_pd};
-      $display("change %s %0d %0d %0d %h %h", window, cycle, dut.drive_pu, dut.drive_pd, en_pu_b, en_pd);
+    end else if ({dut.drive_pu, dut.drive_pd, dut.w_pre, dut.w_post, en_pu_b, en_pd, pre_en, en_load} !== shown) begin
+      shown = {dut.drive_pu, dut.drive_pd, dut.w_pre, dut.w_post, en_pu_b, en_pd, pre_en, en_load};
+      $display("change %s %0d %0d %0d %0d %0d %h %h %h %b", window, cycle, dut.drive_pu, dut.drive_pd, dut.w_pre,
+               dut.w_post, en_pu_b, en_pd, pre_en, en_load);
     end
   end
 

@@ -9,5 +9,6 @@
   logic [15:0] payload = '0;
   logic word_clock, payload_ready, rx_lock, rx_error, clk_en, vref_en;
   logic [7:0] d8, rcode_pua, rcode_pub, rcode_pd;
-  logic [16:0] en_pu_b, en_pd;
+  logic [16:0] en_pu_b, en_pd, pre_en;
+  logic en_load;
   logic cal_en, cal_sel, cal_swap, cal_clk, cmp_out;

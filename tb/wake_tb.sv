@@ -22,8 +22,8 @@ module wake_tb;
   initial begin : scenario
     integer w_pre, w_post, count, waited, idle_words, d8_changes;
     logic [15:0] codes, taps, status, codes_after, taps_after;
-    logic [16:0] pu_before, pd_before, pu_and, pd_or;
-    logic clk_en_or;
+    logic [16:0] pu_before, pd_before, pu_and, pd_or, pre_or;
+    logic clk_en_or, load_or;
     logic [7:0] idle_d8, low_byte;
     logic held;
 
@@ -61,6 +61,8 @@ module wake_tb;
     repeat (8) @(posedge word_clock);
     pu_and = '1;
     pd_or = '0;
+    pre_or = '0;
+    load_or = 1'b0;
     clk_en_or = 1'b0;
     d8_changes = 0;
     #0.4 idle_d8 = d8;
@@ -69,12 +71,14 @@ module wake_tb;
       @(posedge clk312);
       #0.4 pu_and &= en_pu_b;
       pd_or |= en_pd;
+      pre_or |= pre_en;
+      load_or |= en_load;
       clk_en_or |= clk_en;
       if (d8 !== idle_d8) d8_changes += 1;
       if (word_clock) idle_words += 1;
     end
-    $display("idle word_clocks=%0d en_pu_b_and=%h en_pd_or=%h clk_en_or=%0d d8=%0d d8_changes=%0d", idle_words,
-             pu_and, pd_or, clk_en_or, idle_d8, d8_changes);
+    $display("idle word_clocks=%0d en_pu_b_and=%h en_pd_or=%h pre_en_or=%h en_load_or=%0d clk_en_or=%0d d8=%0d d8_changes=%0d",
+             idle_words, pu_and, pd_or, pre_or, load_or, clk_en_or, idle_d8, d8_changes);
 
     // Wake, and print each word clock from the one that takes the command
     @(posedge word_clock);
@@ -86,7 +90,8 @@ module wake_tb;
       if (clock == 0) reg_write <= 1'b0;
       #0.4 low_byte = d8;
       @(posedge clk312);
-      #0.4 $display("clock %0d clk_en=%b en_pu_b=%h en_pd=%h d8=%0d %0d", clock, clk_en, en_pu_b, en_pd, low_byte, d8);
+      #0.4 $display("clock %0d clk_en=%b en_pu_b=%h en_pd=%h pre_en=%h en_load=%b d8=%0d %0d", clock, clk_en, en_pu_b,
+                    en_pd, pre_en, en_load, low_byte, d8);
     end
 
     // Read the codes back

@@ -302,6 +302,12 @@ def test_return_loss_deck_takes_the_slice_from_the_netlist(tmp_path):
     assert sum(line.rstrip().endswith(" slice") for line in deck.splitlines()) == 3
     assert "print cpad" in deck
 
+    # the driven slices' pre-drivers follow their groups, and the off slice's stay off
+    assert sum(line.startswith("Bpreen") for line in deck.splitlines()) == codes.GROUPS
+    off = next(line for line in deck.splitlines() if line.startswith("Xsliceoff")).split()
+    assert off[4:4 + 3 * codes.GROUPS] == codes.enable_nets("off_").split()
+    assert all(f"Voff_preen{bit} off_preen{bit} 0 0" in deck.splitlines() for bit in range(codes.GROUPS))
+
 
 def test_idle_deck_instances_match_their_subcircuits(tmp_path):
     deck = blocks.idle_deck(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.2, 104, 106)
@@ -319,9 +325,10 @@ def test_idle_deck_instances_match_their_subcircuits(tmp_path):
     nodes = instance_nodes(deck, "xtx")
     assert len(nodes) == len(lane)
     by_port = dict(zip(lane, nodes))
-    assert by_port["clk_en"] == "vss"
-    assert {by_port[f"enpub{bit}"] for bit in range(codes.GROUPS)} == {"vdd"}
-    assert {by_port[f"enpd{bit}"] for bit in range(codes.GROUPS)} == {"vss"}
+    assert by_port["clk_en"] == by_port["en_load"] == "vss"
+    assert {by_port[f"en_pu_b{bit}"] for bit in range(codes.GROUPS)} == {"vdd"}
+    assert {by_port[f"en_pd{bit}"] for bit in range(codes.GROUPS)} == {"vss"}
+    assert {by_port[f"pre_en{bit}"] for bit in range(codes.GROUPS)} == {"vss"}
 
 
 def test_side_by_side_steps_run_together_and_return_by_name():

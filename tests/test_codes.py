@@ -82,6 +82,30 @@ def test_pull_up_and_pull_down_stay_apart():
     assert enpd[:8] == [0, 1, 1, 1, 1, 1, 1, 1] and enpd[8:] == [0] * 9
 
 
+def test_preen_follows_its_group_in_ngspice(tmp_path):
+    from buckle import kit
+
+    # group 0 pull-up only, 1 pull-down only, 2 both, 3 off, then group 3 switched on by an alter
+    enpub = [0, 1, 0] + [1] * 14
+    enpd = [0, 1, 1] + [0] * 14
+    deck = tmp_path / "preen.sp"
+    deck.write_text("\n".join(["preen ties", codes.enable_sources(1.2, enpub, enpd),
+                               *(f"Rload{bit} preen{bit} 0 10k" for bit in range(codes.GROUPS)),
+                               ".control", "op", "print v(preen0) v(preen1) v(preen2) v(preen3)",
+                               "alter venpd3 dc = 1.2", "op", "let late = v(preen3)", "print late", ".endc", ".end", ""]))
+    text = kit.run(deck, tmp_path / "preen.log")
+    assert [codes.printed(text, f"v(preen{bit})") for bit in range(4)] == pytest.approx([1.2, 1.2, 1.2, 0.0], abs=1e-9)
+    assert codes.printed(text, "late") == pytest.approx(1.2, abs=1e-9)
+
+
+def test_slice_enable_ports_in_order():
+    nets = codes.enable_nets("off_").split()
+    assert len(nets) == 3 * codes.GROUPS
+    assert nets[0] == "off_enpub0" and nets[17] == "off_enpd0" and nets[34] == "off_preen0" and nets[-1] == "off_preen16"
+    words = codes.side_instance().split()
+    assert words[4:4 + 51] == codes.enable_nets().split() and words[-1] == "slice"
+
+
 @pytest.mark.parametrize("arguments", [(192, 0, 0), (-1, 0, 0), (10.0, 0, 0), ("10", 0, 0), (None, 0, 0),
                                        (True, 0, 0), (10, -1, 0), (10, 0, 128), (10, 0, 2.5), (64, 127, 127)])
 def test_garbled_counts_raise(arguments):

@@ -140,7 +140,7 @@ def test_wires_read_and_refused(tmp_path):
 def test_slice_schematic_ports_and_esd_cells():
     ports, esd, lines = extract.schematic(ROOT / "levels" / "slice.spice", "slice")
     assert ports == ["main", "post", "pre", *(f"enpub{bit}" for bit in range(17)), *(f"enpd{bit}" for bit in range(17)),
-                     "pad", "vdd", "vss", "vddq", "vssq"]
+                     *(f"preen{bit}" for bit in range(17)), "pad", "vdd", "vss", "vddq", "vssq"]
     assert sorted(esd) == [("diodevdd_2kv", ("vddq", "pad", "vssq")), ("diodevss_2kv", ("vddq", "pad", "vssq"))]
     assert lines > 2
 

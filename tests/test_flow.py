@@ -187,18 +187,22 @@ def test_bench_prints_every_figure(tmp_path, capsys, running):
     assert "cpu_s = " in out
 
 
-# Enable skew
+# Enable arrivals
 
 def test_enable_figures_read_one_corner():
     figures = flow_reports.enable_figures(case("corner_slow.rpt"), "slow")
     assert figures["enable_spread_ns"] == pytest.approx(0.1608)
     assert figures["enable_latest_ns"] - figures["enable_earliest_ns"] == pytest.approx(0.3099)
-    assert figures["enable_checks"] == 2244
+    assert figures["en_load_earliest_ns"] == pytest.approx(2.3102)
+    assert figures["en_load_latest_ns"] == pytest.approx(2.5495)
+    assert figures["pre_en_earliest_ns"] == pytest.approx(2.2615)
+    assert figures["pre_en_latest_ns"] == pytest.approx(2.6245)
 
 
 @pytest.mark.parametrize("name, message", [("corner_slow_no_enable.rpt", "lacks enable_earliest_ns"),
                                            ("corner_slow_enable_garbled.rpt", "not a number"),
-                                           ("corner_fast_few_checks.rpt", "fewer than one a bit")])
+                                           ("corner_fast_no_en_load.rpt", "lacks en_load_earliest_ns"),
+                                           ("corner_slow_pre_en_reversed.rpt", "pre_en arrivals are out of order")])
 def test_enable_figures_reject_bad_reports(name, message):
     corner = name.split("_")[1]
     with pytest.raises(flow_reports.ReportError, match=message):
@@ -210,15 +214,19 @@ def test_enable_spread_beyond_its_window_fails():
     with pytest.raises(flow_reports.ReportError, match="arrival window"):
         flow_reports.enable_figures(text, "slow")
     with pytest.raises(flow_reports.ReportError, match="twice"):
-        flow_reports.enable_figures(text + "enable_checks 2244\n", "slow")
+        flow_reports.enable_figures(text + "en_load_latest_ns 2.5495\n", "slow")
 
 
-def test_bench_fails_on_enable_skew_over_the_bound(tmp_path, capsys, running):
+def test_bench_prints_each_corners_arrivals(tmp_path, capsys, running):
     work = work_folder(tmp_path / "work", fast="corner_fast_skewed.rpt")
-    assert load_bench("flow").main(["--work", str(work), "--dir", str(tmp_path / "run")]) == 1
-    output = capsys.readouterr()
-    assert "enable_skew_ns = 0.4600\n" in output.out
-    assert "exceeds 0.4 ns" in output.err
+    assert load_bench("flow").main(["--work", str(work), "--dir", str(tmp_path / "run")]) == 0
+    output = capsys.readouterr().out
+    # the larger spread is at fast here
+    assert "enable_skew_ns = 0.4600\n" in output
+    assert "enable_latest_slow_ns = 2.5726\n" in output
+    assert "en_load_latest_slow_ns = 2.5495\n" in output
+    assert "pre_en_earliest_fast_ns = 0.9402\n" in output
+    assert "clk_en_latest_slow_ns = 2.7840\n" in output
 
 
 def test_bench_fails_on_a_report_without_enables(tmp_path, capsys):

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from buckle import channel, codes, eye, ffe, kit, lane, logic, prbs
+from buckle import channel, eye, ffe, kit, lane, logic, prbs
 
 CASES = Path(__file__).resolve().parent / "cases"
 UI = 400e-12
@@ -107,11 +107,12 @@ def test_lane_deck_carries_the_simulation_settings(tmp_path):
     netlist = tmp_path / "cells.spice"
     header.write_text("* header\n")
     netlist.write_text("* cells\n")
-    bits, _, enable_cycles = recorded_wake()
-    enpub, enpd = codes.enables(104, 105, 0, 10)
+    bits, _, _ = recorded_wake()
+    run = logic.parse_wake((CASES / "wake_run.log").read_text())
+    run["rise"], run["enabled"] = logic.check_wake(run)
+    schedule = lane.pin_schedule(run["clocks"], run["rise"], lane.START, (2.8e-9, 2.6e-9))
     stop = lane.START + (len(bits) + lane.TAIL_UI) * UI
-    text = lane.deck(header, netlist, tmp_path, VDD, bits, enpub, enpd, lane.START, stop, enable_cycles,
-                     (2.8e-9, 2.6e-9)).read_text()
+    text = lane.deck(header, netlist, tmp_path, VDD, bits, schedule, lane.START, stop).read_text()
     tran = [line.split() for line in text.splitlines() if line.startswith("tran ")]
     assert len(tran) == 1
     assert float(tran[0][1]) == pytest.approx(lane.STEP)
@@ -131,8 +132,8 @@ def test_lane_run_holds_the_counted_bits_at_the_far_end():
     stop = lane.START + (len(bits) + lane.TAIL_UI) * UI
     assert first >= lane.SETTLING_BITS and first + lane.COUNTED_BITS <= len(bits)
     assert far_delay + (first + lane.COUNTED_BITS + 1) * UI < stop
-    # the run stays within two words of 176 sent bits
-    assert len(bits) <= lane.WORDS * 8 + 16
+    # the run sends the settling bits and the counted words after the driver turns on
+    assert len(bits) == first - lane.SETTLING_BITS + lane.WORDS * 8
 
 
 def test_sent_bits_take_d0_of_each_word_first():
@@ -201,11 +202,12 @@ def split_columns(time_s, scale=None):
     """Supply and probe currents of a lane that draws known amounts, ripple averaging to zero."""
     ripple = 0.5e-3 * np.sin(2 * np.pi * time_s / (2 * UI))
     draws = {"i(vvddq)": 10e-3, lane.SERIALIZER: 3e-3, lane.SLICES[0]: 2e-3, lane.SLICES[1]: 2.5e-3,
-             lane.CLOCKS[0]: 0.25e-3, lane.CLOCKS[1]: 0.5e-3, lane.CLOCKS[2]: 1e-3}
+             lane.CLOCKS[0]: 0.25e-3, lane.CLOCKS[1]: 0.5e-3, lane.CLOCKS[2]: 1e-3, lane.ENABLES: 0.05e-3}
     draws.update(scale or {})
     columns = {name: -(value + ripple) for name, value in draws.items()}
     # The core supply also feeds 0.1 mA of decap leakage that no probe sees
-    columns["i(vvdd)"] = -(draws[lane.SERIALIZER] + draws[lane.SLICES[0]] + draws[lane.SLICES[1]] + 0.1e-3 + ripple)
+    columns["i(vvdd)"] = -(draws[lane.SERIALIZER] + draws[lane.SLICES[0]] + draws[lane.SLICES[1]]
+                           + draws[lane.ENABLES] + 0.1e-3 + ripple)
     return columns
 
 
@@ -219,8 +221,9 @@ def test_energy_split_of_known_currents():
     assert parts["predriver"] == pytest.approx(4.5e-3 * joules, rel=1e-3)
     assert parts["serializer"] == pytest.approx(1.25e-3 * joules, rel=1e-3)
     assert parts["clocks"] == pytest.approx(1.75e-3 * joules, rel=1e-3)
-    total = VDD * UI * (10e-3 + 7.6e-3)
-    assert lane.split_error_pct(parts, total) == pytest.approx(100 * 0.1 / 17.6, rel=1e-3)
+    assert parts["enables"] == pytest.approx(0.05e-3 * joules, rel=1e-3)
+    total = VDD * UI * (10e-3 + 7.65e-3)
+    assert lane.split_error_pct(parts, total) == pytest.approx(100 * 0.1 / 17.65, rel=1e-3)
 
     # Doubling the fast clock moves its energy out of the serializer's share
     doubled = lane.energy_split(time_s, VDD, split_columns(time_s, {lane.CLOCKS[2]: 2e-3}), start, stop, UI)
@@ -237,6 +240,10 @@ def test_energy_split_refuses_a_reversed_or_missing_probe():
     reversed_slice[lane.SLICES[1]] = -columns[lane.SLICES[1]]
     with pytest.raises(ValueError):
         lane.energy_split(time_s, VDD, reversed_slice, start, stop, UI)
+    reversed_enables = dict(columns)
+    reversed_enables[lane.ENABLES] = -columns[lane.ENABLES]
+    with pytest.raises(ValueError):
+        lane.energy_split(time_s, VDD, reversed_enables, start, stop, UI)
     # Clocks drawing more than the whole serializer means the probes are swapped
     with pytest.raises(ValueError):
         lane.energy_split(time_s, VDD, split_columns(time_s, {lane.CLOCKS[0]: 4e-3}), start, stop, UI)

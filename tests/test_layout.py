@@ -88,7 +88,7 @@ def drawn_constants(*names):
 
 
 def schematic_sizes(path):
-    """Each transistor's w in um and finger count, by instance name."""
+    """Each transistor's w in um and finger count, by instance name, in the file's order."""
     sizes = {}
     for line in path.read_text().splitlines():
         match = re.match(r"(X[PN]\d+)\s.*\ssg13_lv_[np]mos\s+w=([\d.]+)u\s+l=\S+\s+ng=(\d+)", line)
@@ -97,14 +97,30 @@ def schematic_sizes(path):
     return sizes
 
 
+def schematic_gates(path):
+    """Each transistor's gate net, by instance name."""
+    return dict(re.findall(r"^(X[PN]\d+)\s+\S+\s+(\S+)\s.*sg13_lv_[np]mos", path.read_text(), re.M))
+
+
 def test_drawn_predriver_matches_its_schematic():
     drawn = drawn_constants("PREDRV", "PREDRV_N")
-    sizes = schematic_sizes(ROOT / "cells" / "predrv.spice")
-    assert len(sizes) == len(drawn["PREDRV"]) + len(drawn["PREDRV_N"]) == 14
-    for index, (_, width, fingers, *_) in enumerate(drawn["PREDRV"], 1):
-        assert sizes[f"XP{index}"] == (width, fingers), f"XP{index}"
-    for index, (_, width, fingers, _) in enumerate(drawn["PREDRV_N"], 1):
-        assert sizes[f"XN{index}"] == (width, fingers), f"XN{index}"
+    path = ROOT / "cells" / "predrv.spice"
+    sizes, gates = schematic_sizes(path), schematic_gates(path)
+    pmos = sorted((name for name in sizes if name.startswith("XP")), key=lambda name: int(name[2:]))
+    nmos = sorted((name for name in sizes if name.startswith("XN")), key=lambda name: int(name[2:]))
+    assert len(pmos) == len(drawn["PREDRV"]) == 4 and len(nmos) == len(drawn["PREDRV_N"]) == 4
+    for name, (_, width, fingers, _, gate) in zip(pmos, drawn["PREDRV"]):
+        assert sizes[name] == (width, fingers) and gates[name] == gate, name
+    for name, (_, width, fingers, _) in zip(nmos, drawn["PREDRV_N"]):
+        assert sizes[name] == (width, fingers), name
+
+
+def test_predriver_gate_reading_on_a_known_line(tmp_path):
+    cell = tmp_path / "cell.spice"
+    cell.write_text("XP5 first preen vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m={copies}  ; off pin\n"
+                    "XN7 sigb second vss sub sg13_lv_nmos w=2.6u l=0.13u ng=4\n")
+    assert schematic_gates(cell) == {"XP5": "preen", "XN7": "second"}
+    assert schematic_sizes(cell) == {"XP5": (1.0, 1), "XN7": (2.6, 4)}
 
 
 def test_drawn_tap_buffers_match_their_schematic():

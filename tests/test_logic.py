@@ -160,16 +160,6 @@ def own_words(n_pu, n_pd, w_pre=0, w_post=W_POST):
             sum(level << group for group, level in enumerate(enpd)))
 
 
-def rule_bridge(n_from, n_to, w_pre=0, w_post=W_POST):
-    """The bridge rule group by group: main on in either word, post and pre on in both."""
-    before, after = codes.group_bits(n_from, w_pre, w_post), codes.group_bits(n_to, w_pre, w_post)
-    on = [(first or second) if group < len(codes.MAIN_WEIGHTS) else (first and second)
-          for group, (first, second) in enumerate(zip(before, after))]
-    en_pu_b = sum((1 - level) << group for group, level in enumerate(on))
-    en_pd = sum(level << group for group, level in enumerate(on))
-    return en_pu_b, en_pd
-
-
 def run_levels(en_pu_b, en_pd):
     """Quarter-units of a run of ones (pull-up main against pull-down taps) and of a run of zeros."""
     weights = codes.group_quarters()
@@ -183,117 +173,223 @@ def run_levels(en_pu_b, en_pd):
             quarters(pull_down, 0, main) - quarters(pull_up, main, codes.GROUPS))
 
 
+def check_one_change(words, before, after):
+    """A step record: steady on before, a pre-driver word clock, one switch, a trailing one, the
+    pre-drivers of the old groups let go, and steady on after."""
+    old, new = logic.groups_on(*before), logic.groups_on(*after)
+    assert [(word["en_pu_b"], word["en_pd"]) for word in words] == [before] * 2 + [after] * 4
+    assert [word["pre_en"] for word in words] == [old] + [old | new] * 3 + [new] * 2
+    assert [word["en_load"] for word in words] == [0, 0, 1, 0, 0, 0]
+    for word in words:
+        assert min(run_levels(word["en_pu_b"], word["en_pd"])) > 0
+
+
 @pytest.mark.parametrize("n_from, n_to", [(97, 98), (98, 97), (88, 89), (89, 88)])
-def test_stepper_carries_follow_the_bridge_rule(tmp_path, n_from, n_to):
+def test_stepper_switches_carries_straight_with_the_pre_drivers_around(tmp_path, n_from, n_to):
     print(f"stepping the RTL's codes from {n_from} to {n_to} at w_post {W_POST}")
-    words = logic.code_step_enables(n_from, n_to, 0, W_POST, tmp_path)
-    assert words[0] == own_words(n_from, n_from)
-    assert words[1] == rule_bridge(n_from, n_to)
-    assert words[2] == own_words(n_to, n_to)
-    assert logic.bridge_words(own_words(n_from, n_from), own_words(n_to, n_to)) == words[1]
-    # the carry itself: main 63 and 64 quarter-units, or post 15 and 16 half-units
+    words = logic.code_step_words(n_from, n_to, n_from, n_to, 0, W_POST, tmp_path)
+    check_one_change(words, own_words(n_from, n_from), own_words(n_to, n_to))
+    assert [(word["code_pu"], word["code_pd"]) for word in words] == [(n_from, n_from)] * 2 + [(n_to, n_to)] * 4
+    # the carry itself: main 63 and 64 quarter-units, or post 15 and 16 half-units, which share no group
     counts = [codes.bank_counts(n, 0, W_POST) for n in (n_from, n_to)]
     assert {count[0] for count in counts} == {63, 64} or {count[1] for count in counts} == {15, 16}
-    for word in words:
-        assert min(run_levels(*word)) > 0
+    assert logic.enable_faults(words) == ({"words": 1, "steps": 1, **dict.fromkeys(logic.FAULT_KINDS, 0)}, [])
 
 
-def test_bridge_rule_on_known_words():
-    # main groups 0 to 5 (63) and 6 (64) both on, and post groups 0 and 4 (17 half-units) that both share
-    before, after = own_words(97, 97), own_words(98, 98)
-    assert codes.bank_counts(97, 0, W_POST) == (63, 17, 0) and codes.bank_counts(98, 0, W_POST) == (64, 17, 0)
-    assert before == (0x1eec0, 0x0113f) and after == (0x1eebf, 0x01140)
-    assert logic.bridge_words(before, after) == (0x1ee80, 0x0117f)
-    assert logic.bridge_words(after, before) == (0x1ee80, 0x0117f)
-    assert logic.bridge_words(before, before) == before
-    for bad in ((1 << 17, 0), (-1, 0), (0, 2.0), (True, 0)):
-        with pytest.raises(ValueError):
-            logic.bridge_words(bad, after)
+def test_pull_down_steps_alone(tmp_path):
+    print("stepping the pull-down code alone from 99 to 100 at w_post 46")
+    words = logic.code_step_words(99, 99, 99, 100, 0, 46, tmp_path)
+    before, after = own_words(99, 99, 0, 46), own_words(99, 100, 0, 46)
+    # the pull-up side keeps every group that the pull-down side lets go, so no pre-driver turns off
+    old, new = logic.groups_on(*before), logic.groups_on(*after)
+    assert old & ~new == 0 and new & ~old
+    assert [(word["en_pu_b"], word["en_pd"]) for word in words] == [before] * 2 + [after] * 3
+    assert [word["pre_en"] for word in words] == [old] + [new] * 4
+    assert [word["en_load"] for word in words] == [0, 0, 1, 0, 0]
+    assert logic.enable_faults(words)[1] == []
+    assert {word["en_pu_b"] for word in words} == {own_words(99, 99, 0, 46)[0]}
+    assert words[-1]["code_pd"] == 100 and {word["code_pu"] for word in words} == {99}
 
 
-def step_records(path, w_pre=4, w_post=40, start=0):
-    """Change records of a correct walk through the codes in path, one step every two word clocks."""
-    records = [(start, *path[0], *logic.enable_words(*path[0], w_pre, w_post))]
-    clock = start + 5
-    for before, after in zip(path, path[1:]):
-        old = logic.enable_words(*before, w_pre, w_post)
-        new = logic.enable_words(*after, w_pre, w_post)
-        bridge = logic.bridge_words(old, new)
-        if bridge != old:
-            records.append((clock, *before, *bridge))
-        if bridge != new or after != before:
-            records.append((clock + 1, *after, *new))
-        clock += 2
+def test_tap_write_crosses_the_main_carry_in_one_switch(tmp_path):
+    print("writing w_post 46 then 45 at codes 98")
+    words = logic.tap_write_words(98, 98, 0, 46, 45, tmp_path)
+    check_one_change(words, own_words(98, 98, 0, 46), own_words(98, 98, 0, 45))
+    # main groups 1 to 5 (62) turn off and group 6 (64) on
+    before, after = (logic.ALL_GROUPS & ~words[0]["en_pu_b"]) & 0xFF, (logic.ALL_GROUPS & ~words[-1]["en_pu_b"]) & 0xFF
+    assert (before, after) == (0x3E, 0x40)
+    assert {word["w_post"] for word in words} == {45}
+
+
+@pytest.mark.parametrize("arguments", [(97, 99, 97, 99, 0, 45), (97, 97, 97, 97, 0, 45), (97, 98, 97, 98, 0, 128),
+                                       (300, 301, 97, 98, 0, 45)])
+def test_code_step_words_rejects_bad_steps(tmp_path, arguments):
+    with pytest.raises(ValueError):
+        logic.code_step_words(*arguments, tmp_path)
+
+
+def test_tap_write_words_rejects_no_write(tmp_path):
+    with pytest.raises(ValueError):
+        logic.tap_write_words(98, 98, 0, 45, 45, tmp_path)
+
+
+def test_recorded_step_parses():
+    records = logic.parse_clocks((CASES / "logic_step.log").read_text())
+    assert len(records) == 14 and records[0] == {"clock": 0, "code_pu": 97, "code_pd": 97, "w_pre": 0, "w_post": 45,
+                                                 "en_pu_b": 0x1EEC0, "en_pd": 0x0113F, "pre_en": 0x0113F, "en_load": 0}
+    # the code step, then the word of the tap written in the middle of it
+    assert [record["en_load"] for record in records] == [0] * 5 + [1, 0, 0, 1] + [0] * 5
+    counts, faults = logic.enable_faults(records)
+    assert (counts["words"], counts["steps"], faults) == (2, 1, [])
+    span = logic.moving_span(records)
+    assert len(span) == 9 and span[0]["pre_en"] == 0x0113F and span[-1]["pre_en"] == 0x0123E
+
+
+@pytest.mark.parametrize("old, new", [("clock 3 code_pu", "clock 4 code_pu"), ("en_load=1", "en_load=x"),
+                                      ("pre_en=0117f", "pre_en=117f"), ("w_post=46 en_pu_b", "w_post=46 en_pu_b=1eec0 "
+                                                                                            "en_pu_b")])
+def test_garbled_step_output_raises(old, new):
+    text = (CASES / "logic_step.log").read_text()
+    assert old in text
+    with pytest.raises(RuntimeError):
+        logic.parse_clocks(text.replace(old, new, 1))
+    with pytest.raises(RuntimeError):
+        logic.parse_clocks("")
+
+
+# the enable monitor
+
+def walk_records(path, w_pre=4, w_post=40, taps=None):
+    """One record a word clock of a correct walk through the codes in path, a step every four word clocks."""
+    taps = taps or [(w_pre, w_post)] * len(path)
+    records = []
+
+    def add(code, setting, word, pre_en, en_load):
+        records.append({"clock": len(records), "code_pu": code[0], "code_pd": code[1], "w_pre": setting[0],
+                        "w_post": setting[1], "en_pu_b": word[0], "en_pd": word[1], "pre_en": pre_en,
+                        "en_load": en_load})
+
+    word = logic.enable_words(*path[0], *taps[0])
+    add(path[0], taps[0], word, logic.groups_on(*word), 0)
+    add(path[0], taps[0], word, logic.groups_on(*word), 0)
+    for before, after, setting in zip(path, path[1:], taps[1:]):
+        old, new = logic.enable_words(*before, *setting), logic.enable_words(*after, *setting)
+        union = logic.groups_on(*old) | logic.groups_on(*new)
+        add(before, setting, old, union, 0)
+        add(after, setting, new, union, int(new != old))
+        add(after, setting, new, union, 0)
+        add(after, setting, new, logic.groups_on(*new), 0)
     return records
 
 
-def test_step_check_passes_a_correct_walk_both_ways():
+def kinds(records, driving=True):
+    counts, faults = logic.enable_faults(records, driving)
+    assert len(faults) == sum(counts[kind] for kind in logic.FAULT_KINDS)
+    return {kind for kind in logic.FAULT_KINDS if counts[kind]}
+
+
+def test_monitor_passes_a_correct_walk_both_ways():
     up = [(n, n + 2) for n in range(94, 103)]
     for path in (up, up[::-1]):
-        steps, faults = logic.step_faults(step_records(path), 4, 40)
-        assert (steps, faults) == (len(path) - 1, [])
+        counts, faults = logic.enable_faults(walk_records(path))
+        assert faults == [] and counts["steps"] == len(path) - 1 and counts["words"] == len(path) - 1
 
 
-def test_step_check_finds_each_broken_rule():
-    path = [(96, 99), (97, 100), (98, 101), (99, 101)]
-    good = step_records(path)
+def test_monitor_finds_each_broken_rule():
+    # the main carry at w_post 45: groups 0 to 5 off and 6 on, then back
+    good = walk_records([(97, 97), (98, 98), (97, 97)], 0, 45)
+    assert kinds(good) == set()
+    lead, switch, trail, steady = 2, 3, 4, 5
+    old, new = good[0]["pre_en"], good[steady]["pre_en"]
+    assert (old & 0xFF, new & 0xFF) == (0x3F, 0x40)
 
-    # break before make at the main carry 97 to 98: main groups only where both words have them
-    old, new = logic.enable_words(97, 100, 4, 40), logic.enable_words(98, 101, 4, 40)
-    main = logic.MAIN_GROUPS
-    on = [(logic.ALL_GROUPS & ~old[0], logic.ALL_GROUPS & ~new[0]), (old[1], new[1])]
-    early = [first & second for first, second in on]
-    broken_words = (logic.ALL_GROUPS & ~early[0], early[1])
-    assert broken_words != logic.bridge_words(old, new) and (logic.ALL_GROUPS & ~broken_words[0]) & main == 0
-    assert [record[0] for record in good] == [0, 5, 6, 7, 8, 9, 10]
-    broken = [record if record[0] != 7 else (7, 97, 100, *broken_words) for record in good]
-    assert len(logic.step_faults(broken, 4, 40)[1]) == 1
+    def broken(index, **change):
+        records = [dict(record) for record in good]
+        records[index].update(change)
+        return records
 
-    # a bridge held for two word clocks
-    late = [(clock + (1 if clock >= 8 else 0), *rest) for clock, *rest in good]
-    assert any("lasted 2" in fault for fault in logic.step_faults(late, 4, 40)[1])
-
-    # codes that jump two quarter-units, every group off, and an enable change without a step
-    jump = [good[0], (1, 98, 101, *logic.enable_words(98, 101, 4, 40))]
-    assert any("jump" in fault for fault in logic.step_faults(jump, 4, 40)[1])
-    off = good + [(40, 99, 101, logic.ALL_GROUPS, 0)]
-    assert any("every group off" in fault for fault in logic.step_faults(off, 4, 40)[1])
-    stray = good + [(40, 99, 101, good[-1][3] ^ 1, good[-1][4])]
-    assert any("without a step" in fault for fault in logic.step_faults(stray, 4, 40)[1])
-
-    # a window that opens on another code's word
-    assert len(logic.step_faults([(0, 96, 99, *logic.enable_words(97, 99, 4, 40))], 4, 40)[1]) == 1
+    # a word that is no map of the codes held, and codes that jump
+    assert kinds(broken(switch, en_pu_b=good[switch]["en_pu_b"] ^ 1)) >= {"unmapped"}
+    assert "jump" in kinds(broken(switch, code_pu=99))
+    # pre-drivers raised with the word, released with it, released a word clock early, left on, and missing
+    assert kinds(broken(lead, pre_en=old)) == {"early"}
+    assert kinds(broken(switch, pre_en=new)) == {"released"}
+    assert kinds(broken(trail, pre_en=new)) == {"released"}
+    assert kinds(broken(steady, pre_en=old | new)) == {"stray"}
+    assert kinds(broken(steady, pre_en=new & ~0x40)) == {"uncovered"}
+    # en_load missing at the switch, and high a word clock later
+    assert kinds(broken(switch, en_load=0)) == {"en_load"}
+    assert kinds(broken(trail, en_load=1)) == {"en_load"}
+    # every group off counts only with the driver on
+    off = broken(steady, en_pu_b=logic.ALL_GROUPS, en_pd=0)
+    assert "all_off" in kinds(off) and "all_off" not in kinds(off, driving=False)
     with pytest.raises(RuntimeError):
-        logic.step_faults([], 4, 40)
+        logic.enable_faults([])
+
+
+def tap_write_records(held_at):
+    """A w_post 45 to 46 word change at codes 98 in word clock 8, with 46 in the register only at held_at."""
+    old, new = logic.enable_words(98, 98, 0, 45), logic.enable_words(98, 98, 0, 46)
+    union = logic.groups_on(*old) | logic.groups_on(*new)
+    records = []
+    for clock in range(12):
+        word = new if clock >= 8 else old
+        pre_en = union if 7 <= clock <= 9 else logic.groups_on(*word)
+        records.append({"clock": clock, "code_pu": 98, "code_pd": 98, "w_pre": 0, "w_post": 46 if clock in held_at else 45,
+                        "en_pu_b": word[0], "en_pd": word[1], "pre_en": pre_en, "en_load": int(clock == 8)})
+    return records
+
+
+def test_monitor_takes_taps_held_within_the_lag_alone():
+    assert logic.TAP_LAG == 4
+    assert kinds(tap_write_records({8})) == set()
+    assert kinds(tap_write_records({4})) == set()
+    assert kinds(tap_write_records({3})) == {"unmapped"}
+    assert kinds(tap_write_records({9, 10, 11})) == {"unmapped"}
 
 
 def test_change_lines_parse_by_window():
     text = (CASES / "logic_scenario.log").read_text()
     windows = logic.parse_changes(text)
-    assert set(windows) == {"recalibrate", "out_of_range"}
-    assert windows["recalibrate"][0] == (622, 104, 100, 0x1afbb, 0x05040)
-    assert windows["recalibrate"][-1][1:3] == (116, 112)
-    assert logic.step_faults(windows["recalibrate"], 4, 40) == (12, [])
+    assert set(windows) == {"recalibrate", "out_of_range", "taps"}
+    first = windows["recalibrate"][0]
+    assert (first["clock"], first["code_pu"], first["code_pd"], first["en_pu_b"], first["en_pd"], first["pre_en"]) == \
+        (622, 104, 100, 0x1AFBB, 0x05040, 0x05044)
+    assert (windows["recalibrate"][-1]["code_pu"], windows["recalibrate"][-1]["code_pd"]) == (116, 112)
+    assert logic.step_faults(windows["recalibrate"]) == (12, [])
+    filled = logic.every_clock(windows["recalibrate"])
+    assert [record["clock"] for record in filled] == list(range(622, windows["recalibrate"][-1]["clock"] + 1))
+    for old, new in (("change recalibrate 1008 105 101", "change recalibrate 1008 105 x"),
+                     ("change recalibrate 1008 ", "change recalibrate 1006 "),
+                     ("change taps 1145 116 112 4 41 1acb5 05248 0534e 1", "change taps 1145 116 112 4 41 1acb5 05248 0534e")):
+        assert old in text
+        with pytest.raises(RuntimeError):
+            logic.parse_changes(text.replace(old, new))
     with pytest.raises(RuntimeError):
-        logic.parse_changes(text.replace("change recalibrate 1007 105 101", "change recalibrate 1007 105 x"))
-    with pytest.raises(RuntimeError):
-        logic.parse_changes(text.replace("change recalibrate 1007 ", "change recalibrate 1005 "))
+        logic.every_clock([])
 
 
-def test_scenario_step_failures_read_both_windows():
+def test_scenario_step_failures_read_every_window():
     bench = load_bench("logic")
     text = (CASES / "logic_scenario.log").read_text()
-    assert bench.scenario_step_failures(text) == 0
+    totals = {}
+    assert bench.scenario_step_failures(text, totals) == 0
+    assert totals["steps"] == 12 and totals["words"] == 18
 
-    # the first bridge word of the recalibration with its main groups turned off
-    garbled = text.replace("change recalibrate 1006 104 100 1afba 05041", "change recalibrate 1006 104 100 1ffba 05041")
-    assert garbled != text
-    assert bench.scenario_step_failures(garbled) >= 1
+    # the pre-drivers of a step's new groups raised with the word instead of a word clock before
+    late = text.replace("change recalibrate 1007 104 100 4 40 1afbb 05040 05045 0\n", "")
+    assert late != text
+    assert bench.scenario_step_failures(late) >= 1
 
-    # a flagged recalibration that stepped anyway
-    stepped = text.replace("change out_of_range 1271 116 112 1adb3 05248",
-                           "change out_of_range 1271 116 112 1adb3 05248\nchange out_of_range 1273 117 112 1adb2 05248")
+    # a flagged recalibration that stepped anyway, and tap writes that never changed the word
+    stepped = text.replace("change out_of_range 1377 116 112 4 40 1adb3 05248 0524c 0",
+                           "change out_of_range 1377 116 112 4 40 1adb3 05248 0524c 0\n"
+                           "change out_of_range 1379 117 112 4 40 1adb2 05248 0524d 1")
+    assert stepped != text
     assert bench.scenario_step_failures(stepped) >= 1
+    still = "\n".join(line for line in text.splitlines() if not line.startswith("change taps ")
+                      or line.startswith("change taps 1139 "))
+    assert bench.scenario_step_failures(still) == 1
     with pytest.raises(RuntimeError):
         bench.scenario_step_failures(text.replace("change out_of_range", "chnge out_of_range"))
 
@@ -351,7 +447,7 @@ def test_ramp_output_parses_and_passes():
     assert len(ramp["tables"]) == 17 and ramp["tables"][8] == (120, 127)
     assert ramp["summary"]["words"] == 16002 and ramp["summary"]["errors"] == 0
     assert max(ramp["searches"])[:2] == (176, 88)
-    steps, faults = logic.step_faults(logic.parse_changes(text)["ramp"], 4, 40)
+    steps, faults = logic.step_faults(logic.parse_changes(text)["ramp"])
     assert (steps, faults) == (64, [])
     assert bench.ramp_failures(ramp, expected, steps, faults) == []
 
@@ -436,13 +532,13 @@ def test_garbled_idle_output_raises():
 
 # planted fault
 
-def test_break_before_make_fault_fails_the_logic_bench(tmp_path):
-    print("running the logic bench on a copy with the bridge's main bank broken before make")
+def test_late_pre_driver_fault_fails_the_logic_bench(tmp_path):
+    print("running the logic bench on a copy whose pre-drivers come on with their groups")
     copy = tmp_path / "project"
     for name in ("rtl", "tb", "bench", "buckle", "signoff"):
         shutil.copytree(ROOT / name, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copytree(ROOT / "tests" / "cases" / "ramp", copy / "tests" / "cases" / "ramp")
-    patch = ROOT / "tests" / "faults" / "logic_bridge_break_before_make.patch"
+    patch = ROOT / "tests" / "faults" / "logic_pre_en_late.patch"
     assert patch.read_text().startswith("Deliberate test bug")
     applied = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)], cwd=copy, capture_output=True,
                              text=True, timeout=60)
@@ -451,6 +547,7 @@ def test_break_before_make_fault_fails_the_logic_bench(tmp_path):
                          capture_output=True, text=True, timeout=600)
     assert ran.returncode == 0, ran.stderr[-2000:]
     found = dict(re.findall(r"^(\w+) = (\S+)$", ran.stdout, re.MULTILINE))
-    print(f"failures = {found.get('failures')}, ramp_bit_errors = {found.get('ramp_bit_errors')}")
+    print(f"failures = {found.get('failures')}, monitor_early = {found.get('monitor_early')}")
     assert int(found["failures"]) > 0
-    assert int(found["ramp_bit_errors"]) > 0
+    assert int(found["monitor_early"]) > 0
+    assert int(found["monitor_faults"]) == int(found["monitor_early"])

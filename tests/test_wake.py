@@ -34,8 +34,9 @@ def run_case():
     return (CASES / "wake_run.log").read_text()
 
 
-def synthetic_run(rise=2, enabled=3, idle_zero_words=7, clocks=32):
-    """A wake run with clk_en and the enables at the given word clocks and PRBS7 after some zero words."""
+def synthetic_run(rise=2, enabled=4, idle_zero_words=7, clocks=32):
+    """A wake run with clk_en and the enables at the given word clocks, the pre-drivers a word clock
+    ahead of the enables, en_load in the enables' word clock and PRBS7 after some zero words."""
     driving = (0x1AFBB, 0x05040)
     stream = [0] * (2 * rise + 1 + idle_zero_words)
     bits = prbs.prbs7(8 * (2 * clocks - len(stream)))
@@ -44,7 +45,9 @@ def synthetic_run(rise=2, enabled=3, idle_zero_words=7, clocks=32):
     for clock in range(clocks):
         on = clock >= enabled
         records.append({"clk_en": int(clock >= rise), "en_pu_b": driving[0] if on else logic.ALL_GROUPS,
-                         "en_pd": driving[1] if on else 0, "d8": (stream[2 * clock], stream[2 * clock + 1])})
+                        "en_pd": driving[1] if on else 0,
+                        "pre_en": logic.groups_on(*driving) if clock >= enabled - 1 else 0,
+                        "en_load": int(clock == enabled), "d8": (stream[2 * clock], stream[2 * clock + 1])})
     return {"clocks": records, "rise": rise, "enabled": enabled}
 
 
@@ -67,20 +70,27 @@ def test_clk_en_steps_while_ck312_and_ck1g25_are_high():
         assert "Xclk_en_buffer clk_en clk_en_source vddb 0 sg13g2_buf_1" in text
 
 
-def test_enables_step_from_all_off_to_the_codes():
-    print("stepping the enables of a known code")
-    enpub, enpd = codes.enables(104, 105, 0, 46)
-    when = stimulus.control_time(1e-9, 2)
-    text = stimulus.step_lines(lane.enable_levels(enpub, enpd), VDD, when)
+def test_pins_step_from_idle_on_their_word_clocks():
+    print("scheduling the logic's pins of a known wake run")
+    run = synthetic_run()
+    t0, arrivals = 1e-9, (2.8e-9, 2.6e-9)
+    schedule = lane.pin_schedule(run["clocks"], run["rise"], t0, arrivals)
+    on = logic.groups_on(0x1AFBB, 0x05040)
+    assert schedule["clk_en"] == (0, [(pytest.approx(t0 + 2.8e-9), 1)])
+    # pre-drivers a word clock after clk_en, the enables and en_load a word clock later, en_load low again after one
+    enables = stimulus.control_time(t0, 4, arrivals[1])
     for group in range(codes.GROUPS):
-        for node, idle, level in ((f"enpub{group}", 1, enpub[group]), (f"enpd{group}", 0, enpd[group])):
-            if idle == level:
-                assert re.search(rf"^V{node} {node}_source 0 {idle * VDD:g}$", text, re.MULTILINE), node
-            else:
-                points = source_points(text, node)
-                assert points[:, 1] == pytest.approx([idle * VDD, idle * VDD, level * VDD])
-                assert points[1:, 0] == pytest.approx([when - 25e-12, when + 25e-12])
-    assert sum(level == 0 for level in enpub) > 0 and sum(enpd) > 0
+        lead = [(pytest.approx(stimulus.control_time(t0, 2, arrivals[1])), 1)] if (on >> group) & 1 else []
+        assert schedule[f"pre_en{group}"] == (0, lead)
+        up = (0x1AFBB >> group) & 1
+        assert schedule[f"en_pu_b{group}"] == (1, [] if up else [(pytest.approx(enables), 0)])
+        down = (0x05040 >> group) & 1
+        assert schedule[f"en_pd{group}"] == (0, [(pytest.approx(enables), 1)] if down else [])
+    assert schedule["en_load"] == (0, [(pytest.approx(enables), 1),
+                                       (pytest.approx(stimulus.control_time(t0, 6, arrivals[1])), 0)])
+    text = stimulus.timed_lines(schedule, VDD)
+    assert source_points(text, "pre_en2")[:, 1] == pytest.approx([0, 0, VDD])
+    assert re.search(rf"^Vpre_en0 pre_en0_source 0 0$", text, re.MULTILINE)
     assert lane.levels_word([1, 0, 1]) == 5 and lane.levels_word([0, 1, 1]) == 6
 
 
@@ -144,15 +154,16 @@ def test_lane_deck_starts_in_idle(tmp_path):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text("* header\n")
     netlist.write_text("* cells\n")
-    bits, first, enable_cycles = lane.wake_stream(synthetic_run())
-    enpub, enpd = codes.enables(104, 105, 0, 46)
+    run = synthetic_run()
+    bits, first, enable_cycles = lane.wake_stream(run)
+    schedule = lane.pin_schedule(run["clocks"], run["rise"], lane.START, (2.8e-9, 2.6e-9))
     stop = lane.START + (len(bits) + lane.TAIL_UI) * lane.UI
-    text = lane.deck(header, netlist, tmp_path, VDD, bits, enpub, enpd, lane.START, stop, enable_cycles,
-                     (2.8e-9, 2.6e-9)).read_text()
-    assert "xtx d0 d1 d2 d3 d4 d5 d6 d7 ck312 ck625 ck1g25 clk_en\n" in text
+    text = lane.deck(header, netlist, tmp_path, VDD, bits, schedule, lane.START, stop).read_text()
+    assert "xtx d0 d1 d2 d3 d4 d5 d6 d7 ck312 ck625 ck1g25 clk_en en_load\n" in text
     assert source_points(text, "clk_en")[1, 0] == pytest.approx(lane.START + 2.8e-9 - 25e-12)
-    stepped = [group for group in range(codes.GROUPS) if enpub[group] == 0]
-    assert source_points(text, f"enpub{stepped[0]}")[1, 0] == pytest.approx(lane.START + 6.4e-9 + 2.6e-9 - 25e-12)
+    stepped = [group for group in range(codes.GROUPS) if not (0x1AFBB >> group) & 1]
+    assert source_points(text, f"en_pu_b{stepped[0]}")[1, 0] == pytest.approx(lane.START + 12.8e-9 + 2.6e-9 - 25e-12)
+    assert source_points(text, f"pre_en{stepped[0]}")[1, 0] == pytest.approx(lane.START + 6.4e-9 + 2.6e-9 - 25e-12)
     assert not [line for line in text.splitlines() if line.startswith(("+ vdd", "+ vss"))]
 
 
@@ -161,15 +172,17 @@ def test_lane_deck_starts_in_idle(tmp_path):
 def test_wake_stream_counts_a_whole_period_after_the_settling_bits():
     print("taking the deck bits from a wake run")
     bits, first, enable_cycles = lane.wake_stream(synthetic_run())
-    # clk_en at word clock 2 and enables at 3: two ck312 periods apart, driver on from bit 16
-    assert enable_cycles == 2
-    assert first == 56 and len(bits) == 16 + 8 * lane.WORDS
-    assert not bits[:first].any()
+    # clk_en at word clock 2 and enables at 4: four ck312 periods apart, and the enable flops take
+    # them a period later, so the driver is on from bit 40 and the count starts 16 bits after it,
+    # with the generator's first bit
+    assert enable_cycles == 4
+    assert first == 56 and len(bits) == 40 + 8 * lane.WORDS
+    assert not bits[:56].any() and bits[56]
     assert prbs.is_prbs7_period(bits[first:first + lane.COUNTED_BITS])
 
     # enables long after the data start move the count later
     bits, first, enable_cycles = lane.wake_stream(synthetic_run(rise=2, enabled=6, idle_zero_words=2))
-    assert (enable_cycles, first) == (8, 104)
+    assert (enable_cycles, first) == (8, 88)
     assert prbs.is_prbs7_period(bits[first:first + lane.COUNTED_BITS])
 
 
@@ -197,19 +210,34 @@ def test_recorded_wake_run_parses_and_passes():
     assert run["before"]["n_pu"] == 104 and run["before"]["n_pd"] == 100
     assert (run["before"]["w_pre"], run["before"]["w_post"]) == (4, 40)
     assert len(run["clocks"]) == 32 and run["held"] == 1
-    assert logic.check_wake(run) == (2, 3)
+    assert logic.check_wake(run) == (2, 4)
     enpub, enpd = codes.enables(104, 100, 4, 40)
     assert (run["before"]["en_pu_b"], run["before"]["en_pd"]) == (lane.levels_word(enpub), lane.levels_word(enpd))
+    # the pre-drivers lead the groups by a word clock, and en_load marks the one change
+    on = logic.groups_on(run["before"]["en_pu_b"], run["before"]["en_pd"])
+    assert on == 0x05044
+    assert [clock["pre_en"] for clock in run["clocks"][:6]] == [0, 0, 0, on, on, on]
+    assert [clock["en_load"] for clock in run["clocks"]] == [0] * 4 + [1] + [0] * 27
 
 
 @pytest.mark.parametrize("old, new", [
     ("en_pd_or=00000", "en_pd_or=00010"),
     ("en_pu_b_and=1ffff", "en_pu_b_and=1fffe"),
+    ("pre_en_or=00000", "pre_en_or=00004"),
+    ("en_load_or=0", "en_load_or=1"),
     ("clk_en_or=0", "clk_en_or=1"),
     ("d8_changes=0", "d8_changes=2"),
     ("clock 1 clk_en=0 en_pu_b=1ffff en_pd=00000", "clock 1 clk_en=0 en_pu_b=1ffff en_pd=00040"),
     ("clock 9 clk_en=1 en_pu_b=1afbb", "clock 9 clk_en=1 en_pu_b=1afba"),
     ("clock 5 clk_en=1", "clock 5 clk_en=0"),
+    # pre-drivers released with their groups, without a lead, late, or one short
+    ("clock 3 clk_en=1 en_pu_b=1ffff en_pd=00000 pre_en=05044", "clock 3 clk_en=1 en_pu_b=1ffff en_pd=00000 pre_en=00000"),
+    ("clock 2 clk_en=1 en_pu_b=1ffff en_pd=00000 pre_en=00000", "clock 2 clk_en=1 en_pu_b=1ffff en_pd=00000 pre_en=05044"),
+    ("clock 9 clk_en=1 en_pu_b=1afbb en_pd=05040 pre_en=05044", "clock 9 clk_en=1 en_pu_b=1afbb en_pd=05040 pre_en=05040"),
+    # en_load missing at the change, and high where nothing changes
+    ("pre_en=05044 en_load=1", "pre_en=05044 en_load=0"),
+    ("clock 5 clk_en=1 en_pu_b=1afbb en_pd=05040 pre_en=05044 en_load=0",
+     "clock 5 clk_en=1 en_pu_b=1afbb en_pd=05040 pre_en=05044 en_load=1"),
 ])
 def test_idle_with_an_enable_or_clock_left_on_fails(old, new):
     print(f"checking a wake run with {new!r}")
@@ -236,7 +264,14 @@ def test_codes_changed_across_idle_fail(changes):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("clock 7 clk_en=1 en_pu_b=1afbb en_pd=05040 d8=24 138", "clock 7 clk_en=1 en_pu_b=1afbb en_pd=05040 d8=24"),
+    ("clock 7 clk_en=1 en_pu_b=1afbb en_pd=05040 pre_en=05044 en_load=0 d8=24 138",
+     "clock 7 clk_en=1 en_pu_b=1afbb en_pd=05040 pre_en=05044 en_load=0 d8=24"),
+    ("clock 7 clk_en=1 en_pu_b=1afbb en_pd=05040 pre_en=05044 en_load=0",
+     "clock 7 clk_en=1 en_pu_b=1afbb en_pd=05040 pre_en=5044 en_load=0"),
+    ("clock 7 clk_en=1 en_pu_b=1afbb en_pd=05040 pre_en=05044 en_load=0",
+     "clock 7 clk_en=1 en_pu_b=1afbb en_pd=05040 pre_en=05044 en_load=2"),
+    ("clock 7 clk_en=1 en_pu_b=1afbb en_pd=05040 pre_en=05044", "clock 7 clk_en=1 en_pu_b=1afbb en_pd=05040 pre_en=25044"),
+    ("pre_en_or=00000 en_load_or=0", "en_load_or=0"),
     ("clock 7 ", "clock 8 "),
     ("d8=39 154", "d8=39 x"),
     ("d8=39 154", "d8=39 300"),
@@ -268,7 +303,9 @@ def test_wake_run_in_icarus(tmp_path):
     before = run["before"]
     enpub, enpd = codes.enables(before["n_pu"], before["n_pd"], 0, 46)
     assert (before["en_pu_b"], before["en_pd"]) == (lane.levels_word(enpub), lane.levels_word(enpd))
-    assert (run["rise"], run["enabled"]) == (2, 3)
+    assert (run["rise"], run["enabled"]) == (2, 4)
+    assert run["clocks"][3]["pre_en"] == logic.groups_on(before["en_pu_b"], before["en_pd"])
+    assert [clock["en_load"] for clock in run["clocks"][:6]] == [0, 0, 0, 0, 1, 0]
     bits, first, _ = lane.wake_stream(run)
     assert prbs.is_prbs7_period(bits[first:first + lane.COUNTED_BITS])
     with pytest.raises(RuntimeError):

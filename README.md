@@ -24,7 +24,9 @@ with one rsil resistor between the inner drains and the pad.
                          3 x mux2 at 1.25G  slice N (drawn)    |  padn                        |
                          pre, main, post    (complement data)  |--bondpad, ESD----------------+
                          (both polarities)  +----------------------+
- core supply pair vdd/vss: serializer, clocks, tap buffers, pre-drivers; decap leaf on each pair
+ en_pu_b, en_pd, pre_en, en_load -> enable_drive (a flop a pin on clk312 while en_load, a sized
+                                    buffer a group) -> enpub, enpd, preen of both slices
+ core supply pair vdd/vss: serializer, clocks, enable drivers, tap buffers, pre-drivers; decap leaf on each pair
 ```
 
 ## Results
@@ -121,7 +123,7 @@ enter idle in the middle of three pull-up and three pull-down searches, hold it 
 wake with no code lost and no flag.
 
 The drawn slice (`signoff run signoff/slice.toml`) passes the kit's KLayout DRC deck with no
-violation and matches its schematic in LVS (337 devices and 42 ports). It measures 528.8 by
+violation and matches its schematic in LVS (235 devices and 59 ports). It measures 528.8 by
 173.3 µm, 91662 µm² in LVS's count. Its pad bus is 0.477 Ω and its supply rails 0.41 to 0.46 Ω from
 port to farthest column, as `make layout` computes them from the drawn metal. `doc/slice_layout.png`
 shows it.
@@ -137,13 +139,15 @@ temperature drift and the crossed corners.
 
 The codes track temperature with the driver on. After the power-up calibration the logic searches
 on the replicas again every millisecond, starting from the codes it holds, and its code stepper moves
-both codes toward each result one quarter-unit at a time. A step plans for one word clock, then
-drives a bridge word (the main bank with the groups of both codes, the post and pre banks with only
-the groups that both share) and then the new codes, so a carry never leaves the subtracting taps
-driving alone. The SDC holds the 34 enable bits to one UI (0.4 ns) of each other, and the routed logic
-spreads them by 0.281 ns at slow. vref and the replicas are on only during a search, whose simulated
-draw of 15.0 mW averages 6.5 to 8.9 µW at one search a millisecond (the datasheet's running-power
-table).
+both codes toward each result one quarter-unit at a time. A step, like a write of the tap registers
+with the driver on, switches the enable word straight from one mapped word to the next. The logic
+turns on the pre-drivers of both words (`pre_en`) a word clock before the switch and keeps them on
+until a word clock after it, so every segment that turns on already has its gate following the data.
+It raises `en_load` in the word clock of the switch, and the lane's enable drivers take the new word
+on the next `clk312` edge and deliver it to every segment of both slices together. A step takes four
+word clocks (plan, pre-drivers, switch, trailing pre-drivers). vref and the replicas are on only
+during a search, whose simulated draw of 15.0 mW averages 6.5 to 8.9 µW at one search a
+millisecond (the datasheet's running-power table).
 
 `make drift` calibrates at -40 °C at each process and then holds or tracks the codes (extracted
 slice, the datasheet has every figure):
@@ -168,6 +172,31 @@ skewed both ways by the SDC's bound plus 100 ps. Four decks of 32 counted bits r
 | Far-end errors / bits counted | 0 / 128 | 0 / 128 | 0 / 128 |
 | Worst sample from the slicing level | 80.9 mV | 41.7 mV | 112.0 mV |
 | CPU of the four decks | 336 s | 216 s | 258 s |
+
+### Enable drivers
+
+The 34 inner-gate enables load from a quarter-unit to 32 units of gates in the two slices, so the
+lane drives them itself (`levels/enable_drive.spice`). Each pin has a static flop (`en_flop`) on a
+`clk312` clock of its own, which a clock buffer (`clkbuf`) passes only while the logic's `en_load`
+is high, so the flops are clocked only in the word clock of a change. Each group has a gate and two
+stages (`en_buffer_pu`, `en_buffer_pd`) whose last stage is scaled to that group's inner gates and
+wires in both slices, with dummy gates that give every group's gate stage the same load. The
+outputs are off while either the logic's `clk_en` or the retimed one is low (`en_gate`), so the pads
+float in idle and at power-up before any clock runs. The 17 pre-driver enables pass through plain
+buffers (`en_prebuf`). A free clock that stops while the lane runs leaves the last word driving.
+
+| Figure (`make enable-drive` and `make power-up`, runs by hand on the extracted slices) | tt | slow | fast | Plan line |
+|---|---|---|---|---|
+| Spread of the inner-gate crossings over 7 word changes, every group both ways | 18.2 ps | 25.6 ps | 13.5 ps | 40 ps |
+| Bench clock edge to the earliest / latest crossing | 631 / 650 ps | 881 / 906 ps | 461 / 475 ps | |
+| Power with the word steady and `clk312` running | 5.8 µW | 8.0 µW | 6.5 µW | 0.25 mW at tt |
+| Largest pad current with the clocks still and the flops and retiming cell set on by `.ic`, after the release (over the last ns) | 8.6 µA (0.32 µA) | 10.8 µA (0.30 µA) | 23.5 µA (0.85 µA) | no drive (about 14 mA a pad) |
+
+The block holds 1,203 MOS instance lines. The pad currents of the power-up deck are the common-mode
+settling of the pads once ngspice releases the `.ic` nodes: both pads carry the same current, and
+every enable stays off (at fast enpub6 never falls below 1.2576 V and enpd6 never rises above
+3.7 mV). The same deck on the design before the enable drivers, with only the retiming cell set on
+and the enables at their reset levels, gave at most 3.0 nA (runs by hand).
 
 ### Clock gate
 
@@ -361,7 +390,7 @@ the 0.5 mW row.
 | Folder | Contents |
 |---|---|
 | `cells/` | leaf blocks, one SPICE subcircuit a file, listed as cells in the sign-off configuration |
-| `levels/` | blocks built only from leaves: `mux2`, `serializer`, `driver_side`, `slice`, `tx_lane`, `replica`, `zcal_sense`, `zcal_front` |
+| `levels/` | blocks built only from leaves: `mux2`, `serializer`, `enable_drive`, `driver_side`, `slice`, `tx_lane`, `replica`, `zcal_sense`, `zcal_front` |
 | `layout/` | the slice's layout script, its wire resistance, its extraction and its plot |
 | `rtl/` | the SystemVerilog logic, one module a file |
 | `flow/` | the logic's OpenROAD flow script, its SDC, and the OpenSTA scripts for each corner and for idle power |
@@ -387,7 +416,9 @@ edge of `clk312`. Yosys reads it with `read_slang` and no warning (`tests/test_l
 | `rx_word`, `rx_lock`, `rx_error` | 16, 1, 1 | in, out, out | received words for the checker, its lock and error |
 | `d8` | 8 | out | to the mux tree |
 | `clk_en` | 1 | out | clock gate of the lane's clock buffers |
-| `en_pu_b`, `en_pd` | 17 each | out | driver group enables, all off in idle; a code step passes through one bridge word |
+| `en_pu_b`, `en_pd` | 17 each | out | driver group enables, all off in idle; a code step or tap write switches straight to the new mapped word, taken by the lane's enable flops on the next `clk312` edge |
+| `pre_en` | 17 | out | pre-driver enables, on for the union of the old and the new word from a word clock before a change to a word clock after; all off in idle |
+| `en_load` | 1 | out | high in the word clock in which `en_pu_b` or `en_pd` changes, which clocks the lane's enable flops |
 | `rcode_pua`, `rcode_pub`, `rcode_pd` | 8 each | out | replica group bits, gated by `cal_en` |
 | `cal_en`, `cal_sel`, `cal_swap`, `cal_clk`, `vref_en` | 1 each | out | calibration front end controls |
 | `cmp_out` | 1 | in | comparator decision, through a two-flop synchroniser |
