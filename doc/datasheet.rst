@@ -363,29 +363,70 @@ Tracking
 After the power-up calibration the logic searches on the replicas again every 156250 word clocks
 (1 ms) while the driver carries data, starting from the codes it holds, and hands each result to the
 code stepper (``rtl/code_stepper.sv``). The stepper moves the pull-up and pull-down codes one
-quarter-unit at a time with the driver on. It plans a step in one word clock, then drives a bridge
-word for one word clock, in which the main bank has the groups of both codes and the post and pre
-banks only the groups that both share, and then the new codes' word. A carry therefore never leaves
-the subtracting taps driving alone. Recalibrate on command starts the same search at once. vref and
-the replicas are on only during a search and vref's 16-word settle. A time-out during tracking keeps
-the codes and sets the flag. Idle aborts a search with no flag and keeps the codes, and wake starts a
-fresh search once vref has settled.
+quarter-unit at a time with the driver on. A step, like a write of the tap registers with the driver
+on, takes four word clocks: the stepper maps the new codes, turns on the pre-drivers of both the old
+and the new word (``pre_en``), switches ``en_pu_b`` and ``en_pd`` straight to the new mapped word
+with ``en_load`` high, and turns the pre-drivers of the old word off a word clock later. Every word
+on the enable pins is therefore the map of a set of codes and taps that the logic held, and every
+segment that turns on has its gate following the data a word clock before. Recalibrate on command
+starts the same search at once. vref and the replicas are on only during a search and vref's
+16-word settle. A time-out during tracking keeps the codes and sets the flag. Idle aborts a search
+with no flag and keeps the codes, and wake starts a fresh search once vref has settled.
+
+The lane's enable drivers (``levels/enable_drive.spice``) take ``en_pu_b`` and ``en_pd`` into a
+flop a pin on the ``clk312`` edge after their arrival, clocked through a ``clkbuf`` gated by
+``en_load``, and drive each group's inner gates in both slices through a buffer scaled to that
+group's load. Their outputs are off while the logic's ``clk_en`` or the retimed one is low. A free
+clock that stops while the lane runs leaves the last word driving.
+
+.. list-table:: Enable drivers, extracted slices as load (``make enable-drive`` and ``make power-up``, runs by hand)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Plan line
+   * - Spread of the inner-gate crossings, 7 word changes moving every group both ways
+     - 18.2 ps
+     - 25.6 ps
+     - 13.5 ps
+     - 40 ps
+   * - Bench clock edge to the earliest / latest crossing
+     - 631 / 650 ps
+     - 881 / 906 ps
+     - 461 / 475 ps
+     - 
+   * - Power with the word steady and ``clk312`` running
+     - 5.8 µW
+     - 8.0 µW
+     - 6.5 µW
+     - 0.25 mW at tt
+   * - Flop d input
+     - 1.3 to 1.7 fF
+     - 
+     - 1.8 fF
+     - 3 fF in the SDC
+   * - Pad current, clocks still, flops and retiming cell set on, after the release / last ns
+     - 8.6 / 0.32 µA
+     - 10.8 / 0.30 µA
+     - 23.5 / 0.85 µA
+     - no drive (about 14 mA a pad)
 
 The ``transitions`` bench (``signoff run``, bench ``transitions``, or ``make transitions
-CORNER=...``) drives the two extracted slices, with the lane's decaps, rail clamp, package, 14 dB
-channel and bench receiver, from bench sources behind kit buffers, and steps both codes across the
-main bank's carry (N 97 and 98 with w_post = 45, within the 44 to 46 that the model trains at 14 dB)
-and the post bank's carry (N 88 and 89), up and
-down, with the enable words that the RTL's stepper gives. Each step lies inside the run of seven ones
-or six zeros of PRBS7. The bench puts the bridge word's edges 1 UI into the run and the new word's
-3 UI later, where the logic holds each for a word clock (16 UI), and delays the bits that remove
-conductance (skew +) or those that add it (skew -) by the SDC's one-UI bound plus 100 ps for the
-spread of the enable pins, and checks the skew at the pins. Four decks, each with a step in the run
-of ones and its reverse in the run of zeros, run side by side, each from idle with 8 settling bits
-and 32 counted bits, and their counted bits add up. Each enable pin takes one kit ``sg13g2_buf_1``
-for each segment copy of its group.
+CORNER=...``) drives the two extracted slices through the lane's enable drivers and the retiming
+cell, with the lane's decaps, rail clamp, package, 14 dB channel and bench receiver, and data on the
+slices' tap inputs from bench sources behind kit buffers. The logic's pins move once a word clock
+at the routed logic's latest arrival, with the pin records that the RTL's stepper gives for each
+step (the bench fails where they differ from the plan). Each deck wakes from idle and steps both
+codes across the main bank's carry (N 97 and 98 with w_post = 45, within the 44 to 46 that the
+model trains at 14 dB) or the post bank's carry (N 88 and 89), up inside the run of ones and down
+inside the run of zeros (the main carry) or the reverse (the post carry), two word clocks apart.
+Each step's stretch of bits takes the PRBS7 phase that puts its switch inside its run. The bench
+checks that every planned group switched at its ck312 edge and no other, and that every pre-driver
+enable was on a word clock before its group turned on and stayed on until it turned off.
 
-.. list-table:: Code steps during traffic, extracted slices, ``transitions`` bench in the CI run of 32c6636
+.. list-table:: Code steps during traffic, extracted slices, ``transitions`` bench in the CI run of CI_COMMIT
    :header-rows: 1
 
    * - Figure
@@ -394,40 +435,41 @@ for each segment copy of its group.
      - fast
      - Limit
    * - Far-end bit errors over the steps
-     - 0
-     - 0
-     - 0
+     - TR_ERRN_TT
+     - TR_ERRN_SLOW
+     - TR_ERRN_FAST
      - 0 (``code_step_errors``)
    * - Bits counted, every step inside them
-     - 128
-     - 128
-     - 128
+     - 146
+     - 146
+     - 146
      - 127 (``code_step_bits``)
    * - Worst sample from the slicing level
-     - 80.9 mV
-     - 41.7 mV
-     - 112.0 mV
+     - TR_MARGIN_TT
+     - TR_MARGIN_SLOW
+     - TR_MARGIN_FAST
+     - 20 mV (``code_step_margin``)
+   * - Spread of the switched inner gates
+     - TR_SPREAD_TT
+     - TR_SPREAD_SLOW
+     - TR_SPREAD_FAST
+     - 40 ps plan line
+   * - Groups that did not switch as planned, pre-drivers not on around their groups
+     - 0
+     - 0
+     - 0
+     - 0
+   * - CPU of the two step decks (208 UI)
+     - TR_CPU_TT
+     - TR_CPU_SLOW
+     - TR_CPU_FAST
      - 
-   * - Skew at the enable pins, smallest / largest
-     - 439 / 559 ps
-     - 422 / 571 ps
-     - 461 / 538 ps
-     - at least 400 ps
-   * - Groups that did not toggle as planned
-     - 0
-     - 0
-     - 0
-     - 0
-   * - CPU (188 UI)
-     - 336 s
-     - 216 s
-     - 258 s
-     - about 300 s
 
-The units switched are the same at every corner and on both codes, in quarter-units, first word
-then second: main up 64 on then 63 off, main down 63 on then 64 off, post up 1 on and 30 off then 32
-on and 2 off, post down 2 on and 32 off then 30 on and 1 off. The corners ran beside the lane and
-the other benches, so the CPU varies with the load.
+The main carry switches group 6 (64 quarter-units) against groups 0 to 5 (63), and the post carry
+the post groups of 15 half-units against those of 16, which share none. The far-end
+disturbance of each step and every placement (inside a run, at a run's exit and on an isolated bit)
+are read by hand with ``make transitions-full``, whose figures the README gives; the main carry's
+up steps read up to FULL_MAIN_TT at tt and 27.2 mV at slow against the plan's 25 mV line.
 
 While the lane sends data, its power is that of the transistor lane, the routed logic and a small
 share of the calibration front end, which draws only during the tracking searches:
@@ -717,9 +759,16 @@ The calibration cases put the balance at codes 6, 64, 104, 168 and 186, with com
 pull-down beyond the range and a 60-step offset that meets the 1024-clock watchdog. Each code takes
 eight word clocks, so the longest legal search is about 808 word clocks a node. The scenario covers
 reset, calibration, PRBS7, idle, wake, a recalibration on a table drifted by 11% (the FFE registers
-kept, the codes stepped with the driver on, every enable change a bridge word and then the new word),
-payload words, PRBS31, a recalibration on an out-of-range reference (flagged, no step), and a wake
-with the driver disabled, which must report no wake. ``vref_en`` must be low outside searches.
+kept, the codes stepped with the driver on, every enable change straight to the new word), tap
+writes while PRBS7 runs (w_post up by one and back, and across the main carry at N 116), payload
+words, PRBS31, a recalibration on an out-of-range reference (flagged, no step), and a wake with the
+driver disabled, which must report no wake. ``vref_en`` must be low outside searches. An enable
+monitor fails on any inner-enable word that is not the map of a (codes, taps) set the logic held,
+on a group turned on without its pre-driver enabled a word clock earlier, on a pre-driver turned off
+before the word clock after its group, and on ``en_load`` high in a word clock without a change or
+low in one with a change. 22 stepper cases add the main and post carries both ways, the pull-down
+code alone, walks of 8 steps, tap writes across the main carry, and a tap write 0 to 5 word clocks
+into a main-carry step, both ways.
 
 The ramp switches replica tables of the tt process at -40, -20, 0, 20, 40, 60, 80, 100 and 125 °C
 up and back down while PRBS7 runs, with the tracking interval cut to 400 word clocks. The tables
@@ -752,11 +801,10 @@ is missing. ``flow/tx_core.sdc`` holds the constraints:
   (10 fF of load for the first latch's input and its wire).
 - ``clk_en`` must arrive 0.3 ns before the ``clk312`` rising edge after its word clock edge, where
   the retiming cell takes it (up to 0.1 ns of the cell's setup at slow, the rest for the wire).
-- The other outputs and the register bus, payload, ``rx_word`` and ``cmp_out`` inputs get 20% of the
-  word period on the word clock.
-- Every enable bit must reach its port within one UI (0.4 ns) of every other, by a data check
-  between each pair that the per-corner sessions read (``set_data_check``), its slack taking the
-  derate off the clock trunk that both bits share.
+- ``en_pu_b``, ``en_pd`` and ``en_load`` are timed the same way to the lane's enable flops and the
+  latch of their clock gate, with 3 fF of input and 6.6 fF of wire.
+- The other outputs, ``pre_en`` among them, and the register bus, payload, ``rx_word`` and
+  ``cmp_out`` inputs get 20% of the word period on the word clock.
 
 .. list-table:: Routed tx_core, ``signoff sim signoff/buckle_tx.toml flow``
    :header-rows: 1

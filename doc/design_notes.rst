@@ -443,6 +443,133 @@ Logic bench stopped on a planted fault
    point, the case counts as a failure because idle met no search, and a test holds that. Under
    either planted logic fault the bench now ends with failures (75 and 77).
 
+Code steps and enable drivers
+-----------------------------
+
+Bridge word held for a whole word clock
+   The stepper used to move a code through a bridge word held for one word clock, with the main
+   bank on both codes' groups and the post and pre banks only on the groups both share. At
+   w_post = 45 the post count moves from 15 to 16 half-units between N 88 and 89, and those counts
+   share no group, so the bridge drove main alone with no de-emphasis for 16 UI. The transitions
+   bench had hidden it by placing the bridge's two edge sets 3 UI apart inside one run. A deck of
+   that design (both extracted slices, fast process at 1.26 V and 34 °C, where N 88.5 gives 47.6 and
+   52.4 Ω, both codes stepping 88 to 89 and back, the bridge held 16 UI across the exit of the run
+   of ones and an isolated bit, and across the end of the run of zeros and an isolated bit) counted
+   6 errors in 172 bits, with its smallest far-end sample at -40.4 mV, against 0 errors and
+   +150.5 mV for the same bits with the codes held at 88. The failing bits were the exits and the
+   isolated bits, where a lost de-emphasis leaves the previous level. The stepper now switches
+   straight from one mapped word to the next, and the lane's enable drivers make the whole word
+   change at every segment together.
+
+Pre-driver released with its segments
+   A group that is off holds sigb high through its pre-driver, which took the group's enable nets as
+   its own gating. A group switched straight on would therefore pull the wrong way until sigb
+   followed the data. Each group's pre-driver now has its own enable (``preen``), and the logic
+   turns it on a word clock before the group's inner gates switch and keeps it on until a word
+   clock after they switch off. The six decode devices of each pre-driver are gone from the
+   schematic and the drawing.
+
+Enable pins 1.5 ns apart
+   The logic's enable pins load from a quarter-unit to 32 units of inner gates, and with one kit
+   buf_1 a pin the 16-copy groups crossed 1.49 ns after group 0. The lane now owns its enable
+   drivers (``levels/enable_drive.spice``): a flop a pin on a ck312 clock that runs only while the
+   logic's ``en_load`` is high, and a buffer a group sized to its load in both slices.
+
+Two switches in consecutive word clocks
+   In the first stepper without a bridge, a tap write could be taken a word clock after a code
+   step's switch, so en_load stayed high for two word clocks and the second change had no leading
+   pre-driver word clock. A word is now taken only once the last one has been driven for a word
+   clock with en_load low, so every change gets its own leading and trailing pre-driver word clock.
+
+Idle left pre_en and en_load on
+   The core clock gate closed as soon as the wake circuit saw the sleep acknowledge, before the
+   stepper could drop pre_en a word clock after the segments. tx_core now passes the acknowledge
+   only once the stepper has released every enable.
+
+Enable monitor on a held word
+   The logic bench's first enable monitor flagged a word that was still held after the taps
+   register had moved on. The monitor now judges each word only in the word clock where it
+   appears.
+
+Plan path with 6 ps of setup slack
+   The code-to-group map (``ffe_map``) took most of a word clock at slow, and the plan path had
+   6 ps of slack. The map now registers its rounded tap counts halfway, and the stepper registers
+   the groups with the codes they came from, which leaves 1.10 ns at slow.
+
+Static benches with their pre-drivers off
+   Once the pre-drivers had their own enables, a static bench that set a group's enables left its
+   pre-driver off, which holds the segments' gates high. The benches now tie each group's
+   ``preen`` to its enables with a B source, which follows an ``alter`` of the enables.
+
+ESD library included twice
+   The lane's logs carried four "redefinition of .subckt" warnings for the kit's ESD diodes. The
+   kit's diode corner section already includes the ESD library, and the configurations' ``[spice]``
+   include and the header for runs by hand included it again. Both extra includes are gone.
+
+Enable drivers' pull-down path late
+   In the first cut the NOR that gates the pull-down enables was weaker than the pull-up's NAND and
+   loaded its flop more, so enpd ran 20 to 25 ps behind enpub and the spread was 49 ps at tt. The
+   NOR and the flop's output inverter were widened, and the four edges balanced on lumped loads.
+
+Coarse buffer copies
+   With a last-stage copy for each 22 fF the small groups had four or five copies, and group 1 ran
+   7 ps early. A copy now drives about 11 fF, so the smallest groups take nine.
+
+Rising enables 20 ps late at slow
+   The middle stage's NMOS was at minimum width and set the rising edges at slow. It is now
+   0.45 µm against 0.7 µm of PMOS, and the pull-up NAND was widened (7 and 6.5 µm) to remove a 6 to
+   8 ps lag of enpub seen with both slices.
+
+Spread set by the switching pattern
+   In the drawn slice each group's enpub and enpd tracks run side by side and couple 5 to 78 fF a
+   slice. The coupling doubles the load when a group's pull-up and pull-down enables move apart
+   and vanishes when they move together, so the delay moved by up to ±13 ps at slow with the
+   pattern. A last stage 1.5 times stronger barely helped (33.9 to 32.9 ps), and the balancing
+   above brought the spread to 25.6 ps at slow, within the 40 ps line. A shield or wider spacing
+   between the two tracks in the slice would remove most of what is left.
+
+Release of the power-up deck's .ic
+   The power-up deck sets every enable flop and the retiming cell on with ``.ic``. A ``.ic`` on a
+   subcircuit port was ignored with a warning, so the deck names the level's own nets, and the
+   bench checks every stored node at t = 0 and fails when one is off. The pads then carry a common
+   kick of up to 104 µA (fast) for the first 0.1 ns as ngspice releases the nodes, which settles to
+   under 1 µA in the last nanosecond, and no enable moves. The bench prints the kick, the peak
+   after it and the last nanosecond apart.
+
+Switches every 16 bits
+   The enable flops load a new word only on a ck312 edge, once every 16 bits of a word clock, so a
+   step's placement in the data cannot be chosen freely. One unbroken PRBS7 stream would have
+   needed 480 to 1340 bits a deck to place every step. Each step's stretch of bits now starts a
+   PRBS7 phase of its own, chosen so that the switch bit has the wanted placement.
+
+Switch delay assumed too short
+   The transitions decks first placed each switch 0.30 ns after the flops' clock edge, and the
+   placement check read the switches 1.07 to 1.21 UI into their bit, because the inner gates cross
+   0.61 to 0.63 ns after the bench clock's edge at tt. The decks now take a delay for each corner
+   (0.55, 0.75 and 0.45 ns) and check the placement in every run.
+
+Disturbance read late
+   A step reaches the far end about 0.4 ns before the bit it is placed in, because it acts on the
+   pad at once. A window that opened at the switch bit read 44.5 mV where the peak was 53 mV, so
+   the window opens two bits earlier.
+
+Transitions decks cost twice as much a UI
+   With the enable drivers, the retiming cell and the tt deck's held-code references, the
+   transitions bench took 4,893 CPU s at tt, 2,770 s at slow and 2,775 s at fast, against the
+   plan's 1,500 s for all three corners. The step decks cost 3.0 to 3.3 CPU s a UI against 1.8 s
+   before. The signed-off bench now runs the two carries up and down inside runs (104 bits a
+   deck, no references), and every placement with the references and the w_post 46 deck run by
+   hand (``make transitions-full``).
+
+Lane CPU with the enable drivers
+   The enable drivers add 1,203 MOS instance lines to the lane's transistors, and a tt lane took
+   4.43 CPU s a bit over 216 bits, against 2.8 to 3.1 s before. The logic now returns the enables a
+   word clock later, behind the pre-drivers' lead, and the enable flops add a ck312 period, so the
+   driver turns on 40 bits after the wake's first word and the generator's first PRBS7 bit leaves
+   16 bits later. Counting from 16 or from 40 bits after the driver turned on gave the same eye to
+   the printed digit (tt, 282.91 mV and 0.849 UI), so 16 settling bits remain and the lane runs 192
+   bits as before.
+
 Model
 -----
 

@@ -338,9 +338,11 @@ new rows. A reading of these parts against each other found five more cases.
        edges skewed both ways by the SDC's bound. The SDC bounds the bits to one UI (0.4 ns) of each
        other, and the routed logic spreads them by 0.281 ns at slow. ``code_step_errors = 0`` and
        ``code_step_bits = 128`` at tt, slow and fast on the extracted slices, with the worst sample
-       41.7 mV from the slicing level at slow. The planted fault
-       ``logic_bridge_break_before_make`` turns the main bank's bridge into break before make, and
-       the logic bench's ramp fails on it.
+       41.7 mV from the slicing level at slow. The bridge word was later found to drop the
+       de-emphasis for a whole word clock (H1) and has been replaced by direct switches through the
+       lane's enable drivers, with the pre-drivers enabled a word clock ahead (I1). Its planted fault
+       gave way to ``logic_pre_en_late``, which releases a pre-driver in the same word clock as its
+       segments and which the logic bench's enable monitor catches.
    * - G2
      - An idle request in the middle of a tracking search let the watchdog expire in idle, so the codes
        went to the reset value or the flag was set after every long idle.
@@ -386,3 +388,124 @@ new rows. A reading of these parts against each other found five more cases.
        blocks and transitions benches now run ten steps nicer than the lane, whose three runs set
        the spec rows' wall time, and the CI run of 90f81ee took 1375 s (22.9 minutes) and 7,202 CPU s,
        the spec rows 720 s and the faults 354 s.
+
+Review of the landed tracking
+-----------------------------
+
+With tracking, the retiming cell and the code-step rows met, the landed logic, netlists, benches and
+results were read again, the stepper and the bank map were run in Icarus on copies, and eyes were
+estimated from the project's channel model. Four cases were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - H1
+     - At w_post = 45, N 88 to 89 moves the post count from 15 to 16 half-units, which share no group,
+       so the bridge word drove main alone with no de-emphasis for 16 UI. The bench placed the
+       bridge's two edge sets 3 UI apart inside one run, where a lost de-emphasis only raises the
+       level.
+     - Breaks the error-free and eye rows in use while ``code_step_errors`` reads 0
+     - No bridge word: the stepper switches straight from one mapped word to the next, and the
+       lane's enable drivers bring the new word to every segment within 40 ps.
+     - Built. A deck of the design with the bridge held for 16 UI (fast process, 1.26 V, 34 °C,
+       where N 88.5 gives 47.6 / 52.4 Ω, across a run's exit and an isolated bit both ways) counted
+       6 errors in 172 bits with its smallest sample at -40.4 mV, against 0 and +150.5 mV with the
+       codes held (run by hand, design notes). The ``transitions`` bench now drives the lane's
+       enable drivers from the RTL's words with no bridge: RESULT_H1.
+   * - H2
+     - A write of the tap registers skipped the bridge, and the logic's enable pins, loaded by a
+       quarter-unit to 32 units of inner gates, crossed up to 1.49 ns apart, while the SDC's 10 fF
+       load let the routed spread read 0.28 ns.
+     - The wrong-sign level in a run for about 1.3 ns at every tap write
+     - The enable drivers are part of the lane, the SDC times the enables to their flops with the
+       flops' input load, and a tap write passes through the same flops as a code step.
+     - Built. ``levels/enable_drive.spice`` spreads the inner-gate crossings by 18.2, 25.6 and
+       13.5 ps at tt, slow and fast over seven word changes that move every group both ways
+       (``make enable-drive``, runs by hand). The SDC times ``en_pu_b``, ``en_pd`` and ``en_load``
+       to ``clk312`` with 0.3 ns of setup and 3 fF of input. The logic bench writes the taps while
+       PRBS7 runs (w_post up and back, and across the main carry at N 116) and 0 to 5 word clocks
+       into a main-carry step, with a monitor that fails on any inner-enable word that is not the
+       map of a (code, taps) set the logic held, on a group turned on without its pre-driver a word
+       clock earlier or turned off with it, and on ``en_load`` off a change: ``failures = 0``, with
+       122 word changes and 110 steps seen (RESULT_LOGIC). A tap-write deck of transistors comes
+       with the widened decks (``review_H3`` in ``signoff/pending``).
+   * - H3
+     - The code-step decks took w_post = 45 and N 88 to 98 at every corner, codes that slow and tt
+       never hold, so at slow they ran a 77 to 85 Ω driver.
+     - A row met on operating points that do not occur
+     - Each corner steps across the carries of its own code range at its trained taps.
+     - Not built. The decks of each corner's own carries come next, and the case stands in
+       ``signoff/pending`` as ``review_H3``.
+   * - H4
+     - A search's replica decisions switch about 12 mA on and off on the driver pair while data
+       runs, about 19 mV into its decoupling on top of the data's own droop.
+     - May cost eye margin every millisecond
+     - Measure first, then size the decoupling or the replica enables' edges from it.
+     - Not built. The deck comes with the widened decks (``review_H4``).
+
+Review of the plan's fourth revision
+------------------------------------
+
+The plan then gained the lane's enable drivers, direct word switches, the widened code-step rows
+and the drawn front end. A reading of these parts, hand calculation and three short decks of the
+schematic pre-driver and segment found five cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - I1
+     - A group that is off holds sigb high through its pre-driver, which shared the group's enable
+       nets. Switched straight on, group 6 pulls the wrong way for 139 to 264 ps until sigb follows
+       the data, about 84 mV of far-end dip at tt when both codes cross the main carry in one word.
+     - Costs about 60% of the eye's margin at every main carry and tap write
+     - Each group's pre-driver has its own enable, on for the union of the old and the new word
+       from a word clock before the inner gates switch to a word clock after.
+     - Built. ``predrv`` takes ``preen`` in place of its decode of the enables, the drawn slice
+       carries the 17 new pins (DRC clean, LVS 235 devices and 59 ports), and the logic leads every
+       change by a word clock. RESULT_I1
+   * - I2
+     - The carry decks run at the corner's own temperature, where the carry's codes give 40 to
+       58 Ω.
+     - Rows judged on operating points that never occur
+     - Each carry deck runs at the temperature where that process's tracked code reaches the carry,
+       and checks 45 to 55 Ω there.
+     - Not built (``review_I2``); it comes with the widened decks.
+   * - I3
+     - The retiming cell and the enable flops have no reset, so with the clocks still a random
+       enable word could reach the inner gates: up to about 14 mA a pad and current into an
+       unpowered partner.
+     - Power-up current and back-drive on every lane
+     - The enable drivers' outputs are off while either the logic's ``clk_en`` or the retimed one
+       is low.
+     - Built. The power-up deck (``make power-up``: enable drivers, retiming cell, both extracted
+       slices, channel and receiver, clocks still, logic pins at reset, every flop and the retiming
+       cell set on by ``.ic``) keeps every enable off at tt, slow and fast. The pads carry only the
+       common settling of the ``.ic``'s release, 8.6 to 23.5 µA after the first 0.1 ns and 0.30 to
+       0.85 µA in the last nanosecond (runs by hand). The same deck on the design before the enable
+       drivers, with only the retiming cell set on, gave at most 3.0 nA.
+   * - I4
+     - The front end's row bounded the larger of ΔX and ΔY, not ΔY − ΔX, which sets the pull-down.
+     - ``zout_pd``'s residue line can be exceeded while the block's row passes
+     - The row takes the larger of |ΔX| and |ΔY − ΔX|.
+     - Locked as ``front_end_error``; its bench comes with the drawn front end
+       (``zcal_front:spec:front_end_error`` and ``review_I4`` in ``signoff/pending``).
+   * - I5
+     - The CPU and wall-time lines had no room for the enable drivers, more step events, the
+       serializer's margin row and the front end's samples.
+     - CI misses its 30 minutes and its CPU line
+     - The enable flops clocked only when the word changes, the lane's settling cut to what wake
+       needs, several events a deck, and the lines reset from one lane and one transitions deck
+       measured at tt.
+     - Built and measured. RESULT_I5

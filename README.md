@@ -163,15 +163,45 @@ slice, the datasheet has every figure):
 The `transitions` bench (`signoff sim signoff/buckle_tx.toml transitions` at each corner) sends
 PRBS7 through the two extracted slices, the channel and the bench receiver while both codes step up
 and down across the main bank's carry (N 97 and 98 at w_post = 45) and the post bank's (N 88 and
-89), with the stepper's words from the RTL. Each step lies inside the run of seven ones or six zeros,
-with its second word 3 UI after its first where the logic waits 16 UI, and with the enable edges
-skewed both ways by the SDC's bound plus 100 ps. Four decks of 32 counted bits run side by side.
+89). The logic's pins, with the stepper's words from the RTL and no bridge word, drive the lane's
+enable drivers and the retiming cell at the routed logic's latest arrival, and the enable flops
+switch each step on a ck312 edge placed inside the run of seven ones or six zeros. Each deck wakes
+from idle, steps up and then down, and counts 73 bits. The locked rows `code_step_errors`,
+`code_step_bits` and `code_step_margin` now describe a wider test (each corner's own carries at the
+temperature where tracking reaches them, every placement, tap writes and replica decisions), which
+the next work builds; until then they are judged on these decks.
 
-| Figure (extracted slices) | tt | slow | fast |
-|---|---|---|---|
-| Far-end errors / bits counted | 0 / 128 | 0 / 128 | 0 / 128 |
-| Worst sample from the slicing level | 80.9 mV | 41.7 mV | 112.0 mV |
-| CPU of the four decks | 336 s | 216 s | 258 s |
+| Figure (extracted slices, CI run of CI_COMMIT) | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Far-end errors / bits counted | TR_ERR_TT | TR_ERR_SLOW | TR_ERR_FAST | 0 in at least 127 |
+| Worst sample from the slicing level | TR_MARGIN_TT | TR_MARGIN_SLOW | TR_MARGIN_FAST | 20 mV (`code_step_margin`) |
+| Spread of the switched inner gates at the slice ports | TR_SPREAD_TT | TR_SPREAD_SLOW | TR_SPREAD_FAST | 40 ps plan line |
+| Shortest lead of a pre-driver enable before its group | TR_LEAD_TT | TR_LEAD_SLOW | TR_LEAD_FAST | one word clock, 6.4 ns |
+| CPU of the two step decks | TR_CPU_TT | TR_CPU_SLOW | TR_CPU_FAST | |
+
+`make transitions-full CORNER=...` runs the same carries at every placement (inside a run, at a
+run's exit and on an isolated bit, up and down, 201 counted bits a deck), and at tt a third deck that
+steps both codes 99 ↔ 100 at w_post 46 (groups 0 to 5 off and group 6 on, or the reverse) and the
+pull-down code alone, on an isolated bit and at a run's exit, both ways. Each deck has reference
+decks with the codes held, and the far-end disturbance of a step is its largest distance from the
+nearer of the two held-code waveforms, from two bits before the switch bit to 16 after it.
+
+| Figure (`make transitions-full`, runs by hand) | tt | slow | fast | Plan line |
+|---|---|---|---|---|
+| Far-end errors / bits counted | FULL_ERR_TT | 0 / 402 | 0 / 402 | |
+| Worst sample from the slicing level | FULL_MARGIN_TT | 89.8 mV | 155.0 mV | |
+| Worst disturbance, main carry at w_post 45 | FULL_MAIN_TT | 27.2 mV | 21.6 mV | 25 mV |
+| Worst disturbance, post carry at w_post 45 | FULL_POST_TT | 13.3 mV | 12.7 mV | 25 mV |
+| Worst disturbance, both codes 99 ↔ 100 at w_post 46 | FULL_BOTH_TT | | | 25 mV |
+| Worst disturbance, pull-down alone 99 ↔ 100 at w_post 46 | FULL_PD_TT | | | 25 mV |
+| Worst spread of the switched inner gates | FULL_SPREAD_TT | 21.7 ps | 12.2 ps | 40 ps |
+| Deck before its first switch, from its reference | FULL_FLOOR_TT | 3.6 mV | 3.2 mV | |
+| CPU of the whole bench | FULL_CPU_TT | 2,770 s | 2,775 s | |
+
+Every disturbance is a loss of level: the two stacked inner devices of the groups turning off and
+on both sit near half supply at the crossing, so the main tap's conductance dips for a few tens of
+picoseconds. The main carry's up steps miss the 25 mV line at tt and slow (`step_disturbance` in
+`signoff/pending`).
 
 ### Enable drivers
 
@@ -228,45 +258,24 @@ a second time; without it the lane draws 23.87 mW. The datasheet gives the parts
 
 ### CPU seconds of each bench
 
-From the `bash .ci/run` run of commit 90f81ee in a fresh clone on eight cores, where many runs share
-the cores. Its figures equal those of 32c6636's run, which the tables above give. The lane's CPU
-varies by up to 25% with the load on the machine.
+From the `bash .ci/run` run of commit CI_COMMIT in a fresh clone on eight cores, where many runs
+share the cores. The lane's CPU varies by up to 25% with the load on the machine.
 
-| Bench | tt | slow | fast |
-|---|---|---|---|
-| `lane` (calibration, model, RTL and transistor lane) | 585 (2.77 s a bit) | 586 (2.79 s a bit) | 656 (3.13 s a bit) |
-| `zcal` under the lane's supply noise, each of 8 samples | 35 to 51 over the three corners | | |
-| `blocks` (ngspice, plus 15 to 17 s of Python for the model) | 204 | 146 | 135 |
-| `transitions`, code steps and the clock gate's sweep | 444 | 324 | 377 |
-| of which the clock gate's sweep | 130 | 123 | 142 |
-| `slice` (`signoff/slice.toml`) | 24 | 23 | 24 |
-| `logic` (no corner) | 12 | | |
-| `flow` (no corner, reads the reports and runs OpenSTA's power) | 6 | | |
-
-The `blocks` bench finds the codes first, and then runs its de-emphasis decks, the model followed by
-the return loss, and at tt the idle run, at most three ngspice runs at once, so it took 205 to 238 s
-of wall time in that run. `make layout` takes about 60 CPU s, most of it Magic, and `make flow` took
-585 CPU s on four threads. A whole `signoff run` also reruns the `blocks` bench at three corners for
-each of the two planted circuit faults after `make layout-slice`, the `logic` bench for each of the
-two planted logic faults, and LVS for the planted layout fault. The benches' CPU adds up to 4,447 s
-in the spec rows and 1,176 s in the faults' reruns.
-
-The run took 22.9 minutes of wall time (1375 s) and 7,202 CPU s, as `make check` prints them. The
-run of 32c6636 before it, with every bench at the same priority, took 28.7 minutes and 8,391 CPU s:
-
-| Stage of `make check` | 90f81ee: wall | CPU | 32c6636: wall | CPU |
+| Bench | tt | slow | fast | Plan line |
 |---|---|---|---|---|
-| Tests, layout with the sign-off of `signoff/slice.toml` and `signoff/serializer.toml`, and `make flow`, side by side | 300 s | 1,053 s | 410 s | 1,406 s |
-| `signoff run signoff/buckle_tx.toml` | 1075 s | 6,149 s | 1310 s | 6,985 s |
-| of which the spec rows, as signoff prints it | 720 s | | 925 s | |
-| of which the four planted faults, as signoff prints it | 354 s | | 383 s | |
+| `lane` (calibration, model, RTL and transistor lane) | CPU_LANE_TT | CPU_LANE_SLOW | CPU_LANE_FAST | 2,200 s for three, 3 s a bit |
+| `zcal` under the lane's supply noise, each of 8 samples | CPU_ZCAL | | | 1,200 s for 24 |
+| `blocks` (ngspice, plus the model's Python) | CPU_BLOCKS_TT | CPU_BLOCKS_SLOW | CPU_BLOCKS_FAST | 700 s for three |
+| `transitions`, code steps and the clock gate's sweep | CPU_TR_TT | CPU_TR_SLOW | CPU_TR_FAST | 1,500 s for three |
+| of which the clock gate's sweep | CPU_GATE_TT | CPU_GATE_SLOW | CPU_GATE_FAST | |
+| `logic` (no corner) | CPU_LOGIC | | | |
+| `flow` (no corner, reads the reports and runs OpenSTA's power) | CPU_FLOWBENCH | | | |
 
-In the spec rows the three lane runs set the wall time: each is one ngspice process. In the run of
-32c6636 they took 790 to 868 s of wall time for 648 to 730 s of CPU, while the zcal, blocks and
-transitions benches shared the cores with them and ended four minutes earlier. Those three benches
-now run ten steps nicer than the lane, and in the run of 90f81ee the lanes took 598 to 668 s. Part of
-the difference in the first stage and in the CPU is the machine's own: `make flow` took 585 CPU s
-there against 762 s in the earlier run, for the same routed result.
+A whole `signoff run` also reruns the `blocks` bench at three corners for each of the two planted
+circuit faults after `make layout-slice`, the `logic` bench for each of the two planted logic
+faults, and LVS for the planted layout fault.
+
+CHECK_TIMES
 
 ### Open items
 
