@@ -83,24 +83,24 @@ a 20 ps maximum step and reltol 3e-3 (see the design notes for what that costs i
      - 0
      - 0
    * - Far-end eye height
-     - 284.90 mV
-     - 264.58 mV
-     - 304.17 mV
+     - 282.94 mV
+     - 263.64 mV
+     - 304.77 mV
      - 40 mV at slow
    * - Far-end eye width
-     - 0.856 UI
+     - 0.848 UI
      - 0.838 UI
-     - 0.873 UI
+     - 0.874 UI
      - 0.35 UI at slow
    * - Differential eye height at the pads
-     - 443.4 mV
-     - 418.5 mV
-     - 485.1 mV
+     - 444.0 mV
+     - 419.4 mV
+     - 486.1 mV
      - 
    * - Energy per bit
-     - 7.90 pJ
-     - 7.74 pJ
-     - 8.58 pJ
+     - 7.85 pJ
+     - 7.69 pJ
+     - 8.54 pJ
      - 12 pJ at tt (stretch 8 pJ at tt)
    * - Energy per bit of the driver (vddq)
      - 4.51 pJ
@@ -108,9 +108,9 @@ a 20 ps maximum step and reltol 3e-3 (see the design notes for what that costs i
      - 4.97 pJ
      - 
    * - Energy per bit of the pre-drivers and tap buffers
-     - 2.42 pJ
-     - 2.80 pJ
-     - 2.48 pJ
+     - 2.38 pJ
+     - 2.75 pJ
+     - 2.44 pJ
      - 
    * - Energy per bit of the serializer's latches and selects, with the retiming cell
      - 0.58 pJ
@@ -122,6 +122,11 @@ a 20 ps maximum step and reltol 3e-3 (see the design notes for what that costs i
      - 0.34 pJ
      - 0.44 pJ
      - 
+   * - Energy per bit of the enable drivers
+     - 0.001 pJ
+     - 0.002 pJ
+     - 0.001 pJ
+     - 0.1 pJ plan budget
    * - Calibrated codes N_pu / N_pd (quarter units)
      - 105 / 107
      - 150 / 155
@@ -133,14 +138,14 @@ a 20 ps maximum step and reltol 3e-3 (see the design notes for what that costs i
      - 0 / 44
      - 
    * - Model's eye of the same bits (model)
-     - 267.0 mV, 0.880 UI
-     - 249.3 mV, 0.885 UI
-     - 288.8 mV, 0.880 UI
+     - 268.1 mV, 0.880 UI
+     - 251.0 mV, 0.884 UI
+     - 289.5 mV, 0.879 UI
      - 
    * - Model error, height / width
-     - 6.28% / 2.87%
-     - 5.77% / 5.56%
-     - 5.07% / 0.82%
+     - 5.25% / 3.72%
+     - 4.81% / 5.46%
+     - 5.01% / 0.67%
      - 20%
    * - Differential pad voltage in idle
      - 0.000 mV
@@ -148,62 +153,66 @@ a 20 ps maximum step and reltol 3e-3 (see the design notes for what that costs i
      - 0.000 mV
      - 
    * - First far-end bit that stays error-free, counted from the first word after wake
-     - 10
-     - 11
-     - 5
-     - settling ends at bit 56
+     - 20
+     - 20
+     - 20
+     - the driver turns on at bit 40, counting starts at 56
    * - Codes and taps held through idle (RTL)
      - yes
      - yes
      - yes
      - 
    * - Worst droop, core pair
-     - 9.26 mV
-     - 10.38 mV
-     - 8.89 mV
+     - 9.06 mV
+     - 10.24 mV
+     - 8.65 mV
      - 20 mV plan budget
    * - Worst droop, driver pair
-     - 13.15 mV
-     - 12.67 mV
-     - 14.67 mV
+     - 12.92 mV
+     - 12.26 mV
+     - 14.62 mV
      - 20 mV plan budget
    * - P to N skew at the pads (P late)
-     - 0.20 ps
-     - 0.32 ps
-     - -0.09 ps
+     - 0.36 ps
+     - 0.47 ps
+     - 0.01 ps
      - 10 ps plan budget
    * - Pads rise later than they fall by
-     - -6.11 ps
-     - -2.07 ps
-     - -0.78 ps
+     - -6.39 ps
+     - -3.83 ps
+     - -0.80 ps
      - 10 ps plan budget
    * - Duty-cycle error of the 1.25 GHz clock at the final mux2
-     - 7.86 ps
-     - 8.23 ps
-     - 3.93 ps
+     - 8.08 ps
+     - 8.33 ps
+     - 4.10 ps
      - 10 ps plan budget
    * - CPU of calibration, model and RTL steps
-     - 70 s
-     - 69 s
-     - 76 s
+     - 53 s
+     - 54 s
+     - 53 s
      - 
    * - CPU of the transistor lane
-     - 585.6 s (3.05 s a bit)
-     - 579.4 s (3.02 s a bit)
-     - 653.7 s (3.40 s a bit)
+     - 991.1 s (5.16 s a bit)
+     - 932.3 s (4.86 s a bit)
+     - 1129.6 s (5.88 s a bit)
      - 3 s a bit plan budget
 
-The figures come from the lane bench in the ``bash .ci/run`` run of commit 32c6636 (``signoff run``;
+The figures come from the lane bench in the ``bash .ci/run`` run of commit 4d603cd (``signoff run``;
 ``signoff sim signoff/buckle_tx.toml lane`` runs the same bench and seeds). The three corners ran side
 by side with the blocks, zcal and transitions benches, and the CPU per bit varies by up to 25% with
-the load on the machine. The serializer takes its first word one ck312 period later than it did
-without the retiming cell, so the first clean bit moved from 5, 6 and 0 to 10, 11 and 5. The energy
-split comes from 0 V sources that the bench places in series with the vdd terminals of the three
-clock buffers, the serializer and the two slices, in its own copies of the level netlists
-(``.probe`` reaches only top-level instances). The serializer's part is its instance less its clock
-buffers, the driver's is the vddq pair, and the parts add up to the total within 0.3%. The far-end
-eyes in ``doc/lane_eye_tt.png`` and ``doc/lane_eye_slow.png`` are those of the schematic lane before
-the slice was drawn.
+the load on the machine; a transitions run by hand shared the machine at the lowest priority. The
+enable drivers add 1,203 MOS lines to the lane and took it from 2.8 to 3.4 CPU s a bit in earlier
+CI runs to 4.9 to 5.9 s. The enables return two word clocks after ``clk_en``, behind a word clock of
+pre-driver lead, and the enable flops take them a ck312 period later, so the driver turns on at bit
+40. The first clean bit, 20, lies before that, because the generator's first words after wake are
+zeros and the floating pads slice as zeros. The energy split comes from 0 V sources that the bench
+places in series with the vdd terminals of the three clock buffers, the serializer, the enable
+drivers and the two slices, in its own copies of the level netlists (``.probe`` reaches only
+top-level instances). The serializer's part is its instance less its clock buffers, the driver's is
+the vddq pair, and the parts add up to the total within 0.4%. The far-end eyes in
+``doc/lane_eye_tt.png`` and ``doc/lane_eye_slow.png`` are those of the schematic lane before the
+slice was drawn.
 
 Calibration
 -----------
@@ -214,6 +223,12 @@ table from transistor runs, lets the RTL search on it, sets the codes found on a
 and reads its impedance at mid-swing. The search error is the found code less the code where the
 table's decision would flip with an ideal comparator and vref, in quarter-unit steps.
 
+The impedance rows come from the CI run of 4d603cd and the other rows from the CI run of 32c6636,
+before the pre-drivers had their own enables. The pull-up moved in some samples between the two,
+most likely because the mismatch values are drawn in another order once the slice's devices
+changed: sample 2's deck gave the same currents on the old and the new slice without mismatch
+(12.103 and -12.149 mA), and pull-up currents 3% apart with it (runs by hand).
+
 .. list-table:: Calibration, extracted slice with schematic replicas and front end, 8 mismatch samples a corner
    :header-rows: 1
 
@@ -222,15 +237,15 @@ table's decision would flip with an ideal comparator and vref, in quarter-unit s
      - slow
      - fast
      - Limit
-   * - Pull-up impedance
-     - 49.77 to 51.05 Ω
-     - 49.94 to 50.94 Ω
-     - 49.13 to 51.22 Ω
+   * - Pull-up impedance (CI run of 4d603cd)
+     - 48.89 to 50.67 Ω
+     - 49.68 to 50.73 Ω
+     - 48.45 to 51.16 Ω
      - 45 to 55 Ω
-   * - Pull-down impedance
-     - 49.47 to 51.80 Ω
-     - 50.45 to 51.56 Ω
-     - 49.20 to 52.84 Ω
+   * - Pull-down impedance (CI run of 4d603cd)
+     - 49.47 to 51.79 Ω
+     - 50.30 to 51.67 Ω
+     - 49.07 to 52.87 Ω
      - 45 to 55 Ω
    * - N_pu / N_pd
      - 104 to 107 / 105 to 110
@@ -426,7 +441,7 @@ Each step's stretch of bits takes the PRBS7 phase that puts its switch inside it
 checks that every planned group switched at its ck312 edge and no other, and that every pre-driver
 enable was on a word clock before its group turned on and stayed on until it turned off.
 
-.. list-table:: Code steps during traffic, extracted slices, ``transitions`` bench in the CI run of CI_COMMIT
+.. list-table:: Code steps during traffic, extracted slices, ``transitions`` bench in the CI run of 4d603cd
    :header-rows: 1
 
    * - Figure
@@ -435,9 +450,9 @@ enable was on a word clock before its group turned on and stayed on until it tur
      - fast
      - Limit
    * - Far-end bit errors over the steps
-     - TR_ERRN_TT
-     - TR_ERRN_SLOW
-     - TR_ERRN_FAST
+     - 0
+     - 0
+     - 0
      - 0 (``code_step_errors``)
    * - Bits counted, every step inside them
      - 146
@@ -445,14 +460,14 @@ enable was on a word clock before its group turned on and stayed on until it tur
      - 146
      - 127 (``code_step_bits``)
    * - Worst sample from the slicing level
-     - TR_MARGIN_TT
-     - TR_MARGIN_SLOW
-     - TR_MARGIN_FAST
+     - 128.3 mV
+     - 96.4 mV
+     - 157.6 mV
      - 20 mV (``code_step_margin``)
    * - Spread of the switched inner gates
-     - TR_SPREAD_TT
-     - TR_SPREAD_SLOW
-     - TR_SPREAD_FAST
+     - 17.1 ps
+     - 21.2 ps
+     - 11.7 ps
      - 40 ps plan line
    * - Groups that did not switch as planned, pre-drivers not on around their groups
      - 0
@@ -460,16 +475,16 @@ enable was on a word clock before its group turned on and stayed on until it tur
      - 0
      - 0
    * - CPU of the two step decks (208 UI)
-     - TR_CPU_TT
-     - TR_CPU_SLOW
-     - TR_CPU_FAST
+     - 818 s
+     - 771 s
+     - 876 s
      - 
 
 The main carry switches group 6 (64 quarter-units) against groups 0 to 5 (63), and the post carry
 the post groups of 15 half-units against those of 16, which share none. The far-end
 disturbance of each step and every placement (inside a run, at a run's exit and on an isolated bit)
 are read by hand with ``make transitions-full``, whose figures the README gives; the main carry's
-up steps read up to FULL_MAIN_TT at tt and 27.2 mV at slow against the plan's 25 mV line.
+up steps read up to 25.02 mV at tt and 27.18 mV at slow against the plan's 25 mV line.
 
 While the lane sends data, its power is that of the transistor lane, the routed logic and a small
 share of the calibration front end, which draws only during the tracking searches:
@@ -482,12 +497,12 @@ share of the calibration front end, which draws only during the tracking searche
      - Energy a bit
      - Source
    * - Driver (vddq)
-     - 11.28 mW
-     - 4.512 pJ
+     - 11.27 mW
+     - 4.508 pJ
      - extracted slice, lane bench
    * - Pre-drivers and tap buffers
-     - 6.05 mW
-     - 2.419 pJ
+     - 5.94 mW
+     - 2.375 pJ
      - extracted slice, lane bench
    * - Serializer's latches and selects, with the retiming cell
      - 1.45 mW
@@ -497,23 +512,28 @@ share of the calibration front end, which draws only during the tracking searche
      - 0.96 mW
      - 0.383 pJ
      - schematic, lane bench
+   * - Enable drivers
+     - 0.003 mW
+     - 0.001 pJ
+     - schematic, lane bench
    * - Routed logic, both clocks running, PRBS (``running_logic_mw``)
-     - 6.52 mW
-     - 2.607 pJ
+     - 7.99 mW
+     - 3.195 pJ
      - OpenSTA on the routed netlist and SPEF, typical Liberty, flow bench
    * - Calibration front end over the tracking interval, median / longest search
      - 0.0065 / 0.0089 mW
      - 0.0026 / 0.0036 pJ
      - schematic, ``python3 bench/frontend_power.py --corner tt``
    * - Whole lane
-     - 26.26 mW
-     - 10.50 pJ
+     - 27.63 mW
+     - 11.05 pJ
      -
 
-The four lane parts are the ``energy_*_pj`` lines of the lane bench at tt in the CI run of commit
-32c6636 (192 bits, 0 errors in 127 counted), and add up to its ``energy_pj_per_bit = 7.895`` within
-0.01%. The logic row is the flow bench of the same run, and the front-end row the front-end bench
-run by hand. The front end's share
+The five lane parts are the ``energy_*_pj`` lines of the lane bench at tt in the CI run of commit
+4d603cd (192 bits, 0 errors in 127 counted), and add up to its ``energy_pj_per_bit = 7.850`` within
+0.03%. The logic row is the flow bench of the same run (2.99 mW of it is flip-flop clock-pin power
+that OpenSTA counts twice), and the front-end row the front-end bench run by hand before the enable
+drivers. The front end's share
 is below 0.01 mW whichever the search length.
 
 The logic's figure is OpenSTA's ``report_power`` on ``6_final.v`` and ``6_final.spef`` with the
@@ -623,18 +643,18 @@ lane does, then measures the transistor driver and the assembled lane in idle, a
      - 13.39 dB
      - 12.68 dB
      - 12 dB
-   * - Idle power, core / driver pair (extracted slice)
-     - 0.112 / 0.008 mW
+   * - Idle power, core / driver pair (extracted slice, enable drivers on the core pair)
+     - 0.116 / 0.008 mW
      - not run
      - not run
      -
    * - Idle power of the routed logic (OpenSTA, typical Liberty)
-     - 0.177 mW
+     - 0.166 mW
      - not run
      - not run
      -
-   * - Idle power, lane with zcal front end and ZQ resistor, and the routed logic
-     - 0.297 mW
+   * - Idle power, lane with enable drivers, zcal front end and ZQ resistor, and the routed logic
+     - 0.290 mW
      - not run
      - not run
      - 0.5 mW at tt
@@ -649,9 +669,9 @@ lane does, then measures the transistor driver and the assembled lane in idle, a
      - 0 / 44
      - 
    * - Statistical eye at 14 dB, BER 1e-12 (model)
-     - 244.5 mV, 0.828 UI
-     - 228.5 mV, 0.833 UI
-     - 263.2 mV, 0.828 UI
+     - 245.1 mV, 0.828 UI
+     - 229.7 mV, 0.832 UI
+     - 263.6 mV, 0.828 UI
      - 40 mV, 0.35 UI
    * - Taps at 16 dB, w_pre / w_post (model)
      - 0 / 47
@@ -659,24 +679,18 @@ lane does, then measures the transistor driver and the assembled lane in idle, a
      - 0 / 46
      - 
    * - Statistical eye at 16 dB, BER 1e-12 (model)
-     - 198.1 mV, 0.813 UI
-     - 186.0 mV, 0.817 UI
-     - 209.5 mV, 0.813 UI
+     - 198.3 mV, 0.812 UI
+     - 186.5 mV, 0.816 UI
+     - 209.6 mV, 0.812 UI
      - open, stretch
-   * - CPU, ngspice and Python (CI run of 32c6636)
-     - 222 + 16 s
-     - 165 + 15 s
-     - 149 + 17 s
+   * - CPU, ngspice and Python (CI run of 4d603cd)
+     - 225 + 15 s
+     - 124 + 18 s
+     - 112 + 19 s
      - 
-   * - Wall time (CI run of 32c6636)
-     - 176 s
-     - 179 s
-     - 196 s
-     - 
-
 After the codes are found, the bench runs its de-emphasis decks, the model followed by the return
 loss, and at tt the idle run, with at most three ngspice runs at once, each in a folder of its own.
-The figures above come from the blocks bench in the CI run of commit 32c6636.
+The figures above come from the blocks bench in the CI run of commit 4d603cd.
 
 The de-emphasis is read from driver DC operating points into the matched load, with the enables that
 the 128ths map gives at the calibrated codes, one ``op`` a point with ``.option gminsteps=0
@@ -726,7 +740,7 @@ pull-down main less the pull-up post and pre, and either must be positive.
    * - Figure
      - Result
      - Limit
-   * - Self-check failures (37 calibration cases and one whole scenario)
+   * - Self-check failures (37 calibration cases, one whole scenario, the ramp, 6 idle cases and 22 stepper cases)
      - 0
      - 0
    * - Reference outside the range ends in the time-out flag
@@ -750,8 +764,12 @@ pull-down main less the pull-up post and pre, and either must be positive.
    * - Word clocks of a tracking search, median / longest (cal_en high)
      - 128 (64) / 176 (88)
      - 
-   * - CPU
-     - 14 s
+   * - Enable monitor: word changes / code steps / faults (unmapped word, group on without its
+       pre-driver a word clock earlier, pre-driver off too soon, ``en_load`` off a change)
+     - 122 / 110 / 0
+     - 0 faults
+   * - CPU (CI run of 4d603cd)
+     - 15 s
      - 
 
 The calibration cases put the balance at codes 6, 64, 104, 168 and 186, with comparator offsets of 0,
@@ -816,34 +834,43 @@ is missing. ``flow/tx_core.sdc`` holds the constraints:
      - 0
      - 0
    * - Worst setup slack, slow / fast
-     - 0.006 / 0.284 ns
+     - 0.155 / 0.700 ns
      - 0
    * - Worst hold slack, slow / fast
-     - 0.121 / 0.053 ns
+     - 0.139 / 0.060 ns
      - 0
    * - d8 arrival after the ``clk312`` falling edge, earliest (fast) / latest (slow)
-     - 0.375 / 0.996 ns
+     - 0.367 / 0.977 ns
      - 1.22 ns
-   * - ``clk_en`` arrival after its ``clk312`` edge, earliest (fast) / latest (slow)
-     - 1.054 / 2.818 ns
+   * - ``clk_en`` arrival after its ``clk312`` edge, latest at fast / slow
+     - 1.148 / 2.745 ns
      - 2.9 ns
-   * - Spread of the 34 enable bits, slow / fast
-     - 0.294 / 0.116 ns
-     - 0.4 ns (one UI)
+   * - ``en_pu_b`` and ``en_pd`` arrival, earliest / latest at slow (at fast)
+     - 2.299 / 2.671 ns (0.958 / 1.114 ns)
+     - 2.9 ns
+   * - ``en_load`` arrival, earliest / latest at slow
+     - 2.353 / 2.610 ns
+     - 2.9 ns
+   * - ``pre_en`` arrival, earliest / latest at slow
+     - 2.391 / 2.733 ns
+     - 5.12 ns (20% of the word period)
+   * - Setup slack of the stepper's plan path at slow, into the map's first register / into the mapped word
+     - 1.098 / 3.075 ns (OpenSTA query by hand)
+     - 0.1 ns
    * - Standard cells (fill cells left out) / their area
-     - 4745 / 64598 µm²
+     - 4847 / 71146 µm²
      - 
    * - Core / die area
-     - 132901 / 161487 µm²
+     - 152497 / 182645 µm²
      - 
    * - Idle power at tt (OpenSTA, typical Liberty), leakage included
-     - 0.177 mW (0.0008 mW)
+     - 0.166 mW (0.0009 mW)
      - 
    * - Running power at tt (OpenSTA, PRBS activity set by hand), see Tracking
-     - 6.52 mW
+     - 7.99 mW
      - 
    * - CPU of ``make flow``
-     - 762 s on four threads
+     - 824 s on four threads
      - 900 s plan budget
 
 The idle power is OpenSTA's ``report_power`` on the routed netlist and SPEF with the typical Liberty
@@ -854,9 +881,9 @@ logic's share misses the plan's 0.05 mW (see the design notes). The flow's figur
 from run to run and between two and eight threads in earlier runs. ``make flow`` uses at most four
 threads.
 
-The figures come from ``make flow`` and the flow bench in the CI run of commit 32c6636, which
-repeated a run by hand to the printed digit. The worst setup slack at slow, 0.006 ns, lies on a path of the code stepper's plan word inside
-one word clock. The routed d8 window (0.375 to 0.996 ns) lies inside the one that ``make d8-window``
+The figures come from ``make flow`` and the flow bench in the CI run of commit 4d603cd, which
+repeated a flow run by hand to the printed digit. The stepper's plan path had 0.006 ns of setup slack
+at slow before its map was registered halfway. The routed d8 window (0.367 to 0.977 ns) lies inside the one that ``make d8-window``
 drove before the tracking logic was routed. That run drove d8 at both ends of the window then routed at
 slow and fast (71 bits a tap in each run, with the bench's ``sg13g2_buf_4`` adding its own delay on
 top):
@@ -992,7 +1019,7 @@ stops once and runs again, with no runt (a pulse narrower than 80% of its half p
 10% and 90% of the supply) and no extra or missing pulse, and stops and starts after ``clk_en`` moves
 and at most 6.8 ns later. So a gate that never stops fails.
 
-.. list-table:: Clock gate sweep, schematic cells, ``transitions`` bench in the CI run of 32c6636
+.. list-table:: Clock gate sweep, schematic cells, ``transitions`` bench in the CI run of 4d603cd
    :header-rows: 1
 
    * - Figure
@@ -1021,12 +1048,12 @@ and at most 6.8 ns later. So a gate that never stops fails.
      - 192.8 ps
      - 291.1 ps
    * - CPU of the sweep
-     - 155 s
-     - 143 s
-     - 176 s
+     - 165 s
+     - 150 s
+     - 202 s
 
-Runs by hand of the bench (``python3 bench/transitions.py --corner C --decks``, the sweep alone)
-gave the same figures. At slow three offsets of the second pass left the first flop undecided long
+The first flop's decisions are read from the CI run of 32c6636, whose other figures were the same
+apart from the CPU; the cells and the sweep have not changed since. At slow three offsets of the second pass left the first flop undecided long
 enough that the retimed enable moved one 1.25 GHz period later (2.16 ns), still 240 ps from any
 closing latch. As a check of the sweep itself, a copy of the project whose retiming cell drives its
 output from ``clk_en`` through two inverters, with no flop, gave ``clock_gate_errors = 2`` at tt:
@@ -1224,7 +1251,7 @@ buffers sit on vssq. ``doc/slice_layout.png`` shows the layout (``make layout-pl
      - no violation
      - none
    * - LVS
-     - 337 devices and 42 ports match
+     - 235 devices and 59 ports match (each pre-driver lost its six decode devices, and 17 ``preen`` pins were added)
      - match
    * - Pad bus, farthest rsil head to the bondpad
      - 0.477 Ω
@@ -1468,6 +1495,8 @@ Area
 ----
 
 The drawn slice measures 528.8 by 173.3 µm (91662 µm² in LVS's count), and a lane holds two. The
-routed logic's die is 139472 µm² (its standard cells 54804 µm²). The serializer, clock buffers,
-decaps, replicas and comparator front end are not drawn, so the lane's whole area is not given. The
-two slices and the logic's die together take 322796 µm².
+routed logic's die is 182645 µm² (its standard cells 71146 µm², CI run of 4d603cd). The serializer,
+clock buffers, enable drivers, decaps, replicas and comparator front end are not drawn, so the lane's
+whole area is not given. The two slices and the logic's die together take 365969 µm². The enable
+drivers hold 1,203 MOS lines with about 6,264 µm of gate width (a count from the schematic, not an
+area).

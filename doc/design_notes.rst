@@ -559,7 +559,19 @@ Transitions decks cost twice as much a UI
    plan's 1,500 s for all three corners. The step decks cost 3.0 to 3.3 CPU s a UI against 1.8 s
    before. The signed-off bench now runs the two carries up and down inside runs (104 bits a
    deck, no references), and every placement with the references and the w_post 46 deck run by
-   hand (``make transitions-full``).
+   hand (``make transitions-full``). In the CI run of 4d603cd the bench still took 2,981 CPU s for
+   three corners, the step decks 3.7 to 4.2 CPU s a UI, and it stands in ``signoff/pending``.
+
+Main-carry steps over the disturbance line
+   With every placement and held-code references (``make transitions-full``, runs by hand on the
+   final enable drivers), the main carry's up steps disturb the far end by 25.02 mV at tt and
+   27.18 mV at slow against the plan's 25 mV, while the inner gates at the slice ports cross within
+   17 to 22 ps of each other. Every such deviation is a loss of level. Two causes fit: with the
+   groups switching off and on crossing half supply together, both sets of stacked inner devices
+   conduct only partly for a few tens of picoseconds, and the port figure leaves out the drawn
+   enable tracks' own delay along a 16-copy group. No fix has been tried yet. Leading the turning-on
+   edges by about half an edge would fill the dip but spends the spread line, so the next step is to
+   measure the crossings at the far segment of each group.
 
 Lane CPU with the enable drivers
    The enable drivers add 1,203 MOS instance lines to the lane's transistors, and a tt lane took
@@ -568,7 +580,8 @@ Lane CPU with the enable drivers
    driver turns on 40 bits after the wake's first word and the generator's first PRBS7 bit leaves
    16 bits later. Counting from 16 or from 40 bits after the driver turned on gave the same eye to
    the printed digit (tt, 282.91 mV and 0.849 UI), so 16 settling bits remain and the lane runs 192
-   bits as before.
+   bits as before. The CI run of 4d603cd still gave 5.16, 4.86 and 5.88 CPU s a bit, which stands
+   in ``signoff/pending`` (``lane_cpu``).
 
 Model
 -----

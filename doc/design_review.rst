@@ -417,7 +417,9 @@ estimated from the project's channel model. Four cases were found.
        where N 88.5 gives 47.6 / 52.4 Ω, across a run's exit and an isolated bit both ways) counted
        6 errors in 172 bits with its smallest sample at -40.4 mV, against 0 and +150.5 mV with the
        codes held (run by hand, design notes). The ``transitions`` bench now drives the lane's
-       enable drivers from the RTL's words with no bridge: RESULT_H1.
+       enable drivers from the RTL's words with no bridge: 0 errors in 146 counted bits at tt, slow
+       and fast, with the worst sample 128.3, 96.4 and 157.6 mV from the slicing level (CI run of
+       4d603cd).
    * - H2
      - A write of the tap registers skipped the bridge, and the logic's enable pins, loaded by a
        quarter-unit to 32 units of inner gates, crossed up to 1.49 ns apart, while the SDC's 10 fF
@@ -433,7 +435,8 @@ estimated from the project's channel model. Four cases were found.
        into a main-carry step, with a monitor that fails on any inner-enable word that is not the
        map of a (code, taps) set the logic held, on a group turned on without its pre-driver a word
        clock earlier or turned off with it, and on ``en_load`` off a change: ``failures = 0``, with
-       122 word changes and 110 steps seen (RESULT_LOGIC). A tap-write deck of transistors comes
+       122 word changes and 110 steps seen (CI run of 4d603cd). The planted fault ``logic_pre_en_late``
+       gave ``failures = 85`` in a run by hand, and signoff's fault check caught it in that CI run. A tap-write deck of transistors comes
        with the widened decks (``review_H3`` in ``signoff/pending``).
    * - H3
      - The code-step decks took w_post = 45 and N 88 to 98 at every corner, codes that slow and tt
@@ -474,7 +477,13 @@ schematic pre-driver and segment found five cases.
        from a word clock before the inner gates switch to a word clock after.
      - Built. ``predrv`` takes ``preen`` in place of its decode of the enables, the drawn slice
        carries the 17 new pins (DRC clean, LVS 235 devices and 59 ports), and the logic leads every
-       change by a word clock. RESULT_I1
+       change by a word clock. The transitions decks check that every pre-driver enable rose at least
+       a word clock before its group (7.21 ns at least) and stayed on until the group turned off
+       (CI run of 4d603cd). A deck at tt that steps both codes 99 ↔ 100 at w_post 46 and the
+       pull-down code alone, on an isolated bit and at a run's exit, both ways, reads a far-end
+       disturbance of at most 22.9 mV and 9.2 mV, with spreads of at most 16.6 ps (``make
+       transitions-full``, run by hand). The main carry's up steps at w_post 45 read 25.02 mV at tt
+       and 27.18 mV at slow, over the plan's 25 mV (``step_disturbance`` in ``signoff/pending``).
    * - I2
      - The carry decks run at the corner's own temperature, where the carry's codes give 40 to
        58 Ω.
@@ -508,4 +517,11 @@ schematic pre-driver and segment found five cases.
      - The enable flops clocked only when the word changes, the lane's settling cut to what wake
        needs, several events a deck, and the lines reset from one lane and one transitions deck
        measured at tt.
-     - Built and measured. RESULT_I5
+     - Built and measured. The enable flops are clocked only in the word clock of a change and draw
+       6 to 8 µW. The lane's settling bits went from 40 to 16, which keeps 192 bits with the
+       enables a word clock later, and the signed-off transitions decks hold the two carries up and
+       down inside runs (208 UI a corner) while every placement and the references run by hand.
+       The CI run of 4d603cd still took 1972 s and 10,653 CPU s: the lanes 5.2, 4.9 and 5.9 CPU s a
+       bit (3,213 s) and the transitions bench 2,981 s for three corners, against the plan's
+       2,200 s and 1,500 s. These stand in ``signoff/pending`` (``lane_cpu``, ``transitions_cpu``,
+       ``ci_cpu``).

@@ -35,58 +35,64 @@ The driver sides and pads in every transistor figure below are the drawn driver-
 extracted: `make layout` draws it (`layout/slice.py`) and extracts it with the project's own script
 (`layout/extract.py`, Magic's capacitance with the kit's ESD cells and the drawn bus and rail
 resistance), and signoff checks that the extraction matches the schematic. The other blocks (mux
-tree, clock buffers, decaps, replicas and comparator front end) are not drawn and stay schematics
+tree, clock buffers, enable drivers, decaps, replicas and comparator front end) are not drawn and stay schematics
 with estimated wire loads. The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) sets these
 figures beside the schematic ones from before the slice was drawn.
 
-The lane figures come from the `lane` bench in the `bash .ci/run` run of commit 32c6636 (`signoff run`
+The lane figures come from the `lane` bench in the `bash .ci/run` run of commit 4d603cd (`signoff run`
 at each corner; `signoff sim signoff/buckle_tx.toml lane` runs the same bench). At each corner the lane bench first
 calibrates the codes on the replicas (transistor runs of the replicas and the comparator front end,
 then the RTL's search in Icarus on that table), trains the FFE taps on the model of that corner's
 driver, and lets the RTL hold the codes through 32 idle word clocks and wake. The transistor lane
-starts from that idle state (every driver group off, clocks gated), wakes on the RTL's enables and
-`clk_en`, and sends 192 bits of the RTL's PRBS7 words through the 14 dB channel; it lets 40 settle
-after the first data bit and counts the next 127, one whole PRBS7 period. A run this short proves no
-low error rate, and ngspice's devices add no noise in a transient. The corners are tt (1.20 V,
-27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -40 °C).
+starts from that idle state (every driver group off, clocks gated), wakes on the RTL's pins
+(`clk_en`, `en_load`, the enables and the pre-driver enables, each in its own word clock) through
+the lane's enable drivers, and sends 192 bits of the RTL's PRBS7 words through the 14 dB channel.
+The driver turns on at bit 40, and the bench lets 16 bits settle and counts the next 127, one whole
+PRBS7 period. A run this short proves no low error rate, and ngspice's devices add no noise in a
+transient. The corners are tt (1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V,
+-40 °C).
 
 | Figure (extracted slice) | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | PRBS7 errors at the far end, of 127 counted bits | 0 | 0 | 0 | 0 (`prbs_tt`, `prbs`) |
-| Far-end eye height | 284.9 mV | 264.6 mV | 304.2 mV | 40 mV at slow (`eye_height`) |
-| Far-end eye width | 0.856 UI | 0.838 UI | 0.873 UI | 0.35 UI at slow (`eye_width`) |
-| Energy per bit (mux tree, clocks, pre-drivers, driver) | 7.90 pJ | 7.74 pJ | 8.58 pJ | 12 pJ at tt (`energy`), stretch 8 pJ at tt (`energy_stretch`) |
-| Energy per bit, driver / pre-drivers and tap buffers / serializer with the retiming cell / clocks | 4.51 / 2.42 / 0.58 / 0.38 pJ | 4.11 / 2.80 / 0.51 / 0.34 pJ | 4.97 / 2.48 / 0.67 / 0.44 pJ | |
+| Far-end eye height | 282.9 mV | 263.6 mV | 304.8 mV | 40 mV at slow (`eye_height`) |
+| Far-end eye width | 0.848 UI | 0.838 UI | 0.874 UI | 0.35 UI at slow (`eye_width`) |
+| Energy per bit (mux tree, clocks, enable drivers, pre-drivers, driver) | 7.85 pJ | 7.69 pJ | 8.54 pJ | 12 pJ at tt (`energy`), stretch 8 pJ at tt (`energy_stretch`) |
+| Energy per bit, driver / pre-drivers and tap buffers / serializer with the retiming cell / clocks / enable drivers | 4.51 / 2.38 / 0.58 / 0.38 / 0.001 pJ | 4.11 / 2.75 / 0.51 / 0.34 / 0.002 pJ | 4.97 / 2.44 / 0.67 / 0.44 / 0.001 pJ | |
 | Calibrated codes N_pu / N_pd (quarter units) | 105 / 107 | 150 / 155 | 73 / 81 | |
 | FFE registers w_pre / w_post (128ths), trained on the model | 0 / 46 | 0 / 46 | 0 / 44 | |
-| Model's deterministic eye of the same bits | 267.0 mV, 0.880 UI | 249.3 mV, 0.885 UI | 288.8 mV, 0.880 UI | |
-| Model error against the transistor eye, height / width | 6.3% / 2.9% | 5.8% / 5.6% | 5.1% / 0.8% | 20% (`model_height`, `model_width`) |
+| Model's deterministic eye of the same bits | 268.1 mV, 0.880 UI | 251.0 mV, 0.884 UI | 289.5 mV, 0.879 UI | |
+| Model error against the transistor eye, height / width | 5.3% / 3.7% | 4.8% / 5.5% | 5.0% / 0.7% | 20% (`model_height`, `model_width`) |
 | Differential pad voltage in idle, before wake | 0.000 mV | 0.000 mV | 0.000 mV | |
-| First far-end bit that stays error-free after wake | 10 | 11 | 5 | inside the 40 settling bits |
-| Worst supply droop, core pair | 9.3 mV | 10.4 mV | 8.9 mV | 20 mV plan budget |
-| Worst supply droop, driver pair | 13.2 mV | 12.7 mV | 14.7 mV | 20 mV plan budget |
-| P to N skew at the pads | 0.20 ps | 0.32 ps | -0.09 ps | 10 ps plan budget |
-| Pads rise later than they fall by (negative: earlier) | -6.1 ps | -2.1 ps | -0.8 ps | 10 ps plan budget |
-| Duty-cycle error of the 1.25 GHz clock at the final mux2 | 7.9 ps | 8.2 ps | 3.9 ps | 10 ps plan budget |
-| CPU of the transistor lane | 3.05 s a bit | 3.02 s a bit | 3.40 s a bit | 3 s a bit plan budget |
+| First far-end bit that stays error-free after wake | 20 | 20 | 20 | before the driver turns on at bit 40 |
+| Worst supply droop, core pair | 9.1 mV | 10.2 mV | 8.7 mV | 20 mV plan budget |
+| Worst supply droop, driver pair | 12.9 mV | 12.3 mV | 14.6 mV | 20 mV plan budget |
+| P to N skew at the pads | 0.36 ps | 0.47 ps | 0.01 ps | 10 ps plan budget |
+| Pads rise later than they fall by (negative: earlier) | -6.4 ps | -3.8 ps | -0.8 ps | 10 ps plan budget |
+| Duty-cycle error of the 1.25 GHz clock at the final mux2 | 8.1 ps | 8.3 ps | 4.1 ps | 10 ps plan budget |
+| CPU of the transistor lane | 5.16 s a bit | 4.86 s a bit | 5.88 s a bit | 3 s a bit plan budget |
 
-The lane switches `clk_en` and the enables at the routed logic's latest arrival after their word
-clock edge, read from the flow's slow report (2.82 and 2.87 ns). The retiming cell beside the clock
-buffers takes `clk_en` on the next ck312 edge, and the gated clocks then start on whole pulses.
-The serializer therefore takes its first word one ck312 period later than it did without the
-retiming cell, so the first clean far-end bit moved from 5, 6 and 0 to 10, 11 and 5, well inside the
-settling bits.
+The lane switches `clk_en` at the routed logic's latest arrival after its word clock edge, and the
+other pins at the enables' latest arrival, read from the flow's slow report (2.74 and 2.67 ns). The
+retiming cell beside the clock buffers takes `clk_en` on the next ck312 edge, and the enable flops
+take the enables on the ck312 edge after their arrival. The enables now return two word clocks after
+`clk_en`, behind a word clock of pre-driver lead, so the driver turns on at bit 40. The first clean
+far-end bit, 20, falls before it, because the generator's first words after wake are zeros and the
+floating pads slice as zeros; the first PRBS7 bit leaves at bit 56, where the count starts. Counting
+from 16 or 40 bits after the driver turned on gave the same eye to the printed digit (a tt run by
+hand), so the settling bits were cut from 40 to 16.
 The energy split comes from 0 V sources that the lane bench
-puts in series with the vdd terminals of the clock buffers, the serializer and the two slices, in its
-own copies of the level netlists. The split adds up to the total within 0.3%.
+puts in series with the vdd terminals of the clock buffers, the serializer, the enable drivers and
+the two slices, in its own copies of the level netlists. The split adds up to the total within 0.4%.
 
 The other benches give these figures at each corner, from the same CI run:
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Pull-up impedance after calibration under the lane's supply noise, 8 mismatch samples (`zcal`) | 49.77 to 51.05 Ω | 49.94 to 50.94 Ω | 49.13 to 51.22 Ω | 45 to 55 Ω (`zout_pu`) |
-| Pull-down impedance after calibration under the lane's supply noise, 8 mismatch samples (`zcal`) | 49.47 to 51.80 Ω | 50.45 to 51.56 Ω | 49.20 to 52.84 Ω | 45 to 55 Ω (`zout_pd`) |
-| PRBS7 errors while the codes step across the main and post carries, two extracted slices (`transitions`) | 0 of 128 | 0 of 128 | 0 of 128 | 0 in at least 127 (`code_step_errors`, `code_step_bits`) |
+| Pull-up impedance after calibration under the lane's supply noise, 8 mismatch samples (`zcal`) | 48.89 to 50.67 Ω | 49.68 to 50.73 Ω | 48.45 to 51.16 Ω | 45 to 55 Ω (`zout_pu`) |
+| Pull-down impedance after calibration under the lane's supply noise, 8 mismatch samples (`zcal`) | 49.47 to 51.79 Ω | 50.30 to 51.67 Ω | 49.07 to 52.87 Ω | 45 to 55 Ω (`zout_pd`) |
+| PRBS7 errors while the codes step across the main and post carries through the enable drivers, two extracted slices (`transitions`) | 0 of 146 | 0 of 146 | 0 of 146 | 0 in at least 127 (`code_step_errors`, `code_step_bits`) |
+| Worst far-end sample from the slicing level over those steps (`transitions`) | 128.3 mV | 96.4 mV | 157.6 mV | 20 mV (`code_step_margin`) |
 | Clock gate switches with a runt, a missing or an extra pulse, `clk_en` swept across the retiming cell's sampling edge (`transitions`) | 0 of 38 | 0 of 38 | 0 of 38 | 0 (`clock_gate_errors`) |
 | De-emphasis range, first w_post at or over 8 dB with the 128ths map at the calibrated codes (`blocks`) | 8.12 dB | 8.10 dB | 8.35 dB | 8 dB (`deemph_range`) |
 | Largest de-emphasis step up to it (`blocks`) | 0.75 dB | 0.60 dB | 1.01 dB | 1.5 dB (`deemph_step`) |
@@ -94,22 +100,22 @@ The other benches give these figures at each corner, from the same CI run:
 | Differential return loss to 1.25 GHz, two extracted slices (`blocks`) | 12.98 dB | 13.39 dB | 12.68 dB | 12 dB (`return_loss`) |
 | The same with the codes of a DC sweep (`slice` of `signoff/slice.toml`) | 12.93 dB | 13.37 dB | 12.68 dB | 12 dB (`slice_return_loss`) |
 | Die-pad capacitance, every group off (`slice` of `signoff/slice.toml`) | 1268 fF | 1275 fF | 1261 fF | 0.8 pF plan budget |
-| Idle power of the transistor lane with the zcal front end, and the routed logic (`blocks`) | 0.297 mW | not run | not run | 0.5 mW at tt (`idle_power`) |
-| The routed logic's share of it (OpenSTA, typical Liberty) | 0.177 mW | | | 0.05 mW plan budget |
-| Model's statistical eye at 14 dB, BER 1e-12 (`blocks`) | 244.5 mV, 0.828 UI | 228.5 mV, 0.833 UI | 263.2 mV, 0.828 UI | 40 mV, 0.35 UI (`model_eye_height`, `model_eye_width`) |
-| Model's statistical eye height at 16 dB, BER 1e-12 (`blocks`) | 198.1 mV | 186.0 mV | 209.5 mV | open, stretch (`eye16_height`) |
+| Idle power of the transistor lane with the enable drivers and the zcal front end, and the routed logic (`blocks`) | 0.290 mW | not run | not run | 0.5 mW at tt (`idle_power`) |
+| The routed logic's share of it (OpenSTA, typical Liberty) | 0.166 mW | | | 0.05 mW plan budget |
+| Model's statistical eye at 14 dB, BER 1e-12 (`blocks`) | 245.1 mV, 0.828 UI | 229.7 mV, 0.832 UI | 263.6 mV, 0.828 UI | 40 mV, 0.35 UI (`model_eye_height`, `model_eye_width`) |
+| Model's statistical eye height at 16 dB, BER 1e-12 (`blocks`) | 198.3 mV | 186.5 mV | 209.6 mV | open, stretch (`eye16_height`) |
 
 The die pad misses the plan's 0.8 pF: about 330 fF sits on the pad net's own strap and bus, and the
 drawn drain wiring adds about 290 fF, so the return loss is 12.7 to 13.4 dB against the plan's
 14 dB, with the row's 12 dB met. The energy rows, the stretch 8 pJ among them, are judged at the
-typical corner, where both are met. At fast the lane spends 8.56 pJ, because the driver's current is
+typical corner, where both are met. At fast the lane spends 8.54 pJ, because the driver's current is
 highest there. The idle power is simulated at tt, where its row is set. The model's eyes are estimates that
 assume 1 ps rms random jitter and 1 mV rms noise at the receiver; the statistical eye is read at a
 BER of 1e-12 from the tap pulse responses of the corner's extracted driver, and proves no error rate.
 
 The zcal thresholds are taken with a seeded replay of the lane's own supply noise at each corner,
 because tracking decides while data runs (`signoff sim signoff/buckle_tx.toml zcal --corner
-tt,slow,fast`). Against the same samples run quiet, the noise moves the pull-up by 0 to 0.58% and the
+tt,slow,fast`). Against the same samples run quiet (runs by hand before the enable drivers), the noise moves the pull-up by 0 to 0.58% and the
 pull-down by -0.23 to +0.25%, so the plan's 0.5% line for decisions during traffic is met except for
 the pull-up at fast (see Open items).
 
@@ -120,7 +126,10 @@ cases, `timeout_flagged = 1` for a reference outside the range, `reset_unknown_b
 process from -40 to 125 °C and back while PRBS7 runs through its modelled lane: 16002 words with no
 error, 64 code steps, the codes on each table's target and the enables never all off. The idle cases
 enter idle in the middle of three pull-up and three pull-down searches, hold it past the watchdog and
-wake with no code lost and no flag.
+wake with no code lost and no flag. Tap writes while PRBS7 runs and 22 stepper cases (both carries
+both ways, the pull-down code alone, walks, and tap writes across the main carry and into a step)
+pass an enable monitor that saw 122 word changes and 110 code steps with no unmapped word, no group
+on without its pre-driver a word clock earlier and no `en_load` off a change.
 
 The drawn slice (`signoff run signoff/slice.toml`) passes the kit's KLayout DRC deck with no
 violation and matches its schematic in LVS (235 devices and 59 ports). It measures 528.8 by
@@ -171,13 +180,13 @@ from idle, steps up and then down, and counts 73 bits. The locked rows `code_ste
 temperature where tracking reaches them, every placement, tap writes and replica decisions), which
 the next work builds; until then they are judged on these decks.
 
-| Figure (extracted slices, CI run of CI_COMMIT) | tt | slow | fast | Limit |
+| Figure (extracted slices, CI run of 4d603cd) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Far-end errors / bits counted | TR_ERR_TT | TR_ERR_SLOW | TR_ERR_FAST | 0 in at least 127 |
-| Worst sample from the slicing level | TR_MARGIN_TT | TR_MARGIN_SLOW | TR_MARGIN_FAST | 20 mV (`code_step_margin`) |
-| Spread of the switched inner gates at the slice ports | TR_SPREAD_TT | TR_SPREAD_SLOW | TR_SPREAD_FAST | 40 ps plan line |
-| Shortest lead of a pre-driver enable before its group | TR_LEAD_TT | TR_LEAD_SLOW | TR_LEAD_FAST | one word clock, 6.4 ns |
-| CPU of the two step decks | TR_CPU_TT | TR_CPU_SLOW | TR_CPU_FAST | |
+| Far-end errors / bits counted | 0 / 146 | 0 / 146 | 0 / 146 | 0 in at least 127 |
+| Worst sample from the slicing level | 128.3 mV | 96.4 mV | 157.6 mV | 20 mV (`code_step_margin`) |
+| Spread of the switched inner gates at the slice ports | 17.1 ps | 21.2 ps | 11.7 ps | 40 ps plan line |
+| Shortest lead of a pre-driver enable before its group | 7.31 ns | 7.45 ns | 7.21 ns | one word clock, 6.4 ns |
+| CPU of the two step decks | 818 s | 771 s | 876 s | |
 
 `make transitions-full CORNER=...` runs the same carries at every placement (inside a run, at a
 run's exit and on an isolated bit, up and down, 201 counted bits a deck), and at tt a third deck that
@@ -188,15 +197,15 @@ nearer of the two held-code waveforms, from two bits before the switch bit to 16
 
 | Figure (`make transitions-full`, runs by hand) | tt | slow | fast | Plan line |
 |---|---|---|---|---|
-| Far-end errors / bits counted | FULL_ERR_TT | 0 / 402 | 0 / 402 | |
-| Worst sample from the slicing level | FULL_MARGIN_TT | 89.8 mV | 155.0 mV | |
-| Worst disturbance, main carry at w_post 45 | FULL_MAIN_TT | 27.2 mV | 21.6 mV | 25 mV |
-| Worst disturbance, post carry at w_post 45 | FULL_POST_TT | 13.3 mV | 12.7 mV | 25 mV |
-| Worst disturbance, both codes 99 ↔ 100 at w_post 46 | FULL_BOTH_TT | | | 25 mV |
-| Worst disturbance, pull-down alone 99 ↔ 100 at w_post 46 | FULL_PD_TT | | | 25 mV |
-| Worst spread of the switched inner gates | FULL_SPREAD_TT | 21.7 ps | 12.2 ps | 40 ps |
-| Deck before its first switch, from its reference | FULL_FLOOR_TT | 3.6 mV | 3.2 mV | |
-| CPU of the whole bench | FULL_CPU_TT | 2,770 s | 2,775 s | |
+| Far-end errors / bits counted | 0 / 667 | 0 / 402 | 0 / 402 | |
+| Worst sample from the slicing level | 115.8 mV | 89.8 mV | 155.0 mV | |
+| Worst disturbance, main carry at w_post 45 | 25.0 mV | 27.2 mV | 21.6 mV | 25 mV |
+| Worst disturbance, post carry at w_post 45 | 13.8 mV | 13.3 mV | 12.7 mV | 25 mV |
+| Worst disturbance, both codes 99 ↔ 100 at w_post 46 | 22.9 mV | | | 25 mV |
+| Worst disturbance, pull-down alone 99 ↔ 100 at w_post 46 | 9.2 mV | | | 25 mV |
+| Worst spread of the switched inner gates | 17.1 ps | 21.7 ps | 12.2 ps | 40 ps |
+| Deck before its first switch, from its reference | 5.4 mV | 3.6 mV | 3.2 mV | |
+| CPU of the whole bench | 5,147 s | 2,770 s | 2,775 s | |
 
 Every disturbance is a loss of level: the two stacked inner devices of the groups turning off and
 on both sit near half supply at the crossing, so the main tap's conductance dips for a few tens of
@@ -240,58 +249,77 @@ clock, to which the SDC times `clk_en`, and passes it through two flops on falli
 their loads. Each switch off and on must give exactly one clean stop or start on all six gated
 outputs.
 
-| Figure (schematic cells, `transitions` bench in the CI run of 32c6636) | tt | slow | fast |
+| Figure (schematic cells, `transitions` bench in the CI run of 4d603cd) | tt | slow | fast |
 |---|---|---|---|
 | Switches with a runt, a missing or an extra pulse | 0 of 38 | 0 of 38 | 0 of 38 |
 | Smallest distance from a retimed edge to a closing latch | 249.5 ps | 192.8 ps | 291.1 ps |
 | Retimed enable after the sampling edge (first flop settling late) | 1.32 to 1.35 ns | 1.36 to 1.41 ns (2.16 ns) | 1.28 to 1.31 ns |
-| CPU of the sweep | 155 s | 143 s | 176 s |
+| CPU of the sweep | 165 s | 150 s | 202 s |
 
 ### Running power
 
-While the lane sends PRBS7 at tt it draws 26.26 mW (10.50 pJ a bit): 19.74 mW in the transistor lane
-(the energy row's 7.895 pJ in the CI run of 32c6636), 6.52 mW in the routed logic
-(OpenSTA on the routed netlist with PRBS activity set by hand, an estimate) and 6.5 to 8.9 µW for the
-calibration front end averaged over the tracking interval (its simulated 15.0 mW while a search
-runs). OpenSTA's power debug shows 2.40 mW of the logic's figure as flip-flop clock-pin power counted
-a second time; without it the lane draws 23.87 mW. The datasheet gives the parts and the activities.
+While the lane sends PRBS7 at tt it draws 27.63 mW (11.05 pJ a bit): 19.63 mW in the transistor lane
+(the energy row's 7.850 pJ in the CI run of 4d603cd, of which the enable drivers draw 2.5 µW),
+7.99 mW in the routed logic (OpenSTA on the routed netlist with PRBS activity set by hand, an
+estimate) and 6.5 to 8.9 µW for the calibration front end averaged over the tracking interval (its
+simulated 15.0 mW while a search runs, a run by hand). OpenSTA's power debug shows 2.99 mW of the
+logic's figure as flip-flop clock-pin power counted a second time; without it the lane draws
+24.63 mW. The logic grew by the registered map and the pre-driver enables. The datasheet gives the
+parts and the activities.
 
 ### CPU seconds of each bench
 
-From the `bash .ci/run` run of commit CI_COMMIT in a fresh clone on eight cores, where many runs
+From the `bash .ci/run` run of commit 4d603cd in a fresh clone on eight cores, where many runs
 share the cores. The lane's CPU varies by up to 25% with the load on the machine.
 
 | Bench | tt | slow | fast | Plan line |
 |---|---|---|---|---|
-| `lane` (calibration, model, RTL and transistor lane) | CPU_LANE_TT | CPU_LANE_SLOW | CPU_LANE_FAST | 2,200 s for three, 3 s a bit |
-| `zcal` under the lane's supply noise, each of 8 samples | CPU_ZCAL | | | 1,200 s for 24 |
-| `blocks` (ngspice, plus the model's Python) | CPU_BLOCKS_TT | CPU_BLOCKS_SLOW | CPU_BLOCKS_FAST | 700 s for three |
-| `transitions`, code steps and the clock gate's sweep | CPU_TR_TT | CPU_TR_SLOW | CPU_TR_FAST | 1,500 s for three |
-| of which the clock gate's sweep | CPU_GATE_TT | CPU_GATE_SLOW | CPU_GATE_FAST | |
-| `logic` (no corner) | CPU_LOGIC | | | |
-| `flow` (no corner, reads the reports and runs OpenSTA's power) | CPU_FLOWBENCH | | | |
+| `lane` (calibration, model, RTL and transistor lane) | 1044 (5.16 s a bit) | 986 (4.86 s a bit) | 1183 (5.88 s a bit) | 2,200 s for three, 3 s a bit |
+| `zcal` under the lane's supply noise, each of 8 samples | 42 to 52 over the three corners | | | 1,200 s for 24 |
+| `blocks` (ngspice, plus the model's Python) | 241 | 141 | 131 | 700 s for three |
+| `transitions`, code steps and the clock gate's sweep | 983 | 920 | 1078 | 1,500 s for three |
+| of which the clock gate's sweep | 165 | 150 | 202 | |
+| `logic` (no corner) | 15 | | | |
+| `flow` (no corner, reads the reports and runs OpenSTA's power) | 7 | | | |
 
 A whole `signoff run` also reruns the `blocks` bench at three corners for each of the two planted
 circuit faults after `make layout-slice`, the `logic` bench for each of the two planted logic
 faults, and LVS for the planted layout fault.
 
-CHECK_TIMES
+The run took 32.9 minutes of wall time (1972 s) and 10,653 CPU s, as `make check` prints them,
+with 743 tests passed. A transitions run by hand (`make transitions-full` at tt) shared the machine
+at the lowest priority for most of it. Both figures are over the plan's 30 minutes and 9,000 CPU s
+(`ci_cpu` in `signoff/pending`):
+
+| Stage of `make check` | Wall | CPU |
+|---|---|---|
+| Tests, layout with the sign-off of `signoff/slice.toml`, `signoff/serializer.toml` and `signoff/zcal_front.toml`, and `make flow`, side by side | 417 s | 1,364 s |
+| `signoff run signoff/buckle_tx.toml` | 1555 s | 9,289 s |
+| of which the spec rows, as signoff prints it | 1268 s | |
+| of which the four planted faults, as signoff prints it | 262 s | |
+
+In the spec rows the three lane runs set the wall time, each one ngspice process of 932 to 1130 CPU s.
 
 ### Open items
 
-In the CI runs of 32c6636 and 90f81ee `signoff run` ended in `SIGNOFF PASS` for `signoff/buckle_tx.toml` (28 of
-28 rows, 4 of 4 planted faults caught) and `signoff/slice.toml`, and in `SIGNOFF OPEN` for
-`signoff/serializer.toml`, whose drawing does not exist yet. `signoff/pending` holds what is not
-met, and CI prints it:
+In the CI run of 4d603cd `signoff run` ended in `SIGNOFF PASS` for `signoff/buckle_tx.toml`
+(29 of 29 rows, 4 of 4 planted faults caught), in `SIGNOFF PASS` for `signoff/slice.toml`, and in `SIGNOFF OPEN` for
+`signoff/serializer.toml` and `signoff/zcal_front.toml`, whose drawings do not exist yet.
+`signoff/pending` holds what is not met, and CI prints it:
 
-- `serializer:spec:serializer_margin` and `serializer_drawing`: the serializer with its clock buffers
-  is not drawn yet, so `signoff/serializer.toml` has no layout, its DRC, LVS and pex print N/A, and
-  its margin bench does not exist.
+- `serializer:spec:serializer_margin`, `serializer_drawing`, `zcal_front:spec:front_end_error` and
+  `zcal_front_drawing`: the serializer and the calibration front end are not drawn yet, so their
+  configurations have no layout, their DRC, LVS and pex print N/A, and their benches do not exist.
+- `review_H3`, `review_H4`, `review_I2` and `review_I4`: review cases whose tests come with the
+  widened code-step decks and the drawn front end.
 - `die_pad`: 1.26 to 1.28 pF against the plan's 0.8 pF (the return-loss row is met).
-- `lane_cpu`: 2.8 to 3.4 CPU seconds a bit on a loaded machine against the plan's 3 s (3.13 s at
-  fast in the last CI run).
-- `idle_logic_budget`: the routed logic's 0.177 mW of idle power against the plan's 0.05 mW (the
-  idle row is met).
+- `lane_cpu`: 4.9 to 5.9 CPU seconds a bit in the CI run of 4d603cd against the plan's 3 s a bit, with the enable drivers in the lane.
+- `transitions_cpu`: the transitions bench's 2,981 CPU s for three corners against the plan's
+  1,500 s.
+- `step_disturbance`: the main carry's up steps disturb the far end by up to 25.02 mV at tt and
+  27.2 mV at slow against the plan's 25 mV (runs by hand of `make transitions-full`).
+- `idle_logic_budget`: the routed logic's 0.166 mW of idle power against the plan's 0.05 mW
+  (the idle row is met).
 - `traffic_decisions`: decisions taken under the lane's supply noise move the pull-up by 0.53 to
   0.58% in four of eight samples at fast, against the plan's 0.5% line (tt, slow and the pull-down
   are within it).
@@ -320,9 +348,10 @@ On a fresh clone `make lane` first draws and extracts the slice (`make layout-sl
 and routes the logic (`make flow`, about seven minutes on four threads), because the lane simulates
 the extracted slice and switches `clk_en` and the enables at the routed logic's latest arrival. It
 redraws the slice whenever a cell, level or layout script is newer than the extraction.
-On a fresh clone of commit 90f81ee, `make lane` drew and extracted the slice, routed the logic and
-printed the tt column above: 0 errors in 127 bits, 284.90 mV and 0.856 UI, 7.895 pJ a bit, with
-2.82 CPU seconds a bit for the transistor lane.
+On a fresh clone of commit 90f81ee, before the enable drivers, `make lane` drew and extracted the
+slice, routed the logic and printed that commit's tt column: 0 errors in 127 bits, 284.90 mV and
+0.856 UI, 7.895 pJ a bit, with 2.82 CPU seconds a bit for the transistor lane. It has not been run
+on its own since.
 
 To pass the tests and then the whole sign-off of every configuration in `signoff/`:
 
@@ -334,7 +363,9 @@ Both commands install the Python packages they need (numpy, scipy, scikit-rf, ma
 first. `make lane CORNER=slow` runs another corner. `make zcal`, `make blocks`, `make logic`,
 `make serializer` and `make driver` run the other benches, `make crossed` runs the crossed corners, and
 `make corners` records every bench at every corner. `make transitions` steps the codes during
-traffic, `make drift` holds and tracks the codes from -40 to 125 °C at the three processes,
+traffic, `make transitions-full` does so at every placement with the far-end disturbance of each
+step, `make enable-drive` switches every enable group through the enable drivers, `make power-up`
+holds the clocks still with the enable flops set on, `make drift` holds and tracks the codes from -40 to 125 °C at the three processes,
 `make zcal-quiet` runs the zcal bench without the lane's supply noise, `make supply-noise` measures
 that noise again from three lane runs, and `make ramp-tables` regenerates the logic bench's replica
 tables. `make layout` draws and extracts the slice and
@@ -372,27 +403,30 @@ Liberty and a 5% derate, and times each corner in an OpenSTA session of its own 
 | Figure (routed tx_core) | Result | Limit |
 |---|---|---|
 | Detailed-route violations | 0 | 0 (`flow_violations`) |
-| Worst setup slack, slow / fast | 0.006 / 0.284 ns | 0 (`flow_setup`) |
-| Worst hold slack, slow / fast | 0.121 / 0.053 ns | 0 (`flow_hold`) |
-| d8 arrival after the `clk312` falling edge, earliest / latest | 0.375 / 0.996 ns | 1.22 ns (20% of the first level's UI left at slow) |
-| `clk_en` arrival after its `clk312` edge, earliest (fast) / latest (slow) | 1.054 / 2.818 ns | 2.9 ns (0.3 ns setup at the retiming cell) |
-| Spread of the 34 enable bits, slow / fast | 0.294 / 0.116 ns | 0.4 ns (one UI, the SDC's data checks) |
-| Standard cells and their area | 4745, 64598 µm² | |
-| Die area | 161487 µm² | |
-| Idle power at tt (OpenSTA, typical Liberty) | 0.177 mW | added to `idle_mw` |
-| Running power at tt (OpenSTA, PRBS activity set by hand) | 6.52 mW | |
-| CPU of `make flow` | 762 s on four threads | 15 CPU minutes |
+| Worst setup slack, slow / fast | 0.155 / 0.700 ns | 0 (`flow_setup`) |
+| Worst hold slack, slow / fast | 0.139 / 0.060 ns | 0 (`flow_hold`) |
+| d8 arrival after the `clk312` falling edge, earliest / latest | 0.367 / 0.977 ns | 1.22 ns (20% of the first level's UI left at slow) |
+| `clk_en` arrival after its `clk312` edge, latest at fast / slow | 1.148 / 2.745 ns | 2.9 ns (0.3 ns setup at the retiming cell) |
+| `en_pu_b` and `en_pd` arrival, earliest / latest at slow | 2.299 / 2.671 ns | 2.9 ns (0.3 ns setup at the enable flops) |
+| `en_load` arrival, earliest / latest at slow | 2.353 / 2.610 ns | 2.9 ns (0.3 ns setup at the flops' clock gate) |
+| `pre_en` arrival, earliest / latest at slow | 2.391 / 2.733 ns | 20% of the word clock before its next edge |
+| Standard cells and their area | 4847, 71146 µm² | |
+| Die area | 182645 µm² | |
+| Idle power at tt (OpenSTA, typical Liberty) | 0.166 mW | added to `idle_mw` |
+| Running power at tt (OpenSTA, PRBS activity set by hand) | 7.99 mW (4.99 mW counting each clock pin once) | |
+| CPU of `make flow` | 824 s on four threads | 15 CPU minutes |
 
-These figures come from `make flow` and the flow bench in the CI run of commit 32c6636, which
-repeated a run by hand to the printed digit. The SDC (`flow/tx_core.sdc`) holds d8 to arrive by 1.22 ns after the falling
-edge of `clk312`, the latest launch that leaves the first level 20% of its 3.2 ns UI as setup at slow
-in the serializer bench, and times `clk_en` to the retiming cell's `clk312` edge with 0.3 ns of setup.
-The worst setup slack at slow, 0.006 ns, is on a path of the code stepper's plan word, inside one
-word clock. `make d8-window` drove d8 at both ends of an earlier routed window (0.373 and 1.027 ns,
-which hold today's 0.375 to 0.996 ns) at slow and fast, and the tree was error-free in all four runs
-(71 bits a tap each). The blocks bench adds the routed logic's idle power to `idle_mw`. That share,
-0.177 mW, misses the plan's 0.05 mW and stands in `signoff/pending`, while the whole idle power meets
-the 0.5 mW row.
+These figures come from `make flow` and the flow bench in the CI run of commit 4d603cd. The SDC
+(`flow/tx_core.sdc`) holds d8 to arrive by 1.22 ns after the falling edge of `clk312`, the latest
+launch that leaves the first level 20% of its 3.2 ns UI as setup at slow in the serializer bench, and
+times `clk_en` to the retiming cell's `clk312` edge and `en_pu_b`, `en_pd` and `en_load` to the
+enable flops' edge, each with 0.3 ns of setup. The code stepper's map now registers its rounded tap
+counts halfway, which took the plan path from 0.006 ns of setup slack at slow to 1.10 ns (an OpenSTA
+query by hand on the routed netlist) and added about 100 cells. `make d8-window` drove d8 at both
+ends of an earlier routed window (0.373 and 1.027 ns, which hold today's 0.367 to 0.977 ns) at slow
+and fast, and the tree was error-free in all four runs (71 bits a tap each). The blocks bench adds
+the routed logic's idle power to `idle_mw`. That share, 0.166 mW, misses the plan's 0.05 mW and
+stands in `signoff/pending`, while the whole idle power meets the 0.5 mW row.
 
 ## Layout of the tree
 
