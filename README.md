@@ -299,6 +299,10 @@ at the lowest priority for most of it. Both figures are over the plan's 30 minut
 | of which the four planted faults, as signoff prints it | 262 s | |
 
 In the spec rows the three lane runs set the wall time, each one ngspice process of 932 to 1130 CPU s.
+The run of the next commit, efe487d, which changed only documents, had the machine to itself. It
+repeated every figure and took 1845 s (30.8 minutes) and 9,775 CPU s: 274 s and 949 CPU s for the
+first stage, and 1571 s and 8,826 CPU s for the lane's sign-off (spec rows 1208 s, faults 362 s),
+with the lanes at 4.87, 4.45 and 5.74 CPU s a bit and the transitions bench at 2,820 CPU s.
 
 ### Open items
 
