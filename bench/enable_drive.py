@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from buckle import enable_drive, kit, lane, progress  # noqa: E402
+from buckle import enable_drive, kit, lane, measure, progress  # noqa: E402
 
 
 def main(argv=None):
@@ -27,7 +27,7 @@ def main(argv=None):
 
     # Measure
     print(f"enable drivers at {corner}: measuring", flush=True)
-    result = enable_drive.measure(enable_drive.read_raw(folder / "enable_drive.raw"), sequence, vdd)
+    result = enable_drive.measure(measure.read_raw(folder / "enable_drive.raw"), sequence, vdd)
     for (pin, word), delay in sorted(result["delays"].items(), key=lambda item: item[1]):
         print(f"  {pin} to {word}: {delay * 1e12:.1f} ps")
     early, late = result["early"], result["late"]

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from buckle import enable_drive, kit, lane, power_up, progress  # noqa: E402
+from buckle import kit, lane, measure, power_up, progress  # noqa: E402
 
 
 def main(argv=None):
@@ -26,7 +26,7 @@ def main(argv=None):
 
     # Check the start and measure
     print(f"power-up at {corner}: checking the flops and enr at t = 0 and measuring", flush=True)
-    figures = power_up.measure(enable_drive.read_raw(folder / "power_up.raw"), vdd)
+    figures = power_up.measure(measure.read_raw(folder / "power_up.raw"), vdd)
     print(f"power_up_pad_ua = {max(figures[pad] for pad in power_up.PADS) * 1e6:.4f}")
     for pad in power_up.PADS:
         print(f"power_up_{pad}_ua = {figures[pad] * 1e6:.4f}")

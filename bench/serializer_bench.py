@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from buckle import kit, prbs, progress, stimulus  # noqa: E402
-from buckle.measure import crossings, duty_error  # noqa: E402
+from buckle.measure import crossings, duty_error, read_raw  # noqa: E402
 
 UI = 400e-12
 WORDS = 48
@@ -73,32 +73,6 @@ def deck(folder, corner_name, bits, delay=0.0):
     path = folder / "serializer.sp"
     path.write_text("\n".join(lines) + "\n")
     return path, vdd, stop
-
-
-def read_raw(path):
-    """Vectors of a binary ngspice transient rawfile, by lower-case name without v()."""
-    data = Path(path).read_bytes()
-    marker = data.find(b"Binary:\n")
-    if marker < 0:
-        raise ValueError(f"{path} is not a binary rawfile")
-    header = data[:marker].decode().splitlines()
-    fields = {line.split(":", 1)[0].strip(): line.split(":", 1)[1].strip() for line in header if ":" in line}
-    if "real" not in fields.get("Flags", ""):
-        raise ValueError(f"{path} holds no real transient data")
-    count = int(fields["No. Variables"])
-    points = int(fields["No. Points"])
-    start = header.index("Variables:") + 1
-    names = []
-    for line in header[start:start + count]:
-        name = line.split()[1].lower()
-        if name.startswith("v(") and name.endswith(")"):
-            name = name[2:-1]
-        names.append(name)
-    values = np.frombuffer(data[marker + 8:], dtype="<f8")
-    if len(values) != count * points:
-        raise ValueError(f"{path} is truncated: {len(values)} values for {count} x {points}")
-    table = values.reshape(points, count)
-    return {name: table[:, index] for index, name in enumerate(names)}
 
 
 def margins(edges, transitions, ui):

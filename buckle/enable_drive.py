@@ -197,47 +197,6 @@ def measure(vectors, sequence, vdd):
     return {"delays": delays, "spread": width, "early": early, "late": late, "power": power}
 
 
-def read_raw(path):
-    """Vectors of a binary ngspice transient rawfile, by lower-case name without v()."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"no rawfile at {path}")
-    data = path.read_bytes()
-    marker = data.find(b"Binary:\n")
-    if marker < 0:
-        raise ValueError(f"{path} is not a binary rawfile")
-    header = data[:marker].decode(errors="replace").splitlines()
-    fields = {line.split(":", 1)[0].strip(): line.split(":", 1)[1].strip() for line in header if ":" in line}
-    try:
-        count = int(fields["No. Variables"])
-        points = int(fields["No. Points"])
-        start = header.index("Variables:") + 1
-    except (KeyError, ValueError):
-        raise ValueError(f"{path} has no variable table") from None
-    if "real" not in fields.get("Flags", ""):
-        raise ValueError(f"{path} holds no real transient data")
-    variables = []
-    for line in header[start:start + count]:
-        name = line.split()[1].lower()
-        variables.append(name[2:-1] if name.startswith("v(") and name.endswith(")") else name)
-    body = data[marker + 8:]
-    values = np.frombuffer(body[:len(body) - len(body) % 8], dtype="<f8")
-    if len(body) % 8 or len(values) != count * points:
-        raise ValueError(f"{path} is truncated: {len(values)} values for {count} x {points}")
-    table = values.reshape(points, count)
-    return {name: table[:, index] for index, name in enumerate(variables)}
-
-
-def lane_supply_lines(names_wanted=("xdecap", "xclamp")):
-    """The lane level's decap and rail clamp instances, read from the tree."""
-    text = (kit.ROOT / LANE).read_text()
-    found = [line.split(";")[0].strip() for line in text.splitlines() if line.lower().startswith(names_wanted)]
-    if not any(line.lower().startswith("xdecap") for line in found) or not any(
-            line.lower().startswith("xclamp") for line in found):
-        raise ValueError(f"{LANE} holds no decap or no rail clamp line")
-    return found
-
-
 def instance_lines(name, nets, subckt, width=12):
     """A subcircuit instance over several lines."""
     lines = [f"{name} " + " ".join(nets[:width])]
@@ -280,7 +239,7 @@ def deck(header, netlist, folder, vdd, sequence):
              f".include {kit.ROOT / LEVEL}",
              f".include {kit.STDCELL}",
              *lane.supply_lines(vdd),
-             *lane_supply_lines(),
+             *lane.supply_parts(),
              stimulus.clock_lines(vdd, T0),
              stimulus.timed_lines(data, vdd, EDGE),
              stimulus.timed_lines(schedule(sequence), vdd, EDGE),

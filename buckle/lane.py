@@ -174,6 +174,17 @@ def supply_lines(vdd):
     return lines
 
 
+def supply_parts(path=None):
+    """The tx_lane level's decap and rail clamp instances, as top-level lines."""
+    path = Path(path or Path(kit.ROOT, "levels", "tx_lane.spice"))
+    parts = [line.strip() for line in path.read_text().splitlines()
+             if line.strip().lower().startswith("x") and line.split()[-1] in ("decap", "nmoscl_4")]
+    kinds = {line.split()[-1] for line in parts}
+    if kinds != {"decap", "nmoscl_4"}:
+        raise ValueError(f"{path} holds no decap or no rail clamp")
+    return parts
+
+
 def probed(text, instance, node):
     """Netlist text with a 0 V source in series with the one terminal of instance that is on node.
 

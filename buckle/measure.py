@@ -1,5 +1,7 @@
 """Supply and skew measurements."""
 
+from pathlib import Path
+
 import numpy as np
 
 
@@ -97,3 +99,38 @@ def duty_error(time_s, wave, level, period, start, stop):
     if np.any(np.abs(spans - period) > 0.1 * period):
         raise ValueError("clock period differs from the expected one")
     return np.abs(np.asarray(highs) - period / 2).max()
+
+
+class MissingRawfile(FileNotFoundError, ValueError):
+    """A rawfile that a run should have written is not there."""
+
+
+def read_raw(path):
+    """Vectors of a binary ngspice transient rawfile, by lower-case name without v()."""
+    path = Path(path)
+    if not path.is_file():
+        raise MissingRawfile(f"no rawfile at {path}")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise ValueError(f"{path} is not a binary rawfile")
+    header = data[:marker].decode(errors="replace").splitlines()
+    fields = {line.split(":", 1)[0].strip(): line.split(":", 1)[1].strip() for line in header if ":" in line}
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+        start = header.index("Variables:") + 1
+    except (KeyError, ValueError):
+        raise ValueError(f"{path} has no variable table") from None
+    if "real" not in fields.get("Flags", ""):
+        raise ValueError(f"{path} holds no real transient data")
+    variables = []
+    for line in header[start:start + count]:
+        name = line.split()[1].lower()
+        variables.append(name[2:-1] if name.startswith("v(") and name.endswith(")") else name)
+    body = data[marker + 8:]
+    values = np.frombuffer(body[:len(body) - len(body) % 8], dtype="<f8")
+    if len(body) % 8 or len(values) != count * points:
+        raise ValueError(f"{path} is truncated: {len(values)} values for {count} x {points}")
+    table = values.reshape(points, count)
+    return {name: table[:, index] for index, name in enumerate(variables)}

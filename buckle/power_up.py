@@ -118,7 +118,7 @@ def deck(header, netlist, folder, vdd):
              f".include {kit.STDCELL}",
              f".include {folder / 'channel.spice'}",
              *lane.supply_lines(vdd),
-             *enable_drive.lane_supply_lines(),
+             *lane.supply_parts(),
              stimulus.timed_lines(data, vdd),
              stimulus.timed_lines(pin_plan(), vdd),
              "xretime clk_en ck312 ck1g25 enr vdd vss en_retime",

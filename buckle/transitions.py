@@ -417,17 +417,6 @@ def data_lines(streams, vdd, start):
     return lines
 
 
-def lane_supply_parts(path=None):
-    """The tx_lane level's decap and rail clamp instances, as top-level lines."""
-    path = Path(path or Path(kit.ROOT, "levels", "tx_lane.spice"))
-    parts = [line.strip() for line in path.read_text().splitlines()
-             if line.strip().lower().startswith("x") and line.split()[-1] in ("decap", "nmoscl_4")]
-    kinds = {line.split()[-1] for line in parts}
-    if kinds != {"decap", "nmoscl_4"}:
-        raise ValueError(f"{path} holds no decap or no rail clamp")
-    return parts
-
-
 def inner_nets():
     return [f"enpub{group}" for group in range(codes.GROUPS)] + [f"enpd{group}" for group in range(codes.GROUPS)]
 
@@ -532,7 +521,7 @@ def deck(header, netlist, folder, vdd, plan, arrivals, reference=False, level=No
              *enables,
              slice_line("xsidep", ("main_p", "post_n", "pre_n"), "padp"),
              slice_line("xsiden", ("main_n", "post_p", "pre_p"), "padn"),
-             *lane_supply_parts(),
+             *lane.supply_parts(),
              *lane.receiver_lines(),
              *OPTIONS,
              ".control",

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from buckle import enable_drive
+from buckle import enable_drive, measure
 
 VDD = 1.2
 STEP = 1e-12
@@ -160,12 +160,12 @@ def test_every_group_moves_both_ways():
 def test_raw_reader_rejects_bad_files(tmp_path):
     print("a missing or garbled rawfile fails")
     with pytest.raises(ValueError, match="no rawfile"):
-        enable_drive.read_raw(tmp_path / "none.raw")
+        measure.read_raw(tmp_path / "none.raw")
     garbled = tmp_path / "garbled.raw"
     garbled.write_bytes(b"Title: x\nNo. Variables: 2\nNo. Points: 3\nFlags: real\nVariables:\n\t0\ttime\ttime\n"
                         b"\t1\tv(a)\tvoltage\nBinary:\n" + b"\0" * 20)
     with pytest.raises(ValueError, match="truncated"):
-        enable_drive.read_raw(garbled)
+        measure.read_raw(garbled)
 
 
 def test_power_window_outside_run_fails():
@@ -174,9 +174,3 @@ def test_power_window_outside_run_fails():
     with pytest.raises(ValueError):
         enable_drive.average_power(time_s, np.zeros_like(time_s), VDD, 5e-9, 20e-9)
 
-
-def test_lane_decaps_found():
-    print("the lane level's decaps and clamp are read")
-    lines = enable_drive.lane_supply_lines()
-    assert any(line.lower().startswith("xdecap") for line in lines)
-    assert any(line.lower().startswith("xclamp") for line in lines)

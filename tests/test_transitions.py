@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from benches import load_bench
-from buckle import eye, transitions
+from buckle import eye, lane, transitions
 
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.2
@@ -263,11 +263,11 @@ def test_reference_plan_holds_one_word_from_the_wake():
 # Deck text
 
 def test_lane_supply_parts_follow_tx_lane():
-    parts = transitions.lane_supply_parts()
+    parts = lane.supply_parts()
     assert sum(line.endswith(" decap") for line in parts) == 14
     assert parts.count("xclamp vddq vssq nmoscl_4") == 1
     with pytest.raises(ValueError, match="no rail clamp"):
-        transitions.lane_supply_parts(CASES / "transitions_lane_no_clamp.spice")
+        lane.supply_parts(CASES / "transitions_lane_no_clamp.spice")
 
 
 def test_deck_puts_the_enable_drivers_between_the_pins_and_the_slices(tmp_path):
