@@ -164,12 +164,16 @@ flow:
 	flow/run.sh
 
 # Drawn blocks, each on a target of its own so that a fault rebuilds only its block; the kit's
-# PCells load only inside KLayout
+# PCells load only inside KLayout. The kit's PCell library writes a preprocessed module under the
+# temporary folder and deletes it after loading, so two builds that share /tmp can lose each
+# other's file: each build takes a temporary folder of its own.
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LAYOUT_TMP := $(abspath build/layout/tmp)
 layout: layout-slice
 
 layout-slice:
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/slice.py
+	mkdir -p $(LAYOUT_TMP)
+	TMPDIR=$(LAYOUT_TMP) KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/slice.py
 	$(PYTHON) layout/extract.py
 
 layout-plot: $(SLICE_NETLIST)

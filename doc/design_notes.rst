@@ -385,6 +385,14 @@ Lanes slowed by the benches beside them
    others take the rest. In the next CI run the lanes took 598 to 668 s, the spec rows 720 s in
    place of 925 s, and the whole run 22.9 minutes.
 
+Fault build lost the kit's PCell module
+   In the CI run of 70f3a1c the planted fault ``post_group_multiplicity`` gave no catch, because
+   its rebuild of the slice stopped inside the kit's KLayout PCell library with a missing file. The
+   library writes a preprocessed copy of each PCell module to the temporary folder under a fixed
+   name and deletes it once loaded, so two layout builds side by side (the fault copies are built
+   in parallel) can delete each other's copy. ``make layout-slice`` now gives KLayout a temporary
+   folder inside the build (``build/layout/tmp``).
+
 Tracking
 --------
 
