@@ -93,6 +93,9 @@ drift: setup $(SLICE_NETLIST)
 		else echo "$$corner: $$(grep -m 1 '^drift at .* failed' build/drift/$$corner.txt || echo 'failed without a reason')"; status=1; fi; \
 		shift; \
 	done; \
+	if [ $$status -eq 0 ]; then \
+		$(PYTHON) bench/temperature_drift.py --gather bench/code_range.json $(DRIFT_CORNERS:%=build/drift/%/drift.json) || status=1; \
+	fi; \
 	exit $$status
 
 zcal: setup $(SLICE_NETLIST)
@@ -117,12 +120,13 @@ supply-noise: setup
 blocks: setup $(SLICE_NETLIST) | $(FLOW_REPORT)
 	$(PYTHON) bench/blocks.py --corner $(CORNER) --dir build/blocks/$(CORNER)
 
-# Step the codes across the main and post carries while PRBS7 runs
+# Step the codes across the process's own main and post carries, each at the temperature where
+# tracking reaches it, write the taps and run a search while PRBS7 runs
 transitions: setup $(SLICE_NETLIST) | $(FLOW_REPORT)
 	$(PYTHON) bench/transitions.py --corner $(CORNER) --dir build/transitions/$(CORNER)
 
-# The same at every placement, with the tt deck of the main carry at w_post 46 and held-code
-# references for each step's far-end disturbance, about 5,000 CPU s at tt
+# The same decks with held-state references for each event's far-end disturbance, about three
+# times the CPU
 transitions-full: setup $(SLICE_NETLIST) | $(FLOW_REPORT)
 	$(PYTHON) bench/transitions.py --corner $(CORNER) --full --jobs 3 --dir build/transitions-full/$(CORNER)
 

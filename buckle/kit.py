@@ -1,6 +1,7 @@
 """Kit model headers and ngspice runs."""
 
 import os
+import re
 import subprocess
 import tomllib
 from pathlib import Path
@@ -67,6 +68,16 @@ def header(corner_name, mismatch=False):
     lines += [f".include {MODELS / 'sg13g2_bondpad.lib'}"]
     lines += [f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
     return "\n".join(lines) + "\n"
+
+
+def header_at(text, temperature):
+    """A model header with its one .temp line set to temperature (degrees C)."""
+    if isinstance(temperature, bool) or not isinstance(temperature, (int, float)) or not -55 <= temperature <= 150:
+        raise ValueError(f"temperature {temperature!r} is not a die temperature in degrees C")
+    changed, count = re.subn(r"(?m)^\.temp\s.*$", f".temp {temperature:g}", text)
+    if count != 1:
+        raise ValueError(f"the header sets the temperature {count} times, expected once")
+    return changed
 
 
 def slice_netlist():

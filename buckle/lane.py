@@ -242,7 +242,8 @@ def deck(header, netlist, folder, vdd, bits, schedule, t0, stop, idle_word=0):
     """The whole lane from idle: bench clocks, d8 and control sources, the IP, the channel and the bench receiver.
 
     The lane starts with d8 holding idle_word and the logic's pins as schedule starts them, and
-    the pins move as schedule says (pin_schedule).
+    the pins move as schedule says (pin_schedule). The pins come straight from their sources with
+    50 ps edges, because a kit buffer a pin was 7% of the lane's transistors.
     """
     (folder / "channel.spice").write_text(channel.spice_channel(14))
     lines = ["buckle-tx lane",
@@ -254,7 +255,7 @@ def deck(header, netlist, folder, vdd, bits, schedule, t0, stop, idle_word=0):
              *supply_lines(vdd),
              stimulus.clock_lines(vdd, t0),
              stimulus.d8_lines(stimulus.d8_streams(bits), vdd, t0, idle=idle_word),
-             stimulus.timed_lines(schedule, vdd, EDGE),
+             stimulus.timed_lines(schedule, vdd, EDGE, buffered=False),
              "xtx d0 d1 d2 d3 d4 d5 d6 d7 ck312 ck625 ck1g25 " + " ".join(PINS[:2]),
              *("+ " + " ".join(PINS[start:start + codes.GROUPS]) for start in range(2, len(PINS), codes.GROUPS)),
              "+ padp padn vdd vss vddq vssq tx_lane",

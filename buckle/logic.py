@@ -522,3 +522,89 @@ def step_faults(records):
     """
     counts, faults = enable_faults(every_clock(records), driving=True)
     return counts["steps"], faults
+
+
+FRONT_END_PINS = ("vref_en", "cal_en", "cal_sel", "cal_swap", "cal_clk", "rcode_pua", "rcode_pub", "rcode_pd")
+TRACK = re.compile(rf"track n_pu=(\d+) n_pd=(\d+) running=([01]) lock=([01]) en_pu_b={WORD} en_pd={WORD}")
+PINS = re.compile(r"pins (\d+) vref_en=([01]) cal_en=([01]) cal_sel=([01]) cal_swap=([01]) cal_clk=([01]) "
+                  r"rcode_pua=([0-9a-f]{2}) rcode_pub=([0-9a-f]{2}) rcode_pd=([0-9a-f]{2})")
+SEARCH = re.compile(r"search word_clocks=(\d+) busy_word_clocks=(\d+) found_pu=(\d+) found_pd=(\d+) timeout=([01]) "
+                    r"errors=(\d+) unlocked=(\d+) gating_errors=(\d+) vref_errors=(\d+)")
+
+
+def parse_track(text):
+    """The driver's state, the front-end pins of every word clock and the summary of one tracking search.
+
+    Word clock 0 is the one in which vref_en rises and the last the one in which it falls. Raises
+    RuntimeError on a missing, repeated or unparsed line, on word clocks out of order, on data
+    errors or a lost lock during the search, and on a replica or vref enabled outside its time.
+    """
+    found = {"track": [], "pins": [], "search": []}
+    patterns = {"track": TRACK, "pins": PINS, "search": SEARCH}
+    for line in text.splitlines():
+        keyword = line.split(" ", 1)[0]
+        if keyword not in patterns:
+            continue
+        match = patterns[keyword].fullmatch(line.strip())
+        if not match:
+            raise RuntimeError(f"unparsed tracking line {line!r}")
+        found[keyword].append(match.groups())
+    for name in ("track", "search"):
+        if len(found[name]) != 1:
+            raise RuntimeError(f"the tracking run printed {len(found[name])} {name} lines, expected 1")
+
+    # driver state at the start of the search
+    n_pu, n_pd, running, lock, en_pu_b, en_pd = found["track"][0]
+    if (running, lock) != ("1", "1"):
+        raise RuntimeError(f"the search started with running={running} and lock={lock}, not on a lane carrying data")
+    if (int(en_pu_b, 16), int(en_pd, 16)) == (ALL_GROUPS, 0):
+        raise RuntimeError("the search started with every driver group off")
+
+    # pins of each word clock
+    records = []
+    for values in found["pins"]:
+        if int(values[0]) != len(records):
+            raise RuntimeError(f"word clock {values[0]} printed in place of {len(records)}")
+        record = {"clock": int(values[0])}
+        record.update({key: int(value) for key, value in zip(FRONT_END_PINS[:5], values[1:6])})
+        record.update({key: int(value, 16) for key, value in zip(FRONT_END_PINS[5:], values[6:])})
+        records.append(record)
+    if len(records) < 2:
+        raise RuntimeError(f"the tracking run printed {len(records)} word clocks of pins, too few for a search")
+    vref = [record["vref_en"] for record in records]
+    if vref[-1] != 0 or any(level != 1 for level in vref[:-1]):
+        raise RuntimeError("vref_en is not high from the first printed word clock to the last, where it falls")
+    if not any(record["cal_clk"] for record in records):
+        raise RuntimeError("the tracking search took no decision")
+
+    # summary
+    clocks, busy, found_pu, found_pd, timeout, errors, unlocked, gating, vref_errors = (int(value) for value in
+                                                                                        found["search"][0])
+    if clocks != len(records) - 1:
+        raise RuntimeError(f"the search summary counts {clocks} word clocks, the pins {len(records) - 1}")
+    if errors or unlocked:
+        raise RuntimeError(f"the modelled lane saw {errors} word errors and {unlocked} unlocked words during the search")
+    if gating or vref_errors:
+        raise RuntimeError(f"{gating} replica enables outside a decision and {vref_errors} vref_en errors")
+    return {"records": records, "n_pu": int(n_pu), "n_pd": int(n_pd), "en_pu_b": int(en_pu_b, 16),
+            "en_pd": int(en_pd, 16), "found_pu": found_pu, "found_pd": found_pd, "timeout": bool(timeout),
+            "word_clocks": clocks, "busy_word_clocks": busy}
+
+
+def track_search_pins(table_path, w_pre, w_post, workdir):
+    """Front-end pins of tx_core's first tracking search while the driver carries PRBS7, on a replica table.
+
+    tx_core calibrates on the table with the taps given, locks its checker on the modelled lane and
+    then runs a tracking search, every 400 word clocks in place of every millisecond. Returns
+    parse_track's record: "records" holds one dict a word clock, clock 0 where vref_en rises, with
+    the levels of vref_en, cal_en, cal_sel, cal_swap and cal_clk and the replica pin words
+    rcode_pua, rcode_pub and rcode_pd (group 0 in bit 0), up to the word clock in which vref_en falls.
+    """
+    codes.checked_count(w_pre, "w_pre", codes.TAP_MAX)
+    codes.checked_count(w_post, "w_post", codes.TAP_MAX)
+    table_path = Path(table_path).resolve()
+    if not table_path.is_file():
+        raise RuntimeError(f"no replica table at {table_path}")
+    text = simulate("track_pins_tb", sources("replica_model.sv", "lane_model.sv", "track_pins_tb.sv"), workdir,
+                    [f"table={table_path}", f"w_pre={w_pre}", f"w_post={w_post}"], name="track_pins")
+    return parse_track(text)

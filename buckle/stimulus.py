@@ -140,8 +140,9 @@ def control_time(t0, cycles, arrival=CONTROL_PHASE):
     return t0 + cycles * PERIOD_312 + arrival
 
 
-def timed_lines(schedule, vdd, edge=50e-12):
-    """PWL sources from a start level through timed level changes, each behind a kit buffer on vddb.
+def timed_lines(schedule, vdd, edge=50e-12, buffered=True):
+    """PWL sources from a start level through timed level changes, each behind a kit buffer on vddb
+    unless buffered is False, when the source drives the node itself.
 
     schedule maps a node to its start level and its (time, level) changes in time order. A node
     that never changes gets a constant source.
@@ -160,11 +161,13 @@ def timed_lines(schedule, vdd, edge=50e-12):
             if when - edge / 2 <= ends:
                 raise ValueError(f"{node} changes at {when * 1e9:.3f} ns, before its last edge ends")
             held, ends = new, when + edge / 2
+        source = f"{node}_source" if buffered else node
         if changes:
-            lines.append(f"V{node} {node}_source 0 PWL({pwl_text(edge_points(level, changes, vdd, edge))})")
+            lines.append(f"V{node} {source} 0 PWL({pwl_text(edge_points(level, changes, vdd, edge))})")
         else:
-            lines.append(f"V{node} {node}_source 0 {level * vdd:.6g}")
-        lines.append(f"X{node}_buffer {node} {node}_source vddb 0 {CONTROL_BUFFER}")
+            lines.append(f"V{node} {source} 0 {level * vdd:.6g}")
+        if buffered:
+            lines.append(f"X{node}_buffer {node} {node}_source vddb 0 {CONTROL_BUFFER}")
     return "\n".join(lines) + "\n"
 
 

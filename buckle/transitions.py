@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import channel, codes, eye, kit, lane, prbs, stimulus
+from . import channel, code_range, codes, eye, kit, lane, prbs, stimulus
 from .measure import crossings
 
 UI = 400e-12
@@ -13,33 +13,31 @@ WORD_UI = 16
 WORD = WORD_UI * UI
 PERIOD_312 = stimulus.PERIOD_312
 
-# Carries at the taps that the model trains for 14 dB (44 to 46). At w_post 45 the main count
-# reaches 64 at N 97 to 98 and the post count 16 at N 88 to 89. At w_post 46 the main count
-# crosses 64 at N 99 to 100, where group 6 replaces groups 0 to 5.
-W_PRE = 0
-W_POST = 45
-DISTURBANCE_W_POST = 46
-DISTURBANCE_CODES = (99, 100)
 MAIN_GROUPS = len(codes.MAIN_WEIGHTS)
+POST_GROUPS = len(codes.POST_WEIGHTS)
+BANK_GROUPS = {"main": slice(0, MAIN_GROUPS), "post": slice(MAIN_GROUPS, MAIN_GROUPS + POST_GROUPS)}
 ALL_GROUPS = (1 << codes.GROUPS) - 1
 IDLE_WORD = (ALL_GROUPS, 0)
-MAIN_CARRY = 64
-POST_CARRY = 16
 
 # Plan lines of a step
 SPREAD_LINE = 40e-12
 DISTURBANCE_LINE = 25e-3
+DROOP_LINE = 20e-3
+
+# Each carry deck runs where the process's tracked codes reach the carry, and the driver must
+# read within this window there on both codes of the step
+IMPEDANCE_WINDOW = (45.0, 55.0)
 
 # The deck wakes as the lane does, compressed. The flops take the idle word on the first ck312
 # edge, which stands for the last load of idle entry, because from the operating point they
 # would hold any word. clk_en and the first word's pre-drivers rise in word clock 0, and the
 # first word reaches the inner gates on the ck312 edge in the middle of word clock 1.
 WAKE_CLOCK = 1
-FIRST_EVENT_CLOCK = 3
+FIRST_EVENT_CLOCK = 2
 
-# Steps lie at least GAP_CLOCKS word clocks apart, closer than the stepper's own four, so each
-# step's pre-driver union runs into the next one's. The words of each step are the stepper's.
-GAP_CLOCKS = 2
+# Events switch in consecutive word clocks, four times as often as the stepper can, so each
+# step's pre-driver union runs into the next ones. The words of each step are the stepper's.
+GAP_CLOCKS = 1
 EXIT_RUN = 4
 
 # Bit j of a deck is centred a corner's delay after the ck312 edge in the middle of word clock
@@ -52,7 +50,11 @@ DELAY = DELAYS["tt"]
 
 # From wake, 8 bits left every counted bit within 10 mV of a 96-bit start and sliced the same
 SETTLING_BITS = 8
-AFTER_BITS = 16
+
+# A deck counts AFTER_BITS bits past its last switch, where the far end has settled from it, and a
+# disturbance is read up to DISTURBANCE_BITS bits past its switch
+AFTER_BITS = 8
+DISTURBANCE_BITS = 16
 
 # The far end lags the sources by about 4.5 UI, and the eye needs a UI beyond the last counted bit
 TAIL_UI = 7
@@ -68,52 +70,126 @@ LEAD_BITS = 2
 EDGE = 50e-12
 STEP = 2e-12
 MAX_STEP = 20e-12
-OPTIONS = [".option klu", ".option reltol=3e-3"]
+# Source stepping finds the operating point that gmin stepping finds, in 13 CPU s against 79 s at tt.
+# With the calibration front end in the deck source stepping fails at tt, so such a deck keeps gmin
+# stepping.
+OPTIONS = [".option klu gminsteps=0", ".option reltol=3e-3"]
+FRONT_END_OPTIONS = [".option klu", ".option reltol=3e-3"]
 PLACEMENTS = ("run", "exit", "isolated")
+
+# Each process's calibrated codes from -40 to 125 C and its trained taps (make drift)
+CODE_RANGE = kit.ROOT / "bench" / "code_range.json"
 
 
 @dataclass(frozen=True)
 class Event:
-    """One step of the codes from start to end, each (N_pu, N_pd), at its placement in the data."""
+    """One change of the codes, each (N_pu, N_pd), or of w_post, at its placement in the data.
+
+    A tap write keeps the codes and moves w_post to w_post_to.
+    """
 
     carry: str
     start: tuple
     end: tuple
     placement: str
     level: int = None
-    w_pre: int = W_PRE
-    w_post: int = W_POST
+    w_pre: int = 0
+    w_post: int = 0
+    w_post_to: int = None
+
+    @property
+    def end_w_post(self):
+        return self.w_post if self.w_post_to is None else self.w_post_to
+
+    @property
+    def start_state(self):
+        return (tuple(self.start), self.w_pre, self.w_post)
+
+    @property
+    def end_state(self):
+        return (tuple(self.end), self.w_pre, self.end_w_post)
 
     @property
     def name(self):
-        direction = "up" if sum(self.end) > sum(self.start) else "down"
         where = {"run": f"inside a run of {'ones' if self.level else 'zeros'}", "exit": "at a run's exit",
                  "isolated": "on an isolated bit"}[self.placement]
+        if self.w_post_to is not None:
+            return (f"tap write w_post {self.w_post} -> {self.w_post_to} at {self.start[0]}/{self.start[1]} "
+                    f"and w_pre {self.w_pre}, {where}")
+        direction = "up" if sum(self.end) > sum(self.start) else "down"
         return (f"{self.carry} {direction} {self.start[0]}/{self.start[1]} -> {self.end[0]}/{self.end[1]} "
                 f"at {self.w_pre}/{self.w_post}, {where}")
 
 
-# Words
+@dataclass(frozen=True)
+class Deck:
+    """Events of one deck across one carry, run at the temperature where the tracked codes reach it."""
 
-def carry_codes(w_pre=W_PRE, w_post=W_POST):
-    """Code pairs (N, N + 1) at which the main count reaches 64 and the post count 16.
+    carry: str
+    low: int
+    temperature: float
+    w_pre: int
+    w_post: int
+    events: tuple
+    decisions: bool = False
 
-    Raises unless each carry is crossed at exactly one code.
+    @property
+    def codes(self):
+        return (self.low, self.low + 1)
+
+
+# Carries
+
+def switched_groups(n, w_pre, w_post, bank=None):
+    """Groups of a bank, or of all banks, that a step from n to n + 1 quarter-units switches."""
+    low, high = codes.group_bits(n, w_pre, w_post), codes.group_bits(n + 1, w_pre, w_post)
+    part = BANK_GROUPS[bank] if bank else slice(None)
+    return sum(before != after for before, after in zip(low[part], high[part]))
+
+
+def largest_carry(low, high, w_pre, w_post, bank):
+    """Lower code n of the step n -> n + 1 within low..high that switches the most groups of a bank.
+
+    A tie goes to the step that switches more groups in all, then to the lower code. Raises when
+    no step in the range switches two groups of the bank.
     """
-    found = {}
-    for name, bank, carry in (("main", 0, MAIN_CARRY), ("post", 1, POST_CARRY)):
-        pairs = []
-        for n in range(1, codes.MAIN_MAX):
-            try:
-                low, high = codes.bank_counts(n, w_pre, w_post)[bank], codes.bank_counts(n + 1, w_pre, w_post)[bank]
-            except ValueError:
+    if not low < high:
+        raise ValueError(f"the code range {low}..{high} holds no step")
+    steps = [(switched_groups(n, w_pre, w_post, bank), switched_groups(n, w_pre, w_post), -n)
+             for n in range(low, high)]
+    best = max(steps)
+    if best[0] < 2:
+        raise ValueError(f"no step from {low} to {high} at taps {w_pre} / {w_post} carries in the {bank} bank")
+    return -best[2]
+
+
+def tap_write(n, w_pre, w_post):
+    """(code, w_post_to) of a write of w_post by one, at n or n + 1, that moves the main count across
+    the carry of the step n -> n + 1.
+
+    The carry is the main count that the step reaches or leaves at its higher end. Among the writes
+    that cross it, the one that switches the most groups is taken. Raises when none crosses it.
+    """
+    counts = [codes.bank_counts(code, w_pre, w_post)[0] for code in (n, n + 1)]
+    if abs(counts[1] - counts[0]) != 1:
+        raise ValueError(f"the step {n} -> {n + 1} at taps {w_pre} / {w_post} moves the main count by "
+                         f"{counts[1] - counts[0]}, not one")
+    carry = max(counts)
+    found = []
+    for code in (n, n + 1):
+        before = codes.bank_counts(code, w_pre, w_post)[0]
+        for w_post_to in (w_post - 1, w_post + 1):
+            if not 0 <= w_post_to <= codes.TAP_MAX:
                 continue
-            if (low < carry) != (high < carry):
-                pairs.append((n, n + 1))
-        if len(pairs) != 1:
-            raise ValueError(f"taps {w_pre} / {w_post} cross the {name} carry at {len(pairs)} codes, expected one")
-        found[name] = pairs[0]
-    return found
+            after = codes.bank_counts(code, w_pre, w_post_to)[0]
+            if min(before, after) < carry <= max(before, after):
+                switched = sum(one != other for one, other in zip(codes.group_bits(code, w_pre, w_post),
+                                                                  codes.group_bits(code, w_pre, w_post_to)))
+                found.append((switched, -code, w_post_to))
+    if not found:
+        raise ValueError(f"no write of w_post by one from {w_post} at {n} or {n + 1} crosses the main count {carry}")
+    switched, code, w_post_to = max(found)
+    return -code, w_post_to
 
 
 def enable_word(n_pu, n_pd, w_pre, w_post):
@@ -158,11 +234,14 @@ def word_records(words):
     return records
 
 
-def step_records(start, end, w_pre, w_post):
-    """Pin records of one step from one steady word clock before to one steady word clock after."""
-    before, after = enable_word(*start, w_pre, w_post), enable_word(*end, w_pre, w_post)
+def step_records(start, end, w_pre, w_post, w_post_to=None):
+    """Pin records of one step, or of a write of w_post to w_post_to, from one steady word clock
+    before to one steady word clock after."""
+    w_post_to = w_post if w_post_to is None else w_post_to
+    before, after = enable_word(*start, w_pre, w_post), enable_word(*end, w_pre, w_post_to)
     if before == after:
-        raise ValueError(f"codes {start} and {end} map to the same word at taps {w_pre} / {w_post}")
+        raise ValueError(f"codes {start} at taps {w_pre} / {w_post} and {end} at {w_pre} / {w_post_to} map to "
+                         "the same word")
     return word_records([before] * 3 + [after] * 3)[1:]
 
 
@@ -192,48 +271,70 @@ def compare_records(rtl, plan):
 
 # Decks
 
-def carry_events(carry, low, high, up_level, placements=PLACEMENTS):
-    """Steps across one carry at w_post 45, up and down in each placement: inside a run, at a run's
+def carry_events(carry, low, up_level, w_pre, w_post, placements=PLACEMENTS):
+    """Steps of both codes from low to low + 1 and back, in each placement: inside a run, at a run's
     exit and on an isolated bit.
 
     up_level is the level of the run that the up step lies in; the down step takes the other.
     """
-    start, end = (low, low), (high, high)
+    start, end = (low, low), (low + 1, low + 1)
     events = []
     for placement in placements:
-        events.append(Event(carry, start, end, placement, up_level if placement == "run" else None))
-        events.append(Event(carry, end, start, placement, 1 - up_level if placement == "run" else None))
+        run = placement == "run"
+        events.append(Event(carry, start, end, placement, up_level if run else None, w_pre, w_post))
+        events.append(Event(carry, end, start, placement, 1 - up_level if run else None, w_pre, w_post))
     return events
 
 
-def disturbance_events():
-    """Both codes across the main carry at w_post 46, and the pull-down code alone, each both ways."""
-    low, high = DISTURBANCE_CODES
-    events = []
-    for carry, start, end in (("main", (low, low), (high, high)), ("pull-down", (low, low), (low, high))):
-        for placement in ("isolated", "exit"):
-            events.append(Event(carry, start, end, placement, w_post=DISTURBANCE_W_POST))
-            events.append(Event(carry, end, start, placement, w_post=DISTURBANCE_W_POST))
-    return events
+def with_tap_writes(events, w_pre, w_post):
+    """Main carry events with a write of w_post across the carry and back, where the deck holds its code.
+
+    The write goes on an isolated bit and the write back at a run's exit, after the last event
+    that leaves the codes where the write crosses the carry.
+    """
+    low = events[0].start[0]
+    code, w_post_to = tap_write(low, w_pre, w_post)
+    held = (code, code)
+    writes = [Event("tap write", held, held, "isolated", None, w_pre, w_post, w_post_to),
+              Event("tap write", held, held, "exit", None, w_pre, w_post_to, w_post)]
+    last = max(index for index, event in enumerate(events) if event.end == held)
+    return list(events[:last + 1]) + writes + list(events[last + 1:])
+
+
+def corner_decks(process, table):
+    """The main carry deck, with its tap writes, and the post carry deck, with the replica decisions.
+
+    Each carry is the step within the process's code range from -40 to 125 C that switches the
+    most groups of its bank at the trained taps, and each deck runs at the temperature where the
+    mean of the tracked pull-up and pull-down codes reaches the middle of its step.
+    """
+    entry = code_range.process_entry(table, process)
+    taps = (entry["w_pre"], entry["w_post"])
+    low, high = code_range.code_span(table, process)
+    decks = []
+    for carry, up_level in (("main", 1), ("post", 0)):
+        n = largest_carry(low, high, *taps, carry)
+        events = carry_events(carry, n, up_level, *taps)
+        if carry == "main":
+            events = with_tap_writes(events, *taps)
+        temperature = code_range.temperature_at(table, process, n + 0.5)
+        decks.append(Deck(carry, n, round(temperature, 1), *taps, tuple(events), decisions=carry == "post"))
+    return decks
+
+
+def search_turn(records):
+    """Word clock of a search's last pull-up decision, the cal_en rise before the first with cal_sel high."""
+    rises = [(record["clock"], record["cal_sel"]) for previous, record in zip(records, records[1:])
+             if record["cal_en"] and not previous["cal_en"]]
+    turn = next((number for number, (_, pull_down) in enumerate(rises) if pull_down), None)
+    if not turn:
+        raise ValueError("the search has no pull-up decision followed by a pull-down decision")
+    return rises[turn - 1][0]
 
 
 def corner_delay(corner_name):
     """Delay that centres a switch in its bit at a corner, tt's for a corner not listed."""
     return DELAYS.get(corner_name, DELAYS["tt"])
-
-
-def deck_events(corner_name, full=False):
-    """Events of each deck: the two carries, up and down inside runs, at every corner.
-
-    With full, the carries take every placement, and at tt the disturbance deck joins them. Those
-    decks and their references cost about ten times the CPU, so they run by hand (make target).
-    """
-    pairs = carry_codes()
-    placements = PLACEMENTS if full else ("run",)
-    decks = [carry_events("main", *pairs["main"], 1, placements), carry_events("post", *pairs["post"], 0, placements)]
-    if full and corner_name == "tt":
-        decks.append(disturbance_events())
-    return decks
 
 
 PATTERN = prbs.prbs7(prbs.PRBS7_LENGTH)
@@ -296,15 +397,16 @@ def place(events, first_phase=0):
 
 
 def deck_words(events, clocks):
-    """(en_pu_b, en_pd) of word clocks 0 to the last event's + 2: idle, then the first codes and each step."""
+    """(en_pu_b, en_pd) of word clocks 0 to the last event's + 2: idle, then the first state and each change."""
     first = events[0]
-    held = first.start
+    held = first.start_state
     word_of = {}
     for event, clock in zip(events, clocks):
-        if event.start != held:
-            raise ValueError(f"{event.name} starts on codes other than the {held[0]}/{held[1]} the deck holds")
-        word_of[clock] = enable_word(*event.end, event.w_pre, event.w_post)
-        held = event.end
+        if event.start_state != held:
+            raise ValueError(f"{event.name} starts on codes or taps other than the {held[0][0]}/{held[0][1]} "
+                             f"at {held[1]}/{held[2]} the deck holds")
+        word_of[clock] = enable_word(*event.end, event.w_pre, event.end_w_post)
+        held = event.end_state
     words, word = [IDLE_WORD], enable_word(*first.start, first.w_pre, first.w_post)
     for clock in range(WAKE_CLOCK, clocks[-1] + 3):
         word = word_of.get(clock, word)
@@ -351,19 +453,18 @@ def plan_deck(events, t0=lane.START, delay=DELAY):
             "first": first, "count": count, "t0": t0, "delay": delay, "stop": bit_time(t0, len(bits), delay)}
 
 
-def reference_plan(plan, codes_held):
-    """A deck with the plan's bits and wake that holds codes_held throughout."""
-    events = plan["events"]
-    first = events[0]
-    words = [IDLE_WORD] + [enable_word(*codes_held, first.w_pre, first.w_post)] * (len(plan["words"]) - 1)
-    return dict(plan, words=words, pins=pin_clocks(words), held=codes_held)
+def reference_plan(plan, state):
+    """A deck with the plan's bits and wake that holds one state, ((N_pu, N_pd), w_pre, w_post), throughout."""
+    (n_pu, n_pd), w_pre, w_post = state
+    words = [IDLE_WORD] + [enable_word(n_pu, n_pd, w_pre, w_post)] * (len(plan["words"]) - 1)
+    return dict(plan, words=words, pins=pin_clocks(words), held=state)
 
 
 def deck_states(events):
-    """Codes that a deck holds between its events, in order of first use."""
+    """States, ((N_pu, N_pd), w_pre, w_post), that a deck holds between its events, in order of first use."""
     states = []
     for event in events:
-        for state in (event.start, event.end):
+        for state in (event.start_state, event.end_state):
             if state not in states:
                 states.append(state)
     return states
@@ -473,7 +574,7 @@ def reference_enable_lines(plan, vdd, arrivals):
 def saved_vectors(reference=False):
     names = ["farp", "farn", "main_p"]
     if not reference:
-        names += ["padp", "padn", FLOP_CLOCK, *inner_nets(), *preen_nets()]
+        names += ["padp", "padn", "vddq", "vssq", FLOP_CLOCK, *inner_nets(), *preen_nets()]
     return [f"v({name})" for name in names]
 
 
@@ -489,23 +590,37 @@ def enable_level(folder):
     return path
 
 
-def deck(header, netlist, folder, vdd, plan, arrivals, reference=False, level=None):
+def deck_header(header, folder, temperature):
+    """The corner's header with its temperature replaced, written into the deck's folder."""
+    path = Path(folder).resolve() / "header.spice"
+    path.write_text(kit.header_at(Path(header).read_text(), temperature))
+    return path
+
+
+def deck(header, netlist, folder, vdd, plan, arrivals, reference=False, level=None, temperature=None, extra=()):
     """Both slices with their enable drivers and the retiming cell, the lane's decaps and clamp,
     its package, the channel and the receiver; the logic's pins from plan["pins"].
 
+    The pins are driven straight from their sources with the lane's 50 ps edges, because a kit
+    buffer a pin was a ninth of the deck's transistors, and the flops' inputs take under 2 fF.
+
     A reference deck holds its plan's word from the wake on, through kit buffers on the slices'
     enable nets in place of the enable drivers. level is the enable drivers' netlist, the
-    tree's unless given.
+    tree's unless given. temperature replaces the header's, and extra lines join the deck (the
+    calibration front end).
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    if temperature is not None:
+        header = deck_header(header, folder, temperature)
     (folder / "channel.spice").write_text(channel.spice_channel(14))
     if reference:
         enables = [*reference_enable_lines(plan, vdd, arrivals), "xretime clk_en ck312 ck1g25 enr vdd vss en_retime",
                    stimulus.timed_lines({"clk_en": (0, [(stimulus.control_time(plan["t0"], 0, arrivals[0]), 1)])},
                                         vdd, EDGE)]
     else:
-        enables = [stimulus.timed_lines(lane.pin_schedule(plan["pins"], 1, plan["t0"], arrivals), vdd, EDGE),
+        enables = [stimulus.timed_lines(lane.pin_schedule(plan["pins"], 1, plan["t0"], arrivals), vdd, EDGE,
+                                        buffered=False),
                    "xretime clk_en ck312 ck1g25 enr vdd vss en_retime", enable_drive_line()]
     saved = saved_vectors(reference)
     lines = ["buckle-tx code steps through the enable drivers",
@@ -523,7 +638,8 @@ def deck(header, netlist, folder, vdd, plan, arrivals, reference=False, level=No
              slice_line("xsiden", ("main_n", "post_p", "pre_p"), "padn"),
              *lane.supply_parts(),
              *lane.receiver_lines(),
-             *OPTIONS,
+             *extra,
+             *(FRONT_END_OPTIONS if extra else OPTIONS),
              ".control",
              "set num_threads=1",
              f"tran {STEP:.3g} {plan['stop']:.6g} 0 {MAX_STEP:.3g}",
@@ -695,12 +811,19 @@ def disturbance(time_s, wave, held, start, stop):
     return float(np.minimum(*distances).max())
 
 
-def disturbance_window(delay, bit):
-    """Far-end window of a switch in bit `bit`: from LEAD_BITS bits before it to AFTER_BITS bits after it.
+def disturbance_window(delay, bit, next_bit=None):
+    """Far-end window of a switch in bit `bit`: from LEAD_BITS bits before it to DISTURBANCE_BITS bits
+    after it, or to LEAD_BITS bits before next_bit where that comes first.
 
-    delay is the far-end start of deck bit 0.
+    delay is the far-end start of deck bit 0. next_bit is the next switch's bit, or the bit after
+    the deck's last counted one plus LEAD_BITS.
     """
-    return delay + (bit - LEAD_BITS) * UI, delay + (bit + AFTER_BITS + 1) * UI
+    end = bit + DISTURBANCE_BITS + 1
+    if next_bit is not None:
+        end = min(end, next_bit - LEAD_BITS)
+    if end <= bit:
+        raise ValueError(f"the next switch in bit {next_bit} leaves no window after bit {bit}")
+    return delay + (bit - LEAD_BITS) * UI, delay + end * UI
 
 
 def placement_offset(when, bit_start):

@@ -44,11 +44,10 @@ set_input_delay {*}$word_outside -max [expr {0.2 * $word_period}] $word_inputs
 set_input_delay {*}$word_outside -min 0 $word_inputs
 
 # Word clock outputs
-# Read data and status go to the chip's word clock logic, and the codes, pre-driver enables and
-# calibration controls to the analog blocks, which use them only while they hold still. Each must
-# settle a fifth of the word clock before the next edge. word_clock itself is the clock of that logic
-# and carries only its load.
-set outputs [get_ports {reg_rdata[*] payload_ready rx_lock rx_error pre_en[*] rcode_* cal_* vref_en}]
+# Read data and status go to the chip's word clock logic, and the codes and calibration controls to
+# the analog blocks, which use them only while they hold still. Each must settle a fifth of the word
+# clock before the next edge. word_clock itself is the clock of that logic and carries only its load.
+set outputs [get_ports {reg_rdata[*] payload_ready rx_lock rx_error rcode_* cal_* vref_en}]
 set_output_delay {*}$word_outside -max [expr {0.2 * $word_period}] $outputs
 set_output_delay {*}$word_outside -min 0 $outputs
 
@@ -72,6 +71,14 @@ set enables [get_ports {en_pu_b[*] en_pd[*] en_load}]
 set_load [expr {$enable_flop_cap + $enable_wire_cap}] $enables
 set_output_delay -clock clk312 -max 0.3 $enables
 set_output_delay -clock clk312 -min -0.05 $enables
+
+# Pre-driver enables into the lane's buffers
+# A group's pre-driver must be on a word clock before the enable flops switch its inner gates on the
+# clk312 edge after the word clock edge, so pre_en is timed like the enables. Its buffers take about
+# 4 fF, inside the outputs' 10 fF.
+set pre_enables [get_ports {pre_en[*]}]
+set_output_delay -clock clk312 -max 0.3 $pre_enables
+set_output_delay -clock clk312 -min -0.05 $pre_enables
 
 # Reset
 # The lane has no reset synchronizer, so rst_n must be released by a clk312 register and is timed as

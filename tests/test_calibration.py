@@ -279,12 +279,12 @@ def test_steps_before_each_decision():
 def test_drift_header_takes_the_new_temperature():
     drift = load_bench("temperature_drift")
     text = ".lib models mos_tt\n.temp 27\n.param vdd=1.2\n"
-    assert ".temp -40\n" in drift.header_at(text, -40)
-    assert ".temp 27" not in drift.header_at(text, 125)
+    assert ".temp -40\n" in drift.kit.header_at(text, -40)
+    assert ".temp 27" not in drift.kit.header_at(text, 125)
     with pytest.raises(ValueError):
-        drift.header_at(".param vdd=1.2\n", 125)
+        drift.kit.header_at(".param vdd=1.2\n", 125)
     with pytest.raises(ValueError):
-        drift.header_at(text + ".temp 85\n", 125)
+        drift.kit.header_at(text + ".temp 85\n", 125)
 
 
 def test_drift_figure_names_of_temperatures():

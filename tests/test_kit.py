@@ -78,3 +78,16 @@ def test_benches_beside_the_lane_run_ten_steps_nicer():
     code = "import os; from buckle import kit; before = os.nice(0); kit.behind_lane(); print(os.nice(0) - before)"
     done = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, cwd=kit.ROOT, check=True)
     assert int(done.stdout) == min(kit.LANE_NICE, 19 - os.nice(0))
+
+
+@pytest.mark.parametrize("temperature, line", [(-17.7, ".temp -17.7"), (87, ".temp 87"), (125.0, ".temp 125")])
+def test_header_at_replaces_the_temperature(temperature, line):
+    text = kit.header_at(".lib a b\n.temp 27\n.param vdd=1.2\n", temperature)
+    assert text == f".lib a b\n{line}\n.param vdd=1.2\n"
+
+
+@pytest.mark.parametrize("text, temperature", [(".lib a b\n", 27), (".temp 27\n.temp 30\n", 27),
+                                               (".temp 27\n", "hot"), (".temp 27\n", 400), (".temp 27\n", True)])
+def test_header_at_refuses_a_garbled_header_or_temperature(text, temperature):
+    with pytest.raises(ValueError):
+        kit.header_at(text, temperature)

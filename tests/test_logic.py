@@ -551,3 +551,67 @@ def test_late_pre_driver_fault_fails_the_logic_bench(tmp_path):
     assert int(found["failures"]) > 0
     assert int(found["monitor_early"]) > 0
     assert int(found["monitor_faults"]) == int(found["monitor_early"])
+
+
+# a tracking search's front-end pins
+
+def test_recorded_tracking_search_parses():
+    run = logic.parse_track((CASES / "logic_track.log").read_text())
+    records = run["records"]
+    print(f"{len(records)} word clocks, codes {run['n_pu']} / {run['n_pd']}, found {run['found_pu']} / {run['found_pd']}")
+    assert (run["n_pu"], run["n_pd"], run["word_clocks"], run["timeout"]) == (104, 105, 146, False)
+    assert len(records) == 147 and records[-1]["vref_en"] == 0
+    # the first code is the held pull-up code on PU-A alone, 104 = 0x68
+    assert records[17] == {"clock": 17, "vref_en": 1, "cal_en": 1, "cal_sel": 0, "cal_swap": 0, "cal_clk": 0,
+                           "rcode_pua": 0x68, "rcode_pub": 0, "rcode_pd": 0}
+    assert all(record["cal_en"] for record in records if record["cal_clk"])
+    assert all(record["cal_en"] or not (record["rcode_pua"] | record["rcode_pub"] | record["rcode_pd"])
+               for record in records)
+
+
+@pytest.mark.parametrize("old, new", [("pins 3 vref_en", "pins 4 vref_en"), ("pins 146 vref_en=0", "pins 146 vref_en=1"),
+                                      ("pins 20 vref_en=1", "pins 20 vref_en=0"), ("rcode_pua=68", "rcode_pua=168"),
+                                      ("cal_clk=1", "cal_clk=x"), ("running=1", "running=0"), ("lock=1", "lock=0"),
+                                      (" errors=0", " errors=3"), ("gating_errors=0", "gating_errors=1"),
+                                      ("vref_errors=0", "vref_errors=2"), ("word_clocks=146", "word_clocks=145"),
+                                      ("en_pu_b=1ecbd en_pd=01343", "en_pu_b=1ffff en_pd=00000")])
+def test_garbled_tracking_output_raises(old, new):
+    text = (CASES / "logic_track.log").read_text()
+    assert old in text
+    with pytest.raises(RuntimeError):
+        logic.parse_track(text.replace(old, new, 1))
+
+
+def test_tracking_output_missing_a_line_raises():
+    lines = (CASES / "logic_track.log").read_text().splitlines()
+    for keyword in ("track ", "search "):
+        with pytest.raises(RuntimeError):
+            logic.parse_track("\n".join(line for line in lines if not line.startswith(keyword)))
+    with pytest.raises(RuntimeError):
+        logic.parse_track("\n".join(line for line in lines if not line.startswith("pins ")))
+    with pytest.raises(RuntimeError):
+        logic.parse_track("\n".join(line.replace("cal_clk=1", "cal_clk=0") for line in lines))
+
+
+def test_tracking_search_pins_from_the_rtl(tmp_path):
+    zq.write_table(tmp_path / "table.txt", zq.ideal_table(1.2, 50.0, 1300.0, 1300.0))
+    run = logic.track_search_pins(tmp_path / "table.txt", 0, 46, tmp_path)
+    records = run["records"]
+    first = next(record["clock"] for record in records if record["cal_en"])
+    word = sum(bit << group for group, bit in enumerate(codes.main_bits(run["n_pu"])))
+    print(f"codes {run['n_pu']} / {run['n_pd']}, first decision at word clock {first}, {len(records)} word clocks")
+    assert first == 17 and records[first]["rcode_pua"] == word
+    # cal_en in slots 0 and 1 of each four, cal_clk in slot 1, cal_swap from slot 4 of each code
+    for slot in range(8):
+        record = records[first + slot]
+        assert (record["cal_en"], record["cal_clk"], record["cal_swap"]) == (int(slot % 4 < 2), int(slot % 4 == 1),
+                                                                             int(slot >= 4))
+    assert any(record["cal_sel"] and record["rcode_pd"] for record in records)
+
+
+def test_tracking_search_pins_without_a_table_raises(tmp_path):
+    with pytest.raises(RuntimeError):
+        logic.track_search_pins(tmp_path / "none.txt", 0, 46, tmp_path)
+    (tmp_path / "short.txt").write_text("1.2 50\n0.6 0.6 0.6 0.6\n0 1e9 1e9 1e9\n")
+    with pytest.raises(RuntimeError):
+        logic.track_search_pins(tmp_path / "short.txt", 0, 46, tmp_path)

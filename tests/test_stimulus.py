@@ -257,3 +257,12 @@ def test_order_against_simulation():
     sent = stimulus.serial_bits([lines[f"d{line}"] for line in range(8)])
     assert len(received) == 351
     assert np.array_equal(received, sent[32:32 + len(received)])
+
+
+def test_timed_lines_drive_the_node_itself_without_a_buffer():
+    schedule = {"en_load": (1, [(3.0e-9, 0)]), "clk_en": (0, [])}
+    text = stimulus.timed_lines(schedule, 1.2, 50e-12, buffered=False)
+    assert text.splitlines() == ["Ven_load en_load 0 PWL(0.000000e+00 1.2 2.975000e-09 1.2 3.025000e-09 0)",
+                                 "Vclk_en clk_en 0 0"]
+    buffered = stimulus.timed_lines(schedule, 1.2, 50e-12)
+    assert "Xen_load_buffer en_load en_load_source vddb 0 sg13g2_buf_1" in buffered

@@ -31,8 +31,18 @@ def nrz_wave(bits, delay, amplitude, edge=60e-12):
     return time_s, pwl(time_s, levels[0], events, edge)
 
 
+def main_events():
+    """tt's main carry deck: both codes 99 <-> 100 at 0 / 46 in every placement, with its tap writes."""
+    return transitions.with_tap_writes(transitions.carry_events("main", 99, 1, 0, 46), 0, 46)
+
+
+def post_events():
+    """tt's post carry deck: both codes 108 <-> 109 at 0 / 46 in every placement."""
+    return transitions.carry_events("post", 108, 0, 0, 46)
+
+
 def main_plan():
-    return transitions.plan_deck(transitions.deck_events("tt", full=True)[0])
+    return transitions.plan_deck(main_events())
 
 
 def inner_waves(plan, delay=0.3e-9, extra=(), drop=(), shift=None):
@@ -55,13 +65,76 @@ def inner_waves(plan, delay=0.3e-9, extra=(), drop=(), shift=None):
 
 # Carries and words
 
-def test_carry_codes_at_the_trained_taps():
-    assert transitions.carry_codes() == {"main": (97, 98), "post": (88, 89)}
+@pytest.mark.parametrize("low, high, w_post, bank, wanted", [
+    (94, 127, 46, "main", 99), (119, 155, 46, "main", 149), (73, 111, 44, "main", 97),
+    (94, 127, 46, "post", 108), (119, 155, 46, "post", 130), (73, 111, 44, "post", 90),
+])
+def test_largest_carry_of_each_process_range(low, high, w_post, bank, wanted):
+    assert transitions.largest_carry(low, high, 0, w_post, bank) == wanted
 
 
-def test_carry_codes_raise_when_the_post_bank_never_carries():
-    with pytest.raises(ValueError, match="post carry at 0 codes"):
-        transitions.carry_codes(0, 10)
+def test_largest_carry_found_at_either_end_of_the_range():
+    assert transitions.largest_carry(99, 103, 0, 46, "main") == 99
+    assert transitions.largest_carry(95, 100, 0, 46, "main") == 99
+
+
+def test_largest_carry_counts_only_its_own_bank():
+    assert transitions.switched_groups(99, 0, 46, "main") == 7 and transitions.switched_groups(99, 0, 46, "post") == 0
+    assert transitions.switched_groups(90, 0, 44, "post") == 5 and transitions.switched_groups(90, 0, 44) == 8
+
+
+@pytest.mark.parametrize("low, high", [(100, 101), (100, 100)])
+def test_largest_carry_raises_without_a_carry(low, high):
+    with pytest.raises(ValueError, match="carries|holds no step"):
+        transitions.largest_carry(low, high, 0, 46, "post")
+
+
+@pytest.mark.parametrize("n, w_post, wanted", [(99, 46, (99, 45)), (149, 46, (150, 47)), (97, 44, (97, 43))])
+def test_tap_write_across_each_main_carry(n, w_post, wanted):
+    assert transitions.tap_write(n, 0, w_post) == wanted
+
+
+def test_tap_write_raises_when_no_write_by_one_crosses():
+    with pytest.raises(ValueError, match="no write of w_post"):
+        transitions.tap_write(99, 0, 0)
+
+
+def test_tap_writes_follow_the_last_event_on_their_code():
+    events = main_events()
+    assert [event.carry for event in events] == ["main"] * 6 + ["tap write"] * 2
+    assert [(event.start_state, event.end_state) for event in events[-2:]] == [
+        (((99, 99), 0, 46), ((99, 99), 0, 45)), (((99, 99), 0, 45), ((99, 99), 0, 46))]
+    slow = transitions.with_tap_writes(transitions.carry_events("main", 149, 1, 0, 46), 0, 46)
+    assert [event.carry for event in slow] == ["main"] * 5 + ["tap write"] * 2 + ["main"]
+    assert slow[5].start == (150, 150) and slow[6].w_post_to == 46 and slow[7].start_state == ((150, 150), 0, 46)
+    assert events[6].name == "tap write w_post 46 -> 45 at 99/99 and w_pre 0, on an isolated bit"
+
+
+def test_each_process_steps_its_own_carries_where_its_codes_reach_them():
+    table = transitions.code_range.load(CASES / "transitions_code_range.json")
+    decks = {process: transitions.corner_decks(process, table) for process in ("tt", "slow", "fast")}
+    assert {process: [(deck.carry, deck.low, deck.w_post) for deck in found] for process, found in decks.items()} == {
+        "tt": [("main", 99, 46), ("post", 108, 46)], "slow": [("main", 149, 46), ("post", 130, 46)],
+        "fast": [("main", 97, 44), ("post", 90, 44)]}
+    # The mean tracked code of tt reaches 99.5 at 3 / 9.5 of -40 to 27 C, and 108.5 at 2.5 / 18 of 27 to 125 C
+    assert [deck.temperature for deck in decks["tt"]] == [pytest.approx(-18.8), pytest.approx(40.6)]
+    assert [deck.decisions for deck in decks["fast"]] == [False, True]
+    assert [event.carry for event in decks["slow"][0].events][5:7] == ["tap write", "tap write"]
+    assert all(event.w_post == 44 for event in decks["fast"][1].events)
+
+
+def test_a_process_missing_from_the_table_has_no_decks():
+    table = transitions.code_range.load(CASES / "transitions_code_range.json")
+    with pytest.raises(ValueError, match="no process 'fast_hot'"):
+        transitions.corner_decks("fast_hot", table)
+
+
+def test_deck_words_take_the_written_taps():
+    plan = main_plan()
+    clock = plan["clocks"][6]
+    assert plan["words"][clock] == transitions.enable_word(99, 99, 0, 45)
+    assert plan["words"][clock + 1] == transitions.enable_word(99, 99, 0, 46)
+    assert transitions.deck_states(plan["events"]) == [((99, 99), 0, 46), ((100, 100), 0, 46), ((99, 99), 0, 45)]
 
 
 def test_main_carry_up_records_by_hand():
@@ -117,12 +190,16 @@ def test_a_step_that_changes_no_word_is_refused():
         transitions.step_records((97, 97), (97, 97), 0, 45)
 
 
-def recorded(pu_from, pu_to, pd_from, pd_to, w_pre, w_post):
-    """The plan's records of a step with the codes that the RTL prints beside them."""
-    records = transitions.step_records((pu_from, pd_from), (pu_to, pd_to), w_pre, w_post)
+def recorded(pu_from, pu_to, pd_from, pd_to, w_pre, w_post, w_post_to=None):
+    """The plan's records of a step or tap write with the codes that the RTL prints beside them."""
+    records = transitions.step_records((pu_from, pd_from), (pu_to, pd_to), w_pre, w_post, w_post_to)
     for number, record in enumerate(records):
         record["code_pu"], record["code_pd"] = (pu_from, pd_from) if number < 2 else (pu_to, pd_to)
     return records
+
+
+def written(n_pu, n_pd, w_pre, w_post_from, w_post_to, workdir):
+    return recorded(n_pu, n_pu, n_pd, n_pd, w_pre, w_post_from, w_post_to)
 
 
 def test_bench_fails_when_the_rtl_differs_from_the_plan(monkeypatch, tmp_path):
@@ -134,8 +211,23 @@ def test_bench_fails_when_the_rtl_differs_from_the_plan(monkeypatch, tmp_path):
         return records
 
     monkeypatch.setattr(bench.logic, "code_step_words", late_pre_en, raising=False)
-    with pytest.raises(RuntimeError, match="main up 97/97 -> 98/98"):
-        bench.check_words(transitions.deck_events("slow"), tmp_path, "test")
+    monkeypatch.setattr(bench.logic, "tap_write_words", written, raising=False)
+    with pytest.raises(RuntimeError, match="main up 99/99 -> 100/100"):
+        bench.check_words([main_events()], tmp_path, "test")
+
+
+def test_bench_fails_when_a_tap_write_differs_from_the_plan(monkeypatch, tmp_path):
+    bench = load_bench("transitions")
+
+    def late_load(n_pu, n_pd, w_pre, w_post_from, w_post_to, workdir):
+        records = written(n_pu, n_pd, w_pre, w_post_from, w_post_to, workdir)
+        records[2]["en_load"], records[3]["en_load"] = 0, 1
+        return records
+
+    monkeypatch.setattr(bench.logic, "code_step_words", lambda *arguments: recorded(*arguments[:6]), raising=False)
+    monkeypatch.setattr(bench.logic, "tap_write_words", late_load, raising=False)
+    with pytest.raises(RuntimeError, match="tap write w_post 46 -> 45"):
+        bench.check_words([main_events()], tmp_path, "test")
 
 
 def test_bench_passes_the_rtl_that_matches(monkeypatch, tmp_path):
@@ -145,8 +237,8 @@ def test_bench_passes_the_rtl_that_matches(monkeypatch, tmp_path):
         return recorded(pu_from, pu_to, pd_from, pd_to, w_pre, w_post)
 
     monkeypatch.setattr(bench.logic, "code_step_words", matching, raising=False)
-    assert bench.check_words(transitions.deck_events("tt", full=True), tmp_path, "test") == 8
-    assert bench.check_words(transitions.deck_events("tt"), tmp_path, "test") == 4
+    monkeypatch.setattr(bench.logic, "tap_write_words", written, raising=False)
+    assert bench.check_words([main_events(), post_events()], tmp_path, "test") == 6
 
 
 def test_bench_fails_when_the_rtl_steps_other_codes(monkeypatch, tmp_path):
@@ -157,14 +249,14 @@ def test_bench_fails_when_the_rtl_steps_other_codes(monkeypatch, tmp_path):
 
     monkeypatch.setattr(bench.logic, "code_step_words", swapped, raising=False)
     with pytest.raises(RuntimeError, match="the RTL steps from"):
-        bench.check_words(transitions.deck_events("slow"), tmp_path, "test")
+        bench.check_words([post_events()], tmp_path, "test")
 
 
 def test_bench_fails_on_garbled_rtl_records(monkeypatch, tmp_path):
     bench = load_bench("transitions")
     monkeypatch.setattr(bench.logic, "code_step_words", lambda *arguments: [{"en_pu_b": 1}], raising=False)
-    with pytest.raises(RuntimeError, match="main up"):
-        bench.check_words(transitions.deck_events("slow"), tmp_path, "test")
+    with pytest.raises(RuntimeError, match="post up"):
+        bench.check_words([post_events()], tmp_path, "test")
 
 
 # Placement
@@ -189,10 +281,11 @@ def test_an_unknown_placement_raises():
         transitions.fits([0, 1] * 8, 6, transitions.Event("main", (97, 97), (98, 98), "edge"))
 
 
-@pytest.mark.parametrize("deck, full", [(0, True), (1, True), (2, True), (0, False), (1, False)])
-def test_every_switch_lands_on_its_placement_with_bits_after(deck, full):
-    plan = transitions.plan_deck(transitions.deck_events("tt", full)[deck])
-    assert np.diff(plan["clocks"]).min() >= transitions.GAP_CLOCKS
+@pytest.mark.parametrize("events", [main_events(), post_events(),
+                                    transitions.with_tap_writes(transitions.carry_events("main", 149, 1, 0, 46), 0, 46)])
+def test_every_switch_lands_on_its_placement_with_bits_after(events):
+    plan = transitions.plan_deck(events)
+    assert list(np.diff(plan["clocks"])) == [transitions.GAP_CLOCKS] * (len(events) - 1)
     for event, bit in zip(plan["events"], plan["switch_bits"]):
         assert transitions.fits(list(plan["bits"]), bit, event), event.name
     last = plan["first"] + plan["count"] - 1
@@ -202,28 +295,11 @@ def test_every_switch_lands_on_its_placement_with_bits_after(deck, full):
 
 
 def test_carry_decks_step_both_ways_at_every_placement():
-    for events in transitions.deck_events("slow", full=True):
-        assert sorted((event.placement, sum(event.end) > sum(event.start)) for event in events) == sorted(
+    for events in (main_events(), post_events()):
+        steps = [event for event in events if event.w_post_to is None]
+        assert sorted((event.placement, sum(event.end) > sum(event.start)) for event in steps) == sorted(
             (placement, up) for placement in transitions.PLACEMENTS for up in (False, True))
-    assert len(transitions.deck_events("slow", full=True)) == 2 and len(transitions.deck_events("tt", full=True)) == 3
-
-
-def test_signed_off_decks_step_both_ways_inside_runs():
-    for corner in ("tt", "slow", "fast"):
-        decks = transitions.deck_events(corner)
-        assert [events[0].carry for events in decks] == ["main", "post"]
-        for events in decks:
-            assert [(event.placement, sum(event.end) > sum(event.start)) for event in events] == [("run", True),
-                                                                                                ("run", False)]
-            assert {event.level for event in events} == {0, 1}
-
-
-def test_disturbance_deck_steps_both_codes_and_the_pull_down_alone():
-    events = transitions.deck_events("tt", full=True)[2]
-    assert {event.w_post for event in events} == {46}
-    assert {(event.start, event.end) for event in events} == {((99, 99), (100, 100)), ((100, 100), (99, 99)),
-                                                              ((99, 99), (99, 100)), ((99, 100), (99, 99))}
-    assert transitions.deck_states(events) == [(99, 99), (100, 100), (99, 100)]
+        assert {event.level for event in steps if event.placement == "run"} == {0, 1}
 
 
 @pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
@@ -238,15 +314,19 @@ def test_a_switch_lands_in_the_middle_of_its_bit(corner):
 def test_a_deck_refuses_a_step_from_codes_it_does_not_hold():
     events = [transitions.Event("main", (97, 97), (98, 98), "isolated"),
               transitions.Event("main", (97, 97), (98, 98), "isolated")]
-    with pytest.raises(ValueError, match="starts on codes other than"):
+    with pytest.raises(ValueError, match="starts on codes or taps other than"):
         transitions.plan_deck(events)
+    written = [transitions.Event("tap write", (99, 99), (99, 99), "isolated", None, 0, 46, 45),
+               transitions.Event("main", (99, 99), (100, 100), "isolated", None, 0, 46)]
+    with pytest.raises(ValueError, match="at 0/45 the deck holds"):
+        transitions.plan_deck(written)
 
 
 def test_pins_wake_from_idle_with_the_pre_drivers_a_clock_ahead():
     plan = main_plan()
     start, wake, loaded = plan["pins"][:3]
     assert start == {"clk_en": 0, "en_load": 1, "en_pu_b": transitions.ALL_GROUPS, "en_pd": 0, "pre_en": 0}
-    first = transitions.enable_word(97, 97, 0, 45)
+    first = transitions.enable_word(99, 99, 0, 46)
     assert wake["clk_en"] == 1 and wake["en_load"] == 0 and (wake["en_pu_b"], wake["en_pd"]) == transitions.IDLE_WORD
     assert wake["pre_en"] == transitions.groups_on(first)
     assert loaded["en_load"] == 1 and (loaded["en_pu_b"], loaded["en_pd"]) == first
@@ -254,8 +334,8 @@ def test_pins_wake_from_idle_with_the_pre_drivers_a_clock_ahead():
 
 def test_reference_plan_holds_one_word_from_the_wake():
     plan = main_plan()
-    held = transitions.reference_plan(plan, (98, 98))
-    word = transitions.enable_word(98, 98, 0, 45)
+    held = transitions.reference_plan(plan, ((99, 99), 0, 45))
+    word = transitions.enable_word(99, 99, 0, 45)
     assert held["words"][0] == transitions.IDLE_WORD and set(held["words"][1:]) == {word}
     assert np.array_equal(held["bits"], plan["bits"]) and held["stop"] == plan["stop"]
 
@@ -278,7 +358,7 @@ def test_deck_puts_the_enable_drivers_between_the_pins_and_the_slices(tmp_path):
     assert "\nxretime clk_en ck312 ck1g25 enr vdd vss en_retime\n" in text
     assert "\nxsidep main_p post_n pre_n enpub0 " in text and " preen16 padp vdd vss vddq vssq slice\n" in text
     assert "\nxsiden main_n post_p pre_p enpub0 " in text and " preen16 padn vdd vss vddq vssq slice\n" in text
-    assert "Xen_pd16_buffer en_pd16 en_pd16_source vddb 0 sg13g2_buf_1" in text
+    assert "\nVen_load en_load 0 PWL(" in text and "\nVen_pd16 en_pd16 0 0\n" in text and "_buffer en_" not in text
     assert "Xenpd16_buffer" not in text and "ck625" not in text
     assert "v(xen.ck)" in text and "set num_threads=1" in text and " 0 2e-11\n" in text
 
@@ -292,7 +372,7 @@ def test_deck_reads_the_level_copied_into_its_run(tmp_path):
 
 
 def test_reference_deck_holds_the_nets_without_the_enable_drivers(tmp_path):
-    held = transitions.reference_plan(main_plan(), (98, 98))
+    held = transitions.reference_plan(main_plan(), ((100, 100), 0, 46))
     text = transitions.deck(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, VDD, held, ARRIVALS,
                             reference=True).read_text()
     assert "enable_drive" not in text and "en_pu_b0" not in text
@@ -472,7 +552,17 @@ def test_disturbance_outside_the_window_is_not_counted():
 def test_disturbance_window_opens_before_the_switch_bit():
     start, stop = transitions.disturbance_window(5e-9, 48)
     assert start == pytest.approx(5e-9 + (48 - transitions.LEAD_BITS) * UI)
-    assert stop - start == pytest.approx((transitions.LEAD_BITS + transitions.AFTER_BITS + 1) * UI)
+    assert stop - start == pytest.approx((transitions.LEAD_BITS + transitions.DISTURBANCE_BITS + 1) * UI)
+
+
+def test_disturbance_window_ends_before_the_next_switch():
+    start, stop = transitions.disturbance_window(5e-9, 48, 64)
+    assert start == pytest.approx(5e-9 + (48 - transitions.LEAD_BITS) * UI)
+    assert stop == pytest.approx(5e-9 + (64 - transitions.LEAD_BITS) * UI)
+    assert transitions.disturbance_window(5e-9, 48, 100)[1] == pytest.approx(
+        5e-9 + (48 + transitions.DISTURBANCE_BITS + 1) * UI)
+    with pytest.raises(ValueError, match="leaves no window"):
+        transitions.disturbance_window(5e-9, 48, 49)
 
 
 def test_disturbance_raises_without_two_references():
@@ -555,3 +645,61 @@ def test_slicing_counts_errors_and_margin():
 def test_slice_margin_raises_on_unequal_lengths():
     with pytest.raises(ValueError, match="samples for"):
         transitions.slice_margin([0.1, -0.1], [1, 0, 1])
+
+
+# Event margins
+
+def test_event_margin_reads_only_the_bits_up_to_the_next_switch():
+    bench = load_bench("transitions")
+    first = 20
+    counted = np.array([1, 0] * 20, dtype=np.uint8)
+    values = np.where(counted == 1, 0.1, -0.1)
+    values[30 - first] = 0.02
+    values[51 - first] = -0.01
+    lead = transitions.LEAD_BITS
+    assert bench.event_margin(values, counted, first, 32, 48) == pytest.approx(0.02)
+    assert bench.event_margin(values, counted, first, 48, None) == pytest.approx(0.01)
+    assert bench.event_margin(values, counted, first, 30 + lead + 1, 54) == pytest.approx(0.01)
+    assert bench.event_margin(values, counted, first, 30 + lead + 1, 53) == pytest.approx(0.1)
+    values[51 - first] = 0.01
+    assert bench.event_margin(values, counted, first, 48, None) == pytest.approx(-0.01)
+
+
+def test_event_margin_raises_without_counted_bits():
+    bench = load_bench("transitions")
+    counted = np.array([1, 0] * 4, dtype=np.uint8)
+    with pytest.raises(ValueError, match="no counted bit"):
+        bench.event_margin(np.zeros(8), counted, 20, 40, 41)
+
+
+# Deck temperature and front end
+
+def test_deck_runs_at_its_temperature_with_the_extra_lines(tmp_path):
+    header = tmp_path / "corner.spice"
+    header.write_text(".lib models mos_ss\n.temp 125\n.param vdd=1.14\n")
+    text = transitions.deck(header, tmp_path / "cells.spice", tmp_path / "deck", VDD, main_plan(), ARRIVALS,
+                            temperature=87.5, extra=["Xfront a b zcal_front"]).read_text()
+    written = (tmp_path / "deck" / "header.spice").read_text()
+    assert ".temp 87.5\n" in written and ".temp 125" not in written
+    assert f".include {tmp_path / 'deck' / 'header.spice'}\n" in text and "\nXfront a b zcal_front\n" in text
+    assert "v(vddq) v(vssq)" in text and "\n.option klu\n" in text and "gminsteps" not in text
+    plain = transitions.deck(header, tmp_path / "cells.spice", tmp_path / "plain", VDD, main_plan(), ARRIVALS).read_text()
+    assert "\n.option klu gminsteps=0\n" in plain
+    assert header.read_text().count(".temp 125") == 1
+
+
+# Search placement
+
+def track_records():
+    return transitions.lane.logic.parse_track((CASES / "logic_track.log").read_text())["records"]
+
+
+def test_search_turn_is_the_last_pull_up_decision():
+    assert transitions.search_turn(track_records()) == 77
+
+
+@pytest.mark.parametrize("keep", ["pull-up", "pull-down"])
+def test_search_turn_needs_both_kinds_of_decision(keep):
+    records = [record for record in track_records() if (record["cal_sel"] == 0) == (keep == "pull-up")]
+    with pytest.raises(ValueError, match="no pull-up decision followed"):
+        transitions.search_turn(records)

@@ -17,7 +17,7 @@ VDD = 1.2
 
 def source_points(text, node):
     """Time and level pairs of one PWL control source."""
-    match = re.search(rf"^V{node} {node}_source 0 PWL\(([^)]*)\)$", text, re.MULTILINE)
+    match = re.search(rf"^V{node} {node}(?:_source)? 0 PWL\(([^)]*)\)$", text, re.MULTILINE)
     assert match, f"no PWL source for {node}"
     return np.array([float(field) for field in match.group(1).split()]).reshape(-1, 2)
 
