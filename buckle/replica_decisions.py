@@ -54,14 +54,6 @@ def checked_records(records, first_clock):
     return list(records[first_clock - 1 - records[0]["clock"]:])
 
 
-def first_decision(records):
-    """Word clock of the first record with cal_en high."""
-    found = [record["clock"] for record in records if record.get("cal_en") == 1]
-    if not found:
-        raise ValueError("no record has cal_en high")
-    return found[0]
-
-
 def decision_clock(records, first_clock, count):
     """Word clock of the count-th rise of cal_clk from first_clock on."""
     if isinstance(count, bool) or not isinstance(count, int) or count < 1:
@@ -260,10 +252,10 @@ def check_deck(header, netlist, folder, vdd, driver_codes, taps, records, first_
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--dir", default="build/h_replica/check")
+    parser.add_argument("--dir", default="build/replica_decisions")
     parser.add_argument("--table", default=str(kit.ROOT / "tests" / "cases" / "ramp" / "replica_tt_20c.txt"),
                         help="replica table of the RTL run")
-    parser.add_argument("--decisions", type=int, default=4)
+    parser.add_argument("--decisions", type=int, default=2, help="decisions from the search's last pull-up one")
     parser.add_argument("--w-pre", type=int, default=0)
     parser.add_argument("--w-post", type=int, default=46)
     args = parser.parse_args(argv)
@@ -273,7 +265,8 @@ def main(argv=None):
     print(f"replica decisions at {corner_name}: tracking search in the RTL", flush=True)
     search = logic.track_search_pins(args.table, args.w_pre, args.w_post, folder / "rtl")
     records = search["records"]
-    first = first_decision(records)
+    # Start at the last pull-up decision, so the pull-down decisions that draw through both rails follow
+    first = transitions.search_turn(records)
     last = decision_clock(records, first, args.decisions)
     arrival = lane.routed_arrivals()[1]
     print(f"search: codes {search['n_pu']} / {search['n_pd']}, vref_en at word clock 0, first decision at {first}, "

@@ -60,7 +60,8 @@ CORNER=...``) works through four steps at the corner:
    enable drivers take the enables on the ck312 edge after their arrival.
 
 The d8 inputs come from bench sources behind kit ``sg13g2_buf_4`` cells, and the three bench clocks
-through ``sg13g2_buf_8`` cells, all on a bench supply of their own. Both IP supply pairs reach the
+through ``sg13g2_buf_8`` cells, all on a bench supply of their own. The logic's pins come straight
+from sources with 50 ps edges. Both IP supply pairs reach the
 lane through 0.5 nH and 0.1 Ω on each rail. The pads drive the 14 dB channel into the bench receiver
 (two 50 Ω resistors to a node with 10 pF to ground). The run lasts 192 bits from the wake. The
 driver turns on at bit 40, when the enable flops take the returning word, and the first PRBS7 bit
@@ -83,19 +84,19 @@ a 20 ps maximum step and reltol 3e-3 (see the design notes for what that costs i
      - 0
      - 0
    * - Far-end eye height
-     - 282.94 mV
-     - 263.64 mV
-     - 304.77 mV
+     - 283.16 mV
+     - 264.11 mV
+     - 303.65 mV
      - 40 mV at slow
    * - Far-end eye width
-     - 0.848 UI
+     - 0.850 UI
      - 0.838 UI
-     - 0.874 UI
+     - 0.873 UI
      - 0.35 UI at slow
    * - Differential eye height at the pads
-     - 444.0 mV
-     - 419.4 mV
-     - 486.1 mV
+     - 444.3 mV
+     - 419.3 mV
+     - 486.2 mV
      - 
    * - Energy per bit
      - 7.85 pJ
@@ -143,9 +144,9 @@ a 20 ps maximum step and reltol 3e-3 (see the design notes for what that costs i
      - 289.5 mV, 0.879 UI
      - 
    * - Model error, height / width
-     - 5.25% / 3.72%
-     - 4.81% / 5.46%
-     - 5.01% / 0.67%
+     - 5.32% / 3.53%
+     - 4.98% / 5.50%
+     - 4.67% / 0.72%
      - 20%
    * - Differential pad voltage in idle
      - 0.000 mV
@@ -168,42 +169,44 @@ a 20 ps maximum step and reltol 3e-3 (see the design notes for what that costs i
      - 8.65 mV
      - 20 mV plan budget
    * - Worst droop, driver pair
-     - 12.92 mV
+     - 12.91 mV
      - 12.26 mV
-     - 14.62 mV
+     - 14.63 mV
      - 20 mV plan budget
    * - P to N skew at the pads (P late)
-     - 0.36 ps
-     - 0.47 ps
-     - 0.01 ps
+     - 0.33 ps
+     - 0.50 ps
+     - 0.13 ps
      - 10 ps plan budget
    * - Pads rise later than they fall by
-     - -6.39 ps
-     - -3.83 ps
-     - -0.80 ps
+     - -5.98 ps
+     - -3.57 ps
+     - -0.93 ps
      - 10 ps plan budget
    * - Duty-cycle error of the 1.25 GHz clock at the final mux2
-     - 8.08 ps
-     - 8.33 ps
-     - 4.10 ps
+     - 8.51 ps
+     - 8.31 ps
+     - 4.18 ps
      - 10 ps plan budget
    * - CPU of calibration, model and RTL steps
-     - 53 s
-     - 54 s
-     - 53 s
+     - 63 s
+     - 66 s
+     - 70 s
      - 
    * - CPU of the transistor lane
-     - 991.1 s (5.16 s a bit)
-     - 932.3 s (4.86 s a bit)
-     - 1129.6 s (5.88 s a bit)
+     - 1082.8 s (5.64 s a bit)
+     - 992.5 s (5.17 s a bit)
+     - 1171.6 s (6.10 s a bit)
      - 3 s a bit plan budget
 
-The figures come from the lane bench in the ``bash .ci/run`` run of commit 4d603cd (``signoff run``;
+The figures come from the lane bench in the ``bash .ci/run`` run of commit 3c10aec (``signoff run``;
 ``signoff sim signoff/buckle_tx.toml lane`` runs the same bench and seeds). The three corners ran side
 by side with the blocks, zcal and transitions benches, and the CPU per bit varies by up to 25% with
-the load on the machine; a transitions run by hand shared the machine at the lowest priority. The
+the load on the machine; runs by hand of other benches shared the machine at a lower priority. The
 enable drivers add 1,203 MOS lines to the lane and took it from 2.8 to 3.4 CPU s a bit in earlier
-CI runs to 4.9 to 5.9 s. The enables return two word clocks after ``clk_en``, behind a word clock of
+CI runs to 4.9 to 6.1 s. The logic's 53 pins come straight from sources with 50 ps edges since
+3c10aec, in place of a kit buffer each, which moved the eye by at most 1.1 mV against the run of
+4d603cd. The enables return two word clocks after ``clk_en``, behind a word clock of
 pre-driver lead, and the enable flops take them a ck312 period later, so the driver turns on at bit
 40. The first clean bit, 20, lies before that, because the generator's first words after wake are
 zeros and the floating pads slice as zeros. The energy split comes from 0 V sources that the bench
@@ -431,17 +434,41 @@ clock that stops while the lane runs leaves the last word driving.
 The ``transitions`` bench (``signoff run``, bench ``transitions``, or ``make transitions
 CORNER=...``) drives the two extracted slices through the lane's enable drivers and the retiming
 cell, with the lane's decaps, rail clamp, package, 14 dB channel and bench receiver, and data on the
-slices' tap inputs from bench sources behind kit buffers. The logic's pins move once a word clock
-at the routed logic's latest arrival, with the pin records that the RTL's stepper gives for each
-step (the bench fails where they differ from the plan). Each deck wakes from idle and steps both
-codes across the main bank's carry (N 97 and 98 with w_post = 45, within the 44 to 46 that the
-model trains at 14 dB) or the post bank's carry (N 88 and 89), up inside the run of ones and down
-inside the run of zeros (the main carry) or the reverse (the post carry), two word clocks apart.
-Each step's stretch of bits takes the PRBS7 phase that puts its switch inside its run. The bench
-checks that every planned group switched at its ck312 edge and no other, and that every pre-driver
+slices' tap inputs from bench sources behind kit buffers. It reads the process's calibrated codes
+at -40, 27 and 125 °C and its trained taps from ``bench/code_range.json`` (``make drift``). Within
+the codes that either side holds over that range, it takes the step of the main bank and the step
+of the post bank that switch the most groups of their bank at the trained taps, and gives each a
+deck at the temperature where the mean of the tracked pull-up and pull-down codes, linear between
+the three calibrations, reaches the middle of the step. The deck's header is the corner's with that
+temperature, so the process and the supply stay the corner's. Before the decks run, one DC run of
+one driver side for each code of a step gives Z_pu and Z_pd there, and the bench fails outside 45
+to 55 Ω.
+
+Each deck wakes from idle and steps both codes up and down inside a run (of ones up and zeros down
+on the main carry, the reverse on the post carry), at a run's exit and on an isolated bit, one
+event a word clock from word clock 2. Each event's stretch of bits takes the PRBS7 phase that gives
+its switch bit the placement, and the deck counts from 8 bits after the wake to 8 bits past its
+last switch. The main carry deck writes w_post by one across the main carry (on an isolated bit)
+and back (at a run's exit), at the code of the step where such a write exists. The post carry deck
+runs a tracking search: the calibration front end (``levels/zcal_front.spice``) with its 50 Ω ZQ
+resistor sits on the lane's supplies, and its pins follow the word clocks of ``tx_core``'s first
+tracking search in Icarus on a replica table of the same process and temperature (the replicas' DC
+run, with ideal thresholds at vdd / 2), from two word clocks before its last pull-up decision, so
+``cal_en`` rises with the first event for a pull-up decision and four word clocks later for a
+pull-down one. The logic's pins move once a word clock at the routed logic's latest arrival,
+straight from sources with 50 ps edges, with the pin records that the RTL's stepper gives for each
+step and tap write (the bench fails where they differ from the plan). The bench checks that every
+planned group switched at its ck312 edge and no other, inside its bit, and that every pre-driver
 enable was on a word clock before its group turned on and stayed on until it turned off.
 
-.. list-table:: Code steps during traffic, extracted slices, ``transitions`` bench in the CI run of 4d603cd
+The enable drivers' timing cases run on the level alone, each output loaded with its lumped load
+in the lane, on an ideal supply at the corner's own temperature. The RTL's records of the main
+carry deck's step and tap write drive four switches: every pin at the earliest arrival that the SDC
+allows (0.05 ns after the word clock edge), every pin at the latest (2.9 ns), and ``en_load`` and
+the enables at opposite ends, both ways. Every enable and flop output must cross once, on the
+ck312 edge in the middle of its word clock, and never elsewhere.
+
+.. list-table:: Code steps during traffic, extracted slices, ``transitions`` bench in the CI run of 3c10aec
    :header-rows: 1
 
    * - Figure
@@ -449,42 +476,111 @@ enable was on a word clock before its group turned on and stayed on until it tur
      - slow
      - fast
      - Limit
-   * - Far-end bit errors over the steps
+   * - Codes held from -40 to 125 °C, trained w_pre / w_post
+     - 94 to 127, 0 / 46
+     - 119 to 155, 0 / 46
+     - 73 to 111, 0 / 44
+     - 
+   * - Main carry step, main groups switched, deck temperature
+     - 99 ↔ 100, 7, -18.8 °C
+     - 149 ↔ 150, 6, 109.5 °C
+     - 97 ↔ 98, 7, 87.5 °C
+     - 
+   * - Tracked codes there, N_pu / N_pd
+     - 97.5 / 101.5
+     - 147.3 / 151.7
+     - 91.6 / 103.3
+     - 
+   * - Z_pu / Z_pd on the step's two codes
+     - 49.57 to 49.08 / 51.45 to 50.96 Ω
+     - 49.72 to 49.39 / 51.70 to 51.35 Ω
+     - 47.39 to 46.92 / 53.31 to 52.77 Ω
+     - 45 to 55 Ω
+   * - Tap write across the main carry
+     - w_post 46 ↔ 45 at 99
+     - 46 ↔ 47 at 150
+     - 44 ↔ 43 at 97
+     - 
+   * - Post carry step, groups switched (post + main), deck temperature
+     - 108 ↔ 109, 3 + 2, 40.6 °C
+     - 130 ↔ 131, 4 + 3, 9.5 °C
+     - 90 ↔ 91, 5 + 3, 47.2 °C
+     - 
+   * - Tracked codes there / found by the deck's search
+     - 107.2 / 109.8, 108 / 110
+     - 129.3 / 131.6, 131 / 132
+     - 85.9 / 95.1, 86 / 95
+     - 
+   * - Z_pu / Z_pd on the step's two codes
+     - 50.15 to 49.70 / 51.41 to 50.95 Ω
+     - 50.59 to 50.21 / 51.73 to 51.35 Ω
+     - 47.87 to 47.36 / 52.91 to 52.33 Ω
+     - 45 to 55 Ω
+   * - Far-end bit errors over the 14 events
      - 0
      - 0
      - 0
      - 0 (``code_step_errors``)
-   * - Bits counted, every step inside them
-     - 146
-     - 146
-     - 146
+   * - Bits counted, every event inside them (main deck + post deck)
+     - 129 + 97
+     - 129 + 97
+     - 129 + 97
      - 127 (``code_step_bits``)
-   * - Worst sample from the slicing level
-     - 128.3 mV
-     - 96.4 mV
-     - 157.6 mV
+   * - Worst sample from the slicing level, main deck / post deck
+     - 126.5 / 133.9 mV
+     - 131.0 / 137.1 mV
+     - 145.0 / 145.0 mV
      - 20 mV (``code_step_margin``)
-   * - Spread of the switched inner gates
-     - 17.1 ps
-     - 21.2 ps
-     - 11.7 ps
+   * - Worst event and its margin
+     - main up at a run's exit, 126.5 mV
+     - tap write back at a run's exit, 131.0 mV
+     - main up and post up at a run's exit, 145.0 mV
+     - 
+   * - Spread of the switched inner gates at the slice ports
+     - 18.0 ps
+     - 16.3 ps
+     - 11.6 ps
      - 40 ps plan line
+   * - Shortest lead of a pre-driver enable before its group
+     - 7.37 ns
+     - 7.55 ns
+     - 7.27 ns
+     - one word clock, 6.4 ns
+   * - Driver pair droop over the counted bits, main deck / post deck with the search
+     - 14.5 / 30.2 mV
+     - 12.9 / 28.7 mV
+     - 16.1 / 30.9 mV
+     - 20 mV plan line
    * - Groups that did not switch as planned, pre-drivers not on around their groups
      - 0
      - 0
      - 0
      - 0
-   * - CPU of the two step decks (208 UI)
-     - 818 s
-     - 771 s
-     - 876 s
+   * - Enable timing cases: wrong, missing or extra crossings, worst spread
+     - 0, 9.2 ps
+     - 0, 9.4 ps
+     - 0, 6.5 ps
      - 
+   * - Ck312 edge to the inner gates in the timing cases
+     - 627 to 638 ps
+     - 876 to 886 ps
+     - 446 to 454 ps
+     - 
+   * - CPU: step decks (288 UI), timing cases, clock gate's sweep, whole bench
+     - 1127, 105, 184, 1434 s
+     - 1042, 98, 171, 1329 s
+     - 1104, 101, 202, 1424 s
+     - 1,500 s for three (plan)
 
-The main carry switches group 6 (64 quarter-units) against groups 0 to 5 (63), and the post carry
-the post groups of 15 half-units against those of 16, which share none. The far-end
-disturbance of each step and every placement (inside a run, at a run's exit and on an isolated bit)
-are read by hand with ``make transitions-full``, whose figures the README gives; the main carry's
-up steps read up to 25.02 mV at tt and 27.18 mV at slow against the plan's 25 mV line.
+The timing cases' spreads are taken on lumped loads without the coupling between the enpub and enpd
+tracks of the drawn slice, so the slice-port spread above is the one that counts against the plan.
+The search's pull-down decisions (PU-B against PD, about 12 mA from vddq to vssq) set the droop,
+about 1 ns after ``cal_en`` rises; a pull-up decision adds about 3 mV. The same post carry deck at
+tt without the front end (a run by hand of the bench on 3c10aec) reads 134.2 mV of margin and
+14.4 mV of droop, so the decisions cost at most 0.3 mV of margin at any event, and the droop line
+stands in ``signoff/pending`` (``decision_droop``) with the trial of slower
+replica enables that the design notes record. Each event's far-end disturbance needs a reference
+deck for each state, about twice the CPU again, so it is read by hand with ``make transitions-full``.
 
 While the lane sends data, its power is that of the transistor lane, the routed logic and a small
 share of the calibration front end, which draws only during the tracking searches:
@@ -649,12 +745,12 @@ lane does, then measures the transistor driver and the assembled lane in idle, a
      - not run
      -
    * - Idle power of the routed logic (OpenSTA, typical Liberty)
-     - 0.166 mW
+     - 0.167 mW
      - not run
      - not run
      -
    * - Idle power, lane with enable drivers, zcal front end and ZQ resistor, and the routed logic
-     - 0.290 mW
+     - 0.291 mW
      - not run
      - not run
      - 0.5 mW at tt
@@ -683,14 +779,15 @@ lane does, then measures the transistor driver and the assembled lane in idle, a
      - 186.5 mV, 0.816 UI
      - 209.6 mV, 0.812 UI
      - open, stretch
-   * - CPU, ngspice and Python (CI run of 4d603cd)
-     - 225 + 15 s
-     - 124 + 18 s
-     - 112 + 19 s
+   * - CPU, ngspice and Python (CI run of 3c10aec)
+     - 253 + 19 s
+     - 136 + 18 s
+     - 123 + 20 s
      - 
+
 After the codes are found, the bench runs its de-emphasis decks, the model followed by the return
 loss, and at tt the idle run, with at most three ngspice runs at once, each in a folder of its own.
-The figures above come from the blocks bench in the CI run of commit 4d603cd.
+The figures above come from the blocks bench in the CI run of commit 3c10aec.
 
 The de-emphasis is read from driver DC operating points into the matched load, with the enables that
 the 128ths map gives at the calibrated codes, one ``op`` a point with ``.option gminsteps=0
@@ -834,43 +931,43 @@ is missing. ``flow/tx_core.sdc`` holds the constraints:
      - 0
      - 0
    * - Worst setup slack, slow / fast
-     - 0.155 / 0.700 ns
+     - 0.164 / 0.700 ns
      - 0
    * - Worst hold slack, slow / fast
-     - 0.139 / 0.060 ns
+     - 0.138 / 0.059 ns
      - 0
    * - d8 arrival after the ``clk312`` falling edge, earliest (fast) / latest (slow)
-     - 0.367 / 0.977 ns
+     - 0.367 / 0.979 ns
      - 1.22 ns
    * - ``clk_en`` arrival after its ``clk312`` edge, latest at fast / slow
-     - 1.148 / 2.745 ns
+     - 1.145 / 2.736 ns
      - 2.9 ns
    * - ``en_pu_b`` and ``en_pd`` arrival, earliest / latest at slow (at fast)
-     - 2.299 / 2.671 ns (0.958 / 1.114 ns)
+     - 2.300 / 2.678 ns (0.957 / 1.115 ns)
      - 2.9 ns
    * - ``en_load`` arrival, earliest / latest at slow
-     - 2.353 / 2.610 ns
+     - 2.349 / 2.605 ns
      - 2.9 ns
    * - ``pre_en`` arrival, earliest / latest at slow
-     - 2.391 / 2.733 ns
-     - 5.12 ns (20% of the word period)
+     - 2.352 / 2.642 ns
+     - 2.9 ns
    * - Setup slack of the stepper's plan path at slow, into the map's first register / into the mapped word
      - 1.098 / 3.075 ns (OpenSTA query by hand)
      - 0.1 ns
    * - Standard cells (fill cells left out) / their area
-     - 4847 / 71146 µm²
+     - 4847 / 71177 µm²
      - 
    * - Core / die area
      - 152497 / 182645 µm²
      - 
    * - Idle power at tt (OpenSTA, typical Liberty), leakage included
-     - 0.166 mW (0.0009 mW)
+     - 0.167 mW (0.0009 mW)
      - 
    * - Running power at tt (OpenSTA, PRBS activity set by hand), see Tracking
      - 7.99 mW
      - 
    * - CPU of ``make flow``
-     - 824 s on four threads
+     - 991 s on four threads, beside the tests and other runs
      - 900 s plan budget
 
 The idle power is OpenSTA's ``report_power`` on the routed netlist and SPEF with the typical Liberty
@@ -881,9 +978,9 @@ logic's share misses the plan's 0.05 mW (see the design notes). The flow's figur
 from run to run and between two and eight threads in earlier runs. ``make flow`` uses at most four
 threads.
 
-The figures come from ``make flow`` and the flow bench in the CI run of commit 4d603cd, which
-repeated a flow run by hand to the printed digit. The stepper's plan path had 0.006 ns of setup slack
-at slow before its map was registered halfway. The routed d8 window (0.367 to 0.977 ns) lies inside the one that ``make d8-window``
+The figures come from ``make flow`` and the flow bench in the CI run of commit 3c10aec, where the
+SDC first timed ``pre_en`` like the enables. The stepper's plan path had 0.006 ns of setup slack
+at slow before its map was registered halfway. The routed d8 window (0.367 to 0.979 ns) lies inside the one that ``make d8-window``
 drove before the tracking logic was routed. That run drove d8 at both ends of the window then routed at
 slow and fast (71 bits a tap in each run, with the bench's ``sg13g2_buf_4`` adding its own delay on
 top):
@@ -1019,7 +1116,7 @@ stops once and runs again, with no runt (a pulse narrower than 80% of its half p
 10% and 90% of the supply) and no extra or missing pulse, and stops and starts after ``clk_en`` moves
 and at most 6.8 ns later. So a gate that never stops fails.
 
-.. list-table:: Clock gate sweep, schematic cells, ``transitions`` bench in the CI run of 4d603cd
+.. list-table:: Clock gate sweep, schematic cells, ``transitions`` bench in the CI run of 3c10aec
    :header-rows: 1
 
    * - Figure
@@ -1048,8 +1145,8 @@ and at most 6.8 ns later. So a gate that never stops fails.
      - 192.8 ps
      - 291.1 ps
    * - CPU of the sweep
-     - 165 s
-     - 150 s
+     - 184 s
+     - 171 s
      - 202 s
 
 The first flop's decisions are read from the CI run of 32c6636, whose other figures were the same
@@ -1152,7 +1249,10 @@ slow, 26.8 fF at fast). Without it the pre-drivers loaded the main bank input wi
 ``make drift`` calibrates at -40 °C the way the lane does (replica table from transistor runs, then
 the RTL's search) at the tt, slow and fast processes, each with its corner's supply and models, and
 then holds those codes at 27 and 125 °C, or takes the codes that the same calibration finds there,
-which is where tracking steps them. The driver side is the extracted slice.
+which is where tracking steps them. The driver side is the extracted slice. It also trains the taps
+on the model at the corner's own temperature (0 / 46, 0 / 46 and 0 / 44, as the lane), and writes
+the codes at the three temperatures and the taps of each process into ``bench/code_range.json``,
+from which the ``transitions`` bench takes each process's range.
 
 .. list-table:: Impedance over temperature, codes held and tracked (``make drift``, extracted slice)
    :header-rows: 1
@@ -1174,7 +1274,7 @@ which is where tracking steps them. The driver side is the extracted slice.
      - 56.48 / 54.80 Ω
      - 56.83 / 56.43 Ω
    * - Tracked at 27 °C (codes)
-     - 50.50 / 51.21 Ω (105 / 106)
+     - 50.50 / 50.74 Ω (105 / 107)
      - 50.64 / 51.17 Ω (133 / 134)
      - 50.10 / 50.31 Ω (83 / 91)
    * - Held at 125 °C
@@ -1185,14 +1285,15 @@ which is where tracking steps them. The driver side is the extracted slice.
      - 50.30 / 50.97 Ω (121 / 127)
      - 50.16 / 50.93 Ω (150 / 155)
      - 50.04 / 50.36 Ω (97 / 111)
-   * - CPU
-     - 121 s
-     - 121 s
-     - 114 s
+   * - CPU, with the tap training
+     - 160 s
+     - 162 s
+     - 163 s
 
 Held codes leave ±10% by 27 °C and reach +21 to +36% at 125 °C. Tracked, the impedance stays within
 50.0 to 51.2 Ω. These calibrations run with quiet supplies, as the lane's does, and the tt codes at
-27 °C (105 / 106) are the lane's own.
+27 °C (105 / 107) are the lane's own. The figures come from a run of ``make drift`` by hand on the
+slice drawn since commit 4d603cd.
 
 The decap leaf (25 pF next to the supply, 75 pF behind about 4 Ω of rsil) gives 90.6, 85.8 and
 95.2 pF and a supply Q of 0.90, 1.17 and 1.09 at tt, slow and fast with 0.5 nH, and 18.8, 20.6 and
@@ -1495,7 +1596,7 @@ Area
 ----
 
 The drawn slice measures 528.8 by 173.3 µm (91662 µm² in LVS's count), and a lane holds two. The
-routed logic's die is 182645 µm² (its standard cells 71146 µm², CI run of 4d603cd). The serializer,
+routed logic's die is 182645 µm² (its standard cells 71177 µm², CI run of 3c10aec). The serializer,
 clock buffers, enable drivers, decaps, replicas and comparator front end are not drawn, so the lane's
 whole area is not given. The two slices and the logic's die together take 365969 µm². The enable
 drivers hold 1,203 MOS lines with about 6,264 µm of gate width (a count from the schematic, not an

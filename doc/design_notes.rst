@@ -591,6 +591,70 @@ Lane CPU with the enable drivers
    bits as before. The CI run of 4d603cd still gave 5.16, 4.86 and 5.88 CPU s a bit, which stands
    in ``signoff/pending`` (``lane_cpu``).
 
+Carry decks on codes the process never holds
+   The code-step decks stepped both codes 97 ↔ 98 and 88 ↔ 89 at w_post 45 at every corner and
+   at the corner's own temperature. The slow process holds 119 to 155 from -40 to 125 °C, so its
+   decks ran a 77 to 85 Ω driver, and the fast process holds 73 at -40 °C, so its decks ran about
+   37 to 41 Ω. ``make drift`` now writes each process's calibrated codes at -40, 27 and 125 °C and its
+   trained taps into ``bench/code_range.json``. The bench takes the carry of each bank that switches
+   the most groups within that range, runs its deck where the mean of the tracked codes reaches the
+   middle of the step (linear between the three calibrations), and fails when the pull-up or the
+   pull-down lies outside 45 to 55 Ω there on either code.
+
+Pull-down code at 27 °C one step above the drift table
+   The drift table in the README and datasheet gave 105 / 106 at tt and 27 °C, from an earlier
+   slice. The lane at 4d603cd and ``make drift`` now both find 105 / 107 (50.50 / 50.74 Ω), and the
+   tables give that.
+
+Steps in consecutive word clocks
+   With every placement, tap writes and a search, two carry decks a corner at two word clocks a
+   step would have run about 480 UI a corner. The events now switch in consecutive word clocks, the
+   first in word clock 2, and a deck counts 8 bits past its last switch, so the two decks run 288 UI.
+   Each event still takes the stepper's own pin records, and its pre-driver union runs into the
+   next event's.
+
+Pin buffers a ninth of a deck
+   The decks drove each of the logic's 53 pins through a kit ``sg13g2_buf_1``, 212 of the deck's
+   1,975 transistors. The pins now come straight from sources with 50 ps edges in the transitions
+   decks and the lane, whose flop inputs take under 2 fF.
+
+Operating point by gmin stepping
+   The step decks spent 79 CPU s in dynamic gmin stepping before the transient at tt. Source
+   stepping found the same saved node voltages in 13 s and is now the decks' method. With the
+   calibration front end in a deck, source stepping fails (a singular matrix at the slices' first
+   steps and then a time step too small), so that deck keeps gmin stepping.
+
+Replica decisions double the driver pair's droop
+   With a tracking search's decisions on the driver pair during the post carry deck, the pair dips
+   30.2 mV at tt and 30.9 mV at fast, against 14.5 and 16.1 mV in the main carry deck without them,
+   over the plan's 20 mV. The peak comes about 1 ns after ``cal_en`` rises for a pull-down decision,
+   where PU-B against PD draws about 12 mA from vddq to vssq through both package halves; a pull-up
+   decision into the ZQ resistor adds about 3 mV. The far-end margin moved by at most 0.3 mV
+   (133.9 mV with the search at tt, 134.2 mV for the same deck without the front end, run by hand),
+   so the replicas keep their gates and the
+   line stands in ``signoff/pending`` (``decision_droop``). One attempt was measured on a deck of one
+   extracted slice with the package, where data alone droops the pair 8.35 mV and a pull-down
+   decision 29.8 mV, the pair ringing at about 2.8 ns. Gates that start each enable edge of the 2- to
+   16-unit groups on long-channel devices and finish it on short ones 2.8 ns after ``cal_en`` (an
+   rppd and MIM delay and three inverters, 38 more transistors) brought the pull-down decision to
+   13.7 mV and left nodes X and Y within 0.03 mV of settled at the tt decision, but at slow the
+   late finish still rang the pair and left node Y 0.078 mV off against 0.007 mV. Long-channel gates
+   alone left the replica current 0.45% short at the decision. The trial is not in the design.
+
+Enable timing cases over their CPU line
+   The four timing cases on the enable drivers alone (every pin at 0.05 ns, every pin at 2.9 ns,
+   and ``en_load`` and the enables at opposite ends, both ways) take 103 to 110 CPU s a corner
+   against 60 s. Each ck312 edge cuts the time step even in word clocks where nothing switches,
+   about 5 s a word clock for 1,200 transistors. The cases run on an ideal supply, because the
+   lane's package made a quiet deck take five times the time points.
+
+Pre-driver enables timed as word clock outputs
+   The SDC let ``pre_en`` settle up to a fifth of a word clock before the next word clock edge,
+   5.12 ns after its own, where a group's pre-driver would lead its inner gates by about 5 ns, under
+   the word clock that the benches hold it to. ``pre_en`` is now timed like the enables, 0.3 ns
+   before the ``clk312`` edge after its word clock edge; the routed logic already met that at
+   2.733 ns.
+
 Model
 -----
 

@@ -417,9 +417,11 @@ estimated from the project's channel model. Four cases were found.
        where N 88.5 gives 47.6 / 52.4 Ω, across a run's exit and an isolated bit both ways) counted
        6 errors in 172 bits with its smallest sample at -40.4 mV, against 0 and +150.5 mV with the
        codes held (run by hand, design notes). The ``transitions`` bench now drives the lane's
-       enable drivers from the RTL's words with no bridge: 0 errors in 146 counted bits at tt, slow
-       and fast, with the worst sample 128.3, 96.4 and 157.6 mV from the slicing level (CI run of
-       4d603cd).
+       enable drivers from the RTL's words with no bridge, with each step inside a run, at a run's
+       exit and on an isolated bit at each process's own carries (H3): 0 errors in 226 counted bits
+       at tt, slow and fast, with the worst sample 126.5, 131.0 and 145.0 mV from the slicing level
+       (CI run of 3c10aec). Fast's post carry, 90 ↔ 91 at w_post 44, moves the post count from 15 to
+       16 half-units, and its exit and isolated-bit steps keep 145.0 and 145.9 mV.
    * - H2
      - A write of the tap registers skipped the bridge, and the logic's enable pins, loaded by a
        quarter-unit to 32 units of inner gates, crossed up to 1.49 ns apart, while the SDC's 10 fF
@@ -436,21 +438,34 @@ estimated from the project's channel model. Four cases were found.
        map of a (code, taps) set the logic held, on a group turned on without its pre-driver a word
        clock earlier or turned off with it, and on ``en_load`` off a change: ``failures = 0``, with
        122 word changes and 110 steps seen (CI run of 4d603cd). The planted fault ``logic_pre_en_late``
-       gave ``failures = 85`` in a run by hand, and signoff's fault check caught it in that CI run. A tap-write deck of transistors comes
-       with the widened decks (``review_H3`` in ``signoff/pending``).
+       gave ``failures = 85`` in a run by hand, and signoff's fault check caught it in that CI run.
+       The transitions bench writes w_post by one across each process's main carry and back while
+       PRBS7 runs, through both extracted slices and the enable drivers: 0 errors, with 136.9 and
+       148.8 mV of margin at tt, 140.0 and 131.0 mV at slow, and 149.7 and 152.5 mV at fast (CI run
+       of 3c10aec).
    * - H3
      - The code-step decks took w_post = 45 and N 88 to 98 at every corner, codes that slow and tt
        never hold, so at slow they ran a 77 to 85 Ω driver.
      - A row met on operating points that do not occur
      - Each corner steps across the carries of its own code range at its trained taps.
-     - Not built. The decks of each corner's own carries come next, and the case stands in
-       ``signoff/pending`` as ``review_H3``.
+     - Built. ``make drift`` writes each process's codes at -40, 27 and 125 °C and its trained taps
+       (``bench/code_range.json``), and the transitions bench steps the main and post carries that
+       switch the most groups in that range: 99 ↔ 100 and 108 ↔ 109 at w_post 46 (tt), 149 ↔ 150
+       and 130 ↔ 131 at 46 (slow), 97 ↔ 98 and 90 ↔ 91 at 44 (fast). It prints each deck's N and
+       impedance and fails outside 45 to 55 Ω. In the CI run of 3c10aec the decks read 46.92 to
+       53.31 Ω, 0 errors in 226 bits at each corner and at least 126.5 mV of margin.
    * - H4
      - A search's replica decisions switch about 12 mA on and off on the driver pair while data
        runs, about 19 mV into its decoupling on top of the data's own droop.
      - May cost eye margin every millisecond
      - Measure first, then size the decoupling or the replica enables' edges from it.
-     - Not built. The deck comes with the widened decks (``review_H4``).
+     - Built and measured. The post carry deck of the transitions bench runs a tracking search from
+       the RTL on the calibration front end while PRBS7 runs. The driver pair droops 30.2, 28.7 and
+       30.9 mV at tt, slow and fast against 14.5, 12.9 and 16.1 mV in the main carry deck without
+       it, set by the pull-down decisions. The same deck at tt without the front end reads 134.2 mV
+       of margin against 133.9 mV, so the decisions cost at most 0.3 mV (CI run of 3c10aec and a
+       run by hand). The droop misses the plan's 20 mV and stands in ``signoff/pending``
+       (``decision_droop``) with one attempt at slower replica enables.
 
 Review of the plan's fourth revision
 ------------------------------------
@@ -490,7 +505,11 @@ schematic pre-driver and segment found five cases.
      - Rows judged on operating points that never occur
      - Each carry deck runs at the temperature where that process's tracked code reaches the carry,
        and checks 45 to 55 Ω there.
-     - Not built (``review_I2``); it comes with the widened decks.
+     - Built. Each deck runs where the mean of the tracked codes, linear between the calibrations at
+       -40, 27 and 125 °C, reaches the middle of its step: -18.8 and 40.6 °C (tt), 109.5 and 9.5 °C
+       (slow), 87.5 and 47.2 °C (fast). The fast post carry deck reads 47.36 to 52.91 Ω there, and
+       the search that the deck runs on its own replicas finds 86 / 95 against the tracked 85.9 /
+       95.1 (CI run of 3c10aec).
    * - I3
      - The retiming cell and the enable flops have no reset, so with the clocks still a random
        enable word could reach the inner gates: up to about 14 mA a pad and current into an
@@ -507,7 +526,7 @@ schematic pre-driver and segment found five cases.
    * - I4
      - The front end's row bounded the larger of ΔX and ΔY, not ΔY − ΔX, which sets the pull-down.
      - ``zout_pd``'s residue line can be exceeded while the block's row passes
-     - The row takes the larger of |ΔX| and |ΔY − ΔX|.
+     - The row takes the larger of \|ΔX\| and \|ΔY − ΔX\|.
      - Locked as ``front_end_error``; its bench comes with the drawn front end
        (``zcal_front:spec:front_end_error`` and ``review_I4`` in ``signoff/pending``).
    * - I5
@@ -523,5 +542,8 @@ schematic pre-driver and segment found five cases.
        down inside runs (208 UI a corner) while every placement and the references run by hand.
        The CI run of 4d603cd still took 1972 s and 10,653 CPU s: the lanes 5.2, 4.9 and 5.9 CPU s a
        bit (3,213 s) and the transitions bench 2,981 s for three corners, against the plan's
-       2,200 s and 1,500 s. These stand in ``signoff/pending`` (``lane_cpu``, ``transitions_cpu``,
-       ``ci_cpu``).
+       2,200 s and 1,500 s. With each process's own carries, every placement, tap writes, a search
+       and the timing cases, the transitions decks switch in consecutive word clocks (288 UI a
+       corner), and the CI run of 3c10aec took 2468 s and 13,152 CPU s on a shared machine, the
+       transitions bench 4,186 s. These stand in ``signoff/pending`` (``lane_cpu``,
+       ``transitions_cpu``, ``ci_cpu``).

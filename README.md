@@ -39,7 +39,7 @@ tree, clock buffers, enable drivers, decaps, replicas and comparator front end) 
 with estimated wire loads. The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) sets these
 figures beside the schematic ones from before the slice was drawn.
 
-The lane figures come from the `lane` bench in the `bash .ci/run` run of commit 4d603cd (`signoff run`
+The lane figures come from the `lane` bench in the `bash .ci/run` run of commit 3c10aec (`signoff run`
 at each corner; `signoff sim signoff/buckle_tx.toml lane` runs the same bench). At each corner the lane bench first
 calibrates the codes on the replicas (transistor runs of the replicas and the comparator front end,
 then the RTL's search in Icarus on that table), trains the FFE taps on the model of that corner's
@@ -55,25 +55,26 @@ transient. The corners are tt (1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and f
 | Figure (extracted slice) | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | PRBS7 errors at the far end, of 127 counted bits | 0 | 0 | 0 | 0 (`prbs_tt`, `prbs`) |
-| Far-end eye height | 282.9 mV | 263.6 mV | 304.8 mV | 40 mV at slow (`eye_height`) |
-| Far-end eye width | 0.848 UI | 0.838 UI | 0.874 UI | 0.35 UI at slow (`eye_width`) |
+| Far-end eye height | 283.2 mV | 264.1 mV | 303.7 mV | 40 mV at slow (`eye_height`) |
+| Far-end eye width | 0.850 UI | 0.838 UI | 0.873 UI | 0.35 UI at slow (`eye_width`) |
 | Energy per bit (mux tree, clocks, enable drivers, pre-drivers, driver) | 7.85 pJ | 7.69 pJ | 8.54 pJ | 12 pJ at tt (`energy`), stretch 8 pJ at tt (`energy_stretch`) |
 | Energy per bit, driver / pre-drivers and tap buffers / serializer with the retiming cell / clocks / enable drivers | 4.51 / 2.38 / 0.58 / 0.38 / 0.001 pJ | 4.11 / 2.75 / 0.51 / 0.34 / 0.002 pJ | 4.97 / 2.44 / 0.67 / 0.44 / 0.001 pJ | |
 | Calibrated codes N_pu / N_pd (quarter units) | 105 / 107 | 150 / 155 | 73 / 81 | |
 | FFE registers w_pre / w_post (128ths), trained on the model | 0 / 46 | 0 / 46 | 0 / 44 | |
 | Model's deterministic eye of the same bits | 268.1 mV, 0.880 UI | 251.0 mV, 0.884 UI | 289.5 mV, 0.879 UI | |
-| Model error against the transistor eye, height / width | 5.3% / 3.7% | 4.8% / 5.5% | 5.0% / 0.7% | 20% (`model_height`, `model_width`) |
+| Model error against the transistor eye, height / width | 5.3% / 3.5% | 5.0% / 5.5% | 4.7% / 0.7% | 20% (`model_height`, `model_width`) |
 | Differential pad voltage in idle, before wake | 0.000 mV | 0.000 mV | 0.000 mV | |
 | First far-end bit that stays error-free after wake | 20 | 20 | 20 | before the driver turns on at bit 40 |
 | Worst supply droop, core pair | 9.1 mV | 10.2 mV | 8.7 mV | 20 mV plan budget |
 | Worst supply droop, driver pair | 12.9 mV | 12.3 mV | 14.6 mV | 20 mV plan budget |
-| P to N skew at the pads | 0.36 ps | 0.47 ps | 0.01 ps | 10 ps plan budget |
-| Pads rise later than they fall by (negative: earlier) | -6.4 ps | -3.8 ps | -0.8 ps | 10 ps plan budget |
-| Duty-cycle error of the 1.25 GHz clock at the final mux2 | 8.1 ps | 8.3 ps | 4.1 ps | 10 ps plan budget |
-| CPU of the transistor lane | 5.16 s a bit | 4.86 s a bit | 5.88 s a bit | 3 s a bit plan budget |
+| P to N skew at the pads | 0.33 ps | 0.50 ps | 0.13 ps | 10 ps plan budget |
+| Pads rise later than they fall by (negative: earlier) | -6.0 ps | -3.6 ps | -0.9 ps | 10 ps plan budget |
+| Duty-cycle error of the 1.25 GHz clock at the final mux2 | 8.5 ps | 8.3 ps | 4.2 ps | 10 ps plan budget |
+| CPU of the transistor lane | 5.64 s a bit | 5.17 s a bit | 6.10 s a bit | 3 s a bit plan budget |
 
 The lane switches `clk_en` at the routed logic's latest arrival after its word clock edge, and the
-other pins at the enables' latest arrival, read from the flow's slow report (2.74 and 2.67 ns). The
+other pins at the enables' latest arrival, read from the flow's slow report (2.74 and 2.68 ns), straight from
+sources with 50 ps edges. The
 retiming cell beside the clock buffers takes `clk_en` on the next ck312 edge, and the enable flops
 take the enables on the ck312 edge after their arrival. The enables now return two word clocks after
 `clk_en`, behind a word clock of pre-driver lead, so the driver turns on at bit 40. The first clean
@@ -91,8 +92,8 @@ The other benches give these figures at each corner, from the same CI run:
 |---|---|---|---|---|
 | Pull-up impedance after calibration under the lane's supply noise, 8 mismatch samples (`zcal`) | 48.89 to 50.67 Ω | 49.68 to 50.73 Ω | 48.45 to 51.16 Ω | 45 to 55 Ω (`zout_pu`) |
 | Pull-down impedance after calibration under the lane's supply noise, 8 mismatch samples (`zcal`) | 49.47 to 51.79 Ω | 50.30 to 51.67 Ω | 49.07 to 52.87 Ω | 45 to 55 Ω (`zout_pd`) |
-| PRBS7 errors while the codes step across the main and post carries through the enable drivers, two extracted slices (`transitions`) | 0 of 146 | 0 of 146 | 0 of 146 | 0 in at least 127 (`code_step_errors`, `code_step_bits`) |
-| Worst far-end sample from the slicing level over those steps (`transitions`) | 128.3 mV | 96.4 mV | 157.6 mV | 20 mV (`code_step_margin`) |
+| PRBS7 errors while the codes step across each process's own main and post carries at the temperatures where tracking reaches them, with tap writes and a search's decisions, through the enable drivers and two extracted slices (`transitions`) | 0 of 226 | 0 of 226 | 0 of 226 | 0 in at least 127 (`code_step_errors`, `code_step_bits`) |
+| Worst far-end sample from the slicing level over those events (`transitions`) | 126.5 mV | 131.0 mV | 145.0 mV | 20 mV (`code_step_margin`) |
 | Clock gate switches with a runt, a missing or an extra pulse, `clk_en` swept across the retiming cell's sampling edge (`transitions`) | 0 of 38 | 0 of 38 | 0 of 38 | 0 (`clock_gate_errors`) |
 | De-emphasis range, first w_post at or over 8 dB with the 128ths map at the calibrated codes (`blocks`) | 8.12 dB | 8.10 dB | 8.35 dB | 8 dB (`deemph_range`) |
 | Largest de-emphasis step up to it (`blocks`) | 0.75 dB | 0.60 dB | 1.01 dB | 1.5 dB (`deemph_step`) |
@@ -100,8 +101,8 @@ The other benches give these figures at each corner, from the same CI run:
 | Differential return loss to 1.25 GHz, two extracted slices (`blocks`) | 12.98 dB | 13.39 dB | 12.68 dB | 12 dB (`return_loss`) |
 | The same with the codes of a DC sweep (`slice` of `signoff/slice.toml`) | 12.93 dB | 13.37 dB | 12.68 dB | 12 dB (`slice_return_loss`) |
 | Die-pad capacitance, every group off (`slice` of `signoff/slice.toml`) | 1268 fF | 1275 fF | 1261 fF | 0.8 pF plan budget |
-| Idle power of the transistor lane with the enable drivers and the zcal front end, and the routed logic (`blocks`) | 0.290 mW | not run | not run | 0.5 mW at tt (`idle_power`) |
-| The routed logic's share of it (OpenSTA, typical Liberty) | 0.166 mW | | | 0.05 mW plan budget |
+| Idle power of the transistor lane with the enable drivers and the zcal front end, and the routed logic (`blocks`) | 0.291 mW | not run | not run | 0.5 mW at tt (`idle_power`) |
+| The routed logic's share of it (OpenSTA, typical Liberty) | 0.167 mW | | | 0.05 mW plan budget |
 | Model's statistical eye at 14 dB, BER 1e-12 (`blocks`) | 245.1 mV, 0.828 UI | 229.7 mV, 0.832 UI | 263.6 mV, 0.828 UI | 40 mV, 0.35 UI (`model_eye_height`, `model_eye_width`) |
 | Model's statistical eye height at 16 dB, BER 1e-12 (`blocks`) | 198.3 mV | 186.5 mV | 209.6 mV | open, stretch (`eye16_height`) |
 
@@ -159,58 +160,59 @@ during a search, whose simulated draw of 15.0 mW averages 6.5 to 8.9 µW at one 
 millisecond (the datasheet's running-power table).
 
 `make drift` calibrates at -40 °C at each process and then holds or tracks the codes (extracted
-slice, the datasheet has every figure):
+slice, the datasheet has every figure). It also trains the taps at the corner's own temperature as
+the lane does, and writes each process's codes at -40, 27 and 125 °C and its taps into
+`bench/code_range.json`, which the `transitions` bench reads:
 
 | Z_pu / Z_pd | tt | slow | fast |
 |---|---|---|---|
 | At -40 °C, where the codes were found | 50.14 / 50.44 Ω | 51.14 / 51.95 Ω | 50.08 / 50.40 Ω |
 | Held at 27 °C | 56.30 / 54.77 Ω | 56.48 / 54.80 Ω | 56.83 / 56.43 Ω |
 | Held at 125 °C | 64.48 / 65.12 Ω | 62.99 / 62.94 Ω | 66.19 / 68.69 Ω |
-| Tracked at 27 °C | 50.50 / 51.21 Ω | 50.64 / 51.17 Ω | 50.10 / 50.31 Ω |
+| Tracked at 27 °C | 50.50 / 50.74 Ω | 50.64 / 51.17 Ω | 50.10 / 50.31 Ω |
 | Tracked at 125 °C | 50.30 / 50.97 Ω | 50.16 / 50.93 Ω | 50.04 / 50.36 Ω |
 
-The `transitions` bench (`signoff sim signoff/buckle_tx.toml transitions` at each corner) sends
-PRBS7 through the two extracted slices, the channel and the bench receiver while both codes step up
-and down across the main bank's carry (N 97 and 98 at w_post = 45) and the post bank's (N 88 and
-89). The logic's pins, with the stepper's words from the RTL and no bridge word, drive the lane's
-enable drivers and the retiming cell at the routed logic's latest arrival, and the enable flops
-switch each step on a ck312 edge placed inside the run of seven ones or six zeros. Each deck wakes
-from idle, steps up and then down, and counts 73 bits. The locked rows `code_step_errors`,
-`code_step_bits` and `code_step_margin` now describe a wider test (each corner's own carries at the
-temperature where tracking reaches them, every placement, tap writes and replica decisions), which
-the next work builds; until then they are judged on these decks.
+The `transitions` bench (`signoff sim signoff/buckle_tx.toml transitions` at each corner) steps the
+codes during traffic where each process can fail. `make drift` writes each process's calibrated codes
+at -40, 27 and 125 °C and its trained taps into `bench/code_range.json` (generated). Within that
+range the bench takes the step of each bank that switches the most groups, and runs its deck at the
+temperature where the mean of the tracked pull-up and pull-down codes reaches the middle of the step
+(a `.temp` in place of the corner's, with the corner's process and supply). It fails when the
+pull-up or the pull-down lies outside 45 to 55 Ω there on either code. Both codes step up and down
+inside a run, at a run's exit and on an isolated bit, in consecutive word clocks. The main carry
+deck also writes w_post by one across the main carry and back while PRBS7 runs, and the post carry
+deck runs a tracking search's replica decisions on the driver pair: the calibration front end with
+its ZQ resistor, its pins from the RTL's search on the replicas of the same process and temperature,
+with the last pull-up decision beside the first step and a pull-down decision four word clocks later.
+The logic's pins, with the stepper's own records from the RTL (the bench fails where they differ
+from the plan), drive the lane's enable drivers and the retiming cell at the routed logic's latest
+arrival. The bench also runs the enable drivers alone, with every pin at the earliest arrival that
+the SDC allows (0.05 ns after the word clock edge), every pin at the latest (2.9 ns), and `en_load`
+and the enables at opposite ends both ways, and fails on any wrong, missing or extra crossing.
 
-| Figure (extracted slices, CI run of 4d603cd) | tt | slow | fast | Limit |
+| Figure (extracted slices, `transitions` bench in the CI run of 3c10aec) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Far-end errors / bits counted | 0 / 146 | 0 / 146 | 0 / 146 | 0 in at least 127 |
-| Worst sample from the slicing level | 128.3 mV | 96.4 mV | 157.6 mV | 20 mV (`code_step_margin`) |
-| Spread of the switched inner gates at the slice ports | 17.1 ps | 21.2 ps | 11.7 ps | 40 ps plan line |
-| Shortest lead of a pre-driver enable before its group | 7.31 ns | 7.45 ns | 7.21 ns | one word clock, 6.4 ns |
-| CPU of the two step decks | 818 s | 771 s | 876 s | |
+| Codes held from -40 to 125 °C, trained w_pre / w_post | 94 to 127, 0 / 46 | 119 to 155, 0 / 46 | 73 to 111, 0 / 44 | |
+| Main carry deck: step, main groups switched, temperature | 99 ↔ 100, 7, -18.8 °C | 149 ↔ 150, 6, 109.5 °C | 97 ↔ 98, 7, 87.5 °C | |
+| Its tap write across the main carry | w_post 46 ↔ 45 at 99 | 46 ↔ 47 at 150 | 44 ↔ 43 at 97 | |
+| Post carry deck: step, post + main groups switched, temperature | 108 ↔ 109, 3 + 2, 40.6 °C | 130 ↔ 131, 4 + 3, 9.5 °C | 90 ↔ 91, 5 + 3, 47.2 °C | |
+| Z_pu and Z_pd on the decks' codes at their temperatures | 49.08 to 51.45 Ω | 49.39 to 51.73 Ω | 46.92 to 53.31 Ω | 45 to 55 Ω |
+| Far-end errors / bits counted, 14 events | 0 / 226 | 0 / 226 | 0 / 226 | 0 in at least 127 |
+| Worst sample from the slicing level | 126.5 mV | 131.0 mV | 145.0 mV | 20 mV (`code_step_margin`) |
+| Worst event: placement | main up at a run's exit | tap write back at a run's exit | main up and post up at a run's exit | |
+| Spread of the switched inner gates at the slice ports | 18.0 ps | 16.3 ps | 11.6 ps | 40 ps plan line |
+| Driver pair droop, data alone / with the search | 14.5 / 30.2 mV | 12.9 / 28.7 mV | 16.1 / 30.9 mV | 20 mV plan line |
+| Enable drivers alone at the SDC's earliest and latest arrivals: wrong, missing or extra crossings, worst spread | 0, 9.2 ps | 0, 9.4 ps | 0, 6.5 ps | |
+| CPU: step decks, timing cases, clock gate, whole bench | 1127, 105, 184, 1434 s | 1042, 98, 171, 1329 s | 1104, 101, 202, 1424 s | 1,500 s for three |
 
-`make transitions-full CORNER=...` runs the same carries at every placement (inside a run, at a
-run's exit and on an isolated bit, up and down, 201 counted bits a deck), and at tt a third deck that
-steps both codes 99 ↔ 100 at w_post 46 (groups 0 to 5 off and group 6 on, or the reverse) and the
-pull-down code alone, on an isolated bit and at a run's exit, both ways. Each deck has reference
-decks with the codes held, and the far-end disturbance of a step is its largest distance from the
-nearer of the two held-code waveforms, from two bits before the switch bit to 16 after it.
-
-| Figure (`make transitions-full`, runs by hand) | tt | slow | fast | Plan line |
-|---|---|---|---|---|
-| Far-end errors / bits counted | 0 / 667 | 0 / 402 | 0 / 402 | |
-| Worst sample from the slicing level | 115.8 mV | 89.8 mV | 155.0 mV | |
-| Worst disturbance, main carry at w_post 45 | 25.0 mV | 27.2 mV | 21.6 mV | 25 mV |
-| Worst disturbance, post carry at w_post 45 | 13.8 mV | 13.3 mV | 12.7 mV | 25 mV |
-| Worst disturbance, both codes 99 ↔ 100 at w_post 46 | 22.9 mV | | | 25 mV |
-| Worst disturbance, pull-down alone 99 ↔ 100 at w_post 46 | 9.2 mV | | | 25 mV |
-| Worst spread of the switched inner gates | 17.1 ps | 21.7 ps | 12.2 ps | 40 ps |
-| Deck before its first switch, from its reference | 5.4 mV | 3.6 mV | 3.2 mV | |
-| CPU of the whole bench | 5,147 s | 2,770 s | 2,775 s | |
-
-Every disturbance is a loss of level: the two stacked inner devices of the groups turning off and
-on both sit near half supply at the crossing, so the main tap's conductance dips for a few tens of
-picoseconds. The main carry's up steps miss the 25 mV line at tt and slow (`step_disturbance` in
-`signoff/pending`).
+The search on the replicas of the deck's own process and temperature finds 108 / 110 at tt,
+131 / 132 at slow and 86 / 95 at fast, against the tracked 107.2 / 109.8, 129.3 / 131.6 and
+85.9 / 95.1 that the bench reads from the table there. The search's pull-down decisions (PU-B against
+PD, about 12 mA from vddq to vssq) set the droop, about 1 ns after `cal_en` rises, and leave the
+margin within 0.3 mV (133.9 mV with them at tt, 134.2 mV for the same deck without the front end,
+14.4 mV of droop, a run by hand of the bench on 3c10aec). The droop stands in `signoff/pending` (`decision_droop`). The signed-off decks do not read each event's
+far-end disturbance, which needs a reference deck for each state: `make transitions-full
+CORNER=...` runs them by hand.
 
 ### Enable drivers
 
@@ -249,12 +251,12 @@ clock, to which the SDC times `clk_en`, and passes it through two flops on falli
 their loads. Each switch off and on must give exactly one clean stop or start on all six gated
 outputs.
 
-| Figure (schematic cells, `transitions` bench in the CI run of 4d603cd) | tt | slow | fast |
+| Figure (schematic cells, `transitions` bench in the CI run of 3c10aec) | tt | slow | fast |
 |---|---|---|---|
 | Switches with a runt, a missing or an extra pulse | 0 of 38 | 0 of 38 | 0 of 38 |
 | Smallest distance from a retimed edge to a closing latch | 249.5 ps | 192.8 ps | 291.1 ps |
 | Retimed enable after the sampling edge (first flop settling late) | 1.32 to 1.35 ns | 1.36 to 1.41 ns (2.16 ns) | 1.28 to 1.31 ns |
-| CPU of the sweep | 165 s | 150 s | 202 s |
+| CPU of the sweep | 184 s | 171 s | 202 s |
 
 ### Running power
 
@@ -269,44 +271,44 @@ parts and the activities.
 
 ### CPU seconds of each bench
 
-From the `bash .ci/run` run of commit 4d603cd in a fresh clone on eight cores, where many runs
+From the `bash .ci/run` run of commit 3c10aec in a fresh clone on eight cores, where many runs
 share the cores. The lane's CPU varies by up to 25% with the load on the machine.
 
 | Bench | tt | slow | fast | Plan line |
 |---|---|---|---|---|
-| `lane` (calibration, model, RTL and transistor lane) | 1044 (5.16 s a bit) | 986 (4.86 s a bit) | 1183 (5.88 s a bit) | 2,200 s for three, 3 s a bit |
-| `zcal` under the lane's supply noise, each of 8 samples | 42 to 52 over the three corners | | | 1,200 s for 24 |
-| `blocks` (ngspice, plus the model's Python) | 241 | 141 | 131 | 700 s for three |
-| `transitions`, code steps and the clock gate's sweep | 983 | 920 | 1078 | 1,500 s for three |
-| of which the clock gate's sweep | 165 | 150 | 202 | |
-| `logic` (no corner) | 15 | | | |
-| `flow` (no corner, reads the reports and runs OpenSTA's power) | 7 | | | |
+| `lane` (calibration, model, RTL and transistor lane) | 1145 (5.64 s a bit) | 1058 (5.17 s a bit) | 1241 (6.10 s a bit) | 2,200 s for three, 3 s a bit |
+| `zcal` under the lane's supply noise, each of 8 samples | 55 to 61 over the three corners, 1,391 for 24 | | | 1,200 s for 24 |
+| `blocks` (ngspice, plus the model's Python) | 272 | 154 | 143 | 700 s for three |
+| `transitions`, code steps, timing cases and the clock gate's sweep | 1434 | 1329 | 1424 | 1,500 s for three |
+| of which the two step decks (288 UI) | 1127 | 1042 | 1104 | |
+| of which the enable drivers' timing cases | 105 | 98 | 101 | |
+| of which the clock gate's sweep | 184 | 171 | 202 | |
+| `logic` (no corner) | 22 | | | |
+| `flow` (no corner, reads the reports and runs OpenSTA's power) | 9 | | | |
 
 A whole `signoff run` also reruns the `blocks` bench at three corners for each of the two planted
 circuit faults after `make layout-slice`, the `logic` bench for each of the two planted logic
 faults, and LVS for the planted layout fault.
 
-The run took 32.9 minutes of wall time (1972 s) and 10,653 CPU s, as `make check` prints them,
-with 743 tests passed. A transitions run by hand (`make transitions-full` at tt) shared the machine
-at the lowest priority for most of it. Both figures are over the plan's 30 minutes and 9,000 CPU s
-(`ci_cpu` in `signoff/pending`):
+The run took 41.1 minutes of wall time (2468 s) and 13,152 CPU s, as `make check` prints them,
+with 859 tests passed. Trials of the replica enables by hand (two ngspice runs at a time) and a
+transitions run by hand shared the machine for most of it. Both figures are over the plan's
+30 minutes and 9,000 CPU s (`ci_cpu` in `signoff/pending`):
 
 | Stage of `make check` | Wall | CPU |
 |---|---|---|
-| Tests, layout with the sign-off of `signoff/slice.toml`, `signoff/serializer.toml` and `signoff/zcal_front.toml`, and `make flow`, side by side | 417 s | 1,364 s |
-| `signoff run signoff/buckle_tx.toml` | 1555 s | 9,289 s |
-| of which the spec rows, as signoff prints it | 1268 s | |
-| of which the four planted faults, as signoff prints it | 262 s | |
+| Tests, layout with the sign-off of `signoff/slice.toml`, `signoff/serializer.toml` and `signoff/zcal_front.toml`, and `make flow`, side by side | 599 s | 1,636 s |
+| `signoff run signoff/buckle_tx.toml` | 1869 s | 11,516 s |
+| of which the spec rows, as signoff prints it | 1474 s | |
+| of which the four planted faults, as signoff prints it | 393 s | |
 
-In the spec rows the three lane runs set the wall time, each one ngspice process of 932 to 1130 CPU s.
-The run of the next commit, efe487d, which changed only documents, had the machine to itself. It
-repeated every figure and took 1845 s (30.8 minutes) and 9,775 CPU s: 274 s and 949 CPU s for the
-first stage, and 1571 s and 8,826 CPU s for the lane's sign-off (spec rows 1208 s, faults 362 s),
-with the lanes at 4.87, 4.45 and 5.74 CPU s a bit and the transitions bench at 2,820 CPU s.
+In the spec rows the three lanes ran from the start for 1115 to 1297 s, and the transitions bench,
+which signoff starts after the zcal and blocks benches, ended 20 to 110 s after them. The spec
+stage is bound by its CPU (about 11,000 s on eight cores).
 
 ### Open items
 
-In the CI run of 4d603cd `signoff run` ended in `SIGNOFF PASS` for `signoff/buckle_tx.toml`
+In the CI run of 3c10aec `signoff run` ended in `SIGNOFF PASS` for `signoff/buckle_tx.toml`
 (29 of 29 rows, 4 of 4 planted faults caught), in `SIGNOFF PASS` for `signoff/slice.toml`, and in `SIGNOFF OPEN` for
 `signoff/serializer.toml` and `signoff/zcal_front.toml`, whose drawings do not exist yet.
 `signoff/pending` holds what is not met, and CI prints it:
@@ -314,19 +316,24 @@ In the CI run of 4d603cd `signoff run` ended in `SIGNOFF PASS` for `signoff/buck
 - `serializer:spec:serializer_margin`, `serializer_drawing`, `zcal_front:spec:front_end_error` and
   `zcal_front_drawing`: the serializer and the calibration front end are not drawn yet, so their
   configurations have no layout, their DRC, LVS and pex print N/A, and their benches do not exist.
-- `review_H3`, `review_H4`, `review_I2` and `review_I4`: review cases whose tests come with the
-  widened code-step decks and the drawn front end.
+- `review_I4`: a review case whose test comes with the drawn front end.
 - `die_pad`: 1.26 to 1.28 pF against the plan's 0.8 pF (the return-loss row is met).
-- `lane_cpu`: 4.9 to 5.9 CPU seconds a bit in the CI run of 4d603cd against the plan's 3 s a bit, with the enable drivers in the lane.
-- `transitions_cpu`: the transitions bench's 2,981 CPU s for three corners against the plan's
+- `lane_cpu`: 5.2 to 6.1 CPU seconds a bit in the CI run of 3c10aec against the plan's 3 s a bit, with the enable drivers in the lane.
+- `transitions_cpu`: the transitions bench's 4,186 CPU s for three corners against the plan's
   1,500 s.
-- `step_disturbance`: the main carry's up steps disturb the far end by up to 25.02 mV at tt and
-  27.2 mV at slow against the plan's 25 mV (runs by hand of `make transitions-full`).
-- `idle_logic_budget`: the routed logic's 0.166 mW of idle power against the plan's 0.05 mW
+- `decision_droop`: a tracking search's pull-down decisions droop the driver pair by 28.7 to
+  30.9 mV with the data, against the plan's 20 mV (14.5 mV at tt without them), and cost at most
+  0.3 mV of far-end margin.
+- `step_disturbance`: the disturbance of each event is not read on the present decks, which need
+  a reference deck for each state; on the earlier decks the main carry's up steps disturbed the far
+  end by up to 25.02 mV at tt and 27.2 mV at slow against the plan's 25 mV (runs by hand of `make
+  transitions-full`).
+- `idle_logic_budget`: the routed logic's 0.167 mW of idle power against the plan's 0.05 mW
   (the idle row is met).
 - `traffic_decisions`: decisions taken under the lane's supply noise move the pull-up by 0.53 to
   0.58% in four of eight samples at fast, against the plan's 0.5% line (tt, slow and the pull-down
   are within it).
+- `ci_cpu`: the CI run's wall time and CPU against the plan's 30 minutes and 9,000 CPU s.
 
 Each of `die_pad`, `lane_cpu` and `idle_logic_budget` has three or more recorded attempts in
 `doc/design_notes.rst`. The rows of the specification's own list are met.
@@ -407,29 +414,29 @@ Liberty and a 5% derate, and times each corner in an OpenSTA session of its own 
 | Figure (routed tx_core) | Result | Limit |
 |---|---|---|
 | Detailed-route violations | 0 | 0 (`flow_violations`) |
-| Worst setup slack, slow / fast | 0.155 / 0.700 ns | 0 (`flow_setup`) |
-| Worst hold slack, slow / fast | 0.139 / 0.060 ns | 0 (`flow_hold`) |
-| d8 arrival after the `clk312` falling edge, earliest / latest | 0.367 / 0.977 ns | 1.22 ns (20% of the first level's UI left at slow) |
-| `clk_en` arrival after its `clk312` edge, latest at fast / slow | 1.148 / 2.745 ns | 2.9 ns (0.3 ns setup at the retiming cell) |
-| `en_pu_b` and `en_pd` arrival, earliest / latest at slow | 2.299 / 2.671 ns | 2.9 ns (0.3 ns setup at the enable flops) |
-| `en_load` arrival, earliest / latest at slow | 2.353 / 2.610 ns | 2.9 ns (0.3 ns setup at the flops' clock gate) |
-| `pre_en` arrival, earliest / latest at slow | 2.391 / 2.733 ns | 20% of the word clock before its next edge |
-| Standard cells and their area | 4847, 71146 µm² | |
+| Worst setup slack, slow / fast | 0.164 / 0.700 ns | 0 (`flow_setup`) |
+| Worst hold slack, slow / fast | 0.138 / 0.059 ns | 0 (`flow_hold`) |
+| d8 arrival after the `clk312` falling edge, earliest / latest | 0.367 / 0.979 ns | 1.22 ns (20% of the first level's UI left at slow) |
+| `clk_en` arrival after its `clk312` edge, latest at fast / slow | 1.145 / 2.736 ns | 2.9 ns (0.3 ns setup at the retiming cell) |
+| `en_pu_b` and `en_pd` arrival, earliest / latest at slow | 2.300 / 2.678 ns | 2.9 ns (0.3 ns setup at the enable flops) |
+| `en_load` arrival, earliest / latest at slow | 2.349 / 2.605 ns | 2.9 ns (0.3 ns setup at the flops' clock gate) |
+| `pre_en` arrival, earliest / latest at slow | 2.352 / 2.642 ns | 2.9 ns (timed like the enables, so a pre-driver leads its group by a word clock) |
+| Standard cells and their area | 4847, 71177 µm² | |
 | Die area | 182645 µm² | |
-| Idle power at tt (OpenSTA, typical Liberty) | 0.166 mW | added to `idle_mw` |
+| Idle power at tt (OpenSTA, typical Liberty) | 0.167 mW | added to `idle_mw` |
 | Running power at tt (OpenSTA, PRBS activity set by hand) | 7.99 mW (4.99 mW counting each clock pin once) | |
-| CPU of `make flow` | 824 s on four threads | 15 CPU minutes |
+| CPU of `make flow` | 991 s on four threads | 15 CPU minutes |
 
-These figures come from `make flow` and the flow bench in the CI run of commit 4d603cd. The SDC
+These figures come from `make flow` and the flow bench in the CI run of commit 3c10aec. The SDC
 (`flow/tx_core.sdc`) holds d8 to arrive by 1.22 ns after the falling edge of `clk312`, the latest
 launch that leaves the first level 20% of its 3.2 ns UI as setup at slow in the serializer bench, and
-times `clk_en` to the retiming cell's `clk312` edge and `en_pu_b`, `en_pd` and `en_load` to the
-enable flops' edge, each with 0.3 ns of setup. The code stepper's map now registers its rounded tap
+times `clk_en` to the retiming cell's `clk312` edge and `en_pu_b`, `en_pd`, `en_load` and `pre_en`
+to the enable flops' edge, each with 0.3 ns of setup. The code stepper's map now registers its rounded tap
 counts halfway, which took the plan path from 0.006 ns of setup slack at slow to 1.10 ns (an OpenSTA
 query by hand on the routed netlist) and added about 100 cells. `make d8-window` drove d8 at both
-ends of an earlier routed window (0.373 and 1.027 ns, which hold today's 0.367 to 0.977 ns) at slow
+ends of an earlier routed window (0.373 and 1.027 ns, which hold today's 0.367 to 0.979 ns) at slow
 and fast, and the tree was error-free in all four runs (71 bits a tap each). The blocks bench adds
-the routed logic's idle power to `idle_mw`. That share, 0.166 mW, misses the plan's 0.05 mW and
+the routed logic's idle power to `idle_mw`. That share, 0.167 mW, misses the plan's 0.05 mW and
 stands in `signoff/pending`, while the whole idle power meets the 0.5 mW row.
 
 ## Layout of the tree
@@ -442,8 +449,8 @@ stands in `signoff/pending`, while the whole idle power meets the 0.5 mW row.
 | `rtl/` | the SystemVerilog logic, one module a file |
 | `flow/` | the logic's OpenROAD flow script, its SDC, and the OpenSTA scripts for each corner and for idle power |
 | `tb/` | Icarus testbenches, with the behavioural replica and the modelled lane |
-| `buckle/` | Python: channel, model, eye and supply measurements, PRBS, codes, calibration and RTL runs, stimulus, the lane's supply noise, the code-step decks and the lane bench |
-| `bench/` | benches for the serializer, the clock gate, the d8 window, the driver side, calibration, the blocks, the code steps (`transitions`), the logic, the flow, temperature drift and the crossed corners, the logic bench's table generator, and the lane's measured supply noise (generated) |
+| `buckle/` | Python: channel, model, eye and supply measurements, PRBS, codes, calibration and RTL runs, stimulus, the lane's supply noise, each process's code range, the code-step decks, the replica decisions on the driver pair and the lane bench |
+| `bench/` | benches for the serializer, the clock gate, the d8 window, the driver side, calibration, the blocks, the code steps (`transitions`), the logic, the flow, temperature drift and the crossed corners, the logic bench's table generator, and the lane's measured supply noise and each process's code range (both generated) |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | tests of the product code and the bench parts, with inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design notes and plots |
