@@ -54,40 +54,6 @@ def spice_number(text):
     return float(match.group(1)) * SCALE.get(match.group(2) or "", 1.0)
 
 
-def joined_lines(text):
-    """Netlist lines with continuations joined and comments dropped."""
-    lines = []
-    for line in text.splitlines():
-        line = line.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise ValueError("a continuation line opens the netlist")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
-
-
-def subcircuits(text):
-    """Body lines of every subcircuit, by lower-case name."""
-    bodies, name = {}, None
-    for line in joined_lines(text):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if name is not None:
-                raise ValueError(f"subcircuit {words[1]} opens inside {name}")
-            name = words[1].lower()
-            bodies[name] = []
-        elif keyword == ".ends":
-            name = None
-        elif name is not None:
-            bodies[name].append(line)
-    return bodies
-
-
 def instance(line):
     """Name, cell and parameters of an X line."""
     words = line.split()
@@ -124,8 +90,8 @@ def lane_resistors(netlist_text, lane_text, top="xtx"):
     The slice must be flat (the extracted one), because an m on a hierarchical instance would
     change the copies of the resistors inside it.
     """
-    cells = subcircuits(netlist_text)
-    levels = subcircuits(lane_text)
+    cells = kit.subcircuits(netlist_text)
+    levels = kit.subcircuits(lane_text)
     if "tx_lane" not in levels:
         raise ValueError("no tx_lane subcircuit in the lane level")
     for needed in ("slice", DECAP):

@@ -1,7 +1,6 @@
 """Replica tables of the typical process over temperature."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -52,14 +51,8 @@ def main(argv=None):
         place = folder / f"t{temperature}"
         place.mkdir(exist_ok=True)
         header = place / "header.spice"
-        text, count = re.subn(r"(?m)^\.temp .*$", f".temp {temperature}", base)
-        if count != 1:
-            raise RuntimeError(f"the {CORNER} header holds {count} .temp lines, expected 1")
-        header.write_text(text)
-        zpua, zpub, zpd, sum_error, _ = calibration.replica_impedances(header, netlist, place, vdd, RZQ)
-        half = vdd / 2
-        table = zq.ReplicaTable(vdd=vdd, rzq=RZQ, x_threshold=(half + OFFSET_V, half - OFFSET_V),
-                                y_threshold=(half + OFFSET_V, half - OFFSET_V), zpua=zpua, zpub=zpub, zpd=zpd)
+        header.write_text(kit.header_at(base, temperature))
+        table, sum_error = calibration.ideal_table(header, netlist, place, vdd, RZQ, OFFSET_V)
         name = f"replica_{CORNER}_{temperature}c.txt".replace("-", "m")
         zq.write_table(out / name, table)
         ideal = zq.ideal_codes(zq.read_table(out / name))

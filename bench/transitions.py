@@ -205,11 +205,8 @@ def replica_table(header, netlist, folder, vdd, temperature):
     """Replica table of the corner at a temperature, from the replicas' DC run, with ideal thresholds at vdd / 2."""
     folder.mkdir(parents=True, exist_ok=True)
     header = transitions.deck_header(header, folder, temperature)
-    zpua, zpub, zpd, _, _ = calibration.replica_impedances(header, netlist, folder, vdd, RZQ)
-    half = vdd / 2
     path = folder / "replica_table.txt"
-    zq.write_table(path, zq.ReplicaTable(vdd=vdd, rzq=RZQ, x_threshold=(half, half), y_threshold=(half, half),
-                                         zpua=zpua, zpub=zpub, zpd=zpd))
+    zq.write_table(path, calibration.ideal_table(header, netlist, folder, vdd, RZQ)[0])
     return path
 
 

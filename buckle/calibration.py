@@ -121,6 +121,16 @@ def replica_impedances(header_path, netlist_path, folder, vdd, rzq):
     return impedances(pua, vdd), impedances(pub, vdd), impedances(pd, vdd), worst, gain
 
 
+def ideal_table(header_path, netlist_path, folder, vdd, rzq, offset_v=0.0):
+    """Replica table from the replicas' DC run with ideal comparator thresholds at vdd / 2, moved by
+    offset_v the same way on nodes X and Y, and the worst error of the summed currents."""
+    zpua, zpub, zpd, sum_error, _ = replica_impedances(header_path, netlist_path, folder, vdd, rzq)
+    thresholds = (vdd / 2 + offset_v, vdd / 2 - offset_v)
+    table = zq.ReplicaTable(vdd=vdd, rzq=rzq, x_threshold=thresholds, y_threshold=thresholds, zpua=zpua, zpub=zpub,
+                            zpd=zpd)
+    return table, sum_error
+
+
 def impedance_error_pct(error_v, vdd):
     """Impedance error of a comparator error at a balanced node, in percent.
 

@@ -80,6 +80,40 @@ def header_at(text, temperature):
     return changed
 
 
+def joined_lines(text):
+    """Netlist lines with continuations joined and comments dropped."""
+    lines = []
+    for line in text.splitlines():
+        line = line.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise ValueError("a continuation line opens the netlist")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subcircuits(text):
+    """Body lines of every subcircuit, by lower-case name."""
+    bodies, name = {}, None
+    for line in joined_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if name is not None:
+                raise ValueError(f"subcircuit {words[1]} opens inside {name}")
+            name = words[1].lower()
+            bodies[name] = []
+        elif keyword == ".ends":
+            name = None
+        elif name is not None:
+            bodies[name].append(line)
+    return bodies
+
+
 def slice_netlist():
     """The slice for runs by hand, and what it is: the extraction once `make layout` has built it, else the schematic."""
     if EXTRACTED_SLICE.is_file():

@@ -149,32 +149,10 @@ def pair_droop(time_s, vddq, vssq, nominal, start, stop):
     return measure.worst_droop(time_s, nominal, vddq, vssq, start, stop)
 
 
-def subcircuits(paths):
-    """Body lines of every subcircuit in the netlists, continuations joined and comments dropped."""
-    found, name = {}, None
-    for path in paths:
-        lines = []
-        for line in Path(path).read_text().splitlines():
-            line = line.split(";")[0].rstrip()
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:].strip()
-            elif line.strip() and not line.lstrip().startswith("*"):
-                lines.append(line.strip())
-        for line in lines:
-            words = line.split()
-            if words[0].lower() == ".subckt":
-                name = words[1].lower()
-                found[name] = []
-            elif words[0].lower() == ".ends":
-                name = None
-            elif name is not None:
-                found[name].append(words)
-    return found
-
-
 def mos_count(top, paths):
     """MOS instances in the flattened subcircuit top, each m= counted once."""
-    bodies = subcircuits(paths)
+    bodies = {name: [line.split() for line in lines]
+              for name, lines in kit.subcircuits("\n".join(Path(path).read_text() for path in paths)).items()}
     if top.lower() not in bodies:
         raise ValueError(f"no subcircuit {top} in {', '.join(str(path) for path in paths)}")
 

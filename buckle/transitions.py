@@ -22,7 +22,6 @@ IDLE_WORD = (ALL_GROUPS, 0)
 # Plan lines of a step
 SPREAD_LINE = 40e-12
 DISTURBANCE_LINE = 25e-3
-DROOP_LINE = 20e-3
 
 # Each carry deck runs where the process's tracked codes reach the carry, and the driver must
 # read within this window there on both codes of the step

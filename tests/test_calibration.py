@@ -292,3 +292,13 @@ def test_drift_figure_names_of_temperatures():
     assert [drift.temperature_name(value) for value in (-40, 27, 125)] == ["m40c", "27c", "125c"]
     with pytest.raises(ValueError):
         drift.temperature_name(27.5)
+
+
+def test_ideal_table_puts_the_offset_on_both_nodes(monkeypatch, tmp_path):
+    columns = ([calibration.zq.OFF_OHM] + [50.0 * 104 / code for code in range(1, calibration.zq.CODES)],) * 3
+    monkeypatch.setattr(calibration, "replica_impedances", lambda *arguments: (*columns, 0.002, 0.5))
+    table, error = calibration.ideal_table(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.2, 50.0, 0.004)
+    assert table.x_threshold == pytest.approx((0.604, 0.596)) and table.y_threshold == pytest.approx((0.604, 0.596))
+    assert table.zpua[104] == pytest.approx(50.0) and error == 0.002
+    plain, _ = calibration.ideal_table(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.2, 50.0)
+    assert plain.x_threshold == (0.6, 0.6)
