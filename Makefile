@@ -6,11 +6,14 @@ LANE_CONFIG := signoff/buckle_tx.toml
 DRAWN_CONFIGS := $(filter-out $(LANE_CONFIG),$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: setup check test signoff signoff-drawn signoff-lane flow lane serializer driver enable-drive power-up drift zcal zcal-quiet supply-noise blocks transitions transitions-full bathtub logic ramp-tables trace-plot crossed d8-window clock-gate current-density channel-plot corners layout layout-slice layout-plot clean
+.PHONY: setup check test signoff signoff-drawn signoff-lane flow lane serializer driver enable-drive power-up drift zcal zcal-quiet supply-noise blocks transitions transitions-full bathtub logic ramp-tables trace-plot crossed d8-window clock-gate current-density channel-plot corners layout layout-slice layout-serializer layout-plot clean
 
 # Built views that the benches read by hand
 SLICE_NETLIST := build/layout/slice.extracted.spice
 SLICE_SOURCES := $(wildcard layout/*.py) levels/slice.spice levels/driver_side.spice $(wildcard cells/*.spice)
+SERIALIZER_NETLIST := build/layout/serializer.extracted.spice
+SERIALIZER_SOURCES := $(wildcard layout/*.py) levels/serializer.spice levels/mux2.spice $(wildcard cells/*.spice)
+SERIALIZER_CLOCKS := c312 c312b c625 c625b c1g25 c1g25b
 FLOW_REPORT := build/flow/reports/ihp-sg13g2/tx_core/base/corner_slow.rpt
 
 setup:
@@ -60,10 +63,10 @@ $(SLICE_NETLIST): $(SLICE_SOURCES)
 $(FLOW_REPORT):
 	flow/run.sh
 
-lane: setup $(SLICE_NETLIST) | $(FLOW_REPORT)
+lane: setup $(SLICE_NETLIST) $(SERIALIZER_NETLIST) | $(FLOW_REPORT)
 	$(PYTHON) -m buckle.lane --corner $(CORNER) --dir build/lane/$(CORNER) --plot build/lane/$(CORNER)/eye.png
 
-serializer: setup
+serializer: setup $(SERIALIZER_NETLIST)
 	$(PYTHON) bench/serializer_bench.py --corner $(CORNER) --dir build/serializer/$(CORNER)
 
 driver: setup
@@ -122,12 +125,12 @@ blocks: setup $(SLICE_NETLIST) | $(FLOW_REPORT)
 
 # Step the codes across the process's own main and post carries, each at the temperature where
 # tracking reaches it, write the taps and run a search while PRBS7 runs
-transitions: setup $(SLICE_NETLIST) | $(FLOW_REPORT)
+transitions: setup $(SLICE_NETLIST) $(SERIALIZER_NETLIST) | $(FLOW_REPORT)
 	$(PYTHON) bench/transitions.py --corner $(CORNER) --dir build/transitions/$(CORNER)
 
 # The same decks with held-state references for each event's far-end disturbance, about three
 # times the CPU
-transitions-full: setup $(SLICE_NETLIST) | $(FLOW_REPORT)
+transitions-full: setup $(SLICE_NETLIST) $(SERIALIZER_NETLIST) | $(FLOW_REPORT)
 	$(PYTHON) bench/transitions.py --corner $(CORNER) --full --jobs 3 --dir build/transitions-full/$(CORNER)
 
 bathtub: setup
@@ -145,15 +148,15 @@ ramp-tables: setup
 
 # Run each block's shortest bench once at the crossed corners, failures recorded
 CROSSED_BENCHES ?= driver serializer zcal blocks
-crossed: setup
+crossed: setup $(SLICE_NETLIST) $(SERIALIZER_NETLIST)
 	$(PYTHON) bench/crossed.py --benches $(CROSSED_BENCHES) --dir build/crossed
 
 # Switch clk_en while the clocks are high and count runts on the gated clocks
-clock-gate: setup
+clock-gate: setup $(SERIALIZER_NETLIST)
 	$(PYTHON) bench/clock_gate.py --corner $(CORNER) --dir build/clock_gate/$(CORNER)
 
 # Rerun the lane with every rsil current saved and give the worst current per um of width
-current-density: setup $(SLICE_NETLIST) | $(FLOW_REPORT)
+current-density: setup $(SLICE_NETLIST) $(SERIALIZER_NETLIST) | $(FLOW_REPORT)
 	$(PYTHON) bench/current_density.py --corner $(CORNER) --dir build/current_density/$(CORNER)
 
 # Drive d8 at both ends of the routed logic's window, at slow and fast
@@ -173,15 +176,26 @@ flow:
 # other's file: each build takes a temporary folder of its own.
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUT_TMP := $(abspath build/layout/tmp)
-layout: layout-slice
+layout: layout-slice layout-serializer
 
 layout-slice:
-	mkdir -p $(LAYOUT_TMP)
-	TMPDIR=$(LAYOUT_TMP) KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/slice.py
+	mkdir -p $(LAYOUT_TMP)/slice
+	TMPDIR=$(LAYOUT_TMP)/slice KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/slice.py
 	$(PYTHON) layout/extract.py
 
-layout-plot: $(SLICE_NETLIST)
+# The serializer's extraction is capacitance only, and prints the wiring load of each gated clock
+layout-serializer:
+	mkdir -p $(LAYOUT_TMP)/serializer
+	TMPDIR=$(LAYOUT_TMP)/serializer KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/serializer.py
+	$(PYTHON) layout/extract.py --gds build/layout/serializer.gds --cell serializer --schematic levels/serializer.spice \
+		--wires "" --out $(SERIALIZER_NETLIST) --dir build/layout/extract_serializer --nets $(SERIALIZER_CLOCKS)
+
+$(SERIALIZER_NETLIST): $(SERIALIZER_SOURCES)
+	$(MAKE) --no-print-directory layout-serializer
+
+layout-plot: $(SLICE_NETLIST) $(SERIALIZER_NETLIST)
 	$(PYTHON) layout/plot.py build/layout/slice.gds doc/slice_layout.png
+	$(PYTHON) layout/plot.py build/layout/serializer.gds doc/serializer_layout.png 1000 420
 
 # Record every corner of the block benches, failures too
 corners: setup

@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import sys
 import threading
 import time
@@ -31,10 +32,19 @@ IDLE_OPTIONS = (".option klu",)
 
 # The retiming cell's flops have two operating points, and one of them enables the clock buffers
 # until the first clk_en low has passed through, so the run starts from the state that idle holds.
-IDLE_STATE = ".ic " + " ".join(f"v(xtx.xser.{node})=0" for node in
-                               ("xretime.m1", "xretime.s1", "xretime.m3", "xretime.s4", "xretime.m5", "enr"))
+IDLE_NODES = ("xretime.m1", "xretime.s1", "xretime.m3", "xretime.s4", "xretime.m5", "enr")
 IDLE_CORNERS = ("tt",)
 FLOW_WORK = kit.ROOT / "build" / "flow"
+
+
+def idle_state(view):
+    """The .ic line that holds the retiming cell in idle, with the serializer in a view."""
+    return ".ic " + " ".join(f"v(xtx.xser.{kit.serializer_node(node, view)})=0" for node in IDLE_NODES)
+
+
+def ignored_initial_nodes(log):
+    """Nodes of .ic lines that ngspice did not find and only warned about."""
+    return re.findall(r"IC on non-existent node - (\S+), ignored", log)
 
 
 class Steps:
@@ -303,10 +313,11 @@ def idle_deck(header, netlist, folder, vdd, n_pu, n_pd, options=()):
     """
     root = kit.ROOT
     stop = IDLE_SETTLE + stimulus.PERIOD_312
+    levels = [kit.level_copy(level, folder) for level in kit.needed_levels(Path(netlist).read_text(), lane.LEVELS)]
     held = [codes.main_bits(n_pu), codes.main_bits(n_pu), codes.main_bits(n_pd)]
     code_rails = " ".join("vdd" if bit else "vss" for bits in held for bit in bits)
     lines = [f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}",
-             *(f".include {root / level}" for level in lane.LEVELS),
+             *(f".include {path}" for path in levels),
              *(f".include {root / 'levels' / f'{name}.spice'}" for name in ZCAL_LEVELS),
              f".include {kit.STDCELL}",
              *lane.supply_lines(vdd),
@@ -330,7 +341,13 @@ def idle_deck(header, netlist, folder, vdd, n_pu, n_pd, options=()):
 
 def measure_idle(header, netlist, folder, vdd, n_pu, n_pd):
     """Idle power drawn from vdd and vddq through the package, in W."""
-    text = run(folder, "idle", idle_deck(header, netlist, folder, vdd, n_pu, n_pd, (*IDLE_OPTIONS, IDLE_STATE)))
+    state = idle_state(lane.view_of(netlist))
+    text = run(folder, "idle", idle_deck(header, netlist, folder, vdd, n_pu, n_pd, (*IDLE_OPTIONS, state)))
+
+    # Refuse a run that started outside idle, since ngspice only warns about an unknown .ic node
+    missing = ignored_initial_nodes(text)
+    if missing:
+        raise RuntimeError(f"the idle run could not set {', '.join(missing)}; the netlist does not name them")
     core, driver = codes.printed(text, "icore"), codes.printed(text, "idriver")
     return -vdd * core, -vdd * driver
 

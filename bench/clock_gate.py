@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from buckle import kit, progress, stimulus  # noqa: E402
-from buckle.clock_gate import LOADS, RATES, judge, pulses  # noqa: E402
+from buckle.clock_gate import LOADS, RATES, describe_wire, judge, pulses, wire_lines, wire_loads  # noqa: E402
 from buckle.measure import crossings  # noqa: E402
 from serializer_bench import average_power, read_raw  # noqa: E402
 
@@ -42,10 +42,15 @@ def outputs():
             for case in CASES for rate in RATES for branch in ("ck", "ckb")]
 
 
-def deck(folder, corner_name, cell):
-    """Three clock buffers for each enable timing, fed by the bench clocks and loaded as in the serializer."""
+def deck(folder, corner_name, cell, serializer):
+    """Three clock buffers for each enable timing, fed by the bench clocks and loaded as in the serializer.
+
+    serializer is the text of the serializer's view, which sets the wire on each output.
+    """
     vdd = float(kit.all_corners()[corner_name]["vdd"])
     stop = T0 + CYCLES * stimulus.PERIOD_312
+    view, added = wire_loads(serializer, Path(cell).read_text())
+    print(f"clock gate deck: {describe_wire(view, added)}", flush=True)
     lines = ["buckle-tx clock gate bench",
              kit.header(corner_name),
              f".include {kit.STDCELL}",
@@ -59,6 +64,8 @@ def deck(folder, corner_name, cell):
         for rate, (clock, _) in RATES.items():
             lines.append(f"x{case}{rate} {clock} en_{case} {case}{rate}ck {case}{rate}ckb vdd vss clkbuf")
     lines += [f"Cload_{name} {name} vss {LOADS[(rate, branch)]}" for name, _, rate, branch in outputs()]
+    for case in CASES:
+        lines += wire_lines(case, view, added)
     nets = [clock for clock, _ in RATES.values()] + [f"en_{case}" for case in CASES] + [name for name, *_ in outputs()]
     saved = " ".join([f"v({net})" for net in nets] + ["i(vcore)"])
     lines += [".control",
@@ -139,7 +146,9 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
 
     # Run the deck
-    path, vdd, stop = deck(folder, args.corner, cell)
+    serializer, kind = kit.serializer_netlist()
+    print(f"serializer: {kind}", flush=True)
+    path, vdd, stop = deck(folder, args.corner, cell, serializer)
     print(f"clock gate at {args.corner}: simulating {cell.name} in {folder}", flush=True)
     before = kit.children_cpu()
     progress.run(path, stop, folder / "clock_gate.log", label=f"clock gate at {args.corner}", step_percent=25)

@@ -280,8 +280,9 @@ def main(argv=None):
     lane_cpu = kit.children_cpu() - before
 
     # Place the counted bits at the pads
-    time_s, *values = eye.read_wrdata(folder / "lane.txt", columns=2 * len(lane.SAVED), rows=int((stop - t0) / lane.STEP))
-    columns = dict(zip(lane.SAVED, values))
+    saved = lane.saved(lane.view_of(netlist))
+    time_s, *values = eye.read_wrdata(folder / "lane.txt", columns=2 * len(saved), rows=int((stop - t0) / lane.STEP))
+    columns = dict(zip(saved, values))
     pads = eye.measure(time_s, columns["v(padp)"] - columns["v(padn)"], bits, lane.UI, first, lane.COUNTED_BITS)
     start = pads.delay + first * lane.UI
     end = start + lane.COUNTED_BITS * lane.UI

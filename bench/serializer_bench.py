@@ -1,6 +1,9 @@
 """Serializer bench."""
 
 import argparse
+import ast
+import os
+import re
 import sys
 import tempfile
 from pathlib import Path
@@ -14,7 +17,9 @@ from buckle.measure import crossings, duty_error, read_raw  # noqa: E402
 
 UI = 400e-12
 WORDS = 48
+SIGNOFF_WORDS = 10
 SETTLING_WORDS = 4
+SDC = kit.ROOT / "flow" / "tx_core.sdc"
 T0 = 2e-9
 LOAD = "60f"
 STEP = 5e-12
@@ -36,7 +41,7 @@ BOUNDARIES = {
 FLOP_PATHS = {
     "312": ("xser.c312", ["xser.xm0.bd", "xser.xm3.bd"]),
     "625": ("xser.c625b", ["xser.xme.bd", "xser.xmo.bd"]),
-    "1g25": ("xser.c1g25b", ["xser.ed", "xser.od", "xser.xmain.bd", "xser.xpre.bd", "xser.xpost.bd"]),
+    "1g25": ("xser.c1g25b", ["xser.ed", "xser.od", "xser.xmain.bs", "xser.xpre.bs", "xser.xpost.bs"]),
 }
 
 CLOCKS = ["ck1g25", "xser.c312", "xser.c312b", "xser.c625", "xser.c625b", "xser.c1g25", "xser.c1g25b"]
@@ -44,19 +49,43 @@ DATA = ([f"d{line}" for line in range(8)] + ["xser.s0", "xser.s1", "xser.s2", "x
         + sorted({net for _, nets in FLOP_PATHS.values() for net in nets}))
 
 
-def deck(folder, corner_name, bits, delay=0.0):
-    """The serializer with its clock buffers, bench clocks and d8 sources, and 60 fF on each output."""
-    root = kit.ROOT
-    vdd = float(kit.all_corners()[corner_name]["vdd"])
+def in_view(net, view):
+    """A bench net as the serializer's view names it; the nets above xser keep their names."""
+    if net.startswith("xser."):
+        return "xser." + kit.serializer_node(net[len("xser."):], view)
+    return net
+
+
+def hand_netlist(folder):
+    """The serializer's leaves and its view for runs by hand, written into the run folder, and the view's kind."""
+    text, kind = kit.serializer_netlist()
+    path = Path(folder) / "cells.spice"
+    path.write_text("\n".join([*((kit.ROOT / name).read_text() for name in CELLS), text]))
+    return path, kind
+
+
+def deck(folder, corner_name, bits, delay=0.0, netlist=None, header=None, vdd=None, name="serializer"):
+    """The serializer with its clock buffers, bench clocks and d8 sources, and 60 fF on each output.
+
+    The deck takes the kit's header for the corner and the leaves and view of runs by hand unless
+    header and netlist are given, and includes copies of the levels that the netlist does not define.
+    """
+    if vdd is None:
+        vdd = float(kit.all_corners()[corner_name]["vdd"])
+    top = kit.header(corner_name) if header is None else f".include {Path(header).resolve()}"
+    netlist = Path(netlist or hand_netlist(folder)[0]).resolve()
+    text = netlist.read_text()
+    view = kit.serializer_view(text)
     stop = T0 + (len(bits) + 32) * UI
-    saved = " ".join([f"v({net})" for net in CLOCKS + DATA + OUTPUTS] + ["i(vcore)"])
-    lines = ["buckle-tx serializer bench",
-             kit.header(corner_name),
+    saved = " ".join([f"v({in_view(net, view)})" for net in CLOCKS + DATA + OUTPUTS] + ["i(vcore)"])
+    lines = [f"buckle-tx {name} bench",
+             top,
              f".include {kit.STDCELL}",
-             *(f".include {root / path}" for path in CELLS + LEVELS),
-             "Vcore vdd 0 {vdd}",
+             f".include {netlist}",
+             *(f".include {kit.level_copy(path, folder)}" for path in kit.needed_levels(text, LEVELS)),
+             f"Vcore vdd 0 {vdd}",
              "Vcore_return vss 0 0",
-             "Vbench vddb 0 {vdd}",
+             f"Vbench vddb 0 {vdd}",
              "Rclk_en clk_en vdd 1",
              stimulus.clock_lines(vdd, T0),
              stimulus.d8_lines(stimulus.d8_streams(bits), vdd, T0, delay=delay),
@@ -67,10 +96,10 @@ def deck(folder, corner_name, bits, delay=0.0):
              "set num_threads=1",
              f"tran {STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}",
              "set filetype=binary",
-             f"write {folder / 'serializer.raw'} {saved}",
+             f"write {Path(folder).resolve() / f'{name}.raw'} {saved}",
              ".endc",
              ".end"]
-    path = folder / "serializer.sp"
+    path = Path(folder) / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
     return path, vdd, stop
 
@@ -186,8 +215,18 @@ def average_power(time_s, current, vdd, start, stop):
     return -vdd * np.trapezoid(current[window], time_s[window]) / (time_s[window][-1] - time_s[window][0])
 
 
-def measure(vectors, bits, vdd):
-    """All printed figures from the run's vectors."""
+def both_polarities(time_s, wave, level, start, stop):
+    """True where a wave both rises and falls through level between start and stop."""
+    return all(len([time for time in crossings(time_s, wave, level, direction) if start < time < stop])
+               for direction in (+1, -1))
+
+
+def measure(vectors, bits, vdd, view="schematic"):
+    """All printed figures from the run's vectors, whose serializer nets are named as the view names them."""
+    missing = [net for net in CLOCKS + DATA + OUTPUTS if in_view(net, view) not in vectors]
+    if missing:
+        raise ValueError(f"{', '.join(missing)} missing from the rawfile")
+    vectors = {**vectors, **{net: vectors[in_view(net, view)] for net in CLOCKS + DATA}}
     time_s = vectors["time"]
     half = vdd / 2
     start = T0 + SETTLING_WORDS * 8 * UI
@@ -217,6 +256,8 @@ def measure(vectors, bits, vdd):
         edges = edges[edges > start]
         worst = (np.inf, np.inf)
         for net in nets:
+            if not both_polarities(time_s, vectors[net], half, edges[0], edges[-1]):
+                raise ValueError(f"{net} does not both rise and fall between the capturing edges; run more words")
             setup, hold = margins(edges, crossings(time_s, vectors[net], half), ui)
             worst = (min(worst[0], setup), min(worst[1], hold))
         figures[f"setup_{name}_ui"], figures[f"hold_{name}_ui"] = worst
@@ -243,7 +284,113 @@ def measure(vectors, bits, vdd):
     return figures
 
 
+def tcl_number(text, variables):
+    """Value of a number, a $variable or an [expr {...}] of them with + - * / and brackets, as the SDC writes them."""
+    text = text.strip()
+    match = re.fullmatch(r"\[expr\s*\{(.*)\}\s*\]", text)
+    expression = match.group(1) if match else text
+    unknown = [name for name in re.findall(r"\$(\w+)", expression) if name not in variables]
+    if unknown:
+        raise ValueError(f"the SDC value {text!r} uses ${unknown[0]}, which it does not set")
+    expression = re.sub(r"\$(\w+)", lambda found: f"({variables[found.group(1)]!r})", expression)
+    try:
+        tree = ast.parse(expression, mode="eval")
+    except SyntaxError:
+        raise ValueError(f"cannot read the SDC value {text!r}") from None
+    allowed = (ast.Expression, ast.BinOp, ast.UnaryOp, ast.Constant, ast.Add, ast.Sub, ast.Mult, ast.Div,
+               ast.USub, ast.UAdd)
+    if not all(isinstance(node, allowed) for node in ast.walk(tree)) or not all(
+            isinstance(node.value, (int, float)) for node in ast.walk(tree) if isinstance(node, ast.Constant)):
+        raise ValueError(f"cannot read the SDC value {text!r}")
+    return float(eval(compile(tree, "sdc", "eval")))
+
+
+def d8_launches(text):
+    """Earliest and latest d8 launch after the clk312 falling edge that an SDC allows, in seconds.
+
+    The serializer captures d8 on the clk312 rising edge half a period after the falling edge that
+    launches it. The latest arrival is that capturing edge less the -max delay, and the earliest is
+    the rising edge before the launch less the -min delay. Each is taken less half a period to count
+    from the falling edge, as --d8-delay-ps does. The bench clock and d8 each pass a kit buffer, so
+    the launches are placed at the sources.
+    """
+    variables = {}
+    for name, value in re.findall(r"(?m)^\s*set\s+(\w+)\s+(\S.*?)\s*$", text):
+        if not value.startswith("[get_"):
+            try:
+                variables[name] = tcl_number(value, variables)
+            except ValueError:
+                pass
+    clocks = re.findall(r"(?m)^\s*create_clock\s+-name\s+clk312\s+-period\s+(\S+)", text)
+    if len(clocks) != 1:
+        raise ValueError(f"the SDC creates clk312 {len(clocks)} times, expected once with its period")
+    period = tcl_number(clocks[0], variables) * 1e-9
+    targets = {f"${name}" for name in re.findall(r"(?m)^\s*set\s+(\w+)\s+\[get_ports\s+\{?d8\*\}?\]\s*$", text)}
+    targets |= {"[get_ports d8*]", "[get_ports {d8*}]"}
+    delays = {}
+    for line in text.splitlines():
+        found = re.fullmatch(r"\s*set_output_delay\s+-clock\s+clk312\s+-(max|min)\s+(.+?)\s+(\S+|\[get_ports \S+\])\s*",
+                             line)
+        if found and found.group(3) in targets:
+            if found.group(1) in delays:
+                raise ValueError(f"the SDC sets the d8 -{found.group(1)} output delay twice")
+            delays[found.group(1)] = tcl_number(found.group(2), variables) * 1e-9
+    missing = [side for side in ("max", "min") if side not in delays]
+    if missing:
+        raise ValueError(f"the SDC has no set_output_delay -clock clk312 -{missing[0]} line on d8*")
+    early = -delays["min"] - period / 2
+    late = period - delays["max"] - period / 2
+    if not 0 <= early <= late < period / 2:
+        raise ValueError(f"the SDC's d8 launches {early * 1e12:.0f} to {late * 1e12:.0f} ps after the falling edge "
+                         f"do not lie in order inside half the {period * 1e9:g} ns period")
+    return early, late
+
+
+def signoff_run(words):
+    """Both d8 launches of the SDC under signoff; print each run's figures and the worst margin."""
+    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    corner_name, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
+    if not SDC.is_file():
+        raise FileNotFoundError(f"no SDC at {SDC}")
+    launches = dict(zip(("early", "late"), d8_launches(SDC.read_text())))
+    view = kit.serializer_view(netlist.read_text())
+    print(f"serializer at {corner_name}: {view} view, d8 launched {launches['early'] * 1e12:.0f} and "
+          f"{launches['late'] * 1e12:.0f} ps after the ck312 falling edge", flush=True)
+
+    # Run both launches
+    bits = prbs.prbs7(words * 8)
+    before = kit.children_cpu()
+    found = {}
+    for name, delay in launches.items():
+        path, _, stop = deck(folder, corner_name, bits, delay, netlist=netlist, header=header, vdd=vdd,
+                             name=f"serializer_{name}")
+        label = f"serializer at {corner_name}, d8 {name}"
+        print(f"{label}: simulating {len(bits)} bits", flush=True)
+        progress.run(path, stop, folder / f"serializer_{name}.log", label=label, step_percent=25)
+        found[name] = measure(read_raw(folder / f"serializer_{name}.raw"), bits, vdd, view)
+    cpu = kit.children_cpu() - before
+
+    # Print each run and the worst boundary
+    for name, figures in found.items():
+        print(f"{name}_d8_delay_ps = {launches[name] * 1e12:.1f}")
+        for figure, value in figures.items():
+            print(f"{name}_{figure} = {value}" if isinstance(value, int) else f"{name}_{figure} = {value:.4f}")
+    margin = min(figures[f"{edge}_{level}_ui"] for figures in found.values()
+                 for edge in ("setup", "hold") for level in BOUNDARIES)
+    print(f"margin_ui = {margin:.4f}")
+    print(f"cpu_s = {cpu:.1f}")
+    errors = {f"{name}_{figure}": figures[figure] for name, figures in found.items()
+              for figure in ("errors_main", "errors_pre", "errors_post") if figures[figure]}
+    if errors:
+        print(f"serializer at {corner_name}: FAIL, bit errors in {', '.join(errors)}")
+        return 1
+    return 0
+
+
 def main(argv=None):
+    if os.environ.get("SIGNOFF_HEADER"):
+        return signoff_run(SIGNOFF_WORDS)
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=sorted(kit.all_corners()))
     parser.add_argument("--dir", default=None, help="run folder, a new one under /tmp by default")
@@ -256,8 +403,10 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
 
     # Run the deck
+    netlist, kind = hand_netlist(folder)
+    print(f"serializer: {kind}", flush=True)
     bits = prbs.prbs7(args.words * 8)
-    path, vdd, stop = deck(folder, args.corner, bits, args.d8_delay_ps * 1e-12)
+    path, vdd, stop = deck(folder, args.corner, bits, args.d8_delay_ps * 1e-12, netlist=netlist)
     print(f"serializer at {args.corner}: simulating {len(bits)} bits in {folder}", flush=True)
     before = kit.children_cpu()
     progress.run(path, stop, folder / "serializer.log", label=f"serializer at {args.corner}")
@@ -265,7 +414,7 @@ def main(argv=None):
 
     # Measure
     print(f"serializer at {args.corner}: measuring", flush=True)
-    figures = measure(read_raw(folder / "serializer.raw"), bits, vdd)
+    figures = measure(read_raw(folder / "serializer.raw"), bits, vdd, kit.serializer_view(netlist.read_text()))
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
     print(f"cpu_s = {cpu:.1f}")

@@ -1,6 +1,7 @@
 """Clock gate sweep: clk_en across the retiming cell's sampling edge."""
 
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -39,6 +40,83 @@ BRANCHES = ("ck", "ckb")
 LOADS = {("312", "ck"): "45f", ("312", "ckb"): "60f",
          ("625", "ck"): "26f", ("625", "ckb"): "26f",
          ("1g25", "ck"): "60f", ("1g25", "ckb"): "60f"}
+
+# Serializer nets of the gated outputs, whose wiring the deck adds. The schematic view gets the
+# spine estimate that the clkbuf leaf held, less any that the leaf still holds.
+NETS = {("312", "ck"): "c312", ("312", "ckb"): "c312b",
+        ("625", "ck"): "c625", ("625", "ckb"): "c625b",
+        ("1g25", "ck"): "c1g25", ("1g25", "ckb"): "c1g25b"}
+SCHEMATIC_WIRE = 15e-15
+
+
+def leaf_wire(netlist_text):
+    """Capacitance that the clkbuf leaf itself holds on ck and on ckb, in F."""
+    bodies = kit.subcircuits(netlist_text)
+    if "clkbuf" not in bodies:
+        raise ValueError("the netlist defines no clkbuf")
+    held = {branch: 0.0 for branch in BRANCHES}
+    for line in bodies["clkbuf"]:
+        words = line.split()
+        if not words[0].lower().startswith("x") or kit.cell_of(line) != "cparasitic":
+            continue
+        nodes = [word.lower() for word in words[1:3]]
+        values = [word.split("=", 1)[1] for word in words if word.lower().startswith("c=")]
+        if len(values) != 1:
+            raise ValueError(f"unparsed wire estimate {line!r}")
+        for branch in BRANCHES:
+            if branch in nodes:
+                held[branch] += kit.spice_value(values[0])
+    return held
+
+
+def wire_loads(serializer_text, leaf_text):
+    """View of the serializer, and the wire that the deck adds on each gated output, in F.
+
+    serializer_text is the netlist that holds the serializer's view, or none of it for the
+    schematic, and leaf_text the one that holds clkbuf. The extracted view gives each output the
+    sum of the extracted capacitors on its net, to any other net, and the leaf must hold none.
+    """
+    view = kit.serializer_view(serializer_text)
+    held = leaf_wire(leaf_text)
+    added = {}
+    for key, net in NETS.items():
+        if view == "extracted":
+            if held[key[1]] > 0:
+                raise ValueError(f"the clkbuf leaf still holds {held[key[1]] * 1e15:.1f} fF on {key[1]}, "
+                                 "which the extraction holds as well")
+            added[key] = kit.net_capacitance(serializer_text, net)
+        else:
+            added[key] = SCHEMATIC_WIRE - held[key[1]]
+            if added[key] < -1e-18:
+                raise ValueError(f"the clkbuf leaf holds {held[key[1]] * 1e15:.1f} fF on {key[1]}, more than the "
+                                 f"{SCHEMATIC_WIRE * 1e15:.0f} fF spine estimate")
+            added[key] = max(added[key], 0.0)
+    return view, added
+
+
+def wire_lines(prefix, view, added):
+    """Capacitors of the added wire on each gated output, prefix followed by rate and branch naming its net.
+
+    The schematic's estimate is the kit's cparasitic, as in the leaf, and the extraction's a plain
+    capacitor, as in the extracted netlist.
+    """
+    lines = []
+    for (rate, branch), value in added.items():
+        if value <= 0:
+            continue
+        node = f"{prefix}{rate}{branch}"
+        if view == "extracted":
+            lines.append(f"Cwire_{node} {node} vss {value * 1e15:.4g}f")
+        else:
+            lines.append(f"XCwire_{node} {node} vss cparasitic c={value * 1e15:.4g}f")
+    return lines
+
+
+def describe_wire(view, added):
+    """One line that names the wire added on each gated output."""
+    loads = ", ".join(f"{rate} {branch} {value * 1e15:.2f} fF" for (rate, branch), value in added.items())
+    return f"wire added on the gated outputs, serializer {view}: {loads}"
+
 
 # Offsets of clk_en from a ck312 rising edge at the source, 20 ps apart: before the edge they try
 # the first flop's setup, and after it the hold side of the edge before the one that takes them.
@@ -123,8 +201,8 @@ def enable_lines(copy, trials, vdd):
             f"Xen{copy}_buffer en{copy} en{copy}_source vddb 0 {stimulus.CONTROL_BUFFER}"]
 
 
-def copy_lines(copy):
-    """One retiming cell and three clock buffers on clocks buffered for this copy alone."""
+def copy_lines(copy, view, added):
+    """One retiming cell and three clock buffers on clocks buffered for this copy alone, with their loads."""
     lines = [f"X{clock}_buffer{copy} {clock}_{copy} {clock}_source vddb 0 {stimulus.CLOCK_BUFFER}"
              for clock, _ in RATES.values()]
     lines.append(f"xretime{copy} en{copy} ck312_{copy} ck1g25_{copy} enr{copy} vdd vss en_retime")
@@ -133,7 +211,7 @@ def copy_lines(copy):
                      f"{output(copy, rate, 'ckb')} vdd vss clkbuf")
         lines += [f"Cload{copy}_{rate}{branch} {output(copy, rate, branch)} vss {LOADS[(rate, branch)]}"
                   for branch in BRANCHES]
-    return lines
+    return lines + wire_lines(f"g{copy}_", view, added)
 
 
 def saved(copies):
@@ -149,6 +227,9 @@ def deck(header, netlist, folder, vdd, trials, title="buckle-tx clock gate sweep
     """One deck of copies, each with its own trials."""
     copies = sorted({trial.copy for trial in trials})
     stop = stop_time(trials)
+    text = Path(netlist).read_text()
+    view, added = wire_loads(text, text)
+    print(f"{title}, {folder.name}: {describe_wire(view, added)}", flush=True)
     lines = [title,
              f".include {header}",
              f".include {netlist}",
@@ -159,7 +240,7 @@ def deck(header, netlist, folder, vdd, trials, title="buckle-tx clock gate sweep
              stimulus.clock_lines(vdd, T0)]
     for copy in copies:
         lines += enable_lines(copy, [trial for trial in trials if trial.copy == copy], vdd)
-        lines += copy_lines(copy)
+        lines += copy_lines(copy, view, added)
     vectors = " ".join(f"v({name})" for name in saved(copies))
     lines += [".option klu",
               ".control",

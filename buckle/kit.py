@@ -11,6 +11,10 @@ LIMITS = ROOT / "signoff" / "buckle_tx.limits.toml"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 EXTRACTED_SLICE = ROOT / "build" / "layout" / "slice.extracted.spice"
+EXTRACTED_SERIALIZER = ROOT / "build" / "layout" / "serializer.extracted.spice"
+SERIALIZER_LEVELS = ["levels/mux2.spice", "levels/serializer.spice"]
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+          "a": 1e-18}
 LANE_NICE = 10
 
 
@@ -119,7 +123,141 @@ def slice_netlist():
     if EXTRACTED_SLICE.is_file():
         return EXTRACTED_SLICE.read_text(), "extracted"
     text = "\n".join((ROOT / "levels" / name).read_text() for name in ("driver_side.spice", "slice.spice"))
-    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include")) + "\n", "schematic"
+    return without_includes(text), "schematic"
+
+
+def without_includes(text):
+    """Netlist text without its .include lines."""
+    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include")) + "\n"
+
+
+def serializer_netlist():
+    """The serializer for runs by hand, and what it is.
+
+    It is the extraction once `make layout-serializer` has built it, else the schematic of its two levels.
+    """
+    if EXTRACTED_SERIALIZER.is_file():
+        return EXTRACTED_SERIALIZER.read_text(), "extracted"
+    return without_includes("\n".join((ROOT / name).read_text() for name in SERIALIZER_LEVELS)), "schematic"
+
+
+def needed_levels(netlist_text, levels):
+    """The level files that a deck must include beside a cell netlist.
+
+    A level whose subcircuits the netlist already defines is left out, because ngspice must not
+    see a subcircuit twice. Levels are paths, relative to the project's root or absolute.
+    """
+    defined = set(subcircuits(netlist_text))
+    needed = []
+    for level in levels:
+        path = Path(level) if Path(level).is_absolute() else ROOT / level
+        if not path.is_file():
+            raise FileNotFoundError(f"no level netlist at {path}")
+        names = set(subcircuits(path.read_text()))
+        if not names:
+            raise ValueError(f"{path} defines no subcircuit")
+        if not names <= defined:
+            needed.append(level)
+    return needed
+
+
+def level_copy(level, folder, text=None):
+    """Write a level into a run folder without its .include lines and return the copy's path.
+
+    A level may include its own leaves, which the deck takes from the cell netlist alone, because
+    ngspice keeps the first of two definitions without a word. text replaces the level's own.
+    """
+    source = Path(level) if Path(level).is_absolute() else ROOT / level
+    path = Path(folder).resolve() / source.name
+    if path == source.resolve():
+        raise ValueError(f"the copy of {source} would overwrite it")
+    path.write_text(without_includes(source.read_text() if text is None else text))
+    return path
+
+
+def absolute_includes(text, base):
+    """Netlist text with each relative .include path made absolute from the folder base."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split(None, 1)
+        if words and words[0].lower() == ".include" and len(words) == 2:
+            target = words[1].strip().strip("'\"")
+            if not Path(target).is_absolute():
+                line = f"{words[0]} {(Path(base) / target).resolve()}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def subcircuit_ports(text, name):
+    """Port list of one subcircuit of a netlist, or None where the netlist does not define it."""
+    found = [line.split()[2:] for line in joined_lines(text)
+             if line.split()[0].lower() == ".subckt" and line.split()[1].lower() == name]
+    if len(found) > 1:
+        raise ValueError(f"the netlist defines {name} {len(found)} times")
+    return [port for port in found[0] if "=" not in port] if found else None
+
+
+def cell_of(line):
+    """Subcircuit named by an X line, the last word that is not a parameter."""
+    return [word for word in line.split() if "=" not in word][-1].lower()
+
+
+def serializer_view(netlist_text):
+    """'extracted' where a netlist holds a flat serializer, 'schematic' where it holds the levels' one or none.
+
+    The flat one must keep the schematic's ports in their order.
+    """
+    bodies = subcircuits(netlist_text)
+    if "serializer" not in bodies:
+        return "schematic"
+    level = (ROOT / SERIALIZER_LEVELS[-1]).read_text()
+    blocks = {cell_of(line) for line in subcircuits(level)["serializer"] if line.lower().startswith("x")}
+    if any(cell_of(line) in blocks for line in bodies["serializer"] if line.lower().startswith("x")):
+        return "schematic"
+    ports, expected = subcircuit_ports(netlist_text, "serializer"), subcircuit_ports(level, "serializer")
+    if [port.lower() for port in ports] != expected:
+        raise ValueError(f"the flat serializer's ports {' '.join(ports)} are not the schematic's {' '.join(expected)}")
+    return "extracted"
+
+
+def serializer_node(path, view):
+    """Name of a net below the serializer, given by its schematic path (xm0.bd), in a view.
+
+    The extraction labels a net inside an instance with the path's dots turned into underscores.
+    """
+    if view not in ("schematic", "extracted"):
+        raise ValueError(f"unknown serializer view {view!r}")
+    if not isinstance(path, str) or not re.fullmatch(r"[a-z_][a-z0-9_]*(\.[a-z_][a-z0-9_]*)*", path, re.I):
+        raise ValueError(f"{path!r} is not a net path below the serializer")
+    return path.replace(".", "_") if view == "extracted" else path
+
+
+def spice_value(text):
+    """A SPICE number with its scale suffix, such as 1.5f; raise on an expression or garbage."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", text.strip().lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SCALES.get(match.group(2) or "", 1.0)
+
+
+def net_capacitance(netlist_text, net, cell="serializer"):
+    """Sum of the capacitors of one subcircuit that touch a net, to any other net, in F."""
+    bodies = subcircuits(netlist_text)
+    if cell not in bodies:
+        raise ValueError(f"the netlist defines no {cell}")
+    net, total, found = net.lower(), 0.0, 0
+    for line in bodies[cell]:
+        words = line.split()
+        if not words[0].lower().startswith("c"):
+            continue
+        if len(words) < 4:
+            raise ValueError(f"unparsed capacitor line {line!r}")
+        if net in (words[1].lower(), words[2].lower()):
+            total += spice_value(words[3])
+            found += 1
+    if not found:
+        raise ValueError(f"no capacitor of {cell} touches {net}")
+    return total
 
 
 def behind_lane():

@@ -35,7 +35,9 @@ OPTIONS = [".option klu", ".option reltol=3e-3"]
 
 # .probe places its 0 V sources only on top-level instances, and every block sits inside xtx, so
 # the deck puts the same sources into its own copies of these levels: level, path, instances.
-PROBED = [("levels/serializer.spice", "xtx.xser", ["xck312", "xck625", "xck1g25"]),
+# The extracted serializer is flat and has no clock buffer instances, so its clocks are not probed.
+SERIALIZER_LEVEL = "levels/serializer.spice"
+PROBED = [(SERIALIZER_LEVEL, "xtx.xser", ["xck312", "xck625", "xck1g25"]),
           ("levels/tx_lane.spice", "xtx", ["xser", "xen", "xsidep", "xsiden"])]
 
 
@@ -48,9 +50,27 @@ CLOCKS = [probe_vector("xtx.xser", name) for name in ("xck312", "xck625", "xck1g
 SERIALIZER = probe_vector("xtx", "xser")
 SLICES = [probe_vector("xtx", name) for name in ("xsidep", "xsiden")]
 ENABLES = probe_vector("xtx", "xen")
-SAVED = ["v(farp)", "v(farn)", "v(padp)", "v(padn)", "v(vdd)", "v(vss)", "v(vddq)", "v(vssq)",
-         "i(vvdd)", "i(vvss)", "i(vvddq)", "i(vvssq)", "v(xtx.xser.c1g25)", "v(xtx.xser.c1g25b)",
-         *CLOCKS, SERIALIZER, ENABLES, *SLICES]
+
+
+def final_clocks(view):
+    """Saved vectors of the final mux2's clock pair, with the serializer in a view."""
+    return [f"v(xtx.xser.{kit.serializer_node(net, view)})" for net in ("c1g25", "c1g25b")]
+
+
+def saved(view):
+    """Vectors that the lane writes with the serializer in a view, in the order of its columns."""
+    clocks = final_clocks(view)
+    probes = CLOCKS if view == "schematic" else []
+    return ["v(farp)", "v(farn)", "v(padp)", "v(padn)", "v(vdd)", "v(vss)", "v(vddq)", "v(vssq)",
+            "i(vvdd)", "i(vvss)", "i(vvddq)", "i(vvssq)", *clocks, *probes, SERIALIZER, ENABLES, *SLICES]
+
+
+SAVED = saved("schematic")
+
+
+def view_of(netlist):
+    """The serializer's view in a cell netlist file."""
+    return kit.serializer_view(Path(netlist).read_text())
 
 
 def setting(corner_name, folder, mismatch=False, seed=None):
@@ -72,7 +92,9 @@ def setting(corner_name, folder, mismatch=False, seed=None):
     cells = sorted(Path(kit.ROOT, "cells").glob("*.spice"))
     drawn, kind = kit.slice_netlist()
     print(f"slice: {kind}", flush=True)
-    netlist.write_text("\n".join([*(path.read_text() for path in cells), drawn]))
+    serializer, serializer_kind = kit.serializer_netlist()
+    print(f"serializer: {serializer_kind}", flush=True)
+    netlist.write_text("\n".join([*(path.read_text() for path in cells), drawn, serializer]))
     return header, netlist, folder, corner_name, float(kit.all_corners()[corner_name]["vdd"])
 
 
@@ -174,14 +196,20 @@ def supply_lines(vdd):
     return lines
 
 
+SUPPLY_PARTS = ("decap", "nmoscl_4", "diodevss_2kv")
+
+
 def supply_parts(path=None):
-    """The tx_lane level's decap and rail clamp instances, as top-level lines."""
+    """The tx_lane level's decap, rail clamp and ground diode instances, as top-level lines."""
     path = Path(path or Path(kit.ROOT, "levels", "tx_lane.spice"))
-    parts = [line.strip() for line in path.read_text().splitlines()
-             if line.strip().lower().startswith("x") and line.split()[-1] in ("decap", "nmoscl_4")]
+    parts = [line.split(";")[0].strip() for line in path.read_text().splitlines()
+             if line.strip().lower().startswith("x") and line.split(";")[0].split()[-1] in SUPPLY_PARTS]
     kinds = {line.split()[-1] for line in parts}
-    if kinds != {"decap", "nmoscl_4"}:
-        raise ValueError(f"{path} holds no decap or no rail clamp")
+    if kinds != set(SUPPLY_PARTS):
+        raise ValueError(f"{path} holds no {' or no '.join(sorted(set(SUPPLY_PARTS) - kinds))}")
+    grounds = {tuple(line.split()[2:4]) for line in parts if line.split()[-1] == "diodevss_2kv"}
+    if grounds != {("vssq", "vss"), ("vss", "vssq")}:
+        raise ValueError(f"{path} lacks a ground diode each way between vss and vssq")
     return parts
 
 
@@ -215,22 +243,32 @@ def probed(text, instance, node):
     return "\n".join(lines) + "\n"
 
 
-def level_paths(folder):
-    """Level netlists for the deck, the probed ones rewritten into the run folder."""
-    rewrites = {level: instances for level, _, instances in PROBED}
+def included(netlist, folder):
+    """Cell netlist and level files for the deck, with every probe in place, and the serializer's view.
+
+    A level that the netlist already defines is left out, and the others are copied into the folder
+    without their includes. Each probed instance gets its source in the deck's own copy of the file
+    that holds it, the level where the deck includes it and else the netlist.
+    """
+    netlist, folder = Path(netlist).resolve(), Path(folder).resolve()
+    text = netlist.read_text()
+    view = kit.serializer_view(text)
+    levels = kit.needed_levels(text, LEVELS)
+    rewrites = {level: instances for level, _, instances in PROBED if view == "schematic" or level != SERIALIZER_LEVEL}
     paths = []
-    for level in LEVELS:
-        source = kit.ROOT / level
-        if level not in rewrites:
-            paths.append(source)
-            continue
-        text = source.read_text()
-        for instance in rewrites[level]:
+    for level in levels:
+        level_text = (kit.ROOT / level).read_text()
+        for instance in rewrites.get(level, []):
+            level_text = probed(level_text, instance, "vdd")
+        paths.append(kit.level_copy(level, folder, level_text))
+    in_netlist = [instance for level, instances in rewrites.items() if level not in levels for instance in instances]
+    if in_netlist:
+        for instance in in_netlist:
             text = probed(text, instance, "vdd")
-        path = folder / f"probed_{source.name}"
-        path.write_text(text)
-        paths.append(path)
-    return paths
+        copy = folder / f"probed_{netlist.name}"
+        copy.write_text(kit.absolute_includes(text, netlist.parent))
+        netlist = copy
+    return [netlist, *paths], view
 
 
 def receiver_lines():
@@ -246,10 +284,11 @@ def deck(header, netlist, folder, vdd, bits, schedule, t0, stop, idle_word=0):
     50 ps edges, because a kit buffer a pin was 7% of the lane's transistors.
     """
     (folder / "channel.spice").write_text(channel.spice_channel(14))
+    files, view = included(netlist, folder)
+    vectors = " ".join(saved(view))
     lines = ["buckle-tx lane",
              f".include {header}",
-             f".include {netlist}",
-             *(f".include {path}" for path in level_paths(folder)),
+             *(f".include {path}" for path in files),
              f".include {kit.STDCELL}",
              f".include {folder / 'channel.spice'}",
              *supply_lines(vdd),
@@ -264,8 +303,8 @@ def deck(header, netlist, folder, vdd, bits, schedule, t0, stop, idle_word=0):
              ".control",
              "set num_threads=1",
              f"tran {STEP:.3g} {stop:.4g} 0 {MAX_STEP:.3g}",
-             f"linearize {' '.join(SAVED)}",
-             f"wrdata {folder / 'lane.txt'} {' '.join(SAVED)}",
+             f"linearize {vectors}",
+             f"wrdata {folder / 'lane.txt'} {vectors}",
              ".endc",
              ".end"]
     path = folder / "lane.sp"
@@ -294,18 +333,21 @@ def first_clean_bit(time_s, differential, bits, result, end):
     return int(wrong[-1]) + 1 if len(wrong) else 0
 
 
-def energy_split(time_s, vdd, columns, start, stop, ui):
+def energy_split(time_s, vdd, columns, start, stop, ui, clocks=True):
     """Energy per bit of the driver, pre-drivers, serializer, clocks and enable drivers over [start, stop].
 
-    The driver is the vddq pair. The serializer is its instance's draw less its clock buffers'.
+    The driver is the vddq pair. The serializer is its instance's draw less its clock buffers', or
+    all of it without clocks, when the clock buffers are not probed.
     A term that is not positive means a probe turned round or lost, so it raises.
     """
     def drawn(names):
         return measure.energy_per_bit(time_s, vdd, [columns[name] for name in names], start, stop, ui)
 
-    clocks = drawn(CLOCKS)
+    buffers = drawn(CLOCKS) if clocks else 0.0
     parts = {"driver": drawn(["i(vvddq)"]), "predriver": drawn(SLICES),
-             "serializer": drawn([SERIALIZER]) - clocks, "clocks": clocks, "enables": drawn([ENABLES])}
+             "serializer": drawn([SERIALIZER]) - buffers, "enables": drawn([ENABLES])}
+    if clocks:
+        parts["clocks"] = buffers
     wrong = [name for name, value in parts.items() if not value > 0]
     if wrong:
         raise ValueError(f"the energy of {', '.join(wrong)} is not positive")
@@ -319,11 +361,12 @@ def split_error_pct(parts, total):
     return 100.0 * (total - sum(parts.values())) / total
 
 
-def report(folder, bits, vdd, length, first, wake_time, plot=None):
+def report(folder, bits, vdd, length, first, wake_time, plot=None, view="schematic"):
     """Print the lane's figures from its saved waveforms; bits first .. first + COUNTED_BITS - 1 are counted."""
     # Measure the far-end eye and count errors
-    time_s, *values = eye.read_wrdata(folder / "lane.txt", columns=2 * len(SAVED), rows=int(length / STEP))
-    columns = dict(zip(SAVED, values))
+    vectors = saved(view)
+    time_s, *values = eye.read_wrdata(folder / "lane.txt", columns=2 * len(vectors), rows=int(length / STEP))
+    columns = dict(zip(vectors, values))
     differential = columns["v(farp)"] - columns["v(farn)"]
     result = eye.measure(time_s, differential, bits, UI, first, COUNTED_BITS)
     pad_result = eye.measure(time_s, columns["v(padp)"] - columns["v(padn)"], bits, UI, first, COUNTED_BITS)
@@ -350,7 +393,9 @@ def report(folder, bits, vdd, length, first, wake_time, plot=None):
     print(f"energy_pj_per_bit = {energy * 1e12:.3f}")
 
     # Split the energy between the lane's parts
-    parts = energy_split(time_s, vdd, columns, start, end, UI)
+    parts = energy_split(time_s, vdd, columns, start, end, UI, clocks=view == "schematic")
+    if view != "schematic":
+        print(f"lane: the clock buffers' share is not split out in the {view} view, energy_serializer_pj holds it")
     for name, value in parts.items():
         print(f"energy_{name}_pj = {value * 1e12:.3f}")
     print(f"energy_split_sum_pj = {sum(parts.values()) * 1e12:.3f}")
@@ -363,7 +408,7 @@ def report(folder, bits, vdd, length, first, wake_time, plot=None):
     # Read the duty cycle of the final mux2's clock on its local supply
     level = (columns["v(vdd)"] + columns["v(vss)"]) / 2
     duty = max(measure.duty_error(time_s, columns[name] - level, 0.0, 2 * UI, start, end)
-               for name in ("v(xtx.xser.c1g25)", "v(xtx.xser.c1g25b)"))
+               for name in final_clocks(view))
     print(f"dcd_1g25_ps = {duty * 1e12:.2f}")
     print(f"idle_pad_diff_mv = {idle * 1e3:.3f}")
     print(f"wake_first_clean_bit = {clean}")
@@ -431,7 +476,8 @@ def main(argv=None):
     cpu = kit.children_cpu() - before
 
     print(f"lane at {corner_name}: measuring", flush=True)
-    result = report(folder, bits, vdd, stop - t0, first, stimulus.control_time(t0, 0, arrivals[0]) - EDGE / 2, args.plot)
+    result = report(folder, bits, vdd, stop - t0, first, stimulus.control_time(t0, 0, arrivals[0]) - EDGE / 2, args.plot,
+                    view_of(netlist))
     print(f"wake_codes_held = {run['held']}")
 
     # Read the model's eye of the same bits with the same measurement

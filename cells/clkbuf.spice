@@ -22,37 +22,33 @@ XN19 x cd nf vss sg13_lv_nmos w=0.3u l=0.13u ng=1         ; near minimum
 XN18 nf y vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1        ; only holds x, near minimum
 
 * gate ground, switched only while ckin is low
-XN2 gs y vss vss sg13_lv_nmos w=8u l=0.13u ng=4           ; static while enabled, wide so gn falls almost as through XN1 alone
-XP2 gs y vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1           ; lifts gs in idle so that XN1 cannot pull gn down
+XN2 gs y vss vss sg13_lv_nmos w=14u l=0.13u ng=7           ; static while enabled, wide so gn falls almost as through XN1 alone
+XP2 gs y vdd vdd sg13_lv_pmos w=3.4u l=0.13u ng=2           ; lifts gs in idle so that XN1 cannot pull gn down
 
 * gate, gn is the inverse of ckin while enabled
-XP1 gn ckin vdd vdd sg13_lv_pmos w=2.8u l=0.13u ng=2      ; fast gn edges keep the duty cycle over process
-XN1 gn ckin gs vss sg13_lv_nmos w=1.21u l=0.13u ng=1      ; sets the duty cycle, a 0.1u step moves it by about 3 ps
+XP1 gn ckin vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2      ; fast gn edges keep the duty cycle over process
+XN1 gn ckin gs vss sg13_lv_nmos w=2.06u l=0.13u ng=1      ; sets the duty cycle, a 0.1u step moves it by about 3 ps
 XP17 gn y vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1        ; holds gn high in idle, small load on gn
 
 * true branch, three inverters
-XP3 t1 gn vdd vdd sg13_lv_pmos w=0.73u l=0.13u ng=1       ; small, so gn stays fast and t1 slow, which keeps the duty cycle over process
-XN3 t1 gn vss vss sg13_lv_nmos w=0.41u l=0.13u ng=1       ; ratio matches the pass gate's delay in the other branch
-XP4 t2 t1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2          ; fan-out about three
-XN4 t2 t1 vss vss sg13_lv_nmos w=1.8u l=0.13u ng=1        ; fan-out about three
-XP5 ck t2 vdd vdd sg13_lv_pmos w=14u l=0.13u ng=6         ; about 90 fF of latch, select and wire load with 60 ps edges
-XN5 ck t2 vss vss sg13_lv_nmos w=6u l=0.13u ng=3          ; as the p side
+XP3 t1 gn vdd vdd sg13_lv_pmos w=1.24u l=0.13u ng=1       ; small, so gn stays fast and t1 slow, which keeps the duty cycle over process
+XN3 t1 gn vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1       ; ratio matches the pass gate's delay in the other branch
+XP4 t2 t1 vdd vdd sg13_lv_pmos w=6.9u l=0.13u ng=3          ; fan-out about three
+XN4 t2 t1 vss vss sg13_lv_nmos w=3.06u l=0.13u ng=2        ; fan-out about three
+XP5 ck t2 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=10         ; about 90 fF of latch, select and wire load with 60 ps edges
+XN5 ck t2 vss vss sg13_lv_nmos w=10u l=0.13u ng=5          ; as the p side
 
 * complement branch, a pass gate in place of the first inverter
-XP6 c1 vss gn vdd sg13_lv_pmos w=0.68u l=0.13u ng=1       ; always on, matches the delay of t1's inverter
-XN6 c1 vdd gn vss sg13_lv_nmos w=0.34u l=0.13u ng=1       ; always on, with XP6
-XP7 c2 c1 vdd vdd sg13_lv_pmos w=4.36u l=0.13u ng=2       ; as XP4, a little wider for the pass gate's slower edge
-XN7 c2 c1 vss vss sg13_lv_nmos w=1.8u l=0.13u ng=1        ; as XN4
-XP8 ckb c2 vdd vdd sg13_lv_pmos w=14u l=0.13u ng=6        ; as XP5
-XN8 ckb c2 vss vss sg13_lv_nmos w=6u l=0.13u ng=3         ; as XN5
+XP6 c1 vss gn vdd sg13_lv_pmos w=1.16u l=0.13u ng=1       ; always on, matches the delay of t1's inverter
+XN6 c1 vdd gn vss sg13_lv_nmos w=0.58u l=0.13u ng=1       ; always on, with XP6
+XP7 c2 c1 vdd vdd sg13_lv_pmos w=7.5u l=0.13u ng=3       ; as XP4, a little wider for the pass gate's slower edge
+XN7 c2 c1 vss vss sg13_lv_nmos w=3.06u l=0.13u ng=2        ; as XN4
+XP8 ckb c2 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=10        ; as XP5
+XN8 ckb c2 vss vss sg13_lv_nmos w=10u l=0.13u ng=5         ; as XN5
 
 * cross-coupling makes the two branches cross together
-XP9 c2 t2 vdd vdd sg13_lv_pmos w=1.28u l=0.13u ng=1       ; about a third of the branch drive
-XN9 c2 t2 vss vss sg13_lv_nmos w=0.66u l=0.13u ng=1       ; about a third of the branch drive
-XP10 t2 c2 vdd vdd sg13_lv_pmos w=1.28u l=0.13u ng=1      ; mirror of XP9
-XN10 t2 c2 vss vss sg13_lv_nmos w=0.66u l=0.13u ng=1      ; mirror of XN9
-
-* wire estimate
-XC1 ck vss cparasitic c=15f                               ; clock spine across the mux tree
-XC2 ckb vss cparasitic c=15f                              ; as ck
+XP9 c2 t2 vdd vdd sg13_lv_pmos w=2.18u l=0.13u ng=1       ; about a third of the branch drive
+XN9 c2 t2 vss vss sg13_lv_nmos w=1.12u l=0.13u ng=1       ; about a third of the branch drive
+XP10 t2 c2 vdd vdd sg13_lv_pmos w=2.18u l=0.13u ng=1      ; mirror of XP9
+XN10 t2 c2 vss vss sg13_lv_nmos w=1.12u l=0.13u ng=1      ; mirror of XN9
 .ends clkbuf

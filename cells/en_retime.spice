@@ -86,7 +86,4 @@ XP64 p64 enr vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1       ; hold loop, near mi
 XP65 x6 a1g p64 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1        ; on while ck1g25 is high
 XN65 x6 ck1g25 n64 vss sg13_lv_nmos w=0.15u l=0.13u ng=1    ; off with ck1g25's fall, before the slave opens
 XN64 n64 enr vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1      ; minimum
-
-* wire estimate
-XC1 enr vss cparasitic c=5f                                 ; enable wire to the three clock buffers
 .ends en_retime

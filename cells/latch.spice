@@ -18,8 +18,4 @@ XP5 pf q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1        ; only holds x, near mi
 XP6 x en pf vdd sg13_lv_pmos w=0.3u l=0.13u ng=1         ; near minimum, small clock load
 XN6 x enb nf vss sg13_lv_nmos w=0.3u l=0.13u ng=1        ; near minimum, small clock load
 XN5 nf q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1        ; only holds x, near minimum
-
-* wire estimate
-XC1 q vss cparasitic c=1f                                ; a few tens of um to the next cell
-XC2 qb vss cparasitic c=1f                               ; as q
 .ends latch

@@ -18,7 +18,4 @@ XP5 w z vdd vdd sg13_lv_pmos w=7.6u l=0.13u ng=3           ; fan-out about three
 XN5 w z vss vss sg13_lv_nmos w=3.2u l=0.13u ng=2         ; ratio set for equal rise and fall at the output
 XP6 y w vdd vdd sg13_lv_pmos w=22u l=0.13u ng=8          ; 60 fF pre-driver bank with 10-90% edges under 50 ps
 XN6 y w vss vss sg13_lv_nmos w=9u l=0.13u ng=4           ; as the p side, the kit's p is 2.7 times weaker here
-
-* wire estimate
-XC1 y vss cparasitic c=2f                                ; route to the next cell or the pre-driver
 .ends sel2

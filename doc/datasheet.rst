@@ -1013,16 +1013,20 @@ Serializer
 ----------
 
 ``make serializer CORNER=...`` runs the serializer with its clock buffers, the bench clocks and d8
-sources, and 60 fF on each of its six outputs. The figures below come from
-``python3 bench/serializer_bench.py`` at each corner (48 words, 351 PRBS7 bits counted on each tap),
-run beside the lane runs, so the CPU is that of a loaded machine. Margins are taken from the 50%
-crossing of the data at each capturing latch input to the 50% rising crossing of the capturing clock
-at its clock buffer output, as a share of that level's UI. The latches' own setup and hold times are
-not subtracted. The flip-flop paths whose two ends share one clock edge hold by their clock-to-output
-delay plus an always-open delay latch (and, inside the 312.5 MHz and 625 MHz mux2, a long-channel
-inverter pair ahead of it), so their hold is given in ps as well.
+sources, and 60 fF on each of its six outputs, on the extraction once ``make layout`` has built it.
+Margins are taken from the 50% crossing of the data at each capturing latch input to the 50% rising
+crossing of the capturing clock at its clock buffer output, as a share of that level's UI. The
+latches' own setup and hold times are not subtracted. The flip-flop paths whose two ends share one
+clock edge hold by their clock-to-output delay and wire (and, inside the 312.5 MHz mux2, an open
+delay latch behind a long-channel inverter pair), so their hold is given in ps as well.
 
-.. list-table:: Serializer, schematic, 351 bits a tap
+``signoff run signoff/serializer.toml`` signs off the extracted serializer. Its bench runs two
+decks at each corner, with d8 launched at the earliest and at the latest arrival that the logic's
+SDC allows (0 and 1.22 ns after the ck312 falling edge), 10 words each, and its one row,
+``serializer_margin``, takes the smallest setup or hold margin at any mux2 boundary over both. The
+figures of the drawn serializer are in the section of that name, beside those below.
+
+.. list-table:: Serializer, schematic, before it was drawn (48 words, 351 bits a tap, run beside the lane runs of 3c10aec's tree)
    :header-rows: 1
 
    * - Figure
@@ -1592,12 +1596,173 @@ small at some biases. gmin stepping completes in every run. At fast the transien
 1.26 V, idle controls at their levels and both pads at 1.152 V, and it ends with no PRBS error at
 the pads.
 
+Drawn serializer
+----------------
+
+``layout/serializer.py`` draws the serializer with its three clock buffers, the 1.25 GHz clock delay
+and the ``clk_en`` retiming cell as one block with ``klayout.db`` and the kit's nmos and pmos
+PCells. Each leaf (``latch``, ``sel2``, ``hold_delay`` at 0.8 µm, ``clkbuf``, ``clkdelay``,
+``en_retime``) is drawn once, with its PMOS by the vdd rail, its NMOS by the vss rail and its
+Metal2 tracks between them, and placed in five rows of 73.2 µm in all, mirrored in turn so that
+neighbouring rows share a rail. The 312.5 MHz mux2 sit in the two rows nearest the d8 pins on the
+left, the three final mux2 in the top two rows with their outputs on the right, and each clock buffer
+in the middle of a row of its loads. Leaves meet on Metal4 tracks over each row and Metal5 verticals
+between the rows. Each true and complement clock pair takes two middle tracks of its rows with
+empty tracks between and beside them. Metal3 straps at both ends of the rows carry vdd and vss.
+``make layout-serializer`` builds and extracts it, and ``doc/serializer_layout.png`` shows it
+(``make layout-plot``).
+
+.. list-table:: Drawn serializer (``make layout`` and ``signoff run signoff/serializer.toml``)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Size
+     - 179.0 x 73.2 µm, 13112 µm²
+   * - DRC, kit's KLayout deck
+     - no violation
+   * - LVS
+     - 997 devices and 21 ports match
+   * - Extracted wiring capacitance, all nets
+     - 2145 fF
+   * - c312 / c312b wiring
+     - 87.4 / 89.7 fF
+   * - c625 / c625b wiring
+     - 45.1 / 45.5 fF
+   * - c1g25 / c1g25b wiring
+     - 82.7 / 82.6 fF
+   * - Widest d8 input wiring (d7)
+     - 36.4 fF
+   * - vdd or vss rail, middle of the widest row to a strap (not simulated)
+     - 4.3 Ω
+
+The extraction is ``layout/extract.py`` with capacitance only. Magic extracts the flattened block,
+and the script names the nets by the labels of the top cell, where a net inside a mux2 instance is
+written with an underscore (``xmain_bs`` for ``xmain.bs``). signoff's pex checks that it matches the
+schematic and holds at least half of Magic's capacitance. The rails and wires carry no resistance in
+the simulation. A planted layout fault (``tests/faults/layout_post_select_swapped.patch``) connects
+the post tap's select to its clocks the wrong way round, and LVS catches it. The flow's SDC now
+loads the d8 pins with 40 fF and ``clk_en`` with 22 fF, the drawn wire and the input they reach.
+
+Drawing the serializer changed its schematic. Its drawn wires doubled the latches' delays, so the
+open delay latches behind the Ed/Od slaves, the long-channel pair of the 625 MHz mux2 and the open
+latch on the final mux2's b path went, and the drawn wire holds those paths instead. The clock
+buffers' stages from the gate on are 1.7 times wider for their drawn loads, and two inverters
+(``cells/clkdelay.spice``) delay the 1.25 GHz clock into its buffer, so the final level keeps its
+setup at slow. The design notes give the runs behind each change.
+
+.. list-table:: Schematic serializer (the tree of the CI run of 3c10aec, 48 words) beside the extracted one of this release (runs by hand, 16 words, 95 bits counted on each tap)
+   :header-rows: 1
+
+   * - Figure
+     - tt, schematic / extracted
+     - slow, schematic / extracted
+     - fast, schematic / extracted
+   * - Errors on main, pre and post
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - Setup / hold at 312.5 MHz (share of 3.2 ns)
+     - 0.559 / 0.437, 0.573 / 0.409
+     - 0.583 / 0.412, 0.602 / 0.371
+     - 0.543 / 0.454, 0.553 / 0.434
+   * - Setup / hold at 625 MHz (share of 1.6 ns)
+     - 0.399 / 0.591, 0.361 / 0.622
+     - 0.358 / 0.627, 0.303 / 0.671
+     - 0.422 / 0.569, 0.396 / 0.589
+   * - Setup / hold at 1.25 GHz (share of 0.8 ns)
+     - 0.320 / 0.653, 0.460 / 0.509
+     - 0.246 / 0.720, 0.421 / 0.527
+     - 0.365 / 0.617, 0.461 / 0.512
+   * - Hold of the flip-flop paths into the final mux2
+     - 268.4 / 165.9 ps
+     - 381.3 / 235.4 ps
+     - 192.4 / 121.0 ps (0.151 UI)
+   * - Hold of the b paths at 625 MHz
+     - 420.8 / 456.0 ps
+     - 607.8 / 651.3 ps
+     - 299.5 / 326.0 ps
+   * - Duty-cycle error of the 1.25 GHz clock at the final mux2
+     - 8.8 / 15.2 ps
+     - 5.5 / 28.4 ps
+     - 2.7 / 12.0 ps
+   * - P to N skew at the serializer outputs
+     - 6.3 / 26.2 ps
+     - 10.1 / 126.9 ps
+     - 9.1 / 22.5 ps
+   * - Core power at 2.5 Gb/s
+     - 2.63 / 4.61 mW
+     - 2.32 / 4.03 mW
+     - 3.00 / 5.23 mW
+
+The extracted runs are ``bench/serializer_bench.py``'s deck and measurement with d8 launched at the
+falling edge of ck312, by hand on the extraction of this release. The duty-cycle error misses the
+plan's 10 ps at every corner, and the P to N skew at slow comes from a few transitions where the
+final latches' complement outputs reach the selects after their phase has started (the median skew
+is 18 to 24 ps). Both stand in ``signoff/pending``. The power nearly doubled with the drawn clock
+wiring and the wider clock buffers.
+
+ESD
+---
+
+The lane holds the ESD devices of its driver pair and two diodes between its grounds. It holds no
+clamp on its core pair, so you must provide one.
+
+.. list-table:: ESD devices in the lane
+   :header-rows: 1
+
+   * - Device
+     - Placed between
+     - Count
+     - Drawn
+   * - ``diodevdd_2kv``
+     - pad (anode) and vddq
+     - one at each pad
+     - yes, in the slice
+   * - ``diodevss_2kv``
+     - vssq (anode) and pad
+     - one at each pad
+     - yes, in the slice
+   * - ``nmoscl_4`` rail clamp
+     - vddq and vssq
+     - one
+     - no
+   * - ``diodevss_2kv``
+     - vss (anode) and vssq
+     - one
+     - no
+   * - ``diodevss_2kv``
+     - vssq (anode) and vss
+     - one
+     - no
+
+The ground diodes are needed because the pre-drivers on the core pair drive the gates of the driver
+on the driver pair. Without a path between vss and vssq, a discharge from a core pin to a driver pin
+would have to cross those gates. Each ground diode is the kit's n+ diode in the p substrate, with its
+p+ ring on one ground and its n+ island on the other, so it conducts only once the grounds part by a
+diode drop. The n-well guard ring of each cell goes to the supply paired with the ground of its ring.
+Both grounds also tap the same substrate, so they are joined by its resistance as well, which no
+bench models.
+
+You must place these on the chip:
+
+* a rail clamp across vdd and vss, because the core pair holds only decaps
+* diodes or clamps wherever the chip's other grounds meet vss, because the lane's ground diodes
+  reach only vssq
+
+No discharge was simulated, and the kit's ESD models are DC fits. With the lane's clocks running and
+the driver off, vss and vssq stayed within 3.3 mV of each other over the first 3 ns at tt, slow and
+fast, and neither ground diode conducted more than 2 pA beyond its junction's charging current. The
+lane bench has not been rerun since the ground diodes were added, so the lane figures above come
+from the lane without them.
+
 Area
 ----
 
 The drawn slice measures 528.8 by 173.3 µm (91662 µm² in LVS's count), and a lane holds two. The
-routed logic's die is 182645 µm² (its standard cells 71177 µm², CI run of 3c10aec). The serializer,
-clock buffers, enable drivers, decaps, replicas and comparator front end are not drawn, so the lane's
-whole area is not given. The two slices and the logic's die together take 365969 µm². The enable
+drawn serializer with its clock buffers, clock delay and retiming cell measures 179.0 by 73.2 µm
+(13112 µm²). The routed logic's die is 182645 µm² (its standard cells 71177 µm², CI run of 3c10aec).
+The enable drivers, decaps, replicas and comparator front end are not drawn, so the lane's whole
+area is not given. The two slices, the serializer and the logic's die together take 379081 µm². The enable
 drivers hold 1,203 MOS lines with about 6,264 µm of gate width (a count from the schematic, not an
 area).

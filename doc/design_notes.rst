@@ -147,6 +147,49 @@ Settling bits cannot be shortened
    10 bits. An eye read over bits 17 to 143 was 3.9 mV taller than over bits 40 to 166, so the lane
    keeps 40 settling bits.
 
+Drawn serializer
+----------------
+
+Gated clocks with ten times their wire estimate
+   The clock buffer carried 15 fF on each output for its spine. The first drawing put 145 and
+   152 fF of wiring on c312 and c312b and 148 and 139 fF on c1g25 and c1g25b, because every leaf
+   port ran a Metal3 vertical over the whole cell height and each clock pair ran on adjacent Metal4
+   tracks, with 54 fF between c1g25 and c1g25b alone. The port verticals now span only their own
+   landings, with the level above extending each to its track, and each pair takes two middle
+   tracks of its row with two empty tracks between them and one on each side. The clocks carry 87
+   to 90 fF (c312), 45 fF (c625) and 83 fF (c1g25) of wiring, and the buffer's stages from its gate
+   on are 1.7 times their schematic widths, so that its edges stay near the 60 ps it was sized for.
+
+Serializer paths twice as slow once drawn
+   With every inner net wired, a latch stage took about twice its schematic delay, because the small
+   latches drive 5 to 7 fF of wire on each inner node and up to 30 fF between leaves. The od path
+   from the launching edge grew from 276 to 550 ps at tt, and at slow od and the b paths of the
+   final and 625 MHz mux2 missed their capturing phase (17 to 52 errors on each tap in runs by hand
+   of the serializer bench on the extraction, 16 to 24 words). The delay elements that held the
+   schematic's hold times went: the open latches behind the Ed/Od slaves, the long-channel pair of
+   the 625 MHz mux2 and the open latch on the final mux2's b path. The drawn wire now holds those
+   paths (at least 0.15 of their UI at fast). A mux2's selects sit between the latches that feed
+   them, and the tracks between the device rows, which shortened the verticals.
+
+Final level's setup of 0.19 UI at slow
+   e and o leave the 625 MHz selects about 240 ps after their clock at slow, and the final mux2
+   must take them before the 1.25 GHz clock falls half a period later. Drawn, the final latches
+   needed more than the 150 ps left, and two latch sizes 1.7 times wider did not change that. Two
+   inverters (``cells/clkdelay.spice``) now delay the 1.25 GHz clock into its buffer, which moves
+   the setup at that boundary to 0.42 UI at slow and leaves 0.51 UI of hold at fast. They add
+   duty-cycle error: 15, 28 and 12 ps at tt, slow and fast against the plan's 10 ps (runs by hand of
+   the serializer bench on the extraction, 16 words).
+
+Contacts of the rows either side of a rail
+   The rows are mirrored in turn, so two rows share each rail, and their leaves' tap contacts and
+   Via1 cuts fell a few tens of nm apart. DRC read more than 600 contact bars. The cuts now keep to
+   the 600 nm grid of the cell edges, so that both rows put them in the same places.
+
+Gate contacts of a narrow device
+   The kit draws a 0.15 µm NMOS with its gate 30 nm right of a wider PMOS's, so a column with a
+   shared gate drew two overlapping poly contacts, which DRC read as a contact bar. A column's two
+   gates now share one contact.
+
 Decoupling
 ----------
 

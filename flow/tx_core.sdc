@@ -16,8 +16,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Drivers and loads
-# A d8 bit drives one latch input of the first mux2, 3.4 fF at tt (cells/latch.spice), and the
-# rest of the 10 fF stands for about 50 um of wire to the serializer. Every other output gets the same.
+# An output gets 10 fF, about 50 um of wire and an input, unless its load is known below.
 set_driving_cell -lib_cell sg13g2_buf_4 [all_inputs]
 set_load 0.010 [all_outputs]
 
@@ -33,6 +32,11 @@ set clk312_outside [at_mean_arrival clk312]
 # of its 3.2 ns UI as setup at slow in the serializer bench, and the -min side keeps it from moving
 # before that edge.
 set d8 [get_ports d8*]
+# A d8 bit drives one latch input of the first mux2, 3.4 fF at tt (cells/latch.spice), through up
+# to 36.4 fF of drawn wire in the extracted serializer (d7), and clk_en 20.2 fF of wire to the
+# retiming cell's 1.8 fF.
+set_load 0.040 $d8
+set_load 0.022 [get_ports clk_en]
 set_output_delay -clock clk312 -max [expr {$period / 2 - 1.22}] $d8
 set_output_delay -clock clk312 -min [expr {-$period / 2}] $d8
 

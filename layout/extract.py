@@ -1,4 +1,4 @@
-"""Slice extraction."""
+"""Drawn block extraction."""
 
 import argparse
 import os
@@ -535,7 +535,8 @@ def write(path, cell, ports, wires, inner, devices, capacitors, names):
             raise ExtractError(f"Magic's netlist names a net, {name}, that its .ext lacks")
         return behind.get(final, final)
 
-    lines = [f"* {cell}, extracted by Magic, with the kit's ESD cells and parallel devices merged", f".subckt {cell} {' '.join(ports)}"]
+    lines = [f"* {cell}, extracted by Magic, with the kit's ESD cells and parallel devices merged" if wires else
+             f"* {cell}, extracted by Magic, capacitance only, with parallel devices merged", f".subckt {cell} {' '.join(ports)}"]
     for key, port in WIRES.items():
         if port in inner:
             lines.append(f"R{key.removesuffix('_ohm')} {port} {inner[port]} {wires[key]:.6g}")
@@ -554,6 +555,23 @@ def write(path, cell, ports, wires, inner, devices, capacitors, names):
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(wrapped(line) for line in lines) + "\n")
     return written, placed, loose
+
+
+def net_capacitances(path, nets):
+    """Each net's extracted wiring capacitance to every other net, in fF, and the largest."""
+    totals = dict.fromkeys(nets, 0.0)
+    found = set()
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0][0] in "Cc":
+            for node in words[1:3]:
+                if node in totals:
+                    totals[node] += number(words[3]) * 1e15
+                    found.add(node)
+    if missing := [net for net in nets if net not in found]:
+        raise ExtractError(f"{path} has no capacitor on {', '.join(missing)}")
+    figures = {f"{net}_ff": farads for net, farads in totals.items()}
+    return figures | {"largest_net_ff": max(totals.values())}
 
 
 def wrapped(line, width=120):
@@ -578,7 +596,7 @@ def assemble(ext_text, netlist_text, cell, ports, esd, esd_wanted, wires, out):
     for cell_of, device in removed:
         print(f"extract: dropped Magic's {device.model} inside {cell_of.model} at {cell_of.place}", flush=True)
     names = net_names(classes, ports, esd)
-    inner = inner_names(ports, names)
+    inner = inner_names(ports, names) if wires else {}
     before = len(devices) + len(esd)
     merged = merge(devices) + esd_devices(esd, names, esd_wanted)
     written, placed, loose = write(out, cell, ports, wires, inner, merged, capacitors, names)
@@ -590,14 +608,13 @@ def assemble(ext_text, netlist_text, cell, ports, esd, esd_wanted, wires, out):
         "capacitors": len(placed),
         "floating_nets": len(loose),
         "wiring_ff": sum(one.farads for one in placed) * 1e15,
-        "pad_ff": sum(one.farads for one in placed if inner["pad"] in one.nodes) * 1e15,
-    }
+    } | ({"pad_ff": sum(one.farads for one in placed if inner["pad"] in one.nodes) * 1e15} if "pad" in inner else {})
 
 
 def extract(gds, cell, schematic_path, wires_path, out, folder):
     # A failed run must leave no older netlist for the benches to pick up.
     Path(out).unlink(missing_ok=True)
-    wires = read_wires(wires_path)
+    wires = read_wires(wires_path) if wires_path else {}
     ports, esd_wanted, schematic_lines = schematic(schematic_path, cell)
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -615,19 +632,27 @@ def extract(gds, cell, schematic_path, wires_path, out, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Extract the drawn slice with Magic, with the kit's ESD cells and merged devices")
+    parser = argparse.ArgumentParser(description="Extract a drawn block with Magic, with the kit's ESD cells and merged devices")
     parser.add_argument("--gds", type=Path, default=ROOT / "build" / "layout" / "slice.gds")
     parser.add_argument("--cell", default="slice")
     parser.add_argument("--schematic", type=Path, default=ROOT / "levels" / "slice.spice")
-    parser.add_argument("--wires", type=Path, default=ROOT / "build" / "layout" / "slice_wires.txt")
+    parser.add_argument("--wires", default=str(ROOT / "build" / "layout" / "slice_wires.txt"),
+                        help="the bus and rail resistances the layout script measured, or '' for capacitance only")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "layout" / "slice.extracted.spice")
     parser.add_argument("--dir", type=Path, default=ROOT / "build" / "layout" / "extract")
+    parser.add_argument("--nets", nargs="*", default=[], help="nets whose wiring capacitance is printed")
     args = parser.parse_args(argv)
     try:
-        figures = extract(args.gds, args.cell, args.schematic, args.wires, args.out, args.dir)
+        figures = extract(args.gds, args.cell, args.schematic, Path(args.wires) if args.wires else None, args.out, args.dir)
     except ExtractError as error:
         print(f"extract: FAILED: {error}", file=sys.stderr)
         figures = None
+    if figures is not None and args.nets:
+        try:
+            figures |= net_capacitances(args.out, args.nets)
+        except ExtractError as error:
+            print(f"extract: FAILED: {error}", file=sys.stderr)
+            figures = None
     for name, value in (figures or {}).items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     times = os.times()

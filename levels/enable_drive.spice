@@ -10,8 +10,8 @@
 
 * flop clock, passed only while en_load is high
 Xclock ck312 en_load ck ckb vdd vss clkbuf
-XCck ck vss cparasitic c=20f                             ; spine past the 34 flops, about 130 um, on top of the leaf's own 15 fF
-XCckb ckb vss cparasitic c=20f                           ; as ck
+XCck ck vss cparasitic c=35f                             ; spine past the 34 flops, about 130 um, and the buffer's own outputs
+XCckb ckb vss cparasitic c=35f                           ; as ck
 
 * on and off lines
 Xgate clk_en enr on off vdd vss en_gate

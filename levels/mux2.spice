@@ -6,11 +6,12 @@ xam a ckb ck am amb vdd vss latch
 xas am ck ckb as asb vdd vss latch
 
 * flip-flop and latch on b, so b moves only while ck is low
-* xbd is held open as a delay, because xbs opens on the same clock edge that closes xbl.
+* xbs opens on the same clock edge that closes xbl, and its clock to output with the drawn wire
+* holds bs there. An open delay latch between them, which the schematic needed, made bl miss the
+* select's b phase at slow once drawn.
 xbm b ckb ck bm bmb vdd vss latch
 xbs bm ck ckb bs bsb vdd vss latch
-xbd bsb vdd vss bdb bd vdd vss latch
-xbl bd ckb ck bl blb vdd vss latch
+xbl bs ckb ck bl blb vdd vss latch
 
 * two matched selects from the latches' two outputs
 * Each select passes a while ck is low and b while ck is high, so a leaves first.
@@ -26,12 +27,12 @@ xam a ckb ck am amb vdd vss latch
 xas am ck ckb as asb vdd vss latch
 
 * flip-flop, delay and latch on b
-* The long-channel pair ahead of xbd stretches the b delay to hold 0.15 of this level's UI at fast.
-* Keep the delay under half a period at slow, so bl still changes when xbl opens.
+* The open latch xbd and the drawn wire hold 0.15 of this level's UI at fast. A long-channel pair
+* ahead of xbd, which the schematic needed, kept bl from changing before the select passed b at
+* slow once drawn. Keep the delay under half a period at slow, so bl still changes when xbl opens.
 xbm b ckb ck bm bmb vdd vss latch
 xbs bm ck ckb bs bsb vdd vss latch
-xhd bsb bsbd vdd vss hold_delay len=0.3u
-xbd bsbd vdd vss bdb bd vdd vss latch
+xbd bsb vdd vss bdb bd vdd vss latch
 xbl bd ckb ck bl blb vdd vss latch
 
 * select

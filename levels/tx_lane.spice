@@ -57,4 +57,12 @@ xdecapc11 vdd vss decap
 * rail clamp, one per lane
 xclamp vddq vssq nmoscl_4
 
+* ground diodes, one each way between vss and vssq
+* Both grounds tap the same p substrate. Each cell's PAD pin is an n+ island that its junction
+* keeps apart from that substrate, and the cell's p+ ring ties the substrate around it to the other
+* ground, so current flows only once the grounds part by a diode drop. The n-well guard ring (the
+* cell's VDD pin) goes to the supply paired with the ring's ground.
+xdiodecore vdd vssq vss diodevss_2kv      ; conducts when vssq falls under vss, the pads' 2 kV cell
+xdiodedriver vddq vss vssq diodevss_2kv   ; conducts when vss falls under vssq, the same cell turned round
+
 .ends tx_lane

@@ -310,6 +310,7 @@ def test_return_loss_deck_takes_the_slice_from_the_netlist(tmp_path):
 
 
 def test_idle_deck_instances_match_their_subcircuits(tmp_path):
+    (tmp_path / "cells.spice").write_text("* cells\n")
     deck = blocks.idle_deck(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.2, 104, 106)
     included = [line.split(None, 1)[1] for line in deck.splitlines() if line.startswith(".include")]
     assert all(Path(path).is_file() for path in included if not path.startswith(str(tmp_path)))
@@ -389,3 +390,35 @@ def test_idle_runs_at_typical_only_and_leaves_its_slot_to_deemphasis(tmp_path, m
     assert called["free"] == free
     for figure in ("return_loss_db = 13.0", "model_eye_height_mv = 244.0", "deemph_range_db = 8.1", "cpu_s = "):
         assert figure in printed
+
+
+def test_idle_deck_takes_the_serializer_view_of_the_netlist(tmp_path):
+    print("holding the retiming cell in idle with the serializer in each view")
+    stand_in = (kit.ROOT / "tests" / "cases" / "serializer_extracted.spice").read_text()
+    (tmp_path / "cells.spice").write_text(stand_in)
+    deck = blocks.idle_deck(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.2, 104, 106,
+                            (blocks.idle_state("extracted"),))
+    included = [Path(line.split(None, 1)[1]).name for line in deck.splitlines() if line.startswith(".include")]
+    assert "serializer.spice" not in included and "tx_lane.spice" in included
+    assert "v(xtx.xser.xretime_m1)=0" in deck and "v(xtx.xser.enr)=0" in deck
+    schematic = blocks.idle_state("schematic").split()
+    assert schematic[0] == ".ic" and len(schematic) == 7
+    assert "v(xtx.xser.xretime.s4)=0" in schematic and "v(xtx.xser.xretime.m5)=0" in schematic
+    with pytest.raises(ValueError):
+        blocks.idle_state("nokit")
+
+
+def test_ignored_initial_nodes_are_read_from_the_log():
+    log = ("Warning : IC on non-existent node - xtx.xser.xretime.m1, ignored\n   Please check line .ic ...\n"
+           "Warning : IC on non-existent node - xtx.xser.enr, ignored\n")
+    assert blocks.ignored_initial_nodes(log) == ["xtx.xser.xretime.m1", "xtx.xser.enr"]
+    assert blocks.ignored_initial_nodes("Note: Simulation executed from .control section\n") == []
+
+
+def test_unknown_initial_node_is_only_a_warning_in_ngspice(tmp_path):
+    print("setting an .ic on a node that the netlist does not hold")
+    deck = tmp_path / "ic.sp"
+    deck.write_text("unknown .ic node\n.subckt block a b\nR1 a n1 1k\nR2 n1 b 1k\n.ends block\nV1 in 0 1\n"
+                    "x1 in 0 block\n.ic v(x1.n1)=0 v(x1.xretime_m1)=0\n.control\ntran 1n 4n\n.endc\n.end\n")
+    log = kit.run(deck, tmp_path / "ic.log", timeout=60)
+    assert blocks.ignored_initial_nodes(log) == ["x1.xretime_m1"]

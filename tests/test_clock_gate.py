@@ -149,11 +149,28 @@ def test_flat_wave_gives_no_pulse_to_judge():
 
 def test_deck_holds_three_gates_for_each_enable_timing(tmp_path):
     cell = tmp_path / "clkbuf.spice"
-    cell.write_text("* stand-in\n")
-    path, vdd, stop = clock_gate.deck(tmp_path, "tt", cell)
+    cell.write_text("* stand-in\n.subckt clkbuf ckin en ck ckb vdd vss\n.ends clkbuf\n")
+    path, vdd, stop = clock_gate.deck(tmp_path, "tt", cell, "* schematic serializer in its levels\n")
     text = path.read_text()
+    wires = [line.split() for line in text.splitlines() if line.startswith("XCwire_")]
+    assert len(wires) == 12 and {line[-1] for line in wires} == {"c=15f"}
     assert text.splitlines()[0] == "buckle-tx clock gate bench"
     assert "set num_threads=1" in text
     assert sum(1 for line in text.splitlines() if line.endswith(" clkbuf")) == 6
     assert text.count(clock_gate.stimulus.CONTROL_BUFFER) == 2
     assert vdd == pytest.approx(1.2)
+
+
+def test_deck_takes_the_extracted_wire_and_refuses_a_leaf_without_clkbuf(tmp_path, capsys):
+    print("loading the gates with the stand-in extraction's clock wires")
+    cell = tmp_path / "clkbuf.spice"
+    cell.write_text("* stand-in\n.subckt clkbuf ckin en ck ckb vdd vss\n.ends clkbuf\n")
+    extracted = (clock_gate.kit.ROOT / "tests" / "cases" / "serializer_extracted.spice").read_text()
+    text = clock_gate.deck(tmp_path, "tt", cell, extracted)[0].read_text()
+    assert "Cwire_low312ck low312ck vss 14f" in text.splitlines()
+    assert "Cwire_rtl1g25ckb rtl1g25ckb vss 30f" in text.splitlines()
+    assert "XCwire_" not in text
+    assert "serializer extracted: 312 ck 14.00 fF, 312 ckb 12.50 fF" in capsys.readouterr().out
+    cell.write_text("* stand-in\n")
+    with pytest.raises(ValueError):
+        clock_gate.deck(tmp_path, "tt", cell, extracted)

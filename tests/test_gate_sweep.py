@@ -188,3 +188,78 @@ def test_retimed_margin_takes_the_nearest_edge_in_either_order(order):
     assert clock_gate.retimed_margin([0.5e-9, 1.5e-9][::order], sorted(closing)) == pytest.approx(0.1e-9)
     with pytest.raises(ValueError):
         clock_gate.retimed_margin([], closing)
+
+
+# Wire on the gated outputs
+
+CASES = clock_gate.kit.ROOT / "tests" / "cases"
+STAND_IN = (CASES / "serializer_extracted.spice").read_text()
+LEAF = (clock_gate.kit.ROOT / "cells" / "clkbuf.spice").read_text()
+BARE_LEAF = "\n".join(line for line in LEAF.splitlines() if "cparasitic" not in line)
+FULL_LEAF = BARE_LEAF.replace(".ends clkbuf", "XC1 ck vss cparasitic c=15f\nXC2 ckb vss cparasitic c=15f\n.ends clkbuf")
+
+
+def test_leaf_wire_reads_the_estimate_on_each_branch():
+    assert clock_gate.leaf_wire(FULL_LEAF) == pytest.approx({"ck": 15e-15, "ckb": 15e-15})
+    assert clock_gate.leaf_wire(BARE_LEAF) == {"ck": 0.0, "ckb": 0.0}
+    lopsided = BARE_LEAF.replace(".ends clkbuf", "XC2 ckb vss cparasitic c=30f\n.ends clkbuf")
+    assert clock_gate.leaf_wire(lopsided) == pytest.approx({"ck": 0.0, "ckb": 30e-15})
+    with pytest.raises(ValueError):
+        clock_gate.leaf_wire(STAND_IN)
+    with pytest.raises(ValueError):
+        clock_gate.leaf_wire(BARE_LEAF.replace(".ends clkbuf", "XC1 ck vss cparasitic\n.ends clkbuf"))
+
+
+def test_schematic_view_adds_the_spine_estimate_the_leaf_no_longer_holds():
+    print("adding the schematic's wire with and without the leaf's own estimate")
+    view, added = clock_gate.wire_loads(BARE_LEAF, BARE_LEAF)
+    assert view == "schematic"
+    assert added == pytest.approx({key: 15e-15 for key in clock_gate.NETS})
+    lopsided = BARE_LEAF.replace(".ends clkbuf", "XC2 ckb vss cparasitic c=15f\n.ends clkbuf")
+    _, added = clock_gate.wire_loads(lopsided, lopsided)
+    assert added[("625", "ck")] == pytest.approx(15e-15) and added[("625", "ckb")] == 0.0
+    heavy = BARE_LEAF.replace(".ends clkbuf", "XC1 ck vss cparasitic c=30f\n.ends clkbuf")
+    with pytest.raises(ValueError):
+        clock_gate.wire_loads(heavy, heavy)
+
+
+def test_extracted_view_adds_the_extracted_capacitors_of_each_net():
+    print("adding the stand-in extraction's wire on each gated output")
+    view, added = clock_gate.wire_loads(STAND_IN, BARE_LEAF)
+    assert view == "extracted"
+    expected = {("312", "ck"): 14.0, ("312", "ckb"): 12.5, ("625", "ck"): 20.25, ("625", "ckb"): 19.5,
+                ("1g25", "ck"): 32.0, ("1g25", "ckb"): 30.0}
+    assert added == pytest.approx({key: value * 1e-15 for key, value in expected.items()})
+    # the leaf's own estimate would count the wire twice
+    with pytest.raises(ValueError):
+        clock_gate.wire_loads(STAND_IN, BARE_LEAF.replace(".ends clkbuf", "XC1 ck vss cparasitic c=15f\n.ends clkbuf"))
+    with pytest.raises(ValueError):
+        clock_gate.wire_loads(STAND_IN.replace("C5 c1g25 vss 30f\n", "").replace("C6 c1g25 c1g25b 2f\n", ""), BARE_LEAF)
+
+
+def test_wire_lines_name_each_output_in_its_view():
+    _, added = clock_gate.wire_loads(STAND_IN, BARE_LEAF)
+    lines = clock_gate.wire_lines("g3_", "extracted", added)
+    assert "Cwire_g3_312ck g3_312ck vss 14f" in lines and "Cwire_g3_1g25ckb g3_1g25ckb vss 30f" in lines
+    assert len(lines) == 6
+    _, added = clock_gate.wire_loads(FULL_LEAF, BARE_LEAF)
+    lines = clock_gate.wire_lines("rtl", "schematic", added)
+    assert "XCwire_rtl625ckb rtl625ckb vss cparasitic c=15f" in lines and len(lines) == 6
+    _, added = clock_gate.wire_loads(FULL_LEAF, FULL_LEAF)
+    assert clock_gate.wire_lines("g0_", "schematic", added) == []
+
+
+def test_gate_deck_carries_the_wire_of_the_netlist_view(tmp_path, capsys):
+    print("writing a clock gate deck on the stand-in extraction")
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text(BARE_LEAF + "\n" + STAND_IN)
+    trials = clock_gate.plan([-100e-12, 0.0])[0]
+    (tmp_path / "gate0").mkdir()
+    path, _ = clock_gate.deck(header, netlist, tmp_path / "gate0", VDD, trials)
+    text = path.read_text()
+    assert "Cwire_g0_625ckb g0_625ckb vss 19.5f" in text.splitlines()
+    assert "serializer extracted: 312 ck 14.00 fF" in capsys.readouterr().out
+    netlist.write_text(FULL_LEAF)
+    text = clock_gate.deck(header, netlist, tmp_path / "gate0", VDD, trials)[0].read_text()
+    assert "Cwire" not in text

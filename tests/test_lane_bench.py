@@ -173,13 +173,78 @@ def test_probed_moves_one_terminal_behind_a_zero_volt_source():
 
 def test_lane_levels_carry_every_probe(tmp_path):
     print("rewriting the serializer and lane levels with their probes")
-    texts = {path.name: path.read_text() for path in lane.level_paths(tmp_path)}
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(path.read_text() for path in sorted((kit.ROOT / "cells").glob("*.spice"))))
+    files, view = lane.included(netlist, tmp_path)
+    assert view == "schematic" and files[0] == netlist.resolve()
+    texts = {path.name: path.read_text() for path in files[1:]}
+    assert [path.name for path in files[1:]] == ["mux2.spice", "serializer.spice", "enable_drive.spice", "tx_lane.spice"]
+    assert all(path.parent == tmp_path.resolve() for path in files[1:])
+    assert not any(line.lower().startswith(".include") for text in texts.values() for line in text.splitlines())
     for level, path, instances in lane.PROBED:
-        text = texts["probed_" + Path(level).name]
+        text = texts[Path(level).name]
         for instance in instances:
             assert f"vprobe_{instance} vdd_probe_{instance} vdd 0" in text.splitlines()
-            assert lane.probe_vector(path, instance) in lane.SAVED
+            assert lane.probe_vector(path, instance) in lane.saved("schematic")
     assert len(set(lane.CLOCKS + lane.SLICES + [lane.SERIALIZER])) == 6
+
+
+def test_schematic_serializer_in_the_netlist_gets_its_probes_in_a_copy(tmp_path):
+    print("probing the clock buffers of a schematic serializer that the netlist holds")
+    netlist = tmp_path / "cells.spice"
+    schematic = kit.without_includes("\n".join((kit.ROOT / name).read_text() for name in kit.SERIALIZER_LEVELS))
+    netlist.write_text("".join(path.read_text() for path in sorted((kit.ROOT / "cells").glob("*.spice"))) + schematic)
+    files, view = lane.included(netlist, tmp_path)
+    assert view == "schematic"
+    assert files[0] == (tmp_path / "probed_cells.spice").resolve()
+    assert [path.name for path in files[1:]] == ["enable_drive.spice", "tx_lane.spice"]
+    lines = files[0].read_text().splitlines()
+    for instance in ("xck312", "xck625", "xck1g25"):
+        assert f"vprobe_{instance} vdd_probe_{instance} vdd 0" in lines
+    assert netlist.read_text().count("vprobe") == 0
+
+
+def test_extracted_serializer_leaves_out_its_level_and_the_clock_probes(tmp_path, capsys):
+    print("writing a lane deck around the stand-in extracted serializer")
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n" + (CASES / "serializer_extracted.spice").read_text())
+    files, view = lane.included(netlist, tmp_path)
+    assert view == "extracted"
+    assert [path.name for path in files] == ["cells.spice", "mux2.spice", "enable_drive.spice", "tx_lane.spice"]
+    bits, _, _ = recorded_wake()
+    run = logic.parse_wake((CASES / "wake_run.log").read_text())
+    run["rise"], run["enabled"] = logic.check_wake(run)
+    schedule = lane.pin_schedule(run["clocks"], run["rise"], lane.START, (2.8e-9, 2.6e-9))
+    stop = lane.START + (len(bits) + lane.TAIL_UI) * UI
+    text = lane.deck(header, netlist, tmp_path, VDD, bits, schedule, lane.START, stop).read_text()
+    written = next(line for line in text.splitlines() if line.startswith("wrdata ")).split()[2:]
+    assert written == lane.saved("extracted")
+    assert not set(lane.CLOCKS) & set(written)
+    assert lane.SERIALIZER in written and "v(xtx.xser.c1g25b)" in written
+    assert "serializer.spice" not in text and "vprobe_xck312" not in text and "vprobe_xser" in text
+
+
+def test_saved_vectors_name_the_final_clocks_in_each_view():
+    assert lane.final_clocks("extracted") == lane.final_clocks("schematic") == ["v(xtx.xser.c1g25)",
+                                                                               "v(xtx.xser.c1g25b)"]
+    assert len(lane.saved("schematic")) == len(lane.saved("extracted")) + 3
+    assert lane.SAVED == lane.saved("schematic")
+    with pytest.raises(ValueError):
+        lane.saved("nokit")
+
+
+def test_setting_by_hand_writes_and_names_the_serializer_view(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setattr(kit, "EXTRACTED_SERIALIZER", tmp_path / "none.spice")
+    _, netlist, _, _, _ = lane.setting("tt", tmp_path / "run")
+    assert "serializer: schematic" in capsys.readouterr().out.splitlines()
+    assert {"serializer", "mux2", "slice", "clkbuf"} <= set(kit.subcircuits(netlist.read_text()))
+    monkeypatch.setattr(kit, "EXTRACTED_SERIALIZER", CASES / "serializer_extracted.spice")
+    _, netlist, _, _, _ = lane.setting("tt", tmp_path / "run")
+    assert "serializer: extracted" in capsys.readouterr().out.splitlines()
+    assert lane.view_of(netlist) == "extracted"
+    assert "mux2" not in kit.subcircuits(netlist.read_text())
 
 
 def test_probe_current_has_the_supply_sign_inside_nested_instances(tmp_path):
@@ -229,6 +294,22 @@ def test_energy_split_of_known_currents():
     doubled = lane.energy_split(time_s, VDD, split_columns(time_s, {lane.CLOCKS[2]: 2e-3}), start, stop, UI)
     assert doubled["clocks"] == pytest.approx(2.75e-3 * joules, rel=1e-3)
     assert doubled["serializer"] == pytest.approx(0.25e-3 * joules, rel=1e-3)
+
+
+def test_energy_split_without_clock_probes_leaves_the_clocks_in_the_serializer():
+    print("splitting the energy of known draws without the clock buffers' probes")
+    time_s = np.arange(0, 40 * UI + STEP / 2, STEP)
+    start, stop = 4 * UI, 36 * UI
+    columns = split_columns(time_s)
+    for name in lane.CLOCKS:
+        del columns[name]
+    parts = lane.energy_split(time_s, VDD, columns, start, stop, UI, clocks=False)
+    joules = VDD * UI
+    assert "clocks" not in parts
+    assert parts["serializer"] == pytest.approx(3e-3 * joules, rel=1e-3)
+    assert parts["driver"] == pytest.approx(10e-3 * joules, rel=1e-3)
+    with pytest.raises(KeyError):
+        lane.energy_split(time_s, VDD, columns, start, stop, UI)
 
 
 def test_energy_split_refuses_a_reversed_or_missing_probe():

@@ -346,8 +346,11 @@ def test_lane_supply_parts_follow_tx_lane():
     parts = lane.supply_parts()
     assert sum(line.endswith(" decap") for line in parts) == 14
     assert parts.count("xclamp vddq vssq nmoscl_4") == 1
-    with pytest.raises(ValueError, match="no rail clamp"):
+    assert "xdiodecore vdd vssq vss diodevss_2kv" in parts and "xdiodedriver vddq vss vssq diodevss_2kv" in parts
+    with pytest.raises(ValueError, match="no nmoscl_4"):
         lane.supply_parts(CASES / "transitions_lane_no_clamp.spice")
+    with pytest.raises(ValueError, match="each way"):
+        lane.supply_parts(CASES / "transitions_lane_one_ground_diode.spice")
 
 
 def test_deck_puts_the_enable_drivers_between_the_pins_and_the_slices(tmp_path):

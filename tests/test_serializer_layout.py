@@ -1,0 +1,83 @@
+"""Leaf tables, placement and track levels of the drawn serializer."""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from layout import serializer
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = {"latch": "latch", "sel2": "sel2", "clkbuf": "clkbuf", "en_retime": "en_retime",
+           "hold_delay_long": "hold_delay", "clkdelay": "clkdelay"}
+LENGTHS = {"hold_delay_long": 0.8}
+
+
+def schematic_devices(path, length=None):
+    """{instance: (drain, gate, source, w um, l um, fingers)} of a leaf's transistors."""
+    found = {}
+    for name, drain, gate, source, w, l, fingers in re.findall(
+            r"^(X[PN]\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sg13_lv_[np]mos\s+w=([\d.]+)u\s+l=(\S+?)u?\s+ng=(\d+)", path.read_text(), re.M):
+        found[name] = (drain, gate, source, float(w), length if l.startswith("{") else float(l), int(fingers))
+    return found
+
+
+def drawn_devices(columns):
+    drawn = {}
+    for column in columns:
+        for device in column:
+            if device is not None:
+                drawn[device[0]] = device
+    return drawn
+
+
+@pytest.mark.parametrize("leaf", sorted(SOURCES))
+def test_drawn_leaf_matches_its_schematic(leaf):
+    columns, _ = serializer.LEAVES[leaf]
+    drawn = drawn_devices(columns)
+    wanted = schematic_devices(ROOT / "cells" / f"{SOURCES[leaf]}.spice", LENGTHS.get(leaf))
+    assert sorted(drawn) == sorted(wanted)
+    for name, (drain, gate, source, width, length, fingers) in wanted.items():
+        _, drawn_width, drawn_fingers, strips, drawn_gate, *rest = drawn[name]
+        assert (drawn_width, drawn_fingers, drawn_gate) == (width, fingers, gate), name
+        assert (rest[0] if rest else 0.13) == length, name
+        assert set(strips) == {drain, source} and all(one != two for one, two in zip(strips, strips[1:])), name
+
+
+def test_leaf_ports_follow_the_schematic_order():
+    for leaf, (_, ports) in serializer.LEAVES.items():
+        text = (ROOT / "cells" / f"{SOURCES[leaf]}.spice").read_text()
+        header = re.search(r"^\.subckt\s+\w+\s+(.*)$", text, re.M)[1].split()
+        assert [word for word in header if "=" not in word] == ports + ["vdd", "vss"], leaf
+
+
+def test_every_leaf_of_the_schematic_is_placed_once():
+    leaves = serializer.instances()
+    assert len(leaves) == 4 * 8 + 2 * 7 + 4 + 3 * 7 + 3 + 1 + 1
+    placed = [path for group in (entry for row in serializer.ROWS for entry in row)
+              for path in leaves if path == group or path.startswith(group + ".")]
+    assert sorted(placed) == sorted(leaves)
+    assert leaves["xm0.xhd"][0] == "hold_delay_long" and "xme.xhd" not in leaves
+    assert leaves["xpost.xselp"][1] == {"a": "xpost_asb", "b": "xpost_blb", "s": "c1g25b", "sb": "c1g25", "y": "post_p",
+                                        "vdd": "vdd", "vss": "vss"}
+
+
+def test_tracks_take_the_lowest_free_level():
+    spans = {"a": (0, 1000), "b": (500, 2000), "c": (1300, 3000), "d": (2300, 2500)}
+    levels = serializer.assign(spans, [10, 20, 30], lambda net: range(3))
+    assert levels == {"a": 10, "b": 20, "c": 10, "d": 20}
+
+
+def test_tracks_keep_their_space():
+    levels = serializer.assign({"a": (0, 1000), "b": (1100, 2000)}, [10, 20], lambda net: range(2))
+    assert levels == {"a": 10, "b": 20}
+
+
+def test_tracks_from_the_top_when_asked():
+    levels = serializer.assign({"a": (0, 1000), "b": (0, 1000)}, [10, 20, 30], lambda net: range(2, -1, -1))
+    assert levels == {"a": 30, "b": 20}
+
+
+def test_no_free_track_fails():
+    with pytest.raises(ValueError, match="no free track"):
+        serializer.assign({"a": (0, 1000), "b": (500, 1500)}, [10], lambda net: range(1))

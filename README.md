@@ -34,10 +34,12 @@ with one rsil resistor between the inner drains and the pad.
 The driver sides and pads in every transistor figure below are the drawn driver-plus-pad slice,
 extracted: `make layout` draws it (`layout/slice.py`) and extracts it with the project's own script
 (`layout/extract.py`, Magic's capacitance with the kit's ESD cells and the drawn bus and rail
-resistance), and signoff checks that the extraction matches the schematic. The other blocks (mux
-tree, clock buffers, enable drivers, decaps, replicas and comparator front end) are not drawn and stay schematics
-with estimated wire loads. The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) sets these
-figures beside the schematic ones from before the slice was drawn.
+resistance), and signoff checks that the extraction matches the schematic. The serializer with its
+clock buffers, clock delay and `clk_en` retiming cell is drawn too (`layout/serializer.py`, 179.0 by
+73.2 µm) and extracted with its wiring capacitance only. The other blocks (enable drivers, decaps,
+replicas and comparator front end) are not drawn and stay schematics with estimated wire loads.
+The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) sets these figures beside the schematic
+ones from before each block was drawn.
 
 The lane figures come from the `lane` bench in the `bash .ci/run` run of commit 3c10aec (`signoff run`
 at each corner; `signoff sim signoff/buckle_tx.toml lane` runs the same bench). At each corner the lane bench first
@@ -138,10 +140,17 @@ violation and matches its schematic in LVS (235 devices and 59 ports). It measur
 port to farthest column, as `make layout` computes them from the drawn metal. `doc/slice_layout.png`
 shows it.
 
+The drawn serializer (`signoff run signoff/serializer.toml`) passes the same DRC deck and matches its
+schematic in LVS (997 devices and 21 ports). It measures 179.0 by 73.2 µm (13112 µm²), and its gated
+clocks carry 83 to 90 fF (1.25 GHz and 312.5 MHz) and 45 fF (625 MHz) of extracted wiring each.
+Drawing it doubled the latches' delays, so the schematic's delay elements on three hold paths went,
+the clock buffers grew by 1.7 times and a clock delay now keeps the final level's setup at slow (the
+design notes). `doc/serializer_layout.png` shows it.
+
 The plots are `doc/lane_eye_tt.png` and `doc/lane_eye_slow.png` (the far-end eyes of the schematic
 lane before the slice was drawn, drawn by `buckle.eye.plot`), `doc/bathtub.png` (the model at tt,
 `make bathtub`), `doc/training_trace.png` (one calibration on the model, `make trace-plot`),
-`doc/channel_loss.png` and `doc/slice_layout.png` (`make layout-plot`). The datasheet gives every
+`doc/channel_loss.png`, `doc/slice_layout.png` and `doc/serializer_layout.png` (`make layout-plot`). The datasheet gives every
 figure with its run, met or not, with the serializer and driver benches, the d8 window, the
 temperature drift and the crossed corners.
 
@@ -313,9 +322,12 @@ In the CI run of 3c10aec `signoff run` ended in `SIGNOFF PASS` for `signoff/buck
 `signoff/serializer.toml` and `signoff/zcal_front.toml`, whose drawings do not exist yet.
 `signoff/pending` holds what is not met, and CI prints it:
 
-- `serializer:spec:serializer_margin`, `serializer_drawing`, `zcal_front:spec:front_end_error` and
-  `zcal_front_drawing`: the serializer and the calibration front end are not drawn yet, so their
-  configurations have no layout, their DRC, LVS and pex print N/A, and their benches do not exist.
+- `zcal_front:spec:front_end_error` and `zcal_front_drawing`: the calibration front end is not
+  drawn yet, so its configuration has no layout, its DRC, LVS and pex print N/A, and its bench does
+  not exist.
+- `serializer_clock`: the drawn serializer's 1.25 GHz clock has 12.0 to 28.4 ps of duty-cycle
+  error at the final mux2 and its outputs 22.5 to 126.9 ps of P to N skew (runs by hand), against
+  the plan's 10 ps each.
 - `review_I4`: a review case whose test comes with the drawn front end.
 - `die_pad`: 1.26 to 1.28 pF against the plan's 0.8 pF (the return-loss row is met).
 - `lane_cpu`: 5.2 to 6.1 CPU seconds a bit in the CI run of 3c10aec against the plan's 3 s a bit, with the enable drivers in the lane.
@@ -355,10 +367,11 @@ To run the lane at the typical corner, print its errors and eye and write an eye
 make lane
 ```
 
-On a fresh clone `make lane` first draws and extracts the slice (`make layout-slice`, about a minute)
-and routes the logic (`make flow`, about seven minutes on four threads), because the lane simulates
-the extracted slice and switches `clk_en` and the enables at the routed logic's latest arrival. It
-redraws the slice whenever a cell, level or layout script is newer than the extraction.
+On a fresh clone `make lane` first draws and extracts the slice and the serializer (`make
+layout-slice` and `make layout-serializer`, about a minute) and routes the logic (`make flow`, about
+seven minutes on four threads), because the lane simulates the extracted blocks and switches
+`clk_en` and the enables at the routed logic's latest arrival. It redraws a block whenever a cell,
+level or layout script is newer than its extraction.
 On a fresh clone of commit 90f81ee, before the enable drivers, `make lane` drew and extracted the
 slice, routed the logic and printed that commit's tt column: 0 errors in 127 bits, 284.90 mV and
 0.856 UI, 7.895 pJ a bit, with 2.82 CPU seconds a bit for the transistor lane. It has not been run
@@ -379,9 +392,9 @@ step, `make enable-drive` switches every enable group through the enable drivers
 holds the clocks still with the enable flops set on, `make drift` holds and tracks the codes from -40 to 125 °C at the three processes,
 `make zcal-quiet` runs the zcal bench without the lane's supply noise, `make supply-noise` measures
 that noise again from three lane runs, and `make ramp-tables` regenerates the logic bench's replica
-tables. `make layout` draws and extracts the slice and
+tables. `make layout` draws and extracts the slice and the serializer, and
 `make flow` routes the logic. `make layout` builds every drawn block, each on a target of its own
-(`make layout-slice`), so a planted fault rebuilds only its block. `make current-density CORNER=...`
+(`make layout-slice`, `make layout-serializer`), so a planted fault rebuilds only its block. `make current-density CORNER=...`
 reruns the lane with every rsil current saved. `make check` runs the tests, the layout with the sign-off of the drawn
 blocks (`signoff/slice.toml`, `signoff/serializer.toml`) and the flow side by side, and then signs off
 the lane (`signoff/buckle_tx.toml`), whose `blocks` bench reads the routed logic. The benches run by hand
