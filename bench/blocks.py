@@ -32,14 +32,17 @@ IDLE_OPTIONS = (".option klu",)
 
 # The retiming cell's flops have two operating points, and one of them enables the clock buffers
 # until the first clk_en low has passed through, so the run starts from the state that idle holds.
-IDLE_NODES = ("xretime.m1", "xretime.s1", "xretime.m3", "xretime.s4", "xretime.m5", "enr")
+# enr is a port of the serializer, so it is set on the lane's net of that name in either view.
+IDLE_NODES = ("xretime.m1", "xretime.s1", "xretime.m3", "xretime.s4", "xretime.m5")
+IDLE_LANE_NODES = ("enr",)
 IDLE_CORNERS = ("tt",)
 FLOW_WORK = kit.ROOT / "build" / "flow"
 
 
 def idle_state(view):
     """The .ic line that holds the retiming cell in idle, with the serializer in a view."""
-    return ".ic " + " ".join(f"v(xtx.xser.{kit.serializer_node(node, view)})=0" for node in IDLE_NODES)
+    inner = [f"v(xtx.xser.{kit.serializer_node(node, view)})=0" for node in IDLE_NODES]
+    return ".ic " + " ".join(inner + [f"v(xtx.{node})=0" for node in IDLE_LANE_NODES])
 
 
 def ignored_initial_nodes(log):

@@ -44,7 +44,7 @@ so each of them runs at a crossing by hand too (``python3 bench/driver_bench.py 
 Running
 -------
 
-To run every block bench at every crossing, two at a time with one ngspice each::
+To run every block bench at every crossing, two at a time::
 
    make crossed
 
@@ -53,8 +53,10 @@ bench's whole output in ``output.txt``. It writes ``build/crossed/results.json``
 start and end times, and the modification time of every source in ``cells/``, ``levels/``,
 ``bench/`` and ``buckle/`` at the start) and ``build/crossed/table.rst``. It exits non-zero when a run
 fails to finish or misses a judged figure. ``make crossed CROSSED_BENCHES="driver serializer"`` runs
-only those benches. The runner prints the files that changed while it ran, and a run that overlaps
-such a change must be repeated.
+only those benches. Every bench runs one ngspice at a time except blocks, which runs up to three.
+Note that ``make crossed`` first rebuilds the slice or serializer layout and its extraction when a
+source of it is newer than the extracted netlist. The runner prints the files that changed while it
+ran, and a run that overlaps such a change must be repeated.
 
 .. list-table:: Benches and their settings
    :header-rows: 1
@@ -125,18 +127,25 @@ the plan's budgets.
        ``model_eye_width``
 
 The serializer's flop-to-flop hold (``hold_flop*``), its P to N skew and edges, and the driver's
-edges and currents are recorded in ``results.json`` without a limit.
+edges and currents are recorded in ``results.json`` without a limit. The serializer configuration's
+own row ``serializer_margin`` is not judged here, because the runner reads only the lane's limits and
+the 10-word run does not print ``margin_ui``.
 
 Results
 -------
 
-The runs below ran from 05:20 to 05:47 UTC on 20 December 2026, with every source in ``cells/`` and
-``levels/`` as last changed at 05:00 UTC. Only ``buckle/lane.py`` changed during them (05:46 UTC),
-after every blocks run had loaded it. The driver bench gained progress lines at 06:00 UTC, and a
-rerun at every crossing from 06:09 UTC printed the same figures.
-``levels/tx_lane.spice`` gained a second decap leaf on the driver pair at 06:40 UTC, after these runs;
-it bears only on the idle power of the blocks runs, which no crossing judges.
-Margins are shares of each stage's UI. Every figure comes from the schematic.
+The runs below ran from 19:51 to 20:11 UTC on 21 December 2026 on the extracted slice
+(``build/layout/slice.extracted.spice``, built at 19:51 UTC) and the extracted serializer
+(``build/layout/serializer.extracted.spice``, built at 19:49 UTC), with the back-to-back diodes
+between vss and vssq in the lane and the resized clock buffers. Up to four benches ran at a time, as
+two runners of two jobs each (the serializer, and the driver followed by zcal), because the runner
+accepts at most two jobs. The blocks runs followed on a runner of one job once only the serializer at
+``slow_cold`` was still running, because each of them runs up to three ngspice at once. The three
+runners wrote to ``build/crossed/serializer_pair/``, ``build/crossed/driver_zcal_pair/`` and
+``build/crossed/blocks_single/``, each with its own ``results.json`` and ``table.rst``. No source in
+``cells/``, ``levels/``, ``bench/`` or ``buckle/`` changed during the runs. ``layout/serializer.py``
+changed at 19:53 UTC without moving a shape (an XOR of the layout it draws against the 19:49 one is
+empty), so the serializer figures hold for the committed drawing. Margins are shares of each stage's UI.
 
 .. list-table:: driver
    :header-rows: 1
@@ -148,40 +157,40 @@ Margins are shares of each stage's UI. Every figure comes from the schematic.
      - ``ff_wcs``
      - Limit
    * - N_pu / N_pd
-     - 119 / 125
-     - 102 / 119
-     - 136 / 144
-     - 80 / 86
+     - 120 / 129
+     - 103 / 121
+     - 137 / 148
+     - 81 / 88
      -
    * - Z_pu / Z_pd
-     - 50.17 / 50.01 Ω
-     - 49.81 / 49.95 Ω
-     - 50.02 / 50.10 Ω
-     - 49.81 / 49.97 Ω
+     - 50.71 / 50.37 Ω
+     - 50.28 / 50.58 Ω
+     - 50.58 / 50.39 Ω
+     - 50.14 / 50.26 Ω
      - 45 to 55 Ω
    * - De-emphasis reach / largest step
-     - 8.07 / 0.71 dB
-     - 8.07 / 0.87 dB
-     - 8.20 / 0.64 dB
-     - 8.06 / 1.16 dB
+     - 8.41 / 0.76 dB
+     - 8.44 / 0.85 dB
+     - 8.25 / 0.63 dB
+     - 8.79 / 1.12 dB
      - ≥ 8 dB / ≤ 1.5 dB
    * - Die-pad capacitance
-     - 784.0 fF
-     - 767.1 fF
-     - 772.5 fF
-     - 774.8 fF
+     - 1269.7 fF
+     - 1271.9 fF
+     - 1277.3 fF
+     - 1260.4 fF
      -
    * - Pad rise / fall into 50 Ω
-     - 61.0 / 60.6 ps
-     - 51.9 / 57.5 ps
-     - 59.8 / 64.6 ps
-     - 48.6 / 52.2 ps
+     - not measured
+     - not measured
+     - not measured
+     - not measured
      -
    * - CPU time
-     - 194 s
-     - 179 s
-     - 194 s
-     - 187 s
+     - not printed, 78 s before the stop
+     - not printed, 72 s before the stop
+     - not printed, 78 s before the stop
+     - not printed, 80 s before the stop
      -
 
 .. list-table:: serializer
@@ -200,46 +209,46 @@ Margins are shares of each stage's UI. Every figure comes from the schematic.
      - 0, 0, 0
      - 0
    * - Setup / hold at 312.5 MHz
-     - 0.579 / 0.418
-     - 0.556 / 0.440
-     - 0.583 / 0.413
-     - 0.544 / 0.454
+     - 0.599 / 0.377
+     - 0.567 / 0.416
+     - 0.602 / 0.371
+     - 0.553 / 0.434
      - ≥ 0.15
    * - Setup / hold at 625 MHz
-     - 0.360 / 0.622
-     - 0.397 / 0.588
-     - 0.358 / 0.628
-     - 0.421 / 0.570
+     - 0.314 / 0.668
+     - 0.364 / 0.613
+     - 0.305 / 0.673
+     - 0.396 / 0.589
      - ≥ 0.15
    * - Setup / hold at 1.25 GHz
-     - 0.257 / 0.710
-     - 0.316 / 0.649
-     - 0.250 / 0.721
-     - 0.362 / 0.619
+     - 0.442 / 0.521
+     - 0.442 / 0.517
+     - 0.421 / 0.527
+     - 0.462 / 0.512
      - ≥ 0.15
    * - Duty-cycle error at the final mux2
-     - 7.6 ps
-     - 13.2 ps
-     - 3.9 ps
-     - 5.1 ps
+     - 22.9 ps
+     - 22.6 ps
+     - 28.4 ps
+     - 12.0 ps
      - ≤ 10 ps
    * - Duty-cycle error of the bench clock
-     - 11.2 ps
-     - 4.8 ps
-     - 9.7 ps
-     - 4.8 ps
+     - 10.6 ps
+     - 6.0 ps
+     - 8.2 ps
+     - 5.2 ps
      -
    * - P to N skew at the outputs
-     - 11.1 ps
-     - 12.7 ps
-     - 8.5 ps
-     - 7.6 ps
+     - 104.1 ps
+     - 34.4 ps
+     - 126.0 ps
+     - 21.5 ps
      -
    * - CPU time
-     - 580 s
-     - 205 s
-     - 189 s
-     - 234 s
+     - 926 s
+     - 238 s
+     - 229 s
+     - 352 s
      -
 
 .. list-table:: zcal
@@ -252,28 +261,28 @@ Margins are shares of each stage's UI. Every figure comes from the schematic.
      - ``ff_wcs``
      - Limit
    * - N_pu / N_pd
-     - 118 / 124
-     - 103 / 120
-     - 137 / 145
-     - 80 / 87
+     - 119 / 125
+     - 104 / 121
+     - 139 / 147
+     - 81 / 88
      -
    * - Z_pu / Z_pd
-     - 50.59 / 50.40 Ω
-     - 49.33 / 49.56 Ω
-     - 49.65 / 49.76 Ω
-     - 49.81 / 49.38 Ω
+     - 51.14 / 51.95 Ω
+     - 49.80 / 50.58 Ω
+     - 49.86 / 50.73 Ω
+     - 50.14 / 50.26 Ω
      - 45 to 55 Ω
    * - Search error, PU / PD steps
      - -2 / -2
      - 1 / 0
-     - 0 / -1
+     - 1 / 0
      - 0 / 0
      -
    * - CPU time
-     - 40 s
-     - 36 s
-     - 38 s
-     - 40 s
+     - 53 s
+     - 48 s
+     - 50 s
+     - 56 s
      -
 
 .. list-table:: blocks
@@ -286,46 +295,46 @@ Margins are shares of each stage's UI. Every figure comes from the schematic.
      - ``ff_wcs``
      - Limit
    * - N_pu / N_pd
-     - 118 / 124
-     - 103 / 120
-     - 137 / 145
-     - 80 / 87
+     - 119 / 125
+     - 104 / 121
+     - 139 / 147
+     - 81 / 88
      -
    * - De-emphasis reach / largest step
-     - 8.37 / 0.79 dB
-     - 8.05 / 0.62 dB
-     - 8.05 / 0.53 dB
-     - 8.49 / 1.07 dB
+     - 8.26 / 0.78 dB
+     - 8.38 / 0.58 dB
+     - 8.19 / 0.60 dB
+     - 8.32 / 1.04 dB
      - ≥ 8 dB / ≤ 1.5 dB
    * - Return loss
-     - 13.52 dB
-     - 15.79 dB
-     - 14.54 dB
-     - 15.60 dB
+     - 12.23 dB
+     - 13.10 dB
+     - 12.76 dB
+     - 12.94 dB
      - ≥ 12 dB
    * - Idle power
-     - 0.0052 mW
-     - 0.2845 mW
-     - 0.0208 mW
-     - 0.1188 mW
+     - not simulated
+     - not simulated
+     - not simulated
+     - not simulated
      - 0.5 mW at tt only
    * - Model eye height / width, 14 dB
-     - 245.8 mV / 0.832 UI
-     - 236.9 mV / 0.831 UI
-     - 242.0 mV / 0.833 UI
-     - 266.9 mV / 0.828 UI
+     - 236.2 mV / 0.831 UI
+     - 231.0 mV / 0.831 UI
+     - 231.2 mV / 0.832 UI
+     - 262.6 mV / 0.827 UI
      - ≥ 40 mV / ≥ 0.35 UI
    * - Model eye height, 16 dB (stretch)
-     - 199.1 mV
-     - 192.1 mV
-     - 196.7 mV
-     - 212.9 mV
+     - 191.0 mV
+     - 186.2 mV
+     - 188.6 mV
+     - 208.5 mV
      - ≥ 0 mV
    * - CPU time
-     - 309 s
-     - 164 s
-     - 205 s
-     - 163 s
+     - 159 s
+     - 131 s
+     - 135 s
+     - 107 s
      -
 
 .. list-table:: Verdicts
@@ -338,112 +347,135 @@ Margins are shares of each stage's UI. Every figure comes from the schematic.
      - Reason
    * - driver
      - ``slow_cold``
-     - 05:20
-     - pass
-     - every judged figure met
-   * - driver
-     - ``fast_hot``
-     - 05:20
-     - pass
-     - every judged figure met
-   * - driver
-     - ``ss_bcs``
-     - 05:23
-     - pass
-     - every judged figure met
-   * - driver
-     - ``ff_wcs``
-     - 05:23
-     - pass
-     - every judged figure met
-   * - serializer
-     - ``slow_cold``
-     - 05:26
-     - pass
-     - every judged figure met
-   * - serializer
-     - ``fast_hot``
-     - 05:26
+     - 19:52
      - fail
-     - dcd_1g25_ps above 10 (plan budget)
+     - stopped in the edge transient, no vector ``v(xside.sigb6)``
+   * - driver
+     - ``fast_hot``
+     - 19:52
+     - fail
+     - stopped in the edge transient, no vector ``v(xside.sigb6)``
+   * - driver
+     - ``ss_bcs``
+     - 19:54
+     - fail
+     - stopped in the edge transient, no vector ``v(xside.sigb6)``
+   * - driver
+     - ``ff_wcs``
+     - 19:54
+     - fail
+     - stopped in the edge transient, no vector ``v(xside.sigb6)``
+   * - serializer
+     - ``slow_cold``
+     - 19:51
+     - fail
+     - dcd_1g25_ps 22.9 ps, above 10 (plan budget)
+   * - serializer
+     - ``fast_hot``
+     - 19:51
+     - fail
+     - dcd_1g25_ps 22.6 ps, above 10 (plan budget)
    * - serializer
      - ``ss_bcs``
-     - 05:30
-     - pass
-     - every judged figure met
+     - 19:55
+     - fail
+     - dcd_1g25_ps 28.4 ps, above 10 (plan budget)
    * - serializer
      - ``ff_wcs``
-     - 05:33
-     - pass
-     - every judged figure met
+     - 19:59
+     - fail
+     - dcd_1g25_ps 12.0 ps, above 10 (plan budget)
    * - zcal
      - ``slow_cold``
-     - 05:36
+     - 19:56
      - pass
      - every judged figure met
    * - zcal
      - ``fast_hot``
-     - 05:37
+     - 19:57
      - pass
      - every judged figure met
    * - zcal
      - ``ss_bcs``
-     - 05:37
+     - 19:58
      - pass
      - every judged figure met
    * - zcal
      - ``ff_wcs``
-     - 05:37
+     - 19:58
      - pass
      - every judged figure met
    * - blocks
      - ``slow_cold``
-     - 05:38
+     - 20:05
      - pass
      - every judged figure met
    * - blocks
      - ``fast_hot``
-     - 05:38
+     - 20:06
      - pass
      - every judged figure met
    * - blocks
      - ``ss_bcs``
-     - 05:41
+     - 20:08
      - pass
      - every judged figure met
    * - blocks
      - ``ff_wcs``
-     - 05:43
+     - 20:09
      - pass
      - every judged figure met
 
-Fifteen of the sixteen runs meet every judged figure. The serializer at ``fast_hot`` misses the plan's
-duty-cycle budget with 13.2 ps at the final mux2, against 3.9 to 7.6 ps at the other crossings. The
-bench clock itself is off by 4.8 ps there, so the clock buffer adds most of the error. The 1.25 GHz
-buffer's true output is high for 392.0 ps on average and its complement for 411.4 ps. The two stacked
-NMOS devices of the gate (``XN1``, ``XN2`` in ``clkbuf``) pull the gate's output down more slowly,
-against its single PMOS, when the MOS is fast, hot and at the low supply. Widening both from 1.45 to
-1.65 µm in a copy of the cell gave 3.7 ps at ``fast_hot`` and 5.3 ps at fast, but 17.1 ps at tt and
-17.5 ps at slow (7.7 ps at tt before), so one width cannot hold the whole range. The gate needs edges
-that track over process and temperature, for example the enable applied where the clock is low rather
-than in series with it.
+Eight of the sixteen runs meet every judged figure, zcal and blocks at every crossing. The driver
+fails at every crossing because its bench stops before the end, and the serializer fails at every
+crossing on the duty-cycle budget.
 
-The clock buffer now latches ``clk_en`` while its clock is low and passes each clock edge through one
-gate device over a static ground device (see the design notes). The serializer at ``fast_hot``
-(``python3 bench/crossed.py --benches serializer --crossings fast_hot``, 185 CPU s) then gives
-7.9 ps of duty-cycle error and 12.5 ps of P to N skew, with no error, so the miss above is mended.
-That run used the cell before the inner mux2 levels gained their hold delay, which does not touch the
-clocks. The other crossings were not rerun with the new cell.
+The driver bench stops at every crossing in its edge transient with "no such vector as
+'v(xside.sigb6)'", because the extracted slice has no net of that name. The codes, impedances,
+de-emphasis and pad capacitance are printed before the stop, and the impedances and de-emphasis lie
+within their rows, but a run that does not finish fails, and the pad edges were not measured. The
+bench's CPU total is printed only at its end, so the CPU row gives the sum of the steps that
+finished. The extracted die-pad capacitance (1260 to 1277 fF) carries no limit here, and is about
+1.6 times the schematic's 767 to 784 fF.
 
-The serializer's P to N skew at the outputs (7.6 to 12.7 ps) and its flop-to-flop hold (240 ps and
-more) carry no limit at this level and are recorded only. The idle power is set at tt only, and
-reads 0.28 mW at ``fast_hot``, where leakage is highest.
+The serializer runs without an error at every crossing, and every setup and hold margin is at least
+0.30 of its stage's UI (the smallest is the 625 MHz setup at ``ss_bcs``, 0.305). It misses the
+plan's 10 ps duty-cycle budget at the final mux2 at every crossing, with 22.9 ps at ``slow_cold``,
+22.6 ps at ``fast_hot``, 28.4 ps at ``ss_bcs`` and 12.0 ps at ``ff_wcs``. The bench clock's own
+error is 5.2 to 10.6 ps, so most of the error arises in the 1.25 GHz clock path, which now runs
+through the two-inverter ``clkdelay`` into the resized buffer and the drawn clock wires. The cause
+was not examined in these runs.
+
+In this serializer the ed and od slaves drive the final row directly, and in the final mux2 the b
+flip-flop's slave drives the b latch directly, without the open delay latches of the schematic. Only
+the single-output mux2 levels keep a delay latch on b. The clock buffer latches ``clk_en`` while its
+clock is low and passes each clock edge through one gate device over a static ground device.
+
+The serializer's P to N skew at the outputs is 21.5 to 126.0 ps (104.1 ps at ``slow_cold`` and
+126.0 ps at ``ss_bcs``), and its 10 to 90% output edges take 57 to 102 ps. The flop-to-flop hold at
+1.25 GHz is 121 ps (0.1515 UI) at ``ff_wcs`` and at least 157 ps elsewhere. None of these carries a
+limit at this level, so they are recorded only. The ``slow_cold`` run took 926 CPU seconds, against
+229 to 352 s at the other crossings.
+
+The blocks bench meets every judged figure at every crossing. The nearest to their rows are the
+return loss at ``slow_cold`` (12.23 dB against 12 dB, 13.52 dB in the schematic runs) and the
+de-emphasis range at ``ss_bcs`` (8.19 dB against 8 dB). The bench simulates idle power only at tt,
+where its row is set, so the crossings have no idle figure.
 
 Earlier runs
 ------------
 
-The first runs, from 04:04 to 04:50 UTC, met three failures on the tree of that time. Each is gone
-in the runs above.
+The schematic runs from 05:20 to 05:47 UTC on 20 December 2026 met every judged figure except the
+duty-cycle error at the final mux2 at ``fast_hot`` (13.2 ps). The clock buffer with the latched
+enable and the static ground device then gave 7.9 ps there, in a rerun at that crossing only. Their
+P to N skew was 7.6 to 12.7 ps.
+
+A first start of the driver runs at 19:51 UTC on 21 December read the schematic slice, because the
+slice extraction was being rebuilt at that moment. It was stopped after the codes and repeated, and
+none of its figures are used above.
+
+The first runs, from 04:04 to 04:50 UTC on 20 December, met three failures on the tree of that time.
+Each is gone in the runs above.
 
 - The serializer at ``slow_cold`` stopped with "Transient op failed, timestep too small": gmin and
   source stepping both failed with the open delay latches of the 04:16 ``mux2`` and ``serializer``

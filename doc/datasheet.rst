@@ -1636,6 +1636,39 @@ empty tracks between and beside them. Metal3 straps at both ends of the rows car
    * - vdd or vss rail, middle of the widest row to a strap (not simulated)
      - 4.3 Ω
 
+.. list-table:: Row ``serializer_margin`` of ``signoff/serializer.toml`` (CI run of e4129ef, extracted serializer, two decks of 10 words a corner, 47 bits counted on each tap)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - Smallest setup or hold margin at a mux2 boundary
+     - 0.192 UI
+     - 0.221 UI
+     - 0.172 UI
+     - 0.15 UI
+   * - Where
+     - setup at 312.5 MHz, d8 late
+     - setup at 312.5 MHz, d8 late
+     - setup at 312.5 MHz, d8 late
+     - 
+   * - Errors on main, pre and post, both launches
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0
+   * - Bench CPU
+     - 502 s
+     - 460 s
+     - 634 s
+     - 
+
+The d8 launches are 0 and 1.22 ns after the ck312 falling edge, the earliest and latest arrivals
+that the SDC's output delays on ``d8*`` allow. The run predates the last resize of the clock delay's
+first NMOS (0.45 to 0.5 µm), which only the 1.25 GHz clock sees; the worst boundary is at 312.5 MHz.
+
 The extraction is ``layout/extract.py`` with capacitance only. Magic extracts the flattened block,
 and the script names the nets by the labels of the top cell, where a net inside a mux2 instance is
 written with an underscore (``xmain_bs`` for ``xmain.bs``). signoff's pex checks that it matches the
@@ -1671,25 +1704,25 @@ setup at slow. The design notes give the runs behind each change.
      - 0.358 / 0.627, 0.303 / 0.671
      - 0.422 / 0.569, 0.396 / 0.589
    * - Setup / hold at 1.25 GHz (share of 0.8 ns)
-     - 0.320 / 0.653, 0.460 / 0.509
-     - 0.246 / 0.720, 0.421 / 0.527
+     - 0.320 / 0.653, 0.461 / 0.508
+     - 0.246 / 0.720, 0.425 / 0.523
      - 0.365 / 0.617, 0.461 / 0.512
    * - Hold of the flip-flop paths into the final mux2
-     - 268.4 / 165.9 ps
-     - 381.3 / 235.4 ps
+     - 268.4 / 166.0 ps
+     - 381.3 / 235.2 ps
      - 192.4 / 121.0 ps (0.151 UI)
    * - Hold of the b paths at 625 MHz
      - 420.8 / 456.0 ps
-     - 607.8 / 651.3 ps
-     - 299.5 / 326.0 ps
+     - 607.8 / 651.2 ps
+     - 299.5 / 325.7 ps
    * - Duty-cycle error of the 1.25 GHz clock at the final mux2
-     - 8.8 / 15.2 ps
-     - 5.5 / 28.4 ps
-     - 2.7 / 12.0 ps
+     - 8.8 / 9.4 ps
+     - 5.5 / 10.9 ps
+     - 2.7 / 5.9 ps
    * - P to N skew at the serializer outputs
-     - 6.3 / 26.2 ps
-     - 10.1 / 126.9 ps
-     - 9.1 / 22.5 ps
+     - 6.3 / 26.4 ps
+     - 10.1 / 147.5 ps
+     - 9.1 / 22.8 ps
    * - Core power at 2.5 Gb/s
      - 2.63 / 4.61 mW
      - 2.32 / 4.03 mW
@@ -1697,10 +1730,10 @@ setup at slow. The design notes give the runs behind each change.
 
 The extracted runs are ``bench/serializer_bench.py``'s deck and measurement with d8 launched at the
 falling edge of ck312, by hand on the extraction of this release. The duty-cycle error misses the
-plan's 10 ps at every corner, and the P to N skew at slow comes from a few transitions where the
-final latches' complement outputs reach the selects after their phase has started (the median skew
-is 18 to 24 ps). Both stand in ``signoff/pending``. The power nearly doubled with the drawn clock
-wiring and the wider clock buffers.
+plan's 10 ps at slow by 0.9 ps. The P to N skew misses it at every corner, and at slow it comes from
+a few transitions where the final latches' complement outputs reach the selects after their phase
+has started (the median skew is 18 to 24 ps). Both stand in ``signoff/pending``. The power nearly
+doubled with the drawn clock wiring and the wider clock buffers.
 
 ESD
 ---
