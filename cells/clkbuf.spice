@@ -27,7 +27,7 @@ XP2 gs y vdd vdd sg13_lv_pmos w=3.4u l=0.13u ng=2           ; lifts gs in idle s
 
 * gate, gn is the inverse of ckin while enabled
 XP1 gn ckin vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2      ; fast gn edges keep the duty cycle over process
-XN1 gn ckin gs vss sg13_lv_nmos w=2.06u l=0.13u ng=1      ; sets the duty cycle, a 0.1u step moves it by about 3 ps
+XN1 gn ckin gs vss sg13_lv_nmos w=2.06u l=0.13u ng=1      ; sets the duty cycle, 1.7 times the width that did it for the schematic loads
 XP17 gn y vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1        ; holds gn high in idle, small load on gn
 
 * true branch, three inverters
@@ -35,7 +35,7 @@ XP3 t1 gn vdd vdd sg13_lv_pmos w=1.24u l=0.13u ng=1       ; small, so gn stays f
 XN3 t1 gn vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1       ; ratio matches the pass gate's delay in the other branch
 XP4 t2 t1 vdd vdd sg13_lv_pmos w=6.9u l=0.13u ng=3          ; fan-out about three
 XN4 t2 t1 vss vss sg13_lv_nmos w=3.06u l=0.13u ng=2        ; fan-out about three
-XP5 ck t2 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=10         ; about 90 fF of latch, select and wire load with 60 ps edges
+XP5 ck t2 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=10         ; about 60 fF of latch and select gates and 85 fF of drawn wire
 XN5 ck t2 vss vss sg13_lv_nmos w=10u l=0.13u ng=5          ; as the p side
 
 * complement branch, a pass gate in place of the first inverter

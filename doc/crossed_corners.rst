@@ -145,7 +145,9 @@ runners wrote to ``build/crossed/serializer_pair/``, ``build/crossed/driver_zcal
 ``build/crossed/blocks_single/``, each with its own ``results.json`` and ``table.rst``. No source in
 ``cells/``, ``levels/``, ``bench/`` or ``buckle/`` changed during the runs. ``layout/serializer.py``
 changed at 19:53 UTC without moving a shape (an XOR of the layout it draws against the 19:49 one is
-empty), so the serializer figures hold for the committed drawing. Margins are shares of each stage's UI.
+empty). The clock delay's first NMOS was widened from 0.45 to 0.5 µm after these runs, which the
+serializer bench at the locked corners read as 5.8 to 17.5 ps less duty-cycle error; the crossings
+were not rerun on it. Margins are shares of each stage's UI.
 
 .. list-table:: driver
    :header-rows: 1

@@ -70,7 +70,7 @@ the next 127, one whole PRBS7 period, sliced at 0 V at the centre of the eye. A 
 proves no low error rate, and the transistors add no noise in a transient. The transient uses KLU,
 a 20 ps maximum step and reltol 3e-3 (see the design notes for what that costs in accuracy).
 
-.. list-table:: Lane with the extracted slice, 127 bits counted in each run
+.. list-table:: Lane with the extracted slice and the schematic serializer, 127 bits counted in each run (CI run of 3c10aec)
    :header-rows: 1
 
    * - Figure
@@ -216,6 +216,79 @@ top-level instances). The serializer's part is its instance less its clock buffe
 the vddq pair, and the parts add up to the total within 0.4%. The far-end eyes in
 ``doc/lane_eye_tt.png`` and ``doc/lane_eye_slow.png`` are those of the schematic lane before the
 slice was drawn.
+
+.. list-table:: Lane with the schematic serializer (CI run of 3c10aec) beside the drawn and extracted one (CI run of b8258f0), 127 bits counted in each run
+   :header-rows: 1
+
+   * - Figure
+     - tt, schematic / extracted
+     - slow, schematic / extracted
+     - fast, schematic / extracted
+     - Limit
+   * - PRBS7 errors
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0
+   * - Far-end eye height
+     - 283.16 / 284.65 mV
+     - 264.11 / 127.24 mV
+     - 303.65 / 298.77 mV
+     - 40 mV at slow
+   * - Far-end eye width
+     - 0.850 / 0.855 UI
+     - 0.838 / 0.612 UI
+     - 0.873 / 0.861 UI
+     - 0.35 UI at slow
+   * - Model error, height / width
+     - 5.3 / 3.5%, 5.8 / 2.9%
+     - 5.0 / 5.5%, 97.2 / 44.6%
+     - 4.7 / 0.7%, 3.1 / 2.2%
+     - 20%
+   * - Energy per bit
+     - 7.85 / 8.62 pJ
+     - 7.69 / 8.34 pJ
+     - 8.54 / 9.41 pJ
+     - 12 pJ at tt
+   * - Energy per bit of the serializer with its clock buffers and retiming cell
+     - 0.96 / 1.71 pJ
+     - 0.85 / 1.50 pJ
+     - 1.11 / 1.95 pJ
+     - 
+   * - Duty-cycle error of the 1.25 GHz clock at the final mux2
+     - 8.51 / 11.75 ps
+     - 8.31 / 28.72 ps
+     - 4.18 / 6.63 ps
+     - 10 ps plan budget
+   * - P to N skew at the pads
+     - 0.33 / 1.23 ps
+     - 0.50 / 36.07 ps
+     - 0.13 / 0.80 ps
+     - 10 ps plan budget
+   * - Worst droop, core pair
+     - 9.06 / 9.45 mV
+     - 10.24 / 10.61 mV
+     - 8.65 / 9.94 mV
+     - 20 mV plan budget
+   * - Worst droop, driver pair
+     - 12.91 / 12.93 mV
+     - 12.26 / 13.25 mV
+     - 14.63 / 14.53 mV
+     - 20 mV plan budget
+   * - CPU of the transistor lane
+     - 5.64 / 4.91 s a bit
+     - 5.17 / 4.62 s a bit
+     - 6.10 / 5.63 s a bit
+     - 3 s a bit plan budget
+
+The extracted serializer is flat, so the lane no longer splits its clock buffers from the rest.
+Between the two runs the serializer lost its wire estimates and three delay elements, its clock
+buffers grew and the 1.25 GHz clock gained a delay, so the differences are not the drawing's alone.
+The CI run of e4129ef, with the clock delay's first NMOS at 0.45 µm, gave a 94.77 mV, 0.594 UI eye
+at slow with 39.31 ps of duty-cycle error. At slow the
+drawn serializer's late edges close the eye to about half the model's, which misses the model rows
+(``signoff/pending``) while the eye rows hold. The table above this one is the schematic
+serializer's run.
 
 Calibration
 -----------
@@ -1636,7 +1709,7 @@ empty tracks between and beside them. Metal3 straps at both ends of the rows car
    * - vdd or vss rail, middle of the widest row to a strap (not simulated)
      - 4.3 Ω
 
-.. list-table:: Row ``serializer_margin`` of ``signoff/serializer.toml`` (CI run of e4129ef, extracted serializer, two decks of 10 words a corner, 47 bits counted on each tap)
+.. list-table:: Row ``serializer_margin`` of ``signoff/serializer.toml`` (CI run of b8258f0, extracted serializer, two decks of 10 words a corner, 47 bits counted on each tap)
    :header-rows: 1
 
    * - Figure
@@ -1660,14 +1733,14 @@ empty tracks between and beside them. Metal3 straps at both ends of the rows car
      - 0, 0, 0
      - 0
    * - Bench CPU
-     - 502 s
-     - 460 s
-     - 634 s
+     - 510 s
+     - 457 s
+     - 658 s
      - 
 
 The d8 launches are 0 and 1.22 ns after the ck312 falling edge, the earliest and latest arrivals
-that the SDC's output delays on ``d8*`` allow. The run predates the last resize of the clock delay's
-first NMOS (0.45 to 0.5 µm), which only the 1.25 GHz clock sees; the worst boundary is at 312.5 MHz.
+that the SDC's output delays on ``d8*`` allow. The same bench printed 9.4, 11.6 and 5.8 ps of
+duty-cycle error and 26.4, 140.8 and 22.2 ps of P to N skew with d8 early.
 
 The extraction is ``layout/extract.py`` with capacitance only. Magic extracts the flattened block,
 and the script names the nets by the labels of the top cell, where a net inside a mux2 instance is

@@ -41,7 +41,7 @@ replicas and comparator front end) are not drawn and stay schematics with estima
 The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) sets these figures beside the schematic
 ones from before each block was drawn.
 
-The lane figures come from the `lane` bench in the `bash .ci/run` run of commit 3c10aec (`signoff run`
+The lane figures come from the `lane` bench in the `bash .ci/run` run of commit b8258f0 (`signoff run`
 at each corner; `signoff sim signoff/buckle_tx.toml lane` runs the same bench). At each corner the lane bench first
 calibrates the codes on the replicas (transistor runs of the replicas and the comparator front end,
 then the RTL's search in Icarus on that table), trains the FFE taps on the model of that corner's
@@ -54,28 +54,28 @@ PRBS7 period. A run this short proves no low error rate, and ngspice's devices a
 transient. The corners are tt (1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V,
 -40 °C).
 
-| Figure (extracted slice) | tt | slow | fast | Limit |
+| Figure (extracted slice and serializer) | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | PRBS7 errors at the far end, of 127 counted bits | 0 | 0 | 0 | 0 (`prbs_tt`, `prbs`) |
-| Far-end eye height | 283.2 mV | 264.1 mV | 303.7 mV | 40 mV at slow (`eye_height`) |
-| Far-end eye width | 0.850 UI | 0.838 UI | 0.873 UI | 0.35 UI at slow (`eye_width`) |
-| Energy per bit (mux tree, clocks, enable drivers, pre-drivers, driver) | 7.85 pJ | 7.69 pJ | 8.54 pJ | 12 pJ at tt (`energy`), stretch 8 pJ at tt (`energy_stretch`) |
-| Energy per bit, driver / pre-drivers and tap buffers / serializer with the retiming cell / clocks / enable drivers | 4.51 / 2.38 / 0.58 / 0.38 / 0.001 pJ | 4.11 / 2.75 / 0.51 / 0.34 / 0.002 pJ | 4.97 / 2.44 / 0.67 / 0.44 / 0.001 pJ | |
+| Far-end eye height | 284.7 mV | 127.2 mV | 298.8 mV | 40 mV at slow (`eye_height`) |
+| Far-end eye width | 0.855 UI | 0.612 UI | 0.861 UI | 0.35 UI at slow (`eye_width`) |
+| Energy per bit (mux tree, clocks, enable drivers, pre-drivers, driver) | 8.62 pJ | 8.34 pJ | 9.41 pJ | 12 pJ at tt (`energy`), stretch 8 pJ at tt (`energy_stretch`) |
+| Energy per bit, driver / pre-drivers and tap buffers / serializer with its clock buffers and retiming cell / enable drivers | 4.53 / 2.37 / 1.71 / 0.001 pJ | 4.16 / 2.69 / 1.50 / 0.001 pJ | 4.99 / 2.43 / 1.95 / 0.001 pJ | |
 | Calibrated codes N_pu / N_pd (quarter units) | 105 / 107 | 150 / 155 | 73 / 81 | |
 | FFE registers w_pre / w_post (128ths), trained on the model | 0 / 46 | 0 / 46 | 0 / 44 | |
 | Model's deterministic eye of the same bits | 268.1 mV, 0.880 UI | 251.0 mV, 0.884 UI | 289.5 mV, 0.879 UI | |
-| Model error against the transistor eye, height / width | 5.3% / 3.5% | 5.0% / 5.5% | 4.7% / 0.7% | 20% (`model_height`, `model_width`) |
+| Model error against the transistor eye, height / width | 5.8% / 2.9% | 97.2% / 44.6% | 3.1% / 2.2% | 20% (`model_height`, `model_width`), missed at slow (`signoff/pending`) |
 | Differential pad voltage in idle, before wake | 0.000 mV | 0.000 mV | 0.000 mV | |
-| First far-end bit that stays error-free after wake | 20 | 20 | 20 | before the driver turns on at bit 40 |
-| Worst supply droop, core pair | 9.1 mV | 10.2 mV | 8.7 mV | 20 mV plan budget |
-| Worst supply droop, driver pair | 12.9 mV | 12.3 mV | 14.6 mV | 20 mV plan budget |
-| P to N skew at the pads | 0.33 ps | 0.50 ps | 0.13 ps | 10 ps plan budget |
-| Pads rise later than they fall by (negative: earlier) | -6.0 ps | -3.6 ps | -0.9 ps | 10 ps plan budget |
-| Duty-cycle error of the 1.25 GHz clock at the final mux2 | 8.5 ps | 8.3 ps | 4.2 ps | 10 ps plan budget |
-| CPU of the transistor lane | 5.64 s a bit | 5.17 s a bit | 6.10 s a bit | 3 s a bit plan budget |
+| First far-end bit that stays error-free after wake | 19 | 1 | 20 | before the driver turns on at bit 40 |
+| Worst supply droop, core pair | 9.5 mV | 10.6 mV | 9.9 mV | 20 mV plan budget |
+| Worst supply droop, driver pair | 12.9 mV | 13.3 mV | 14.5 mV | 20 mV plan budget |
+| P to N skew at the pads | 1.23 ps | 36.07 ps | 0.80 ps | 10 ps plan budget |
+| Pads rise later than they fall by (negative: earlier) | -10.0 ps | -13.4 ps | -6.2 ps | 10 ps plan budget |
+| Duty-cycle error of the 1.25 GHz clock at the final mux2 | 11.8 ps | 28.7 ps | 6.6 ps | 10 ps plan budget |
+| CPU of the transistor lane | 4.91 s a bit | 4.62 s a bit | 5.63 s a bit | 3 s a bit plan budget |
 
 The lane switches `clk_en` at the routed logic's latest arrival after its word clock edge, and the
-other pins at the enables' latest arrival, read from the flow's slow report (2.74 and 2.68 ns), straight from
+other pins at the enables' latest arrival, read from the flow's slow report (2.73 and 2.67 ns), straight from
 sources with 50 ps edges. The
 retiming cell beside the clock buffers takes `clk_en` on the next ck312 edge, and the enable flops
 take the enables on the ck312 edge after their arrival. The enables now return two word clocks after
@@ -85,10 +85,15 @@ floating pads slice as zeros; the first PRBS7 bit leaves at bit 56, where the co
 from 16 or 40 bits after the driver turned on gave the same eye to the printed digit (a tt run by
 hand), so the settling bits were cut from 40 to 16.
 The energy split comes from 0 V sources that the lane bench
-puts in series with the vdd terminals of the clock buffers, the serializer, the enable drivers and
-the two slices, in its own copies of the level netlists. The split adds up to the total within 0.4%.
+puts in series with the vdd terminals of the serializer, the enable drivers and the two slices, in
+its own copies of the level netlists. The extracted serializer is flat, so its clock buffers are no
+longer split out (0.38 pJ at tt of the schematic serializer's 0.96 pJ in the run of 3c10aec). The
+split adds up to the total within 0.2%.
 
-The other benches give these figures at each corner, from the same CI run:
+The other benches give these figures at each corner, from the CI run of 3c10aec, before the
+serializer was drawn. The zcal, blocks and transitions benches do not simulate the serializer; the
+transitions bench's clock-gate sweep now takes its drawn clock loads, and the blocks bench's idle
+power now misses its row (below):
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
@@ -103,7 +108,7 @@ The other benches give these figures at each corner, from the same CI run:
 | Differential return loss to 1.25 GHz, two extracted slices (`blocks`) | 12.98 dB | 13.39 dB | 12.68 dB | 12 dB (`return_loss`) |
 | The same with the codes of a DC sweep (`slice` of `signoff/slice.toml`) | 12.93 dB | 13.37 dB | 12.68 dB | 12 dB (`slice_return_loss`) |
 | Die-pad capacitance, every group off (`slice` of `signoff/slice.toml`) | 1268 fF | 1275 fF | 1261 fF | 0.8 pF plan budget |
-| Idle power of the transistor lane with the enable drivers and the zcal front end, and the routed logic (`blocks`) | 0.291 mW | not run | not run | 0.5 mW at tt (`idle_power`) |
+| Idle power of the transistor lane with the enable drivers and the zcal front end, and the routed logic (`blocks`) | 0.291 mW; 0.572 mW with the drawn serializer (a run by hand on b8258f0, the same in its CI run), missed | not run | not run | 0.5 mW at tt (`idle_power`) |
 | The routed logic's share of it (OpenSTA, typical Liberty) | 0.167 mW | | | 0.05 mW plan budget |
 | Model's statistical eye at 14 dB, BER 1e-12 (`blocks`) | 245.1 mV, 0.828 UI | 229.7 mV, 0.832 UI | 263.6 mV, 0.828 UI | 40 mV, 0.35 UI (`model_eye_height`, `model_eye_width`) |
 | Model's statistical eye height at 16 dB, BER 1e-12 (`blocks`) | 198.3 mV | 186.5 mV | 209.6 mV | open, stretch (`eye16_height`) |
@@ -299,34 +304,40 @@ A whole `signoff run` also reruns the `blocks` bench at three corners for each o
 circuit faults after `make layout-slice`, the `logic` bench for each of the two planted logic
 faults, and LVS for the planted layout fault.
 
-The run took 41.1 minutes of wall time (2468 s) and 13,152 CPU s, as `make check` prints them,
-with 859 tests passed. Trials of the replica enables by hand (two ngspice runs at a time) and a
-transitions run by hand shared the machine for most of it. Both figures are over the plan's
-30 minutes and 9,000 CPU s (`ci_cpu` in `signoff/pending`):
+The `bash .ci/run` run of b8258f0 took 43.0 minutes of wall time (2577 s) and 13,457 CPU s, as
+`make check` prints them, with 943 tests passed and the machine otherwise idle. Both figures are
+over the plan's 30 minutes and 9,000 CPU s (`ci_cpu` in `signoff/pending`):
 
 | Stage of `make check` | Wall | CPU |
 |---|---|---|
-| Tests, layout with the sign-off of `signoff/slice.toml`, `signoff/serializer.toml` and `signoff/zcal_front.toml`, and `make flow`, side by side | 599 s | 1,636 s |
-| `signoff run signoff/buckle_tx.toml` | 1869 s | 11,516 s |
-| of which the spec rows, as signoff prints it | 1474 s | |
-| of which the four planted faults, as signoff prints it | 393 s | |
+| Tests, layout with the sign-off of `signoff/slice.toml`, `signoff/serializer.toml` and `signoff/zcal_front.toml`, and `make flow`, side by side | 950 s | 3,006 s |
+| `signoff run signoff/buckle_tx.toml` | 1627 s | 10,451 s |
 
-In the spec rows the three lanes ran from the start for 1115 to 1297 s, and the transitions bench,
-which signoff starts after the zcal and blocks benches, ended 20 to 110 s after them. The spec
-stage is bound by its CPU (about 11,000 s on eight cores).
+The drawn serializer's sign-off (three corners of two serializer decks, 1,625 CPU s) now sets the
+first stage's wall time, and the lane's spec stage is bound by its CPU. The CPU table above is
+that of the CI run of 3c10aec.
 
 ### Open items
 
-In the CI run of 3c10aec `signoff run` ended in `SIGNOFF PASS` for `signoff/buckle_tx.toml`
-(29 of 29 rows, 4 of 4 planted faults caught), in `SIGNOFF PASS` for `signoff/slice.toml`, and in `SIGNOFF OPEN` for
-`signoff/serializer.toml` and `signoff/zcal_front.toml`, whose drawings do not exist yet.
+In the CI run of b8258f0 `signoff run` ended in `SIGNOFF PASS` for `signoff/serializer.toml` and
+`signoff/slice.toml`, in `SIGNOFF OPEN` for `signoff/zcal_front.toml`, whose drawing does not exist
+yet, and in `SIGNOFF OPEN` for `signoff/buckle_tx.toml`: 26 of 29 rows met, the three others
+(`idle_power`, `model_height`, `model_width`) open in `signoff/pending`, and 4 of 4 planted faults
+caught.
 `signoff/pending` holds what is not met, and CI prints it:
 
 - `zcal_front:spec:front_end_error` and `zcal_front_drawing`: the calibration front end is not
   drawn yet, so its configuration has no layout, its DRC, LVS and pex print N/A, and its bench does
   not exist.
-- `serializer_clock`: the drawn serializer's 1.25 GHz clock has 12.0 to 28.4 ps of duty-cycle
-  error at the final mux2 and its outputs 22.5 to 126.9 ps of P to N skew (runs by hand), against
+- `buckle_tx:spec:idle_power`, `buckle_tx:spec:model_height` and `buckle_tx:spec:model_width`: with
+  the drawn serializer in the lane, the idle power at tt is 0.572 mW against 0.5 mW, and at slow
+  the transistor eye (127.2 mV, 0.612 UI) is 97% and 45% away from the model's, against 20%. The
+  eye itself meets its rows. Both come from the drawn serializer's wiring: the nodes that keep
+  switching in idle, and late edges at slow.
+- `driver_edges`: the driver bench's edge measure reads a net of the schematic slice, so `make
+  driver` and the crossed runs of it stop before the pad edges.
+- `serializer_clock`: the drawn serializer's outputs have 22.8 to 147.5 ps of P to N skew, and its
+  1.25 GHz clock 10.9 ps of duty-cycle error at slow (runs by hand of the serializer bench), against
   the plan's 10 ps each.
 - `review_I4`: a review case whose test comes with the drawn front end.
 - `die_pad`: 1.26 to 1.28 pF against the plan's 0.8 pF (the return-loss row is met).
@@ -450,7 +461,8 @@ query by hand on the routed netlist) and added about 100 cells. `make d8-window`
 ends of an earlier routed window (0.373 and 1.027 ns, which hold today's 0.367 to 0.979 ns) at slow
 and fast, and the tree was error-free in all four runs (71 bits a tap each). The blocks bench adds
 the routed logic's idle power to `idle_mw`. That share, 0.167 mW, misses the plan's 0.05 mW and
-stands in `signoff/pending`, while the whole idle power meets the 0.5 mW row.
+stands in `signoff/pending`. With the drawn serializer the whole idle power (0.572 mW) misses the
+0.5 mW row too, which also stands there.
 
 ## Layout of the tree
 
