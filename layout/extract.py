@@ -9,6 +9,9 @@ from collections import Counter, defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from buckle import kit  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MAGICRC = KIT / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
@@ -557,19 +560,15 @@ def write(path, cell, ports, wires, inner, devices, capacitors, names):
     return written, placed, loose
 
 
-def net_capacitances(path, nets):
+def net_capacitances(path, cell, nets):
     """Each net's extracted wiring capacitance to every other net, in fF, and the largest."""
-    totals = dict.fromkeys(nets, 0.0)
-    found = set()
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if len(words) == 4 and words[0][0] in "Cc":
-            for node in words[1:3]:
-                if node in totals:
-                    totals[node] += number(words[3]) * 1e15
-                    found.add(node)
-    if missing := [net for net in nets if net not in found]:
-        raise ExtractError(f"{path} has no capacitor on {', '.join(missing)}")
+    text = Path(path).read_text()
+    totals = {}
+    for net in nets:
+        try:
+            totals[net] = kit.net_capacitance(text, net, cell) * 1e15
+        except ValueError as error:
+            raise ExtractError(f"{path}: {error}") from None
     figures = {f"{net}_ff": farads for net, farads in totals.items()}
     return figures | {"largest_net_ff": max(totals.values())}
 
@@ -649,7 +648,7 @@ def main(argv=None):
         figures = None
     if figures is not None and args.nets:
         try:
-            figures |= net_capacitances(args.out, args.nets)
+            figures |= net_capacitances(args.out, args.cell, args.nets)
         except ExtractError as error:
             print(f"extract: FAILED: {error}", file=sys.stderr)
             figures = None

@@ -212,13 +212,13 @@ def test_net_capacitances_add_every_capacitor_on_a_net(tmp_path):
     netlist = tmp_path / "block.spice"
     netlist.write_text(".subckt block ck ckb vss\nXM0 a ck vss vss sg13_lv_nmos w=1u l=0.13u\n"
                        "C0 ck vss 10f\nC1 ck ckb 2.5f\nC2 ckb vss 4f\n.ends block\n")
-    figures = extract.net_capacitances(netlist, ["ck", "ckb"])
+    figures = extract.net_capacitances(netlist, "block", ["ck", "ckb"])
     assert figures == pytest.approx({"ck_ff": 12.5, "ckb_ff": 6.5, "largest_net_ff": 12.5})
-    assert extract.net_capacitances(netlist, ["ckb", "ck"])["largest_net_ff"] == pytest.approx(12.5)
+    assert extract.net_capacitances(netlist, "block", ["ckb", "ck"])["largest_net_ff"] == pytest.approx(12.5)
 
 
 def test_net_capacitance_of_an_absent_net_fails(tmp_path):
     netlist = tmp_path / "block.spice"
     netlist.write_text(".subckt block ck vss\nC0 ck vss 10f\n.ends block\n")
     with pytest.raises(extract.ExtractError, match="c1g25"):
-        extract.net_capacitances(netlist, ["ck", "c1g25"])
+        extract.net_capacitances(netlist, "block", ["ck", "c1g25"])
