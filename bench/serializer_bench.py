@@ -6,6 +6,7 @@ import os
 import re
 import sys
 import tempfile
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -28,25 +29,64 @@ CELLS = ["cells/latch.spice", "cells/sel2.spice", "cells/clkbuf.spice", "cells/h
 LEVELS = ["levels/mux2.spice", "levels/serializer.spice"]
 OUTPUTS = ["pre_p", "pre_n", "main_p", "main_n", "post_p", "post_n"]
 
-# Capturing clock and data nets of each boundary, with the UI of the data there. The Ed/Od
-# flip-flops capture e and o on the same clock as the final mux2, so one figure covers both.
-BOUNDARIES = {
-    "312": ("xser.c312", [f"d{line}" for line in range(8)], 8 * UI),
-    "625": ("xser.c625b", ["xser.s0", "xser.s1", "xser.s2", "xser.s3"], 4 * UI),
-    "1g25": ("xser.c1g25b", ["xser.e", "xser.o"], 2 * UI),
-}
+SCHEMATIC = kit.ROOT / "levels" / "serializer.spice"
+TOP = "serializer"
+RAILS = ("vdd", "vss")
+DUTY_CLOCKS = ("c1g25", "c1g25b")
+SOURCE_CLOCK = "ck1g25"
 
-# Flip-flop to flip-flop paths on one clock edge, whose hold is the clock to output delay. The
-# final level's is also given as a share of its 0.8 ns UI.
-FLOP_PATHS = {
-    "312": ("xser.c312", ["xser.xm0.bd", "xser.xm3.bd"]),
-    "625": ("xser.c625b", ["xser.xme.bd", "xser.xmo.bd"]),
-    "1g25": ("xser.c1g25b", ["xser.ed", "xser.od", "xser.xmain.bs", "xser.xpre.bs", "xser.xpost.bs"]),
-}
+# Leaf cells by their ports, and the inputs of each latch that are timing boundaries
+LATCHES = {("d", "en", "enb", "q", "qb", "vdd", "vss"): ("d",),
+           ("d", "db", "en", "enb", "q", "qb", "vdd", "vss"): ("d", "db")}
+SELECT = ("a", "b", "s", "sb", "y", "vdd", "vss")
+DELAY = ("a", "y", "vdd", "vss")
+KIT_DEVICES = re.compile(r"sg13_\w+|rsil|rppd|rhigh")
 
-CLOCKS = ["ck1g25", "xser.c312", "xser.c312b", "xser.c625", "xser.c625b", "xser.c1g25", "xser.c1g25b"]
-DATA = ([f"d{line}" for line in range(8)] + ["xser.s0", "xser.s1", "xser.s2", "xser.s3", "xser.e", "xser.o"]
-        + sorted({net for _, nets in FLOP_PATHS.values() for net in nets}))
+# Level name and period of each gated clock
+CLOCK_LEVELS = {"c312": ("312", 8 * UI), "c312b": ("312", 8 * UI), "c625": ("625", 4 * UI),
+                "c625b": ("625", 4 * UI), "c1g25": ("1g25", 2 * UI), "c1g25b": ("1g25", 2 * UI)}
+
+
+@dataclass(frozen=True)
+class Leaf:
+    path: str
+    kind: str
+    nets: dict
+
+
+@dataclass(frozen=True)
+class Boundary:
+    """A data net and the clock that times it.
+
+    kind is capture (a latch closing on data from a select or a bench source), opening (a latch
+    opening on data from the latch of the other phase) or select (a latch output that a select
+    leg passes). Edges are timed against the clock's opening and closing edges.
+    """
+    kind: str
+    net: str
+    clock: str
+    opens_rising: bool
+    owner: str
+    port: str
+    launcher: str = ""
+    depth: int = 0
+
+    @property
+    def level(self):
+        return CLOCK_LEVELS[self.clock][0]
+
+    @property
+    def ui(self):
+        period = CLOCK_LEVELS[self.clock][1]
+        return period if self.kind == "capture" else period / 2
+
+    @property
+    def stem(self):
+        if self.kind == "capture":
+            return self.level
+        if self.kind == "select":
+            return f"{self.net.replace('.', '_')}_select"
+        return self.owner.replace(".", "_") + ("" if self.port == "d" else f"_{self.port}")
 
 
 def in_view(net, view):
@@ -56,9 +96,154 @@ def in_view(net, view):
     return net
 
 
-def hand_netlist(folder):
-    """The serializer's leaves and its view for runs by hand, written into the run folder, and the view's kind."""
-    text, kind = kit.serializer_netlist()
+def schematic_text(path, seen=None):
+    """A netlist file with the files that it includes, each once."""
+    path = Path(path).resolve()
+    seen = set() if seen is None else seen
+    if not path.is_file():
+        raise FileNotFoundError(f"no schematic at {path}")
+    seen.add(path)
+    parts = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith(".inc"):
+            if len(words) != 2:
+                raise ValueError(f"{path}: unparsed include line {line!r}")
+            target = (path.parent / words[1].strip("'\"")).resolve()
+            if target not in seen:
+                parts.append(schematic_text(target, seen))
+        else:
+            parts.append(line)
+    return "\n".join(parts) + "\n"
+
+
+def leaf_kind(ports):
+    """latch, select or delay for a leaf cell's port list, else None."""
+    ports = tuple(port.lower() for port in ports)
+    if ports in LATCHES:
+        return "latch"
+    return {SELECT: "select", DELAY: "delay"}.get(ports)
+
+
+def leaves(text, top=TOP):
+    """Every latch, select and delay leaf below the top cell, with its ports' nets as paths below the top."""
+    bodies = kit.subcircuits(text)
+    if top not in bodies:
+        raise ValueError(f"the schematic defines no {top}")
+    ports = {name: kit.subcircuit_ports(text, name) for name in bodies}
+    found = []
+
+    # Walk the hierarchy
+    def walk(cell, nets, prefix):
+        for line in bodies[cell]:
+            words = line.split()
+            plain = [word for word in words if "=" not in word]
+            if not words[0].lower().startswith("x") or len(plain) < 3:
+                raise ValueError(f"unparsed line in {cell}: {line!r}")
+            name, nodes, child = prefix + words[0].lower(), plain[1:-1], plain[-1].lower()
+            if child not in bodies:
+                if KIT_DEVICES.fullmatch(child):
+                    continue
+                raise ValueError(f"{name} instantiates {child}, which the schematic does not define")
+            if len(nodes) != len(ports[child]):
+                raise ValueError(f"{name} has {len(nodes)} nodes and {child} has {len(ports[child])} ports")
+            mapped = {port.lower(): nets.get(node.lower(), prefix + node.lower())
+                      for port, node in zip(ports[child], nodes)}
+            kind = leaf_kind(ports[child])
+            if kind:
+                found.append(Leaf(name, kind, mapped))
+            else:
+                walk(child, mapped, name + ".")
+
+    walk(top, {port.lower(): port.lower() for port in ports[top]}, "")
+    return found
+
+
+def is_delay(leaf):
+    """True for a delay cell and for a latch whose enable is tied open."""
+    if leaf.kind == "latch" and (leaf.nets["en"] in RAILS or leaf.nets["enb"] in RAILS):
+        if (leaf.nets["en"], leaf.nets["enb"]) != RAILS:
+            raise ValueError(f"{leaf.path} is held closed by its enable")
+        return True
+    return leaf.kind == "delay"
+
+
+def timing_table(text, top=TOP):
+    """Capture, opening and select boundaries of a schematic, and the nets that the top cell's ports name."""
+    found = leaves(text, top)
+    drivers = {}
+    for leaf in found:
+        outputs = {"latch": {"q": "d", "qb": "db" if "db" in leaf.nets else "d"}, "select": {"y": "a"},
+                   "delay": {"y": "a"}}[leaf.kind]
+        for output, source in outputs.items():
+            net = leaf.nets[output]
+            if net in drivers:
+                raise ValueError(f"{net} is driven by {drivers[net][0].path} and {leaf.path}")
+            drivers[net] = (leaf, source)
+
+    # Trace a net back through delays to the latch that launches it
+    def launcher(net):
+        passed = set()
+        while net in drivers:
+            leaf, source = drivers[net]
+            if not is_delay(leaf):
+                return leaf if leaf.kind == "latch" else None
+            if leaf.path in passed:
+                raise ValueError(f"{net} runs through a loop of delays")
+            passed.add(leaf.path)
+            net = leaf.nets[source]
+        return None
+
+    # Time each latch input
+    boundaries = {}
+    latches = [leaf for leaf in found if leaf.kind == "latch" and not is_delay(leaf)]
+    for leaf in latches:
+        clock = leaf.nets["en"]
+        if clock not in CLOCK_LEVELS:
+            raise ValueError(f"{leaf.path} is clocked by {clock}, whose period the bench does not know")
+        inputs = LATCHES[tuple(key for key in leaf.nets)]
+        for port in inputs:
+            source = launcher(leaf.nets[port])
+            opening = source is not None and source.nets["en"] == leaf.nets["enb"]
+            boundaries[(leaf.path, port)] = Boundary("opening" if opening else "capture", leaf.nets[port], clock,
+                                                     True, leaf.path, port, source.path if source else "")
+
+    # Count the latches behind each capture latch, odd for a slave
+    def depth(key, passed=()):
+        boundary = boundaries[key]
+        if boundary.kind == "capture":
+            return 0
+        if key in passed:
+            raise ValueError(f"{boundary.owner} lies in a loop of latches")
+        return depth((boundary.launcher, "d"), (*passed, key)) + 1
+
+    table = [Boundary(**{**boundary.__dict__, "depth": depth(key)}) for key, boundary in boundaries.items()]
+
+    # Time the select inputs that latches drive
+    for leaf in found:
+        if leaf.kind != "select":
+            continue
+        clock = leaf.nets["s"]
+        if clock not in CLOCK_LEVELS:
+            raise ValueError(f"{leaf.path} is switched by {clock}, whose period the bench does not know")
+        for port, opens_rising in (("a", False), ("b", True)):
+            source = launcher(leaf.nets[port])
+            if source is not None:
+                table.append(Boundary("select", leaf.nets[port], clock, opens_rising, leaf.path, port, source.path))
+    ports = [port.lower() for port in kit.subcircuit_ports(text, top)]
+    return table, ports
+
+
+def hand_netlist(folder, serializer=None):
+    """The serializer's leaves and its view for runs by hand, written into the run folder, and the view's kind.
+
+    serializer is a netlist of the serializer to take in place of the extraction or the levels.
+    """
+    if serializer is None:
+        text, kind = kit.serializer_netlist()
+    else:
+        text = Path(serializer).read_text()
+        kind = f"{kit.serializer_view(text)}, from {Path(serializer).resolve()}"
     path = Path(folder) / "cells.spice"
     path.write_text("\n".join([*((kit.ROOT / name).read_text() for name in CELLS), text]))
     return path, kind
@@ -77,7 +262,7 @@ def deck(folder, corner_name, bits, delay=0.0, netlist=None, header=None, vdd=No
     text = netlist.read_text()
     view = kit.serializer_view(text)
     stop = T0 + (len(bits) + 32) * UI
-    saved = " ".join([f"v({in_view(net, view)})" for net in CLOCKS + DATA + OUTPUTS] + ["i(vcore)"])
+    saved = " ".join([f"v({in_view(net, view)})" for net in probed(*schematic_table())] + ["i(vcore)"])
     lines = [f"buckle-tx {name} bench",
              top,
              f".include {kit.STDCELL}",
@@ -104,33 +289,100 @@ def deck(folder, corner_name, bits, delay=0.0, netlist=None, header=None, vdd=No
     return path, vdd, stop
 
 
-def margins(edges, transitions, ui):
-    """Worst setup and hold margin of data transitions against capturing edges, as shares of the UI.
+def data_edges(time_s, wave, vdd):
+    """Departure and settling time of every edge of a data wave, in order of departure.
 
-    Setup runs from a transition to the next capturing edge and hold from the previous edge to the
-    transition. Transitions outside the span of the edges are left out.
+    A rising edge departs at 10% of vdd and settles at 90%, a falling edge departs at 90% and
+    settles at 10%. An edge that turns back before it settles has a settling time of nan.
     """
-    edges = np.sort(np.asarray(edges, dtype=float))
-    transitions = np.asarray(transitions, dtype=float)
-    if len(edges) < 2:
-        raise ValueError("need at least two capturing edges")
-    inside = transitions[(transitions > edges[0]) & (transitions < edges[-1])]
-    if len(inside) == 0:
-        raise ValueError("no data transition between the capturing edges")
-    after = np.searchsorted(edges, inside, side="left")
-    setup = edges[after] - inside
-    hold = inside - edges[after - 1]
-    return setup.min() / ui, hold.min() / ui
+    departures, settles = [], []
+    for direction, leave, arrive in ((+1, 0.1, 0.9), (-1, 0.9, 0.1)):
+        left = crossings(time_s, wave, leave * vdd, direction)
+        arrived = crossings(time_s, wave, arrive * vdd, direction)
+        settled = np.append(arrived, np.nan)[np.searchsorted(arrived, left)]
+        settled[~(settled < np.append(left[1:], np.inf))] = np.nan
+        departures.append(left)
+        settles.append(settled)
+    departures, settles = np.concatenate(departures), np.concatenate(settles)
+    order = np.argsort(departures, kind="stable")
+    return departures[order], settles[order]
 
 
-def flop_hold(edges, transitions):
-    """Smallest delay from a capturing edge to the next data transition, in seconds."""
-    edges = np.sort(np.asarray(edges, dtype=float))
-    transitions = np.asarray(transitions, dtype=float)
-    inside = transitions[(transitions > edges[0]) & (transitions < edges[-1])]
-    if len(edges) < 2 or len(inside) == 0:
-        raise ValueError("need capturing edges and data transitions between them")
-    return (inside - edges[np.searchsorted(edges, inside) - 1]).min()
+def margins(departures, settles, closings, deadlines, start, stop):
+    """Worst setup and hold of the data edges that depart between start and stop, in seconds.
+
+    Each edge is timed from the last closing at or before its departure. Hold runs from that
+    closing to the departure, and setup from the settling to the first deadline after that closing.
+    A capturing latch's deadline is its next closing, so an edge that straddles a closing reads a
+    negative setup. A latch or select leg whose data must settle before it opens has its openings
+    as deadlines.
+    """
+    closings = np.sort(np.asarray(closings, dtype=float))
+    deadlines = np.sort(np.asarray(deadlines, dtype=float))
+    departures, settles = np.asarray(departures, dtype=float), np.asarray(settles, dtype=float)
+    chosen = (departures >= start) & (departures <= stop)
+    departures, settles = departures[chosen], settles[chosen]
+    launch = np.searchsorted(closings, departures, side="right") - 1
+    known = launch >= 0
+    if not known.any():
+        raise ValueError("no data edge departs after a closing edge of its clock in the window")
+    departures, settles, launch = departures[known], settles[known], closings[launch[known]]
+    due = np.searchsorted(deadlines, launch, side="right")
+    timed = (due < len(deadlines)) & np.isfinite(settles)
+    if not timed.any():
+        raise ValueError("no data edge settles before a deadline of its clock in the window")
+    setup = deadlines[due[timed]] - settles[timed]
+    return setup.min(), (departures - launch).min()
+
+
+def clock_edges(time_s, wave, vdd, period, start, stop):
+    """Rising and falling half-vdd crossings of a clock, checked against its period over the window."""
+    rising, falling = (crossings(time_s, wave, vdd / 2, direction) for direction in (+1, -1))
+    inside = rising[(rising >= start) & (rising <= stop)]
+    if len(inside) < 2 or len(falling) < 2:
+        raise ValueError("too few clock edges in the window")
+    if np.any(np.abs(np.diff(inside) - period) > 0.1 * period):
+        raise ValueError(f"clock period differs from {period * 1e9:g} ns")
+    return rising, falling
+
+
+def timing_figures(time_s, waves, table, vdd, start, stop):
+    """Setup and hold of every boundary in its UI, each flop path's hold in ps, and the smallest margin.
+
+    waves holds each net of the table by its path below the serializer. Boundaries whose figures
+    share a name (one capture figure a level, one select figure a net) give their worst.
+    """
+    clocks, edges, figures, flops = {}, {}, {}, {}
+    order = {"capture": 0, "opening": 1, "select": 2}
+    for boundary in sorted(table, key=lambda boundary: order[boundary.kind]):
+        if boundary.clock not in clocks:
+            clocks[boundary.clock] = clock_edges(time_s, waves[boundary.clock], vdd,
+                                                 CLOCK_LEVELS[boundary.clock][1], start, stop)
+        if boundary.net not in edges:
+            if not both_polarities(time_s, waves[boundary.net], vdd / 2, start, stop):
+                raise ValueError(f"{boundary.net} does not both rise and fall in the window; run more words")
+            edges[boundary.net] = data_edges(time_s, waves[boundary.net], vdd)
+
+        # Take the clock's opening and closing edges
+        rising, falling = clocks[boundary.clock]
+        openings, closings = (rising, falling) if boundary.opens_rising else (falling, rising)
+        deadlines = closings if boundary.kind == "capture" else openings
+        try:
+            setup, hold = margins(*edges[boundary.net], closings, deadlines, start, stop)
+        except ValueError as error:
+            raise ValueError(f"{boundary.net} into {boundary.owner}: {error}") from None
+        for edge, value in (("setup", setup), ("hold", hold)):
+            name = f"{edge}_{boundary.stem}_ui"
+            figures[name] = min(figures.get(name, np.inf), value / boundary.ui)
+
+        # Collect the flop paths, where a flip-flop's slave launches into the next latch
+        if boundary.kind == "opening" and boundary.depth % 2 == 0:
+            worst = flops.get(boundary.level, (np.inf, boundary.ui))
+            flops[boundary.level] = min(worst, (hold, boundary.ui))
+    margin = min([*figures.values(), *(hold / ui for hold, ui in flops.values())])
+    figures.update({f"hold_flop_{level}_ps": hold * 1e12 for level, (hold, _) in flops.items()})
+    figures["margin_ui"] = margin
+    return figures
 
 
 def sample_phase(transitions, ui):
@@ -221,12 +473,33 @@ def both_polarities(time_s, wave, level, start, stop):
                for direction in (+1, -1))
 
 
-def measure(vectors, bits, vdd, view="schematic"):
-    """All printed figures from the run's vectors, whose serializer nets are named as the view names them."""
-    missing = [net for net in CLOCKS + DATA + OUTPUTS if in_view(net, view) not in vectors]
+def bench_net(net, ports):
+    """A net below the serializer as the bench names it: a port by the top net that it joins."""
+    return net if net in ports else f"xser.{net}"
+
+
+def probed(table, ports):
+    """Bench names of the nets that the measurement reads, outputs last."""
+    nets = {SOURCE_CLOCK, *(bench_net(net, ports) for net in DUTY_CLOCKS)}
+    nets |= {bench_net(net, ports) for boundary in table for net in (boundary.net, boundary.clock)}
+    return sorted(nets) + OUTPUTS
+
+
+def schematic_table():
+    """The boundaries of the serializer's schematic and its port names."""
+    return timing_table(schematic_text(SCHEMATIC))
+
+
+def measure(vectors, bits, vdd, view="schematic", schematic=None):
+    """All printed figures from the run's vectors, whose serializer nets are named as the view names them.
+
+    Returns the figures and, by name, the reason for each output figure that could not be read.
+    """
+    table, ports = schematic or schematic_table()
+    missing = [net for net in probed(table, ports) if in_view(net, view) not in vectors]
     if missing:
         raise ValueError(f"{', '.join(missing)} missing from the rawfile")
-    vectors = {**vectors, **{net: vectors[in_view(net, view)] for net in CLOCKS + DATA}}
+    vectors = {**vectors, **{net: vectors[in_view(net, view)] for net in probed(table, ports)}}
     time_s = vectors["time"]
     half = vdd / 2
     start = T0 + SETTLING_WORDS * 8 * UI
@@ -248,40 +521,33 @@ def measure(vectors, bits, vdd, view="schematic"):
     figures["bits_counted"] = counted
     figures["latency_ui"] = latency - int(round(T0 / UI))
 
-    # Margins from the 50% crossing of the data at the master latch inputs to the 50% rising
-    # crossing of the capturing clock at its clkbuf output. The latches' own setup and hold
-    # times are not taken off.
-    for name, (clock, nets, ui) in BOUNDARIES.items():
-        edges = crossings(time_s, vectors[clock], half, +1)
-        edges = edges[edges > start]
-        worst = (np.inf, np.inf)
-        for net in nets:
-            if not both_polarities(time_s, vectors[net], half, edges[0], edges[-1]):
-                raise ValueError(f"{net} does not both rise and fall between the capturing edges; run more words")
-            setup, hold = margins(edges, crossings(time_s, vectors[net], half), ui)
-            worst = (min(worst[0], setup), min(worst[1], hold))
-        figures[f"setup_{name}_ui"], figures[f"hold_{name}_ui"] = worst
+    # Every boundary of the schematic, from the data's 10% and 90% levels to the half-vdd edges of
+    # the clock at each latch and select. The latches' own setup and hold times are not taken off.
+    waves = {net: vectors[bench_net(net, ports)] for boundary in table for net in (boundary.net, boundary.clock)}
+    figures.update(timing_figures(time_s, waves, table, vdd, start, stop))
 
-    for name, (clock, nets) in FLOP_PATHS.items():
-        edges = crossings(time_s, vectors[clock], half, +1)
-        edges = edges[edges > start]
-        hold = min(flop_hold(edges, crossings(time_s, vectors[net], half)) for net in nets)
-        figures[f"hold_flop_{name}_ps"] = hold * 1e12
-    figures["hold_flop_1g25_ui"] = figures["hold_flop_1g25_ps"] * 1e-12 / (2 * UI)
-
-    # Clock and output timing at the final level
-    figures["dcd_1g25_ps"] = max(duty_error(time_s, vectors[net], half, 2 * UI, start, stop)
-                                 for net in ("xser.c1g25", "xser.c1g25b")) * 1e12
-    figures["dcd_source_ps"] = duty_error(time_s, vectors["ck1g25"], half, 2 * UI, start, stop) * 1e12
-    figures["skew_pn_ps"] = max(pair_skew(time_s, vectors[f"{name}_p"], vectors[f"{name}_n"], half, start, stop, UI / 2)
-                                for name in ("pre", "main", "post")) * 1e12
-    figures["edge_10_90_ps"] = max(edge_time(time_s, vectors[name], 0.1 * vdd, 0.9 * vdd, start, stop)
-                                   for name in OUTPUTS) * 1e12
+    # Clock and output timing at the final level. A figure that cannot be read is given with its
+    # reason in place of a number, so that the others still print and the run fails.
+    readings = {
+        "dcd_1g25_ps": lambda: max(duty_error(time_s, vectors[bench_net(net, ports)], half, 2 * UI, start, stop)
+                                   for net in DUTY_CLOCKS),
+        "dcd_source_ps": lambda: duty_error(time_s, vectors[SOURCE_CLOCK], half, 2 * UI, start, stop),
+        "skew_pn_ps": lambda: max(pair_skew(time_s, vectors[f"{name}_p"], vectors[f"{name}_n"], half, start, stop,
+                                            UI / 2) for name in ("pre", "main", "post")),
+        "edge_10_90_ps": lambda: max(edge_time(time_s, vectors[name], 0.1 * vdd, 0.9 * vdd, start, stop)
+                                     for name in OUTPUTS),
+    }
+    problems = {}
+    for name, reading in readings.items():
+        try:
+            figures[name] = reading() * 1e12
+        except ValueError as error:
+            problems[name] = str(error)
 
     # Core power over whole words
     words = int((stop - start) / (8 * UI))
     figures["power_uw"] = average_power(time_s, vectors["i(vcore)"], vdd, start, start + words * 8 * UI) * 1e6
-    return figures
+    return figures, problems
 
 
 def tcl_number(text, variables):
@@ -346,6 +612,42 @@ def d8_launches(text):
     return early, late
 
 
+def worst_of_launches(found):
+    """The smallest margin and the largest skew and duty-cycle error over the runs of each d8 launch.
+
+    A figure that some run could not read is left out.
+    """
+    if not found:
+        raise ValueError("no d8 launch was measured")
+    worst = {"margin_ui": min, "skew_pn_ps": max, "dcd_1g25_ps": max}
+    return {name: pick(figures[name] for figures in found.values()) for name, pick in worst.items()
+            if all(name in figures for figures in found.values())}
+
+
+def print_figures(figures, prefix=""):
+    """Print figures as name = number, counts without decimals."""
+    for name, value in figures.items():
+        print(f"{prefix}{name} = {value}" if isinstance(value, int) else f"{prefix}{name} = {value:.4f}")
+
+
+def report_unread(problems, label):
+    """Print each figure that could not be read, and return the exit status."""
+    for name, reason in problems.items():
+        print(f"{label}: FAIL, {name} not read: {reason}")
+    return 1 if problems else 0
+
+
+def describe(table):
+    """Say what the timing figures read."""
+    kinds = {kind: sum(boundary.kind == kind for boundary in table) for kind in ("capture", "opening", "select")}
+    print(f"serializer timing: {kinds['capture']} capture, {kinds['opening']} opening and {kinds['select']} select "
+          f"boundaries from {SCHEMATIC.relative_to(kit.ROOT)}; data edges depart at 10% and settle at 90% of vdd "
+          "(falling the other way round), clock edges at half vdd", flush=True)
+    print("serializer edges: skew_pn_ps reads every half-vdd crossing of each tap's true output against the "
+          "nearest crossing of its complement, and dcd_1g25_ps the high times of c1g25 and c1g25b at the final "
+          "mux2 against half the 1.25 GHz period", flush=True)
+
+
 def signoff_run(words):
     """Both d8 launches of the SDC under signoff; print each run's figures and the worst margin."""
     header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
@@ -355,37 +657,36 @@ def signoff_run(words):
         raise FileNotFoundError(f"no SDC at {SDC}")
     launches = dict(zip(("early", "late"), d8_launches(SDC.read_text())))
     view = kit.serializer_view(netlist.read_text())
+    schematic = schematic_table()
     print(f"serializer at {corner_name}: {view} view, d8 launched {launches['early'] * 1e12:.0f} and "
           f"{launches['late'] * 1e12:.0f} ps after the ck312 falling edge", flush=True)
 
     # Run both launches
     bits = prbs.prbs7(words * 8)
     before = kit.children_cpu()
-    found = {}
+    found, problems = {}, {}
     for name, delay in launches.items():
         path, _, stop = deck(folder, corner_name, bits, delay, netlist=netlist, header=header, vdd=vdd,
                              name=f"serializer_{name}")
         label = f"serializer at {corner_name}, d8 {name}"
         print(f"{label}: simulating {len(bits)} bits", flush=True)
         progress.run(path, stop, folder / f"serializer_{name}.log", label=label, step_percent=25)
-        found[name] = measure(read_raw(folder / f"serializer_{name}.raw"), bits, vdd, view)
+        found[name], unread = measure(read_raw(folder / f"serializer_{name}.raw"), bits, vdd, view, schematic)
+        problems.update({f"{name}_{figure}": reason for figure, reason in unread.items()})
     cpu = kit.children_cpu() - before
 
-    # Print each run and the worst boundary
+    # Print each run and the worst of both
+    describe(schematic[0])
     for name, figures in found.items():
         print(f"{name}_d8_delay_ps = {launches[name] * 1e12:.1f}")
-        for figure, value in figures.items():
-            print(f"{name}_{figure} = {value}" if isinstance(value, int) else f"{name}_{figure} = {value:.4f}")
-    margin = min(figures[f"{edge}_{level}_ui"] for figures in found.values()
-                 for edge in ("setup", "hold") for level in BOUNDARIES)
-    print(f"margin_ui = {margin:.4f}")
+        print_figures(figures, f"{name}_")
+    print_figures(worst_of_launches(found))
     print(f"cpu_s = {cpu:.1f}")
     errors = {f"{name}_{figure}": figures[figure] for name, figures in found.items()
               for figure in ("errors_main", "errors_pre", "errors_post") if figures[figure]}
     if errors:
         print(f"serializer at {corner_name}: FAIL, bit errors in {', '.join(errors)}")
-        return 1
-    return 0
+    return report_unread(problems, f"serializer at {corner_name}") or int(bool(errors))
 
 
 def main(argv=None):
@@ -396,6 +697,7 @@ def main(argv=None):
     parser.add_argument("--dir", default=None, help="run folder, a new one under /tmp by default")
     parser.add_argument("--words", type=int, default=WORDS)
     parser.add_argument("--d8-delay-ps", type=float, default=0.0, help="d8 launch after the falling edge of ck312")
+    parser.add_argument("--netlist", default=None, help="serializer netlist in place of the extraction")
     args = parser.parse_args(argv)
     if args.words < SETTLING_WORDS + 4:
         parser.error(f"--words must be at least {SETTLING_WORDS + 4}")
@@ -403,7 +705,7 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
 
     # Run the deck
-    netlist, kind = hand_netlist(folder)
+    netlist, kind = hand_netlist(folder, args.netlist)
     print(f"serializer: {kind}", flush=True)
     bits = prbs.prbs7(args.words * 8)
     path, vdd, stop = deck(folder, args.corner, bits, args.d8_delay_ps * 1e-12, netlist=netlist)
@@ -414,11 +716,13 @@ def main(argv=None):
 
     # Measure
     print(f"serializer at {args.corner}: measuring", flush=True)
-    figures = measure(read_raw(folder / "serializer.raw"), bits, vdd, kit.serializer_view(netlist.read_text()))
-    for name, value in figures.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
+    schematic = schematic_table()
+    view = kit.serializer_view(netlist.read_text())
+    figures, problems = measure(read_raw(folder / "serializer.raw"), bits, vdd, view, schematic)
+    describe(schematic[0])
+    print_figures(figures)
     print(f"cpu_s = {cpu:.1f}")
-    return 0
+    return report_unread(problems, f"serializer at {args.corner}")
 
 
 if __name__ == "__main__":

@@ -126,10 +126,11 @@ the plan's budgets.
      - rows ``deemph_range``, ``deemph_step``, ``return_loss``, ``model_eye_height``,
        ``model_eye_width``
 
-The serializer's flop-to-flop hold (``hold_flop*``), its P to N skew and edges, and the driver's
-edges and currents are recorded in ``results.json`` without a limit. The serializer configuration's
-own row ``serializer_margin`` is not judged here, because the runner reads only the lane's limits and
-the 10-word run does not print ``margin_ui``.
+The serializer's latch and select boundaries past the three capture levels, its flop-to-flop hold
+(``hold_flop*``), its P to N skew and edges, and the driver's edges and currents are recorded in
+``results.json`` without a limit. The serializer configuration's own row ``serializer_margin`` is
+not judged here, because the runner reads only the lane's limits and the 10-word run's
+``margin_ui`` covers one d8 launch.
 
 Results
 -------

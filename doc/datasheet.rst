@@ -1087,17 +1087,37 @@ Serializer
 
 ``make serializer CORNER=...`` runs the serializer with its clock buffers, the bench clocks and d8
 sources, and 60 fF on each of its six outputs, on the extraction once ``make layout`` has built it.
-Margins are taken from the 50% crossing of the data at each capturing latch input to the 50% rising
-crossing of the capturing clock at its clock buffer output, as a share of that level's UI. The
-latches' own setup and hold times are not subtracted. The flip-flop paths whose two ends share one
-clock edge hold by their clock-to-output delay and wire (and, inside the 312.5 MHz mux2, an open
-delay latch behind a long-channel inverter pair), so their hold is given in ps as well.
+The bench reads its timing boundaries from the schematic (``levels/serializer.spice`` with
+``levels/mux2.spice``) and times each on the nets that the extraction labels. A data edge departs at
+10% of vdd and settles at 90% (a falling edge the other way round), and clock edges are taken at
+half vdd at each latch or select. Open delay latches and the long-channel pair are delays, so a
+boundary is traced through them to the latch that launches its data.
+
+* A latch that captures data from a select or a bench source (d8 at 312.5 MHz, s0 to s3 at 625 MHz,
+  e and o at 1.25 GHz) must see the data settle before it closes and hold until after it has
+  closed, as a share of that level's data UI (3.2, 1.6 and 0.8 ns). These are ``setup_312_ui`` to
+  ``hold_1g25_ui``.
+* A latch behind a latch of the other phase must see its data settle before it opens, so that its
+  output follows the clock, and hold until after it has closed, as a share of half its clock
+  period (``setup_xpost_xam_ui``, named after the latch).
+* Each latch output into a select must settle before the select's phase opens and hold until after
+  it has closed, as a share of half the select's clock period (``setup_xpost_asb_select_ui``).
+
+The latches' own setup and hold times are not subtracted. The paths from a flip-flop into the latch
+after it hold by their clock-to-output delay and wire (and, inside the 312.5 MHz mux2, an open delay
+latch behind a long-channel inverter pair), so their hold is given in ps as well
+(``hold_flop_312_ps`` and the like). ``margin_ui`` is the smallest of all these.
 
 ``signoff run signoff/serializer.toml`` signs off the extracted serializer. Its bench runs two
 decks at each corner, with d8 launched at the earliest and at the latest arrival that the logic's
-SDC allows (0 and 1.22 ns after the ck312 falling edge), 10 words each, and its one row,
-``serializer_margin``, takes the smallest setup or hold margin at any mux2 boundary over both. The
-figures of the drawn serializer are in the section of that name, beside those below.
+SDC allows (0 and 1.22 ns after the ck312 falling edge), 10 words each. Its row
+``serializer_margin`` takes the smallest margin at any boundary over both, and the rows
+``serializer_skew`` and ``serializer_dcd`` the larger skew and duty-cycle error of the two. The skew
+pairs every half-vdd crossing of each tap's true output with the nearest crossing of its complement,
+and the duty-cycle error compares the high times of c1g25 and c1g25b at the final mux2 with half the
+1.25 GHz period. The figures of the drawn serializer are in the section of that name, beside those
+below. Both sections give runs made while the bench read only the mux2 inputs, at 50% crossings.
+The design notes give what every boundary reads on today's extraction at slow and fast.
 
 .. list-table:: Serializer, schematic, before it was drawn (48 words, 351 bits a tap, run beside the lane runs of 3c10aec's tree)
    :header-rows: 1

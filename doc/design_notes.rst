@@ -182,6 +182,26 @@ Final level's setup of 0.19 UI at slow
    by 0.05 µm to 0.5 µm gives 9.4, 10.9 and 5.9 ps (runs by
    hand of the serializer bench on the extraction, 16 words).
 
+Final level's latches hand data over late at slow
+   The serializer bench once read only the mux2 input boundaries at 50% crossings, and passed at
+   slow. It now reads every latch and select boundary of the schematic, with data settled at 90% of
+   vdd. Runs by hand on the extraction with every wiring capacitor scaled by 1.1 at slow (10 words,
+   d8 at 0 and 1220 ps after the ck312 falling edge) read a margin of -1.08 and -1.05 UI, 27 of 118
+   boundary figures below zero, and 2 and 1 errors on post. The final level's latch outputs take
+   about 210 ps from 10% to 90% on their drawn wire at slow, and ed and od 320 to 520 ps. e and o
+   settle as late as 89 ps after the Ed/Od masters open, so the masters pass them on, and each latch
+   behind hands the data over later. edm and odm settle 0.15 and 0.14 of the 400 ps half period after
+   the slaves open, ed 0.75 after xpost.xam opens, xpost.am 1.05 to 1.08 after xpost.xas opens, and
+   the final selects' inputs 0.14 to 0.89 into their phase. That is the P to N skew at the outputs,
+   where a post_p crossing lies up to 647 ps from the nearest post_n crossing, so the bench could not
+   read ``skew_pn_ps``. In the 312.5 MHz mux2 bd departs 2.45 ns after xbs opens, through the
+   long-channel pair and the open latch, and settles 0.64 to 0.68 of the 1.6 ns half period after xbl
+   opens. blb still settles 0.07 to 0.11 ahead of the select's b phase. At fast with 0.9 times the
+   wiring no boundary is negative. d8 launched at the falling edge runs through the open 312.5 MHz
+   masters into the slaves 76 to 81 ps after they close, and the 312.5 MHz select inputs move about
+   130 ps after their phase closes, so ``margin_ui`` reads 0.048 and 0.081 against the row's 0.15.
+   No fix is taken yet.
+
 Contacts of the rows either side of a rail
    The rows are mirrored in turn, so two rows share each rail, and their leaves' tap contacts and
    Via1 cuts fell a few tens of nm apart. DRC read more than 600 contact bars. The cuts now keep to

@@ -1,4 +1,4 @@
-"""Serializer bench views, d8 launches and decks."""
+"""Serializer bench views, timing boundaries, d8 launches and decks."""
 
 from pathlib import Path
 
@@ -11,6 +11,7 @@ from buckle import kit, prbs, stimulus
 bench = load_bench("serializer_bench")
 CASES = Path(__file__).resolve().parent / "cases"
 STAND_IN = CASES / "serializer_extracted.spice"
+PAIR = CASES / "serializer_latch_pair.spice"
 SDC = (kit.ROOT / "flow" / "tx_core.sdc").read_text()
 
 
@@ -40,11 +41,12 @@ def test_in_view_flattens_only_the_serializer_nets():
 
 
 def test_every_probed_net_has_a_flat_name_in_the_extracted_view():
-    nets = bench.CLOCKS + bench.DATA
+    nets = bench.probed(*bench.schematic_table())
     flat = [bench.in_view(net, "extracted") for net in nets]
     assert len(set(flat)) == len(nets)
     assert all(name.count(".") <= 1 for name in flat)
-    assert "xser.xmain_bs" in flat and "xser.xmo_bd" in flat
+    assert "xser.xmain_bs" in flat and "xser.xmo_bd" in flat and "xser.xpost_am" in flat
+    assert "xser.xpre_as" in flat and "xser.xm0_bsbd" not in flat and "d4" in flat
 
 
 # d8 launches from the SDC
@@ -149,9 +151,16 @@ def test_deck_on_the_extracted_stand_in_saves_flat_names(tmp_path):
 
 def test_measure_refuses_vectors_of_the_other_view():
     vectors = {"time": np.linspace(0, 1e-9, 11)}
-    vectors.update({bench.in_view(net, "schematic"): np.zeros(11) for net in bench.CLOCKS + bench.DATA})
-    vectors.update({net: np.zeros(11) for net in bench.OUTPUTS})
+    vectors.update({bench.in_view(net, "schematic"): np.zeros(11) for net in bench.probed(*bench.schematic_table())})
     with pytest.raises(ValueError, match="missing"):
+        bench.measure(vectors, prbs.prbs7(80), 1.2, "extracted")
+
+
+def test_measure_fails_on_one_missing_vector():
+    names = [bench.in_view(net, "extracted") for net in bench.probed(*bench.schematic_table())]
+    vectors = {"time": np.linspace(0, 1e-9, 11), **{name: np.zeros(11) for name in names}}
+    del vectors["xser.xpost_am"]
+    with pytest.raises(ValueError, match="xser.xpost.am missing"):
         bench.measure(vectors, prbs.prbs7(80), 1.2, "extracted")
 
 
@@ -168,3 +177,238 @@ def test_signoff_run_fails_without_its_sdc(tmp_path, monkeypatch):
     (tmp_path / "nokit.sdc").write_text("create_clock -name clk312 -period 3.2 [get_ports clk312]\n")
     with pytest.raises(ValueError, match="set_output_delay"):
         bench.main([])
+
+
+# Boundaries from the schematic
+
+def boundary_of(table, owner, port="d"):
+    found = [boundary for boundary in table if boundary.owner == owner and boundary.port == port]
+    assert len(found) == 1, f"{owner} {port} found {len(found)} times"
+    return found[0]
+
+
+def test_roles_of_the_serializer_schematic():
+    print("deriving the boundaries of levels/serializer.spice")
+    table, ports = bench.schematic_table()
+    assert ports[:8] == [f"d{line}" for line in range(8)]
+    kinds = [boundary.kind for boundary in table]
+    assert (kinds.count("capture"), kinds.count("opening"), kinds.count("select")) == (17, 32, 24)
+
+    # sources and selects launch capture boundaries
+    captured = {(boundary.owner, boundary.net, boundary.level) for boundary in table if boundary.kind == "capture"}
+    assert {("xm0.xam", "d0", "312"), ("xm3.xbm", "d7", "312"), ("xme.xbm", "s2", "625"), ("xedm", "e", "1g25"),
+            ("xodm", "o", "1g25"), ("xpre.xam", "e", "1g25"), ("xpre.xbm", "o", "1g25"),
+            ("xmain.xbm", "e", "1g25")} <= captured
+    assert boundary_of(table, "xm0.xam").clock == "c312b" and boundary_of(table, "xedm").clock == "c1g25"
+
+    # latches of the other phase launch opening boundaries, through the delays
+    behind = boundary_of(table, "xm0.xbl")
+    assert (behind.kind, behind.net, behind.launcher, behind.depth, behind.ui) == ("opening", "xm0.bd", "xm0.xbs",
+                                                                                   2, 1.6e-9)
+    assert boundary_of(table, "xme.xbl").launcher == "xme.xbs"
+    assert (boundary_of(table, "xmain.xam").net, boundary_of(table, "xmain.xam").launcher) == ("od", "xods")
+    assert boundary_of(table, "xpost.xbm").launcher == "xods" and boundary_of(table, "xeds").net == "edm"
+    assert boundary_of(table, "xpost.xam").ui == pytest.approx(0.4e-9)
+    assert not [boundary for boundary in table if boundary.owner.endswith((".xbd", ".xhd"))]
+
+    # flop paths, from a flip-flop's slave
+    flops = {boundary.owner for boundary in table if boundary.kind == "opening" and boundary.depth % 2 == 0}
+    assert flops == {*(f"xm{index}.xbl" for index in range(4)), "xme.xbl", "xmo.xbl", "xpre.xbl", "xmain.xbl",
+                     "xpost.xbl", "xmain.xam", "xpost.xam", "xpost.xbm"}
+
+    # both outputs of the final latches into the selects, a while s is low
+    legs = {boundary.net: (boundary.opens_rising, boundary.launcher, boundary.ui)
+            for boundary in table if boundary.kind == "select"}
+    assert legs["xpre.as"] == legs["xpre.asb"] == (False, "xpre.xas", pytest.approx(0.4e-9))
+    assert legs["xpost.bl"] == legs["xpost.blb"] == (True, "xpost.xbl", pytest.approx(0.4e-9))
+    assert legs["xm0.asb"] == (False, "xm0.xas", pytest.approx(1.6e-9)) and "xm0.as" not in legs
+    assert boundary_of(table, "xmain.xselp", "a").clock == "c1g25b"
+
+
+def test_roles_of_a_stand_in_with_latch_pairs():
+    print("deriving the boundaries of a final level with matched latch pairs")
+    table, ports = bench.timing_table(PAIR.read_text())
+    assert ports == ["e", "o", "c1g25", "c1g25b", "pre_p", "pre_n", "vdd", "vss"]
+    assert [boundary.kind for boundary in table].count("capture") == 2
+    assert boundary_of(table, "xpre.xas", "db").net == "xpre.amb"
+    assert boundary_of(table, "xpre.xas", "db").stem == "xpre_xas_db"
+    for port, net in (("d", "xpre.bd"), ("db", "xpre.bdb")):
+        boundary = boundary_of(table, "xpre.xbl", port)
+        assert (boundary.kind, boundary.net, boundary.launcher, boundary.depth) == ("opening", net, "xpre.xbs", 2)
+    assert {boundary.net for boundary in table if boundary.kind == "select"} == {"xpre.as", "xpre.asb", "xpre.bl",
+                                                                                 "xpre.blb"}
+
+
+@pytest.mark.parametrize("change, message", [
+    (("xpre e o c1g25b c1g25 pre_p pre_n vdd vss pairmux", "xpre e o c1g25b c1g25 pre_p vdd vss pairmux"), "ports"),
+    (("xselp asb blb", "rselp asb blb"), "unparsed"),
+    (("xam a ckb ck am amb vdd vss latch", "xam a ckb ck am amb vdd vss latch_fast"), "does not define"),
+    (("xam a ckb ck am amb vdd vss latch", "xam a ckb ck am amb vdd vss latch\nxam2 a ckb ck am amb vdd vss latch"),
+     "driven by"),
+    (("xbd bs bsbd vdd vss", "xbd bs bsbd vss vdd"), "held closed"),
+    (("xpre e o c1g25b c1g25", "xpre e o c2g5 c1g25"), "period"),
+    ((".subckt serializer", ".subckt serializer_old"), "no serializer"),
+])
+def test_garbled_schematics_fail(change, message):
+    text = PAIR.read_text()
+    assert change[0] in text
+    with pytest.raises(ValueError, match=message):
+        bench.timing_table(text.replace(*change))
+
+
+def test_schematic_text_follows_includes_once(tmp_path):
+    text = bench.schematic_text(bench.SCHEMATIC)
+    assert text.count(".subckt latch ") == 1 and text.count(".subckt mux2 ") == 1
+    (tmp_path / "top.spice").write_text(".include nokit.spice\n")
+    with pytest.raises(FileNotFoundError):
+        bench.schematic_text(tmp_path / "top.spice")
+
+
+# Edges and margins on known waveforms
+
+def ramps(time_s, edges, ramp, vdd=1.0):
+    """A wave that starts low and swings fully over ramp seconds from each edge time."""
+    points_t, points_v, level = [time_s[0]], [0.0], 0.0
+    for edge in edges:
+        points_t += [edge, edge + ramp]
+        points_v += [level, vdd - level]
+        level = vdd - level
+    return np.interp(time_s, points_t + [time_s[-1]], points_v + [level])
+
+
+def test_data_edges_depart_and_settle_at_10_and_90_both_ways():
+    print("departure and settling of a rise, a fall and a runt")
+    time_s = np.linspace(0.0, 10.0, 10001)
+    wave = np.interp(time_s, [0, 1, 2, 5, 7, 8, 8.5, 9], [0, 0, 1.2, 1.2, 0, 0, 0.6, 0])
+    departures, settles = bench.data_edges(time_s, wave, 1.2)
+    assert departures == pytest.approx([1.1, 5.2, 8.1], abs=1e-6)
+    assert settles[:2] == pytest.approx([1.9, 6.8], abs=1e-6)
+    assert np.isnan(settles[2])
+
+
+def test_capture_margins_and_a_straddled_closing():
+    closings = np.arange(0.0, 10.0)
+    print("capture of early and late data")
+    assert bench.margins([3.2, 5.6], [3.3, 5.7], closings, closings, 2.0, 8.0) == pytest.approx((0.3, 0.2))
+    assert bench.margins([5.6, 3.2], [5.7, 3.3], closings, closings, 2.0, 8.0) == pytest.approx((0.3, 0.2))
+    setup, hold = bench.margins([3.95], [4.05], closings, closings, 2.0, 8.0)
+    assert (setup, hold) == pytest.approx((-0.05, 0.95))
+
+
+def test_late_edge_is_judged_against_the_opening():
+    print("an edge settling after the latch opens")
+    closings, openings = np.arange(0.0, 10.0), np.arange(0.0, 10.0) + 0.5
+    setup, hold = bench.margins([3.3], [3.6], closings, openings, 2.0, 8.0)
+    assert (setup, hold) == pytest.approx((-0.1, 0.3))
+    assert bench.margins([3.3], [3.6], closings, closings, 2.0, 8.0)[0] == pytest.approx(0.4)
+
+
+def test_margins_need_edges_in_the_window():
+    closings = np.arange(0.0, 10.0)
+    with pytest.raises(ValueError):
+        bench.margins([20.0], [20.1], closings, closings, 2.0, 8.0)
+    with pytest.raises(ValueError):
+        bench.margins([3.2], [3.3], [], [], 2.0, 8.0)
+    with pytest.raises(ValueError):
+        bench.margins([3.2], [np.nan], closings, closings, 2.0, 8.0)
+
+
+# Timing figures on known waveforms
+
+TIME = np.arange(0.0, 20e-9, 1e-12)
+WINDOW = (4e-9, 16e-9)
+
+
+def clock(period, rising=True):
+    """A clock with 20 ps edges whose half-vdd crossings fall on multiples of half the period."""
+    wave = ramps(TIME, np.arange(period, TIME[-1], period / 2) - 10e-12, 20e-12)
+    return wave if rising else 1.0 - wave
+
+
+def data(period, offset):
+    """Data that swings once a period over 50 ps from offset after each rising clock edge."""
+    return ramps(TIME, np.arange(period, TIME[-1] - period, period) + offset, 50e-12)
+
+
+def stand_in(kind, net, clock_net, opens_rising=True, depth=1, owner="xpre.xam", port="d"):
+    return bench.Boundary(kind, net, clock_net, opens_rising, owner, port, "xlaunch", depth)
+
+
+def test_each_kind_reads_its_own_edges_in_its_own_ui():
+    print("capture, opening, select and flop figures of data 0.5 ns after the 1.25 GHz clock rises")
+    waves = {"c1g25": clock(0.8e-9), "c312": clock(3.2e-9), "late": data(0.8e-9, 0.5e-9),
+             "slow": data(3.2e-9, 0.5e-9)}
+    table = [stand_in("capture", "late", "c1g25"), stand_in("capture", "slow", "c312"),
+             stand_in("opening", "late", "c1g25", depth=2, owner="xpost.xbl"),
+             stand_in("select", "late", "c1g25", False, owner="xpre.xseln", port="a")]
+    figures = bench.timing_figures(TIME, waves, table, 1.0, *WINDOW)
+
+    # closing at the fall, 0.105 ns before the departure and 0.655 ns after the settling
+    assert figures["hold_1g25_ui"] == pytest.approx(0.105 / 0.8, abs=2e-3)
+    assert figures["setup_1g25_ui"] == pytest.approx(0.655 / 0.8, abs=2e-3)
+    assert figures["hold_312_ui"] == pytest.approx(2.105 / 3.2, abs=1e-3)
+    assert figures["setup_312_ui"] == pytest.approx(1.055 / 3.2, abs=1e-3)
+
+    # opening on the rise a period after the launch, in half a period
+    assert figures["hold_xpost_xbl_ui"] == pytest.approx(0.105 / 0.4, abs=3e-3)
+    assert figures["setup_xpost_xbl_ui"] == pytest.approx(0.255 / 0.4, abs=3e-3)
+    assert figures["hold_flop_1g25_ps"] == pytest.approx(105.0, abs=1.0)
+
+    # the a leg opens at the fall, before these data settle
+    assert figures["setup_late_select_ui"] == pytest.approx(-0.145 / 0.4, abs=3e-3)
+    assert figures["hold_late_select_ui"] == pytest.approx(0.505 / 0.4, abs=3e-3)
+    assert figures["margin_ui"] == pytest.approx(figures["setup_late_select_ui"])
+
+
+def test_swapped_clock_edges_move_the_figures():
+    print("the same data against a clock of the other polarity")
+    waves = {"c1g25": clock(0.8e-9, rising=False), "late": data(0.8e-9, 0.5e-9)}
+    table = [stand_in("opening", "late", "c1g25", owner="xpost.xbl"),
+             stand_in("select", "late", "c1g25", False, owner="xpre.xseln", port="a")]
+    figures = bench.timing_figures(TIME, waves, table, 1.0, *WINDOW)
+    assert figures["hold_xpost_xbl_ui"] == pytest.approx(0.505 / 0.4, abs=3e-3)
+    assert figures["setup_xpost_xbl_ui"] == pytest.approx(-0.145 / 0.4, abs=3e-3)
+    assert figures["setup_late_select_ui"] == pytest.approx(0.255 / 0.4, abs=3e-3)
+    assert "hold_flop_1g25_ps" not in figures
+
+
+def test_a_clock_twice_as_slow_fails():
+    waves = {"c1g25": clock(1.6e-9), "late": data(1.6e-9, 0.5e-9)}
+    with pytest.raises(ValueError, match="period"):
+        bench.timing_figures(TIME, waves, [stand_in("capture", "late", "c1g25")], 1.0, *WINDOW)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_two_nets_in_both_orders(order):
+    waves = {"c1g25": clock(0.8e-9), "early": data(0.8e-9, 0.45e-9), "late": data(0.8e-9, 0.6e-9)}
+    table = [stand_in("capture", "early", "c1g25"), stand_in("capture", "late", "c1g25", owner="xedm")][::order]
+    figures = bench.timing_figures(TIME, waves, table, 1.0, *WINDOW)
+    assert figures["hold_1g25_ui"] == pytest.approx(0.055 / 0.8, abs=2e-3)
+    assert figures["setup_1g25_ui"] == pytest.approx(0.555 / 0.8, abs=2e-3)
+
+
+def test_boundaries_without_edges_fail():
+    waves = {"c1g25": clock(0.8e-9), "still": np.zeros_like(TIME), "late": data(0.8e-9, 0.5e-9)}
+    with pytest.raises(ValueError, match="still"):
+        bench.timing_figures(TIME, waves, [stand_in("capture", "still", "c1g25")], 1.0, *WINDOW)
+    waves["c1g25"] = np.zeros_like(TIME)
+    with pytest.raises(ValueError, match="clock edges"):
+        bench.timing_figures(TIME, waves, [stand_in("capture", "late", "c1g25")], 1.0, *WINDOW)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_the_two_launches_in_both_orders(order):
+    runs = [("early", {"margin_ui": 0.2, "skew_pn_ps": 5.0, "dcd_1g25_ps": 8.0}),
+            ("late", {"margin_ui": 0.1, "skew_pn_ps": 7.0, "dcd_1g25_ps": 3.0})][::order]
+    assert bench.worst_of_launches(dict(runs)) == {"margin_ui": 0.1, "skew_pn_ps": 7.0, "dcd_1g25_ps": 8.0}
+    with pytest.raises(ValueError):
+        bench.worst_of_launches({})
+
+
+def test_a_figure_one_launch_could_not_read_is_left_out_and_fails(capsys):
+    runs = {"early": {"margin_ui": 0.2, "skew_pn_ps": 5.0, "dcd_1g25_ps": 8.0},
+            "late": {"margin_ui": 0.1, "dcd_1g25_ps": 3.0}}
+    assert bench.worst_of_launches(runs) == {"margin_ui": 0.1, "dcd_1g25_ps": 8.0}
+    assert bench.report_unread({"late_skew_pn_ps": "pair crossings do not match"}, "serializer at slow") == 1
+    assert "FAIL, late_skew_pn_ps not read" in capsys.readouterr().out
+    assert bench.report_unread({}, "serializer at slow") == 0

@@ -138,26 +138,6 @@ def test_crossings_and_directions():
         bench.crossings(time_s, wave[:-1], 0.5)
 
 
-def test_margins_both_orders():
-    print("margins of early and late data")
-    edges = np.arange(0, 10) * 1.0
-    early = np.arange(1, 9) + 0.2
-    late = np.arange(1, 9) + 0.7
-    assert bench.margins(edges, early, 1.0) == pytest.approx((0.8, 0.2))
-    assert bench.margins(edges, late, 1.0) == pytest.approx((0.3, 0.7))
-    assert bench.margins(edges, early, 2.0) == pytest.approx((0.4, 0.1))
-    with pytest.raises(ValueError):
-        bench.margins(edges, [20.0], 1.0)
-
-
-def test_flop_hold():
-    print("hold of a flop path")
-    edges = np.arange(0, 5) * 1.0
-    assert bench.flop_hold(edges, [1.05, 2.3, 3.1]) == pytest.approx(0.05)
-    with pytest.raises(ValueError):
-        bench.flop_hold(edges, [])
-
-
 def test_sampling_and_alignment():
     print("sampling a shifted PRBS7 and finding its latency")
     ui = 1.0
