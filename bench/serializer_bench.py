@@ -25,7 +25,8 @@ T0 = 2e-9
 LOAD = "60f"
 STEP = 5e-12
 MAX_STEP = 20e-12
-CELLS = ["cells/latch.spice", "cells/sel2.spice", "cells/clkbuf.spice", "cells/hold_delay.spice", "cells/en_retime.spice"]
+CELLS = ["cells/latch.spice", "cells/latch_fast.spice", "cells/latch_pair.spice", "cells/inverter.spice", "cells/sel2.spice", "cells/sel2_small.spice",
+         "cells/clkbuf.spice", "cells/clkdelay.spice", "cells/en_retime.spice"]
 LEVELS = ["levels/mux2.spice", "levels/serializer.spice"]
 OUTPUTS = ["pre_p", "pre_n", "main_p", "main_n", "post_p", "post_n"]
 
@@ -76,9 +77,20 @@ class Boundary:
         return CLOCK_LEVELS[self.clock][0]
 
     @property
-    def ui(self):
+    def setup_ui(self):
         period = CLOCK_LEVELS[self.clock][1]
         return period if self.kind == "capture" else period / 2
+
+    @property
+    def hold_ui(self):
+        """The line's UI, except at a capture boundary.
+
+        A hold is a race of gate delays against the same clock edge, which does not grow with the
+        clock's period. At 312.5 MHz a slave's hold is its master's clock to output, about 80 ps at
+        fast, and d8 may arrive anywhere in 1.22 ns of the master's 1.6 ns open phase, which leaves
+        no room for 0.15 of that phase on both sides.
+        """
+        return CLOCK_LEVELS[self.clock][1] if self.kind == "capture" else UI
 
     @property
     def stem(self):
@@ -371,14 +383,14 @@ def timing_figures(time_s, waves, table, vdd, start, stop):
             setup, hold = margins(*edges[boundary.net], closings, deadlines, start, stop)
         except ValueError as error:
             raise ValueError(f"{boundary.net} into {boundary.owner}: {error}") from None
-        for edge, value in (("setup", setup), ("hold", hold)):
+        for edge, value, ui in (("setup", setup, boundary.setup_ui), ("hold", hold, boundary.hold_ui)):
             name = f"{edge}_{boundary.stem}_ui"
-            figures[name] = min(figures.get(name, np.inf), value / boundary.ui)
+            figures[name] = min(figures.get(name, np.inf), value / ui)
 
         # Collect the flop paths, where a flip-flop's slave launches into the next latch
         if boundary.kind == "opening" and boundary.depth % 2 == 0:
-            worst = flops.get(boundary.level, (np.inf, boundary.ui))
-            flops[boundary.level] = min(worst, (hold, boundary.ui))
+            worst = flops.get(boundary.level, (np.inf, boundary.hold_ui))
+            flops[boundary.level] = min(worst, (hold, boundary.hold_ui))
     margin = min([*figures.values(), *(hold / ui for hold, ui in flops.values())])
     figures.update({f"hold_flop_{level}_ps": hold * 1e12 for level, (hold, _) in flops.items()})
     figures["margin_ui"] = margin

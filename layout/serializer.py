@@ -44,29 +44,70 @@ TAP_INSET = 240
 
 # Leaf tables: one column a row, each a P and an N device or None, as
 # (instance, w um, fingers, strip nets from the left, gate net[, length um]).
-LATCH = [
-    (("XP1", 1.2, 1, ["vdd", "pd"], "d"), ("XN1", 0.6, 1, ["vss", "nd"], "d")),
-    (("XP2", 1.2, 1, ["pd", "x"], "enb"), ("XN6", 0.3, 1, ["x", "nf"], "enb")),
-    (("XP6", 0.3, 1, ["x", "pf"], "en"), ("XN2", 0.6, 1, ["x", "nd"], "en")),
-    (("XP5", 0.3, 1, ["pf", "vdd"], "q"), ("XN5", 0.3, 1, ["nf", "vss"], "q")),
-    (("XP4", 1.2, 1, ["vdd", "qb"], "q"), ("XN4", 0.6, 1, ["vss", "qb"], "q")),
-    (("XP3", 1.2, 1, ["q", "vdd"], "x"), ("XN3", 0.6, 1, ["q", "vss"], "x")),
-]
-SEL2 = [
-    (("XP1", 3.3, 1, ["vdd", "pa"], "a"), ("XN1", 1.4, 1, ["vss", "na"], "a")),
-    (("XP2", 3.3, 1, ["pa", "z"], "s"), ("XN4", 1.4, 1, ["z", "nb"], "s")),
-    (("XP4", 3.3, 1, ["z", "pb"], "sb"), ("XN2", 1.4, 1, ["z", "na"], "sb")),
-    (("XP3", 3.3, 1, ["pb", "vdd"], "b"), ("XN3", 1.4, 1, ["nb", "vss"], "b")),
-    (("XP5", 7.6, 3, ["vdd", "w", "vdd", "w"], "z"), ("XN5", 3.2, 2, ["vss", "w", "vss"], "z")),
-    (("XP6", 22, 8, ["vdd", "y"] * 4 + ["vdd"], "w"), ("XN6", 9, 4, ["vss", "y"] * 2 + ["vss"], "w")),
-]
-
-
-def hold_delay(length):
+def latch(p_in, n_in, p_out, n_out, p_back, n_back):
+    """Columns of a static latch: clocked inverter, hold loop, and the q and qb inverters."""
     return [
-        (("XP1", 0.3, 1, ["vdd", "m"], "a", length), ("XN1", 0.15, 1, ["vss", "m"], "a", length)),
-        (("XP2", 0.3, 1, ["vdd", "y"], "m", length), ("XN2", 0.15, 1, ["vss", "y"], "m", length)),
+        (("XP1", p_in, 1, ["vdd", "pd"], "d"), ("XN1", n_in, 1, ["vss", "nd"], "d")),
+        (("XP2", p_in, 1, ["pd", "x"], "enb"), ("XN6", 0.3, 1, ["x", "nf"], "enb")),
+        (("XP6", 0.3, 1, ["x", "pf"], "en"), ("XN2", n_in, 1, ["x", "nd"], "en")),
+        (("XP5", 0.3, 1, ["pf", "vdd"], "q"), ("XN5", 0.3, 1, ["nf", "vss"], "q")),
+        (("XP4", p_back, 1, ["vdd", "qb"], "q"), ("XN4", n_back, 1, ["vss", "qb"], "q")),
+        (("XP3", p_out, 1, ["q", "vdd"], "x"), ("XN3", n_out, 1, ["q", "vss"], "x")),
     ]
+
+
+LATCH = latch(1.2, 0.6, 1.2, 0.6, 1.2, 0.6)
+LATCH_FAST = latch(2, 1, 2.4, 1.2, 1.2, 0.6)
+
+
+def rail(suffix, data, out, sizes=((2, 1), (4.8, 2, 2))):
+    """Columns of one rail of latch_pair: clocked inverter, output inverter and hold loop."""
+    (p_in, n_in), (p_out, p_fingers, n_out) = sizes
+    x, p_node, n_node, p_hold, n_hold = (f"{name}{suffix}" for name in ("x", "p", "n", "pf", "nf"))
+    out_strips = [out, "vdd", out] if p_fingers == 2 else [out, "vdd"]
+    return [
+        (("XP1", p_in, 1, ["vdd", p_node], data), ("XN1", n_in, 1, ["vss", n_node], data)),
+        (("XP2", p_in, 1, [p_node, x], "enb"), ("XN6", 0.3, 1, [x, n_hold], "enb")),
+        (("XP6", 0.3, 1, [x, p_hold], "en"), ("XN2", n_in, 1, [x, n_node], "en")),
+        (("XP5", 0.3, 1, [p_hold, "vdd"], out), ("XN5", 0.3, 1, [n_hold, "vss"], out)),
+        (("XP3", p_out, p_fingers, out_strips, x), ("XN3", n_out, 1, [out, "vss"], x)),
+    ]
+
+
+def numbered(columns, offset):
+    """A rail's columns with each device number raised by offset, as the qb rail numbers them."""
+    def renamed(device):
+        if device is None:
+            return None
+        return (f"{device[0][:2]}{int(device[0][2:]) + offset}", *device[1:])
+    return [(renamed(p), renamed(n)) for p, n in columns]
+
+
+# The qb rail mirrors the q rail, so that both outputs sit in the middle of the cell and take
+# matched verticals to their selects.
+LATCH_PAIR = rail("q", "d", "q") + numbered(rail("qb", "db", "qb"), 10)[::-1]
+INVERTER = [(("XP1", 1.6, 1, ["vdd", "y"], "a"), ("XN1", 0.8, 1, ["vss", "y"], "a"))]
+def select(legs, middle, last):
+    """Columns of a clocked 2:1 select: the two legs, then its two buffer stages."""
+    (p_leg, n_leg), (p_mid, p_mid_fingers, n_mid, n_mid_fingers), (p_out, p_fingers, n_out, n_fingers) = legs, middle, last
+
+    def strips(out, rail, fingers):
+        return [rail, out] * (fingers // 2) + [rail] if fingers % 2 == 0 else [rail, out] * ((fingers + 1) // 2)
+
+    return [
+        (("XP1", p_leg, 1, ["vdd", "pa"], "a"), ("XN1", n_leg, 1, ["vss", "na"], "a")),
+        (("XP2", p_leg, 1, ["pa", "z"], "s"), ("XN4", n_leg, 1, ["z", "nb"], "s")),
+        (("XP4", p_leg, 1, ["z", "pb"], "sb"), ("XN2", n_leg, 1, ["z", "na"], "sb")),
+        (("XP3", p_leg, 1, ["pb", "vdd"], "b"), ("XN3", n_leg, 1, ["nb", "vss"], "b")),
+        (("XP5", p_mid, p_mid_fingers, strips("w", "vdd", p_mid_fingers), "z"),
+         ("XN5", n_mid, n_mid_fingers, strips("w", "vss", n_mid_fingers), "z")),
+        (("XP6", p_out, p_fingers, strips("y", "vdd", p_fingers), "w"),
+         ("XN6", n_out, n_fingers, strips("y", "vss", n_fingers), "w")),
+    ]
+
+
+SEL2 = select((3.3, 1.4), (7.6, 3, 3.2, 2), (22, 8, 9, 4))
+SEL2_SMALL = select((2, 0.9), (2.4, 1, 1, 1), (7.2, 3, 3, 1))
 
 
 # The pass gate's devices have their gates on the rails, so each takes a column of its own.
@@ -81,7 +122,7 @@ CLKBUF = [
     (("XP2", 3.4, 2, ["vdd", "gs", "vdd"], "y"), ("XN2", 14, 7, ["vss", "gs"] * 3 + ["vss", "gs"], "y")),
     (("XP17", 0.3, 1, ["vdd", "gn"], "y"), None),
     (("XP1", 4.8, 2, ["vdd", "gn", "vdd"], "ckin"), ("XN1", 2.06, 1, ["gs", "gn"], "ckin")),
-    (("XP3", 1.24, 1, ["vdd", "t1"], "gn"), ("XN3", 0.7, 1, ["vss", "t1"], "gn")),
+    (("XP3", 1.4, 1, ["vdd", "t1"], "gn"), ("XN3", 0.7, 1, ["vss", "t1"], "gn")),
     (("XP6", 1.16, 1, ["gn", "c1"], "vss"), None),
     (None, ("XN6", 0.58, 1, ["gn", "c1"], "vdd")),
     (("XP4", 6.9, 3, ["vdd", "t2", "vdd", "t2"], "t1"), ("XN4", 3.06, 2, ["vss", "t2", "vss"], "t1")),
@@ -120,12 +161,15 @@ EN_RETIME = [
 ]
 
 CLKDELAY = [
-    (("XP1", 1, 1, ["vdd", "m"], "a"), ("XN1", 0.5, 1, ["vss", "m"], "a")),
-    (("XP2", 3, 2, ["vdd", "y", "vdd"], "m"), ("XN2", 1.3, 1, ["vss", "y"], "m")),
+    (("XP1", 1, 1, ["vdd", "m1"], "a"), ("XN1", 0.46, 1, ["vss", "m1"], "a")),
+    (("XP2", 1, 1, ["vdd", "m2"], "m1"), ("XN2", 0.5, 1, ["vss", "m2"], "m1")),
+    (("XP3", 1, 1, ["vdd", "m3"], "m2"), ("XN3", 0.5, 1, ["vss", "m3"], "m2")),
+    (("XP4", 3, 2, ["vdd", "y", "vdd"], "m3"), ("XN4", 1.3, 1, ["vss", "y"], "m3")),
 ]
 
-LEAVES = {"latch": (LATCH, ["d", "en", "enb", "q", "qb"]), "sel2": (SEL2, ["a", "b", "s", "sb", "y"]),
-          "hold_delay_long": (hold_delay(0.8), ["a", "y"]),
+LEAVES = {"latch": (LATCH, ["d", "en", "enb", "q", "qb"]), "latch_fast": (LATCH_FAST, ["d", "en", "enb", "q", "qb"]), "sel2": (SEL2, ["a", "b", "s", "sb", "y"]),
+          "sel2_small": (SEL2_SMALL, ["a", "b", "s", "sb", "y"]),
+          "latch_pair": (LATCH_PAIR, ["d", "db", "en", "enb", "q", "qb"]), "inverter": (INVERTER, ["a", "y"]),
           "clkbuf": (CLKBUF, ["ckin", "en", "ck", "ckb"]), "clkdelay": (CLKDELAY, ["a", "y"]), "en_retime": (EN_RETIME, ["en", "ck312", "ck1g25", "enr"])}
 
 
@@ -336,7 +380,8 @@ def leaf(layout, name, columns, ports, pcells):
 # buffer sits in the middle of a row of its loads, and the 312.5 MHz level is nearest the d8 pins
 # on the left.
 ROWS = [["xm0", "xck312", "xm1"], ["xm2", "xretime", "xm3"], ["xme", "xck625", "xmo"],
-        ["xedm", "xeds", "xodm", "xods", "xdelay", "xck1g25", "xpre"], ["xmain", "xpost"]]
+        ["xdelay", "xedm", "xeinv", "xeds", "xprep", "xpren", "xmainb", "xedds", "xpostp", "xpostn", "xodm", "xoinv"],
+        ["xck1g25", "xpreb", "xodds", "xmainp", "xmainn", "xpostb", "xods"]]
 # A mux2's leaves in order from the left, the selects between the latches that feed them, so
 # that the select inputs stay short
 MUX2_ORDER = ["xbm", "xbs", "xhd", "xbd", "xbl", "xselp", "xseln", "xas", "xam"]
@@ -358,30 +403,20 @@ STRAPS = {"vdd": (-3600, -2600), "vss": (-2000, -1000)}
 M4_MIN_LENGTH = 800
 
 
-def leaf_name(model, values):
-    if model == "hold_delay":
-        if values.get("len") != "0.8u":
-            raise ValueError(f"no hold_delay leaf is drawn with len={values.get('len')}")
-        return "hold_delay_long"
-    return model
-
-
 def instances():
     """Every leaf of the serializer as (path, leaf, {port: net}), with a mux2's own nets named path_net."""
     parts = read_subcircuits(ROOT / "levels" / "serializer.spice")
     leaves = {}
-    for name, nets, model, values in parts["serializer"][1]:
+    for name, nets, model, _ in parts["serializer"][1]:
         name = name.lower()
-        if model not in LEAVES and model != "hold_delay":
+        if model not in LEAVES:
             ports = [port.lower() for port in parts[model][0]]
             outer = dict(zip(ports, nets))
-            for inner_name, inner_nets, inner_model, inner_values in parts[model][1]:
+            for inner_name, inner_nets, leaf, _ in parts[model][1]:
                 mapped = [outer.get(net, f"{name}_{net}") for net in inner_nets]
-                leaf = leaf_name(inner_model, inner_values)
                 leaves[f"{name}.{inner_name.lower()}"] = (leaf, dict(zip(LEAVES[leaf][1] + ["vdd", "vss"], mapped)))
         else:
-            leaf = leaf_name(model, values)
-            leaves[name] = (leaf, dict(zip(LEAVES[leaf][1] + ["vdd", "vss"], nets)))
+            leaves[name] = (model, dict(zip(LEAVES[model][1] + ["vdd", "vss"], nets)))
     return leaves
 
 

@@ -1,7 +1,10 @@
 * 8:1 serializer and clocks
 .include ../cells/latch.spice
+.include ../cells/latch_fast.spice
+.include ../cells/latch_pair.spice
+.include ../cells/inverter.spice
 .include ../cells/sel2.spice
-.include ../cells/hold_delay.spice
+.include ../cells/sel2_small.spice
 .include ../cells/clkbuf.spice
 .include ../cells/clkdelay.spice
 .include ../cells/en_retime.spice
@@ -17,26 +20,40 @@ xdelay ck1g25 ck1g25d vdd vss clkdelay
 xck1g25 ck1g25d enr c1g25 c1g25b vdd vss clkbuf
 
 * 312.5 MHz level, captures d8 on the rising edge
-xm0 d0 d4 c312 c312b s0 vdd vss mux2_single_long
-xm1 d1 d5 c312 c312b s1 vdd vss mux2_single_long
-xm2 d2 d6 c312 c312b s2 vdd vss mux2_single_long
-xm3 d3 d7 c312 c312b s3 vdd vss mux2_single_long
+xm0 d0 d4 c312 c312b s0 vdd vss mux2_single
+xm1 d1 d5 c312 c312b s1 vdd vss mux2_single
+xm2 d2 d6 c312 c312b s2 vdd vss mux2_single
+xm3 d3 d7 c312 c312b s3 vdd vss mux2_single
 
 * 625 MHz level on the complement clock, mid-bit of the 625 Mb/s streams
-xme s0 s2 c625b c625 e vdd vss mux2_single
-xmo s1 s3 c625b c625 o vdd vss mux2_single
+xme s0 s2 c625b c625 e vdd vss mux2_fast
+xmo s1 s3 c625b c625 o vdd vss mux2_fast
 
-* one-cycle delays of e and o on the 1.25 GHz complement
-* The final mux2 closes its inputs on the same clock edge that launches ed and od. The slaves'
-* clock to output and the drawn wire to the final row hold them, without the open delay latches
-* that the schematic needed, which made od miss the next edge at slow once drawn.
-xedm e c1g25 c1g25b edm edmb vdd vss latch
-xeds edm c1g25b c1g25 ed edlb vdd vss latch
-xodm o c1g25 c1g25b odm odmb vdd vss latch
-xods odm c1g25b c1g25 od odlb vdd vss latch
+* Ed and Od flip-flops on the 1.25 GHz complement, each master with e or o and its complement
+xeinv e eb vdd vss inverter
+xoinv o ob vdd vss inverter
+xedm e eb c1g25 c1g25b edm edmb vdd vss latch_pair
+xeds edm edmb c1g25b c1g25 ed edb vdd vss latch_pair
+xodm o ob c1g25 c1g25b odm odmb vdd vss latch_pair
+xods odm odmb c1g25b c1g25 od odb vdd vss latch_pair
 
-* 1.25 GHz taps, one UI apart
-xpre e o c1g25b c1g25 pre_p pre_n vdd vss mux2
-xmain od e c1g25b c1g25 main_p main_n vdd vss mux2
-xpost ed od c1g25b c1g25 post_p post_n vdd vss mux2
+* b latches, open while c1g25 is high, so each b input holds while its select passes it
+xpreb od odb c1g25 c1g25b preb prebb vdd vss latch_pair
+xmainb ed edb c1g25 c1g25b mainb mainbb vdd vss latch_pair
+xpostb odd oddb c1g25 c1g25b postb postbb vdd vss latch_pair
+
+* Edd and Odd, one more cycle, for the main and post taps
+* The main and pre b latches open while c1g25 is high on ed and od, as the masters of these
+* flip-flops would, so they serve as those masters.
+xedds mainb mainbb c1g25b c1g25 edd eddb vdd vss latch_pair
+xodds preb prebb c1g25b c1g25 odd oddb vdd vss latch_pair
+
+* 1.25 GHz taps, one UI apart, each select pair fed by the two rails of the same latches
+* A select passes a while c1g25 is high and b while it is low, and inverts.
+xprep edb prebb c1g25b c1g25 pre_p vdd vss sel2
+xpren ed preb c1g25b c1g25 pre_n vdd vss sel2
+xmainp oddb mainbb c1g25b c1g25 main_p vdd vss sel2
+xmainn odd mainb c1g25b c1g25 main_n vdd vss sel2
+xpostp eddb postbb c1g25b c1g25 post_p vdd vss sel2
+xpostn edd postb c1g25b c1g25 post_n vdd vss sel2
 .ends serializer

@@ -45,8 +45,8 @@ def test_every_probed_net_has_a_flat_name_in_the_extracted_view():
     flat = [bench.in_view(net, "extracted") for net in nets]
     assert len(set(flat)) == len(nets)
     assert all(name.count(".") <= 1 for name in flat)
-    assert "xser.xmain_bs" in flat and "xser.xmo_bd" in flat and "xser.xpost_am" in flat
-    assert "xser.xpre_as" in flat and "xser.xm0_bsbd" not in flat and "d4" in flat
+    assert "xser.xm0_bs" in flat and "xser.xmo_asb" in flat and "xser.mainbb" in flat and "xser.eb" in flat
+    assert "xser.xm0_bd" not in flat and "xser.xm0_bsbd" not in flat and "d4" in flat
 
 
 # d8 launches from the SDC
@@ -134,7 +134,7 @@ def test_signoff_deck_includes_the_header_and_only_the_missing_levels(tmp_path):
     assert includes[-2:] == [str(tmp_path.resolve() / "mux2.spice"), str(tmp_path.resolve() / "serializer.spice")]
     assert "clkbuf.spice" not in (tmp_path / "serializer.spice").read_text()
     assert "Vcore vdd 0 1.14" in text.splitlines()
-    assert f"serializer_late.raw" in text and "v(xser.xm0.bd)" in text
+    assert f"serializer_late.raw" in text and "v(xser.xm0.bs)" in text
     assert stop == pytest.approx(bench.T0 + (80 + 32) * bench.UI)
 
 
@@ -145,7 +145,7 @@ def test_deck_on_the_extracted_stand_in_saves_flat_names(tmp_path):
     path, _, _ = bench.deck(tmp_path, "tt", prbs.prbs7(80), 0.0, netlist=netlist, header=header, vdd=1.2)
     text = path.read_text()
     assert "levels/serializer.spice" not in text
-    assert "v(xser.xm0_bd)" in text and "v(xser.xmain_bs)" in text and "v(xser.c1g25b)" in text
+    assert "v(xser.xm0_bs)" in text and "v(xser.mainbb)" in text and "v(xser.c1g25b)" in text
     assert "xm0.bd" not in text
 
 
@@ -159,8 +159,8 @@ def test_measure_refuses_vectors_of_the_other_view():
 def test_measure_fails_on_one_missing_vector():
     names = [bench.in_view(net, "extracted") for net in bench.probed(*bench.schematic_table())]
     vectors = {"time": np.linspace(0, 1e-9, 11), **{name: np.zeros(11) for name in names}}
-    del vectors["xser.xpost_am"]
-    with pytest.raises(ValueError, match="xser.xpost.am missing"):
+    del vectors["xser.oddb"]
+    with pytest.raises(ValueError, match="xser.oddb missing"):
         bench.measure(vectors, prbs.prbs7(80), 1.2, "extracted")
 
 
@@ -192,37 +192,35 @@ def test_roles_of_the_serializer_schematic():
     table, ports = bench.schematic_table()
     assert ports[:8] == [f"d{line}" for line in range(8)]
     kinds = [boundary.kind for boundary in table]
-    assert (kinds.count("capture"), kinds.count("opening"), kinds.count("select")) == (17, 32, 24)
+    assert (kinds.count("capture"), kinds.count("opening"), kinds.count("select")) == (16, 32, 24)
 
-    # sources and selects launch capture boundaries
+    # sources and selects launch capture boundaries, an inverter is passed like a delay
     captured = {(boundary.owner, boundary.net, boundary.level) for boundary in table if boundary.kind == "capture"}
     assert {("xm0.xam", "d0", "312"), ("xm3.xbm", "d7", "312"), ("xme.xbm", "s2", "625"), ("xedm", "e", "1g25"),
-            ("xodm", "o", "1g25"), ("xpre.xam", "e", "1g25"), ("xpre.xbm", "o", "1g25"),
-            ("xmain.xbm", "e", "1g25")} <= captured
+            ("xedm", "eb", "1g25"), ("xodm", "o", "1g25"), ("xodm", "ob", "1g25")} <= captured
     assert boundary_of(table, "xm0.xam").clock == "c312b" and boundary_of(table, "xedm").clock == "c1g25"
 
-    # latches of the other phase launch opening boundaries, through the delays
+    # latches of the other phase launch opening boundaries, set up in half a period and held in the line's UI
     behind = boundary_of(table, "xm0.xbl")
-    assert (behind.kind, behind.net, behind.launcher, behind.depth, behind.ui) == ("opening", "xm0.bd", "xm0.xbs",
-                                                                                   2, 1.6e-9)
+    assert (behind.kind, behind.net, behind.launcher, behind.depth) == ("opening", "xm0.bs", "xm0.xbs", 2)
+    assert (behind.setup_ui, behind.hold_ui) == (pytest.approx(1.6e-9), pytest.approx(0.4e-9))
     assert boundary_of(table, "xme.xbl").launcher == "xme.xbs"
-    assert (boundary_of(table, "xmain.xam").net, boundary_of(table, "xmain.xam").launcher) == ("od", "xods")
-    assert boundary_of(table, "xpost.xbm").launcher == "xods" and boundary_of(table, "xeds").net == "edm"
-    assert boundary_of(table, "xpost.xam").ui == pytest.approx(0.4e-9)
-    assert not [boundary for boundary in table if boundary.owner.endswith((".xbd", ".xhd"))]
+    assert (boundary_of(table, "xmainb").net, boundary_of(table, "xmainb").launcher) == ("ed", "xeds")
+    assert (boundary_of(table, "xedds", "db").net, boundary_of(table, "xedds", "db").launcher) == ("mainbb", "xmainb")
+    assert boundary_of(table, "xeds").net == "edm" and boundary_of(table, "xeds").setup_ui == pytest.approx(0.4e-9)
+    assert boundary_of(table, "xm0.xam").setup_ui == boundary_of(table, "xm0.xam").hold_ui == pytest.approx(3.2e-9)
 
     # flop paths, from a flip-flop's slave
     flops = {boundary.owner for boundary in table if boundary.kind == "opening" and boundary.depth % 2 == 0}
-    assert flops == {*(f"xm{index}.xbl" for index in range(4)), "xme.xbl", "xmo.xbl", "xpre.xbl", "xmain.xbl",
-                     "xpost.xbl", "xmain.xam", "xpost.xam", "xpost.xbm"}
+    assert flops == {*(f"xm{index}.xbl" for index in range(4)), "xme.xbl", "xmo.xbl", "xpreb", "xmainb", "xpostb"}
 
-    # both outputs of the final latches into the selects, a while s is low
-    legs = {boundary.net: (boundary.opens_rising, boundary.launcher, boundary.ui)
+    # both rails of the final latches into the selects, a while s is low
+    legs = {boundary.net: (boundary.opens_rising, boundary.launcher, boundary.setup_ui)
             for boundary in table if boundary.kind == "select"}
-    assert legs["xpre.as"] == legs["xpre.asb"] == (False, "xpre.xas", pytest.approx(0.4e-9))
-    assert legs["xpost.bl"] == legs["xpost.blb"] == (True, "xpost.xbl", pytest.approx(0.4e-9))
+    assert legs["ed"] == legs["edb"] == (False, "xeds", pytest.approx(0.4e-9))
+    assert legs["postb"] == legs["postbb"] == (True, "xpostb", pytest.approx(0.4e-9))
     assert legs["xm0.asb"] == (False, "xm0.xas", pytest.approx(1.6e-9)) and "xm0.as" not in legs
-    assert boundary_of(table, "xmain.xselp", "a").clock == "c1g25b"
+    assert boundary_of(table, "xmainp", "a").clock == "c1g25b"
 
 
 def test_roles_of_a_stand_in_with_latch_pairs():
@@ -258,7 +256,7 @@ def test_garbled_schematics_fail(change, message):
 
 def test_schematic_text_follows_includes_once(tmp_path):
     text = bench.schematic_text(bench.SCHEMATIC)
-    assert text.count(".subckt latch ") == 1 and text.count(".subckt mux2 ") == 1
+    assert text.count(".subckt latch ") == 1 and text.count(".subckt mux2_single ") == 1
     (tmp_path / "top.spice").write_text(".include nokit.spice\n")
     with pytest.raises(FileNotFoundError):
         bench.schematic_text(tmp_path / "top.spice")

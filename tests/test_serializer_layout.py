@@ -8,9 +8,10 @@ import pytest
 from layout import serializer
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = {"latch": "latch", "sel2": "sel2", "clkbuf": "clkbuf", "en_retime": "en_retime",
-           "hold_delay_long": "hold_delay", "clkdelay": "clkdelay"}
-LENGTHS = {"hold_delay_long": 0.8}
+SOURCES = {"latch": "latch", "latch_fast": "latch_fast", "latch_pair": "latch_pair", "inverter": "inverter",
+           "sel2": "sel2", "sel2_small": "sel2_small", "clkbuf": "clkbuf", "en_retime": "en_retime",
+           "clkdelay": "clkdelay"}
+LENGTHS = {}
 
 
 def schematic_devices(path, length=None):
@@ -53,13 +54,23 @@ def test_leaf_ports_follow_the_schematic_order():
 
 def test_every_leaf_of_the_schematic_is_placed_once():
     leaves = serializer.instances()
-    assert len(leaves) == 4 * 8 + 2 * 7 + 4 + 3 * 7 + 3 + 1 + 1
+    assert len(leaves) == 4 * 6 + 2 * 6 + 5 + 2 + 9 + 6
     placed = [path for group in (entry for row in serializer.ROWS for entry in row)
               for path in leaves if path == group or path.startswith(group + ".")]
     assert sorted(placed) == sorted(leaves)
-    assert leaves["xm0.xhd"][0] == "hold_delay_long" and "xme.xhd" not in leaves
-    assert leaves["xpost.xselp"][1] == {"a": "xpost_asb", "b": "xpost_blb", "s": "c1g25b", "sb": "c1g25", "y": "post_p",
-                                        "vdd": "vdd", "vss": "vss"}
+    assert leaves["xme.xas"][0] == "latch_fast" and leaves["xme.xbs"][0] == "latch" and leaves["xm0.xselp"][0] == "sel2_small"
+    assert leaves["xpostp"][1] == {"a": "eddb", "b": "postbb", "s": "c1g25b", "sb": "c1g25", "y": "post_p",
+                                   "vdd": "vdd", "vss": "vss"}
+    assert leaves["xedds"][1]["d"] == "mainb" and leaves["xedds"][1]["db"] == "mainbb"
+
+
+def test_each_select_pair_takes_the_two_rails_of_the_same_latches():
+    leaves = serializer.instances()
+    for tap in ("pre", "main", "post"):
+        p, n = leaves[f"x{tap}p"][1], leaves[f"x{tap}n"][1]
+        for port in ("a", "b"):
+            driver = next(nets for path, (leaf, nets) in leaves.items() if leaf == "latch_pair" and n[port] == nets["q"])
+            assert p[port] == driver["qb"], (tap, port)
 
 
 def test_tracks_take_the_lowest_free_level():
