@@ -74,7 +74,7 @@ def wire_loads(serializer_text, leaf_text):
 
     serializer_text is the netlist that holds the serializer's view, or none of it for the
     schematic, and leaf_text the one that holds clkbuf. The extracted view gives each output the
-    sum of the extracted capacitors on its net, to any other net, and the leaf must hold none.
+    typical sum of the extracted capacitors on its net, to any other net, and the leaf must hold none.
     """
     view = kit.serializer_view(serializer_text)
     held = leaf_wire(leaf_text)
@@ -97,8 +97,8 @@ def wire_loads(serializer_text, leaf_text):
 def wire_lines(prefix, view, added):
     """Capacitors of the added wire on each gated output, prefix followed by rate and branch naming its net.
 
-    The schematic's estimate is the kit's cparasitic, as in the leaf, and the extraction's a plain
-    capacitor, as in the extracted netlist.
+    The schematic's estimate is the kit's cparasitic, as in the leaf, and the extraction's a
+    capacitor written as the extracted netlist writes its wiring. Both follow the capacitance corner.
     """
     lines = []
     for (rate, branch), value in added.items():
@@ -106,7 +106,7 @@ def wire_lines(prefix, view, added):
             continue
         node = f"{prefix}{rate}{branch}"
         if view == "extracted":
-            lines.append(f"Cwire_{node} {node} vss {value * 1e15:.4g}f")
+            lines.append(kit.wire_capacitor(f"Cwire_{node}", node, "vss", value, digits=4))
         else:
             lines.append(f"XCwire_{node} {node} vss cparasitic c={value * 1e15:.4g}f")
     return lines

@@ -17,6 +17,11 @@ SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 
           "a": 1e-18}
 LANE_NICE = 10
 
+# A wiring capacitor keeps its typical value as a number and takes the kit's capacitance corner
+# factor as its multiplier, because signoff's pex reads neither an expression as the value nor an
+# instance of the kit's cparasitic.
+WIRE_CORNER = "m={cap_cpara}"
+
 
 # Crossings that the specification's ranges allow, run outside signoff
 CROSSED = {
@@ -240,8 +245,13 @@ def spice_value(text):
     return float(match.group(1)) * SCALES.get(match.group(2) or "", 1.0)
 
 
+def wire_capacitor(name, first, second, farads, digits=6):
+    """Line of a wiring capacitor that scales with the capacitance corner, as the kit's cparasitic does."""
+    return f"{name} {first} {second} {farads * 1e15:.{digits}g}f {WIRE_CORNER}"
+
+
 def net_capacitance(netlist_text, net, cell="serializer"):
-    """Sum of the capacitors of one subcircuit that touch a net, to any other net, in F."""
+    """Sum of the capacitors of one subcircuit that touch a net, to any other net, in F at the typical corner."""
     bodies = subcircuits(netlist_text)
     if cell not in bodies:
         raise ValueError(f"the netlist defines no {cell}")
@@ -250,7 +260,7 @@ def net_capacitance(netlist_text, net, cell="serializer"):
         words = line.split()
         if not words[0].lower().startswith("c"):
             continue
-        if len(words) < 4:
+        if len(words) < 4 or [word.lower() for word in words[4:]] not in ([], [WIRE_CORNER]):
             raise ValueError(f"unparsed capacitor line {line!r}")
         if net in (words[1].lower(), words[2].lower()):
             total += spice_value(words[3])

@@ -1456,10 +1456,12 @@ simulates. Magic extracts the flattened slice with capacitance only. The script 
 Magic made of the ESD cells and places the kit's ``diodevdd_2kv`` and ``diodevss_2kv`` on the nets that
 their pins reach. It merges parallel transistors (2639 to 347 devices) and gives parallel rsil of one
 size a count. Nets that only capacitors reach (the rsil bodies) are replaced by the equal mesh of
-capacitors between their neighbours. The pad bus and the four rail resistances go in series at
-their ports. signoff checks that this netlist matches the schematic and holds at least half of the
-capacitance that Magic finds. The spines and the wires inside the slice carry no resistance in the
-simulation.
+capacitors between their neighbours. Each capacitor keeps its typical value and takes the kit's
+capacitance corner factor as its multiplier (``m={cap_cpara}``), so the wiring is 0.9, 1.0 and 1.1
+times typical in the kit's bcs, typ and wcs sections, as the kit's own capacitors are. The pad bus
+and the four rail resistances go in series at their ports. signoff checks that this netlist matches
+the schematic and holds at least half of the capacitance that Magic finds. The spines and the wires
+inside the slice carry no resistance in the simulation.
 
 A planted layout fault (``tests/faults/layout_rsil_half.patch``) draws the quarter segment's rsil at
 half its length, and LVS catches it. The two planted circuit faults carry their bug in the schematic

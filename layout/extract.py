@@ -539,7 +539,8 @@ def write(path, cell, ports, wires, inner, devices, capacitors, names):
         return behind.get(final, final)
 
     lines = [f"* {cell}, extracted by Magic, with the kit's ESD cells and parallel devices merged" if wires else
-             f"* {cell}, extracted by Magic, capacitance only, with parallel devices merged", f".subckt {cell} {' '.join(ports)}"]
+             f"* {cell}, extracted by Magic, capacitance only, with parallel devices merged",
+             "* Each wiring capacitor is typical and scales with the kit's capacitance corner", f".subckt {cell} {' '.join(ports)}"]
     for key, port in WIRES.items():
         if port in inner:
             lines.append(f"R{key.removesuffix('_ohm')} {port} {inner[port]} {wires[key]:.6g}")
@@ -553,7 +554,7 @@ def write(path, cell, ports, wires, inner, devices, capacitors, names):
     wired = {node for one in written for node in one.nodes} | set(ports) | set(inner.values())
     placed, loose = without_floating(placed, wired)
     lines += [one.line() for one in written]
-    lines += [f"C{count} {one.nodes[0]} {one.nodes[1]} {one.farads * 1e15:.6g}f" for count, one in enumerate(placed)]
+    lines += [kit.wire_capacitor(f"C{count}", *one.nodes, one.farads) for count, one in enumerate(placed)]
     lines.append(f".ends {cell}")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(wrapped(line) for line in lines) + "\n")
@@ -561,7 +562,7 @@ def write(path, cell, ports, wires, inner, devices, capacitors, names):
 
 
 def net_capacitances(path, cell, nets):
-    """Each net's extracted wiring capacitance to every other net, in fF, and the largest."""
+    """Each net's typical extracted wiring capacitance to every other net, in fF, and the largest."""
     text = Path(path).read_text()
     totals = {}
     for net in nets:

@@ -167,8 +167,8 @@ def test_deck_takes_the_extracted_wire_and_refuses_a_leaf_without_clkbuf(tmp_pat
     cell.write_text("* stand-in\n.subckt clkbuf ckin en ck ckb vdd vss\n.ends clkbuf\n")
     extracted = (clock_gate.kit.ROOT / "tests" / "cases" / "serializer_extracted.spice").read_text()
     text = clock_gate.deck(tmp_path, "tt", cell, extracted)[0].read_text()
-    assert "Cwire_low312ck low312ck vss 14f" in text.splitlines()
-    assert "Cwire_rtl1g25ckb rtl1g25ckb vss 30f" in text.splitlines()
+    assert "Cwire_low312ck low312ck vss 14f m={cap_cpara}" in text.splitlines()
+    assert "Cwire_rtl1g25ckb rtl1g25ckb vss 30f m={cap_cpara}" in text.splitlines()
     assert "XCwire_" not in text
     assert "serializer extracted: 312 ck 14.00 fF, 312 ckb 12.50 fF" in capsys.readouterr().out
     cell.write_text("* stand-in\n")

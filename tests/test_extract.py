@@ -1,9 +1,12 @@
 """Slice extraction: merging, ESD cells and inputs."""
 
+import math
+import re
 from pathlib import Path
 
 import pytest
 
+from buckle import clock_gate, kit
 from layout import extract
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -35,8 +38,8 @@ def test_parallel_transistors_merge_with_swapped_ends():
     assert first.nodes == ["out", "in", "vss", "vss"]
     assert extract.number(first.values["w"]) == pytest.approx(2e-6)
     assert first.values["ng"] == "2"
-    assert extract.number(first.values["ad"]) == pytest.approx(0.4e-12)
-    assert extract.number(first.values["as"]) == pytest.approx(0.7e-12)
+    assert extract.number(first.values["ad"]) == pytest.approx(0.4e-12, rel=1e-6, abs=0)
+    assert extract.number(first.values["as"]) == pytest.approx(0.7e-12, rel=1e-6, abs=0)
     assert extract.number(first.values["pd"]) == pytest.approx(2.8e-6)
     assert extract.number(first.values["ps"]) == pytest.approx(5.6e-6)
 
@@ -78,7 +81,8 @@ def test_esd_cells_replace_what_magic_made_of_them(tmp_path):
 
 def test_series_resistors_and_capacitance(tmp_path):
     figures, lines = small(tmp_path)
-    assert lines[1] == ".subckt small sigb pad vddq vssq"
+    assert lines[2] == ".subckt small sigb pad vddq vssq"
+    assert "C1 pad_inner vddq_inner 14.3778f m={cap_cpara}" in lines
     assert "Rpad_bus pad pad_inner 0.42" in lines
     assert "Rrail_vddq vddq vddq_inner 0.15" in lines
     assert "Rrail_vssq vssq vssq_inner 0.12" in lines
@@ -95,10 +99,10 @@ def test_floating_nets_become_their_mesh():
             extract.Capacitor(["pad", "vss"], 1e-15)]
     kept, loose = extract.without_floating(star, {"pad", "vss"})
     assert loose == ["body"]
-    assert [(one.nodes, one.farads) for one in kept] == [(["pad", "vss"], pytest.approx(1e-15 + 1.2e-15))]
+    assert [(one.nodes, one.farads) for one in kept] == [(["pad", "vss"], pytest.approx(1e-15 + 1.2e-15, rel=1e-6, abs=0))]
     chain = [extract.Capacitor(["pad", "one"], 4e-15), extract.Capacitor(["one", "two"], 4e-15), extract.Capacitor(["two", "vss"], 2e-15)]
     kept, loose = extract.without_floating(chain, {"pad", "vss"})
-    assert loose == ["one", "two"] and kept[0].farads == pytest.approx(1e-15)
+    assert loose == ["one", "two"] and kept[0].farads == pytest.approx(1e-15, rel=1e-6, abs=0)
 
 
 def test_missing_port_fails(tmp_path):
@@ -222,3 +226,118 @@ def test_net_capacitance_of_an_absent_net_fails(tmp_path):
     netlist.write_text(".subckt block ck vss\nC0 ck vss 10f\n.ends block\n")
     with pytest.raises(extract.ExtractError, match="c1g25"):
         extract.net_capacitances(netlist, "block", ["ck", "c1g25"])
+
+
+# Wiring across the capacitance corners
+
+# Corner whose header picks each capacitance section, and the kit's factor there
+CAP_CORNERS = {"fast": ("cap_bcs", 0.9), "tt": ("cap_typ", 1.0), "slow": ("cap_wcs", 1.1)}
+PROBE_HZ = 1e6
+
+
+def probe_deck(text, cell, nets):
+    """A deck that drives all of the cell's wiring capacitors, and those of each net, from a probe of its own.
+
+    Each capacitor keeps its value and parameters as written and gets the probe and ground as its
+    nodes, so ngspice sums the capacitance that the netlist gives at the header's corner.
+    """
+    body = kit.subcircuits(text).get(cell)
+    if body is None:
+        raise ValueError(f"the netlist defines no {cell}")
+    capacitors = [line.split() for line in body if line.lower().startswith("c")]
+    if not capacitors:
+        raise ValueError(f"{cell} holds no capacitor")
+    groups = {"all": capacitors} | {net: [words for words in capacitors if net in (word.lower() for word in words[1:3])]
+                                     for net in nets}
+    lines = []
+    for name, members in groups.items():
+        if not members:
+            raise ValueError(f"no capacitor of {cell} touches {name}")
+        lines += [f".subckt wiring_{name} probe", *(" ".join([words[0], "probe", "0", *words[3:]]) for words in members),
+                  f".ends wiring_{name}", f"Xwiring_{name} probe_{name} wiring_{name}", f"Vprobe_{name} probe_{name} 0 dc 0 ac 1"]
+    lines += [".control", f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}"]
+    for name in groups:
+        lines += [f"let wiring_{name} = abs(imag(i(vprobe_{name}))) / {2 * math.pi * PROBE_HZ:.12g}", f"print wiring_{name}"]
+    return lines + [".endc", ".end"], list(groups)
+
+
+def simulated_wiring(folder, path, cell, nets=()):
+    """{corner: {'all' or net: farads}} that ngspice finds for the cell's wiring under each corner's header."""
+    text = Path(path).read_text()
+    found = {}
+    for corner, (section, _) in CAP_CORNERS.items():
+        header = kit.header(corner)
+        assert f"cornerCAP.lib {section}\n" in header
+        lines, names = probe_deck(text, cell, nets)
+        deck = Path(folder) / corner / "wiring.cir"
+        deck.parent.mkdir(parents=True, exist_ok=True)
+        deck.write_text(f"wiring capacitance at {corner}\n{header}" + "\n".join(lines) + "\n")
+        log = kit.run(deck, deck.with_suffix(".log"), timeout=300)
+        values = {name: float(value) for name, value in re.findall(r"^wiring_(\S+) = (\S+)$", log, re.M)}
+        if sorted(values) != sorted(names):
+            raise RuntimeError(f"ngspice printed {', '.join(values) or 'no'} capacitances for the probes "
+                               f"{', '.join(names)} at {corner}")
+        found[corner] = values
+    return found
+
+
+def assert_follows_the_corners(found, typical):
+    for corner, (_, scale) in CAP_CORNERS.items():
+        for name, farads in typical.items():
+            print(f"{corner}: {name} {found[corner][name] * 1e15:.4g} fF against typical {farads * 1e15:.4g} fF")
+            assert found[corner][name] == pytest.approx(scale * farads, rel=1e-4, abs=0), (corner, name)
+
+
+def test_small_wiring_follows_the_capacitance_corner_in_ngspice(tmp_path):
+    print("simulating the small case's wiring under the bcs, typ and wcs headers")
+    figures, _ = small(tmp_path)
+    found = simulated_wiring(tmp_path / "decks", tmp_path / "small.spice", "small", ["pad_inner"])
+    assert_follows_the_corners(found, {"all": figures["wiring_ff"] * 1e-15, "pad_inner": figures["pad_ff"] * 1e-15})
+
+
+def test_wiring_check_fails_on_a_missing_or_garbled_netlist(tmp_path):
+    figures, _ = small(tmp_path)
+    text = (tmp_path / "small.spice").read_text()
+    edited = tmp_path / "edited.spice"
+    with pytest.raises(FileNotFoundError):
+        simulated_wiring(tmp_path / "missing", tmp_path / "none.spice", "small")
+    edited.write_text("")
+    with pytest.raises(ValueError, match="no small"):
+        simulated_wiring(tmp_path / "empty", edited, "small")
+    edited.write_text(re.sub(r"(?m)^C.*\n", "", text))
+    with pytest.raises(ValueError, match="no capacitor"):
+        simulated_wiring(tmp_path / "bare", edited, "small")
+    edited.write_text(text.replace(kit.WIRE_CORNER, "m={cap_cpra}"))
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        simulated_wiring(tmp_path / "garbled", edited, "small")
+
+    # A capacitor without the corner's factor stays typical at bcs and wcs
+    edited.write_text(text.replace(f" {kit.WIRE_CORNER}", "", 1))
+    found = simulated_wiring(tmp_path / "fixed", edited, "small")
+    with pytest.raises(AssertionError):
+        assert_follows_the_corners(found, {"all": figures["wiring_ff"] * 1e-15})
+
+
+def test_gate_sweep_wire_follows_the_capacitance_corner_in_ngspice(tmp_path):
+    print("simulating the wire that the clock gate sweep adds on the stand-in extraction's gated outputs")
+    stand_in = (CASES / "serializer_extracted.spice").read_text()
+    view, added = clock_gate.wire_loads(stand_in, ".subckt clkbuf ck ckb\n.ends clkbuf\n")
+    assert view == "extracted"
+    gate = tmp_path / "gate.spice"
+    gate.write_text("\n".join([".subckt gate g0_312ck g0_1g25ckb vss", *clock_gate.wire_lines("g0_", view, added), ".ends gate"]) + "\n")
+    found = simulated_wiring(tmp_path, gate, "gate", ["g0_312ck", "g0_1g25ckb"])
+    assert_follows_the_corners(found, {"all": sum(added.values()), "g0_312ck": 14e-15, "g0_1g25ckb": 30e-15})
+
+
+@pytest.mark.parametrize("cell, nets", [("slice", ["pad_inner"]),
+                                        ("serializer", ["c312", "c312b", "c625", "c625b", "c1g25", "c1g25b"])])
+def test_built_wiring_follows_the_capacitance_corner_in_ngspice(tmp_path, cell, nets):
+    path = ROOT / "build" / "layout" / f"{cell}.extracted.spice"
+    if not path.exists():
+        pytest.skip(f"{path} is not built; make layout builds it")
+    print(f"simulating the wiring of {path} under the bcs, typ and wcs headers")
+    text = path.read_text()
+    body = kit.subcircuits(text)[cell]
+    typical = {"all": sum(kit.spice_value(line.split()[3]) for line in body if line.lower().startswith("c"))}
+    typical |= {net: kit.net_capacitance(text, net, cell) for net in nets}
+    assert_follows_the_corners(simulated_wiring(tmp_path, path, cell, nets), typical)

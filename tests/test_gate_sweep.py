@@ -200,10 +200,10 @@ FULL_LEAF = BARE_LEAF.replace(".ends clkbuf", "XC1 ck vss cparasitic c=15f\nXC2 
 
 
 def test_leaf_wire_reads_the_estimate_on_each_branch():
-    assert clock_gate.leaf_wire(FULL_LEAF) == pytest.approx({"ck": 15e-15, "ckb": 15e-15})
+    assert clock_gate.leaf_wire(FULL_LEAF) == pytest.approx({"ck": 15e-15, "ckb": 15e-15}, rel=1e-6, abs=0)
     assert clock_gate.leaf_wire(BARE_LEAF) == {"ck": 0.0, "ckb": 0.0}
     lopsided = BARE_LEAF.replace(".ends clkbuf", "XC2 ckb vss cparasitic c=30f\n.ends clkbuf")
-    assert clock_gate.leaf_wire(lopsided) == pytest.approx({"ck": 0.0, "ckb": 30e-15})
+    assert clock_gate.leaf_wire(lopsided) == pytest.approx({"ck": 0.0, "ckb": 30e-15}, rel=1e-6, abs=0)
     with pytest.raises(ValueError):
         clock_gate.leaf_wire(STAND_IN)
     with pytest.raises(ValueError):
@@ -214,10 +214,10 @@ def test_schematic_view_adds_the_spine_estimate_the_leaf_no_longer_holds():
     print("adding the schematic's wire with and without the leaf's own estimate")
     view, added = clock_gate.wire_loads(BARE_LEAF, BARE_LEAF)
     assert view == "schematic"
-    assert added == pytest.approx({key: 15e-15 for key in clock_gate.NETS})
+    assert added == pytest.approx({key: 15e-15 for key in clock_gate.NETS}, rel=1e-6, abs=0)
     lopsided = BARE_LEAF.replace(".ends clkbuf", "XC2 ckb vss cparasitic c=15f\n.ends clkbuf")
     _, added = clock_gate.wire_loads(lopsided, lopsided)
-    assert added[("625", "ck")] == pytest.approx(15e-15) and added[("625", "ckb")] == 0.0
+    assert added[("625", "ck")] == pytest.approx(15e-15, rel=1e-6, abs=0) and added[("625", "ckb")] == 0.0
     heavy = BARE_LEAF.replace(".ends clkbuf", "XC1 ck vss cparasitic c=30f\n.ends clkbuf")
     with pytest.raises(ValueError):
         clock_gate.wire_loads(heavy, heavy)
@@ -229,18 +229,20 @@ def test_extracted_view_adds_the_extracted_capacitors_of_each_net():
     assert view == "extracted"
     expected = {("312", "ck"): 14.0, ("312", "ckb"): 12.5, ("625", "ck"): 20.25, ("625", "ckb"): 19.5,
                 ("1g25", "ck"): 32.0, ("1g25", "ckb"): 30.0}
-    assert added == pytest.approx({key: value * 1e-15 for key, value in expected.items()})
+    assert added == pytest.approx({key: value * 1e-15 for key, value in expected.items()}, rel=1e-6, abs=0)
     # the leaf's own estimate would count the wire twice
     with pytest.raises(ValueError):
         clock_gate.wire_loads(STAND_IN, BARE_LEAF.replace(".ends clkbuf", "XC1 ck vss cparasitic c=15f\n.ends clkbuf"))
     with pytest.raises(ValueError):
-        clock_gate.wire_loads(STAND_IN.replace("C5 c1g25 vss 30f\n", "").replace("C6 c1g25 c1g25b 2f\n", ""), BARE_LEAF)
+        clock_gate.wire_loads(STAND_IN.replace("C5 c1g25 vss 30f m={cap_cpara}\n", "").replace("C6 c1g25 c1g25b 2f m={cap_cpara}\n", ""),
+                              BARE_LEAF)
 
 
 def test_wire_lines_name_each_output_in_its_view():
     _, added = clock_gate.wire_loads(STAND_IN, BARE_LEAF)
     lines = clock_gate.wire_lines("g3_", "extracted", added)
-    assert "Cwire_g3_312ck g3_312ck vss 14f" in lines and "Cwire_g3_1g25ckb g3_1g25ckb vss 30f" in lines
+    assert "Cwire_g3_312ck g3_312ck vss 14f m={cap_cpara}" in lines
+    assert "Cwire_g3_1g25ckb g3_1g25ckb vss 30f m={cap_cpara}" in lines
     assert len(lines) == 6
     _, added = clock_gate.wire_loads(FULL_LEAF, BARE_LEAF)
     lines = clock_gate.wire_lines("rtl", "schematic", added)
@@ -258,7 +260,7 @@ def test_gate_deck_carries_the_wire_of_the_netlist_view(tmp_path, capsys):
     (tmp_path / "gate0").mkdir()
     path, _ = clock_gate.deck(header, netlist, tmp_path / "gate0", VDD, trials)
     text = path.read_text()
-    assert "Cwire_g0_625ckb g0_625ckb vss 19.5f" in text.splitlines()
+    assert "Cwire_g0_625ckb g0_625ckb vss 19.5f m={cap_cpara}" in text.splitlines()
     assert "serializer extracted: 312 ck 14.00 fF" in capsys.readouterr().out
     netlist.write_text(FULL_LEAF)
     text = clock_gate.deck(header, netlist, tmp_path / "gate0", VDD, trials)[0].read_text()

@@ -169,8 +169,8 @@ def test_net_capacitance_sums_the_extracted_capacitors_on_a_net():
     print("summing the stand-in's capacitors on each clock net")
     expected = {"c312": 14.0, "c312b": 12.5, "c625": 20.25, "c625b": 19.5, "c1g25": 32.0, "c1g25b": 30.0}
     for net, femtofarads in expected.items():
-        assert kit.net_capacitance(STAND_IN, net) == pytest.approx(femtofarads * 1e-15)
-    assert kit.net_capacitance(STAND_IN, "C312") == pytest.approx(14.0e-15)
+        assert kit.net_capacitance(STAND_IN, net) == pytest.approx(femtofarads * 1e-15, rel=1e-6, abs=0)
+    assert kit.net_capacitance(STAND_IN, "C312") == pytest.approx(14.0e-15, rel=1e-6, abs=0)
 
 
 def test_net_capacitance_refuses_a_missing_net_cell_or_value():
@@ -181,7 +181,15 @@ def test_net_capacitance_refuses_a_missing_net_cell_or_value():
     with pytest.raises(ValueError):
         kit.net_capacitance(STAND_IN.replace("12.5f", "{cwire}"), "c312")
     with pytest.raises(ValueError):
-        kit.net_capacitance(STAND_IN.replace("C0 c312 vss 12.5f", "C0 c312 vss"), "c312")
+        kit.net_capacitance(STAND_IN.replace("C0 c312 vss 12.5f m={cap_cpara}", "C0 c312 vss"), "c312")
+    with pytest.raises(ValueError):
+        kit.net_capacitance(STAND_IN.replace("12.5f m={cap_cpara}", "12.5f m=2"), "c312")
+
+
+def test_net_capacitance_reads_a_plain_capacitor_as_typical():
+    plain = STAND_IN.replace("12.5f m={cap_cpara}", "12.5f")
+    assert kit.net_capacitance(plain, "c312") == pytest.approx(14.0e-15, rel=1e-6, abs=0)
+    assert kit.wire_capacitor("C4", "c625", "vss", 20.25e-15) == "C4 c625 vss 20.25f m={cap_cpara}"
 
 
 @pytest.mark.parametrize("text, value", [("1.5f", 1.5e-15), ("0.0195p", 19.5e-15), ("2meg", 2e6), ("3", 3.0),
