@@ -31,7 +31,7 @@ XN1 gn ckin gs vss sg13_lv_nmos w=2.06u l=0.13u ng=1      ; sets the duty cycle,
 XP17 gn y vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1        ; holds gn high in idle, small load on gn
 
 * true branch, three inverters
-XP3 t1 gn vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1        ; small, so gn stays fast and t1 slow; its rise sets where ck crosses ckb
+XP3 t1 gn vdd vdd sg13_lv_pmos w=1.36u l=0.13u ng=1       ; small, so gn stays fast and t1 slow; its rise sets where ck crosses ckb
 XN3 t1 gn vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1       ; ratio matches the pass gate's delay in the other branch
 XP4 t2 t1 vdd vdd sg13_lv_pmos w=6.9u l=0.13u ng=3          ; fan-out about three
 XN4 t2 t1 vss vss sg13_lv_nmos w=3.06u l=0.13u ng=2        ; fan-out about three
