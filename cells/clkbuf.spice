@@ -32,7 +32,7 @@ XP17 gn y vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1        ; holds gn high in idl
 
 * true branch, three inverters
 XP3 t1 gn vdd vdd sg13_lv_pmos w=1.36u l=0.13u ng=1       ; small, so gn stays fast and t1 slow; its rise sets where ck crosses ckb
-XN3 t1 gn vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1       ; ratio matches the pass gate's delay in the other branch
+XN3 t1 gn vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1      ; its fall sets where ck crosses ckb on the other edge
 XP4 t2 t1 vdd vdd sg13_lv_pmos w=6.9u l=0.13u ng=3          ; fan-out about three
 XN4 t2 t1 vss vss sg13_lv_nmos w=3.06u l=0.13u ng=2        ; fan-out about three
 XP5 ck t2 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=10         ; about 60 fF of latch and select gates and 85 fF of drawn wire

@@ -1,7 +1,7 @@
 * Clock delay, four inverters
 .subckt clkdelay a y vdd vss
 XP1 m1 a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1        ; small, so that the first stages set most of the delay
-XN1 m1 a vss vss sg13_lv_nmos w=0.48u l=0.13u ng=1       ; ratio for the least duty-cycle error at c1g25 over corners
+XN1 m1 a vss vss sg13_lv_nmos w=0.49u l=0.13u ng=1       ; ratio for the least duty-cycle error at c1g25 over corners
 XP2 m2 m1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1       ; as XP1, a second pair moves e and o ahead of the final level's opening
 XN2 m2 m1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1      ; as XN1
 XP3 m3 m2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1       ; as XP1
