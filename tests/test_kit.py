@@ -105,7 +105,7 @@ def test_serializer_netlist_is_the_schematic_until_the_extraction_exists(tmp_pat
     monkeypatch.setattr(kit, "EXTRACTED_SERIALIZER", tmp_path / "serializer.extracted.spice")
     text, kind = kit.serializer_netlist()
     assert kind == "schematic"
-    assert {"serializer", "mux2", "mux2_single", "mux2_single_long"} <= set(kit.subcircuits(text))
+    assert {"serializer", "mux2_single", "mux2_fast"} <= set(kit.subcircuits(text))
     assert not [line for line in text.splitlines() if line.lower().startswith(".include")]
     (tmp_path / "serializer.extracted.spice").write_text(STAND_IN)
     assert kit.serializer_netlist() == (STAND_IN, "extracted")
@@ -119,7 +119,7 @@ def test_needed_levels_leave_out_what_the_netlist_defines():
     assert kit.needed_levels(CELLS + STAND_IN, levels) == ["levels/mux2.spice", "levels/tx_lane.spice"]
     # a level stays while the netlist lacks any one of its subcircuits
     mux2, serializer = ((kit.ROOT / name).read_text() for name in kit.SERIALIZER_LEVELS)
-    partial = serializer + mux2.split(".subckt mux2_single_long")[0]
+    partial = serializer + mux2.split(".subckt mux2_fast")[0]
     assert kit.needed_levels(partial, kit.SERIALIZER_LEVELS) == ["levels/mux2.spice"]
     assert kit.needed_levels(CELLS, [str(kit.ROOT / "levels" / "mux2.spice")]) == [str(kit.ROOT / "levels" / "mux2.spice")]
 

@@ -239,12 +239,12 @@ def test_setting_by_hand_writes_and_names_the_serializer_view(tmp_path, monkeypa
     monkeypatch.setattr(kit, "EXTRACTED_SERIALIZER", tmp_path / "none.spice")
     _, netlist, _, _, _ = lane.setting("tt", tmp_path / "run")
     assert "serializer: schematic" in capsys.readouterr().out.splitlines()
-    assert {"serializer", "mux2", "slice", "clkbuf"} <= set(kit.subcircuits(netlist.read_text()))
+    assert {"serializer", "mux2_single", "slice", "clkbuf"} <= set(kit.subcircuits(netlist.read_text()))
     monkeypatch.setattr(kit, "EXTRACTED_SERIALIZER", CASES / "serializer_extracted.spice")
     _, netlist, _, _, _ = lane.setting("tt", tmp_path / "run")
     assert "serializer: extracted" in capsys.readouterr().out.splitlines()
     assert lane.view_of(netlist) == "extracted"
-    assert "mux2" not in kit.subcircuits(netlist.read_text())
+    assert "mux2_single" not in kit.subcircuits(netlist.read_text())
 
 
 def test_probe_current_has_the_supply_sign_inside_nested_instances(tmp_path):
