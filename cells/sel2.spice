@@ -1,17 +1,13 @@
-* Clocked 2:1 select, inverting
+* Clocked 2:1 select with pass gates
 .subckt sel2 a b s sb y vdd vss
 
-* a leg, on while s is low
-XP1 pa a vdd vdd sg13_lv_pmos w=3.3u l=0.13u ng=1        ; stacked pull-up, 2.4 times the n side for equal rise and fall
-XP2 z s pa vdd sg13_lv_pmos w=3.3u l=0.13u ng=1          ; clock device next to z, the select edge sets the output edge
-XN2 z sb na vss sg13_lv_nmos w=1.4u l=0.13u ng=1         ; clock device next to z
-XN1 na a vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1        ; stacked pull-down, drives the buffer input
+* a pass gate, on while s is low
+XN1 z sb a vss sg13_lv_nmos w=1.4u l=0.13u ng=1          ; passes a falling z, with no stacked node to hold a charge
+XP1 z s a vdd sg13_lv_pmos w=3.3u l=0.13u ng=1           ; passes a rising z, 2.4 times the n side
 
-* b leg, on while s is high
-XP3 pb b vdd vdd sg13_lv_pmos w=3.3u l=0.13u ng=1        ; mirror of the a leg
-XP4 z sb pb vdd sg13_lv_pmos w=3.3u l=0.13u ng=1         ; mirror of the a leg
-XN4 z s nb vss sg13_lv_nmos w=1.4u l=0.13u ng=1          ; mirror of the a leg
-XN3 nb b vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1        ; mirror of the a leg
+* b pass gate, on while s is high
+XN2 z s b vss sg13_lv_nmos w=1.4u l=0.13u ng=1           ; mirror of the a gate
+XP2 z sb b vdd sg13_lv_pmos w=3.3u l=0.13u ng=1          ; mirror of the a gate
 
 * output buffer
 XP5 w z vdd vdd sg13_lv_pmos w=7.6u l=0.13u ng=3           ; fan-out about three into the last stage

@@ -49,11 +49,11 @@ xedds mainb mainbb c1g25b c1g25 edd eddb vdd vss latch_pair
 xodds preb prebb c1g25b c1g25 odd oddb vdd vss latch_pair
 
 * 1.25 GHz taps, one UI apart, each select pair fed by the two rails of the same latches
-* A select passes a while c1g25 is high and b while it is low, and inverts.
-xprep edb prebb c1g25b c1g25 pre_p vdd vss sel2
-xpren ed preb c1g25b c1g25 pre_n vdd vss sel2
-xmainp oddb mainbb c1g25b c1g25 main_p vdd vss sel2
-xmainn odd mainb c1g25b c1g25 main_n vdd vss sel2
-xpostp eddb postbb c1g25b c1g25 post_p vdd vss sel2
-xpostn edd postb c1g25b c1g25 post_n vdd vss sel2
+* A select passes a while c1g25 is high and b while it is low.
+xprep ed preb c1g25b c1g25 pre_p vdd vss sel2
+xpren edb prebb c1g25b c1g25 pre_n vdd vss sel2
+xmainp odd mainb c1g25b c1g25 main_p vdd vss sel2
+xmainn oddb mainbb c1g25b c1g25 main_n vdd vss sel2
+xpostp edd postb c1g25b c1g25 post_p vdd vss sel2
+xpostn eddb postbb c1g25b c1g25 post_n vdd vss sel2
 .ends serializer
