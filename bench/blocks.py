@@ -30,10 +30,11 @@ IDLE_SETTLE = 1.8e-9
 IDLE_STEP = 20e-12
 IDLE_OPTIONS = (".option klu",)
 
-# The retiming cell's flops have two operating points, and one of them enables the clock buffers
-# until the first clk_en low has passed through, so the run starts from the state that idle holds.
-# enr is a port of the serializer, so it is set on the lane's net of that name in either view.
-IDLE_NODES = ("xretime.m1", "xretime.s1", "xretime.m3", "xretime.s4", "xretime.m5")
+# The retiming cell's flops and gate latch have two operating points, and one of them enables the
+# clock buffers and the 1.25 GHz domain until the first clk_en low has passed through, so the run
+# starts from the state that idle holds. en1g25 is a net of the serializer itself, named alike in
+# either view, and enr a port of it, so enr is set on the lane's net of that name.
+IDLE_NODES = ("xretime.m1", "xretime.s1", "xretime.m3", "xretime.s4", "xretime.m5", "en1g25")
 IDLE_LANE_NODES = ("enr",)
 IDLE_CORNERS = ("tt",)
 FLOW_WORK = kit.ROOT / "build" / "flow"

@@ -61,14 +61,13 @@ def gate_decks(header, netlist, folder, vdd, offsets, first_copy):
 
 
 def judge_gates(decks, vdd):
-    """Results of every trial and the smallest retimed margin of the decks."""
+    """Results of every trial, and each deck's smallest retimed margin and 1.25 GHz gate enable margin."""
     results, margins = [], []
     for deck in decks:
         vectors = read_raw(deck["path"].parent / "gate.raw")
         found, margin = clock_gate.judge_copy(vectors, vdd, deck["copy"], deck["trials"])
         results += found
-        if margin is not None:
-            margins.append(margin)
+        margins.append({"retimed": margin, "enable": clock_gate.enable_margin(vectors, vdd, deck["copy"])})
     return results, margins
 
 
@@ -94,8 +93,11 @@ def gate_report(results, margins, label):
     print(f"clock_gate_offset_min_ps = {offsets[0] * 1e12:.1f}")
     print(f"clock_gate_offset_max_ps = {offsets[-1] * 1e12:.1f}")
     print(f"clock_gate_spacing_max_ps = {spacing * 1e12:.1f}")
+    retimed = [margin["retimed"] for margin in margins if margin["retimed"] is not None]
+    if retimed:
+        print(f"clock_gate_retimed_margin_ps = {min(retimed) * 1e12:.1f}")
     if margins:
-        print(f"clock_gate_retimed_margin_ps = {min(margins) * 1e12:.1f}")
+        print(f"clock_gate_enable_margin_ps = {min(margin['enable'] for margin in margins) * 1e12:.1f}")
     if taken:
         print(f"clock_gate_retime_delay_max_ps = {max(taken) * 1e12:.1f}")
     return errors

@@ -7,6 +7,7 @@ import numpy as np
 
 from . import kit, stimulus
 from .measure import crossings
+from .power_up import RETIME_NODES
 
 RUNT_SHARE = 0.8
 STEP = 2e-12
@@ -29,6 +30,10 @@ TAIL = 0.3e-9
 # buffer follows on the edge after that.
 LATEST = 2 * stimulus.PERIOD_312 + stimulus.PERIOD_1G25 / 2
 
+# The retiming cell's gated 1.25 GHz domain restarts two ck1g25 periods after the sampling edge,
+# so its enable rises that much later than it falls.
+RESTART = 2 * stimulus.PERIOD_1G25
+
 # Rates as the serializer instantiates them: ungated clock and half period
 RATES = {"312": ("ck312", stimulus.PERIOD_312 / 2),
          "625": ("ck625", stimulus.PERIOD_625 / 2),
@@ -47,6 +52,14 @@ NETS = {("312", "ck"): "c312", ("312", "ckb"): "c312b",
         ("625", "ck"): "c625", ("625", "ckb"): "c625b",
         ("1g25", "ck"): "c1g25", ("1g25", "ckb"): "c1g25b"}
 SCHEMATIC_WIRE = 15e-15
+
+# The retiming cell's gated 1.25 GHz clock, on which its own flops run, and the clock delay's gated
+# copy, which feeds the 1.25 GHz clock buffer. Each copy judges both like a gated output.
+DOMAIN = ("b1g", "ck1g25d")
+
+# Serializer nets of the gate whose wire each copy carries: the gate latch's enable out to the
+# clock delay, and the delayed clock
+WIRED = ("en1g25", "ck1g25d")
 
 
 def leaf_wire(netlist_text):
@@ -92,6 +105,13 @@ def wire_loads(serializer_text, leaf_text):
                                  f"{SCHEMATIC_WIRE * 1e15:.0f} fF spine estimate")
             added[key] = max(added[key], 0.0)
     return view, added
+
+
+def domain_wire(serializer_text):
+    """Wire on each net of WIRED in F: the extraction's, and none in the schematic view, which carries none."""
+    if kit.serializer_view(serializer_text) != "extracted":
+        return {net: 0.0 for net in WIRED}
+    return {net: kit.net_capacitance(serializer_text, net) for net in WIRED}
 
 
 def wire_lines(prefix, view, added):
@@ -201,17 +221,52 @@ def enable_lines(copy, trials, vdd):
             f"Xen{copy}_buffer en{copy} en{copy}_source vddb 0 {stimulus.CONTROL_BUFFER}"]
 
 
-def copy_lines(copy, view, added):
-    """One retiming cell and three clock buffers on clocks buffered for this copy alone, with their loads."""
+def domain_net(copy, net):
+    """A net of DOMAIN or WIRED in one copy, the gated clock inside its retiming cell."""
+    return f"xretime{copy}.{net}" if net == "b1g" else f"{net}_{copy}"
+
+
+def copy_lines(copy, view, added, domain):
+    """One retiming cell, the clock delay and three clock buffers on clocks buffered for this copy alone, with their loads.
+
+    As in the serializer, the 1.25 GHz buffer takes the clock delay's output, gated by the retiming
+    cell's en1g25. domain gives the wire on each net of WIRED.
+    """
     lines = [f"X{clock}_buffer{copy} {clock}_{copy} {clock}_source vddb 0 {stimulus.CLOCK_BUFFER}"
              for clock, _ in RATES.values()]
-    lines.append(f"xretime{copy} en{copy} ck312_{copy} ck1g25_{copy} enr{copy} vdd vss en_retime")
-    for rate, (clock, _) in RATES.items():
-        lines.append(f"xgate{copy}_{rate} {clock}_{copy} enr{copy} {output(copy, rate, 'ck')} "
+    enable, delayed = (domain_net(copy, net) for net in WIRED)
+    lines += [f"xretime{copy} en{copy} ck312_{copy} ck625_{copy} ck1g25_{copy} enr{copy} {enable} vdd vss en_retime",
+              f"xdelay{copy} ck1g25_{copy} {enable} {delayed} vdd vss clkdelay"]
+    inputs = {"312": f"ck312_{copy}", "625": f"ck625_{copy}", "1g25": delayed}
+    for rate in RATES:
+        lines.append(f"xgate{copy}_{rate} {inputs[rate]} enr{copy} {output(copy, rate, 'ck')} "
                      f"{output(copy, rate, 'ckb')} vdd vss clkbuf")
         lines += [f"Cload{copy}_{rate}{branch} {output(copy, rate, branch)} vss {LOADS[(rate, branch)]}"
                   for branch in BRANCHES]
+    lines += [f"Cwire_{domain_net(copy, net)} {domain_net(copy, net)} vss {value * 1e15:.4g}f"
+              for net, value in domain.items() if value > 0]
     return lines + wire_lines(f"g{copy}_", view, added)
+
+
+def judged(copy):
+    """Nets that one copy judges: name, free clock, half period and branch."""
+    nets = [(output(copy, rate, branch), clock, half_period, branch)
+            for rate, (clock, half_period) in RATES.items() for branch in BRANCHES]
+    clock, half_period = RATES["1g25"]
+    return nets + [(domain_net(copy, net), clock, half_period, "ck") for net in DOMAIN]
+
+
+def initial_lines(copy, vdd):
+    """.ic of one copy's retiming cell holding a high clk_en, as each run starts.
+
+    The cell's latches have two operating points, and one with the gate latch off would start the
+    1.25 GHz domain only at the first trial's clock edges, a switch that no trial made.
+    """
+    def name(node):
+        if node == "enr":
+            return f"enr{copy}"
+        return domain_net(copy, node) if node in WIRED else f"xretime{copy}.{node}"
+    return [".ic " + " ".join(f"v({name(node)})={level * vdd:.6g}" for node, level in RETIME_NODES.items())]
 
 
 def saved(copies):
@@ -219,7 +274,7 @@ def saved(copies):
     names = []
     for copy in copies:
         names += [f"en{copy}", f"enr{copy}", f"ck312_{copy}", f"ck625_{copy}", f"ck1g25_{copy}"]
-        names += [output(copy, rate, branch) for rate in RATES for branch in BRANCHES]
+        names += [name for name, *_ in judged(copy)] + [domain_net(copy, "en1g25")]
     return names
 
 
@@ -229,7 +284,9 @@ def deck(header, netlist, folder, vdd, trials, title="buckle-tx clock gate sweep
     stop = stop_time(trials)
     text = Path(netlist).read_text()
     view, added = wire_loads(text, text)
-    print(f"{title}, {folder.name}: {describe_wire(view, added)}", flush=True)
+    domain = domain_wire(text)
+    print(f"{title}, {folder.name}: {describe_wire(view, added)}; "
+          f"{', '.join(f'{net} {value * 1e15:.2f} fF' for net, value in domain.items())}", flush=True)
     lines = [title,
              f".include {header}",
              f".include {netlist}",
@@ -240,7 +297,7 @@ def deck(header, netlist, folder, vdd, trials, title="buckle-tx clock gate sweep
              stimulus.clock_lines(vdd, T0)]
     for copy in copies:
         lines += enable_lines(copy, [trial for trial in trials if trial.copy == copy], vdd)
-        lines += copy_lines(copy, view, added)
+        lines += copy_lines(copy, view, added, domain) + initial_lines(copy, vdd)
     vectors = " ".join(f"v({name})" for name in saved(copies))
     lines += [".option klu",
               ".control",
@@ -391,6 +448,15 @@ def retimed_margin(retimed_times, closing_edges):
     return min(float(np.abs(closing_edges - when).min()) for when in retimed_times)
 
 
+def enable_margin(vectors, vdd, copy):
+    """Smallest distance from an edge of the 1.25 GHz gate's enable to a rising edge of ck1g25, where it must not move."""
+    time_s = vectors["time"]
+    enable = crossings(time_s, vectors[domain_net(copy, "en1g25")], vdd / 2)
+    if not len(enable):
+        raise ValueError(f"{domain_net(copy, 'en1g25')} never crosses half supply")
+    return retimed_margin(enable, crossings(time_s, vectors[f"ck1g25_{copy}"], vdd / 2, +1))
+
+
 def directed_crossings(time_s, wave, vdd):
     """(direction, time) of every half-supply crossing."""
     rising = [(1, time) for time in crossings(time_s, wave, vdd / 2, +1)]
@@ -420,18 +486,15 @@ def judge_copy(vectors, vdd, copy, trials):
     if [sense for sense, _ in retimed] != [-1, 1] * len(trials):
         shared.append(f"enr{copy} crossed half supply {len(retimed)} times for {len(trials)} trials")
 
-    # Read each output's periods
+    # Read each judged net's periods on its free clock
     states = {}
-    closing = []
-    for rate, (clock, half_period) in RATES.items():
-        edges = crossings(time_s, vectors[f"{clock}_{copy}"], vdd / 2, +1)
-        closing.append(edges)
-        for branch in BRANCHES:
-            name = output(copy, rate, branch)
-            try:
-                states[name] = (edges, period_states(time_s, vectors[name], vdd, edges, branch, half_period))
-            except ValueError as error:
-                shared.append(f"{name}: {error}")
+    free_edges = {clock: crossings(time_s, vectors[f"{clock}_{copy}"], vdd / 2, +1) for clock, _ in RATES.values()}
+    for name, clock, half_period, branch in judged(copy):
+        try:
+            states[name] = (free_edges[clock], period_states(time_s, vectors[name], vdd, free_edges[clock], branch,
+                                                             half_period))
+        except ValueError as error:
+            shared.append(f"{name}: {error}")
 
     # Judge each trial on the pin's own clk_en times
     results = []
@@ -447,21 +510,23 @@ def judge_copy(vectors, vdd, copy, trials):
             delay = None
             if not shared:
                 delay = retimed[2 * number + position][1] - nearest
-            switches.append({"offset": pin - nearest, "delay": delay})
+            switches.append({"level": position, "offset": pin - nearest, "delay": delay})
         results.append({"trial": trial, "problems": problems, "switches": switches})
     margin = None
     if not shared:
-        margin = retimed_margin([time for _, time in retimed], np.sort(np.concatenate(closing)))
+        margin = retimed_margin([time for _, time in retimed], np.sort(np.concatenate(list(free_edges.values()))))
     return results, margin
 
 
 def late(switch):
     """True where the retiming cell took the switch on the edge after the nearest one.
 
-    A switch taken on the nearest edge follows it within two ck1g25 periods and a half even when the
-    first flop settles late, and one taken on the next edge a ck312 period later.
+    A switch off taken on the nearest edge follows it within two ck1g25 periods and a half even when
+    the first flop settles late, a switch on (level 1) RESTART later still, and one taken on the next
+    edge a ck312 period later.
     """
-    return switch["delay"] is not None and switch["delay"] > stimulus.PERIOD_312
+    extra = RESTART if switch["level"] == 1 else 0.0
+    return switch["delay"] is not None and switch["delay"] > stimulus.PERIOD_312 + extra
 
 
 @dataclass(frozen=True)

@@ -25,9 +25,10 @@ RESET = {"clk_en": 0, "en_load": 0, "en_pu_b": 1, "en_pd": 0, "pre_en": 0}
 # Stored levels of a flop that holds its group on: x1, x2 and its output invert d, m1 and s follow it
 FLOP_NODES = {"x1": 0, "m1": 1, "x2": 0, "s": 1}
 
-# Stored levels of the retiming cell with enr high, every stage passing a high clk_en
+# Stored levels of the retiming cell with enr high, every stage passing a high clk_en and the gate
+# latch enabling the 1.25 GHz domain
 RETIME_NODES = {"x1": 0, "m1": 1, "x2": 0, "s1": 1, "x3": 0, "m3": 1, "x4": 0, "s4": 1, "x5": 0, "m5": 1,
-                "x6": 0, "enr": 1}
+                "x6": 0, "enr": 1, "x7": 0, "en1g25": 1}
 
 PADS = ("padp", "padn")
 SUPPLIES = ("vvddq", "vvssq")
@@ -49,8 +50,8 @@ def flop_levels():
 
 
 def retime_levels():
-    """Node and level of the retiming cell's storage with enr high."""
-    return {("enr" if node == "enr" else f"xretime.{node}"): level for node, level in RETIME_NODES.items()}
+    """Node and level of the retiming cell's storage with enr high, its outputs on the deck's nets of their names."""
+    return {(node if node in ("enr", "en1g25") else f"xretime.{node}"): level for node, level in RETIME_NODES.items()}
 
 
 def ic_lines(vdd):
@@ -61,7 +62,8 @@ def ic_lines(vdd):
 
 def pin_plan():
     """The logic's pins at reset and the still clocks, as constant sources."""
-    plan = {"ck312": (0, []), "ck1g25": (0, []), "clk_en": (RESET["clk_en"], []), "en_load": (RESET["en_load"], [])}
+    plan = {"ck312": (0, []), "ck625": (0, []), "ck1g25": (0, []), "clk_en": (RESET["clk_en"], []),
+            "en_load": (RESET["en_load"], [])}
     for prefix in ("en_pu_b", "en_pd", "pre_en"):
         for pin in enable_drive.names(prefix):
             plan[pin] = (RESET[prefix], [])
@@ -121,7 +123,7 @@ def deck(header, netlist, folder, vdd):
              *lane.supply_parts(),
              stimulus.timed_lines(data, vdd),
              stimulus.timed_lines(pin_plan(), vdd),
-             "xretime clk_en ck312 ck1g25 enr vdd vss en_retime",
+             "xretime clk_en ck312 ck625 ck1g25 enr en1g25 vdd vss en_retime",
              *enable_drive.instance_lines("xen", enable_drive.PORTS, "enable_drive"),
              *enable_drive.slice_lines(pads=("padp_die", "padn_die")),
              "Vprobe_padp padp_die padp 0",

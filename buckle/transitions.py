@@ -577,11 +577,6 @@ def saved_vectors(reference=False):
     return [f"v({name})" for name in names]
 
 
-def unused_clock_left_out(text):
-    """Bench clock lines without ck625, which nothing in a step deck takes."""
-    return [line for line in text.splitlines() if line and "ck625" not in line]
-
-
 def enable_level(folder):
     """A copy of the enable drivers' level in the run folder, so every deck of a run reads one version."""
     path = Path(folder).resolve() / "enable_drive.spice"
@@ -614,13 +609,14 @@ def deck(header, netlist, folder, vdd, plan, arrivals, reference=False, level=No
         header = deck_header(header, folder, temperature)
     (folder / "channel.spice").write_text(channel.spice_channel(14))
     if reference:
-        enables = [*reference_enable_lines(plan, vdd, arrivals), "xretime clk_en ck312 ck1g25 enr vdd vss en_retime",
+        enables = [*reference_enable_lines(plan, vdd, arrivals),
+                   "xretime clk_en ck312 ck625 ck1g25 enr en1g25 vdd vss en_retime",
                    stimulus.timed_lines({"clk_en": (0, [(stimulus.control_time(plan["t0"], 0, arrivals[0]), 1)])},
                                         vdd, EDGE)]
     else:
         enables = [stimulus.timed_lines(lane.pin_schedule(plan["pins"], 1, plan["t0"], arrivals), vdd, EDGE,
                                         buffered=False),
-                   "xretime clk_en ck312 ck1g25 enr vdd vss en_retime", enable_drive_line()]
+                   "xretime clk_en ck312 ck625 ck1g25 enr en1g25 vdd vss en_retime", enable_drive_line()]
     saved = saved_vectors(reference)
     lines = ["buckle-tx code steps through the enable drivers",
              f".include {Path(header).resolve()}",
@@ -629,7 +625,7 @@ def deck(header, netlist, folder, vdd, plan, arrivals, reference=False, level=No
              f".include {kit.STDCELL}",
              f".include {folder / 'channel.spice'}",
              *lane.supply_lines(vdd),
-             *unused_clock_left_out(stimulus.clock_lines(vdd, plan["t0"])),
+             stimulus.clock_lines(vdd, plan["t0"]),
              *data_lines(tap_streams(plan["bits"], plan["previous"], plan["following"]), vdd,
                         bit_time(plan["t0"], 0, plan["delay"])),
              *enables,

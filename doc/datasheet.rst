@@ -813,7 +813,7 @@ lane does, then measures the transistor driver and the assembled lane in idle, a
      - 12.68 dB
      - 12 dB
    * - Idle power, core / driver pair (extracted slice, enable drivers on the core pair)
-     - 0.116 / 0.008 mW
+     - 0.116 / 0.008 mW; 0.136 / 0.007 mW with the drawn serializer (a run by hand)
      - not run
      - not run
      -
@@ -823,7 +823,7 @@ lane does, then measures the transistor driver and the assembled lane in idle, a
      - not run
      -
    * - Idle power, lane with enable drivers, zcal front end and ZQ resistor, and the routed logic
-     - 0.291 mW
+     - 0.291 mW; 0.311 mW with the drawn serializer (a run by hand, routed logic 0.168 mW)
      - not run
      - not run
      - 0.5 mW at tt
@@ -878,9 +878,12 @@ w_post = 55 (1.53 dB). The method agrees with the earlier ``dc`` sweeps of each 
 Idle holds every driver enable off, ``clk_en``, ``cal_en`` and ``vref_en`` low, and the bench clocks
 running, and starts the retiming cell in the state that idle holds; the power is averaged over one
 312.5 MHz period after the operating point. Idle is simulated at tt only, where the row is set. The
-clock buffers' enable latches and the retiming cell keep their clocks in idle, about 8 µW a gate and
-40 µW for the cell at tt. ``idle_mw`` adds the routed logic's idle power from OpenSTA (see Routed
-logic). The bench no longer runs the die-pad slice, which the slice configuration measures, nor the
+retiming cell stops the 1.25 GHz domain in idle (Clock gate), and the 312.5 MHz and 625 MHz
+buffers' enable latches, the cell's 312.5 MHz flop and its gate latch keep their clocks. The
+extracted serializer alone draws 61 µW in idle at tt, of which holding each clock low takes away
+25 µW (312.5 MHz), 24 µW (625 MHz) and 13 µW (1.25 GHz), against 254 µW and 211 µW on the 1.25 GHz
+clock before the domain stopped (runs by hand). ``idle_mw`` adds the routed logic's idle power from
+OpenSTA (see Routed logic). The bench no longer runs the die-pad slice, which the slice configuration measures, nor the
 model's eye of the lane's own bits, which the lane bench reads.
 
 The model is a Thevenin source per tap, from one transistor transient of the corner's driver side at
@@ -1170,30 +1173,44 @@ of the three clocks, and every one of those is a rising edge of the 1.25 GHz clo
 logic's ``clk_en`` arrives 1.05 to 2.82 ns after its word clock edge, across several of them, so a
 retiming cell (``cells/en_retime.spice``) beside the clock buffers takes it first. Its first flop
 samples ``clk_en`` on the rising edge of the free 312.5 MHz clock, and the SDC times ``clk_en`` to
-that edge (0.3 ns of setup). Two flops on falling edges of the free 1.25 GHz clock follow, so the
-retimed enable moves about 1.36 ns after the sampling edge, a quarter period away from any closing
-latch. The second of them gives a first flop that settles late a whole 1.25 GHz period. The gated
-clocks then start and stop 1.6 ns (1.25 GHz and 625 MHz) and 3.2 ns (312.5 MHz) after the sampling
-edge.
+that edge (0.3 ns of setup). Two flops on falling edges of the 1.25 GHz clock follow, so the
+retimed enable moves a quarter period away from any closing latch. The second of them gives a first
+flop that settles late a whole 1.25 GHz period.
+
+In idle the cell stops the whole 1.25 GHz domain: its own two flops, the clock delay and with it the
+1.25 GHz clock buffer's enable latch. A gate latch holds ``en1g25`` high while the first flop's
+output or the third flop's master holds a one, so the domain runs until the low of ``clk_en`` has
+reached the last flop. ``en1g25`` gates the flops' local clock in the cell and, on its own track
+across the block, the first stage of the clock delay (``cells/clkdelay.spice``), which takes the
+free 1.25 GHz clock. The latch opens only while the 1.25 GHz and 625 MHz clocks are both low, in the
+second low phase of the 1.25 GHz clock after the sampling edge, so ``en1g25`` moves only while the
+clock it gates is low, and a first flop that a late ``clk_en`` left undecided has most of 1.6 ns to
+settle before the latch closes. The domain restarts two 1.25 GHz periods after the sampling edge.
+The retimed enable therefore falls about 1.3 ns and rises about 2.95 ns after the sampling edge,
+each a quarter period before a closing latch. The gated clocks stop 1.6 ns (1.25 GHz and 625 MHz)
+and 3.2 ns (312.5 MHz) after the sampling edge and all start 3.2 ns after it.
 
 ``make clock-gate CORNER=...`` (``bench/clock_gate.py``) drives the clock buffers alone, with
 ``clk_en`` switched straight into them while the clocks are high. In the runs of the latched gate
 before the retiming cell existed it gave no runt at tt, slow, fast and fast_hot (narrowest pulse 385.9
-to 398.3 ps, 15 to 31 CPU s a run), where a plain AND gate of the first design cut 8 to 10 runts. The
-enable latches' and the retiming cell's clocks keep running in idle.
+to 398.3 ps, 15 to 31 CPU s a run), where a plain AND gate of the first design cut 8 to 10 runts. In
+idle the 312.5 MHz and 625 MHz buffers' enable latches, the cell's 312.5 MHz flop and its gate
+latch keep their clocks.
 
 The ``transitions`` bench sweeps ``clk_en`` across the sampling edge. Each trial switches it off and,
-one 312.5 MHz period later, on again, at the same offset from the edge, into one retiming cell and
-the three clock buffers with their serializer loads on kit-buffered bench clocks. A first pass runs
+one 312.5 MHz period later, on again, at the same offset from the edge, into one retiming cell, the
+clock delay and the three clock buffers with their serializer loads on kit-buffered bench clocks,
+the 1.25 GHz buffer behind the clock delay as in the serializer. Each copy starts with the cell
+holding a high ``clk_en`` (``.ic``), because its latches have two operating points. A first pass runs
 offsets from -160 to +80 ps at the source, 20 ps apart, in four decks side by side. Offsets after the
 edge fall on the hold side of that edge, which then takes them one edge later. A second pass puts
 three offsets 5 ps apart into each 20 ps step where either switch moved to the next edge, where the
-first flop can go metastable. A switch counts as an error unless every one of the six outputs runs,
-stops once and runs again, with no runt (a pulse narrower than 80% of its half period or short of
+first flop can go metastable. A switch counts as an error unless every one of the six outputs, the
+cell's gated 1.25 GHz clock and the clock delay's output runs, stops once and runs again, with no runt (a pulse narrower than 80% of its half period or short of
 10% and 90% of the supply) and no extra or missing pulse, and stops and starts after ``clk_en`` moves
 and at most 6.8 ns later. So a gate that never stops fails.
 
-.. list-table:: Clock gate sweep, schematic cells, ``transitions`` bench in the CI run of 3c10aec
+.. list-table:: Clock gate sweep, schematic cells with the extracted serializer's wire, ``transitions`` bench's sweep run by hand
    :header-rows: 1
 
    * - Figure
@@ -1205,31 +1222,39 @@ and at most 6.8 ns later. So a gate that never stops fails.
      - 0 of 38
      - 0 of 38
    * - Offsets at the cell's pin
-     - -151.7 to +92.3 ps
-     - -151.9 to +93.7 ps
-     - -152.6 to +88.6 ps
+     - -153.2 to +89.7 ps
+     - -154.1 to +90.3 ps
+     - -154.2 to +86.4 ps
    * - First flop's decision at the pin, ``clk_en`` falling / rising (last offset taken on the edge,
        first taken on the next)
-     - -25.6, -21.0 / -62.7, -59.1 ps
-     - -34.6, -28.6 / -91.9, -86.9 ps
-     - -18.7, -13.6 / -44.1, -39.0 ps
-   * - Retimed enable after the sampling edge, normal / first flop settling late
-     - 1.32 to 1.35 ns / none seen
-     - 1.36 to 1.41 ns / 2.16 ns (three offsets)
-     - 1.28 to 1.31 ns / none seen
+     - -23.2, -17.9 / -61.0, -56.1 ps
+     - -27.0, -22.2 / -89.1, -84.0 ps
+     - -14.7, -8.5 / -45.8, -40.6 ps
+   * - Retimed enable after the sampling edge, falling (first flop settling late) / rising
+     - 1.30 ns (2.10 ns, one offset) / 2.94 to 2.95 ns
+     - 1.34 ns (2.14 ns, three offsets) / 3.00 ns
+     - 1.27 ns (none seen) / 2.90 ns
    * - Smallest distance from a retimed edge to a closing latch
-     - 249.5 ps
-     - 192.8 ps
-     - 291.1 ps
+     - 252.4 ps
+     - 198.6 ps
+     - 293.6 ps
+   * - Smallest distance from an ``en1g25`` edge to a rising edge of the 1.25 GHz clock
+     - 224.4 ps
+     - 139.4 ps
+     - 272.6 ps
    * - CPU of the sweep
-     - 184 s
-     - 171 s
-     - 202 s
+     - 165 s
+     - 157 s
+     - 192 s
 
-The first flop's decisions are read from the CI run of 32c6636, whose other figures were the same
-apart from the CPU; the cells and the sweep have not changed since. At slow three offsets of the second pass left the first flop undecided long
-enough that the retimed enable moved one 1.25 GHz period later (2.16 ns), still 240 ps from any
-closing latch. As a check of the sweep itself, a copy of the project whose retiming cell drives its
+Where the first flop settled late on a falling ``clk_en``, the retimed enable moved one 1.25 GHz
+period later, still 240 ps from any closing latch. The rising ``clk_en`` nearest the first flop's
+decision at slow (-89.1 ps) restarted the domain as the others did, because the gate latch opens only
+1.2 ns after the sampling edge. The CI run of 3c10aec, before the domain stopped in idle, gave 0 of 38 at each corner,
+a retimed enable 1.28 to 1.41 ns after the sampling edge (2.16 ns where the first flop settled late)
+and 249.5, 192.8 and 291.1 ps from a closing latch.
+
+As a check of the sweep itself, a copy of the project whose retiming cell drives its
 output from ``clk_en`` through two inverters, with no flop, gave ``clock_gate_errors = 2`` at tt:
 the trial 160 ps before the edge cut a runt or an extra pulse on all six outputs. That copy was run
 by hand and is not a planted fault of the configuration, because each such fault would rerun the
@@ -1681,7 +1706,9 @@ neighbouring rows share a rail. The 312.5 MHz mux2 sit in the two rows nearest t
 left, the three final mux2 in the top two rows with their outputs on the right, and each clock buffer
 in the middle of a row of its loads. Leaves meet on Metal4 tracks over each row and Metal5 verticals
 between the rows. Each true and complement clock pair takes two middle tracks of its rows with
-empty tracks between and beside them. Metal3 straps at both ends of the rows carry vdd and vss.
+empty tracks between and beside them, and ck625 enters on its buffer's row, so that it does not run
+beside ck1g25 from the left edge to the retiming cell. Metal3 straps at both ends of the rows carry
+vdd and vss.
 ``make layout-serializer`` builds and extracts it, and ``doc/serializer_layout.png`` shows it
 (``make layout-plot``).
 
@@ -1691,23 +1718,25 @@ empty tracks between and beside them. Metal3 straps at both ends of the rows car
    * - Figure
      - Value
    * - Size
-     - 179.0 x 73.2 µm, 13112 µm²
+     - 195.2 x 73.2 µm, 14298 µm²
    * - DRC, kit's KLayout deck
      - no violation
    * - LVS
-     - 997 devices and 21 ports match
+     - 1025 devices and 21 ports match
    * - Extracted wiring capacitance, all nets
-     - 2145 fF
+     - 2245 fF
    * - c312 / c312b wiring
-     - 87.4 / 89.7 fF
+     - 89.6 / 92.0 fF
    * - c625 / c625b wiring
-     - 45.1 / 45.5 fF
+     - 45.7 / 45.6 fF
    * - c1g25 / c1g25b wiring
-     - 82.7 / 82.6 fF
+     - 83.5 / 83.5 fF
+   * - ``en1g25`` wiring, retiming cell to clock delay
+     - 28.2 fF
    * - Widest d8 input wiring (d7)
-     - 36.4 fF
+     - 43.7 fF
    * - vdd or vss rail, middle of the widest row to a strap (not simulated)
-     - 4.3 Ω
+     - 4.7 Ω
 
 .. list-table:: Row ``serializer_margin`` of ``signoff/serializer.toml`` (CI run of b8258f0, extracted serializer, two decks of 10 words a corner, 47 bits counted on each tap)
    :header-rows: 1
@@ -1748,14 +1777,15 @@ written with an underscore (``xmain_bs`` for ``xmain.bs``). signoff's pex checks
 schematic and holds at least half of Magic's capacitance. The rails and wires carry no resistance in
 the simulation. A planted layout fault (``tests/faults/layout_post_select_swapped.patch``) connects
 the post tap's select to its clocks the wrong way round, and LVS catches it. The flow's SDC now
-loads the d8 pins with 40 fF and ``clk_en`` with 22 fF, the drawn wire and the input they reach.
+loads the d8 pins with 48 fF and ``clk_en`` with 22 fF, the drawn wire and the input they reach.
 
 Drawing the serializer changed its schematic. Its drawn wires doubled the latches' delays, so the
 open delay latches behind the Ed/Od slaves, the long-channel pair of the 625 MHz mux2 and the open
 latch on the final mux2's b path went, and the drawn wire holds those paths instead. The clock
-buffers' stages from the gate on are 1.7 times wider for their drawn loads, and two inverters
-(``cells/clkdelay.spice``) delay the 1.25 GHz clock into its buffer, so the final level keeps its
-setup at slow. The design notes give the runs behind each change.
+buffers' stages from the gate on are 1.7 times wider for their drawn loads, and a gate and an
+inverter (``cells/clkdelay.spice``) delay the 1.25 GHz clock into its buffer, so the final level
+keeps its setup at slow. The gate stops the 1.25 GHz clock in idle (Clock gate). The design notes
+give the runs behind each change.
 
 .. list-table:: Schematic serializer (the tree of the CI run of 3c10aec, 48 words) beside the extracted one of this release (runs by hand, 16 words, 95 bits counted on each tap)
    :header-rows: 1
@@ -1866,9 +1896,9 @@ Area
 ----
 
 The drawn slice measures 528.8 by 173.3 µm (91662 µm² in LVS's count), and a lane holds two. The
-drawn serializer with its clock buffers, clock delay and retiming cell measures 179.0 by 73.2 µm
-(13112 µm²). The routed logic's die is 182645 µm² (its standard cells 71177 µm², CI run of 3c10aec).
+drawn serializer with its clock buffers, clock delay and retiming cell measures 195.2 by 73.2 µm
+(14298 µm²). The routed logic's die is 182645 µm² (its standard cells 71177 µm², CI run of 3c10aec).
 The enable drivers, decaps, replicas and comparator front end are not drawn, so the lane's whole
-area is not given. The two slices, the serializer and the logic's die together take 379081 µm². The enable
+area is not given. The two slices, the serializer and the logic's die together take 380267 µm². The enable
 drivers hold 1,203 MOS lines with about 6,264 µm of gate width (a count from the schematic, not an
 area).

@@ -192,6 +192,33 @@ Gate contacts of a narrow device
    shared gate drew two overlapping poly contacts, which DRC read as a contact bar. A column's two
    gates now share one contact.
 
+Idle power of 0.395 mW on the core pair
+   Each clock buffer stopped at its first gate in idle, but the retiming cell's 1.25 GHz flops, the
+   clock delay and the 1.25 GHz buffer's enable latch kept switching their drawn wire, so the core
+   pair drew 0.395 mW at tt and the lane 0.572 mW against the 0.5 mW row. The retiming cell now
+   stops that domain. A gate latch holds ``en1g25`` high while the first flop's output or the third
+   flop's master holds a one, so the domain runs until the low of ``clk_en`` has reached the last
+   flop, and ``en1g25`` gates the cell's own 1.25 GHz flops and the clock delay, whose first
+   inverter became a gate on the free clock. The latch opens only while ck1g25 and ck625 are both
+   low. With the latch open in every low phase of ck1g25, a ``clk_en`` 100 ps before the sampling
+   edge at slow left the first flop undecided for 587 ps, and the enable rose 3 ps after a rising
+   edge of ck1g25. Opening in the second low phase after the sampling edge gives the first flop most
+   of 1.6 ns to settle. The domain restarts two 1.25 GHz periods after that edge, so the retimed
+   enable rises 2.90 to 3.00 ns after it in place of 1.36 ns, still a quarter period before a
+   closing latch.
+
+   The first drawing sent a gated clock from the cell to the clock delay. That wire ran beside d7
+   and o, and ck625, which the cell now takes, ran beside ck1g25 from the left edge, so the
+   duty-cycle error of the 1.25 GHz clock grew to 33 and 49 ps at tt and slow (serializer bench,
+   10 words, against 9.4 and 11.6 ps). The gate now sits at the clock delay on the free clock, only
+   ``en1g25`` crosses the block, ck625 enters on its buffer's row, and the delay's first NMOS is
+   0.6 µm over a 2 µm enable device. In runs by hand the blocks bench at tt reads 0.136 mW on the
+   core pair and 0.311 mW for the lane, the serializer bench (10 words) 0 errors and 7.2, 11.6 and
+   8.1 ps of duty-cycle error at tt, slow and fast against 9.4, 11.6 and 5.8 ps before, the
+   transitions bench's clock-gate sweep no error in 38 switches at each corner, and the lane at tt,
+   which wakes from idle, 0 errors, a 283.7 mV and 0.857 UI eye and 8.65 pJ a bit. The serializer
+   grew to 195.2 µm, which took d7's wire to 43.7 fF, so the SDC loads the d8 pins with 48 fF.
+
 Decoupling
 ----------
 

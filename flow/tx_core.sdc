@@ -33,9 +33,9 @@ set clk312_outside [at_mean_arrival clk312]
 # before that edge.
 set d8 [get_ports d8*]
 # A d8 bit drives one latch input of the first mux2, 3.4 fF at tt (cells/latch.spice), through up
-# to 36.4 fF of drawn wire in the extracted serializer (d7), and clk_en 20.2 fF of wire to the
+# to 43.7 fF of drawn wire in the extracted serializer (d7), and clk_en 20.2 fF of wire to the
 # retiming cell's 1.8 fF.
-set_load 0.040 $d8
+set_load 0.048 $d8
 set_load 0.022 [get_ports clk_en]
 set_output_delay -clock clk312 -max [expr {$period / 2 - 1.22}] $d8
 set_output_delay -clock clk312 -min [expr {-$period / 2}] $d8

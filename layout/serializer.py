@@ -106,27 +106,47 @@ def flop_half(number, data, clock_p, clock_n, x, out, hold, gain=(0.6, 0.3), loo
     ]
 
 
+# The gate latch and the gated local clocks sit between the 312.5 MHz and the 1.25 GHz flops, each
+# group's nets side by side, so that beside a1g and b1g only m5 and ck1g25 pass over the flops.
+EN_RETIME_GATE = [
+    (("XP71", 2, 1, ["vdd", "p71"], "s1"), ("XN71", 0.6, 1, ["vss", "o7"], "s1")),
+    (("XP72", 2, 1, ["p71", "o7"], "m5"), ("XN72", 0.6, 1, ["o7", "vss"], "m5")),
+    (("XP73", 2.4, 1, ["vdd", "e7"], "o7"), ("XN73", 1.2, 1, ["vss", "e7"], "o7")),
+    (("XP74", 2.4, 1, ["vdd", "p74"], "e7"), ("XN74", 1.2, 1, ["vss", "n74"], "e7")),
+    (("XP7", 0.6, 1, ["vdd", "f625"], "ck625"), ("XN7", 0.3, 1, ["vss", "f625"], "ck625")),
+    (("XP75", 2.4, 1, ["p74", "p75"], "ck625"), ("XN93", 0.15, 1, ["x7", "n91"], "ck625")),
+    (("XP93", 0.3, 1, ["x7", "p91"], "f625"), ("XN75", 1.2, 1, ["n75", "n74"], "f625")),
+    (("XP5", 0.6, 1, ["vdd", "f1g"], "ck1g25"), ("XN5", 0.3, 1, ["vss", "f1g"], "ck1g25")),
+    (("XP92", 0.3, 1, ["x7", "p91"], "f1g"), ("XN76", 1.2, 1, ["x7", "n75"], "f1g")),
+    (("XP76", 2.4, 1, ["p75", "x7"], "ck1g25"), ("XN92", 0.15, 1, ["x7", "n91"], "ck1g25")),
+    (("XP91", 0.3, 1, ["p91", "vdd"], "en1g25"), ("XN91", 0.15, 1, ["n91", "vss"], "en1g25")),
+    (("XP77", 4, 2, ["vdd", "en1g25", "vdd"], "x7"), ("XN77", 2, 1, ["vss", "en1g25"], "x7")),
+    (("XP6", 0.3, 1, ["vdd", "a1g"], "en1g25"), ("XN6", 2, 1, ["vss", "n3"], "en1g25")),
+    (("XP3", 1, 1, ["a1g", "vdd"], "ck1g25"), ("XN3", 1, 1, ["n3", "a1g"], "ck1g25")),
+    (("XP4", 1, 1, ["vdd", "b1g"], "a1g"), ("XN4", 0.5, 1, ["vss", "b1g"], "a1g")),
+]
+
 EN_RETIME = [
     (("XP1", 1, 1, ["vdd", "a312"], "ck312"), ("XN1", 0.5, 1, ["vss", "a312"], "ck312")),
     (("XP2", 1, 1, ["vdd", "b312"], "a312"), ("XN2", 0.5, 1, ["vss", "b312"], "a312")),
     *flop_half(1, "en", "b312", "a312", "x1", "m1", (1.2, 0.6), (1.2, 0.6), (0.8, 0.4)),
-    *flop_half(2, "m1", "a312", "b312", "x2", "s1", (0.6, 0.3)),
-    (("XP3", 1, 1, ["vdd", "a1g"], "ck1g25"), ("XN3", 0.5, 1, ["vss", "a1g"], "ck1g25")),
-    (("XP4", 1, 1, ["vdd", "b1g"], "a1g"), ("XN4", 0.5, 1, ["vss", "b1g"], "a1g")),
+    *flop_half(2, "m1", "a312", "b312", "x2", "s1", (1.2, 0.6)),
+    *EN_RETIME_GATE,
     *flop_half(3, "s1", "a1g", "b1g", "x3", "m3", (1.2, 0.6), (0.6, 0.3), (0.8, 0.4)),
     *flop_half(4, "m3", "b1g", "a1g", "x4", "s4", (0.6, 0.3)),
-    *flop_half(5, "s4", "a1g", "b1g", "x5", "m5", (0.6, 0.3)),
+    *flop_half(5, "s4", "a1g", "b1g", "x5", "m5", (1.2, 0.6)),
     *flop_half(6, "m5", "ck1g25", "a1g", "x6", "enr", (2.4, 1.2), (1.6, 1.0)),
 ]
 
 CLKDELAY = [
-    (("XP1", 1, 1, ["vdd", "m"], "a"), ("XN1", 0.5, 1, ["vss", "m"], "a")),
+    (("XP3", 0.3, 1, ["vdd", "m"], "en"), ("XN3", 2, 1, ["vss", "n1"], "en")),
+    (("XP1", 1, 1, ["m", "vdd"], "a"), ("XN1", 0.6, 1, ["n1", "m"], "a")),
     (("XP2", 3, 2, ["vdd", "y", "vdd"], "m"), ("XN2", 1.3, 1, ["vss", "y"], "m")),
 ]
 
 LEAVES = {"latch": (LATCH, ["d", "en", "enb", "q", "qb"]), "sel2": (SEL2, ["a", "b", "s", "sb", "y"]),
           "hold_delay_long": (hold_delay(0.8), ["a", "y"]),
-          "clkbuf": (CLKBUF, ["ckin", "en", "ck", "ckb"]), "clkdelay": (CLKDELAY, ["a", "y"]), "en_retime": (EN_RETIME, ["en", "ck312", "ck1g25", "enr"])}
+          "clkbuf": (CLKBUF, ["ckin", "en", "ck", "ckb"]), "clkdelay": (CLKDELAY, ["a", "en", "y"]), "en_retime": (EN_RETIME, ["en", "ck312", "ck625", "ck1g25", "enr", "en1g25"])}
 
 
 def poly_contact(d, x, y):
@@ -341,6 +361,10 @@ ROWS = [["xm0", "xck312", "xm1"], ["xm2", "xretime", "xm3"], ["xme", "xck625", "
 # that the select inputs stay short
 MUX2_ORDER = ["xbm", "xbs", "xhd", "xbd", "xbl", "xselp", "xseln", "xas", "xam"]
 CLOCK_PAIRS = [("c312", "c312b"), ("c625", "c625b"), ("c1g25", "c1g25b")]
+# Leaves on whose row a port enters from the left edge, where it is not its first row. ck625 enters
+# beside its clock buffer, so that it reaches the retiming cell on a short track from its vertical
+# and does not run beside ck1g25 from the edge.
+ENTRY = {"ck625": "xck625"}
 # Inner nets of a leaf that a bench sets with .ic, labelled in the top cell
 INNER_LABELS = {"xretime": ("m1", "s1", "m3", "s4", "m5")}
 INPUTS = ["d0", "d1", "d2", "d3", "d4", "d5", "d6", "d7", "ck312", "ck625", "ck1g25", "clk_en"]
@@ -356,6 +380,12 @@ PAIR_PITCH = 3 * GRID
 MARGIN = 4000
 STRAPS = {"vdd": (-3600, -2600), "vss": (-2000, -1000)}
 M4_MIN_LENGTH = 800
+
+
+def entry_row(net, places):
+    """Row on which a block port meets the left or right edge: that of its ENTRY leaf, or else its first."""
+    rows = [row for row, _, path in places if path == ENTRY.get(net)]
+    return rows[0] if rows else min(row for row, _, _ in places)
 
 
 def leaf_name(model, values):
@@ -483,7 +513,7 @@ def draw():
                 continue
             if net in verticals:
                 xs.append(verticals[net][0])
-            first = min(place_row for place_row, _, _ in places)
+            first = entry_row(net, places)
             if net in INPUTS and row == first:
                 xs.append(-MARGIN)
             if net in OUTPUTS and row == first:
@@ -527,7 +557,7 @@ def draw():
                     d.box(M3, x - 100, y1 - 145, x + 100, y2 + 145)
                     d.box(V3, x - 95, y - 95, x + 95, y + 95)
                     d.box(M4, x - 145, y - 100, x + 145, y + 100)
-            if net in INPUTS + OUTPUTS and row == min(place_row for place_row, _, _ in nets[net]):
+            if net in INPUTS + OUTPUTS and row == entry_row(net, nets[net]):
                 d.label(M4, net, left + 200 if net in INPUTS else right - 200, y)
 
     # verticals between the rows

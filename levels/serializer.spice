@@ -10,10 +10,10 @@
 + pre_p pre_n main_p main_n post_p post_n enr vdd vss
 
 * clocks
-xretime clk_en ck312 ck1g25 enr vdd vss en_retime
+xretime clk_en ck312 ck625 ck1g25 enr en1g25 vdd vss en_retime
 xck312 ck312 enr c312 c312b vdd vss clkbuf
 xck625 ck625 enr c625 c625b vdd vss clkbuf
-xdelay ck1g25 ck1g25d vdd vss clkdelay
+xdelay ck1g25 en1g25 ck1g25d vdd vss clkdelay
 xck1g25 ck1g25d enr c1g25 c1g25b vdd vss clkbuf
 
 * 312.5 MHz level, captures d8 on the rising edge

@@ -402,8 +402,9 @@ def test_idle_deck_takes_the_serializer_view_of_the_netlist(tmp_path):
     assert "serializer.spice" not in included and "tx_lane.spice" in included
     assert "v(xtx.xser.xretime_m1)=0" in deck and "v(xtx.enr)=0" in deck and "xser.enr" not in deck
     schematic = blocks.idle_state("schematic").split()
-    assert schematic[0] == ".ic" and len(schematic) == 7
+    assert schematic[0] == ".ic" and len(schematic) == 8
     assert "v(xtx.xser.xretime.s4)=0" in schematic and "v(xtx.xser.xretime.m5)=0" in schematic
+    assert "v(xtx.xser.en1g25)=0" in schematic and "v(xtx.xser.en1g25)=0" in deck
     with pytest.raises(ValueError):
         blocks.idle_state("nokit")
 

@@ -81,3 +81,11 @@ def test_tracks_from_the_top_when_asked():
 def test_no_free_track_fails():
     with pytest.raises(ValueError, match="no free track"):
         serializer.assign({"a": (0, 1000), "b": (500, 1500)}, [10], lambda net: range(1))
+
+
+def test_ck625_enters_on_its_buffer_row_and_other_ports_on_their_first():
+    print("choosing the rows on which ports meet the left edge")
+    assert serializer.entry_row("ck625", [(1, 84900, "xretime"), (2, 80000, "xck625")]) == 2
+    assert serializer.entry_row("ck625", [(2, 80000, "xck625"), (1, 84900, "xretime")]) == 2
+    assert serializer.entry_row("ck1g25", [(3, 33300, "xdelay"), (1, 98100, "xretime")]) == 1
+    assert serializer.entry_row("d7", [(1, 123900, "xm3.xam")]) == 1

@@ -358,11 +358,11 @@ def test_deck_puts_the_enable_drivers_between_the_pins_and_the_slices(tmp_path):
                             ARRIVALS).read_text()
     assert text.startswith("buckle-tx code steps through the enable drivers\n")
     assert "\nxen ck312 clk_en enr en_load en_pu_b0 " in text and " preen16 vdd vss enable_drive\n" in text
-    assert "\nxretime clk_en ck312 ck1g25 enr vdd vss en_retime\n" in text
+    assert "\nxretime clk_en ck312 ck625 ck1g25 enr en1g25 vdd vss en_retime\n" in text
     assert "\nxsidep main_p post_n pre_n enpub0 " in text and " preen16 padp vdd vss vddq vssq slice\n" in text
     assert "\nxsiden main_n post_p pre_p enpub0 " in text and " preen16 padn vdd vss vddq vssq slice\n" in text
     assert "\nVen_load en_load 0 PWL(" in text and "\nVen_pd16 en_pd16 0 0\n" in text and "_buffer en_" not in text
-    assert "Xenpd16_buffer" not in text and "ck625" not in text
+    assert "Xenpd16_buffer" not in text and "\nXck625_buffer ck625 ck625_source vddb 0 sg13g2_buf_8\n" in text
     assert "v(xen.ck)" in text and "set num_threads=1" in text and " 0 2e-11\n" in text
 
 

@@ -16,4 +16,7 @@ C6 c1g25 c1g25b 2f
 C7 c1g25b a_410_120 28f
 C8 xm0_bd vss 0.8f
 C9 a_410_120 vss 3.2f
+C10 en1g25 vss 18f
+C11 en1g25 ck1g25 1.5f
+C12 ck1g25d vss 9.5f
 .ends serializer

@@ -35,7 +35,7 @@ The driver sides and pads in every transistor figure below are the drawn driver-
 extracted: `make layout` draws it (`layout/slice.py`) and extracts it with the project's own script
 (`layout/extract.py`, Magic's capacitance with the kit's ESD cells and the drawn bus and rail
 resistance), and signoff checks that the extraction matches the schematic. The serializer with its
-clock buffers, clock delay and `clk_en` retiming cell is drawn too (`layout/serializer.py`, 179.0 by
+clock buffers, clock delay and `clk_en` retiming cell is drawn too (`layout/serializer.py`, 195.2 by
 73.2 µm) and extracted with its wiring capacitance only. The other blocks (enable drivers, decaps,
 replicas and comparator front end) are not drawn and stay schematics with estimated wire loads.
 The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) sets these figures beside the schematic
@@ -93,7 +93,7 @@ split adds up to the total within 0.2%.
 The other benches give these figures at each corner, from the CI run of 3c10aec, before the
 serializer was drawn. The zcal, blocks and transitions benches do not simulate the serializer; the
 transitions bench's clock-gate sweep now takes its drawn clock loads, and the blocks bench's idle
-power now misses its row (below):
+power takes the drawn serializer (below):
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
@@ -108,7 +108,7 @@ power now misses its row (below):
 | Differential return loss to 1.25 GHz, two extracted slices (`blocks`) | 12.98 dB | 13.39 dB | 12.68 dB | 12 dB (`return_loss`) |
 | The same with the codes of a DC sweep (`slice` of `signoff/slice.toml`) | 12.93 dB | 13.37 dB | 12.68 dB | 12 dB (`slice_return_loss`) |
 | Die-pad capacitance, every group off (`slice` of `signoff/slice.toml`) | 1268 fF | 1275 fF | 1261 fF | 0.8 pF plan budget |
-| Idle power of the transistor lane with the enable drivers and the zcal front end, and the routed logic (`blocks`) | 0.291 mW; 0.572 mW with the drawn serializer (a run by hand on b8258f0, the same in its CI run), missed | not run | not run | 0.5 mW at tt (`idle_power`) |
+| Idle power of the transistor lane with the enable drivers and the zcal front end, and the routed logic (`blocks`) | 0.291 mW; 0.311 mW with the drawn serializer and its 1.25 GHz domain stopped in idle (a run by hand; 0.572 mW before) | not run | not run | 0.5 mW at tt (`idle_power`) |
 | The routed logic's share of it (OpenSTA, typical Liberty) | 0.167 mW | | | 0.05 mW plan budget |
 | Model's statistical eye at 14 dB, BER 1e-12 (`blocks`) | 245.1 mV, 0.828 UI | 229.7 mV, 0.832 UI | 263.6 mV, 0.828 UI | 40 mV, 0.35 UI (`model_eye_height`, `model_eye_width`) |
 | Model's statistical eye height at 16 dB, BER 1e-12 (`blocks`) | 198.3 mV | 186.5 mV | 209.6 mV | open, stretch (`eye16_height`) |
@@ -146,8 +146,8 @@ port to farthest column, as `make layout` computes them from the drawn metal. `d
 shows it.
 
 The drawn serializer (`signoff run signoff/serializer.toml`) passes the same DRC deck and matches its
-schematic in LVS (997 devices and 21 ports). It measures 179.0 by 73.2 µm (13112 µm²), and its gated
-clocks carry 83 to 90 fF (1.25 GHz and 312.5 MHz) and 45 fF (625 MHz) of extracted wiring each.
+schematic in LVS (1025 devices and 21 ports). It measures 195.2 by 73.2 µm (14298 µm²), and its gated
+clocks carry 83 to 92 fF (1.25 GHz and 312.5 MHz) and 46 fF (625 MHz) of extracted wiring each.
 Drawing it doubled the latches' delays, so the schematic's delay elements on three hold paths went,
 the clock buffers grew by 1.7 times and a clock delay now keeps the final level's setup at slow (the
 design notes). `doc/serializer_layout.png` shows it.
@@ -258,19 +258,25 @@ and the enables at their reset levels, gave at most 3.0 nA (runs by hand).
 The logic's `clk_en` arrives 1.05 to 2.82 ns after its word clock edge, across rising edges of the
 1.25 GHz clock on which the clock buffers' enable latches close. A retiming cell
 (`cells/en_retime.spice`) beside the clock buffers takes it on the rising edge of the free 312.5 MHz
-clock, to which the SDC times `clk_en`, and passes it through two flops on falling edges of the free
-1.25 GHz clock, so the retimed enable moves a quarter period away from every closing latch. The
-`transitions` bench sweeps `clk_en` from -160 to +80 ps around the sampling edge, 20 ps apart and
-5 ps apart where the first flop changes edge, into the retiming cell and the three clock buffers with
-their loads. Each switch off and on must give exactly one clean stop or start on all six gated
-outputs.
+clock, to which the SDC times `clk_en`, and passes it through two flops on falling edges of the
+1.25 GHz clock, so the retimed enable moves a quarter period away from every closing latch. In idle
+the cell stops the whole 1.25 GHz domain. A gate latch, open only while the 1.25 GHz and 625 MHz
+clocks are both low, holds `en1g25` high until the low of `clk_en` has passed the last flop, and
+`en1g25` gates the cell's own 1.25 GHz flops and the clock delay in front of the 1.25 GHz clock
+buffer. The domain restarts two 1.25 GHz periods after the sampling edge, so the retimed enable
+rises about 2.95 ns after its sampling edge and falls about 1.3 ns after it. The `transitions` bench sweeps `clk_en`
+from -160 to +80 ps around the sampling edge, 20 ps apart and 5 ps apart where the first flop
+changes edge, into the retiming cell, the clock delay and the three clock buffers with their loads.
+Each switch off and on must give exactly one clean stop or start on all six gated outputs and on
+the gated 1.25 GHz clocks of the cell and of the clock delay.
 
-| Figure (schematic cells, `transitions` bench in the CI run of 3c10aec) | tt | slow | fast |
+| Figure (schematic cells with the extracted serializer's wire, the `transitions` bench's sweep run by hand) | tt | slow | fast |
 |---|---|---|---|
 | Switches with a runt, a missing or an extra pulse | 0 of 38 | 0 of 38 | 0 of 38 |
-| Smallest distance from a retimed edge to a closing latch | 249.5 ps | 192.8 ps | 291.1 ps |
-| Retimed enable after the sampling edge (first flop settling late) | 1.32 to 1.35 ns | 1.36 to 1.41 ns (2.16 ns) | 1.28 to 1.31 ns |
-| CPU of the sweep | 184 s | 171 s | 202 s |
+| Smallest distance from a retimed edge to a closing latch | 252.4 ps | 198.6 ps | 293.6 ps |
+| Smallest distance from an `en1g25` edge to a rising edge of the 1.25 GHz clock | 224.4 ps | 139.4 ps | 272.6 ps |
+| Retimed enable after the sampling edge, falling (first flop settling late) / rising | 1.30 ns (2.10 ns) / 2.94 to 2.95 ns | 1.34 ns (2.14 ns) / 3.00 ns | 1.27 ns / 2.90 ns |
+| CPU of the sweep | 165 s | 157 s | 192 s |
 
 ### Running power
 
@@ -329,11 +335,11 @@ caught.
 - `zcal_front:spec:front_end_error` and `zcal_front_drawing`: the calibration front end is not
   drawn yet, so its configuration has no layout, its DRC, LVS and pex print N/A, and its bench does
   not exist.
-- `buckle_tx:spec:idle_power`, `buckle_tx:spec:model_height` and `buckle_tx:spec:model_width`: with
-  the drawn serializer in the lane, the idle power at tt is 0.572 mW against 0.5 mW, and at slow
-  the transistor eye (127.2 mV, 0.612 UI) is 97% and 45% away from the model's, against 20%. The
-  eye itself meets its rows. Both come from the drawn serializer's wiring: the nodes that keep
-  switching in idle, and late edges at slow.
+- `buckle_tx:spec:model_height` and `buckle_tx:spec:model_width`: with the drawn serializer in the
+  lane, the transistor eye at slow (127.2 mV, 0.612 UI) is 97% and 45% away from the model's,
+  against 20%. The eye itself meets its rows. The drawn serializer's late edges at slow cause it.
+  The idle power, which the drawn serializer's 1.25 GHz domain took to 0.572 mW, is 0.311 mW since
+  the retiming cell stops that domain in idle (a run by hand of the blocks bench at tt).
 - `driver_edges`: the driver bench's edge measure reads a net of the schematic slice, so `make
   driver` and the crossed runs of it stop before the pad edges.
 - `serializer_clock`: the drawn serializer's outputs have 22.8 to 147.5 ps of P to N skew, and its
@@ -461,8 +467,8 @@ query by hand on the routed netlist) and added about 100 cells. `make d8-window`
 ends of an earlier routed window (0.373 and 1.027 ns, which hold today's 0.367 to 0.979 ns) at slow
 and fast, and the tree was error-free in all four runs (71 bits a tap each). The blocks bench adds
 the routed logic's idle power to `idle_mw`. That share, 0.167 mW, misses the plan's 0.05 mW and
-stands in `signoff/pending`. With the drawn serializer the whole idle power (0.572 mW) misses the
-0.5 mW row too, which also stands there.
+stands in `signoff/pending`. With the drawn serializer the whole idle power is 0.311 mW (a run by
+hand), under the 0.5 mW row.
 
 ## Layout of the tree
 
