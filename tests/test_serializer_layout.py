@@ -59,7 +59,7 @@ def test_every_leaf_of_the_schematic_is_placed_once():
               for path in leaves if path == group or path.startswith(group + ".")]
     assert sorted(placed) == sorted(leaves)
     assert leaves["xme.xas"][0] == "latch_fast" and leaves["xme.xbs"][0] == "latch" and leaves["xm0.xselp"][0] == "sel2_small"
-    assert leaves["xpostp"][1] == {"a": "eddb", "b": "postbb", "s": "c1g25b", "sb": "c1g25", "y": "post_p",
+    assert leaves["xpostp"][1] == {"a": "edd", "b": "postb", "s": "c1g25b", "sb": "c1g25", "y": "post_p",
                                    "vdd": "vdd", "vss": "vss"}
     assert leaves["xedds"][1]["d"] == "mainb" and leaves["xedds"][1]["db"] == "mainbb"
 
@@ -69,8 +69,8 @@ def test_each_select_pair_takes_the_two_rails_of_the_same_latches():
     for tap in ("pre", "main", "post"):
         p, n = leaves[f"x{tap}p"][1], leaves[f"x{tap}n"][1]
         for port in ("a", "b"):
-            driver = next(nets for path, (leaf, nets) in leaves.items() if leaf == "latch_pair" and n[port] == nets["q"])
-            assert p[port] == driver["qb"], (tap, port)
+            driver = next(nets for path, (leaf, nets) in leaves.items() if leaf == "latch_pair" and p[port] == nets["q"])
+            assert n[port] == driver["qb"], (tap, port)
 
 
 def test_tracks_take_the_lowest_free_level():
@@ -92,3 +92,11 @@ def test_tracks_from_the_top_when_asked():
 def test_no_free_track_fails():
     with pytest.raises(ValueError, match="no free track"):
         serializer.assign({"a": (0, 1000), "b": (500, 1500)}, [10], lambda net: range(1))
+
+
+def test_ck625_enters_on_its_buffer_row_and_other_ports_on_their_first():
+    print("choosing the rows on which ports meet the left edge")
+    assert serializer.entry_row("ck625", [(1, 84900, "xretime"), (2, 80000, "xck625")]) == 2
+    assert serializer.entry_row("ck625", [(2, 80000, "xck625"), (1, 84900, "xretime")]) == 2
+    assert serializer.entry_row("ck1g25", [(3, 33300, "xdelay"), (1, 98100, "xretime")]) == 1
+    assert serializer.entry_row("d7", [(1, 123900, "xm3.xam")]) == 1

@@ -16,4 +16,7 @@ C6 c1g25 c1g25b 2f m={cap_cpara}
 C7 c1g25b a_410_120 28f m={cap_cpara}
 C8 xm0_bd vss 0.8f m={cap_cpara}
 C9 a_410_120 vss 3.2f m={cap_cpara}
+C10 en1g25 vss 18f m={cap_cpara}
+C11 en1g25 ck1g25 1.5f m={cap_cpara}
+C12 ck1g25d vss 9.5f m={cap_cpara}
 .ends serializer
