@@ -60,17 +60,20 @@ LATCH = latch(1.2, 0.6, 1.2, 0.6, 1.2, 0.6)
 LATCH_FAST = latch(2, 1, 2.4, 1.2, 1.2, 0.6)
 
 
-def rail(suffix, data, out, sizes=((2, 1), (4.8, 2, 2))):
+def rail(suffix, data, out, sizes=((2, 1), (6.4, 2, 2.8, 1))):
     """Columns of one rail of latch_pair: clocked inverter, output inverter and hold loop."""
-    (p_in, n_in), (p_out, p_fingers, n_out) = sizes
+    (p_in, n_in), (p_out, p_fingers, n_out, n_fingers) = sizes
     x, p_node, n_node, p_hold, n_hold = (f"{name}{suffix}" for name in ("x", "p", "n", "pf", "nf"))
-    out_strips = [out, "vdd", out] if p_fingers == 2 else [out, "vdd"]
+
+    def strips(rail, fingers):
+        return [(out, rail)[index % 2] for index in range(fingers + 1)]
+
     return [
         (("XP1", p_in, 1, ["vdd", p_node], data), ("XN1", n_in, 1, ["vss", n_node], data)),
         (("XP2", p_in, 1, [p_node, x], "enb"), ("XN6", 0.3, 1, [x, n_hold], "enb")),
         (("XP6", 0.3, 1, [x, p_hold], "en"), ("XN2", n_in, 1, [x, n_node], "en")),
         (("XP5", 0.3, 1, [p_hold, "vdd"], out), ("XN5", 0.3, 1, [n_hold, "vss"], out)),
-        (("XP3", p_out, p_fingers, out_strips, x), ("XN3", n_out, 1, [out, "vss"], x)),
+        (("XP3", p_out, p_fingers, strips("vdd", p_fingers), x), ("XN3", n_out, n_fingers, strips("vss", n_fingers), x)),
     ]
 
 
@@ -109,7 +112,7 @@ def select(legs, middle, last):
 SEL2 = [
     (("XP1", 3.3, 1, ["a", "z"], "s"), ("XN2", 1.4, 1, ["b", "z"], "s")),
     (("XP2", 3.3, 1, ["z", "b"], "sb"), ("XN1", 1.4, 1, ["z", "a"], "sb")),
-    *select((3.3, 1.4), (7.6, 3, 3.2, 2), (22, 8, 9, 4))[4:],
+    *select((3.3, 1.4), (7.6, 3, 3.4, 2), (23, 8, 9, 4))[4:],
 ]
 SEL2_SMALL = select((2, 0.9), (2.4, 1, 1, 1), (7.2, 3, 3, 1))
 
@@ -405,8 +408,8 @@ def leaf(layout, name, columns, ports, pcells):
 # buffer sits in the middle of a row of its loads, and the 312.5 MHz level is nearest the d8 pins
 # on the left.
 ROWS = [["xm0", "xck312", "xm1"], ["xm2", "xretime", "xm3"], ["xme", "xck625", "xmo"],
-        ["xdelay", "xedm", "xeinv", "xeds", "xprep", "xpren", "xmainb", "xedds", "xpostp", "xpostn", "xodm", "xoinv"],
-        ["xck1g25", "xpreb", "xodds", "xpostb", "xmainp", "xmainn", "xods"]]
+        ["xdelay", "xodm", "xoinv", "xods", "xpreb", "xprep", "xpren", "xodds", "xpostb", "xpostp", "xpostn"],
+        ["xck1g25", "xeinv", "xedm", "xeds", "xmainb", "xmainp", "xmainn", "xedds"]]
 # A mux2's leaves in order from the left, the selects between the latches that feed them, so
 # that the select inputs stay short
 MUX2_ORDER = ["xbm", "xbs", "xhd", "xbd", "xbl", "xselp", "xseln", "xas", "xam"]
@@ -417,6 +420,8 @@ CLOCK_PAIRS = [("c312", "c312b"), ("c625", "c625b"), ("c1g25", "c1g25b")]
 ENTRY = {"ck625": "xck625"}
 # Inner nets of a leaf that a bench sets with .ic, labelled in the top cell
 INNER_LABELS = {"xretime": ("m1", "s1", "m3", "s4", "m5")}
+# A tap's two outputs, which may run side by side; outputs of other taps keep a track between them
+OUTPUT_PAIRS = {"pre_p": "pre_n", "pre_n": "pre_p", "main_p": "main_n", "main_n": "main_p", "post_p": "post_n", "post_n": "post_p"}
 INPUTS = ["d0", "d1", "d2", "d3", "d4", "d5", "d6", "d7", "ck312", "ck625", "ck1g25", "clk_en"]
 OUTPUTS = ["pre_p", "pre_n", "main_p", "main_n", "post_p", "post_n", "enr"]
 
@@ -565,12 +570,23 @@ def draw():
             spans[net] = (max(left, -MARGIN), min(right, width + MARGIN))
         taken = defaultdict(list)
         for index in CLOCK_GAPS:
-            taken[index].append((-MARGIN, width + MARGIN))
+            taken[index].append((-MARGIN, width + MARGIN, None))
         for pair in CLOCK_PAIRS:
             if pair[0] in spans:
                 for net, index in zip(pair, CLOCK_TRACKS):
-                    taken[index].append(spans[net])
+                    taken[index].append((*spans[net], net))
                     tracks[net, row] = TRACKS[index]
+
+        def free(index, net, left, right):
+            """No wire on the track over the span, and no output of another tap on a track beside an output."""
+            if not all(right + M2_SPACE <= other_left or other_right + M2_SPACE <= left
+                       for other_left, other_right, _ in taken[index]):
+                return False
+            if net not in OUTPUT_PAIRS:
+                return True
+            return not any(other in OUTPUT_PAIRS and other not in (net, OUTPUT_PAIRS[net]) and other_left < right and left < other_right
+                           for side in (index - 1, index + 1) for other_left, other_right, other in taken[side])
+
         for net in sorted(spans, key=lambda net: spans[net][0]):
             if (net, row) in tracks:
                 continue
@@ -581,10 +597,10 @@ def draw():
                 return sum(max(0, low - y, y - high) for (place_row, x, _) in nets[net] if place_row == row
                            for low, high in [reach[net, row, x]])
             index = next((index for index in sorted(range(len(TRACKS)), key=lambda index: (distance(index), index))
-                          if all(right + M2_SPACE <= other_left or other_right + M2_SPACE <= left for other_left, other_right in taken[index])), None)
+                          if free(index, net, left, right)), None)
             if index is None:
                 raise ValueError(f"row {row} has no free track for {net}")
-            taken[index].append((left, right))
+            taken[index].append((left, right, net))
             tracks[net, row] = TRACKS[index]
         for net, (left, right) in spans.items():
             y = row * HEIGHT + tracks[net, row]
