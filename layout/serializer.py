@@ -409,7 +409,7 @@ def leaf(layout, name, columns, ports, pcells):
 # on the left.
 ROWS = [["xm0", "xck312", "xm1"], ["xm2", "xretime", "xm3"], ["xme", "xck625", "xmo"],
         ["xdelay", "xodm", "xoinv", "xods", "xpreb", "xprep", "xpren", "xodds", "xpostb", "xpostp", "xpostn"],
-        ["xck1g25", "xeinv", "xedm", "xeds", "xmainb", "xmainp", "xmainn", "xedds"]]
+        ["xck1g25", "xeinv", "xedm", "xeds", "xmainb", "xedds", "xmainp", "xmainn"]]
 # A mux2's leaves in order from the left, the selects between the latches that feed them, so
 # that the select inputs stay short
 MUX2_ORDER = ["xbm", "xbs", "xhd", "xbd", "xbl", "xselp", "xseln", "xas", "xam"]
