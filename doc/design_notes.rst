@@ -202,6 +202,77 @@ Final level's latches hand data over late at slow
    130 ps after their phase closes, so ``margin_ui`` reads 0.048 and 0.081 against the row's 0.15.
    No fix is taken yet.
 
+Drawn wire at its typical capacitance at every corner
+   The extraction wrote every wiring capacitor of both drawn blocks as a plain capacitor at its
+   typical value, so the kit's capacitance corner (0.9 at bcs, 1.1 at wcs) never reached the drawn
+   wire, and the serializer ran its slow corner on 9% too little of it. signoff's pex check reads
+   neither an expression of ``cap_cpara`` nor an instance of the kit's ``cparasitic`` as a
+   capacitor, so each capacitor now keeps its typical value and takes ``m={cap_cpara}``. Tests
+   measure a net's capacitance in ngspice under the bcs, typ and wcs sections and find 0.9, 1.0 and
+   1.1 times the typical wiring, on a stand-in and on both built extractions.
+
+P select one inverter behind the N select
+   In each final mux2 the N select took the latches' true outputs and the P select their
+   complements, one inverter behind. At slow the complements reached their select 3 to 107 ps after
+   its phase had opened, so every P edge followed its data: 147.5 ps of P to N skew at the outputs
+   and 36.1 ps at the pads, and the lane's far-end eye at slow fell from 264 to 127 mV. A pass gate
+   from the latch's storage node does not match the rails, because it has no gain. Every latch of
+   the final level is now a ``latch_pair``, whose two rails each take one input rail through a
+   clocked inverter and an output inverter of the same size and load, and both selects of a tap take
+   the two rails of the same latches.
+
+Final level rebuilt with fewer stages
+   The final mux2 retimed their inputs again behind Ed and Od: the pre tap's a flip-flop held e as
+   Ed's did, the main tap's b flip-flop held e a cycle late as Ed, and the post tap's a flip-flop
+   held Ed a cycle later. The final level now has the Ed and Od flip-flops, three b latches, and the
+   slaves of Edd and Odd, whose masters are the main and pre b latches (both open while c1g25 is
+   high on ed and od). That is 9 latch pairs in place of 19 latches. Each Ed/Od master takes e or o
+   and its complement from a small inverter. The clock delay gained a second inverter pair, so that e
+   and o settle about 100 ps before the masters open at slow, where they settled 41 to 78 ps after
+   (runs by hand of the serializer bench, 10 words). The latch pair's output inverter was chosen
+   from three sizes in runs by hand at slow and fast on one placement: 4.8/2.0 µm read 0.120 and
+   0.166 UI, 6.4/2.8 µm 0.148 and 0.178 UI, 8.4/3.6 µm 0.087 and 0.190 UI. The largest output
+   loaded its clocked inverter too much at slow.
+
+Hold in the line's UI
+   The bench judges every setup in the half period of the clock that times it, and every hold past
+   the capture latches in the line's 400 ps UI, because a hold is a race of gate delays against one
+   clock edge and does not grow with the period. A hold in half the period could not be met at
+   312.5 MHz: a slave's hold is its master's clock to output, 77 to 84 ps at fast, and d8 may arrive
+   anywhere in 1.22 ns of the master's 1.6 ns open phase, which leaves no room for 240 ps on both
+   sides of that hand-off. The capture boundaries keep their data UI for both. With holds in the
+   line's UI the lower levels need no hold delay: the long-channel pair and the open latch on each b
+   path went, which moved bd from 2.45 ns after xbs opens at slow to one latch delay after it. The
+   312.5 and 625 MHz levels take a smaller select (``sel2_small``) for their short nets, and the
+   625 MHz mux2 wider latches (``latch_fast``), because its slaves' setup at slow read 0.071 UI with
+   the narrow ones (0.226 UI wider). Its xbs stays narrow, so that bs holds 58 ps at fast with the
+   wide latch and more with the narrow one.
+
+Stacked selects carry the last bit into the next edge
+   With every select input settled before its phase, the P to N skew at slow still read 15.9 ps
+   (run by hand, 10 words). Each output edge moved with the age of its select input (correlation
+   of -0.85 to -1.00 at slow between an edge's skew and the time since its input settled), because
+   the select's stacked clocked inverters keep on the node between the data and the clock device a
+   charge that the last bit set, at 0.71 to 1.44 V on the P side. The final selects now pass their
+   inputs through pass gates into the output buffer, with no stacked node. The spread of each class
+   of edge fell from 3 to 6 ps to 1 to 2 ps rms at slow.
+
+Output edges and the taps' coupled outputs
+   The remaining skew was the output buffer's rise against its fall, rises 4 to 7 ps later at tt and
+   slow, and pre_p, which ran beside post_p with 9.5 fF between them. XN5 went from 3.2 to 3.4 µm and
+   XP6 from 22 to 23 µm (3.6 and 24 µm overshot to rises 5 ps early), and the serializer's router
+   keeps a free track between outputs of different taps. The skew reads 9.3, 5.1 and 5.3 ps at
+   slow, tt and fast (runs by hand, 10 words, d8 at both ends at slow).
+
+Duty cycle of the 1.25 GHz clock with the matched final level
+   c1g25b fell 10.7 to 13.3 ps before c1g25 rose at tt and slow, which left both rails' high times
+   short by 10 to 12 ps in sum. The true branch's t1 pull-up was slow for the new load, and the two
+   rails couple by 24 fF through the latch pairs. XP3 went from 1.24 to 1.36 µm and XN3 from 0.7 to
+   0.74 µm, which align both crossings, and the clock delay's first NMOS (0.59 µm over its 2 µm
+   enable device) centres the two high times. The duty-cycle error reads 5.2, 6.7 (8.0 with d8 at
+   its earliest) and 4.0 ps at tt, slow and fast, with the drawn wiring at each corner's capacitance
+   (runs by hand, 10 words).
+
 Contacts of the rows either side of a rail
    The rows are mirrored in turn, so two rows share each rail, and their leaves' tap contacts and
    Via1 cuts fell a few tens of nm apart. DRC read more than 600 contact bars. The cuts now keep to
@@ -236,8 +307,9 @@ Idle power of 0.395 mW on the core pair
    core pair and 0.311 mW for the lane, the serializer bench (10 words) 0 errors and 7.2, 11.6 and
    8.1 ps of duty-cycle error at tt, slow and fast against 9.4, 11.6 and 5.8 ps before, the
    transitions bench's clock-gate sweep no error in 38 switches at each corner, and the lane at tt,
-   which wakes from idle, 0 errors, a 283.7 mV and 0.857 UI eye and 8.65 pJ a bit. The serializer
-   grew to 195.2 µm, which took d7's wire to 43.7 fF, so the SDC loads the d8 pins with 48 fF.
+   which wakes from idle, 0 errors, a 283.7 mV and 0.857 UI eye and 8.65 pJ a bit. These runs were on
+   the final level before its rebuild. The serializer grew to 195.2 µm then, which took d7's wire to
+   43.7 fF, so the SDC loads the d8 pins with 48 fF. The rebuilt serializer is 162.8 µm wide.
 
 Decoupling
 ----------
