@@ -412,7 +412,7 @@ def report(folder, bits, vdd, length, first, wake_time, plot=None, view="schemat
     print(f"dcd_1g25_ps = {duty * 1e12:.2f}")
     print(f"idle_pad_diff_mv = {idle * 1e3:.3f}")
     print(f"wake_first_clean_bit = {clean}")
-    return result
+    return result, skew, duty
 
 
 def agreement_pct(model_value, transistor_value):
@@ -476,13 +476,16 @@ def main(argv=None):
     cpu = kit.children_cpu() - before
 
     print(f"lane at {corner_name}: measuring", flush=True)
-    result = report(folder, bits, vdd, stop - t0, first, stimulus.control_time(t0, 0, arrivals[0]) - EDGE / 2, args.plot,
-                    view_of(netlist))
+    result, skew, duty = report(folder, bits, vdd, stop - t0, first, stimulus.control_time(t0, 0, arrivals[0]) - EDGE / 2,
+                                args.plot, view_of(netlist))
     print(f"wake_codes_held = {run['held']}")
 
-    # Read the model's eye of the same bits with the same measurement
+    # Read the model's eye of the same bits with the same measurement, timed by this run's own
+    # duty-cycle error and P to N skew
     response = model.receiver_pulse(pulses, n_pu, n_pd, w_pre, w_post, 14)
-    predicted = model.deterministic_eye(response, pulses.step, bits, first, COUNTED_BITS)
+    print(f"lane at {corner_name}: the model's bits take this run's {duty * 1e12:.2f} ps of duty-cycle error and "
+          f"{abs(skew) * 1e12:.2f} ps of P to N skew", flush=True)
+    predicted = model.deterministic_eye(response, pulses.step, bits, first, COUNTED_BITS, dcd=duty, skew=abs(skew))
     print(f"model_eye_height_mv = {predicted.height * 1e3:.2f}")
     print(f"model_eye_width_ui = {predicted.width:.4f}")
     print(f"model_height_error_pct = {agreement_pct(predicted.height, result.height):.2f}")

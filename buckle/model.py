@@ -297,9 +297,50 @@ def waveform(pulse, step, bits, ui=UI):
     return np.arange(voltage.size) * step, voltage
 
 
-def deterministic_eye(pulse, step, bits, first, count, ui=UI):
-    """The eye of the same measurement as the transistor run, on the model's waveform."""
-    time_s, voltage = waveform(pulse, step, bits, ui)
+def step_response(pulse, per_ui):
+    """Response to a switch from -1 to +1 at t = 0, the pulse of each UI after it added up."""
+    pulse = np.asarray(pulse, dtype=float)
+    response = np.zeros(pulse.size)
+    for start in range(0, pulse.size, per_ui):
+        response[start:] += pulse[:pulse.size - start]
+    return 2 * response
+
+
+def timed_waveform(pulse, step, bits, dcd, skew, ui=UI):
+    """Receiver waveform of the bits with the 1.25 GHz clock's duty-cycle error and the pads' P to N skew.
+
+    Even bits last ui + dcd and odd bits ui - dcd, as the selects pass them, and the two pads,
+    each half of the differential swing, are skew apart.
+    """
+    time_s, _ = waveform(pulse, step, bits, ui)
+    if abs(dcd) >= ui / 2 or abs(skew) >= ui / 2 or not (np.isfinite(dcd) and np.isfinite(skew)):
+        raise ValueError(f"duty-cycle error {dcd:.3g} s and skew {skew:.3g} s must be finite and under half a UI")
+    per_ui = samples_per_ui(step, ui)
+    response = step_response(pulse, per_ui)
+    symbols = eye.nrz(eye.checked_bits(bits))
+    starts = np.arange(symbols.size) * ui + np.where(np.arange(symbols.size) % 2, dcd, 0.0)
+    changes = np.diff(np.concatenate([[-1.0], symbols])) / 2
+    reach = response.size * step
+    voltage = np.full(time_s.size, -response[-1] / 2)
+    for start, change in zip(starts[changes != 0], changes[changes != 0]):
+        for shift in (-skew / 2, skew / 2):
+            since = time_s - start - shift
+            inside = since >= 0
+            voltage[inside] += change / 2 * np.interp(np.minimum(since[inside], reach - step), np.arange(response.size) * step,
+                                                      response)
+    return time_s, voltage
+
+
+def deterministic_eye(pulse, step, bits, first, count, ui=UI, dcd=0.0, skew=0.0):
+    """The eye of the same measurement as the transistor run, on the model's waveform.
+
+    A measured duty-cycle error and P to N skew, when given, time the model's bits as the
+    transistor run's clock and pads did.
+    """
+    if dcd == 0 and skew == 0:
+        time_s, voltage = waveform(pulse, step, bits, ui)
+    else:
+        time_s, voltage = timed_waveform(pulse, step, bits, dcd, skew, ui)
     return eye.measure(time_s, voltage, bits, ui, first, count)
 
 

@@ -1101,15 +1101,18 @@ boundary is traced through them to the latch that launches its data.
   closed, as a share of that level's data UI (3.2, 1.6 and 0.8 ns). These are ``setup_312_ui`` to
   ``hold_1g25_ui``.
 * A latch behind a latch of the other phase must see its data settle before it opens, so that its
-  output follows the clock, and hold until after it has closed, as a share of half its clock
-  period (``setup_xpost_xam_ui``, named after the latch).
-* Each latch output into a select must settle before the select's phase opens and hold until after
-  it has closed, as a share of half the select's clock period (``setup_xpost_asb_select_ui``).
+  output follows the clock, as a share of half its clock period, and hold until after it has
+  closed, as a share of the line's 400 ps UI (``setup_xedds_ui``, named after the latch).
+* Each latch output into a select must settle before the select's phase opens, as a share of half
+  the select's clock period, and hold until after it has closed, as a share of the line's UI
+  (``setup_mainbb_select_ui``).
 
-The latches' own setup and hold times are not subtracted. The paths from a flip-flop into the latch
-after it hold by their clock-to-output delay and wire (and, inside the 312.5 MHz mux2, an open delay
-latch behind a long-channel inverter pair), so their hold is given in ps as well
-(``hold_flop_312_ps`` and the like). ``margin_ui`` is the smallest of all these.
+A hold is a race of gate delays against one clock edge, which does not grow with the clock's
+period, so every hold past the capture latches is judged in the line's UI (the design notes give
+the case that a hold in half the 312.5 MHz period cannot meet). The latches' own setup and hold
+times are not subtracted. The paths from a flip-flop into the latch after it hold by their
+clock-to-output delay and wire, so their hold is given in ps as well (``hold_flop_312_ps`` and the
+like). ``margin_ui`` is the smallest of all these.
 
 ``signoff run signoff/serializer.toml`` signs off the extracted serializer. Its bench runs two
 decks at each corner, with d8 launched at the earliest and at the latest arrival that the logic's

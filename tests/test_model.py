@@ -216,3 +216,38 @@ def test_bathtub_plot_is_small(tmp_path):
     assert 0 < path.stat().st_size < 60_000
     with pytest.raises(ValueError):
         model.plot_bathtub({}, path)
+
+
+def test_timed_waveform_without_timing_is_the_waveform():
+    bits = prbs.prbs7(176)
+    time_s, plain = model.waveform(triangle(0.2), STEP, bits)
+    _, timed = model.timed_waveform(triangle(0.2), STEP, bits, 0.0, 0.0)
+    inside = time_s < len(bits) * model.UI
+    assert np.abs(timed - plain)[inside].max() < 1e-9
+
+
+@pytest.mark.parametrize("dcd", [10e-12, 20e-12, -10e-12])
+def test_duty_cycle_error_narrows_the_eye_by_itself(dcd):
+    print(f"a clean two-level pulse with alternate bits {abs(dcd) * 1e12:g} ps long and short")
+    bits = prbs.prbs7(176)
+    result = model.deterministic_eye(box([0.15, 0.05]), STEP, bits, 40, 127, dcd=dcd)
+    clean = model.deterministic_eye(box([0.15, 0.05]), STEP, bits, 40, 127)
+    assert clean.width - result.width == pytest.approx(abs(dcd) / model.UI, abs=0.004)
+
+
+def test_skew_between_the_pads_narrows_the_eye_more_as_it_grows():
+    bits = prbs.prbs7(176)
+    widths = [model.deterministic_eye(box([0.15, 0.05]), STEP, bits, 40, 127, skew=skew).width
+              for skew in (0.0, 10e-12, 20e-12)]
+    assert widths[0] > widths[1] > widths[2]
+    assert widths[0] - widths[2] == pytest.approx(20e-12 / model.UI, abs=0.006)
+
+
+def test_timed_waveform_refuses_timing_past_half_a_ui():
+    bits = prbs.prbs7(16)
+    with pytest.raises(ValueError):
+        model.timed_waveform(triangle(0.2), STEP, bits, model.UI / 2, 0.0)
+    with pytest.raises(ValueError):
+        model.timed_waveform(triangle(0.2), STEP, bits, 0.0, float("nan"))
+    with pytest.raises(ValueError):
+        model.timed_waveform(triangle(0.2), STEP, [0, 1, 2], 1e-12, 0.0)
