@@ -465,6 +465,63 @@ return loss at ``slow_cold`` (12.23 dB against 12 dB, 13.52 dB in the schematic 
 de-emphasis range at ``ss_bcs`` (8.19 dB against 8 dB). The bench simulates idle power only at tt,
 where its row is set, so the crossings have no idle figure.
 
+Serializer with the matched final level
+---------------------------------------
+
+The serializer was rerun at the four crossings once its final level was rebuilt from latch pairs and
+pass-gate selects (``python3 bench/crossed.py --benches serializer --jobs 2``, 03:17 to 03:27 UTC on
+22 December 2026, on the extraction of commit ef3a5f8 with its wiring at each crossing's
+capacitance). The runner wrote ``build/crossed_ser/results.json`` and the table below. Each run is
+one deck of 10 words with d8 at the ck312 falling edge, 47 bits counted on each tap.
+
+.. list-table:: serializer with the matched final level
+   :header-rows: 1
+
+   * - Bench
+     - Crossing
+     - Started
+     - Judged figures
+     - CPU s
+     - Result
+     - Reason
+   * - serializer
+     - slow_cold
+     - 03:17
+     - errors_main 0, errors_pre 0, errors_post 0, setup_312_ui 0.575, setup_625_ui 0.2876, setup_1g25_ui 0.4893, hold_312_ui 0.3741, hold_625_ui 0.6574, hold_1g25_ui 0.3015, dcd_1g25_ps 6.5
+     - 380
+     - pass
+     - every judged figure met
+   * - serializer
+     - fast_hot
+     - 03:17
+     - errors_main 0, errors_pre 0, errors_post 0, setup_312_ui 0.549, setup_625_ui 0.3622, setup_1g25_ui 0.4707, hold_312_ui 0.4174, hold_625_ui 0.5909, hold_1g25_ui 0.3698, dcd_1g25_ps 11.38
+     - 187
+     - fail
+     - dcd_1g25_ps above 10 (plan budget)
+   * - serializer
+     - ss_bcs
+     - 03:20
+     - errors_main 0, errors_pre 0, errors_post 0, setup_312_ui 0.5735, setup_625_ui 0.2937, setup_1g25_ui 0.4686, hold_312_ui 0.3763, hold_625_ui 0.6483, hold_1g25_ui 0.3102, dcd_1g25_ps 4.957
+     - 176
+     - pass
+     - every judged figure met
+   * - serializer
+     - ff_wcs
+     - 03:23
+     - errors_main 0, errors_pre 0, errors_post 0, setup_312_ui 0.5386, setup_625_ui 0.3871, setup_1g25_ui 0.4845, hold_312_ui 0.432, hold_625_ui 0.5777, hold_1g25_ui 0.3853, dcd_1g25_ps 5.113
+     - 197
+     - pass
+     - every judged figure met
+
+The serializer runs without an error at every crossing. Its smallest margin over every latch and
+select boundary is 0.192 to 0.221 UI (``margin_ui``: 0.195 at ``slow_cold``, setup of oddb into
+xpostb; 0.221 at ``fast_hot``, hold of od into xpreb; 0.219 at ``ss_bcs``, setup of mainbb into its
+select; 0.192 at ``ff_wcs``, hold of odm into xods). The P to N skew at the outputs is 3.8, 9.3, 6.6
+and 5.6 ps, under the locked 10 ps at every crossing. The duty-cycle error of the 1.25 GHz clock at
+the final mux2 is 6.5, 11.4, 5.0 and 5.1 ps: ``fast_hot`` (ff at 1.14 V and 125 °C) misses the plan's
+10 ps budget by 1.4 ps, with the bench clock's own error at 4.8 ps there. These runs read one d8
+launch each, so they do not stand for the row ``serializer_margin``.
+
 Earlier runs
 ------------
 
