@@ -1121,9 +1121,9 @@ SDC allows (0 and 1.22 ns after the ck312 falling edge), 10 words each. Its row
 ``serializer_skew`` and ``serializer_dcd`` the larger skew and duty-cycle error of the two. The skew
 pairs every half-vdd crossing of each tap's true output with the nearest crossing of its complement,
 and the duty-cycle error compares the high times of c1g25 and c1g25b at the final mux2 with half the
-1.25 GHz period. The figures of the drawn serializer are in the section of that name, beside those
-below. Both sections give runs made while the bench read only the mux2 inputs, at 50% crossings.
-The design notes give what every boundary reads on today's extraction at slow and fast.
+1.25 GHz period. The figures of the drawn serializer are in the section of that name. The table
+below is of the schematic before it was drawn, run while the bench read only the mux2 inputs at 50%
+crossings, with mux2 levels that this release no longer has.
 
 .. list-table:: Serializer, schematic, before it was drawn (48 words, 351 bits a tap, run beside the lane runs of 3c10aec's tree)
    :header-rows: 1
@@ -1722,48 +1722,53 @@ the pads.
 Drawn serializer
 ----------------
 
-``layout/serializer.py`` draws the serializer with its three clock buffers, the 1.25 GHz clock delay
-and the ``clk_en`` retiming cell as one block with ``klayout.db`` and the kit's nmos and pmos
-PCells. Each leaf (``latch``, ``sel2``, ``hold_delay`` at 0.8 µm, ``clkbuf``, ``clkdelay``,
-``en_retime``) is drawn once, with its PMOS by the vdd rail, its NMOS by the vss rail and its
-Metal2 tracks between them, and placed in five rows of 73.2 µm in all, mirrored in turn so that
-neighbouring rows share a rail. The 312.5 MHz mux2 sit in the two rows nearest the d8 pins on the
-left, the three final mux2 in the top two rows with their outputs on the right, and each clock buffer
-in the middle of a row of its loads. Leaves meet on Metal4 tracks over each row and Metal5 verticals
-between the rows. Each true and complement clock pair takes two middle tracks of its rows with
-empty tracks between and beside them, and ck625 enters on its buffer's row, so that it does not run
-beside ck1g25 from the left edge to the retiming cell. Metal3 straps at both ends of the rows carry
-vdd and vss.
-``make layout-serializer`` builds and extracts it, and ``doc/serializer_layout.png`` shows it
-(``make layout-plot``).
+``layout/serializer.py`` draws the serializer with its three clock buffers, the gated 1.25 GHz clock
+delay and the ``clk_en`` retiming cell as one block with ``klayout.db`` and the kit's nmos and pmos
+PCells. Each leaf (``latch``, ``latch_fast``, ``latch_pair``, ``inverter``, ``sel2``,
+``sel2_small``, ``clkbuf``, ``clkdelay``, ``en_retime``) is drawn once, with its PMOS by the vdd
+rail, its NMOS by the vss rail and its Metal2 tracks between them, and placed in five rows of
+73.2 µm in all, mirrored in turn so that neighbouring rows share a rail. The 312.5 MHz mux2 sit in
+the two rows nearest the d8 pins on the left, the 625 MHz level in the middle row, and the final
+level in the top two rows, placed by its nets, with its outputs on the right. Leaves meet on Metal4
+tracks over each row and Metal5 verticals between the rows. Each true and complement clock pair
+takes two middle tracks of its rows with empty tracks between and beside them, the outputs of
+different taps keep a free track between them, and ck625 enters on its buffer's row. Metal3 straps
+at both ends of the rows carry vdd and vss. ``make layout-serializer`` builds and extracts it, and
+``doc/serializer_layout.png`` shows it (``make layout-plot``).
 
-.. list-table:: Drawn serializer (``make layout`` and ``signoff run signoff/serializer.toml``)
+The final level holds the Ed and Od flip-flops, three b latches, and the slaves of Edd and Odd,
+whose masters are the main and pre b latches, nine ``latch_pair`` in all. A latch pair's two rails
+each take one input rail through a clocked inverter and an output inverter of the same size and
+load, and each tap's two selects take the two rails of the same latches through pass gates, so the
+P and N outputs leave the same clock edge through the same stages.
+
+.. list-table:: Drawn serializer (``make layout`` and ``signoff run signoff/serializer.toml``, by hand on ef3a5f8)
    :header-rows: 1
 
    * - Figure
      - Value
    * - Size
-     - 195.2 x 73.2 µm, 14298 µm²
+     - 162.8 x 73.2 µm, 11925 µm²
    * - DRC, kit's KLayout deck
      - no violation
    * - LVS
-     - 1025 devices and 21 ports match
-   * - Extracted wiring capacitance, all nets
-     - 2245 fF
+     - 873 devices and 21 ports match
+   * - Extracted wiring capacitance, all nets, typical
+     - 1925 fF
    * - c312 / c312b wiring
-     - 89.6 / 92.0 fF
+     - 82.7 / 84.5 fF
    * - c625 / c625b wiring
-     - 45.7 / 45.6 fF
+     - 42.7 / 42.7 fF
    * - c1g25 / c1g25b wiring
-     - 83.5 / 83.5 fF
+     - 87.8 / 87.9 fF
    * - ``en1g25`` wiring, retiming cell to clock delay
-     - 28.2 fF
+     - 24.4 fF
    * - Widest d8 input wiring (d7)
-     - 43.7 fF
+     - 34.3 fF
    * - vdd or vss rail, middle of the widest row to a strap (not simulated)
-     - 4.7 Ω
+     - 3.9 Ω
 
-.. list-table:: Row ``serializer_margin`` of ``signoff/serializer.toml`` (CI run of b8258f0, extracted serializer, two decks of 10 words a corner, 47 bits counted on each tap)
+.. list-table:: Rows of ``signoff/serializer.toml`` (``signoff run`` by hand on ef3a5f8, extracted serializer with its wiring at each corner's capacitance, two decks of 10 words a corner, 47 bits counted on each tap)
    :header-rows: 1
 
    * - Figure
@@ -1771,97 +1776,66 @@ vdd and vss.
      - slow
      - fast
      - Limit
-   * - Smallest setup or hold margin at a mux2 boundary
-     - 0.192 UI
-     - 0.221 UI
-     - 0.172 UI
+   * - Smallest margin at any latch or select boundary (``serializer_margin``)
+     - 0.171 UI
+     - 0.165 UI
+     - 0.157 UI
      - 0.15 UI
    * - Where
      - setup at 312.5 MHz, d8 late
+     - setup of mainbb into its select, both launches
      - setup at 312.5 MHz, d8 late
-     - setup at 312.5 MHz, d8 late
-     - 
+     -
+   * - Largest P to N skew at the outputs (``serializer_skew``)
+     - 5.11 ps
+     - 9.34 ps
+     - 5.33 ps
+     - 10 ps
+   * - Duty-cycle error of the 1.25 GHz clock at the final mux2 (``serializer_dcd``)
+     - 6.06 ps
+     - 7.98 ps
+     - 4.03 ps
+     - 10 ps
    * - Errors on main, pre and post, both launches
      - 0, 0, 0
      - 0, 0, 0
      - 0, 0, 0
      - 0
+   * - Core power at 2.5 Gb/s, 60 fF on each output
+     - 4.51 mW
+     - 4.06 mW
+     - 4.94 mW
+     -
    * - Bench CPU
-     - 510 s
-     - 457 s
-     - 658 s
-     - 
+     - 350 s
+     - 309 s
+     - 386 s
+     -
 
 The d8 launches are 0 and 1.22 ns after the ck312 falling edge, the earliest and latest arrivals
-that the SDC's output delays on ``d8*`` allow. The same bench printed 9.4, 11.6 and 5.8 ps of
-duty-cycle error and 26.4, 140.8 and 22.2 ps of P to N skew with d8 early.
+that the SDC's output delays on ``d8*`` allow. The smallest hold is 0.179 UI at fast (odm into
+xods), in the line's 400 ps. The skew reads each output's half-vdd crossings against the nearest of
+its complement, and the duty-cycle error the high times of c1g25 and c1g25b at the final mux2. The
+same serializer in a run by hand with no wire (the schematic) draws 2.86 mW at tt, so the drawn wire
+costs about 1.6 mW (0.62 pJ a bit), about 0.34 mW of it on the 1.25 GHz clock pair's 180 fF, 0.15 mW
+on the 312.5 and 625 MHz clocks, 0.12 mW on the final level's data, 0.10 mW on the outputs and the
+rest inside the leaves, by the extracted capacitance and each net's switching rate.
 
 The extraction is ``layout/extract.py`` with capacitance only. Magic extracts the flattened block,
 and the script names the nets by the labels of the top cell, where a net inside a mux2 instance is
-written with an underscore (``xmain_bs`` for ``xmain.bs``). signoff's pex checks that it matches the
+written with an underscore (``xm0_bs`` for ``xm0.bs``). Each capacitor takes the kit's capacitance
+corner factor as its multiplier (``m={cap_cpara}``). signoff's pex checks that it matches the
 schematic and holds at least half of Magic's capacitance. The rails and wires carry no resistance in
 the simulation. A planted layout fault (``tests/faults/layout_post_select_swapped.patch``) connects
-the post tap's select to its clocks the wrong way round, and LVS catches it. The flow's SDC now
-loads the d8 pins with 48 fF and ``clk_en`` with 22 fF, the drawn wire and the input they reach.
+the post tap's P select to its clocks the wrong way round, and LVS catches it. The flow's SDC loads
+the d8 pins with 48 fF and ``clk_en`` with 22 fF.
 
-Drawing the serializer changed its schematic. Its drawn wires doubled the latches' delays, so the
-open delay latches behind the Ed/Od slaves, the long-channel pair of the 625 MHz mux2 and the open
-latch on the final mux2's b path went, and the drawn wire holds those paths instead. The clock
-buffers' stages from the gate on are 1.7 times wider for their drawn loads, and a gate and an
-inverter (``cells/clkdelay.spice``) delay the 1.25 GHz clock into its buffer, so the final level
-keeps its setup at slow. The gate stops the 1.25 GHz clock in idle (Clock gate). The design notes
-give the runs behind each change.
-
-.. list-table:: Schematic serializer (the tree of the CI run of 3c10aec, 48 words) beside the extracted one of this release (runs by hand, 16 words, 95 bits counted on each tap)
-   :header-rows: 1
-
-   * - Figure
-     - tt, schematic / extracted
-     - slow, schematic / extracted
-     - fast, schematic / extracted
-   * - Errors on main, pre and post
-     - 0 / 0
-     - 0 / 0
-     - 0 / 0
-   * - Setup / hold at 312.5 MHz (share of 3.2 ns)
-     - 0.559 / 0.437, 0.573 / 0.409
-     - 0.583 / 0.412, 0.602 / 0.371
-     - 0.543 / 0.454, 0.553 / 0.434
-   * - Setup / hold at 625 MHz (share of 1.6 ns)
-     - 0.399 / 0.591, 0.361 / 0.622
-     - 0.358 / 0.627, 0.303 / 0.671
-     - 0.422 / 0.569, 0.396 / 0.589
-   * - Setup / hold at 1.25 GHz (share of 0.8 ns)
-     - 0.320 / 0.653, 0.461 / 0.508
-     - 0.246 / 0.720, 0.425 / 0.523
-     - 0.365 / 0.617, 0.461 / 0.512
-   * - Hold of the flip-flop paths into the final mux2
-     - 268.4 / 166.0 ps
-     - 381.3 / 235.2 ps
-     - 192.4 / 121.0 ps (0.151 UI)
-   * - Hold of the b paths at 625 MHz
-     - 420.8 / 456.0 ps
-     - 607.8 / 651.2 ps
-     - 299.5 / 325.7 ps
-   * - Duty-cycle error of the 1.25 GHz clock at the final mux2
-     - 8.8 / 9.4 ps
-     - 5.5 / 10.9 ps
-     - 2.7 / 5.9 ps
-   * - P to N skew at the serializer outputs
-     - 6.3 / 26.4 ps
-     - 10.1 / 147.5 ps
-     - 9.1 / 22.8 ps
-   * - Core power at 2.5 Gb/s
-     - 2.63 / 4.61 mW
-     - 2.32 / 4.03 mW
-     - 3.00 / 5.23 mW
-
-The extracted runs are ``bench/serializer_bench.py``'s deck and measurement with d8 launched at the
-falling edge of ck312, by hand on the extraction of this release. The duty-cycle error misses the
-plan's 10 ps at slow by 0.9 ps. The P to N skew misses it at every corner, and at slow it comes from
-a few transitions where the final latches' complement outputs reach the selects after their phase
-has started (the median skew is 18 to 24 ps). Both stand in ``signoff/pending``. The power nearly
-doubled with the drawn clock wiring and the wider clock buffers.
+Drawing the serializer changed its schematic twice. Its drawn wires first doubled the latches'
+delays, so three delay elements went, the clock buffers' stages from the gate on grew 1.7 times,
+and a clock delay kept the final level's setup at slow. The final level was then rebuilt from latch
+pairs with fewer stages and pass-gate selects, the lower levels lost their hold delays and took a
+smaller select, the 625 MHz mux2 took wider latches, and the clock delay took a second inverter pair.
+The design notes give the runs behind each change and the figures of the earlier states.
 
 ESD
 ---

@@ -547,3 +547,111 @@ schematic pre-driver and segment found five cases.
        corner), and the CI run of 3c10aec took 2468 s and 13,152 CPU s on a shared machine, the
        transitions bench 4,186 s. These stand in ``signoff/pending`` (``lane_cpu``,
        ``transitions_cpu``, ``ci_cpu``).
+
+Review of the drawn serializer
+------------------------------
+
+With the enable drivers, the widened code-step decks and the drawn serializer landed, one reviewer
+read the netlists, layout script, extraction script, benches and RTL, and ran four serializer decks
+on the extracted serializer by hand. J3 and J4 belong to the reset and the carry decks and are not
+built yet (``review_J3`` and ``review_J4`` in ``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - J1
+     - In every final mux2 the P select took the latches' complement outputs, one inverter behind
+       the true outputs that fed the N select. At slow the complements reached their select 3 to
+       107 ps after its phase had opened: 147 ps of P to N skew at the outputs, 36 ps at the pads,
+       and a slow eye of 127 mV against 265 mV before. ``serializer_margin`` read only the mux2
+       inputs and passed.
+     - Breaks ``model_height`` and ``model_width`` at slow and the plan's 10 ps skew line
+     - Every latch of the final level is a ``latch_pair`` whose rails have the same depth and load,
+       and each tap's two selects take the two rails of the same latches. The serializer bench reads
+       every latch and select boundary, both rails, at the settled levels.
+     - Built. ``signoff run signoff/serializer.toml`` (by hand on ef3a5f8, two decks of 10 words a
+       corner): ``serializer_margin`` 0.171, 0.165 and 0.157 UI, ``serializer_skew`` 5.11, 9.34 and
+       5.33 ps at tt, slow and fast, every boundary in the row. The lane reads 0.35, 0.67 and
+       0.55 ps of skew at the pads and a 260.7 mV, 0.803 UI eye at slow (lane bench by hand on
+       9bd8d14's tree).
+   * - J2
+     - The extraction wrote every wiring capacitor as a plain capacitor at typical, so the
+       capacitance corner never reached the drawn wire. The final mux2's bs hold at fast read
+       121.2 ps nominal and 115.9 ps with the wire at 0.9, outside ``margin_ui``.
+     - A latent hold failure at fast, optimistic slow timing
+     - The extraction gives each wiring capacitor ``m={cap_cpara}``, and the holds are in the row.
+     - Built. ``signoff``'s pex accepts the form on both blocks; tests measure 0.9, 1.0 and 1.1
+       times the typical wiring in ngspice under the bcs, typ and wcs sections. The row's smallest
+       hold at fast is 0.179 UI of the line's 400 ps (odm into xods), at slow and fast the wiring
+       follows the corner in every bench.
+   * - J5
+     - The tt lane read 8.62 pJ against the plan's 6.8 pJ line with no pending entry, and the README
+       said both energy rows were met at tt, where the stretch row's 8 pJ was missed.
+     - A plan budget missed silently, a false statement of a result
+     - The pending list carries the energy line with its split, and the README states the stretch
+       row as missed while it is.
+     - Built. ``energy_budget`` and ``serializer_energy`` stand in ``signoff/pending`` with the
+       split of the lane at tt (8.577 pJ: driver 4.499, pre-drivers and tap buffers 2.371,
+       serializer 1.702 pJ), and the README gives the stretch row as missed.
+
+Review of the plan's fifth revision
+-----------------------------------
+
+The plan then gained matched select rails, wiring at the corner's capacitance, the enable flops
+loaded at reset, per-side carry decks and an idle rule for the drawn clocks. K4 belongs to the CPU
+lines and is not built yet (``review_K4`` in ``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - K1
+     - A pass gate from the latch's storage node gives the complement no gain: at slow with the wire
+       at 1.1 it slowed the true rail to 273 to 390 ps and left the complement 108 ps away and short
+       of the rails within a bit.
+     - Breaks the 10 ps skew line and with it the model rows at slow
+     - Both rails of a latch that feeds a select come from stages of equal gain and equal load, and
+       select inputs are judged where they have settled.
+     - Built as J1, with no pass gate in a latch. The final selects themselves became pass-gate
+       selects, because the stacked selects' inner nodes carried the last bit's charge into the next
+       edge (design notes).
+   * - K2
+     - At slow with the wire at 1.1 the post tap's path from ed through the master and slave reached
+       its select at or after the phase opened, and no boundary read a latch's input against its
+       own opening.
+     - Breaks ``serializer_margin`` once the wire follows its corner
+     - The final-level path fits its phases at slow and holds at fast, by stronger latches, shorter
+       wire or fewer stages, and the row reads every latch input against the latch's opening and
+       closing.
+     - Built. The final level has 9 latch pairs in place of 19 latches, the latch pair's output
+       inverter is sized for its drawn wire, the clock delay moves e and o ahead of the masters'
+       opening, and the final level is placed by its nets. The smallest setup at slow is 0.165 UI
+       (mainbb into its select) and the smallest hold at fast 0.179 UI, in the row.
+   * - K3
+     - The idle rule left the 1.25 GHz domain running: the core pair drew 0.395 mW and the lane
+       0.572 mW against the 0.5 mW row.
+     - Breaks ``idle_power``
+     - The 1.25 GHz domain stops in idle and restarts from the retiming cell's 312.5 MHz flop
+       through a gate that switches only while ck1g25 is low; the gate joins the clock-gate sweep.
+     - Built. The blocks bench at tt reads 0.311 mW for the lane in idle: core pair 0.136 mW,
+       driver pair 0.007 mW, routed logic 0.168 mW (signoff sim by hand on ba3a58b). The sweep
+       judges the gated and the delayed 1.25 GHz clocks with the others (``clock_gate_errors``).
+   * - K5
+     - The 6.8 pJ line could not be met by the drafted work: 7.86 pJ even with the serializer at its
+       schematic 0.96 pJ.
+     - Breaks a plan budget
+     - The line keeps 6.8 pJ, states the measured split and names the pre-drivers' reduction as work
+       of its own; the serializer with matched rails holds 1.2 pJ.
+     - Missed and listed: ``energy_budget`` and ``serializer_energy`` in ``signoff/pending``, with the
+       serializer at 1.702 pJ in the lane at tt.
