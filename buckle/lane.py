@@ -402,6 +402,10 @@ def report(folder, bits, vdd, length, first, wake_time, plot=None, view="schemat
     print(f"energy_split_error_pct = {split_error_pct(parts, energy):.3f}")
     print(f"droop_core_mv = {droop_core * 1e3:.2f}")
     print(f"droop_driver_mv = {droop_driver * 1e3:.2f}")
+    print("lane edges: skew_pn_ps is the mean delay of padp's crossings of its own mid-level against padn's "
+          "opposite crossings over the counted bits, rising and falling pairs averaged, pad_edge_asymmetry_ps half "
+          "their difference, and dcd_1g25_ps the high times of c1g25 and c1g25b at the final mux2 against half the "
+          "1.25 GHz period, at the core pair's mid-level", flush=True)
     print(f"skew_pn_ps = {skew * 1e12:.2f}")
     print(f"pad_edge_asymmetry_ps = {asymmetry * 1e12:.2f}")
 
