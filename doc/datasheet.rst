@@ -214,8 +214,8 @@ places in series with the vdd terminals of the three clock buffers, the serializ
 drivers and the two slices, in its own copies of the level netlists (``.probe`` reaches only
 top-level instances). The serializer's part is its instance less its clock buffers, the driver's is
 the vddq pair, and the parts add up to the total within 0.4%. The far-end eyes in
-``doc/lane_eye_tt.png`` and ``doc/lane_eye_slow.png`` are those of the schematic lane before the
-slice was drawn.
+``doc/lane_eye_tt.png`` and ``doc/lane_eye_slow.png`` are those of the extracted lane with the
+rebuilt serializer, from the ``signoff run`` by hand of 4b662e0 (the last table of this section).
 
 .. list-table:: Lane with the schematic serializer (CI run of 3c10aec) beside the drawn and extracted one (CI run of b8258f0), 127 bits counted in each run
    :header-rows: 1
@@ -289,6 +289,73 @@ at slow with 39.31 ps of duty-cycle error. At slow the
 drawn serializer's late edges close the eye to about half the model's, which misses the model rows
 (``signoff/pending``) while the eye rows hold. The table above this one is the schematic
 serializer's run.
+
+.. list-table:: Lane with the rebuilt serializer (``signoff run signoff/buckle_tx.toml`` by hand of 4b662e0, extracted slice and serializer, wiring at each corner's capacitance, 127 bits counted in each run)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - PRBS7 errors
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Far-end eye height / width
+     - 280.89 mV, 0.836 UI
+     - 260.72 mV, 0.803 UI
+     - 299.38 mV, 0.852 UI
+     - 40 mV, 0.35 UI at slow
+   * - Model's eye, timed by the run's duty-cycle error and skew
+     - 272.26 mV, 0.876 UI
+     - 251.64 mV, 0.859 UI
+     - 289.68 mV, 0.869 UI
+     -
+   * - Model error, height / width
+     - 3.07 / 4.78%
+     - 3.48 / 6.96%
+     - 3.24 / 1.99%
+     - 20%
+   * - Energy per bit, and that of the serializer with its clock buffers and retiming cell
+     - 8.577 pJ, 1.702 pJ
+     - 8.491 pJ, 1.546 pJ
+     - 9.213 pJ, 1.865 pJ
+     - 12 pJ at tt
+   * - Duty-cycle error of the 1.25 GHz clock at the final mux2, on the core pair
+     - 8.57 ps
+     - 11.20 ps
+     - 6.51 ps
+     - 10 ps plan budget
+   * - P to N skew at the pads, and how much later they rise than fall
+     - 0.35 ps, -6.71 ps
+     - 0.67 ps, -7.57 ps
+     - 0.55 ps, -3.01 ps
+     - 10 ps plan budget
+   * - Worst droop, core pair / driver pair
+     - 9.21 / 12.97 mV
+     - 10.65 / 11.98 mV
+     - 9.26 / 14.71 mV
+     - 20 mV plan budget
+   * - First clean far-end bit after wake
+     - 19
+     - 19
+     - 20
+     -
+   * - CPU of the transistor lane
+     - 4.47 s a bit
+     - 3.92 s a bit
+     - 5.10 s a bit
+     - 3 s a bit plan budget
+
+With the rebuilt serializer the slow eye is back to 260.7 mV, against 264.1 mV with the schematic
+serializer. The model's bits take the run's own duty-cycle error and P to N skew: alternate bits last
+half a UI plus and minus the duty-cycle error, and the pads' two halves of the swing lie the skew
+apart. Without them the model read 0.884, 0.880 and 0.880 UI at slow, tt and fast, 10.0%, 5.3% and
+3.2% from the transistor eye (lane runs by hand with ef3a5f8's serializer). The lane reads the skew
+as the mean delay of padp's crossings against padn's, the serializer bench as the largest over every
+output edge.
 
 Calibration
 -----------

@@ -35,14 +35,15 @@ The driver sides and pads in every transistor figure below are the drawn driver-
 extracted: `make layout` draws it (`layout/slice.py`) and extracts it with the project's own script
 (`layout/extract.py`, Magic's capacitance with the kit's ESD cells and the drawn bus and rail
 resistance), and signoff checks that the extraction matches the schematic. The serializer with its
-clock buffers, clock delay and `clk_en` retiming cell is drawn too (`layout/serializer.py`, 195.2 by
-73.2 µm) and extracted with its wiring capacitance only. The other blocks (enable drivers, decaps,
+clock buffers, clock delay and `clk_en` retiming cell is drawn too (`layout/serializer.py`, 162.8 by
+73.2 µm) and extracted with its wiring capacitance only. The wiring of both drawn blocks follows each
+corner's capacitance spread as the kit's own capacitors do (0.9 at bcs, 1.1 at wcs). The other blocks (enable drivers, decaps,
 replicas and comparator front end) are not drawn and stay schematics with estimated wire loads.
 The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) sets these figures beside the schematic
 ones from before each block was drawn.
 
-The lane figures come from the `lane` bench in the `bash .ci/run` run of commit b8258f0 (`signoff run`
-at each corner; `signoff sim signoff/buckle_tx.toml lane` runs the same bench). At each corner the lane bench first
+The lane figures come from the `lane` bench in a `signoff run signoff/buckle_tx.toml` by hand of
+commit 4b662e0 (at each corner; `signoff sim signoff/buckle_tx.toml lane` runs the same bench). At each corner the lane bench first
 calibrates the codes on the replicas (transistor runs of the replicas and the comparator front end,
 then the RTL's search in Icarus on that table), trains the FFE taps on the model of that corner's
 driver, and lets the RTL hold the codes through 32 idle word clocks and wake. The transistor lane
@@ -57,22 +58,22 @@ transient. The corners are tt (1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and f
 | Figure (extracted slice and serializer) | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | PRBS7 errors at the far end, of 127 counted bits | 0 | 0 | 0 | 0 (`prbs_tt`, `prbs`) |
-| Far-end eye height | 284.7 mV | 127.2 mV | 298.8 mV | 40 mV at slow (`eye_height`) |
-| Far-end eye width | 0.855 UI | 0.612 UI | 0.861 UI | 0.35 UI at slow (`eye_width`) |
-| Energy per bit (mux tree, clocks, enable drivers, pre-drivers, driver) | 8.62 pJ | 8.34 pJ | 9.41 pJ | 12 pJ at tt (`energy`), stretch 8 pJ at tt (`energy_stretch`) |
-| Energy per bit, driver / pre-drivers and tap buffers / serializer with its clock buffers and retiming cell / enable drivers | 4.53 / 2.37 / 1.71 / 0.001 pJ | 4.16 / 2.69 / 1.50 / 0.001 pJ | 4.99 / 2.43 / 1.95 / 0.001 pJ | |
+| Far-end eye height | 280.9 mV | 260.7 mV | 299.4 mV | 40 mV at slow (`eye_height`) |
+| Far-end eye width | 0.836 UI | 0.803 UI | 0.852 UI | 0.35 UI at slow (`eye_width`) |
+| Energy per bit (mux tree, clocks, enable drivers, pre-drivers, driver) | 8.58 pJ | 8.49 pJ | 9.21 pJ | 12 pJ at tt (`energy`); stretch 8 pJ at tt (`energy_stretch`), missed |
+| Energy per bit, driver / pre-drivers and tap buffers / serializer with its clock buffers and retiming cell / enable drivers | 4.50 / 2.37 / 1.70 / 0.001 pJ | 4.11 / 2.84 / 1.55 / 0.001 pJ | 4.96 / 2.35 / 1.87 / 0.001 pJ | plan: 4.4 / 1.2 / 1.2 pJ at tt |
 | Calibrated codes N_pu / N_pd (quarter units) | 105 / 107 | 150 / 155 | 73 / 81 | |
 | FFE registers w_pre / w_post (128ths), trained on the model | 0 / 46 | 0 / 46 | 0 / 44 | |
-| Model's deterministic eye of the same bits | 268.1 mV, 0.880 UI | 251.0 mV, 0.884 UI | 289.5 mV, 0.879 UI | |
-| Model error against the transistor eye, height / width | 5.8% / 2.9% | 97.2% / 44.6% | 3.1% / 2.2% | 20% (`model_height`, `model_width`), missed at slow (`signoff/pending`) |
-| Differential pad voltage in idle, before wake | 0.000 mV | 0.000 mV | 0.000 mV | |
-| First far-end bit that stays error-free after wake | 19 | 1 | 20 | before the driver turns on at bit 40 |
-| Worst supply droop, core pair | 9.5 mV | 10.6 mV | 9.9 mV | 20 mV plan budget |
-| Worst supply droop, driver pair | 12.9 mV | 13.3 mV | 14.5 mV | 20 mV plan budget |
-| P to N skew at the pads | 1.23 ps | 36.07 ps | 0.80 ps | 10 ps plan budget |
-| Pads rise later than they fall by (negative: earlier) | -10.0 ps | -13.4 ps | -6.2 ps | 10 ps plan budget |
-| Duty-cycle error of the 1.25 GHz clock at the final mux2 | 11.8 ps | 28.7 ps | 6.6 ps | 10 ps plan budget |
-| CPU of the transistor lane | 4.91 s a bit | 4.62 s a bit | 5.63 s a bit | 3 s a bit plan budget |
+| Model's deterministic eye of the same bits, timed by the run's duty-cycle error and skew | 272.3 mV, 0.876 UI | 251.6 mV, 0.859 UI | 289.7 mV, 0.869 UI | |
+| Model error against the transistor eye, height / width | 3.1% / 4.8% | 3.5% / 7.0% | 3.2% / 2.0% | 20% (`model_height`, `model_width`) |
+| Differential pad voltage in idle, before wake | 0.235 mV | 0.149 mV | 0.000 mV | |
+| First far-end bit that stays error-free after wake | 19 | 19 | 20 | before the driver turns on at bit 40 |
+| Worst supply droop, core pair | 9.2 mV | 10.7 mV | 9.3 mV | 20 mV plan budget |
+| Worst supply droop, driver pair | 13.0 mV | 12.0 mV | 14.7 mV | 20 mV plan budget |
+| P to N skew at the pads | 0.35 ps | 0.67 ps | 0.55 ps | 10 ps plan budget |
+| Pads rise later than they fall by (negative: earlier) | -6.7 ps | -7.6 ps | -3.0 ps | 10 ps plan budget |
+| Duty-cycle error of the 1.25 GHz clock at the final mux2 | 8.6 ps | 11.2 ps | 6.5 ps | 10 ps plan budget, missed at slow |
+| CPU of the transistor lane | 4.47 s a bit | 3.92 s a bit | 5.10 s a bit | 3 s a bit plan budget |
 
 The lane switches `clk_en` at the routed logic's latest arrival after its word clock edge, and the
 other pins at the enables' latest arrival, read from the flow's slow report (2.73 and 2.67 ns), straight from
@@ -80,7 +81,7 @@ sources with 50 ps edges. The
 retiming cell beside the clock buffers takes `clk_en` on the next ck312 edge, and the enable flops
 take the enables on the ck312 edge after their arrival. The enables now return two word clocks after
 `clk_en`, behind a word clock of pre-driver lead, so the driver turns on at bit 40. The first clean
-far-end bit, 20, falls before it, because the generator's first words after wake are zeros and the
+far-end bit, 19 or 20, falls before it, because the generator's first words after wake are zeros and the
 floating pads slice as zeros; the first PRBS7 bit leaves at bit 56, where the count starts. Counting
 from 16 or 40 bits after the driver turned on gave the same eye to the printed digit (a tt run by
 hand), so the settling bits were cut from 40 to 16.
@@ -88,36 +89,49 @@ The energy split comes from 0 V sources that the lane bench
 puts in series with the vdd terminals of the serializer, the enable drivers and the two slices, in
 its own copies of the level netlists. The extracted serializer is flat, so its clock buffers are no
 longer split out (0.38 pJ at tt of the schematic serializer's 0.96 pJ in the run of 3c10aec). The
-split adds up to the total within 0.2%.
+split adds up to the total within 0.4%.
 
-The other benches give these figures at each corner, from the CI run of 3c10aec, before the
-serializer was drawn. The zcal, blocks and transitions benches do not simulate the serializer; the
-transitions bench's clock-gate sweep now takes its drawn clock loads, and the blocks bench's idle
-power takes the drawn serializer (below):
+The energy row's 12 pJ is met at every corner. The stretch row's 8 pJ at tt is missed: 8.58 pJ at
+tt, and 9.21 pJ at fast, where the driver's current is highest. The plan's 6.8 pJ line is missed
+too, mostly by the pre-drivers and tap buffers (2.37 pJ against their 1.2 pJ, work of its own that is
+not started) and by the drawn serializer (1.70 pJ against 1.2 pJ, of which the drawn wire costs
+about 0.62 pJ); both stand in `signoff/pending` (`energy_budget`, `serializer_energy`).
+
+The model's deterministic eye takes the run's own duty-cycle error and P to N skew: alternate bits
+last half a UI plus and minus the measured duty-cycle error, and the two pads' halves of the swing lie
+the measured skew apart. Without them the model read 0.884 UI at slow, 10.0% wider than the
+transistor eye (lane runs by hand on ef3a5f8's serializer). No factor is fitted. The serializer bench
+reads the skew as the largest over every output edge, and the lane as the mean delay of padp's
+crossings against padn's, which the lane's output states. The lane reads the duty-cycle error on its
+own core pair with its droop, 11.2 ps at slow against the serializer bench's 8.0 ps
+(`serializer_clock` in `signoff/pending`).
+
+The other benches give these figures at each corner, from the same `signoff run` by hand of
+4b662e0. The zcal, blocks and transitions benches do not simulate the serializer, except the
+transitions bench's clock-gate sweep, which takes its drawn clock loads, and the blocks bench's idle
+power, which takes the drawn serializer in idle:
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | Pull-up impedance after calibration under the lane's supply noise, 8 mismatch samples (`zcal`) | 48.89 to 50.67 Ω | 49.68 to 50.73 Ω | 48.45 to 51.16 Ω | 45 to 55 Ω (`zout_pu`) |
 | Pull-down impedance after calibration under the lane's supply noise, 8 mismatch samples (`zcal`) | 49.47 to 51.79 Ω | 50.30 to 51.67 Ω | 49.07 to 52.87 Ω | 45 to 55 Ω (`zout_pd`) |
 | PRBS7 errors while the codes step across each process's own main and post carries at the temperatures where tracking reaches them, with tap writes and a search's decisions, through the enable drivers and two extracted slices (`transitions`) | 0 of 226 | 0 of 226 | 0 of 226 | 0 in at least 127 (`code_step_errors`, `code_step_bits`) |
-| Worst far-end sample from the slicing level over those events (`transitions`) | 126.5 mV | 131.0 mV | 145.0 mV | 20 mV (`code_step_margin`) |
+| Worst far-end sample from the slicing level over those events (`transitions`) | 125.0 mV | 131.6 mV | 144.7 mV | 20 mV (`code_step_margin`) |
 | Clock gate switches with a runt, a missing or an extra pulse, `clk_en` swept across the retiming cell's sampling edge (`transitions`) | 0 of 38 | 0 of 38 | 0 of 38 | 0 (`clock_gate_errors`) |
 | De-emphasis range, first w_post at or over 8 dB with the 128ths map at the calibrated codes (`blocks`) | 8.12 dB | 8.10 dB | 8.35 dB | 8 dB (`deemph_range`) |
 | Largest de-emphasis step up to it (`blocks`) | 0.75 dB | 0.60 dB | 1.01 dB | 1.5 dB (`deemph_step`) |
 | De-emphasis reach, every step up to it within 1.5 dB (`blocks`) | 17.96 dB | 13.64 dB (the bank's top) | 14.56 dB | |
-| Differential return loss to 1.25 GHz, two extracted slices (`blocks`) | 12.98 dB | 13.39 dB | 12.68 dB | 12 dB (`return_loss`) |
-| The same with the codes of a DC sweep (`slice` of `signoff/slice.toml`) | 12.93 dB | 13.37 dB | 12.68 dB | 12 dB (`slice_return_loss`) |
-| Die-pad capacitance, every group off (`slice` of `signoff/slice.toml`) | 1268 fF | 1275 fF | 1261 fF | 0.8 pF plan budget |
-| Idle power of the transistor lane with the enable drivers and the zcal front end, and the routed logic (`blocks`) | 0.291 mW; 0.311 mW with the drawn serializer and its 1.25 GHz domain stopped in idle (a run by hand; 0.572 mW before) | not run | not run | 0.5 mW at tt (`idle_power`) |
-| The routed logic's share of it (OpenSTA, typical Liberty) | 0.167 mW | | | 0.05 mW plan budget |
-| Model's statistical eye at 14 dB, BER 1e-12 (`blocks`) | 245.1 mV, 0.828 UI | 229.7 mV, 0.832 UI | 263.6 mV, 0.828 UI | 40 mV, 0.35 UI (`model_eye_height`, `model_eye_width`) |
-| Model's statistical eye height at 16 dB, BER 1e-12 (`blocks`) | 198.3 mV | 186.5 mV | 209.6 mV | open, stretch (`eye16_height`) |
+| Differential return loss to 1.25 GHz, two extracted slices (`blocks`) | 12.98 dB | 13.12 dB | 12.99 dB | 12 dB (`return_loss`) |
+| The same with the codes of a DC sweep (`slice` of `signoff/slice.toml`, a run by hand of the corner-following wiring) | 12.93 dB | 13.09 dB | 12.99 dB | 12 dB (`slice_return_loss`) |
+| Die-pad capacitance, every group off (`slice` of `signoff/slice.toml`, the same run) | 1268 fF | 1337 fF | 1199 fF | 0.8 pF plan budget |
+| Idle power of the transistor lane with the enable drivers and the zcal front end, and the routed logic (`blocks`): core pair, driver pair, routed logic | 0.311 mW: 0.136, 0.007, 0.168 mW (0.572 mW before the 1.25 GHz domain stopped in idle) | not run | not run | 0.5 mW at tt (`idle_power`) |
+| The routed logic's share of it (OpenSTA, typical Liberty) | 0.168 mW | | | 0.05 mW plan budget |
+| Model's statistical eye at 14 dB, BER 1e-12 (`blocks`) | 245.1 mV, 0.828 UI | 229.0 mV, 0.832 UI | 264.3 mV, 0.828 UI | 40 mV, 0.35 UI (`model_eye_height`, `model_eye_width`) |
+| Model's statistical eye height at 16 dB, BER 1e-12 (`blocks`) | 198.3 mV | 185.7 mV | 210.4 mV | open, stretch (`eye16_height`) |
 
 The die pad misses the plan's 0.8 pF: about 330 fF sits on the pad net's own strap and bus, and the
-drawn drain wiring adds about 290 fF, so the return loss is 12.7 to 13.4 dB against the plan's
-14 dB, with the row's 12 dB met. The energy rows, the stretch 8 pJ among them, are judged at the
-typical corner, where both are met. At fast the lane spends 8.54 pJ, because the driver's current is
-highest there. The idle power is simulated at tt, where its row is set. The model's eyes are estimates that
+drawn drain wiring adds about 290 fF, so the return loss is 12.9 to 13.1 dB against the plan's
+14 dB, with the row's 12 dB met. The idle power is simulated at tt, where its row is set. The model's eyes are estimates that
 assume 1 ps rms random jitter and 1 mV rms noise at the receiver; the statistical eye is read at a
 BER of 1e-12 from the tap pulse responses of the corner's extracted driver, and proves no error rate.
 
@@ -146,14 +160,21 @@ port to farthest column, as `make layout` computes them from the drawn metal. `d
 shows it.
 
 The drawn serializer (`signoff run signoff/serializer.toml`) passes the same DRC deck and matches its
-schematic in LVS (1025 devices and 21 ports). It measures 195.2 by 73.2 µm (14298 µm²), and its gated
-clocks carry 83 to 92 fF (1.25 GHz and 312.5 MHz) and 46 fF (625 MHz) of extracted wiring each.
-Drawing it doubled the latches' delays, so the schematic's delay elements on three hold paths went,
-the clock buffers grew by 1.7 times and a clock delay now keeps the final level's setup at slow (the
-design notes). `doc/serializer_layout.png` shows it.
+schematic in LVS (873 devices and 21 ports). It measures 162.8 by 73.2 µm (11925 µm²), and its gated
+clocks carry 83 to 88 fF (1.25 GHz and 312.5 MHz) and 43 fF (625 MHz) of typical extracted wiring
+each. Each latch of its final level is a latch pair whose true and complement outputs leave the clock
+edge through stages of equal size and load, and each tap's two selects take the two rails of the
+same latches through pass gates, so the P and N outputs follow their clock together. Its bench reads
+every latch and select boundary, with data settled at 10% and 90% of the supply, setups in half the
+period of the clock that times them and holds in the line's 400 ps UI. A `signoff run` by hand of
+ef3a5f8 gave, at tt, slow and fast with both d8 launches, a smallest margin of 0.171, 0.165 and
+0.157 UI (`serializer_margin`, at least 0.15), 5.11, 9.34 and 5.33 ps of P to N skew at the outputs
+(`serializer_skew`, at most 10 ps) and 6.06, 7.98 and 4.03 ps of duty-cycle error of the 1.25 GHz
+clock at the final mux2 (`serializer_dcd`, at most 10 ps), with no bit error; the datasheet and the
+design notes give how the serializer came there. `doc/serializer_layout.png` shows it.
 
-The plots are `doc/lane_eye_tt.png` and `doc/lane_eye_slow.png` (the far-end eyes of the schematic
-lane before the slice was drawn, drawn by `buckle.eye.plot`), `doc/bathtub.png` (the model at tt,
+The plots are `doc/lane_eye_tt.png` and `doc/lane_eye_slow.png` (the far-end eyes of the extracted
+lane in the `signoff run` by hand of 4b662e0 named above, drawn by `buckle.eye.plot`), `doc/bathtub.png` (the model at tt,
 `make bathtub`), `doc/training_trace.png` (one calibration on the model, `make trace-plot`),
 `doc/channel_loss.png`, `doc/slice_layout.png` and `doc/serializer_layout.png` (`make layout-plot`). The datasheet gives every
 figure with its run, met or not, with the serializer and driver benches, the d8 window, the
@@ -204,7 +225,7 @@ arrival. The bench also runs the enable drivers alone, with every pin at the ear
 the SDC allows (0.05 ns after the word clock edge), every pin at the latest (2.9 ns), and `en_load`
 and the enables at opposite ends both ways, and fails on any wrong, missing or extra crossing.
 
-| Figure (extracted slices, `transitions` bench in the CI run of 3c10aec) | tt | slow | fast | Limit |
+| Figure (extracted slices, `transitions` bench in the `signoff run` by hand of 4b662e0) | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | Codes held from -40 to 125 °C, trained w_pre / w_post | 94 to 127, 0 / 46 | 119 to 155, 0 / 46 | 73 to 111, 0 / 44 | |
 | Main carry deck: step, main groups switched, temperature | 99 ↔ 100, 7, -18.8 °C | 149 ↔ 150, 6, 109.5 °C | 97 ↔ 98, 7, 87.5 °C | |
@@ -212,12 +233,12 @@ and the enables at opposite ends both ways, and fails on any wrong, missing or e
 | Post carry deck: step, post + main groups switched, temperature | 108 ↔ 109, 3 + 2, 40.6 °C | 130 ↔ 131, 4 + 3, 9.5 °C | 90 ↔ 91, 5 + 3, 47.2 °C | |
 | Z_pu and Z_pd on the decks' codes at their temperatures | 49.08 to 51.45 Ω | 49.39 to 51.73 Ω | 46.92 to 53.31 Ω | 45 to 55 Ω |
 | Far-end errors / bits counted, 14 events | 0 / 226 | 0 / 226 | 0 / 226 | 0 in at least 127 |
-| Worst sample from the slicing level | 126.5 mV | 131.0 mV | 145.0 mV | 20 mV (`code_step_margin`) |
-| Worst event: placement | main up at a run's exit | tap write back at a run's exit | main up and post up at a run's exit | |
-| Spread of the switched inner gates at the slice ports | 18.0 ps | 16.3 ps | 11.6 ps | 40 ps plan line |
-| Driver pair droop, data alone / with the search | 14.5 / 30.2 mV | 12.9 / 28.7 mV | 16.1 / 30.9 mV | 20 mV plan line |
-| Enable drivers alone at the SDC's earliest and latest arrivals: wrong, missing or extra crossings, worst spread | 0, 9.2 ps | 0, 9.4 ps | 0, 6.5 ps | |
-| CPU: step decks, timing cases, clock gate, whole bench | 1127, 105, 184, 1434 s | 1042, 98, 171, 1329 s | 1104, 101, 202, 1424 s | 1,500 s for three |
+| Worst sample from the slicing level | 125.0 mV | 131.6 mV | 144.7 mV | 20 mV (`code_step_margin`) |
+| Worst event: placement | main up at a run's exit | main up at a run's exit | main up at a run's exit | |
+| Spread of the switched inner gates at the slice ports | 17.6 ps | 18.0 ps | 12.1 ps | 40 ps plan line |
+| Driver pair droop, data alone / with the search | 14.5 / 30.2 mV | 12.5 / 28.7 mV | 15.4 / 30.8 mV | 20 mV plan line |
+| Enable drivers alone at the SDC's earliest and latest arrivals: wrong, missing or extra crossings, worst spread | 0, 11.3 ps | 0, 11.8 ps | 0, 8.5 ps | |
+| CPU: step decks, timing cases, clock gate, whole bench | 1064, 101, 194, 1374 s | 995, 90, 170, 1270 s | 1087, 101, 239, 1441 s | 1,500 s for three |
 
 The search on the replicas of the deck's own process and temperature finds 108 / 110 at tt,
 131 / 132 at slow and 86 / 95 at fast, against the tracked 107.2 / 109.8, 129.3 / 131.6 and
@@ -270,13 +291,13 @@ changes edge, into the retiming cell, the clock delay and the three clock buffer
 Each switch off and on must give exactly one clean stop or start on all six gated outputs and on
 the gated 1.25 GHz clocks of the cell and of the clock delay.
 
-| Figure (schematic cells with the extracted serializer's wire, the `transitions` bench's sweep run by hand) | tt | slow | fast |
+| Figure (schematic cells with the extracted serializer's wire, the `transitions` bench's sweep in the `signoff run` by hand of 4b662e0) | tt | slow | fast |
 |---|---|---|---|
 | Switches with a runt, a missing or an extra pulse | 0 of 38 | 0 of 38 | 0 of 38 |
-| Smallest distance from a retimed edge to a closing latch | 252.4 ps | 198.6 ps | 293.6 ps |
-| Smallest distance from an `en1g25` edge to a rising edge of the 1.25 GHz clock | 224.4 ps | 139.4 ps | 272.6 ps |
-| Retimed enable after the sampling edge, falling (first flop settling late) / rising | 1.30 ns (2.10 ns) / 2.94 to 2.95 ns | 1.34 ns (2.14 ns) / 3.00 ns | 1.27 ns / 2.90 ns |
-| CPU of the sweep | 165 s | 157 s | 192 s |
+| Smallest distance from a retimed edge to a closing latch | 252.3 ps | 198.0 ps | 293.4 ps |
+| Smallest distance from an `en1g25` edge to a rising edge of the 1.25 GHz clock | 228.9 ps | 141.4 ps | 277.1 ps |
+| Latest retimed enable after the sampling edge | 2.95 ns | 3.00 ns | 2.91 ns |
+| CPU of the sweep | 194 s | 170 s | 239 s |
 
 ### Running power
 
@@ -291,78 +312,70 @@ parts and the activities.
 
 ### CPU seconds of each bench
 
-From the `bash .ci/run` run of commit 3c10aec in a fresh clone on eight cores, where many runs
-share the cores. The lane's CPU varies by up to 25% with the load on the machine.
+From the `signoff run signoff/buckle_tx.toml` by hand of 4b662e0 on eight cores, while other runs
+by hand (one or two single-threaded ngspice) shared the machine. The lane's CPU varies by up to 25%
+with the load on the machine, and CPU seconds differ between machines by up to twice.
 
 | Bench | tt | slow | fast | Plan line |
 |---|---|---|---|---|
-| `lane` (calibration, model, RTL and transistor lane) | 1145 (5.64 s a bit) | 1058 (5.17 s a bit) | 1241 (6.10 s a bit) | 2,200 s for three, 3 s a bit |
-| `zcal` under the lane's supply noise, each of 8 samples | 55 to 61 over the three corners, 1,391 for 24 | | | 1,200 s for 24 |
-| `blocks` (ngspice, plus the model's Python) | 272 | 154 | 143 | 700 s for three |
-| `transitions`, code steps, timing cases and the clock gate's sweep | 1434 | 1329 | 1424 | 1,500 s for three |
-| of which the two step decks (288 UI) | 1127 | 1042 | 1104 | |
-| of which the enable drivers' timing cases | 105 | 98 | 101 | |
-| of which the clock gate's sweep | 184 | 171 | 202 | |
-| `logic` (no corner) | 22 | | | |
-| `flow` (no corner, reads the reports and runs OpenSTA's power) | 9 | | | |
+| `lane` (calibration, model, RTL and transistor lane) | 916 (4.47 s a bit) | 805 (3.92 s a bit) | 1035 (5.10 s a bit) | 2,200 s for three, 3 s a bit |
+| `zcal` under the lane's supply noise, each of 8 samples | 33 to 53 over the three corners, 1,013 for 24 | | | 1,200 s for 24 |
+| `blocks` (ngspice, plus the model's Python) | 222 | 125 | 119 | 700 s for three |
+| `transitions`, code steps, timing cases and the clock gate's sweep | 1374 | 1270 | 1441 | 1,500 s for three |
+| of which the two step decks (288 UI) | 1064 | 995 | 1087 | |
+| of which the enable drivers' timing cases | 101 | 90 | 101 | |
+| of which the clock gate's sweep | 194 | 170 | 239 | |
+| `logic` (no corner) | 15 | | | |
+| `flow` (no corner, reads the reports and runs OpenSTA's power) | 6 | | | |
 
 A whole `signoff run` also reruns the `blocks` bench at three corners for each of the two planted
 circuit faults after `make layout-slice`, the `logic` bench for each of the two planted logic
-faults, and LVS for the planted layout fault.
+faults, and LVS for the planted layout fault. The serializer's sign-off (`signoff/serializer.toml`)
+ran its two decks at tt, slow and fast in 350, 309 and 386 CPU s (by hand of ef3a5f8).
 
 The `bash .ci/run` run of b8258f0 took 43.0 minutes of wall time (2577 s) and 13,457 CPU s, as
-`make check` prints them, with 943 tests passed and the machine otherwise idle. Both figures are
-over the plan's 30 minutes and 9,000 CPU s (`ci_cpu` in `signoff/pending`):
-
-| Stage of `make check` | Wall | CPU |
-|---|---|---|
-| Tests, layout with the sign-off of `signoff/slice.toml`, `signoff/serializer.toml` and `signoff/zcal_front.toml`, and `make flow`, side by side | 950 s | 3,006 s |
-| `signoff run signoff/buckle_tx.toml` | 1627 s | 10,451 s |
-
-The drawn serializer's sign-off (three corners of two serializer decks, 1,625 CPU s) now sets the
-first stage's wall time, and the lane's spec stage is bound by its CPU. The CPU table above is
-that of the CI run of 3c10aec.
+`make check` prints them, with 943 tests passed and the machine otherwise idle, against the plan's
+30 minutes and 9,000 CPU s (`ci_cpu` in `signoff/pending`). The closing note of each change gives its
+own CI run's figures.
 
 ### Open items
 
-In the CI run of b8258f0 `signoff run` ended in `SIGNOFF PASS` for `signoff/serializer.toml` and
-`signoff/slice.toml`, in `SIGNOFF OPEN` for `signoff/zcal_front.toml`, whose drawing does not exist
-yet, and in `SIGNOFF OPEN` for `signoff/buckle_tx.toml`: 26 of 29 rows met, the three others
-(`idle_power`, `model_height`, `model_width`) open in `signoff/pending`, and 4 of 4 planted faults
-caught.
-`signoff/pending` holds what is not met, and CI prints it:
+In the `signoff run` by hand of 4b662e0 all 29 rows of `signoff/buckle_tx.toml` were met, with the
+drawn slice and serializer extracted, and the stretch row `energy_stretch` was missed (8.58 pJ at
+tt). `signoff run signoff/serializer.toml` by hand of ef3a5f8 met its three rows at every corner.
+`signoff/zcal_front.toml` stays `SIGNOFF OPEN`, because the front end is not drawn yet.
+`signoff/pending` holds what is not met or not built, and CI prints it:
 
 - `zcal_front:spec:front_end_error` and `zcal_front_drawing`: the calibration front end is not
   drawn yet, so its configuration has no layout, its DRC, LVS and pex print N/A, and its bench does
   not exist.
-- `buckle_tx:spec:model_height` and `buckle_tx:spec:model_width`: with the drawn serializer in the
-  lane, the transistor eye at slow (127.2 mV, 0.612 UI) is 97% and 45% away from the model's,
-  against 20%. The eye itself meets its rows. The drawn serializer's late edges at slow cause it.
-  The idle power, which the drawn serializer's 1.25 GHz domain took to 0.572 mW, is 0.311 mW since
-  the retiming cell stops that domain in idle (a run by hand of the blocks bench at tt).
+- `review_J3`, `review_J4` and `review_K4`: review cases whose tests are not built yet (the enable
+  flops loaded at reset with a power-up deck that runs the clocks, carry decks that step each side at
+  its own temperature, and the CPU split and cuts). `review_I4` comes with the drawn front end.
+- `die_pad`: 1.20 to 1.34 pF against the plan's 0.8 pF (the return-loss row is met).
+- `lane_cpu`: 3.9 to 5.1 CPU seconds a bit against the plan's 3 s a bit, with the enable drivers in
+  the lane.
+- `idle_logic_budget`: the routed logic's 0.168 mW of idle power against the plan's 0.05 mW (the
+  idle row is met at 0.311 mW).
+- `serializer_clock`: the lane reads 11.2 ps of duty-cycle error of the 1.25 GHz clock at slow on its
+  own core pair against the plan's 10 ps; the serializer bench reads at most 8.0 ps, and every P to N
+  skew meets the plan.
+- `energy_budget` and `serializer_energy`: the lane at tt spends 8.58 pJ a bit against the plan's
+  6.8 pJ, and the serializer with its clocks 1.70 pJ against 1.2 pJ (above).
 - `driver_edges`: the driver bench's edge measure reads a net of the schematic slice, so `make
   driver` and the crossed runs of it stop before the pad edges.
-- `serializer_clock`: the drawn serializer's outputs have 22.8 to 147.5 ps of P to N skew, and its
-  1.25 GHz clock 10.9 ps of duty-cycle error at slow (runs by hand of the serializer bench), against
-  the plan's 10 ps each.
-- `review_I4`: a review case whose test comes with the drawn front end.
-- `die_pad`: 1.26 to 1.28 pF against the plan's 0.8 pF (the return-loss row is met).
-- `lane_cpu`: 5.2 to 6.1 CPU seconds a bit in the CI run of 3c10aec against the plan's 3 s a bit, with the enable drivers in the lane.
-- `transitions_cpu`: the transitions bench's 4,186 CPU s for three corners against the plan's
-  1,500 s.
+- `traffic_decisions`: decisions taken under the lane's supply noise move the pull-up by 0.53 to
+  0.58% in four of eight samples at fast, against the plan's 0.5% line (tt, slow and the pull-down
+  are within it).
 - `decision_droop`: a tracking search's pull-down decisions droop the driver pair by 28.7 to
-  30.9 mV with the data, against the plan's 20 mV (14.5 mV at tt without them), and cost at most
+  30.8 mV with the data, against the plan's 20 mV (12.5 to 15.4 mV without them), and cost at most
   0.3 mV of far-end margin.
 - `step_disturbance`: the disturbance of each event is not read on the present decks, which need
   a reference deck for each state; on the earlier decks the main carry's up steps disturbed the far
   end by up to 25.02 mV at tt and 27.2 mV at slow against the plan's 25 mV (runs by hand of `make
   transitions-full`).
-- `idle_logic_budget`: the routed logic's 0.167 mW of idle power against the plan's 0.05 mW
-  (the idle row is met).
-- `traffic_decisions`: decisions taken under the lane's supply noise move the pull-up by 0.53 to
-  0.58% in four of eight samples at fast, against the plan's 0.5% line (tt, slow and the pull-down
-  are within it).
-- `ci_cpu`: the CI run's wall time and CPU against the plan's 30 minutes and 9,000 CPU s.
+- `transitions_cpu` and `ci_cpu`: the transitions bench's 4,085 CPU s for three corners against the
+  plan's 1,500 s, and the CI run's wall time and CPU against the plan's 30 minutes and 9,000 CPU s.
 
 Each of `die_pad`, `lane_cpu` and `idle_logic_budget` has three or more recorded attempts in
 `doc/design_notes.rst`. The rows of the specification's own list are met.
