@@ -19,11 +19,11 @@ with one rsil resistor between the inner drains and the pad.
  d0..d7 -> 4 x mux2 -> 2 x mux2 -> E,O  |  tapbuf x3, 17 x     |--bondpad, ESD----------------+
  312.5M     312.5M     625M      |      |  (predrv + seg)      |                              |
                                  v      +----------------------+                         100 Ω bench
-                         Ed, Od flip-flops                                               receiver
-                                 |      +----------------------+                              |
-                         3 x mux2 at 1.25G  slice N (drawn)    |  padn                        |
-                         pre, main, post    (complement data)  |--bondpad, ESD----------------+
-                         (both polarities)  +----------------------+
+                  Ed, Od, Edd, Odd flip-flops                                            receiver
+                  and b latches         +----------------------+                              |
+                  (latch pairs)         | slice N (drawn)      |  padn                        |
+                  3 x select pair       | (complement data)    |--bondpad, ESD----------------+
+                  1.25G pre/main/post   +----------------------+
  en_pu_b, en_pd, pre_en, en_load -> enable_drive (a flop a pin on clk312 while en_load, a sized
                                     buffer a group) -> enpub, enpd, preen of both slices
  core supply pair vdd/vss: serializer, clocks, enable drivers, tap buffers, pre-drivers; decap leaf on each pair
