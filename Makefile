@@ -35,8 +35,9 @@ check:
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
+# The tests of built views run in the layout targets, right after the views are built
 test: setup
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -m "not built" tests
 
 signoff:
 	@status=0; for config in $(CONFIGS); do \
@@ -182,6 +183,7 @@ layout-slice:
 	mkdir -p $(LAYOUT_TMP)/slice
 	TMPDIR=$(LAYOUT_TMP)/slice KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/slice.py
 	$(PYTHON) layout/extract.py
+	$(PYTHON) -m pytest -q -p no:cacheprovider -m built -k slice tests/test_extract.py
 
 # The serializer's extraction is capacitance only, and prints the wiring load of each gated clock
 layout-serializer:
@@ -189,6 +191,7 @@ layout-serializer:
 	TMPDIR=$(LAYOUT_TMP)/serializer KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/serializer.py
 	$(PYTHON) layout/extract.py --gds build/layout/serializer.gds --cell serializer --schematic levels/serializer.spice \
 		--wires "" --out $(SERIALIZER_NETLIST) --dir build/layout/extract_serializer --nets $(SERIALIZER_CLOCKS)
+	$(PYTHON) -m pytest -q -p no:cacheprovider -m built -k serializer tests/test_extract.py
 
 $(SERIALIZER_NETLIST): $(SERIALIZER_SOURCES)
 	$(MAKE) --no-print-directory layout-serializer

@@ -329,12 +329,12 @@ def test_gate_sweep_wire_follows_the_capacitance_corner_in_ngspice(tmp_path):
     assert_follows_the_corners(found, {"all": sum(added.values()), "g0_312ck": 14e-15, "g0_1g25ckb": 30e-15})
 
 
+@pytest.mark.built
 @pytest.mark.parametrize("cell, nets", [("slice", ["pad_inner"]),
                                         ("serializer", ["c312", "c312b", "c625", "c625b", "c1g25", "c1g25b"])])
 def test_built_wiring_follows_the_capacitance_corner_in_ngspice(tmp_path, cell, nets):
     path = ROOT / "build" / "layout" / f"{cell}.extracted.spice"
-    if not path.exists():
-        pytest.skip(f"{path} is not built; make layout builds it")
+    assert path.exists(), f"{path} is not built; make layout builds it and runs this test after it"
     print(f"simulating the wiring of {path} under the bcs, typ and wcs headers")
     text = path.read_text()
     body = kit.subcircuits(text)[cell]

@@ -333,10 +333,15 @@ circuit faults after `make layout-slice`, the `logic` bench for each of the two 
 faults, and LVS for the planted layout fault. The serializer's sign-off (`signoff/serializer.toml`)
 ran its two decks at tt, slow and fast in 350, 309 and 386 CPU s (by hand of ef3a5f8).
 
-The `bash .ci/run` run of b8258f0 took 43.0 minutes of wall time (2577 s) and 13,457 CPU s, as
-`make check` prints them, with 943 tests passed and the machine otherwise idle, against the plan's
-30 minutes and 9,000 CPU s (`ci_cpu` in `signoff/pending`). The closing note of each change gives its
-own CI run's figures.
+The `bash .ci/run` run of 1083a30 in a fresh clone with an empty HOME took 39.3 minutes of wall time
+(2358 s) and 12,626 CPU s, as `make check` prints them, with the machine otherwise idle. It repeated
+every figure above to the printed digit (lane CPU 4.58, 4.07 and 5.09 s a bit). Both totals are over
+the plan's 30 minutes and 9,000 CPU s (`ci_cpu` in `signoff/pending`):
+
+| Stage of `make check` | Wall | CPU |
+|---|---|---|
+| Tests, layout with the sign-off of `signoff/slice.toml`, `signoff/serializer.toml` and `signoff/zcal_front.toml`, and `make flow`, side by side | 719 s | 2,592 s |
+| `signoff run signoff/buckle_tx.toml` | 1639 s | 10,034 s |
 
 ### Open items
 
