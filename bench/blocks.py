@@ -21,8 +21,10 @@ DEEMPHASIS_PART = 14
 DEEMPHASIS_LEVELS = ("00", "10", "01", "11")
 SIMULATIONS = 3
 LOAD_OHM = 50.0
+CHOKE_HENRY = 1.0
 REFERENCE_OHM = 100.0
 BAND_HZ = (10e6, 1.25e9)
+BAND_POINTS = 125
 ZQ_OHM = 50.0
 ZCAL_LEVELS = ("replica", "zcal_sense", "zcal_front")
 IDLE_CLOCKS = 0.2e-9
@@ -269,22 +271,52 @@ def slice_instance(name, main, pad, prefix):
     return f"X{name} {main} {prefix}post {prefix}pre {codes.enable_nets()} {pad} vdd vss vddq vssq slice"
 
 
-def return_loss_deck(header, netlist, vdd, n_pu, n_pd, die_pad=False):
-    """Two slices with the codes and static data and the channel's near-end capacitors; with die_pad, one slice all off."""
-    enpub, enpd = codes.enables(n_pu, n_pd, 0, 0)
+def return_loss_states(range_post, trained=None):
+    """The static states that the data puts the driver in, as (name, w_pre, w_post, taps opposing the main tap).
+
+    range_post is the first w_post whose de-emphasis reaches the range, and trained the (w_pre,
+    w_post) that the model trains for the 14 dB channel, where there is one. A run of equal bits
+    has the pre and post taps against the main tap and a transition bit has them agreeing. A run of
+    zeros is a run of ones with the two slices swapped, so its differential impedance is the same.
+    """
+    states = [("no_taps", 0, 0, False)]
+    taps = ([("trained", trained)] if trained is not None else []) + [("range", (0, range_post))]
+    for name, (w_pre, w_post) in taps:
+        states += [(f"run_{name}", w_pre, w_post, True), (f"transition_{name}", w_pre, w_post, False)]
+    return states
+
+
+def nominal_range_post(n_pu, n_pd):
+    """First w_post whose de-emphasis with ideal units reaches the range, for a bench without the de-emphasis decks."""
+    for w_post, counts in post_settings(n_pu, n_pd):
+        level = nominal_deemphasis_db(counts)
+        if math.isinf(level):
+            raise ValueError(f"the post tap cancels the main tap at w_post = {w_post} before {DEEMPHASIS_TARGET_DB:g} dB")
+        if level >= DEEMPHASIS_TARGET_DB:
+            return w_post
+    raise ValueError(f"no w_post reaches {DEEMPHASIS_TARGET_DB:g} dB at codes {n_pu} and {n_pd}")
+
+
+def return_loss_deck(header, netlist, vdd, n_pu, n_pd, w_pre=0, w_post=0, opposing=False, die_pad=False):
+    """Two slices with the codes, static data and the channel's near-end capacitors; with die_pad, one slice all off.
+
+    P sends a one on its main tap, and its pre and post taps send a zero when opposing. Each pad is
+    held at the DC level that the far-end termination gives it through 50 ohm to a common node
+    behind chokes, so the ac test current sees the driver alone.
+    """
+    enpub, enpd = codes.enables(n_pu, n_pd, w_pre, w_post)
+    tap_p = 0 if opposing else vdd
     lines = [
         f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}", codes.supplies(vdd), codes.enable_sources(vdd, enpub, enpd),
-        f"Vdatap datap 0 {vdd}", "Vdatan datan 0 0", "Vpostp p_post 0 0", "Vprep p_pre 0 0",
-        f"Vpostn n_post 0 {vdd}", f"Vpren n_pre 0 {vdd}",
+        f"Vdatap datap 0 {vdd}", "Vdatan datan 0 0", f"Vpostp p_post 0 {tap_p:g}", f"Vprep p_pre 0 {tap_p:g}",
+        f"Vpostn n_post 0 {vdd - tap_p:g}", f"Vpren n_pre 0 {vdd - tap_p:g}",
         slice_instance("slicep", "datap", "padp", "p_"), slice_instance("slicen", "datan", "padn", "n_"),
         f"Cnearp padp 0 {channel.END_CAPACITANCE:g}", f"Cnearn padn 0 {channel.END_CAPACITANCE:g}",
+        f"Lchokep padp termp {CHOKE_HENRY:g}", f"Rtermp termp common {LOAD_OHM:g}",
+        f"Lchoken padn termn {CHOKE_HENRY:g}", f"Rtermn termn common {LOAD_OHM:g}",
         "Itest padn padp dc 0 ac 1",
     ]
-    control = [f"ac dec 40 {BAND_HZ[0]:g} {BAND_HZ[1]:g}",
-               "let zdiff = v(padp) - v(padn)",
-               f"let returnloss = -db((zdiff - {REFERENCE_OHM:g}) / (zdiff + {REFERENCE_OHM:g}))",
-               f"meas ac rlmin min returnloss from={BAND_HZ[0]:g} to={BAND_HZ[1]:g}",
-               "print rlmin"]
+    control = return_loss_control()
     if die_pad:
         lines += [
             "* every group off, for the die-pad capacitance",
@@ -301,10 +333,43 @@ def return_loss_deck(header, netlist, vdd, n_pu, n_pd, die_pad=False):
     return deck("slice return loss", lines, control)
 
 
-def measure_return_loss(header, netlist, folder, vdd, n_pu, n_pd, die_pad=False):
-    """Return loss in dB, and with die_pad the die-pad capacitance in F (else None)."""
-    text = run(folder, "return_loss", return_loss_deck(header, netlist, vdd, n_pu, n_pd, die_pad))
-    return codes.printed(text, "rlmin"), codes.printed(text, "cpad") if die_pad else None
+def return_loss_control():
+    """Control lines that read the least return loss over the band and the impedance at its foot.
+
+    A unit ac current flows into padp and out of padn, so v(padp) - v(padn) is the differential
+    impedance. The sweep is linear, so that its last point is the band's top, where the die pad's
+    capacitance costs the most.
+    """
+    return [f"ac lin {BAND_POINTS} {BAND_HZ[0]:g} {BAND_HZ[1]:g}",
+            "let zdiff = v(padp) - v(padn)",
+            f"let returnloss = -db((zdiff - {REFERENCE_OHM:g}) / (zdiff + {REFERENCE_OHM:g}))",
+            f"meas ac rlmin min returnloss from={BAND_HZ[0]:g} to={BAND_HZ[1]:g}",
+            "let zmag = mag(zdiff)",
+            f"meas ac zlow find zmag at={BAND_HZ[0]:g}",
+            "print rlmin zlow"]
+
+
+def measure_return_loss(header, netlist, folder, vdd, n_pu, n_pd, w_pre=0, w_post=0, opposing=False, die_pad=False):
+    """Least return loss in dB and the differential impedance at the band's foot, and with die_pad the die-pad capacitance in F."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text = run(folder, "return_loss", return_loss_deck(header, netlist, vdd, n_pu, n_pd, w_pre, w_post, opposing, die_pad))
+    return codes.printed(text, "rlmin"), codes.printed(text, "zlow"), codes.printed(text, "cpad") if die_pad else None
+
+
+def measure_states(header, netlist, folder, vdd, n_pu, n_pd, states, slots, die_pad=False):
+    """Return loss, impedance at the band's foot and die-pad capacitance of each state, by name, the decks side by side.
+
+    With die_pad the first state's deck also measures the die pad.
+    """
+    def measure(index, state):
+        name, w_pre, w_post, opposing = state
+        with slots:
+            return name, measure_return_loss(header, netlist, Path(folder) / name, vdd, n_pu, n_pd, w_pre, w_post, opposing,
+                                             die_pad and index == 0)
+
+    with ThreadPoolExecutor(len(states)) as pool:
+        return dict(pool.map(lambda item: measure(*item), enumerate(states)))
 
 
 # Idle power
@@ -398,6 +463,7 @@ def ladder_text(registers):
 
 
 def deemphasis_figures(header, netlist, folder, vdd, n_pu, n_pd, slots=None):
+    """The de-emphasis figures as printed lines, and the first w_post at or over the range."""
     slots = slots or threading.BoundedSemaphore(SIMULATIONS)
     registers, whole = measure_deemphasis(header, netlist, folder, vdd, n_pu, n_pd, slots)
     levels = [level for _, level in registers]
@@ -419,14 +485,24 @@ def deemphasis_figures(header, netlist, folder, vdd, n_pu, n_pd, slots=None):
     else:
         lines.append(f"deemphasis: the walk stops below w_post {registers[last + 1][0]}, "
                      "where the post tap cancels the main tap")
-    return lines
+    return lines, registers[range_index][0]
 
 
-def return_loss_figures(header, netlist, folder, vdd, n_pu, n_pd, die_pad=False):
-    return_loss, cpad = measure_return_loss(header, netlist, folder, vdd, n_pu, n_pd, die_pad)
-    lines = [f"return_loss_db = {return_loss:.3f}"]
+def return_loss_figures(header, netlist, folder, vdd, n_pu, n_pd, states, slots=None, die_pad=False):
+    """Each state's return loss and the least of them, as printed lines."""
+    slots = slots or threading.BoundedSemaphore(SIMULATIONS)
+    measured = measure_states(header, netlist, folder, vdd, n_pu, n_pd, states, slots, die_pad)
+    lines = []
+    for name, w_pre, w_post, _ in states:
+        return_loss, impedance, _ = measured[name]
+        lines += [f"return_loss_{name}_db = {return_loss:.3f}", f"impedance_{name}_ohm = {impedance:.2f}",
+                  f"return loss {name}: w_pre {w_pre}, w_post {w_post}"]
+    least = min(states, key=lambda state: measured[state[0]][0])[0]
+    lines += [f"return_loss_db = {measured[least][0]:.3f}",
+              f"return loss: least in {least}, pads held through {LOAD_OHM:g} ohm to a common node behind chokes, "
+              f"{channel.END_CAPACITANCE * 1e15:g} fF on each pad, impedance read at {BAND_HZ[0] / 1e6:g} MHz"]
     if die_pad:
-        lines.append(f"cpad_ff = {cpad * 1e15:.1f}")
+        lines.append(f"cpad_ff = {measured[states[0][0]][2] * 1e15:.1f}")
     return lines
 
 
@@ -506,11 +582,8 @@ def main(argv=None):
         path.mkdir(parents=True, exist_ok=True)
         return path
 
-    def model_then_return_loss():
-        model_lines, eyes = model_figures(header, netlist, place("model"), vdd, n_pu, n_pd)
-        return model_lines + return_loss_figures(header, netlist, place("return_loss"), vdd, n_pu, n_pd), eyes
-
-    # measure idle power, the model and then return loss, and de-emphasis side by side
+    # measure idle power, the model and de-emphasis side by side, and then the return loss at the
+    # trained taps and at the range's first setting
     # Idle and the model hold a slot each for their whole run and the de-emphasis decks take the slots
     # as they come free, so no more than three ngspice runs go at once.
     slots = threading.BoundedSemaphore(SIMULATIONS)
@@ -519,12 +592,18 @@ def main(argv=None):
         tasks["idle"] = holding(slots, lambda: idle_figures(header, netlist, place("idle"), vdd, n_pu, n_pd))
     else:
         print(f"idle: not simulated at {corner_name}, because the idle power row is set at {', '.join(IDLE_CORNERS)}")
-    tasks["model, then return loss"] = holding(slots, model_then_return_loss)
+    tasks["model"] = holding(slots, lambda: model_figures(header, netlist, place("model"), vdd, n_pu, n_pd))
     tasks["de-emphasis"] = lambda: deemphasis_figures(header, netlist, place("deemphasis"), vdd, n_pu, n_pd, slots)
     results = measure_side_by_side(steps, tasks)
-    model_lines, eyes = results.pop("model, then return loss")
-    for lines in [*results.values(), model_lines]:
+    model_lines, eyes = results.pop("model")
+    deemphasis_lines, range_post = results.pop("de-emphasis")
+    for lines in [*results.values(), deemphasis_lines, model_lines]:
         print("\n".join(lines), flush=True)
+
+    started = steps.begin("return loss")
+    states = return_loss_states(range_post, trained=eyes[14][:2])
+    print("\n".join(return_loss_figures(header, netlist, place("return_loss"), vdd, n_pu, n_pd, states, slots)), flush=True)
+    steps.end("return loss", started)
 
     if args.plot:
         model.plot_bathtub({f"14 dB at {corner_name}": eyes[14][2], f"16 dB at {corner_name}": eyes[16][2]}, args.plot)
@@ -535,14 +614,19 @@ def main(argv=None):
 
 
 def slice_bench(header, folder, netlist, vdd, steps):
-    """Return loss of two slices with the codes of a DC sweep of the slice, and the die pad, for the slice configuration."""
+    """Return loss of two slices with the codes of a DC sweep of the slice, and the die pad, for the slice configuration.
+
+    The states take the first w_post whose de-emphasis with ideal units reaches the range, since
+    this bench runs neither the model nor the de-emphasis decks.
+    """
     started = steps.begin("swept codes")
     n_pu, n_pd = swept_codes(header, netlist, folder)
     print(f"n_pu = {n_pu}\nn_pd = {n_pd}", flush=True)
     steps.end("codes", started)
 
     started = steps.begin("return loss")
-    print("\n".join(return_loss_figures(header, netlist, folder, vdd, n_pu, n_pd, die_pad=True)), flush=True)
+    states = return_loss_states(nominal_range_post(n_pu, n_pd))
+    print("\n".join(return_loss_figures(header, netlist, folder, vdd, n_pu, n_pd, states, die_pad=True)), flush=True)
     steps.end("return loss", started)
     print(f"cpu_s = {steps.total():.1f}")
     return 0

@@ -931,6 +931,43 @@ Stretch energy at the fast corner
    grows with the fast corner's supply. Only a lower driver rail or a smaller post tap would reduce
    it, and both cost eye height, so the stretch row stays missed at fast.
 
+Return loss of 9.6 dB in a run of equal bits
+   The return-loss bench read the two extracted slices with no FFE taps and no DC load on the pads,
+   so every stack sat at its rail with almost no drain-source voltage, and its sweep stopped at
+   1.19 GHz. In a run of equal bits the post bank pulls against the main bank, the pads sit between
+   the rails and each stack's small-signal resistance rises far above its large-signal one. The
+   bench now reads each static state that the data puts the driver in, with each pad held through
+   50 Ω to a common node behind chokes and a linear sweep that ends at 1.25 GHz. On the design of
+   a5a2359 (blocks bench by hand at each corner, calibrated codes 105 / 107, 150 / 155 and 73 / 81,
+   trained w_post 46, 46 and 44, range w_post 41):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - State
+        - tt
+        - slow
+        - fast
+      * - No taps
+        - 12.47 dB, 96.9 Ω
+        - 12.63 dB, 96.5 Ω
+        - 12.53 dB, 96.4 Ω
+      * - Run of equal bits, trained w_post
+        - 9.76 dB, 140.3 Ω
+        - 9.63 dB, 142.3 Ω
+        - 10.05 dB, 136.3 Ω
+      * - Transition bit, trained w_post
+        - 12.49 dB
+        - 12.63 dB
+        - 12.55 dB
+      * - Run of equal bits, range w_post
+        - 10.03 dB, 136.2 Ω
+        - 9.98 dB, 137.7 Ω
+        - 10.26 dB, 133.6 Ω
+
+   The impedance is the differential one at 10 MHz. The cause is the unit's split: the MOS stack
+   carried 55% of the 1.3 kΩ unit and the rsil 45%.
+
 Merged rsil 1.9% high
    The extraction first merged parallel rsil by adding their widths. The kit's rsil widens every
    body by 10 nm and counts the heads of each device, so one wide resistor came out 1.9% high for a

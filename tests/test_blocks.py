@@ -150,9 +150,10 @@ def figures_of(lines):
 
 def test_nominal_ladder_needs_one_batch(monkeypatch, tmp_path):
     distinct, batches = fake_ladder(monkeypatch, 105, 107, lambda index, counts: blocks.nominal_deemphasis_db(counts))
-    lines = blocks.deemphasis_figures(None, None, tmp_path, 1.2, 105, 107)
+    lines, range_post = blocks.deemphasis_figures(None, None, tmp_path, 1.2, 105, 107)
     assert batches == [(0, 40)]
     figures = figures_of(lines)
+    assert range_post == 38
     assert float(figures["deemph_reach_db"]) == pytest.approx(blocks.nominal_deemphasis_db(distinct[36]), abs=1e-3)
     assert figures["deemph_reach_w_post"] == "57"
     assert figures["deemph_range_w_post"] == "38" and float(figures["deemph_range_db"]) == pytest.approx(8.041, abs=1e-3)
@@ -161,7 +162,7 @@ def test_nominal_ladder_needs_one_batch(monkeypatch, tmp_path):
 
 def test_ladder_still_within_the_step_is_simulated_further(monkeypatch, tmp_path):
     _, batches = fake_ladder(monkeypatch, 105, 107, lambda index, counts: 0.5 * blocks.nominal_deemphasis_db(counts))
-    lines = blocks.deemphasis_figures(None, None, tmp_path, 1.2, 105, 107)
+    lines, _ = blocks.deemphasis_figures(None, None, tmp_path, 1.2, 105, 107)
     assert batches == [(0, 40), (40, blocks.DEEMPHASIS_CHUNK)]
     figures = figures_of(lines)
     assert float(figures["deemph_reach_db"]) == pytest.approx(0.5 * 24.943, abs=1e-3)
@@ -174,9 +175,10 @@ def test_range_beyond_the_walk_is_simulated_further(monkeypatch, tmp_path):
         return 0.2 * blocks.nominal_deemphasis_db(counts) + (2.0 if index >= 5 else 0.0)
 
     _, batches = fake_ladder(monkeypatch, 105, 107, level)
-    figures = figures_of(blocks.deemphasis_figures(None, None, tmp_path, 1.2, 105, 107))
+    lines, range_post = blocks.deemphasis_figures(None, None, tmp_path, 1.2, 105, 107)
+    figures = figures_of(lines)
     assert batches == [(0, 40), (40, blocks.DEEMPHASIS_CHUNK)]
-    assert figures["deemph_range_w_post"] == "63"
+    assert figures["deemph_range_w_post"] == "63" and range_post == 63
     assert float(figures["deemph_step_db"]) > 2.0
     assert figures["deemph_reach_w_post"] == "7"
     assert float(figures["deemph_reach_db"]) == pytest.approx(0.2 * 1.044, abs=1e-3)
@@ -184,7 +186,7 @@ def test_range_beyond_the_walk_is_simulated_further(monkeypatch, tmp_path):
 
 def test_ladder_to_its_top_is_said_so(monkeypatch, tmp_path):
     distinct, batches = fake_ladder(monkeypatch, 150, 155, lambda index, counts: blocks.nominal_deemphasis_db(counts))
-    lines = blocks.deemphasis_figures(None, None, tmp_path, 1.14, 150, 155)
+    lines, _ = blocks.deemphasis_figures(None, None, tmp_path, 1.14, 150, 155)
     assert batches == [(0, len(distinct))]
     figures = figures_of(lines)
     assert figures["deemph_reach_w_post"] == "53"
@@ -267,16 +269,18 @@ def test_deemphasis_deck_takes_four_operating_points_a_setting(tmp_path):
 def test_return_loss_needs_its_figures(tmp_path, monkeypatch):
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.2\n")
-    monkeypatch.setattr(blocks, "run", lambda folder, name, text: "cpad = 7.7e-13\n")
+    monkeypatch.setattr(blocks, "run", lambda folder, name, text: "zlow = 97.5\ncpad = 7.7e-13\n")
     with pytest.raises(RuntimeError):
         blocks.measure_return_loss(header, tmp_path / "cells.spice", tmp_path, 1.2, 104, 106)
     monkeypatch.setattr(blocks, "run", lambda folder, name, text: "rlmin = 15.0\n")
-    assert blocks.measure_return_loss(header, tmp_path / "cells.spice", tmp_path, 1.2, 104, 106) == (15.0, None)
+    with pytest.raises(RuntimeError, match="zlow"):
+        blocks.measure_return_loss(header, tmp_path / "cells.spice", tmp_path, 1.2, 104, 106)
+    monkeypatch.setattr(blocks, "run", lambda folder, name, text: "rlmin = 15.0\nzlow = 97.5\n")
+    assert blocks.measure_return_loss(header, tmp_path / "cells.spice", tmp_path, 1.2, 104, 106) == (15.0, 97.5, None)
     with pytest.raises(RuntimeError):
         blocks.measure_return_loss(header, tmp_path / "cells.spice", tmp_path, 1.2, 104, 106, die_pad=True)
-    monkeypatch.setattr(blocks, "run", lambda folder, name, text: "rlmin = 15.0\ncpad = 7.7e-13\n")
-    assert blocks.measure_return_loss(header, tmp_path / "cells.spice", tmp_path, 1.2, 104, 106, die_pad=True) == (15.0, 7.7e-13)
-    assert blocks.return_loss_figures(header, tmp_path / "cells.spice", tmp_path, 1.2, 104, 106) == ["return_loss_db = 15.000"]
+    monkeypatch.setattr(blocks, "run", lambda folder, name, text: "rlmin = 15.0\nzlow = 97.5\ncpad = 7.7e-13\n")
+    assert blocks.measure_return_loss(header, tmp_path / "cells.spice", tmp_path, 1.2, 104, 106, die_pad=True) == (15.0, 97.5, 7.7e-13)
 
 
 def test_slice_by_hand_is_the_extraction_once_built(tmp_path, monkeypatch):
@@ -375,14 +379,19 @@ def test_idle_runs_at_typical_only_and_leaves_its_slot_to_deemphasis(tmp_path, m
     def deemphasis(*args):
         called["free"] = args[-1]._value
         ready.set()
-        return ["deemph_range_db = 8.1"]
+        return ["deemph_range_db = 8.1"], 38
 
     monkeypatch.setattr(blocks.lane, "setting", lambda corner, folder: (tmp_path / "h", tmp_path / "n", tmp_path, corner, 1.2))
     monkeypatch.setattr(blocks.flow_reports, "final_netlist", lambda work: tmp_path)
     monkeypatch.setattr(blocks, "calibrated_codes", lambda *args: (105, 107))
     monkeypatch.setattr(blocks, "idle_figures", held("idle", ["idle_mw = 0.25"]))
-    monkeypatch.setattr(blocks, "model_figures", held("model", (["model_eye_height_mv = 244.0"], {})))
-    monkeypatch.setattr(blocks, "return_loss_figures", lambda *args: ["return_loss_db = 13.0"])
+    monkeypatch.setattr(blocks, "model_figures", held("model", (["model_eye_height_mv = 244.0"], {14: (0, 46, None)})))
+
+    def return_loss(*args):
+        assert args[-2] == blocks.return_loss_states(38, trained=(0, 46))
+        return ["return_loss_db = 13.0"]
+
+    monkeypatch.setattr(blocks, "return_loss_figures", return_loss)
     monkeypatch.setattr(blocks, "deemphasis_figures", deemphasis)
     assert blocks.main(["--corner", corner_name]) == 0
     printed = capsys.readouterr().out
@@ -423,3 +432,94 @@ def test_unknown_initial_node_is_only_a_warning_in_ngspice(tmp_path):
                     "x1 in 0 block\n.ic v(x1.n1)=0 v(x1.xretime_m1)=0\n.control\ntran 1n 4n\n.endc\n.end\n")
     log = kit.run(deck, tmp_path / "ic.log", timeout=60)
     assert blocks.ignored_initial_nodes(log) == ["x1.xretime_m1"]
+
+
+def test_return_loss_states_oppose_the_main_tap_in_a_run_only():
+    states = blocks.return_loss_states(41, trained=(2, 46))
+    assert states == [("no_taps", 0, 0, False), ("run_trained", 2, 46, True), ("transition_trained", 2, 46, False),
+                      ("run_range", 0, 41, True), ("transition_range", 0, 41, False)]
+    assert blocks.return_loss_states(38) == [("no_taps", 0, 0, False), ("run_range", 0, 38, True),
+                                             ("transition_range", 0, 38, False)]
+
+
+def test_nominal_range_is_the_first_setting_over_eight_db():
+    assert blocks.nominal_range_post(105, 107) == 38
+    counts = dict(blocks.post_settings(105, 107))
+    assert blocks.nominal_deemphasis_db(counts[38]) >= 8.0 > blocks.nominal_deemphasis_db(counts[37])
+    with pytest.raises(ValueError):
+        blocks.nominal_range_post(4, 4)
+
+
+def deck_sources(deck):
+    """Each source's or element's value by name, from a deck's plain element lines."""
+    return {words[0]: words[3:] for words in (line.split() for line in deck.splitlines()) if len(words) >= 4
+            and words[0][0] in "VRLC"}
+
+
+@pytest.mark.parametrize("opposing, p_tap, n_tap", [(True, "0", "1.2"), (False, "1.2", "0")])
+def test_return_loss_deck_sets_the_state(tmp_path, opposing, p_tap, n_tap):
+    deck = blocks.return_loss_deck(tmp_path / "header.spice", tmp_path / "cells.spice", 1.2, 104, 106, 3, 46, opposing)
+    sources = deck_sources(deck)
+
+    # main taps one way, the pre and post taps against them only in a run
+    assert sources["Vdatap"] == ["1.2"] and sources["Vdatan"] == ["0"]
+    assert sources["Vpostp"] == sources["Vprep"] == [p_tap]
+    assert sources["Vpostn"] == sources["Vpren"] == [n_tap]
+
+    # the enables of the codes with both taps
+    enpub, enpd = codes.enables(104, 106, 3, 46)
+    assert [float(sources[f"Venpub{bit}"][0]) for bit in range(codes.GROUPS)] == pytest.approx([1.2 * level for level in enpub])
+    assert [float(sources[f"Venpd{bit}"][0]) for bit in range(codes.GROUPS)] == pytest.approx([1.2 * level for level in enpd])
+
+    # each pad held through 50 ohm to a common node behind a choke, with the channel's capacitor
+    lines = {line.split()[0]: line.split()[1:] for line in deck.splitlines() if line[:1] in "RLC"}
+    assert lines["Lchokep"][:2] == ["padp", "termp"] and lines["Lchoken"][:2] == ["padn", "termn"]
+    assert float(lines["Lchokep"][2]) >= 1e-3
+    assert lines["Rtermp"] == ["termp", "common", "50"] and lines["Rtermn"] == ["termn", "common", "50"]
+    assert lines["Cnearp"] == ["padp", "0", "2e-13"] and lines["Cnearn"] == ["padn", "0", "2e-13"]
+
+
+def test_return_loss_picks_the_least_state_in_either_order(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+
+    def figures(run_db, transition_db):
+        def run(folder, name, text):
+            opposing = "Vpostp p_post 0 0" in text and "ac 1" in text and "Vpostn n_post 0 1.2" in text
+            return f"rlmin = {run_db if opposing else transition_db}\nzlow = {140.0 if opposing else 96.0}\n"
+        monkeypatch.setattr(blocks, "run", run)
+        states = blocks.return_loss_states(41, trained=(0, 46))
+        return figures_of(blocks.return_loss_figures(header, tmp_path / "cells.spice", tmp_path, 1.2, 104, 106, states))
+
+    found = figures(10.5, 13.0)
+    assert float(found["return_loss_db"]) == 10.5
+    assert float(found["return_loss_run_trained_db"]) == float(found["return_loss_run_range_db"]) == 10.5
+    assert float(found["return_loss_transition_range_db"]) == 13.0 and float(found["impedance_run_range_ohm"]) == 140.0
+    assert float(figures(13.0, 10.5)["return_loss_db"]) == 10.5
+
+
+def test_return_loss_fails_on_a_garbled_figure(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+    monkeypatch.setattr(blocks, "run", lambda folder, name, text: "rlmin = \nzlow = 96.0\n")
+    with pytest.raises((RuntimeError, ValueError)):
+        blocks.return_loss_figures(header, tmp_path / "cells.spice", tmp_path, 1.2, 104, 106, blocks.return_loss_states(41))
+
+
+@pytest.mark.parametrize("load, expected_db, expected_ohm", [
+    ("Rdiff padp padn 150", -20 * math.log10(50 / 250), 150.0),
+    ("Rdiff padp padn 60", -20 * math.log10(40 / 160), 60.0),
+    ("Rdiff padp padn 100\nCdiff padp padn 0.5p", None, 100.0),
+])
+def test_return_loss_control_on_known_loads(tmp_path, load, expected_db, expected_ohm):
+    print(f"reading the return loss of {load.splitlines()[0]}")
+    deck = tmp_path / "known.sp"
+    deck.write_text("\n".join(["known load", load, "Rground padn 0 1e9", "Itest padn padp dc 0 ac 1",
+                               ".control", *blocks.return_loss_control(), ".endc", ".end", ""]))
+    text = kit.run(deck, tmp_path / "known.log")
+    if expected_db is None:
+        # the capacitor's worst point is the band's top
+        impedance = 100 / (1 + 2j * math.pi * blocks.BAND_HZ[1] * 100 * 0.5e-12)
+        expected_db = -20 * math.log10(abs((impedance - 100) / (impedance + 100)))
+    assert codes.printed(text, "rlmin") == pytest.approx(expected_db, abs=0.02)
+    assert codes.printed(text, "zlow") == pytest.approx(expected_ohm, rel=2e-3)
