@@ -38,14 +38,14 @@ VDDQ_TAP, VDDQ_RAIL = (SEG + 28900, SEG + 29500), (SEG + 26700, SEG + 31700)
 VDD_WELL = (0, P_TOP + 310)
 VDDQ_WELL = (SEG_P_BOTTOM - 310, SEG + 31950)
 RSIL_BOTTOM = SEG + 32700
-HEAD = RSIL_BOTTOM - 200
-DRAIN_STRAP = RSIL_BOTTOM + 1500
-STRAP = 4000
+HEADS_APART = 5600
 
 # Metal3 is free of verticals over these x spans of a slot, where the rail stacks go
 VDD_STACKS = [(300, 9900)]
-VSS_STACKS = VSSQ_STACKS = [(4400, 9900)]
-VDDQ_STACKS = [(300, 3900), (5700, 9900)]
+# The enable and sigb verticals cross the ground rails left of their stacks, and the drain
+# vertical crosses the vddq rail left of its stacks.
+VSS_STACKS = VSSQ_STACKS = [(4800, 9900)]
+VDDQ_STACKS = [(4000, 9900)]
 
 # supply straps: Metal4 over the band, Metal5 reaching under the TopMetal1 and TopMetal2 strap
 VDD_METAL5 = (VDD_RAIL[0], 5000)
@@ -61,7 +61,7 @@ SUPPLIES = {"vdd": (VDD_RAIL, VDD_METAL5, VDD_TOP_METAL, VDD_STACKS), "vss": (VS
 # Each spine is 1 um wide, at most about 33 ohm end to end, because its plate capacitance loads the
 # tap buffer on every edge. The main spine runs under the middle of the vss strap, at least 2.5 um
 # from any other Metal4.
-SPINES = {"main": (10500, 11500, 4500), "post": (6500, 7500, 5000), "pre": (14150, 15150, 5500)}
+SPINES = {"main": (10500, 11500, 5000), "post": (6500, 7500, 5000), "pre": (14150, 15150, 5500)}
 SPINE_LINK = (-2000, -300)
 
 # The pre-driver's P tracks start at the third level, and its slots leave the two P levels nearest
@@ -98,15 +98,40 @@ PREDRV_X = [3630, 4740, 5850, 7470]
 # Metal3 verticals of the shared nets
 PREDRV_VERTICALS = {"first": 7200, "second": 7800}
 
-# segment kinds: (P1 w, P2 w, N2 w, N1 w, fingers of P1 and N1, rsil pieces, rsil length um)
-# The unit's N1 is drawn with four fingers, not two, so that its gates line up with P1's under one poly.
+# segment kinds: (P1 w, P2 w, N2 w, N1 w, fingers of P1 and N1, fingers of P2 and N2, rsil pieces,
+# rsil length um)
+# P1 and N1 take the same finger count, so that their gates line up under one poly.
 SEGMENTS = {
-    "seg": (10.8, 5.4, 2.1, 4.2, 4, 1, 41.0),
-    "seg_half": (5.4, 2.7, 1.15, 2.2, 2, 3, 83.3),
-    "seg_quarter": (2.6, 1.3, 0.58, 1.12, 2, 5, 168.0),
+    "seg": (32.4, 5.4, 2.1, 12.6, 12, 2, 1, 60.0),
+    "seg_half": (10.6, 1.78, 0.85, 5.1, 4, 2, 1, 60.0),
+    "seg_quarter": (4.77, 0.79, 0.3, 1.15, 2, 2, 1, 60.0),
 }
-DRAIN_X = 4800
+RSIL_SPAN = max(round(length / pieces * 200) * 5 for *_, pieces, length in SEGMENTS.values())
+
+# Every resistor ends at the top of the resistor band, under the pad bus, and a shorter one
+# starts higher, so that its drain vertical rather than a pad wire makes up the difference.
+# Behind the resistor, the drain's wiring is hidden in part whenever its group is enabled.
+HEAD_BELOW = 200
+DRAIN_STRAP_ABOVE = 1500
+
+# The enable devices sit at the slot's left edge, next to the drain vertical, and the wide data
+# devices to the right of it, so that the drain net stays short.
+# The vddq rail is open on every metal for DRAIN_OPENING either side of the drain vertical, because
+# the rail's planes above and below it held a third of the drain's wiring capacitance.
+INNER_X = 300
+DRAIN_GAP = 400
+DRAIN_OPENING = 700
+OUTER_GAP = 980
 RSIL_PITCH = 1200
+
+# pad end of each resistor: a via stack up to the pad bus, two cuts square up to Metal4, as wide on
+# Metal5 as one TopVia1 needs and on TopMetal1 as one TopVia2 needs
+# The rows' stacks stop short of the middle, so that two stacks facing each other never overlap.
+# The lower metals of wider stacks held a fifth of the pad net's wiring capacitance.
+HEAD_LOW = 770
+HEAD_VIA1 = 1260
+HEAD_STACK = (2100, 1900)
+HEAD_LIMIT_OHM = 13.0  # 1% of a unit, in series with its resistor alone
 
 # groups of driver_side: (index, bank, kind, m)
 GROUPS = [(0, "main", "seg_quarter", 1), (1, "main", "seg_half", 1), (2, "main", "seg", 1), (3, "main", "seg", 2),
@@ -159,30 +184,31 @@ def predrv(d, bank):
 
 
 def sigb_x():
-    return 300 + 405 + 510
+    return 4400
 
 
 def segment(d, kind):
-    p1_w, p2_w, n2_w, n1_w, fingers, pieces, length = SEGMENTS[kind]
-    n1 = mos(d, "nmos", n1_w, fingers, 300, SEG_N_TOP, "top")
-    second_x = n1["activ"].right + 400
-    n2 = mos(d, "nmos", n2_w, 2, second_x, SEG_N_TOP, "top")
-    p1 = mos(d, "pmos", p1_w, fingers, 300, SEG_P_BOTTOM, "bottom")
-    p2 = mos(d, "pmos", p2_w, 2, second_x, SEG_P_BOTTOM, "bottom")
+    p1_w, p2_w, n2_w, n1_w, fingers, inner, pieces, length = SEGMENTS[kind]
+    n2 = mos(d, "nmos", n2_w, inner, INNER_X, SEG_N_TOP, "top")
+    p2 = mos(d, "pmos", p2_w, inner, INNER_X, SEG_P_BOTTOM, "bottom")
+    drain_x = max(n2["activ"].right, p2["activ"].right) + DRAIN_GAP
+    outer_x = drain_x + OUTER_GAP
+    n1 = mos(d, "nmos", n1_w, fingers, outer_x, SEG_N_TOP, "top")
+    p1 = mos(d, "pmos", p1_w, fingers, outer_x, SEG_P_BOTTOM, "bottom")
 
     # pull-down and pull-up stacks
     outer = ["vssq", "down"] * (fingers // 2) + ["vssq"]
     wire_strips(d, n1, outer, SEG_N_LEVELS, {"vssq": VSSQ_RAIL[1] - 100}, upward=False)
-    wire_strips(d, n2, ["down", None, "down"], SEG_N_LEVELS, {}, upward=False)
+    wire_strips(d, n2, ["down", None] * (inner // 2) + ["down"], SEG_N_LEVELS, {}, upward=False)
     outer = ["vddq", "up"] * (fingers // 2) + ["vddq"]
     wire_strips(d, p1, outer, SEG_P_LEVELS, {"vddq": VDDQ_RAIL[0] + 100}, upward=True)
-    wire_strips(d, p2, ["up", None, "up"], SEG_P_LEVELS, {}, upward=True)
+    wire_strips(d, p2, ["up", None] * (inner // 2) + ["up"], SEG_P_LEVELS, {}, upward=True)
 
     # data gates, shared by both outer devices
     for top, bottom in zip(p1["gates"], n1["gates"]):
         column_poly(d, bottom, SEG_N_TOP, SEG_P_BOTTOM)
     first, last = n1["gates"][0], n1["gates"][-1]
-    d.box(POLY, first.center().x - 150, SEG_LOW - 150, last.center().x + 150, SEG_LOW + 150)
+    d.box(POLY, first.center().x - 150, SEG_LOW - 150, max(last.center().x, sigb_x()) + 150, SEG_LOW + 150)
     gate_stack(d, sigb_x(), SEG_LOW)
 
     # enable gates
@@ -199,20 +225,21 @@ def segment(d, kind):
     vertical(d, enpd_x, GATE_LEVELS[0], SEG_LOW, [GATE_LEVELS[0]])
     vertical(d, enpub_x, GATE_LEVELS[1], SEG_HIGH, [GATE_LEVELS[1]])
 
-    # series resistor, folded into straight pieces where it is long
-    # The half and quarter resistors are 3 and 5 straight pieces in series, since a bent PCell carries a
-    # b that the schematic lacks. Each joint adds two contact ends of about 9 ohm, 3% on both.
+    # series resistor, folded into an odd number of straight pieces where it is long
+    # A bent PCell carries a b that the schematic lacks, and each joint adds two contact ends of
+    # about 9 ohm. Every kind now takes one piece.
     piece = round(length / pieces * 200) / 200
     cell = d.pcell("rsil", w="0.5u", l=f"{piece:g}u")
-    left = DRAIN_X - 250
-    top = RSIL_BOTTOM + um(piece)
+    left = drain_x - 250
+    top = RSIL_BOTTOM + RSIL_SPAN
+    bottom = top - um(piece)
     for index in range(pieces):
-        d.place(cell, left + index * RSIL_PITCH, RSIL_BOTTOM)
+        d.place(cell, left + index * RSIL_PITCH, bottom)
     for index in range(pieces - 1):
-        y1, y2 = (top + 70, top + 330) if index % 2 == 0 else (RSIL_BOTTOM - 330, RSIL_BOTTOM - 70)
+        y1, y2 = (top + 70, top + 330) if index % 2 == 0 else (bottom - 330, bottom - 70)
         d.box(M1, left + index * RSIL_PITCH + 20, y1, left + (index + 1) * RSIL_PITCH + 480, y2)
     pad_left = left + (pieces - 1) * RSIL_PITCH
-    d.box(M1, pad_left + 20, top + 70, pad_left + 480, RSIL_BOTTOM + 41330)
+    d.box(M1, pad_left + 20, top + 70, pad_left + 480, RSIL_BOTTOM + RSIL_SPAN + 330)
 
     # inner drains to the resistor
     # Each drain strip takes its via inside its own device and jogs on Metal2 to one vertical, so
@@ -220,19 +247,20 @@ def segment(d, kind):
     # The via sits at least 400 nm into the device's far side, clear of the enable gate's Metal2.
     landings = []
     for device, y in ((n2, min(n2["activ"].center().y, SEG_N_TOP - 400)), (p2, max(p2["activ"].center().y, SEG_P_BOTTOM + 400))):
-        strip, y = device["strips"][1], y // 10 * 10
-        x = strip.center().x
-        d.box(M1, strip.left, min(strip.bottom, y - 145), strip.right, max(strip.top, y + 145))
-        d.via1(x, y)
-        d.box(M2, x - 145, y - 100, DRAIN_X + 145, y + 100)
+        y = y // 10 * 10
+        strips = device["strips"][1::2]
+        for strip in strips:
+            d.box(M1, strip.left, min(strip.bottom, y - 145), strip.right, max(strip.top, y + 145))
+            d.via1(strip.center().x, y)
+        d.box(M2, strips[0].center().x - 145, y - 100, drain_x + 145, y + 100)
         landings.append(y)
-    head = HEAD
-    vertical(d, DRAIN_X, landings[0], head, landings)
-    d.box(V1, DRAIN_X - 95, head - 95, DRAIN_X + 95, head + 95)
-    d.box(M1, DRAIN_X - 230, head - 145, DRAIN_X + 230, head + 145)
-    d.box(M2, DRAIN_X - 100, head - 360, DRAIN_X + 100, head + 360)
-    d.box(V2, DRAIN_X - 95, head - 95, DRAIN_X + 95, head + 95)
-    return {"pad_x": pad_left + 250, "pieces": pieces}
+    head = bottom - HEAD_BELOW
+    vertical(d, drain_x, landings[0], head, landings)
+    d.box(V1, drain_x - 95, head - 95, drain_x + 95, head + 95)
+    d.box(M1, drain_x - 230, head - 145, drain_x + 230, head + 145)
+    d.box(M2, drain_x - 100, head - 360, drain_x + 100, head + 360)
+    d.box(V2, drain_x - 95, head - 95, drain_x + 95, head + 95)
+    return {"pad_x": pad_left + 250, "pieces": pieces, "drain_x": drain_x, "head_y": head}
 
 
 def tapbuf(d, bank):
@@ -289,7 +317,7 @@ def rows():
 
 
 class Row:
-    """Row-local drawing: the second row is the first mirrored about the pad strap."""
+    """Row-local drawing: the second row is the first mirrored about the pad bus."""
 
     def __init__(self, d, index, middle):
         self.d, self.flip, self.middle = d, index == 1, middle
@@ -318,6 +346,21 @@ def rail(row, span, band, tap=None, implant=None):
             row.box(CONT, x, centre - 80, x + 160, centre + 80)
     if implant:
         row.box(PSD, x1 - 100, implant[0], x2 + 100, implant[1])
+
+
+def cut_off(layout, top, openings):
+    """Clear the rail metals of the top cell over the openings, with every cut and contact that they enclosed."""
+    for layer in (M1, M2, M4, M5):
+        shapes = top.shapes(layout.layer(*layer))
+        kept = db.Region(shapes) - openings
+        shapes.clear()
+        shapes.insert(kept)
+    reach = openings.sized(max(margin for _, _, margin in wires.CUT_RULES.values()) + 100)
+    for layer in (CONT, V1, V3, V4, TV1):
+        shapes = top.shapes(layout.layer(*layer))
+        kept = db.Region(shapes).not_interacting(reach)
+        shapes.clear()
+        shapes.insert(kept)
 
 
 def spine_jog(row, x, track, spine):
@@ -354,8 +397,8 @@ def draw():
     for drawing in [d] + [Drawing(layout, unit) for unit in units.values()]:
         drawing.pcells = d.pcells
 
-    strap_bottom = RSIL_BOTTOM + 41070
-    middle = strap_bottom + STRAP // 2
+    heads_bottom = RSIL_BOTTOM + RSIL_SPAN + 70
+    middle = heads_bottom + HEADS_APART // 2
     placed = rows()
     ends = [row[-1][0] + row[-1][1] for row in placed]
     first_seg = min(entry[0] for row in placed for entry in row if entry[2] != "tapbuf")
@@ -391,9 +434,11 @@ def draw():
 
             # one drain strap across the copies, over the resistors' drain ends and off the vddq band
             if len(span) > 1:
+                head = heads[GROUPS[group][2]]
+                drain_x, strap_y = head["drain_x"], head["head_y"] + HEAD_BELOW + DRAIN_STRAP_ABOVE
                 for x in span:
-                    row.box(M2, x + DRAIN_X - 100, HEAD, x + DRAIN_X + 100, DRAIN_STRAP + 100)
-                row.box(M2, x1 + DRAIN_X - 100, DRAIN_STRAP - 100, x2 - SLOT + DRAIN_X + 100, DRAIN_STRAP + 100)
+                    row.box(M2, x + drain_x - 100, head["head_y"], x + drain_x + 100, strap_y + 100)
+                row.box(M2, x1 + drain_x - 100, strap_y - 100, x2 - SLOT + drain_x + 100, strap_y + 100)
             d.label(M2, f"enpd{group}", x1 + 600, row.y(GATE_LEVELS[0]))
             d.label(M2, f"enpub{group}", x1 + 600, row.y(GATE_LEVELS[1]))
             d.label(M2, f"preen{group}", x1 + 600, row.y(ENABLE_LEVELS[2]))
@@ -452,6 +497,17 @@ def draw():
         row_seg = min(entry[0] for entry in row_entries if entry[2] != "tapbuf")
         row.box(PSD, row_seg, SEG_P_BOTTOM - 300, ends[index], SEG_P_BOTTOM + 3000)
 
+    # open the vddq rail where each drain vertical crosses it
+    openings = db.Region()
+    for index, row_entries in enumerate(placed):
+        row = Row(d, index, middle)
+        for x, width, kind, bank, group in row_entries:
+            if kind != "tapbuf":
+                y1, y2 = sorted((row.y(VDDQ_RAIL[0] - 200), row.y(VDDQ_RAIL[1] + 200)))
+                drain_x = x + heads[kind]["drain_x"]
+                openings.insert(db.Box(drain_x - DRAIN_OPENING, y1, drain_x + DRAIN_OPENING, y2))
+    cut_off(layout, top, openings)
+
     # supply links between the rows, at the left
     lower, upper = Row(d, 0, middle), Row(d, 1, middle)
     for offset, (name, band) in enumerate([("vdd", VDD_RAIL), ("vss", VSS_RAIL), ("vssq", VSSQ_RAIL), ("vddq", VDDQ_RAIL)]):
@@ -464,14 +520,25 @@ def draw():
     # main bank link between the rows, left of the supply planes
     d.box(M4, SPINE_LINK[0], lower.y(SPINES["main"][0]), SPINE_LINK[1], upper.y(SPINES["main"][0]))
 
-    # pad strap over the resistor heads, and the pad bus
-    strap = (first_seg, strap_bottom, array_end, strap_bottom + STRAP)
-    strap_counts = d.stack(0, 5, *strap)
+    # a via stack on every resistor's pad end, up to the pad bus over them
+    # A strap of every metal along the heads, and a TopMetal1 bus under the TopMetal2 one, held
+    # about a third of the die pad's wiring, so each head reaches the bus through a stack of its own.
+    head_counts = None
+    for index, row_entries in enumerate(placed):
+        row = Row(d, index, middle)
+        for x, width, kind, bank, group in row_entries:
+            if kind != "tapbuf":
+                centre = x + heads[kind]["pad_x"]
+                y1, y2 = sorted((row.y(heads_bottom), row.y(heads_bottom + HEAD_STACK[1])))
+                low = sorted((row.y(heads_bottom), row.y(heads_bottom + HEAD_LOW)))
+                metal5 = sorted((row.y(heads_bottom), row.y(heads_bottom + HEAD_VIA1)))
+                head_counts = d.stack(0, 3, centre - HEAD_LOW // 2, low[0], centre + HEAD_LOW // 2, low[1])
+                head_counts.append(d.array(V4, centre - HEAD_LOW // 2, low[0], centre + HEAD_LOW // 2, low[1], *wires.CUT_RULES["Via4"]))
+                d.box(M5, centre - HEAD_VIA1 // 2, metal5[0], centre + HEAD_VIA1 // 2, metal5[1])
+                head_counts.append(d.array(TV1, centre - HEAD_VIA1 // 2, metal5[0], centre + HEAD_VIA1 // 2, metal5[1], *wires.CUT_RULES["TopVia1"]))
+                head_counts += d.stack(5, 6, centre - HEAD_STACK[0] // 2, y1, centre + HEAD_STACK[0] // 2, y2)
     bus = (first_seg, middle - 8000, pad_left + 3000, middle + 8000)
-    lower_bus = (first_seg, bus[1], diode_x - 2000, bus[3])
     d.box(TM2, *bus)
-    d.box(TM1, *lower_bus)
-    bus_cuts = d.array(TV2, *lower_bus, *wires.CUT_RULES["TopVia2"])
     d.label(TM2, "pad", first_seg + 5000, middle)
 
     # ESD diodes and bondpad
@@ -511,25 +578,20 @@ def draw():
     to_rail(local(vss_diode, 7500, 4000, 10800, 33000), VSSQ_RAIL, lower, False)
     to_rail(local(vss_diode, 1500, 35800, 6500, 36950), VDDQ_RAIL, upper, True)
 
-    return layout, top, {"strap": strap, "strap_counts": strap_counts, "bus": bus, "lower_bus": lower_bus, "bus_cuts": bus_cuts, "pad_left": pad_left,
-                         "first_seg": first_seg, "ends": ends, "middle": middle, "bus_split": diode_x - 2000,
+    return layout, top, {"head_counts": head_counts, "bus": bus, "pad_left": pad_left,
+                         "first_seg": first_seg, "ends": ends, "middle": middle,
                          "spines": spines, "columns": columns, "rows": placed}
 
 
 def resistances(info, top):
-    """Pad bus and supply rails from the metal drawn, each along its longest path."""
-    strap, bus, lower_bus = info["strap"], info["bus"], info["lower_bus"]
-    width, lower_width = (bus[3] - bus[1]) / 1000, (lower_bus[3] - lower_bus[1]) / 1000
+    """Pad bus and supply rails from the metal drawn, each along its longest path, and one resistor head's stack."""
+    bus = info["bus"]
 
-    # farthest resistor head: its slot's share of the strap stack and of the TopVia2 over it, then the
-    # bus to the bondpad
-    share = SLOT / (strap[2] - strap[0])
-    farthest = [max(1, int(count * share)) for count in info["strap_counts"][:5]]
-    farthest.append(max(1, int(info["bus_cuts"] * SLOT / (lower_bus[2] - lower_bus[0]))))
+    # farthest resistor head along the TopMetal2 bus to the bondpad
+    # A head's own stack is in series with its resistor alone, so it is given apart from the bus.
     start = (info["first_seg"] + SLOT / 2) / 1000
-    along = info["bus_split"] / 1000 - start
-    both = wires.parallel_ohm(("TopMetal1", along, lower_width), ("TopMetal2", along, width))
-    pad_bus = wires.stack_ohm(farthest) + both + wires.strip_ohm("TopMetal2", (info["pad_left"] - info["bus_split"]) / 1000, width)
+    pad_bus = wires.strip_ohm("TopMetal2", info["pad_left"] / 1000 - start, (bus[3] - bus[1]) / 1000)
+    head = wires.stack_ohm(info["head_counts"])
 
     # each row's label at its middle, along the straps to the end slot, down the cuts drawn in that
     # slot and along the band to the slot's middle
@@ -548,7 +610,7 @@ def resistances(info, top):
 
     figures = {"pad_bus_ohm": pad_bus}
     figures.update({f"rail_{name}_ohm": supply(name) for name in SUPPLIES})
-    return figures
+    return figures, head
 
 
 def spine_resistances(info):
@@ -580,15 +642,19 @@ def main():
     path = os.path.join(OUT, "slice.gds")
     layout.write(path)
     print(f"wrote {path}, {top.dbbox().width():.1f} by {top.dbbox().height():.1f} um")
-    figures = resistances(info, top)
+    figures, head = resistances(info, top)
     spines = spine_resistances(info)
     lines = [f"{name} = {value:.3f}" for name, value in figures.items()] + [f"{name} = {value:.1f}" for name, value in spines.items()]
     print("\n".join(lines))
+    print(f"head_stack_ohm = {head:.2f}")
     with open(os.path.join(OUT, "slice_wires.txt"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
     over = [name for name, value in figures.items() if value > 0.5]
     if over:
         print(f"over 0.5 ohm: {', '.join(over)}")
+        return 1
+    if head > HEAD_LIMIT_OHM:
+        print(f"head stack {head:.2f} ohm, over {HEAD_LIMIT_OHM:g} ohm")
         return 1
     return 0
 

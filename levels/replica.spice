@@ -171,11 +171,11 @@ Xpd7 vddq vddq pd7 yd vddq vssqd seg copies=16                       ; 16 units 
 * wire estimates
 * Each replica sees the drawn slice's pad bus and rail resistance, which layout/slice.py computes, so
 * that the calibration takes them out of the driver's impedance. Update them with the layout.
-Rpua_bus xa x 0.477                                           ; pad bus of the slice
-Rpua_rail vddqa vddq 0.412                                    ; vddq rail of the slice
-Rpub_bus yb y 0.477                                           ; as Rpua_bus
-Rpub_rail vddqb vddq 0.412                                    ; as Rpua_rail
-Rpd_bus yd y 0.477                                            ; as Rpua_bus
+Rpua_bus xa x 0.290                                           ; pad bus of the slice
+Rpua_rail vddqa vddq 0.489                                    ; vddq rail of the slice
+Rpub_bus yb y 0.290                                           ; as Rpua_bus
+Rpub_rail vddqb vddq 0.489                                    ; as Rpua_rail
+Rpd_bus yd y 0.290                                            ; as Rpua_bus
 Rpd_rail vssqd vssq 0.428                                     ; vssq rail of the slice
 XC1 y vssq cparasitic c=20f                                   ; node y route to the input select
 .ends replica

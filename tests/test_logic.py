@@ -401,9 +401,9 @@ def test_ramp_index_lists_the_committed_tables():
     entries = bench.read_ramp_index()
     assert [temperature for temperature, _ in entries] == [-40, -20, 0, 20, 40, 60, 80, 100, 125]
     found = [zq.ideal_codes(zq.read_table(path)) for _, path in entries]
-    # rsil's +3100 ppm/K moves the codes up about a quarter from -40 to 125 C
+    # rsil's +3100 ppm/K, about 60% of the unit, moves the codes up about a third from -40 to 125 C
     assert [code["n_pu"] for code in found] == sorted(code["n_pu"] for code in found)
-    assert 90 <= found[0]["n_pu"] <= 100 and 115 <= found[-1]["n_pu"] <= 130
+    assert 90 <= found[0]["n_pu"] <= 100 and 125 <= found[-1]["n_pu"] <= 140
 
 
 def test_generator_index_reads_back(tmp_path):
@@ -444,17 +444,17 @@ def ramp_case():
 def test_ramp_output_parses_and_passes():
     bench, text, expected = ramp_case()
     ramp = bench.parse_ramp(text)
-    assert len(ramp["tables"]) == 17 and ramp["tables"][8] == (120, 127)
+    assert len(ramp["tables"]) == 17 and ramp["tables"][8] == (131, 135)
     assert ramp["summary"]["words"] == 16002 and ramp["summary"]["errors"] == 0
-    assert max(ramp["searches"])[:2] == (176, 88)
+    assert max(ramp["searches"])[:2] == (232, 116)
     steps, faults = logic.step_faults(logic.parse_changes(text)["ramp"])
-    assert (steps, faults) == (64, [])
+    assert (steps, faults) == (84, [])
     assert bench.ramp_failures(ramp, expected, steps, faults) == []
 
 
 @pytest.mark.parametrize("old, new, count", [
-    ("table 8 n_pu=120 n_pd=127", "table 8 n_pu=118 n_pd=127", 1),
-    ("table 12 n_pu=107 n_pd=108", "table 12 n_pu=107 n_pd=110", 1),
+    ("table 8 n_pu=131 n_pd=135", "table 8 n_pu=129 n_pd=135", 1),
+    ("table 12 n_pu=111 n_pd=111", "table 12 n_pu=111 n_pd=113", 1),
     ("errors=0 unlocked=0", "errors=32 unlocked=0", 1),
     ("unlocked=0 all_off=0", "unlocked=0 all_off=1", 1),
     ("timeout=0 vref_errors=0", "timeout=0 vref_errors=2", 1),
@@ -463,14 +463,14 @@ def test_ramp_failures_count_each_miss(old, new, count):
     bench, text, expected = ramp_case()
     assert old in text
     ramp = bench.parse_ramp(text.replace(old, new))
-    assert len(bench.ramp_failures(ramp, expected, 64, [])) == count
+    assert len(bench.ramp_failures(ramp, expected, 84, [])) == count
     assert len(bench.ramp_failures(ramp, expected, 0, ["planted"])) == count + 2
 
 
 def test_garbled_ramp_output_raises():
     bench, text, _ = ramp_case()
     for old, new in (("ramp tables=16", "ramp tabls=16"), ("table 3 n_pu", "table 4 n_pu"),
-                     ("search 2 word_clocks=128", "search 2 word_clocks=x"), ("table 16 n_pu=94 n_pd=98 stepping=0\n", "")):
+                     ("search 2 word_clocks=152", "search 2 word_clocks=x"), ("table 16 n_pu=93 n_pd=95 stepping=0\n", "")):
         assert old in text
         with pytest.raises(RuntimeError):
             bench.parse_ramp(text.replace(old, new))
@@ -486,23 +486,23 @@ def test_idle_cases_parse_and_pass():
     bench, text, ideal = idle_case()
     idle = bench.parse_idle(text)
     assert [case["node"] for case in idle["cases"]] == ["pu"] * 3 + ["pd"] * 3
-    assert {case["after_wake"] for case in idle["cases"]} == {(104, 105)}
-    assert (ideal["n_pu"], ideal["n_pd"]) == (110, 112)
+    assert {case["after_wake"] for case in idle["cases"]} == {(107, 107)}
+    assert (ideal["n_pu"], ideal["n_pd"]) == (115, 116)
     assert bench.idle_failures(idle, ideal) == []
 
 
 @pytest.mark.parametrize("old, new", [
-    ("idle_case 2 node=pu point=108 busy=1", "idle_case 2 node=pd point=108 busy=1"),
-    ("idle_case 5 node=pd point=84 busy=1", "idle_case 5 node=pd point=84 busy=0"),
-    ("watchdog=4 quiet=1 wake_word_clocks=16 before=104/105 after_wake=104/105",
-     "watchdog=4 quiet=0 wake_word_clocks=16 before=104/105 after_wake=104/105"),
-    ("wake_word_clocks=16 before=104/105 after_wake=104/105 timeout=0 next=110/112 next_timeout=0\nidle_case 4",
-     "wake_word_clocks=65 before=104/105 after_wake=104/105 timeout=0 next=110/112 next_timeout=0\nidle_case 4"),
-    ("point=56 busy=1 code=111 watchdog=59 quiet=1 wake_word_clocks=16 before=104/105 after_wake=104/105",
-     "point=56 busy=1 code=111 watchdog=59 quiet=1 wake_word_clocks=16 before=104/105 after_wake=96/96"),
-    ("point=44 busy=1 code=110 watchdog=47 quiet=1 wake_word_clocks=16 before=104/105 after_wake=104/105 timeout=0",
-     "point=44 busy=1 code=110 watchdog=47 quiet=1 wake_word_clocks=16 before=104/105 after_wake=104/105 timeout=1"),
-    ("next=110/112 next_timeout=0\nidle_search", "next=110/114 next_timeout=0\nidle_search"),
+    ("idle_case 2 node=pu point=124 busy=1", "idle_case 2 node=pd point=124 busy=1"),
+    ("idle_case 5 node=pd point=100 busy=1", "idle_case 5 node=pd point=100 busy=0"),
+    ("watchdog=4 quiet=1 wake_word_clocks=16 before=107/107 after_wake=107/107",
+     "watchdog=4 quiet=0 wake_word_clocks=16 before=107/107 after_wake=107/107"),
+    ("wake_word_clocks=16 before=107/107 after_wake=107/107 timeout=0 next=115/116 next_timeout=0\nidle_case 4",
+     "wake_word_clocks=65 before=107/107 after_wake=107/107 timeout=0 next=115/116 next_timeout=0\nidle_case 4"),
+    ("point=64 busy=1 code=115 watchdog=67 quiet=1 wake_word_clocks=16 before=107/107 after_wake=107/107",
+     "point=64 busy=1 code=115 watchdog=67 quiet=1 wake_word_clocks=16 before=107/107 after_wake=96/96"),
+    ("point=52 busy=1 code=113 watchdog=55 quiet=1 wake_word_clocks=16 before=107/107 after_wake=107/107 timeout=0",
+     "point=52 busy=1 code=113 watchdog=55 quiet=1 wake_word_clocks=16 before=107/107 after_wake=107/107 timeout=1"),
+    ("next=115/116 next_timeout=0\nidle_search", "next=115/118 next_timeout=0\nidle_search"),
 ])
 def test_idle_failures_count_each_miss(old, new):
     bench, text, ideal = idle_case()
@@ -513,7 +513,7 @@ def test_idle_failures_count_each_miss(old, new):
 def test_idle_case_before_any_search_counts_as_a_miss():
     # A broken search can leave a node's reference phase empty, so the point near its end is negative
     bench, text, ideal = idle_case()
-    old = "idle_case 5 node=pd point=84 busy=1"
+    old = "idle_case 5 node=pd point=100 busy=1"
     assert old in text
     idle = bench.parse_idle(text.replace(old, "idle_case 5 node=pd point=-4 busy=0", 1))
     assert idle["cases"][5]["point"] == -4
@@ -523,8 +523,8 @@ def test_idle_case_before_any_search_counts_as_a_miss():
 def test_garbled_idle_output_raises():
     bench, text, _ = idle_case()
     for old, new in (("idle_case 3 ", "idle_case 4 "), ("reference pu", "referenc pu"), ("idle_search vref", "idle vref"),
-                     ("before=104/105 after_wake=104/105 timeout=0 next=110/112 next_timeout=0\nidle_search",
-                      "before=104/105 after_wake=104 timeout=0 next=110/112 next_timeout=0\nidle_search")):
+                     ("before=107/107 after_wake=107/107 timeout=0 next=115/116 next_timeout=0\nidle_search",
+                      "before=107/107 after_wake=107 timeout=0 next=115/116 next_timeout=0\nidle_search")):
         assert old in text
         with pytest.raises(RuntimeError):
             bench.parse_idle(text.replace(old, new))
