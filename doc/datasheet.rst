@@ -357,6 +357,81 @@ apart. Without them the model read 0.884, 0.880 and 0.880 UI at slow, tt and fas
 as the mean delay of padp's crossings against padn's, the serializer bench as the largest over every
 output edge.
 
+.. list-table:: Lane with the reworked segment (``make check`` run by hand of ea1aec1's design, extracted slice and serializer, 127 bits counted in each run)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - PRBS7 errors
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Far-end eye height / width
+     - 272.22 mV, 0.825 UI
+     - 242.33 mV, 0.770 UI
+     - 287.02 mV, 0.832 UI
+     - 40 mV, 0.35 UI at slow
+   * - Differential eye height at the pads
+     - 431.1 mV
+     - 413.7 mV
+     - 463.1 mV
+     -
+   * - Calibrated codes N_pu / N_pd, trained w_pre / w_post
+     - 108 / 109, 0 / 44
+     - 156 / 159, 0 / 45
+     - 75 / 81, 0 / 43
+     -
+   * - Model's eye, timed by the run's duty-cycle error and skew
+     - 265.10 mV, 0.873 UI
+     - 242.80 mV, 0.834 UI
+     - 282.67 mV, 0.872 UI
+     -
+   * - Model error, height / width
+     - 2.62% / 5.81%
+     - 0.19% / 8.31%
+     - 1.51% / 4.89%
+     - 20%
+   * - Energy per bit: whole, driver, pre-drivers and tap buffers, serializer with its clock buffers and retiming cell
+     - 9.808, 4.828, 3.282, 1.703 pJ
+     - 10.116, 4.548, 4.038, 1.544 pJ
+     - 10.112, 5.239, 2.979, 1.866 pJ
+     - 12 pJ at tt (stretch 8 pJ)
+   * - Duty-cycle error of the 1.25 GHz clock at the final mux2, on the core pair
+     - 9.71 ps
+     - 22.73 ps
+     - 8.10 ps
+     - 10 ps plan budget
+   * - P to N skew at the pads, and how much later they rise than fall
+     - 0.71 ps, -10.17 ps
+     - 0.71 ps, -5.75 ps
+     - 0.15 ps, -4.06 ps
+     - 10 ps plan budget
+   * - Worst droop, core pair / driver pair
+     - 11.90 / 12.01 mV
+     - 13.86 / 13.87 mV
+     - 10.84 / 13.19 mV
+     - 20 mV plan budget
+   * - Differential pad voltage in idle, first clean far-end bit after wake
+     - 0.250 mV, 19
+     - 0.157 mV, 19
+     - 0.363 mV, 20
+     -
+   * - CPU of the transistor lane
+     - 2.40 s a bit
+     - 2.38 s a bit
+     - 2.57 s a bit
+     - 3 s a bit plan budget
+
+The segment's rsil now takes 62% of the unit, and its data devices are three times as wide (Driver).
+Against the run of 4b662e0 the pre-drivers spend 0.9 pJ a bit more at tt on the wider data gate, the
+core pair droops 2 to 3 mV more, and at slow the duty-cycle error of the 1.25 GHz clock doubled to
+22.73 ps and the eye narrowed from 0.803 to 0.770 UI. The lane's CPU is 1.7 to 2.0 times lower than
+in that run, mostly because the machine was then shared with other runs.
+
 Calibration
 -----------
 
@@ -380,20 +455,25 @@ changed: sample 2's deck gave the same currents on the old and the new slice wit
      - slow
      - fast
      - Limit
-   * - Pull-up impedance (CI run of 4d603cd)
-     - 48.89 to 50.67 Ω
-     - 49.68 to 50.73 Ω
-     - 48.45 to 51.16 Ω
+   * - Pull-up impedance (``make check`` run by hand of ea1aec1's design)
+     - 49.56 to 51.45 Ω
+     - 49.63 to 50.59 Ω
+     - 48.70 to 51.07 Ω
      - 45 to 55 Ω
-   * - Pull-down impedance (CI run of 4d603cd)
-     - 49.47 to 51.79 Ω
-     - 50.30 to 51.67 Ω
-     - 49.07 to 52.87 Ω
+   * - Pull-down impedance (the same run)
+     - 49.10 to 51.05 Ω
+     - 49.44 to 50.76 Ω
+     - 48.33 to 51.49 Ω
      - 45 to 55 Ω
-   * - N_pu / N_pd
-     - 104 to 107 / 105 to 110
-     - 149 to 151 / 153 to 157
-     - 71 to 74 / 77 to 83
+   * - N_pu / N_pd (the same run)
+     - 107 to 110 / 107 to 111
+     - 155 to 157 / 157 to 161
+     - 74 to 77 / 78 to 83
+     - 
+   * - The rows below (CI run of 4d603cd, with the segment before its rework)
+     -
+     -
+     -
      - 
    * - Search error PU / PD (steps)
      - -1 to 0 / -1 to 0
@@ -502,7 +582,7 @@ of eight samples.
    * - Pad bus and rail resistance
      - 1%
      - 
-     - 0.477 Ω of pad bus, about 1% (drawn metal)
+     - 0.290 Ω of pad bus, about 0.6% (drawn metal)
    * - Decisions during traffic
      - 0.5%
      - 0.5% on PU-A and 0.5% on PD
@@ -520,7 +600,8 @@ Tracking
 
 After the power-up calibration the logic searches on the replicas again every 156250 word clocks
 (1 ms) while the driver carries data, starting from the codes it holds, and hands each result to the
-code stepper (``rtl/code_stepper.sv``). The stepper moves the pull-up and pull-down codes one
+code stepper (``rtl/code_stepper.sv``). The codes hold the impedance at the supply of the last
+search. A supply that moves afterwards moves the impedance with it until the next search. The stepper moves the pull-up and pull-down codes one
 quarter-unit at a time with the driver on. A step, like a write of the tap registers with the driver
 on, takes four word clocks: the stepper maps the new codes, turns on the pre-drivers of both the old
 and the new word (``pre_en``), switches ``en_pu_b`` and ``en_pd`` straight to the new mapped word
@@ -851,7 +932,7 @@ Blocks and model
 The blocks bench (``signoff run``, bench ``blocks``, or ``make blocks CORNER=...``) calibrates as the
 lane does, then measures the transistor driver and the assembled lane in idle, and runs the model.
 
-.. list-table:: Blocks bench, extracted slice and model
+.. list-table:: Blocks bench, extracted slice and model (``make check`` run by hand of ea1aec1's design)
    :header-rows: 1
 
    * - Figure
@@ -860,74 +941,100 @@ lane does, then measures the transistor driver and the assembled lane in idle, a
      - fast
      - Limit
    * - De-emphasis range, first w_post at or over 8 dB (extracted)
-     - 8.12 dB at 41
-     - 8.10 dB at 41
-     - 8.35 dB at 41
+     - 8.20 dB at 40
+     - 8.11 dB at 40
+     - 8.54 dB at 40
      - 8 dB
    * - Largest de-emphasis step up to it (extracted)
-     - 0.75 dB
-     - 0.60 dB
-     - 1.01 dB
+     - 0.76 dB
+     - 0.49 dB
+     - 1.13 dB
      - 1.5 dB
    * - De-emphasis reach, every step up to it within 1.5 dB (extracted)
-     - 17.96 dB at 57
-     - 13.64 dB at 53, the bank's top
-     - 14.56 dB at 53
+     - 12.53 dB at 49
+     - 13.05 dB at 51, the bank's top
+     - 13.38 dB at 50
      -
-   * - Return loss to 1.25 GHz, two extracted slices with 200 fF
-     - 12.98 dB
-     - 13.39 dB
-     - 12.68 dB
+   * - Return loss to 1.25 GHz, two extracted slices with 200 fF, the least of the states
+     - 12.25 dB
+     - 12.69 dB
+     - 12.15 dB
      - 12 dB
-   * - Idle power, core / driver pair (extracted slice, enable drivers on the core pair)
-     - 0.116 / 0.008 mW; 0.136 / 0.007 mW with the drawn serializer (a run by hand)
-     - not run
-     - not run
+   * - Run of equal bits at the trained w_post: return loss, differential impedance at 10 MHz
+     - 12.25 dB, 116.45 Ω
+     - 12.69 dB, 115.81 Ω
+     - 12.15 dB, 114.67 Ω
      -
-   * - Idle power of the routed logic (OpenSTA, typical Liberty)
-     - 0.167 mW
-     - not run
-     - not run
+   * - Run of equal bits at the range's w_post
+     - 12.34 dB, 115.36 Ω
+     - 12.88 dB, 114.33 Ω
+     - 12.20 dB, 114.54 Ω
      -
-   * - Idle power, lane with enable drivers, zcal front end and ZQ resistor, and the routed logic
-     - 0.291 mW; 0.311 mW with the drawn serializer (a run by hand, routed logic 0.168 mW)
+   * - Transition bit at the trained w_post
+     - 13.39 dB, 98.78 Ω
+     - 13.98 dB, 98.55 Ω
+     - 13.21 dB, 97.96 Ω
+     -
+   * - Transition bit at the range's w_post
+     - 13.40 dB, 98.78 Ω
+     - 13.98 dB, 98.61 Ω
+     - 13.21 dB, 97.83 Ω
+     -
+   * - No taps
+     - 13.40 dB, 98.93 Ω
+     - 13.99 dB, 98.61 Ω
+     - 13.21 dB, 97.96 Ω
+     -
+   * - Idle power, lane with enable drivers, zcal front end and ZQ resistor: core pair, driver pair, routed logic
+     - 0.307 mW: 0.131, 0.008, 0.168 mW
      - not run
      - not run
      - 0.5 mW at tt
    * - Driver source resistance and pad capacitance in the model
-     - 50.62 Ω, 1041 fF
-     - 50.54 Ω, 968 fF
-     - 50.24 Ω, 1097 fF
-     - 
+     - 50.28 Ω, 913 fF
+     - 50.18 Ω, 838 fF
+     - 49.82 Ω, 938 fF
+     -
    * - Taps at 14 dB, w_pre / w_post (model)
-     - 0 / 46
-     - 0 / 46
      - 0 / 44
-     - 
+     - 0 / 45
+     - 0 / 43
+     -
    * - Statistical eye at 14 dB, BER 1e-12 (model)
-     - 245.1 mV, 0.828 UI
-     - 229.7 mV, 0.832 UI
-     - 263.6 mV, 0.828 UI
+     - 239.6 mV, 0.825 UI
+     - 224.8 mV, 0.830 UI
+     - 257.8 mV, 0.827 UI
      - 40 mV, 0.35 UI
    * - Taps at 16 dB, w_pre / w_post (model)
-     - 0 / 47
-     - 0 / 48
      - 0 / 46
-     - 
+     - 0 / 47
+     - 0 / 46
+     -
    * - Statistical eye at 16 dB, BER 1e-12 (model)
-     - 198.3 mV, 0.812 UI
-     - 186.5 mV, 0.816 UI
-     - 209.6 mV, 0.812 UI
+     - 194.3 mV, 0.811 UI
+     - 180.1 mV, 0.815 UI
+     - 205.0 mV, 0.811 UI
      - open, stretch
-   * - CPU, ngspice and Python (CI run of 3c10aec)
-     - 253 + 19 s
-     - 136 + 18 s
-     - 123 + 20 s
-     - 
+   * - CPU, ngspice and Python
+     - 103 + 6 s
+     - 63 + 7 s
+     - 56 + 7 s
+     -
 
-After the codes are found, the bench runs its de-emphasis decks, the model followed by the return
-loss, and at tt the idle run, with at most three ngspice runs at once, each in a folder of its own.
-The figures above come from the blocks bench in the CI run of commit 3c10aec.
+After the codes are found, the bench runs its de-emphasis decks, the model and at tt the idle run
+side by side, and then the return loss in each state of the data, with at most three ngspice runs at
+once, each in a folder of its own.
+
+The return loss is read on two extracted slices with the calibrated codes and the channel's 200 fF
+on each pad, from 10 MHz to 1.25 GHz on a linear sweep that ends at the band's top, against 100 Ω.
+Each pad is held at the DC level that the far-end termination gives it, through 50 Ω to a common
+node behind 1 H chokes, so that the AC test current sees the driver alone. The states are the ones
+that the data puts the driver in: a run of equal bits, where the pre and post taps pull against the
+main tap, and a transition bit, where they agree, each at the trained taps and at the first w_post
+of the de-emphasis range, and no taps. A run of zeros is a run of ones with the slices swapped. The
+row takes the least state, the run at the trained w_post at every corner, where the post bank's
+stacks carry the most voltage and read the highest small-signal resistance. The bench prints each
+state's figure and the differential impedance at 10 MHz.
 
 The de-emphasis is read from driver DC operating points into the matched load, with the enables that
 the 128ths map gives at the calibrated codes, one ``op`` a point with ``.option gminsteps=0
@@ -937,9 +1044,8 @@ bank counts share one simulation. ``deemph_range_db`` is the first w_post at or 
 largest de-emphasis reached while you walk the ladder up from w_post = 0 with no step between
 neighbouring register values above 1.5 dB. The bench simulates a little past the first nominal step
 over 1.5 dB and adds settings four at a time while the simulated walk has not stopped. It prints the
-whole ladder, and says so when the walk runs to the bank's top, as at slow, where the post bank is
-full from w_post = 53. At tt the walk stops below w_post = 58 (a 1.60 dB step) and at fast below
-w_post = 55 (1.53 dB). The method agrees with the earlier ``dc`` sweeps of each setting within
+whole ladder, and says so when the walk runs to the bank's top, as at slow. At tt the walk stops
+below w_post = 51 (a 1.57 dB step) and at fast below w_post = 53 (2.48 dB). The method agrees with the earlier ``dc`` sweeps of each setting within
 0.0008 dB on all 118 settings compared at the three corners.
 
 Idle holds every driver enable off, ``clk_en``, ``cal_en`` and ``vref_en`` low, and the bench clocks
@@ -959,8 +1065,11 @@ channel into the 100 Ω bench receiver. Its statistical eye assumes 1 ps rms ran
 noise at the receiver and is read at a BER of 1e-12, so its eye is an estimate. ``doc/bathtub.png``
 shows the tt bathtubs at 14 and 16 dB, from the schematic driver before the slice was drawn. The
 ``slice`` bench of ``signoff/slice.toml`` gives the return loss of two extracted slices with the codes
-of a DC sweep of the slice (12.93, 13.37 and 12.68 dB, n_pu / n_pd 105 / 108, 149 / 156 and
-73 / 81, from ``signoff run signoff/slice.toml`` on the slice with the shorter pre-driver tracks).
+of a DC sweep of the slice, in the state with no taps and in a run and a transition bit at the first
+w_post whose de-emphasis with ideal units reaches 8 dB (40 at each corner), because it runs neither
+the model nor the de-emphasis decks. The run is the least state: 12.31, 12.83 and 12.17 dB at tt,
+slow and fast, n_pu / n_pd 108 / 108, 155 / 158 and 75 / 80 (the ``make check`` run by hand of
+ea1aec1's design).
 The de-emphasis step runs under KLU, because every setting's operating point needs gmin stepping on
 the extracted slice.
 
@@ -974,7 +1083,7 @@ enables could not carry a long run: in a run of ones the P pad's level has the s
 main quarter-units less the pull-down post and pre quarter-units, and in a run of zeros of the
 pull-down main less the pull-up post and pre, and either must be positive.
 
-.. list-table:: Logic bench, Icarus on the model
+.. list-table:: Logic bench, Icarus on the model (``make check`` run by hand of ea1aec1's design, replica tables of the reworked segment)
    :header-rows: 1
 
    * - Figure
@@ -996,20 +1105,20 @@ pull-down main less the pull-up post and pre, and either must be positive.
      - 0
      - 0
    * - Temperature ramp: words checked / bit errors / code steps
-     - 16002 / 0 / 64
+     - 16002 / 0 / 84
      - 0 errors
    * - Idle in the middle of a search (6 cases): codes lost / flags / wake
      - 0 / 0 / 16 word clocks
      - 
    * - Word clocks of a tracking search, median / longest (cal_en high)
-     - 128 (64) / 176 (88)
+     - 144 (72) / 232 (116)
      - 
    * - Enable monitor: word changes / code steps / faults (unmapped word, group on without its
        pre-driver a word clock earlier, pre-driver off too soon, ``en_load`` off a change)
-     - 122 / 110 / 0
+     - 142 / 130 / 0
      - 0 faults
-   * - CPU (CI run of 4d603cd)
-     - 15 s
+   * - CPU
+     - 7 s
      - 
 
 The calibration cases put the balance at codes 6, 64, 104, 168 and 186, with comparator offsets of 0,
@@ -1280,6 +1389,11 @@ The retimed enable therefore falls about 1.3 ns and rises about 2.95 ns after th
 each a quarter period before a closing latch. The gated clocks stop 1.6 ns (1.25 GHz and 625 MHz)
 and 3.2 ns (312.5 MHz) after the sampling edge and all start 3.2 ns after it.
 
+This holds for the schematic cells at every corner and for the drawn serializer at tt. On the drawn
+serializer at slow, the retiming cell fails to pass a falling ``clk_en``. Its gated 1.25 GHz clock
+pair does not swing fully under the drawn wire, so the gated clocks keep running in idle and after
+power-up. The driver still turns off in idle. Idle power is specified at tt.
+
 ``make clock-gate CORNER=...`` (``bench/clock_gate.py``) drives the clock buffers alone, with
 ``clk_en`` switched straight into them while the clocks are high. In the runs of the latched gate
 before the retiming cell existed it gave no runt at tt, slow, fast and fast_hot (narrowest pulse 385.9
@@ -1307,7 +1421,7 @@ and at most 6.8 ns later. So a gate that never stops fails.
      - tt
      - slow
      - fast
-   * - ``clock_gate_errors`` of ``clock_gate_switches``
+   * - ``clock_gate_errors`` of ``clock_gate_switches`` (schematic cells; the drawn cell fails to stop at slow)
      - 0 of 38
      - 0 of 38
      - 0 of 38
@@ -1393,13 +1507,23 @@ asked for 1.55 ns before.
 Driver
 ------
 
+Each unit segment (``seg``) is a stacked inverter with its rsil between the inner drains and the pad.
+The rsil (0.5 by 60 µm) takes 62% of the unit's 1.34 kΩ at mid-swing at tt, the enables (XP2 5.4 µm,
+XN2 2.1 µm) most of the rest, and the data devices (XP1 32.4 µm, XN1 12.6 µm, twelve fingers each) six
+times the enables' width take little. The stack's small-signal resistance then stays near its
+large-signal one when the post tap pulls against the main tap in a run of equal bits. The half and
+quarter cells take the same 60 µm rsil with weaker stacks, so that they hang one unit's resistor on
+the pad and not two or four. At tt their resistance at mid-swing is 1.99 and 4.07 units on the
+pull-down and 2.00 and 4.00 on the pull-up, and over the corners 1.96 to 2.07 and 3.84 to 4.32 units
+(a deck of the three cells by hand). The post and pre banks use the same cells as the main bank.
+
 ``make driver CORNER=...`` finds the codes of one driver side with its pad from a DC sweep at
 mid-swing (not by calibration), measures the die-pad capacitance with every group disabled, works out
 the de-emphasis reach from the bank counts with the 128ths map, and drives 50 Ω to VDD/2 at 2.5 Gb/s
 from a kit buffer cell. The figures come from ``python3 bench/driver_bench.py`` at each corner after
 the pre-driver's first stage was rebalanced.
 
-.. list-table:: Driver side, schematic
+.. list-table:: Driver side, schematic, with the segment before its rework (41 µm rsil, 45% of the unit)
    :header-rows: 1
 
    * - Figure
@@ -1442,11 +1566,11 @@ slow, 26.8 fF at fast). Without it the pre-drivers loaded the main bank input wi
 the RTL's search) at the tt, slow and fast processes, each with its corner's supply and models, and
 then holds those codes at 27 and 125 °C, or takes the codes that the same calibration finds there,
 which is where tracking steps them. The driver side is the extracted slice. It also trains the taps
-on the model at the corner's own temperature (0 / 46, 0 / 46 and 0 / 44, as the lane), and writes
+on the model at the corner's own temperature (0 / 44, 0 / 45 and 0 / 43, as the lane), and writes
 the codes at the three temperatures and the taps of each process into ``bench/code_range.json``,
 from which the ``transitions`` bench takes each process's range.
 
-.. list-table:: Impedance over temperature, codes held and tracked (``make drift``, extracted slice)
+.. list-table:: Impedance over temperature, codes held and tracked (``make drift`` by hand of ea1aec1's design, extracted slice)
    :header-rows: 1
 
    * - Figure
@@ -1454,38 +1578,40 @@ from which the ``transitions`` bench takes each process's range.
      - slow
      - fast
    * - Codes from the calibration at -40 °C, N_pu / N_pd
-     - 94 / 99
-     - 119 / 125
-     - 73 / 81
+     - 93 / 96
+     - 112 / 116
+     - 75 / 81
    * - Z_pu / Z_pd at -40 °C
-     - 50.14 / 50.44 Ω
-     - 51.14 / 51.95 Ω
-     - 50.08 / 50.40 Ω
+     - 50.17 / 49.62 Ω
+     - 51.13 / 50.98 Ω
+     - 50.09 / 49.55 Ω
    * - Held at 27 °C
-     - 56.30 / 54.77 Ω
-     - 56.48 / 54.80 Ω
-     - 56.83 / 56.43 Ω
+     - 58.50 / 56.72 Ω
+     - 58.93 / 56.60 Ω
+     - 58.77 / 57.79 Ω
    * - Tracked at 27 °C (codes)
-     - 50.50 / 50.74 Ω (105 / 107)
-     - 50.64 / 51.17 Ω (133 / 134)
-     - 50.10 / 50.31 Ω (83 / 91)
+     - 50.50 / 50.05 Ω (108 / 109)
+     - 50.62 / 50.34 Ω (131 / 131)
+     - 50.38 / 49.88 Ω (88 / 94)
    * - Held at 125 °C
-     - 64.48 / 65.12 Ω
-     - 62.99 / 62.94 Ω
-     - 66.19 / 68.69 Ω
+     - 70.23 / 70.14 Ω
+     - 69.66 / 68.34 Ω
+     - 71.12 / 72.29 Ω
    * - Tracked at 125 °C (codes)
-     - 50.30 / 50.97 Ω (121 / 127)
-     - 50.16 / 50.93 Ω (150 / 155)
-     - 50.04 / 50.36 Ω (97 / 111)
+     - 50.05 / 50.01 Ω (131 / 135)
+     - 50.26 / 50.10 Ω (156 / 159)
+     - 50.22 / 50.32 Ω (107 / 117)
    * - CPU, with the tap training
-     - 160 s
-     - 162 s
-     - 163 s
+     - 52 s
+     - 53 s
+     - 52 s
 
-Held codes leave ±10% by 27 °C and reach +21 to +36% at 125 °C. Tracked, the impedance stays within
-50.0 to 51.2 Ω. These calibrations run with quiet supplies, as the lane's does, and the tt codes at
-27 °C (105 / 107) are the lane's own. The figures come from a run of ``make drift`` by hand on the
-slice drawn since commit 4d603cd.
+Held codes leave ±10% by 27 °C and reach +34 to +46% at 125 °C, more than the +21 to +36% of the
+segment before its rework, because the rsil's 3100 ppm/K now moves 62% of the unit. Tracked, the
+impedance stays within 49.9 to 50.6 Ω. These calibrations run with quiet supplies, as the lane's
+does, and the tt codes at 27 °C (108 / 109) are the lane's own. The codes hold the impedance at the
+supply of the last search. A supply that moves afterwards moves the impedance with it until the
+next search.
 
 The decap leaf (25 pF next to the supply, 75 pF behind about 4 Ω of rsil) gives 90.6, 85.8 and
 95.2 pF and a supply Q of 0.90, 1.17 and 1.09 at tt, slow and fast with 0.5 nH, and 18.8, 20.6 and
@@ -1521,24 +1647,29 @@ Drawn slice
 
 ``layout/slice.py`` draws one driver side with its bondpad and ESD diodes as one block with
 ``klayout.db``, the kit's PCells (nmos, pmos, rsil, ntap1, ptap1) and the kit's ``bondpad``,
-``diodevdd_2kv`` and ``diodevss_2kv`` cells. Two rows of columns are mirrored about the pad strap.
-Each column holds a pre-driver in the vdd well, its segment's NMOS and PMOS stacks, and the
-segment's rsil in a band above them. The copies of a group share their inner nets, and the leaf
+``diodevdd_2kv`` and ``diodevss_2kv`` cells. Two rows of columns are mirrored about the pad bus.
+Each column holds a pre-driver in the vdd well, its segment's NMOS and PMOS stacks with the enables
+at the column's left edge beside the drain vertical, and the segment's rsil in a band above them,
+which every rsil ends at the top of. The copies of a group share their inner nets, and the leaf
 cells carry a group's count as ``copies`` on each device's m, which LVS and the extraction check both
-read as parallel devices. The rsil heads meet a strap from Metal1 to TopMetal1 under a 16 µm
-TopMetal1 and TopMetal2 bus, which passes the two ESD cells on its way to the bondpad. Every supply has
+read as parallel devices. Each rsil head reaches the 16 µm TopMetal2 bus through a stack of its own,
+two cuts square up to Metal4 and as wide on Metal5 and TopMetal1 as one TopVia1 and one TopVia2
+need, and the bus passes the two ESD cells on its way to the bondpad. A strap of every metal along
+the heads and a TopMetal1 bus under the TopMetal2 one held about a third of the pad net's wiring
+and are not drawn. The vddq rail is open on every metal for 0.7 µm either side of each drain
+vertical, whose wiring it held a third of. Every supply has
 a via stack to Metal4 in each column under its own top-metal straps. Each bank spine is 1 µm of
 Metal4, and each shared pre-driver net runs one group-long track beside the devices. Only the driver ground taps the substrate, so the NMOS bodies of the pre-drivers and tap
 buffers sit on vssq. ``doc/slice_layout.png`` shows the layout (``make layout-plot``).
 
-.. list-table:: Drawn slice (``make layout`` and ``signoff run signoff/slice.toml``)
+.. list-table:: Drawn slice (``make layout`` and ``signoff run signoff/slice.toml`` in the ``make check`` run by hand of ea1aec1's design)
    :header-rows: 1
 
    * - Figure
      - Value
      - Limit
    * - Size
-     - 528.8 x 173.3 µm, 91662 µm² in LVS's count
+     - 528.8 x 212.9 µm, 112603 µm² in LVS's count
      - 
    * - DRC, kit's KLayout deck
      - no violation
@@ -1547,10 +1678,13 @@ buffers sit on vssq. ``doc/slice_layout.png`` shows the layout (``make layout-pl
      - 235 devices and 59 ports match (each pre-driver lost its six decode devices, and 17 ``preen`` pins were added)
      - match
    * - Pad bus, farthest rsil head to the bondpad
-     - 0.477 Ω
+     - 0.290 Ω
      - 0.5 Ω
+   * - One rsil head's stack, in series with its own unit (not simulated)
+     - 12.3 Ω, 0.9% of a unit
+     - 13 Ω
    * - vddq / vssq rail, port to farthest column
-     - 0.412 / 0.428 Ω
+     - 0.489 / 0.428 Ω
      - 0.5 Ω
    * - vdd / vss rail, port to farthest column
      - 0.427 / 0.460 Ω
@@ -1559,17 +1693,20 @@ buffers sit on vssq. ``doc/slice_layout.png`` shows the layout (``make layout-pl
      - 33.2 / 25.2 / 7.2 Ω
      - 
    * - Extracted wiring capacitance, all nets
-     - 6569 fF
+     - 5801 fF
      - 
    * - Pad net's own wiring
-     - 337 fF
+     - 176 fF
      - 
+   * - Die-pad capacitance, every group off, tt / slow / fast
+     - 1173 / 1221 / 1125 fF
+     - 0.8 pF plan budget
 
 The resistances come from the drawn metal and the kit's sheet and via values, and the script fails
-when the bus or a rail exceeds 0.5 Ω. ``layout/extract.py`` makes the extraction that every bench
+when the bus or a rail exceeds 0.5 Ω, or a head's stack 13 Ω. ``layout/extract.py`` makes the extraction that every bench
 simulates. Magic extracts the flattened slice with capacitance only. The script takes out what
 Magic made of the ESD cells and places the kit's ``diodevdd_2kv`` and ``diodevss_2kv`` on the nets that
-their pins reach. It merges parallel transistors (2639 to 347 devices) and gives parallel rsil of one
+their pins reach. It merges parallel transistors (3307 devices from Magic to 235 in all) and gives parallel rsil of one
 size a count. Nets that only capacitors reach (the rsil bodies) are replaced by the equal mesh of
 capacitors between their neighbours. Each capacitor keeps its typical value and takes the kit's
 capacitance corner factor as its multiplier (``m={cap_cpara}``), so the wiring is 0.9, 1.0 and 1.1
@@ -1582,7 +1719,7 @@ A planted layout fault (``tests/faults/layout_rsil_half.patch``) draws the quart
 half its length, and LVS catches it. The two planted circuit faults carry their bug in the schematic
 and the layout script alike, rebuild the layout, and are caught by the rows they aim at.
 
-.. list-table:: Schematic slice (before it was drawn, with estimated wires) beside the extracted slice of this release
+.. list-table:: Schematic slice (before it was drawn, with estimated wires) beside the first extracted slice, both with the segment before its rework
    :header-rows: 1
 
    * - Figure
@@ -1609,7 +1746,7 @@ and the layout script alike, rebuild the layout, and are caught by the rows they
      - 1.3 / 6.4%, 3.3 / 2.6%
      - 0.3 / 5.7%, 6.5 / 5.4%
      - 2.1 / 4.7%, 2.7 / 1.3%
-   * - Return loss, two slices
+   * - Return loss, two slices, no taps and no DC load on the pads, sweep ending at 1.19 GHz (a run of equal bits missed 12 dB)
      - 15.34 / 12.98 dB
      - 15.51 / 13.39 dB
      - 15.15 / 12.68 dB
@@ -1961,10 +2098,10 @@ from the lane without them.
 Area
 ----
 
-The drawn slice measures 528.8 by 173.3 µm (91662 µm² in LVS's count), and a lane holds two. The
+The drawn slice measures 528.8 by 212.9 µm (112603 µm² in LVS's count), and a lane holds two. The
 drawn serializer with its clock buffers, clock delay and retiming cell measures 195.2 by 73.2 µm
 (14298 µm²). The routed logic's die is 182645 µm² (its standard cells 71177 µm², CI run of 3c10aec).
 The enable drivers, decaps, replicas and comparator front end are not drawn, so the lane's whole
-area is not given. The two slices, the serializer and the logic's die together take 380267 µm². The enable
+area is not given. The two slices, the serializer and the logic's die together take 422149 µm². The enable
 drivers hold 1,203 MOS lines with about 6,264 µm of gate width (a count from the schematic, not an
 area).

@@ -9,15 +9,18 @@ Driver
 Die-pad capacitance of 1.06 pF
    The first unit had its rsil at 60% of R_unit and equal outer and inner devices. A disabled unit
    loaded the pad with 12.4 fF (6.75 fF of inner drain, 5.4 fF of rsil), and the half and quarter
-   cells added more because their rsil is two and four times as long. The rsil now takes 45% of the
-   unit and the outer devices are twice as wide as the inner ones, so a unit loads the pad with
-   8.3 fF and the die pad is 755 to 792 fF over the corners. The cost is more sigb gate per unit and
-   a less linear unit away from mid-swing (about -14% at 0.3 V and +25% at 0.9 V at tt).
+   cells added more because their rsil is two and four times as long. The rsil then took 45% of the
+   unit with outer devices twice as wide as the inner ones, so a unit loaded the pad with 8.3 fF
+   and the die pad was 755 to 792 fF over the corners, at the cost of a less linear unit away from
+   mid-swing (about -14% at 0.3 V and +25% at 0.9 V at tt). That unit failed the return loss in a
+   run of equal bits (below).
 
 Narrow fingers in the quarter cell
    A quarter cell with exactly a quarter of the unit's NMOS width gave 6.5% too little current,
    because narrow fingers lose current. Its NMOS devices (and the half cell's) were widened until
-   the quarter cell lands within +2% (pull-up) and +5% (pull-down) of a quarter unit at tt.
+   the quarter cell landed within +2% (pull-up) and +5% (pull-down) of a quarter unit at tt. The
+   reworked half and quarter cells, on the unit's resistor, are sized by simulation of the three
+   cells at mid-swing, since their narrow enables lose even more.
 
 Weak pre-driver
    The first pre-driver gave 53 ps sigb edges. Its last two stages were raised to 2u/4u and
@@ -64,7 +67,8 @@ Segment rsil heads against the kit's contact rating
    segment rsil would hold two contacts at the same resistance with 52.41 µm units, but its
    capacitance, 1.44 times larger, would add about 0.17 pF to a die pad that already carries
    1.27 pF, where the return loss keeps only 0.7 dB above its row at fast. The segments stay at
-   0.5 µm, because the DC rule is met without the change.
+   0.5 µm, because the DC rule is met without the change. These currents were read on the 41 µm
+   unit of the same resistance, and ``make current-density`` has not been run on the 60 µm one.
 
 Pads rising 13 to 28 ps before they fall
    In the pre-driver's first stage the single 1 µm PMOS pulled up more slowly than the 1.2 µm NMOS
@@ -900,9 +904,11 @@ Die pad of 1.6 pF on the extracted slice
    one drain strap away from the vddq band, and the pad bus is 16 µm wide. The drain nets hold
    286 fF and the die pad is 1261 to 1275 fF over the corners, which gives 12.7 to 13.4 dB. A
    narrower strap under a wider top-metal bus was tried and gave back what it saved. The pad net
-   still holds about 330 fF, most of it on the edges of the strap over the rsil heads, so the plan's
-   0.8 pF is not met. The fallback of the plan (one pool of about 48 units with per-group tap select)
-   is not drawn.
+   still held about 330 fF, most of it on the edges of the strap over the rsil heads, so the plan's
+   0.8 pF was not met. The strap has since given way to a stack on each head (the return-loss note
+   below), and the pad net holds 176 fF, but the longer unit resistor keeps the die pad at 1125 to
+   1221 fF. The fallback of the plan (one pool of about 48 units with per-group tap select) is not
+   drawn.
 
 Pre-driver last stages as wide as the segment
    Each unit's pre-driver ended in a 12.8/6.4 µm inverter, about a unit's segment gate, so its own
@@ -967,6 +973,33 @@ Return loss of 9.6 dB in a run of equal bits
 
    The impedance is the differential one at 10 MHz. The cause is the unit's split: the MOS stack
    carried 55% of the 1.3 kΩ unit and the rsil 45%.
+
+   The unit's rsil now takes 62% of the 1.34 kΩ unit at mid-swing (60 µm in place of 41 µm), and
+   its data devices are three times as wide (XP1 32.4 µm, XN1 12.6 µm), so that the unchanged
+   enables carry most of the stack's share. The half and quarter cells take the unit's 60 µm
+   resistor and weaker stacks, because resistors of two and four times the unit's length held two
+   and four times its capacitance. The longer resistors are paid for on the pad's wiring: the strap
+   of every metal along the resistor heads and the TopMetal1 bus under the TopMetal2 bus are gone,
+   each head reaches the bus through a stack of its own, two cuts square up to Metal4, and the vddq
+   rail is open on every metal where a drain vertical crosses it. The least state is the run at the
+   trained post tap at every corner, 12.25, 12.69 and 12.15 dB at tt, slow and fast (blocks bench
+   in ``make check`` by hand on the design of ea1aec1), with 116.5, 115.8 and 114.7 Ω at 10 MHz. Three
+   attempts came first, each read with the codes of a DC sweep and w_post 44:
+
+   * The unit alone, with full-width head stacks: 12.03, 12.47 and 11.85 dB.
+   * A post-bank unit with 75% of rsil (72.5 µm) gave 109 Ω in a run, but the taller resistor band
+     it needs added about 60 fF of drain wiring to every other unit: 12.12, 12.72 and 11.86 dB. A
+     post unit with wider enables on the unit's 60 µm resistor read 114 Ω and 11.94 dB at tt. Both
+     were dropped. A unit resistor of 54 or 64 µm gave no more at fast (12.01 and 11.95 dB).
+   * The half and quarter cells on the unit's resistor: 12.11, 12.59 and 12.01 dB, and with the
+     narrower head stacks 12.23, 12.73 and 12.12 dB.
+
+   The cost is on the core pair and the pre-drivers, whose load is the wider data gate: the lane at
+   tt spends 9.81 pJ a bit (pre-drivers and tap buffers 3.28 pJ, 2.37 pJ before), the 1.25 GHz
+   clock's duty-cycle error at the final mux2 is 22.7 ps at slow (11.2 ps before) with 13.9 mV of
+   core droop, and the pads rise 10.2 ps before they fall at tt. The larger rsil share also widens
+   each process's code range, 93 to 131 at tt from -40 to 125 °C (94 to 121 before). A head stack
+   adds 12.3 Ω in series with its own unit (0.9%), which neither the extraction nor the replicas carry.
 
 Merged rsil 1.9% high
    The extraction first merged parallel rsil by adding their widths. The kit's rsil widens every

@@ -57,10 +57,11 @@ Plan review
      - Costs return-loss margin
      - Re-budgeted at 0.8 pF with disabled groups counted in full. The fallback is a pool of about 48
        units with per-group tap select.
-     - The blocks bench prints the die-pad capacitance and the return loss of two slices with the
-       channel's 200 fF. On the extracted slice they are 1268, 1275 and 1261 fF and 12.97, 13.39 and
-       12.68 dB at tt, slow and fast, so the 12 dB row is met and the plan's 0.8 pF and 14 dB are not.
-       The fallback pool is not drawn, and the miss is pending as ``die_pad``.
+     - The slice bench prints the die-pad capacitance and the blocks bench the return loss of two
+       slices with the channel's 200 fF in each state of the data. On the extracted slice they are
+       1173, 1221 and 1125 fF and, in the least state, 12.25, 12.69 and 12.15 dB at tt, slow and fast,
+       so the 12 dB row is met and the plan's 0.8 pF and 14 dB are not. The fallback pool is not drawn,
+       and the miss is pending as ``die_pad``.
    * - D5
      - A self-synchronising PRBS7 checker reads an all-zero stream as error-free, so a dead link passes
        the wake row, and a generator stuck at zero passes the lane on 127 zeros.
@@ -655,3 +656,8 @@ lines and is not built yet (``review_K4`` in ``signoff/pending``).
        of its own; the serializer with matched rails holds 1.2 pJ.
      - Missed and listed: ``energy_budget`` and ``serializer_energy`` in ``signoff/pending``, with the
        serializer at 1.702 pJ in the lane at tt.
+   * - K6
+     - A run of equal bits at the trained post tap read 9.6 to 10.1 dB of return loss.
+     - Breaks ``return_loss``
+     - The rsil takes 62% of the unit, with wider data devices and lighter pad wiring.
+     - Built. The least state reads 12.15 dB, at fast.

@@ -9,7 +9,9 @@ for 1.2 V ±5% and -40 to 125 °C. The lane is half-rate: logic in the word doma
 The output stage follows the adjustable-drain-impedance technique (Design of a transmitter with
 adjustable drain impedance in 0.6 µm technology, section 3). Each segment is a stacked inverter whose
 outer devices carry the data and whose inner devices enable the pull-up and the pull-down on their own,
-with one rsil resistor between the inner drains and the pad.
+with one rsil resistor between the inner drains and the pad. The rsil takes 62% of the 1.34 kΩ unit
+at mid-swing, so that the unit stays near its large-signal resistance while the post tap pulls
+against the main tap.
 
 ```
  bench clocks 1.25G / 625M / 312.5M        driver supply pair vddq/vssq          channel (bench)
@@ -42,8 +44,8 @@ replicas and comparator front end) are not drawn and stay schematics with estima
 The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) sets these figures beside the schematic
 ones from before each block was drawn.
 
-The lane figures come from the `lane` bench in a `signoff run signoff/buckle_tx.toml` by hand of
-commit 4b662e0 (at each corner; `signoff sim signoff/buckle_tx.toml lane` runs the same bench). At each corner the lane bench first
+The lane figures come from the `lane` bench in the `signoff run signoff/buckle_tx.toml` of the
+`make check` run by hand of ea1aec1's design (at each corner; `signoff sim signoff/buckle_tx.toml lane` runs the same bench). At each corner the lane bench first
 calibrates the codes on the replicas (transistor runs of the replicas and the comparator front end,
 then the RTL's search in Icarus on that table), trains the FFE taps on the model of that corner's
 driver, and lets the RTL hold the codes through 32 idle word clocks and wake. The transistor lane
@@ -58,22 +60,22 @@ transient. The corners are tt (1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and f
 | Figure (extracted slice and serializer) | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | PRBS7 errors at the far end, of 127 counted bits | 0 | 0 | 0 | 0 (`prbs_tt`, `prbs`) |
-| Far-end eye height | 280.9 mV | 260.7 mV | 299.4 mV | 40 mV at slow (`eye_height`) |
-| Far-end eye width | 0.836 UI | 0.803 UI | 0.852 UI | 0.35 UI at slow (`eye_width`) |
-| Energy per bit (mux tree, clocks, enable drivers, pre-drivers, driver) | 8.58 pJ | 8.49 pJ | 9.21 pJ | 12 pJ at tt (`energy`); stretch 8 pJ at tt (`energy_stretch`), missed |
-| Energy per bit, driver / pre-drivers and tap buffers / serializer with its clock buffers and retiming cell / enable drivers | 4.50 / 2.37 / 1.70 / 0.001 pJ | 4.11 / 2.84 / 1.55 / 0.001 pJ | 4.96 / 2.35 / 1.87 / 0.001 pJ | plan: 4.4 / 1.2 / 1.2 pJ at tt |
-| Calibrated codes N_pu / N_pd (quarter units) | 105 / 107 | 150 / 155 | 73 / 81 | |
-| FFE registers w_pre / w_post (128ths), trained on the model | 0 / 46 | 0 / 46 | 0 / 44 | |
-| Model's deterministic eye of the same bits, timed by the run's duty-cycle error and skew | 272.3 mV, 0.876 UI | 251.6 mV, 0.859 UI | 289.7 mV, 0.869 UI | |
-| Model error against the transistor eye, height / width | 3.1% / 4.8% | 3.5% / 7.0% | 3.2% / 2.0% | 20% (`model_height`, `model_width`) |
-| Differential pad voltage in idle, before wake | 0.235 mV | 0.149 mV | 0.000 mV | |
+| Far-end eye height | 272.2 mV | 242.3 mV | 287.0 mV | 40 mV at slow (`eye_height`) |
+| Far-end eye width | 0.825 UI | 0.770 UI | 0.832 UI | 0.35 UI at slow (`eye_width`) |
+| Energy per bit (mux tree, clocks, enable drivers, pre-drivers, driver) | 9.81 pJ | 10.12 pJ | 10.11 pJ | 12 pJ at tt (`energy`); stretch 8 pJ at tt (`energy_stretch`), missed |
+| Energy per bit, driver / pre-drivers and tap buffers / serializer with its clock buffers and retiming cell / enable drivers | 4.83 / 3.28 / 1.70 / 0.001 pJ | 4.55 / 4.04 / 1.54 / 0.001 pJ | 5.24 / 2.98 / 1.87 / 0.001 pJ | plan: 4.4 / 1.2 / 1.2 pJ at tt |
+| Calibrated codes N_pu / N_pd (quarter units) | 108 / 109 | 156 / 159 | 75 / 81 | |
+| FFE registers w_pre / w_post (128ths), trained on the model | 0 / 44 | 0 / 45 | 0 / 43 | |
+| Model's deterministic eye of the same bits, timed by the run's duty-cycle error and skew | 265.1 mV, 0.873 UI | 242.8 mV, 0.834 UI | 282.7 mV, 0.872 UI | |
+| Model error against the transistor eye, height / width | 2.6% / 5.8% | 0.2% / 8.3% | 1.5% / 4.9% | 20% (`model_height`, `model_width`) |
+| Differential pad voltage in idle, before wake | 0.250 mV | 0.157 mV | 0.363 mV | |
 | First far-end bit that stays error-free after wake | 19 | 19 | 20 | before the driver turns on at bit 40 |
-| Worst supply droop, core pair | 9.2 mV | 10.7 mV | 9.3 mV | 20 mV plan budget |
-| Worst supply droop, driver pair | 13.0 mV | 12.0 mV | 14.7 mV | 20 mV plan budget |
-| P to N skew at the pads | 0.35 ps | 0.67 ps | 0.55 ps | 10 ps plan budget |
-| Pads rise later than they fall by (negative: earlier) | -6.7 ps | -7.6 ps | -3.0 ps | 10 ps plan budget |
-| Duty-cycle error of the 1.25 GHz clock at the final mux2 | 8.6 ps | 11.2 ps | 6.5 ps | 10 ps plan budget, missed at slow |
-| CPU of the transistor lane | 4.47 s a bit | 3.92 s a bit | 5.10 s a bit | 3 s a bit plan budget |
+| Worst supply droop, core pair | 11.9 mV | 13.9 mV | 10.8 mV | 20 mV plan budget |
+| Worst supply droop, driver pair | 12.0 mV | 13.9 mV | 13.2 mV | 20 mV plan budget |
+| P to N skew at the pads | 0.71 ps | 0.71 ps | 0.15 ps | 10 ps plan budget |
+| Pads rise later than they fall by (negative: earlier) | -10.2 ps | -5.8 ps | -4.1 ps | 10 ps plan budget, missed at tt |
+| Duty-cycle error of the 1.25 GHz clock at the final mux2 | 9.7 ps | 22.7 ps | 8.1 ps | 10 ps plan budget, missed at slow |
+| CPU of the transistor lane | 2.40 s a bit | 2.38 s a bit | 2.57 s a bit | 3 s a bit plan budget |
 
 The lane switches `clk_en` at the routed logic's latest arrival after its word clock edge, and the
 other pins at the enables' latest arrival, read from the flow's slow report (2.73 and 2.67 ns), straight from
@@ -91,11 +93,14 @@ its own copies of the level netlists. The extracted serializer is flat, so its c
 longer split out (0.38 pJ at tt of the schematic serializer's 0.96 pJ in the run of 3c10aec). The
 split adds up to the total within 0.4%.
 
-The energy row's 12 pJ is met at every corner. The stretch row's 8 pJ at tt is missed: 8.58 pJ at
-tt, and 9.21 pJ at fast, where the driver's current is highest. The plan's 6.8 pJ line is missed
-too, mostly by the pre-drivers and tap buffers (2.37 pJ against their 1.2 pJ, work of its own that is
-not started) and by the drawn serializer (1.70 pJ against 1.2 pJ, of which the drawn wire costs
-about 0.62 pJ); both stand in `signoff/pending` (`energy_budget`, `serializer_energy`).
+The energy row's 12 pJ is met at every corner. The stretch row's 8 pJ at tt is missed: 9.81 pJ at
+tt. The plan's 6.8 pJ line is missed too, mostly by the pre-drivers and tap buffers (3.28 pJ against
+their 1.2 pJ, work of its own that is not started), whose load grew with the segment's three times
+wider data devices, and by the drawn serializer (1.70 pJ against 1.2 pJ, of which the drawn wire
+costs about 0.62 pJ); both stand in `signoff/pending` (`energy_budget`, `serializer_energy`). The
+wider data gates also draw more current from the core pair, whose droop moves the 1.25 GHz clock:
+its duty-cycle error at slow rose from 11.2 to 22.7 ps, and the pads rise 10.2 ps before they fall
+at tt (`serializer_clock`, `pad_edges`).
 
 The model's deterministic eye takes the run's own duty-cycle error and P to N skew: alternate bits
 last half a UI plus and minus the measured duty-cycle error, and the two pads' halves of the swing lie
@@ -103,35 +108,47 @@ the measured skew apart. Without them the model read 0.884 UI at slow, 10.0% wid
 transistor eye (lane runs by hand on ef3a5f8's serializer). No factor is fitted. The serializer bench
 reads the skew as the largest over every output edge, and the lane as the mean delay of padp's
 crossings against padn's, which the lane's output states. The lane reads the duty-cycle error on its
-own core pair with its droop, 11.2 ps at slow against the serializer bench's 8.0 ps
+own core pair with its droop, 22.7 ps at slow against the serializer bench's 8.0 ps
 (`serializer_clock` in `signoff/pending`).
 
-The other benches give these figures at each corner, from the same `signoff run` by hand of
-4b662e0. The zcal, blocks and transitions benches do not simulate the serializer, except the
+The other benches give these figures at each corner, from the same `make check` run by hand of
+ea1aec1's design. The zcal, blocks and transitions benches do not simulate the serializer, except the
 transitions bench's clock-gate sweep, which takes its drawn clock loads, and the blocks bench's idle
 power, which takes the drawn serializer in idle:
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Pull-up impedance after calibration under the lane's supply noise, 8 mismatch samples (`zcal`) | 48.89 to 50.67 Ω | 49.68 to 50.73 Ω | 48.45 to 51.16 Ω | 45 to 55 Ω (`zout_pu`) |
-| Pull-down impedance after calibration under the lane's supply noise, 8 mismatch samples (`zcal`) | 49.47 to 51.79 Ω | 50.30 to 51.67 Ω | 49.07 to 52.87 Ω | 45 to 55 Ω (`zout_pd`) |
+| Pull-up impedance after calibration under the lane's supply noise, 8 mismatch samples (`zcal`) | 49.56 to 51.45 Ω | 49.63 to 50.59 Ω | 48.70 to 51.07 Ω | 45 to 55 Ω (`zout_pu`) |
+| Pull-down impedance after calibration under the lane's supply noise, 8 mismatch samples (`zcal`) | 49.10 to 51.05 Ω | 49.44 to 50.76 Ω | 48.33 to 51.49 Ω | 45 to 55 Ω (`zout_pd`) |
 | PRBS7 errors while the codes step across each process's own main and post carries at the temperatures where tracking reaches them, with tap writes and a search's decisions, through the enable drivers and two extracted slices (`transitions`) | 0 of 226 | 0 of 226 | 0 of 226 | 0 in at least 127 (`code_step_errors`, `code_step_bits`) |
-| Worst far-end sample from the slicing level over those events (`transitions`) | 125.0 mV | 131.6 mV | 144.7 mV | 20 mV (`code_step_margin`) |
-| Clock gate switches with a runt, a missing or an extra pulse, `clk_en` swept across the retiming cell's sampling edge (`transitions`) | 0 of 38 | 0 of 38 | 0 of 38 | 0 (`clock_gate_errors`) |
-| De-emphasis range, first w_post at or over 8 dB with the 128ths map at the calibrated codes (`blocks`) | 8.12 dB | 8.10 dB | 8.35 dB | 8 dB (`deemph_range`) |
-| Largest de-emphasis step up to it (`blocks`) | 0.75 dB | 0.60 dB | 1.01 dB | 1.5 dB (`deemph_step`) |
-| De-emphasis reach, every step up to it within 1.5 dB (`blocks`) | 17.96 dB | 13.64 dB (the bank's top) | 14.56 dB | |
-| Differential return loss to 1.25 GHz, two extracted slices (`blocks`) | 12.98 dB | 13.12 dB | 12.99 dB | 12 dB (`return_loss`) |
-| The same with the codes of a DC sweep (`slice` of `signoff/slice.toml`, a run by hand of the corner-following wiring) | 12.93 dB | 13.09 dB | 12.99 dB | 12 dB (`slice_return_loss`) |
-| Die-pad capacitance, every group off (`slice` of `signoff/slice.toml`, the same run) | 1268 fF | 1337 fF | 1199 fF | 0.8 pF plan budget |
-| Idle power of the transistor lane with the enable drivers and the zcal front end, and the routed logic (`blocks`): core pair, driver pair, routed logic | 0.311 mW: 0.136, 0.007, 0.168 mW (0.572 mW before the 1.25 GHz domain stopped in idle) | not run | not run | 0.5 mW at tt (`idle_power`) |
+| Worst far-end sample from the slicing level over those events (`transitions`) | 118.6 mV | 125.3 mV | 134.3 mV | 20 mV (`code_step_margin`) |
+| Clock gate switches with a runt, a missing or an extra pulse, `clk_en` swept across the retiming cell's sampling edge (`transitions`, schematic cells; the drawn cell fails to stop at slow, see Clock gate) | 0 of 38 | 0 of 38 | 0 of 38 | 0 (`clock_gate_errors`) |
+| De-emphasis range, first w_post at or over 8 dB with the 128ths map at the calibrated codes (`blocks`) | 8.20 dB at 40 | 8.11 dB at 40 | 8.54 dB at 40 | 8 dB (`deemph_range`) |
+| Largest de-emphasis step up to it (`blocks`) | 0.76 dB | 0.49 dB | 1.13 dB | 1.5 dB (`deemph_step`) |
+| Differential return loss to 1.25 GHz, two extracted slices with 200 fF each, the least of the states below (`blocks`) | 12.25 dB | 12.69 dB | 12.15 dB | 12 dB (`return_loss`) |
+| of which a run of equal bits at the trained w_post (the least), and the pads' impedance at 10 MHz | 12.25 dB, 116.5 Ω | 12.69 dB, 115.8 Ω | 12.15 dB, 114.7 Ω | |
+| a run of equal bits at the range's w_post 40 | 12.34 dB, 115.4 Ω | 12.88 dB, 114.3 Ω | 12.20 dB, 114.5 Ω | |
+| a transition bit at the trained and at the range's w_post | 13.39 / 13.40 dB | 13.98 / 13.98 dB | 13.21 / 13.21 dB | |
+| no taps | 13.40 dB, 98.9 Ω | 13.99 dB, 98.6 Ω | 13.21 dB, 98.0 Ω | |
+| The same states with the codes of a DC sweep, at the w_post 40 whose nominal de-emphasis reaches 8 dB (`slice` of `signoff/slice.toml`): the least, a run of equal bits | 12.31 dB | 12.83 dB | 12.17 dB | 12 dB (`slice_return_loss`) |
+| Die-pad capacitance, every group off (`slice` of `signoff/slice.toml`, the same run) | 1173 fF | 1221 fF | 1125 fF | 0.8 pF plan budget |
+| Idle power of the transistor lane with the enable drivers and the zcal front end, and the routed logic (`blocks`) | 0.307 mW | not run | not run | 0.5 mW at tt (`idle_power`) |
 | The routed logic's share of it (OpenSTA, typical Liberty) | 0.168 mW | | | 0.05 mW plan budget |
-| Model's statistical eye at 14 dB, BER 1e-12 (`blocks`) | 245.1 mV, 0.828 UI | 229.0 mV, 0.832 UI | 264.3 mV, 0.828 UI | 40 mV, 0.35 UI (`model_eye_height`, `model_eye_width`) |
-| Model's statistical eye height at 16 dB, BER 1e-12 (`blocks`) | 198.3 mV | 185.7 mV | 210.4 mV | open, stretch (`eye16_height`) |
+| Model's statistical eye at 14 dB, BER 1e-12 (`blocks`) | 239.6 mV, 0.825 UI | 224.8 mV, 0.830 UI | 257.8 mV, 0.827 UI | 40 mV, 0.35 UI (`model_eye_height`, `model_eye_width`) |
+| Model's statistical eye height at 16 dB, BER 1e-12 (`blocks`) | 194.3 mV | 180.1 mV | 205.0 mV | open, stretch (`eye16_height`) |
 
-The die pad misses the plan's 0.8 pF: about 330 fF sits on the pad net's own strap and bus, and the
-drawn drain wiring adds about 290 fF, so the return loss is 12.9 to 13.1 dB against the plan's
-14 dB, with the row's 12 dB met. The idle power is simulated at tt, where its row is set. The model's eyes are estimates that
+The return loss is read on two extracted slices, each pad held at the DC level that the far-end
+termination gives it through 50 Ω to a common node behind chokes, with the channel's 200 fF on each
+pad, from 10 MHz to 1.25 GHz against 100 Ω, in each static state that the data puts the driver in:
+a run of equal bits, where the pre and post taps pull against the main tap, and a transition bit,
+where they agree, each at the trained taps and at the first w_post of the de-emphasis range, and
+with no taps. The row takes the least. A run is the least state at every corner, because the post
+bank's stacks then carry the most voltage and read the highest small-signal resistance. The die pad
+misses the plan's 0.8 pF: of its 1173 fF at tt the rsil bodies hold about 420 fF, the drain wiring
+250 fF and the pad net 176 fF (runs by hand on the extraction), so the return loss keeps 0.15 to
+0.7 dB above the row's 12 dB in a run, against the plan's 14 dB.
+
+The idle power is simulated at tt, where its row is set. The model's eyes are estimates that
 assume 1 ps rms random jitter and 1 mV rms noise at the receiver; the statistical eye is read at a
 BER of 1e-12 from the tap pulse responses of the corner's extracted driver, and proves no error rate.
 
@@ -146,17 +163,19 @@ gives `failures = 0` over 37 calibration cases, one whole scenario, a temperatur
 cases, `timeout_flagged = 1` for a reference outside the range, `reset_unknown_bits = 0`,
 `wake_word_clocks = 16` (limit 64) and `codes_lost = 0`. The ramp switches replica tables of the tt
 process from -40 to 125 °C and back while PRBS7 runs through its modelled lane: 16002 words with no
-error, 64 code steps, the codes on each table's target and the enables never all off. The idle cases
+error, 84 code steps, the codes on each table's target and the enables never all off. The idle cases
 enter idle in the middle of three pull-up and three pull-down searches, hold it past the watchdog and
 wake with no code lost and no flag. Tap writes while PRBS7 runs and 22 stepper cases (both carries
 both ways, the pull-down code alone, walks, and tap writes across the main carry and into a step)
-pass an enable monitor that saw 122 word changes and 110 code steps with no unmapped word, no group
+pass an enable monitor that saw 142 word changes and 130 code steps with no unmapped word, no group
 on without its pre-driver a word clock earlier and no `en_load` off a change.
 
 The drawn slice (`signoff run signoff/slice.toml`) passes the kit's KLayout DRC deck with no
 violation and matches its schematic in LVS (235 devices and 59 ports). It measures 528.8 by
-173.3 µm, 91662 µm² in LVS's count. Its pad bus is 0.477 Ω and its supply rails 0.41 to 0.46 Ω from
-port to farthest column, as `make layout` computes them from the drawn metal. `doc/slice_layout.png`
+212.9 µm, 112603 µm² in LVS's count. Its pad bus is 0.290 Ω and its supply rails 0.43 to 0.49 Ω from
+port to farthest column, as `make layout` computes them from the drawn metal. Each resistor head
+reaches the bus through a stack of its own, which adds 12.3 Ω in series with its unit (0.9%); the
+extraction holds capacitance only, so neither it nor the replicas carry that stack. `doc/slice_layout.png`
 shows it.
 
 The drawn serializer (`signoff run signoff/serializer.toml`) passes the same DRC deck and matches its
@@ -174,7 +193,8 @@ clock at the final mux2 (`serializer_dcd`, at most 10 ps), with no bit error; th
 design notes give how the serializer came there. `doc/serializer_layout.png` shows it.
 
 The plots are `doc/lane_eye_tt.png` and `doc/lane_eye_slow.png` (the far-end eyes of the extracted
-lane in the `signoff run` by hand of 4b662e0 named above, drawn by `buckle.eye.plot`), `doc/bathtub.png` (the model at tt,
+lane in lane runs by hand of ea1aec1's design, whose figures equal those of the `make check` run
+named above, drawn by `buckle.eye.plot`), `doc/bathtub.png` (the model at tt,
 `make bathtub`), `doc/training_trace.png` (one calibration on the model, `make trace-plot`),
 `doc/channel_loss.png`, `doc/slice_layout.png` and `doc/serializer_layout.png` (`make layout-plot`). The datasheet gives every
 figure with its run, met or not, with the serializer and driver benches, the d8 window, the
@@ -184,7 +204,9 @@ temperature drift and the crossed corners.
 
 The codes track temperature with the driver on. After the power-up calibration the logic searches
 on the replicas again every millisecond, starting from the codes it holds, and its code stepper moves
-both codes toward each result one quarter-unit at a time. A step, like a write of the tap registers
+both codes toward each result one quarter-unit at a time. The codes hold the impedance at the
+supply of the last search. A supply that moves afterwards moves the impedance with it until the
+next search. A step, like a write of the tap registers
 with the driver on, switches the enable word straight from one mapped word to the next. The logic
 turns on the pre-drivers of both words (`pre_en`) a word clock before the switch and keeps them on
 until a word clock after it, so every segment that turns on already has its gate following the data.
@@ -197,15 +219,19 @@ millisecond (the datasheet's running-power table).
 `make drift` calibrates at -40 °C at each process and then holds or tracks the codes (extracted
 slice, the datasheet has every figure). It also trains the taps at the corner's own temperature as
 the lane does, and writes each process's codes at -40, 27 and 125 °C and its taps into
-`bench/code_range.json`, which the `transitions` bench reads:
+`bench/code_range.json`, which the `transitions` bench reads (`make drift` by hand of ea1aec1's
+design):
 
 | Z_pu / Z_pd | tt | slow | fast |
 |---|---|---|---|
-| At -40 °C, where the codes were found | 50.14 / 50.44 Ω | 51.14 / 51.95 Ω | 50.08 / 50.40 Ω |
-| Held at 27 °C | 56.30 / 54.77 Ω | 56.48 / 54.80 Ω | 56.83 / 56.43 Ω |
-| Held at 125 °C | 64.48 / 65.12 Ω | 62.99 / 62.94 Ω | 66.19 / 68.69 Ω |
-| Tracked at 27 °C | 50.50 / 50.74 Ω | 50.64 / 51.17 Ω | 50.10 / 50.31 Ω |
-| Tracked at 125 °C | 50.30 / 50.97 Ω | 50.16 / 50.93 Ω | 50.04 / 50.36 Ω |
+| At -40 °C, where the codes were found | 50.17 / 49.62 Ω | 51.13 / 50.98 Ω | 50.09 / 49.55 Ω |
+| Held at 27 °C | 58.50 / 56.72 Ω | 58.93 / 56.60 Ω | 58.77 / 57.79 Ω |
+| Held at 125 °C | 70.23 / 70.14 Ω | 69.66 / 68.34 Ω | 71.12 / 72.29 Ω |
+| Tracked at 27 °C | 50.50 / 50.05 Ω | 50.62 / 50.34 Ω | 50.38 / 49.88 Ω |
+| Tracked at 125 °C | 50.05 / 50.01 Ω | 50.26 / 50.10 Ω | 50.22 / 50.32 Ω |
+
+Held codes drift by about 40% from -40 to 125 °C, because the rsil (3100 ppm/K) takes 62% of the
+unit.
 
 The `transitions` bench (`signoff sim signoff/buckle_tx.toml transitions` at each corner) steps the
 codes during traffic where each process can fail. `make drift` writes each process's calibrated codes
@@ -225,24 +251,23 @@ arrival. The bench also runs the enable drivers alone, with every pin at the ear
 the SDC allows (0.05 ns after the word clock edge), every pin at the latest (2.9 ns), and `en_load`
 and the enables at opposite ends both ways, and fails on any wrong, missing or extra crossing.
 
-| Figure (extracted slices, `transitions` bench in the `signoff run` by hand of 4b662e0) | tt | slow | fast | Limit |
+| Figure (extracted slices, `transitions` bench in the `make check` run by hand of ea1aec1's design) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Codes held from -40 to 125 °C, trained w_pre / w_post | 94 to 127, 0 / 46 | 119 to 155, 0 / 46 | 73 to 111, 0 / 44 | |
-| Main carry deck: step, main groups switched, temperature | 99 ↔ 100, 7, -18.8 °C | 149 ↔ 150, 6, 109.5 °C | 97 ↔ 98, 7, 87.5 °C | |
-| Its tap write across the main carry | w_post 46 ↔ 45 at 99 | 46 ↔ 47 at 150 | 44 ↔ 43 at 97 | |
-| Post carry deck: step, post + main groups switched, temperature | 108 ↔ 109, 3 + 2, 40.6 °C | 130 ↔ 131, 4 + 3, 9.5 °C | 90 ↔ 91, 5 + 3, 47.2 °C | |
-| Z_pu and Z_pd on the decks' codes at their temperatures | 49.08 to 51.45 Ω | 49.39 to 51.73 Ω | 46.92 to 53.31 Ω | 45 to 55 Ω |
+| Codes from -40 to 125 °C (pull-up, pull-down), trained w_pre / w_post | 93 to 131, 95 to 135, 0 / 44 | 112 to 156, 116 to 159, 0 / 45 | 75 to 107, 81 to 117, 0 / 43 | |
+| Main carry deck: step, temperature | 97 ↔ 98, -25.6 °C | 147 ↔ 148, 88.0 °C | 95 ↔ 96, 48.0 °C | |
+| Its tap write across the main carry | w_post 44 ↔ 43 at 97 | 45 ↔ 44 at 147 | 43 ↔ 44 at 96 | |
+| Post carry deck with a search's decisions: step, temperature | 113 ↔ 114, 47.0 °C | 133 ↔ 134, 36.2 °C | 92 ↔ 93, 34.0 °C | |
+| Z_pu and Z_pd on the decks' codes at their temperatures | 49.39 to 50.44 Ω | 49.91 to 50.68 Ω | 48.39 to 51.87 Ω | 45 to 55 Ω |
 | Far-end errors / bits counted, 14 events | 0 / 226 | 0 / 226 | 0 / 226 | 0 in at least 127 |
-| Worst sample from the slicing level | 125.0 mV | 131.6 mV | 144.7 mV | 20 mV (`code_step_margin`) |
-| Worst event: placement | main up at a run's exit | main up at a run's exit | main up at a run's exit | |
-| Spread of the switched inner gates at the slice ports | 17.6 ps | 18.0 ps | 12.1 ps | 40 ps plan line |
-| Driver pair droop, data alone / with the search | 14.5 / 30.2 mV | 12.5 / 28.7 mV | 15.4 / 30.8 mV | 20 mV plan line |
-| Enable drivers alone at the SDC's earliest and latest arrivals: wrong, missing or extra crossings, worst spread | 0, 11.3 ps | 0, 11.8 ps | 0, 8.5 ps | |
-| CPU: step decks, timing cases, clock gate, whole bench | 1064, 101, 194, 1374 s | 995, 90, 170, 1270 s | 1087, 101, 239, 1441 s | 1,500 s for three |
+| Worst sample from the slicing level | 118.6 mV | 125.3 mV | 134.3 mV | 20 mV (`code_step_margin`) |
+| Spread of the switched inner gates at the slice ports | 18.1 ps | 18.5 ps | 12.5 ps | 40 ps plan line |
+| Driver pair droop, data alone / with the search | 13.3 / 28.7 mV | 13.4 / 27.8 mV | 15.8 / 30.5 mV | 20 mV plan line |
+| Enable drivers alone at the SDC's earliest and latest arrivals: wrong, missing or extra crossings, worst spread | 0, 11.3 ps | 0, 10.7 ps | 0, 8.5 ps | |
+| CPU: step decks, timing cases, clock gate, whole bench | 499, 47, 90, 645 s | 465, 45, 80, 596 s | 485, 45, 97, 633 s | 1,500 s for three |
 
-The search on the replicas of the deck's own process and temperature finds 108 / 110 at tt,
-131 / 132 at slow and 86 / 95 at fast, against the tracked 107.2 / 109.8, 129.3 / 131.6 and
-85.9 / 95.1 that the bench reads from the table there. The search's pull-down decisions (PU-B against
+The search on the replicas of the deck's own process and temperature finds 113 / 114 at tt,
+134 / 134 at slow and 90 / 96 at fast, against the tracked 112.7 / 114.3, 133.3 / 133.6 and
+89.4 / 95.6 that the bench reads from the table there. The search's pull-down decisions (PU-B against
 PD, about 12 mA from vddq to vssq) set the droop, about 1 ns after `cal_en` rises, and leave the
 margin within 0.3 mV (133.9 mV with them at tt, 134.2 mV for the same deck without the front end,
 14.4 mV of droop, a run by hand of the bench on 3c10aec). The droop stands in `signoff/pending` (`decision_droop`). The signed-off decks do not read each event's
@@ -281,7 +306,11 @@ The logic's `clk_en` arrives 1.05 to 2.82 ns after its word clock edge, across r
 (`cells/en_retime.spice`) beside the clock buffers takes it on the rising edge of the free 312.5 MHz
 clock, to which the SDC times `clk_en`, and passes it through two flops on falling edges of the
 1.25 GHz clock, so the retimed enable moves a quarter period away from every closing latch. In idle
-the cell stops the whole 1.25 GHz domain. A gate latch, open only while the 1.25 GHz and 625 MHz
+the cell stops the whole 1.25 GHz domain, as the schematic cells show at every corner and the drawn
+serializer at tt. On the drawn serializer at slow, the retiming cell fails to pass a falling
+`clk_en`. Its gated 1.25 GHz clock pair does not swing fully under the drawn wire, so the gated clocks
+keep running in idle and after power-up. The driver still turns off in idle. Idle power is specified
+at tt. A gate latch, open only while the 1.25 GHz and 625 MHz
 clocks are both low, holds `en1g25` high until the low of `clk_en` has passed the last flop, and
 `en1g25` gates the cell's own 1.25 GHz flops and the clock delay in front of the 1.25 GHz clock
 buffer. The domain restarts two 1.25 GHz periods after the sampling edge, so the retimed enable
@@ -291,13 +320,13 @@ changes edge, into the retiming cell, the clock delay and the three clock buffer
 Each switch off and on must give exactly one clean stop or start on all six gated outputs and on
 the gated 1.25 GHz clocks of the cell and of the clock delay.
 
-| Figure (schematic cells with the extracted serializer's wire, the `transitions` bench's sweep in the `signoff run` by hand of 4b662e0) | tt | slow | fast |
+| Figure (schematic cells with the extracted serializer's wire, the `transitions` bench's sweep in the `make check` run by hand of ea1aec1's design) | tt | slow | fast |
 |---|---|---|---|
-| Switches with a runt, a missing or an extra pulse | 0 of 38 | 0 of 38 | 0 of 38 |
+| Switches with a runt, a missing or an extra pulse (schematic cells; the drawn cell fails at slow, above) | 0 of 38 | 0 of 38 | 0 of 38 |
 | Smallest distance from a retimed edge to a closing latch | 252.3 ps | 198.0 ps | 293.4 ps |
 | Smallest distance from an `en1g25` edge to a rising edge of the 1.25 GHz clock | 228.9 ps | 141.4 ps | 277.1 ps |
 | Latest retimed enable after the sampling edge | 2.95 ns | 3.00 ns | 2.91 ns |
-| CPU of the sweep | 194 s | 170 s | 239 s |
+| CPU of the sweep | 90 s | 80 s | 97 s |
 
 ### Running power
 
@@ -312,42 +341,41 @@ parts and the activities.
 
 ### CPU seconds of each bench
 
-From the `signoff run signoff/buckle_tx.toml` by hand of 4b662e0 on eight cores, while other runs
-by hand (one or two single-threaded ngspice) shared the machine. The lane's CPU varies by up to 25%
-with the load on the machine, and CPU seconds differ between machines by up to twice.
+From the `make check` run by hand of ea1aec1's design on eight cores, with the machine otherwise idle.
+The lane's CPU varies by up to 25% with the load on the machine, and CPU seconds differ between
+machines by up to twice: the lane benches of 4b662e0 took 1.7 to 2.0 times these seconds on the
+machine then shared with other runs.
 
 | Bench | tt | slow | fast | Plan line |
 |---|---|---|---|---|
-| `lane` (calibration, model, RTL and transistor lane) | 916 (4.47 s a bit) | 805 (3.92 s a bit) | 1035 (5.10 s a bit) | 2,200 s for three, 3 s a bit |
-| `zcal` under the lane's supply noise, each of 8 samples | 33 to 53 over the three corners, 1,013 for 24 | | | 1,200 s for 24 |
-| `blocks` (ngspice, plus the model's Python) | 222 | 125 | 119 | 700 s for three |
-| `transitions`, code steps, timing cases and the clock gate's sweep | 1374 | 1270 | 1441 | 1,500 s for three |
-| of which the two step decks (288 UI) | 1064 | 995 | 1087 | |
-| of which the enable drivers' timing cases | 101 | 90 | 101 | |
-| of which the clock gate's sweep | 194 | 170 | 239 | |
-| `logic` (no corner) | 15 | | | |
-| `flow` (no corner, reads the reports and runs OpenSTA's power) | 6 | | | |
+| `lane` (calibration, model, RTL and transistor lane) | 483 (2.40 s a bit) | 480 (2.38 s a bit) | 519 (2.57 s a bit) | 2,200 s for three, 3 s a bit |
+| `zcal` under the lane's supply noise, each of 8 samples | 18.7 to 22.3 over the three corners, 484 for 24 | | | 1,200 s for 24 |
+| `blocks` (ngspice, plus the model's Python) | 109 | 71 | 63 | 700 s for three |
+| `transitions`, code steps, timing cases and the clock gate's sweep | 645 | 596 | 633 | 1,500 s for three |
+| of which the two step decks (288 UI) | 499 | 465 | 485 | |
+| of which the enable drivers' timing cases | 47 | 45 | 45 | |
+| of which the clock gate's sweep | 90 | 80 | 97 | |
+| `logic` (no corner) | 7 | | | |
+| `flow` (no corner, reads the reports and runs OpenSTA's power) | 3 | | | |
 
 A whole `signoff run` also reruns the `blocks` bench at three corners for each of the two planted
 circuit faults after `make layout-slice`, the `logic` bench for each of the two planted logic
 faults, and LVS for the planted layout fault. The serializer's sign-off (`signoff/serializer.toml`)
 ran its two decks at tt, slow and fast in 350, 309 and 386 CPU s (by hand of ef3a5f8).
 
-The `bash .ci/run` run of 1083a30 in a fresh clone with an empty HOME took 39.3 minutes of wall time
-(2358 s) and 12,626 CPU s, as `make check` prints them, with the machine otherwise idle. It repeated
-every figure above to the printed digit (lane CPU 4.58, 4.07 and 5.09 s a bit). Both totals are over
-the plan's 30 minutes and 9,000 CPU s (`ci_cpu` in `signoff/pending`):
+That `make check` took 1133 s of wall time and 6,167 CPU s, as it prints them, within the plan's
+30 minutes and 9,000 CPU s:
 
 | Stage of `make check` | Wall | CPU |
 |---|---|---|
-| Tests, layout with the sign-off of `signoff/slice.toml`, `signoff/serializer.toml` and `signoff/zcal_front.toml`, and `make flow`, side by side | 719 s | 2,592 s |
-| `signoff run signoff/buckle_tx.toml` | 1639 s | 10,034 s |
+| Tests, layout with the sign-off of `signoff/slice.toml`, `signoff/serializer.toml` and `signoff/zcal_front.toml`, and `make flow`, side by side | 376 s | 1,279 s |
+| `signoff run signoff/buckle_tx.toml` | 757 s | 4,888 s |
 
 ### Open items
 
-In the `signoff run` by hand of 4b662e0 all 29 rows of `signoff/buckle_tx.toml` were met, with the
-drawn slice and serializer extracted, and the stretch row `energy_stretch` was missed (8.58 pJ at
-tt). `signoff run signoff/serializer.toml` by hand of ef3a5f8 met its three rows at every corner.
+In the `make check` run by hand of ea1aec1's design all 29 rows of `signoff/buckle_tx.toml` were
+met, with the drawn slice and serializer extracted, and the stretch row `energy_stretch` was missed
+(9.81 pJ at tt). `signoff/slice.toml` and `signoff/serializer.toml` were signed off in the same run.
 `signoff/zcal_front.toml` stays `SIGNOFF OPEN`, because the front end is not drawn yet.
 `signoff/pending` holds what is not met or not built, and CI prints it:
 
@@ -357,32 +385,34 @@ tt). `signoff run signoff/serializer.toml` by hand of ef3a5f8 met its three rows
 - `review_J3`, `review_J4` and `review_K4`: review cases whose tests are not built yet (the enable
   flops loaded at reset with a power-up deck that runs the clocks, carry decks that step each side at
   its own temperature, and the CPU split and cuts). `review_I4` comes with the drawn front end.
-- `die_pad`: 1.20 to 1.34 pF against the plan's 0.8 pF (the return-loss row is met).
-- `lane_cpu`: 3.9 to 5.1 CPU seconds a bit against the plan's 3 s a bit, with the enable drivers in
-  the lane.
+- `die_pad`: 1.13 to 1.22 pF against the plan's 0.8 pF, and 12.15 to 12.69 dB of return loss in the
+  least state against the plan's 14 dB (the row's 12 dB is met).
 - `idle_logic_budget`: the routed logic's 0.168 mW of idle power against the plan's 0.05 mW (the
-  idle row is met at 0.311 mW).
-- `serializer_clock`: the lane reads 11.2 ps of duty-cycle error of the 1.25 GHz clock at slow on its
+  idle row is met at 0.307 mW).
+- `serializer_clock`: the lane reads 22.7 ps of duty-cycle error of the 1.25 GHz clock at slow on its
   own core pair against the plan's 10 ps; the serializer bench reads at most 8.0 ps, and every P to N
   skew meets the plan.
-- `energy_budget` and `serializer_energy`: the lane at tt spends 8.58 pJ a bit against the plan's
+- `pad_edges`: the pads rise 10.2 ps before they fall at tt, against the plan's 10 ps.
+- `energy_budget` and `serializer_energy`: the lane at tt spends 9.81 pJ a bit against the plan's
   6.8 pJ, and the serializer with its clocks 1.70 pJ against 1.2 pJ (above).
 - `driver_edges`: the driver bench's edge measure reads a net of the schematic slice, so `make
   driver` and the crossed runs of it stop before the pad edges.
+- `supply_noise`: the zcal bench's replay of the lane's supply noise still describes the lanes
+  before the segment's rework, because `make supply-noise` stops in its description step on lanes
+  with the drawn serializer.
 - `traffic_decisions`: decisions taken under the lane's supply noise move the pull-up by 0.53 to
   0.58% in four of eight samples at fast, against the plan's 0.5% line (tt, slow and the pull-down
   are within it).
-- `decision_droop`: a tracking search's pull-down decisions droop the driver pair by 28.7 to
-  30.8 mV with the data, against the plan's 20 mV (12.5 to 15.4 mV without them), and cost at most
-  0.3 mV of far-end margin.
+- `decision_droop`: a tracking search's pull-down decisions droop the driver pair by 27.8 to
+  30.5 mV with the data, against the plan's 20 mV (13.3 to 15.8 mV without them).
 - `step_disturbance`: the disturbance of each event is not read on the present decks, which need
   a reference deck for each state; on the earlier decks the main carry's up steps disturbed the far
   end by up to 25.02 mV at tt and 27.2 mV at slow against the plan's 25 mV (runs by hand of `make
   transitions-full`).
-- `transitions_cpu` and `ci_cpu`: the transitions bench's 4,085 CPU s for three corners against the
-  plan's 1,500 s, and the CI run's wall time and CPU against the plan's 30 minutes and 9,000 CPU s.
+- `transitions_cpu`: the transitions bench's 1,874 CPU s for three corners against the plan's
+  1,500 s.
 
-Each of `die_pad`, `lane_cpu` and `idle_logic_budget` has three or more recorded attempts in
+Each of `die_pad` and `idle_logic_budget` has three or more recorded attempts in
 `doc/design_notes.rst`. The rows of the specification's own list are met.
 
 ## Getting started
