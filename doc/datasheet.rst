@@ -1515,7 +1515,7 @@ large-signal one when the post tap pulls against the main tap in a run of equal 
 quarter cells take the same 60 µm rsil with weaker stacks, so that they hang one unit's resistor on
 the pad and not two or four. At tt their resistance at mid-swing is 1.99 and 4.07 units on the
 pull-down and 2.00 and 4.00 on the pull-up, and over the corners 1.96 to 2.07 and 3.84 to 4.32 units
-(a deck of the three cells by hand). The post and pre banks use the same cells as the main bank.
+(a schematic deck of the three cells by hand). The post and pre banks use the same cells as the main bank.
 
 ``make driver CORNER=...`` finds the codes of one driver side with its pad from a DC sweep at
 mid-swing (not by calibration), measures the die-pad capacitance with every group disabled, works out

@@ -984,7 +984,7 @@ Return loss of 9.6 dB in a run of equal bits
    rail is open on every metal where a drain vertical crosses it. The least state is the run at the
    trained post tap at every corner, 12.25, 12.69 and 12.15 dB at tt, slow and fast (blocks bench
    in ``make check`` by hand on the design of ea1aec1), with 116.5, 115.8 and 114.7 Ω at 10 MHz. Three
-   attempts came first, each read with the codes of a DC sweep and w_post 44:
+   attempts came first, each read on two extracted slices with the codes of a DC sweep and w_post 44:
 
    * The unit alone, with full-width head stacks: 12.03, 12.47 and 11.85 dB.
    * A post-bank unit with 75% of rsil (72.5 µm) gave 109 Ω in a run, but the taller resistor band
