@@ -183,7 +183,7 @@ layout-slice:
 	mkdir -p $(LAYOUT_TMP)/slice
 	TMPDIR=$(LAYOUT_TMP)/slice KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/slice.py
 	$(PYTHON) layout/extract.py
-	$(PYTHON) -m pytest -q -p no:cacheprovider -m built -k slice tests/test_extract.py
+	$(PYTHON) -m pytest -q -p no:cacheprovider -m built -k slice tests/test_extract.py tests/test_layout.py
 
 # The serializer's extraction is capacitance only, and prints the wiring load of each gated clock
 layout-serializer:

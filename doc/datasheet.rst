@@ -1658,7 +1658,11 @@ need, and the bus passes the two ESD cells on its way to the bondpad. A strap of
 the heads and a TopMetal1 bus under the TopMetal2 one held about a third of the pad net's wiring
 and are not drawn. The vddq rail is open on every metal for 0.7 µm either side of each drain
 vertical, whose wiring it held a third of. Every supply has
-a via stack to Metal4 in each column under its own top-metal straps. Each bank spine is 1 µm of
+a via stack to Metal4 in each column under its own top-metal straps. The TopMetal1 straps lie 2 µm
+apart over each row; the TopMetal2 straps keep the kit's recommended 5 µm beside a line wider than
+5 µm over a run of more than 50 µm (TM2.bR), so the vssq and vddq ones sit 2.4 and 5.4 µm further
+from the row's edge than their TopMetal1 straps, the vddq one over the rsil's drain ends, and the vss
+one is 8.4 µm wide against 12 µm on TopMetal1. Each bank spine is 1 µm of
 Metal4, and each shared pre-driver net runs one group-long track beside the devices. Only the driver ground taps the substrate, so the NMOS bodies of the pre-drivers and tap
 buffers sit on vssq. ``doc/slice_layout.png`` shows the layout (``make layout-plot``).
 
@@ -1674,6 +1678,10 @@ buffers sit on vssq. ``doc/slice_layout.png`` shows the layout (``make layout-pl
    * - DRC, kit's KLayout deck
      - no violation
      - none
+   * - TopMetal2 space beside a line wider than 5 µm over a run of more than 50 µm (TM2.bR, read by
+       ``layout/rules.py``, because the kit deck's step reports no place on straps 2 µm apart)
+     - no place; the nearest TopMetal2 straps are 5.0 µm apart
+     - 5 µm
    * - LVS
      - 235 devices and 59 ports match (each pre-driver lost its six decode devices, and 17 ``preen`` pins were added)
      - match
@@ -1687,7 +1695,7 @@ buffers sit on vssq. ``doc/slice_layout.png`` shows the layout (``make layout-pl
      - 0.489 / 0.428 Ω
      - 0.5 Ω
    * - vdd / vss rail, port to farthest column
-     - 0.427 / 0.460 Ω
+     - 0.427 / 0.485 Ω
      - 0.5 Ω
    * - Bank spines main / post / pre (not simulated)
      - 33.2 / 25.2 / 7.2 Ω

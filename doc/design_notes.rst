@@ -892,7 +892,7 @@ Group multiplicity read two ways
 Pre-driver supplies of 24 Ω and bank spines of 170 Ω
    The first drawing fed the pre-drivers and tap buffers through 0.8 µm Metal1 and Metal2 rails
    over 437 µm, and ran each bank spine as a 0.2 µm Metal2 track up to 390 µm long. Every supply now
-   has a via stack to Metal4 in each column under its own top-metal straps (0.43 to 0.46 Ω from
+   has a via stack to Metal4 in each column under its own top-metal straps (0.43 to 0.49 Ω from
    the port to the farthest column), and each spine is 1.7 to 2 µm of Metal4 (13 to 19 Ω). The
    extraction holds capacitance only, so these resistances are computed by the layout script, and
    only the pad bus and the four supply rails are simulated, as series resistors at the ports.
@@ -1000,6 +1000,17 @@ Return loss of 9.6 dB in a run of equal bits
    core droop, and the pads rise 10.2 ps before they fall at tt. The larger rsil share also widens
    each process's code range, 93 to 131 at tt from -40 to 125 °C (94 to 121 before). A head stack
    adds 12.3 Ω in series with its own unit (0.9%), which neither the extraction nor the replicas carry.
+
+TopMetal2 straps 2 µm apart
+   The slice drew each supply's TopMetal2 strap on the same band as its TopMetal1 strap, so the four
+   straps of a row, 7.7 to 12 µm wide, lay 2 µm apart over 391 µm, six places under the kit's
+   recommended 5 µm beside a line wider than 5 µm over a run of more than 50 µm (TM2.bR). The kit
+   deck's TM2.bR step, which the sign-off's DRC runs, reported none of them. The TopMetal2 straps now
+   keep 5 µm: vssq and vddq keep their widths and move away from the row's edge, vddq over the rsil's
+   drain ends with 2.4 µm over its TopMetal1 strap for a row of TopVia2, and vss narrows to 8.4 µm
+   (its rail 0.485 Ω from 0.460 Ω; the vddq and vssq rails that the replicas carry are unchanged).
+   The extracted die pad rose by about 3 fF (1128 fF at fast, ``bench/blocks.py --slice`` by hand).
+   ``layout/rules.py`` reads the rule on the drawn slice in ``make layout-slice``.
 
 Merged rsil 1.9% high
    The extraction first merged parallel rsil by adding their widths. The kit's rsil widens every

@@ -227,8 +227,8 @@ CPU budget. A reading of these parts against each other found five more cases.
      - Impedance rows on silicon, and an uncatchable layout fault
      - The layout script computes the pad bus and rail resistance from its metal and holds it at or
        under 0.5 Ω; the benches put it in series with the slice's pad.
-     - Built. ``make layout`` prints the pad bus (0.477 Ω) and the vddq, vssq, vdd and vss rails (0.412,
-       0.428, 0.427 and 0.460 Ω) and fails over 0.5 Ω. The project's extraction puts them in series at
+     - Built. ``make layout`` prints the pad bus (0.290 Ω) and the vddq, vssq, vdd and vss rails (0.489,
+       0.428, 0.427 and 0.485 Ω) and fails over 0.5 Ω. The project's extraction puts them in series at
        the slice's ports, and the replicas carry the same values, which a test holds to the layout
        script's. The layout fault draws a segment's rsil at half length and LVS catches it.
    * - E5

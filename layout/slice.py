@@ -50,10 +50,14 @@ VDDQ_STACKS = [(4000, 9900)]
 # supply straps: Metal4 over the band, Metal5 reaching under the TopMetal1 and TopMetal2 strap
 VDD_METAL5 = (VDD_RAIL[0], 5000)
 VSS_METAL5 = (15500, VSS_RAIL[1])
-VDD_TOP_METAL = (VDD_RAIL[0], 5000)
-VSS_TOP_METAL = (7000, 19000)
-VSSQ_TOP_METAL = (21000, SEG + 22800)
-VDDQ_TOP_METAL = (SEG + 24800, SEG + 32700)
+# The TopMetal1 straps lie 2 um apart over the band. The TopMetal2 straps keep 5 um between them,
+# the kit's recommended space beside a line wider than 5 um over a run of more than 50 um (TM2.bR):
+# the vddq one rises over the resistors' drain ends, as wide as its TopMetal1 strap and over it by
+# 2.4 um for a row of TopVia2, the vssq one keeps its width, and the vss one takes the 4 um given up.
+VDD_TOP_METAL = (VDD_RAIL[0], 5000), (VDD_RAIL[0], 5000)
+VSS_TOP_METAL = (7000, 19000), (10000, 18400)
+VSSQ_TOP_METAL = (21000, SEG + 22800), (23400, SEG + 25200)
+VDDQ_TOP_METAL = (SEG + 24800, SEG + 32700), (SEG + 30200, SEG + 38100)
 SUPPLIES = {"vdd": (VDD_RAIL, VDD_METAL5, VDD_TOP_METAL, VDD_STACKS), "vss": (VSS_RAIL, VSS_METAL5, VSS_TOP_METAL, VSS_STACKS),
             "vssq": (VSSQ_RAIL, VSSQ_RAIL, VSSQ_TOP_METAL, VSSQ_STACKS), "vddq": (VDDQ_RAIL, VDDQ_RAIL, VDDQ_TOP_METAL, VDDQ_STACKS)}
 
@@ -473,7 +477,7 @@ def draw():
 
         # every supply on the thick metals: a stack to Metal4 in each slot, then Metal4 along the band,
         # Metal5 out under the strap and TopMetal1 and TopMetal2 over it, with cuts all along
-        for name, (band, plane, thick, spans) in SUPPLIES.items():
+        for name, (band, plane, (thick, upper), spans) in SUPPLIES.items():
             for x, width, kind, bank, group in row_entries:
                 for x1, x2 in (TAPBUF_STACKS if kind == "tapbuf" else spans):
                     y1, y2 = sorted((row.y(band[0]), row.y(band[1])))
@@ -481,10 +485,10 @@ def draw():
             row.box(M4, 0, band[0], ends[index], band[1])
             row.box(M5, 0, plane[0], ends[index], plane[1])
             row.box(TM1, 0, thick[0], ends[index], thick[1])
-            row.box(TM2, 0, thick[0], ends[index], thick[1])
+            row.box(TM2, 0, upper[0], ends[index], upper[1])
             for cut, (low, high), (size, space, margin) in ((V4, band, wires.CUT_RULES["Via4"]),
                                                             (TV1, (max(plane[0], thick[0]), min(plane[1], thick[1])), wires.CUT_RULES["TopVia1"]),
-                                                            (TV2, thick, wires.CUT_RULES["TopVia2"])):
+                                                            (TV2, (max(thick[0], upper[0]), min(thick[1], upper[1])), wires.CUT_RULES["TopVia2"])):
                 y1, y2 = sorted((row.y(low), row.y(high)))
                 d.array(cut, 0, y1, ends[index], y2, size, space, margin)
             d.label(TM1, name, ends[index] // 2, row.y((thick[0] + thick[1]) // 2))
@@ -596,11 +600,11 @@ def resistances(info, top):
     # each row's label at its middle, along the straps to the end slot, down the cuts drawn in that
     # slot and along the band to the slot's middle
     def supply(name):
-        band, _, thick, _ = SUPPLIES[name]
+        band, _, (thick, upper), _ = SUPPLIES[name]
         worst = 0
         for end, (x1, y1, x2, y2, _) in zip(info["ends"], info["columns"][name]):
             along = (end / 2 - SLOT / 2) / 1000
-            lateral = wires.parallel_ohm(*((layer, along, (thick[1] - thick[0]) / 1000) for layer in ("TopMetal1", "TopMetal2")))
+            lateral = wires.parallel_ohm(("TopMetal1", along, (thick[1] - thick[0]) / 1000), ("TopMetal2", along, (upper[1] - upper[0]) / 1000))
             column = db.Box(x1, y1, x2, y2)
             counts = [sum(1 for shape in top.shapes(top.layout().layer(*cut)).each_overlapping(column) if shape.bbox().inside(column))
                       for cut in CUTS[1:5]]

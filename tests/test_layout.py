@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from layout import wires
+from layout import rules, wires
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -141,3 +141,89 @@ def test_drawn_groups_match_the_driver_side():
     assert len(groups) == len(banks) == len(segments) == len(drives) == 17
     for index, bank, kind, count in groups:
         assert (banks[index], segments[index], drives[index]) == (bank, (kind, count), count), f"group {index}"
+
+
+def top_metal2(tmp_path, boxes, name="lines.gds"):
+    """A layout of TopMetal2 boxes (x1, y1, x2, y2 in um) in one top cell."""
+    import klayout.db as db
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("lines")
+    layer = layout.layer(*rules.TOP_METAL2)
+    for box in boxes:
+        top.shapes(layer).insert(db.Box(*(round(value * 1000) for value in box)))
+    path = tmp_path / name
+    layout.write(str(path))
+    return path
+
+
+def test_wide_line_rule_comes_from_the_kit():
+    assert rules.kit_rule() == (5000, 5000, 50000)
+
+
+def test_straps_two_um_apart_break_the_wide_line_space(tmp_path):
+    # the four straps of one row as they were drawn 2 um apart, 7.7, 12, 10 and 7.9 um wide
+    straps = [(0, -2.7, 391.4, 5.0), (0, 7.0, 391.4, 19.0), (0, 21.0, 391.4, 31.0), (0, 33.0, 391.4, 40.9)]
+    places, count = rules.wide_line_space(top_metal2(tmp_path, straps))
+    assert count == 4
+    assert [(x, y, gap, run) for x, y, gap, run in places] == [(195.7, 6.0, 2.0, 391.4), (195.7, 20.0, 2.0, 391.4),
+                                                               (195.7, 32.0, 2.0, 391.4)]
+
+
+def test_straps_five_um_apart_keep_the_wide_line_space(tmp_path):
+    straps = [(0, -2.7, 391.4, 5.0), (0, 10.0, 391.4, 18.4), (0, 23.4, 391.4, 33.4), (0, 38.4, 391.4, 46.3)]
+    assert rules.wide_line_space(top_metal2(tmp_path, straps)) == ([], 4)
+
+
+def test_a_space_just_under_the_rule_is_a_place(tmp_path):
+    assert len(rules.wide_line_space(top_metal2(tmp_path, [(0, 0, 100, 8), (0, 12.99, 100, 20)]))[0]) == 1
+    assert rules.wide_line_space(top_metal2(tmp_path, [(0, 0, 100, 8), (0, 13.0, 100, 20)]))[0] == []
+
+
+def test_a_run_must_be_longer_than_the_rule(tmp_path):
+    # the lines overlap along x by 50 um, then by 50.1 um
+    assert rules.wide_line_space(top_metal2(tmp_path, [(0, 0, 100, 8), (50, 10, 150, 18)]))[0] == []
+    places, _ = rules.wide_line_space(top_metal2(tmp_path, [(0, 0, 100, 8), (49.9, 10, 150, 18)]))
+    assert [(gap, run) for _, _, gap, run in places] == [(2.0, pytest.approx(50.1))]
+
+
+def test_one_wide_line_is_enough_in_either_order(tmp_path):
+    # a wide line beside a narrow one, below it and then above it, and vertical
+    for boxes in ([(0, 0, 100, 8), (0, 10, 100, 13)], [(0, 0, 100, 3), (0, 5, 100, 13)], [(0, 0, 3, 100), (5, 0, 13, 100)]):
+        places, _ = rules.wide_line_space(top_metal2(tmp_path, boxes))
+        assert [(gap, run) for _, _, gap, run in places] == [(2.0, 100.0)]
+
+
+def test_lines_no_wider_than_the_rule_are_free(tmp_path):
+    assert rules.wide_line_space(top_metal2(tmp_path, [(0, 0, 100, 5), (0, 7, 100, 12)]))[0] == []
+    assert len(rules.wide_line_space(top_metal2(tmp_path, [(0, 0, 100, 5.01), (0, 7.01, 100, 12)]))[0]) == 1
+
+
+def test_a_missing_or_garbled_layout_fails(tmp_path):
+    with pytest.raises(rules.RuleError, match="no such layout"):
+        rules.wide_line_space(tmp_path / "absent.gds")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_text("not a layout\n")
+    with pytest.raises(rules.RuleError, match="not a layout"):
+        rules.wide_line_space(garbled)
+
+
+def test_a_layout_without_top_metal2_fails_the_command(tmp_path, capsys):
+    import klayout.db as db
+    layout = db.Layout()
+    layout.create_cell("empty")
+    path = tmp_path / "empty.gds"
+    layout.write(str(path))
+    assert rules.main([str(path)]) == 1
+    assert rules.main([str(top_metal2(tmp_path, [(0, 0, 100, 8), (0, 13, 100, 20)]))]) == 0
+    assert rules.main([str(top_metal2(tmp_path, [(0, 0, 100, 8), (0, 10, 100, 20)]))]) == 1
+    assert "at (50.00, 9.00) um: 2.000 um apart over 100.0 um" in capsys.readouterr().out
+
+
+@pytest.mark.built
+def test_built_slice_keeps_the_wide_line_space_on_top_metal2():
+    path = ROOT / "build" / "layout" / "slice.gds"
+    assert path.exists(), f"{path} is not built; make layout-slice builds it and runs this test after it"
+    places, count = rules.wide_line_space(path)
+    assert count > 0
+    assert places == []

@@ -171,7 +171,11 @@ pass an enable monitor that saw 142 word changes and 130 code steps with no unma
 on without its pre-driver a word clock earlier and no `en_load` off a change.
 
 The drawn slice (`signoff run signoff/slice.toml`) passes the kit's KLayout DRC deck with no
-violation and matches its schematic in LVS (235 devices and 59 ports). It measures 528.8 by
+violation and matches its schematic in LVS (235 devices and 59 ports). The kit deck's step for the
+recommended space beside a wide TopMetal2 line (TM2.bR, 5 µm beside a line wider than 5 µm over a
+run of more than 50 µm) reports no place on TopMetal2 straps drawn 2 µm apart, so `layout/rules.py`
+reads that rule on the layer alone, and `make layout-slice` fails on any place it finds; the
+slice's nearest TopMetal2 straps are 5.0 µm apart. It measures 528.8 by
 212.9 µm, 112603 µm² in LVS's count. Its pad bus is 0.290 Ω and its supply rails 0.43 to 0.49 Ω from
 port to farthest column, as `make layout` computes them from the drawn metal. Each resistor head
 reaches the bus through a stack of its own, which adds 12.3 Ω in series with its unit (0.9%); the
