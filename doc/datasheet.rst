@@ -215,7 +215,8 @@ drivers and the two slices, in its own copies of the level netlists (``.probe`` 
 top-level instances). The serializer's part is its instance less its clock buffers, the driver's is
 the vddq pair, and the parts add up to the total within 0.4%. The far-end eyes in
 ``doc/lane_eye_tt.png`` and ``doc/lane_eye_slow.png`` are those of the extracted lane with the
-rebuilt serializer, from the ``signoff run`` by hand of 4b662e0 (the last table of this section).
+drawn serializer and the reworked segment, from the ``make check`` run by hand of 425e35b's design
+(the table of the reworked segment below).
 
 .. list-table:: Lane with the schematic serializer (CI run of 3c10aec) beside the drawn and extracted one (CI run of b8258f0), 127 bits counted in each run
    :header-rows: 1
@@ -357,7 +358,7 @@ apart. Without them the model read 0.884, 0.880 and 0.880 UI at slow, tt and fas
 as the mean delay of padp's crossings against padn's, the serializer bench as the largest over every
 output edge.
 
-.. list-table:: Lane with the reworked segment (``make check`` run by hand of ea1aec1's design, extracted slice and serializer, 127 bits counted in each run)
+.. list-table:: Lane with the reworked segment (``make check`` run by hand of 425e35b's design, extracted slice and serializer, 127 bits counted in each run)
    :header-rows: 1
 
    * - Figure
@@ -371,9 +372,9 @@ output edge.
      - 0
      - 0
    * - Far-end eye height / width
-     - 272.22 mV, 0.825 UI
-     - 242.33 mV, 0.770 UI
-     - 287.02 mV, 0.832 UI
+     - 272.12 mV, 0.823 UI
+     - 242.17 mV, 0.769 UI
+     - 286.88 mV, 0.832 UI
      - 40 mV, 0.35 UI at slow
    * - Differential eye height at the pads
      - 431.1 mV
@@ -386,34 +387,34 @@ output edge.
      - 75 / 81, 0 / 43
      -
    * - Model's eye, timed by the run's duty-cycle error and skew
-     - 265.10 mV, 0.873 UI
-     - 242.80 mV, 0.834 UI
-     - 282.67 mV, 0.872 UI
+     - 265.09 mV, 0.873 UI
+     - 242.73 mV, 0.834 UI
+     - 282.66 mV, 0.872 UI
      -
    * - Model error, height / width
-     - 2.62% / 5.81%
-     - 0.19% / 8.31%
-     - 1.51% / 4.89%
+     - 2.58% / 6.15%
+     - 0.23% / 8.37%
+     - 1.47% / 4.83%
      - 20%
    * - Energy per bit: whole, driver, pre-drivers and tap buffers, serializer with its clock buffers and retiming cell
-     - 9.808, 4.828, 3.282, 1.703 pJ
-     - 10.116, 4.548, 4.038, 1.544 pJ
-     - 10.112, 5.239, 2.979, 1.866 pJ
+     - 9.808, 4.829, 3.282, 1.703 pJ
+     - 10.117, 4.549, 4.037, 1.544 pJ
+     - 10.113, 5.240, 2.979, 1.865 pJ
      - 12 pJ at tt (stretch 8 pJ)
    * - Duty-cycle error of the 1.25 GHz clock at the final mux2, on the core pair
-     - 9.71 ps
-     - 22.73 ps
-     - 8.10 ps
+     - 9.74 ps
+     - 22.83 ps
+     - 7.78 ps
      - 10 ps plan budget
    * - P to N skew at the pads, and how much later they rise than fall
-     - 0.71 ps, -10.17 ps
-     - 0.71 ps, -5.75 ps
-     - 0.15 ps, -4.06 ps
+     - 0.69 ps, -10.14 ps
+     - 0.72 ps, -5.65 ps
+     - 0.18 ps, -3.84 ps
      - 10 ps plan budget
    * - Worst droop, core pair / driver pair
      - 11.90 / 12.01 mV
-     - 13.86 / 13.87 mV
-     - 10.84 / 13.19 mV
+     - 13.86 / 13.88 mV
+     - 10.84 / 13.18 mV
      - 20 mV plan budget
    * - Differential pad voltage in idle, first clean far-end bit after wake
      - 0.250 mV, 19
@@ -421,16 +422,20 @@ output edge.
      - 0.363 mV, 20
      -
    * - CPU of the transistor lane
-     - 2.40 s a bit
-     - 2.38 s a bit
-     - 2.57 s a bit
-     - 3 s a bit plan budget
+     - 2.87 s a bit
+     - 2.73 s a bit
+     - 3.30 s a bit
+     - 3 s a bit plan budget, missed at fast
 
 The segment's rsil now takes 62% of the unit, and its data devices are three times as wide (Driver).
 Against the run of 4b662e0 the pre-drivers spend 0.9 pJ a bit more at tt on the wider data gate, the
 core pair droops 2 to 3 mV more, and at slow the duty-cycle error of the 1.25 GHz clock doubled to
-22.73 ps and the eye narrowed from 0.803 to 0.770 UI. The lane's CPU is 1.7 to 2.0 times lower than
-in that run, mostly because the machine was then shared with other runs.
+22.83 ps and the eye narrowed from 0.803 to 0.769 UI. The lane's CPU is 1.4 to 1.6 times lower than
+in that run, mostly because the machine was then shared with other runs. CPU seconds vary between
+runs on this machine: the lane at fast took 2.57 s a bit in the ``make check`` run by hand of
+ea1aec1's design, and 3.07 s a bit on that design beside 3.11 s a bit on 425e35b's in two lane runs
+by hand at fast side by side with the machine otherwise idle, whose transients took 6375 and 6382
+time points.
 
 Calibration
 -----------
@@ -455,7 +460,7 @@ changed: sample 2's deck gave the same currents on the old and the new slice wit
      - slow
      - fast
      - Limit
-   * - Pull-up impedance (``make check`` run by hand of ea1aec1's design)
+   * - Pull-up impedance (``make check`` run by hand of 425e35b's design)
      - 49.56 to 51.45 Ω
      - 49.63 to 50.59 Ω
      - 48.70 to 51.07 Ω
@@ -932,7 +937,7 @@ Blocks and model
 The blocks bench (``signoff run``, bench ``blocks``, or ``make blocks CORNER=...``) calibrates as the
 lane does, then measures the transistor driver and the assembled lane in idle, and runs the model.
 
-.. list-table:: Blocks bench, extracted slice and model (``make check`` run by hand of ea1aec1's design)
+.. list-table:: Blocks bench, extracted slice and model (``make check`` run by hand of 425e35b's design)
    :header-rows: 1
 
    * - Figure
@@ -956,34 +961,34 @@ lane does, then measures the transistor driver and the assembled lane in idle, a
      - 13.38 dB at 50
      -
    * - Return loss to 1.25 GHz, two extracted slices with 200 fF, the least of the states
-     - 12.25 dB
-     - 12.69 dB
-     - 12.15 dB
+     - 12.24 dB
+     - 12.68 dB
+     - 12.14 dB
      - 12 dB
    * - Run of equal bits at the trained w_post: return loss, differential impedance at 10 MHz
-     - 12.25 dB, 116.45 Ω
-     - 12.69 dB, 115.81 Ω
-     - 12.15 dB, 114.67 Ω
+     - 12.24 dB, 116.45 Ω
+     - 12.68 dB, 115.81 Ω
+     - 12.14 dB, 114.67 Ω
      -
    * - Run of equal bits at the range's w_post
-     - 12.34 dB, 115.36 Ω
-     - 12.88 dB, 114.33 Ω
-     - 12.20 dB, 114.54 Ω
+     - 12.32 dB, 115.36 Ω
+     - 12.86 dB, 114.33 Ω
+     - 12.19 dB, 114.54 Ω
      -
    * - Transition bit at the trained w_post
-     - 13.39 dB, 98.78 Ω
-     - 13.98 dB, 98.55 Ω
-     - 13.21 dB, 97.96 Ω
+     - 13.38 dB, 98.78 Ω
+     - 13.96 dB, 98.55 Ω
+     - 13.20 dB, 97.96 Ω
      -
    * - Transition bit at the range's w_post
-     - 13.40 dB, 98.78 Ω
-     - 13.98 dB, 98.61 Ω
-     - 13.21 dB, 97.83 Ω
+     - 13.38 dB, 98.78 Ω
+     - 13.97 dB, 98.61 Ω
+     - 13.20 dB, 97.83 Ω
      -
    * - No taps
-     - 13.40 dB, 98.93 Ω
-     - 13.99 dB, 98.61 Ω
-     - 13.21 dB, 97.96 Ω
+     - 13.39 dB, 98.93 Ω
+     - 13.97 dB, 98.61 Ω
+     - 13.20 dB, 97.96 Ω
      -
    * - Idle power, lane with enable drivers, zcal front end and ZQ resistor: core pair, driver pair, routed logic
      - 0.307 mW: 0.131, 0.008, 0.168 mW
@@ -991,9 +996,9 @@ lane does, then measures the transistor driver and the assembled lane in idle, a
      - not run
      - 0.5 mW at tt
    * - Driver source resistance and pad capacitance in the model
-     - 50.28 Ω, 913 fF
-     - 50.18 Ω, 838 fF
-     - 49.82 Ω, 938 fF
+     - 50.28 Ω, 915 fF
+     - 50.18 Ω, 840 fF
+     - 49.82 Ω, 940 fF
      -
    * - Taps at 14 dB, w_pre / w_post (model)
      - 0 / 44
@@ -1001,8 +1006,8 @@ lane does, then measures the transistor driver and the assembled lane in idle, a
      - 0 / 43
      -
    * - Statistical eye at 14 dB, BER 1e-12 (model)
-     - 239.6 mV, 0.825 UI
-     - 224.8 mV, 0.830 UI
+     - 239.5 mV, 0.825 UI
+     - 224.7 mV, 0.831 UI
      - 257.8 mV, 0.827 UI
      - 40 mV, 0.35 UI
    * - Taps at 16 dB, w_pre / w_post (model)
@@ -1011,14 +1016,14 @@ lane does, then measures the transistor driver and the assembled lane in idle, a
      - 0 / 46
      -
    * - Statistical eye at 16 dB, BER 1e-12 (model)
-     - 194.3 mV, 0.811 UI
-     - 180.1 mV, 0.815 UI
-     - 205.0 mV, 0.811 UI
+     - 194.2 mV, 0.811 UI
+     - 180.0 mV, 0.815 UI
+     - 204.9 mV, 0.811 UI
      - open, stretch
    * - CPU, ngspice and Python
-     - 103 + 6 s
-     - 63 + 7 s
-     - 56 + 7 s
+     - 127 + 8 s
+     - 77 + 7 s
+     - 64 + 8 s
      -
 
 After the codes are found, the bench runs its de-emphasis decks, the model and at tt the idle run
@@ -1067,9 +1072,9 @@ shows the tt bathtubs at 14 and 16 dB, from the schematic driver before the slic
 ``slice`` bench of ``signoff/slice.toml`` gives the return loss of two extracted slices with the codes
 of a DC sweep of the slice, in the state with no taps and in a run and a transition bit at the first
 w_post whose de-emphasis with ideal units reaches 8 dB (40 at each corner), because it runs neither
-the model nor the de-emphasis decks. The run is the least state: 12.31, 12.83 and 12.17 dB at tt,
+the model nor the de-emphasis decks. The run is the least state: 12.30, 12.82 and 12.15 dB at tt,
 slow and fast, n_pu / n_pd 108 / 108, 155 / 158 and 75 / 80 (the ``make check`` run by hand of
-ea1aec1's design).
+425e35b's design).
 The de-emphasis step runs under KLU, because every setting's operating point needs gmin stepping on
 the extracted slice.
 
@@ -1083,7 +1088,7 @@ enables could not carry a long run: in a run of ones the P pad's level has the s
 main quarter-units less the pull-down post and pre quarter-units, and in a run of zeros of the
 pull-down main less the pull-up post and pre, and either must be positive.
 
-.. list-table:: Logic bench, Icarus on the model (``make check`` run by hand of ea1aec1's design, replica tables of the reworked segment)
+.. list-table:: Logic bench, Icarus on the model (``make check`` run by hand of 425e35b's design, replica tables of the reworked segment)
    :header-rows: 1
 
    * - Figure
@@ -1118,7 +1123,7 @@ pull-down main less the pull-up post and pre, and either must be positive.
      - 142 / 130 / 0
      - 0 faults
    * - CPU
-     - 7 s
+     - 8 s
      - 
 
 The calibration cases put the balance at codes 6, 64, 104, 168 and 186, with comparator offsets of 0,
@@ -1666,7 +1671,7 @@ one is 8.4 µm wide against 12 µm on TopMetal1. Each bank spine is 1 µm of
 Metal4, and each shared pre-driver net runs one group-long track beside the devices. Only the driver ground taps the substrate, so the NMOS bodies of the pre-drivers and tap
 buffers sit on vssq. ``doc/slice_layout.png`` shows the layout (``make layout-plot``).
 
-.. list-table:: Drawn slice (``make layout`` and ``signoff run signoff/slice.toml`` in the ``make check`` run by hand of ea1aec1's design)
+.. list-table:: Drawn slice (``make layout`` and ``signoff run signoff/slice.toml`` in the ``make check`` run by hand of 425e35b's design)
    :header-rows: 1
 
    * - Figure
@@ -1701,13 +1706,13 @@ buffers sit on vssq. ``doc/slice_layout.png`` shows the layout (``make layout-pl
      - 33.2 / 25.2 / 7.2 Ω
      - 
    * - Extracted wiring capacitance, all nets
-     - 5801 fF
+     - 5790 fF
      - 
    * - Pad net's own wiring
      - 176 fF
      - 
    * - Die-pad capacitance, every group off, tt / slow / fast
-     - 1173 / 1221 / 1125 fF
+     - 1177 / 1224 / 1128 fF
      - 0.8 pF plan budget
 
 The resistances come from the drawn metal and the kit's sheet and via values, and the script fails

@@ -1009,7 +1009,9 @@ TopMetal2 straps 2 µm apart
    keep 5 µm: vssq and vddq keep their widths and move away from the row's edge, vddq over the rsil's
    drain ends with 2.4 µm over its TopMetal1 strap for a row of TopVia2, and vss narrows to 8.4 µm
    (its rail 0.485 Ω from 0.460 Ω; the vddq and vssq rails that the replicas carry are unchanged).
-   The extracted die pad rose by about 3 fF (1128 fF at fast, ``bench/blocks.py --slice`` by hand).
+   The extracted die pad rose by 3 to 4 fF to 1177, 1224 and 1128 fF at tt, slow and fast, and the
+   least return loss fell by 0.01 dB to 12.24, 12.68 and 12.14 dB (``make check`` run by hand of
+   425e35b's design).
    ``layout/rules.py`` reads the rule on the drawn slice in ``make layout-slice``.
 
 Merged rsil 1.9% high

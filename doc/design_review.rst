@@ -59,7 +59,7 @@ Plan review
        units with per-group tap select.
      - The slice bench prints the die-pad capacitance and the blocks bench the return loss of two
        slices with the channel's 200 fF in each state of the data. On the extracted slice they are
-       1173, 1221 and 1125 fF and, in the least state, 12.25, 12.69 and 12.15 dB at tt, slow and fast,
+       1177, 1224 and 1128 fF and, in the least state, 12.24, 12.68 and 12.14 dB at tt, slow and fast,
        so the 12 dB row is met and the plan's 0.8 pF and 14 dB are not. The fallback pool is not drawn,
        and the miss is pending as ``die_pad``.
    * - D5
@@ -660,4 +660,4 @@ lines and is not built yet (``review_K4`` in ``signoff/pending``).
      - A run of equal bits at the trained post tap read 9.6 to 10.1 dB of return loss.
      - Breaks ``return_loss``
      - The rsil takes 62% of the unit, with wider data devices and lighter pad wiring.
-     - Built. The least state reads 12.15 dB, at fast.
+     - Built. The least state reads 12.14 dB, at fast.

@@ -45,7 +45,7 @@ The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) sets these figures beside
 ones from before each block was drawn.
 
 The lane figures come from the `lane` bench in the `signoff run signoff/buckle_tx.toml` of the
-`make check` run by hand of ea1aec1's design (at each corner; `signoff sim signoff/buckle_tx.toml lane` runs the same bench). At each corner the lane bench first
+`make check` run by hand of 425e35b's design (at each corner; `signoff sim signoff/buckle_tx.toml lane` runs the same bench). At each corner the lane bench first
 calibrates the codes on the replicas (transistor runs of the replicas and the comparator front end,
 then the RTL's search in Icarus on that table), trains the FFE taps on the model of that corner's
 driver, and lets the RTL hold the codes through 32 idle word clocks and wake. The transistor lane
@@ -60,22 +60,22 @@ transient. The corners are tt (1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and f
 | Figure (extracted slice and serializer) | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | PRBS7 errors at the far end, of 127 counted bits | 0 | 0 | 0 | 0 (`prbs_tt`, `prbs`) |
-| Far-end eye height | 272.2 mV | 242.3 mV | 287.0 mV | 40 mV at slow (`eye_height`) |
-| Far-end eye width | 0.825 UI | 0.770 UI | 0.832 UI | 0.35 UI at slow (`eye_width`) |
+| Far-end eye height | 272.1 mV | 242.2 mV | 286.9 mV | 40 mV at slow (`eye_height`) |
+| Far-end eye width | 0.823 UI | 0.769 UI | 0.832 UI | 0.35 UI at slow (`eye_width`) |
 | Energy per bit (mux tree, clocks, enable drivers, pre-drivers, driver) | 9.81 pJ | 10.12 pJ | 10.11 pJ | 12 pJ at tt (`energy`); stretch 8 pJ at tt (`energy_stretch`), missed |
 | Energy per bit, driver / pre-drivers and tap buffers / serializer with its clock buffers and retiming cell / enable drivers | 4.83 / 3.28 / 1.70 / 0.001 pJ | 4.55 / 4.04 / 1.54 / 0.001 pJ | 5.24 / 2.98 / 1.87 / 0.001 pJ | plan: 4.4 / 1.2 / 1.2 pJ at tt |
 | Calibrated codes N_pu / N_pd (quarter units) | 108 / 109 | 156 / 159 | 75 / 81 | |
 | FFE registers w_pre / w_post (128ths), trained on the model | 0 / 44 | 0 / 45 | 0 / 43 | |
-| Model's deterministic eye of the same bits, timed by the run's duty-cycle error and skew | 265.1 mV, 0.873 UI | 242.8 mV, 0.834 UI | 282.7 mV, 0.872 UI | |
-| Model error against the transistor eye, height / width | 2.6% / 5.8% | 0.2% / 8.3% | 1.5% / 4.9% | 20% (`model_height`, `model_width`) |
+| Model's deterministic eye of the same bits, timed by the run's duty-cycle error and skew | 265.1 mV, 0.873 UI | 242.7 mV, 0.834 UI | 282.7 mV, 0.872 UI | |
+| Model error against the transistor eye, height / width | 2.6% / 6.2% | 0.2% / 8.4% | 1.5% / 4.8% | 20% (`model_height`, `model_width`) |
 | Differential pad voltage in idle, before wake | 0.250 mV | 0.157 mV | 0.363 mV | |
 | First far-end bit that stays error-free after wake | 19 | 19 | 20 | before the driver turns on at bit 40 |
 | Worst supply droop, core pair | 11.9 mV | 13.9 mV | 10.8 mV | 20 mV plan budget |
 | Worst supply droop, driver pair | 12.0 mV | 13.9 mV | 13.2 mV | 20 mV plan budget |
-| P to N skew at the pads | 0.71 ps | 0.71 ps | 0.15 ps | 10 ps plan budget |
-| Pads rise later than they fall by (negative: earlier) | -10.2 ps | -5.8 ps | -4.1 ps | 10 ps plan budget, missed at tt |
-| Duty-cycle error of the 1.25 GHz clock at the final mux2 | 9.7 ps | 22.7 ps | 8.1 ps | 10 ps plan budget, missed at slow |
-| CPU of the transistor lane | 2.40 s a bit | 2.38 s a bit | 2.57 s a bit | 3 s a bit plan budget |
+| P to N skew at the pads | 0.69 ps | 0.72 ps | 0.18 ps | 10 ps plan budget |
+| Pads rise later than they fall by (negative: earlier) | -10.1 ps | -5.7 ps | -3.8 ps | 10 ps plan budget, missed at tt |
+| Duty-cycle error of the 1.25 GHz clock at the final mux2 | 9.7 ps | 22.8 ps | 7.8 ps | 10 ps plan budget, missed at slow |
+| CPU of the transistor lane | 2.87 s a bit | 2.73 s a bit | 3.30 s a bit | 3 s a bit plan budget, missed at fast |
 
 The lane switches `clk_en` at the routed logic's latest arrival after its word clock edge, and the
 other pins at the enables' latest arrival, read from the flow's slow report (2.73 and 2.67 ns), straight from
@@ -99,7 +99,7 @@ their 1.2 pJ, work of its own that is not started), whose load grew with the seg
 wider data devices, and by the drawn serializer (1.70 pJ against 1.2 pJ, of which the drawn wire
 costs about 0.62 pJ); both stand in `signoff/pending` (`energy_budget`, `serializer_energy`). The
 wider data gates also draw more current from the core pair, whose droop moves the 1.25 GHz clock:
-its duty-cycle error at slow rose from 11.2 to 22.7 ps, and the pads rise 10.2 ps before they fall
+its duty-cycle error at slow rose from 11.2 to 22.8 ps, and the pads rise 10.1 ps before they fall
 at tt (`serializer_clock`, `pad_edges`).
 
 The model's deterministic eye takes the run's own duty-cycle error and P to N skew: alternate bits
@@ -108,11 +108,11 @@ the measured skew apart. Without them the model read 0.884 UI at slow, 10.0% wid
 transistor eye (lane runs by hand on ef3a5f8's serializer). No factor is fitted. The serializer bench
 reads the skew as the largest over every output edge, and the lane as the mean delay of padp's
 crossings against padn's, which the lane's output states. The lane reads the duty-cycle error on its
-own core pair with its droop, 22.7 ps at slow against the serializer bench's 8.0 ps
+own core pair with its droop, 22.8 ps at slow against the serializer bench's 8.0 ps
 (`serializer_clock` in `signoff/pending`).
 
 The other benches give these figures at each corner, from the same `make check` run by hand of
-ea1aec1's design. The zcal, blocks and transitions benches do not simulate the serializer, except the
+425e35b's design. The zcal, blocks and transitions benches do not simulate the serializer, except the
 transitions bench's clock-gate sweep, which takes its drawn clock loads, and the blocks bench's idle
 power, which takes the drawn serializer in idle:
 
@@ -121,21 +121,21 @@ power, which takes the drawn serializer in idle:
 | Pull-up impedance after calibration under the lane's supply noise, 8 mismatch samples (`zcal`) | 49.56 to 51.45 Ω | 49.63 to 50.59 Ω | 48.70 to 51.07 Ω | 45 to 55 Ω (`zout_pu`) |
 | Pull-down impedance after calibration under the lane's supply noise, 8 mismatch samples (`zcal`) | 49.10 to 51.05 Ω | 49.44 to 50.76 Ω | 48.33 to 51.49 Ω | 45 to 55 Ω (`zout_pd`) |
 | PRBS7 errors while the codes step across each process's own main and post carries at the temperatures where tracking reaches them, with tap writes and a search's decisions, through the enable drivers and two extracted slices (`transitions`) | 0 of 226 | 0 of 226 | 0 of 226 | 0 in at least 127 (`code_step_errors`, `code_step_bits`) |
-| Worst far-end sample from the slicing level over those events (`transitions`) | 118.6 mV | 125.3 mV | 134.3 mV | 20 mV (`code_step_margin`) |
+| Worst far-end sample from the slicing level over those events (`transitions`) | 118.6 mV | 125.3 mV | 134.4 mV | 20 mV (`code_step_margin`) |
 | Clock gate switches with a runt, a missing or an extra pulse, `clk_en` swept across the retiming cell's sampling edge (`transitions`, schematic cells; the drawn cell fails to stop at slow, see Clock gate) | 0 of 38 | 0 of 38 | 0 of 38 | 0 (`clock_gate_errors`) |
 | De-emphasis range, first w_post at or over 8 dB with the 128ths map at the calibrated codes (`blocks`) | 8.20 dB at 40 | 8.11 dB at 40 | 8.54 dB at 40 | 8 dB (`deemph_range`) |
 | Largest de-emphasis step up to it (`blocks`) | 0.76 dB | 0.49 dB | 1.13 dB | 1.5 dB (`deemph_step`) |
-| Differential return loss to 1.25 GHz, two extracted slices with 200 fF each, the least of the states below (`blocks`) | 12.25 dB | 12.69 dB | 12.15 dB | 12 dB (`return_loss`) |
-| of which a run of equal bits at the trained w_post (the least), and the pads' impedance at 10 MHz | 12.25 dB, 116.5 Ω | 12.69 dB, 115.8 Ω | 12.15 dB, 114.7 Ω | |
-| a run of equal bits at the range's w_post 40 | 12.34 dB, 115.4 Ω | 12.88 dB, 114.3 Ω | 12.20 dB, 114.5 Ω | |
-| a transition bit at the trained and at the range's w_post | 13.39 / 13.40 dB | 13.98 / 13.98 dB | 13.21 / 13.21 dB | |
-| no taps | 13.40 dB, 98.9 Ω | 13.99 dB, 98.6 Ω | 13.21 dB, 98.0 Ω | |
-| The same states with the codes of a DC sweep, at the w_post 40 whose nominal de-emphasis reaches 8 dB (`slice` of `signoff/slice.toml`): the least, a run of equal bits | 12.31 dB | 12.83 dB | 12.17 dB | 12 dB (`slice_return_loss`) |
-| Die-pad capacitance, every group off (`slice` of `signoff/slice.toml`, the same run) | 1173 fF | 1221 fF | 1125 fF | 0.8 pF plan budget |
+| Differential return loss to 1.25 GHz, two extracted slices with 200 fF each, the least of the states below (`blocks`) | 12.24 dB | 12.68 dB | 12.14 dB | 12 dB (`return_loss`) |
+| of which a run of equal bits at the trained w_post (the least), and the pads' impedance at 10 MHz | 12.24 dB, 116.5 Ω | 12.68 dB, 115.8 Ω | 12.14 dB, 114.7 Ω | |
+| a run of equal bits at the range's w_post 40 | 12.32 dB, 115.4 Ω | 12.86 dB, 114.3 Ω | 12.19 dB, 114.5 Ω | |
+| a transition bit at the trained and at the range's w_post | 13.38 / 13.38 dB | 13.96 / 13.97 dB | 13.20 / 13.20 dB | |
+| no taps | 13.39 dB, 98.9 Ω | 13.97 dB, 98.6 Ω | 13.20 dB, 98.0 Ω | |
+| The same states with the codes of a DC sweep, at the w_post 40 whose nominal de-emphasis reaches 8 dB (`slice` of `signoff/slice.toml`): the least, a run of equal bits | 12.30 dB | 12.82 dB | 12.15 dB | 12 dB (`slice_return_loss`) |
+| Die-pad capacitance, every group off (`slice` of `signoff/slice.toml`, the same run) | 1177 fF | 1224 fF | 1128 fF | 0.8 pF plan budget |
 | Idle power of the transistor lane with the enable drivers and the zcal front end, and the routed logic (`blocks`) | 0.307 mW | not run | not run | 0.5 mW at tt (`idle_power`) |
 | The routed logic's share of it (OpenSTA, typical Liberty) | 0.168 mW | | | 0.05 mW plan budget |
-| Model's statistical eye at 14 dB, BER 1e-12 (`blocks`) | 239.6 mV, 0.825 UI | 224.8 mV, 0.830 UI | 257.8 mV, 0.827 UI | 40 mV, 0.35 UI (`model_eye_height`, `model_eye_width`) |
-| Model's statistical eye height at 16 dB, BER 1e-12 (`blocks`) | 194.3 mV | 180.1 mV | 205.0 mV | open, stretch (`eye16_height`) |
+| Model's statistical eye at 14 dB, BER 1e-12 (`blocks`) | 239.5 mV, 0.825 UI | 224.7 mV, 0.831 UI | 257.8 mV, 0.827 UI | 40 mV, 0.35 UI (`model_eye_height`, `model_eye_width`) |
+| Model's statistical eye height at 16 dB, BER 1e-12 (`blocks`) | 194.2 mV | 180.0 mV | 204.9 mV | open, stretch (`eye16_height`) |
 
 The return loss is read on two extracted slices, each pad held at the DC level that the far-end
 termination gives it through 50 Ω to a common node behind chokes, with the channel's 200 fF on each
@@ -144,8 +144,8 @@ a run of equal bits, where the pre and post taps pull against the main tap, and 
 where they agree, each at the trained taps and at the first w_post of the de-emphasis range, and
 with no taps. The row takes the least. A run is the least state at every corner, because the post
 bank's stacks then carry the most voltage and read the highest small-signal resistance. The die pad
-misses the plan's 0.8 pF: of its 1173 fF at tt the rsil bodies hold about 420 fF, the drain wiring
-250 fF and the pad net 176 fF (runs by hand on the extraction), so the return loss keeps 0.15 to
+misses the plan's 0.8 pF: of its 1177 fF at tt the rsil bodies hold about 420 fF, the drain wiring
+250 fF and the pad net 176 fF (runs by hand on the extraction), so the return loss keeps 0.14 to
 0.7 dB above the row's 12 dB in a run, against the plan's 14 dB.
 
 The idle power is simulated at tt, where its row is set. The model's eyes are estimates that
@@ -197,8 +197,7 @@ clock at the final mux2 (`serializer_dcd`, at most 10 ps), with no bit error; th
 design notes give how the serializer came there. `doc/serializer_layout.png` shows it.
 
 The plots are `doc/lane_eye_tt.png` and `doc/lane_eye_slow.png` (the far-end eyes of the extracted
-lane in lane runs by hand of ea1aec1's design, whose figures equal those of the `make check` run
-named above, drawn by `buckle.eye.plot`), `doc/bathtub.png` (the model at tt,
+lane in the lane benches of the `make check` run named above, drawn by `buckle.eye.plot`), `doc/bathtub.png` (the model at tt,
 `make bathtub`), `doc/training_trace.png` (one calibration on the model, `make trace-plot`),
 `doc/channel_loss.png`, `doc/slice_layout.png` and `doc/serializer_layout.png` (`make layout-plot`). The datasheet gives every
 figure with its run, met or not, with the serializer and driver benches, the d8 window, the
@@ -255,7 +254,7 @@ arrival. The bench also runs the enable drivers alone, with every pin at the ear
 the SDC allows (0.05 ns after the word clock edge), every pin at the latest (2.9 ns), and `en_load`
 and the enables at opposite ends both ways, and fails on any wrong, missing or extra crossing.
 
-| Figure (extracted slices, `transitions` bench in the `make check` run by hand of ea1aec1's design) | tt | slow | fast | Limit |
+| Figure (extracted slices, `transitions` bench in the `make check` run by hand of 425e35b's design) | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | Codes from -40 to 125 °C (pull-up, pull-down), trained w_pre / w_post | 93 to 131, 95 to 135, 0 / 44 | 112 to 156, 116 to 159, 0 / 45 | 75 to 107, 81 to 117, 0 / 43 | |
 | Main carry deck: step, temperature | 97 ↔ 98, -25.6 °C | 147 ↔ 148, 88.0 °C | 95 ↔ 96, 48.0 °C | |
@@ -263,11 +262,11 @@ and the enables at opposite ends both ways, and fails on any wrong, missing or e
 | Post carry deck with a search's decisions: step, temperature | 113 ↔ 114, 47.0 °C | 133 ↔ 134, 36.2 °C | 92 ↔ 93, 34.0 °C | |
 | Z_pu and Z_pd on the decks' codes at their temperatures | 49.39 to 50.44 Ω | 49.91 to 50.68 Ω | 48.39 to 51.87 Ω | 45 to 55 Ω |
 | Far-end errors / bits counted, 14 events | 0 / 226 | 0 / 226 | 0 / 226 | 0 in at least 127 |
-| Worst sample from the slicing level | 118.6 mV | 125.3 mV | 134.3 mV | 20 mV (`code_step_margin`) |
-| Spread of the switched inner gates at the slice ports | 18.1 ps | 18.5 ps | 12.5 ps | 40 ps plan line |
-| Driver pair droop, data alone / with the search | 13.3 / 28.7 mV | 13.4 / 27.8 mV | 15.8 / 30.5 mV | 20 mV plan line |
+| Worst sample from the slicing level | 118.6 mV | 125.3 mV | 134.4 mV | 20 mV (`code_step_margin`) |
+| Spread of the switched inner gates at the slice ports | 18.1 ps | 18.5 ps | 12.6 ps | 40 ps plan line |
+| Driver pair droop, data alone / with the search | 13.4 / 28.7 mV | 13.4 / 27.8 mV | 15.9 / 30.5 mV | 20 mV plan line |
 | Enable drivers alone at the SDC's earliest and latest arrivals: wrong, missing or extra crossings, worst spread | 0, 11.3 ps | 0, 10.7 ps | 0, 8.5 ps | |
-| CPU: step decks, timing cases, clock gate, whole bench | 499, 47, 90, 645 s | 465, 45, 80, 596 s | 485, 45, 97, 633 s | 1,500 s for three |
+| CPU: step decks, timing cases, clock gate, whole bench | 684, 62, 111, 870 s | 594, 58, 97, 760 s | 685, 57, 120, 871 s | 1,500 s for three |
 
 The search on the replicas of the deck's own process and temperature finds 113 / 114 at tt,
 134 / 134 at slow and 90 / 96 at fast, against the tracked 112.7 / 114.3, 133.3 / 133.6 and
@@ -324,13 +323,13 @@ changes edge, into the retiming cell, the clock delay and the three clock buffer
 Each switch off and on must give exactly one clean stop or start on all six gated outputs and on
 the gated 1.25 GHz clocks of the cell and of the clock delay.
 
-| Figure (schematic cells with the extracted serializer's wire, the `transitions` bench's sweep in the `make check` run by hand of ea1aec1's design) | tt | slow | fast |
+| Figure (schematic cells with the extracted serializer's wire, the `transitions` bench's sweep in the `make check` run by hand of 425e35b's design) | tt | slow | fast |
 |---|---|---|---|
 | Switches with a runt, a missing or an extra pulse (schematic cells; the drawn cell fails at slow, above) | 0 of 38 | 0 of 38 | 0 of 38 |
 | Smallest distance from a retimed edge to a closing latch | 252.3 ps | 198.0 ps | 293.4 ps |
 | Smallest distance from an `en1g25` edge to a rising edge of the 1.25 GHz clock | 228.9 ps | 141.4 ps | 277.1 ps |
 | Latest retimed enable after the sampling edge | 2.95 ns | 3.00 ns | 2.91 ns |
-| CPU of the sweep | 90 s | 80 s | 97 s |
+| CPU of the sweep | 111 s | 97 s | 120 s |
 
 ### Running power
 
@@ -345,39 +344,42 @@ parts and the activities.
 
 ### CPU seconds of each bench
 
-From the `make check` run by hand of ea1aec1's design on eight cores, with the machine otherwise idle.
-The lane's CPU varies by up to 25% with the load on the machine, and CPU seconds differ between
-machines by up to twice: the lane benches of 4b662e0 took 1.7 to 2.0 times these seconds on the
-machine then shared with other runs.
+From the `make check` run by hand of 425e35b's design on eight cores, with the machine otherwise idle.
+CPU seconds vary between runs on this machine: the same design's `make check` took 5,814 CPU s in
+the CI run of 7629ab3 and 8,051 CPU s in that of 96af5cf, and the lane at fast took 2.57 s a bit in
+the run of ea1aec1's design against 3.07 s a bit for that design and 3.11 s a bit for 425e35b's in
+two lane runs by hand side by side, the machine otherwise idle (6375 and 6382 time points). CPU
+seconds differ between machines by up to twice: the lane benches of 4b662e0 took 1.4 to 1.6 times
+these seconds on the machine then shared with other runs.
 
 | Bench | tt | slow | fast | Plan line |
 |---|---|---|---|---|
-| `lane` (calibration, model, RTL and transistor lane) | 483 (2.40 s a bit) | 480 (2.38 s a bit) | 519 (2.57 s a bit) | 2,200 s for three, 3 s a bit |
-| `zcal` under the lane's supply noise, each of 8 samples | 18.7 to 22.3 over the three corners, 484 for 24 | | | 1,200 s for 24 |
-| `blocks` (ngspice, plus the model's Python) | 109 | 71 | 63 | 700 s for three |
-| `transitions`, code steps, timing cases and the clock gate's sweep | 645 | 596 | 633 | 1,500 s for three |
-| of which the two step decks (288 UI) | 499 | 465 | 485 | |
-| of which the enable drivers' timing cases | 47 | 45 | 45 | |
-| of which the clock gate's sweep | 90 | 80 | 97 | |
-| `logic` (no corner) | 7 | | | |
-| `flow` (no corner, reads the reports and runs OpenSTA's power) | 3 | | | |
+| `lane` (calibration, model, RTL and transistor lane) | 577 (2.87 s a bit) | 553 (2.73 s a bit) | 664 (3.30 s a bit) | 2,200 s for three, 3 s a bit (missed at fast) |
+| `zcal` under the lane's supply noise, each of 8 samples | 21.0 to 28.4 over the three corners, 579 for 24 | | | 1,200 s for 24 |
+| `blocks` (ngspice, plus the model's Python) | 135 | 84 | 73 | 700 s for three |
+| `transitions`, code steps, timing cases and the clock gate's sweep | 870 | 760 | 871 | 1,500 s for three |
+| of which the two step decks (288 UI) | 684 | 594 | 685 | |
+| of which the enable drivers' timing cases | 62 | 58 | 57 | |
+| of which the clock gate's sweep | 111 | 97 | 120 | |
+| `logic` (no corner) | 8 | | | |
+| `flow` (no corner, reads the reports and runs OpenSTA's power) | 4 | | | |
 
 A whole `signoff run` also reruns the `blocks` bench at three corners for each of the two planted
 circuit faults after `make layout-slice`, the `logic` bench for each of the two planted logic
 faults, and LVS for the planted layout fault. The serializer's sign-off (`signoff/serializer.toml`)
 ran its two decks at tt, slow and fast in 350, 309 and 386 CPU s (by hand of ef3a5f8).
 
-That `make check` took 1133 s of wall time and 6,167 CPU s, as it prints them, within the plan's
+That `make check` took 1304 s of wall time and 7,439 CPU s, as it prints them, within the plan's
 30 minutes and 9,000 CPU s:
 
 | Stage of `make check` | Wall | CPU |
 |---|---|---|
-| Tests, layout with the sign-off of `signoff/slice.toml`, `signoff/serializer.toml` and `signoff/zcal_front.toml`, and `make flow`, side by side | 376 s | 1,279 s |
-| `signoff run signoff/buckle_tx.toml` | 757 s | 4,888 s |
+| Tests, layout with the sign-off of `signoff/slice.toml`, `signoff/serializer.toml` and `signoff/zcal_front.toml`, and `make flow`, side by side | 368 s | 1,336 s |
+| `signoff run signoff/buckle_tx.toml` | 936 s | 6,103 s |
 
 ### Open items
 
-In the `make check` run by hand of ea1aec1's design all 29 rows of `signoff/buckle_tx.toml` were
+In the `make check` run by hand of 425e35b's design all 29 rows of `signoff/buckle_tx.toml` were
 met, with the drawn slice and serializer extracted, and the stretch row `energy_stretch` was missed
 (9.81 pJ at tt). `signoff/slice.toml` and `signoff/serializer.toml` were signed off in the same run.
 `signoff/zcal_front.toml` stays `SIGNOFF OPEN`, because the front end is not drawn yet.
@@ -389,14 +391,14 @@ met, with the drawn slice and serializer extracted, and the stretch row `energy_
 - `review_J3`, `review_J4` and `review_K4`: review cases whose tests are not built yet (the enable
   flops loaded at reset with a power-up deck that runs the clocks, carry decks that step each side at
   its own temperature, and the CPU split and cuts). `review_I4` comes with the drawn front end.
-- `die_pad`: 1.13 to 1.22 pF against the plan's 0.8 pF, and 12.15 to 12.69 dB of return loss in the
+- `die_pad`: 1.13 to 1.22 pF against the plan's 0.8 pF, and 12.14 to 12.68 dB of return loss in the
   least state against the plan's 14 dB (the row's 12 dB is met).
 - `idle_logic_budget`: the routed logic's 0.168 mW of idle power against the plan's 0.05 mW (the
   idle row is met at 0.307 mW).
-- `serializer_clock`: the lane reads 22.7 ps of duty-cycle error of the 1.25 GHz clock at slow on its
+- `serializer_clock`: the lane reads 22.8 ps of duty-cycle error of the 1.25 GHz clock at slow on its
   own core pair against the plan's 10 ps; the serializer bench reads at most 8.0 ps, and every P to N
   skew meets the plan.
-- `pad_edges`: the pads rise 10.2 ps before they fall at tt, against the plan's 10 ps.
+- `pad_edges`: the pads rise 10.1 ps before they fall at tt, against the plan's 10 ps.
 - `energy_budget` and `serializer_energy`: the lane at tt spends 9.81 pJ a bit against the plan's
   6.8 pJ, and the serializer with its clocks 1.70 pJ against 1.2 pJ (above).
 - `driver_edges`: the driver bench's edge measure reads a net of the schematic slice, so `make
@@ -408,12 +410,15 @@ met, with the drawn slice and serializer extracted, and the stretch row `energy_
   0.58% in four of eight samples at fast, against the plan's 0.5% line (tt, slow and the pull-down
   are within it).
 - `decision_droop`: a tracking search's pull-down decisions droop the driver pair by 27.8 to
-  30.5 mV with the data, against the plan's 20 mV (13.3 to 15.8 mV without them).
+  30.5 mV with the data, against the plan's 20 mV (13.4 to 15.9 mV without them).
 - `step_disturbance`: the disturbance of each event is not read on the present decks, which need
   a reference deck for each state; on the earlier decks the main carry's up steps disturbed the far
   end by up to 25.02 mV at tt and 27.2 mV at slow against the plan's 25 mV (runs by hand of `make
   transitions-full`).
-- `transitions_cpu`: the transitions bench's 1,874 CPU s for three corners against the plan's
+- `lane_cpu`: the transistor lane's 3.30 CPU s a bit at fast against the plan's 3 s; the same lane on
+  the design before the TopMetal2 change took 3.07 s a bit beside this design's 3.11 s in runs side
+  by side, so the miss follows the machine's speed on the day.
+- `transitions_cpu`: the transitions bench's 2,501 CPU s for three corners against the plan's
   1,500 s.
 
 Each of `die_pad` and `idle_logic_budget` has three or more recorded attempts in
