@@ -1007,7 +1007,7 @@ TopMetal2 straps 2 µm apart
    recommended 5 µm beside a line wider than 5 µm over a run of more than 50 µm (TM2.bR). The kit
    deck's TM2.bR step, which the sign-off's DRC runs, reported none of them. The TopMetal2 straps now
    keep 5 µm: vssq and vddq keep their widths and move away from the row's edge, vddq over the rsil's
-   drain ends with 2.4 µm over its TopMetal1 strap for a row of TopVia2, and vss narrows to 8.4 µm
+   drain ends with 2.5 µm over its TopMetal1 strap for a row of TopVia2, and vss narrows to 8.4 µm
    (its rail 0.485 Ω from 0.460 Ω; the vddq and vssq rails that the replicas carry are unchanged).
    The extracted die pad rose by 3 to 4 fF to 1177, 1224 and 1128 fF at tt, slow and fast, and the
    least return loss fell by 0.01 dB to 12.24, 12.68 and 12.14 dB (``make check`` run by hand of

@@ -53,7 +53,7 @@ VSS_METAL5 = (15500, VSS_RAIL[1])
 # The TopMetal1 straps lie 2 um apart over the band. The TopMetal2 straps keep 5 um between them,
 # the kit's recommended space beside a line wider than 5 um over a run of more than 50 um (TM2.bR):
 # the vddq one rises over the resistors' drain ends, as wide as its TopMetal1 strap and over it by
-# 2.4 um for a row of TopVia2, the vssq one keeps its width, and the vss one takes the 4 um given up.
+# 2.5 um for a row of TopVia2, the vssq one keeps its width, and the vss one narrows to 8.4 um.
 VDD_TOP_METAL = (VDD_RAIL[0], 5000), (VDD_RAIL[0], 5000)
 VSS_TOP_METAL = (7000, 19000), (10000, 18400)
 VSSQ_TOP_METAL = (21000, SEG + 22800), (23400, SEG + 25200)
